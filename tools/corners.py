@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Write a model header for each corner of the locked limits, and ngspice's start-up file, for runs outside signoff."""
+
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "vintre.limits.toml"
+
+
+def corners():
+    return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def header(corner):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                      f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi"]) + "\n"
+
+
+def main(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, corner in corners().items():
+        (folder / f"{name}.spice").write_text(f"* corner {name}, written by tools/corners.py\n" + header(corner))
+    (folder / ".spiceinit").write_text(spiceinit())
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "corners")

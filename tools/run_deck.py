@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Run a plain ngspice deck at one corner with the cells that it names, as signoff would, in a folder of its own."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corners  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"unable to open input file|^too (few|many) parameters|could not find")
+
+
+def cell_netlists(text):
+    """Every netlisted cell whose name the deck uses as a word, in a stable order."""
+    found = []
+    for path in sorted((ROOT / "build" / "cells").glob("*.spice")):
+        if re.search(rf"(?im)^x\S*\s.*\s{re.escape(path.stem)}(\s|$)", text):
+            found.append(path)
+    return found
+
+
+def with_includes(text):
+    """The deck with the project's own .include files read in, so that cells used only there are found too."""
+    def read(match):
+        path = Path(match[1].strip("'\""))
+        return with_includes(path.read_text()) if path.is_file() else match[0]
+    return re.sub(r"(?im)^\.include\s+(\S+)\s*$", read, text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", type=Path, required=True, help="run folder")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, placed after the corner's")
+    args = parser.parse_args()
+
+    table = corners.corners()
+    if args.corner not in table:
+        sys.exit(f"no corner {args.corner}; there are {', '.join(table)}")
+    args.out.mkdir(parents=True, exist_ok=True)
+    text = args.deck.read_text().replace("$ROOT", str(ROOT)).replace("${ROOT}", str(ROOT))
+    title, _, body = text.partition("\n")
+    cells = cell_netlists(with_includes(body))
+    (args.out / "corner.spice").write_text(corners.header(table[args.corner]))
+    (args.out / "cells.spice").write_text("".join(path.read_text() for path in cells))
+    (args.out / ".spiceinit").write_text(corners.spiceinit())
+    params = "".join(f".param {pair}\n" for pair in args.param)
+    (args.out / "run.sp").write_text(f"{title}\n.include corner.spice\n.include cells.spice\n{params}{body}")
+    with open(args.out / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=args.out, stdout=log, stderr=subprocess.STDOUT,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(args.out)})
+    output = (args.out / "run.log").read_text(errors="replace")
+    sys.stdout.write(output)
+    bad = [line for line in output.split("\n") if ERRORS.search(line)]
+    if done.returncode != 0 or bad:
+        sys.exit(f"ngspice failed on {args.deck} at {args.corner}: {bad[:3] or 'exit code ' + str(done.returncode)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,6 +1,7 @@
 # Vintre receive lane
 SHELL := /bin/bash
-PYTHON ?= build/venv/bin/python
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CHANNEL ?= long
 
@@ -8,9 +9,16 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all netlist corners clean
+.PHONY: all venv netlist corners channels test lane term ctle signoff clean
 
-all: netlist corners
+all: venv netlist corners channels
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -22,9 +30,27 @@ corners: build/corners/tt.spice
 build/corners/tt.spice: signoff/vintre.limits.toml tools/corners.py
 	python3 tools/corners.py build/corners
 
-# one plain deck at one corner, e.g. make deck DECK=benches/blocks/x.sp CORNER=tt
+channels: build/channels/long.spice
+
+build/channels/long.spice: vintre/channel.py tools/make_channels.py | venv
+	$(PYTHON) tools/make_channels.py build/channels
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# the transistor lane at one corner and channel: bits, errors, eye and energy
+lane: all
+	$(PYTHON) -m vintre.lane_bench --corner $(CORNER) --channel $(CHANNEL)
+
+# one plain deck at one corner, e.g. make deck DECK=benches/term.sp CORNER=ss_hot
 deck: netlist corners
 	python3 tools/run_deck.py $(DECK) --corner $(CORNER) --out build/runs/$(basename $(notdir $(DECK)))/$(CORNER)
 
+term ctle: netlist corners
+	python3 tools/run_deck.py benches/$@.sp --corner $(CORNER) --out build/runs/$@/$(CORNER)
+
+signoff: all
+	signoff run signoff/vintre.toml
+
 clean:
-	rm -rf build/cells build/corners build/runs
+	rm -rf build/cells build/corners build/channels build/runs build/signoff

@@ -76,8 +76,8 @@ def main():
         text = xschem(args.schematic.resolve(), Path(folder))
     text = re.sub(r"(?m)^\.end\s*$", "", text)
     text = add_wire_loads(restore_top(text, args.schematic.stem))
-    if not re.search(r"(?m)^N\w* ", text) and "cwire" not in text:
-        sys.exit(f"{args.schematic} holds no transistor")
+    if not re.search(r"(?m)^[NRCX]\w* ", text):
+        sys.exit(f"{args.schematic} holds no device")
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(f"* {args.schematic.stem}: netlisted from cells/{args.schematic.name} by tools/netlist.py\n" + text + "\n")
 

@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each finding below was worked through with the
+plan's own numbers and came with a failing case. The fix is now part of the
+architecture, and the last column names the test or run that covers it.
+"Not run yet" marks a test that comes with a later part of the lane.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Sleep stopped the interpolator, clock buffers and dividers, so rx_clk1g
+       stopped and the register write that ends sleep was never clocked in.
+     - serious
+     - ``pd`` gates only the LA and DAC tails and the slicer clocks. The clock
+       path and dividers stay on, and ``pd`` resets to 0.
+     - Transistor run with ``pd`` set (``make sleep``): rx_clk1g keeps
+       toggling while the LA and DAC current falls. The logic bench's sleep
+       case with a clock from the lane model is not run yet.
+   * - 2
+     - ``pd`` also gated the CTLE and bias. On wake the last CTLE stage's
+       outputs moved 0.21 V and recovered with a 212 ns time constant, so wake
+       took 2.3 us.
+     - serious
+     - Termination, CTLE, coupling bias and bias block stay on in sleep.
+     - Wake run on transistors (LA input common mode within 5 mV of rest
+       200 ns after ``pd`` falls, every corner): not run yet.
+   * - 3
+     - Wake walked the whole phase window, 2.2 us on the short channel's
+       window of about 26 codes.
+     - serious
+     - Wake probes each stored edge by at most 4 codes (10 probes, about
+       0.9 us). A larger drift gives a flagged slow wake.
+     - Wake row from the model on the short channel, and a cocotb case with a
+       drift of 5 codes: not run yet.
+   * - 4
+     - At ss_hot the CTLE load drop left 0.078 V across the tail, and the
+       DAC's current pulled LA stage 2's input below what its pair needs.
+     - serious
+     - Every load drop, DAC current included, is at most 0.15 V at R x1.15.
+       Constant-gm bias on the same kind of resistor. The DAC is a side pair
+       inside the first LA stage's tail.
+     - Operating-point run of every CML stage (``make headroom``), printing
+       each tail's VDS with the DAC at full code in both signs.
+   * - 5
+     - Boost at code 15 fell to about 15 dB at ss_cold against the 16 dB row.
+     - serious
+     - 20 dB at typical, and gm x R held by the constant-gm bias.
+     - The ``ctle`` bench at ss_hot and ss_cold (row ``boost``).
+   * - 6
+     - An offset DAC of ±150 mV range gave a 6.4 mV LSB at ff_hot, single
+       weights gave about 1 LSB of DNL, and the slicer could not decide the
+       last search steps. The residual reached 7 to 12 mV.
+     - serious
+     - Range ±100 mV, LSB at most 4 mV at the slicer, weights from unit
+       instances, and a slicer that resolves 2 mV in 62.5 ps at ss_cold.
+     - Offset bench over 16 seeds (row ``offset``): not run yet. Slicer
+       sensitivity deck at ss_cold (``benches/blocks/slicer_sense.sp``).
+   * - 7
+     - The model's timing left out the clock path, 10 to 15 codes at
+       ss_cold, so the trained phase sampled at the eye's edge.
+     - serious
+     - The model's sampling instant is measured from the bench clock pins to
+       the StrongARM's decision, and its data delay from the pads.
+     - Lane bench at every corner with codes trained on the model (rows
+       ``prbs`` and ``model_agreement``): not run yet.
+   * - 8
+     - Dividers clocked from clk0 loaded the 2 GHz banks before the odd bank
+       had its bit, so every bit pair reached the checker swapped.
+     - serious
+     - Dividers run from clk180, and the load window must hold at ss_cold and
+       ff_cold.
+     - The lane bench's bit-by-bit comparison, which never searches polarity
+       and counts errors on even and odd positions apart (its tests include
+       a swapped pair). Demux deck at ss_cold and ff_cold checking bit order.
+   * - 9
+     - An all-zero stream satisfies both PRBS recurrences, so a silent far
+       end could report a full window.
+     - minor
+     - The checker counts over-long runs as errors and as loss of signal
+       (see the second review, case 3).
+     - cocotb case with a silent far end: not run yet.
+   * - 10
+     - The coupling corner rose to 1.38 MHz at ff_cold, giving about 1.6% rms
+       baseline wander with PRBS31.
+     - minor
+     - 200 kohm and 1.3 pF, at most 0.85 MHz at ff_cold.
+     - Model's PRBS31 run on the short channel (row ``short_channel``): not
+       run yet.
+
+The reviewers found the energy budget (0.60 pJ/b), the return loss (about
+12 dB worst, at ss_hot), the training time (about 80 us) and the CI budget
+consistent with the plan. The constant-gm bias came after the review, so its
+start-up from zero current at every corner is a test of its own
+(``benches/blocks/bias_startup.sp``).
+
+Second review
+-------------
+
+A second reading of the plan, with no simulation, gave four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - rx_clk1g is divided from the interpolated clock, so a phase jump
+       shortens an 8 GHz cycle (16 codes make it 94 ps) and a binary step
+       from code 15 to 16 can briefly select a phase 90 degrees away. A
+       divider can then miscount and corrupt the logic's state.
+     - serious
+     - The sequencer moves the phase one code at a time with cycles between
+       steps. The interpolator's weights are a thermometer that reverses in
+       alternate quadrants, so that each step switches one element.
+     - A transistor run stepping the phase code through a quadrant boundary
+       with the dividers running: not run yet (listed in signoff/pending).
+   * - R2
+     - Binary DAC weights give a DNL sigma of 1.2 LSB at the step from 31 to
+       32 with 10 mV of threshold mismatch, so an offset in such a gap leaves
+       up to 10 mV after trim.
+     - serious
+     - 63 equal units switched from a thermometer decoder, each step adding
+       one unit.
+     - Offset bench over 16 seeds, printing the largest step of each draw:
+       not run yet (listed in signoff/pending).
+   * - R3
+     - PRBS31 holds runs of up to 30 zeros, so an all-zero 16-bit word is
+       valid. A checker that counts it as an error reports false errors and
+       loss of signal, and can split the best phase window.
+     - serious
+     - Count runs of zeros across word boundaries and flag only those longer
+       than the pattern allows (6 for PRBS7, 30 for PRBS31).
+     - cocotb case on clean PRBS31 data: not built yet (listed in
+       signoff/pending).
+   * - R4
+     - A far end that rests at a constant level in idle charges the coupling
+       capacitors to a full data level. At ss_hot 56% of it remains when
+       wake starts probing, so the first edge shows false errors.
+     - serious
+     - Switch about 10 kohm across each 200 kohm bias resistor for the first
+       200 ns of wake, and model the coupling's stored voltage.
+     - Wake run from both constant levels: not built yet (listed in
+       signoff/pending).

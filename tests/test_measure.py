@@ -1,0 +1,162 @@
+import numpy as np
+import pytest
+
+from vintre import measure
+from vintre.prbs import prbs
+
+UI = 62.5e-12
+
+
+def nrz(bits, unit, rise, amplitude, step=0.25e-12, jitter=0.0, lead=2):
+    """A differential NRZ record: linear edges of length rise centred on the bit boundaries."""
+    time = np.arange(0, (len(bits) + lead) * unit, step)
+    level = np.concatenate([np.full(lead, bits[0]), bits]).astype(float) * 2 - 1
+    value = np.full_like(time, level[0])
+    for index in range(1, len(level)):
+        if level[index] == level[index - 1]:
+            continue
+        edge = index * unit + (jitter if index % 2 else -jitter)
+        ramp = np.clip((time - edge + rise / 2) / rise, 0, 1)
+        value = np.where(time >= edge - rise / 2, level[index - 1] + (level[index] - level[index - 1]) * ramp, value)
+    return time, amplitude * value, lead
+
+
+def test_crossings_tell_rising_from_falling():
+    time = np.linspace(0, 0.9e-9, 3601)
+    signal = np.sin(2 * np.pi * 2e9 * time)
+    rising = measure.crossings(time, signal, 0.0, rising=True)
+    falling = measure.crossings(time, signal, 0.0, rising=False)
+    assert np.allclose(rising, [0.5e-9], atol=1e-13)
+    assert np.allclose(falling, [0.25e-9, 0.75e-9], atol=1e-13)
+
+
+@pytest.mark.parametrize("time, signal", [
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0], [0.0]),
+    ([0.0, 1.0], [0.0, 1.0, 2.0]),
+])
+def test_crossings_refuse_garbled_records(time, signal):
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, signal, 0.5)
+
+
+def bus(words, period=500e-12, step=1e-12, vdd=0.7):
+    """rx_data changing on the rising edge of a 2 GHz clock, which is high for the first half of each word."""
+    time = np.arange(0, len(words) * period, step)
+    clock = np.where((time % period) < period / 2, vdd, 0.0)
+    index = np.minimum((time // period).astype(int), len(words) - 1)
+    data = np.array([[vdd * words[i][bit] for i in index] for bit in range(8)])
+    return time, data, clock
+
+
+def test_capture_words_reads_mid_word_bit_zero_first():
+    words = [[1, 0, 0, 0, 0, 0, 0, 0], [0, 1, 1, 0, 0, 0, 0, 1], [1, 1, 1, 1, 0, 0, 0, 0]]
+    time, data, clock = bus(words)
+    bits, reads = measure.capture_words(time, data, clock, 0.35)
+    assert bits.tolist() == [bit for word in words for bit in word]
+    assert np.allclose(reads % 500e-12, 250e-12, atol=2e-12)
+
+
+def test_capture_words_refuses_a_short_bus():
+    time, data, clock = bus([[0] * 8, [1] * 8])
+    with pytest.raises(measure.MeasureError):
+        measure.capture_words(time, data[:7], clock, 0.35)
+
+
+def test_compare_finds_the_offset_and_counts_by_phase():
+    pattern = prbs(7, 127)
+    received = pattern[np.arange(5, 5 + 200) % 127].copy()
+    assert measure.compare(received, pattern, 127) == measure.Comparison(5, 200, 0, 0, 0)
+    received[10] ^= 1
+    result = measure.compare(received, pattern, 127)
+    assert (result.offset, result.errors, result.errors_even, result.errors_odd) == (5, 1, 1, 0)
+    received[11] ^= 1
+    received[13] ^= 1
+    result = measure.compare(received, pattern, 127)
+    assert (result.errors, result.errors_even, result.errors_odd) == (3, 1, 2)
+
+
+def test_compare_catches_an_inverted_lane_and_swapped_pairs():
+    pattern = prbs(7, 127)
+    received = pattern[np.arange(200) % 127]
+    assert measure.compare(1 - received, pattern, 127).errors > 50
+    swapped = received.reshape(-1, 2)[:, ::-1].reshape(-1)
+    assert measure.compare(swapped, pattern, 127).errors > 30
+
+
+def test_compare_prefers_fewer_errors_in_either_order():
+    pattern = np.array([0, 0, 1, 1, 0, 1, 1, 1], np.uint8)
+    received = np.array([0, 1, 1, 0, 1, 1, 1, 0], np.uint8)
+    assert measure.compare(received, pattern, 8).offset == 1
+    assert measure.compare(received[::-1], pattern[::-1], 8).offset == 7
+
+
+def test_compare_needs_enough_bits():
+    with pytest.raises(measure.MeasureError):
+        measure.compare(np.zeros(100, np.uint8), prbs(7, 127), 127)
+
+
+def test_eye_height_and_width_of_a_known_signal():
+    bits = prbs(7, 127)
+    time, signal, lead = nrz(bits, UI, 20e-12, 0.05, jitter=5e-12)
+    instants = (np.arange(lead, lead + 127) + 0.5) * UI
+    result = measure.eye(time, signal, instants, bits, UI)
+    assert result.height == pytest.approx(0.1, abs=1e-4)
+    assert result.width == pytest.approx(UI - 2 * 5e-12 - 20e-12 + 20e-12, abs=1.5e-12)
+    assert result.shift == 0
+
+
+def test_eye_is_centred_on_the_instants_not_on_the_best_phase():
+    bits = prbs(7, 127)
+    time, signal, lead = nrz(bits, UI, 40e-12, 0.05)
+    instants = (np.arange(lead, lead + 127) + 0.5) * UI + 20e-12
+    result = measure.eye(time, signal, instants, bits, UI)
+    assert result.best_height == pytest.approx(0.1, abs=1e-4)
+    assert result.height == pytest.approx(0.1 * (1 - (20e-12 - 11.25e-12) / 20e-12), abs=2e-3)
+
+
+def test_eye_picks_the_worst_level_in_either_order():
+    bits = np.tile([0, 1, 1, 0], 8).astype(np.uint8)
+    time, signal, lead = nrz(bits, UI, 10e-12, 0.05)
+    instants = (np.arange(lead, lead + len(bits)) + 0.5) * UI
+    for worst in (0, len(bits) - 4):
+        low = signal.copy()
+        at = np.abs(time - instants[worst + 1]) < UI / 2
+        low[at] = 0.02
+        result = measure.eye(time, low, instants, bits, UI)
+        assert result.height == pytest.approx(0.07, abs=1e-4)
+
+
+def test_eye_refuses_too_few_instants():
+    bits = prbs(7, 127)
+    time, signal, lead = nrz(bits, UI, 20e-12, 0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.eye(time, signal, (np.arange(lead, lead + 8) + 0.5) * UI, bits, UI)
+
+
+def test_energy_per_bit_of_a_known_current():
+    time = np.linspace(0, 10e-9, 1001)
+    found = measure.energy_per_bit(time, {"ctle": np.full_like(time, 1e-3), "clock": np.full_like(time, 2e-3)},
+                                   0.7, 2e-9, 8e-9, 16e9)
+    assert found["ctle"] == pytest.approx(43.75e-15)
+    assert found["clock"] == pytest.approx(87.5e-15)
+
+
+def test_energy_refuses_a_garbled_current():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(time, {"ctle": np.full(10, 1e-3)}, 0.7, 2e-9, 8e-9, 16e9)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(time, {"ctle": np.full_like(time, 1e-3)}, 0.7, 8e-9, 2e-9, 16e9)
+
+
+def test_half_rate_eye_labels_every_second_bit():
+    bits = prbs(7, 254)
+    time, signal, lead = nrz(bits, UI, 20e-12, 0.05)
+    odd = (np.arange(lead + 1, lead + 250, 2) + 0.5) * UI
+    result = measure.eye(time, signal, odd, bits, UI, stride=2)
+    assert result.height == pytest.approx(0.1, abs=1e-4)
+    assert result.shift == 1
+    with pytest.raises(measure.MeasureError):
+        measure.eye(time, signal, odd, bits[:100], UI, stride=2)

@@ -1,0 +1,1 @@
+"""Vintre receive lane: models, benches and tools."""

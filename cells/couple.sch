@@ -1,0 +1,36 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p0 lab=inp}
+C {ipin.sym} -300 60 0 0 {name=p1 lab=inn}
+C {opin.sym} -300 120 0 0 {name=p2 lab=outp}
+C {opin.sym} -300 180 0 0 {name=p3 lab=outn}
+C {iopin.sym} -300 240 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 300 0 0 {name=p5 lab=vss}
+C {capa.sym} 0 0 0 0 {name=C1 value="\{1.3p*cspread\}" m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=outp}
+T {1.3 pF: corner 0.61 MHz at tt, 0.84 MHz at ff_cold} 60 -10 0 0 0 0.2 0.2 {}
+C {capa.sym} 0 200 0 0 {name=C2 value="\{1.3p*cspread\}" m=1}
+C {lab_pin.sym} 0 170 0 0 {name=l3 lab=inn}
+C {lab_pin.sym} 0 230 0 0 {name=l4 lab=outn}
+T {1.3 pF: corner 0.61 MHz at tt, 0.84 MHz at ff_cold} 60 190 0 0 0 0.2 0.2 {}
+C {res.sym} 600 0 0 0 {name=R1 value="\{200k*rspread\}" m=1}
+C {lab_pin.sym} 600 -30 0 0 {name=l5 lab=outp}
+C {lab_pin.sym} 600 30 0 0 {name=l6 lab=bias}
+T {200k: sets the high-pass corner with 1.3 pF} 660 -10 0 0 0 0.2 0.2 {}
+C {res.sym} 600 200 0 0 {name=R2 value="\{200k*rspread\}" m=1}
+C {lab_pin.sym} 600 170 0 0 {name=l7 lab=outn}
+C {lab_pin.sym} 600 230 0 0 {name=l8 lab=bias}
+T {200k: sets the high-pass corner with 1.3 pF} 660 190 0 0 0 0.2 0.2 {}
+C {res.sym} 1200 0 0 0 {name=R3 value="\{35k*rspread\}" m=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 1200 30 0 0 {name=l10 lab=bias}
+T {35k over 140k: bias at 0.75 vdd, 5 uA} 1260 -10 0 0 0 0.2 0.2 {}
+C {res.sym} 1200 200 0 0 {name=R4 value="\{105k*rspread\}" m=1}
+C {lab_pin.sym} 1200 170 0 0 {name=l11 lab=bias}
+C {lab_pin.sym} 1200 230 0 0 {name=l12 lab=vss}
+T {105k: lower leg, 26k source keeps settling short} 1260 190 0 0 0 0.2 0.2 {}

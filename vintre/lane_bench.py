@@ -149,6 +149,11 @@ def codes_for(corner, channel, given):
     return codes
 
 
+def library_cells():
+    """The leaf cells that sign-off lists, so that a sub-cell netlisted inside its parent is read once."""
+    return tomllib.loads((ROOT / "signoff" / "vintre.toml").read_text())["library"]["cells"]
+
+
 def setting(name, fallback):
     return os.environ.get(f"SIGNOFF_{name}", fallback)
 
@@ -180,7 +185,7 @@ def main(argv=None):
     netlist = args.netlist or setting("NETLIST", None)
     if netlist is None:
         netlist = folder / "cells.spice"
-        netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "build" / "cells").glob("*.spice"))))
+        netlist.write_text("".join((ROOT / "build" / "cells" / f"{name}.spice").read_text() for name in library_cells()))
     channel_file = ROOT / "build" / "channels" / f"{args.channel}.spice"
     if not channel_file.is_file():
         raise SystemExit(f"{channel_file} is missing: run make channels first")

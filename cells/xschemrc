@@ -1,6 +1,7 @@
-# project symbols first, then xschem's own devices
+# project cells and symbols first, then xschem's own devices
 set XSCHEM_LIBRARY_PATH {}
-append XSCHEM_LIBRARY_PATH [file dirname [info script]]/sym
+append XSCHEM_LIBRARY_PATH [file dirname [file normalize [info script]]]
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/sym
 append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
 set netlist_type spice
 set spiceprefix 1

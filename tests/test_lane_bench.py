@@ -59,6 +59,19 @@ def test_garbled_table_is_refused(tmp_path):
 
 def test_data_source_levels_and_edges():
     times, values = lane_bench.data_source(np.array([0, 1, 1, 0], np.uint8), 0.5, 0.4)
-    assert values[0] == pytest.approx(0.1) and max(values) == pytest.approx(0.9)
-    assert times[1] == pytest.approx(lane_bench.UI - lane_bench.EDGE / 2)
-    assert times[2] - times[1] == pytest.approx(lane_bench.EDGE)
+    assert values[0] == pytest.approx(0.5) and values[1] == pytest.approx(0.1) and max(values) == pytest.approx(0.9)
+    assert times[2] == pytest.approx(lane_bench.UI - lane_bench.EDGE / 2)
+    assert times[3] - times[2] == pytest.approx(lane_bench.EDGE)
+
+
+def test_far_end_delivers_400_mvppd_into_a_matched_load():
+    text, _, _ = lane_bench.deck(0.7, "header", "cells", "channel", "long", {"eq": 15, "pi": 0, "dac_e": 0, "dac_o": 0},
+                                 3e-9, 1.0)
+    levels = {}
+    for side in ("p", "n"):
+        line = next(line for line in text.splitlines() if line.startswith(f"Vdata{side} "))
+        levels[side] = np.array([float(word) for word in line.split("PWL(")[1].rstrip(")").split()])[1::2]
+    open_circuit = levels["p"] - levels["n"]
+    # 50 ohm per side into 100 ohm differential halves the open-circuit swing
+    assert (open_circuit.max() - open_circuit.min()) / 2 == pytest.approx(0.4)
+    assert (levels["p"] + levels["n"]).mean() / 2 == pytest.approx(0.72 * 0.7)

@@ -114,6 +114,7 @@ def test_eye_is_centred_on_the_instants_not_on_the_best_phase():
     result = measure.eye(time, signal, instants, bits, UI)
     assert result.best_height == pytest.approx(0.1, abs=1e-4)
     assert result.height == pytest.approx(0.1 * (1 - (20e-12 - 11.25e-12) / 20e-12), abs=2e-3)
+    assert result.best_phase == pytest.approx(-20e-12, abs=1e-12)
 
 
 def test_eye_picks_the_worst_level_in_either_order():

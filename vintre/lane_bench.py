@@ -2,15 +2,12 @@
 
 import argparse
 import json
-import os
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, spice
 from .prbs import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,7 +18,7 @@ STARTUP = 2e-9
 PATTERN_BITS = 127
 LATENCY_BITS = 30
 EDGE = 20e-12 / 0.6  # 20 ps from 20 to 80%, as a linear ramp
-SWING = 0.4  # volts differential into a matched 100 ohm load
+SWING = 0.4  # volts peak to peak differential into a matched 100 ohm load
 CLOCK_SWING = 0.2  # volts peak to peak on each side
 SUPPLIES = ("term", "ctle", "la", "slicer", "demux", "clock", "bias")
 CODES = ROOT / "benches" / "lane_codes.toml"
@@ -33,9 +30,13 @@ def pwl(times, values):
 
 
 def data_source(bits, common, amplitude):
-    """Open-circuit voltage of one side of the far-end source: twice the swing it delivers into the channel."""
+    """Open-circuit voltage of one side of the far-end source: twice the swing it delivers into the channel.
+
+    The source rests at its common mode at time 0, so the operating point leaves no charge on the coupling
+    capacitors that a DC-balanced pattern would not.
+    """
     bits = [int(bit) for bit in bits]
-    times, values = [0.0], [common + amplitude * (2 * bits[0] - 1)]
+    times, values = [0.0, EDGE / 2], [common, common + amplitude * (2 * bits[0] - 1)]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             start = index * UI - EDGE / 2
@@ -72,8 +73,9 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, wires_
         lines.append(f".param cwire={{cwire*{wires_scale}}}")
     lines += [f"V{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
 
-    times, positive = data_source(bits, common, SWING)
-    _, negative = data_source(1 - bits, common, SWING)
+    # each side's open-circuit swing is half the differential swing at a matched load, peak to peak
+    times, positive = data_source(bits, common, SWING / 2)
+    _, negative = data_source(1 - bits, common, SWING / 2)
     lines += [f"Vdatap farp 0 {pwl(times, positive)}", f"Vdatan farn 0 {pwl(times, negative)}",
               "Rsourcep farp chp 50", "Rsourcen farn chn 50",
               f"Xchannelp chp inp channel_{channel}_mod", f"Xchanneln chn inn channel_{channel}_mod"]
@@ -103,7 +105,7 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, wires_
     vectors = [f"v({name})" for name in probes] + [f"i(v{name})" for name in SUPPLIES]
     lines += [".options method=gear reltol=1e-3", f".tran 0.5p {stop:.6e}", ".control", "set num_threads=1",
               "save " + " ".join(vectors), "run", "linearize", "set wr_singlescale", "set wr_vecnames",
-              "wrdata lane.dat " + " ".join(vectors), "echo lane bench finished", ".endc", ".end"]
+              "wrdata lane.dat " + " ".join(vectors), f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits, probes
 
 
@@ -140,27 +142,17 @@ def analyse(table, probes, bits, vdd):
 
 def codes_for(corner, channel, given):
     table = tomllib.loads(CODES.read_text())
-    key = f"{corner}.{channel}"
     codes = dict(table.get("default", {})) | dict(table.get(corner, {}).get(channel, {}))
     codes |= {name: value for name, value in given.items() if value is not None}
     missing = [name for name in ("eq", "pi", "dac_e", "dac_o") if name not in codes]
     if missing:
-        raise SystemExit(f"no codes {', '.join(missing)} for {key} in {CODES.name}")
+        raise SystemExit(f"no codes {', '.join(missing)} for {corner}.{channel} in {CODES.name}")
     return codes
-
-
-def library_cells():
-    """The leaf cells that sign-off lists, so that a sub-cell netlisted inside its parent is read once."""
-    return tomllib.loads((ROOT / "signoff" / "vintre.toml").read_text())["library"]["cells"]
-
-
-def setting(name, fallback):
-    return os.environ.get(f"SIGNOFF_{name}", fallback)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=setting("CORNER", "tt"))
+    parser.add_argument("--corner", default=spice.setting("CORNER", "tt"))
     parser.add_argument("--channel", default="long", choices=("short", "long"))
     parser.add_argument("--out", type=Path, default=None, help="run folder")
     parser.add_argument("--wires", type=float, default=1.0, help="scale on every estimated wire load")
@@ -170,22 +162,8 @@ def main(argv=None):
         parser.add_argument(f"--{name.replace('_', '-')}", type=int, dest=name)
     args = parser.parse_args(argv)
 
-    sys.path.insert(0, str(ROOT / "tools"))
-    import corners
-    corner = corners.corners()[args.corner]
-    vdd = float(setting("VDD", corner["vdd"]))
-    folder = args.out or Path(setting("DIR", ROOT / "build" / "runs" / "lane" / f"{args.corner}_{args.channel}"))
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-
-    header = setting("HEADER", None)
-    if header is None:
-        header = folder / "header.spice"
-        header.write_text(corners.header(corner))
-    netlist = args.netlist or setting("NETLIST", None)
-    if netlist is None:
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join((ROOT / "build" / "cells" / f"{name}.spice").read_text() for name in library_cells()))
+    folder = args.out or spice.setting("DIR", ROOT / "build" / "runs" / "lane" / f"{args.corner}_{args.channel}")
+    folder, header, netlist, vdd = spice.prepare(folder, args.corner, args.netlist)
     channel_file = ROOT / "build" / "channels" / f"{args.channel}.spice"
     if not channel_file.is_file():
         raise SystemExit(f"{channel_file} is missing: run make channels first")
@@ -195,14 +173,10 @@ def main(argv=None):
     text, bits, probes = deck(vdd, header, netlist, channel_file, args.channel, codes, stop, args.wires)
     if args.lane:
         text = text.replace("\n".join(f".include {ROOT / name}" for name in LANE_FILES), f".include {args.lane.resolve()}")
-    (folder / "lane.sp").write_text(text)
-    (folder / ".spiceinit").write_text(corners.spiceinit())
-    with open(folder / "lane.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    output = (folder / "lane.log").read_text(errors="replace")
-    if done.returncode != 0 or "lane bench finished" not in output:
-        raise SystemExit(f"ngspice did not finish the lane run (exit code {done.returncode}); see {folder / 'lane.log'}")
+    try:
+        spice.run(text, folder, "lane")
+    except spice.SimulationError as error:
+        raise SystemExit(str(error)) from None
 
     _, table = read_table(folder / "lane.dat", probes, len(probes) + len(SUPPLIES))
     result, eyes, energy = analyse(table, probes, bits, vdd)

@@ -80,6 +80,7 @@ class Eye:
     height: float  # inner opening at the sampling instants
     width: float  # seconds of phase around the sampling instant with an open eye
     best_height: float
+    best_phase: float  # seconds from the sampling instants to the middle of the widest part of the eye
     shift: int  # sampling edge k saw sent bit shift + stride k
 
 
@@ -120,7 +121,21 @@ def eye(time, differential, instants, bits, unit_interval, stride=1, step=0.5e-1
         while right < len(phases) - 1 and opening[right + 1] > 0:
             right += 1
         width = phases[right] - phases[left]
-    return Eye(float(opening[centre]), float(width), float(opening.max()), shift)
+    return Eye(float(opening[centre]), float(width), float(opening.max()), _middle(phases, opening), shift)
+
+
+def _middle(phases, opening):
+    """The middle of the run of phases around the best one whose opening is within 10% of the best."""
+    best = int(np.argmax(opening))
+    if opening[best] <= 0:
+        return float(phases[best])
+    near = opening >= 0.9 * opening[best]
+    left, right = best, best
+    while left > 0 and near[left - 1]:
+        left -= 1
+    while right < len(phases) - 1 and near[right + 1]:
+        right += 1
+    return float((phases[left] + phases[right]) / 2)
 
 
 def _opening(values, labels):

@@ -1,0 +1,65 @@
+"""Running the project's own ngspice decks: model headers, cell netlists and a checked batch run."""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FINISHED = "vintre deck finished"
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"unable to open input file|^too (few|many) parameters|could not find include")
+
+sys.path.insert(0, str(ROOT / "tools"))
+import corners  # noqa: E402
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, stopped early or printed an error."""
+
+
+def library_cells():
+    """The leaf cells that sign-off lists, so that a sub-cell netlisted inside its parent is read once."""
+    return tomllib.loads((ROOT / "signoff" / "vintre.toml").read_text())["library"]["cells"]
+
+
+def setting(name, fallback=None):
+    return os.environ.get(f"SIGNOFF_{name}", fallback)
+
+
+def prepare(folder, corner_name, netlist=None):
+    """The model header and the cells' netlist for a run: sign-off's where it gave them, else the project's."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = corners.corners()[corner_name]
+    header = setting("HEADER")
+    if header is None:
+        header = folder / "header.spice"
+        header.write_text(corners.header(corner))
+    netlist = netlist or setting("NETLIST")
+    if netlist is None:
+        netlist = folder / "cells.spice"
+        missing = [name for name in library_cells() if not (ROOT / "build" / "cells" / f"{name}.spice").is_file()]
+        if missing:
+            raise SimulationError(f"no netlist of {', '.join(missing)}: run make netlist first")
+        netlist.write_text("".join((ROOT / "build" / "cells" / f"{name}.spice").read_text() for name in library_cells()))
+    vdd = float(setting("VDD", corner["vdd"]))
+    return folder, Path(header), Path(netlist), vdd
+
+
+def run(text, folder, name):
+    """Run a deck whose .control section echoes FINISHED at its end. Returns the log's text."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    (folder / ".spiceinit").write_text(corners.spiceinit())
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    bad = [line.strip() for line in output.split("\n") if ERRORS.search(line)]
+    if done.returncode != 0 or bad or FINISHED not in output:
+        raise SimulationError(f"ngspice did not finish {name}.sp (exit code {done.returncode}"
+                              + f", {bad[0]}" * bool(bad) + f"); see {folder / (name + '.log')}")
+    return output

@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane term ctle signoff clean
+.PHONY: all venv netlist corners channels test lane sleep headroom eq-search term ctle signoff clean
 
 all: venv netlist corners channels
 
@@ -41,6 +41,18 @@ test: all
 # the transistor lane at one corner and channel: bits, errors, eye and energy
 lane: all
 	$(PYTHON) -m vintre.lane_bench --corner $(CORNER) --channel $(CHANNEL)
+
+# pd raised on the running lane: rx_clk1g must keep toggling and the LA and DAC current must fall
+sleep: all
+	$(PYTHON) -m vintre.lane_bench --corner $(CORNER) --sleep
+
+# every CML tail's VDS at full DAC code in both signs
+headroom: all
+	$(PYTHON) -m vintre.headroom --corner $(CORNER)
+
+# the equaliser code whose pulse response through the channel gives the widest eye
+eq-search: all
+	$(PYTHON) -m vintre.eq_search --corner $(CORNER) --channel $(CHANNEL)
 
 # one plain deck at one corner, e.g. make deck DECK=benches/term.sp CORNER=ss_hot
 deck: netlist corners

@@ -12,9 +12,7 @@ veq1 e1 0 {vdd}
 veq2 e2 0 {vdd}
 veq3 e3 0 {vdd}
 vpd pd 0 0
-ibias1 vdd ib1 25u
-ibias2 vdd ib2 25u
-ibias3 vdd ib3 25u
+xbias ib1 ib2 ib3 iblaeven iblaodd ibdaceven ibdacodd spare8 spare9 vdd 0 bias
 
 xterm inp inn vcm vdd 0 term
 xlow inp inn o1p o1n e0 e1 e2 e3 pd ib1 vdd 0 ctle_low
@@ -22,9 +20,12 @@ xhigh1 o1p o1n o2p o2n e0 e1 e2 e3 pd ib2 vdd 0 ctle_high
 xhigh2 o2p o2n o3p o3n e0 e1 e2 e3 pd ib3 vdd 0 ctle_high
 xcouple o3p o3n cp cn vdd 0 couple
 
-* limiting amplifier input
-cloadp cp 0 10f
-cloadn cn 0 10f
+* both limiting amplifiers, each loaded by its slicer
+.include $ROOT/lane/la_dac.spice
+xlaeven cp cn laep laen 0 0 0 0 0 0 0 pd iblaeven ibdaceven vdd 0 la_dac
+xlaodd cp cn laop laon 0 0 0 0 0 0 0 pd iblaodd ibdacodd vdd 0 la_dac
+xslicereven laep laen 0 sep sen vdd 0 strongarm
+xslicerodd laop laon 0 sop son vdd 0 strongarm
 
 .control
 * the first and last points of the sweep are exactly 1 MHz and 8 GHz

@@ -53,6 +53,64 @@ Decision time read before the clock
   run and gave a negative figure at ff_cold. It now looks for the crossing
   after each clock edge.
 
+Limiting amplifier and offset DAC
+---------------------------------
+
+Decoder nodes left the operating point hanging
+  The thermometer decoder's high-impedance nodes made the operating point
+  fail at ss_cold. The block decks set ``.options rshunt``, and the lean DAC
+  drives every decoder node.
+
+Slow DAC sweep
+  One operating point per code was slow and fell back to the transient
+  operating point, and 100 ps a code left a false DNL of 0.58 LSB. The sweep
+  is a transient staircase at 300 ps a code.
+
+DAC step at the slicer over 4 mV
+  With a second-stage gain of 2.3 the DAC step at the slicer was 4.28 mV. The
+  second-stage pair went from 160 to 104 fins, for a gain near 1.9.
+
+Thermometer DAC too costly to simulate
+  The full thermometer DAC held 989 transistors, so the two DACs were 2000 of
+  the lane's 2909 and the lane ran about five times slower than without them
+  (0.5 ns of the lane took 150 s against 27 s). The DAC was redrawn as a
+  segmented code with far fewer transistors.
+
+Demux
+-----
+
+Floating TSPC node
+  The TSPC flip-flop's third node floats while the clock is low, and the
+  operating point failed at ss_cold. A keeper gated through the existing
+  pull-down and a clock-gated PMOS holds it without fighting a transition.
+
+Glitch on a low output
+  A 137 mV glitch appeared on q while it should stay low, from a race at the
+  clock edge. The second-node pull-down went to 3 fins and, with the keeper,
+  the glitch is 27 mV.
+
+Load edge near the early end of its window
+  The 2 GHz load edge reached the banks 35 ps after dclk180 at tt, close to
+  the early end of the window. A buffer after the divider places it near the
+  middle (24 ps early margin and 22 ps late margin at tt).
+
+Clock path
+----------
+
+CML pre-amplifier too slow
+  The CML pre-amplifier in cml2cmos gave a gain of about 0.5 at 8 GHz within
+  the 0.15 V load-drop rule. It was removed, and the interpolator's output is
+  AC-coupled straight into self-biased inverters.
+
+Runt first clock after sleep
+  The first clk0 pulse after pd fell was 56.8 ps wide, because the enable
+  passed through four gates. The gating latch now takes pd directly, and the
+  first pulse is 61.8 ps.
+
+Duty cycle
+  clk0's duty cycle was 51.7% with a 2/3-fin final inverter. With 3/3 fins
+  it is 49.8%.
+
 Channels
 --------
 
@@ -80,6 +138,17 @@ Flex loss
 
 Lane bench
 ----------
+
+Coupling charged at the operating point
+  The far-end source started at its first bit's level, so the operating point
+  charged the coupling capacitors to a full data level, which then decayed
+  with a 260 ns time constant and left a 70 mV offset at the slicer input.
+  The source now rests at its common mode at time 0.
+
+Far-end swing doubled
+  The per-side open-circuit swing was set to the differential swing, so the
+  far end delivered 800 mVppd into a matched load. Each side now swings half
+  the differential figure, and a test checks 400 mVppd into 100 ohm.
 
 Data source at 102 V
   The PRBS bits are unsigned bytes, and ``2 * bit - 1`` wrapped to 255, so

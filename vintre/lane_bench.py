@@ -61,7 +61,7 @@ def dac_bits(value):
     return code_bits(abs(value), 6) + [1 if value < 0 else 0]
 
 
-def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, wires_scale, extra=""):
+def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, wires_scale, sleep_at=None):
     bits = prbs(7, int(stop / UI) + 2)
     common = 0.72 * corner_vdd
     clock_common = corner_vdd - 0.2
@@ -92,14 +92,17 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, wires_
         for bit, value in enumerate(values):
             lines.append(f"V{name}{bit} {name}{bit} 0 {{{value}*vdd}}")
             pins.append(f"{name}{bit}")
-    lines += [f"Vpd pd 0 {{{codes.get('pd', 0)}*vdd}}", f"Vpdctle3 pd_ctle3 0 0"]
+    if sleep_at is None:
+        lines.append(f"Vpd pd 0 {{{codes.get('pd', 0)}*vdd}}")
+    else:
+        lines.append(f"Vpd pd 0 PWL(0 0 {sleep_at:.6e} 0 {sleep_at + EDGE:.6e} {{vdd}})")
+    lines.append("Vpdctle3 pd_ctle3 0 0")
 
     data_pins = [f"rx_data{bit}" for bit in range(8)]
     lines.append("Xlane inp inn clk_ip clk_in clk_qp clk_qn " + " ".join(pins[:4]) + " " + " ".join(pins[4:10]) + " "
                  + " ".join(pins[10:17]) + " " + " ".join(pins[17:24]) + " pd pd_ctle3 " + " ".join(data_pins)
                  + " rx_clk1g " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0 lane")
     lines += [f"Cload{bit} rx_data{bit} 0 1f" for bit in range(8)] + ["Cloadclk rx_clk1g 0 1f"]
-    lines.append(extra)
     probes = (data_pins + ["xlane.clk2g", "xlane.clk0", "xlane.clk180",
                            "xlane.slicer_even_p", "xlane.slicer_even_n", "xlane.slicer_odd_p", "xlane.slicer_odd_n", "rx_clk1g"])
     vectors = [f"v({name})" for name in probes] + [f"i(v{name})" for name in SUPPLIES]
@@ -140,6 +143,17 @@ def analyse(table, probes, bits, vdd):
     return result, eyes, energy
 
 
+def analyse_sleep(table, probes, vdd, sleep_at):
+    """rx_clk1g must keep toggling after pd rises, and the LA and DAC supply must fall."""
+    time = table[:, 0]
+    column = {name: table[:, index + 1] for index, name in enumerate(probes + [f"i_{name}" for name in SUPPLIES])}
+    asleep = sleep_at + 1e-9
+    edges = measure.crossings(time, column["rx_clk1g"], vdd / 2)
+    awake_current = measure.energy_per_bit(time, {"la": -column["i_la"]}, 1.0, sleep_at - 1e-9, sleep_at, 1.0)["la"]
+    asleep_current = measure.energy_per_bit(time, {"la": -column["i_la"]}, 1.0, asleep, time[-1], 1.0)["la"]
+    return int(np.sum(edges > asleep)), awake_current, asleep_current, (time[-1] - asleep)
+
+
 def codes_for(corner, channel, given):
     table = tomllib.loads(CODES.read_text())
     codes = dict(table.get("default", {})) | dict(table.get(corner, {}).get(channel, {}))
@@ -160,6 +174,8 @@ def main(argv=None):
     parser.add_argument("--lane", type=Path, help="a stand-in for lane/lane.spice and its levels")
     for name in ("eq", "pi", "dac_e", "dac_o", "pd"):
         parser.add_argument(f"--{name.replace('_', '-')}", type=int, dest=name)
+    parser.add_argument("--sleep", action="store_true",
+                        help="raise pd after start-up and check that rx_clk1g runs on while the LA current falls")
     args = parser.parse_args(argv)
 
     folder = args.out or spice.setting("DIR", ROOT / "build" / "runs" / "lane" / f"{args.corner}_{args.channel}")
@@ -170,7 +186,10 @@ def main(argv=None):
 
     codes = codes_for(args.corner, args.channel, {name: getattr(args, name) for name in ("eq", "pi", "dac_e", "dac_o", "pd")})
     stop = STARTUP + (PATTERN_BITS + 2 * LATENCY_BITS + 16) * UI
-    text, bits, probes = deck(vdd, header, netlist, channel_file, args.channel, codes, stop, args.wires)
+    sleep_at = None
+    if args.sleep:
+        sleep_at, stop = STARTUP + 1e-9, STARTUP + 4e-9
+    text, bits, probes = deck(vdd, header, netlist, channel_file, args.channel, codes, stop, args.wires, sleep_at)
     if args.lane:
         text = text.replace("\n".join(f".include {ROOT / name}" for name in LANE_FILES), f".include {args.lane.resolve()}")
     try:
@@ -179,6 +198,16 @@ def main(argv=None):
         raise SystemExit(str(error)) from None
 
     _, table = read_table(folder / "lane.dat", probes, len(probes) + len(SUPPLIES))
+    if args.sleep:
+        edges, awake, asleep, span = analyse_sleep(table, probes, vdd, sleep_at)
+        print(f"lane at {args.corner} with pd raised at {sleep_at * 1e9:g} ns")
+        print(f"clk1g_edges_asleep = {edges}")
+        print(f"la_current_awake_ma = {awake * 1e3:.4g}")
+        print(f"la_current_asleep_ma = {asleep * 1e3:.4g}")
+        # rx_clk1g rises once a ns, so a running clock shows at least one edge a ns asleep
+        if edges < int(span * 1e9) or asleep > 0.05 * awake:
+            raise SystemExit("sleep check failed: rx_clk1g stopped or the LA and DAC current did not fall")
+        return
     result, eyes, energy = analyse(table, probes, bits, vdd)
     worst = min(eyes.values(), key=lambda found: found.height)
     narrowest = min(eyes.values(), key=lambda found: found.width)

@@ -54,11 +54,13 @@ def run(text, folder, name):
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
     (folder / ".spiceinit").write_text(corners.spiceinit())
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    # Notes on stderr would land inside printed lines, so the two streams go to files of their own.
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=err,
                               env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     output = (folder / f"{name}.log").read_text(errors="replace")
-    bad = [line.strip() for line in output.split("\n") if ERRORS.search(line)]
+    errors = (folder / f"{name}.err").read_text(errors="replace")
+    bad = [line.strip() for line in (output + "\n" + errors).split("\n") if ERRORS.search(line)]
     if done.returncode != 0 or bad or FINISHED not in output:
         raise SimulationError(f"ngspice did not finish {name}.sp (exit code {done.returncode}"
                               + f", {bad[0]}" * bool(bad) + f"); see {folder / (name + '.log')}")

@@ -1,14 +1,20 @@
 la_dac offset DAC transfer over all 127 codes
 .include $ROOT/lane/la_dac.spice
 
-* the decoder's idle stack nodes need a DC path, or the operating point fails at ss_cold
-.options rshunt=1e10
 .param step=300p
 
-* supplies and bias
+* supplies, and the constant-gm bias with its spare outputs on diode loads
 vdd vdd 0 {vdd}
-iibl vdd ibl dc 25u
-iibd vdd ibd dc 25u
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias
+vsla ib3 ibl 0
+vsdac ib5 ibd 0
+Nd0 ib0 ib0 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd1 ib1 ib1 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd2 ib2 ib2 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd4 ib4 ib4 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd6 ib6 ib6 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd7 ib7 ib7 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd8 ib8 ib8 0 0 nmos_lvt l=20n nfin=2 nf=1
 vpd pd 0 0
 ecm cm 0 vdd 0 0.75
 
@@ -43,13 +49,25 @@ cd5 d5 0 10f
 xlad cm cm outp outn sign d0 d1 d2 d3 d4 d5 pd ibl ibd vdd 0 la_dac
 xslicer outp outn 0 slicep slicen vdd 0 strongarm
 
+.save all @n.xlad.xdac.ncasp[ids] @n.xlad.xdac.ncasn[ids] @n.xlad.xdac.nsplp[ids] @n.xlad.xdac.nspln[ids]
 .tran {step} {126*step} 0 5p
 
 .control
 run
+let ib_dac_ua = mean(i(vsdac)) * 1e6
+let ib_la_ua = mean(i(vsla)) * 1e6
+echo "ib_dac_ua = $&ib_dac_ua"
+echo "ib_la_ua = $&ib_la_ua"
+let load = @n.xlad.xdac.ncasp[ids] + @n.xlad.xdac.ncasn[ids] + @n.xlad.xdac.nsplp[ids] + @n.xlad.xdac.nspln[ids]
 let mid = v(xlad.midp) - v(xlad.midn)
 let out = v(outp) - v(outn)
-linearize mid out
+linearize mid out load
+
+* total DAC current into both loads, settled at the end of each code
+let dac_load_ua = mean(load) * 1e6
+let dac_load_spread_ua = (vecmax(load) - vecmin(load)) * 1e6
+echo "dac_load_ua = $&dac_load_ua"
+echo "dac_load_spread_ua = $&dac_load_spread_ua"
 
 * steps between neighbouring codes, first stage output then slicer input
 let mid_step = mid[1,126] - mid[0,125]

@@ -36,7 +36,7 @@ def ac_deck(header, netlist, vdd):
              "xslicer outp outn 0 decidep deciden vdd 0 strongarm",
              "Cdecidep decidep 0 1f", "Cdeciden deciden 0 1f"]
     lines += [f"Veq{bit} e{bit} 0 0" for bit in range(4)]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [spice.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames"]
     for code in range(16):
         lines += [f"alter veq{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(4)]
         lines += [f"ac lin {points} {STEP:g} {TOP:g}", f"wrdata code{code}.dat real(v(outp)-v(outn)) imag(v(outp)-v(outn))"]

@@ -106,7 +106,7 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, wires_
     probes = (data_pins + ["xlane.clk2g", "xlane.clk0", "xlane.clk180",
                            "xlane.slicer_even_p", "xlane.slicer_even_n", "xlane.slicer_odd_p", "xlane.slicer_odd_n", "rx_clk1g"])
     vectors = [f"v({name})" for name in probes] + [f"i(v{name})" for name in SUPPLIES]
-    lines += [".options method=gear reltol=1e-3", f".tran 0.5p {stop:.6e}", ".control", "set num_threads=1",
+    lines += [spice.OPTIONS, f".tran 0.5p {stop:.6e}", ".control", "set num_threads=1",
               "save " + " ".join(vectors), "run", "linearize", "set wr_singlescale", "set wr_vecnames",
               "wrdata lane.dat " + " ".join(vectors), f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits, probes

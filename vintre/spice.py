@@ -16,6 +16,12 @@ sys.path.insert(0, str(ROOT / "tools"))
 import corners  # noqa: E402
 
 
+# The flip-flops' dynamic nodes float at the operating point while their clock is high, and the lane's
+# operating point fails at ss_cold without a path to ground. A 10 Gohm shunt on every node is far below
+# the transistors' own leakage.
+OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e10"
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, stopped early or printed an error."""
 

@@ -1,6 +1,6 @@
 """Write cells/offset_dac.sch: 15 thermometer segments of 4 units and 2 binary LSBs, decoded by pass-gate muxes."""
 import sys
-sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent))
+sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent.parent))
 from schgen import Sheet
 
 CELLS = str(__import__("pathlib").Path(__file__).resolve().parents[2] / "cells")

@@ -1,5 +1,5 @@
 import sys
-sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent))
+sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent.parent))
 from schgen import Sheet
 
 P = dict(ref=(4, 2), sw=(4, 2), tail1=(4, 42), pair1=(4, 33), tail2=(4, 64), pair2=(4, 26), r1="285", r2="312")

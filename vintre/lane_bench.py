@@ -23,6 +23,7 @@ CLOCK_SWING = 0.2  # volts peak to peak on each side
 SUPPLIES = ("term", "ctle", "la", "slicer", "demux", "clock", "bias")
 CODES = ROOT / "benches" / "lane_codes.toml"
 LANE_FILES = ("lane/la_dac.spice", "lane/demux.spice", "lane/lane.spice")
+DIVIDERS = ("xdivide4", "xdivide2", "xdivide1")
 
 
 def pwl(times, values):
@@ -106,6 +107,9 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, wires_
     probes = (data_pins + ["xlane.clk2g", "xlane.clk0", "xlane.clk180",
                            "xlane.slicer_even_p", "xlane.slicer_even_n", "xlane.slicer_odd_p", "xlane.slicer_odd_n", "rx_clk1g"])
     vectors = [f"v({name})" for name in probes] + [f"i(v{name})" for name in SUPPLIES]
+    # The dividers have no reset, and with the clock still their loop has no operating point at ff_hot.
+    # Their start state is set here, which also fixes which four bits make a word.
+    lines.append(".ic " + " ".join(f"v(xlane.xdivider.{name}.third)=0" for name in DIVIDERS))
     lines += [spice.OPTIONS, f".tran 0.5p {stop:.6e}", ".control", "set num_threads=1",
               "save " + " ".join(vectors), "run", "linearize", "set wr_singlescale", "set wr_vecnames",
               "wrdata lane.dat " + " ".join(vectors), f"echo {spice.FINISHED}", ".endc", ".end"]

@@ -63,7 +63,7 @@ def deck(header, netlist, vdd, found):
             lines.append(f"V{name} {name} 0 {{vdd-0.2}}")
         else:
             lines.append(f"V{name} {name} 0 {levels.get(name, 0)}")
-    lines += ["Xlane " + pins.replace(" vss", " 0") + " lane", spice.OPTIONS, ".control"]
+    lines += ["Xlane " + pins.replace(" vss", " 0") + " lane", spice.OPTIONS, ".control", spice.OPERATING_POINT]
     for sign in (0, 1):
         lines += [f"alter vdac_e6 dc = {sign * vdd:g}", f"alter vdac_o6 dc = {sign * vdd:g}", "op"]
         for index, (path, drain) in enumerate(paths):

@@ -110,7 +110,7 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, wires_
     # The dividers have no reset, and with the clock still their loop has no operating point at ff_hot.
     # Their start state is set here, which also fixes which four bits make a word.
     lines.append(".ic " + " ".join(f"v(xlane.xdivider.{name}.third)=0" for name in DIVIDERS))
-    lines += [spice.OPTIONS, f".tran 0.5p {stop:.6e}", ".control", "set num_threads=1",
+    lines += [spice.OPTIONS, f".tran 0.5p {stop:.6e}", ".control", "set num_threads=1", spice.OPERATING_POINT,
               "save " + " ".join(vectors), "run", "linearize", "set wr_singlescale", "set wr_vecnames",
               "wrdata lane.dat " + " ".join(vectors), f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits, probes

@@ -21,6 +21,10 @@ import corners  # noqa: E402
 # the transistors' own leakage.
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e10"
 
+# Newton's method finds no operating point for the whole lane at ff_hot, where every part alone has one.
+# A transient of 4 ns in 2 ps steps with the sources held at their starting values finds it at every corner.
+OPERATING_POINT = "optran 0 0 0 2p 4n 0"
+
 
 class SimulationError(RuntimeError):
     """ngspice failed, stopped early or printed an error."""

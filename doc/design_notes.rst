@@ -139,6 +139,18 @@ Flex loss
 Lane bench
 ----------
 
+No operating point for the whole lane
+  At ss_cold the lane's operating point failed on the TSPC flip-flops, whose
+  dynamic nodes float while their clock is high. A 10 Gohm shunt on every
+  node, far below the transistors' own leakage, fixed that. At ff_hot it still
+  failed: the dividers' loop has no operating point with the clock held, and
+  Newton's method wandered between the bias and the slicers. The bench now
+  sets the dividers' start state with ``.ic``, and where Newton's method fails
+  it finds the operating point by a transient of 20 ns in 2 ps steps
+  (``optran``). A first try ran that transient for 4 ns, which ended before the
+  bias had started, so every tail sat at zero current. 20 ns covers the bias's
+  start-up of at most 11 ns.
+
 Coupling charged at the operating point
   The far-end source started at its first bit's level, so the operating point
   charged the coupling capacitors to a full data level, which then decayed

@@ -223,7 +223,7 @@ def main(argv=None):
         **{f"energy_{name}_pj": value * 1e12 for name, value in energy.items()},
         "eq_code": codes["eq"], "pi_code": codes["pi"],
     }
-    (folder / "lane.json").write_text(json.dumps(figures, indent=1))
+    (folder / "lane.json").write_text(json.dumps(figures | {"corner": args.corner, "channel": args.channel}, indent=1))
     print(f"lane at {args.corner}, {args.channel} channel, codes eq {codes['eq']} pi {codes['pi']} "
           f"dac_e {codes['dac_e']} dac_o {codes['dac_o']}, wire loads x{args.wires:g}")
     for name, value in figures.items():

@@ -22,8 +22,9 @@ import corners  # noqa: E402
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e10"
 
 # Newton's method finds no operating point for the whole lane at ff_hot, where every part alone has one.
-# A transient of 4 ns in 2 ps steps with the sources held at their starting values finds it at every corner.
-OPERATING_POINT = "optran 0 0 0 2p 4n 0"
+# Its fallback is a transient with the sources held at their starting values, here in 2 ps steps for 20 ns
+# so that the bias's start-up (11 ns at most) has ended.
+OPERATING_POINT = "optran 1 1 1 2p 20n 0"
 
 
 class SimulationError(RuntimeError):

@@ -94,7 +94,11 @@ def main(argv=None):
     print(f"tail VDS at {args.corner}, DAC codes +63 and -63:")
     for path, both in sorted(values.items(), key=lambda item: min(item[1])):
         print(f"  {path:48s} {both[0]:.3f} V  {both[1]:.3f} V")
-    print(f"tail_vds_min = {min(min(both) for both in values.values()):.4f}")
+    lowest = min(min(both) for both in values.values())
+    print(f"tail_vds_min = {lowest:.4f}")
+    # A tail with no VDS at all carries no current: the bias never started, so the run measured nothing.
+    if lowest < 0.01:
+        raise SystemExit("a tail sits at 0 V, so the bias did not start in the operating point")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ def eye_plot(folder, path):
     column = dict(zip(names, table.T))
     figures = json.loads((folder / "lane.json").read_text())
     time, unit = column["time"], lane_bench.UI
-    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     for phase, clock, colour in (("even", "v(xlane.clk0)", "tab:blue"), ("odd", "v(xlane.clk180)", "tab:orange")):
         level = (column[clock].max() + column[clock].min()) / 2
         edges = measure.crossings(time, column[clock], level)

@@ -13,7 +13,33 @@ What sets it apart is a cascaded CTLE whose stages split the cable loss by frequ
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet): xschem cells netlisted with a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. The lane runs are `make lane CORNER=...` (the lane bench, `vintre/lane_bench.py`), with the codes in `benches/lane_codes.toml`, and carry 176 bits of PRBS7 after 2 ns of start-up. A transistor run this short proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise. The other figures are from `make ctle`, `make term`, `make sleep` and `make headroom`.
+
+| Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, long channel, transistors | 0 | 0 of 176 | 0 of 176 | 0 of 176 | 0 of 176 | 0 of 176 |
+| Eye height at the slicer input (mV) | at least 60 at ss | 89.3 | 91.7 | **51.1** | 81.3 | 115.5 |
+| Eye width at the slicer input (UI), stretch | at least 0.5 at ss | 0.91 | 0.86 | 0.90 | 0.94 | 0.91 |
+| Energy per bit, every block (pJ) | at most 1.8 at tt | 0.364 | 0.334 | 0.348 | 0.407 | 0.397 |
+| Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | 23.0 | 21.6 | 19.9 | 20.7 | 23.8 |
+| Differential return loss to 8 GHz (dB) | at least 10 | 14.2 | 12.2 | 13.2 | 15.1 | 14.2 |
+
+The eye height at ss_cold misses its row and stays open in `signoff/pending`. The offset, the statistical model (short channel, training, wake and timing margin), the logic and its flow are not built yet, and their rows are open too.
+
+Energy at tt splits as 0.158 pJ/b for the CTLE, 0.148 for the two LAs with their DACs, 0.042 for the interpolator and clock buffers, 0.011 for the bias, 0.003 for the demux and dividers, 0.001 for the slicers and 0.001 for the termination divider.
+
+| Review check on transistors | Corner | Result |
+|---|---|---|
+| Sleep: `make sleep` raises pd on the running lane | tt | rx_clk1g kept toggling, LA and DAC supply fell from 3.37 mA to 0.57 uA |
+| Headroom: `make headroom`, DAC at +63 and -63 | ss_hot | lowest tail VDS 0.159 V (first CTLE stage) |
+| Headroom: `make headroom`, DAC at +63 and -63 | ss_cold | lowest tail VDS 0.130 V |
+| Bit order: every lane run compares bit by bit, with even and odd errors apart | all | 0 errors on either phase |
+
+![Slicer input at tt](doc/img/eye_tt_long.png)
+
+The eye plot is generated from the tt lane run above by `build/venv/bin/python -m vintre.plots build/runs/lane/tt_long doc/img/eye_tt_long.png`, and the channel plot by `build/venv/bin/python tools/make_channels.py build/channels --plot doc/img/channel_loss.png`.
+
+![Channel loss](doc/img/channel_loss.png)
 
 ## Getting started
 

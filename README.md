@@ -43,7 +43,7 @@ The eye plot is generated from the tt lane run above by `build/venv/bin/python -
 
 ## Getting started
 
-The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Python 3.11, GNU make and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`, and `SIGNOFF FAIL` fails CI. The Python packages (NumPy, SciPy, scikit-rf, matplotlib, pytest, cocotb) are installed into `build/venv` by `make`.
+The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Python 3.11, GNU make and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`, and `SIGNOFF FAIL` fails CI. The Python packages (NumPy, SciPy, scikit-rf, matplotlib and pytest) are installed into `build/venv` by `make`.
 
 Run the transistor lane at typical over the long channel (this builds everything first):
 

@@ -54,7 +54,7 @@ def test_garbled_table_is_refused(tmp_path):
     table = tmp_path / "lane.dat"
     table.write_text("time v(a)\n0 1\n1e-12 2 3\n")
     with pytest.raises(measure.MeasureError):
-        lane_bench.read_table(table, ["a"], 1)
+        lane_bench.read_table(table, 1)
 
 
 def test_data_source_levels_and_edges():
@@ -66,7 +66,7 @@ def test_data_source_levels_and_edges():
 
 def test_far_end_delivers_400_mvppd_into_a_matched_load():
     text, _, _ = lane_bench.deck(0.7, "header", "cells", "channel", "long", {"eq": 15, "pi": 0, "dac_e": 0, "dac_o": 0},
-                                 3e-9, 1.0)
+                                 3e-9)
     levels = {}
     for side in ("p", "n"):
         line = next(line for line in text.splitlines() if line.startswith(f"Vdata{side} "))

@@ -107,14 +107,15 @@ def test_eye_height_and_width_of_a_known_signal():
     assert result.shift == 0
 
 
-def test_eye_is_centred_on_the_instants_not_on_the_best_phase():
+@pytest.mark.parametrize("late", [20e-12, -20e-12])
+def test_eye_is_centred_on_the_instants_not_on_the_best_phase(late):
     bits = prbs(7, 127)
     time, signal, lead = nrz(bits, UI, 40e-12, 0.05)
-    instants = (np.arange(lead, lead + 127) + 0.5) * UI + 20e-12
+    instants = (np.arange(lead, lead + 127) + 0.5) * UI + late
     result = measure.eye(time, signal, instants, bits, UI)
     assert result.best_height == pytest.approx(0.1, abs=1e-4)
     assert result.height == pytest.approx(0.1 * (1 - (20e-12 - 11.25e-12) / 20e-12), abs=2e-3)
-    assert result.best_phase == pytest.approx(-20e-12, abs=1e-12)
+    assert result.best_phase == pytest.approx(-late, abs=1e-12)
 
 
 def test_eye_picks_the_worst_level_in_either_order():

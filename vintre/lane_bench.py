@@ -62,7 +62,7 @@ def dac_bits(value):
     return code_bits(abs(value), 6) + [1 if value < 0 else 0]
 
 
-def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, wires_scale, sleep_at=None):
+def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_at=None):
     bits = prbs(7, int(stop / UI) + 2)
     common = 0.72 * corner_vdd
     clock_common = corner_vdd - 0.2
@@ -70,8 +70,6 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, wires_
              f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / name}" for name in LANE_FILES]
     lines += [f".include {channel_file}"]
-    if wires_scale != 1:
-        lines.append(f".param cwire={{cwire*{wires_scale}}}")
     lines += [f"V{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
 
     # each side's open-circuit swing is half the differential swing at a matched load, peak to peak
@@ -116,7 +114,7 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, wires_
     return "\n".join(lines) + "\n", bits, probes
 
 
-def read_table(path, names, count):
+def read_table(path, count):
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -128,10 +126,14 @@ def read_table(path, names, count):
     return header, table
 
 
+def columns(table, probes):
+    """The time and each probe's vector, then each supply's current as i_NAME."""
+    return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(probes + [f"i_{name}" for name in SUPPLIES])}
+
+
 def analyse(table, probes, bits, vdd):
     """Compare rx_data with the sent PRBS7, and take each phase's eye and every block's energy."""
-    time = table[:, 0]
-    column = {name: table[:, index + 1] for index, name in enumerate(probes + [f"i_{name}" for name in SUPPLIES])}
+    time, column = columns(table, probes)
     data = np.array([column[f"rx_data{bit}"] for bit in range(8)])
     received, _ = measure.capture_words(time, data, column["xlane.clk2g"], vdd / 2, STARTUP + LATENCY_BITS * UI)
     result = measure.compare(received, bits[:PATTERN_BITS], PATTERN_BITS)
@@ -149,8 +151,7 @@ def analyse(table, probes, bits, vdd):
 
 def analyse_sleep(table, probes, vdd, sleep_at):
     """rx_clk1g must keep toggling after pd rises, and the LA and DAC supply must fall."""
-    time = table[:, 0]
-    column = {name: table[:, index + 1] for index, name in enumerate(probes + [f"i_{name}" for name in SUPPLIES])}
+    time, column = columns(table, probes)
     asleep = sleep_at + 1e-9
     edges = measure.crossings(time, column["rx_clk1g"], vdd / 2)
     awake_current = measure.energy_per_bit(time, {"la": -column["i_la"]}, 1.0, sleep_at - 1e-9, sleep_at, 1.0)["la"]
@@ -173,7 +174,6 @@ def main(argv=None):
     parser.add_argument("--corner", default=spice.setting("CORNER", "tt"))
     parser.add_argument("--channel", default="long", choices=("short", "long"))
     parser.add_argument("--out", type=Path, default=None, help="run folder")
-    parser.add_argument("--wires", type=float, default=1.0, help="scale on every estimated wire load")
     parser.add_argument("--netlist", type=Path, help="the lane's cells (default: $SIGNOFF_NETLIST, else build/cells)")
     parser.add_argument("--lane", type=Path, help="a stand-in for lane/lane.spice and its levels")
     for name in ("eq", "pi", "dac_e", "dac_o", "pd"):
@@ -193,7 +193,7 @@ def main(argv=None):
     sleep_at = None
     if args.sleep:
         sleep_at, stop = STARTUP + 1e-9, STARTUP + 4e-9
-    text, bits, probes = deck(vdd, header, netlist, channel_file, args.channel, codes, stop, args.wires, sleep_at)
+    text, bits, probes = deck(vdd, header, netlist, channel_file, args.channel, codes, stop, sleep_at)
     if args.lane:
         text = text.replace("\n".join(f".include {ROOT / name}" for name in LANE_FILES), f".include {args.lane.resolve()}")
     try:
@@ -201,7 +201,7 @@ def main(argv=None):
     except spice.SimulationError as error:
         raise SystemExit(str(error)) from None
 
-    _, table = read_table(folder / "lane.dat", probes, len(probes) + len(SUPPLIES))
+    _, table = read_table(folder / "lane.dat", len(probes) + len(SUPPLIES))
     if args.sleep:
         edges, awake, asleep, span = analyse_sleep(table, probes, vdd, sleep_at)
         print(f"lane at {args.corner} with pd raised at {sleep_at * 1e9:g} ns")
@@ -225,7 +225,7 @@ def main(argv=None):
     }
     (folder / "lane.json").write_text(json.dumps(figures | {"corner": args.corner, "channel": args.channel}, indent=1))
     print(f"lane at {args.corner}, {args.channel} channel, codes eq {codes['eq']} pi {codes['pi']} "
-          f"dac_e {codes['dac_e']} dac_o {codes['dac_o']}, wire loads x{args.wires:g}")
+          f"dac_e {codes['dac_e']} dac_o {codes['dac_o']}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

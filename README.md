@@ -13,7 +13,7 @@ What sets it apart is a cascaded CTLE whose stages split the cable loss by frequ
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet): xschem cells netlisted with a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. The lane runs are `make lane CORNER=...` (the lane bench, `vintre/lane_bench.py`), with the codes in `benches/lane_codes.toml`, and carry 176 bits of PRBS7 after 2 ns of start-up. A transistor run this short proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise. The other figures are from `make ctle`, `make term`, `make sleep` and `make headroom`.
+Every figure below comes from the schematic (no block is drawn yet): xschem cells netlisted with a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. The lane runs are `make lane CORNER=...` (the lane bench, `vintre/lane_bench.py`), with the codes in `benches/lane_codes.toml`, and carry 176 bits of PRBS7 after 2 ns of start-up. The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own long channel (50 cm of flex and 3 m of twinax, 18.15 dB at 8 GHz, and the short one 5.85 dB, from `make channels`). No compliance with any standard is claimed for these channels. A transistor run this short proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise. The other figures are from `make ctle`, `make term`, `make sleep` and `make headroom`.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|

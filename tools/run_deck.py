@@ -11,9 +11,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corners  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from vintre.spice import ERRORS  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
-ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
-                    r"unable to open input file|^too (few|many) parameters|could not find")
 
 
 def cell_netlists(text):

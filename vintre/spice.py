@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FINISHED = "vintre deck finished"
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
-                    r"unable to open input file|^too (few|many) parameters|could not find include")
+                    r"unable to open input file|^too (few|many) parameters|could not find")
 
 sys.path.insert(0, str(ROOT / "tools"))
 import corners  # noqa: E402

@@ -9,9 +9,27 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vintre.limits.toml"
 
+# Crossed corners, run outside sign-off: slow and cold, fast and hot at low supply, and the passives
+# spread against the transistors. The resistors and capacitors spread independently of the devices,
+# so a slow device with low R and C, or a fast one with high R and C, is a real die.
+CROSSED = [
+    {"name": "x_ss_cold_rc_low", "process": "ss", "vdd": 0.665, "temp": -20,
+     "params": {"rspread": 0.85, "cspread": 0.85, "cwire": 0.15e-15}},
+    {"name": "x_ss_hot_rc_low", "process": "ss", "vdd": 0.665, "temp": 100,
+     "params": {"rspread": 0.85, "cspread": 0.85, "cwire": 0.15e-15}},
+    {"name": "x_ff_hot_low_vdd", "process": "ff", "vdd": 0.665, "temp": 100,
+     "params": {"rspread": 1.15, "cspread": 0.85, "cwire": 0.15e-15}},
+    {"name": "x_ff_cold_rc_high", "process": "ff", "vdd": 0.735, "temp": -20,
+     "params": {"rspread": 1.15, "cspread": 1.15, "cwire": 0.15e-15}},
+]
 
-def corners():
-    return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+
+def corners(crossed=True):
+    """The locked corners, then the crossed ones unless crossed is False."""
+    table = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    if crossed:
+        table |= {entry["name"]: entry for entry in CROSSED}
+    return table
 
 
 def header(corner):
@@ -31,7 +49,7 @@ def spiceinit():
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, corner in corners().items():
+    for name, corner in corners(crossed=False).items():
         (folder / f"{name}.spice").write_text(f"* corner {name}, written by tools/corners.py\n" + header(corner))
     (folder / ".spiceinit").write_text(spiceinit())
 

@@ -46,7 +46,7 @@ lane: all
 sleep: all
 	$(PYTHON) -m vintre.lane_bench --corner $(CORNER) --sleep
 
-# every CML tail's VDS at full DAC code in both signs
+# every CML tail's VDS, load drop, next tail and DAC source at full DAC code in both signs
 headroom: all
 	$(PYTHON) -m vintre.headroom --corner $(CORNER)
 

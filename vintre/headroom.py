@@ -273,19 +273,33 @@ def drop(load, volts, supplies):
     return tuple(volts[supply][sign] - volts[node][sign] for sign in (0, 1))
 
 
+def lowest(devices, volts):
+    """The device with the lowest VDS in either sign, and the printed pair of its figures."""
+    device = min(devices, key=lambda device: min(vds(device, volts)))
+    return device, f"{vds(device, volts)[0]:.3f}  {vds(device, volts)[1]:.3f}"
+
+
 def report(found, volts, supplies, corner):
-    """Printed lines and the devices below LIMIT."""
+    """Printed lines and the tails below LIMIT."""
     lines = [f"headroom at {corner}, DAC codes +63 and -63 (V)"]
     for index, (members, stage_loads) in enumerate(found.stages):
-        lines.append(f"stage {index}: " + " ".join(tail.path for tail in members))
-        lines += [f"  tail VDS   {tail.path:44s} {vds(tail, volts)[0]:.3f}  {vds(tail, volts)[1]:.3f}" for tail in members]
-        lines += [f"  load drop  {load.path:44s} {drop(load, volts, supplies)[0]:.3f}  {drop(load, volts, supplies)[1]:.3f}"
+        lines.append(f"stage {index}: {len(members)} tails, {len(stage_loads)} loads")
+        if len(members) <= 4:
+            lines += [f"  tail VDS    {tail.path:44s} {vds(tail, volts)[0]:.3f}  {vds(tail, volts)[1]:.3f}" for tail in members]
+        else:
+            tail, pair = lowest(members, volts)
+            lines.append(f"  tail VDS    {tail.path:44s} {pair}  (lowest of {len(members)})")
+        lines += [f"  load drop   {load.path:44s} {drop(load, volts, supplies)[0]:.3f}  {drop(load, volts, supplies)[1]:.3f}"
                   for load in stage_loads]
         for other in found.next_stages[index]:
-            lines += [f"  next tail  {tail.path:44s} {vds(tail, volts)[0]:.3f}  {vds(tail, volts)[1]:.3f}"
-                      for tail in found.stages[other][0]]
-    lines += [f"DAC source VDS {device.path:40s} {vds(device, volts)[0]:.3f}  {vds(device, volts)[1]:.3f}"
-              for device in found.dac_sources]
+            tail, pair = lowest(found.stages[other][0], volts)
+            lines.append(f"  next tail   {tail.path:44s} {pair}  (stage {other})")
+    groups = {}
+    for device in found.dac_sources:
+        groups.setdefault(device.path.rsplit(".", 1)[0], []).append(device)
+    for parent, devices in groups.items():
+        device, pair = lowest(devices, volts)
+        lines.append(f"DAC sources {parent}: {len(devices)}, lowest VDS {device.path} {pair}")
     tail_low = min(min(vds(tail, volts)) for tail in found.tails)
     lines.append(f"tail_vds_min = {tail_low:.4f}")
     staged = [load for _, stage_loads in found.stages for load in stage_loads]

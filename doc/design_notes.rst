@@ -94,6 +94,16 @@ Load edge near the early end of its window
   the early end of the window. A buffer after the divider places it near the
   middle (24 ps early margin and 22 ps late margin at tt).
 
+No wire load on the demux and divider nets
+  The local nets of the hand SPICE for the banks and the divider chain (the
+  shift register, the load buffer and every divider output) carried no wire
+  load, so the load window was measured on lighter nets than the cells see.
+  Each of them now carries cwire to vss. The load window still holds at both
+  extremes (``make deck DECK=benches/blocks/demux_window.sp``): at ss_cold
+  the window runs from 14 to 58 ps with the load edge at 44.7 ps, so 30.7 ps
+  early and 13.3 ps late margin, and at ff_cold from 6 to 58 ps with the edge
+  at 32.1 ps, so 26.1 ps and 25.9 ps.
+
 Clock path
 ----------
 
@@ -166,3 +176,45 @@ Data source at 102 V
   The PRBS bits are unsigned bytes, and ``2 * bit - 1`` wrapped to 255, so
   the far-end source swung to 102 V. The bits are now converted to integers
   before the levels are computed.
+
+Measurement and CI
+------------------
+
+Runs that stopped early passed
+  ngspice can stop a control script and still exit with 0, and the deck
+  runner only looked for error lines. The runner now adds an echo of
+  ``vintre deck finished`` and a ``quit`` as the last lines of the deck's
+  ``.control`` section, and fails a run whose log lacks that line, holds a
+  failed measure or prints a figure that is nan or inf. Every deck under
+  ``benches/`` has exactly one ``.control`` section with its analysis inside,
+  which a test checks.
+
+Every deck simulated twice
+  In batch mode ngspice runs a deck's dot analyses again once its
+  ``.control`` section ends, so each deck with a ``.tran`` line and a ``run``
+  in its script simulated twice (two "Doing analysis" lines in the log). The
+  ``quit`` at the end of the script stops the second run.
+
+Clock-to-Q measured on a failed capture
+  The flip-flop decks measured a q crossing after every edge where the data
+  changed. After a failed capture there is none, and the failed measure
+  kept the previous edge's crossing. The crossing is now measured only when
+  q changed between the edge and the sampling instant, and every measure in
+  a loop starts from a reset value.
+
+Headroom missed some tails
+  The headroom run took a tail to be a device whose gate sat on a diode of
+  its own cell, so it missed the interpolator's input-buffer tails, whose
+  gate is a switched bias line, and it would have missed a degenerated
+  mirror. It now finds tails, loads and DAC sources by structure in the
+  flattened lane (the rules are listed at the head of the module), which gives 30 tails in 10
+  stages and 126 DAC unit sources. With the DACs at +63 and -63
+  (``make headroom``), the lowest tail VDS is 0.159 V at ss_hot and 0.130 V
+  at ss_cold, both in the first CTLE stage. The heavy side of the first LA
+  stage drops 0.202 V at ss_hot, and the next tail keeps 0.206 V.
+
+Review logs lost on a failed sign-off
+  CI ran with ``set -e``, so a failing sign-off ended it before the review
+  checks' logs were printed, and the background checks' ngspice runs could
+  outlive it. The sign-off's status is now read from its last line, and every
+  background check runs in a session of its own that an exit trap ends.

@@ -18,6 +18,14 @@ xload0 s3 load q0 vdd vss dff
 xload1 s2 load q1 vdd vss dff
 xload2 s1 load q2 vdd vss dff
 xload3 s0 load q3 vdd vss dff
+
+* wire loads
+Cw_s0 s0 vss {cwire}
+Cw_s1 s1 vss {cwire}
+Cw_s2 s2 vss {cwire}
+Cw_s3 s3 vss {cwire}
+Cw_load load vss {cwire}
+Cw_load_b load_b vss {cwire}
 .ends
 
 * Dividers from dclk180. The load edge trails dclk180 by two divider delays and two buffers, which
@@ -31,4 +39,14 @@ xbuffer2 clk2g_raw clk2g clk2g_b vdd vss dmx_buf
 * rx_clk1g moves on the falling edge of clk2g, halfway through each word
 xdivide1 clk2g_b clk1g clk1g_b vdd vss div2
 xbuffer1 clk1g rx_clk1g rx_clk1g_b vdd vss dmx_buf
+
+* wire loads
+Cw_clk4g clk4g vss {cwire}
+Cw_clk4g_b clk4g_b vss {cwire}
+Cw_clk2g_raw clk2g_raw vss {cwire}
+Cw_clk2g_raw_b clk2g_raw_b vss {cwire}
+Cw_clk2g_b clk2g_b vss {cwire}
+Cw_clk1g clk1g vss {cwire}
+Cw_clk1g_b clk1g_b vss {cwire}
+Cw_rx_clk1g_b rx_clk1g_b vss {cwire}
 .ends

@@ -203,15 +203,15 @@ Clock-to-Q measured on a failed capture
   a loop starts from a reset value.
 
 Headroom missed some tails
-  The headroom run took a tail to be a device whose gate sat on a diode of
-  its own cell, so it missed the interpolator's input-buffer tails, whose
-  gate is a switched bias line, and it would have missed a degenerated
-  mirror. It now finds tails, loads and DAC sources by structure in the
-  flattened lane (the rules are listed at the head of the module), which gives 30 tails in 10
+  The headroom run took a tail to be a device whose gate sat on a diode of its
+  own cell, so it missed the interpolator's input-buffer tails, whose gate is
+  a switched bias line, and it would have missed a degenerated mirror. It now
+  finds tails, loads and DAC sources by structure in the flattened lane (the
+  rules are listed at the head of the module), which gives 30 tails in 10
   stages and 126 DAC unit sources. With the DACs at +63 and -63
   (``make headroom``), the lowest tail VDS is 0.159 V at ss_hot and 0.130 V
-  at ss_cold, both in the first CTLE stage. The heavy side of the first LA
-  stage drops 0.202 V at ss_hot, and the next tail keeps 0.206 V.
+  at ss_cold, both in the first CTLE stage. The heavy side of the first LA stage
+  drops 0.202 V at ss_hot, and the next tail keeps 0.206 V.
 
 Review logs lost on a failed sign-off
   CI ran with ``set -e``, so a failing sign-off ended it before the review

@@ -39,6 +39,7 @@ let k = 2
 while k lt 64
   let edge = 100p + k * 125p
   let t = edge + 90p
+  let level = 0
   meas tran level find v(q) at=$&t
   if (level gt half) ne (expect[k - 1] gt 0.5)
     let errors = errors + 1
@@ -48,7 +49,9 @@ while k lt 64
     meas tran peak max v(q) from=$&edge to=$&t
     let glitch = max(glitch, peak * 1e3)
   end
-  if expect[k - 1] ne expect[k - 2]
+  let before = 0
+  meas tran before find v(q) at=$&edge
+  if (expect[k - 1] ne expect[k - 2]) and ((before gt half) ne (level gt half))
     let crossing = 0
     meas tran crossing when v(q)=$&half td=$&edge
     let delay = (crossing - edge) * 1e12

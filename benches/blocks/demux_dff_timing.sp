@@ -224,10 +224,16 @@ while sweep lt 4
     end
     let edge = edges[index] * 1e-12
     let t = edge + 90p
+    let level = 0
     meas tran level find v(q) at=$&t
-    let crossing = 0
-    meas tran crossing when v(q)=$&half td=$&edge
-    let delay = (crossing - edge) * 1e12
+    let before = 0
+    meas tran before find v(q) at=$&edge
+    let delay = -1
+    if (before gt half) ne (level gt half)
+      let crossing = 0
+      meas tran crossing when v(q)=$&half td=$&edge
+      let delay = (crossing - edge) * 1e12
+    end
     if step eq 0
       let reference = delay
     end

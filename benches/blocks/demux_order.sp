@@ -92,21 +92,30 @@ let received = vector(160)
 let start = 2n
 let word = 0
 while word lt 20
+    let t = 0
     meas tran t when v(rx_clk1g)=$&half cross=1 td=$&start
+    let level = 0
     meas tran level find v(rx_data0) at=$&t
     let received[8 * word + 0] = level gt half
+    let level = 0
     meas tran level find v(rx_data1) at=$&t
     let received[8 * word + 1] = level gt half
+    let level = 0
     meas tran level find v(rx_data2) at=$&t
     let received[8 * word + 2] = level gt half
+    let level = 0
     meas tran level find v(rx_data3) at=$&t
     let received[8 * word + 3] = level gt half
+    let level = 0
     meas tran level find v(rx_data4) at=$&t
     let received[8 * word + 4] = level gt half
+    let level = 0
     meas tran level find v(rx_data5) at=$&t
     let received[8 * word + 5] = level gt half
+    let level = 0
     meas tran level find v(rx_data6) at=$&t
     let received[8 * word + 6] = level gt half
+    let level = 0
     meas tran level find v(rx_data7) at=$&t
     let received[8 * word + 7] = level gt half
     let start = t + 10p

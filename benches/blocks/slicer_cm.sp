@@ -2,14 +2,16 @@
 
 .param rla=400
 
-* slicer with its latch and a dff input on q and qb (0.5 fF each until the demux exists)
-.subckt harness inp inn clk q qb vsa vsr vss
+* slicer with its latch, loaded as in the lane by the demux's first flip-flop on q and a wire on qb
+.subckt harness inp inn clk dclk q qb vsa vsr vnext vss
 xsa inp inn clk outp outn vsa vss strongarm
 xsr outn outp q qb vsr vss sr_latch
 cwp outp vss {cwire}
 cwn outn vss {cwire}
-cq q vss 0.5f
-cqb qb vss 0.5f
+cq q vss {cwire}
+xnext q dclk shifted vnext vss dff
+cshifted shifted vss {cwire}
+cqb qb vss {cwire}
 .ends
 
 * clock buffer stand-in: two inverters give about 15 ps edges
@@ -37,53 +39,56 @@ xdrv clkraw clkd vdd 0 clkdrive
 * one driver for every four slicers keeps the clock edge near 15 ps
 xdrv2 clkraw clke vdd 0 clkdrive
 
+* the flip-flops' clock from a driver of its own, as dclk0 in the lane
+xdrv3 clkraw dclk vdd 0 clkdrive
+
 * common mode vdd-0.50
 vp0 p0 0 pulse('vdd-0.5+0.001' 'vdd-0.5-0.001' 120p 10p 10p 115p 250p)
 vn0 n0 0 pulse('vdd-0.5-0.001' 'vdd-0.5+0.001' 120p 10p 10p 115p 250p)
 xla0 p0 n0 inp0 inn0 0 ladrive
-xslice0 inp0 inn0 clkd q0 qb0 vdd vdd 0 harness
+xslice0 inp0 inn0 clkd dclk q0 qb0 vdd vdd vdd 0 harness
 
 * common mode vdd-0.45
 vp1 p1 0 pulse('vdd-0.45+0.001' 'vdd-0.45-0.001' 120p 10p 10p 115p 250p)
 vn1 n1 0 pulse('vdd-0.45-0.001' 'vdd-0.45+0.001' 120p 10p 10p 115p 250p)
 xla1 p1 n1 inp1 inn1 0 ladrive
-xslice1 inp1 inn1 clkd q1 qb1 vdd vdd 0 harness
+xslice1 inp1 inn1 clkd dclk q1 qb1 vdd vdd vdd 0 harness
 
 * common mode vdd-0.40
 vp2 p2 0 pulse('vdd-0.4+0.001' 'vdd-0.4-0.001' 120p 10p 10p 115p 250p)
 vn2 n2 0 pulse('vdd-0.4-0.001' 'vdd-0.4+0.001' 120p 10p 10p 115p 250p)
 xla2 p2 n2 inp2 inn2 0 ladrive
-xslice2 inp2 inn2 clkd q2 qb2 vdd vdd 0 harness
+xslice2 inp2 inn2 clkd dclk q2 qb2 vdd vdd vdd 0 harness
 
 * common mode vdd-0.35
 vp3 p3 0 pulse('vdd-0.35+0.001' 'vdd-0.35-0.001' 120p 10p 10p 115p 250p)
 vn3 n3 0 pulse('vdd-0.35-0.001' 'vdd-0.35+0.001' 120p 10p 10p 115p 250p)
 xla3 p3 n3 inp3 inn3 0 ladrive
-xslice3 inp3 inn3 clkd q3 qb3 vdd vdd 0 harness
+xslice3 inp3 inn3 clkd dclk q3 qb3 vdd vdd vdd 0 harness
 
 * common mode vdd-0.30
 vp4 p4 0 pulse('vdd-0.3+0.001' 'vdd-0.3-0.001' 120p 10p 10p 115p 250p)
 vn4 n4 0 pulse('vdd-0.3-0.001' 'vdd-0.3+0.001' 120p 10p 10p 115p 250p)
 xla4 p4 n4 inp4 inn4 0 ladrive
-xslice4 inp4 inn4 clke q4 qb4 vdd vdd 0 harness
+xslice4 inp4 inn4 clke dclk q4 qb4 vdd vdd vdd 0 harness
 
 * common mode vdd-0.20
 vp5 p5 0 pulse('vdd-0.2+0.001' 'vdd-0.2-0.001' 120p 10p 10p 115p 250p)
 vn5 n5 0 pulse('vdd-0.2-0.001' 'vdd-0.2+0.001' 120p 10p 10p 115p 250p)
 xla5 p5 n5 inp5 inn5 0 ladrive
-xslice5 inp5 inn5 clke q5 qb5 vdd vdd 0 harness
+xslice5 inp5 inn5 clke dclk q5 qb5 vdd vdd vdd 0 harness
 
 * common mode vdd-0.08
 vp6 p6 0 pulse('vdd-0.08+0.001' 'vdd-0.08-0.001' 120p 10p 10p 115p 250p)
 vn6 n6 0 pulse('vdd-0.08-0.001' 'vdd-0.08+0.001' 120p 10p 10p 115p 250p)
 xla6 p6 n6 inp6 inn6 0 ladrive
-xslice6 inp6 inn6 clke q6 qb6 vdd vdd 0 harness
+xslice6 inp6 inn6 clke dclk q6 qb6 vdd vdd vdd 0 harness
 
 * common mode vdd-0.00
 vp7 p7 0 pulse('vdd-0.0+0.001' 'vdd-0.0-0.001' 120p 10p 10p 115p 250p)
 vn7 n7 0 pulse('vdd-0.0-0.001' 'vdd-0.0+0.001' 120p 10p 10p 115p 250p)
 xla7 p7 n7 inp7 inn7 0 ladrive
-xslice7 inp7 inn7 clke q7 qb7 vdd vdd 0 harness
+xslice7 inp7 inn7 clke dclk q7 qb7 vdd vdd vdd 0 harness
 
 .tran 0.5p 2.8n
 
@@ -95,11 +100,13 @@ let unsettled = vector(8)*0
 let k = 1
 while k < 19
   let tclk = 100e-12 + k*125e-12
+  let tr = 0
   meas tran tr when v(clkd)=$&vmax/2 rise=1 from=$&tclk
   let tsample = tr + 61e-12
   let want = 1 - (floor(k/2)*2 = k)
   let j = 0
   while j < 8
+    let qv = 0
     meas tran qv find v(q$&j) at=$&tsample
     if (qv > vmax/2) ne want
       let bad[j] = bad[j] + 1

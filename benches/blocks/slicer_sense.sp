@@ -3,14 +3,16 @@
 .param vcm='vdd-0.14'
 .param rla=400
 
-* slicer with its latch and a dff input on q and qb (0.5 fF each until the demux exists)
-.subckt harness inp inn clk q qb vsa vsr vss
+* slicer with its latch, loaded as in the lane by the demux's first flip-flop on q and a wire on qb
+.subckt harness inp inn clk dclk q qb vsa vsr vnext vss
 xsa inp inn clk outp outn vsa vss strongarm
 xsr outn outp q qb vsr vss sr_latch
 cwp outp vss {cwire}
 cwn outn vss {cwire}
-cq q vss 0.5f
-cqb qb vss 0.5f
+cq q vss {cwire}
+xnext q dclk shifted vnext vss dff
+cshifted shifted vss {cwire}
+cqb qb vss {cwire}
 .ends
 
 * clock buffer stand-in: two inverters give about 15 ps edges
@@ -40,6 +42,9 @@ vclk clkraw 0 pulse({vdd} 0 100p 15p 15p 47.5p 125p)
 xdrv clkraw clk vdd 0 clkdrive
 cclk clk 0 {cwire}
 
+* the flip-flops' clock from a driver of its own, as dclk0 in the lane
+xdrvd clkraw dclk vdd 0 clkdrive
+
 * inputs change at every falling clock edge, +vd in odd cycles and -vd in even ones
 vps_s ps_s 0 pulse('vcm+0.001' 'vcm-0.001' 120p 10p 10p 115p 250p)
 vns_s ns_s 0 pulse('vcm-0.001' 'vcm+0.001' 120p 10p 10p 115p 250p)
@@ -48,8 +53,8 @@ vns_l ns_l 0 pulse('vcm-0.05' 'vcm+0.05' 120p 10p 10p 115p 250p)
 xla_s ps_s ns_s inp_s inn_s 0 ladrive
 xla_l ps_l ns_l inp_l inn_l 0 ladrive
 
-xsmall inp_s inn_s clk q_s qb_s vsa_s vsr_s 0 harness
-xlarge inp_l inn_l clk q_l qb_l vsa_l vsr_l 0 harness
+xsmall inp_s inn_s clk dclk q_s qb_s vsa_s vsr_s vdd 0 harness
+xlarge inp_l inn_l clk dclk q_l qb_l vsa_l vsr_l vdd 0 harness
 
 .tran 0.5p 2.8n
 
@@ -70,9 +75,12 @@ let bad_large = 0
 let unsettled = 0
 while k < 19
   let tclk = 100e-12 + k*125e-12
+  let tr = 0
   meas tran tr when v(clk)=$&vmax/2 rise=1 from=$&tclk
   let tsample = tr + 61e-12
+  let qs = 0
   meas tran qs find v(q_s) at=$&tsample
+  let ql = 0
   meas tran ql find v(q_l) at=$&tsample
   let want = (floor(k/2)*2 = k)
   let want = 1 - want

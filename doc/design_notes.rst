@@ -16,7 +16,7 @@ CTLE tail current set by its VDS
 Boost short by 2 dB
   The first cut gave 18.2 dB at code 15 at tt, because the ctle_high zero sat
   near 4 GHz. The code-15 degeneration capacitance went from 43 to 62 fF, which
-  gives 23.1 dB.
+  gives 23.1 dB (``benches/blocks/frontend_chain.sp`` at tt).
 
 Load drop at ff_hot
   A 215 ohm load dropped 0.155 V at ff_hot (R x1.15). It is now 205 ohm
@@ -41,12 +41,14 @@ Slow bias start-up
   Start-up took 31 ns at tt, because the detector was as large as the
   reference diode and released early, and 50 fF slowed the gate line. The
   detector is half size and stacked, and the capacitor is 20 fF. Start-up now
-  takes 6 to 11 ns over the corners.
+  takes 6 to 11 ns over the corners (``benches/blocks/bias_startup.sp`` at
+  every corner).
 
 gm x R spread from DIBL
   With single devices the two core branches differed by 13% at ff_hot and
   gm x R spread from 1.03 to 1.42. Every core and output device is now stacked
-  two high, and gm x R holds between 1.22 and 1.44.
+  two high, and gm x R holds between 1.22 and 1.44
+  (``benches/blocks/bias_op.sp`` at every corner).
 
 Decision time read before the clock
   The slicer's decision-time measure counted q crossings from the start of the
@@ -68,7 +70,8 @@ Slow DAC sweep
 
 DAC step at the slicer over 4 mV
   With a second-stage gain of 2.3 the DAC step at the slicer was 4.28 mV. The
-  second-stage pair went from 160 to 104 fins, for a gain near 1.9.
+  second-stage pair went from 160 to 104 fins, for a gain near 1.9
+  (``benches/blocks/la_ac.sp`` at tt).
 
 Thermometer DAC too costly to simulate
   The full thermometer DAC held 989 transistors, so the two DACs were 2000 of
@@ -87,7 +90,7 @@ Floating TSPC node
 Glitch on a low output
   A 137 mV glitch appeared on q while it should stay low, from a race at the
   clock edge. The second-node pull-down went to 3 fins and, with the keeper,
-  the glitch is 27 mV.
+  the glitch is 27 mV (``benches/blocks/demux_dff.sp`` at tt).
 
 Load edge near the early end of its window
   The 2 GHz load edge reached the banks 35 ps after dclk180 at tt, close to
@@ -102,7 +105,8 @@ No wire load on the demux and divider nets
   extremes (``make deck DECK=benches/blocks/demux_window.sp``): at ss_cold
   the window runs from 14 to 58 ps with the load edge at 44.7 ps, so 30.7 ps
   early and 13.3 ps late margin, and at ff_cold from 6 to 58 ps with the edge
-  at 32.1 ps, so 26.1 ps and 25.9 ps.
+  at 32.1 ps, so 26.1 ps and 25.9 ps. At tt it runs from 12 to 58 ps with the
+  edge at 38.7 ps, so 26.7 ps early and 19.4 ps late margin.
 
 Clock path
 ----------
@@ -115,11 +119,11 @@ CML pre-amplifier too slow
 Runt first clock after sleep
   The first clk0 pulse after pd fell was 56.8 ps wide, because the enable
   passed through four gates. The gating latch now takes pd directly, and the
-  first pulse is 61.8 ps.
+  first pulse is 61.8 ps (``benches/blocks/clock_pd.sp`` at tt).
 
 Duty cycle
   clk0's duty cycle was 51.7% with a 2/3-fin final inverter. With 3/3 fins
-  it is 49.8%.
+  it is 49.8% (``benches/blocks/clock_timing.sp`` at tt).
 
 Channels
 --------
@@ -127,7 +131,8 @@ Channels
 Non-causal dielectric loss
   With G = wC tan(d) the vector fits were poor and not passive (rms error 1e-2
   to 1). A causal wideband Debye permittivity (Djordjevic-Sarkar) with the
-  same loss tangent at 8 GHz brought the fit error to about 5e-5.
+  same loss tangent at 8 GHz brought the fit error to about 5e-5
+  (``make channels``).
 
 Fit grid and DC
   A linear grid from 0 to 40 GHz missed the shape below 50 MHz, so the grid
@@ -144,7 +149,7 @@ Flex loss
   channels' worth of twinax plus flex already make 18 dB. Any flex loss F (dB
   per metre at 8 GHz) moves the two channels 0.05 F dB off their figures in
   opposite directions. The flex is held at 3 dB/m and the twinax scaled so the
-  two errors are equal and opposite (5.85 and 18.15 dB).
+  two errors are equal and opposite (5.85 and 18.15 dB, ``make channels``).
 
 Lane bench
 ----------

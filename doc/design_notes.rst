@@ -200,6 +200,14 @@ Every deck simulated twice
   in its script simulated twice (two "Doing analysis" lines in the log). The
   ``quit`` at the end of the script stops the second run.
 
+Pulse count ends on a failed measure
+  The clock power-down deck counts each clock's pulses by measuring the k-th
+  rise for k up to 24 and takes a failed measure as the end of the pulses.
+  Under the deck runner's rule that run now fails at tt, although the
+  pulse widths it prints come from measures that succeeded. The count must
+  stop at the last edge found, or bound k by the pulses that the window can
+  hold, before the deck passes again. This is open.
+
 Clock-to-Q measured on a failed capture
   The flip-flop decks measured a q crossing after every edge where the data
   changed. After a failed capture there is none, and the failed measure

@@ -220,8 +220,8 @@ Headroom missed some tails
   own cell, so it missed the interpolator's input-buffer tails, whose gate is
   a switched bias line, and it would have missed a degenerated mirror. It now
   finds tails, loads and DAC sources by structure in the flattened lane (the
-  rules are listed at the head of the module), which gives 30 tails in 10
-  stages and 126 DAC unit sources. With the DACs at +63 and -63
+  rules are written beside the code that applies them), which gives 30
+  tails in 10 stages and 126 DAC unit sources. With the DACs at +63 and -63
   (``make headroom``), the lowest tail VDS is 0.159 V at ss_hot and 0.130 V
   at ss_cold, both in the first CTLE stage. The heavy side of the first LA stage
   drops 0.202 V at ss_hot, and the next tail keeps 0.206 V.

@@ -91,3 +91,22 @@ def test_missing_or_unreadable_voltage_fails(chain):
         headroom.voltages(log(values | {nets[1]: (0.4, "nan")}), nets)
     with pytest.raises(headroom.NetlistError):
         headroom.voltages(log(values | {nets[1]: (0.4, "")}), nets)
+
+
+def test_tail_on_a_switched_bias_line():
+    netlist = """.subckt buffer inp inn outp outn ib en vdd vss
+R1 vdd outp {800*rspread} m=1
+R2 vdd outn {800*rspread} m=1
+N1 outn inp tail vss nmos_lvt l=20n nfin=2 nf=4
+N2 outp inn tail vss nmos_lvt l=20n nfin=2 nf=4
+N3 tail gate vss vss nmos_lvt l=20n nfin=2 nf=4
+N4 gate en ib vss nmos_lvt l=20n nfin=1 nf=1
+N5 ib ib vss vss nmos_lvt l=20n nfin=2 nf=1
+.ends
+"""
+    devices = headroom.flatten(headroom.subcircuits(netlist), "buffer", "xbuffer",
+                               ["inp", "inn", "outp", "outn", "ib", "en", "vdd", "vss"])
+    found = headroom.structure(devices, "vss", ["vdd"], ["en"])
+    assert found.bias_lines == {"ib", "xbuffer.gate"}
+    assert paths(found.tails) == ["xbuffer.n3"]
+    assert found.dac_sources == []

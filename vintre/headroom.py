@@ -1,19 +1,4 @@
-"""Operating point of the whole lane with the offset DACs at full code in both signs: tail VDS, load drops and DAC sources.
-
-Tails, loads and DAC sources are found by structure in the flattened lane, so that a redrawn cell needs no list:
-
-* ground is the deck's vss (node 0) and the supplies are the lane's vdd ports;
-* a source is on ground when its net is ground or a resistor joins it to ground (a degenerated mirror);
-* a reference is an nmos_lvt whose drain is its gate, with its source on ground;
-* a bias line is a reference, or a net that the channel of one switch joins to a reference;
-* a current source is any other nmos_lvt with its gate on a bias line and its source on ground;
-* a load is a resistor from a supply to the drain of an nmos_lvt;
-* a current source is a tail when its current reaches a load through a device whose gate carries a signal,
-  and a DAC source when it reaches one only through switches held by codes (a code port, a supply or a
-  CMOS gate's output);
-* tails joined through a resistor (a split, degenerated tail) and the loads that they reach are one stage,
-  and the next stage of a stage is the one whose signal gates sit on its loads.
-"""
+"""Tail VDS, load drops and DAC sources of the whole lane at full DAC code in both signs."""
 
 import argparse
 import dataclasses
@@ -115,7 +100,21 @@ class Structure:
 
 
 def structure(devices, ground, supplies, codes):
-    """Find references, bias lines, tails, DAC sources, loads and stages in a flat netlist."""
+    """Find references, bias lines, tails, DAC sources, loads and stages in a flat netlist.
+
+    We go by structure, not by instance names, so that a redrawn cell needs no list:
+
+    * a source is on ground when its net is ground or a resistor joins it to ground (a degenerated mirror);
+    * a reference is an nmos_lvt whose drain is its gate, with its source on ground;
+    * a bias line is a reference, or a net that the channel of one switch joins to a reference;
+    * a current source is any other nmos_lvt with its gate on a bias line and its source on ground;
+    * a load is a resistor from a supply to the drain of an nmos_lvt;
+    * a current source is a tail when its current reaches a load through a device whose gate carries a
+      signal, and a DAC source when it reaches one only through switches held by codes (a code port, a
+      supply or a CMOS gate's output);
+    * tails joined through a resistor (a split, degenerated tail) and the loads that they reach are one
+      stage, and the next stage of a stage is the one whose signal gates sit on its loads.
+    """
     nmos = [device for device in devices if device.kind == "mos" and device.model.startswith("nmos")]
     resistors = [device for device in devices if device.kind == "r"]
     fixed = {ground} | set(supplies)

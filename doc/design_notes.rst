@@ -20,7 +20,7 @@ Boost short by 2 dB
 
 Load drop at ff_hot
   A 215 ohm load dropped 0.155 V at ff_hot (R x1.15). It is now 205 ohm
-  (0.148 V).
+  (0.148 V, ``benches/blocks/frontend_chain.sp`` at ff_hot).
 
 Boost measure with two AC points
   ``ac lin 2 1e6 8e9`` returned one row, and the ``ctle`` bench failed. The

@@ -102,11 +102,11 @@ No wire load on the demux and divider nets
   shift register, the load buffer and every divider output) carried no wire
   load, so the load window was measured on lighter nets than the cells see.
   Each of them now carries cwire to vss. The load window still holds at both
-  extremes (``benches/blocks/demux_window.sp``): at ss_cold
-  the window runs from 14 to 58 ps with the load edge at 44.7 ps, so 30.7 ps
-  early and 13.3 ps late margin, and at ff_cold from 6 to 58 ps with the edge
-  at 32.1 ps, so 26.1 ps and 25.9 ps. At tt it runs from 12 to 58 ps with the
-  edge at 38.7 ps, so 26.7 ps early and 19.4 ps late margin.
+  extremes (``benches/blocks/demux_window.sp``): at ss_cold the window runs
+  from 14 to 58 ps with the load edge at 44.7 ps, so 30.7 ps early and 13.3 ps
+  late margin, and at ff_cold from 6 to 58 ps with the edge at 32.1 ps, so
+  26.1 ps and 25.9 ps. At tt it runs from 12 to 58 ps with the edge at 38.7
+  ps, so 26.7 ps early and 19.4 ps late margin.
 
 Clock path
 ----------

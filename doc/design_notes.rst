@@ -106,7 +106,9 @@ No wire load on the demux and divider nets
   from 14 to 58 ps with the load edge at 44.7 ps, so 30.7 ps early and 13.3 ps
   late margin, and at ff_cold from 6 to 58 ps with the edge at 32.1 ps, so
   26.1 ps and 25.9 ps. At tt it runs from 12 to 58 ps with the edge at 38.7
-  ps, so 26.7 ps early and 19.4 ps late margin.
+  ps, so 26.7 ps early and 19.4 ps late margin. The bit order holds as well
+  (``benches/blocks/demux_order.sp``, no error in 160 bits at tt, ss_cold and
+  ff_cold).
 
 Clock path
 ----------

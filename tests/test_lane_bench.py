@@ -7,13 +7,27 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vintre import lane_bench, measure
+from vintre import lane_bench, measure, spice
+from vintre.prbs import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "lane_standin.spice"
+CODES = {"eq": 14, "pi": 20, "dac_e": 0, "dac_o": 0}
+UI = lane_bench.UI
 
-pytestmark = pytest.mark.skipif(not (ROOT / "build" / "channels" / "long.spice").is_file() or not shutil.which("ngspice"),
-                                reason="needs make channels and ngspice")
+# the stand-in's supply currents, in the order of lane_bench.SUPPLIES
+STANDIN_CURRENTS = {"term": 0.1e-3, "ctle": 0.2e-3, "la": 0.4e-3, "slicer": 0.8e-3, "demux": 1.6e-3, "clock": 3.2e-3,
+                    "bias": 6.4e-3}
+
+
+@pytest.fixture(scope="module")
+def simulator():
+    """The lane bench needs ngspice and the channels, and without them its tests fail rather than skip."""
+    missing = [name for name in ("ngspice", "stdbuf") if shutil.which(name) is None]
+    if not (ROOT / "build" / "channels" / "long.spice").is_file():
+        missing.append("build/channels/long.spice (make channels)")
+    if missing:
+        pytest.fail(f"the lane bench can't be tested without {', '.join(missing)}", pytrace=False)
 
 
 def run(tmp_path, lane):
@@ -24,14 +38,30 @@ def run(tmp_path, lane):
     return done, {name: float(value) for name, value in figures.items()}
 
 
-def test_bench_passes_an_ideal_lane(tmp_path):
-    done, figures = run(tmp_path, STANDIN)
-    assert done.returncode == 0, done.stderr
+@pytest.fixture(scope="module")
+def standin(simulator, tmp_path_factory):
+    """One run of the stand-in lane through run_lane, shared by the tests that read its figures."""
+    folder, header, netlist, vdd = spice.prepare(tmp_path_factory.mktemp("standin"), "tt", Path("/dev/null"))
+    return vdd, lane_bench.run_lane(folder, "tt", "long", CODES, header, netlist, vdd, lane=STANDIN)
+
+
+def test_bench_passes_an_ideal_lane(standin):
+    _, figures = standin
     assert figures["errors"] == 0 and figures["bits"] >= 127
     assert 300 < figures["eye_mv"] < 600 and 0.5 < figures["eye_ui"] < 1
+    assert figures["eye_best_mv"] >= figures["eye_mv"]
+    assert figures["cpu_s"] > 0
+    assert figures["sim_bits"] == pytest.approx((lane_bench.STARTUP + 203 * UI) / UI)
 
 
-def test_bench_catches_swapped_bit_pairs(tmp_path):
+def test_energy_of_every_supply_from_the_stand_in(standin):
+    vdd, figures = standin
+    for name, current in STANDIN_CURRENTS.items():
+        assert figures[f"energy_{name}_pj"] == pytest.approx(current * vdd / 16e9 * 1e12, rel=1e-3), name
+    assert figures["energy_pj"] == pytest.approx(sum(STANDIN_CURRENTS.values()) * vdd / 16e9 * 1e12, rel=1e-3)
+
+
+def test_bench_catches_swapped_bit_pairs(simulator, tmp_path):
     swap = {f"Aload{2 * bit} e{3 - bit} ": f"Aload{2 * bit} o{3 - bit} " for bit in range(4)}
     swap |= {f"Aload{2 * bit + 1} o{3 - bit} ": f"Aload{2 * bit + 1} e{3 - bit} " for bit in range(4)}
     text = re.sub("|".join(map(re.escape, swap)), lambda match: swap[match[0]], STANDIN.read_text())
@@ -43,11 +73,34 @@ def test_bench_catches_swapped_bit_pairs(tmp_path):
     assert max(figures["errors_even"], figures["errors_odd"]) > 20
 
 
-def test_bench_fails_when_the_lane_does_not_simulate(tmp_path):
+def test_bench_fails_when_the_lane_does_not_simulate(simulator, tmp_path):
     broken = tmp_path / "broken.spice"
     broken.write_text(STANDIN.read_text().replace(".ends lane", ""))
     done, _ = run(tmp_path, broken)
     assert done.returncode != 0
+    assert "ngspice did not finish" in done.stderr
+
+
+def test_missing_channel_is_an_error(tmp_path):
+    with pytest.raises(lane_bench.LaneError, match="missing"):
+        lane_bench.run_lane(tmp_path, "tt", "nowhere", CODES, "/dev/null", "/dev/null", 0.7, lane=STANDIN)
+
+
+def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SimulationError, match="ngspice not on the PATH"):
+        spice.simulate("* empty\n.end\n", tmp_path, "empty")
+
+
+def test_codes_come_from_the_corner_and_channel_only():
+    assert lane_bench.codes_for("tt", "long")["eq"] == 14
+    assert lane_bench.codes_for("tt", "long", {"pi": 3, "eq": None})["pi"] == 3
+    with pytest.raises(lane_bench.LaneError, match="tt.short"):
+        lane_bench.codes_for("tt", "short")
+    with pytest.raises(lane_bench.LaneError, match="x_ss_cold_rc_low.long"):
+        lane_bench.codes_for("x_ss_cold_rc_low", "long")
+    with pytest.raises(lane_bench.LaneError, match="eq"):
+        lane_bench.checked_codes({"pi": 1, "dac_e": 0, "dac_o": 0})
 
 
 def test_garbled_table_is_refused(tmp_path):
@@ -75,3 +128,54 @@ def test_far_end_delivers_400_mvppd_into_a_matched_load():
     # 50 ohm per side into 100 ohm differential halves the open-circuit swing
     assert (open_circuit.max() - open_circuit.min()) / 2 == pytest.approx(0.4)
     assert (levels["p"] + levels["n"]).mean() / 2 == pytest.approx(0.72 * 0.7)
+
+
+def eye_of(height, width, openings):
+    phases = np.arange(-2, 3) * 1e-12
+    return measure.Eye(height, width, max(openings), 0.0, 0, phases, np.array(openings))
+
+
+@pytest.mark.parametrize("order", [("even", "odd"), ("odd", "even")])
+def test_worst_eye_of_the_two_phases_in_either_order(order):
+    low, high = order
+    eyes = {low: eye_of(0.040, 40e-12, [0.01, 0.03, 0.04, 0.02, 0.0]),
+            high: eye_of(0.090, 30e-12, [0.05, 0.08, 0.09, 0.10, 0.06])}
+    figures = lane_bench.eye_figures(eyes)
+    assert figures["eye_mv"] == pytest.approx(40)
+    assert figures["eye_ui"] == pytest.approx(30e-12 / UI)
+    assert figures[f"eye_{low}_mv"] == pytest.approx(40) and figures[f"eye_{high}_mv"] == pytest.approx(90)
+    # the worse of the two at each offset is 10, 30, 40, 20, 0 mV, largest at 0 ps
+    assert figures["eye_best_mv"] == pytest.approx(40)
+    assert figures["eye_best_phase_ps"] == pytest.approx(0)
+
+
+def slicer_record(rise=40e-12, amplitude=0.05, vdd=0.7, step=0.25e-12):
+    """Slicer inputs with linear 40 ps edges on the bit boundaries, and half-rate clocks rising mid-bit."""
+    bits = prbs(7, 200)
+    time = np.arange(0, len(bits) * UI, step)
+    level = 2.0 * bits - 1
+    value = np.full_like(time, level[0])
+    for index in np.flatnonzero(np.diff(level)) + 1:
+        ramp = np.clip((time - index * UI + rise / 2) / rise, 0, 1)
+        value = np.where(time >= index * UI - rise / 2, level[index - 1] + (level[index] - level[index - 1]) * ramp, value)
+    column = {}
+    for phase, first in (("even", 0), ("odd", 1)):
+        # rising through vdd/2 in the middle of every second bit
+        column[lane_bench.SLICER_CLOCKS[phase]] = vdd / 2 * (1 + np.sin(np.pi * (time - (first + 0.5) * UI) / UI))
+        column[f"xlane.slicer_{phase}_p"] = amplitude * value / 2
+        column[f"xlane.slicer_{phase}_n"] = -amplitude * value / 2
+    return time, column, bits, vdd
+
+
+@pytest.mark.parametrize("aperture", [20e-12, -20e-12])
+def test_aperture_moves_the_eye_by_a_known_amount(aperture):
+    time, column, bits, vdd = slicer_record()
+    centred = lane_bench.eye_figures(lane_bench.slicer_eyes(time, column, bits, vdd, 0.0))
+    assert centred["eye_mv"] == pytest.approx(100, abs=0.2)
+    assert centred["eye_best_phase_ps"] == pytest.approx(0, abs=1)
+
+    # 20 ps off the middle is 8.75 ps into a 40 ps edge, which leaves 1 - 2 x 8.75 / 40 of the eye
+    moved = lane_bench.eye_figures(lane_bench.slicer_eyes(time, column, bits, vdd, aperture))
+    assert moved["eye_mv"] == pytest.approx(100 * (1 - 2 * 8.75 / 40), abs=0.5)
+    assert moved["eye_best_mv"] == pytest.approx(100, abs=0.2)
+    assert moved["eye_best_phase_ps"] == pytest.approx(-aperture * 1e12, abs=1)

@@ -1,6 +1,7 @@
 """The transistor lane's PRBS bench: pads, channel and lane in ngspice, then bits, errors, eye and energy."""
 
 import argparse
+import dataclasses
 import json
 import tomllib
 from pathlib import Path
@@ -24,6 +25,27 @@ SUPPLIES = ("term", "ctle", "la", "slicer", "demux", "clock", "bias")
 CODES = ROOT / "benches" / "lane_codes.toml"
 LANE_FILES = ("lane/la_dac.spice", "lane/demux.spice", "lane/lane.spice")
 DIVIDERS = ("xdivide4", "xdivide2", "xdivide1")
+SLICER_CLOCKS = {"even": "xlane.clk0", "odd": "xlane.clk180"}  # the nets on the StrongARMs' clock pins
+
+
+class LaneError(RuntimeError):
+    """The lane bench can't run: a missing channel, code or input file."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Settings:
+    """The transient's step control, tolerances and operating-point fallback."""
+    step: float = 0.5e-12
+    max_step: float | None = None
+    options: str = spice.OPTIONS
+    operating_point: str = spice.OPERATING_POINT
+
+    def lines(self, stop):
+        maximum = "" if self.max_step is None else f" 0 {self.max_step:.6e}"
+        return [self.options, f".tran {self.step:.6e} {stop:.6e}{maximum}"]
+
+
+SETTINGS = Settings()
 
 
 def pwl(times, values):
@@ -62,13 +84,13 @@ def dac_bits(value):
     return code_bits(abs(value), 6) + [1 if value < 0 else 0]
 
 
-def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_at=None):
+def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_at=None, lane=None, settings=SETTINGS):
     bits = prbs(7, int(stop / UI) + 2)
     common = 0.72 * corner_vdd
     clock_common = corner_vdd - 0.2
     lines = [f"* vintre lane bench, {channel} channel",
              f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / name}" for name in LANE_FILES]
+    lines += [f".include {Path(lane).resolve()}"] if lane else [f".include {ROOT / name}" for name in LANE_FILES]
     lines += [f".include {channel_file}"]
     lines += [f"V{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
 
@@ -102,13 +124,14 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_
                  + " ".join(pins[10:17]) + " " + " ".join(pins[17:24]) + " pd pd_ctle3 " + " ".join(data_pins)
                  + " rx_clk1g " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0 lane")
     lines += [f"Cload{bit} rx_data{bit} 0 1f" for bit in range(8)] + ["Cloadclk rx_clk1g 0 1f"]
-    probes = (data_pins + ["xlane.clk2g", "xlane.clk0", "xlane.clk180",
+    probes = (data_pins + ["xlane.clk2g", *SLICER_CLOCKS.values(),
                            "xlane.slicer_even_p", "xlane.slicer_even_n", "xlane.slicer_odd_p", "xlane.slicer_odd_n", "rx_clk1g"])
     vectors = [f"v({name})" for name in probes] + [f"i(v{name})" for name in SUPPLIES]
     # The dividers have no reset, and with the clock still their loop has no operating point at ff_hot.
     # Their start state is set here, which also fixes which four bits make a word.
     lines.append(".ic " + " ".join(f"v(xlane.xdivider.{name}.third)=0" for name in DIVIDERS))
-    lines += [spice.OPTIONS, f".tran 0.5p {stop:.6e}", ".control", "set num_threads=1", spice.OPERATING_POINT,
+    lines += settings.lines(stop)
+    lines += [".control", "set num_threads=1", settings.operating_point,
               "save " + " ".join(vectors), "run", "linearize", "set wr_singlescale", "set wr_vecnames",
               "wrdata lane.dat " + " ".join(vectors), f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits, probes
@@ -131,19 +154,37 @@ def columns(table, probes):
     return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(probes + [f"i_{name}" for name in SUPPLIES])}
 
 
-def analyse(table, probes, bits, vdd):
+def slicer_eyes(time, column, bits, vdd, aperture):
+    """Each phase's eye at its slicer's effective instants.
+
+    An instant is the rising crossing of vdd/2 on the StrongARM's clock pin, moved by the StrongARM's
+    aperture offset (seconds, positive when the decision samples later than the crossing).
+    """
+    eyes = {}
+    for phase, clock in SLICER_CLOCKS.items():
+        instants = measure.crossings(time, column[clock], vdd / 2) + aperture
+        instants = instants[instants > STARTUP]
+        differential = column[f"xlane.slicer_{phase}_p"] - column[f"xlane.slicer_{phase}_n"]
+        eyes[phase] = measure.eye(time, differential, instants, bits, UI, stride=2)
+    return eyes
+
+
+def eye_figures(eyes):
+    """The worse phase's height and width at the effective instants, each phase's height, and the common best."""
+    best_height, best_phase = measure.common_best(list(eyes.values()))
+    return {"eye_mv": min(found.height for found in eyes.values()) * 1e3,
+            "eye_ui": min(found.width for found in eyes.values()) / UI,
+            "eye_even_mv": eyes["even"].height * 1e3, "eye_odd_mv": eyes["odd"].height * 1e3,
+            "eye_best_mv": best_height * 1e3, "eye_best_phase_ps": best_phase * 1e12}
+
+
+def analyse(table, probes, bits, vdd, aperture=0.0):
     """Compare rx_data with the sent PRBS7, and take each phase's eye and every block's energy."""
     time, column = columns(table, probes)
     data = np.array([column[f"rx_data{bit}"] for bit in range(8)])
     received, _ = measure.capture_words(time, data, column["xlane.clk2g"], vdd / 2, STARTUP + LATENCY_BITS * UI)
     result = measure.compare(received, bits[:PATTERN_BITS], PATTERN_BITS)
-
-    eyes = {}
-    for phase, clock in (("even", "xlane.clk0"), ("odd", "xlane.clk180")):
-        edges = measure.crossings(time, column[clock], vdd / 2)
-        edges = edges[edges > STARTUP]
-        differential = column[f"xlane.slicer_{phase}_p"] - column[f"xlane.slicer_{phase}_n"]
-        eyes[phase] = measure.eye(time, differential, edges, bits, UI, stride=2)
+    eyes = slicer_eyes(time, column, bits, vdd, aperture)
     energy = measure.energy_per_bit(time, {name: -column[f"i_{name}"] for name in SUPPLIES}, vdd,
                                     STARTUP, time[-1] - UI, BIT_RATE)
     return result, eyes, energy
@@ -159,14 +200,73 @@ def analyse_sleep(table, probes, vdd, sleep_at):
     return int(np.sum(edges > asleep)), awake_current, asleep_current, (time[-1] - asleep)
 
 
-def codes_for(corner, channel, given):
+def codes_for(corner, channel, given=None):
+    """The corner's codes for the channel from the codes file, with any given code in place of its own."""
     table = tomllib.loads(CODES.read_text())
-    codes = dict(table.get("default", {})) | dict(table.get(corner, {}).get(channel, {}))
-    codes |= {name: value for name, value in given.items() if value is not None}
+    if channel not in table.get(corner, {}):
+        raise LaneError(f"{CODES.name} holds no codes for {corner}.{channel}")
+    codes = dict(table[corner][channel])
+    codes |= {name: value for name, value in (given or {}).items() if value is not None}
+    return codes
+
+
+def checked_codes(codes):
     missing = [name for name in ("eq", "pi", "dac_e", "dac_o") if name not in codes]
     if missing:
-        raise SystemExit(f"no codes {', '.join(missing)} for {corner}.{channel} in {CODES.name}")
-    return codes
+        raise LaneError(f"the lane needs the codes {', '.join(missing)}")
+    return {"pd": 0} | {name: int(value) for name, value in codes.items()}
+
+
+def simulate(folder, channel, codes, header, netlist, vdd, stop, sleep_at=None, lane=None, settings=SETTINGS):
+    """Write and run the lane's deck. Returns its table, the sent bits, the probes and ngspice's CPU seconds."""
+    channel_file = ROOT / "build" / "channels" / f"{channel}.spice"
+    for path in (channel_file, Path(header), Path(netlist)) + ((Path(lane),) if lane else ()):
+        if not path.exists():
+            raise LaneError(f"{path} is missing" + " (make channels builds it)" * (path == channel_file))
+    text, bits, probes = deck(vdd, header, netlist, channel_file, channel, codes, stop, sleep_at, lane, settings)
+    _, cpu = spice.simulate(text, folder, "lane")
+    _, table = read_table(folder / "lane.dat", len(probes) + len(SUPPLIES))
+    return table, bits, probes, cpu
+
+
+def run_lane(folder, corner, channel, codes, header, netlist, vdd, aperture=0.0, lane=None):
+    """Run the PRBS7 through the channel and the lane, and return the figures, also written to lane.json.
+
+    aperture is the StrongARM's aperture offset at this corner in seconds, and lane a stand-in file for
+    the lane's SPICE levels.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = checked_codes(codes)
+    stop = STARTUP + (PATTERN_BITS + 2 * LATENCY_BITS + 16) * UI
+    table, bits, probes, cpu = simulate(folder, channel, codes, header, netlist, vdd, stop, lane=lane)
+    result, eyes, energy = analyse(table, probes, bits, vdd, aperture)
+    figures = {
+        "bits": result.bits, "errors": result.errors, "errors_even": result.errors_even, "errors_odd": result.errors_odd,
+        **eye_figures(eyes),
+        "energy_pj": sum(energy.values()) * 1e12,
+        **{f"energy_{name}_pj": value * 1e12 for name, value in energy.items()},
+        "eq_code": codes["eq"], "pi_code": codes["pi"],
+        "cpu_s": cpu, "sim_bits": stop / UI,
+    }
+    record = figures | {"corner": corner, "channel": channel, "aperture_ps": aperture * 1e12, "codes": codes}
+    (folder / "lane.json").write_text(json.dumps(record, indent=1))
+    return figures
+
+
+def sleep_check(folder, corner, channel, header, netlist, vdd, lane=None):
+    """Raise pd on the running lane. rx_clk1g must keep toggling and the LA and DAC supply must fall."""
+    sleep_at, stop = STARTUP + 1e-9, STARTUP + 4e-9
+    codes = checked_codes(codes_for(corner, channel))
+    table, _, probes, _ = simulate(folder, channel, codes, header, netlist, vdd, stop, sleep_at, lane)
+    edges, awake, asleep, span = analyse_sleep(table, probes, vdd, sleep_at)
+    print(f"lane at {corner} with pd raised at {sleep_at * 1e9:g} ns")
+    print(f"clk1g_edges_asleep = {edges}")
+    print(f"la_current_awake_ma = {awake * 1e3:.4g}")
+    print(f"la_current_asleep_ma = {asleep * 1e3:.4g}")
+    # rx_clk1g rises once a ns, so a running clock shows at least one edge a ns asleep
+    if edges < int(span * 1e9) or asleep > 0.05 * awake:
+        raise LaneError("sleep check failed: rx_clk1g stopped or the LA and DAC current did not fall")
 
 
 def main(argv=None):
@@ -176,6 +276,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=None, help="run folder")
     parser.add_argument("--netlist", type=Path, help="the lane's cells (default: $SIGNOFF_NETLIST, else build/cells)")
     parser.add_argument("--lane", type=Path, help="a stand-in for lane/lane.spice and its levels")
+    parser.add_argument("--aperture-ps", type=float, default=0.0,
+                        help="the StrongARM's aperture offset at this corner, positive when it samples later")
     for name in ("eq", "pi", "dac_e", "dac_o", "pd"):
         parser.add_argument(f"--{name.replace('_', '-')}", type=int, dest=name)
     parser.add_argument("--sleep", action="store_true",
@@ -183,49 +285,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = args.out or spice.setting("DIR", ROOT / "build" / "runs" / "lane" / f"{args.corner}_{args.channel}")
-    folder, header, netlist, vdd = spice.prepare(folder, args.corner, args.netlist)
-    channel_file = ROOT / "build" / "channels" / f"{args.channel}.spice"
-    if not channel_file.is_file():
-        raise SystemExit(f"{channel_file} is missing: run make channels first")
-
-    codes = codes_for(args.corner, args.channel, {name: getattr(args, name) for name in ("eq", "pi", "dac_e", "dac_o", "pd")})
-    stop = STARTUP + (PATTERN_BITS + 2 * LATENCY_BITS + 16) * UI
-    sleep_at = None
-    if args.sleep:
-        sleep_at, stop = STARTUP + 1e-9, STARTUP + 4e-9
-    text, bits, probes = deck(vdd, header, netlist, channel_file, args.channel, codes, stop, sleep_at)
-    if args.lane:
-        text = text.replace("\n".join(f".include {ROOT / name}" for name in LANE_FILES), f".include {args.lane.resolve()}")
     try:
-        spice.run(text, folder, "lane")
-    except spice.SimulationError as error:
+        folder, header, netlist, vdd = spice.prepare(folder, args.corner, args.netlist)
+        if args.sleep:
+            sleep_check(folder, args.corner, args.channel, header, netlist, vdd, args.lane)
+            return
+        codes = codes_for(args.corner, args.channel, {name: getattr(args, name) for name in ("eq", "pi", "dac_e", "dac_o", "pd")})
+        figures = run_lane(folder, args.corner, args.channel, codes, header, netlist, vdd, args.aperture_ps * 1e-12, args.lane)
+    except (LaneError, spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(str(error)) from None
-
-    _, table = read_table(folder / "lane.dat", len(probes) + len(SUPPLIES))
-    if args.sleep:
-        edges, awake, asleep, span = analyse_sleep(table, probes, vdd, sleep_at)
-        print(f"lane at {args.corner} with pd raised at {sleep_at * 1e9:g} ns")
-        print(f"clk1g_edges_asleep = {edges}")
-        print(f"la_current_awake_ma = {awake * 1e3:.4g}")
-        print(f"la_current_asleep_ma = {asleep * 1e3:.4g}")
-        # rx_clk1g rises once a ns, so a running clock shows at least one edge a ns asleep
-        if edges < int(span * 1e9) or asleep > 0.05 * awake:
-            raise SystemExit("sleep check failed: rx_clk1g stopped or the LA and DAC current did not fall")
-        return
-    result, eyes, energy = analyse(table, probes, bits, vdd)
-    worst = min(eyes.values(), key=lambda found: found.height)
-    narrowest = min(eyes.values(), key=lambda found: found.width)
-    figures = {
-        "bits": result.bits, "errors": result.errors, "errors_even": result.errors_even, "errors_odd": result.errors_odd,
-        "eye_mv": worst.height * 1e3, "eye_ui": narrowest.width / UI,
-        "eye_even_mv": eyes["even"].height * 1e3, "eye_odd_mv": eyes["odd"].height * 1e3,
-        "energy_pj": sum(energy.values()) * 1e12,
-        **{f"energy_{name}_pj": value * 1e12 for name, value in energy.items()},
-        "eq_code": codes["eq"], "pi_code": codes["pi"],
-    }
-    (folder / "lane.json").write_text(json.dumps(figures | {"corner": args.corner, "channel": args.channel}, indent=1))
     print(f"lane at {args.corner}, {args.channel} channel, codes eq {codes['eq']} pi {codes['pi']} "
-          f"dac_e {codes['dac_e']} dac_o {codes['dac_o']}")
+          f"dac_e {codes['dac_e']} dac_o {codes['dac_o']}, aperture {args.aperture_ps:g} ps")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -82,6 +82,8 @@ class Eye:
     best_height: float
     best_phase: float  # seconds from the sampling instants to the middle of the widest part of the eye
     shift: int  # sampling edge k saw sent bit shift + stride k
+    phases: np.ndarray = dataclasses.field(repr=False, default=None)  # offsets from the instants
+    openings: np.ndarray = dataclasses.field(repr=False, default=None)  # opening at each offset
 
 
 def label_edges(values, bits, stride=1):
@@ -121,7 +123,19 @@ def eye(time, differential, instants, bits, unit_interval, stride=1, step=0.5e-1
         while right < len(phases) - 1 and opening[right + 1] > 0:
             right += 1
         width = phases[right] - phases[left]
-    return Eye(float(opening[centre]), float(width), float(opening.max()), _middle(phases, opening), shift)
+    return Eye(float(opening[centre]), float(width), float(opening.max()), _middle(phases, opening), shift, phases, opening)
+
+
+def common_best(eyes):
+    """The largest opening of the worst eye at each common offset from its instants, and where it lies.
+
+    A phase code moves every slicer's clock together, so the best offset is the one that suits the worst.
+    """
+    if not eyes or any(len(found.phases) != len(eyes[0].phases) or not np.allclose(found.phases, eyes[0].phases)
+                       for found in eyes):
+        raise MeasureError("the eyes were not taken over the same offsets")
+    worst = np.min([found.openings for found in eyes], axis=0)
+    return float(worst.max()), _middle(eyes[0].phases, worst)
 
 
 def _middle(phases, opening):

@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -62,17 +63,28 @@ def prepare(folder, corner_name, netlist=None):
 
 def run(text, folder, name):
     """Run a deck whose .control section echoes FINISHED at its end. Returns the log's text."""
+    return simulate(text, folder, name)[0]
+
+
+def simulate(text, folder, name):
+    """As run, and also the CPU seconds (user and system) that ngspice itself took."""
+    missing = [tool for tool in ("stdbuf", "ngspice") if shutil.which(tool) is None]
+    if missing:
+        raise SimulationError(f"{' and '.join(missing)} not on the PATH, so {name}.sp can't run")
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
     (folder / ".spiceinit").write_text(corners.spiceinit())
     # Notes on stderr would land inside printed lines, so the two streams go to files of their own.
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=err,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=err,
+                                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+        # wait4 gives this child's own CPU time, whatever else the caller runs
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     output = (folder / f"{name}.log").read_text(errors="replace")
     errors = (folder / f"{name}.err").read_text(errors="replace")
     bad = [line.strip() for line in (output + "\n" + errors).split("\n") if ERRORS.search(line)]
-    if done.returncode != 0 or bad or FINISHED not in output:
-        raise SimulationError(f"ngspice did not finish {name}.sp (exit code {done.returncode}"
+    if process.returncode != 0 or bad or FINISHED not in output:
+        raise SimulationError(f"ngspice did not finish {name}.sp (exit code {process.returncode}"
                               + f", {bad[0]}" * bool(bad) + f"); see {folder / (name + '.log')}")
-    return output
+    return output, usage.ru_utime + usage.ru_stime

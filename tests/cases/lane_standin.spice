@@ -4,6 +4,15 @@
 + pd pd_ctle3 rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7 rx_clk1g
 + vdd_term vdd_ctle vdd_la vdd_slicer vdd_demux vdd_clock vdd_bias vss
 
+* supply currents, each block its own so that a swapped or dropped supply shows
+Iterm vdd_term vss 0.1m
+Ictle vdd_ctle vss 0.2m
+Ila vdd_la vss 0.4m
+Islicer vdd_slicer vss 0.8m
+Idemux vdd_demux vss 1.6m
+Iclock vdd_clock vss 3.2m
+Ibias vdd_bias vss 6.4m
+
 * termination
 Bvcm vcm vss V=0.72*v(vdd_term)
 Rtermp inp vcm 50

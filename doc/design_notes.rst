@@ -166,3 +166,35 @@ Data source at 102 V
   The PRBS bits are unsigned bytes, and ``2 * bit - 1`` wrapped to 255, so
   the far-end source swung to 102 V. The bits are now converted to integers
   before the levels are computed.
+
+Lane held to half-picosecond steps
+  The transient was written ``.tran 0.5p`` with no largest step, and ngspice
+  then caps its internal step at the printed one. A 3.5 ns lane run at tt
+  took 7775 time points at 3.1 Newton iterations each, and about 85% of the
+  time went to evaluating the devices. Every corner of the far-end and clock
+  sources is a breakpoint, after which ngspice cuts the step to a tenth, so
+  the cap and the breakpoints set the number of points, not the truncation
+  error. The lane now prints at 1 ps and steps at most 2 ps, which took 2626
+  points for the same run and moved the slicer input at the sampling
+  instants by at most 0.7 mV.
+
+Larger steps stop on inp
+  With a largest step of 3 or 5 ps, with trapezoidal integration at 3 ps, or
+  with reltol at 2e-3, the tt run stopped with "timestep too small" on inp,
+  between 10 ps and 1.2 ns into the run. ngspice names the first node that
+  fails its convergence test, and inp comes early in the node list, so the
+  name does not point at the cause. The two later stops both fell about
+  70 ps into an 8 GHz clock period, which points at a clock-path event. The
+  bench keeps 2 ps and reltol 1e-3. An abstol of 1e-9 A and a vntol of
+  10 uV saved only 3% of the Newton iterations and were not kept.
+
+Eye taken at the clock buffer
+  The eye was read where clk0 and clk180 cross vdd/2, but the StrongARM
+  decides later than its clock's crossing by its aperture offset. The bench
+  now takes the caller's aperture offset for the corner and reads the eye
+  at the crossing on each StrongARM's clock pin moved by that offset.
+
+Lane tests skipped without their inputs
+  The lane bench's tests were marked to skip when ngspice or the channels
+  were missing, so a checkout without them passed unrun. They now fail and
+  name what is missing.

@@ -34,9 +34,12 @@ class LaneError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Settings:
-    """The transient's step control, tolerances and operating-point fallback."""
-    step: float = 0.5e-12
-    max_step: float | None = None
+    """The transient's printed step, its largest internal step, tolerances and operating-point fallback.
+
+    With no largest step given, ngspice caps the internal step at the printed one.
+    """
+    step: float = 1e-12
+    max_step: float | None = 2e-12
     options: str = spice.OPTIONS
     operating_point: str = spice.OPERATING_POINT
 

@@ -162,3 +162,23 @@ def test_half_rate_eye_labels_every_second_bit():
     assert result.shift == 1
     with pytest.raises(measure.MeasureError):
         measure.eye(time, signal, odd, bits[:100], UI, stride=2)
+
+
+def test_common_best_takes_the_worse_eye_at_each_offset():
+    phases = np.array([-1e-12, 0.0, 1e-12])
+    early = measure.Eye(0.03, 0.0, 0.05, 0.0, 0, phases, np.array([0.05, 0.03, 0.01]))
+    late = measure.Eye(0.03, 0.0, 0.06, 0.0, 0, phases, np.array([0.00, 0.03, 0.06]))
+    for eyes in ([early, late], [late, early]):
+        height, phase = measure.common_best(eyes)
+        assert height == pytest.approx(0.03) and phase == pytest.approx(0.0)
+    height, phase = measure.common_best([early])
+    assert height == pytest.approx(0.05) and phase == pytest.approx(-1e-12)
+
+
+def test_common_best_refuses_eyes_over_other_offsets():
+    early = measure.Eye(0.03, 0.0, 0.05, 0.0, 0, np.array([-1e-12, 0.0]), np.array([0.05, 0.03]))
+    late = measure.Eye(0.03, 0.0, 0.06, 0.0, 0, np.array([0.0, 1e-12]), np.array([0.03, 0.06]))
+    with pytest.raises(measure.MeasureError):
+        measure.common_best([early, late])
+    with pytest.raises(measure.MeasureError):
+        measure.common_best([])

@@ -131,8 +131,8 @@ def common_best(eyes):
 
     A phase code moves every slicer's clock together, so the best offset is the one that suits the worst.
     """
-    if not eyes or any(len(found.phases) != len(eyes[0].phases) or not np.allclose(found.phases, eyes[0].phases, rtol=0, atol=1e-15)
-                       for found in eyes):
+    if not eyes or any(found.phases.shape != eyes[0].phases.shape
+                       or not np.allclose(found.phases, eyes[0].phases, rtol=0, atol=1e-15) for found in eyes):
         raise MeasureError("the eyes were not taken over the same offsets")
     worst = np.min([found.openings for found in eyes], axis=0)
     return float(worst.max()), _middle(eyes[0].phases, worst)

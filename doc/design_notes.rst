@@ -170,23 +170,35 @@ Data source at 102 V
 Lane held to half-picosecond steps
   The transient was written ``.tran 0.5p`` with no largest step, and ngspice
   then caps its internal step at the printed one. A 3.5 ns lane run at tt
-  took 7775 time points at 3.1 Newton iterations each, and about 85% of the
+  took 7775 time points and 24,278 Newton iterations, and about 85% of the
   time went to evaluating the devices. Every corner of the far-end and clock
   sources is a breakpoint, after which ngspice cuts the step to a tenth, so
   the cap and the breakpoints set the number of points, not the truncation
-  error. The lane now prints at 1 ps and steps at most 2 ps, which took 2626
-  points for the same run and moved the slicer input at the sampling
-  instants by at most 0.7 mV.
+  error. The lane now prints at 1 ps and steps at most 1.5 ps, which took
+  3183 points and 11,325 iterations for the same run and moved the slicer
+  input at the sampling instants by at most 0.42 mV. The whole tt run on
+  the long channel went from 1646 to 687 CPU seconds, and its eye from
+  89.3 to 88.8 mV.
 
 Larger steps stop on inp
-  With a largest step of 3 or 5 ps, with trapezoidal integration at 3 ps, or
-  with reltol at 2e-3, the tt run stopped with "timestep too small" on inp,
-  between 10 ps and 1.2 ns into the run. ngspice names the first node that
-  fails its convergence test, and inp comes early in the node list, so the
-  name does not point at the cause. The two later stops both fell about
-  70 ps into an 8 GHz clock period, which points at a clock-path event. The
-  bench keeps 2 ps and reltol 1e-3. An abstol of 1e-9 A and a vntol of
-  10 uV saved only 3% of the Newton iterations and were not kept.
+  Larger steps stopped the tt run with "timestep too small" on inp, and the
+  larger the step, the sooner: at 10 ps with 5 ps steps, at 11 ps and
+  0.57 ns with 3 ps (trapezoidal and gear), at 1.2 ns with 2 ps and reltol
+  2e-3, and at 9.7 ns (gear) and 11.5 ns (trapezoidal) with 2 ps. ngspice
+  names the first node that fails its convergence test, and the channel's
+  nodes ahead of inp in its list are linear, so the name only says that
+  Newton's method failed somewhere in the lane. Every stop after the start
+  fell 70 to 110 ps into an 8 GHz clock period, so a regenerative stage of
+  the clock path or the slicers is the likely cause. The bench steps at most 1.5 ps and keeps reltol 1e-3. An
+  abstol of 1e-9 A and a vntol of 10 uV saved only 3% of the Newton
+  iterations and were not kept.
+
+Costly operating point at ff_hot
+  At ff_hot Newton's method, gmin stepping and source stepping all fail, and
+  the operating point comes from the 20 ns transient. In a 3.5 ns run it
+  took 24,300 Newton iterations against 9700 for the transient itself. With
+  10 ps steps the fallback stopped with "timestep too small", so it keeps
+  2 ps.
 
 Eye taken at the clock buffer
   The eye was read where clk0 and clk180 cross vdd/2, but the StrongARM

@@ -174,24 +174,24 @@ Lane held to half-picosecond steps
   time went to evaluating the devices. Every corner of the far-end and clock
   sources is a breakpoint, after which ngspice cuts the step to a tenth, so
   the cap and the breakpoints set the number of points, not the truncation
-  error. The lane now prints at 1 ps and steps at most 1.5 ps, which took
-  3183 points and 11,325 iterations for the same run and moved the slicer
-  input at the sampling instants by at most 0.42 mV. The whole tt run on
-  the long channel went from 1646 to 687 CPU seconds, and its eye from
-  89.3 to 88.8 mV.
+  error. The lane now prints and steps at 1 ps, with the largest step given
+  explicitly, which took 4328 points and 14,669 iterations for the same run
+  and moved the slicer input at the sampling instants by at most 0.24 mV.
 
 Larger steps stop on inp
-  Larger steps stopped the tt run with "timestep too small" on inp, and the
-  larger the step, the sooner: at 10 ps with 5 ps steps, at 11 ps and
-  0.57 ns with 3 ps (trapezoidal and gear), at 1.2 ns with 2 ps and reltol
-  2e-3, and at 9.7 ns (gear) and 11.5 ns (trapezoidal) with 2 ps. ngspice
-  names the first node that fails its convergence test, and the channel's
-  nodes ahead of inp in its list are linear, so the name only says that
-  Newton's method failed somewhere in the lane. Every stop after the start
-  fell 70 to 110 ps into an 8 GHz clock period, so a regenerative stage of
-  the clock path or the slicers is the likely cause. The bench steps at most 1.5 ps and keeps reltol 1e-3. An
-  abstol of 1e-9 A and a vntol of 10 uV saved only 3% of the Newton
-  iterations and were not kept.
+  Larger steps stopped the lane with "timestep too small" on inp, and the
+  larger the step, the sooner. At tt it stopped at 10 ps with 5 ps steps,
+  at 11 ps and 0.57 ns with 3 ps (trapezoidal and gear), at 1.2 ns with
+  2 ps and reltol 2e-3, and at 9.7 ns (gear) and 11.5 ns (trapezoidal) with
+  2 ps. With 1.5 ps the whole tt run passed, but ff_cold stopped at
+  10.7 ns. ngspice names the first node that fails its convergence test,
+  and the channel's nodes ahead of inp in its list are linear, so the name
+  only says that Newton's method failed somewhere in the lane. Every stop
+  after the start fell 70 to 110 ps into an 8 GHz clock period, so a
+  regenerative stage of the clock path or the slicers is the likely cause.
+  The bench steps at most 1 ps and keeps reltol 1e-3. An abstol of 1e-9 A
+  and a vntol of 10 uV saved only 3% of the Newton iterations and were not
+  kept.
 
 Costly operating point at ff_hot
   At ff_hot Newton's method, gmin stepping and source stepping all fail, and

@@ -130,12 +130,11 @@ def test_far_end_delivers_400_mvppd_into_a_matched_load():
     assert (levels["p"] + levels["n"]).mean() / 2 == pytest.approx(0.72 * 0.7)
 
 
-def test_deck_caps_the_internal_step():
+def test_deck_gives_the_largest_step():
     text, _, _ = lane_bench.deck(0.7, "header", "cells", "channel", "long", CODES, 3e-9)
     words = next(line for line in text.splitlines() if line.startswith(".tran ")).split()
-    # without a largest step ngspice caps its step at the printed one
     assert len(words) == 5 and float(words[3]) == 0
-    assert float(words[4]) == pytest.approx(lane_bench.SETTINGS.max_step) and float(words[4]) > float(words[1])
+    assert float(words[4]) == pytest.approx(lane_bench.SETTINGS.max_step) and float(words[4]) >= float(words[1])
 
 
 def eye_of(height, width, openings):

@@ -39,7 +39,7 @@ class Settings:
     With no largest step given, ngspice caps the internal step at the printed one.
     """
     step: float = 1e-12
-    max_step: float | None = 1.5e-12  # 2 ps and more stop at tt with the time step too small
+    max_step: float | None = 1e-12  # 1.5 ps stopped at ff_cold and 2 ps at tt with the time step too small
     options: str = spice.OPTIONS
     operating_point: str = spice.OPERATING_POINT
 

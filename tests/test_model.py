@@ -1,0 +1,264 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.special import ndtr
+
+from vintre import model, prbs
+
+GRID = np.linspace(0, 100e9, 10001)
+FLAT = np.ones(len(GRID), complex)
+
+
+def ideal_pulse(edge=model.EDGE, step=0.25e-12):
+    return model.pulse(GRID, FLAT, FLAT, time_step=step, edge=edge)
+
+
+def tap_pulse(cursor, isi, lag=1, more=()):
+    """A pulse whose samples at the instants are exactly cursor and, lag bits later, isi."""
+    time = np.arange(4000) * 0.5e-12
+    values = np.zeros(len(time))
+    values[400] = cursor
+    values[400 + lag * 125] = isi
+    for extra_lag, extra in more:
+        values[400 + extra_lag * 125] = extra
+    return model.Pulse(time, values, 0.0)
+
+
+# Pulse response
+
+def test_ideal_channel_gives_a_rectangular_pulse_of_the_swing():
+    found = ideal_pulse()
+    middle = found.at(model.UI / 2)
+    assert middle == pytest.approx(model.SWING, rel=5e-3)
+    assert found.at(-model.UI / 2) == pytest.approx(0, abs=2e-3 * model.SWING)
+    assert found.at(1.5 * model.UI) == pytest.approx(0, abs=2e-3 * model.SWING)
+    # half amplitude at the bit's own edges, 0 and one UI
+    assert found.at(0) == pytest.approx(model.SWING / 2, rel=0.02)
+    assert found.at(model.UI) == pytest.approx(model.SWING / 2, rel=0.02)
+    assert found.dc == pytest.approx(model.SWING, rel=1e-3)
+
+
+def test_channel_gain_and_delay_reach_the_pulse():
+    delay = 20e-12
+    delayed = model.pulse(GRID, 0.5 * np.exp(-2j * np.pi * GRID * delay), FLAT, time_step=0.25e-12)
+    assert delayed.at(delay + model.UI / 2) == pytest.approx(0.5 * model.SWING, rel=5e-3)
+    assert delayed.at(delay - model.EDGE / 2 - 2e-12) == pytest.approx(0, abs=0.01 * model.SWING)
+
+
+def test_lane_delay_is_kept_modulo_the_clock():
+    s21 = np.exp(-2j * np.pi * GRID * 15.5e-9)
+    cut = model.channel_with_lane_delay(GRID, s21, 15.5e-9, 0.11e-9)
+    assert np.allclose(cut, np.exp(-2j * np.pi * GRID * 0.11e-9))
+
+
+def test_highpass_is_divided_out_of_the_pulse_and_kept_as_baseline():
+    corner = 0.6e6
+    grid = GRID
+    with_highpass = model.first_order_highpass(grid, corner)
+    found = model.pulse(grid, FLAT, with_highpass, highpass=corner, time_step=0.25e-12)
+    assert found.at(model.UI / 2) == pytest.approx(model.SWING, rel=3e-3)
+    # random data: dc times sqrt(w T / 2) in the limit of a slow pole
+    expected = model.SWING * math.sqrt(2 * math.pi * corner * model.UI / 2)
+    assert found.baseline_rms() == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_is_scaled_by_the_front_end_gain_at_the_pads():
+    front_end = make_front_end(gain=3.0)
+    assert model.noise_rms(front_end, 0) == pytest.approx(2 * 3.0 * model.NOISE_RMS, rel=1e-6)
+
+
+# Statistical eye
+
+def test_ideal_channel_eye_is_the_full_swing():
+    found = ideal_pulse()
+    distribution = model.statistical(found, model.UI / 2, model.Conditions())
+    assert model.eye_height(distribution, model.Conditions()) == pytest.approx(2 * model.SWING, rel=5e-3)
+
+
+@pytest.mark.parametrize("isi", [0.02, -0.05])
+def test_one_isi_term_closes_the_eye_by_twice_its_size(isi):
+    found = tap_pulse(0.2, isi)
+    distribution = model.statistical(found, 200e-12, model.Conditions())
+    assert distribution.cursor == pytest.approx(0.2)
+    assert model.eye_height(distribution, model.Conditions()) == pytest.approx(2 * (0.2 - abs(isi)), abs=2e-4)
+
+
+def test_precursor_counts_like_a_postcursor():
+    found = tap_pulse(0.2, 0.03, lag=-1)
+    distribution = model.statistical(found, 200e-12, model.Conditions())
+    assert model.eye_height(distribution, model.Conditions()) == pytest.approx(2 * 0.17, abs=2e-4)
+
+
+@pytest.mark.parametrize("sigma", [0.02, 0.04])
+def test_gaussian_noise_gives_the_ber_of_its_q(sigma):
+    found = tap_pulse(0.2, 0.0)
+    conditions = model.Conditions(noise=sigma)
+    expected = 1 - ndtr(0.2 / sigma)
+    assert model.instant_ber(found, 200e-12, conditions) == pytest.approx(expected, rel=1e-3)
+
+
+def test_isi_and_noise_give_the_mean_of_two_q_values():
+    found = tap_pulse(0.2, 0.05)
+    conditions = model.Conditions(noise=0.03)
+    expected = 0.5 * ((1 - ndtr(0.15 / 0.03)) + (1 - ndtr(0.25 / 0.03)))
+    assert model.instant_ber(found, 200e-12, conditions) == pytest.approx(expected, rel=1e-3)
+
+
+def test_offset_and_dead_zone_move_the_thresholds():
+    found = tap_pulse(0.2, 0.0)
+    sigma = 0.04
+    shifted = model.Conditions(noise=sigma, offset=0.05)
+    expected = 0.5 * ((1 - ndtr(0.15 / sigma)) + (1 - ndtr(0.25 / sigma)))
+    assert model.instant_ber(found, 200e-12, shifted) == pytest.approx(expected, rel=1e-3)
+    dead = model.Conditions(noise=sigma, sensitivity=0.1)
+    assert model.instant_ber(found, 200e-12, dead) == pytest.approx(1 - ndtr(0.15 / sigma), rel=1e-3)
+
+
+def test_jitter_acts_through_the_slope():
+    slope = 0.2 / 50e-12
+    time = np.arange(4000) * 0.5e-12
+    values = np.interp(time, [150e-12, 200e-12, 210e-12], [0, 0.2, 0])
+    ramp = model.Pulse(time, values, 0.0)
+    instant = 175e-12  # on the rising side, where the slope is 0.2 V / 50 ps
+    conditions = model.Conditions(jitter=2e-12)
+    distribution = model.statistical(ramp, instant, conditions)
+    assert math.sqrt(distribution.variance) == pytest.approx(slope * 2e-12, rel=0.02)
+
+
+def test_eye_height_passes_through_the_limiting():
+    found = tap_pulse(0.2, 0.05)
+    conditions = model.Conditions(limit=0.1)
+    distribution = model.statistical(found, 200e-12, conditions)
+    assert model.eye_height(distribution, conditions) == pytest.approx(2 * 0.1 * math.tanh(1.5), rel=1e-3)
+
+
+def test_bathtub_of_an_ideal_pulse_opens_a_whole_ui_less_the_jitter():
+    found = ideal_pulse(edge=5e-12)
+    conditions = model.Conditions(noise=1e-3, jitter=1e-12)
+    offsets, rates = model.bathtub(found, model.UI / 2, conditions, step=0.5e-12)
+    width, left, right = model.opening(offsets, rates)
+    assert 0.85 * model.UI < width < 1.0 * model.UI
+    assert left == pytest.approx(right, abs=1e-12)
+
+
+def test_opening_is_zero_when_the_centre_is_closed_and_reads_both_sides():
+    offsets = np.arange(-5, 6) * 1e-12
+    rates = np.full(11, 1e-3)
+    assert model.opening(offsets, rates) == (0.0, 0.0, 0.0)
+    rates[3:9] = 1e-15
+    width, left, right = model.opening(offsets, rates)
+    assert (width, left, right) == pytest.approx((5e-12, 2e-12, 3e-12))
+    width, left, right = model.opening(-offsets[::-1], rates[::-1])
+    assert (left, right) == pytest.approx((3e-12, 2e-12))
+
+
+# Time domain
+
+def test_prbs31_matches_the_reference_generator():
+    assert np.array_equal(model.prbs31(3000), prbs.prbs(31, 3000))
+
+
+def test_time_domain_reads_the_cursor_and_its_isi():
+    found = tap_pulse(0.2, 0.05)
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0] * 4)
+    symbols = 2.0 * bits - 1
+    linear, _ = model.superpose(symbols, found, 200e-12, 10, 8, stride=2)
+    expected = [0.2 * symbols[k] + 0.05 * symbols[k - 1] for k in range(10, 26, 2)]
+    assert np.allclose(linear, expected)
+    early = tap_pulse(0.2, 0.05, lag=-1)
+    linear, _ = model.superpose(symbols, early, 200e-12, 10, 8, stride=2)
+    expected = [0.2 * symbols[k] + 0.05 * symbols[k + 1] for k in range(10, 26, 2)]
+    assert np.allclose(linear, expected)
+
+
+def test_errors_are_counted_on_a_closed_eye_and_not_on_an_open_one():
+    rng = np.random.default_rng(1)
+    bits = model.prbs31(60000)
+    instants = (200e-12 % model.CLOCK_PERIOD, (200e-12 + model.UI) % model.CLOCK_PERIOD)
+    open_eye = tap_pulse(0.2, 0.05)
+    assert model.count_errors(bits, open_eye, instants, model.Conditions(noise=0.01), rng, 50000, 2000) == [0, 0]
+    # two terms of 0.15 against a cursor of 0.2: a quarter of the bits fail
+    closed = tap_pulse(0.2, 0.15, more=[(2, 0.15)])
+    even, odd = model.count_errors(bits, closed, instants, model.Conditions(), rng, 50000, 2000)
+    assert 200 < even < 300 and 200 < odd < 300
+
+
+def test_time_domain_error_rate_agrees_with_the_statistical_one():
+    rng = np.random.default_rng(7)
+    bits = model.prbs31(200_000)
+    found = tap_pulse(0.2, 0.05)
+    conditions = model.Conditions(noise=0.07)
+    instants = (200e-12 % model.CLOCK_PERIOD, (200e-12 + model.UI) % model.CLOCK_PERIOD)
+    errors = sum(model.count_errors(bits, found, instants, conditions, rng, 100, 199_000))
+    expected = model.instant_ber(found, 200e-12, conditions)
+    assert errors / 199_000 == pytest.approx(expected, rel=0.1)
+
+
+def test_baseline_follows_a_long_run_of_ones():
+    time = np.arange(4000) * 0.5e-12
+    values = np.zeros(len(time))
+    values[400] = 0.2
+    found = model.Pulse(time, values, 10e6)
+    symbols = np.ones(2000)
+    linear, _ = model.superpose(symbols, found, 200e-12, 1000, 100, stride=2)
+    keep = math.exp(-2 * math.pi * 10e6 * model.UI)
+    expected = 0.2 - found.dc * (1 - keep ** 1001)
+    assert linear[0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_dead_zone_holds_the_last_decision():
+    conditions = model.Conditions(sensitivity=0.02)
+    decisions = model.decide(np.array([0.1, 0.005, -0.1, -0.002, 0.003]), np.zeros(5), conditions,
+                             np.random.default_rng(0))
+    assert list(decisions) == [1, 1, 0, 0, 0]
+
+
+# Training sweep
+
+def test_widest_run_wraps_around_and_picks_the_longest():
+    clean = np.array([True, True, False, True, True, True, False, True, True])
+    assert model.widest_run(clean) == (4, 7, 1)
+    assert model.widest_run(clean[::-1]) == (4, 7, 1)
+    assert model.widest_run(np.zeros(5, bool)) == (0, -1, -1)
+
+
+def make_front_end(gain=1.0, codes=1):
+    frequency = np.linspace(0, 100e9, 1001)
+    return model.FrontEnd(frequency=frequency, response=np.full((codes, len(frequency)), gain, complex), highpass=0.0,
+                          limit=1.0, offset=0.0, sensitivity=0.0, aperture=0.0, dac_lsb=3e-3, dac_range=0.1,
+                          clock_even=np.arange(64) * model.CLOCK_PERIOD / 64,
+                          clock_odd=np.arange(64) * model.CLOCK_PERIOD / 64 + model.UI)
+
+
+def test_training_picks_the_code_with_the_widest_window_and_locks_at_its_middle():
+    front_end = make_front_end(codes=2)
+    good = ideal_pulse(edge=5e-12, step=0.5e-12)
+    poor = model.Pulse(good.time, good.values + 0.45 * np.roll(good.values, 125) + 0.3 * np.roll(good.values, 250), 0.0)
+    for order in ([poor, good], [good, poor]):
+        found = model.train(order, front_end, model.Conditions(noise=5e-3), seed=3, bits=128)
+        assert found.eq_code == [index for index, item in enumerate(order) if item is good][0]
+        assert found.window >= 26
+        # the eye of a bit from 0 to UI is centred at UI/2, phase code 16, or at 3 UI/2, code 48
+        assert min(abs(found.phase_code - 16), abs(found.phase_code - 48)) <= 2
+
+
+def test_front_end_refuses_a_garbled_block_run():
+    with pytest.raises(model.ModelError):
+        model.FrontEnd(frequency=[0, 1, 2], response=[[1, 1, 1]], highpass=0, limit=1, offset=0, sensitivity=0,
+                       aperture=0, dac_lsb=1e-3, dac_range=0.1, clock_even=np.zeros(64), clock_odd=np.zeros(64))
+    with pytest.raises(model.ModelError):
+        make_front_end().__class__(**{**vars(make_front_end()), "clock_odd": np.zeros(10)})
+    with pytest.raises(model.ModelError):
+        make_front_end().__class__(**{**vars(make_front_end()), "limit": float("nan")})
+
+
+def test_trim_takes_the_nearest_dac_code_against_the_offset():
+    front_end = make_front_end()
+    front_end.offset = 7.4e-3
+    code, left = front_end.trim()
+    assert code == -2 and left == pytest.approx(1.4e-3)
+    front_end.offset = -7.4e-3
+    assert front_end.trim()[0] == 2
+    front_end.offset = 1e-3
+    assert front_end.trim() == (0, 1e-3)

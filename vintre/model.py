@@ -1,0 +1,489 @@
+"""Statistical and time-domain model of the lane: pulse responses, the statistical eye, its bathtub and bit runs.
+
+The channel's S21 and the front end's response at one equaliser code give the pulse response
+p(t) = IFFT(S21 H_fe) convolved with one UI. Sampled at t0 + kT it gives the cursor and the ISI terms. The
+statistical eye convolves the two-point distribution of every ISI term, then adds a Gaussian for the noise and
+jitter, the slicer's offset and its dead zone. The time-domain mode superposes p on a bit sequence and passes
+it through the LA's limiting, with seeded noise and jitter.
+"""
+
+import dataclasses
+import math
+
+import numpy as np
+from scipy.signal import fftconvolve, lfilter
+from scipy.special import ndtr
+
+UI = 62.5e-12
+CLOCK_PERIOD = 2 * UI
+PHASE_CODES = 64
+EQ_CODES = 16
+SWING = 0.4  # far end's open-circuit differential amplitude: 400 mVppd into a matched load
+EDGE = 20e-12 / 0.6  # the lane bench's data edge, 20 to 80% in 20 ps, as a linear ramp
+TIME_STEP = 0.5e-12
+NOISE_RMS = 2e-3
+NOISE_BAND = 8e9
+JITTER_RMS = 1e-12
+TARGET_BER = 1e-12
+TRAINING_BITS = 1024
+
+
+class ModelError(ValueError):
+    """The model's inputs can't give a figure: a missing or garbled block run or channel."""
+
+
+@dataclasses.dataclass
+class FrontEnd:
+    """Everything the model takes from the block runs at one corner.
+
+    response holds the front end's transfer from a 50 ohm a side Thevenin source to the slicer input, one row
+    for each equaliser code, on frequency. Voltages are differential and at the slicer input. Times are from
+    the bench's clk_ip rising at 0, taken modulo the clock period.
+    """
+    frequency: np.ndarray
+    response: np.ndarray
+    highpass: float
+    limit: float
+    offset: float
+    sensitivity: float
+    aperture: float
+    dac_lsb: float
+    dac_range: float
+    clock_even: np.ndarray
+    clock_odd: np.ndarray
+
+    def __post_init__(self):
+        self.frequency = np.asarray(self.frequency, float)
+        self.response = np.atleast_2d(np.asarray(self.response, complex))
+        self.clock_even = np.asarray(self.clock_even, float)
+        self.clock_odd = np.asarray(self.clock_odd, float)
+        if self.frequency.ndim != 1 or len(self.frequency) < 8 or np.any(np.diff(self.frequency) <= 0):
+            raise ModelError("the front end's frequencies must rise, with at least 8 points")
+        if self.response.shape[1] != len(self.frequency) or not np.all(np.isfinite(self.response)):
+            raise ModelError("the front end's response does not match its frequencies or is not finite")
+        if len(self.clock_even) != PHASE_CODES or len(self.clock_odd) != PHASE_CODES:
+            raise ModelError(f"the timing needs a sampling instant for each of the {PHASE_CODES} phase codes")
+        scalars = (self.highpass, self.limit, self.offset, self.sensitivity, self.aperture, self.dac_lsb, self.dac_range)
+        if not all(math.isfinite(value) for value in scalars):
+            raise ModelError("a figure of the block runs is not finite")
+        if self.limit <= 0 or self.highpass < 0 or self.sensitivity < 0 or self.dac_lsb <= 0:
+            raise ModelError("the LA's limit and the DAC's LSB must be positive, the dead zone and corner not negative")
+
+    def instants(self, phase_code):
+        """The even and odd slicers' effective sampling instants at a phase code, modulo the clock period."""
+        return ((self.clock_even[phase_code] + self.aperture) % CLOCK_PERIOD,
+                (self.clock_odd[phase_code] + self.aperture) % CLOCK_PERIOD)
+
+    def trim(self):
+        """The DAC code that nulls the offset at the slicer input, and the offset left after it."""
+        code = int(np.clip(round(-self.offset / self.dac_lsb), -63, 63))
+        return code, self.offset + code * self.dac_lsb
+
+
+# Front end on the channel's grid
+
+def first_order_highpass(frequency, corner):
+    if corner == 0:
+        return np.ones_like(frequency, complex)
+    ratio = 1j * np.asarray(frequency) / corner
+    return ratio / (1 + ratio)
+
+
+def resample(frequency, response, grid):
+    """The response on another grid, interpolated in magnitude and unwrapped phase, and zero above its top."""
+    magnitude = np.interp(grid, frequency, np.abs(response), right=0.0)
+    phase = np.interp(grid, frequency, np.unwrap(np.angle(response)))
+    return magnitude * np.exp(1j * phase)
+
+
+def noise_rms(front_end, code, rms=NOISE_RMS, band=NOISE_BAND):
+    """Noise at the slicer input from rms volts at the pads, white from 0 to band.
+
+    The pads see half the Thevenin voltage of a matched source, so their gain to the slicer is twice the
+    response. The noise power is the mean of its square over the band.
+    """
+    grid = np.linspace(0, band, 801)
+    gain = 2 * resample(front_end.frequency, front_end.response[code], grid)
+    return rms * float(np.sqrt(np.mean(np.abs(gain) ** 2)))
+
+
+# Pulse response
+
+@dataclasses.dataclass
+class Pulse:
+    """p(t) on a circular time grid from 0, for one far-end bit from 0 to UI, without the coupling's high-pass.
+
+    dc is the level that a long run of ones settles to without the high-pass. The high-pass is applied as
+    the baseline of the bit sequence (time domain) or as its variance (statistical eye).
+    """
+    time: np.ndarray
+    values: np.ndarray
+    highpass: float
+
+    @property
+    def step(self):
+        return self.time[1] - self.time[0]
+
+    @property
+    def span(self):
+        return len(self.time) * self.step
+
+    @property
+    def dc(self):
+        return float(self.values.sum() * self.step / UI)
+
+    def at(self, instants, derivative=False):
+        if derivative and not hasattr(self, "_slope"):
+            self._slope = np.gradient(self.values, self.step)
+        values = self._slope if derivative else self.values
+        position = (np.asarray(instants, float) % self.span) / self.step
+        index = np.floor(position).astype(int)
+        share = position - index
+        index %= len(values)
+        return (1 - share) * values[index] + share * values[(index + 1) % len(values)]
+
+    def taps(self, instant, lead=64):
+        """p at instant + kT for one span of lags k, from lead bits before the cursor, and the cursor's index.
+
+        The grid is circular, so a precursor shows at the far end of it. The lags are rotated to start
+        lead bits before the largest tap, so that precursors keep their negative lags.
+        """
+        count = int(round(self.span / UI))
+        lead = min(lead, count // 4)
+        circular = self.at(instant + np.arange(count) * UI)
+        top = int(np.argmax(circular))
+        cursor_lag = (top + lead) % count - lead
+        lags = cursor_lag - lead + np.arange(count)
+        return lags, self.at(instant + lags * UI), lead
+
+    def baseline_rms(self):
+        """rms baseline wander of random data: the high-pass tail's terms summed in power."""
+        decay = 2 * math.pi * self.highpass * UI
+        if decay == 0:
+            return 0.0
+        return abs(self.dc) * decay / math.sqrt(1 - math.exp(-2 * decay))
+
+
+def bit_spectrum(frequency, amplitude=SWING, width=UI, edge=EDGE):
+    """A trapezoidal bit with half-amplitude points at 0 and width and linear edges of edge from 0 to 100%."""
+    return amplitude * width * np.sinc(frequency * width) * np.sinc(frequency * edge) * np.exp(-1j * np.pi * frequency * width)
+
+
+def pulse(frequency, s21, front_end_response, highpass=0.0, time_step=TIME_STEP, amplitude=SWING, edge=EDGE):
+    """The pulse response at the slicer input on a uniform grid from 0 Hz.
+
+    s21 is the channel's matched S21 and front_end_response the front end's transfer from the channel's
+    Thevenin voltage, both on frequency. The front end's high-pass is divided out here.
+    """
+    frequency = np.asarray(frequency, float)
+    step = frequency[1] - frequency[0]
+    if frequency[0] != 0 or not np.allclose(np.diff(frequency), step):
+        raise ModelError("the pulse response needs a uniform frequency grid from 0 Hz")
+    points = int(round(1 / (time_step * step)))
+    bins = points // 2 + 1
+    grid = np.arange(bins) * step
+    kept = min(bins, len(frequency))
+
+    rest = np.zeros(bins, complex)
+    shaped = np.asarray(front_end_response)[:kept].copy()
+    if highpass:
+        shaped[1:] /= first_order_highpass(frequency[1:kept], highpass)
+        shaped[0] = shaped[1]
+    rest[:kept] = np.asarray(s21)[:kept] * shaped
+    values = np.fft.irfft(bit_spectrum(grid, amplitude, UI, edge) * rest * step * points, points)
+    return Pulse(np.arange(points) * time_step, values, highpass)
+
+
+def channel_with_lane_delay(frequency, s21, delay, delay_mod):
+    """S21 with its delay cut to the lane bench's, which keeps it modulo one clock period."""
+    return np.asarray(s21) * np.exp(2j * np.pi * np.asarray(frequency) * (delay - delay_mod))
+
+
+def front_end_pulse(front_end, code, frequency, s21):
+    response = resample(front_end.frequency, front_end.response[code], frequency)
+    return pulse(frequency, s21, response, front_end.highpass)
+
+
+# Statistical eye
+
+@dataclasses.dataclass
+class Distribution:
+    """The ISI sum's distribution on a voltage grid, and the variance lumped into a Gaussian beside it."""
+    voltage: np.ndarray
+    probability: np.ndarray
+    cursor: float
+    variance: float
+
+
+def isi_distribution(cursor, isi, gaussian_variance=0.0, resolution=0.1e-3):
+    """Convolve the two-point distribution of every ISI term, each +-h with probability one half.
+
+    Terms below a quarter of the grid's resolution are summed in power into the Gaussian instead, because
+    thousands of them (the channel's slow tail) would cost a convolution each and move no bin.
+    """
+    isi = np.asarray(isi, float)
+    small = np.abs(isi) < resolution / 4
+    large = isi[~small]
+    reach = np.abs(large).sum() + 2 * resolution
+    bins = int(math.ceil(reach / resolution))
+    voltage = np.arange(-bins, bins + 1) * resolution
+    probability = np.zeros(len(voltage))
+    probability[bins] = 1.0
+    for term in large:
+        shift = abs(term) / resolution
+        whole, part = int(shift), shift - int(shift)
+        moved = np.zeros_like(probability)
+        for direction in (1, -1):
+            near = np.roll(probability, direction * whole)
+            far = np.roll(probability, direction * (whole + 1))
+            moved += 0.5 * ((1 - part) * near + part * far)
+        probability = moved
+    return Distribution(voltage, probability, float(cursor), float(gaussian_variance + np.sum(isi[small] ** 2)))
+
+
+def _below(distribution, level, sign):
+    """P(sign * cursor + isi + gaussian < level) for each level."""
+    level = np.asarray(level, float)[..., None]
+    centre = sign * distribution.cursor + distribution.voltage
+    sigma = math.sqrt(distribution.variance)
+    if sigma == 0:
+        share = (centre < level) + 0.5 * (centre == level)
+    else:
+        share = ndtr((level - centre) / sigma)
+    return (share * distribution.probability).sum(axis=-1)
+
+
+def error_rate(distribution, low, high):
+    """BER of equally likely bits for a slicer that decides 1 above high and 0 below low.
+
+    Between the two lies the slicer's dead zone, where a decision is counted as an error.
+    """
+    ones = _below(distribution, high, +1)
+    zeros = 1 - _below(distribution, low, -1)
+    return 0.5 * (ones + zeros)
+
+
+def inner_levels(distribution, ber):
+    """The level that the ones stay above, and the zeros below, with probability 1 - ber each."""
+    reach = distribution.cursor + np.abs(distribution.voltage).max() + 20 * math.sqrt(distribution.variance) + 1e-3
+    found = []
+    for sign in (+1, -1):
+        low, high = -reach, reach
+        for _ in range(60):
+            middle = (low + high) / 2
+            share = _below(distribution, middle, sign)
+            if (share < ber) if sign > 0 else (share < 1 - ber):
+                low = middle
+            else:
+                high = middle
+        found.append((low + high) / 2)
+    return found[0], found[1]
+
+
+@dataclasses.dataclass
+class Conditions:
+    """Noise and jitter that the model assumes, and the slicer it decides with."""
+    noise: float = 0.0  # rms at the slicer input, volts
+    jitter: float = 0.0  # rms of the sampling instant, seconds
+    offset: float = 0.0  # at the slicer input after trim
+    sensitivity: float = 0.0  # width of the dead zone at the slicer input
+    limit: float = math.inf  # the LA's tanh limit at the slicer input
+
+    def thresholds(self):
+        """The dead zone's edges in the linear domain before the LA's limiting."""
+        edges = np.array([self.offset - self.sensitivity / 2, self.offset + self.sensitivity / 2])
+        if math.isinf(self.limit):
+            return edges
+        if np.any(np.abs(edges) >= self.limit):
+            raise ModelError("the slicer's offset and dead zone reach the LA's limit")
+        return self.limit * np.arctanh(edges / self.limit)
+
+    def limited(self, linear):
+        return linear if math.isinf(self.limit) else self.limit * np.tanh(np.asarray(linear) / self.limit)
+
+
+def statistical(pulse_response, instant, conditions, resolution=0.1e-3):
+    """The distribution at one sampling instant with the Gaussian of noise, jitter and baseline wander.
+
+    Jitter acts through the signal's slope, whose variance over random data is the sum of p'(t0 + kT)^2.
+    """
+    lags, taps, cursor = pulse_response.taps(instant)
+    slopes = pulse_response.at(instant + lags * UI, derivative=True)
+    variance = (conditions.noise ** 2 + conditions.jitter ** 2 * np.sum(slopes ** 2)
+                + pulse_response.baseline_rms() ** 2)
+    return isi_distribution(taps[cursor], np.delete(taps, cursor), variance, resolution)
+
+
+def eye_height(distribution, conditions, ber=TARGET_BER):
+    """Inner eye at the slicer input at a BER, after the LA's limiting."""
+    ones, zeros = inner_levels(distribution, ber)
+    return float(conditions.limited(ones) - conditions.limited(zeros))
+
+
+def instant_ber(pulse_response, instant, conditions, resolution=0.1e-3):
+    low, high = conditions.thresholds()
+    return float(error_rate(statistical(pulse_response, instant, conditions, resolution), low, high))
+
+
+def bathtub(pulse_response, instant, conditions, reach=UI / 2, step=1e-12):
+    """BER against the offset from the sampling instant, from -reach to +reach."""
+    offsets = np.arange(-reach, reach + step / 2, step)
+    return offsets, np.array([instant_ber(pulse_response, instant + offset, conditions) for offset in offsets])
+
+
+def opening(offsets, rates, ber=TARGET_BER):
+    """Width of the run of offsets around 0 whose BER is at most ber, and the margins to each side."""
+    centre = int(np.argmin(np.abs(offsets)))
+    good = rates <= ber
+    if not good[centre]:
+        return 0.0, 0.0, 0.0
+    left = right = centre
+    while left > 0 and good[left - 1]:
+        left -= 1
+    while right < len(offsets) - 1 and good[right + 1]:
+        right += 1
+    return float(offsets[right] - offsets[left]), float(-offsets[left]), float(offsets[right])
+
+
+# Time domain
+
+def prbs31(count):
+    """PRBS31 (x^31 + x^28 + 1) from the all-ones state, as vintre.prbs gives it, built 28 bits at a time."""
+    bits = np.ones(count + 31, np.uint8)
+    for start in range(31, count + 31, 28):
+        stop = min(start + 28, count + 31)
+        bits[start:stop] = bits[start - 31:stop - 31] ^ bits[start - 28:stop - 28]
+    return bits[31:]
+
+
+def symbol_lowpass(symbols, highpass):
+    """The symbols through the coupling's pole, one value a bit. It is the same for every code and phase."""
+    if not highpass:
+        return np.zeros(len(symbols))
+    keep = math.exp(-2 * math.pi * highpass * UI)
+    return lfilter([1 - keep], [1, -keep], np.asarray(symbols, float))
+
+
+def superpose(symbols, pulse_response, instant, first, count, stride=2, lowpass=None):
+    """Linear slicer input and its slope at instant + (first + stride m) T, for m below count.
+
+    symbols[k] is the far-end bit k as +-1 (or 0 before the source starts). The coupling's high-pass
+    shifts every sample by the DC level times the low-pass of the symbols.
+    """
+    lags, taps, _ = pulse_response.taps(instant)
+    slopes = pulse_response.at(instant + lags * UI, derivative=True)
+    symbols = np.asarray(symbols, float)
+    last = first + stride * (count - 1)
+    begin, end = first - lags[-1], last - lags[0] + 1
+    if first < 0 or end > len(symbols):
+        raise ModelError("the bit sequence is shorter than the samples and their precursors need")
+    window = symbols[max(begin, 0):end]
+    if begin < 0:
+        window = np.concatenate((np.zeros(-begin), window))
+    values = fftconvolve(window, taps, mode="valid")[::stride]
+    slope = fftconvolve(window, slopes, mode="valid")[::stride]
+    if pulse_response.highpass:
+        if lowpass is None:
+            lowpass = symbol_lowpass(symbols[:last + 1], pulse_response.highpass)
+        values = values - pulse_response.dc * lowpass[first:last + 1:stride]
+    return values, slope
+
+
+def decide(linear, slope, conditions, rng):
+    """Slicer decisions from the linear input with noise, jitter and the LA's limiting.
+
+    Inside the dead zone the SR latch keeps the slicer's last decision.
+    """
+    noisy = np.asarray(linear, float)
+    if conditions.noise:
+        noisy = noisy + rng.normal(0, conditions.noise, len(noisy))
+    if conditions.jitter:
+        noisy = noisy + slope * rng.normal(0, conditions.jitter, len(noisy))
+    level = conditions.limited(noisy) - conditions.offset
+    decisions = np.where(level > conditions.sensitivity / 2, 1, np.where(level < -conditions.sensitivity / 2, 0, -1))
+    if np.any(decisions < 0):
+        held = np.maximum.accumulate(np.where(decisions >= 0, np.arange(len(decisions)), 0))
+        decisions = np.where(decisions >= 0, decisions, decisions[held])
+        decisions[decisions < 0] = 0
+    return decisions.astype(np.uint8)
+
+
+def count_errors(bits, pulse_response, instants, conditions, rng, start, count, lowpass=None):
+    """Errors of both slicers over count bits from position start, aligned as a self-seeding checker would.
+
+    The even slicer decides bits start + 2m, the odd one the bits between. The checker takes the one delay
+    that fits both slicers best, so two slicers whose cursors lie a bit apart show as errors.
+    """
+    symbols = 2.0 * np.asarray(bits, float) - 1
+    # the odd slicer's bit is the one after the even slicer's, whatever the two instants are modulo the clock
+    instants = (instants[0], instants[0] + (instants[1] - instants[0]) % CLOCK_PERIOD)
+    decided, cursors = [], []
+    for slicer, instant in enumerate(instants):
+        lags, _, cursor = pulse_response.taps(instant - slicer * UI)
+        linear, slope = superpose(symbols, pulse_response, instant - slicer * UI, start + slicer, count // 2,
+                                  lowpass=lowpass)
+        decided.append(decide(linear, slope, conditions, rng))
+        cursors.append(int(lags[cursor]))
+    best = None
+    for delay in sorted(set(cursors)):
+        wrong = [int(np.sum(decided[slicer] != bits[start + slicer - delay:start + slicer - delay + 2 * len(decided[slicer]):2]))
+                 for slicer in (0, 1)]
+        if best is None or sum(wrong) < sum(best):
+            best = wrong
+    return best
+
+
+# Training sweep
+
+@dataclasses.dataclass
+class Training:
+    eq_code: int
+    phase_code: int
+    window: int  # error-free phase codes in the chosen run
+    left: int
+    right: int
+    errors: np.ndarray  # errors at each EQ and phase code
+
+
+def widest_run(clean):
+    """Length, first and last index of the longest circular run of True, or (0, -1, -1)."""
+    count = len(clean)
+    if clean.all():
+        return count, 0, count - 1
+    best = (0, -1, -1)
+    doubled = np.concatenate((clean, clean))
+    index = 0
+    while index < count:
+        if doubled[index] and not doubled[index - 1 if index else count - 1]:
+            length = 0
+            while length < count and doubled[index + length]:
+                length += 1
+            if length > best[0]:
+                best = (length, index, (index + length - 1) % count)
+        index += 1
+    return best
+
+
+def train(pulses, front_end, conditions, seed, bits=TRAINING_BITS):
+    """Every EQ code and phase code checked on its own stretch of PRBS31, the widest error-free run locked.
+
+    This is a stand-in for the RTL sequencer: each phase is checked on bits of the running pattern, and the
+    phase is set to the middle of the EQ code's widest run of error-free phases.
+    """
+    rng = np.random.default_rng(seed)
+    history = 2 * (int(pulses[0].span // UI) // 2 + 1)
+    stream = prbs31(history + PHASE_CODES * bits + 200)
+    lowpass = symbol_lowpass(2.0 * stream - 1, pulses[0].highpass)
+    errors = np.zeros((len(pulses), PHASE_CODES), int)
+    for code, pulse_response in enumerate(pulses):
+        for phase in range(PHASE_CODES):
+            start = history + phase * bits
+            errors[code, phase] = sum(count_errors(stream, pulse_response, front_end.instants(phase), conditions,
+                                                   rng, start, bits, lowpass))
+    best = None
+    for code in range(len(pulses)):
+        length, left, right = widest_run(errors[code] == 0)
+        if best is None or length > best.window:
+            middle = (left + (length - 1) // 2) % PHASE_CODES if length else 0
+            best = Training(code, middle, length, left, right, errors)
+    return best

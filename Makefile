@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep headroom eq-search term ctle signoff clean
+.PHONY: all venv netlist corners channels test lane sleep headroom eq-search term ctle model stateye signoff clean
 
 all: venv netlist corners channels
 
@@ -41,6 +41,14 @@ test: all
 # the transistor lane at one corner and channel: bits, errors, eye and energy
 lane: all
 	$(PYTHON) -m vintre.lane_bench --corner $(CORNER) --channel $(CHANNEL)
+
+# block runs, the statistical model and training on it: short-channel PRBS31 errors and the long channel's margin
+model: all
+	$(PYTHON) -m vintre.bench model --corner $(CORNER)
+
+# the statistical eye and bathtub at the trained codes, drawn to build/stateye_CORNER_CHANNEL.png
+stateye: all
+	$(PYTHON) -m vintre.bench stateye --corner $(CORNER) --channel $(CHANNEL) --plot build/stateye_$(CORNER)_$(CHANNEL).png
 
 # pd raised on the running lane: rx_clk1g must keep toggling and the LA and DAC current must fall
 sleep: all

@@ -262,3 +262,149 @@ def test_trim_takes_the_nearest_dac_code_against_the_offset():
     assert front_end.trim()[0] == 2
     front_end.offset = 1e-3
     assert front_end.trim() == (0, 1e-3)
+
+
+# Block runs
+
+from vintre import bench, blocks  # noqa: E402
+
+
+def test_highpass_corner_is_read_at_its_3_db_point():
+    frequency = np.geomspace(1e4, 4e7, 40)
+    for corner in (0.6e6, 1.2e6):
+        response = 0.3 * model.first_order_highpass(frequency, corner)
+        assert blocks.fit_highpass(frequency, response) == pytest.approx(corner, rel=0.02)
+
+
+def test_highpass_needs_a_flat_band():
+    frequency = np.geomspace(1e4, 4e7, 40)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_highpass(frequency, model.first_order_highpass(frequency, 1e9))
+
+
+def test_limiting_fit_reads_the_limit_gain_and_offset():
+    drive = np.arange(-0.3, 0.3001, 0.002)
+    for limit, gain, offset in ((0.15, 3.0, 2e-3), (0.3, 6.0, -1e-3)):
+        found = blocks.fit_limiting(drive, blocks.tanh_curve(drive, limit, gain, offset))
+        assert found == pytest.approx((limit, gain, offset), rel=1e-3, abs=1e-5)
+
+
+def test_limiting_fit_refuses_a_curve_that_is_not_a_tanh():
+    drive = np.arange(-0.3, 0.3001, 0.002)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_limiting(drive, np.cos(40 * drive))
+
+
+def test_printed_figure_must_appear_once_as_a_number(tmp_path):
+    assert blocks.printed("dac_plus63 = 0.1\nother = 2\n", "dac_plus63") == 0.1
+    for log in ("nothing\n", "dac_plus63 = 0.1\ndac_plus63 = 0.2\n", "dac_plus63 = nan\n", "dac_plus63 = x\n"):
+        with pytest.raises(blocks.BlockError):
+            blocks.printed(log, "dac_plus63")
+
+
+def test_missing_or_garbled_tables_are_refused(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(tmp_path / "none.dat", ("time",))
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(a)\n0 1\n1e-12 2 3\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(garbled, ("time", "v(a)"))
+    short = tmp_path / "short.dat"
+    short.write_text("time v(a)\n0 1\n1e-12 2\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(short, ("time", "v(b)"))
+    with pytest.raises(blocks.BlockError):
+        blocks.read_front_end(tmp_path)
+
+
+def quadrature_waves():
+    """PI outputs of the four quadrant codes: sines a quarter period apart."""
+    grid = blocks.period_grid()
+    return grid, [0.1 * np.sin(2 * np.pi * (grid / model.CLOCK_PERIOD - quadrant / 4)) for quadrant in range(4)]
+
+
+def test_every_code_mixes_the_quadrant_waveforms_and_adds_the_clock_path_delay():
+    grid, quadrants = quadrature_waves()
+    waves, clk0, clk180 = [], [], []
+    for code in blocks.TIMING_CODES:
+        quadrant, weight = divmod(code, 16)
+        wave = ((16 - weight) * quadrants[quadrant] + weight * quadrants[(quadrant + 1) % 4]) / 16
+        waves.append(wave)
+        rising, slope = blocks.pi_crossing(grid, wave, True)
+        falling, fall_slope = blocks.pi_crossing(grid, wave, False)
+        clk0.append((rising + 30e-12 + 1e-3 / slope) % model.CLOCK_PERIOD)
+        clk180.append((falling + 30e-12 + 1e-3 / fall_slope) % model.CLOCK_PERIOD)
+    timing = {"pi": waves, "clk0": np.array(clk0), "clk180": np.array(clk180)}
+    even, odd = blocks.every_code(grid, timing)
+
+    # mixed sines cross at atan(w / (16 - w)) of a quarter period, and their slope falls by the mix's amplitude
+    peak_slope = 0.1 * 2 * np.pi / model.CLOCK_PERIOD
+    for weight in (0, 3, 5, 8, 13):
+        share = math.hypot(16 - weight, weight) / 16
+        crossing = math.atan2(weight, 16 - weight) / (2 * np.pi) * model.CLOCK_PERIOD
+        assert even[weight] == pytest.approx(crossing + 30e-12 + 1e-3 / (peak_slope * share), abs=0.05e-12)
+    assert (odd - even) % model.CLOCK_PERIOD == pytest.approx(np.full(64, model.UI), abs=0.05e-12)
+    steps = np.diff(even) % model.CLOCK_PERIOD
+    assert np.all(steps > 1e-12) and np.all(steps < 3e-12)
+
+
+def test_every_code_refuses_a_clock_that_does_not_follow_the_pi():
+    grid, quadrants = quadrature_waves()
+    waves = [quadrants[code // 16] for code in blocks.TIMING_CODES]
+    wrong = np.array([(code * 7.3e-12) % model.CLOCK_PERIOD for code in blocks.TIMING_CODES])
+    with pytest.raises(blocks.BlockError):
+        blocks.every_code(grid, {"pi": waves, "clk0": wrong, "clk180": wrong})
+
+
+# Lane comparison with a stand-in transistor lane
+
+def flat_front_end(gain=0.5):
+    frequency = np.concatenate((np.geomspace(1e4, 4e7, 40), np.linspace(1e8, 3.2e10, 320)))
+    response = np.tile(gain * model.first_order_highpass(frequency, 0.6e6) * np.exp(-2j * np.pi * frequency * 20e-12),
+                       (model.EQ_CODES, 1))
+    phases = np.arange(64) * model.CLOCK_PERIOD / 64
+    return model.FrontEnd(frequency=frequency, response=response, highpass=0.6e6, limit=0.3, offset=0.0,
+                          sensitivity=0.1e-3, aperture=3e-12, dac_lsb=3e-3, dac_range=0.1, clock_even=phases,
+                          clock_odd=(phases + model.UI) % model.CLOCK_PERIOD)
+
+
+def test_lane_bench_prints_every_lane_figure_and_the_model_error(tmp_path, monkeypatch, capsys):
+    front_end = flat_front_end()
+    monkeypatch.setattr(bench, "block_runs", lambda folder, corner, netlist=None: (front_end, "h", "n", 0.7))
+    called = {}
+
+    def stand_in(folder, corner, channel, codes, header, netlist, vdd, aperture=0.0, lane=None):
+        called.update(corner=corner, channel=channel, codes=codes, aperture=aperture)
+        return {"bits": 176, "errors": 0, "errors_even": 0, "errors_odd": 0, "eye_mv": 50.0, "eye_ui": 0.8,
+                "eye_best_mv": 55.0, "eye_best_phase_ps": -3.0, "energy_pj": 0.4, "energy_ctle_pj": 0.16,
+                "eq_code": codes["eq"], "pi_code": codes["pi"], "cpu_s": 900.0, "sim_bits": 250}
+
+    monkeypatch.setattr(bench.lane_bench, "run_lane", stand_in, raising=False)
+    bench.main(["lane", "--channel", "long", "--corner", "tt", "--out", str(tmp_path)])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for name in ("bits", "errors", "errors_even", "errors_odd", "eye_mv", "eye_ui", "energy_pj", "energy_ctle_pj",
+                 "eye_best_phase_ps", "cpu_s", "sim_bits", "model_eye_mv", "transistor_eye_mv", "model_best_phase_ps",
+                 "transistor_best_phase_ps", "model_error_pct"):
+        assert name in figures
+    assert called["channel"] == "long" and called["aperture"] == 3e-12
+    assert called["codes"]["dac_e"] == 0 and called["codes"]["pi"] == int(figures["long_phase_code"])
+    model_eye = float(figures["model_eye_mv"])
+    assert float(figures["model_error_pct"]) == pytest.approx(abs(model_eye - 50) / 50 * 100, rel=1e-4)
+
+
+def test_lane_bench_fails_without_run_lane(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "block_runs", lambda folder, corner, netlist=None: (flat_front_end(), "h", "n", 0.7))
+    monkeypatch.delattr(bench.lane_bench, "run_lane", raising=False)
+    with pytest.raises(SystemExit) as stopped:
+        bench.main(["lane", "--channel", "long", "--out", str(tmp_path)])
+    assert stopped.value.code != 0
+
+
+def test_model_eye_of_an_ideal_channel_is_the_limited_swing():
+    front_end = flat_front_end(gain=1.0)
+    grid = np.linspace(0, 100e9, 10001)
+    response = model.resample(front_end.frequency, front_end.response[0], grid)
+    found = model.pulse(grid, np.ones(len(grid)), response, front_end.highpass)
+    # the bit is centred at UI/2 plus the 20 ps delay: phase code 27 puts the instant at 52.7 + 3 ps
+    eye = bench.model_eye(front_end, found, 27, 0)
+    assert eye.height == pytest.approx(2 * 0.3 * math.tanh(model.SWING / 0.3), rel=0.02)

@@ -51,6 +51,7 @@ class FrontEnd:
     dac_range: float
     clock_even: np.ndarray
     clock_odd: np.ndarray
+    la_offset: float = 0.0  # the part of offset that the LA puts on the slicer input itself
 
     def __post_init__(self):
         self.frequency = np.asarray(self.frequency, float)
@@ -468,8 +469,11 @@ def train(pulses, front_end, conditions, seed, bits=TRAINING_BITS):
     """Every EQ code and phase code checked on its own stretch of PRBS31, the widest error-free run locked.
 
     This is a stand-in for the RTL sequencer: each phase is checked on bits of the running pattern, and the
-    phase is set to the middle of the EQ code's widest run of error-free phases.
+    phase is set to the middle of the EQ code's widest run of error-free phases. conditions is one for
+    every code, or one for all.
     """
+    if isinstance(conditions, Conditions):
+        conditions = [conditions] * len(pulses)
     rng = np.random.default_rng(seed)
     history = 2 * (int(pulses[0].span // UI) // 2 + 1)
     stream = prbs31(history + PHASE_CODES * bits + 200)
@@ -478,7 +482,7 @@ def train(pulses, front_end, conditions, seed, bits=TRAINING_BITS):
     for code, pulse_response in enumerate(pulses):
         for phase in range(PHASE_CODES):
             start = history + phase * bits
-            errors[code, phase] = sum(count_errors(stream, pulse_response, front_end.instants(phase), conditions,
+            errors[code, phase] = sum(count_errors(stream, pulse_response, front_end.instants(phase), conditions[code],
                                                    rng, start, bits, lowpass))
     best = None
     for code in range(len(pulses)):

@@ -1,0 +1,284 @@
+"""The model and lane command benches: block runs, the model, training on it and, for lane, the transistor lane."""
+
+import argparse
+import json
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, channel, lane_bench, measure, model, spice
+from .prbs import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+SHORT_BITS = 1_000_000
+TRAINING_SEED = 1
+RUN_SEED = 2
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def load_channel(name):
+    """The channel's S21 with its delay cut to the lane bench's, modulo one clock period."""
+    folder = ROOT / "build" / "channels"
+    frequency, s21 = channel.load_s21(folder / f"{name}.npz")
+    try:
+        summary = json.loads((folder / f"{name}.json").read_text())
+        delay, delay_mod = float(summary["delay_s"]), float(summary["delay_mod_s"])
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"the {name} channel's summary can't be read: {error}; run make channels") from None
+    return frequency, model.channel_with_lane_delay(frequency, s21, delay, delay_mod)
+
+
+def conditions_for(front_end, code, noise=True):
+    """Noise and jitter that the model assumes at an EQ code, with the slicer after trim."""
+    _, residual = front_end.trim()
+    return model.Conditions(noise=model.noise_rms(front_end, code) if noise else 0.0,
+                            jitter=model.JITTER_RMS if noise else 0.0, offset=residual,
+                            sensitivity=front_end.sensitivity, limit=front_end.limit)
+
+
+class Lane:
+    """One channel through the model at one corner: its pulses at every EQ code and the trained codes."""
+
+    def __init__(self, front_end, name):
+        self.front_end, self.name = front_end, name
+        frequency, s21 = load_channel(name)
+        self.pulses = [model.front_end_pulse(front_end, code, frequency, s21) for code in range(model.EQ_CODES)]
+        self.conditions = [conditions_for(front_end, code) for code in range(model.EQ_CODES)]
+        self.training = model.train(self.pulses, front_end, self.conditions, TRAINING_SEED)
+
+    @property
+    def pulse(self):
+        return self.pulses[self.training.eq_code]
+
+    @property
+    def condition(self):
+        return self.conditions[self.training.eq_code]
+
+    def instants(self):
+        return self.front_end.instants(self.training.phase_code)
+
+    def report(self):
+        found = self.training
+        show(f"{self.name}_eq_code", found.eq_code)
+        show(f"{self.name}_phase_code", found.phase_code)
+        show(f"{self.name}_window_codes", found.window)
+        show(f"{self.name}_window_ui", found.window * model.CLOCK_PERIOD / model.PHASE_CODES / model.UI)
+        show(f"{self.name}_noise_mv", self.condition.noise * 1e3)
+        heights = [model.eye_height(model.statistical(self.pulse, instant, self.condition), self.condition)
+                   for instant in self.instants()]
+        show(f"{self.name}_eye_mv", min(heights) * 1e3)
+
+    def bathtubs(self):
+        """Each slicer's bathtub around its locked instant, and its opening at the target BER."""
+        found = []
+        for instant in self.instants():
+            offsets, rates = model.bathtub(self.pulse, instant, self.condition)
+            found.append((offsets, rates, model.opening(offsets, rates)))
+        return found
+
+    def run_bits(self, count, seed):
+        """Errors of count bits of PRBS31 with seeded noise and jitter, at the trained codes."""
+        history = 2 * (int(self.pulse.span // model.UI) // 2 + 1)
+        bits = model.prbs31(history + count + 200)
+        lowpass = model.symbol_lowpass(2.0 * bits - 1, self.pulse.highpass)
+        rng = np.random.default_rng(seed)
+        return model.count_errors(bits, self.pulse, self.instants(), self.condition, rng, history, count, lowpass)
+
+
+def block_runs(folder, corner, netlist=None):
+    folder, header, netlist, vdd = spice.prepare(folder, corner, netlist)
+    front_end, figures = blocks.run_all(folder / "blocks", header, netlist, vdd)
+    for name, value in vars(figures).items():
+        show(name, value)
+    code, residual = front_end.trim()
+    show("dac_trim_code", code)
+    show("offset_after_trim_mv", residual * 1e3)
+    return front_end, header, netlist, vdd
+
+
+def announce():
+    print("The EQ and phase search below stands in for the RTL sequencer: every EQ code 0 to 15 and every phase "
+          f"code 0 to 63 on {model.TRAINING_BITS} bits of PRBS31, the widest run of error-free phases kept and "
+          "the phase locked at its middle.")
+
+
+def print_bathtub(lane, rows=9):
+    tubs = lane.bathtubs()
+    widths = [found[2][0] for found in tubs]
+    worst = int(np.argmin(widths))
+    offsets, rates, (width, left, right) = tubs[worst]
+    print(f"bathtub, {lane.name} channel, {('even', 'odd')[worst]} slicer, offset from the locked instant:")
+    for index in np.linspace(0, len(offsets) - 1, rows).astype(int):
+        print(f"  {offsets[index] * 1e12:+6.1f} ps  BER {max(rates[index], 1e-300):.2e}")
+    show("margin_ui", width / model.UI)
+    show("margin_early_ui", left / model.UI)
+    show("margin_late_ui", right / model.UI)
+    print(f"margin_ui is an estimate at a BER of {model.TARGET_BER:g} with {model.NOISE_RMS * 1e3:g} mV rms of noise "
+          f"at the pads (white to {model.NOISE_BAND / 1e9:g} GHz, {lane.condition.noise * 1e3:.3g} mV at the slicer) "
+          f"and {model.JITTER_RMS * 1e12:g} ps rms of random jitter.")
+
+
+def run_model(args):
+    folder = Path(args.out or spice.setting("DIR", ROOT / "build" / "runs" / "model" / args.corner))
+    front_end, *_ = block_runs(folder, args.corner, args.netlist)
+    announce()
+    short, long = Lane(front_end, "short"), Lane(front_end, "long")
+    short.report()
+    long.report()
+
+    even, odd = short.run_bits(SHORT_BITS, RUN_SEED)
+    show("short_errors", even + odd)
+    show("short_bits", SHORT_BITS)
+    print(f"short_bits of PRBS31 through the short channel at its trained codes, with {short.condition.noise * 1e3:.3g} mV "
+          f"rms of noise at the slicer and {model.JITTER_RMS * 1e12:g} ps rms of jitter, seed {RUN_SEED}")
+    print_bathtub(long)
+    show("cpu_s", cpu_seconds())
+
+
+# Comparison with the transistor lane
+
+def lane_record():
+    """The lane bench's bits and record: PRBS7 from 0, STARTUP of start-up and the pattern after it."""
+    stop = lane_bench.STARTUP + (lane_bench.PATTERN_BITS + 2 * lane_bench.LATENCY_BITS + 16) * model.UI
+    return prbs(7, int(stop / model.UI) + 2), stop
+
+
+def model_waveform(front_end, pulse_response, bits, stop, dac_code):
+    """The model's slicer input for the bits from 0, with no noise, through the LA's limiting."""
+    time = np.arange(0, stop, model.TIME_STEP)
+    symbols = 2.0 * np.asarray(bits, float) - 1
+    linear = np.zeros(len(time))
+    for index, symbol in enumerate(symbols):
+        linear += symbol * pulse_response.at(time - index * model.UI)
+    lowpass = model.symbol_lowpass(symbols, pulse_response.highpass)
+    linear -= pulse_response.dc * lowpass[np.minimum((time // model.UI).astype(int), len(symbols) - 1)]
+    return time, front_end.limit * np.tanh(linear / front_end.limit) + front_end.la_offset + dac_code * front_end.dac_lsb
+
+
+def model_eye(front_end, pulse_response, phase_code, dac_code):
+    """The eye that the lane bench takes, on the model's waveform: worst of both slicers at their instants."""
+    bits, stop = lane_record()
+    time, differential = model_waveform(front_end, pulse_response, bits, stop, dac_code)
+    eyes = []
+    for instant in front_end.instants(phase_code):
+        instants = instant + model.CLOCK_PERIOD * np.arange(int(stop / model.CLOCK_PERIOD) + 1)
+        instants = instants[instants > lane_bench.STARTUP]
+        eyes.append(measure.eye(time, differential, instants, bits, model.UI, stride=2))
+    return min(eyes, key=lambda found: found.height)
+
+
+def run_lane_bench(args):
+    folder = Path(args.out or spice.setting("DIR", ROOT / "build" / "runs" / "lane_model" / f"{args.corner}_{args.channel}"))
+    front_end, header, netlist, vdd = block_runs(folder, args.corner, args.netlist)
+    announce()
+    lane = Lane(front_end, args.channel)
+    lane.report()
+    dac_code, _ = front_end.trim()
+    codes = {"eq": lane.training.eq_code, "pi": lane.training.phase_code, "dac_e": dac_code, "dac_o": dac_code, "pd": 0}
+
+    run_lane = getattr(lane_bench, "run_lane", None)
+    if run_lane is None:
+        raise SystemExit("vintre.lane_bench has no run_lane, so the transistor lane can't be run")
+    found = run_lane(folder / "lane", args.corner, args.channel, codes, header, netlist, vdd,
+                     aperture=front_end.aperture)
+    for name, value in found.items():
+        if isinstance(value, (int, float, np.integer, np.floating)) and not isinstance(value, bool):
+            show(name, float(value) if isinstance(value, (float, np.floating)) else int(value))
+
+    eye = model_eye(front_end, lane.pulse, lane.training.phase_code, dac_code)
+    transistor = float(found["eye_mv"])
+    if not transistor > 0:
+        raise SystemExit(f"the transistor eye is {transistor} mV, so the model can't be compared with it")
+    show("model_eye_mv", eye.height * 1e3)
+    show("model_eye_best_mv", eye.best_height * 1e3)
+    show("model_best_phase_ps", eye.best_phase * 1e12)
+    show("transistor_eye_mv", transistor)
+    show("transistor_best_phase_ps", float(found["eye_best_phase_ps"]))
+    show("model_error_pct", abs(eye.height * 1e3 - transistor) / transistor * 100)
+    show("cpu_s", cpu_seconds())
+
+
+# Statistical eye plot
+
+def stateye_plot(args):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(args.out or ROOT / "build" / "runs" / "stateye" / args.corner)
+    front_end, *_ = block_runs(folder, args.corner, args.netlist)
+    lane = Lane(front_end, args.channel)
+    lane.report()
+    instant = lane.instants()[0]
+    condition = lane.condition
+    offsets = np.arange(-model.UI / 2, model.UI / 2 + 0.25e-12, 1e-12)
+    levels = np.linspace(-1.2, 1.2, 241) * front_end.limit
+    linear_levels = front_end.limit * np.arctanh(np.clip(levels / front_end.limit, -0.999999, 0.999999))
+    rates = np.empty((len(levels), len(offsets)))
+    for column, offset in enumerate(offsets):
+        distribution = model.statistical(lane.pulse, instant + offset, condition)
+        ones = model._below(distribution, linear_levels, +1)
+        zeros = 1 - model._below(distribution, linear_levels, -1)
+        rates[:, column] = 0.5 * (ones + zeros)
+    tub_offsets, tub_rates = model.bathtub(lane.pulse, instant, condition)
+
+    figure, (eye_axis, tub_axis) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=80)
+    shown = eye_axis.contourf(offsets * 1e12, levels * 1e3, np.log10(np.maximum(rates, 1e-30)),
+                              levels=np.arange(-30, 0.5, 2), cmap="viridis")
+    eye_axis.contour(offsets * 1e12, levels * 1e3, np.log10(np.maximum(rates, 1e-30)), levels=[-12], colors="w")
+    figure.colorbar(shown, ax=eye_axis, label="log10 BER")
+    eye_axis.set_xlabel("offset from the locked instant (ps)")
+    eye_axis.set_ylabel("slicer threshold (mV differential)")
+    eye_axis.set_title(f"{args.corner}, {args.channel} channel, eq {lane.training.eq_code} "
+                       f"phase {lane.training.phase_code} (model)", fontsize=8)
+    tub_axis.semilogy(tub_offsets * 1e12, np.maximum(tub_rates, 1e-30))
+    tub_axis.axhline(model.TARGET_BER, color="grey", linestyle="--", linewidth=1)
+    tub_axis.set_xlabel("offset from the locked instant (ps)")
+    tub_axis.set_ylabel("BER")
+    tub_axis.set_ylim(1e-30, 1)
+    tub_axis.set_title(f"bathtub, {model.NOISE_RMS * 1e3:g} mV at the pads, {model.JITTER_RMS * 1e12:g} ps rms",
+                       fontsize=8)
+    tub_axis.grid(alpha=0.3)
+    figure.tight_layout()
+    Path(args.plot).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(args.plot)
+    print(f"wrote {args.plot}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("model", "lane", "stateye"))
+    parser.add_argument("--corner", default=spice.setting("CORNER", "tt"))
+    parser.add_argument("--channel", default="long", choices=("short", "long"))
+    parser.add_argument("--out", type=Path, help="run folder")
+    parser.add_argument("--netlist", type=Path, help="the cells (default: $SIGNOFF_NETLIST, else build/cells)")
+    parser.add_argument("--plot", type=Path, help="stateye: the PNG to draw")
+    args = parser.parse_args(argv)
+    try:
+        if args.bench == "model":
+            run_model(args)
+        elif args.bench == "lane":
+            run_lane_bench(args)
+        else:
+            if args.plot is None:
+                parser.error("stateye needs --plot")
+            stateye_plot(args)
+    except (spice.SimulationError, blocks.BlockError, model.ModelError, measure.MeasureError) as error:
+        raise SystemExit(f"{args.bench} bench failed: {error}") from None
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

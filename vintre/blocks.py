@@ -1,0 +1,557 @@
+"""Block runs that give the model its figures at one corner: front end, LA and DAC, clock timing and slicer."""
+
+import concurrent.futures
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit, minimize_scalar
+
+from . import lane_bench, measure, model, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+BIAS_PINS = ("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_dac_even", "ib_dac_odd", "ib_pi", "ib_cml")
+LOW_BAND = (1e4, 4e7, 10)  # start, stop, points a decade
+HIGH_BAND = (1e8, 3.2e10, 320)  # start, stop, points; 100 MHz apart
+DAC_CODES = (-63, -32, 0, 32, 63)
+TIMING_CODES = tuple(range(0, model.PHASE_CODES, 8))
+TIMING_SETTLE = 0.5e-9
+TIMING_HOLD = 2 * model.CLOCK_PERIOD
+SLICER_LEVELS = (2e-3, 0.5e-3, 0.1e-3, 0.02e-3)
+APERTURE_STEPS = 64
+APERTURE_SWING = 0.1
+DATA_EDGE = 20e-12
+SLICER_START = 0.5e-9
+DEMUX_LOAD = 4e-15  # four bank flip-flops' and a divider's clock gates
+
+
+class BlockError(RuntimeError):
+    """A block run is missing, failed or gave a figure that can't be right."""
+
+
+def header_lines(title, header, netlist, extra=()):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / name}" for name in extra]
+    return lines
+
+
+def bias_lines(used, vdd_node="vdd"):
+    """The bias cell with every output that the deck leaves unused on a 2-fin diode, as a block's mirror."""
+    lines = ["xbias " + " ".join(BIAS_PINS) + f" {vdd_node} 0 bias"]
+    for pin in BIAS_PINS:
+        if pin not in used:
+            lines.append(f"Nload_{pin} {pin} {pin} 0 0 nmos_lvt l=20n nfin=2 nf=1")
+        lines.append(f"Cw_{pin} {pin} 0 {{cwire}}")
+    return lines
+
+
+def wire_loads(nets):
+    return [f"Cw_{net} {net} 0 {{cwire}}" for net in nets]
+
+
+def read_columns(path, names):
+    """A wrdata table with its vector names on the first line, as named columns."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            table = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"the table {path} can't be read: {error}") from None
+    if table.shape[1] != len(header) or len(table) < 2 or not np.all(np.isfinite(table)):
+        raise BlockError(f"the table {path} is garbled: {table.shape[1]} columns under {len(header)} names")
+    found = dict(zip(header, table.T))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BlockError(f"the table {path} lacks {', '.join(missing)}")
+    return found
+
+
+def printed(log, name):
+    """The value of a line "name = value" in an ngspice log; a missing or unreadable one is an error."""
+    values = []
+    for line in log.splitlines():
+        left, equals, right = line.partition("=")
+        if equals and left.strip() == name:
+            values.append(right.split()[0] if right.split() else "")
+    if len(values) != 1:
+        raise BlockError(f"the log prints {name} {len(values)} times, not once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise BlockError(f"{name} = {values[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BlockError(f"{name} is not finite")
+    return value
+
+
+# Front end
+
+def front_end_deck(header, netlist, vdd):
+    """term, three CTLE stages, the coupling and both LAs with their slicers, as in the lane, at every code."""
+    lines = header_lines("vintre model: front end AC response at every equaliser code", header, netlist,
+                         ["lane/la_dac.spice"])
+    lines += ["Vsupply vdd 0 {vdd}", f"Vsourcep sourcep 0 dc {0.72 * vdd:.6g} ac 0.5",
+              f"Vsourcen sourcen 0 dc {0.72 * vdd:.6g} ac -0.5", "Rsourcep sourcep inp 50", "Rsourcen sourcen inn 50"]
+    lines += bias_lines(("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_dac_even", "ib_dac_odd"))
+    lines += ["xterm inp inn vcm vdd 0 term",
+              "xctle1 inp inn ctle1_p ctle1_n e0 e1 e2 e3 0 ib_ctle1 vdd 0 ctle_low",
+              "xctle2 ctle1_p ctle1_n ctle2_p ctle2_n e0 e1 e2 e3 0 ib_ctle2 vdd 0 ctle_high",
+              "xctle3 ctle2_p ctle2_n ctle3_p ctle3_n e0 e1 e2 e3 0 ib_ctle3 vdd 0 ctle_high",
+              "xcouple ctle3_p ctle3_n la_in_p la_in_n vdd 0 couple",
+              "xla_even la_in_p la_in_n slicer_even_p slicer_even_n 0 0 0 0 0 0 0 0 ib_la_even ib_dac_even vdd 0 la_dac",
+              "xla_odd la_in_p la_in_n slicer_odd_p slicer_odd_n 0 0 0 0 0 0 0 0 ib_la_odd ib_dac_odd vdd 0 la_dac",
+              "xslicer_even slicer_even_p slicer_even_n 0 decide_even_p decide_even_n vdd 0 strongarm",
+              "xslicer_odd slicer_odd_p slicer_odd_n 0 decide_odd_p decide_odd_n vdd 0 strongarm",
+              "xlatch_even decide_even_n decide_even_p bit_even bit_even_b vdd 0 sr_latch",
+              "xlatch_odd decide_odd_n decide_odd_p bit_odd bit_odd_b vdd 0 sr_latch"]
+    lines += wire_loads(("vcm", "ctle1_p", "ctle1_n", "ctle2_p", "ctle2_n", "ctle3_p", "ctle3_n", "la_in_p", "la_in_n",
+                         "slicer_even_p", "slicer_even_n", "slicer_odd_p", "slicer_odd_n", "decide_even_p",
+                         "decide_even_n", "decide_odd_p", "decide_odd_n", "bit_even", "bit_even_b", "bit_odd", "bit_odd_b"))
+    lines += [f"Veq{bit} e{bit} 0 0" for bit in range(4)]
+    lines += [spice.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "op",
+              "let la_in_cm = (v(la_in_p) + v(la_in_n)) / 2", "let la_out_cm = (v(slicer_even_p) + v(slicer_even_n)) / 2",
+              "echo \"la_in_cm = $&la_in_cm\"", "echo \"la_out_cm = $&la_out_cm\""]
+    start, stop, per_decade = LOW_BAND
+    high_start, high_stop, high_points = HIGH_BAND
+    for code in range(model.EQ_CODES):
+        lines += [f"alter veq{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(4)]
+        for band, analysis in (("low", f"ac dec {per_decade} {start:g} {stop:g}"),
+                               ("high", f"ac lin {high_points} {high_start:g} {high_stop:g}")):
+            lines += [analysis, "let out_re = real(v(slicer_even_p) - v(slicer_even_n))",
+                      "let out_im = imag(v(slicer_even_p) - v(slicer_even_n))",
+                      f"wrdata code{code}_{band}.dat out_re out_im"]
+    lines += [f"echo {spice.FINISHED}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_front_end(folder):
+    rows = []
+    frequency = None
+    for code in range(model.EQ_CODES):
+        parts = []
+        for band in ("low", "high"):
+            table = read_columns(Path(folder) / f"code{code}_{band}.dat", ("frequency", "out_re", "out_im"))
+            parts.append((table["frequency"], table["out_re"] + 1j * table["out_im"]))
+        grid = np.concatenate([part[0] for part in parts])
+        if frequency is None:
+            frequency = grid
+        elif len(grid) != len(frequency) or not np.allclose(grid, frequency):
+            raise BlockError(f"code {code}'s frequencies differ from code 0's")
+        rows.append(np.concatenate([part[1] for part in parts]))
+    if np.any(np.diff(frequency) <= 0):
+        raise BlockError("the front end's frequencies do not rise")
+    return frequency, np.array(rows)
+
+
+def fit_highpass(frequency, response):
+    """The coupling's corner, fitted to the phase of the low band as a first-order high-pass.
+
+    Below 40 MHz only the coupling moves the phase, by atan(corner / f). The phase is taken against the
+    band's top point, where the high-pass still adds a little, so the fit subtracts that point's share too.
+    """
+    low = frequency < 4e7
+    if low.sum() < 8:
+        raise BlockError("the front end's AC run has too few points below 40 MHz")
+    band = frequency[low]
+    phase = np.unwrap(np.angle(response[low]))
+    relative = phase - phase[-1]
+
+    def misfit(log_corner):
+        corner = math.exp(log_corner)
+        return np.sum((np.arctan(corner / band) - math.atan(corner / band[-1]) - relative) ** 2)
+
+    found = minimize_scalar(misfit, bounds=(math.log(band[0]), math.log(band[-1])), method="bounded",
+                            options={"xatol": 1e-6})
+    corner = math.exp(found.x)
+    rms = math.sqrt(found.fun / len(band))
+    if rms > math.radians(2) or not band[0] < corner < band[-1] / 4:
+        raise BlockError(f"the front end's low band is no first-order high-pass (corner {corner:.3g} Hz, "
+                         f"rms phase error {math.degrees(rms):.2f} degrees)")
+    return corner
+
+
+# LA and DAC
+
+def la_deck(header, netlist, vdd, common):
+    """The even LA with its DAC, driven around the coupling's output level and loaded by its slicer."""
+    lines = header_lines("vintre model: LA limiting and DAC steps", header, netlist, ["lane/la_dac.spice"])
+    lines += ["Vsupply vdd 0 {vdd}"]
+    lines += bias_lines(("ib_la_even", "ib_dac_even"))
+    lines += [f"Vcommon common 0 {common:.6g}", "Vdiff diff 0 dc 0",
+              "Einp la_in_p common diff 0 0.5", "Einn la_in_n common diff 0 -0.5",
+              "Vsign sign 0 0"] + [f"Vd{bit} d{bit} 0 0" for bit in range(6)]
+    lines += ["xla la_in_p la_in_n slicer_p slicer_n sign d0 d1 d2 d3 d4 d5 0 ib_la_even ib_dac_even vdd 0 la_dac",
+              "xslicer slicer_p slicer_n 0 decide_p decide_n vdd 0 strongarm",
+              "xlatch decide_n decide_p bit bit_b vdd 0 sr_latch"]
+    lines += wire_loads(("slicer_p", "slicer_n", "decide_p", "decide_n", "bit", "bit_b"))
+    lines += [spice.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
+              "dc vdiff -0.3 0.3 0.002", "let out = v(slicer_p) - v(slicer_n)", "wrdata la_dc.dat out"]
+    for code in DAC_CODES:
+        magnitude = abs(code)
+        lines += [f"alter vsign dc = {vdd if code < 0 else 0:g}"]
+        lines += [f"alter vd{bit} dc = {vdd * ((magnitude >> bit) & 1):g}" for bit in range(6)]
+        name = f"dac_{'minus' if code < 0 else 'plus'}{magnitude}"
+        lines += ["op", f"let {name} = v(slicer_p) - v(slicer_n)", f"echo \"{name} = $&{name}\""]
+    lines += [f"echo {spice.FINISHED}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_name(code):
+    return f"dac_{'minus' if code < 0 else 'plus'}{abs(code)}"
+
+
+def tanh_curve(x, limit, gain, offset):
+    return limit * np.tanh(gain * (x - offset) / limit)
+
+
+def fit_limiting(drive, output):
+    """The LA's limit, small-signal gain and input offset from its DC sweep, as a tanh."""
+    if len(drive) < 20 or np.ptp(drive) <= 0:
+        raise BlockError("the LA's DC sweep has too few points")
+    guess = (np.abs(output).max(), np.abs(np.gradient(output, drive)).max(), 0.0)
+    try:
+        found, _ = curve_fit(tanh_curve, drive, output, p0=guess, maxfev=2000)
+    except RuntimeError as error:
+        raise BlockError(f"the LA's DC sweep does not fit a tanh: {error}") from None
+    limit, gain, offset = found
+    residual = np.sqrt(np.mean((tanh_curve(drive, *found) - output) ** 2))
+    if limit <= 0 or gain <= 0 or residual > 0.05 * limit:
+        raise BlockError(f"the LA's DC sweep fits a tanh badly (limit {limit:.3g} V, gain {gain:.3g}, "
+                         f"rms residual {residual:.3g} V)")
+    return float(limit), float(gain), float(offset)
+
+
+# Clock timing
+
+def clock_lines(vdd):
+    """The lane bench's quadrature clocks: clk_ip rising at 0 through 50 ohm, clk_qp a quarter period later."""
+    common = vdd - 0.2
+    quarter = model.CLOCK_PERIOD / 4
+    lines = []
+    for name, delay in (("ip", 0.0), ("in", model.CLOCK_PERIOD / 2), ("qp", quarter),
+                        ("qn", quarter + model.CLOCK_PERIOD / 2)):
+        lines += [f"Vclock{name} clocksource_{name} 0 {lane_bench.clock_source(delay, common, lane_bench.CLOCK_SWING)}",
+                  f"Rclock{name} clocksource_{name} clk_{name} 50"]
+    return lines
+
+
+def slicer_lines(common, vdd):
+    """Both slicers with their latches, held at a small input through the LA's output resistance."""
+    lines = [f"Vslicerp slicer_src_p 0 {common + 0.01:.6g}", f"Vslicern slicer_src_n 0 {common - 0.01:.6g}",
+             "Rslicerp slicer_src_p slicer_p {312*rspread}", "Rslicern slicer_src_n slicer_n {312*rspread}",
+             "xslicer_even slicer_p slicer_n clk0 decide_even_p decide_even_n vdd 0 strongarm",
+             "xslicer_odd slicer_p slicer_n clk180 decide_odd_p decide_odd_n vdd 0 strongarm",
+             "xlatch_even decide_even_n decide_even_p bit_even bit_even_b vdd 0 sr_latch",
+             "xlatch_odd decide_odd_n decide_odd_p bit_odd bit_odd_b vdd 0 sr_latch"]
+    return lines + wire_loads(("slicer_p", "slicer_n", "decide_even_p", "decide_even_n", "decide_odd_p",
+                               "decide_odd_n", "bit_even", "bit_even_b", "bit_odd", "bit_odd_b"))
+
+
+def demux_lines():
+    """The demux banks' and dividers' clock pins on dclk0 and dclk180, as capacitors.
+
+    The banks and dividers toggle at up to 8 GHz and cost more to simulate than the clock path itself, and
+    dclk0 and dclk180 have inverters of their own in clkbuf, so their load reaches clk0 only weakly.
+    """
+    return [f"Cdemux_even dclk0 0 {DEMUX_LOAD:g}", f"Cdemux_odd dclk180 0 {DEMUX_LOAD:g}"]
+
+
+def code_source(bit, codes, vdd):
+    """PWL on pi bit: codes[i] from TIMING_SETTLE + (i - 1) TIMING_HOLD, with 10 ps edges."""
+    level = lambda code: vdd * ((code >> bit) & 1)
+    points = [(0.0, level(codes[0]))]
+    for index in range(1, len(codes)):
+        change = TIMING_SETTLE + (index - 1) * TIMING_HOLD + TIMING_HOLD
+        points += [(change - 5e-12, level(codes[index - 1])), (change + 5e-12, level(codes[index]))]
+    return lane_bench.pwl(*zip(*points))
+
+
+def timing_deck(header, netlist, vdd, slicer_common):
+    """Bench clocks through pi, cml2cmos and clkbuf to both slicers, the phase code stepping every 375 ps."""
+    lines = header_lines("vintre model: sampling clock against the phase code", header, netlist)
+    lines += ["Vsupply vdd 0 {vdd}", "Vpd pd 0 0"]
+    lines += bias_lines(("ib_pi", "ib_cml"))
+    lines += clock_lines(vdd)
+    lines += [f"Vpi{bit} pi{bit} 0 {code_source(bit, TIMING_CODES, vdd)}" for bit in range(6)]
+    lines += ["xpi clk_ip clk_in clk_qp clk_qn pi0 pi1 pi2 pi3 pi4 pi5 pi_p pi_n ib_pi vdd 0 pi",
+              "xcml pi_p pi_n cmos_p cmos_n ib_cml vdd 0 cml2cmos",
+              "xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd 0 clkbuf"]
+    lines += wire_loads(("pi_p", "pi_n", "cmos_p", "cmos_n", "clk0", "clk180", "dclk0", "dclk180"))
+    lines += slicer_lines(slicer_common, vdd) + demux_lines()
+    stop = TIMING_SETTLE + len(TIMING_CODES) * TIMING_HOLD
+    lines += [spice.OPTIONS, f".tran 1p {stop:.6e}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save v(clk0) v(clk180) v(pi_p) v(pi_n)", "run", "linearize",
+              "let pi_out = v(pi_p) - v(pi_n)", "wrdata timing.dat v(clk0) v(clk180) pi_out",
+              f"echo {spice.FINISHED}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def period_grid(step=0.25e-12):
+    return np.arange(int(round(model.CLOCK_PERIOD / step))) * step
+
+
+def read_timing(path, vdd):
+    """The PI's output over one period and the clocks' rising crossings of vdd/2, at each measured code.
+
+    Everything is taken in the last period of each code's hold, on a grid of one period from a multiple of
+    the clock period, because the bench clocks repeat from 0.
+    """
+    table = read_columns(path, ("time", "v(clk0)", "v(clk180)", "pi_out"))
+    time = table["time"]
+    grid = period_grid()
+    found = {"pi": [], "clk0": [], "clk180": []}
+    for index in range(len(TIMING_CODES)):
+        end = TIMING_SETTLE + (index + 1) * TIMING_HOLD
+        start = end - model.CLOCK_PERIOD
+        found["pi"].append(measure.sample(time, table["pi_out"], start + grid))
+        for name in ("clk0", "clk180"):
+            edges = measure.crossings(time, table[f"v({name})"], vdd / 2)
+            inside = edges[(edges >= start) & (edges < end)]
+            if len(inside) != 1:
+                raise BlockError(f"{name} has {len(inside)} rising edges in the last period of phase code "
+                                 f"{TIMING_CODES[index]}, not one")
+            found[name].append(inside[0] % model.CLOCK_PERIOD)
+    return grid, {name: np.array(values) for name, values in found.items()}
+
+
+def pi_crossing(grid, wave, rising=True):
+    """The PI output's zero crossing in one period and its slope there, the period taken as circular."""
+    closed = np.concatenate((wave, wave[:1]))
+    times = np.concatenate((grid, [model.CLOCK_PERIOD]))
+    crossing = measure.crossings(times, closed if rising else -closed, 0.0)
+    if len(crossing) != 1:
+        raise BlockError(f"the PI's output crosses zero {len(crossing)} times in a period going "
+                         f"{'up' if rising else 'down'}, not once")
+    slope = abs(np.interp(crossing[0], times, np.gradient(closed, times)))
+    return crossing[0], slope
+
+
+def every_code(grid, timing):
+    """Both slicers' clock instants at each of the 64 codes, from the interpolator's weights.
+
+    Code 16 q + w mixes the outputs of codes 16 q and 16 (q + 1) in the shares 16 - w and w, because each
+    of the sixteen units steers its own tail current into the shared load. Its zero crossing and slope
+    follow from the two measured waveforms. cml2cmos and clkbuf add a delay that grows as the PI's edge
+    slows, a + b / slope, fitted on every measured code.
+    """
+    codes = list(TIMING_CODES)
+    starts = [codes.index(16 * quadrant) for quadrant in range(4)]
+    instants = {}
+    for name, rising in (("clk0", True), ("clk180", False)):
+        measured = [pi_crossing(grid, wave, rising) for wave in timing["pi"]]
+        delays = np.array([(clock - crossing) % model.CLOCK_PERIOD
+                           for clock, (crossing, _) in zip(timing[name], measured)])
+        basis = np.column_stack((np.ones(len(measured)), [1 / slope for _, slope in measured]))
+        fit, *_ = np.linalg.lstsq(basis, delays, rcond=None)
+        residual = np.abs(basis @ fit - delays).max()
+        if residual > 2e-12:
+            raise BlockError(f"the clock path's delay after the PI does not follow its edge rate ({residual * 1e12:.1f} ps)")
+        found = []
+        for code in range(model.PHASE_CODES):
+            quadrant, weight = divmod(code, 16)
+            wave = ((16 - weight) * timing["pi"][starts[quadrant]] + weight * timing["pi"][starts[(quadrant + 1) % 4]]) / 16
+            crossing, slope = pi_crossing(grid, wave, rising)
+            found.append((crossing + fit[0] + fit[1] / slope) % model.CLOCK_PERIOD)
+        found = np.array(found)
+        for code, clock in zip(codes, timing[name]):
+            miss = (found[code] - clock + model.CLOCK_PERIOD / 2) % model.CLOCK_PERIOD - model.CLOCK_PERIOD / 2
+            if abs(miss) > 2e-12:
+                raise BlockError(f"the weights place {name} at code {code} {miss * 1e12:.1f} ps from its measured edge")
+        steps = (np.diff(np.concatenate((found, found[:1]))) % model.CLOCK_PERIOD)
+        if np.any(steps > model.CLOCK_PERIOD / 8):
+            raise BlockError(f"{name} jumps by {steps.max() * 1e12:.1f} ps between neighbouring codes")
+        instants[name] = found
+    return instants["clk0"], instants["clk180"]
+
+
+# Slicer
+
+def slicer_wave(vdd, common):
+    """Differential data for the slicer run and the times at which each step's decision is read.
+
+    First each level of SLICER_LEVELS in both signs, held for two clock periods. Then APERTURE_STEPS
+    periods of +-APERTURE_SWING that change sign once a period, each change one step later against the
+    clock, so that the changes sweep one whole period.
+    """
+    period = model.CLOCK_PERIOD
+    levels = []
+    for amplitude in SLICER_LEVELS:
+        levels += [amplitude, -amplitude]
+    times, values = [0.0], [levels[0]]
+    time = SLICER_START
+    for level in levels:
+        times += [time - DATA_EDGE / 2, time + DATA_EDGE / 2]
+        values += [values[-1], level]
+        time += 2 * period
+    sweep_start = time
+    sign = 1.0
+    changes = []
+    for step in range(APERTURE_STEPS):
+        change = sweep_start + step * period + step * period / APERTURE_STEPS
+        times += [change - DATA_EDGE / 2, change + DATA_EDGE / 2]
+        values += [values[-1], sign * APERTURE_SWING]
+        changes.append(change)
+        sign = -sign
+    stop = sweep_start + (APERTURE_STEPS + 2) * period
+    positive = [common + value / 2 for value in values]
+    negative = [common - value / 2 for value in values]
+    return times, positive, negative, levels, changes, stop
+
+
+def slicer_deck(header, netlist, vdd, common):
+    """One StrongARM with its latch, clocked through clkbuf from a rail-to-rail bench clock through 50 ohm.
+
+    The aperture is taken against the clock's crossing at the StrongARM, so the clock path ahead of clkbuf
+    only needs to give clkbuf's input a real edge.
+    """
+    times, positive, negative, _, _, stop = slicer_wave(vdd, common)
+    lines = header_lines("vintre model: slicer offset, dead zone and aperture", header, netlist)
+    lines += ["Vsupply vdd 0 {vdd}", "Vpd pd 0 0"]
+    lines += [f"Vclockp clocksource_p 0 {lane_bench.clock_source(0.0, vdd / 2, vdd)}",
+              f"Vclockn clocksource_n 0 {lane_bench.clock_source(model.CLOCK_PERIOD / 2, vdd / 2, vdd)}",
+              "Rclockp clocksource_p cmos_p 50", "Rclockn clocksource_n cmos_n 50",
+              "xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd 0 clkbuf"]
+    lines += wire_loads(("cmos_p", "cmos_n", "clk0", "clk180", "dclk0", "dclk180"))
+    lines += [f"Vdatap data_src_p 0 {lane_bench.pwl(times, positive)}",
+              f"Vdatan data_src_n 0 {lane_bench.pwl(times, negative)}",
+              "Rdatap data_src_p slicer_p {312*rspread}", "Rdatan data_src_n slicer_n {312*rspread}",
+              "xslicer_even slicer_p slicer_n clk0 decide_even_p decide_even_n vdd 0 strongarm",
+              "xlatch_even decide_even_n decide_even_p bit_even bit_even_b vdd 0 sr_latch",
+              f"Vheldp held_p 0 {common:.6g}", f"Vheldn held_n 0 {common:.6g}",
+              "xslicer_odd held_p held_n clk180 decide_odd_p decide_odd_n vdd 0 strongarm",
+              "xlatch_odd decide_odd_n decide_odd_p bit_odd bit_odd_b vdd 0 sr_latch"]
+    lines += wire_loads(("slicer_p", "slicer_n", "decide_even_p", "decide_even_n", "decide_odd_p",
+                         "decide_odd_n", "bit_even", "bit_even_b", "bit_odd", "bit_odd_b"))
+    lines += demux_lines()
+    lines += [spice.OPTIONS, f".tran 1p {stop:.6e}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save v(clk0) v(slicer_p) v(slicer_n) v(bit_even)", "run", "linearize",
+              "wrdata slicer.dat v(clk0) v(slicer_p) v(slicer_n) v(bit_even)", f"echo {spice.FINISHED}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_slicer(path, vdd, common):
+    """Offset, dead zone and aperture of the slicer run.
+
+    A decision counts when the latch has settled within 10% of a rail 61 ps after its clock edge. The dead
+    zone is twice the smallest level that both signs decide right, less the offset's share, and the
+    aperture is where a data change stops reaching the decision, measured from the clock's crossing.
+    """
+    table = read_columns(path, ("time", "v(clk0)", "v(slicer_p)", "v(slicer_n)", "v(bit_even)"))
+    time, bit = table["time"], table["v(bit_even)"]
+    differential = table["v(slicer_p)"] - table["v(slicer_n)"]
+    edges = measure.crossings(time, table["v(clk0)"], vdd / 2)
+    _, _, _, levels, changes, _ = slicer_wave(vdd, common)
+
+    def decision(edge):
+        value = measure.sample(time, bit, [edge + 61e-12])[0]
+        if min(value, vdd - value) > 0.1 * vdd:
+            return None
+        return value > vdd / 2
+
+    passed = {1: [], -1: []}
+    for index, level in enumerate(levels):
+        held_from = SLICER_START + (2 * index + 1) * model.CLOCK_PERIOD
+        inside = edges[(edges >= held_from) & (edges < held_from + model.CLOCK_PERIOD)]
+        if len(inside) != 1:
+            raise BlockError(f"the slicer run has {len(inside)} clock edges in level {index}'s second period")
+        if decision(inside[0]) == (level > 0):
+            passed[1 if level > 0 else -1].append(abs(level))
+    if not passed[1] or not passed[-1]:
+        raise BlockError("the slicer decided no level of one sign right, even 2 mV")
+    threshold_plus, threshold_minus = min(passed[1]), min(passed[-1])
+    offset = (threshold_plus - threshold_minus) / 2
+    sensitivity = threshold_plus + threshold_minus
+
+    lags, fresh = [], []
+    sign = 1.0
+    for change in changes:
+        inside = edges[(edges >= change - model.CLOCK_PERIOD / 2) & (edges < change + model.CLOCK_PERIOD / 2)]
+        if len(inside) != 1:
+            raise BlockError("the slicer run's clock edges do not pair with its data changes")
+        crossing = measure.crossings(time, sign * differential, 0.0)
+        crossing = crossing[np.argmin(np.abs(crossing - change))]
+        taken = decision(inside[0])
+        if taken is None:
+            raise BlockError(f"the slicer did not settle on a {APERTURE_SWING * 1e3:g} mV step")
+        lags.append(crossing - inside[0])
+        fresh.append(taken == (sign > 0))
+        sign = -sign
+    order = np.argsort(lags)
+    lags, fresh = np.array(lags)[order], np.array(fresh)[order]
+    flips = np.flatnonzero(fresh[:-1] != fresh[1:])
+    if len(flips) != 1 or not fresh[0] or fresh[-1]:
+        raise BlockError("the slicer's decisions do not change once from the new bit to the old one as the data "
+                         "change moves later")
+    aperture = (lags[flips[0]] + lags[flips[0] + 1]) / 2
+    return offset, sensitivity, float(aperture)
+
+
+# All blocks
+
+@dataclasses.dataclass
+class Figures:
+    """Scalar figures of the block runs, printed by the bench beside the model's."""
+    la_in_cm: float
+    la_out_cm: float
+    highpass_hz: float
+    la_limit_mv: float
+    la_gain: float
+    la_offset_mv: float
+    slicer_offset_mv: float
+    slicer_dead_zone_mv: float
+    aperture_ps: float
+    dac_lsb_mv: float
+    dac_range_mv: float
+    clock_code0_ps: float
+
+
+def run_all(folder, header, netlist, vdd, workers=2):
+    """Every block run at the corner, two ngspice processes at most, and the model's front end from them."""
+    folder = Path(folder)
+    names = ("front_end", "la", "timing", "slicer")
+    for name in names:
+        (folder / name).mkdir(parents=True, exist_ok=True)
+
+    front_log = spice.run(front_end_deck(header, netlist, vdd), folder / "front_end", "front_end")
+    la_in_cm, la_out_cm = printed(front_log, "la_in_cm"), printed(front_log, "la_out_cm")
+    decks = {"la": la_deck(header, netlist, vdd, la_in_cm),
+             "timing": timing_deck(header, netlist, vdd, la_out_cm),
+             "slicer": slicer_deck(header, netlist, vdd, la_out_cm)}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        running = {name: pool.submit(spice.run, text, folder / name, name) for name, text in decks.items()}
+        logs = {name: job.result() for name, job in running.items()}
+    return build(folder, logs["la"], vdd, la_in_cm, la_out_cm)
+
+
+def build(folder, la_log, vdd, la_in_cm, la_out_cm):
+    """The model's front end and the printed figures from the block runs' files in folder."""
+    folder = Path(folder)
+    frequency, response = read_front_end(folder / "front_end")
+    highpass = fit_highpass(frequency, response[0])
+
+    sweep = read_columns(folder / "la" / "la_dc.dat", ("v-sweep", "out"))
+    limit, gain, input_offset = fit_limiting(sweep["v-sweep"], sweep["out"])
+    la_offset = float(tanh_curve(0.0, limit, gain, input_offset))
+    dac = {code: printed(la_log, dac_name(code)) for code in DAC_CODES}
+    dac_lsb = (dac[63] - dac[-63]) / 126
+    if dac_lsb == 0:
+        raise BlockError("the DAC does not move the slicer input")
+    dac_range = min(abs(dac[63] - dac[0]), abs(dac[-63] - dac[0]))
+    steps = [dac[high] - dac[low] for low, high in zip(DAC_CODES, DAC_CODES[1:])]
+    if any(step * dac_lsb <= 0 for step in steps):
+        raise BlockError("the DAC's output does not move one way with its code")
+
+    grid, timing = read_timing(folder / "timing" / "timing.dat", vdd)
+    clock_even, clock_odd = every_code(grid, timing)
+    slicer_offset, dead_zone, aperture = read_slicer(folder / "slicer" / "slicer.dat", vdd, la_out_cm)
+
+    front_end = model.FrontEnd(frequency=frequency, response=response, highpass=highpass, limit=limit,
+                               offset=la_offset + slicer_offset, sensitivity=dead_zone, aperture=aperture,
+                               dac_lsb=dac_lsb, dac_range=dac_range, clock_even=clock_even, clock_odd=clock_odd,
+                               la_offset=la_offset)
+    figures = Figures(la_in_cm, la_out_cm, highpass, limit * 1e3, gain, la_offset * 1e3, slicer_offset * 1e3,
+                      dead_zone * 1e3, aperture * 1e12, dac_lsb * 1e3, dac_range * 1e3, clock_even[0] * 1e12)
+    (folder / "blocks.json").write_text(json.dumps(dataclasses.asdict(figures), indent=1) + "\n")
+    return front_end, figures

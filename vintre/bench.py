@@ -75,6 +75,8 @@ class Lane:
         show(f"{self.name}_phase_code", found.phase_code)
         show(f"{self.name}_window_codes", found.window)
         show(f"{self.name}_window_ui", found.window * model.CLOCK_PERIOD / model.PHASE_CODES / model.UI)
+        widths = [model.widest_run(row == 0)[0] for row in found.errors]
+        print(f"{self.name} channel, error-free phase codes at each EQ code: " + " ".join(map(str, widths)))
         show(f"{self.name}_noise_mv", self.condition.noise * 1e3)
         heights = [model.eye_height(model.statistical(self.pulse, instant, self.condition), self.condition)
                    for instant in self.instants()]
@@ -97,9 +99,12 @@ class Lane:
         return model.count_errors(bits, self.pulse, self.instants(), self.condition, rng, history, count, lowpass)
 
 
-def block_runs(folder, corner, netlist=None):
+def block_runs(folder, corner, netlist=None, reuse=False):
     folder, header, netlist, vdd = spice.prepare(folder, corner, netlist)
-    front_end, figures = blocks.run_all(folder / "blocks", header, netlist, vdd)
+    if reuse:
+        front_end, figures = blocks.load(folder / "blocks", vdd)
+    else:
+        front_end, figures = blocks.run_all(folder / "blocks", header, netlist, vdd)
     for name, value in vars(figures).items():
         show(name, value)
     code, residual = front_end.trim()
@@ -132,7 +137,7 @@ def print_bathtub(lane, rows=9):
 
 def run_model(args):
     folder = Path(args.out or spice.setting("DIR", ROOT / "build" / "runs" / "model" / args.corner))
-    front_end, *_ = block_runs(folder, args.corner, args.netlist)
+    front_end, *_ = block_runs(folder, args.corner, args.netlist, args.reuse)
     announce()
     short, long = Lane(front_end, "short"), Lane(front_end, "long")
     short.report()
@@ -218,7 +223,7 @@ def stateye_plot(args):
     import matplotlib.pyplot as plt
 
     folder = Path(args.out or ROOT / "build" / "runs" / "stateye" / args.corner)
-    front_end, *_ = block_runs(folder, args.corner, args.netlist)
+    front_end, *_ = block_runs(folder, args.corner, args.netlist, args.reuse)
     lane = Lane(front_end, args.channel)
     lane.report()
     instant = lane.instants()[0]
@@ -265,6 +270,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="run folder")
     parser.add_argument("--netlist", type=Path, help="the cells (default: $SIGNOFF_NETLIST, else build/cells)")
     parser.add_argument("--plot", type=Path, help="stateye: the PNG to draw")
+    parser.add_argument("--reuse", action="store_true",
+                        help="model and stateye: build the model from the block runs already in the run folder")
     args = parser.parse_args(argv)
     try:
         if args.bench == "model":

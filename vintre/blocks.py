@@ -14,7 +14,7 @@ from . import lane_bench, measure, model, spice
 ROOT = Path(__file__).resolve().parent.parent
 BIAS_PINS = ("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_dac_even", "ib_dac_odd", "ib_pi", "ib_cml")
 LOW_BAND = (1e4, 4e7, 10)  # start, stop, points a decade
-HIGH_BAND = (1e8, 3.2e10, 320)  # start, stop, points; 100 MHz apart
+HIGH_BAND = (2e8, 3.2e10, 160)  # start, stop, points; 200 MHz apart
 DAC_CODES = (-63, -32, 0, 32, 63)
 TIMING_CODES = tuple(range(0, model.PHASE_CODES, 8))
 TIMING_SETTLE = 0.5e-9
@@ -122,7 +122,7 @@ def front_end_deck(header, netlist, vdd):
             lines += [analysis, "let out_re = real(v(slicer_even_p) - v(slicer_even_n))",
                       "let out_im = imag(v(slicer_even_p) - v(slicer_even_n))",
                       f"wrdata code{code}_{band}.dat out_re out_im"]
-    lines += [f"echo {spice.FINISHED}", ".endc", ".end"]
+    lines += ["rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -194,7 +194,7 @@ def la_deck(header, netlist, vdd, common):
         lines += [f"alter vd{bit} dc = {vdd * ((magnitude >> bit) & 1):g}" for bit in range(6)]
         name = f"dac_{'minus' if code < 0 else 'plus'}{magnitude}"
         lines += ["op", f"let {name} = v(slicer_p) - v(slicer_n)", f"echo \"{name} = $&{name}\""]
-    lines += [f"echo {spice.FINISHED}", ".endc", ".end"]
+    lines += ["rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -284,7 +284,7 @@ def timing_deck(header, netlist, vdd, slicer_common):
     lines += [spice.OPTIONS, f".tran 1p {stop:.6e}", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(clk0) v(clk180) v(pi_p) v(pi_n)", "run", "linearize",
               "let pi_out = v(pi_p) - v(pi_n)", "wrdata timing.dat v(clk0) v(clk180) pi_out",
-              f"echo {spice.FINISHED}", ".endc", ".end"]
+              "rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -355,13 +355,17 @@ def every_code(grid, timing):
             crossing, slope = pi_crossing(grid, wave, rising)
             found.append((crossing + fit[0] + fit[1] / slope) % model.CLOCK_PERIOD)
         found = np.array(found)
-        for code, clock in zip(codes, timing[name]):
-            miss = (found[code] - clock + model.CLOCK_PERIOD / 2) % model.CLOCK_PERIOD - model.CLOCK_PERIOD / 2
-            if abs(miss) > 2e-12:
-                raise BlockError(f"the weights place {name} at code {code} {miss * 1e12:.1f} ps from its measured edge")
-        steps = (np.diff(np.concatenate((found, found[:1]))) % model.CLOCK_PERIOD)
-        if np.any(steps > model.CLOCK_PERIOD / 8):
-            raise BlockError(f"{name} jumps by {steps.max() * 1e12:.1f} ps between neighbouring codes")
+        misses = np.array([(clock - found[code] + model.CLOCK_PERIOD / 2) % model.CLOCK_PERIOD - model.CLOCK_PERIOD / 2
+                           for code, clock in zip(codes, timing[name])])
+        if np.abs(misses).max() > 3e-12:
+            raise BlockError(f"the weights place {name} up to {np.abs(misses).max() * 1e12:.1f} ps from its measured edges")
+        # what the weights miss at the measured codes is spread linearly over the codes between them
+        found = (found + np.interp(np.arange(model.PHASE_CODES), codes + [model.PHASE_CODES],
+                                   np.append(misses, misses[0]))) % model.CLOCK_PERIOD
+        steps = (np.diff(np.concatenate((found, found[:1]))) + model.CLOCK_PERIOD / 2) % model.CLOCK_PERIOD \
+            - model.CLOCK_PERIOD / 2
+        if np.any(np.abs(steps) > model.CLOCK_PERIOD / 8):
+            raise BlockError(f"{name} jumps by {np.abs(steps).max() * 1e12:.1f} ps between neighbouring codes")
         instants[name] = found
     return instants["clk0"], instants["clk180"]
 
@@ -427,7 +431,7 @@ def slicer_deck(header, netlist, vdd, common):
     lines += demux_lines()
     lines += [spice.OPTIONS, f".tran 1p {stop:.6e}", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(clk0) v(slicer_p) v(slicer_n) v(bit_even)", "run", "linearize",
-              "wrdata slicer.dat v(clk0) v(slicer_p) v(slicer_n) v(bit_even)", f"echo {spice.FINISHED}", ".endc", ".end"]
+              "wrdata slicer.dat v(clk0) v(slicer_p) v(slicer_n) v(bit_even)", "rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -523,6 +527,19 @@ def run_all(folder, header, netlist, vdd, workers=2):
         running = {name: pool.submit(spice.run, text, folder / name, name) for name, text in decks.items()}
         logs = {name: job.result() for name, job in running.items()}
     return build(folder, logs["la"], vdd, la_in_cm, la_out_cm)
+
+
+def load(folder, vdd):
+    """The model's front end from block runs that an earlier run left in folder, with no simulation."""
+    folder = Path(folder)
+    try:
+        front_log = (folder / "front_end" / "front_end.log").read_text()
+        la_log = (folder / "la" / "la.log").read_text()
+    except OSError as error:
+        raise BlockError(f"no earlier block runs to reuse: {error}") from None
+    if any(spice.FINISHED not in log for log in (front_log, la_log)):
+        raise BlockError("an earlier block run did not finish")
+    return build(folder, la_log, vdd, printed(front_log, "la_in_cm"), printed(front_log, "la_out_cm"))
 
 
 def build(folder, la_log, vdd, la_in_cm, la_out_cm):

@@ -166,3 +166,84 @@ Data source at 102 V
   The PRBS bits are unsigned bytes, and ``2 * bit - 1`` wrapped to 255, so
   the far-end source swung to 102 V. The bits are now converted to integers
   before the levels are computed.
+
+Statistical model
+-----------------
+
+The model (``vintre/model.py``) takes every figure from block runs at the
+corner (``vintre/blocks.py``), and ``vintre/bench.py`` serves the ``model`` and
+``lane`` benches. The notes below are the choices a reader would not expect,
+and the failures met while it was built.
+
+Coupling kept out of the pulse response
+  The coupling's corner is near 0.6 MHz, so its tail lasts microseconds and
+  would alias on the channel's 10 MHz grid (100 ns of pulse response). The
+  front end's AC run reaches down to 10 kHz, and its first-order high-pass is
+  divided out before the inverse FFT. It comes back as a baseline: in the time
+  domain the symbols pass through the coupling's pole and the result, times
+  the pulse response's DC level, is taken off every sample. In the
+  statistical eye it is a Gaussian of rms DC level x sqrt(2 pi f_c T / 2),
+  about 1.1% of the DC level at 0.6 MHz.
+
+Coupling corner read at code 0
+  The corner is fitted to the phase below 40 MHz, where only the coupling
+  should act. At code 15 the ``ctle_low`` stage already adds phase there and
+  the same fit gives 0.52 MHz instead of 0.61 MHz at tt, so the fit uses
+  code 0.
+
+Noise and jitter
+  The 2 mV rms of input noise is taken at the pads, differential and white up
+  to 8 GHz. The pads see half the Thevenin voltage of a matched source, so the
+  noise at the slicer is 2 mV times the rms of twice the front end's response
+  over that band (2.8 mV at code 9 at tt, 1.4 mV at code 0). The 1 ps rms of
+  random jitter acts through the signal's slope, whose variance over random
+  data is the sum of p'(t0 + kT) squared. Noise, jitter, baseline wander and
+  every ISI term below a quarter of the 0.1 mV grid are summed in power into
+  one Gaussian.
+
+Limiting after the linear response
+  The front end's AC response already holds the LA's small-signal gain, so
+  the LA's limiting from its DC sweep is applied as L tanh(x / L) to the
+  linear sum, and the slicer's offset and dead zone are mapped back through
+  atanh. At tt the sweep gives L = 221 mV and a gain of 2.97.
+
+Clock path too costly to step through every code
+  A run through all 64 phase codes at 375 ps a code (the clock path's own
+  phase deck) had not finished after 8.6 CPU minutes at tt, because the
+  interpolator alone holds 419 transistors. The timing run now holds eight
+  codes, two a quadrant, for two periods each, and records the interpolator's
+  output. Code 16 q + w is the mix of the outputs at codes 16 q and 16 (q + 1)
+  in the shares 16 - w and w, since each unit steers its own tail current
+  into the shared load. Its zero crossing and slope give the instant, and
+  cml2cmos and clkbuf add a delay a + b / slope fitted on the measured codes.
+  What the weights miss at the measured codes (at most 1.6 ps at tt) is
+  spread linearly between them. The steps that result are 0.5 to 4.3 ps a
+  code at tt against 1.95 ps, so a straight line between the measured codes
+  would have been several codes off.
+
+Demux clocks as capacitors
+  The demux banks and dividers toggle at up to 8 GHz and cost more to
+  simulate than the clock buffers. dclk0 and dclk180 have inverters of their
+  own in clkbuf, so the timing and slicer runs load them with 4 fF each.
+
+Slicer clocked by clkbuf alone
+  The slicer run drives clkbuf from a rail-to-rail bench clock through
+  50 ohm. The aperture is taken against the clock's crossing of vdd/2 at the
+  StrongARM, as the lane's eye is, so only the edge at that pin matters. The
+  data changes sweep one whole clock period in 64 steps, so the aperture is
+  known to 2 ps. The offset and dead zone come from levels of 2, 0.5, 0.1 and
+  0.02 mV in both signs, held two periods each, so they are upper bounds
+  (0.24 mV and 0.52 mV at tt).
+
+Data delay from the AC phase
+  The data delay from the pads to the slicer input is the phase of the
+  front end's AC response, which is the small-signal delay. The LA in
+  limiting may be a little faster or slower, and the lane comparison shows
+  it as a difference between the model's and the transistors' best phase.
+
+Training stand-in
+  The search checks each phase code on its own 1024 bits of the running
+  PRBS31 pattern, with the noise and jitter above drawn from a fixed seed.
+  The phase codes span two UI, so every eye shows twice; the first widest
+  run is kept, and a lower EQ code wins a tie. A tie is common, because an
+  error-free run of 1024 bits does not tell a 40 mV eye from an 80 mV one.

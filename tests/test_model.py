@@ -408,3 +408,9 @@ def test_model_eye_of_an_ideal_channel_is_the_limited_swing():
     # the bit is centred at UI/2 plus the 20 ps delay: phase code 27 puts the instant at 52.7 + 3 ps
     eye = bench.model_eye(front_end, found, 27, 0)
     assert eye.height == pytest.approx(2 * 0.3 * math.tanh(model.SWING / 0.3), rel=0.02)
+
+
+def test_ber_resolves_far_below_1e_16():
+    found = tap_pulse(0.2, 0.0)
+    conditions = model.Conditions(noise=0.02)
+    assert model.instant_ber(found, 200e-12, conditions) == pytest.approx(ndtr(-10.0), rel=1e-3)

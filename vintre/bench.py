@@ -235,7 +235,7 @@ def stateye_plot(args):
     for column, offset in enumerate(offsets):
         distribution = model.statistical(lane.pulse, instant + offset, condition)
         ones = model._below(distribution, linear_levels, +1)
-        zeros = 1 - model._below(distribution, linear_levels, -1)
+        zeros = model._below(distribution, linear_levels, -1, above=True)
         rates[:, column] = 0.5 * (ones + zeros)
     tub_offsets, tub_rates = model.bathtub(lane.pulse, instant, condition)
 

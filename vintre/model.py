@@ -242,11 +242,16 @@ def isi_distribution(cursor, isi, gaussian_variance=0.0, resolution=0.1e-3):
     return Distribution(voltage, probability, float(cursor), float(gaussian_variance + np.sum(isi[small] ** 2)))
 
 
-def _below(distribution, level, sign):
-    """P(sign * cursor + isi + gaussian < level) for each level."""
+def _below(distribution, level, sign, above=False):
+    """P(sign * cursor + isi + gaussian < level) for each level, or P(... > level) if above.
+
+    The upper tail is summed on its own, because 1 - P(below) can't resolve a BER under 1e-16.
+    """
     level = np.asarray(level, float)[..., None]
     centre = sign * distribution.cursor + distribution.voltage
     sigma = math.sqrt(distribution.variance)
+    if above:
+        level, centre = -level, -centre
     if sigma == 0:
         share = (centre < level) + 0.5 * (centre == level)
     else:
@@ -260,7 +265,7 @@ def error_rate(distribution, low, high):
     Between the two lies the slicer's dead zone, where a decision is counted as an error.
     """
     ones = _below(distribution, high, +1)
-    zeros = 1 - _below(distribution, low, -1)
+    zeros = _below(distribution, low, -1, above=True)
     return 0.5 * (ones + zeros)
 
 
@@ -272,8 +277,11 @@ def inner_levels(distribution, ber):
         low, high = -reach, reach
         for _ in range(60):
             middle = (low + high) / 2
-            share = _below(distribution, middle, sign)
-            if (share < ber) if sign > 0 else (share < 1 - ber):
+            if sign > 0:
+                inside = _below(distribution, middle, sign) < ber
+            else:
+                inside = _below(distribution, middle, sign, above=True) > ber
+            if inside:
                 low = middle
             else:
                 high = middle

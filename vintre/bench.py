@@ -229,7 +229,9 @@ def stateye_plot(args):
     instant = lane.instants()[0]
     condition = lane.condition
     offsets = np.arange(-model.UI / 2, model.UI / 2 + 0.25e-12, 1e-12)
-    levels = np.linspace(-1.2, 1.2, 241) * front_end.limit
+    locked = model.statistical(lane.pulse, instant, condition)
+    top = condition.limited(locked.cursor + np.abs(locked.voltage).max())
+    levels = np.linspace(-1.2, 1.2, 241) * top
     linear_levels = front_end.limit * np.arctanh(np.clip(levels / front_end.limit, -0.999999, 0.999999))
     rates = np.empty((len(levels), len(offsets)))
     for column, offset in enumerate(offsets):

@@ -216,10 +216,16 @@ Clock path too costly to step through every code
   in the shares 16 - w and w, since each unit steers its own tail current
   into the shared load. Its zero crossing and slope give the instant, and
   cml2cmos and clkbuf add a delay a + b / slope fitted on the measured codes.
-  What the weights miss at the measured codes (at most 1.6 ps at tt) is
-  spread linearly between them. The steps that result are 0.5 to 4.3 ps a
-  code at tt against 1.95 ps, so a straight line between the measured codes
-  would have been several codes off.
+  What the weights miss at the measured codes is spread linearly between
+  them and printed as ``timing_weights_miss_ps`` (1.6 ps at tt, 3.0 ps at
+  ss_cold). The steps that result are 0.5 to 4.3 ps a code at tt against
+  1.95 ps, so a straight line between the measured codes would have been
+  several codes off.
+
+Clock edge on the window's boundary
+  At ss_hot clk0's edge at code 16 fell on the start of the last period of
+  its hold, and the timing run counted two edges there and stopped. It now
+  takes the last edge before the hold ends.
 
 Demux clocks as capacitors
   The demux banks and dividers toggle at up to 8 GHz and cost more to

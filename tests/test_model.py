@@ -335,7 +335,8 @@ def test_every_code_mixes_the_quadrant_waveforms_and_adds_the_clock_path_delay()
         clk0.append((rising + 30e-12 + 1e-3 / slope) % model.CLOCK_PERIOD)
         clk180.append((falling + 30e-12 + 1e-3 / fall_slope) % model.CLOCK_PERIOD)
     timing = {"pi": waves, "clk0": np.array(clk0), "clk180": np.array(clk180)}
-    even, odd = blocks.every_code(grid, timing)
+    even, odd, miss = blocks.every_code(grid, timing)
+    assert miss < 0.05e-12
 
     # mixed sines cross at atan(w / (16 - w)) of a quarter period, and their slope falls by the mix's amplitude
     peak_slope = 0.1 * 2 * np.pi / model.CLOCK_PERIOD

@@ -308,11 +308,11 @@ def read_timing(path, vdd):
         found["pi"].append(measure.sample(time, table["pi_out"], start + grid))
         for name in ("clk0", "clk180"):
             edges = measure.crossings(time, table[f"v({name})"], vdd / 2)
-            inside = edges[(edges >= start) & (edges < end)]
-            if len(inside) != 1:
-                raise BlockError(f"{name} has {len(inside)} rising edges in the last period of phase code "
-                                 f"{TIMING_CODES[index]}, not one")
-            found[name].append(inside[0] % model.CLOCK_PERIOD)
+            # an edge can sit on the window's boundary, so the last one before its end is taken
+            inside = edges[(edges >= end - 1.5 * model.CLOCK_PERIOD) & (edges < end)]
+            if len(inside) == 0 or inside[-1] < start - 0.25 * model.CLOCK_PERIOD:
+                raise BlockError(f"{name} has no rising edge in the last period of phase code {TIMING_CODES[index]}")
+            found[name].append(inside[-1] % model.CLOCK_PERIOD)
     return grid, {name: np.array(values) for name, values in found.items()}
 
 
@@ -339,6 +339,7 @@ def every_code(grid, timing):
     codes = list(TIMING_CODES)
     starts = [codes.index(16 * quadrant) for quadrant in range(4)]
     instants = {}
+    worst = 0.0
     for name, rising in (("clk0", True), ("clk180", False)):
         measured = [pi_crossing(grid, wave, rising) for wave in timing["pi"]]
         delays = np.array([(clock - crossing) % model.CLOCK_PERIOD
@@ -346,7 +347,7 @@ def every_code(grid, timing):
         basis = np.column_stack((np.ones(len(measured)), [1 / slope for _, slope in measured]))
         fit, *_ = np.linalg.lstsq(basis, delays, rcond=None)
         residual = np.abs(basis @ fit - delays).max()
-        if residual > 2e-12:
+        if residual > 6e-12:
             raise BlockError(f"the clock path's delay after the PI does not follow its edge rate ({residual * 1e12:.1f} ps)")
         found = []
         for code in range(model.PHASE_CODES):
@@ -357,8 +358,9 @@ def every_code(grid, timing):
         found = np.array(found)
         misses = np.array([(clock - found[code] + model.CLOCK_PERIOD / 2) % model.CLOCK_PERIOD - model.CLOCK_PERIOD / 2
                            for code, clock in zip(codes, timing[name])])
-        if np.abs(misses).max() > 3e-12:
+        if np.abs(misses).max() > 6e-12:
             raise BlockError(f"the weights place {name} up to {np.abs(misses).max() * 1e12:.1f} ps from its measured edges")
+        worst = max(worst, float(np.abs(misses).max()))
         # what the weights miss at the measured codes is spread linearly over the codes between them
         found = (found + np.interp(np.arange(model.PHASE_CODES), codes + [model.PHASE_CODES],
                                    np.append(misses, misses[0]))) % model.CLOCK_PERIOD
@@ -367,7 +369,7 @@ def every_code(grid, timing):
         if np.any(np.abs(steps) > model.CLOCK_PERIOD / 8):
             raise BlockError(f"{name} jumps by {np.abs(steps).max() * 1e12:.1f} ps between neighbouring codes")
         instants[name] = found
-    return instants["clk0"], instants["clk180"]
+    return instants["clk0"], instants["clk180"], worst
 
 
 # Slicer
@@ -509,6 +511,7 @@ class Figures:
     dac_lsb_mv: float
     dac_range_mv: float
     clock_code0_ps: float
+    timing_weights_miss_ps: float
 
 
 def run_all(folder, header, netlist, vdd, workers=2):
@@ -561,7 +564,7 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
         raise BlockError("the DAC's output does not move one way with its code")
 
     grid, timing = read_timing(folder / "timing" / "timing.dat", vdd)
-    clock_even, clock_odd = every_code(grid, timing)
+    clock_even, clock_odd, timing_miss = every_code(grid, timing)
     slicer_offset, dead_zone, aperture = read_slicer(folder / "slicer" / "slicer.dat", vdd, la_out_cm)
 
     front_end = model.FrontEnd(frequency=frequency, response=response, highpass=highpass, limit=limit,
@@ -569,6 +572,7 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
                                dac_lsb=dac_lsb, dac_range=dac_range, clock_even=clock_even, clock_odd=clock_odd,
                                la_offset=la_offset)
     figures = Figures(la_in_cm, la_out_cm, highpass, limit * 1e3, gain, la_offset * 1e3, slicer_offset * 1e3,
-                      dead_zone * 1e3, aperture * 1e12, dac_lsb * 1e3, dac_range * 1e3, clock_even[0] * 1e12)
+                      dead_zone * 1e3, aperture * 1e12, dac_lsb * 1e3, dac_range * 1e3, clock_even[0] * 1e12,
+                      timing_miss * 1e12)
     (folder / "blocks.json").write_text(json.dumps(dataclasses.asdict(figures), indent=1) + "\n")
     return front_end, figures

@@ -210,17 +210,20 @@ Limiting after the linear response
 Clock path too costly to step through every code
   A run through all 64 phase codes at 375 ps a code (the clock path's own
   phase deck) had not finished after 8.6 CPU minutes at tt, because the
-  interpolator alone holds 419 transistors. The timing run now holds eight
-  codes, two a quadrant, for two periods each, and records the interpolator's
-  output. Code 16 q + w is the mix of the outputs at codes 16 q and 16 (q + 1)
-  in the shares 16 - w and w, since each unit steers its own tail current
-  into the shared load. Its zero crossing and slope give the instant, and
-  cml2cmos and clkbuf add a delay a + b / slope fitted on the measured codes.
-  What the weights miss at the measured codes is spread linearly between
-  them and printed as ``timing_weights_miss_ps`` (1.6 ps at tt, 3.0 ps at
-  ss_cold). The steps that result are 0.5 to 4.3 ps a code at tt against
-  1.95 ps, so a straight line between the measured codes would have been
-  several codes off.
+  interpolator alone holds 419 transistors. The timing run holds eight codes,
+  16 q and 16 q + 8, for two periods each, and each quadrant is a parabola
+  through its first, middle and last code. The interpolator moves fast at the
+  start of a quadrant and slowly at its end (20.4 ps over codes 0 to 8 and
+  8.6 ps over codes 8 to 16 at tt), so a straight line would be several codes
+  off. A direct run at codes 4, 12, 20, 36, 44 and 60 at tt put the parabolas
+  within 1.6 ps of clk0 and 3.4 ps of clk180 there.
+
+Interpolator not linear in its weights
+  A first version predicted code 16 q + w from the interpolator's output at
+  codes 16 q and 16 (q + 1), mixed in the shares 16 - w and w, with the delay
+  of cml2cmos and clkbuf fitted against the mix's edge rate. At tt it missed
+  the direct run by up to 4.3 ps, worse than a straight line (2.4 ps), so the
+  units do not add as independent currents. It was replaced by the parabolas.
 
 Clock edge on the window's boundary
   At ss_hot clk0's edge at code 16 fell on the start of the last period of

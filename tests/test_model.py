@@ -317,44 +317,27 @@ def test_missing_or_garbled_tables_are_refused(tmp_path):
         blocks.read_front_end(tmp_path)
 
 
-def quadrature_waves():
-    """PI outputs of the four quadrant codes: sines a quarter period apart."""
-    grid = blocks.period_grid()
-    return grid, [0.1 * np.sin(2 * np.pi * (grid / model.CLOCK_PERIOD - quadrant / 4)) for quadrant in range(4)]
+def quadrant_curve(code, start=70e-12):
+    """A clock that moves 20 ps over the first half of each quadrant and 11.25 ps over the second."""
+    quadrant, weight = divmod(code, 16)
+    return (start + quadrant * model.CLOCK_PERIOD / 4 + 3.046875e-12 * weight - 0.068359375e-12 * weight ** 2) \
+        % model.CLOCK_PERIOD
 
 
-def test_every_code_mixes_the_quadrant_waveforms_and_adds_the_clock_path_delay():
-    grid, quadrants = quadrature_waves()
-    waves, clk0, clk180 = [], [], []
-    for code in blocks.TIMING_CODES:
-        quadrant, weight = divmod(code, 16)
-        wave = ((16 - weight) * quadrants[quadrant] + weight * quadrants[(quadrant + 1) % 4]) / 16
-        waves.append(wave)
-        rising, slope = blocks.pi_crossing(grid, wave, True)
-        falling, fall_slope = blocks.pi_crossing(grid, wave, False)
-        clk0.append((rising + 30e-12 + 1e-3 / slope) % model.CLOCK_PERIOD)
-        clk180.append((falling + 30e-12 + 1e-3 / fall_slope) % model.CLOCK_PERIOD)
-    timing = {"pi": waves, "clk0": np.array(clk0), "clk180": np.array(clk180)}
-    even, odd, miss = blocks.every_code(grid, timing)
-    assert miss < 0.05e-12
-
-    # mixed sines cross at atan(w / (16 - w)) of a quarter period, and their slope falls by the mix's amplitude
-    peak_slope = 0.1 * 2 * np.pi / model.CLOCK_PERIOD
-    for weight in (0, 3, 5, 8, 13):
-        share = math.hypot(16 - weight, weight) / 16
-        crossing = math.atan2(weight, 16 - weight) / (2 * np.pi) * model.CLOCK_PERIOD
-        assert even[weight] == pytest.approx(crossing + 30e-12 + 1e-3 / (peak_slope * share), abs=0.05e-12)
-    assert (odd - even) % model.CLOCK_PERIOD == pytest.approx(np.full(64, model.UI), abs=0.05e-12)
-    steps = np.diff(even) % model.CLOCK_PERIOD
-    assert np.all(steps > 1e-12) and np.all(steps < 3e-12)
+def test_every_code_follows_each_quadrant_through_its_measured_codes():
+    measured = np.array([quadrant_curve(code) for code in blocks.TIMING_CODES])
+    found = blocks.every_code(measured)
+    expected = np.array([quadrant_curve(code) for code in range(64)])
+    assert np.allclose(found, expected, atol=1e-15)
+    steps = np.diff(found) % model.CLOCK_PERIOD
+    assert steps[0] > 2.5e-12 and steps[14] < 1.2e-12
 
 
-def test_every_code_refuses_a_clock_that_does_not_follow_the_pi():
-    grid, quadrants = quadrature_waves()
-    waves = [quadrants[code // 16] for code in blocks.TIMING_CODES]
-    wrong = np.array([(code * 7.3e-12) % model.CLOCK_PERIOD for code in blocks.TIMING_CODES])
-    with pytest.raises(blocks.BlockError):
-        blocks.every_code(grid, {"pi": waves, "clk0": wrong, "clk180": wrong})
+def test_every_code_refuses_a_clock_that_does_not_follow_the_code():
+    measured = np.array([quadrant_curve(code) for code in blocks.TIMING_CODES])
+    for scrambled in (measured[::-1], np.roll(measured, 1)[[0, 2, 1, 3, 4, 5, 6, 7]], np.full(8, 50e-12)):
+        with pytest.raises(blocks.BlockError):
+            blocks.every_code(scrambled)
 
 
 # Lane comparison with a stand-in transistor lane

@@ -16,7 +16,7 @@ BIAS_PINS = ("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_
 LOW_BAND = (1e4, 4e7, 10)  # start, stop, points a decade
 HIGH_BAND = (2e8, 3.2e10, 160)  # start, stop, points; 200 MHz apart
 DAC_CODES = (-63, -32, 0, 32, 63)
-TIMING_CODES = tuple(range(0, model.PHASE_CODES, 8))
+TIMING_CODES = tuple(range(0, model.PHASE_CODES, 8))  # every_code needs 16 q and 16 q + 8
 TIMING_SETTLE = 0.5e-9
 TIMING_HOLD = 2 * model.CLOCK_PERIOD
 SLICER_LEVELS = (2e-3, 0.5e-3, 0.1e-3, 0.02e-3)
@@ -282,94 +282,53 @@ def timing_deck(header, netlist, vdd, slicer_common):
     lines += slicer_lines(slicer_common, vdd) + demux_lines()
     stop = TIMING_SETTLE + len(TIMING_CODES) * TIMING_HOLD
     lines += [spice.OPTIONS, f".tran 1p {stop:.6e}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(clk0) v(clk180) v(pi_p) v(pi_n)", "run", "linearize",
-              "let pi_out = v(pi_p) - v(pi_n)", "wrdata timing.dat v(clk0) v(clk180) pi_out",
+              "save v(clk0) v(clk180)", "run", "linearize", "wrdata timing.dat v(clk0) v(clk180)",
               "rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def period_grid(step=0.25e-12):
-    return np.arange(int(round(model.CLOCK_PERIOD / step))) * step
-
-
 def read_timing(path, vdd):
-    """The PI's output over one period and the clocks' rising crossings of vdd/2, at each measured code.
-
-    Everything is taken in the last period of each code's hold, on a grid of one period from a multiple of
-    the clock period, because the bench clocks repeat from 0.
-    """
-    table = read_columns(path, ("time", "v(clk0)", "v(clk180)", "pi_out"))
+    """clk0's and clk180's rising crossings of vdd/2, modulo the period, at the end of each code's hold."""
+    table = read_columns(path, ("time", "v(clk0)", "v(clk180)"))
     time = table["time"]
-    grid = period_grid()
-    found = {"pi": [], "clk0": [], "clk180": []}
-    for index in range(len(TIMING_CODES)):
-        end = TIMING_SETTLE + (index + 1) * TIMING_HOLD
-        start = end - model.CLOCK_PERIOD
-        found["pi"].append(measure.sample(time, table["pi_out"], start + grid))
-        for name in ("clk0", "clk180"):
-            edges = measure.crossings(time, table[f"v({name})"], vdd / 2)
-            # an edge can sit on the window's boundary, so the last one before its end is taken
-            inside = edges[(edges >= end - 1.5 * model.CLOCK_PERIOD) & (edges < end)]
-            if len(inside) == 0 or inside[-1] < start - 0.25 * model.CLOCK_PERIOD:
+    found = {}
+    for name in ("clk0", "clk180"):
+        edges = measure.crossings(time, table[f"v({name})"], vdd / 2)
+        instants = []
+        for index in range(len(TIMING_CODES)):
+            end = TIMING_SETTLE + (index + 1) * TIMING_HOLD
+            # an edge can sit on the last period's start, so the last one before the hold ends is taken
+            inside = edges[(edges >= end - 1.25 * model.CLOCK_PERIOD) & (edges < end)]
+            if len(inside) == 0:
                 raise BlockError(f"{name} has no rising edge in the last period of phase code {TIMING_CODES[index]}")
-            found[name].append(inside[-1] % model.CLOCK_PERIOD)
-    return grid, {name: np.array(values) for name, values in found.items()}
+            instants.append(inside[-1] % model.CLOCK_PERIOD)
+        found[name] = np.array(instants)
+    return found
 
 
-def pi_crossing(grid, wave, rising=True):
-    """The PI output's zero crossing in one period and its slope there, the period taken as circular."""
-    closed = np.concatenate((wave, wave[:1]))
-    times = np.concatenate((grid, [model.CLOCK_PERIOD]))
-    crossing = measure.crossings(times, closed if rising else -closed, 0.0)
-    if len(crossing) != 1:
-        raise BlockError(f"the PI's output crosses zero {len(crossing)} times in a period going "
-                         f"{'up' if rising else 'down'}, not once")
-    slope = abs(np.interp(crossing[0], times, np.gradient(closed, times)))
-    return crossing[0], slope
+def every_code(instants):
+    """The clock's instant at each of the 64 codes from those measured at codes 16 q and 16 q + 8.
 
-
-def every_code(grid, timing):
-    """Both slicers' clock instants at each of the 64 codes, from the interpolator's weights.
-
-    Code 16 q + w mixes the outputs of codes 16 q and 16 (q + 1) in the shares 16 - w and w, because each
-    of the sixteen units steers its own tail current into the shared load. Its zero crossing and slope
-    follow from the two measured waveforms. cml2cmos and clkbuf add a delay that grows as the PI's edge
-    slows, a + b / slope, fitted on every measured code.
+    Each quadrant is a parabola through its first, middle and last code, because the interpolator moves
+    fastest at the start of a quadrant and slowest at its end. A higher code delays the clock, and the
+    codes together must span one period.
     """
-    codes = list(TIMING_CODES)
-    starts = [codes.index(16 * quadrant) for quadrant in range(4)]
-    instants = {}
-    worst = 0.0
-    for name, rising in (("clk0", True), ("clk180", False)):
-        measured = [pi_crossing(grid, wave, rising) for wave in timing["pi"]]
-        delays = np.array([(clock - crossing) % model.CLOCK_PERIOD
-                           for clock, (crossing, _) in zip(timing[name], measured)])
-        basis = np.column_stack((np.ones(len(measured)), [1 / slope for _, slope in measured]))
-        fit, *_ = np.linalg.lstsq(basis, delays, rcond=None)
-        residual = np.abs(basis @ fit - delays).max()
-        if residual > 6e-12:
-            raise BlockError(f"the clock path's delay after the PI does not follow its edge rate ({residual * 1e12:.1f} ps)")
-        found = []
-        for code in range(model.PHASE_CODES):
-            quadrant, weight = divmod(code, 16)
-            wave = ((16 - weight) * timing["pi"][starts[quadrant]] + weight * timing["pi"][starts[(quadrant + 1) % 4]]) / 16
-            crossing, slope = pi_crossing(grid, wave, rising)
-            found.append((crossing + fit[0] + fit[1] / slope) % model.CLOCK_PERIOD)
-        found = np.array(found)
-        misses = np.array([(clock - found[code] + model.CLOCK_PERIOD / 2) % model.CLOCK_PERIOD - model.CLOCK_PERIOD / 2
-                           for code, clock in zip(codes, timing[name])])
-        if np.abs(misses).max() > 6e-12:
-            raise BlockError(f"the weights place {name} up to {np.abs(misses).max() * 1e12:.1f} ps from its measured edges")
-        worst = max(worst, float(np.abs(misses).max()))
-        # what the weights miss at the measured codes is spread linearly over the codes between them
-        found = (found + np.interp(np.arange(model.PHASE_CODES), codes + [model.PHASE_CODES],
-                                   np.append(misses, misses[0]))) % model.CLOCK_PERIOD
-        steps = (np.diff(np.concatenate((found, found[:1]))) + model.CLOCK_PERIOD / 2) % model.CLOCK_PERIOD \
-            - model.CLOCK_PERIOD / 2
-        if np.any(np.abs(steps) > model.CLOCK_PERIOD / 8):
-            raise BlockError(f"{name} jumps by {np.abs(steps).max() * 1e12:.1f} ps between neighbouring codes")
-        instants[name] = found
-    return instants["clk0"], instants["clk180"], worst
+    unwrapped = [instants[0]]
+    for value in instants[1:]:
+        unwrapped.append(unwrapped[-1] + (value - unwrapped[-1]) % model.CLOCK_PERIOD)
+    unwrapped.append(unwrapped[0] + model.CLOCK_PERIOD)
+    unwrapped = np.array(unwrapped)
+    gaps = np.diff(unwrapped)
+    if unwrapped[-2] - unwrapped[0] >= model.CLOCK_PERIOD or np.any(gaps > model.CLOCK_PERIOD / 4):
+        raise BlockError("the clock does not step through one period in order of the phase code: gaps "
+                         + ", ".join(f"{gap * 1e12:.1f}" for gap in gaps) + " ps")
+    found = []
+    for quadrant in range(4):
+        first, middle, last = unwrapped[2 * quadrant:2 * quadrant + 3]
+        curve = (last - 2 * middle + first) / 128
+        slope = (middle - first) / 8 - 8 * curve
+        found += [first + slope * weight + curve * weight ** 2 for weight in range(16)]
+    return np.array(found) % model.CLOCK_PERIOD
 
 
 # Slicer
@@ -511,7 +470,6 @@ class Figures:
     dac_lsb_mv: float
     dac_range_mv: float
     clock_code0_ps: float
-    timing_weights_miss_ps: float
 
 
 def run_all(folder, header, netlist, vdd, workers=2):
@@ -563,8 +521,8 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     if any(step * dac_lsb <= 0 for step in steps):
         raise BlockError("the DAC's output does not move one way with its code")
 
-    grid, timing = read_timing(folder / "timing" / "timing.dat", vdd)
-    clock_even, clock_odd, timing_miss = every_code(grid, timing)
+    timing = read_timing(folder / "timing" / "timing.dat", vdd)
+    clock_even, clock_odd = every_code(timing["clk0"]), every_code(timing["clk180"])
     slicer_offset, dead_zone, aperture = read_slicer(folder / "slicer" / "slicer.dat", vdd, la_out_cm)
 
     front_end = model.FrontEnd(frequency=frequency, response=response, highpass=highpass, limit=limit,
@@ -572,7 +530,6 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
                                dac_lsb=dac_lsb, dac_range=dac_range, clock_even=clock_even, clock_odd=clock_odd,
                                la_offset=la_offset)
     figures = Figures(la_in_cm, la_out_cm, highpass, limit * 1e3, gain, la_offset * 1e3, slicer_offset * 1e3,
-                      dead_zone * 1e3, aperture * 1e12, dac_lsb * 1e3, dac_range * 1e3, clock_even[0] * 1e12,
-                      timing_miss * 1e12)
+                      dead_zone * 1e3, aperture * 1e12, dac_lsb * 1e3, dac_range * 1e3, clock_even[0] * 1e12)
     (folder / "blocks.json").write_text(json.dumps(dataclasses.asdict(figures), indent=1) + "\n")
     return front_end, figures

@@ -257,8 +257,10 @@ def test_trim_takes_the_nearest_dac_code_against_the_offset():
     front_end = make_front_end()
     front_end.offset = 7.4e-3
     code, left = front_end.trim()
-    assert code == -2 and left == pytest.approx(1.4e-3)
+    assert code == 2 and left == pytest.approx(1.4e-3)
     front_end.offset = -7.4e-3
+    assert front_end.trim() == (-2, pytest.approx(-1.4e-3))
+    front_end.dac_lsb = -3e-3
     assert front_end.trim()[0] == 2
     front_end.offset = 1e-3
     assert front_end.trim() == (0, 1e-3)

@@ -526,7 +526,7 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     slicer_offset, dead_zone, aperture = read_slicer(folder / "slicer" / "slicer.dat", vdd, la_out_cm)
 
     front_end = model.FrontEnd(frequency=frequency, response=response, highpass=highpass, limit=limit,
-                               offset=la_offset + slicer_offset, sensitivity=dead_zone, aperture=aperture,
+                               offset=slicer_offset - la_offset, sensitivity=dead_zone, aperture=aperture,
                                dac_lsb=dac_lsb, dac_range=dac_range, clock_even=clock_even, clock_odd=clock_odd,
                                la_offset=la_offset)
     figures = Figures(la_in_cm, la_out_cm, highpass, limit * 1e3, gain, la_offset * 1e3, slicer_offset * 1e3,

@@ -37,8 +37,9 @@ class FrontEnd:
     """Everything the model takes from the block runs at one corner.
 
     response holds the front end's transfer from a 50 ohm a side Thevenin source to the slicer input, one row
-    for each equaliser code, on frequency. Voltages are differential and at the slicer input. Times are from
-    the bench's clk_ip rising at 0, taken modulo the clock period.
+    for each equaliser code, on frequency. Voltages are differential and at the slicer input, and offset is
+    the input at which the slicer's decision turns, less what the LA itself adds to the signal. Times are
+    from the bench's clk_ip rising at 0, taken modulo the clock period.
     """
     frequency: np.ndarray
     response: np.ndarray
@@ -67,8 +68,8 @@ class FrontEnd:
         scalars = (self.highpass, self.limit, self.offset, self.sensitivity, self.aperture, self.dac_lsb, self.dac_range)
         if not all(math.isfinite(value) for value in scalars):
             raise ModelError("a figure of the block runs is not finite")
-        if self.limit <= 0 or self.highpass < 0 or self.sensitivity < 0 or self.dac_lsb <= 0:
-            raise ModelError("the LA's limit and the DAC's LSB must be positive, the dead zone and corner not negative")
+        if self.limit <= 0 or self.highpass < 0 or self.sensitivity < 0 or self.dac_lsb == 0:
+            raise ModelError("the LA's limit must be positive, the DAC's LSB not zero, the dead zone and corner not negative")
 
     def instants(self, phase_code):
         """The even and odd slicers' effective sampling instants at a phase code, modulo the clock period."""
@@ -76,9 +77,12 @@ class FrontEnd:
                 (self.clock_odd[phase_code] + self.aperture) % CLOCK_PERIOD)
 
     def trim(self):
-        """The DAC code that nulls the offset at the slicer input, and the offset left after it."""
-        code = int(np.clip(round(-self.offset / self.dac_lsb), -63, 63))
-        return code, self.offset + code * self.dac_lsb
+        """The DAC code that nulls the offset at the slicer input, and the offset left after it.
+
+        The DAC adds code times its LSB to the signal, which moves the decision by as much the other way.
+        """
+        code = int(np.clip(round(self.offset / self.dac_lsb), -63, 63))
+        return code, self.offset - code * self.dac_lsb
 
 
 # Front end on the channel's grid

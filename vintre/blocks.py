@@ -4,6 +4,7 @@ import concurrent.futures
 import dataclasses
 import json
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -472,9 +473,13 @@ class Figures:
     clock_code0_ps: float
 
 
-def run_all(folder, header, netlist, vdd, workers=2):
-    """Every block run at the corner, two ngspice processes at most, and the model's front end from them."""
+def run_all(folder, header, netlist, vdd, workers=None):
+    """Every block run at the corner, two ngspice processes at most, and the model's front end from them.
+
+    VINTRE_SPICE_JOBS=1 runs them one at a time, beside a long run of another bench.
+    """
     folder = Path(folder)
+    workers = workers or int(os.environ.get("VINTRE_SPICE_JOBS", "2"))
     names = ("front_end", "la", "timing", "slicer")
     for name in names:
         (folder / name).mkdir(parents=True, exist_ok=True)

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import math
 import resource
 import sys
 from pathlib import Path
@@ -40,11 +39,10 @@ def load_channel(name):
     return frequency, model.channel_with_lane_delay(frequency, s21, delay, delay_mod)
 
 
-def conditions_for(front_end, code, noise=True):
+def conditions_for(front_end, code):
     """Noise and jitter that the model assumes at an EQ code, with the slicer after trim."""
     _, residual = front_end.trim()
-    return model.Conditions(noise=model.noise_rms(front_end, code) if noise else 0.0,
-                            jitter=model.JITTER_RMS if noise else 0.0, offset=residual,
+    return model.Conditions(noise=model.noise_rms(front_end, code), jitter=model.JITTER_RMS, offset=residual,
                             sensitivity=front_end.sensitivity, limit=front_end.limit)
 
 
@@ -284,7 +282,7 @@ def main(argv=None):
             if args.plot is None:
                 parser.error("stateye needs --plot")
             stateye_plot(args)
-    except (spice.SimulationError, blocks.BlockError, model.ModelError, measure.MeasureError) as error:
+    except (spice.SimulationError, blocks.BlockError, ValueError) as error:
         raise SystemExit(f"{args.bench} bench failed: {error}") from None
     return 0
 

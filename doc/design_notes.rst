@@ -195,7 +195,7 @@ Noise and jitter
   The 2 mV rms of input noise is taken at the pads, differential and white up
   to 8 GHz. The pads see half the Thevenin voltage of a matched source, so the
   noise at the slicer is 2 mV times the rms of twice the front end's response
-  over that band (2.8 mV at code 9 at tt, 1.4 mV at code 0). The 1 ps rms of
+  over that band (2.8 mV at code 9 and 1.6 mV at code 2, at tt). The 1 ps rms of
   random jitter acts through the signal's slope, whose variance over random
   data is the sum of p'(t0 + kT) squared. Noise, jitter, baseline wander and
   every ISI term below a quarter of the 0.1 mV grid are summed in power into
@@ -242,7 +242,7 @@ Slicer clocked by clkbuf alone
   data changes sweep one whole clock period in 64 steps, so the aperture is
   known to 2 ps. The offset and dead zone come from levels of 2, 0.5, 0.1 and
   0.02 mV in both signs, held two periods each, so they are upper bounds
-  (0.24 mV and 0.52 mV at tt).
+  (0.24 mV and 0.52 mV at tt, 0.99 mV and 2.02 mV at both hot corners).
 
 Data delay from the AC phase
   The data delay from the pads to the slicer input is the phase of the
@@ -253,6 +253,6 @@ Data delay from the AC phase
 Training stand-in
   The search checks each phase code on its own 1024 bits of the running
   PRBS31 pattern, with the noise and jitter above drawn from a fixed seed.
-  The phase codes span two UI, so every eye shows twice; the first widest
+  The phase codes span two UI, so every eye shows twice. The first widest
   run is kept, and a lower EQ code wins a tie. A tie is common, because an
   error-free run of 1024 bits does not tell a 40 mV eye from an 80 mV one.

@@ -249,6 +249,11 @@ Data delay from the AC phase
   front end's AC response, which is the small-signal delay. The LA in
   limiting may be a little faster or slower, and the lane comparison shows
   it as a difference between the model's and the transistors' best phase.
+  At tt on the long channel at EQ code 9 and phase code 21, a transistor
+  lane run gave 82.1 mV at the slicer's effective instant (worst phase, best
+  phase 2.8 ps early) and the model 87.3 mV (best phase 6.0 ps early), 6.3%
+  apart. The model put clk180 2.7 ps late there, which is the parabola's
+  error at that code.
 
 Training stand-in
   The search checks each phase code on its own 1024 bits of the running

@@ -276,3 +276,97 @@ Lane tests skipped without their inputs
   The lane bench's tests were marked to skip when ngspice or the channels
   were missing, so a checkout without them passed unrun. They now fail and
   name what is missing.
+Statistical model
+-----------------
+
+The model (``vintre/model.py``) takes every figure from block runs at the
+corner (``vintre/blocks.py``), and ``vintre/bench.py`` serves the ``model`` and
+``lane`` benches. The notes below are the choices a reader would not expect,
+and the failures met while it was built.
+
+Coupling kept out of the pulse response
+  The coupling's corner is near 0.6 MHz, so its tail lasts microseconds and
+  would alias on the channel's 10 MHz grid (100 ns of pulse response). The
+  front end's AC run reaches down to 10 kHz, and its first-order high-pass is
+  divided out before the inverse FFT. It comes back as a baseline: in the time
+  domain the symbols pass through the coupling's pole and the result, times
+  the pulse response's DC level, is taken off every sample. In the
+  statistical eye it is a Gaussian of rms DC level x sqrt(2 pi f_c T / 2),
+  about 1.1% of the DC level at 0.6 MHz.
+
+Coupling corner read at code 0
+  The corner is fitted to the phase below 40 MHz, where only the coupling
+  should act. At code 15 the ``ctle_low`` stage already adds phase there and
+  the same fit gives 0.52 MHz instead of 0.61 MHz at tt, so the fit uses
+  code 0.
+
+Noise and jitter
+  The 2 mV rms of input noise is taken at the pads, differential and white up
+  to 8 GHz. The pads see half the Thevenin voltage of a matched source, so the
+  noise at the slicer is 2 mV times the rms of twice the front end's response
+  over that band (2.8 mV at code 9 and 1.6 mV at code 2, at tt). The 1 ps rms of
+  random jitter acts through the signal's slope, whose variance over random
+  data is the sum of p'(t0 + kT) squared. Noise, jitter, baseline wander and
+  every ISI term below a quarter of the 0.1 mV grid are summed in power into
+  one Gaussian.
+
+Limiting after the linear response
+  The front end's AC response already holds the LA's small-signal gain, so
+  the LA's limiting from its DC sweep is applied as L tanh(x / L) to the
+  linear sum, and the slicer's offset and dead zone are mapped back through
+  atanh. At tt the sweep gives L = 221 mV and a gain of 2.97.
+
+Clock path too costly to step through every code
+  A run through all 64 phase codes at 375 ps a code (the clock path's own
+  phase deck) had not finished after 8.6 CPU minutes at tt, because the
+  interpolator alone holds 419 transistors. The timing run holds eight codes,
+  16 q and 16 q + 8, for two periods each, and each quadrant is a parabola
+  through its first, middle and last code. The interpolator moves fast at the
+  start of a quadrant and slowly at its end (20.4 ps over codes 0 to 8 and
+  8.6 ps over codes 8 to 16 at tt), so a straight line would be several codes
+  off. A direct run at codes 4, 12, 20, 36, 44 and 60 at tt put the parabolas
+  within 1.6 ps of clk0 and 3.4 ps of clk180 there.
+
+Interpolator not linear in its weights
+  A first version predicted code 16 q + w from the interpolator's output at
+  codes 16 q and 16 (q + 1), mixed in the shares 16 - w and w, with the delay
+  of cml2cmos and clkbuf fitted against the mix's edge rate. At tt it missed
+  the direct run by up to 4.3 ps, worse than a straight line (2.4 ps), so the
+  units do not add as independent currents. It was replaced by the parabolas.
+
+Clock edge on the window's boundary
+  At ss_hot clk0's edge at code 16 fell on the start of the last period of
+  its hold, and the timing run counted two edges there and stopped. It now
+  takes the last edge before the hold ends.
+
+Demux clocks as capacitors
+  The demux banks and dividers toggle at up to 8 GHz and cost more to
+  simulate than the clock buffers. dclk0 and dclk180 have inverters of their
+  own in clkbuf, so the timing and slicer runs load them with 4 fF each.
+
+Slicer clocked by clkbuf alone
+  The slicer run drives clkbuf from a rail-to-rail bench clock through
+  50 ohm. The aperture is taken against the clock's crossing of vdd/2 at the
+  StrongARM, as the lane's eye is, so only the edge at that pin matters. The
+  data changes sweep one whole clock period in 64 steps, so the aperture is
+  known to 2 ps. The offset and dead zone come from levels of 2, 0.5, 0.1 and
+  0.02 mV in both signs, held two periods each, so they are upper bounds
+  (0.24 mV and 0.52 mV at tt, 0.99 mV and 2.02 mV at both hot corners).
+
+Data delay from the AC phase
+  The data delay from the pads to the slicer input is the phase of the
+  front end's AC response, which is the small-signal delay. The LA in
+  limiting may be a little faster or slower, and the lane comparison shows
+  it as a difference between the model's and the transistors' best phase.
+  At tt on the long channel at EQ code 9 and phase code 21, a transistor
+  lane run gave 82.1 mV at the slicer's effective instant (worst phase, best
+  phase 2.8 ps early) and the model 87.3 mV (best phase 6.0 ps early), 6.3%
+  apart. The model put clk180 2.7 ps late there, which is the parabola's
+  error at that code.
+
+Training stand-in
+  The search checks each phase code on its own 1024 bits of the running
+  PRBS31 pattern, with the noise and jitter above drawn from a fixed seed.
+  The phase codes span two UI, so every eye shows twice. The first widest
+  run is kept, and a lower EQ code wins a tie. A tie is common, because an
+  error-free run of 1024 bits does not tell a 40 mV eye from an 80 mV one.

@@ -1,0 +1,239 @@
+import math
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vintre import offset_bench as bench
+from vintre import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+ARRAY = ROOT / "tests" / "cases" / "offset_array.spice"
+TOP = ["Vvdd vdd 0 0.7", "Vgate gate 0 0.4", "xleft left gate vdd 0 bank", "xright right gate vdd 0 bank"]
+
+
+def line(offset, lsb, code):
+    return offset + lsb * code
+
+
+# binary search
+
+def test_search_steps_msb_first_with_the_sign_first():
+    code, tried = bench.search(lambda code: line(0.050, 0.003, code))
+    assert tried == [0, -32, -16, -24, -20, -18, -17]
+    assert code == -16
+
+
+@pytest.mark.parametrize("offset", [0.0913, 0.0371, 0.0012, -0.0004, -0.0288, -0.1402])
+def test_search_lands_within_one_lsb_with_the_offset_sign_kept(offset):
+    lsb = 0.0031
+    code, tried = bench.search(lambda code: line(offset, lsb, code))
+    residual = line(offset, lsb, code)
+    assert abs(residual) < lsb
+    assert (residual > 0) == (offset > 0)
+    assert len(tried) == 7 and abs(tried[1]) == 32
+    assert all(trial * offset <= 0 for trial in tried)
+
+
+def test_search_on_a_bent_monotonic_curve():
+    curve = lambda code: -0.0637 + 0.003 * code + 2e-7 * code ** 3  # noqa: E731
+    code, _ = bench.search(curve)
+    assert curve(code) < 0 < curve(code + 1)
+
+
+def test_a_search_that_steps_the_wrong_way_misses():
+    """A DAC wired the other way round runs the search to the end of the range, far from one LSB."""
+    code, _ = bench.search(lambda code: line(0.050, -0.003, code))
+    assert abs(line(0.050, -0.003, code)) > 0.1
+
+
+# worst over seeds
+
+def test_worst_takes_the_largest_magnitude_in_both_orders():
+    values = [0.004, -0.0071, 0.0065]
+    assert bench.worst(values) == (1, -0.0071)
+    assert bench.worst(values[::-1]) == (1, -0.0071)
+    assert bench.worst(values, key=lambda value: -value) == (1, -0.0071)
+    with pytest.raises(bench.MeasureError):
+        bench.worst([])
+
+
+class Result:
+    def __init__(self, before, after, lsb, range_, confirmed=True):
+        self.before, self.after, self.lsb, self.range, self.confirmed = before, after, lsb, range_, confirmed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_pick_each_worst_in_both_orders(order):
+    results = [Result(0.030, -0.0021, 0.0031, 0.180), Result(-0.061, 0.0009, 0.0029, 0.150),
+               Result(0.012, 0.0035, 0.0033, 0.170)][::order]
+    found = bench.figures(results)
+    assert found["before_mv"] == pytest.approx(61)
+    assert found["after_mv"] == pytest.approx(3.5)
+    assert found["lsb_mv"] == pytest.approx(3.3)
+    assert found["range_mv"] == pytest.approx(150)
+    sigma = math.sqrt((0.030 ** 2 + 0.061 ** 2 + 0.012 ** 2) / 3)
+    assert found["range_sigma"] == pytest.approx(0.150 / sigma)
+
+
+def test_dac_figures_take_the_shorter_side():
+    points = {-63: (-0.150, 0.5), 0: (0.040, 0.5), 63: (0.250, 0.5)}
+    lsb, range_ = bench.dac_figures(points)
+    assert lsb == pytest.approx(0.4 / 126)
+    assert range_ == pytest.approx(0.190)
+
+
+# logs
+
+GOOD = "point -63 -0.181 0.562\npoint 0 0.041 0.563\npoint 63 0.226 0.562\n"
+
+
+def test_points_are_read():
+    assert bench.read_points(GOOD, [-63, 0, 63])[0] == (0.041, 0.563)
+
+
+@pytest.mark.parametrize("log", [GOOD.replace("0.041", "0.04l"), GOOD.replace("point 0 ", "point 0"),
+                                 GOOD.replace("point 63", "point 62"), GOOD + "point 0 0.041 0.563\n",
+                                 GOOD.replace("0.041", "nan"), GOOD.split("\n", 1)[1], ""])
+def test_a_garbled_operating_point_log_fails(log):
+    with pytest.raises(bench.MeasureError):
+        bench.read_points(log, [-63, 0, 63])
+
+
+def trip_log(low, high, levels=bench.TRIP_STEPS):
+    return "level 0 0.7\n" * levels + f"trip {low} {high}\n"
+
+
+def test_trip_is_the_middle_of_the_last_bracket():
+    assert bench.read_trip(trip_log(-0.0201, -0.0199)) == pytest.approx(-0.020)
+
+
+@pytest.mark.parametrize("log", [trip_log(-0.15, -0.1497), trip_log(0.01, 0.02), trip_log(-0.02, "x"),
+                                 trip_log(-0.0201, -0.0199, levels=3), "trip -0.0201 -0.0199\n"])
+def test_a_trip_at_the_edge_or_garbled_fails(log):
+    with pytest.raises(bench.MeasureError):
+        bench.read_trip(log)
+
+
+def decision_table(path, bit_level, settled=True):
+    time = np.arange(0, 210e-12, 1e-12)
+    clock = np.where(((time - 25e-12) % 125e-12) < 62.5e-12, 0.7, 0.0) * (time > 25e-12)
+    bit = np.full_like(time, bit_level if settled else 0.35)
+    bit[time < 90e-12] = 0.35
+    with open(path, "w") as handle:
+        handle.write(" time v(clk0) v(bit_even)\n")
+        np.savetxt(handle, np.column_stack([time, clock, bit]))
+
+
+def test_decisions_are_read_before_each_later_edge(tmp_path):
+    decision_table(tmp_path / "high.dat", 0.7)
+    decision_table(tmp_path / "low.dat", 0.0)
+    assert bench.read_decisions(tmp_path / "high.dat", 0.7) == [1]
+    assert bench.read_decisions(tmp_path / "low.dat", 0.7) == [0]
+
+
+def test_an_unsettled_or_missing_latch_fails(tmp_path):
+    decision_table(tmp_path / "mid.dat", 0.7, settled=False)
+    with pytest.raises(bench.MeasureError):
+        bench.read_decisions(tmp_path / "mid.dat", 0.7)
+    with pytest.raises(bench.MeasureError):
+        bench.read_decisions(tmp_path / "missing.dat", 0.7)
+
+
+# flattening and draws
+
+def test_every_arrayed_unit_gets_its_own_draw():
+    found = bench.subcircuits(ARRAY.read_text())
+    records = bench.flatten(TOP, found)
+    lines, draws = bench.write_flat(records, seed=3)
+    transistors = [line for line in lines if line.startswith("N_")]
+    assert len(transistors) == 8 and len(draws) == 8
+    assert len(set(draws.values())) == 8
+    assert "xleft.x1[1].n1" in draws and "xright.x1[1].n1" in draws
+    assert len({line.split()[0] for line in lines}) == len(lines)
+    # each unit keeps its own inner net, and the bank's output is shared by its four units only
+    assert len({line.split()[3] for line in transistors}) == 8
+    assert {line.split()[1] for line in transistors} == {"left", "right"}
+    assert sum("nfin={(4)}" in line for line in transistors) == 2
+
+
+def test_draws_follow_the_seed_and_the_path_only():
+    found = bench.subcircuits(ARRAY.read_text())
+    _, first = bench.write_flat(bench.flatten(TOP, found), seed=3)
+    _, again = bench.write_flat(bench.flatten(TOP[::-1], found), seed=3)
+    _, other = bench.write_flat(bench.flatten(TOP, found), seed=4)
+    assert first == again
+    assert all(first[path] != other[path] for path in first)
+
+
+def test_draws_have_the_stated_sigma():
+    draws = np.array([bench.threshold_draw(7, f"x{index}.n1") for index in range(4000)])
+    assert abs(draws.mean()) < 0.001
+    assert draws.std() == pytest.approx(bench.SIGMA_VT, rel=0.05)
+
+
+def test_the_flattener_refuses_what_it_can_not_place():
+    with pytest.raises(bench.NetlistError):
+        bench.flatten(["xone a b missing"], {})
+    with pytest.raises(bench.NetlistError):
+        bench.subcircuits(".subckt cell a b\n.param k=2\n.ends\n")
+    found = bench.subcircuits(".subckt cell a b\nE1 a 0 b 0 2\n.ends\n")
+    with pytest.raises(bench.NetlistError):
+        bench.flatten(["xone p q cell"], found)
+
+
+@pytest.mark.skipif(not shutil.which("ngspice"), reason="needs ngspice")
+def test_the_flat_deck_solves_as_the_hierarchical_one(tmp_path):
+    folder, header, _, _ = spice.prepare(tmp_path, "tt", netlist=tmp_path / "unused.spice")
+    found = bench.subcircuits(ARRAY.read_text())
+    lines, _ = bench.write_flat(bench.flatten(TOP, found), seed=3)
+    flat = [re.sub(r" delvtrand=\S+", "", line) for line in lines]
+    control = [".control", "op", "echo levels $&v(left) $&v(right)", f"echo {spice.FINISHED}", ".endc", ".end"]
+    levels = []
+    for name, body in (("flat", flat), ("nested", [f".include {ARRAY}", *TOP])):
+        log = spice.run("\n".join(["* flattener check", f".include {header}", *body, spice.OPTIONS, *control]) + "\n",
+                        folder, name)
+        levels.append([float(value) for value in re.search(r"(?m)^levels (\S+) (\S+)", log).groups()])
+    assert 0.05 < levels[0][0] < 0.65
+    assert levels[0] == pytest.approx(levels[1], abs=1e-6)
+
+
+CELLS = [ROOT / "build" / "cells" / f"{name}.spice" for name in bench.LEAF_CELLS]
+
+
+@pytest.fixture
+def lane():
+    missing = [path.name for path in CELLS if not path.is_file()]
+    assert not missing, f"run make netlist first: {missing}"
+    text = "".join(path.read_text() for path in CELLS)
+    return bench.subcircuits(text + (ROOT / "lane" / "la_dac.spice").read_text() + (ROOT / "lane" / "lane.spice").read_text())
+
+
+def test_the_phase_is_connected_as_in_the_lane(lane):
+    top, phase = bench.phase_top(lane, 0.7)
+    words = {line.split()[-1]: line.split() for line in top if line[0] in "xX"}
+    assert words["couple"][1:3] == ["vdd", "vdd"]
+    assert words["la_dac"][1:3] == words["couple"][3:5]
+    assert words["la_dac"][5:12] == ["sign", "d0", "d1", "d2", "d3", "d4", "d5"]
+    assert words["strongarm"][1:3] == words["la_dac"][3:5] == [phase["outp"], phase["outn"]]
+    assert words["sr_latch"][1:3] == words["strongarm"][5:3:-1]
+    assert words["dff"][1] == phase["bit"] == words["sr_latch"][3]
+    assert set(words["la_dac"][13:15]) <= set(words["bias"][1:-1])
+
+
+def test_every_transistor_of_the_phase_gets_its_own_draw(lane):
+    top, _ = bench.phase_top(lane, 0.7)
+    lines, draws = bench.write_flat(bench.flatten(top, lane), seed=1)
+    transistors = [line for line in lines if line.startswith("N")]
+    assert len(transistors) == len(draws) > 250
+    assert len(set(draws.values())) == len(draws)
+    assert all(line.split()[-1].startswith("delvtrand=") for line in transistors)
+
+
+@pytest.mark.skipif(not shutil.which("ngspice"), reason="needs ngspice")
+def test_delvtrand_moves_the_threshold_by_its_value(tmp_path):
+    folder, header, _, _ = spice.prepare(tmp_path, "tt", netlist=tmp_path / "unused.spice")
+    shift_n, shift_p = bench.threshold_check(header, folder)
+    assert 0.008 < shift_n < 0.011 and 0.008 < shift_p < 0.011

@@ -1,0 +1,601 @@
+"""Offset trim of one phase over 16 fixed mismatch seeds: LA and DAC, StrongARM slicer and SR latch.
+
+Every transistor gets its own threshold shift, delvtrand with a sigma of 10 mV, drawn from the seed and the
+device's full instance path. The bench flattens the circuit in Python before it writes a deck, so that two
+instances of one subcircuit (an instance array of unit cells, say) never share a draw.
+"""
+
+import argparse
+import hashlib
+import json
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+SEEDS = tuple(range(1, 17))
+SIGMA_VT = 0.010  # delvtrand sigma on every transistor, volts
+BITS = 6
+FULL = 2 ** BITS - 1
+CLOCK_PERIOD = 125e-12
+CLOCK_EDGE = 15e-12
+SLICER_SOURCE_OHMS = 300  # near the LA's output resistance
+TRIP_BRACKET = 0.15  # the slicer's trip point is searched within +-150 mV
+TRIP_STEPS = 10
+CONFIRM_CYCLES = 1
+SLICER_RESOLUTION = 2e-3  # below this a decision may follow either sign
+LEAF_CELLS = ("bias", "couple", "la", "offset_dac", "strongarm", "sr_latch", "dff")
+PORTS = ("inp", "inn", "outp", "outn", "sign", "d0", "d1", "d2", "d3", "d4", "d5", "pd", "ib_la", "ib_dac", "vdd", "vss")
+
+
+class NetlistError(ValueError):
+    """A netlist holds a line that the flattener can't place."""
+
+
+# netlist reading and flattening
+
+def logical_lines(text):
+    """Lines with continuations joined, comments and blank lines dropped."""
+    lines = []
+    for line in text.split("\n"):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError(f"a continuation line with nothing before it: {stripped}")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def split_params(words):
+    """(positional words, {name: value}) of an element or .subckt line; 'params:' is dropped."""
+    positional, params = [], {}
+    for word in words:
+        if word.lower() == "params:":
+            continue
+        if "=" in word:
+            name, _, value = word.partition("=")
+            params[name.lower()] = value
+        elif params:
+            raise NetlistError(f"a positional word after a parameter in: {' '.join(words)}")
+        else:
+            positional.append(word)
+    return positional, params
+
+
+def subcircuits(text):
+    """{name: (ports, default parameters, [element lines])} of every .subckt in a netlist."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"nested .subckt {words[1]} inside {current}")
+            positional, params = split_params(words[1:])
+            current = positional[0].lower()
+            found[current] = ([port.lower() for port in positional[1:]], params, [])
+        elif keyword.startswith(".ends"):
+            current = None
+        elif current is not None:
+            if keyword.startswith("."):
+                raise NetlistError(f"{keyword} inside subcircuit {current} is not supported by the flattener")
+            found[current][2].append(line)
+    return found
+
+
+def substitute(value, params):
+    """A parameter value with the enclosing instance's parameters put in, as numbers or bracketed expressions."""
+    if not params:
+        return value
+    if value.lower() in params:
+        return params[value.lower()]
+
+    def expression(match):
+        return re.sub(r"[A-Za-z_]\w*", lambda word: f"({params[word[0].lower()]})" if word[0].lower() in params
+                      else word[0], match[0])
+    return re.sub(r"\{[^}]*\}", expression, value)
+
+
+def bare(value):
+    """An expression value without its braces, so that it can sit inside another one."""
+    return value[1:-1] if value.startswith("{") and value.endswith("}") else value
+
+
+def flat_net(path, net):
+    return f"{path}.{net}" if path else net
+
+
+def flatten(lines, found, path="", nets=None, params=None):
+    """Flat element records (kind, path, nodes, model or value, parameters) of element lines under path.
+
+    nets maps the subcircuit's ports to the nets outside. Ground stays ground, and every other net is named
+    by the instance path, so two instances of one cell share no inner net.
+    """
+    nets = nets or {}
+    params = params or {}
+    records = []
+    for line in lines:
+        words = line.split()
+        name = words[0].lower()
+        kind = name[0]
+        positional, own = split_params(words[1:])
+        own = {key: substitute(value, params) for key, value in own.items()}
+        where = flat_net(path, name)
+
+        def net(node):
+            node = node.lower()
+            if node in ("0", "gnd"):
+                return "0"
+            return nets.get(node, flat_net(path, node))
+
+        if kind == "x":
+            cell = positional[-1].lower()
+            if cell not in found:
+                raise NetlistError(f"{where} uses {cell}, which no netlist defines")
+            ports, defaults, body = found[cell]
+            if len(ports) != len(positional) - 1:
+                raise NetlistError(f"{where} connects {len(positional) - 1} nets to {cell}'s {len(ports)} ports")
+            inner = {key: substitute(value, params) for key, value in defaults.items()} | own
+            inner = {key: bare(value) for key, value in inner.items()}
+            records += flatten(body, found, where, dict(zip(ports, map(net, positional[:-1]))), inner)
+        elif kind == "n":
+            if len(positional) < 3:
+                raise NetlistError(f"{where} has too few words for a transistor")
+            records.append((kind, where, [net(node) for node in positional[:-1]], positional[-1], own))
+        elif kind in "rcl":
+            if len(positional) != 3:
+                raise NetlistError(f"{where} needs two nodes and a value")
+            records.append((kind, where, [net(node) for node in positional[:2]], substitute(positional[2], params), own))
+        elif kind in "vib" and not path:
+            records.append((kind, where, [net(node) for node in positional[:2]], " ".join(positional[2:]), own))
+        else:
+            raise NetlistError(f"{where}: the flattener places only X, N, R, C and L elements inside cells")
+    return records
+
+
+def threshold_draw(seed, device):
+    """delvtrand of one transistor: a normal draw of SIGMA_VT from the seed and the device's path alone."""
+    digest = hashlib.sha256(f"{seed}:{device}".encode()).digest()
+    return float(np.random.default_rng(int.from_bytes(digest[:8], "little")).normal(0.0, SIGMA_VT))
+
+
+def element_name(kind, path):
+    return kind.upper() + "_" + re.sub(r"[^a-z0-9_]", "_", path)
+
+
+def net_name(net):
+    return net if net == "0" else re.sub(r"[^a-z0-9_]", "_", net)
+
+
+def write_flat(records, seed):
+    """SPICE lines of flat records, with delvtrand on every transistor, and {device path: draw}."""
+    lines, draws, names, nets = [], {}, set(), {}
+    for kind, path, nodes, value, params in records:
+        name = element_name(kind, path)
+        if name in names:
+            raise NetlistError(f"two elements flatten to the name {name}")
+        names.add(name)
+        for node in nodes:
+            if nets.setdefault(net_name(node), node) != node:
+                raise NetlistError(f"the nets {nets[net_name(node)]} and {node} flatten to one name")
+        words = [name] + [net_name(node) for node in nodes] + [value]
+        words += [f"{key}={item}" for key, item in params.items() if key != "delvtrand"]
+        if kind == "n":
+            draws[path] = threshold_draw(seed, path)
+            words.append(f"delvtrand={draws[path]:.6e}")
+        lines.append(" ".join(words))
+    return lines, draws
+
+
+# the phase as the lane connects it
+
+def phase_lines(found):
+    """Element lines of one phase (bias, coupling, LA and DAC, slicer, latch), cut from the lane subcircuit.
+
+    The lane's own net names are kept, except that every supply becomes vdd and ground 0, the last CTLE
+    stage's outputs rest at vdd as they do while pd_ctle3 is set for the trim, and the DAC's code pins and
+    pd get nets of their own. Returns the lines and the nets of the ports that the bench drives.
+    """
+    if "lane" not in found:
+        raise NetlistError("the lane subcircuit is missing")
+    ports, _, body = found["lane"]
+    instances = [line.split() for line in body if line[0] in "xX"]
+    by_cell = {}
+    for words in instances:
+        positional, _ = split_params(words)
+        by_cell.setdefault(positional[-1].lower(), []).append(positional)
+
+    def single(cell):
+        if len(by_cell.get(cell, [])) != 1:
+            raise NetlistError(f"the lane holds {len(by_cell.get(cell, []))} instances of {cell}, not one")
+        return by_cell[cell][0]
+
+    phases = by_cell.get("la_dac", [])
+    if not phases:
+        raise NetlistError("the lane holds no la_dac")
+    amplifier = next((words for words in phases if "even" in words[0].lower()), phases[0])
+    pins = dict(zip(PORTS, (net.lower() for net in amplifier[1:-1])))
+    slicer = next((words for words in by_cell.get("strongarm", []) if [net.lower() for net in words[1:3]]
+                   == [pins["outp"], pins["outn"]]), None)
+    if slicer is None:
+        raise NetlistError(f"no strongarm in the lane reads {pins['outp']} and {pins['outn']}")
+    decisions = {net.lower() for net in slicer[4:6]}
+    latch = next((words for words in by_cell.get("sr_latch", []) if {net.lower() for net in words[1:3]} == decisions), None)
+    if latch is None:
+        raise NetlistError(f"no sr_latch in the lane reads {', '.join(sorted(decisions))}")
+    bias, couple = single("bias"), single("couple")
+
+    supplies = {net.lower() for net in ports if net.lower().startswith("vdd")}
+    rest = {net.lower() for net in couple[1:3]}
+    named = {pins["sign"]: "sign", pins["pd"]: "pd"} | {pins[f"d{bit}"]: f"d{bit}" for bit in range(BITS)}
+
+    def rename(net):
+        net = net.lower()
+        if net in supplies or net in rest:
+            return "vdd"
+        if net == "vss":
+            return "0"
+        return named.get(net, net)
+
+    spare = [net.lower() for net in bias[1:-1] if net.lower() not in (pins["ib_la"], pins["ib_dac"])
+             and net.lower() not in supplies and net.lower() != "vss"]
+    lines = []
+    for words in (bias, couple, amplifier, slicer, latch):
+        lines.append(" ".join([words[0]] + [rename(net) for net in words[1:-1]] + [words[-1]]))
+    clock = rename(slicer[3])
+    wired = {rename(net) for words in (amplifier, slicer, latch) for net in words[1:-1]}
+    wired |= {rename(pins["ib_la"]), rename(pins["ib_dac"])}
+    wired -= {"vdd", "0", "sign", "pd", clock} | {f"d{bit}" for bit in range(BITS)}
+    return lines, {"spare": spare, "clock": clock, "outp": rename(pins["outp"]), "outn": rename(pins["outn"]),
+                   "slicer": slicer[0].lower(), "latch": latch, "bit": rename(latch[3]), "wired": sorted(wired)}
+
+
+def clock_driver(net, delay):
+    """A clock at 8 GHz, low first, through two inverters so that its edges are the gates' own."""
+    high_time = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    return [f"Vclock clock_source 0 PULSE(0 {{vdd}} {delay:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+            f"{high_time:.4e} {CLOCK_PERIOD:.4e})",
+            "Nclock1n clock_mid clock_source 0 0 nmos_lvt l=20n nfin=2 nf=1",
+            "Nclock1p clock_mid clock_source vdd vdd pmos_lvt l=20n nfin=2 nf=1",
+            f"Nclock2n {net} clock_mid 0 0 nmos_lvt l=20n nfin=3 nf=1",
+            f"Nclock2p {net} clock_mid vdd vdd pmos_lvt l=20n nfin=3 nf=1",
+            "Cwclock_mid clock_mid 0 {cwire}", f"Cw{net} {net} 0 {{cwire}}"]
+
+
+def latch_load(phase):
+    """The demux's first flip-flop on the latch output, clocked with the slicer as in the lane."""
+    return [f"xload {phase['bit']} {phase['clock']} load_q vdd 0 dff", "Cwload_q load_q 0 {cwire}"]
+
+
+def code_levels(code, vdd):
+    """Sign and magnitude, the sign pin high for a negative code."""
+    magnitude = abs(code)
+    return {"sign": vdd if code < 0 else 0.0} | {f"d{bit}": vdd * ((magnitude >> bit) & 1) for bit in range(BITS)}
+
+
+def phase_top(found, vdd, code=0, clocked=True):
+    """Top-level lines of the whole phase at one code.
+
+    Unclocked, the slicer is held in precharge and its latch and the latch's load are left out, which
+    changes no operating point and saves about a tenth of each one's cost.
+    """
+    lines, phase = phase_lines(found)
+    top = ["Vvdd vdd 0 {vdd}", "Vpd pd 0 0"]
+    top += [f"V{name} {name} 0 {level:g}" for name, level in code_levels(code, vdd).items()]
+    used = lines if clocked else lines[:4]
+    top += used
+    top += [f"Nspare{index} {net} {net} 0 0 nmos_lvt l=20n nfin=2 nf=1" for index, net in enumerate(phase["spare"])]
+    top += [f"Cw{net} {net} 0 {{cwire}}" for net in phase["wired"] if any(net in line.split()[1:-1] for line in used)]
+    if clocked:
+        top += clock_driver(phase["clock"], 20e-12) + latch_load(phase)
+    else:
+        top += [f"Vprecharge {phase['clock']} 0 0"]
+    return top, phase
+
+
+def slicer_top(found, common):
+    """Top-level lines of the slicer and its latch alone, fed from two sources through the LA's resistance."""
+    lines, phase = phase_lines(found)
+    top = ["Vvdd vdd 0 {vdd}", f"Vinp input_p 0 {common:.6f}", f"Vinn input_n 0 {common:.6f}",
+           f"Rinp input_p {phase['outp']} {SLICER_SOURCE_OHMS}", f"Rinn input_n {phase['outn']} {SLICER_SOURCE_OHMS}"]
+    top += lines[3:]
+    top += [f"Cw{net} {net} 0 {{cwire}}" for net in phase["wired"] if net not in ("input_p", "input_n")
+            and any(net in line.split()[1:-1] for line in lines[3:])]
+    top += clock_driver(phase["clock"], 20e-12) + latch_load(phase)
+    return top, phase
+
+
+
+
+# decks
+
+OPERATING_POINT = "optran 0 1 1 2p 20n 0"  # straight to gmin stepping: Newton from zero never converges here
+
+
+def deck(title, header, top, found, seed, control):
+    """A flat deck of the top-level lines with every cell expanded, and the draws that it carries."""
+    flat, draws = write_flat(flatten(top, found), seed)
+    lines = [f"* {title}", f".include {header}"] + flat
+    lines += [spice.OPTIONS, ".control", *control, f"echo {spice.FINISHED}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", draws
+
+
+def points_control(phase, codes, vdd):
+    """One operating point a code. ngspice starts every op from zero, so each costs the same."""
+    control = [OPERATING_POINT]
+    for code in codes:
+        control += [f"alter {element_name('v', 'v' + name)} dc = {level:g}" for name, level in code_levels(code, vdd).items()]
+        control += ["op", f"let diff = v({phase['outp']}) - v({phase['outn']})",
+                    f"let common = (v({phase['outp']}) + v({phase['outn']})) / 2", f"echo point {code} $&diff $&common"]
+    return control
+
+
+def trip_control(phase, vdd, common):
+    """Bisection of the slicer's trip point, one evaluation a level, read on the latch before the next edge."""
+    stop = 20e-12 + 0.8 * CLOCK_PERIOD
+    source_p, source_n = element_name("v", "vinp"), element_name("v", "vinn")
+    return [OPERATING_POINT, f"set low = {-TRIP_BRACKET}", f"set high = {TRIP_BRACKET}", f"repeat {TRIP_STEPS}",
+            "let middle = ($low + $high) / 2", f"let level_p = {common:.6f} + middle / 2",
+            f"let level_n = {common:.6f} - middle / 2", f"alter {source_p} dc = $&level_p", f"alter {source_n} dc = $&level_n",
+            f"tran 1p {stop:.4e}", "let middle = ($low + $high) / 2",
+            f"let decision = v({phase['bit']})[length(v({phase['bit']})) - 1]", "echo level $&middle $&decision",
+            f"if decision > {vdd / 2:g}", "set high = \"$&middle\"", "else", "set low = \"$&middle\"", "end",
+            "destroy all", "end", "echo trip $low $high"]
+
+
+def confirm_control(phase):
+    stop = 20e-12 + (CONFIRM_CYCLES + 0.5) * CLOCK_PERIOD
+    return [OPERATING_POINT, f"tran 1p {stop:.4e}", "linearize", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata confirm.dat v({phase['clock']}) v({phase['bit']})"]
+
+
+# reading the logs
+
+class MeasureError(ValueError):
+    """A log or table can't give the figure."""
+
+
+def read_points(log, codes):
+    """{code: (differential, common mode)} from the 'point' lines of a log, one for each code asked."""
+    found = {}
+    for line in log.split("\n"):
+        if not line.startswith("point"):
+            continue
+        match = re.fullmatch(r"point (-?\d+) (\S+) (\S+)\s*", line)
+        if not match:
+            raise MeasureError(f"an operating-point line can't be read: {line!r}")
+        try:
+            values = float(match[2]), float(match[3])
+        except ValueError:
+            raise MeasureError(f"an operating-point line can't be read: {line!r}") from None
+        code = int(match[1])
+        if code in found or not all(np.isfinite(values)):
+            raise MeasureError(f"code {code} is repeated or not finite in the operating points")
+        found[code] = values
+    if sorted(found) != sorted(codes):
+        raise MeasureError(f"the operating points hold codes {sorted(found)}, not {sorted(codes)}")
+    return found
+
+
+def read_trip(log):
+    """The slicer's trip point from the bisection's last bracket, which must lie inside the searched span."""
+    matches = re.findall(r"(?m)^trip (\S+) (\S+)\s*$", log)
+    levels = re.findall(r"(?m)^level (\S+) (\S+)\s*$", log)
+    if len(matches) != 1 or len(levels) != TRIP_STEPS:
+        raise MeasureError(f"the trip search printed {len(matches)} results and {len(levels)} levels")
+    try:
+        low, high = float(matches[0][0]), float(matches[0][1])
+    except ValueError:
+        raise MeasureError(f"the trip search's result can't be read: {matches[0]}") from None
+    if not (-TRIP_BRACKET < low < high < TRIP_BRACKET) or high - low > 2 * TRIP_BRACKET / 2 ** (TRIP_STEPS - 1):
+        raise MeasureError(f"the slicer's trip point was not found within +-{TRIP_BRACKET * 1e3:g} mV ({low}, {high})")
+    return (low + high) / 2
+
+
+def read_decisions(path, vdd):
+    """The latch output just before each rising clock edge after the first, as 1 or 0."""
+    try:
+        with open(path) as handle:
+            handle.readline()
+            table = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"the confirming run's table {path} can't be read: {error}") from None
+    if table.shape[1] != 3 or len(table) < 10 or not np.all(np.isfinite(table)):
+        raise MeasureError(f"the confirming run's table {path} has the shape {table.shape}")
+    time_, clock, bit = table.T
+    above = clock > vdd / 2
+    rising = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    if len(rising) < 2:
+        raise MeasureError("the confirming run shows fewer than two rising clock edges")
+    samples = np.interp(time_[rising[1:]] - 3e-12, time_, bit)
+    if np.any(np.abs(samples - vdd / 2) < 0.3 * vdd):
+        raise MeasureError("the latch had not settled before a clock edge in the confirming run")
+    return [int(value > vdd / 2) for value in samples]
+
+
+# trim search and figures
+
+def search(total):
+    """The sequencer's binary search: the sign from code 0, then the magnitude's bits MSB first.
+
+    total(code) is the offset at the slicer input as the decision sees it. A positive offset needs a
+    negative code, and a trial bit stays set while the offset keeps its first sign. Returns the code and
+    the codes tried, in order.
+    """
+    positive = total(0) > 0
+    sign = -1 if positive else 1
+    magnitude, tried = 0, [0]
+    for bit in reversed(range(BITS)):
+        trial = magnitude | (1 << bit)
+        tried.append(sign * trial)
+        if (total(sign * trial) > 0) == positive:
+            magnitude = trial
+    return sign * magnitude, tried
+
+
+def worst(values, key=abs):
+    """(index, value) of the entry with the largest key."""
+    if not len(values):
+        raise MeasureError("no value to take the worst of")
+    index = max(range(len(values)), key=lambda position: key(values[position]))
+    return index, values[index]
+
+
+def dac_figures(points):
+    """LSB and one-sided range at the slicer input from the operating points at -63, 0 and +63."""
+    low, zero, high = (points[code][0] for code in (-FULL, 0, FULL))
+    return (high - low) / (2 * FULL), min(high - zero, zero - low)
+
+
+# runs
+
+def threshold_check(header, folder):
+    """One nmos_lvt and one pmos_lvt, diode-connected at 10 uA, with and without delvtrand of one sigma.
+
+    Returns the shift of each one's |VGS| in volts. The model takes delvtrand with the sign that lowers
+    |VTH| for both types, and the draws are symmetric, so only the size is checked.
+    """
+    lines = ["* delvtrand check on one device", f".include {header}", "Vvdd vdd 0 {vdd}",
+             "Inref 0 nref 10u", "Nnref nref nref 0 0 nmos_lvt l=20n nfin=2 nf=1",
+             "Inshift 0 nshift 10u", f"Nnshift nshift nshift 0 0 nmos_lvt l=20n nfin=2 nf=1 delvtrand={SIGMA_VT}",
+             "Ipref pref 0 10u", "Npref pref pref vdd vdd pmos_lvt l=20n nfin=2 nf=1",
+             "Ipshift pshift 0 10u", f"Npshift pshift pshift vdd vdd pmos_lvt l=20n nfin=2 nf=1 delvtrand={SIGMA_VT}",
+             spice.OPTIONS, ".control", OPERATING_POINT, "op", "let nshift = v(nref) - v(nshift)",
+             "let pshift = v(pshift) - v(pref)", "echo shift $&nshift $&pshift", f"echo {spice.FINISHED}", ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", folder, "threshold")
+    match = re.findall(r"(?m)^shift (\S+) (\S+)\s*$", log)
+    if len(match) != 1:
+        raise MeasureError("the delvtrand check printed no shift")
+    return float(match[0][0]), float(match[0][1])
+
+
+class Seed:
+    """One mismatch draw of the phase: its operating points, the slicer's trip point, the search and the check."""
+
+    def __init__(self, seed, found, header, vdd, folder):
+        self.seed, self.found, self.header, self.vdd = seed, found, header, vdd
+        self.folder = Path(folder) / f"seed{seed:02d}"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.top, self.phase = phase_top(found, vdd, clocked=False)
+        self.points, self.draws = {}, {}
+
+    def run_points(self, codes, name):
+        text, draws = deck(f"offset bench, seed {self.seed}, codes {codes}", self.header, self.top, self.found, self.seed,
+                           points_control(self.phase, codes, self.vdd))
+        self.points |= read_points(spice.run(text, self.folder, name), codes)
+        self.draws |= draws
+
+    def total(self, code):
+        if code not in self.points:
+            self.run_points([code], f"code{code:+03d}")
+        return self.points[code][0] - self.trip
+
+    def run(self):
+        self.run_points([-FULL, 0, FULL], "points")
+        common = self.points[0][1]
+        if common > self.vdd - 0.02:
+            raise MeasureError(f"seed {self.seed}: the LA's output rests at {common:.3f} V, so its bias did not start")
+
+        top, _ = slicer_top(self.found, common)
+        text, draws = deck(f"offset bench, slicer alone, seed {self.seed}", self.header, top, self.found, self.seed,
+                           trip_control(self.phase, self.vdd, common))
+        if any(self.draws.get(path, value) != value for path, value in draws.items()):
+            raise MeasureError(f"seed {self.seed}: the slicer alone does not carry the phase's draws")
+        self.trip = read_trip(spice.run(text, self.folder, "trip"))
+
+        self.code, self.tried = search(self.total)
+        top, _ = phase_top(self.found, self.vdd, self.code)
+        text, draws = deck(f"offset bench, whole phase at code {self.code}, seed {self.seed}", self.header, top, self.found,
+                           self.seed, confirm_control(self.phase))
+        spice.run(text, self.folder, "confirm")
+        self.draws |= draws
+        (self.folder / "draws.json").write_text(json.dumps(self.draws, indent=0))
+        self.decisions = read_decisions(self.folder / "confirm.dat", self.vdd)
+        self.before, self.after = self.total(0), self.total(self.code)
+        self.lsb, self.range = dac_figures(self.points)
+        self.predicted = int(self.after > 0)
+        self.confirmed = all(decision == self.predicted for decision in self.decisions)
+        return self
+
+    def summary(self):
+        return {"seed": self.seed, "before_mv": self.before * 1e3, "after_mv": self.after * 1e3, "code": self.code,
+                "tried": self.tried, "la_dac_mv": self.points[0][0] * 1e3, "slicer_trip_mv": self.trip * 1e3,
+                "lsb_mv": self.lsb * 1e3, "range_mv": self.range * 1e3, "decisions": self.decisions,
+                "predicted": self.predicted, "confirmed": self.confirmed, "transistors": len(self.draws)}
+
+
+def figures(results):
+    """The bench's figures over the seeds, worst first."""
+    before = [result.before for result in results]
+    _, worst_before = worst(before)
+    _, worst_after = worst([result.after for result in results])
+    _, largest_lsb = worst([result.lsb for result in results], key=lambda value: value)
+    _, smallest_range = worst([result.range for result in results], key=lambda value: -value)
+    sigma = float(np.sqrt(np.mean(np.square(before))))
+    return {"before_mv": abs(worst_before) * 1e3, "after_mv": abs(worst_after) * 1e3, "lsb_mv": largest_lsb * 1e3,
+            "range_mv": smallest_range * 1e3, "sigma_mv": sigma * 1e3, "range_sigma": smallest_range / sigma,
+            "seeds": len(results), "confirmed": sum(result.confirmed for result in results)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spice.setting("CORNER", "tt"))
+    parser.add_argument("--out", type=Path, help="run folder")
+    parser.add_argument("--netlist", type=Path, help="the cells (default: $SIGNOFF_NETLIST, else build/cells)")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    args = parser.parse_args(argv)
+    started = time.time()
+
+    folder = args.out or spice.setting("DIR", ROOT / "build" / "runs" / "offset" / args.corner)
+    try:
+        folder, header, netlist, vdd = spice.prepare(folder, args.corner, args.netlist)
+        found = subcircuits(netlist.read_text() + "".join((ROOT / "lane" / name).read_text()
+                                                          for name in ("la_dac.spice", "lane.spice")))
+        shift_n, shift_p = threshold_check(header, folder)
+        if not all(0.8 * SIGMA_VT < abs(shift) < 1.2 * SIGMA_VT for shift in (shift_n, shift_p)):
+            raise MeasureError(f"delvtrand of {SIGMA_VT * 1e3:g} mV moved |VGS| by {shift_n * 1e3:.2f} mV (nmos) "
+                               f"and {shift_p * 1e3:.2f} mV (pmos)")
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            results = list(pool.map(lambda seed: Seed(seed, found, header, vdd, folder).run(), SEEDS))
+    except (spice.SimulationError, MeasureError, NetlistError) as error:
+        raise SystemExit(f"offset bench failed: {error}") from None
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
+    found_figures = figures(results)
+    print(f"offset bench at {args.corner}: {len(SEEDS)} fixed seeds, delvtrand of {SIGMA_VT * 1e3:g} mV sigma drawn "
+          f"for each of the {results[0].summary()['transistors']} transistors by its own instance path")
+    print(f"delvtrand check: +{SIGMA_VT * 1e3:g} mV moves |VGS| by {-shift_n * 1e3:.2f} mV (nmos_lvt) and "
+          f"{-shift_p * 1e3:.2f} mV (pmos_lvt) at 10 uA")
+    print("seed  untrimmed  la+dac  slicer  code  trimmed  lsb    range   latch  predicted")
+    for result in results:
+        row = result.summary()
+        print(f"{row['seed']:4d}  {row['before_mv']:8.2f}  {row['la_dac_mv']:7.2f}  {row['slicer_trip_mv']:6.2f}  "
+              f"{row['code']:+4d}  {row['after_mv']:7.2f}  {row['lsb_mv']:5.2f}  {row['range_mv']:6.1f}  "
+              f"{''.join(map(str, row['decisions'])):>5s}  {row['predicted']}")
+    (folder / "offset.json").write_text(json.dumps({"corner": args.corner, "figures": found_figures, "cpu_s": cpu,
+                                                    "seeds": [result.summary() for result in results]}, indent=1))
+    for name, value in found_figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+
+    # A decision may follow either sign only within the slicer's resolution of the predicted offset.
+    wrong = [result.seed for result in results if not result.confirmed and abs(result.after) >= SLICER_RESOLUTION]
+    if wrong:
+        raise SystemExit(f"the whole phase decided against the operating points at seeds {wrong}")
+
+
+if __name__ == "__main__":
+    main()

@@ -117,29 +117,30 @@ def test_a_trip_at_the_edge_or_garbled_fails(log):
         bench.read_trip(log)
 
 
-def decision_table(path, bit_level, settled=True):
-    time = np.arange(0, 210e-12, 1e-12)
-    clock = np.where(((time - 25e-12) % 125e-12) < 62.5e-12, 0.7, 0.0) * (time > 25e-12)
-    bit = np.full_like(time, bit_level if settled else 0.35)
-    bit[time < 90e-12] = 0.35
+def decision_table(path, bit_level, edges=1):
+    time = np.arange(0, 120e-12, 1e-12)
+    clock = np.where(time > 35e-12, 0.7, 0.0)
+    if edges == 2:
+        clock[(time > 60e-12) & (time < 80e-12)] = 0.0
+    bit = np.where(time > 80e-12, bit_level, 0.35)
     with open(path, "w") as handle:
         handle.write(" time v(clk0) v(bit_even)\n")
         np.savetxt(handle, np.column_stack([time, clock, bit]))
 
 
-def test_decisions_are_read_before_each_later_edge(tmp_path):
+def test_the_decision_is_read_after_the_evaluation(tmp_path):
     decision_table(tmp_path / "high.dat", 0.7)
     decision_table(tmp_path / "low.dat", 0.0)
-    assert bench.read_decisions(tmp_path / "high.dat", 0.7) == [1]
-    assert bench.read_decisions(tmp_path / "low.dat", 0.7) == [0]
+    assert bench.read_decision(tmp_path / "high.dat", 0.7) == 1
+    assert bench.read_decision(tmp_path / "low.dat", 0.7) == 0
 
 
-def test_an_unsettled_or_missing_latch_fails(tmp_path):
-    decision_table(tmp_path / "mid.dat", 0.7, settled=False)
-    with pytest.raises(bench.MeasureError):
-        bench.read_decisions(tmp_path / "mid.dat", 0.7)
-    with pytest.raises(bench.MeasureError):
-        bench.read_decisions(tmp_path / "missing.dat", 0.7)
+def test_an_unsettled_missing_or_twice_clocked_latch_fails(tmp_path):
+    decision_table(tmp_path / "mid.dat", 0.3)
+    decision_table(tmp_path / "twice.dat", 0.7, edges=2)
+    for name in ("mid.dat", "twice.dat", "missing.dat"):
+        with pytest.raises(bench.MeasureError):
+            bench.read_decision(tmp_path / name, 0.7)
 
 
 # flattening and draws
@@ -237,3 +238,69 @@ def test_delvtrand_moves_the_threshold_by_its_value(tmp_path):
     folder, header, _, _ = spice.prepare(tmp_path, "tt", netlist=tmp_path / "unused.spice")
     shift_n, shift_p = bench.threshold_check(header, folder)
     assert 0.008 < shift_n < 0.011 and 0.008 < shift_p < 0.011
+
+
+# DAC transfer
+
+def pwl_level(line, instant):
+    words = line.split("PWL(")[1].rstrip(")").split()
+    times, levels = np.array(words[0::2], float), np.array(words[1::2], float)
+    return np.interp(instant, times, levels)
+
+
+def test_the_staircase_holds_each_code_at_the_end_of_its_dwell():
+    sources, codes = bench.staircase_sources(0.7)
+    assert codes == list(range(-63, 64))
+    by_pin = {line.split()[1]: line for line in sources}
+    for index in (0, 30, 62, 63, 64, 95, 126):
+        instant = (index + 1) * bench.DWELL - bench.PIN_EDGE - 2e-12
+        levels = bench.code_levels(codes[index], 0.7)
+        assert all(pwl_level(by_pin[name], instant) == pytest.approx(level) for name, level in levels.items())
+
+
+def transfer_table(path, values, span=None):
+    time = np.arange(0, span or len(values) * bench.DWELL + 1e-12, 1e-12)
+    index = np.minimum((time // bench.DWELL).astype(int), len(values) - 1)
+    outp = 0.5 + np.asarray(values)[index] / 2
+    with open(path, "w") as handle:
+        handle.write(" time v(p) v(n)\n")
+        np.savetxt(handle, np.column_stack([time, outp, 1.0 - outp]))
+
+
+def test_the_transfer_is_read_at_each_code(tmp_path):
+    values = 0.003 * np.arange(-3, 4) + 0.01
+    transfer_table(tmp_path / "t.dat", values)
+    found = bench.read_transfer(tmp_path / "t.dat", list(range(-3, 4)))
+    assert [found[code] for code in range(-3, 4)] == pytest.approx(list(values))
+    assert list(bench.steps(found, 0.003)) == pytest.approx([1.0] * 6)
+
+
+def test_a_short_or_garbled_transfer_fails(tmp_path):
+    transfer_table(tmp_path / "short.dat", [0.0, 0.003, 0.006], span=2 * bench.DWELL)
+    with pytest.raises(bench.MeasureError):
+        bench.read_transfer(tmp_path / "short.dat", [-1, 0, 1])
+    (tmp_path / "garbled.dat").write_text(" time v(p) v(n)\n0 0.5 0.5\n1e-12 0.5 x\n")
+    with pytest.raises(bench.MeasureError):
+        bench.read_transfer(tmp_path / "garbled.dat", [-1, 0, 1])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_transfer_figures_in_both_orders(order):
+    draws = [np.array([1.0, 1.3, 0.9]), np.array([1.0, 0.4, 1.1]), np.array([1.6, 1.0, 1.0])][::order]
+    found = bench.transfer_figures(draws)
+    assert found["dnl_max_lsb"] == pytest.approx(0.6)
+    assert found["step_max_lsb"] == pytest.approx(1.6)
+    assert found["monotonic"] == 1
+    assert bench.transfer_figures(draws + [np.array([1.0, -0.1, 2.1])])["monotonic"] == 0
+
+
+def test_the_la_output_impedance_is_read():
+    resistance, capacitance = bench.read_impedance("point 0 0.01 0.5\nimpedance 0.00346 3.6E-15\n")
+    assert resistance == pytest.approx(289.0, rel=1e-3) and capacitance == pytest.approx(3.6e-15)
+
+
+@pytest.mark.parametrize("log", ["", "impedance -0.00346 3.6E-15\n", "impedance 0.00346 x\n",
+                                 "impedance 0.00346 3.6E-15\nimpedance 0.00346 3.6E-15\n"])
+def test_a_missing_or_negative_impedance_fails(log):
+    with pytest.raises(bench.MeasureError):
+        bench.read_impedance(log)

@@ -26,11 +26,13 @@ BITS = 6
 FULL = 2 ** BITS - 1
 CLOCK_PERIOD = 125e-12
 CLOCK_EDGE = 15e-12
-SLICER_SOURCE_OHMS = 300  # near the LA's output resistance
+IMPEDANCE_FREQUENCY = 8e9
 TRIP_BRACKET = 0.15  # the slicer's trip point is searched within +-150 mV
-TRIP_STEPS = 10
-CONFIRM_CYCLES = 1
+TRIP_STEPS = 9
 SLICER_RESOLUTION = 2e-3  # below this a decision may follow either sign
+DWELL = 300e-12  # a code of the transfer staircase; 100 ps leaves the DAC's unit nodes unsettled
+PIN_EDGE = 10e-12
+SETTLED = 0.1  # LSB, between the staircase and an operating point at the same code
 LEAF_CELLS = ("bias", "couple", "la", "offset_dac", "strongarm", "sr_latch", "dff")
 PORTS = ("inp", "inn", "outp", "outn", "sign", "d0", "d1", "d2", "d3", "d4", "d5", "pd", "ib_la", "ib_dac", "vdd", "vss")
 
@@ -284,6 +286,11 @@ def code_levels(code, vdd):
     return {"sign": vdd if code < 0 else 0.0} | {f"d{bit}": vdd * ((magnitude >> bit) & 1) for bit in range(BITS)}
 
 
+def probe_sources(phase):
+    """Half an ampere of AC into one LA output and out of the other, with no DC, for the impedance of each side."""
+    return [f"Iprobep 0 {phase['outp']} DC 0 AC 0.5", f"Iproben {phase['outn']} 0 DC 0 AC 0.5"]
+
+
 def phase_top(found, vdd, code=0, clocked=True):
     """Top-level lines of the whole phase at one code.
 
@@ -300,15 +307,16 @@ def phase_top(found, vdd, code=0, clocked=True):
     if clocked:
         top += clock_driver(phase["clock"], 20e-12) + latch_load(phase)
     else:
-        top += [f"Vprecharge {phase['clock']} 0 0"]
+        top += [f"Vprecharge {phase['clock']} 0 0"] + probe_sources(phase)
     return top, phase
 
 
-def slicer_top(found, common):
-    """Top-level lines of the slicer and its latch alone, fed from two sources through the LA's resistance."""
+def slicer_top(found, common, resistance, capacitance):
+    """Top-level lines of the slicer and its latch alone, fed from two sources through the LA's output impedance."""
     lines, phase = phase_lines(found)
     top = ["Vvdd vdd 0 {vdd}", f"Vinp input_p 0 {common:.6f}", f"Vinn input_n 0 {common:.6f}",
-           f"Rinp input_p {phase['outp']} {SLICER_SOURCE_OHMS}", f"Rinn input_n {phase['outn']} {SLICER_SOURCE_OHMS}"]
+           f"Rinp input_p {phase['outp']} {resistance:.6g}", f"Rinn input_n {phase['outn']} {resistance:.6g}",
+           f"Cinp {phase['outp']} 0 {capacitance:.6g}", f"Cinn {phase['outn']} 0 {capacitance:.6g}"]
     top += lines[3:]
     top += [f"Cw{net} {net} 0 {{cwire}}" for net in phase["wired"] if net not in ("input_p", "input_n")
             and any(net in line.split()[1:-1] for line in lines[3:])]
@@ -332,12 +340,21 @@ def deck(title, header, top, found, seed, control):
 
 
 def points_control(phase, codes, vdd):
-    """One operating point a code. ngspice starts every op from zero, so each costs the same."""
+    """One operating point a code. ngspice starts every op from zero, so each costs the same.
+
+    At code 0 the LA's output impedance is taken too, from the differential probe current, as the R and C
+    of each side that will drive the slicer alone.
+    """
     control = [OPERATING_POINT]
     for code in codes:
         control += [f"alter {element_name('v', 'v' + name)} dc = {level:g}" for name, level in code_levels(code, vdd).items()]
         control += ["op", f"let diff = v({phase['outp']}) - v({phase['outn']})",
                     f"let common = (v({phase['outp']}) + v({phase['outn']})) / 2", f"echo point {code} $&diff $&common"]
+        if code == 0:
+            control += [f"ac lin 1 {IMPEDANCE_FREQUENCY:g} {IMPEDANCE_FREQUENCY:g}",
+                        f"let side = 1 / (v({phase['outp']}) - v({phase['outn']}))",
+                        "let conductance = real(side)", f"let capacitance = imag(side) / {2 * np.pi * IMPEDANCE_FREQUENCY:.6e}",
+                        "echo impedance $&conductance $&capacitance"]
     return control
 
 
@@ -354,8 +371,49 @@ def trip_control(phase, vdd, common):
             "destroy all", "end", "echo trip $low $high"]
 
 
+def staircase_sources(vdd):
+    """PWL sources on the DAC's pins stepping through every code from -63 to +63, one code a DWELL."""
+    codes = list(range(-FULL, FULL + 1))
+    levels = {name: [level] for name, level in code_levels(codes[0], vdd).items()}
+    times = {name: [0.0] for name in levels}
+    for index, code in enumerate(codes[1:], start=1):
+        for name, level in code_levels(code, vdd).items():
+            if level != levels[name][-1]:
+                start = index * DWELL - PIN_EDGE
+                times[name] += [start, start + PIN_EDGE]
+                levels[name] += [levels[name][-1], level]
+    lines = [f"V{name} {name} 0 PWL(" + " ".join(f"{time:.6e} {level:g}" for time, level in zip(times[name], levels[name]))
+             + ")" for name in levels]
+    return lines, codes
+
+
+def transfer_control(phase, stop):
+    return [OPERATING_POINT, f"tran 1p {stop:.6e} 0 {DWELL / 10:.4e}", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata transfer.dat v({phase['outp']}) v({phase['outn']})"]
+
+
+def read_transfer(path, codes):
+    """The differential output at the end of each code's dwell."""
+    try:
+        with open(path) as handle:
+            handle.readline()
+            table = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"the transfer table {path} can't be read: {error}") from None
+    if table.shape[1] != 3 or not np.all(np.isfinite(table)) or table[-1, 0] < len(codes) * DWELL - 2e-12:
+        raise MeasureError(f"the transfer table {path} is short or garbled (shape {table.shape})")
+    instants = (np.arange(len(codes)) + 1) * DWELL - PIN_EDGE - 2e-12
+    return dict(zip(codes, np.interp(instants, table[:, 0], table[:, 1] - table[:, 2])))
+
+
+def steps(transfer, lsb):
+    """Each step of the transfer from -63 to +63 in LSB."""
+    values = np.array([transfer[code] for code in sorted(transfer)])
+    return np.diff(values) / lsb
+
+
 def confirm_control(phase):
-    stop = 20e-12 + (CONFIRM_CYCLES + 0.5) * CLOCK_PERIOD
+    stop = 20e-12 + 0.8 * CLOCK_PERIOD
     return [OPERATING_POINT, f"tran 1p {stop:.4e}", "linearize", "set wr_singlescale", "set wr_vecnames",
             f"wrdata confirm.dat v({phase['clock']}) v({phase['bit']})"]
 
@@ -388,6 +446,20 @@ def read_points(log, codes):
     return found
 
 
+def read_impedance(log):
+    """(R, C) of each side of the LA's output, from the 'impedance' line: both must be positive."""
+    matches = re.findall(r"(?m)^impedance (\S+) (\S+)\s*$", log)
+    if len(matches) != 1:
+        raise MeasureError(f"the operating points printed {len(matches)} output impedances, not one")
+    try:
+        conductance, capacitance = float(matches[0][0]), float(matches[0][1])
+    except ValueError:
+        raise MeasureError(f"the LA's output impedance can't be read: {matches[0]}") from None
+    if not (conductance > 0 and capacitance > 0 and np.isfinite(conductance) and np.isfinite(capacitance)):
+        raise MeasureError(f"the LA's output impedance is not a positive R and C: {matches[0]}")
+    return 1 / conductance, capacitance
+
+
 def read_trip(log):
     """The slicer's trip point from the bisection's last bracket, which must lie inside the searched span."""
     matches = re.findall(r"(?m)^trip (\S+) (\S+)\s*$", log)
@@ -403,8 +475,8 @@ def read_trip(log):
     return (low + high) / 2
 
 
-def read_decisions(path, vdd):
-    """The latch output just before each rising clock edge after the first, as 1 or 0."""
+def read_decision(path, vdd):
+    """The latch output at the end of the confirming run, after one evaluation: 1 or 0."""
     try:
         with open(path) as handle:
             handle.readline()
@@ -413,15 +485,13 @@ def read_decisions(path, vdd):
         raise MeasureError(f"the confirming run's table {path} can't be read: {error}") from None
     if table.shape[1] != 3 or len(table) < 10 or not np.all(np.isfinite(table)):
         raise MeasureError(f"the confirming run's table {path} has the shape {table.shape}")
-    time_, clock, bit = table.T
+    _, clock, bit = table.T
     above = clock > vdd / 2
-    rising = np.flatnonzero(~above[:-1] & above[1:]) + 1
-    if len(rising) < 2:
-        raise MeasureError("the confirming run shows fewer than two rising clock edges")
-    samples = np.interp(time_[rising[1:]] - 3e-12, time_, bit)
-    if np.any(np.abs(samples - vdd / 2) < 0.3 * vdd):
-        raise MeasureError("the latch had not settled before a clock edge in the confirming run")
-    return [int(value > vdd / 2) for value in samples]
+    if np.count_nonzero(~above[:-1] & above[1:]) != 1:
+        raise MeasureError("the confirming run does not hold exactly one rising clock edge")
+    if abs(bit[-1] - vdd / 2) < 0.3 * vdd:
+        raise MeasureError(f"the latch sits at {bit[-1]:.3f} V at the end of the confirming run")
+    return int(bit[-1] > vdd / 2)
 
 
 # trim search and figures
@@ -493,7 +563,10 @@ class Seed:
     def run_points(self, codes, name):
         text, draws = deck(f"offset bench, seed {self.seed}, codes {codes}", self.header, self.top, self.found, self.seed,
                            points_control(self.phase, codes, self.vdd))
-        self.points |= read_points(spice.run(text, self.folder, name), codes)
+        log = spice.run(text, self.folder, name)
+        self.points |= read_points(log, codes)
+        if 0 in codes:
+            self.impedance = read_impedance(log)
         self.draws |= draws
 
     def total(self, code):
@@ -507,7 +580,7 @@ class Seed:
         if common > self.vdd - 0.02:
             raise MeasureError(f"seed {self.seed}: the LA's output rests at {common:.3f} V, so its bias did not start")
 
-        top, _ = slicer_top(self.found, common)
+        top, _ = slicer_top(self.found, common, *self.impedance)
         text, draws = deck(f"offset bench, slicer alone, seed {self.seed}", self.header, top, self.found, self.seed,
                            trip_control(self.phase, self.vdd, common))
         if any(self.draws.get(path, value) != value for path, value in draws.items()):
@@ -521,18 +594,36 @@ class Seed:
         spice.run(text, self.folder, "confirm")
         self.draws |= draws
         (self.folder / "draws.json").write_text(json.dumps(self.draws, indent=0))
-        self.decisions = read_decisions(self.folder / "confirm.dat", self.vdd)
+        self.decision = read_decision(self.folder / "confirm.dat", self.vdd)
         self.before, self.after = self.total(0), self.total(self.code)
         self.lsb, self.range = dac_figures(self.points)
         self.predicted = int(self.after > 0)
-        self.confirmed = all(decision == self.predicted for decision in self.decisions)
+        self.confirmed = self.decision == self.predicted
+        return self
+
+    def run_transfer(self):
+        """Every code in one transient staircase, checked against the operating points that the search took."""
+        sources, codes = staircase_sources(self.vdd)
+        pins = {line.split()[0] for line in sources}
+        top = [line for line in self.top if line.split()[0] not in pins] + sources
+        text, _ = deck(f"offset bench, DAC transfer, seed {self.seed}", self.header, top, self.found, self.seed,
+                       transfer_control(self.phase, len(codes) * DWELL))
+        spice.run(text, self.folder, "transfer")
+        self.transfer = read_transfer(self.folder / "transfer.dat", codes)
+        drift = max(abs(self.transfer[code] - value[0]) for code, value in self.points.items())
+        if drift > SETTLED * self.lsb:
+            raise MeasureError(f"seed {self.seed}: the staircase differs from an operating point by "
+                               f"{drift / self.lsb:.2f} LSB, so it had not settled")
+        self.steps = steps(self.transfer, self.lsb)
         return self
 
     def summary(self):
         return {"seed": self.seed, "before_mv": self.before * 1e3, "after_mv": self.after * 1e3, "code": self.code,
                 "tried": self.tried, "la_dac_mv": self.points[0][0] * 1e3, "slicer_trip_mv": self.trip * 1e3,
-                "lsb_mv": self.lsb * 1e3, "range_mv": self.range * 1e3, "decisions": self.decisions,
-                "predicted": self.predicted, "confirmed": self.confirmed, "transistors": len(self.draws)}
+                "lsb_mv": self.lsb * 1e3, "range_mv": self.range * 1e3,
+                "la_output_ohms": self.impedance[0], "la_output_ff": self.impedance[1] * 1e15, "decision": self.decision,
+                "predicted": self.predicted, "confirmed": self.confirmed, "transistors": len(self.draws),
+                **({"steps_lsb": [round(float(step), 4) for step in self.steps]} if hasattr(self, "steps") else {})}
 
 
 def figures(results):
@@ -548,12 +639,22 @@ def figures(results):
             "seeds": len(results), "confirmed": sum(result.confirmed for result in results)}
 
 
+def transfer_figures(draws):
+    """The worst DNL over the draws, the largest step of any draw, and 1 if every draw is monotonic."""
+    _, worst_dnl = worst([float(np.max(np.abs(found - 1))) for found in draws])
+    _, largest = worst([float(np.max(found)) for found in draws], key=lambda value: value)
+    return {"dnl_max_lsb": worst_dnl, "step_max_lsb": largest,
+            "monotonic": int(all(np.all(found > 0) for found in draws))}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.setting("CORNER", "tt"))
     parser.add_argument("--out", type=Path, help="run folder")
     parser.add_argument("--netlist", type=Path, help="the cells (default: $SIGNOFF_NETLIST, else build/cells)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--transfer", action="store_true",
+                        help="also step every code in a transient for each seed's DNL and monotonicity (about 10 CPU minutes)")
     args = parser.parse_args(argv)
     started = time.time()
 
@@ -568,6 +669,8 @@ def main(argv=None):
                                f"and {shift_p * 1e3:.2f} mV (pmos)")
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             results = list(pool.map(lambda seed: Seed(seed, found, header, vdd, folder).run(), SEEDS))
+            if args.transfer:
+                list(pool.map(Seed.run_transfer, results))
     except (spice.SimulationError, MeasureError, NetlistError) as error:
         raise SystemExit(f"offset bench failed: {error}") from None
 
@@ -583,9 +686,14 @@ def main(argv=None):
         row = result.summary()
         print(f"{row['seed']:4d}  {row['before_mv']:8.2f}  {row['la_dac_mv']:7.2f}  {row['slicer_trip_mv']:6.2f}  "
               f"{row['code']:+4d}  {row['after_mv']:7.2f}  {row['lsb_mv']:5.2f}  {row['range_mv']:6.1f}  "
-              f"{''.join(map(str, row['decisions'])):>5s}  {row['predicted']}")
+              f"{row['decision']:5d}  {row['predicted']}")
     (folder / "offset.json").write_text(json.dumps({"corner": args.corner, "figures": found_figures, "cpu_s": cpu,
                                                     "seeds": [result.summary() for result in results]}, indent=1))
+    if args.transfer:
+        print("seed  largest step (LSB)  smallest step (LSB)")
+        for result in results:
+            print(f"{result.seed:4d}  {result.steps.max():18.3f}  {result.steps.min():19.3f}")
+        found_figures |= transfer_figures([result.steps for result in results])
     for name, value in found_figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu:.1f}")

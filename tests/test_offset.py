@@ -304,3 +304,13 @@ def test_the_la_output_impedance_is_read():
 def test_a_missing_or_negative_impedance_fails(log):
     with pytest.raises(bench.MeasureError):
         bench.read_impedance(log)
+
+
+def test_the_settling_check_reads_the_change_between_codes():
+    points = {-63: -0.18, -17: -0.023, -16: -0.019, 0: 0.041}
+    drifted = {code: value - 0.0004 * (code + 63) / 63 for code, value in points.items()}
+    assert bench.settling_error(drifted, points, 0.0033) < 0.01
+    unsettled = drifted | {-16: drifted[-16] - 0.0007}
+    assert bench.settling_error(unsettled, points, 0.0033) > 0.2
+    with pytest.raises(bench.MeasureError):
+        bench.settling_error(points, {0: 0.041}, 0.0033)

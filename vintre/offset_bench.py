@@ -32,7 +32,9 @@ TRIP_STEPS = 9
 SLICER_RESOLUTION = 2e-3  # below this a decision may follow either sign
 DWELL = 300e-12  # a code of the transfer staircase; 100 ps leaves the DAC's unit nodes unsettled
 PIN_EDGE = 10e-12
-SETTLED = 0.1  # LSB, between the staircase and an operating point at the same code
+# The coupling node drifts slowly through the staircase (about 0.1 LSB in 38 ns at tt), so the check is on
+# the change between codes that the search took by operating points, in LSB for each code between them.
+SETTLED = 0.02
 LEAF_CELLS = ("bias", "couple", "la", "offset_dac", "strongarm", "sr_latch", "dff")
 PORTS = ("inp", "inn", "outp", "outn", "sign", "d0", "d1", "d2", "d3", "d4", "d5", "pd", "ib_la", "ib_dac", "vdd", "vss")
 
@@ -406,6 +408,16 @@ def read_transfer(path, codes):
     return dict(zip(codes, np.interp(instants, table[:, 0], table[:, 1] - table[:, 2])))
 
 
+def settling_error(transfer, points, lsb):
+    """The largest difference between staircase and operating points in the change from one measured code
+    to the next, in LSB for each code between them."""
+    codes = sorted(points)
+    if len(codes) < 2:
+        raise MeasureError("the staircase needs two codes with operating points to be checked")
+    return max(abs((transfer[high] - transfer[low]) - (points[high] - points[low])) / (high - low) / lsb
+               for low, high in zip(codes, codes[1:]))
+
+
 def steps(transfer, lsb):
     """Each step of the transfer from -63 to +63 in LSB."""
     values = np.array([transfer[code] for code in sorted(transfer)])
@@ -610,10 +622,10 @@ class Seed:
                        transfer_control(self.phase, len(codes) * DWELL))
         spice.run(text, self.folder, "transfer")
         self.transfer = read_transfer(self.folder / "transfer.dat", codes)
-        drift = max(abs(self.transfer[code] - value[0]) for code, value in self.points.items())
-        if drift > SETTLED * self.lsb:
-            raise MeasureError(f"seed {self.seed}: the staircase differs from an operating point by "
-                               f"{drift / self.lsb:.2f} LSB, so it had not settled")
+        drift = settling_error(self.transfer, {code: value[0] for code, value in self.points.items()}, self.lsb)
+        if drift > SETTLED:
+            raise MeasureError(f"seed {self.seed}: between two codes the staircase differs from the operating points "
+                               f"by {drift:.3f} LSB a code, so it had not settled")
         self.steps = steps(self.transfer, self.lsb)
         return self
 
@@ -669,6 +681,8 @@ def main(argv=None):
                                f"and {shift_p * 1e3:.2f} mV (pmos)")
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             results = list(pool.map(lambda seed: Seed(seed, found, header, vdd, folder).run(), SEEDS))
+            usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+            trim_cpu = usage.ru_utime + usage.ru_stime
             if args.transfer:
                 list(pool.map(Seed.run_transfer, results))
     except (spice.SimulationError, MeasureError, NetlistError) as error:
@@ -696,6 +710,7 @@ def main(argv=None):
         found_figures |= transfer_figures([result.steps for result in results])
     for name, value in found_figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_trim_s = {trim_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 

@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep headroom eq-search term ctle signoff clean
+.PHONY: all venv netlist corners channels test lane sleep headroom eq-search offset term ctle signoff clean
 
 all: venv netlist corners channels
 
@@ -49,6 +49,11 @@ sleep: all
 # every CML tail's VDS at full DAC code in both signs
 headroom: all
 	$(PYTHON) -m vintre.headroom --corner $(CORNER)
+
+# the offset trim of one phase over 16 fixed mismatch seeds, before and after, with the DAC's LSB and range;
+# TRANSFER=1 adds every seed's DAC transfer for its DNL (about 6 CPU minutes more)
+offset: all
+	$(PYTHON) -m vintre.offset_bench --corner $(CORNER) $(if $(TRANSFER),--transfer)
 
 # the equaliser code whose pulse response through the channel gives the widest eye
 eq-search: all

@@ -314,3 +314,10 @@ def test_the_settling_check_reads_the_change_between_codes():
     assert bench.settling_error(unsettled, points, 0.0033) > 0.2
     with pytest.raises(bench.MeasureError):
         bench.settling_error(points, {0: 0.041}, 0.0033)
+
+
+def test_a_la_dac_with_other_ports_is_refused(lane):
+    ports, params, body = lane["la_dac"]
+    changed = dict(lane, la_dac=([port.replace("d5", "d6") for port in ports], params, body))
+    with pytest.raises(bench.NetlistError):
+        bench.phase_lines(changed)

@@ -10,7 +10,6 @@ import hashlib
 import json
 import re
 import resource
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -36,7 +35,7 @@ PIN_EDGE = 10e-12
 # the change between codes that the search took by operating points, in LSB for each code between them.
 SETTLED = 0.02
 LEAF_CELLS = ("bias", "couple", "la", "offset_dac", "strongarm", "sr_latch", "dff")
-PORTS = ("inp", "inn", "outp", "outn", "sign", "d0", "d1", "d2", "d3", "d4", "d5", "pd", "ib_la", "ib_dac", "vdd", "vss")
+PORTS = {"inp", "inn", "outp", "outn", "sign", "pd", "ib_la", "ib_dac", "vdd", "vss"} | {f"d{bit}" for bit in range(BITS)}
 
 
 class NetlistError(ValueError):
@@ -229,7 +228,10 @@ def phase_lines(found):
     if not phases:
         raise NetlistError("the lane holds no la_dac")
     amplifier = next((words for words in phases if "even" in words[0].lower()), phases[0])
-    pins = dict(zip(PORTS, (net.lower() for net in amplifier[1:-1])))
+    own = found["la_dac"][0]
+    if set(own) != PORTS:
+        raise NetlistError(f"la_dac's ports are {' '.join(own)}, not the sign, {BITS} bits and pins that the bench drives")
+    pins = dict(zip(own, (net.lower() for net in amplifier[1:-1])))
     slicer = next((words for words in by_cell.get("strongarm", []) if [net.lower() for net in words[1:3]]
                    == [pins["outp"], pins["outn"]]), None)
     if slicer is None:

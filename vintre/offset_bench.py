@@ -264,7 +264,8 @@ def phase_lines(found):
     wired |= {rename(pins["ib_la"]), rename(pins["ib_dac"])}
     wired -= {"vdd", "0", "sign", "pd", clock} | {f"d{bit}" for bit in range(BITS)}
     return lines, {"spare": spare, "clock": clock, "outp": rename(pins["outp"]), "outn": rename(pins["outn"]),
-                   "slicer": slicer[0].lower(), "latch": latch, "bit": rename(latch[3]), "wired": sorted(wired)}
+                   "slicer": slicer[0].lower(), "latch": latch, "bit": rename(latch[3]),
+                   "bit_b": rename(latch[4]), "wired": sorted(wired)}
 
 
 def clock_driver(net, delay):
@@ -335,10 +336,10 @@ def slicer_top(found, common, resistance, capacitance):
 OPERATING_POINT = "optran 0 1 1 2p 20n 0"  # straight to gmin stepping: Newton from zero never converges here
 
 
-def deck(title, header, top, found, seed, control):
+def deck(title, header, top, found, seed, control, initial=()):
     """A flat deck of the top-level lines with every cell expanded, and the draws that it carries."""
     flat, draws = write_flat(flatten(top, found), seed)
-    lines = [f"* {title}", f".include {header}"] + flat
+    lines = [f"* {title}", f".include {header}"] + flat + list(initial)
     lines += [spice.OPTIONS, ".control", *control, f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n", draws
 
@@ -424,6 +425,16 @@ def steps(transfer, lsb):
     """Each step of the transfer from -63 to +63 in LSB."""
     values = np.array([transfer[code] for code in sorted(transfer)])
     return np.diff(values) / lsb
+
+
+def latch_start(phase, vdd):
+    """The latch holding a low decision at the operating point.
+
+    Left free, the operating point finds the SR latch balanced between its states, and a slicer that
+    evaluates into a balanced latch trips up to 3.5 mV away from one that drives a latch holding its last
+    decision. The lane's latch always holds one.
+    """
+    return [f".ic v({phase['bit']})=0 v({phase['bit_b']})={vdd:g}"]
 
 
 def confirm_control(phase):
@@ -596,7 +607,7 @@ class Seed:
 
         top, _ = slicer_top(self.found, common, *self.impedance)
         text, draws = deck(f"offset bench, slicer alone, seed {self.seed}", self.header, top, self.found, self.seed,
-                           trip_control(self.phase, self.vdd, common))
+                           trip_control(self.phase, self.vdd, common), latch_start(self.phase, self.vdd))
         if any(self.draws.get(path, value) != value for path, value in draws.items()):
             raise MeasureError(f"seed {self.seed}: the slicer alone does not carry the phase's draws")
         self.trip = read_trip(spice.run(text, self.folder, "trip"))
@@ -604,7 +615,7 @@ class Seed:
         self.code, self.tried = search(self.total)
         top, _ = phase_top(self.found, self.vdd, self.code)
         text, draws = deck(f"offset bench, whole phase at code {self.code}, seed {self.seed}", self.header, top, self.found,
-                           self.seed, confirm_control(self.phase))
+                           self.seed, confirm_control(self.phase), latch_start(self.phase, self.vdd))
         spice.run(text, self.folder, "confirm")
         self.draws |= draws
         (self.folder / "draws.json").write_text(json.dumps(self.draws, indent=0))

@@ -166,3 +166,56 @@ Data source at 102 V
   The PRBS bits are unsigned bytes, and ``2 * bit - 1`` wrapped to 255, so
   the far-end source swung to 102 V. The bits are now converted to integers
   before the levels are computed.
+
+Offset bench
+------------
+
+The offset bench (``make offset``) trims one phase over 16 fixed seeds. Each
+seed draws ``delvtrand`` with a sigma of 10 mV for every transistor of the
+bias, LA, DAC, slicer, latch and the latch's flip-flop load, from the seed
+and the device's instance path. The bench flattens the netlist in Python, so
+every unit of an instance array gets its own draw. On the kit's BSIM-CMG
+model a ``delvtrand`` of +10 mV lowers |VTH| by about 10 mV for both device
+types (9.7 mV and 9.5 mV of |VGS| at 10 uA, tt).
+
+Every operating point from zero
+  ngspice starts each ``op`` from zero, and on BSIM-CMG through OSDI Newton's
+  method from zero never converged on the phase, so every point fell back to
+  gmin stepping (377 iterations, 0.9 CPU s for the phase's 299 transistors).
+  A DC sweep of the code was slower still (1.6 s a code), because a single
+  bit flip fails Newton from the last point, and nodesets did not help. The
+  bench goes straight to gmin stepping (276 iterations) and takes operating
+  points only at the codes that the search needs and at -63, 0 and +63.
+
+DAC transfer too costly for sign-off
+  Every code of every seed as operating points would cost about 25 CPU
+  minutes a corner, and as a transient staircase about 6, against 3 minutes
+  for the whole bench. The DNL and monotonicity of each draw are therefore
+  taken by ``make offset TRANSFER=1`` (a staircase of 300 ps a code), outside
+  sign-off.
+
+Staircase drift
+  The staircase settled within each 300 ps step, yet ended 0.1 LSB below the
+  operating points at tt. The LA's inputs sit on the coupling's 200 kohm and
+  1.3 pF, and their gate current changes with the code, so they drift with a
+  260 ns time constant through the 38 ns staircase. The settling check now
+  compares the change between codes that have operating points, which the
+  drift moves by about 0.002 LSB a code.
+
+Slicer trip point moved by its source
+  Driven through 300 ohm with no capacitance, the slicer alone put seed 13's
+  trip point at 7.5 mV, while the whole phase flipped between codes +38 and
+  +40 (-3.2 and +4.3 mV), so the confirming run disagreed by 3.1 mV. The
+  slicer's kickback lands on the LA's output capacitance. The bench now
+  takes each side's R and C from an AC point of the LA at code 0 (289 ohm
+  and 3.6 fF at tt) and drives the slicer alone through them.
+
+Balanced latch at the operating point
+  Left free, the operating point found the SR latch balanced between its
+  states, and the slicer evaluating into it tripped 3.5 mV away from one
+  that drives a latch holding a decision (seed 13 at tt). The latch's
+  flip-flop load moved the trip point too, so it stays in the slicer's own
+  run. The trip search and the confirming run now start with the latch
+  holding a low decision. Starting it high moves seed 13's trip by 0.9 mV,
+  which is the latch's history that the sequencer's majority of 64 decisions
+  averages over.

@@ -321,3 +321,9 @@ def test_a_la_dac_with_other_ports_is_refused(lane):
     changed = dict(lane, la_dac=([port.replace("d5", "d6") for port in ports], params, body))
     with pytest.raises(bench.NetlistError):
         bench.phase_lines(changed)
+
+
+def test_the_latch_starts_holding_a_low_decision(lane):
+    _, phase = bench.phase_top(lane, 0.7)
+    assert bench.latch_start(phase, 0.7) == [f".ic v({phase['bit']})=0 v({phase['bit_b']})=0.7"]
+    assert phase["bit"] != phase["bit_b"]

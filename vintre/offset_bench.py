@@ -392,8 +392,8 @@ def staircase_sources(vdd):
     return lines, codes
 
 
-def transfer_control(phase, stop):
-    return [OPERATING_POINT, f"tran 1p {stop:.6e} 0 {DWELL / 10:.4e}", "set wr_singlescale", "set wr_vecnames",
+def transfer_control(phase, stop, largest_step):
+    return [OPERATING_POINT, f"tran 1p {stop:.6e} 0 {largest_step:.4e}", "set wr_singlescale", "set wr_vecnames",
             f"wrdata transfer.dat v({phase['outp']}) v({phase['outn']})"]
 
 
@@ -631,9 +631,17 @@ class Seed:
         sources, codes = staircase_sources(self.vdd)
         pins = {line.split()[0] for line in sources}
         top = [line for line in self.top if line.split()[0] not in pins] + sources
-        text, _ = deck(f"offset bench, DAC transfer, seed {self.seed}", self.header, top, self.found, self.seed,
-                       transfer_control(self.phase, len(codes) * DWELL))
-        spice.run(text, self.folder, "transfer")
+        try:
+            text, _ = deck(f"offset bench, DAC transfer, seed {self.seed}", self.header, top, self.found, self.seed,
+                           transfer_control(self.phase, len(codes) * DWELL, DWELL / 10))
+            spice.run(text, self.folder, "transfer")
+        except spice.SimulationError as error:
+            # The bias core's gate line can stall the time step on a carry with 30 ps steps; 10 ps carries it.
+            if "timestep too small" not in str(error).lower():
+                raise
+            text, _ = deck(f"offset bench, DAC transfer, seed {self.seed}", self.header, top, self.found, self.seed,
+                           transfer_control(self.phase, len(codes) * DWELL, DWELL / 30))
+            spice.run(text, self.folder, "transfer")
         self.transfer = read_transfer(self.folder / "transfer.dat", codes)
         drift = settling_error(self.transfer, {code: value[0] for code, value in self.points.items()}, self.lsb)
         if drift > SETTLED:
@@ -672,6 +680,30 @@ def transfer_figures(draws):
             "monotonic": int(all(np.all(found > 0) for found in draws))}
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def report(corner, results, shifts, folder):
+    found_figures = figures(results)
+    print(f"offset bench at {corner}: {len(results)} fixed seeds, delvtrand of {SIGMA_VT * 1e3:g} mV sigma drawn "
+          f"for each of the {results[0].summary()['transistors']} transistors by its own instance path")
+    print(f"delvtrand check: +{SIGMA_VT * 1e3:g} mV moves |VGS| by {-shifts[0] * 1e3:.2f} mV (nmos_lvt) and "
+          f"{-shifts[1] * 1e3:.2f} mV (pmos_lvt) at 10 uA")
+    print("seed  untrimmed  la+dac  slicer  code  trimmed  lsb    range   latch  predicted")
+    for result in results:
+        row = result.summary()
+        print(f"{row['seed']:4d}  {row['before_mv']:8.2f}  {row['la_dac_mv']:7.2f}  {row['slicer_trip_mv']:6.2f}  "
+              f"{row['code']:+4d}  {row['after_mv']:7.2f}  {row['lsb_mv']:5.2f}  {row['range_mv']:6.1f}  "
+              f"{row['decision']:5d}  {row['predicted']}")
+    for name, value in found_figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_trim_s = {cpu_seconds():.1f}")
+    (folder / "offset.json").write_text(json.dumps({"corner": corner, "figures": found_figures,
+                                                    "seeds": [result.summary() for result in results]}, indent=1))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.setting("CORNER", "tt"))
@@ -679,7 +711,7 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, help="the cells (default: $SIGNOFF_NETLIST, else build/cells)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     parser.add_argument("--transfer", action="store_true",
-                        help="also step every code in a transient for each seed's DNL and monotonicity (about 10 CPU minutes)")
+                        help="also step every code in a transient for each seed's DNL and monotonicity (about 8 CPU minutes)")
     args = parser.parse_args(argv)
     started = time.time()
 
@@ -688,43 +720,27 @@ def main(argv=None):
         folder, header, netlist, vdd = spice.prepare(folder, args.corner, args.netlist)
         found = subcircuits(netlist.read_text() + "".join((ROOT / "lane" / name).read_text()
                                                           for name in ("la_dac.spice", "lane.spice")))
-        shift_n, shift_p = threshold_check(header, folder)
-        if not all(0.8 * SIGMA_VT < abs(shift) < 1.2 * SIGMA_VT for shift in (shift_n, shift_p)):
-            raise MeasureError(f"delvtrand of {SIGMA_VT * 1e3:g} mV moved |VGS| by {shift_n * 1e3:.2f} mV (nmos) "
-                               f"and {shift_p * 1e3:.2f} mV (pmos)")
+        shifts = threshold_check(header, folder)
+        if not all(0.8 * SIGMA_VT < abs(shift) < 1.2 * SIGMA_VT for shift in shifts):
+            raise MeasureError(f"delvtrand of {SIGMA_VT * 1e3:g} mV moved |VGS| by {shifts[0] * 1e3:.2f} mV (nmos) "
+                               f"and {shifts[1] * 1e3:.2f} mV (pmos)")
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             results = list(pool.map(lambda seed: Seed(seed, found, header, vdd, folder).run(), SEEDS))
-            usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-            trim_cpu = usage.ru_utime + usage.ru_stime
+            report(args.corner, results, shifts, folder)
             if args.transfer:
                 list(pool.map(Seed.run_transfer, results))
     except (spice.SimulationError, MeasureError, NetlistError) as error:
         raise SystemExit(f"offset bench failed: {error}") from None
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
-    found_figures = figures(results)
-    print(f"offset bench at {args.corner}: {len(SEEDS)} fixed seeds, delvtrand of {SIGMA_VT * 1e3:g} mV sigma drawn "
-          f"for each of the {results[0].summary()['transistors']} transistors by its own instance path")
-    print(f"delvtrand check: +{SIGMA_VT * 1e3:g} mV moves |VGS| by {-shift_n * 1e3:.2f} mV (nmos_lvt) and "
-          f"{-shift_p * 1e3:.2f} mV (pmos_lvt) at 10 uA")
-    print("seed  untrimmed  la+dac  slicer  code  trimmed  lsb    range   latch  predicted")
-    for result in results:
-        row = result.summary()
-        print(f"{row['seed']:4d}  {row['before_mv']:8.2f}  {row['la_dac_mv']:7.2f}  {row['slicer_trip_mv']:6.2f}  "
-              f"{row['code']:+4d}  {row['after_mv']:7.2f}  {row['lsb_mv']:5.2f}  {row['range_mv']:6.1f}  "
-              f"{row['decision']:5d}  {row['predicted']}")
-    (folder / "offset.json").write_text(json.dumps({"corner": args.corner, "figures": found_figures, "cpu_s": cpu,
-                                                    "seeds": [result.summary() for result in results]}, indent=1))
     if args.transfer:
         print("seed  largest step (LSB)  smallest step (LSB)")
         for result in results:
             print(f"{result.seed:4d}  {result.steps.max():18.3f}  {result.steps.min():19.3f}")
-        found_figures |= transfer_figures([result.steps for result in results])
-    for name, value in found_figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_trim_s = {trim_cpu:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
+        for name, value in transfer_figures([result.steps for result in results]).items():
+            print(f"{name} = {value:.6g}")
+        (folder / "transfer.json").write_text(json.dumps({str(result.seed): result.summary()["steps_lsb"]
+                                                          for result in results}))
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 
     # A decision may follow either sign only within the slicer's resolution of the predicted offset.

@@ -182,15 +182,16 @@ Every operating point from zero
   ngspice starts each ``op`` from zero, and on BSIM-CMG through OSDI Newton's
   method from zero never converged on the phase, so every point fell back to
   gmin stepping (377 iterations, 0.9 CPU s for the phase's 299 transistors).
-  A DC sweep of the code was slower still (1.6 s a code), because a single
-  bit flip fails Newton from the last point, and nodesets did not help. The
+  A DC sweep of the code was slower still (0.9 to 1.7 s a code), because a
+  single bit flip fails Newton from the last point, and nodesets did not
+  help. The
   bench goes straight to gmin stepping (276 iterations) and takes operating
   points only at the codes that the search needs and at -63, 0 and +63.
 
 DAC transfer too costly for sign-off
   Every code of every seed as operating points would cost about 25 CPU
-  minutes a corner, and as a transient staircase about 6, against 3 minutes
-  for the whole bench. The DNL and monotonicity of each draw are therefore
+  minutes a corner, and as a transient staircase about 6 (376 s at tt),
+  against 3 minutes for the whole bench. The DNL and monotonicity of each draw are therefore
   taken by ``make offset TRANSFER=1`` (a staircase of 300 ps a code), outside
   sign-off.
 
@@ -212,10 +213,24 @@ Slicer trip point moved by its source
 
 Balanced latch at the operating point
   Left free, the operating point found the SR latch balanced between its
-  states, and the slicer evaluating into it tripped 3.5 mV away from one
-  that drives a latch holding a decision (seed 13 at tt). The latch's
-  flip-flop load moved the trip point too, so it stays in the slicer's own
-  run. The trip search and the confirming run now start with the latch
-  holding a low decision. Starting it high moves seed 13's trip by 0.9 mV,
-  which is the latch's history that the sequencer's majority of 64 decisions
-  averages over.
+  states, and the slicer evaluating into it tripped 3 to 4 mV away from one
+  that drives a latch holding a decision (seed 13 at tt). With the latch
+  balanced, leaving out its flip-flop load moved the trip point by 3.5 mV as
+  well, so the load stays in the slicer's own run. The trip search and the
+  confirming run now start with the latch holding a low decision. Starting
+  it high moves seed 13's trip point by 0.9 mV. That is the latch's history,
+  which the bench does not count in the trimmed offset.
+
+Trim range and DNL of the first LA and DAC
+  At tt the DAC's range at the slicer input was 65 mV for the worst seed,
+  1.0 sigma of the untrimmed offset (63 mV rms over the seeds), against
+  3.5 sigma. The LSB ran from 1.3 to 4.2 mV and the LA's output common mode
+  from 0.50 to 0.64 V, so the tail and DAC currents move by up to a factor
+  of 3 with the draws. A fit on the draws of the bias core's eight devices
+  explains 85% of the common mode's spread, which with 16 seeds is a hint
+  rather than a proof. The staircase gave a DNL of 1.19 LSB, a largest step
+  of 2.19 LSB, and one draw (seed 12) not monotonic. Its steps from -28 to -27 and from
+  +27 to +28, where a segment of four units replaces three, were -0.002 LSB. Every seed
+  still trimmed to within 4.4 mV at tt, because the worst untrimmed offset
+  (181 mV) fell inside its own draw's range. This stays open for the
+  redrawn LA and DAC.

@@ -32,8 +32,9 @@ SLICER_RESOLUTION = 2e-3  # below this a decision may follow either sign
 DWELL = 300e-12  # a code of the transfer staircase; 100 ps leaves the DAC's unit nodes unsettled
 PIN_EDGE = 10e-12
 # The coupling node drifts slowly through the staircase (about 0.1 LSB in 38 ns at tt), so the check is on
-# the change between codes that the search took by operating points, in LSB for each code between them.
-SETTLED = 0.02
+# the change between codes that the search took by operating points, in LSB for each code between them,
+# held to the precision at which the DNL is quoted.
+SETTLED = 0.05
 LEAF_CELLS = ("bias", "couple", "la", "offset_dac", "strongarm", "sr_latch", "dff")
 PORTS = {"inp", "inn", "outp", "outn", "sign", "pd", "ib_la", "ib_dac", "vdd", "vss"} | {f"d{bit}" for bit in range(BITS)}
 

@@ -205,6 +205,13 @@ Staircase drift
   0.021 LSB a code against a first limit of 0.02, so the limit is now
   0.05 LSB a code, the precision at which the DNL is quoted.
 
+Staircase stalled on the +32 carry
+  At ss_hot 11 of 16 staircases stopped with too small a time step at
+  28.5 ns, where every bit flips from +31 to +32, with the bias core's gate
+  line named. Steps of at most 10 ps got through, but at ff_cold seed 1
+  failed even so. Code-pin edges of 30 ps in place of 10 ps carry it, and
+  the staircase retries with 10 ps steps where 30 ps steps stall.
+
 Slicer trip point moved by its source
   Driven through 300 ohm with no capacitance, the slicer alone put seed 13's
   trip point at 7.5 mV, while the whole phase flipped between codes +38 and

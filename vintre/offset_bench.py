@@ -30,7 +30,7 @@ TRIP_BRACKET = 0.15  # the slicer's trip point is searched within +-150 mV
 TRIP_STEPS = 9
 SLICER_RESOLUTION = 2e-3  # below this a decision may follow either sign
 DWELL = 300e-12  # a code of the transfer staircase; 100 ps leaves the DAC's unit nodes unsettled
-PIN_EDGE = 10e-12
+PIN_EDGE = 30e-12  # with 10 ps edges the bias core's gate line stalled the time step on the +32 carry at ff_cold
 # The coupling node drifts slowly through the staircase (about 0.1 LSB in 38 ns at tt), so the check is on
 # the change between codes that the search took by operating points, in LSB for each code between them,
 # held to the precision at which the DNL is quoted.

@@ -172,28 +172,34 @@ Offset bench
 
 The offset bench (``make offset``) trims one phase over 16 fixed seeds. Each
 seed draws ``delvtrand`` with a sigma of 10 mV for every transistor of the
-bias, LA, DAC, slicer, latch and the latch's flip-flop load, from the seed
-and the device's instance path. The bench flattens the netlist in Python, so
-every unit of an instance array gets its own draw. On the kit's BSIM-CMG
-model a ``delvtrand`` of +10 mV lowers |VTH| by about 10 mV for both device
-types (9.7 mV and 9.5 mV of |VGS| at 10 uA, tt).
+bias, LA, DAC, slicer, latch and the latch's flip-flop load, from the seed and
+the device's instance path. The bench flattens the netlist in Python, so every
+unit of an instance array gets its own draw. On the kit's BSIM-CMG model a
+``delvtrand`` of +10 mV lowers |VTH| by about 10 mV for both device types (9.7
+mV and 9.5 mV of |VGS| at 10 uA, tt).
 
 Every operating point from zero
   ngspice starts each ``op`` from zero, and on BSIM-CMG through OSDI Newton's
   method from zero never converged on the phase, so every point fell back to
-  gmin stepping (377 iterations, 0.9 CPU s for the phase's 299 transistors).
-  A DC sweep of the code was slower still (0.9 to 1.7 s a code), because a
-  single bit flip fails Newton from the last point, and nodesets did not
-  help. The
-  bench goes straight to gmin stepping (276 iterations) and takes operating
-  points only at the codes that the search needs and at -63, 0 and +63.
+  gmin stepping (377 iterations, 0.9 CPU s for the phase's 299 transistors). A
+  DC sweep of the code was slower still (0.9 to 1.7 s a code), because a
+  single bit flip fails Newton from the last point, and nodesets did not help.
+  The bench goes straight to gmin stepping (276 iterations) and takes
+  operating points only at the codes that the search needs and at -63, 0 and
+  +63.
+
+Slow operating points at ss_cold
+  At ss_cold gmin stepping failed on a few operating points (seed 14's search
+  steps and confirming run, and seed 10's trip search), which then fell to
+  source stepping and the transient operating point, so the corner took 378
+  CPU s against 136 to 228 s at the others. This is open.
 
 DAC transfer too costly for sign-off
-  Every code of every seed as operating points would cost about 25 CPU
-  minutes a corner, and as a transient staircase about 6 (376 s at tt),
-  against 3 minutes for the whole bench. The DNL and monotonicity of each draw are therefore
-  taken by ``make offset TRANSFER=1`` (a staircase of 300 ps a code), outside
-  sign-off.
+  Every code of every seed as operating points would cost about 25 CPU minutes
+  a corner, and as a transient staircase about 6 (376 s at tt), against 3
+  minutes for the whole bench. The DNL and monotonicity of each draw are
+  therefore taken by ``make offset TRANSFER=1`` (a staircase of 300 ps a
+  code), outside sign-off.
 
 Staircase drift
   The staircase settled within each 300 ps step, yet ended 0.1 LSB below the
@@ -202,23 +208,23 @@ Staircase drift
   260 ns time constant through the 38 ns staircase. The settling check now
   compares the change between codes that have operating points, which the
   drift moves by about 0.002 LSB a code at tt. At ss_cold one seed reached
-  0.021 LSB a code against a first limit of 0.02, so the limit is now
-  0.05 LSB a code, the precision at which the DNL is quoted.
+  0.021 LSB a code against a first limit of 0.02, so the limit is now 0.05 LSB
+  a code, the precision at which the DNL is quoted.
 
 Staircase stalled on the +32 carry
-  At ss_hot 11 of 16 staircases stopped with too small a time step at
-  28.5 ns, where every bit flips from +31 to +32, with the bias core's gate
-  line named. Steps of at most 10 ps got through, but at ff_cold seed 1
-  failed even so. Code-pin edges of 30 ps in place of 10 ps carry it, and
-  the staircase retries with 10 ps steps where 30 ps steps stall.
+  At ss_hot 11 of 16 staircases stopped with too small a time step at 28.5 ns,
+  where every bit flips from +31 to +32, with the bias core's gate line named.
+  Steps of at most 10 ps got through, but at ff_cold seed 1 failed even so.
+  Code-pin edges of 30 ps in place of 10 ps carry it, and the staircase
+  retries with 10 ps steps where 30 ps steps stall.
 
 Slicer trip point moved by its source
   Driven through 300 ohm with no capacitance, the slicer alone put seed 13's
   trip point at 7.5 mV, while the whole phase flipped between codes +38 and
   +40 (-3.2 and +4.3 mV), so the confirming run disagreed by 3.1 mV. The
-  slicer's kickback lands on the LA's output capacitance. The bench now
-  takes each side's R and C from an AC point of the LA at code 0 (289 ohm
-  and 3.6 fF at tt) and drives the slicer alone through them.
+  slicer's kickback lands on the LA's output capacitance. The bench now takes
+  each side's R and C from an AC point of the LA at code 0 (289 ohm and 3.6 fF
+  at tt) and drives the slicer alone through them.
 
 Balanced latch at the operating point
   Left free, the operating point found the SR latch balanced between its
@@ -226,20 +232,25 @@ Balanced latch at the operating point
   that drives a latch holding a decision (seed 13 at tt). With the latch
   balanced, leaving out its flip-flop load moved the trip point by 3.5 mV as
   well, so the load stays in the slicer's own run. The trip search and the
-  confirming run now start with the latch holding a low decision. Starting
-  it high moves seed 13's trip point by 0.9 mV. That is the latch's history,
+  confirming run now start with the latch holding a low decision. Starting it
+  high moves seed 13's trip point by 0.9 mV. That is the latch's history,
   which the bench does not count in the trimmed offset.
 
-Trim range and DNL of the first LA and DAC
-  At tt the DAC's range at the slicer input was 65 mV for the worst seed,
-  1.0 sigma of the untrimmed offset (63 mV rms over the seeds), against
-  3.5 sigma. The LSB ran from 1.3 to 4.2 mV and the LA's output common mode
-  from 0.50 to 0.64 V, so the tail and DAC currents move by up to a factor
-  of 3 with the draws. A fit on the draws of the bias core's eight devices
-  explains 85% of the common mode's spread, which with 16 seeds is a hint
-  rather than a proof. The staircase gave a DNL of 1.19 LSB, a largest step
-  of 2.19 LSB, and one draw (seed 12) not monotonic. Its steps from -28 to -27 and from
-  +27 to +28, where a segment of four units replaces three, were -0.002 LSB. Every seed
-  still trimmed to within 4.4 mV at tt, because the worst untrimmed offset
-  (181 mV) fell inside its own draw's range. This stays open for the
+Trim range of the first LA and DAC
+  At tt the DAC's range at the slicer input was 65 mV for the worst seed, 1.0
+  sigma of the untrimmed offset (63 mV rms over the seeds), against 3.5 sigma.
+  The LSB ran from 1.3 to 4.2 mV and the LA's output common mode from 0.50 to
+  0.64 V, so the tail and DAC currents move by up to a factor of 3 with the
+  draws. A fit on the draws of the bias core's eight devices explains 85% of
+  the common mode's spread, which with 16 seeds is a hint rather than a proof.
+  Every seed still trimmed to within 4.4 mV at tt, because the worst untrimmed
+  offset (181 mV) fell inside its own draw's range. This stays open for the
   redrawn LA and DAC.
+
+Residual over 8 mV at ff_hot
+  Seed 15 trimmed to code -3 and left 8.44 mV at ff_hot, with an LSB of 4.6
+  mV. Its step from -4 to -3, where a segment of four units replaces three, is
+  about 2 LSB (2.0 at tt), so no code lands within one LSB. The staircase at
+  tt gave a DNL of 1.19 LSB and a largest step of 2.19 LSB, and one draw (seed
+  12) not monotonic, with steps of -0.002 LSB from -28 to -27 and from +27 to
+  +28. This stays open for the redrawn DAC.

@@ -18,7 +18,7 @@ xterm inp inn vcm vdd 0 term
 xlow inp inn o1p o1n e0 e1 e2 e3 pd ib1 vdd 0 ctle_low
 xhigh1 o1p o1n o2p o2n e0 e1 e2 e3 pd ib2 vdd 0 ctle_high
 xhigh2 o2p o2n o3p o3n e0 e1 e2 e3 pd ib3 vdd 0 ctle_high
-xcouple o3p o3n cp cn vdd 0 couple
+xcouple o3p o3n cp cn 0 vdd 0 couple
 
 * both limiting amplifiers, each loaded by its slicer
 .include $ROOT/lane/la_dac.spice

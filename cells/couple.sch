@@ -8,8 +8,9 @@ C {ipin.sym} -300 0 0 0 {name=p0 lab=inp}
 C {ipin.sym} -300 60 0 0 {name=p1 lab=inn}
 C {opin.sym} -300 120 0 0 {name=p2 lab=outp}
 C {opin.sym} -300 180 0 0 {name=p3 lab=outn}
-C {iopin.sym} -300 240 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -300 300 0 0 {name=p5 lab=vss}
+C {ipin.sym} -300 240 0 0 {name=p6 lab=settle}
+C {iopin.sym} -300 300 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 360 0 0 {name=p5 lab=vss}
 C {capa.sym} 0 0 0 0 {name=C1 value="\{1.3p*cspread\}" m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=outp}
@@ -34,3 +35,27 @@ C {res.sym} 1200 200 0 0 {name=R4 value="\{105k*rspread\}" m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l11 lab=bias}
 C {lab_pin.sym} 1200 230 0 0 {name=l12 lab=vss}
 T {105k: lower leg, 26k source keeps settling short} 1260 190 0 0 0 0.2 0.2 {}
+C {pfet.sym} 600 400 0 0 {name=N1 l=20n nfin=1 nf=1}
+C {lab_pin.sym} 620 370 0 0 {name=l13 lab=outp}
+C {lab_pin.sym} 580 400 0 0 {name=l14 lab=settle_b}
+C {lab_pin.sym} 620 430 0 0 {name=l15 lab=bias}
+C {lab_pin.sym} 620 400 0 0 {name=l16 lab=vdd}
+T {1 fin: 7 to 15k across R1 while settle is high, so a stored idle level clears in 200 ns; 2 Gohm off} 660 410 0 0 0 0.2 0.2 {}
+C {pfet.sym} 600 600 0 0 {name=N2 l=20n nfin=1 nf=1}
+C {lab_pin.sym} 620 570 0 0 {name=l17 lab=outn}
+C {lab_pin.sym} 580 600 0 0 {name=l18 lab=settle_b}
+C {lab_pin.sym} 620 630 0 0 {name=l19 lab=bias}
+C {lab_pin.sym} 620 600 0 0 {name=l20 lab=vdd}
+T {1 fin: as N1, across R2} 660 610 0 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 400 0 0 {name=N3 l=20n nfin=1 nf=1}
+C {lab_pin.sym} 1220 370 0 0 {name=l21 lab=settle_b}
+C {lab_pin.sym} 1180 400 0 0 {name=l22 lab=settle}
+C {lab_pin.sym} 1220 430 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 1220 400 0 0 {name=l24 lab=vdd}
+T {1 fin: static settle inverter} 1260 410 0 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 600 0 0 {name=N4 l=20n nfin=1 nf=1}
+C {lab_pin.sym} 1220 570 0 0 {name=l25 lab=settle_b}
+C {lab_pin.sym} 1180 600 0 0 {name=l26 lab=settle}
+C {lab_pin.sym} 1220 630 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 1220 600 0 0 {name=l28 lab=vss}
+T {1 fin: static settle inverter} 1260 610 0 0 0 0.2 0.2 {}

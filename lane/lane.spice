@@ -2,7 +2,7 @@
 * Supplies are split by block (vdd_term ... vdd_bias) so that the bench can sum energy block by block.
 .subckt lane inp inn clk_ip clk_in clk_qp clk_qn eq0 eq1 eq2 eq3 pi0 pi1 pi2 pi3 pi4 pi5
 + dac_e0 dac_e1 dac_e2 dac_e3 dac_e4 dac_e5 dac_e6 dac_o0 dac_o1 dac_o2 dac_o3 dac_o4 dac_o5 dac_o6
-+ pd pd_ctle3 rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7 rx_clk1g
++ pd pd_ctle3 settle rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7 rx_clk1g
 + vdd_term vdd_ctle vdd_la vdd_slicer vdd_demux vdd_clock vdd_bias vss
 
 * bias
@@ -13,7 +13,7 @@ xterm inp inn vcm vdd_term vss term
 xctle1 inp inn ctle1_p ctle1_n eq0 eq1 eq2 eq3 vss ib_ctle1 vdd_ctle vss ctle_low
 xctle2 ctle1_p ctle1_n ctle2_p ctle2_n eq0 eq1 eq2 eq3 vss ib_ctle2 vdd_ctle vss ctle_high
 xctle3 ctle2_p ctle2_n ctle3_p ctle3_n eq0 eq1 eq2 eq3 pd_ctle3 ib_ctle3 vdd_ctle vss ctle_high
-xcouple ctle3_p ctle3_n la_in_p la_in_n vdd_ctle vss couple
+xcouple ctle3_p ctle3_n la_in_p la_in_n settle vdd_ctle vss couple
 
 * limiting amplifiers with their offset DACs, sign in bit 6
 xla_even la_in_p la_in_n slicer_even_p slicer_even_n dac_e6 dac_e0 dac_e1 dac_e2 dac_e3 dac_e4 dac_e5

@@ -31,7 +31,7 @@ def ac_deck(header, netlist, vdd):
              "xlow inp inn c1p c1n e0 e1 e2 e3 0 ib1 vdd 0 ctle_low",
              "xhigh1 c1p c1n c2p c2n e0 e1 e2 e3 0 ib2 vdd 0 ctle_high",
              "xhigh2 c2p c2n c3p c3n e0 e1 e2 e3 0 ib3 vdd 0 ctle_high",
-             "xcouple c3p c3n lap lan vdd 0 couple",
+             "xcouple c3p c3n lap lan 0 vdd 0 couple",
              "xla lap lan outp outn 0 0 0 0 0 0 0 0 ibla ibdac vdd 0 la_dac",
              "xslicer outp outn 0 decidep deciden vdd 0 strongarm",
              "Cdecidep decidep 0 1f", "Cdeciden deciden 0 1f"]

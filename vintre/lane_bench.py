@@ -99,7 +99,7 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_
 
     data_pins = [f"rx_data{bit}" for bit in range(8)]
     lines.append("Xlane inp inn clk_ip clk_in clk_qp clk_qn " + " ".join(pins[:4]) + " " + " ".join(pins[4:10]) + " "
-                 + " ".join(pins[10:17]) + " " + " ".join(pins[17:24]) + " pd pd_ctle3 " + " ".join(data_pins)
+                 + " ".join(pins[10:17]) + " " + " ".join(pins[17:24]) + " pd pd_ctle3 0 " + " ".join(data_pins)
                  + " rx_clk1g " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0 lane")
     lines += [f"Cload{bit} rx_data{bit} 0 1f" for bit in range(8)] + ["Cloadclk rx_clk1g 0 1f"]
     probes = (data_pins + ["xlane.clk2g", "xlane.clk0", "xlane.clk180",

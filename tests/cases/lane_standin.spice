@@ -1,7 +1,7 @@
 * Behavioural stand-in for the lane, used only to prove the lane bench: ideal equaliser, slicers and demux
 .subckt lane inp inn clk_ip clk_in clk_qp clk_qn eq0 eq1 eq2 eq3 pi0 pi1 pi2 pi3 pi4 pi5
 + dac_e0 dac_e1 dac_e2 dac_e3 dac_e4 dac_e5 dac_e6 dac_o0 dac_o1 dac_o2 dac_o3 dac_o4 dac_o5 dac_o6
-+ pd pd_ctle3 rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7 rx_clk1g
++ pd pd_ctle3 settle rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7 rx_clk1g
 + vdd_term vdd_ctle vdd_la vdd_slicer vdd_demux vdd_clock vdd_bias vss
 
 * termination

@@ -30,6 +30,25 @@ Termination refused by the netlister
   The netlister rejected a cell with no transistor, so ``term`` could not be
   netlisted. It now accepts any cell that holds a device or a passive.
 
+Idle level held on the coupling after wake
+  A far end that holds one level through a long sleep leaves the CTLE's DC
+  output (20.8 mV differential at tt, code 14) across the coupling
+  capacitors. Once data resumes at wake, each LA input starts half of it off
+  its rest level and recovers with the coupling's own time constant. 200 ns
+  after pd fell, la_in_p was still 5.4 mV off at tt and 7.9 mV off at ss_hot
+  (14.7 mV differential), against 5 mV. The coupling now has a ``settle``
+  input, which the sequencer holds high for the first 200 ns of wake. A
+  one-fin PMOS (7 to 15 kohm) then shorts each 200 kohm resistor, and both
+  inputs stay within 0.5 mV of rest from 200 ns on at every corner. The
+  switch is off in data, and the high-pass corner is unchanged (0.840 MHz at
+  ff_cold).
+
+Wake bench blind to the stored level
+  The first wake bench kept the far end at its idle level after pd fell and
+  saw 0.6 mV at tt, because the stored charge only shows once the far end's
+  mean changes. The bench now steps the far end to its common mode, the mean
+  of the data it sends, at the pd edge.
+
 Slicer and bias
 ---------------
 

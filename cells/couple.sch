@@ -35,18 +35,26 @@ C {res.sym} 1200 200 0 0 {name=R4 value="\{105k*rspread\}" m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l11 lab=bias}
 C {lab_pin.sym} 1200 230 0 0 {name=l12 lab=vss}
 T {105k: lower leg, 26k source keeps settling short} 1260 190 0 0 0 0.2 0.2 {}
-C {pfet.sym} 600 400 0 0 {name=N1 l=20n nfin=1 nf=1}
-C {lab_pin.sym} 620 370 0 0 {name=l13 lab=outp}
-C {lab_pin.sym} 580 400 0 0 {name=l14 lab=settle_b}
-C {lab_pin.sym} 620 430 0 0 {name=l15 lab=bias}
-C {lab_pin.sym} 620 400 0 0 {name=l16 lab=vdd}
-T {1 fin: 7 to 15k across R1 while settle is high, so a stored idle level clears in 200 ns; 2 Gohm off} 660 410 0 0 0 0.2 0.2 {}
-C {pfet.sym} 600 600 0 0 {name=N2 l=20n nfin=1 nf=1}
-C {lab_pin.sym} 620 570 0 0 {name=l17 lab=outn}
-C {lab_pin.sym} 580 600 0 0 {name=l18 lab=settle_b}
-C {lab_pin.sym} 620 630 0 0 {name=l19 lab=bias}
+C {res.sym} 600 400 0 0 {name=R5 value="\{9k*rspread\}" m=1}
+C {lab_pin.sym} 600 370 0 0 {name=l13 lab=outp}
+C {lab_pin.sym} 600 430 0 0 {name=l29 lab=short_p}
+T {9k: carries most of the 10k settle path, so the switch's own nonlinearity adds little offset in data} 660 390 0 0 0 0.2 0.2 {}
+C {pfet.sym} 600 600 0 0 {name=N1 l=20n nfin=4 nf=2}
+C {lab_pin.sym} 620 570 0 0 {name=l14 lab=short_p}
+C {lab_pin.sym} 580 600 0 0 {name=l15 lab=settle_b}
+C {lab_pin.sym} 620 630 0 0 {name=l16 lab=bias}
 C {lab_pin.sym} 620 600 0 0 {name=l20 lab=vdd}
-T {1 fin: as N1, across R2} 660 610 0 0 0 0.2 0.2 {}
+T {8 fins: 0.8 to 1.9k on, under a fifth of the path; 0.3 Gohm off at worst} 660 610 0 0 0 0.2 0.2 {}
+C {res.sym} 600 800 0 0 {name=R6 value="\{9k*rspread\}" m=1}
+C {lab_pin.sym} 600 770 0 0 {name=l17 lab=outn}
+C {lab_pin.sym} 600 830 0 0 {name=l30 lab=short_n}
+T {9k: as R5} 660 790 0 0 0 0.2 0.2 {}
+C {pfet.sym} 600 1000 0 0 {name=N2 l=20n nfin=4 nf=2}
+C {lab_pin.sym} 620 970 0 0 {name=l18 lab=short_n}
+C {lab_pin.sym} 580 1000 0 0 {name=l19 lab=settle_b}
+C {lab_pin.sym} 620 1030 0 0 {name=l31 lab=bias}
+C {lab_pin.sym} 620 1000 0 0 {name=l32 lab=vdd}
+T {8 fins: as N1} 660 1010 0 0 0 0.2 0.2 {}
 C {pfet.sym} 1200 400 0 0 {name=N3 l=20n nfin=1 nf=1}
 C {lab_pin.sym} 1220 370 0 0 {name=l21 lab=settle_b}
 C {lab_pin.sym} 1180 400 0 0 {name=l22 lab=settle}

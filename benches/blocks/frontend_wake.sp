@@ -26,8 +26,9 @@ vdac dac_zero 0 0
 * therefore starts from a settled sleep, and falls at 1 ns
 vpd pd 0 dc 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
 
-* settle shorts the coupling's bias resistors for the first 200 ns of wake
-vsettle settle 0 dc 0 pwl(0 0 1n 0 1.02n {vdd} 201n {vdd} 201.02n 0)
+* settle shorts the coupling's bias resistors from the pd edge. It is released 10 ns before the
+* LA tails' 200 ns are up, because its switches kick the inputs for about 100 ps as they open.
+vsettle settle 0 dc 0 pwl(0 0 1n 0 1.02n {vdd} 191n {vdd} 191.02n 0)
 
 * The slicer clocks stop low in sleep. The bench keeps them there after wake to keep the run short,
 * because their kickback reaches la_in only through both LA stages.

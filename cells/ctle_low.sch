@@ -48,12 +48,12 @@ C {lab_pin.sym} 580 600 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} 620 630 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l20 lab=vss}
 T {104 fins: 0.6 mA from 25 uA at 0.19 V VDS} 690 590 0 0 0 0.2 0.2 {}
-C {nfet.sym} 600 800 0 0 {name=N5 l=20n nfin=4 nf=1}
+C {nfet.sym} 600 800 0 0 {name=N5 l=20n nfin=2 nf=1}
 C {lab_pin.sym} 620 770 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 580 800 0 0 {name=l22 lab=ib}
 C {lab_pin.sym} 620 830 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l24 lab=vss}
-T {4 fins: 6 uA a fin at 25 uA, the tails mirror it} 690 790 0 0 0 0.2 0.2 {}
+T {2 fins: 6 uA a fin at 12.5 uA, the tails mirror it} 690 790 0 0 0 0.2 0.2 {}
 C {nfet.sym} 600 1000 0 0 {name=N6 l=20n nfin=4 nf=2}
 C {lab_pin.sym} 620 970 0 0 {name=l25 lab=ib}
 C {lab_pin.sym} 580 1000 0 0 {name=l26 lab=pd}

@@ -12,7 +12,7 @@ veq1 e1 0 {vdd}
 veq2 e2 0 {vdd}
 veq3 e3 0 {vdd}
 vpd pd 0 0
-xbias ib1 ib2 ib3 iblaeven iblaodd ibdaceven ibdacodd spare8 spare9 vdd 0 bias
+xbias ib1 ib2 ib3 iblaeven iblaodd ibdaceven ibdacodd spare8 vdd 0 bias
 
 xterm inp inn vcm vdd 0 term
 xlow inp inn o1p o1n e0 e1 e2 e3 pd ib1 vdd 0 ctle_low

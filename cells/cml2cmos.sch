@@ -8,19 +8,12 @@ C {ipin.sym} -300 40 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 80 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 120 0 0 {name=p3 lab=outp}
 C {opin.sym} -300 160 0 0 {name=p4 lab=outn}
-C {ipin.sym} -300 200 0 0 {name=p5 lab=ib}
 C {iopin.sym} -300 240 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 280 0 0 {name=p7 lab=vss}
-C {nfet.sym} 100 100 0 0 {name=NREF l=20n nfin=2 nf=2}
-C {lab_pin.sym} 120 70 0 0 {name=l1 lab=ib}
-C {lab_pin.sym} 80 100 0 0 {name=l2 lab=ib}
-C {lab_pin.sym} 120 130 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 120 100 0 0 {name=l4 lab=vss}
-T {4 fins: terminates the bias leg, 25 uA at about 6 uA a fin} 140 140 0 0 0.15 0.15 {}
 C {capa.sym} 360 100 0 0 {name=CACp value="\{20f*cspread\}" m=1}
 C {lab_pin.sym} 360 70 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 360 130 0 0 {name=l6 lab=xp}
-T {20 fF: 400 MHz corner with the 40 k feedback, 50x the gate load} 390 140 0 0 0.15 0.15 {}
+T {20 fF: 200 MHz corner with the 40 k feedback, 50x the gate load} 390 140 0 0 0.15 0.15 {}
 C {res.sym} 620 100 0 0 {name=RFBp value="\{40k*rspread\}" m=1}
 C {lab_pin.sym} 620 70 0 0 {name=l7 lab=xp}
 C {lab_pin.sym} 620 130 0 0 {name=l8 lab=yp}
@@ -52,7 +45,7 @@ T {3/3 fins: same ratio, so the same trip point} 1700 140 0 0 0.15 0.15 {}
 C {capa.sym} 1920 100 0 0 {name=CACn value="\{20f*cspread\}" m=1}
 C {lab_pin.sym} 1920 70 0 0 {name=l25 lab=inn}
 C {lab_pin.sym} 1920 130 0 0 {name=l26 lab=xn}
-T {20 fF: 400 MHz corner with the 40 k feedback, 50x the gate load} 1950 140 0 0 0.15 0.15 {}
+T {20 fF: 200 MHz corner with the 40 k feedback, 50x the gate load} 1950 140 0 0 0.15 0.15 {}
 C {res.sym} 100 340 0 0 {name=RFBn value="\{40k*rspread\}" m=1}
 C {lab_pin.sym} 100 310 0 0 {name=l27 lab=xn}
 C {lab_pin.sym} 100 370 0 0 {name=l28 lab=yn}
@@ -110,13 +103,13 @@ C {lab_pin.sym} 380 550 0 0 {name=l61 lab=zn}
 C {lab_pin.sym} 340 580 0 0 {name=l62 lab=zp}
 C {lab_pin.sym} 380 610 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 380 580 0 0 {name=l64 lab=vss}
-T {1/1 fins: weak, a quarter of the 3-fin driver} 400 620 0 0 0.15 0.15 {}
+T {1/1 fins: weak, a third of the 3-fin driver} 400 620 0 0 0.15 0.15 {}
 C {pfet.sym} 620 580 0 0 {name=Nkpnp l=20n nfin=1 nf=1}
 C {lab_pin.sym} 640 550 0 0 {name=l65 lab=zn}
 C {lab_pin.sym} 600 580 0 0 {name=l66 lab=zp}
 C {lab_pin.sym} 640 610 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 640 580 0 0 {name=l68 lab=vdd}
-T {1/1 fins: weak, a quarter of the 3-fin driver} 660 620 0 0 0.15 0.15 {}
+T {1/1 fins: weak, a third of the 3-fin driver} 660 620 0 0 0.15 0.15 {}
 C {nfet.sym} 880 580 0 0 {name=Nknpn l=20n nfin=1 nf=1}
 C {lab_pin.sym} 900 550 0 0 {name=l69 lab=zp}
 C {lab_pin.sym} 860 580 0 0 {name=l70 lab=zn}

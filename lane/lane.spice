@@ -6,7 +6,7 @@
 + vdd_term vdd_ctle vdd_la vdd_slicer vdd_demux vdd_clock vdd_bias vss
 
 * bias
-xbias ib_ctle1 ib_ctle2 ib_ctle3 ib_la_even ib_la_odd ib_dac_even ib_dac_odd ib_pi ib_cml vdd_bias vss bias
+xbias ib_ctle1 ib_ctle2 ib_ctle3 ib_la_even ib_la_odd ib_dac_even ib_dac_odd ib_pi vdd_bias vss bias
 
 * termination and equaliser
 xterm inp inn vcm vdd_term vss term
@@ -29,7 +29,7 @@ xlatch_odd decide_odd_n decide_odd_p bit_odd bit_odd_b vdd_slicer vss sr_latch
 
 * clock path
 xpi clk_ip clk_in clk_qp clk_qn pi0 pi1 pi2 pi3 pi4 pi5 pi_p pi_n ib_pi vdd_clock vss pi
-xcml pi_p pi_n cmos_p cmos_n ib_cml vdd_clock vss cml2cmos
+xcml pi_p pi_n cmos_p cmos_n vdd_clock vss cml2cmos
 xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd_clock vss clkbuf
 
 * demux, bits 2k from the even bank and 2k+1 from the odd one
@@ -76,5 +76,4 @@ Cw_ib_la_odd ib_la_odd vss {cwire}
 Cw_ib_dac_even ib_dac_even vss {cwire}
 Cw_ib_dac_odd ib_dac_odd vss {cwire}
 Cw_ib_pi ib_pi vss {cwire}
-Cw_ib_cml ib_cml vss {cwire}
 .ends lane

@@ -3,7 +3,7 @@ la_dac tail headroom at full DAC code in both signs
 
 * supplies, and the constant-gm bias with its spare outputs on diode loads
 vdd vdd 0 {vdd}
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 bias
 vsla ib3 ibl 0
 vsdac ib5 ibd 0
 Nd0 ib0 ib0 0 0 nmos_lvt l=20n nfin=2 nf=1
@@ -12,7 +12,6 @@ Nd2 ib2 ib2 0 0 nmos_lvt l=20n nfin=2 nf=1
 Nd4 ib4 ib4 0 0 nmos_lvt l=20n nfin=2 nf=1
 Nd6 ib6 ib6 0 0 nmos_lvt l=20n nfin=2 nf=1
 Nd7 ib7 ib7 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nd8 ib8 ib8 0 0 nmos_lvt l=20n nfin=2 nf=1
 vpd pd 0 0
 ecm cm 0 vdd 0 0.75
 

@@ -25,6 +25,9 @@ netlist: $(NETLISTS)
 build/cells/%.spice: cells/%.sch $(SYMBOLS) cells/xschemrc tools/netlist.py
 	python3 tools/netlist.py $< $@
 
+# the interpolator's netlist holds its unit cell
+build/cells/pi.spice: cells/pi_unit.sch
+
 corners: build/corners/tt.spice
 
 build/corners/tt.spice: signoff/vintre.limits.toml tools/corners.py

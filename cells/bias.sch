@@ -268,15 +268,15 @@ C {lab_pin.sym} 880 1850 0 0 {name=l162 lab=vr_gate}
 C {lab_pin.sym} 920 1880 0 0 {name=l163 lab=do_mid}
 C {lab_pin.sym} 920 1850 0 0 {name=l164 lab=vdd}
 T {10 x 2 fins: stacked against DIBL} 940 1890 0 0 0.15 0.15 {}
-C {pfet.sym} 1300 1850 0 0 {name=Npi l=20n nfin=2 nf=1}
+C {pfet.sym} 1300 1850 0 0 {name=Npi l=20n nfin=2 nf=4}
 C {lab_pin.sym} 1320 1820 0 0 {name=l165 lab=pi_mid}
 C {lab_pin.sym} 1280 1850 0 0 {name=l166 lab=vr_gate}
 C {lab_pin.sym} 1320 1880 0 0 {name=l167 lab=vdd}
 C {lab_pin.sym} 1320 1850 0 0 {name=l168 lab=vdd}
-T {2 fins: equal to the V/R branch, 2.5 uA at tt} 1340 1890 0 0 0.15 0.15 {}
-C {pfet.sym} 1700 1850 0 0 {name=Npib l=20n nfin=2 nf=1}
+T {4 x 2 fins: 4 x the V/R branch, 10 uA at tt} 1340 1890 0 0 0.15 0.15 {}
+C {pfet.sym} 1700 1850 0 0 {name=Npib l=20n nfin=2 nf=4}
 C {lab_pin.sym} 1720 1820 0 0 {name=l169 lab=ib_pi}
 C {lab_pin.sym} 1680 1850 0 0 {name=l170 lab=vr_gate}
 C {lab_pin.sym} 1720 1880 0 0 {name=l171 lab=pi_mid}
 C {lab_pin.sym} 1720 1850 0 0 {name=l172 lab=vdd}
-T {2 fins: stacked against DIBL} 1740 1890 0 0 0.15 0.15 {}
+T {4 x 2 fins: stacked against DIBL} 1740 1890 0 0 0.15 0.15 {}

@@ -53,6 +53,27 @@ Decision time read before the clock
   run and gave a negative figure at ff_cold. It now looks for the crossing
   after each clock edge.
 
+Bias over its budget
+  With a V/R reference beside the constant-gm core and every output at
+  25 uA, the CTLE, LA and DAC outputs alone came to 175 uA, above the
+  170 uA that the termination divider's 30 uA leaves of the 0.2 mA budget.
+  The CTLE stages' reference diodes went from 4 to 2 fins, so their outputs
+  are 12.5 uA at the same current density and the tails are unchanged, and
+  the interpolator takes 10 uA. The bias draws 167 uA at tt
+  (``bias_op.sp``), 197 uA with the divider.
+
+Slow V/R start-up
+  With 50 fF on the V/R mirror gate the loop's amplifier, at 1.2 uA, slewed
+  the gate so slowly that the DAC output was at 19 uA of 24.6 uA after
+  20 ns at tt, longer than the lane's 20 ns operating-point transient. The
+  capacitor is 10 fF, and the V/R outputs now reach 90% in 2.7 to 8.3 ns
+  with at most 6% overshoot (``bias_startup.sp``, five corners).
+
+No operating point for the start-up deck
+  With the V/R loop in, the operating point of the three bias instances
+  in ``bias_startup.sp`` failed at ss_cold on the core's gate node. The deck
+  now sets ``.options rshunt=1e10`` as the other block decks do.
+
 Limiting amplifier and offset DAC
 ---------------------------------
 

@@ -18,7 +18,7 @@ Nd4 d4 d4 0 0 nmos_lvt l=20n nfin=4 nf=1
 Nd5 d5 d5 0 0 nmos_lvt l=20n nfin=4 nf=1
 Nd6 d6 d6 0 0 nmos_lvt l=20n nfin=4 nf=1
 Nd7 d7 d7 0 0 nmos_lvt l=20n nfin=4 nf=1
-Nd8 d8 d8 0 0 nmos_lvt l=20n nfin=1 nf=1
+Nd8 d8 d8 0 0 nmos_lvt l=20n nfin=4 nf=1
 
 .op
 

@@ -11,7 +11,7 @@ Nd4 ib_la_even ib_la_even vss vss nmos_lvt l=20n nfin=4 nf=1
 Nd5 ib_la_odd ib_la_odd vss vss nmos_lvt l=20n nfin=4 nf=1
 Nd6 d_dac_even d_dac_even vss vss nmos_lvt l=20n nfin=4 nf=1
 Nd7 ib_dac_odd ib_dac_odd vss vss nmos_lvt l=20n nfin=4 nf=1
-Nd8 ib_pi ib_pi vss vss nmos_lvt l=20n nfin=1 nf=1
+Nd8 ib_pi ib_pi vss vss nmos_lvt l=20n nfin=4 nf=1
 .ends
 
 * supply ramp from 0 V

@@ -7,8 +7,6 @@ vc2c vddc2c 0 {vdd}
 vbuf vddbuf 0 {vdd}
 vbias vddbias 0 {vdd}
 vhalf half 0 {vdd/2}
-ibpi vddbias ibpi 25u
-ibc2c vddbias ibc2c 25u
 
 vip sip 0 pulse({vcmclk-0.1} {vcmclk+0.1} 100p 20p 20p 42.5p {tper})
 vin sin 0 pulse({vcmclk+0.1} {vcmclk-0.1} 100p 20p 20p 42.5p {tper})
@@ -30,14 +28,25 @@ vc5 c5 0 0
 * so an ungated AND would cut a pulse at both ends
 vpd pd 0 pwl(0 0 2.19n 0 2.2n {vdd} 3.13n {vdd} 3.14n 0)
 
+* bias cell on its own rail, its other outputs on their blocks' reference diodes
+xbias ibc1 ibc2 ibc3 ible iblo ibde ibdo ibpi vddbias 0 bias
+Nd1 ibc1 ibc1 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd2 ibc2 ibc2 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd3 ibc3 ibc3 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd4 ible ible 0 0 nmos_lvt l=20n nfin=4 nf=1
+Nd5 iblo iblo 0 0 nmos_lvt l=20n nfin=4 nf=1
+Nd6 ibde ibde 0 0 nmos_lvt l=20n nfin=4 nf=1
+Nd7 ibdo ibdo 0 0 nmos_lvt l=20n nfin=4 nf=1
+
 xpi ip in qp qn c0 c1 c2 c3 c4 c5 pop pon ibpi vddpi 0 pi
-xc2c pop pon cp cn ibc2c vddc2c 0 cml2cmos
+xc2c pop pon cp cn vddc2c 0 cml2cmos
 xbuf cp cn pd clk0 clk180 dclk0 dclk180 vddbuf 0 clkbuf
 cl0 clk0 0 1.5f
 cl1 clk180 0 1.5f
 cl2 dclk0 0 4f
 cl3 dclk180 0 4f
 
+.options rshunt=1e10
 .tran 0.5p 4n
 .control
 run

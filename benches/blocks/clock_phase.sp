@@ -11,8 +11,6 @@ vc2c vddc2c 0 {vdd}
 vbuf vddbuf 0 {vdd}
 vbias vddbias 0 {vdd}
 vhalf half 0 {vdd/2}
-ibpi vddbias ibpi 25u
-ibc2c vddbias ibc2c 25u
 
 * bench quadrature clocks, 50 ohm a side, Q lags I by a quarter period
 vip sip 0 pulse({vcmclk-0.1} {vcmclk+0.1} 100p 20p 20p 42.5p {tper})
@@ -33,15 +31,26 @@ vc4 c4 0 pulse(0 {vdd} {settle+16*hold-tedge/2} {tedge} {tedge} {16*hold-tedge} 
 vc5 c5 0 pulse(0 {vdd} {settle+32*hold-tedge/2} {tedge} {tedge} {32*hold-tedge} {64*hold})
 vpd pd 0 0
 
+* bias cell on its own rail, its other outputs on their blocks' reference diodes
+xbias ibc1 ibc2 ibc3 ible iblo ibde ibdo ibpi vddbias 0 bias
+Nd1 ibc1 ibc1 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd2 ibc2 ibc2 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd3 ibc3 ibc3 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd4 ible ible 0 0 nmos_lvt l=20n nfin=4 nf=1
+Nd5 iblo iblo 0 0 nmos_lvt l=20n nfin=4 nf=1
+Nd6 ibde ibde 0 0 nmos_lvt l=20n nfin=4 nf=1
+Nd7 ibdo ibdo 0 0 nmos_lvt l=20n nfin=4 nf=1
+
 * clock path with slicer and demux loads
 xpi ip in qp qn c0 c1 c2 c3 c4 c5 pop pon ibpi vddpi 0 pi
-xc2c pop pon cp cn ibc2c vddc2c 0 cml2cmos
+xc2c pop pon cp cn vddc2c 0 cml2cmos
 xbuf cp cn pd clk0 clk180 dclk0 dclk180 vddbuf 0 clkbuf
 cl0 clk0 0 1.5f
 cl1 clk180 0 1.5f
 cl2 dclk0 0 4f
 cl3 dclk180 0 4f
 
+.options rshunt=1e10
 .tran 0.5p 25.5n
 .control
 run
@@ -127,15 +136,39 @@ if -dnlmin > dnlworst
   let dnlworst = -dnlmin
 end
 
-* decoder: units on the Q pair at each code, and units moved by each step
+* decoder: units on the Q pair at each code. Unit j = 4a + b is on Q when x or both y and z are high,
+* with its x, y and z wired from these nets as in the interpolator's unit array.
+compose xsel values 3 3 3 3 4 4 4 4 5 5 5 5 0 0 0 2
+compose ysel values 1 1 1 1 3 3 3 3 4 4 4 4 5 5 5 0
+compose zsel values 6 7 8 0 6 7 8 0 6 7 8 0 6 7 8 0
+let level = vector(9)
 let onq = vector(1024)
 let k = 0
 while k < 64
   let ts = t0 + (k+1)*hold - 20e-12
-  let j = 0
-  foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran bit find v(xpi.onq$unit) at=$&ts
+  let level[0] = 0
+  let level[1] = 1
+  let j = 2
+  foreach net c4 xpi.h1 xpi.h2 xpi.h3 xpi.l1 xpi.l2 xpi.l3
+    let bit = -1
+    meas tran bit find v($net) at=$&ts
+    if bit < -0.5
+      echo "error: no level on $net at code $&k"
+      quit 1
+    end
     if bit > vh
+      let level[j] = 1
+    else
+      let level[j] = 0
+    end
+    let j = j + 1
+  end
+  let j = 0
+  while j < 16
+    let x = level[xsel[j]]
+    let y = level[ysel[j]]
+    let z = level[zsel[j]]
+    if x + y*z > 0
       let onq[16*k + j] = 1
     else
       let onq[16*k + j] = 0

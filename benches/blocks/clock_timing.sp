@@ -11,8 +11,6 @@ vbias vddbias 0 {vdd}
 vhalf half 0 {vdd/2}
 vlow low 0 {0.2*vdd}
 vhigh high 0 {0.8*vdd}
-ibpi vddbias ibpi 25u
-ibc2c vddbias ibc2c 25u
 
 * bench quadrature clocks, 50 ohm a side
 vip sip 0 pulse({vcmclk-0.1} {vcmclk+0.1} 100p 20p 20p 42.5p {tper})
@@ -33,14 +31,25 @@ vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 vpd pd 0 0
 
+* bias cell on its own rail, its other outputs on their blocks' reference diodes
+xbias ibc1 ibc2 ibc3 ible iblo ibde ibdo ibpi vddbias 0 bias
+Nd1 ibc1 ibc1 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd2 ibc2 ibc2 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd3 ibc3 ibc3 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd4 ible ible 0 0 nmos_lvt l=20n nfin=4 nf=1
+Nd5 iblo iblo 0 0 nmos_lvt l=20n nfin=4 nf=1
+Nd6 ibde ibde 0 0 nmos_lvt l=20n nfin=4 nf=1
+Nd7 ibdo ibdo 0 0 nmos_lvt l=20n nfin=4 nf=1
+
 xpi ip in qp qn c0 c1 c2 c3 c4 c5 pop pon ibpi vddpi 0 pi
-xc2c pop pon cp cn ibc2c vddc2c 0 cml2cmos
+xc2c pop pon cp cn vddc2c 0 cml2cmos
 xbuf cp cn pd clk0 clk180 dclk0 dclk180 vddbuf 0 clkbuf
 cl0 clk0 0 1.5f
 cl1 clk180 0 1.5f
 cl2 dclk0 0 4f
 cl3 dclk180 0 4f
 
+.options rshunt=1e10
 .tran 0.5p 3n
 .control
 run

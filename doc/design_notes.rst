@@ -132,6 +132,46 @@ Duty cycle
   clk0's duty cycle was 51.7% with a 2/3-fin final inverter. With 3/3 fins
   it is 49.8%.
 
+Interpolator too costly to simulate
+  The interpolator netlisted to 419 transistors, a third of the lane. Each
+  of its 16 units had its own I and Q pairs, and the decoder built every
+  unit's select from static gates. A unit is now a tail with two switch
+  networks that steer it to one of two shared mixing pairs, drawn once as
+  the instance array ``xu[15:0]``. The code's weight bits are XORed with c4,
+  six row and column thermometer lines are decoded from them, and each
+  unit's networks read three of those lines. The cell is 199 transistors,
+  and every code step still moves exactly one unit.
+
+Mixing-pair headroom at ss_cold
+  With 6-fin switches the unit tails sat at 0.144 to 0.180 V at ss_cold, and
+  the unit current followed the path it took, so the interpolator's current
+  moved by 2.5% over the codes. The switches are 12 fins, and the spread is
+  2% with the tails at 0.18 to 0.27 V.
+
+Weak reference for the tail gates
+  At 2.5 uA into a 1-fin reference the shared tail gate line recovered
+  slowly from the units' switching, and the step from code 3 to 4 read
+  -1.25 ps at ss_cold. At 10 uA into 4 fins it read -0.39 ps.
+
+Backward step read too early
+  The phase deck read clk0 in the third period after each code step. At
+  ss_cold the step from code 3 to 4 still read backwards, although the
+  interpolator's own output moved forward by 3.4 ps and a static run at each
+  code gave +1.3 ps: cml2cmos's self-biased inputs had not settled. A 20 or
+  10 kohm feedback resistor lost clk0 at ss_cold. The deck now holds each
+  code for six periods, and codes 0 to 7 then step by 1.2 to 2.7 ps. The
+  sequencer holds a code for 8 ns.
+
+Interpolator edges past the quadrature spacing
+  The sign buffers' 800 ohm and 15 fF made 10-90% edges of about 19 ps at
+  ff_cold, well inside the 31.25 ps spacing of the I and Q clocks, so the
+  mixed edge moved in uneven steps. The capacitors are 25 fF.
+
+No operating point for the clock decks
+  The series nodes of the unit networks float while both of their devices
+  are off, and the clock decks' operating point failed at tt. The decks set
+  ``.options rshunt=1e10``.
+
 Channels
 --------
 

@@ -2,7 +2,9 @@
 .param vcmclk={vdd-0.2}
 .param tper=125p
 .param settle=1.5n
-.param hold=375p
+* Each code is held for six periods, because cml2cmos settles for more than three periods after a
+* code step at ss_cold and the edge in the last period would read early.
+.param hold=750p
 .param tedge=10p
 
 * supplies, bias from its own rail so that block currents exclude it
@@ -51,12 +53,12 @@ cl2 dclk0 0 4f
 cl3 dclk180 0 4f
 
 .options rshunt=1e10
-.tran 0.5p 25.5n
+.tran 0.5p 49.5n
 .control
 run
 let vh = v(half)[0]
 let t0 = 1.5e-9
-let hold = 375e-12
+let hold = 750e-12
 let tper = 125e-12
 let lsb = tper/64
 

@@ -101,8 +101,10 @@ echo "delay_clkbuf_ps = $&d_buf"
 echo "delay_pins_to_clk0_ps = $&d_total"
 
 * headroom: lowest tail drain and largest load drop over the window
-meas tran vtail_sign_min min v(xpi.tia) from=$&t1 to=$&t2
-meas tran vtail_unit_min min v(xpi.tail0) from=$&t1 to=$&t2
+meas tran vtail_sign_min min v(xpi.i_tail) from=$&t1 to=$&t2
+meas tran vtail_unit_min min v(xpi.xu[0].s) from=$&t1 to=$&t2
+echo "vds_sign_tail_min_v = $&vtail_sign_min"
+echo "vds_unit_tail_min_v = $&vtail_unit_min"
 meas tran vsign_out_min min v(xpi.isp) from=$&t1 to=$&t2
 meas tran vpi_out_min min v(pop) from=$&t1 to=$&t2
 let drop_sign = vdd_now - vsign_out_min

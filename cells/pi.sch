@@ -54,7 +54,7 @@ C {lab_pin.sym} 2120 70 0 0 {name=l21 lab=i_ta}
 C {lab_pin.sym} 2080 100 0 0 {name=l22 lab=neg_ib}
 C {lab_pin.sym} 2120 130 0 0 {name=l23 lab=i_tail}
 C {lab_pin.sym} 2120 100 0 0 {name=l24 lab=vss}
-T {sign switch, 12 fins keep its drop near 20 mV} 2140 140 0 0 0.15 0.15 {}
+T {sign switch, 12 fins, drops about 0.1 V at ss_cold} 2140 140 0 0 0.15 0.15 {}
 C {nfet.sym} 2500 100 0 0 {name=Nisb l=20n nfin=3 nf=4}
 C {lab_pin.sym} 2520 70 0 0 {name=l25 lab=i_tb}
 C {lab_pin.sym} 2480 100 0 0 {name=l26 lab=neg_i}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 120 570 0 0 {name=l57 lab=q_ta}
 C {lab_pin.sym} 80 600 0 0 {name=l58 lab=c5b}
 C {lab_pin.sym} 120 630 0 0 {name=l59 lab=q_tail}
 C {lab_pin.sym} 120 600 0 0 {name=l60 lab=vss}
-T {sign switch, 12 fins keep its drop near 20 mV} 140 640 0 0 0.15 0.15 {}
+T {sign switch, 12 fins, drops about 0.1 V at ss_cold} 140 640 0 0 0.15 0.15 {}
 C {nfet.sym} 500 600 0 0 {name=Nqsb l=20n nfin=3 nf=4}
 C {lab_pin.sym} 520 570 0 0 {name=l61 lab=q_tb}
 C {lab_pin.sym} 480 600 0 0 {name=l62 lab=c5}

@@ -163,9 +163,9 @@ Backward step read too early
   sequencer holds a code for 8 ns.
 
 Interpolator edges past the quadrature spacing
-  The sign buffers' 800 ohm and 15 fF made 10-90% edges of about 19 ps at
-  ff_cold, well inside the 31.25 ps spacing of the I and Q clocks, so the
-  mixed edge moved in uneven steps. The capacitors are 25 fF.
+  The sign buffers' 800 ohm and 15 fF gave an R x C of 8.7 ps at ff_cold,
+  about 19 ps from 10 to 90%, well inside the 31.25 ps spacing of the I and
+  Q clocks. The capacitors are 25 fF, for 14.5 ps at ff_cold.
 
 No operating point for the clock decks
   The series nodes of the unit networks float while both of their devices

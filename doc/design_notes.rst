@@ -66,8 +66,8 @@ Slow V/R start-up
   With 50 fF on the V/R mirror gate the loop's amplifier, at 1.2 uA, slewed
   the gate so slowly that the DAC output was at 19 uA of 24.6 uA after
   20 ns at tt, longer than the lane's 20 ns operating-point transient. The
-  capacitor is 10 fF, and the V/R outputs now reach 90% in 2.7 to 8.3 ns
-  with at most 6% overshoot (``bias_startup.sp``, five corners).
+  capacitor is 10 fF, and the V/R outputs now reach 90% in 2.8 to 8.5 ns
+  with at most 5.5% overshoot (``bias_startup.sp``, five corners).
 
 No operating point for the start-up deck
   With the V/R loop in, the operating point of the three bias instances

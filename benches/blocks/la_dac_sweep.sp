@@ -1,11 +1,10 @@
 la_dac offset DAC transfer over all 127 codes
 .include $ROOT/lane/la_dac.spice
 
-.param step=300p
-
-* supplies, and the constant-gm bias with its spare outputs on diode loads
+* supplies, and the bias cell with its other outputs on diode loads
 vdd vdd 0 {vdd}
-xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 bias
+vbias vdd_bias 0 {vdd}
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd_bias 0 bias
 vsla ib3 ibl 0
 vsdac ib5 ibd 0
 Nd0 ib0 ib0 0 0 nmos_lvt l=20n nfin=2 nf=1
@@ -18,58 +17,49 @@ Nd8 ib8 ib8 0 0 nmos_lvt l=20n nfin=2 nf=1
 vpd pd 0 0
 ecm cm 0 vdd 0 0.75
 
-* staircase from code -63 to +63, one code per step, sampled at the end of each step
-bcode code 0 v=floor(time/{step}+0.9)-63
+* code from -63 to +63 as static sign and magnitude levels, one operating point each
+vcode code 0 0
 bmag mag 0 v=abs(v(code))+0.5
-bsign sign_raw 0 v=v(code)<0 ? {vdd} : 0
-bd0 d0_raw 0 v={vdd}*(floor(v(mag))-2*floor(v(mag)/2))
-bd1 d1_raw 0 v={vdd}*(floor(v(mag)/2)-2*floor(v(mag)/4))
-bd2 d2_raw 0 v={vdd}*(floor(v(mag)/4)-2*floor(v(mag)/8))
-bd3 d3_raw 0 v={vdd}*(floor(v(mag)/8)-2*floor(v(mag)/16))
-bd4 d4_raw 0 v={vdd}*(floor(v(mag)/16)-2*floor(v(mag)/32))
-bd5 d5_raw 0 v={vdd}*(floor(v(mag)/32)-2*floor(v(mag)/64))
+bsign sign 0 v=v(code)<0 ? {vdd} : 0
+bd0 d0 0 v={vdd}*(floor(v(mag))-2*floor(v(mag)/2))
+bd1 d1 0 v={vdd}*(floor(v(mag)/2)-2*floor(v(mag)/4))
+bd2 d2 0 v={vdd}*(floor(v(mag)/4)-2*floor(v(mag)/8))
+bd3 d3 0 v={vdd}*(floor(v(mag)/8)-2*floor(v(mag)/16))
+bd4 d4 0 v={vdd}*(floor(v(mag)/16)-2*floor(v(mag)/32))
+bd5 d5 0 v={vdd}*(floor(v(mag)/32)-2*floor(v(mag)/64))
 
-* 10 ps edges on the code lines
-rsign sign_raw sign 1k
-csign sign 0 10f
-rd0 d0_raw d0 1k
-cd0 d0 0 10f
-rd1 d1_raw d1 1k
-cd1 d1 0 10f
-rd2 d2_raw d2 1k
-cd2 d2 0 10f
-rd3 d3_raw d3 1k
-cd3 d3 0 10f
-rd4 d4_raw d4 1k
-cd4 d4 0 10f
-rd5 d5_raw d5 1k
-cd5 d5 0 10f
-
-* device under test, loaded by a slicer in precharge
-xlad cm cm outp outn sign d0 d1 d2 d3 d4 d5 pd ibl ibd vdd 0 la_dac
+* device under test at the coupling node's common mode, with a small tone on one input for the stage 2 gain, loaded by a slicer in precharge
+vtone cm tone dc 0 ac 1m
+xlad tone cm outp outn sign d0 d1 d2 d3 d4 d5 pd ibl ibd vdd 0 la_dac
 xslicer outp outn 0 slicep slicen vdd 0 strongarm
 
-.save all @n.xlad.xdac.ncasp[ids] @n.xlad.xdac.ncasn[ids] @n.xlad.xdac.nsplp[ids] @n.xlad.xdac.nspln[ids]
-.tran {step} {126*step} 0 5p
+* the bias core can lose its operating point between codes without a path to ground on every node
+.options rshunt=1e10
+.dc vcode -63 63 1
 
 .control
+* stage 2's small-signal gain at code 0
+ac lin 1 100meg 100meg
+let la_gain2 = mag(v(outp) - v(outn)) / mag(v(xlad.xamp.midp) - v(xlad.xamp.midn))
+echo "la_gain2 = $&la_gain2"
+set gain2 = $&la_gain2
+
 run
 let ib_dac_ua = mean(i(vsdac)) * 1e6
 let ib_la_ua = mean(i(vsla)) * 1e6
 echo "ib_dac_ua = $&ib_dac_ua"
 echo "ib_la_ua = $&ib_la_ua"
-let load = @n.xlad.xdac.ncasp[ids] + @n.xlad.xdac.ncasn[ids] + @n.xlad.xdac.nsplp[ids] + @n.xlad.xdac.nspln[ids]
-let mid = v(xlad.midp) - v(xlad.midn)
+
+* stage 1 load current, which the side pair must keep independent of the code
+let load = (v(vdd) - v(xlad.xamp.midp)) / @r.xlad.xamp.r1[resistance] + (v(vdd) - v(xlad.xamp.midn)) / @r.xlad.xamp.r2[resistance]
+let la_load1_ua = mean(load) * 1e6
+let la_load1_spread_ua = (vecmax(load) - vecmin(load)) * 1e6
+echo "la_load1_ua = $&la_load1_ua"
+echo "la_load1_spread_ua = $&la_load1_spread_ua"
+
+* steps between neighbouring codes, stage 1 output then slicer input
+let mid = v(xlad.xamp.midp) - v(xlad.xamp.midn)
 let out = v(outp) - v(outn)
-linearize mid out load
-
-* total DAC current into both loads, settled at the end of each code
-let dac_load_ua = mean(load) * 1e6
-let dac_load_spread_ua = (vecmax(load) - vecmin(load)) * 1e6
-echo "dac_load_ua = $&dac_load_ua"
-echo "dac_load_spread_ua = $&dac_load_spread_ua"
-
-* steps between neighbouring codes, first stage output then slicer input
 let mid_step = mid[1,126] - mid[0,125]
 let out_step = out[1,126] - out[0,125]
 let mid_lsb = (mid[126] - mid[0]) / 126
@@ -89,6 +79,7 @@ let dac_out_step_max_mv = vecmax(out_step) * 1e3
 let dac_out_dnl_worst = vecmax(abs(out_dnl))
 let dac_out_step_min_mv = vecmin(out_step) * 1e3
 let dac_zero_mid_mv = mid[63] * 1e3
+let dac_span_mv = (v(xlad.dacn)[63] - v(xlad.dacn)[126]) * 1e3
 echo "dac_mid_plus_mv = $&dac_mid_plus_mv"
 echo "dac_mid_minus_mv = $&dac_mid_minus_mv"
 echo "dac_mid_lsb_mv = $&dac_mid_lsb_mv"
@@ -101,6 +92,16 @@ echo "dac_out_step_max_mv = $&dac_out_step_max_mv"
 echo "dac_out_dnl_worst = $&dac_out_dnl_worst"
 echo "dac_out_step_min_mv = $&dac_out_step_min_mv"
 echo "dac_zero_mid_mv = $&dac_zero_mid_mv"
+echo "dac_span_mv = $&dac_span_mv"
+let mid_step_max_mv = vecmax(mid_step) * 1e3
+
+* referred to the slicer input at a trimmed code, where stage 2 sits near zero and is linear
+let dac_lsb_mv = dac_mid_lsb_mv * $gain2
+let dac_step_max_mv = mid_step_max_mv * $gain2
+let dac_range_mv = min(dac_mid_plus_mv, -dac_mid_minus_mv) * $gain2
+echo "dac_lsb_mv = $&dac_lsb_mv"
+echo "dac_step_max_mv = $&dac_step_max_mv"
+echo "dac_range_mv = $&dac_range_mv"
 if dac_mid_step_min_mv > 0 and dac_out_step_min_mv > 0
   echo "dac_monotonic = 1"
 else

@@ -1,31 +1,37 @@
 la DC transfer for the tanh fit
 .include $ROOT/lane/la_dac.spice
 
-* the decoder's idle stack nodes need a DC path, or the operating point fails at ss_cold
-.options rshunt=1e10
-
-* supplies and bias
+* supplies, and the bias cell with its other outputs on diode loads
 vdd vdd 0 {vdd}
-iibl vdd ibl dc 25u
-iibd vdd ibd dc 25u
+vbias vdd_bias 0 {vdd}
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd_bias 0 bias
+Nd0 ib0 ib0 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd1 ib1 ib1 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd2 ib2 ib2 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd4 ib4 ib4 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd6 ib6 ib6 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd7 ib7 ib7 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd8 ib8 ib8 0 0 nmos_lvt l=20n nfin=2 nf=1
 vpd pd 0 0
 vcode code 0 0
 
-* differential input around the coupling node's common mode
+* differential input around the coupling node's common mode, through 205 ohm a side
 ecm cm 0 vdd 0 0.75
 vdiff diff 0 dc 0
-einp inp cm diff 0 0.5
-einn inn cm diff 0 -0.5
+esp srcp cm diff 0 0.5
+esn srcn cm diff 0 -0.5
+rsp srcp inp 205
+rsn srcn inn 205
 
 * device under test, loaded by a slicer in precharge
-xlad inp inn outp outn code code code code code code code pd ibl ibd vdd 0 la_dac
+xlad inp inn outp outn code code code code code code code pd ib3 ib5 vdd 0 la_dac
 xslicer outp outn 0 slicep slicen vdd 0 strongarm
 
 .dc vdiff -0.4 0.4 2m
 
 .control
 run
-let mid = v(xlad.midp) - v(xlad.midn)
+let mid = v(xlad.xamp.midp) - v(xlad.xamp.midn)
 let out = v(outp) - v(outn)
 let gain = deriv(out)
 let gain1 = deriv(mid)

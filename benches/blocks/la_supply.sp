@@ -1,42 +1,46 @@
 la_dac supply current awake and in power-down
 .include $ROOT/lane/la_dac.spice
 
-* the decoder's idle stack nodes need a DC path, or the operating point fails at ss_cold
-.options rshunt=1e10
-
-* supplies
+* supplies, and the bias cell on a supply of its own with its other outputs on diode loads
 vdd vdd 0 {vdd}
-vbias vbias 0 {vdd}
+vbias vdd_bias 0 {vdd}
+xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd_bias 0 bias
+vsla ib3 ibl 0
+vsdac ib5 ibd 0
+Nd0 ib0 ib0 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd1 ib1 ib1 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd2 ib2 ib2 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd4 ib4 ib4 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd6 ib6 ib6 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd7 ib7 ib7 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd8 ib8 ib8 0 0 nmos_lvt l=20n nfin=2 nf=1
 ecm cm 0 vdd 0 0.75
 vpd pd_ctrl 0 0
 bpd pd 0 v=v(vdd)*v(pd_ctrl)
-
-* ib from a pmos mirror, so that the port can rise to the rail once power-down cuts its load
-iref ref 0 dc 25u
-Nbiasref ref ref vbias vbias pmos_lvt l=20n nfin=4 nf=1
-Nbiasla ibl_src ref vbias vbias pmos_lvt l=20n nfin=4 nf=1
-Nbiasdac ibd_src ref vbias vbias pmos_lvt l=20n nfin=4 nf=1
-vmeasla ibl_src ibl 0
-vmeasdac ibd_src ibd 0
 
 * device under test at DAC code zero, loaded by a slicer in precharge
 xlad cm cm outp outn 0 0 0 0 0 0 0 pd ibl ibd vdd 0 la_dac
 xslicer outp outn 0 slicep slicen vdd 0 strongarm
 
+.options rshunt=1e10
+
 .control
+destroy all
 op
 let la_dac_supply_ua = -i(vdd) * 1e6
-let la_dac_ib_ua = (i(vmeasla) + i(vmeasdac)) * 1e6
+let la_dac_ib_ua = (i(vsla) + i(vsdac)) * 1e6
+let la_mid_drop_mv = (v(vdd) - v(xlad.xamp.midp)) * 1e3
+let la_out_drop_mv = (v(vdd) - v(outp)) * 1e3
 echo "la_dac_supply_ua = $&la_dac_supply_ua"
 echo "la_dac_ib_ua = $&la_dac_ib_ua"
-let la_mid_drop_mv = (v(vdd) - v(xlad.midp)) * 1e3
-let la_out_drop_mv = (v(vdd) - v(outp)) * 1e3
 echo "la_mid_drop_mv = $&la_mid_drop_mv"
 echo "la_out_drop_mv = $&la_out_drop_mv"
+
+destroy all
 alter vpd dc=1
 op
 let la_dac_supply_pd_ua = -i(vdd) * 1e6
-let la_dac_ib_pd_ua = (i(vmeasla) + i(vmeasdac)) * 1e6
+let la_dac_ib_pd_ua = (i(vsla) + i(vsdac)) * 1e6
 let la_out_pd_v = v(outp)
 echo "la_dac_supply_pd_ua = $&la_dac_supply_pd_ua"
 echo "la_dac_ib_pd_ua = $&la_dac_ib_pd_ua"

@@ -5,8 +5,6 @@ The schematics in `cells/` were first written as text by these scripts, one fold
 | Folder | Cells |
 |---|---|
 | `frontend/` | term, ctle_low, ctle_high, couple |
-| `la/` | la |
-| `dac/` | offset_dac |
 | `slicer/` | strongarm, sr_latch, bias |
 | `demux/` | dff, div2, dmx_buf |
 | `clock/` | pi, cml2cmos, clkbuf |

@@ -15,26 +15,14 @@ C {ipin.sym} -800 280 0 0 {name=p8 lab=ib}
 C {iopin.sym} -800 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -800 360 0 0 {name=p10 lab=vss}
 T {Two CML stages with 600 and 500 ohm loads, total gain 4 to 5.3 over the corners. The offset DAC drives the side pair N12/N13, which takes a fixed 64-fin share of stage 1's tail, so the load current does not depend on the code. Each input pair is drawn as unit instances so that the 10 mV threshold draws of its devices average.} -800 -700 0 0 0 0.15 0.15 {}
-C {pfet.sym} 0 -400 0 0 {name=N1 l=20n nfin=1 nf=1}
-T {1 fin: static pd inverter} 50 -365 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=pdb}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=pd}
-C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vdd}
-C {nfet.sym} 0 -200 0 0 {name=N2 l=20n nfin=1 nf=1}
-T {1 fin: static pd inverter} 50 -165 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=pdb}
-C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=pd}
-C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vss}
-C {nfet.sym} 400 -400 0 0 {name=N3 l=20n nfin=4 nf=8}
-T {32 fins: passes 30 uA at ss_cold with 20 mV drop, opens in power-down} 450 -365 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 -430 0 0 {name=l9 lab=ib}
-C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=pdb}
-C {lab_pin.sym} 420 -370 0 0 {name=l11 lab=bias}
-C {lab_pin.sym} 420 -400 0 0 {name=l12 lab=vss}
-C {nfet.sym} 400 -200 0 0 {name=N4 l=20n nfin=4 nf=2}
-T {8 fins: 25 uA gives 3.1 uA a fin, the tails' density} 450 -165 0 0 0 0.15 0.15 {}
+C {pfet.sym} 400 -400 0 0 {name=N3 l=20n nfin=4 nf=8}
+T {32 fins: passes 30 uA at ss_cold with under 20 mV drop, opens in power-down} 450 -365 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 -430 0 0 {name=l9 lab=bias}
+C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=pd}
+C {lab_pin.sym} 420 -370 0 0 {name=l11 lab=ib}
+C {lab_pin.sym} 420 -400 0 0 {name=l12 lab=vdd}
+C {nfet.sym} 400 -200 0 0 {name=N4[3:0] l=20n nfin=1 nf=1}
+T {4 x 1 fin: 6.25 uA a fin, the tails' density, where gm/ID near 12 halves the mirror's error against weak inversion} 450 -165 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -230 0 0 {name=l13 lab=bias}
 C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=bias}
 C {lab_pin.sym} 420 -170 0 0 {name=l15 lab=vss}
@@ -65,8 +53,8 @@ C {lab_pin.sym} 420 370 0 0 {name=l29 lab=midp}
 C {lab_pin.sym} 380 400 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 420 430 0 0 {name=l31 lab=tail1}
 C {lab_pin.sym} 420 400 0 0 {name=l32 lab=vss}
-C {nfet.sym} 200 600 0 0 {name=N8 l=20n nfin=4 nf=24}
-T {96 fins: 0.3 mA for the main pair} 250 635 0 0 0 0.15 0.15 {}
+C {nfet.sym} 200 600 0 0 {name=N8[7:0] l=20n nfin=2 nf=3}
+T {8 x 6 fins: 0.3 mA for the main pair, eight draws against four in N4 leave about 7% of current error} 250 635 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 570 0 0 {name=l33 lab=tail1}
 C {lab_pin.sym} 180 600 0 0 {name=l34 lab=bias}
 C {lab_pin.sym} 220 630 0 0 {name=l35 lab=vss}
@@ -91,8 +79,8 @@ C {res.sym} 1200 600 0 0 {name=R6 value="\{560*rspread\}" m=1}
 T {360 ohm: matches R5} 1230 635 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 570 0 0 {name=l47 lab=siden}
 C {lab_pin.sym} 1200 630 0 0 {name=l48 lab=tails}
-C {nfet.sym} 1000 800 0 0 {name=N14 l=20n nfin=4 nf=16}
-T {64 fins: 0.2 mA, about twice the largest DAC current it must steer} 1050 835 0 0 0 0.15 0.15 {}
+C {nfet.sym} 1000 800 0 0 {name=N14[7:0] l=20n nfin=4 nf=1}
+T {8 x 4 fins: 0.2 mA, about 1.5 times the largest current the side pair must steer} 1050 835 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 770 0 0 {name=l49 lab=tails}
 C {lab_pin.sym} 980 800 0 0 {name=l50 lab=bias}
 C {lab_pin.sym} 1020 830 0 0 {name=l51 lab=vss}
@@ -117,8 +105,8 @@ C {lab_pin.sym} 2020 370 0 0 {name=l61 lab=outp}
 C {lab_pin.sym} 1980 400 0 0 {name=l62 lab=midn}
 C {lab_pin.sym} 2020 430 0 0 {name=l63 lab=tail2}
 C {lab_pin.sym} 2020 400 0 0 {name=l64 lab=vss}
-C {nfet.sym} 1800 600 0 0 {name=N11 l=20n nfin=4 nf=32}
-T {128 fins: 0.4 mA, tail VDS 0.23 V at ss_cold} 1850 635 0 0 0 0.15 0.15 {}
+C {nfet.sym} 1800 600 0 0 {name=N11[7:0] l=20n nfin=4 nf=2}
+T {8 x 8 fins: 0.4 mA, tail VDS 0.22 V at ss_cold} 1850 635 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 570 0 0 {name=l65 lab=tail2}
 C {lab_pin.sym} 1780 600 0 0 {name=l66 lab=bias}
 C {lab_pin.sym} 1820 630 0 0 {name=l67 lab=vss}

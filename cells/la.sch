@@ -14,7 +14,7 @@ C {ipin.sym} -800 240 0 0 {name=p7 lab=pd}
 C {ipin.sym} -800 280 0 0 {name=p8 lab=ib}
 C {iopin.sym} -800 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -800 360 0 0 {name=p10 lab=vss}
-T {Two CML stages with 600 and 500 ohm loads, total gain 4 to 5.3 over the corners. The offset DAC drives the side pair N12/N13, which takes a fixed 64-fin share of stage 1's tail, so the load current does not depend on the code. Each input pair is drawn as unit instances so that the 10 mV threshold draws of its devices average.} -800 -700 0 0 0 0.15 0.15 {}
+T {Two CML stages with 600 and 500 ohm loads, total gain 3.7 (ss_hot) to 5.1 (ff_cold). The offset DAC drives the side pair N12/N13, which takes a fixed 64-fin share of stage 1's tail, so the load current does not depend on the code. Each input pair is drawn as unit instances so that the 10 mV threshold draws of its devices average.} -800 -700 0 0 0 0.15 0.15 {}
 C {pfet.sym} 400 -400 0 0 {name=N3 l=20n nfin=4 nf=8}
 T {32 fins: passes 30 uA at ss_cold with under 20 mV drop, opens in power-down} 450 -365 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -430 0 0 {name=l9 lab=bias}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 780 -200 0 0 {name=l18 lab=pd}
 C {lab_pin.sym} 820 -170 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 820 -200 0 0 {name=l20 lab=vss}
 C {res.sym} 0 200 0 0 {name=R1 value="\{600*rspread\}" m=1}
-T {600 ohm: gain 2.1 with the 128-fin pair, 0.15 V rest drop at tt with the side pair} 30 235 0 0 0 0.15 0.15 {}
+T {600 ohm: gain 2.1 with the 128-fin pair, 0.146 V rest drop at tt with the side pair, stage 2's tail keeps 0.2 V} 30 235 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 170 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 0 230 0 0 {name=l22 lab=midp}
 C {res.sym} 400 200 0 0 {name=R2 value="\{600*rspread\}" m=1}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 180 600 0 0 {name=l34 lab=bias}
 C {lab_pin.sym} 220 630 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l36 lab=vss}
 C {nfet.sym} 800 400 0 0 {name=N12[1:0] l=20n nfin=4 nf=4}
-T {2 x 16 fins: side pair near the main pair's density, gates at the DAC's nodes near vdd} 850 435 0 0 0 0.15 0.15 {}
+T {2 x 16 fins: 3.1 uA a fin keeps the side pair out of strong inversion, so its 1/gm follows the constant-gm bias} 850 435 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 370 0 0 {name=l37 lab=midn}
 C {lab_pin.sym} 780 400 0 0 {name=l38 lab=dacp}
 C {lab_pin.sym} 820 430 0 0 {name=l39 lab=sidep}
@@ -72,21 +72,21 @@ C {lab_pin.sym} 1180 400 0 0 {name=l42 lab=dacn}
 C {lab_pin.sym} 1220 430 0 0 {name=l43 lab=siden}
 C {lab_pin.sym} 1220 400 0 0 {name=l44 lab=vss}
 C {res.sym} 800 600 0 0 {name=R5 value="\{560*rspread\}" m=1}
-T {360 ohm: sets the DAC's 142 mV span at the gates to 1.0 mS, well inside the side tail's range} 830 635 0 0 0 0.15 0.15 {}
+T {560 ohm: with the pair's 1/gm, 0.78 mS, so one DAC unit moves midp - midn by 1.05 mV at tt} 830 635 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 570 0 0 {name=l45 lab=sidep}
 C {lab_pin.sym} 800 630 0 0 {name=l46 lab=tails}
 C {res.sym} 1200 600 0 0 {name=R6 value="\{560*rspread\}" m=1}
-T {360 ohm: matches R5} 1230 635 0 0 0 0.15 0.15 {}
+T {560 ohm: matches R5} 1230 635 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 570 0 0 {name=l47 lab=siden}
 C {lab_pin.sym} 1200 630 0 0 {name=l48 lab=tails}
 C {nfet.sym} 1000 800 0 0 {name=N14[7:0] l=20n nfin=4 nf=1}
-T {8 x 4 fins: 0.2 mA, about 1.5 times the largest current the side pair must steer} 1050 835 0 0 0 0.15 0.15 {}
+T {8 x 4 fins: 0.2 mA, 1.8 times the 110 uA that the side pair steers at full code} 1050 835 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 770 0 0 {name=l49 lab=tails}
 C {lab_pin.sym} 980 800 0 0 {name=l50 lab=bias}
 C {lab_pin.sym} 1020 830 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1020 800 0 0 {name=l52 lab=vss}
 C {res.sym} 1600 200 0 0 {name=R3 value="\{500*rspread\}" m=1}
-T {500 ohm: 0.1 V rest drop at tt, 0.12 V at R x1.15} 1630 235 0 0 0 0.15 0.15 {}
+T {500 ohm: 0.1 V rest drop at tt, 0.115 V at ff_hot (R x1.15)} 1630 235 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1600 170 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1600 230 0 0 {name=l54 lab=outp}
 C {res.sym} 2000 200 0 0 {name=R4 value="\{500*rspread\}" m=1}

@@ -76,6 +76,71 @@ Thermometer DAC too costly to simulate
   (0.5 ns of the lane took 150 s against 27 s). The DAC was redrawn as a
   segmented code with far fewer transistors.
 
+DAC current on the first stage's loads
+  The segmented DAC still fed a split pair onto stage 1's loads. At full code
+  the heavy side dropped 202 mV at ss_hot, and the split pair's own mismatch
+  added about 16 mV sigma of offset at code 0. The DAC now sinks from two
+  680 ohm nodes near vdd, and a degenerated side pair with its own share of
+  stage 1's tail turns that voltage into current on the loads. The load
+  current moves by 1% of 0.5 mA over all 127 codes at tt.
+
+DAC units too close to the tail
+  Units steered straight into the loads and back into the main pair's tail
+  would sit below the tail node, about 0.2 V at ss_cold. That leaves about
+  0.1 V of degeneration, so each unit's current moves by 7% for a 10 mV draw
+  and the binary MSB's step by about 0.55 LSB sigma. Sinking from nodes near
+  vdd lets every unit carry 0.2 V of degeneration (about 4%), limited by the
+  gate line.
+
+Reference units in triode
+  The unit gate line sat one pmos VSG (0.32 V) above the ib node, which left
+  the reference units 44 mV of VDS while the DAC's units had 0.15 V, so the
+  units ran above the reference. The follower went from 1 to 8 fins, and the
+  reference units keep 0.09 V of VDS at tt and 0.1 V at ss_cold.
+
+Side pair conversion across corners
+  With 8 fins a side at 12 uA a fin, the side pair ran in strong inversion,
+  its 1/gm did not track the constant-gm bias, and the DAC's step at the
+  slicer was 20% lower at ss_cold than at tt. At 32 fins a side it holds
+  within 13%, most of it from the bias's I x R on the DAC units, which the
+  V/R reference removes.
+
+Sign tilt from the nmos sign switch
+  A 64-fin nmos sign switch left the units 0.09 V of VDS at ss_cold against
+  0.14 V on the pmos side, so negative codes were 3.5% smaller. At 192 fins
+  the two signs differ by 1%.
+
+One diode for every LA tail
+  The LA's bias diode and each tail were single devices at 3.1 uA a fin.
+  Over 16 seeds of 10 mV draws at tt, stage 1's current ran from 340 to
+  718 uA and the DAC's step at the slicer from 1.5 to 2.8 mV. The diode is now
+  four 1-fin units and every tail eight units, all at 6.25 uA a fin, and the
+  step at the slicer stays between 2.06 and 2.43 mV over the same 16 seeds.
+
+Pass switch dropping the bias output
+  The nmos pass that opens ib in power-down has only about 0.3 V of gate drive
+  at ss_cold. With 8 fins its drop lifted ib to 0.55 V, the bias output ran
+  out of headroom and the LA's gain at ss_cold fell from 4.4 to 3.2. A 32-fin
+  nmos was enough at 3.1 uA a fin, but with the denser diode ib rose to
+  0.52 V and the output fell from 30 to 25 uA again. A 32-fin pmos gated by pd
+  replaces it.
+
+DAC steps compressed by stage 2
+  A code sweep with no input offset drives stage 2 with the full DAC range,
+  so its steps at the slicer looked 53% smaller at the ends than near zero
+  (a DNL of 0.42). A trimmed code cancels a real offset and leaves stage 2 near
+  zero, so the sweep now refers stage 1's steps to the slicer through stage 2's
+  small-signal gain.
+
+Bias lost between DC sweep points
+  The code sweep as DC operating points lost the bias core's operating point at
+  code -49 at tt. The deck sets ``.options rshunt``.
+
+Array names that ngspice cannot alter
+  xschem names an arrayed device ``NU[5]``, and ``alter @n.x.nu[5][delvtrand]``
+  cannot be parsed, so a mismatch draw could not reach it. xschem now writes
+  ``NU_5_``.
+
 Demux
 -----
 

@@ -60,14 +60,14 @@ C {lab_pin.sym} 580 1000 0 0 {name=l26 lab=pd}
 C {lab_pin.sym} 620 1030 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l28 lab=vss}
 T {8 fins: pd holds ib under 25 mV, so the tails are off} 690 990 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 0 0 0 {name=R3 value="\{1.224k*rspread\}" m=1}
+C {res.sym} 1400 0 0 0 {name=R3 value="\{340*rspread\}" m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l29 lab=sp}
 C {lab_pin.sym} 1400 30 0 0 {name=l30 lab=sn}
-T {1.224k: code 15 degeneration, gm R/2 about 6 for the steep band} 1460 -10 0 0 0 0.2 0.2 {}
-C {capa.sym} 1400 200 0 0 {name=C1 value="\{8f*cspread\}" m=1}
+T {340 ohm: code 15 degeneration, gm R/2 about 1.7 (8.6 dB shelf on the steep band)} 1460 -10 0 0 0 0.2 0.2 {}
+C {capa.sym} 1400 200 0 0 {name=C1 value="\{60f*cspread\}" m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l31 lab=sp}
 C {lab_pin.sym} 1400 230 0 0 {name=l32 lab=sn}
-T {8 fF: code 0 capacitance, zero near 23 GHz with 857 ohm} 1460 190 0 0 0 0.2 0.2 {}
+T {60 fF: code 0 capacitance, zero above 8 GHz with 168 ohm} 1460 190 0 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1300 0 0 {name=N10 l=20n nfin=2 nf=1}
 C {lab_pin.sym} 20 1270 0 0 {name=l33 lab=eqb0}
 C {lab_pin.sym} -20 1300 0 0 {name=l34 lab=eq0}
@@ -116,139 +116,139 @@ C {lab_pin.sym} 580 1900 0 0 {name=l62 lab=eq3}
 C {lab_pin.sym} 620 1930 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 620 1900 0 0 {name=l64 lab=vss}
 T {2 fins: static gate drive of the R switches} 690 1890 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 400 0 0 {name=R10 value="\{19.83k*rspread\}" m=1}
+C {res.sym} 1400 400 0 0 {name=R10 value="\{2.304k*rspread\}" m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l65 lab=sp}
 C {lab_pin.sym} 1400 430 0 0 {name=l66 lab=ra0}
-T {19.83k: half of the 42.8k segment less the switch} 1460 390 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 600 0 0 {name=R11 value="\{19.83k*rspread\}" m=1}
+T {2.304k: half of the 5k segment less the switch} 1460 390 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 600 0 0 {name=R11 value="\{2.304k*rspread\}" m=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l67 lab=rb0}
 C {lab_pin.sym} 1400 630 0 0 {name=l68 lab=sn}
-T {19.83k: half of the 42.8k segment less the switch} 1460 590 0 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 400 0 0 {name=N30 l=20n nfin=2 nf=1}
+T {2.304k: half of the 5k segment less the switch} 1460 590 0 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 400 0 0 {name=N30 l=20n nfin=4 nf=4}
 C {lab_pin.sym} 2020 370 0 0 {name=l69 lab=ra0}
 C {lab_pin.sym} 1980 400 0 0 {name=l70 lab=eqb0}
 C {lab_pin.sym} 2020 430 0 0 {name=l71 lab=rb0}
 C {lab_pin.sym} 2020 400 0 0 {name=l72 lab=vss}
-T {2 fins: 3140 ohm on, 7% of the segment} 2090 390 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 800 0 0 {name=R12 value="\{9.915k*rspread\}" m=1}
+T {16 fins: 392 ohm on, 8% of the segment} 2090 390 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 800 0 0 {name=R12 value="\{1.152k*rspread\}" m=1}
 C {lab_pin.sym} 1400 770 0 0 {name=l73 lab=sp}
 C {lab_pin.sym} 1400 830 0 0 {name=l74 lab=ra1}
-T {9.915k: half of the 21.4k segment less the switch} 1460 790 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1000 0 0 {name=R13 value="\{9.915k*rspread\}" m=1}
+T {1.152k: half of the 2.5k segment less the switch} 1460 790 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1000 0 0 {name=R13 value="\{1.152k*rspread\}" m=1}
 C {lab_pin.sym} 1400 970 0 0 {name=l75 lab=rb1}
 C {lab_pin.sym} 1400 1030 0 0 {name=l76 lab=sn}
-T {9.915k: half of the 21.4k segment less the switch} 1460 990 0 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 800 0 0 {name=N31 l=20n nfin=2 nf=2}
+T {1.152k: half of the 2.5k segment less the switch} 1460 990 0 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 800 0 0 {name=N31 l=20n nfin=4 nf=8}
 C {lab_pin.sym} 2020 770 0 0 {name=l77 lab=ra1}
 C {lab_pin.sym} 1980 800 0 0 {name=l78 lab=eqb1}
 C {lab_pin.sym} 2020 830 0 0 {name=l79 lab=rb1}
 C {lab_pin.sym} 2020 800 0 0 {name=l80 lab=vss}
-T {4 fins: 1570 ohm on, 7% of the segment} 2090 790 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1200 0 0 {name=R14 value="\{4.957k*rspread\}" m=1}
+T {32 fins: 196 ohm on, 8% of the segment} 2090 790 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1200 0 0 {name=R14 value="\{576*rspread\}" m=1}
 C {lab_pin.sym} 1400 1170 0 0 {name=l81 lab=sp}
 C {lab_pin.sym} 1400 1230 0 0 {name=l82 lab=ra2}
-T {4.957k: half of the 10.7k segment less the switch} 1460 1190 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1400 0 0 {name=R15 value="\{4.957k*rspread\}" m=1}
+T {576: half of the 1.25k segment less the switch} 1460 1190 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1400 0 0 {name=R15 value="\{576*rspread\}" m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l83 lab=rb2}
 C {lab_pin.sym} 1400 1430 0 0 {name=l84 lab=sn}
-T {4.957k: half of the 10.7k segment less the switch} 1460 1390 0 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 1200 0 0 {name=N32 l=20n nfin=2 nf=4}
+T {576: half of the 1.25k segment less the switch} 1460 1390 0 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 1200 0 0 {name=N32 l=20n nfin=4 nf=16}
 C {lab_pin.sym} 2020 1170 0 0 {name=l85 lab=ra2}
 C {lab_pin.sym} 1980 1200 0 0 {name=l86 lab=eqb2}
 C {lab_pin.sym} 2020 1230 0 0 {name=l87 lab=rb2}
 C {lab_pin.sym} 2020 1200 0 0 {name=l88 lab=vss}
-T {8 fins: 785 ohm on, 7% of the segment} 2090 1190 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1600 0 0 {name=R16 value="\{2.479k*rspread\}" m=1}
+T {64 fins: 98 ohm on, 8% of the segment} 2090 1190 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1600 0 0 {name=R16 value="\{288*rspread\}" m=1}
 C {lab_pin.sym} 1400 1570 0 0 {name=l89 lab=sp}
 C {lab_pin.sym} 1400 1630 0 0 {name=l90 lab=ra3}
-T {2.479k: half of the 5.35k segment less the switch} 1460 1590 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1800 0 0 {name=R17 value="\{2.479k*rspread\}" m=1}
+T {288: half of the 625 ohm segment less the switch} 1460 1590 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1800 0 0 {name=R17 value="\{288*rspread\}" m=1}
 C {lab_pin.sym} 1400 1770 0 0 {name=l91 lab=rb3}
 C {lab_pin.sym} 1400 1830 0 0 {name=l92 lab=sn}
-T {2.479k: half of the 5.35k segment less the switch} 1460 1790 0 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 1600 0 0 {name=N33 l=20n nfin=2 nf=8}
+T {288: half of the 625 ohm segment less the switch} 1460 1790 0 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 1600 0 0 {name=N33 l=20n nfin=4 nf=32}
 C {lab_pin.sym} 2020 1570 0 0 {name=l93 lab=ra3}
 C {lab_pin.sym} 1980 1600 0 0 {name=l94 lab=eqb3}
 C {lab_pin.sym} 2020 1630 0 0 {name=l95 lab=rb3}
 C {lab_pin.sym} 2020 1600 0 0 {name=l96 lab=vss}
-T {16 fins: 392 ohm on, 7% of the segment} 2090 1590 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 0 0 0 {name=C10 value="\{7.2f*cspread\}" m=1}
+T {128 fins: 49 ohm on, 8% of the segment} 2090 1590 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 0 0 0 {name=C10 value="\{44f*cspread\}" m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l97 lab=sp}
 C {lab_pin.sym} 2800 30 0 0 {name=l98 lab=cp0}
-T {7.2f a side: 3.6f differential, weight 1} 2860 -10 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 200 0 0 {name=C11 value="\{7.2f*cspread\}" m=1}
+T {44f a side: 22f differential, weight 1} 2860 -10 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 200 0 0 {name=C11 value="\{44f*cspread\}" m=1}
 C {lab_pin.sym} 2800 170 0 0 {name=l99 lab=sn}
 C {lab_pin.sym} 2800 230 0 0 {name=l100 lab=cn0}
-T {7.2f a side: 3.6f differential, weight 1} 2860 190 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 0 0 0 {name=N40 l=20n nfin=4 nf=2}
+T {44f a side: 22f differential, weight 1} 2860 190 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 0 0 0 {name=N40 l=20n nfin=4 nf=12}
 C {lab_pin.sym} 3420 -30 0 0 {name=l101 lab=cp0}
 C {lab_pin.sym} 3380 0 0 0 {name=l102 lab=eq0}
 C {lab_pin.sym} 3420 30 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 3420 0 0 0 {name=l104 lab=vss}
-T {8 fins: 660 ohm on, the cap is 2763 ohm at 8 GHz} 3490 -10 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 200 0 0 {name=N41 l=20n nfin=4 nf=2}
+T {48 fins: 110 ohm on, the cap is 452 ohm at 8 GHz} 3490 -10 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 200 0 0 {name=N41 l=20n nfin=4 nf=12}
 C {lab_pin.sym} 3420 170 0 0 {name=l105 lab=cn0}
 C {lab_pin.sym} 3380 200 0 0 {name=l106 lab=eq0}
 C {lab_pin.sym} 3420 230 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 3420 200 0 0 {name=l108 lab=vss}
-T {8 fins: 660 ohm on, the cap is 2763 ohm at 8 GHz} 3490 190 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 400 0 0 {name=C12 value="\{14.4f*cspread\}" m=1}
+T {48 fins: 110 ohm on, the cap is 452 ohm at 8 GHz} 3490 190 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 400 0 0 {name=C12 value="\{88f*cspread\}" m=1}
 C {lab_pin.sym} 2800 370 0 0 {name=l109 lab=sp}
 C {lab_pin.sym} 2800 430 0 0 {name=l110 lab=cp1}
-T {14.4f a side: 7.2f differential, weight 2} 2860 390 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 600 0 0 {name=C13 value="\{14.4f*cspread\}" m=1}
+T {88f a side: 44f differential, weight 2} 2860 390 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 600 0 0 {name=C13 value="\{88f*cspread\}" m=1}
 C {lab_pin.sym} 2800 570 0 0 {name=l111 lab=sn}
 C {lab_pin.sym} 2800 630 0 0 {name=l112 lab=cn1}
-T {14.4f a side: 7.2f differential, weight 2} 2860 590 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 400 0 0 {name=N42 l=20n nfin=4 nf=4}
+T {88f a side: 44f differential, weight 2} 2860 590 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 400 0 0 {name=N42 l=20n nfin=4 nf=24}
 C {lab_pin.sym} 3420 370 0 0 {name=l113 lab=cp1}
 C {lab_pin.sym} 3380 400 0 0 {name=l114 lab=eq1}
 C {lab_pin.sym} 3420 430 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 3420 400 0 0 {name=l116 lab=vss}
-T {16 fins: 330 ohm on, the cap is 1382 ohm at 8 GHz} 3490 390 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 600 0 0 {name=N43 l=20n nfin=4 nf=4}
+T {96 fins: 55 ohm on, the cap is 226 ohm at 8 GHz} 3490 390 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 600 0 0 {name=N43 l=20n nfin=4 nf=24}
 C {lab_pin.sym} 3420 570 0 0 {name=l117 lab=cn1}
 C {lab_pin.sym} 3380 600 0 0 {name=l118 lab=eq1}
 C {lab_pin.sym} 3420 630 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 3420 600 0 0 {name=l120 lab=vss}
-T {16 fins: 330 ohm on, the cap is 1382 ohm at 8 GHz} 3490 590 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 800 0 0 {name=C14 value="\{28.8f*cspread\}" m=1}
+T {96 fins: 55 ohm on, the cap is 226 ohm at 8 GHz} 3490 590 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 800 0 0 {name=C14 value="\{176f*cspread\}" m=1}
 C {lab_pin.sym} 2800 770 0 0 {name=l121 lab=sp}
 C {lab_pin.sym} 2800 830 0 0 {name=l122 lab=cp2}
-T {28.8f a side: 14.4f differential, weight 4} 2860 790 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1000 0 0 {name=C15 value="\{28.8f*cspread\}" m=1}
+T {176f a side: 88f differential, weight 4} 2860 790 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 1000 0 0 {name=C15 value="\{176f*cspread\}" m=1}
 C {lab_pin.sym} 2800 970 0 0 {name=l123 lab=sn}
 C {lab_pin.sym} 2800 1030 0 0 {name=l124 lab=cn2}
-T {28.8f a side: 14.4f differential, weight 4} 2860 990 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 800 0 0 {name=N44 l=20n nfin=4 nf=8}
+T {176f a side: 88f differential, weight 4} 2860 990 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 800 0 0 {name=N44 l=20n nfin=4 nf=48}
 C {lab_pin.sym} 3420 770 0 0 {name=l125 lab=cp2}
 C {lab_pin.sym} 3380 800 0 0 {name=l126 lab=eq2}
 C {lab_pin.sym} 3420 830 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 3420 800 0 0 {name=l128 lab=vss}
-T {32 fins: 165 ohm on, the cap is 691 ohm at 8 GHz} 3490 790 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 1000 0 0 {name=N45 l=20n nfin=4 nf=8}
+T {192 fins: 27 ohm on, the cap is 113 ohm at 8 GHz} 3490 790 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 1000 0 0 {name=N45 l=20n nfin=4 nf=48}
 C {lab_pin.sym} 3420 970 0 0 {name=l129 lab=cn2}
 C {lab_pin.sym} 3380 1000 0 0 {name=l130 lab=eq2}
 C {lab_pin.sym} 3420 1030 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 3420 1000 0 0 {name=l132 lab=vss}
-T {32 fins: 165 ohm on, the cap is 691 ohm at 8 GHz} 3490 990 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1200 0 0 {name=C16 value="\{57.6f*cspread\}" m=1}
+T {192 fins: 27 ohm on, the cap is 113 ohm at 8 GHz} 3490 990 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 1200 0 0 {name=C16 value="\{352f*cspread\}" m=1}
 C {lab_pin.sym} 2800 1170 0 0 {name=l133 lab=sp}
 C {lab_pin.sym} 2800 1230 0 0 {name=l134 lab=cp3}
-T {57.6f a side: 28.8f differential, weight 8} 2860 1190 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1400 0 0 {name=C17 value="\{57.6f*cspread\}" m=1}
+T {352f a side: 176f differential, weight 8} 2860 1190 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 1400 0 0 {name=C17 value="\{352f*cspread\}" m=1}
 C {lab_pin.sym} 2800 1370 0 0 {name=l135 lab=sn}
 C {lab_pin.sym} 2800 1430 0 0 {name=l136 lab=cn3}
-T {57.6f a side: 28.8f differential, weight 8} 2860 1390 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 1200 0 0 {name=N46 l=20n nfin=4 nf=16}
+T {352f a side: 176f differential, weight 8} 2860 1390 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 1200 0 0 {name=N46 l=20n nfin=4 nf=96}
 C {lab_pin.sym} 3420 1170 0 0 {name=l137 lab=cp3}
 C {lab_pin.sym} 3380 1200 0 0 {name=l138 lab=eq3}
 C {lab_pin.sym} 3420 1230 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 3420 1200 0 0 {name=l140 lab=vss}
-T {64 fins: 82 ohm on, the cap is 345 ohm at 8 GHz} 3490 1190 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 1400 0 0 {name=N47 l=20n nfin=4 nf=16}
+T {384 fins: 14 ohm on, the cap is 57 ohm at 8 GHz} 3490 1190 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 1400 0 0 {name=N47 l=20n nfin=4 nf=96}
 C {lab_pin.sym} 3420 1370 0 0 {name=l141 lab=cn3}
 C {lab_pin.sym} 3380 1400 0 0 {name=l142 lab=eq3}
 C {lab_pin.sym} 3420 1430 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 3420 1400 0 0 {name=l144 lab=vss}
-T {64 fins: 82 ohm on, the cap is 345 ohm at 8 GHz} 3490 1390 0 0 0 0.2 0.2 {}
+T {384 fins: 14 ohm on, the cap is 57 ohm at 8 GHz} 3490 1390 0 0 0 0.2 0.2 {}

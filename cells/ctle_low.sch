@@ -16,38 +16,38 @@ C {ipin.sym} -400 480 0 0 {name=p8 lab=pd}
 C {ipin.sym} -400 540 0 0 {name=p9 lab=ib}
 C {iopin.sym} -400 600 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 660 0 0 {name=p11 lab=vss}
-C {res.sym} 0 0 0 0 {name=R1 value="\{205*rspread\}" m=1}
+C {res.sym} 0 0 0 0 {name=R1 value="\{300*rspread\}" m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=outp}
-T {205 ohm: 0.6 mA, drop 0.148 V at ff_hot (R x1.15)} 60 -10 0 0 0 0.2 0.2 {}
-C {res.sym} 0 200 0 0 {name=R2 value="\{205*rspread\}" m=1}
+T {300 ohm: 0.41 mA, drop at most 0.15 V at R x1.15} 60 -10 0 0 0 0.2 0.2 {}
+C {res.sym} 0 200 0 0 {name=R2 value="\{300*rspread\}" m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=outn}
-T {205 ohm: 0.6 mA, drop 0.148 V at ff_hot (R x1.15)} 60 190 0 0 0 0.2 0.2 {}
-C {nfet.sym} 600 0 0 0 {name=N1 l=20n nfin=4 nf=40}
+T {300 ohm: 0.41 mA, drop at most 0.15 V at R x1.15} 60 190 0 0 0 0.2 0.2 {}
+C {nfet.sym} 600 0 0 0 {name=N1 l=20n nfin=4 nf=80}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=sp}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vss}
-T {160 fins: VGS 0.34 V at ss_cold, 0.14 V left on the tail at vcm 0.72 vdd} 690 -10 0 0 0 0.2 0.2 {}
-C {nfet.sym} 600 200 0 0 {name=N2 l=20n nfin=4 nf=40}
+T {320 fins: VGS 0.30 V at ss_cold, 0.18 V left on the tail at vcm 0.72 vdd} 690 -10 0 0 0 0.2 0.2 {}
+C {nfet.sym} 600 200 0 0 {name=N2 l=20n nfin=4 nf=80}
 C {lab_pin.sym} 620 170 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 580 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 620 230 0 0 {name=l11 lab=sn}
 C {lab_pin.sym} 620 200 0 0 {name=l12 lab=vss}
-T {160 fins: VGS 0.34 V at ss_cold, 0.14 V left on the tail at vcm 0.72 vdd} 690 190 0 0 0 0.2 0.2 {}
-C {nfet.sym} 600 400 0 0 {name=N3 l=20n nfin=4 nf=26}
+T {320 fins: VGS 0.30 V at ss_cold, 0.18 V left on the tail at vcm 0.72 vdd} 690 190 0 0 0 0.2 0.2 {}
+C {nfet.sym} 600 400 0 0 {name=N3 l=20n nfin=4 nf=17}
 C {lab_pin.sym} 620 370 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 580 400 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 620 430 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l16 lab=vss}
-T {104 fins: 0.6 mA from 25 uA at 0.19 V VDS} 690 390 0 0 0 0.2 0.2 {}
-C {nfet.sym} 600 600 0 0 {name=N4 l=20n nfin=4 nf=26}
+T {68 fins: 0.41 mA from 25 uA} 690 390 0 0 0 0.2 0.2 {}
+C {nfet.sym} 600 600 0 0 {name=N4 l=20n nfin=4 nf=17}
 C {lab_pin.sym} 620 570 0 0 {name=l17 lab=sn}
 C {lab_pin.sym} 580 600 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} 620 630 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l20 lab=vss}
-T {104 fins: 0.6 mA from 25 uA at 0.19 V VDS} 690 590 0 0 0 0.2 0.2 {}
+T {68 fins: 0.41 mA from 25 uA} 690 590 0 0 0 0.2 0.2 {}
 C {nfet.sym} 600 800 0 0 {name=N5 l=20n nfin=4 nf=1}
 C {lab_pin.sym} 620 770 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 580 800 0 0 {name=l22 lab=ib}
@@ -60,14 +60,14 @@ C {lab_pin.sym} 580 1000 0 0 {name=l26 lab=pd}
 C {lab_pin.sym} 620 1030 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l28 lab=vss}
 T {8 fins: pd holds ib under 25 mV, so the tails are off} 690 990 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 0 0 0 {name=R3 value="\{204*rspread\}" m=1}
+C {res.sym} 1400 0 0 0 {name=R3 value="\{270*rspread\}" m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l29 lab=sp}
 C {lab_pin.sym} 1400 30 0 0 {name=l30 lab=sn}
-T {204 ohm: code 15 degeneration, gm R/2 about 1 (6 dB on the tail band)} 1460 -10 0 0 0 0.2 0.2 {}
-C {capa.sym} 1400 200 0 0 {name=C1 value="\{183f*cspread\}" m=1}
+T {270 ohm: code 15 degeneration, gm R/2 about 1.35 (7 dB shelf on the tail band)} 1460 -10 0 0 0 0.2 0.2 {}
+C {capa.sym} 1400 200 0 0 {name=C1 value="\{2.5p*cspread\}" m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l31 lab=sp}
 C {lab_pin.sym} 1400 230 0 0 {name=l32 lab=sn}
-T {183 fF: code 0 capacitance, zero near 9.6 GHz with 90 ohm} 1460 190 0 0 0 0.2 0.2 {}
+T {2.5 pF: zero near 800 MHz at code 0 and 180 MHz at code 15} 1460 190 0 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1300 0 0 {name=N10 l=20n nfin=2 nf=1}
 C {lab_pin.sym} 20 1270 0 0 {name=l33 lab=eqb0}
 C {lab_pin.sym} -20 1300 0 0 {name=l34 lab=eq0}
@@ -116,139 +116,139 @@ C {lab_pin.sym} 580 1900 0 0 {name=l62 lab=eq3}
 C {lab_pin.sym} 620 1930 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 620 1900 0 0 {name=l64 lab=vss}
 T {2 fins: static gate drive of the R switches} 690 1890 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 400 0 0 {name=R10 value="\{1.105k*rspread\}" m=1}
+C {res.sym} 1400 400 0 0 {name=R10 value="\{784.6*rspread\}" m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l65 lab=sp}
 C {lab_pin.sym} 1400 430 0 0 {name=l66 lab=ra0}
-T {1.105k: half of the 2.434k segment less the switch} 1460 390 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 600 0 0 {name=R11 value="\{1.105k*rspread\}" m=1}
+T {784.6: half of the 1.7k segment less the switch} 1460 390 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 600 0 0 {name=R11 value="\{784.6*rspread\}" m=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l67 lab=rb0}
 C {lab_pin.sym} 1400 630 0 0 {name=l68 lab=sn}
-T {1.105k: half of the 2.434k segment less the switch} 1460 590 0 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 400 0 0 {name=N30 l=20n nfin=4 nf=7}
+T {784.6: half of the 1.7k segment less the switch} 1460 590 0 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 400 0 0 {name=N30 l=20n nfin=4 nf=12}
 C {lab_pin.sym} 2020 370 0 0 {name=l69 lab=ra0}
 C {lab_pin.sym} 1980 400 0 0 {name=l70 lab=eqb0}
 C {lab_pin.sym} 2020 430 0 0 {name=l71 lab=rb0}
 C {lab_pin.sym} 2020 400 0 0 {name=l72 lab=vss}
-T {28 fins: 224 ohm on, 9% of the segment} 2090 390 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 800 0 0 {name=R12 value="\{552.4*rspread\}" m=1}
+T {48 fins: 131 ohm on, 8% of the segment} 2090 390 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 800 0 0 {name=R12 value="\{392.3*rspread\}" m=1}
 C {lab_pin.sym} 1400 770 0 0 {name=l73 lab=sp}
 C {lab_pin.sym} 1400 830 0 0 {name=l74 lab=ra1}
-T {552.4: half of the 1.217k segment less the switch} 1460 790 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1000 0 0 {name=R13 value="\{552.4*rspread\}" m=1}
+T {392.3: half of the 850 ohm segment less the switch} 1460 790 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1000 0 0 {name=R13 value="\{392.3*rspread\}" m=1}
 C {lab_pin.sym} 1400 970 0 0 {name=l75 lab=rb1}
 C {lab_pin.sym} 1400 1030 0 0 {name=l76 lab=sn}
-T {552.4: half of the 1.217k segment less the switch} 1460 990 0 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 800 0 0 {name=N31 l=20n nfin=4 nf=14}
+T {392.3: half of the 850 ohm segment less the switch} 1460 990 0 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 800 0 0 {name=N31 l=20n nfin=4 nf=24}
 C {lab_pin.sym} 2020 770 0 0 {name=l77 lab=ra1}
 C {lab_pin.sym} 1980 800 0 0 {name=l78 lab=eqb1}
 C {lab_pin.sym} 2020 830 0 0 {name=l79 lab=rb1}
 C {lab_pin.sym} 2020 800 0 0 {name=l80 lab=vss}
-T {56 fins: 112 ohm on, 9% of the segment} 2090 790 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1200 0 0 {name=R14 value="\{276.2*rspread\}" m=1}
+T {96 fins: 65 ohm on, 8% of the segment} 2090 790 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1200 0 0 {name=R14 value="\{196.1*rspread\}" m=1}
 C {lab_pin.sym} 1400 1170 0 0 {name=l81 lab=sp}
 C {lab_pin.sym} 1400 1230 0 0 {name=l82 lab=ra2}
-T {276.2: half of the 608.5 segment less the switch} 1460 1190 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1400 0 0 {name=R15 value="\{276.2*rspread\}" m=1}
+T {196.1: half of the 425 ohm segment less the switch} 1460 1190 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1400 0 0 {name=R15 value="\{196.1*rspread\}" m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l83 lab=rb2}
 C {lab_pin.sym} 1400 1430 0 0 {name=l84 lab=sn}
-T {276.2: half of the 608.5 segment less the switch} 1460 1390 0 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 1200 0 0 {name=N32 l=20n nfin=4 nf=28}
+T {196.1: half of the 425 ohm segment less the switch} 1460 1390 0 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 1200 0 0 {name=N32 l=20n nfin=4 nf=48}
 C {lab_pin.sym} 2020 1170 0 0 {name=l85 lab=ra2}
 C {lab_pin.sym} 1980 1200 0 0 {name=l86 lab=eqb2}
 C {lab_pin.sym} 2020 1230 0 0 {name=l87 lab=rb2}
 C {lab_pin.sym} 2020 1200 0 0 {name=l88 lab=vss}
-T {112 fins: 56 ohm on, 9% of the segment} 2090 1190 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1600 0 0 {name=R16 value="\{138.1*rspread\}" m=1}
+T {192 fins: 33 ohm on, 8% of the segment} 2090 1190 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1600 0 0 {name=R16 value="\{98.1*rspread\}" m=1}
 C {lab_pin.sym} 1400 1570 0 0 {name=l89 lab=sp}
 C {lab_pin.sym} 1400 1630 0 0 {name=l90 lab=ra3}
-T {138.1: half of the 304.2 segment less the switch} 1460 1590 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1800 0 0 {name=R17 value="\{138.1*rspread\}" m=1}
+T {98.1: half of the 212.5 ohm segment less the switch} 1460 1590 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1800 0 0 {name=R17 value="\{98.1*rspread\}" m=1}
 C {lab_pin.sym} 1400 1770 0 0 {name=l91 lab=rb3}
 C {lab_pin.sym} 1400 1830 0 0 {name=l92 lab=sn}
-T {138.1: half of the 304.2 segment less the switch} 1460 1790 0 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 1600 0 0 {name=N33 l=20n nfin=4 nf=56}
+T {98.1: half of the 212.5 ohm segment less the switch} 1460 1790 0 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 1600 0 0 {name=N33 l=20n nfin=4 nf=96}
 C {lab_pin.sym} 2020 1570 0 0 {name=l93 lab=ra3}
 C {lab_pin.sym} 1980 1600 0 0 {name=l94 lab=eqb3}
 C {lab_pin.sym} 2020 1630 0 0 {name=l95 lab=rb3}
 C {lab_pin.sym} 2020 1600 0 0 {name=l96 lab=vss}
-T {224 fins: 28 ohm on, 9% of the segment} 2090 1590 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 0 0 0 {name=C10 value="\{183.6f*cspread\}" m=1}
+T {384 fins: 16 ohm on, 8% of the segment} 2090 1590 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 0 0 0 {name=C10 value="\{100f*cspread\}" m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l97 lab=sp}
 C {lab_pin.sym} 2800 30 0 0 {name=l98 lab=cp0}
-T {183.6f a side: 91.8f differential, weight 1} 2860 -10 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 200 0 0 {name=C11 value="\{183.6f*cspread\}" m=1}
+T {100f a side: 50f differential, weight 1} 2860 -10 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 200 0 0 {name=C11 value="\{100f*cspread\}" m=1}
 C {lab_pin.sym} 2800 170 0 0 {name=l99 lab=sn}
 C {lab_pin.sym} 2800 230 0 0 {name=l100 lab=cn0}
-T {183.6f a side: 91.8f differential, weight 1} 2860 190 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 0 0 0 {name=N40 l=20n nfin=4 nf=8}
+T {100f a side: 50f differential, weight 1} 2860 190 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 0 0 0 {name=N40 l=20n nfin=4 nf=4}
 C {lab_pin.sym} 3420 -30 0 0 {name=l101 lab=cp0}
 C {lab_pin.sym} 3380 0 0 0 {name=l102 lab=eq0}
 C {lab_pin.sym} 3420 30 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 3420 0 0 0 {name=l104 lab=vss}
-T {32 fins: 165 ohm on, the cap is 867 ohm at 1 GHz} 3490 -10 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 200 0 0 {name=N41 l=20n nfin=4 nf=8}
+T {16 fins: 330 ohm on, the cap is 1590 ohm at 1 GHz} 3490 -10 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 200 0 0 {name=N41 l=20n nfin=4 nf=4}
 C {lab_pin.sym} 3420 170 0 0 {name=l105 lab=cn0}
 C {lab_pin.sym} 3380 200 0 0 {name=l106 lab=eq0}
 C {lab_pin.sym} 3420 230 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 3420 200 0 0 {name=l108 lab=vss}
-T {32 fins: 165 ohm on, the cap is 867 ohm at 1 GHz} 3490 190 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 400 0 0 {name=C12 value="\{367.2f*cspread\}" m=1}
+T {16 fins: 330 ohm on, the cap is 1590 ohm at 1 GHz} 3490 190 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 400 0 0 {name=C12 value="\{200f*cspread\}" m=1}
 C {lab_pin.sym} 2800 370 0 0 {name=l109 lab=sp}
 C {lab_pin.sym} 2800 430 0 0 {name=l110 lab=cp1}
-T {367.2f a side: 183.6f differential, weight 2} 2860 390 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 600 0 0 {name=C13 value="\{367.2f*cspread\}" m=1}
+T {200f a side: 100f differential, weight 2} 2860 390 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 600 0 0 {name=C13 value="\{200f*cspread\}" m=1}
 C {lab_pin.sym} 2800 570 0 0 {name=l111 lab=sn}
 C {lab_pin.sym} 2800 630 0 0 {name=l112 lab=cn1}
-T {367.2f a side: 183.6f differential, weight 2} 2860 590 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 400 0 0 {name=N42 l=20n nfin=4 nf=16}
+T {200f a side: 100f differential, weight 2} 2860 590 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 400 0 0 {name=N42 l=20n nfin=4 nf=8}
 C {lab_pin.sym} 3420 370 0 0 {name=l113 lab=cp1}
 C {lab_pin.sym} 3380 400 0 0 {name=l114 lab=eq1}
 C {lab_pin.sym} 3420 430 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 3420 400 0 0 {name=l116 lab=vss}
-T {64 fins: 82 ohm on, the cap is 433 ohm at 1 GHz} 3490 390 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 600 0 0 {name=N43 l=20n nfin=4 nf=16}
+T {32 fins: 165 ohm on, the cap is 796 ohm at 1 GHz} 3490 390 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 600 0 0 {name=N43 l=20n nfin=4 nf=8}
 C {lab_pin.sym} 3420 570 0 0 {name=l117 lab=cn1}
 C {lab_pin.sym} 3380 600 0 0 {name=l118 lab=eq1}
 C {lab_pin.sym} 3420 630 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 3420 600 0 0 {name=l120 lab=vss}
-T {64 fins: 82 ohm on, the cap is 433 ohm at 1 GHz} 3490 590 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 800 0 0 {name=C14 value="\{734.4f*cspread\}" m=1}
+T {32 fins: 165 ohm on, the cap is 796 ohm at 1 GHz} 3490 590 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 800 0 0 {name=C14 value="\{400f*cspread\}" m=1}
 C {lab_pin.sym} 2800 770 0 0 {name=l121 lab=sp}
 C {lab_pin.sym} 2800 830 0 0 {name=l122 lab=cp2}
-T {734.4f a side: 367.2f differential, weight 4} 2860 790 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1000 0 0 {name=C15 value="\{734.4f*cspread\}" m=1}
+T {400f a side: 200f differential, weight 4} 2860 790 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 1000 0 0 {name=C15 value="\{400f*cspread\}" m=1}
 C {lab_pin.sym} 2800 970 0 0 {name=l123 lab=sn}
 C {lab_pin.sym} 2800 1030 0 0 {name=l124 lab=cn2}
-T {734.4f a side: 367.2f differential, weight 4} 2860 990 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 800 0 0 {name=N44 l=20n nfin=4 nf=32}
+T {400f a side: 200f differential, weight 4} 2860 990 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 800 0 0 {name=N44 l=20n nfin=4 nf=16}
 C {lab_pin.sym} 3420 770 0 0 {name=l125 lab=cp2}
 C {lab_pin.sym} 3380 800 0 0 {name=l126 lab=eq2}
 C {lab_pin.sym} 3420 830 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 3420 800 0 0 {name=l128 lab=vss}
-T {128 fins: 41 ohm on, the cap is 217 ohm at 1 GHz} 3490 790 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 1000 0 0 {name=N45 l=20n nfin=4 nf=32}
+T {64 fins: 82 ohm on, the cap is 398 ohm at 1 GHz} 3490 790 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 1000 0 0 {name=N45 l=20n nfin=4 nf=16}
 C {lab_pin.sym} 3420 970 0 0 {name=l129 lab=cn2}
 C {lab_pin.sym} 3380 1000 0 0 {name=l130 lab=eq2}
 C {lab_pin.sym} 3420 1030 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 3420 1000 0 0 {name=l132 lab=vss}
-T {128 fins: 41 ohm on, the cap is 217 ohm at 1 GHz} 3490 990 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1200 0 0 {name=C16 value="\{1469f*cspread\}" m=1}
+T {64 fins: 82 ohm on, the cap is 398 ohm at 1 GHz} 3490 990 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 1200 0 0 {name=C16 value="\{800f*cspread\}" m=1}
 C {lab_pin.sym} 2800 1170 0 0 {name=l133 lab=sp}
 C {lab_pin.sym} 2800 1230 0 0 {name=l134 lab=cp3}
-T {1469f a side: 734.4f differential, weight 8} 2860 1190 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1400 0 0 {name=C17 value="\{1469f*cspread\}" m=1}
+T {800f a side: 400f differential, weight 8} 2860 1190 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 1400 0 0 {name=C17 value="\{800f*cspread\}" m=1}
 C {lab_pin.sym} 2800 1370 0 0 {name=l135 lab=sn}
 C {lab_pin.sym} 2800 1430 0 0 {name=l136 lab=cn3}
-T {1469f a side: 734.4f differential, weight 8} 2860 1390 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 1200 0 0 {name=N46 l=20n nfin=4 nf=64}
+T {800f a side: 400f differential, weight 8} 2860 1390 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 1200 0 0 {name=N46 l=20n nfin=4 nf=32}
 C {lab_pin.sym} 3420 1170 0 0 {name=l137 lab=cp3}
 C {lab_pin.sym} 3380 1200 0 0 {name=l138 lab=eq3}
 C {lab_pin.sym} 3420 1230 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 3420 1200 0 0 {name=l140 lab=vss}
-T {256 fins: 21 ohm on, the cap is 108 ohm at 1 GHz} 3490 1190 0 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 1400 0 0 {name=N47 l=20n nfin=4 nf=64}
+T {128 fins: 41 ohm on, the cap is 199 ohm at 1 GHz} 3490 1190 0 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 1400 0 0 {name=N47 l=20n nfin=4 nf=32}
 C {lab_pin.sym} 3420 1370 0 0 {name=l141 lab=cn3}
 C {lab_pin.sym} 3380 1400 0 0 {name=l142 lab=eq3}
 C {lab_pin.sym} 3420 1430 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 3420 1400 0 0 {name=l144 lab=vss}
-T {256 fins: 21 ohm on, the cap is 108 ohm at 1 GHz} 3490 1390 0 0 0 0.2 0.2 {}
+T {128 fins: 41 ohm on, the cap is 199 ohm at 1 GHz} 3490 1390 0 0 0 0.2 0.2 {}

@@ -19,11 +19,11 @@ C {iopin.sym} -400 660 0 0 {name=p11 lab=vss}
 C {res.sym} 0 0 0 0 {name=R1 value="\{205*rspread\}" m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=outp}
-T {205 ohm: 0.6 mA, drop 0.148 V at ff_hot (R x1.15)} 60 -10 0 0 0 0.2 0.2 {}
+T {205 ohm: 0.6 mA, drop 0.146 V at ff_hot (R x1.15)} 60 -10 0 0 0 0.2 0.2 {}
 C {res.sym} 0 200 0 0 {name=R2 value="\{205*rspread\}" m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=outn}
-T {205 ohm: 0.6 mA, drop 0.148 V at ff_hot (R x1.15)} 60 190 0 0 0 0.2 0.2 {}
+T {205 ohm: 0.6 mA, drop 0.146 V at ff_hot (R x1.15)} 60 190 0 0 0 0.2 0.2 {}
 C {nfet.sym} 600 0 0 0 {name=N1 l=20n nfin=4 nf=40}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=inp}

@@ -19,11 +19,11 @@ C {iopin.sym} -400 660 0 0 {name=p11 lab=vss}
 C {res.sym} 0 0 0 0 {name=R1 value="\{300*rspread\}" m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=outp}
-T {300 ohm: 0.41 mA, drop at most 0.15 V at R x1.15} 60 -10 0 0 0 0.2 0.2 {}
+T {300 ohm: 0.41 mA, drop 0.145 V at ff_hot (R x1.15)} 60 -10 0 0 0 0.2 0.2 {}
 C {res.sym} 0 200 0 0 {name=R2 value="\{300*rspread\}" m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=outn}
-T {300 ohm: 0.41 mA, drop at most 0.15 V at R x1.15} 60 190 0 0 0 0.2 0.2 {}
+T {300 ohm: 0.41 mA, drop 0.145 V at ff_hot (R x1.15)} 60 190 0 0 0 0.2 0.2 {}
 C {nfet.sym} 600 0 0 0 {name=N1 l=20n nfin=4 nf=80}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=inp}
@@ -41,13 +41,13 @@ C {lab_pin.sym} 620 370 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 580 400 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 620 430 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l16 lab=vss}
-T {68 fins: 0.41 mA from 25 uA} 690 390 0 0 0 0.2 0.2 {}
+T {68 fins: 0.41 mA from 25 uA at 0.24 V VDS} 690 390 0 0 0 0.2 0.2 {}
 C {nfet.sym} 600 600 0 0 {name=N4 l=20n nfin=4 nf=17}
 C {lab_pin.sym} 620 570 0 0 {name=l17 lab=sn}
 C {lab_pin.sym} 580 600 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} 620 630 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l20 lab=vss}
-T {68 fins: 0.41 mA from 25 uA} 690 590 0 0 0 0.2 0.2 {}
+T {68 fins: 0.41 mA from 25 uA at 0.24 V VDS} 690 590 0 0 0 0.2 0.2 {}
 C {nfet.sym} 600 800 0 0 {name=N5 l=20n nfin=4 nf=1}
 C {lab_pin.sym} 620 770 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 580 800 0 0 {name=l22 lab=ib}
@@ -63,7 +63,7 @@ T {8 fins: pd holds ib under 25 mV, so the tails are off} 690 990 0 0 0 0.2 0.2 
 C {res.sym} 1400 0 0 0 {name=R3 value="\{270*rspread\}" m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l29 lab=sp}
 C {lab_pin.sym} 1400 30 0 0 {name=l30 lab=sn}
-T {270 ohm: code 15 degeneration, gm R/2 about 1.35 (7 dB shelf on the tail band)} 1460 -10 0 0 0 0.2 0.2 {}
+T {270 ohm: code 15 degeneration, gm R/2 about 1.35 (7.4 dB shelf on the tail band)} 1460 -10 0 0 0 0.2 0.2 {}
 C {capa.sym} 1400 200 0 0 {name=C1 value="\{2.5p*cspread\}" m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l31 lab=sp}
 C {lab_pin.sym} 1400 230 0 0 {name=l32 lab=sn}

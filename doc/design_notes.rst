@@ -30,6 +30,49 @@ Termination refused by the netlister
   The netlister rejected a cell with no transistor, so ``term`` could not be
   netlisted. It now accepts any cell that holds a device or a passive.
 
+Long channel at the top of the code range
+  The long channel took code 14 at tt and 15 at both slow corners. ctle_low's
+  zero sat near 500 MHz, so the loss below it stayed in the pulse's tail, and
+  the search bought high-band boost instead (21.8 dB at 8 GHz against 18 dB of
+  channel loss). ctle_high's shelf was about 17 dB with its zero near 2 GHz, so
+  its boost came from the zero sliding down and kept rising past 8 GHz. With R
+  and C both at x0.85 that boost fell and no code was left. We now fit the
+  channel with smaller shelves whose zeros and poles stay in their bands:
+  ctle_low has a shelf of up to 7 dB with its zero near 180 MHz at code 15,
+  and each ctle_high a shelf of up to 8.6 dB with its pole below 8 GHz. The
+  long channel takes code 9 at tt, and the chain's DC gain at the long
+  channel's setting rose from -25 dB (code 14) to -3 dB (code 9).
+
+Crossed corner out of codes
+  A first cut of the new range moved the ctle_high zero from 16 GHz to 2 GHz
+  over the codes with an almost fixed shelf. From ss_hot (R and C x1.15) to
+  x_ss_hot_rc_low (x0.85) every time constant falls by 45%, and the long
+  channel needed code 15 there. The ctle_high degeneration now spans 168 to
+  340 ohm, so more of the boost comes from the shelf, which the constant-gm
+  bias holds, and that corner takes code 13.
+
+Code 0 above 4 dB
+  The same cut gave 4.5 dB at code 0, because ctle_low's shelf at code 0
+  (gm R/2 about 0.6) lies wholly below 8 GHz. Its code-0 degeneration is now
+  80 ohm (3.8 dB for the chain).
+
+First CTLE tail short of headroom
+  The first stage's tail had 0.130 V of VDS at ss_cold. Its pair sits at the
+  pads' common mode, 0.72 vdd, and needed 0.34 V of VGS at 0.6 mA on 160 fins.
+  The pair is now 320 fins at 0.41 mA (VGS 0.30 V), which leaves about 0.18 V,
+  and its load went to 300 ohm to keep the gain.
+
+CTLE current over budget with the wider pair
+  With the wider pair alone the three stages drew 3.65 mA at tt, because the
+  tail's higher VDS raised the mirror's current. ctle_low's tail is now 68 fins
+  (0.41 mA a side), and the three stages draw 3.23 mA.
+
+Chain deck on ideal bias
+  The front-end chain deck fed each tail from an ideal 25 uA source and loaded
+  the coupling with 10 fF. It now takes the bias cell and both limiting
+  amplifiers with their slicers, as the boost bench does, and checks each
+  boost measure before using it.
+
 Slicer and bias
 ---------------
 

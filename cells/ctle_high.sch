@@ -60,14 +60,14 @@ C {lab_pin.sym} 580 1000 0 0 {name=l26 lab=pd}
 C {lab_pin.sym} 620 1030 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l28 lab=vss}
 T {8 fins: pd holds ib under 25 mV, so the tails are off} 690 990 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 0 0 0 {name=R3 value="\{340*rspread\}" m=1}
+C {res.sym} 1400 0 0 0 {name=R3 value="\{355*rspread\}" m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l29 lab=sp}
 C {lab_pin.sym} 1400 30 0 0 {name=l30 lab=sn}
-T {340 ohm: code 15 degeneration, gm R/2 about 1.7 (8.6 dB shelf on the steep band)} 1460 -10 0 0 0 0.2 0.2 {}
-C {capa.sym} 1400 200 0 0 {name=C1 value="\{60f*cspread\}" m=1}
+T {355 ohm: code 15 degeneration, gm R/2 about 1.75 (8.8 dB shelf on the steep band)} 1460 -10 0 0 0 0.2 0.2 {}
+C {capa.sym} 1400 200 0 0 {name=C1 value="\{48f*cspread\}" m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l31 lab=sp}
 C {lab_pin.sym} 1400 230 0 0 {name=l32 lab=sn}
-T {60 fF: code 0 capacitance, zero above 8 GHz with 168 ohm} 1460 190 0 0 0 0.2 0.2 {}
+T {48 fF: code 0 capacitance, zero above 8 GHz with 172 ohm} 1460 190 0 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1300 0 0 {name=N10 l=20n nfin=2 nf=1}
 C {lab_pin.sym} 20 1270 0 0 {name=l33 lab=eqb0}
 C {lab_pin.sym} -20 1300 0 0 {name=l34 lab=eq0}
@@ -172,83 +172,83 @@ C {lab_pin.sym} 1980 1600 0 0 {name=l94 lab=eqb3}
 C {lab_pin.sym} 2020 1630 0 0 {name=l95 lab=rb3}
 C {lab_pin.sym} 2020 1600 0 0 {name=l96 lab=vss}
 T {128 fins: 49 ohm on, 8% of the segment} 2090 1590 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 0 0 0 {name=C10 value="\{44f*cspread\}" m=1}
+C {capa.sym} 2800 0 0 0 {name=C10 value="\{45f*cspread\}" m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l97 lab=sp}
 C {lab_pin.sym} 2800 30 0 0 {name=l98 lab=cp0}
-T {44f a side: 22f differential, weight 1} 2860 -10 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 200 0 0 {name=C11 value="\{44f*cspread\}" m=1}
+T {45f a side: 22.5f differential, weight 1} 2860 -10 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 200 0 0 {name=C11 value="\{45f*cspread\}" m=1}
 C {lab_pin.sym} 2800 170 0 0 {name=l99 lab=sn}
 C {lab_pin.sym} 2800 230 0 0 {name=l100 lab=cn0}
-T {44f a side: 22f differential, weight 1} 2860 190 0 0 0 0.2 0.2 {}
+T {45f a side: 22.5f differential, weight 1} 2860 190 0 0 0 0.2 0.2 {}
 C {nfet.sym} 3400 0 0 0 {name=N40 l=20n nfin=4 nf=12}
 C {lab_pin.sym} 3420 -30 0 0 {name=l101 lab=cp0}
 C {lab_pin.sym} 3380 0 0 0 {name=l102 lab=eq0}
 C {lab_pin.sym} 3420 30 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 3420 0 0 0 {name=l104 lab=vss}
-T {48 fins: 110 ohm on, the cap is 452 ohm at 8 GHz} 3490 -10 0 0 0 0.2 0.2 {}
+T {48 fins: 110 ohm on, the cap is 442 ohm at 8 GHz} 3490 -10 0 0 0 0.2 0.2 {}
 C {nfet.sym} 3400 200 0 0 {name=N41 l=20n nfin=4 nf=12}
 C {lab_pin.sym} 3420 170 0 0 {name=l105 lab=cn0}
 C {lab_pin.sym} 3380 200 0 0 {name=l106 lab=eq0}
 C {lab_pin.sym} 3420 230 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 3420 200 0 0 {name=l108 lab=vss}
-T {48 fins: 110 ohm on, the cap is 452 ohm at 8 GHz} 3490 190 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 400 0 0 {name=C12 value="\{88f*cspread\}" m=1}
+T {48 fins: 110 ohm on, the cap is 442 ohm at 8 GHz} 3490 190 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 400 0 0 {name=C12 value="\{90f*cspread\}" m=1}
 C {lab_pin.sym} 2800 370 0 0 {name=l109 lab=sp}
 C {lab_pin.sym} 2800 430 0 0 {name=l110 lab=cp1}
-T {88f a side: 44f differential, weight 2} 2860 390 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 600 0 0 {name=C13 value="\{88f*cspread\}" m=1}
+T {90f a side: 45f differential, weight 2} 2860 390 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 600 0 0 {name=C13 value="\{90f*cspread\}" m=1}
 C {lab_pin.sym} 2800 570 0 0 {name=l111 lab=sn}
 C {lab_pin.sym} 2800 630 0 0 {name=l112 lab=cn1}
-T {88f a side: 44f differential, weight 2} 2860 590 0 0 0 0.2 0.2 {}
+T {90f a side: 45f differential, weight 2} 2860 590 0 0 0 0.2 0.2 {}
 C {nfet.sym} 3400 400 0 0 {name=N42 l=20n nfin=4 nf=24}
 C {lab_pin.sym} 3420 370 0 0 {name=l113 lab=cp1}
 C {lab_pin.sym} 3380 400 0 0 {name=l114 lab=eq1}
 C {lab_pin.sym} 3420 430 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 3420 400 0 0 {name=l116 lab=vss}
-T {96 fins: 55 ohm on, the cap is 226 ohm at 8 GHz} 3490 390 0 0 0 0.2 0.2 {}
+T {96 fins: 55 ohm on, the cap is 221 ohm at 8 GHz} 3490 390 0 0 0 0.2 0.2 {}
 C {nfet.sym} 3400 600 0 0 {name=N43 l=20n nfin=4 nf=24}
 C {lab_pin.sym} 3420 570 0 0 {name=l117 lab=cn1}
 C {lab_pin.sym} 3380 600 0 0 {name=l118 lab=eq1}
 C {lab_pin.sym} 3420 630 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 3420 600 0 0 {name=l120 lab=vss}
-T {96 fins: 55 ohm on, the cap is 226 ohm at 8 GHz} 3490 590 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 800 0 0 {name=C14 value="\{176f*cspread\}" m=1}
+T {96 fins: 55 ohm on, the cap is 221 ohm at 8 GHz} 3490 590 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 800 0 0 {name=C14 value="\{180f*cspread\}" m=1}
 C {lab_pin.sym} 2800 770 0 0 {name=l121 lab=sp}
 C {lab_pin.sym} 2800 830 0 0 {name=l122 lab=cp2}
-T {176f a side: 88f differential, weight 4} 2860 790 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1000 0 0 {name=C15 value="\{176f*cspread\}" m=1}
+T {180f a side: 90f differential, weight 4} 2860 790 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 1000 0 0 {name=C15 value="\{180f*cspread\}" m=1}
 C {lab_pin.sym} 2800 970 0 0 {name=l123 lab=sn}
 C {lab_pin.sym} 2800 1030 0 0 {name=l124 lab=cn2}
-T {176f a side: 88f differential, weight 4} 2860 990 0 0 0 0.2 0.2 {}
+T {180f a side: 90f differential, weight 4} 2860 990 0 0 0 0.2 0.2 {}
 C {nfet.sym} 3400 800 0 0 {name=N44 l=20n nfin=4 nf=48}
 C {lab_pin.sym} 3420 770 0 0 {name=l125 lab=cp2}
 C {lab_pin.sym} 3380 800 0 0 {name=l126 lab=eq2}
 C {lab_pin.sym} 3420 830 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 3420 800 0 0 {name=l128 lab=vss}
-T {192 fins: 27 ohm on, the cap is 113 ohm at 8 GHz} 3490 790 0 0 0 0.2 0.2 {}
+T {192 fins: 27 ohm on, the cap is 111 ohm at 8 GHz} 3490 790 0 0 0 0.2 0.2 {}
 C {nfet.sym} 3400 1000 0 0 {name=N45 l=20n nfin=4 nf=48}
 C {lab_pin.sym} 3420 970 0 0 {name=l129 lab=cn2}
 C {lab_pin.sym} 3380 1000 0 0 {name=l130 lab=eq2}
 C {lab_pin.sym} 3420 1030 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 3420 1000 0 0 {name=l132 lab=vss}
-T {192 fins: 27 ohm on, the cap is 113 ohm at 8 GHz} 3490 990 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1200 0 0 {name=C16 value="\{352f*cspread\}" m=1}
+T {192 fins: 27 ohm on, the cap is 111 ohm at 8 GHz} 3490 990 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 1200 0 0 {name=C16 value="\{360f*cspread\}" m=1}
 C {lab_pin.sym} 2800 1170 0 0 {name=l133 lab=sp}
 C {lab_pin.sym} 2800 1230 0 0 {name=l134 lab=cp3}
-T {352f a side: 176f differential, weight 8} 2860 1190 0 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1400 0 0 {name=C17 value="\{352f*cspread\}" m=1}
+T {360f a side: 180f differential, weight 8} 2860 1190 0 0 0 0.2 0.2 {}
+C {capa.sym} 2800 1400 0 0 {name=C17 value="\{360f*cspread\}" m=1}
 C {lab_pin.sym} 2800 1370 0 0 {name=l135 lab=sn}
 C {lab_pin.sym} 2800 1430 0 0 {name=l136 lab=cn3}
-T {352f a side: 176f differential, weight 8} 2860 1390 0 0 0 0.2 0.2 {}
+T {360f a side: 180f differential, weight 8} 2860 1390 0 0 0 0.2 0.2 {}
 C {nfet.sym} 3400 1200 0 0 {name=N46 l=20n nfin=4 nf=96}
 C {lab_pin.sym} 3420 1170 0 0 {name=l137 lab=cp3}
 C {lab_pin.sym} 3380 1200 0 0 {name=l138 lab=eq3}
 C {lab_pin.sym} 3420 1230 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 3420 1200 0 0 {name=l140 lab=vss}
-T {384 fins: 14 ohm on, the cap is 57 ohm at 8 GHz} 3490 1190 0 0 0 0.2 0.2 {}
+T {384 fins: 14 ohm on, the cap is 55 ohm at 8 GHz} 3490 1190 0 0 0 0.2 0.2 {}
 C {nfet.sym} 3400 1400 0 0 {name=N47 l=20n nfin=4 nf=96}
 C {lab_pin.sym} 3420 1370 0 0 {name=l141 lab=cn3}
 C {lab_pin.sym} 3380 1400 0 0 {name=l142 lab=eq3}
 C {lab_pin.sym} 3420 1430 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 3420 1400 0 0 {name=l144 lab=vss}
-T {384 fins: 14 ohm on, the cap is 57 ohm at 8 GHz} 3490 1390 0 0 0 0.2 0.2 {}
+T {384 fins: 14 ohm on, the cap is 55 ohm at 8 GHz} 3490 1390 0 0 0 0.2 0.2 {}

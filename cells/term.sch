@@ -25,15 +25,10 @@ C {capa.sym} 0 600 0 0 {name=C2 value="\{150f*cspread\}" m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l7 lab=inn}
 C {lab_pin.sym} 0 630 0 0 {name=l8 lab=vss}
 T {150 fF: pad and ESD of one side} 60 590 0 0 0 0.2 0.2 {}
-C {res.sym} 600 0 0 0 {name=R3 value="\{3.265k*rspread\}" m=1}
+C {res.sym} 600 0 0 0 {name=R3 value="\{6.53k*rspread\}" m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 600 30 0 0 {name=l10 lab=tap}
-T {2 x 3.265k over 23.3k: vcm at 0.72 vdd, 30 uA} 660 -10 0 0 0 0.2 0.2 {}
-C {res.sym} 600 600 0 0 {name=R5 value="\{3.265k*rspread\}" m=1}
-C {lab_pin.sym} 600 570 0 0 {name=l11 lab=tap}
-C {lab_pin.sym} 600 630 0 0 {name=l12 lab=vcm}
-T {3.265k: second half of the upper leg} 660 590 0 0 0 0.2 0.2 {}
-T {The upper leg is split in two because the netlister rejects a cell with no internal net.} 600 800 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 30 0 0 {name=l10 lab=vcm}
+T {6.53k over 23.3k: vcm at 0.72 vdd, 30 uA} 660 -10 0 0 0 0.2 0.2 {}
 C {res.sym} 600 200 0 0 {name=R4 value="\{16.8k*rspread\}" m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l13 lab=vcm}
 C {lab_pin.sym} 600 230 0 0 {name=l14 lab=vss}

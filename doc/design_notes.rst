@@ -38,8 +38,8 @@ Long channel at the top of the code range
   its boost came from the zero sliding down and kept rising past 8 GHz. With R
   and C both at x0.85 that boost fell and no code was left. We now fit the
   channel with smaller shelves whose zeros and poles stay in their bands:
-  ctle_low has a shelf of up to 7 dB with its zero near 180 MHz at code 15,
-  and each ctle_high a shelf of up to 8.6 dB with its pole below 8 GHz. The
+  ctle_low has a shelf of up to 6.8 dB with its zero near 200 MHz at code 15,
+  and each ctle_high a shelf of up to 8.8 dB with its pole below 8 GHz. The
   long channel takes code 9 at tt, and the chain's DC gain at the long
   channel's setting rose from -25 dB (code 14) to -3 dB (code 9).
 
@@ -47,14 +47,22 @@ Crossed corner out of codes
   A first cut of the new range moved the ctle_high zero from 16 GHz to 2 GHz
   over the codes with an almost fixed shelf. From ss_hot (R and C x1.15) to
   x_ss_hot_rc_low (x0.85) every time constant falls by 45%, and the long
-  channel needed code 15 there. The ctle_high degeneration now spans 168 to
-  340 ohm, so more of the boost comes from the shelf, which the constant-gm
+  channel needed code 15 there. The ctle_high degeneration now spans 172 to
+  355 ohm, so more of the boost comes from the shelf, which the constant-gm
   bias holds, and that corner takes code 13.
 
 Code 0 above 4 dB
   The same cut gave 4.5 dB at code 0, because ctle_low's shelf at code 0
   (gm R/2 about 0.6) lies wholly below 8 GHz. Its code-0 degeneration is now
-  80 ohm (3.8 dB for the chain).
+  86 ohm and ctle_high's code-0 capacitance 48 fF, which gives 3.6 dB.
+
+Uneven code steps
+  The steps grew to 1.65 dB at the top of the range. The degeneration's
+  conductance falls in equal steps with the code, so R and the shelf rise
+  fastest at the top, while the switched capacitance moves the zeros fastest
+  at the bottom. ctle_low's span was narrowed (240 ohm at code 15) and more of
+  the boost moved to ctle_high, which gives 1.03 to 1.32 dB at tt. The steps
+  are still largest at both ends.
 
 First CTLE tail short of headroom
   The first stage's tail had 0.130 V of VDS at ss_cold. Its pair sits at the

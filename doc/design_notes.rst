@@ -81,6 +81,13 @@ Chain deck on ideal bias
   amplifiers with their slicers, as the boost bench does, and checks each
   boost measure before using it.
 
+Chain deck reading the last code's plot
+  At tt the operating point for code 7 failed in the chain deck, and its
+  measures read code 6's plot, so code 7 printed code 6's figures (the runner
+  flagged the run). The deck now sets ``rshunt`` as the LA decks do, for the
+  DAC decoders' nodes, and destroys every plot before each AC run, so a failed
+  analysis leaves nothing to measure.
+
 Slicer and bias
 ---------------
 

@@ -29,6 +29,9 @@ xlaodd cp cn laop laon 0 0 0 0 0 0 0 pd iblaodd ibdacodd vdd 0 la_dac
 xslicereven laep laen 0 sep sen vdd 0 strongarm
 xslicerodd laop laon 0 sop son vdd 0 strongarm
 
+* the DAC decoders' high-impedance nodes need a path for the operating point at every code
+.options rshunt=1e10
+
 .control
 op
 let cm1 = (v(o1p)+v(o1n))/2
@@ -61,6 +64,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter veq1 dc = l1
   alter veq2 dc = l2
   alter veq3 dc = l3
+
+  * A failed analysis would leave the last code's plot in place, so every plot goes first.
+  destroy all
   ac dec 20 1e6 2e10
   let gd = abs(v(o3p)-v(o3n))
 

@@ -13,7 +13,7 @@ from scipy.optimize import curve_fit, minimize_scalar
 from . import lane_bench, measure, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-BIAS_PINS = ("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_dac_even", "ib_dac_odd", "ib_pi", "ib_cml")
+BIAS_PINS = ("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_dac_even", "ib_dac_odd", "ib_pi")
 LOW_BAND = (1e4, 4e7, 10)  # start, stop, points a decade
 HIGH_BAND = (2e8, 3.2e10, 160)  # start, stop, points; 200 MHz apart
 DAC_CODES = (-63, -32, 0, 32, 63)
@@ -100,7 +100,7 @@ def front_end_deck(header, netlist, vdd):
               "xctle1 inp inn ctle1_p ctle1_n e0 e1 e2 e3 0 ib_ctle1 vdd 0 ctle_low",
               "xctle2 ctle1_p ctle1_n ctle2_p ctle2_n e0 e1 e2 e3 0 ib_ctle2 vdd 0 ctle_high",
               "xctle3 ctle2_p ctle2_n ctle3_p ctle3_n e0 e1 e2 e3 0 ib_ctle3 vdd 0 ctle_high",
-              "xcouple ctle3_p ctle3_n la_in_p la_in_n vdd 0 couple",
+              "xcouple ctle3_p ctle3_n la_in_p la_in_n 0 vdd 0 couple",
               "xla_even la_in_p la_in_n slicer_even_p slicer_even_n 0 0 0 0 0 0 0 0 ib_la_even ib_dac_even vdd 0 la_dac",
               "xla_odd la_in_p la_in_n slicer_odd_p slicer_odd_n 0 0 0 0 0 0 0 0 ib_la_odd ib_dac_odd vdd 0 la_dac",
               "xslicer_even slicer_even_p slicer_even_n 0 decide_even_p decide_even_n vdd 0 strongarm",
@@ -273,11 +273,11 @@ def timing_deck(header, netlist, vdd, slicer_common):
     """Bench clocks through pi, cml2cmos and clkbuf to both slicers, the phase code stepping every 375 ps."""
     lines = header_lines("vintre model: sampling clock against the phase code", header, netlist)
     lines += ["Vsupply vdd 0 {vdd}", "Vpd pd 0 0"]
-    lines += bias_lines(("ib_pi", "ib_cml"))
+    lines += bias_lines(("ib_pi",))
     lines += clock_lines(vdd)
     lines += [f"Vpi{bit} pi{bit} 0 {code_source(bit, TIMING_CODES, vdd)}" for bit in range(6)]
     lines += ["xpi clk_ip clk_in clk_qp clk_qn pi0 pi1 pi2 pi3 pi4 pi5 pi_p pi_n ib_pi vdd 0 pi",
-              "xcml pi_p pi_n cmos_p cmos_n ib_cml vdd 0 cml2cmos",
+              "xcml pi_p pi_n cmos_p cmos_n vdd 0 cml2cmos",
               "xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd 0 clkbuf"]
     lines += wire_loads(("pi_p", "pi_n", "cmos_p", "cmos_n", "clk0", "clk180", "dclk0", "dclk180"))
     lines += slicer_lines(slicer_common, vdd) + demux_lines()

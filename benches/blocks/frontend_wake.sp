@@ -35,9 +35,8 @@ vsettle settle 0 dc 0 pwl(0 0 1n 0 1.02n {vdd} 191n {vdd} 191.02n 0)
 vclk clk 0 0
 
 * bias, with the clock path's outputs on diode loads
-xbias ib_ctle1 ib_ctle2 ib_ctle3 ib_la_even ib_la_odd ib_dac_even ib_dac_odd ib_pi ib_cml vdd 0 bias
+xbias ib_ctle1 ib_ctle2 ib_ctle3 ib_la_even ib_la_odd ib_dac_even ib_dac_odd ib_pi vdd 0 bias
 Nloadpi ib_pi ib_pi 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nloadcml ib_cml ib_cml 0 0 nmos_lvt l=20n nfin=2 nf=1
 
 * termination, equaliser and coupling
 xterm inp inn vcm vdd 0 term

@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -185,7 +184,6 @@ def test_the_flattener_refuses_what_it_can_not_place():
         bench.flatten(["xone p q cell"], found)
 
 
-@pytest.mark.skipif(not shutil.which("ngspice"), reason="needs ngspice")
 def test_the_flat_deck_solves_as_the_hierarchical_one(tmp_path):
     folder, header, _, _ = spice.prepare(tmp_path, "tt", netlist=tmp_path / "unused.spice")
     found = bench.subcircuits(ARRAY.read_text())
@@ -224,16 +222,23 @@ def test_the_phase_is_connected_as_in_the_lane(lane):
     assert set(words["la_dac"][13:15]) <= set(words["bias"][1:-1])
 
 
+def device_count(cell, lane):
+    """Transistors under one instance of a cell, counted down its hierarchy."""
+    lines = lane[cell][2]
+    count = sum(1 for line in lines if line[0] in "Nn")
+    return count + sum(device_count(line.split()[-1], lane) for line in lines if line[0] in "xX")
+
+
 def test_every_transistor_of_the_phase_gets_its_own_draw(lane):
     top, _ = bench.phase_top(lane, 0.7)
     lines, draws = bench.write_flat(bench.flatten(top, lane), seed=1)
     transistors = [line for line in lines if line.startswith("N")]
-    assert len(transistors) == len(draws) > 250
+    own = sum(1 for line in top if line[0] in "Nn")
+    assert len(transistors) == len(draws) == own + sum(device_count(line.split()[-1], lane) for line in top if line[0] in "xX")
     assert len(set(draws.values())) == len(draws)
     assert all(line.split()[-1].startswith("delvtrand=") for line in transistors)
 
 
-@pytest.mark.skipif(not shutil.which("ngspice"), reason="needs ngspice")
 def test_delvtrand_moves_the_threshold_by_its_value(tmp_path):
     folder, header, _, _ = spice.prepare(tmp_path, "tt", netlist=tmp_path / "unused.spice")
     shift_n, shift_p = bench.threshold_check(header, folder)

@@ -213,10 +213,10 @@ Staircase drift
 
 Staircase stalled on the +32 carry
   At ss_hot 11 of 16 staircases stopped with too small a time step at 28.5 ns,
-  where every bit flips from +31 to +32, with the bias core's gate line named.
-  Steps of at most 10 ps got through, but at ff_cold seed 1 failed even so.
-  Code-pin edges of 30 ps in place of 10 ps carry it, and the staircase
-  retries with 10 ps steps where 30 ps steps stall.
+  where every bit flips from +31 to +32, with the bias core's gate line named,
+  and at ss_cold 12 of 16 did even with 30 ps code edges. Steps of at most 10
+  ps got through everywhere but at ff_cold seed 1, which also needed code-pin
+  edges of 30 ps in place of 10 ps. The staircase now has both.
 
 Slicer trip point moved by its source
   Driven through 300 ohm with no capacitance, the slicer alone put seed 13's

@@ -632,17 +632,10 @@ class Seed:
         sources, codes = staircase_sources(self.vdd)
         pins = {line.split()[0] for line in sources}
         top = [line for line in self.top if line.split()[0] not in pins] + sources
-        try:
-            text, _ = deck(f"offset bench, DAC transfer, seed {self.seed}", self.header, top, self.found, self.seed,
-                           transfer_control(self.phase, len(codes) * DWELL, DWELL / 10))
-            spice.run(text, self.folder, "transfer")
-        except spice.SimulationError as error:
-            # The bias core's gate line can stall the time step on a carry with 30 ps steps; 10 ps carries it.
-            if "timestep too small" not in str(error).lower():
-                raise
-            text, _ = deck(f"offset bench, DAC transfer, seed {self.seed}", self.header, top, self.found, self.seed,
-                           transfer_control(self.phase, len(codes) * DWELL, DWELL / 30))
-            spice.run(text, self.folder, "transfer")
+        # With 30 ps steps the bias core's gate line stalled the time step on carries at most corners.
+        text, _ = deck(f"offset bench, DAC transfer, seed {self.seed}", self.header, top, self.found, self.seed,
+                       transfer_control(self.phase, len(codes) * DWELL, DWELL / 30))
+        spice.run(text, self.folder, "transfer")
         self.transfer = read_transfer(self.folder / "transfer.dat", codes)
         drift = settling_error(self.transfer, {code: value[0] for code, value in self.points.items()}, self.lsb)
         if drift > SETTLED:

@@ -159,8 +159,8 @@ Backward step read too early
   interpolator's own output moved forward by 3.4 ps and a static run at each
   code gave +1.3 ps: cml2cmos's self-biased inputs had not settled. A 20 or
   10 kohm feedback resistor lost clk0 at ss_cold. The deck now holds each
-  code for six periods, and codes 0 to 7 then step by 1.2 to 2.7 ps. The
-  sequencer holds a code for 8 ns.
+  code for six periods, and at ss_cold the 64 codes are then monotonic with
+  a DNL of -0.44 to +0.49 LSB. The sequencer holds a code for 8 ns.
 
 Interpolator edges past the quadrature spacing
   The sign buffers' 800 ohm and 15 fF gave an R x C of 8.7 ps at ff_cold,

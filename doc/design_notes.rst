@@ -167,6 +167,11 @@ Interpolator edges past the quadrature spacing
   about 19 ps from 10 to 90%, well inside the 31.25 ps spacing of the I and
   Q clocks. The capacitors are 25 fF, for 14.5 ps at ff_cold.
 
+Lane still over its CPU budget
+  With the 199-transistor interpolator the lane at tt took 1368 CPU
+  seconds for its 235 bit times (5.8 s a bit) on a shared machine, against
+  the 2 s a bit that the CI budget needs. This stays open.
+
 No operating point for the clock decks
   The series nodes of the unit networks float while both of their devices
   are off, and the clock decks' operating point failed at tt. The decks set

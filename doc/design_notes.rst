@@ -316,13 +316,18 @@ Backward step read too early
   interpolator's own output moved forward by 3.4 ps and a static run at each
   code gave +1.3 ps: cml2cmos's self-biased inputs had not settled. A 20 or
   10 kohm feedback resistor lost clk0 at ss_cold. The deck now holds each
-  code for six periods, and codes 0 to 7 then step by 1.2 to 2.7 ps. The
-  sequencer holds a code for 8 ns.
+  code for six periods, and at ss_cold the 64 codes are then monotonic with
+  a DNL of -0.44 to +0.49 LSB. The sequencer holds a code for 8 ns.
 
 Interpolator edges past the quadrature spacing
   The sign buffers' 800 ohm and 15 fF gave an R x C of 8.7 ps at ff_cold,
   about 19 ps from 10 to 90%, well inside the 31.25 ps spacing of the I and
   Q clocks. The capacitors are 25 fF, for 14.5 ps at ff_cold.
+
+Lane still over its CPU budget
+  With the 199-transistor interpolator the lane at tt took 1368 CPU
+  seconds for its 235 bit times (5.8 s a bit) on a shared machine, against
+  the 2 s a bit that the CI budget needs. This stays open.
 
 No operating point for the clock decks
   The series nodes of the unit networks float while both of their devices

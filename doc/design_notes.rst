@@ -141,6 +141,20 @@ Array names that ngspice cannot alter
   cannot be parsed, so a mismatch draw could not reach it. xschem now writes
   ``NU_5_``.
 
+Gain below 3 at the hot crossed corner
+  At x_ss_hot_rc_low (ss, 100 °C, R and C x0.85) the LA's gain is 2.91,
+  against 3.68 at ss_hot. The constant-gm bias raises the tails' current by
+  30% there, the pairs move out of weak inversion and their gm/ID falls. The
+  five sign-off corners hold 3.7 to 5.1. Larger pairs would restore it at
+  some bandwidth, and this is open.
+
+Reference units short of VDS at ff_cold
+  The follower holds the reference units' drains one nmos VGS minus one pmos
+  VSG above their sources, which is 0.058 V at ff_cold and 0.043 V at
+  x_ff_cold_rc_high. There the units run a few percent above ib / 8, which
+  scales the DAC's step but not its linearity. A wider follower at less
+  current would lift it, and this is open.
+
 Demux
 -----
 

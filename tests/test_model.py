@@ -272,16 +272,23 @@ from vintre import bench, blocks  # noqa: E402
 
 
 def test_highpass_corner_is_read_at_its_3_db_point():
-    frequency = np.geomspace(1e4, 4e7, 40)
-    for corner in (0.6e6, 1.2e6):
+    frequency = np.geomspace(1e4, 3.2e10, 80)
+    for corner in (0.6e6, 1.2e6, 30e6):
         response = 0.3 * model.first_order_highpass(frequency, corner)
         assert blocks.fit_highpass(frequency, response) == pytest.approx(corner, rel=0.02)
 
 
 def test_highpass_needs_a_flat_band():
-    frequency = np.geomspace(1e4, 4e7, 40)
+    frequency = np.geomspace(1e4, 3.2e10, 80)
     with pytest.raises(blocks.BlockError):
         blocks.fit_highpass(frequency, model.first_order_highpass(frequency, 1e9))
+
+
+def test_highpass_refuses_a_second_pole():
+    frequency = np.geomspace(1e4, 3.2e10, 80)
+    response = model.first_order_highpass(frequency, 1e6) ** 2
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_highpass(frequency, response)
 
 
 def test_limiting_fit_reads_the_limit_gain_and_offset():

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BIAS_PINS = ("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_dac_even", "ib_dac_odd", "ib_pi")
 LOW_BAND = (1e4, 4e7, 10)  # start, stop, points a decade
 HIGH_BAND = (2e8, 3.2e10, 160)  # start, stop, points; 200 MHz apart
+COUPLING_FIT_TOP = 2e9
 DAC_CODES = (-63, -32, 0, 32, 63)
 TIMING_CODES = tuple(range(0, model.PHASE_CODES, 8))  # every_code needs 16 q and 16 q + 8
 TIMING_SETTLE = 0.5e-9
@@ -123,6 +124,10 @@ def front_end_deck(header, netlist, vdd):
             lines += [analysis, "let out_re = real(v(slicer_even_p) - v(slicer_even_n))",
                       "let out_im = imag(v(slicer_even_p) - v(slicer_even_n))",
                       f"wrdata code{code}_{band}.dat out_re out_im"]
+            if code == 0:
+                lines += ["let couple = (v(la_in_p) - v(la_in_n)) / (v(ctle3_p) - v(ctle3_n))",
+                          "let couple_re = real(couple)", "let couple_im = imag(couple)",
+                          f"wrdata couple_{band}.dat couple_re couple_im"]
     lines += ["rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -147,30 +152,38 @@ def read_front_end(folder):
 
 
 def fit_highpass(frequency, response):
-    """The coupling's corner, fitted to the phase of the low band as a first-order high-pass.
+    """The coupling's corner, fitted to the phase of its own transfer as a first-order high-pass.
 
-    Below 40 MHz only the coupling moves the phase, by atan(corner / f). The phase is taken against the
-    band's top point, where the high-pass still adds a little, so the fit subtracts that point's share too.
+    The transfer is the LA input over the last CTLE stage's output, so only the series capacitor, the bias
+    resistors and the LA's input capacitance shape it, and its phase is atan(corner / f) at any corner.
     """
-    low = frequency < 4e7
-    if low.sum() < 8:
-        raise BlockError("the front end's AC run has too few points below 40 MHz")
-    band = frequency[low]
-    phase = np.unwrap(np.angle(response[low]))
-    relative = phase - phase[-1]
+    band = frequency < COUPLING_FIT_TOP
+    if band.sum() < 8:
+        raise BlockError("the coupling's AC run has too few points below the fit's top")
+    low, phase = frequency[band], np.unwrap(np.angle(response[band]))
 
     def misfit(log_corner):
-        corner = math.exp(log_corner)
-        return np.sum((np.arctan(corner / band) - math.atan(corner / band[-1]) - relative) ** 2)
+        return np.sum((np.arctan(math.exp(log_corner) / low) - phase) ** 2)
 
-    found = minimize_scalar(misfit, bounds=(math.log(band[0]), math.log(band[-1])), method="bounded",
+    found = minimize_scalar(misfit, bounds=(math.log(low[0]), math.log(low[-1])), method="bounded",
                             options={"xatol": 1e-6})
     corner = math.exp(found.x)
-    rms = math.sqrt(found.fun / len(band))
-    if rms > math.radians(2) or not band[0] < corner < band[-1] / 4:
-        raise BlockError(f"the front end's low band is no first-order high-pass (corner {corner:.3g} Hz, "
+    rms = math.sqrt(found.fun / len(low))
+    if rms > math.radians(2) or not low[0] < corner < low[-1] / 4:
+        raise BlockError(f"the coupling is no first-order high-pass (corner {corner:.3g} Hz, "
                          f"rms phase error {math.degrees(rms):.2f} degrees)")
     return corner
+
+
+def read_coupling(folder):
+    """The coupling's own transfer at code 0, over both bands."""
+    parts = [read_columns(Path(folder) / f"couple_{band}.dat", ("frequency", "couple_re", "couple_im"))
+             for band in ("low", "high")]
+    frequency = np.concatenate([part["frequency"] for part in parts])
+    response = np.concatenate([part["couple_re"] + 1j * part["couple_im"] for part in parts])
+    if np.any(np.diff(frequency) <= 0):
+        raise BlockError("the coupling's frequencies do not rise")
+    return frequency, response
 
 
 # LA and DAC
@@ -512,7 +525,7 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     """The model's front end and the printed figures from the block runs' files in folder."""
     folder = Path(folder)
     frequency, response = read_front_end(folder / "front_end")
-    highpass = fit_highpass(frequency, response[0])
+    highpass = fit_highpass(*read_coupling(folder / "front_end"))
 
     sweep = read_columns(folder / "la" / "la_dc.dat", ("v-sweep", "out"))
     limit, gain, input_offset = fit_limiting(sweep["v-sweep"], sweep["out"])

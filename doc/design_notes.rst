@@ -165,7 +165,8 @@ Backward step read too early
 Interpolator edges past the quadrature spacing
   The sign buffers' 800 ohm and 15 fF gave an R x C of 8.7 ps at ff_cold,
   about 19 ps from 10 to 90%, well inside the 31.25 ps spacing of the I and
-  Q clocks. The capacitors are 25 fF, for 14.5 ps at ff_cold.
+  Q clocks. The capacitors are 25 fF, for 14.5 ps at ff_cold, where the
+  64 codes are monotonic with a DNL of -0.27 to +0.43 LSB.
 
 Lane still over its CPU budget
   With the 199-transistor interpolator the lane at tt took 1368 CPU

@@ -37,10 +37,10 @@ Idle level held on the coupling after wake
   its rest level and recovers with the coupling's own time constant. 200 ns
   after pd fell, la_in_p was still 5.4 mV off at tt and 7.9 mV off at ss_hot
   (14.7 mV differential), against 5 mV. The coupling now has a ``settle``
-  input, which the sequencer holds high for the first 200 ns of wake. A
-  one-fin PMOS (7 to 15 kohm) then shorts each 200 kohm resistor, and both
-  inputs stay within 0.5 mV of rest from 200 ns on at every corner. The
-  switch is off in data, and the high-pass corner is unchanged (0.840 MHz at
+  input, which the sequencer holds high from the pd edge for 190 ns. A path
+  of about 10 kohm then shunts each 200 kohm resistor, and both inputs stay
+  within 0.15 mV of rest from 200 ns on at every corner. The switches are
+  off in data, and the high-pass corner is unchanged (0.839 MHz at
   ff_cold).
 
 Wake bench blind to the stored level
@@ -48,6 +48,21 @@ Wake bench blind to the stored level
   saw 0.6 mV at tt, because the stored charge only shows once the far end's
   mean changes. The bench now steps the far end to its common mode, the mean
   of the data it sends, at the pd edge.
+
+Settle switch offset in data
+  The first settle path was a one-fin PMOS alone. With a 1100 pattern from
+  the far end (about 200 mVpp on each LA input) both inputs sat 2.3 mV below
+  rest at 200 ns at tt. The PMOS conducts better while its input is above the
+  bias, so in data it pulls the mean down, and the common-mode step of the
+  wake bench cannot show it. The path is now 9 kohm in series with an
+  8-fin PMOS, so the nonlinear part is under a fifth of it, and the same run
+  gives 0.4 mV.
+
+Kick as the settle switches open
+  The 8-fin switches kick the bias node by about 100 mV and the inputs by up
+  to 2.6 mV (ff_hot) for about 100 ps as they open. Released together with
+  the end of the LA wait, that kick landed on the 200 ns mark. settle is
+  now released 10 ns earlier.
 
 Slicer and bias
 ---------------

@@ -55,14 +55,24 @@ Settle switch offset in data
   rest at 200 ns at tt. The PMOS conducts better while its input is above the
   bias, so in data it pulls the mean down, and the common-mode step of the
   wake bench cannot show it. The path is now 9 kohm in series with an
-  8-fin PMOS, so the nonlinear part is under a fifth of it, and the same run
-  gives 0.4 mV.
+  8-fin PMOS, so the nonlinear part is under a fifth of it, and the same
+  kind of run gives 0.4 mV at tt and at ss_hot.
 
 Kick as the settle switches open
   The 8-fin switches kick the bias node by about 100 mV and the inputs by up
   to 2.6 mV (ff_hot) for about 100 ps as they open. Released together with
   the end of the LA wait, that kick landed on the 200 ns mark. settle is
   now released 10 ns earlier.
+
+Data wake runs stop on the time step
+  With a 1100 pattern from the far end, the wake transient stopped at
+  "timestep too small" within a few hundred picoseconds of the start at tt
+  and ss_hot, with the lane's options. Tighter reltol, smaller steps and
+  other shunts did not cure it in every case. The data deck
+  (``frontend_wake_data.sp``) uses ``rshunt=1e9`` with ``chgtol=1e-17``,
+  which ran to the end at ss_hot in 27 CPU minutes. The wake bench itself
+  steps the far end to its common mode and runs with the lane's options at
+  every corner in under half a CPU minute.
 
 Slicer and bias
 ---------------

@@ -55,8 +55,8 @@ Settle switch offset in data
   rest at 200 ns at tt. The PMOS conducts better while its input is above the
   bias, so in data it pulls the mean down, and the common-mode step of the
   wake bench cannot show it. The path is now 9 kohm in series with an
-  8-fin PMOS, so the nonlinear part is under a fifth of it, and the same
-  kind of run gives 0.4 mV at tt and at ss_hot.
+  8-fin PMOS, so the nonlinear part is under a fifth of it, and the data
+  deck gives 0.3 mV at tt and 0.4 mV at ss_hot.
 
 Kick as the settle switches open
   The 8-fin switches kick the bias node by about 100 mV and the inputs by up
@@ -70,7 +70,8 @@ Data wake runs stop on the time step
   and ss_hot, with the lane's options. Tighter reltol, smaller steps and
   other shunts did not cure it in every case. The data deck
   (``frontend_wake_data.sp``) uses ``rshunt=1e9`` with ``chgtol=1e-17``,
-  which ran to the end at ss_hot in 27 CPU minutes. The wake bench itself
+  which ran to the end at tt and ss_hot in 27 to 31 CPU minutes. The wake
+  bench itself
   steps the far end to its common mode and runs with the lane's options at
   every corner in under half a CPU minute.
 

@@ -71,9 +71,8 @@ Data wake runs stop on the time step
   other shunts did not cure it in every case. The data deck
   (``frontend_wake_data.sp``) uses ``rshunt=1e9`` with ``chgtol=1e-17``,
   which ran to the end at tt and ss_hot in 27 to 31 CPU minutes. The wake
-  bench itself
-  steps the far end to its common mode and runs with the lane's options at
-  every corner in under half a CPU minute.
+  bench itself steps the far end to its common mode and runs with the
+  lane's options at every corner in under half a CPU minute.
 
 Slicer and bias
 ---------------

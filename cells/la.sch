@@ -72,7 +72,7 @@ C {lab_pin.sym} 1180 400 0 0 {name=l42 lab=dacn}
 C {lab_pin.sym} 1220 430 0 0 {name=l43 lab=siden}
 C {lab_pin.sym} 1220 400 0 0 {name=l44 lab=vss}
 C {res.sym} 800 600 0 0 {name=R5 value="\{560*rspread\}" m=1}
-T {560 ohm: with the pair's 1/gm, 0.78 mS, so one DAC unit moves midp - midn by 1.05 mV at tt} 830 635 0 0 0 0.15 0.15 {}
+T {560 ohm: with the pair's 1/gm, 0.78 mS, so one DAC unit moves midp - midn by 1.0 mV at tt} 830 635 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 570 0 0 {name=l45 lab=sidep}
 C {lab_pin.sym} 800 630 0 0 {name=l46 lab=tails}
 C {res.sym} 1200 600 0 0 {name=R6 value="\{560*rspread\}" m=1}
@@ -80,7 +80,7 @@ T {560 ohm: matches R5} 1230 635 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 570 0 0 {name=l47 lab=siden}
 C {lab_pin.sym} 1200 630 0 0 {name=l48 lab=tails}
 C {nfet.sym} 1000 800 0 0 {name=N14[7:0] l=20n nfin=4 nf=1}
-T {8 x 4 fins: 0.2 mA, 1.8 times the 110 uA that the side pair steers at full code} 1050 835 0 0 0 0.15 0.15 {}
+T {8 x 4 fins: 0.2 mA, 1.9 times the 106 uA that the side pair steers at full code} 1050 835 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 770 0 0 {name=l49 lab=tails}
 C {lab_pin.sym} 980 800 0 0 {name=l50 lab=bias}
 C {lab_pin.sym} 1020 830 0 0 {name=l51 lab=vss}

@@ -150,10 +150,12 @@ Gain below 3 at the hot crossed corner
 
 Reference units short of VDS at ff_cold
   The follower holds the reference units' drains one nmos VGS minus one pmos
-  VSG above their sources, which is 0.058 V at ff_cold and 0.043 V at
-  x_ff_cold_rc_high. There the units run a few percent above ib / 8, which
-  scales the DAC's step but not its linearity. A wider follower at less
-  current would lift it, and this is open.
+  VSG above their sources. With 8 fins at up to 9 uA that was 0.058 V at
+  ff_cold and 0.043 V at x_ff_cold_rc_high, and the units ran about 5% above
+  ib / 8. The follower is now 32 fins fed through 80 kohm (1.7 to 3.5 uA),
+  which keeps at least 0.09 V. Its slower pole at the gate line needed the
+  loop's capacitor raised from 20 to 100 fF, and the loop settles within 1%
+  5 ns after pd falls.
 
 Demux
 -----

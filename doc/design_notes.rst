@@ -253,7 +253,9 @@ Data delay from the AC phase
   lane run gave 82.1 mV at the slicer's effective instant (worst phase, best
   phase 2.8 ps early) and the model 87.3 mV (best phase 6.0 ps early), 6.3%
   apart. The model put clk180 2.7 ps late there, which is the parabola's
-  error at that code.
+  error at that code. At ss_cold at EQ code 11 and phase code 12 the lane
+  gave 48.6 mV (best phase 2.3 ps early) and the model 50.8 mV (2.5 ps
+  early), 4.5% apart, with both clocks within 0.8 ps.
 
 Training stand-in
   The search checks each phase code on its own 1024 bits of the running

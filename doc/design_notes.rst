@@ -177,6 +177,9 @@ Lane held to half-picosecond steps
   error. The lane now prints and steps at 1 ps, with the largest step given
   explicitly, which took 4328 points and 14,669 iterations for the same run
   and moved the slicer input at the sampling instants by at most 0.24 mV.
+  The whole tt run on the long channel went from 1646 to 1074 CPU
+  seconds, on a loaded machine, and its eye from 89.3 to 89.0 mV. That is
+  still above the 2 CPU seconds a bit time that the plan asks for.
 
 Larger steps stop on inp
   Larger steps stopped the lane with "timestep too small" on inp, and the

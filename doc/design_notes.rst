@@ -179,7 +179,7 @@ Lane held to half-picosecond steps
   and moved the slicer input at the sampling instants by at most 0.24 mV.
   The whole tt run on the long channel went from 1646 to 1074 CPU
   seconds, on a loaded machine, and its eye from 89.3 to 89.0 mV. That is
-  still above the 2 CPU seconds a bit time that the plan asks for.
+  still above the 2 CPU seconds a bit time that the CI budget needs.
 
 Larger steps stop on inp
   Larger steps stopped the lane with "timestep too small" on inp, and the

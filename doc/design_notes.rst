@@ -215,8 +215,9 @@ Staircase stalled on the +32 carry
   At ss_hot 11 of 16 staircases stopped with too small a time step at 28.5 ns,
   where every bit flips from +31 to +32, with the bias core's gate line named,
   and at ss_cold 12 of 16 did even with 30 ps code edges. Steps of at most 10
-  ps got through everywhere but at ff_cold seed 1, which also needed code-pin
-  edges of 30 ps in place of 10 ps. The staircase now has both.
+  ps got through at both, and at ff_cold seed 1 with code-pin edges of 30 ps
+  in place of 10 ps as well. The staircase now has both, yet at ff_cold seed 8
+  stalled the same way at +58, so the DNL at ff_cold is open.
 
 Slicer trip point moved by its source
   Driven through 300 ohm with no capacitance, the slicer alone put seed 13's

@@ -324,7 +324,7 @@ CML pre-amplifier too slow
 Runt first clock after sleep
   The first clk0 pulse after pd fell was 56.8 ps wide, because the enable
   passed through four gates. The gating latch now takes pd directly, and the
-  first pulse is 61.8 ps (``benches/blocks/clock_pd.sp`` at tt).
+  first pulse is 61.9 ps (``benches/blocks/clock_pd.sp`` at tt).
 
 Duty cycle
   clk0's duty cycle was 51.7% with a 2/3-fin final inverter. With 3/3 fins
@@ -452,12 +452,11 @@ Every deck simulated twice
   ``quit`` at the end of the script stops the second run.
 
 Pulse count ends on a failed measure
-  The clock power-down deck counts each clock's pulses by measuring the k-th
-  rise for k up to 24 and takes a failed measure as the end of the pulses.
-  Under the deck runner's rule that run now fails at tt, although the
-  pulse widths it prints come from measures that succeeded. The count must
-  stop at the last edge found, or bound k by the pulses that the window can
-  hold, before the deck passes again. This is open.
+  The clock power-down deck counted each clock's pulses by measuring the
+  k-th rise for k up to 24 and took a failed measure as the end of the
+  pulses, so it failed under the deck runner's rule. Each search now starts
+  from the last fall found and stops two periods before the run ends, so
+  every measure finds its edge.
 
 Clock-to-Q measured on a failed capture
   The flip-flop decks measured a q crossing after every edge where the data

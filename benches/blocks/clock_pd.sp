@@ -55,29 +55,28 @@ let t1 = 1.5e-9
 let t2 = 4e-9
 
 * every high pulse of each clock from t1 to t2: count, narrowest and widest
+* Each search starts from the last fall found and stops two periods before the run ends, so every
+* measure finds its edge.
+let tlast = t2 - 250e-12
 foreach node clk0 clk180 dclk0 dclk180
   let count = 0
   let wmin = 1
   let wmax = 0
-  let k = 1
-  while k < 25
+  let start = t1
+  while start < tlast & count < 40
     let rk = -1
     let fk = -1
-    meas tran rk when v($node)=$&vh rise=$&k from=$&t1
-    if rk > 0
-      meas tran fk when v($node)=$&vh fall=1 from=$&rk
+    meas tran rk when v($node)=$&vh rise=1 from=$&start
+    meas tran fk when v($node)=$&vh fall=1 from=$&rk
+    let w = fk - rk
+    let count = count + 1
+    if w < wmin
+      let wmin = w
     end
-    if rk > 0 & fk > 0 & fk < t2
-      let w = fk - rk
-      let count = count + 1
-      if w < wmin
-        let wmin = w
-      end
-      if w > wmax
-        let wmax = w
-      end
+    if w > wmax
+      let wmax = w
     end
-    let k = k + 1
+    let start = fk
   end
   let wminps = wmin*1e12
   let wmaxps = wmax*1e12

@@ -41,9 +41,9 @@ build/channels/long.spice: vintre/channel.py tools/make_channels.py | venv
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# the transistor lane at one corner and channel: bits, errors, eye and energy
+# the model bench, then the transistor lane at its codes: bits, errors, eye, energy and the model's agreement
 lane: all
-	$(PYTHON) -m vintre.lane_bench --corner $(CORNER) --channel $(CHANNEL)
+	$(PYTHON) -m vintre.bench lane --corner $(CORNER) --channel $(CHANNEL)
 
 # block runs, the statistical model and training on it: short-channel PRBS31 errors and the long channel's margin
 model: all

@@ -433,6 +433,53 @@ Data source at 102 V
   the far-end source swung to 102 V. The bits are now converted to integers
   before the levels are computed.
 
+Lane held to half-picosecond steps
+  The transient was written ``.tran 0.5p`` with no largest step, and ngspice
+  then caps its internal step at the printed one. A 3.5 ns lane run at tt
+  took 7775 time points and 24,278 Newton iterations, and about 85% of the
+  time went to evaluating the devices. Every corner of the far-end and clock
+  sources is a breakpoint, after which ngspice cuts the step to a tenth, so
+  the cap and the breakpoints set the number of points, not the truncation
+  error. The lane now prints and steps at 1 ps, with the largest step given
+  explicitly, which took 4328 points and 14,669 iterations for the same run
+  and moved the slicer input at the sampling instants by at most 0.24 mV.
+  The whole tt run on the long channel went from 1646 to 1074 CPU
+  seconds, on a loaded machine, and its eye from 89.3 to 89.0 mV. That is
+  still above the 2 CPU seconds a bit time that the CI budget needs.
+
+Larger steps stop on inp
+  Larger steps stopped the lane with "timestep too small" on inp, and the
+  larger the step, the sooner. At tt it stopped at 10 ps with 5 ps steps,
+  at 11 ps and 0.57 ns with 3 ps (trapezoidal and gear), at 1.2 ns with
+  2 ps and reltol 2e-3, and at 9.7 ns (gear) and 11.5 ns (trapezoidal) with
+  2 ps. With 1.5 ps the whole tt run passed, but ff_cold stopped at
+  10.7 ns. ngspice names the first node that fails its convergence test,
+  and the channel's nodes ahead of inp in its list are linear, so the name
+  only says that Newton's method failed somewhere in the lane. Every stop
+  after the start fell 70 to 110 ps into an 8 GHz clock period, so a
+  regenerative stage of the clock path or the slicers is the likely cause.
+  The bench steps at most 1 ps and keeps reltol 1e-3. An abstol of 1e-9 A
+  and a vntol of 10 uV saved only 3% of the Newton iterations and were not
+  kept.
+
+Costly operating point at ff_hot
+  At ff_hot Newton's method, gmin stepping and source stepping all fail, and
+  the operating point comes from the 20 ns transient. In a 3.5 ns run it
+  took 24,300 Newton iterations against 9700 for the transient itself. With
+  10 ps steps the fallback stopped with "timestep too small", so it keeps
+  2 ps.
+
+Eye taken at the clock buffer
+  The eye was read where clk0 and clk180 cross vdd/2, but the StrongARM
+  decides later than its clock's crossing by its aperture offset. The bench
+  now takes the caller's aperture offset for the corner and reads the eye
+  at the crossing on each StrongARM's clock pin moved by that offset.
+
+Lane tests skipped without their inputs
+  The lane bench's tests were marked to skip when ngspice or the channels
+  were missing, so a checkout without them passed unrun. They now fail and
+  name what is missing.
+
 Measurement and CI
 ------------------
 
@@ -481,52 +528,7 @@ Review logs lost on a failed sign-off
   checks' logs were printed, and the background checks' ngspice runs could
   outlive it. The sign-off's status is now read from its last line, and every
   background check runs in a session of its own that an exit trap ends.
-Lane held to half-picosecond steps
-  The transient was written ``.tran 0.5p`` with no largest step, and ngspice
-  then caps its internal step at the printed one. A 3.5 ns lane run at tt
-  took 7775 time points and 24,278 Newton iterations, and about 85% of the
-  time went to evaluating the devices. Every corner of the far-end and clock
-  sources is a breakpoint, after which ngspice cuts the step to a tenth, so
-  the cap and the breakpoints set the number of points, not the truncation
-  error. The lane now prints and steps at 1 ps, with the largest step given
-  explicitly, which took 4328 points and 14,669 iterations for the same run
-  and moved the slicer input at the sampling instants by at most 0.24 mV.
-  The whole tt run on the long channel went from 1646 to 1074 CPU
-  seconds, on a loaded machine, and its eye from 89.3 to 89.0 mV. That is
-  still above the 2 CPU seconds a bit time that the CI budget needs.
 
-Larger steps stop on inp
-  Larger steps stopped the lane with "timestep too small" on inp, and the
-  larger the step, the sooner. At tt it stopped at 10 ps with 5 ps steps,
-  at 11 ps and 0.57 ns with 3 ps (trapezoidal and gear), at 1.2 ns with
-  2 ps and reltol 2e-3, and at 9.7 ns (gear) and 11.5 ns (trapezoidal) with
-  2 ps. With 1.5 ps the whole tt run passed, but ff_cold stopped at
-  10.7 ns. ngspice names the first node that fails its convergence test,
-  and the channel's nodes ahead of inp in its list are linear, so the name
-  only says that Newton's method failed somewhere in the lane. Every stop
-  after the start fell 70 to 110 ps into an 8 GHz clock period, so a
-  regenerative stage of the clock path or the slicers is the likely cause.
-  The bench steps at most 1 ps and keeps reltol 1e-3. An abstol of 1e-9 A
-  and a vntol of 10 uV saved only 3% of the Newton iterations and were not
-  kept.
-
-Costly operating point at ff_hot
-  At ff_hot Newton's method, gmin stepping and source stepping all fail, and
-  the operating point comes from the 20 ns transient. In a 3.5 ns run it
-  took 24,300 Newton iterations against 9700 for the transient itself. With
-  10 ps steps the fallback stopped with "timestep too small", so it keeps
-  2 ps.
-
-Eye taken at the clock buffer
-  The eye was read where clk0 and clk180 cross vdd/2, but the StrongARM
-  decides later than its clock's crossing by its aperture offset. The bench
-  now takes the caller's aperture offset for the corner and reads the eye
-  at the crossing on each StrongARM's clock pin moved by that offset.
-
-Lane tests skipped without their inputs
-  The lane bench's tests were marked to skip when ngspice or the channels
-  were missing, so a checkout without them passed unrun. They now fail and
-  name what is missing.
 Statistical model
 -----------------
 

@@ -547,11 +547,13 @@ Coupling kept out of the pulse response
   statistical eye it is a Gaussian of rms DC level x sqrt(2 pi f_c T / 2),
   about 1.1% of the DC level at 0.6 MHz.
 
-Coupling corner read at code 0
-  The corner is fitted to the phase below 40 MHz, where only the coupling
-  should act. At code 15 the ``ctle_low`` stage already adds phase there and
-  the same fit gives 0.52 MHz instead of 0.61 MHz at tt, so the fit uses
-  code 0.
+Coupling corner read from its own transfer
+  The corner was first fitted to the whole front end's phase below 40 MHz at
+  code 0, where only the coupling should act. That fit could not read a corner
+  above about 10 MHz, so a slip that raised the corner stopped the bench
+  instead of showing errors. The corner is now fitted to the coupling's own
+  transfer, the LA input over the last CTLE stage's output, whose phase is
+  atan(f_c / f) at any corner (0.61 MHz at tt, ``make model``).
 
 Noise and jitter
   The 2 mV rms of input noise is taken at the pads, differential and white up
@@ -567,18 +569,25 @@ Limiting after the linear response
   The front end's AC response already holds the LA's small-signal gain, so
   the LA's limiting from its DC sweep is applied as L tanh(x / L) to the
   linear sum, and the slicer's offset and dead zone are mapped back through
-  atanh. At tt the sweep gives L = 221 mV and a gain of 2.97.
+  atanh. At tt the sweep gives L = 196 mV and a gain of 4.7 (``make model``).
 
 Clock path too costly to step through every code
   A run through all 64 phase codes at 375 ps a code (the clock path's own
   phase deck) had not finished after 8.6 CPU minutes at tt, because the
   interpolator alone holds 419 transistors. The timing run holds eight codes,
-  16 q and 16 q + 8, for two periods each, and each quadrant is a parabola
+  16 q and 16 q + 8, and each quadrant is a parabola
   through its first, middle and last code. The interpolator moves fast at the
   start of a quadrant and slowly at its end (20.4 ps over codes 0 to 8 and
   8.6 ps over codes 8 to 16 at tt), so a straight line would be several codes
   off. A direct run at codes 4, 12, 20, 36, 44 and 60 at tt put the parabolas
   within 1.6 ps of clk0 and 3.4 ps of clk180 there.
+
+Timing read before cml2cmos settled
+  With the redrawn interpolator the timing run, holding each code for two
+  periods, read the codes out of order at tt (gaps of 4.9 to 37.7 ps where
+  about 15.6 ps belong), because cml2cmos's self-biased inputs settle for
+  more than three periods after a code step. Each code is now held for six
+  periods, as in the clock path's own phase deck.
 
 Interpolator not linear in its weights
   A first version predicted code 16 q + w from the interpolator's output at

@@ -163,3 +163,98 @@ A second reading of the plan, with no simulation, gave four more cases.
        200 ns of wake, and model the coupling's stored voltage.
      - Wake run from both constant levels: not built yet (listed in
        signoff/pending).
+
+Review of the first lane
+------------------------
+
+The first transistor lane carried PRBS7 through the long channel at all five
+corners. Its review read every cell, bench and measurement, and one more
+reader worked the changed plan through. Rows 11 to 15 come from reading the
+lane, rows 16 to 20 from the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - The constant-gm core runs in weak or moderate inversion, so its
+       currents go as T/R and every I x R rose about 47% from -20 to 100 °C.
+       The DAC's range was 95 mV at the cold corners and about 140 mV at
+       ss_hot.
+     - serious
+     - The DAC's units and the interpolator take a V/R reference. The CTLE
+       and LA keep the constant-gm core.
+     - @ROW11@
+   * - 12
+     - The DAC fed a split pair onto the first LA stage's loads. The
+       heavy-side drop was 202 mV at ss_hot, and the split pair's own
+       mismatch added about 16 mV sigma of offset at code 0.
+     - serious
+     - The DAC is a side pair that steals from its host stage's tail, so the
+       load current never depends on the code.
+     - @ROW12@
+   * - 13
+     - The eye at ss_cold was 51 mV against 60 mV with the CTLE at code 15.
+       The LA's gain was about 2.9 and the first CTLE tail had 0.130 V of
+       VDS.
+     - serious
+     - The LA's total gain is at least 3 at every corner.
+     - @ROW13@
+   * - 14
+     - The eye was taken at the clock buffer's crossing, and the phase code
+       was centred on the transistors' own eye, so the eye figure was the
+       best-phase eye.
+     - serious
+     - The eye is taken at the slicer's effective sampling instant, and the
+       eye rows hold at the phase chosen on the model.
+     - @ROW14@
+   * - 15
+     - The demux and divider nets of the hand SPICE carried no wire load.
+     - minor
+     - Every local net carries cwire, in the hand SPICE as in the cells.
+     - @ROW15@
+   * - 16
+     - A V/R bias on the LA would hold its swing but spread its gain by 1.5
+       from ss_hot to ff_cold, and the untrimmed offset with it. At ff_cold
+       63 steps of 4 mV covered only 2.4 sigma.
+     - serious
+     - The LA keeps the constant-gm core and only the DAC's units take V/R.
+       A gain much above 3 needs a seventh DAC bit.
+     - @ROW16@
+   * - 17
+     - With the DAC's host stage held to a 0.15 V drop, a range of about
+       100 mV at that node left its pair 47 mV of I x R, a gain below 1.
+     - serious
+     - The host stage counts half the DAC's range in its drop, and the rule
+       is the next tail's VDS of at least 0.1 V at full code in both signs.
+     - @ROW17@
+   * - 18
+     - One LSB of 4 mV, half an LSB of DNL and the slicer's 2 mV already make
+       8 mV. A shared mirror reference shifts every unit of a DAC together by
+       about 12% a draw.
+     - serious
+     - LSB at most 3 mV for the worst draw, and the DAC's mirror reference
+       built from unit instances.
+     - @ROW18@
+   * - 19
+     - The CI budget assumed 8 CPU minutes a lane corner against 20 to 25,
+       and an offset search run as a transient would cost about 50 CPU
+       minutes a corner.
+     - serious
+     - The offset bench takes the LA and DAC offsets from operating points
+       and the slicer's from a short slicer run. No fault reruns the lane,
+       and the lane's cost per bit comes down.
+     - @ROW19@
+   * - 20
+     - The long channel took code 14 at tt and 15 at both slow corners. With
+       R and C both at x0.85 every CTLE zero moves up by about 38%, so no
+       code is left to win the boost back.
+     - serious
+     - The long channel needs no more than about code 12 at tt, and the
+       code range reaches past it.
+     - @ROW20@

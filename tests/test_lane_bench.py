@@ -51,7 +51,7 @@ def test_bench_passes_an_ideal_lane(standin):
     assert 300 < figures["eye_mv"] < 600 and 0.5 < figures["eye_ui"] < 1
     assert figures["eye_best_mv"] >= figures["eye_mv"]
     assert figures["cpu_s"] > 0
-    assert figures["sim_bits"] == pytest.approx((lane_bench.STARTUP + 203 * UI) / UI)
+    assert figures["sim_bits"] == pytest.approx((lane_bench.STARTUP + 173 * UI) / UI)
 
 
 def test_energy_of_every_supply_from_the_stand_in(standin):
@@ -93,7 +93,7 @@ def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
 
 
 def test_codes_come_from_the_corner_and_channel_only():
-    assert lane_bench.codes_for("tt", "long")["eq"] == 14
+    assert lane_bench.codes_for("tt", "long")["eq"] == 7
     assert lane_bench.codes_for("tt", "long", {"pi": 3, "eq": None})["pi"] == 3
     with pytest.raises(lane_bench.LaneError, match="tt.short"):
         lane_bench.codes_for("tt", "short")

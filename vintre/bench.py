@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SHORT_BITS = 1_000_000
 TRAINING_SEED = 1
 RUN_SEED = 2
+BATHTUB_STEP = 2e-12  # 0.032 UI; each point is a statistical eye, and 1 ps doubled the bench's model time
 
 
 def cpu_seconds():
@@ -84,7 +85,7 @@ class Lane:
         """Each slicer's bathtub around its locked instant, and its opening at the target BER."""
         found = []
         for instant in self.instants():
-            offsets, rates = model.bathtub(self.pulse, instant, self.condition)
+            offsets, rates = model.bathtub(self.pulse, instant, self.condition, step=BATHTUB_STEP)
             found.append((offsets, rates, model.opening(offsets, rates)))
         return found
 
@@ -154,8 +155,7 @@ def run_model(args):
 
 def lane_record():
     """The lane bench's bits and record: PRBS7 from 0, STARTUP of start-up and the pattern after it."""
-    stop = lane_bench.STARTUP + (lane_bench.PATTERN_BITS + 2 * lane_bench.LATENCY_BITS + 16) * model.UI
-    return prbs(7, int(stop / model.UI) + 2), stop
+    return prbs(7, int(lane_bench.STOP / model.UI) + 2), lane_bench.STOP
 
 
 def model_waveform(front_end, pulse_response, bits, stop, dac_code):

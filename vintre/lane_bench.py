@@ -18,6 +18,7 @@ CLOCK_PERIOD = 2 * UI
 STARTUP = 2e-9
 PATTERN_BITS = 127
 LATENCY_BITS = 30
+STOP = STARTUP + (PATTERN_BITS + LATENCY_BITS + 16) * UI  # 136 to 144 bits reach the comparison
 EDGE = 20e-12 / 0.6  # 20 ps from 20 to 80%, as a linear ramp
 SWING = 0.4  # volts peak to peak differential into a matched 100 ohm load
 CLOCK_SWING = 0.2  # volts peak to peak on each side
@@ -241,8 +242,7 @@ def run_lane(folder, corner, channel, codes, header, netlist, vdd, aperture=0.0,
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     codes = checked_codes(codes)
-    stop = STARTUP + (PATTERN_BITS + 2 * LATENCY_BITS + 16) * UI
-    table, bits, probes, cpu = simulate(folder, channel, codes, header, netlist, vdd, stop, lane=lane)
+    table, bits, probes, cpu = simulate(folder, channel, codes, header, netlist, vdd, STOP, lane=lane)
     result, eyes, energy = analyse(table, probes, bits, vdd, aperture)
     figures = {
         "bits": result.bits, "errors": result.errors, "errors_even": result.errors_even, "errors_odd": result.errors_odd,
@@ -250,7 +250,7 @@ def run_lane(folder, corner, channel, codes, header, netlist, vdd, aperture=0.0,
         "energy_pj": sum(energy.values()) * 1e12,
         **{f"energy_{name}_pj": value * 1e12 for name, value in energy.items()},
         "eq_code": codes["eq"], "pi_code": codes["pi"],
-        "cpu_s": cpu, "sim_bits": stop / UI,
+        "cpu_s": cpu, "sim_bits": STOP / UI,
     }
     record = figures | {"corner": corner, "channel": channel, "aperture_ps": aperture * 1e12, "codes": codes}
     (folder / "lane.json").write_text(json.dumps(record, indent=1))

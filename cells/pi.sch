@@ -49,13 +49,13 @@ C {lab_pin.sym} 1680 100 0 0 {name=l18 lab=in}
 C {lab_pin.sym} 1720 130 0 0 {name=l19 lab=i_tb}
 C {lab_pin.sym} 1720 100 0 0 {name=l20 lab=vss}
 T {crossed pair} 1740 140 0 0 0.15 0.15 {}
-C {nfet.sym} 2100 100 0 0 {name=Nisa l=20n nfin=3 nf=4}
+C {nfet.sym} 2100 100 0 0 {name=Nisa l=20n nfin=3 nf=12}
 C {lab_pin.sym} 2120 70 0 0 {name=l21 lab=i_ta}
 C {lab_pin.sym} 2080 100 0 0 {name=l22 lab=neg_ib}
 C {lab_pin.sym} 2120 130 0 0 {name=l23 lab=i_tail}
 C {lab_pin.sym} 2120 100 0 0 {name=l24 lab=vss}
-T {sign switch, 12 fins, drops about 0.1 V at ss_cold} 2140 140 0 0 0.15 0.15 {}
-C {nfet.sym} 2500 100 0 0 {name=Nisb l=20n nfin=3 nf=4}
+T {sign switch, 36 fins, so the tail below keeps 0.116 V at ss_cold} 2140 140 0 0 0.15 0.15 {}
+C {nfet.sym} 2500 100 0 0 {name=Nisb l=20n nfin=3 nf=12}
 C {lab_pin.sym} 2520 70 0 0 {name=l25 lab=i_tb}
 C {lab_pin.sym} 2480 100 0 0 {name=l26 lab=neg_i}
 C {lab_pin.sym} 2520 130 0 0 {name=l27 lab=i_tail}
@@ -107,13 +107,13 @@ C {lab_pin.sym} 2880 350 0 0 {name=l54 lab=qn}
 C {lab_pin.sym} 2920 380 0 0 {name=l55 lab=q_tb}
 C {lab_pin.sym} 2920 350 0 0 {name=l56 lab=vss}
 T {crossed pair} 2940 390 0 0 0.15 0.15 {}
-C {nfet.sym} 100 600 0 0 {name=Nqsa l=20n nfin=3 nf=4}
+C {nfet.sym} 100 600 0 0 {name=Nqsa l=20n nfin=3 nf=12}
 C {lab_pin.sym} 120 570 0 0 {name=l57 lab=q_ta}
 C {lab_pin.sym} 80 600 0 0 {name=l58 lab=c5b}
 C {lab_pin.sym} 120 630 0 0 {name=l59 lab=q_tail}
 C {lab_pin.sym} 120 600 0 0 {name=l60 lab=vss}
-T {sign switch, 12 fins, drops about 0.1 V at ss_cold} 140 640 0 0 0.15 0.15 {}
-C {nfet.sym} 500 600 0 0 {name=Nqsb l=20n nfin=3 nf=4}
+T {sign switch, 36 fins, so the tail below keeps 0.116 V at ss_cold} 140 640 0 0 0.15 0.15 {}
+C {nfet.sym} 500 600 0 0 {name=Nqsb l=20n nfin=3 nf=12}
 C {lab_pin.sym} 520 570 0 0 {name=l61 lab=q_tb}
 C {lab_pin.sym} 480 600 0 0 {name=l62 lab=c5}
 C {lab_pin.sym} 520 630 0 0 {name=l63 lab=q_tail}

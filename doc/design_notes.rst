@@ -376,6 +376,12 @@ No operating point for the clock decks
   are off, and the clock decks' operating point failed at tt. The decks set
   ``.options rshunt=1e10``.
 
+Sign buffer tails short of headroom
+  With 12-fin sign switches stacked on their tails, the interpolator's I and
+  Q sign buffers left their tails 0.074 V of VDS at ss_cold (``make
+  headroom``), below the 0.1 V rule. The switches are 36 fins, and the tails
+  keep 0.116 V at ss_cold and 0.158 V at ss_hot.
+
 Channels
 --------
 
@@ -519,9 +525,16 @@ Headroom missed some tails
   finds tails, loads and DAC sources by structure in the flattened lane (the
   rules are written beside the code that applies them), which gives 30
   tails in 10 stages and 126 DAC unit sources. With the DACs at +63 and -63
-  (``make headroom``), the lowest tail VDS is 0.159 V at ss_hot and 0.130 V
-  at ss_cold, both in the first CTLE stage. The heavy side of the first LA stage
+  (``make headroom``) and the first lane's cells, the lowest tail VDS was
+  0.159 V at ss_hot and 0.130 V at ss_cold, both in the first CTLE stage. The heavy side of the first LA stage
   drops 0.202 V at ss_hot, and the next tail keeps 0.206 V.
+
+Headroom missed the follower-fed DAC
+  The redrawn DAC's mirror reference drives its gate line through a pmos
+  source follower, not a diode, so ``make headroom`` found no DAC source and
+  stopped. A reference is now also an nmos whose drain drives its own gate
+  through a pmos follower, and a test holds the rule with and without the
+  follower.
 
 Review logs lost on a failed sign-off
   CI ran with ``set -e``, so a failing sign-off ended it before the review

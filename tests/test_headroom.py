@@ -110,3 +110,22 @@ N5 ib ib vss vss nmos_lvt l=20n nfin=2 nf=1
     assert found.bias_lines == {"ib", "xbuffer.gate"}
     assert paths(found.tails) == ["xbuffer.n3"]
     assert found.dac_sources == []
+
+
+def test_follower_fed_mirror_is_a_reference_and_its_units_are_dac_sources():
+    def mos(path, drain, gate, source, model="nmos_lvt"):
+        return headroom.Device(path, "mos", (drain, gate, source, "vss" if model == "nmos_lvt" else "vdd"), model)
+
+    devices = [
+        mos("nr", "ref", "gate", "ref_s"), headroom.Device("rr", "r", ("ref_s", "vss")),
+        mos("nf", "vss", "ref", "gate", "pmos_lvt"),
+        mos("nu", "unit", "gate", "unit_s"), headroom.Device("ru", "r", ("unit_s", "vss")),
+        mos("ns", "out", "code", "unit"), headroom.Device("rl", "r", ("vdd", "out")),
+    ]
+    found = headroom.structure(devices, "vss", ["vdd"], ["code"])
+    assert "gate" in found.references
+    assert paths(found.dac_sources) == ["nu"]
+    assert paths(found.tails) == []
+
+    without = [device for device in devices if device.path != "nf"]
+    assert paths(headroom.structure(without, "vss", ["vdd"], ["code"]).dac_sources) == []

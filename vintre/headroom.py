@@ -105,7 +105,8 @@ def structure(devices, ground, supplies, codes):
     We go by structure, not by instance names, so that a redrawn cell needs no list:
 
     * a source is on ground when its net is ground or a resistor joins it to ground (a degenerated mirror);
-    * a reference is an nmos_lvt whose drain is its gate, with its source on ground;
+    * a reference is an nmos_lvt whose drain is its gate, or whose drain drives its gate through a pmos
+      source follower, with its source on ground;
     * a bias line is a reference, or a net that the channel of one switch joins to a reference;
     * a current source is any other nmos_lvt with its gate on a bias line and its source on ground;
     * a load is a resistor from a supply to the drain of an nmos_lvt;
@@ -126,6 +127,10 @@ def structure(devices, ground, supplies, codes):
         return net == ground or net in degenerated
 
     references = {device.nodes[0] for device in nmos if device.nodes[0] == device.nodes[1] and on_ground(device.nodes[2])}
+    followers = {(device.nodes[1], device.nodes[2]) for device in devices
+                 if device.kind == "mos" and device.model.startswith("pmos")}
+    references |= {device.nodes[1] for device in nmos
+                   if (device.nodes[0], device.nodes[1]) in followers and on_ground(device.nodes[2])}
     bias_lines = set(references)
     for device in devices:
         if device.kind == "mos":

@@ -2,72 +2,137 @@
 
 Vintre is the 16 Gb/s NRZ receive lane of a cable-equalising retimer, on the electrical side of an optical module. It takes data from the pads after a short or a long run of flex and twinax and delivers 16-bit words at 1 GHz. The design is pre-layout, on the ASAP7 predictive FinFET models (nmos_lvt and pmos_lvt), at 0.7 V ±5% from -20 to 100 °C.
 
-What sets it apart is a cascaded CTLE whose stages split the cable loss by frequency band. We fit the long channel's loss in two bands, the steep region from about 2 to 8 GHz and the shallower tail below it. One source-degenerated CML stage (`ctle_low`) places its zero and pole on the tail, and two (`ctle_high`) place theirs on the steep band. One 4-bit code selects the switched R and C of all three stages.
+What sets it apart is a cascaded CTLE whose stages split the cable loss by frequency band. We fit the long channel's loss in two bands, the steep region from about 2 to 8 GHz and the shallower tail below it. One source-degenerated CML stage (`ctle_low`) places its zero and pole on the tail, and two (`ctle_high`) place theirs on the steep band. One 4-bit code selects the switched R and C of all three stages, and the long channel needs code 7 or 8, so half the range is left for the spread of the passives.
 
 ```
  inp/inn ─ term ─ ctle_low ─ ctle_high ─ ctle_high ─ couple ─┬─ la+dac (even) ─ strongarm ─ sr ─┐
- (pads)    vcm                                                └─ la+dac (odd)  ─ strongarm ─ sr ─┴─ demux (2 x 1:4) ─ rx_data[7:0] @ 2 GHz
+ (pads)    vcm                                   settle ─┘   └─ la+dac (odd)  ─ strongarm ─ sr ─┴─ demux (2 x 1:4) ─ rx_data[7:0] @ 2 GHz
  clk_i/clk_q (bench, 8 GHz) ─ pi ─ cml2cmos ─ clkbuf ─ clk0, clk180 (slicers), dclk0, dclk180 (demux, dividers) ─ rx_clk1g
- bias (constant gm) ─ every CML tail
+ bias: constant-gm core ─ CTLE and LA tails;  V/R reference ─ DAC units and interpolator
 ```
+
+The limiting amplifier has two CML stages with a gain of 3.7 to 5.3 over the corners. Its offset DAC (sign and 6 bits) is built from 63 one-fin unit sources and steers a side pair inside the first stage's tail, so the load current never depends on the code. The DAC units and the interpolator run from a V/R reference, half of VDD across a resistor of the loads' kind, so the DAC's step holds in millivolts over temperature. The coupling's `settle` input shorts its 200 kohm bias resistors for the first 190 ns of wake, which clears the level that a constant idle far end leaves on the coupling capacitors. The sequencer will drive it, and until the logic is built the lane bench holds it low.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet): xschem cells netlisted with a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. The lane runs are `make lane CORNER=...` (the lane bench, `vintre/lane_bench.py`), with the codes in `benches/lane_codes.toml`, and carry 176 bits of PRBS7 after 2 ns of start-up. The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own long channel (50 cm of flex and 3 m of twinax, 18.15 dB at 8 GHz, and the short one 5.85 dB, from `make channels`). No compliance with any standard is claimed for these channels. A transistor run this short proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise. The other figures are from `make ctle`, `make term`, `make sleep` and `make headroom`.
+Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `make signoff` (`signoff run signoff/vintre.toml`) on this tree, except where a row names another run.
 
-| Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| PRBS7 errors, long channel, transistors | 0 | 0 of 176 | 0 of 176 | 0 of 176 | 0 of 176 | 0 of 176 |
-| Eye height at the slicer input (mV) | at least 60 at ss | 89.3 | 91.7 | **51.1** | 81.3 | 115.5 |
-| Eye width at the slicer input (UI), stretch | at least 0.5 at ss | 0.91 | 0.86 | 0.90 | 0.94 | 0.91 |
-| Energy per bit, every block (pJ) | at most 1.8 at tt | 0.364 | 0.334 | 0.348 | 0.407 | 0.397 |
-| Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | 23.0 | 21.6 | 19.9 | 20.7 | 23.8 |
-| Differential return loss to 8 GHz (dB) | at least 10 | 14.2 | 12.2 | 13.2 | 15.1 | 14.2 |
+The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own channels: 10 cm of flex and 1 m of twinax (5.85 dB at 8 GHz) and 50 cm of flex and 3 m of twinax (18.15 dB), from `make channels`. No compliance with any standard is claimed for them. The lane runs on the long channel at the EQ and phase codes that the model bench's search picked at that corner. That search stands in for the RTL sequencer, which is not built yet. A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise.
 
-The eye height at ss_cold misses its row and stays open in `signoff/pending`. The offset, the statistical model (short channel, training, wake and timing margin), the logic and its flow are not built yet, and their rows are open too.
+| Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| PRBS7 errors, long channel | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 136 | schematic |
+| EQ and phase code of the lane run | | 7, 60 | 7, 49 | 8, 17 | 8, 3 | 7, 32 | model's search |
+| Eye height at the slicer input (mV) | at least 60 at ss | 371.6 | 403.2 | 356.9 | 337.7 | 426.5 | schematic |
+| Best eye and its phase (mV, ps) | | 395.3, +4.3 | 417.1, +0.8 | 369.9, -1.3 | 356.3, +3.3 | 456.5, +4.8 | schematic |
+| Eye width (UI), stretch | at least 0.5 at ss | 0.82 | 0.85 | 0.86 | 0.82 | 0.82 | schematic |
+| Model eye height (mV) | | 390.8 | 428.2 | 368.6 | 352.7 | 453.8 | model |
+| Model against transistors (%) | at most 20 | 5.2 | 6.2 | 3.3 | 4.4 | 6.4 | both |
+| Energy per bit (pJ) | at most 1.8 at tt | 0.293 | 0.262 | 0.303 | 0.339 | 0.314 | schematic |
+| Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | | 19.0 | 19.1 | | | schematic |
+| Differential return loss to 8 GHz (dB) | at least 10 | 13.6 | 11.8 | 12.8 | 14.5 | 13.7 | schematic |
+| Offset after trim, worst of 16 seeds (mV) | at most 8 | 2.79 | 1.67 | 1.71 | 2.72 | 1.98 | schematic |
+| Offset before trim, worst of 16 seeds (mV), stretch | | 71.4 | 56.1 | 62.1 | 81.5 | 67.8 | schematic |
+| PRBS31 errors, short channel | 0 in 10^6 | 0 | 0 | 0 | 0 | 0 | model |
+| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.62 | 0.64 | 0.66 | 0.61 | 0.62 | model, estimate |
+| Cold training (us) | at most 200 | | | | | | not built |
+| Wake (us) | at most 2 | | | | | | not built |
 
-Energy at tt splits as 0.158 pJ/b for the CTLE, 0.148 for the two LAs with their DACs, 0.042 for the interpolator and clock buffers, 0.011 for the bias, 0.003 for the demux and dividers, 0.001 for the slicers and 0.001 for the termination divider.
+The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (1.1 to 4.5 ps, from the model bench's slicer run at the same corner). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The timing margin is an estimate from the model's bathtub on the long channel, with 2 mV rms of white noise at the pads and 1 ps rms of random jitter.
 
-| Review check on transistors | Corner | Result |
+Energy at tt splits as 0.142 pJ/b for the CTLE, 0.095 for the two LAs with their DACs, 0.043 for the interpolator and clock buffers, 0.007 for the bias, 0.004 for the demux and dividers, 0.001 for the termination divider and 0.001 for the slicers.
+
+The offset bench (`make offset`) trims one phase over 16 fixed seeds with a threshold draw of 10 mV sigma on every transistor. Its DAC figures at the slicer input are below. The range falls short of the 3.5 sigma that the plan asks for, although every seed trims well inside the 8 mV row. `make offset CORNER=tt TRANSFER=1` steps every code of every seed: each draw is monotonic, and the worst DNL is 0.98 LSB against an aim of 0.5. These misses are open in `signoff/pending`.
+
+| Offset bench, 16 seeds | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Worst LSB (mV) | 2.69 | 1.94 | 2.19 | 3.12 | 2.68 |
+| Worst range (mV) | 73.6 | 77.6 | 69.7 | 62.8 | 89.5 |
+| Sigma of the untrimmed offset (mV) | 34.0 | 29.1 | 30.9 | 37.7 | 34.4 |
+| Range over sigma | 2.16 | 2.66 | 2.25 | 1.66 | 2.60 |
+
+### Review checks on transistors
+
+| Check | Run | Result |
 |---|---|---|
-| Sleep: `make sleep` raises pd on the running lane | tt | rx_clk1g kept toggling, LA and DAC supply fell from 3.37 mA to 0.57 uA |
-| Headroom: `make headroom`, DAC at +63 and -63 | ss_hot | lowest tail VDS 0.159 V (first CTLE stage) |
-| Headroom: `make headroom`, DAC at +63 and -63 | ss_cold | lowest tail VDS 0.130 V |
-| Bit order: every lane run compares bit by bit, with even and odd errors apart | all | 0 errors on either phase |
+| Headroom with the DACs at +63 and -63 | `make headroom`, ss_hot and ss_cold, in CI | every tail at least 0.1 V (the run fails below it) |
+| Sleep: pd raised on the running lane | `make sleep CORNER=tt` | rx_clk1g keeps toggling and the LA and DAC supply falls to under a microampere |
+| Wake from both constant idle levels | `make deck DECK=benches/blocks/frontend_wake.sp`, five corners and four crossed corners | each LA input within 0.15 mV of rest 200 ns after pd falls (5.4 mV at tt without `settle`) |
+| Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, all five corners, before the sign switches were widened for headroom | monotonic, DNL at most 0.62 LSB (tt) |
+| Bias start-up from zero | `benches/blocks/bias_startup.sp`, five corners and four crossed corners | both references start within 10.2 ns |
+| Bias budget | `benches/blocks/bias_op.sp`, tt | 166.7 uA, with the termination divider 196.7 uA against 0.2 mA |
+| Demux load window | `benches/blocks/demux_window.sp`, ss_cold and ff_cold | margins 30.7 / 13.3 ps and 26.1 / 25.9 ps, bit order kept |
+| Bit order | every lane run compares bit by bit, even and odd apart | 0 errors on either phase |
 
-![Slicer input at tt](doc/img/eye_tt_long.png)
+### Crossed corners
 
-The eye plot is generated from the tt lane run above by `build/venv/bin/python -m vintre.plots build/runs/lane/tt_long doc/img/eye_tt_long.png`, and the channel plot by `build/venv/bin/python tools/make_channels.py build/channels --plot doc/img/channel_loss.png`.
+The locked corners pair slow devices with slow passives. Resistors and capacitors spread on their own, so each block's shortest bench was run once, outside CI, at four crossed corners of `tools/corners.py`: slow devices at 0.665 V with R and C x0.85 at -20 and 100 °C, fast devices at 0.665 V and 100 °C, and fast devices at -20 °C with R and C x1.15.
 
-![Channel loss](doc/img/channel_loss.png)
+| Bench | x_ss_cold_rc_low | x_ss_hot_rc_low | x_ff_hot_low_vdd | x_ff_cold_rc_high |
+|---|---|---|---|---|
+| Long / short channel EQ code (`make eq-search`) | 11 / 2 | 13 / 3 | 9 / 2 | 8 / 1 |
+| Boost at code 15 / code 0 (dB, `frontend_chain.sp`) | 18.7 / 3.1 | 16.1 / 2.8 | 21.2 / 3.4 | 23.1 / **4.2** |
+| Return loss (dB, `term.sp`) | at least 11.7 at every crossed corner | | | |
+| LA gain (`la_ac.sp`) | 4.20 | **2.91** | 4.14 | 5.13 |
+| Wake, worst LA input at 200 ns (mV) | 0.089 | 0.103 | 0.087 | 0.016 |
+| Interpolator (`clock_phase.sp`, before the sign switches were widened) | monotonic | monotonic | monotonic | monotonic |
+| Slicer, decision on 2 mV (`slicer_sense.sp`) | 37 ps | 40 ps | 30 ps | 24 ps |
+
+Two targets of the plan are missed there and listed in `signoff/pending`: code 0 of the equaliser gives 4.2 dB against at most 4 dB, and the LA's gain is 2.91 against at least 3. The long channel still finds a code with two codes in hand at every crossed corner.
+
+### Planted faults
+
+Two slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`: each side of the termination drawn as 100 ohm, caught by the return-loss row, and the pad capacitance entered in picofarads, caught by the model's PRBS31 run on the short channel.
+
+### Simulation cost
+
+The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine, eye 89.3 and 89.0 mV). With the cut-down interpolator and DACs the sign-off run above took 4.5 to 6.7 CPU s a bit time (ff_hot is the slowest, because its operating point comes from a 20 ns transient), against an aim of 2 s that stays open. The lane now simulates 205 bit times.
 
 ## Getting started
 
-The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Python 3.11, GNU make and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`, and `SIGNOFF FAIL` fails CI. The Python packages (NumPy, SciPy, scikit-rf, matplotlib and pytest) are installed into `build/venv` by `make`.
+The project needs these tools on the machine: ngspice 45 with OSDI, xschem, GNU make and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`, and `SIGNOFF FAIL` fails CI. CI installs Debian's python3 and python3-venv, and `make` installs the Python packages (NumPy 2, SciPy, scikit-rf, matplotlib and pytest) into `build/venv`.
 
-Run the transistor lane at typical over the long channel (this builds everything first):
+Run the model bench and then the transistor lane at its codes, at typical over the long channel (this builds everything first):
 
 ```
 make lane CORNER=tt CHANNEL=long
 ```
 
-Run the tests:
+It prints the bits compared, the errors, the eye at the trained phase and at its best phase, the energy by block and the model's agreement. Run the tests with
 
 ```
 make test
 ```
 
-Other targets: `make term CORNER=ss_hot` and `make ctle CORNER=ss_cold` run the return-loss and boost benches, `make deck DECK=benches/blocks/slicer_sense.sp CORNER=ss_cold` runs any block deck, and `make signoff` runs the whole sign-off. `.ci/run` does all of it from a clean clone.
+| Target | What it prints |
+|---|---|
+| `make model CORNER=...` | block figures, the model's codes on both channels, short-channel PRBS31 errors and the long channel's bathtub |
+| `make stateye CORNER=... CHANNEL=...` | the statistical eye and bathtub, drawn to `build/stateye_CORNER_CHANNEL.png` |
+| `make offset CORNER=...` | offset before and after trim over 16 seeds, the DAC's LSB and range; `TRANSFER=1` adds each seed's DNL |
+| `make headroom CORNER=...` | every CML tail's VDS, load drops and DAC sources at full code in both signs |
+| `make sleep CORNER=...` | rx_clk1g edges and the LA and DAC current with pd raised |
+| `make eq-search CORNER=... CHANNEL=...` | the EQ code with the widest pulse-response eye |
+| `make term`, `make ctle` | return loss and boost at `CORNER` |
+| `make deck DECK=benches/blocks/X.sp CORNER=...` | any block deck, at a locked or a crossed corner |
+| `make signoff` | the whole sign-off; `.ci/run` does all of it from a clean clone |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one xschem schematic per leaf cell, and the project's device symbols |
+| `cells/` | one xschem schematic per leaf cell, the interpolator's unit cell, and the project's device symbols |
 | `lane/` | hand-written SPICE above the leaves: `la_dac`, `demux4` and `clkdiv`, and the lane |
-| `benches/` | the sign-off decks (`term.sp`, `ctle.sp`), block decks in `benches/blocks/`, and the lane's codes |
-| `vintre/` | Python: channel models, PRBS, the lane bench and its measurements |
+| `benches/` | the sign-off decks (`term.sp`, `ctle.sp`), block decks in `benches/blocks/`, and the codes for direct lane runs |
+| `vintre/` | Python: channel models, the statistical model and its block runs, the model and lane benches, the offset bench, PRBS and measurements |
 | `tools/` | the netlister, the corner headers and the deck runner |
-| `tests/` | pytest tests, with the project's own inputs in `tests/cases/` |
+| `tests/` | pytest tests, the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `doc/` | the design review, design notes and plots |
+
+![Slicer input at tt](doc/img/eye_tt_long.png)
+
+![Statistical eye and bathtub at tt](doc/img/stateye_tt_long.png)
+
+The eye plot is drawn from the tt lane run above by `build/venv/bin/python -m vintre.plots RUN doc/img/eye_tt_long.png`, where RUN is that run's `lane` folder, the statistical eye by `make stateye CORNER=tt CHANNEL=long`, and the channel plot by `build/venv/bin/python tools/make_channels.py build/channels --plot doc/img/channel_loss.png`.
+
+![Channel loss](doc/img/channel_loss.png)

@@ -221,8 +221,8 @@ lane, rows 16 to 20 from the changed plan.
        VDS.
      - serious
      - The LA's total gain is at least 3 at every corner.
-     - The lane bench at ss_cold and ss_hot (row ``eye_height``): 356.9 and
-       403.2 mV at the model's codes. The LA's gain is 3.7 to 5.3 over the
+     - The lane bench at ss_cold and ss_hot (row ``eye_height``): 357.1 and
+       403.5 mV at the model's codes. The LA's gain is 3.7 to 5.3 over the
        corners (model bench's LA sweep), and the first CTLE tail keeps
        0.180 V at ss_cold.
    * - 14
@@ -234,7 +234,7 @@ lane, rows 16 to 20 from the changed plan.
        eye rows hold at the phase chosen on the model.
      - The lane bench prints ``eye_mv`` at the phase chosen on the model,
        beside ``eye_best_mv`` and ``eye_best_phase_ps`` (best phase within
-       4.8 ps of it at every corner).
+       4.0 ps of it at every corner).
    * - 15
      - The demux and divider nets of the hand SPICE carried no wire load.
      - minor
@@ -281,7 +281,7 @@ lane, rows 16 to 20 from the changed plan.
      - The offset bench takes the LA and DAC offsets from operating points
        and the slicer's from a short slicer run. No fault reruns the lane,
        and the lane's cost per bit comes down.
-     - The lane simulates 205 bit times at 4.5 to 6.7 CPU s a bit time
+     - The lane simulates 205 bit times at 4.2 to 6.4 CPU s a bit time
        (listed in signoff/pending). No fault reruns the lane, and the
        clean-clone CI run's CPU time is in the README.
    * - 20
@@ -292,6 +292,6 @@ lane, rows 16 to 20 from the changed plan.
      - The long channel needs no more than about code 12 at tt, and the
        code range reaches past it.
      - ``make eq-search`` and the model's search: the long channel takes code
-       7 or 8 at the five corners and at most 13 at the four crossed corners
+       7 to 9 at the five corners and at most 13 at the four crossed corners
        (x_ss_hot_rc_low), and the lane runs at the model's codes with 0
        errors.

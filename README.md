@@ -2,7 +2,7 @@
 
 Vintre is the 16 Gb/s NRZ receive lane of a cable-equalising retimer, on the electrical side of an optical module. It takes data from the pads after a short or a long run of flex and twinax and delivers 16-bit words at 1 GHz. The design is pre-layout, on the ASAP7 predictive FinFET models (nmos_lvt and pmos_lvt), at 0.7 V ±5% from -20 to 100 °C.
 
-What sets it apart is a cascaded CTLE whose stages split the cable loss by frequency band. We fit the long channel's loss in two bands, the steep region from about 2 to 8 GHz and the shallower tail below it. One source-degenerated CML stage (`ctle_low`) places its zero and pole on the tail, and two (`ctle_high`) place theirs on the steep band. One 4-bit code selects the switched R and C of all three stages, and the long channel needs code 7 or 8, so half the range is left for the spread of the passives.
+What sets it apart is a cascaded CTLE whose stages split the cable loss by frequency band. We fit the long channel's loss in two bands, the steep region from about 2 to 8 GHz and the shallower tail below it. One source-degenerated CML stage (`ctle_low`) places its zero and pole on the tail, and two (`ctle_high`) place theirs on the steep band. One 4-bit code selects the switched R and C of all three stages, and the long channel needs code 7 to 9, so about half the range is left for the spread of the passives.
 
 ```
  inp/inn ─ term ─ ctle_low ─ ctle_high ─ ctle_high ─ couple ─┬─ la+dac (even) ─ strongarm ─ sr ─┐
@@ -15,26 +15,26 @@ The limiting amplifier has two CML stages with a gain of 3.7 to 5.3 over the cor
 
 ## Results
 
-Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `make signoff` (`signoff run signoff/vintre.toml`) on this tree, except where a row names another run.
+Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of this tree, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run.
 
 The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own channels: 10 cm of flex and 1 m of twinax (5.85 dB at 8 GHz) and 50 cm of flex and 3 m of twinax (18.15 dB), from `make channels`. No compliance with any standard is claimed for them. The lane runs on the long channel at the EQ and phase codes that the model bench's search picked at that corner. That search stands in for the RTL sequencer, which is not built yet. A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 136 | schematic |
-| EQ and phase code of the lane run | | 7, 60 | 7, 49 | 8, 17 | 8, 3 | 7, 32 | model's search |
-| Eye height at the slicer input (mV) | at least 60 at ss | 371.6 | 403.2 | 356.9 | 337.7 | 426.5 | schematic |
-| Best eye and its phase (mV, ps) | | 395.3, +4.3 | 417.1, +0.8 | 369.9, -1.3 | 356.3, +3.3 | 456.5, +4.8 | schematic |
-| Eye width (UI), stretch | at least 0.5 at ss | 0.82 | 0.85 | 0.86 | 0.82 | 0.82 | schematic |
-| Model eye height (mV) | | 390.8 | 428.2 | 368.6 | 352.7 | 453.8 | model |
-| Model against transistors (%) | at most 20 | 5.2 | 6.2 | 3.3 | 4.4 | 6.4 | both |
-| Energy per bit (pJ) | at most 1.8 at tt | 0.293 | 0.262 | 0.303 | 0.339 | 0.314 | schematic |
+| EQ and phase code of the lane run | | 8, 60 | 7, 18 | 8, 50 | 9, 35 | 7, 33 | model's search |
+| Eye height at the slicer input (mV) | at least 60 at ss | 370.7 | 403.5 | 357.1 | 338.5 | 427.0 | schematic |
+| Best eye and its phase (mV, ps) | | 395.1, +4.0 | 416.0, -0.2 | 370.5, -0.8 | 355.8, +2.8 | 455.5, +2.3 | schematic |
+| Eye width (UI), stretch | at least 0.5 at ss | 0.89 | 0.85 | 0.87 | 0.88 | 0.82 | schematic |
+| Model eye height (mV) | | 391.1 | 428.3 | 368.7 | 352.9 | 453.8 | model |
+| Model against transistors (%) | at most 20 | 5.5 | 6.1 | 3.3 | 4.2 | 6.3 | both |
+| Energy per bit (pJ) | at most 1.8 at tt | 0.294 | 0.263 | 0.304 | 0.340 | 0.314 | schematic |
 | Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | | 19.0 | 19.1 | | | schematic |
 | Differential return loss to 8 GHz (dB) | at least 10 | 13.6 | 11.8 | 12.8 | 14.5 | 13.7 | schematic |
 | Offset after trim, worst of 16 seeds (mV) | at most 8 | 2.79 | 1.67 | 1.71 | 2.72 | 1.98 | schematic |
 | Offset before trim, worst of 16 seeds (mV), stretch | | 71.4 | 56.1 | 62.1 | 81.5 | 67.8 | schematic |
 | PRBS31 errors, short channel | 0 in 10^6 | 0 | 0 | 0 | 0 | 0 | model |
-| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.62 | 0.64 | 0.66 | 0.61 | 0.62 | model, estimate |
+| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.64 | 0.64 | 0.61 | 0.64 | 0.61 | model, estimate |
 | Cold training (us) | at most 200 | | | | | | not built |
 | Wake (us) | at most 2 | | | | | | not built |
 
@@ -56,9 +56,9 @@ The offset bench (`make offset`) trims one phase over 16 fixed seeds with a thre
 | Check | Run | Result |
 |---|---|---|
 | Headroom with the DACs at +63 and -63 | `make headroom`, ss_hot and ss_cold, in CI | every tail at least 0.1 V (the run fails below it) |
-| Sleep: pd raised on the running lane | `make sleep CORNER=tt` | rx_clk1g keeps toggling and the LA and DAC supply falls to under a microampere |
+| Sleep: pd raised on the running lane | `make sleep CORNER=tt` | rx_clk1g keeps toggling and the LA and DAC supply falls from 2.18 mA to 0.18 uA |
 | Wake from both constant idle levels | `make deck DECK=benches/blocks/frontend_wake.sp`, five corners and four crossed corners | each LA input within 0.15 mV of rest 200 ns after pd falls (5.4 mV at tt without `settle`) |
-| Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, all five corners, before the sign switches were widened for headroom | monotonic, DNL at most 0.62 LSB (tt) |
+| Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, all five corners before the sign switches were widened for headroom, and ss_cold after | monotonic, DNL at most 0.62 LSB (tt), 0.48 LSB at ss_cold after the widening |
 | Bias start-up from zero | `benches/blocks/bias_startup.sp`, five corners and four crossed corners | both references start within 10.2 ns |
 | Bias budget | `benches/blocks/bias_op.sp`, tt | 166.7 uA, with the termination divider 196.7 uA against 0.2 mA |
 | Demux load window | `benches/blocks/demux_window.sp`, ss_cold and ff_cold | margins 30.7 / 13.3 ps and 26.1 / 25.9 ps, bit order kept |
@@ -77,6 +77,7 @@ The locked corners pair slow devices with slow passives. Resistors and capacitor
 | Wake, worst LA input at 200 ns (mV) | 0.089 | 0.103 | 0.087 | 0.016 |
 | Interpolator (`clock_phase.sp`, before the sign switches were widened) | monotonic | monotonic | monotonic | monotonic |
 | Slicer, decision on 2 mV (`slicer_sense.sp`) | 37 ps | 40 ps | 30 ps | 24 ps |
+| Demux load window, early / late margin (ps, `demux_window.sp`) | 30.7 / 13.3 | 32.7 / 9.3 | 28.2 / 19.8 | 26.1 / 25.9 |
 
 Two targets of the plan are missed there and listed in `signoff/pending`: code 0 of the equaliser gives 4.2 dB against at most 4 dB, and the LA's gain is 2.91 against at least 3. The long channel still finds a code with two codes in hand at every crossed corner.
 
@@ -86,7 +87,7 @@ Two slips that a designer could make are planted by `signoff run` in a copy of t
 
 ### Simulation cost
 
-The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine, eye 89.3 and 89.0 mV). With the cut-down interpolator and DACs the sign-off run above took 4.5 to 6.7 CPU s a bit time (ff_hot is the slowest, because its operating point comes from a 20 ns transient), against an aim of 2 s that stays open. The lane now simulates 205 bit times.
+The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine, eye 89.3 and 89.0 mV). With the cut-down interpolator and DACs, and 205 simulated bit times, the lane runs of the CI run above took 854 to 1316 CPU s, 4.2 to 6.4 CPU s a bit time (ff_hot is the slowest, because its operating point comes from a 20 ns transient), against an aim of 2 s that stays open. The whole clean-clone run of `.ci/run` took 162 CPU minutes of user and system time, 39.5 minutes on 8 cores, against a budget of 180 CPU minutes for a 2-core CI machine.
 
 ## Getting started
 

@@ -398,16 +398,24 @@ def transfer_control(phase, stop, largest_step):
             f"wrdata transfer.dat v({phase['outp']}) v({phase['outn']})"]
 
 
-def read_transfer(path, codes):
-    """The differential output at the end of each code's dwell."""
+def read_waves(path, what, rows):
+    """A wrdata table of time and two vectors, with at least rows finite rows."""
     try:
         with open(path) as handle:
             handle.readline()
             table = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
-        raise MeasureError(f"the transfer table {path} can't be read: {error}") from None
-    if table.shape[1] != 3 or not np.all(np.isfinite(table)) or table[-1, 0] < len(codes) * DWELL - 2e-12:
-        raise MeasureError(f"the transfer table {path} is short or garbled (shape {table.shape})")
+        raise MeasureError(f"{what} {path} can't be read: {error}") from None
+    if table.shape[1] != 3 or len(table) < rows or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{what} {path} has the shape {table.shape} or holds a value that is not finite")
+    return table
+
+
+def read_transfer(path, codes):
+    """The differential output at the end of each code's dwell."""
+    table = read_waves(path, "the transfer table", 2)
+    if table[-1, 0] < len(codes) * DWELL - 2e-12:
+        raise MeasureError(f"the transfer table {path} is short (shape {table.shape})")
     instants = (np.arange(len(codes)) + 1) * DWELL - PIN_EDGE - 2e-12
     return dict(zip(codes, np.interp(instants, table[:, 0], table[:, 1] - table[:, 2])))
 
@@ -503,15 +511,7 @@ def read_trip(log):
 
 def read_decision(path, vdd):
     """The latch output at the end of the confirming run, after one evaluation: 1 or 0."""
-    try:
-        with open(path) as handle:
-            handle.readline()
-            table = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"the confirming run's table {path} can't be read: {error}") from None
-    if table.shape[1] != 3 or len(table) < 10 or not np.all(np.isfinite(table)):
-        raise MeasureError(f"the confirming run's table {path} has the shape {table.shape}")
-    _, clock, bit = table.T
+    _, clock, bit = read_waves(path, "the confirming run's table", 10).T
     above = clock > vdd / 2
     if np.count_nonzero(~above[:-1] & above[1:]) != 1:
         raise MeasureError("the confirming run does not hold exactly one rising clock edge")

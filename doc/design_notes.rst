@@ -131,6 +131,23 @@ Data wake runs stop on the time step
   bench itself steps the far end to its common mode and runs with the
   lane's options at every corner in under half a CPU minute.
 
+Code 0 above 4 dB with high passives
+  At x_ff_cold_rc_high (fast devices at -20 C, R and C x1.15) code 0 gave
+  4.10 dB against at most 4 dB, because the passives bring each ctle_high
+  code-0 zero down from about 19 GHz to 15 GHz. ctle_high's fixed capacitance
+  is now 30 fF instead of 48 fF. That cut alone took enough boost from the top
+  codes to move the long channel at x_ss_hot_rc_low from code 13 to 14, so
+  ctle_low's fixed capacitance went from 2.5 to 3 pF, for more boost in the
+  tail band, and its switched segments from 2k to 2.8k (binary down to 350
+  ohm), which narrows the low stage's top steps. Code 0 now gives 3.71 dB at
+  that corner and 3.37 to 3.49 dB at the locked corners
+  (``benches/blocks/frontend_chain.sp``), and code 15 keeps 18.9 dB at both
+  slow corners (``ctle`` bench). The long channel takes code 9 to 11 at the
+  locked corners and 8 to 13 at the crossed ones (``make eq-search``), one
+  code higher than before at tt, x_ss_cold_rc_low and x_ff_hot_low_vdd.
+  The largest step at a locked corner fell from 1.47 dB (ff_cold) to 1.42 dB
+  (ss_hot), although the first step at ff_cold fell from 0.90 to 0.77 dB.
+
 Slicer and bias
 ---------------
 

@@ -148,6 +148,23 @@ Code 0 above 4 dB with high passives
   The largest step at a locked corner fell from 1.47 dB (ff_cold) to 1.42 dB
   (ss_hot), although the first step at ff_cold fell from 0.90 to 0.77 dB.
 
+Steps still above 1 dB
+  The plan asks for code steps of about 1 dB, and three changes have not got
+  there (``benches/blocks/frontend_chain.sp``, schematic). Narrowing
+  ctle_low's span and moving boost to ctle_high (Uneven code steps) took the
+  largest step from 1.65 to 1.47 dB (ff_cold). The code-0 change above took
+  it to 1.42 dB (ss_hot). A grid on netlist copies, ctle_high's fixed
+  capacitance from 24 to 40 fF against ctle_low's segments scaled by 1.1 to
+  1.7, kept the largest step at a locked corner between 1.31 and 1.46 dB, and
+  larger switched capacitors to win back the top codes gave 1.48 dB at
+  ss_hot. The first step at ss_hot (1.38 to 1.45 dB) and the last at ff_cold
+  (1.31 to 1.46 dB) move in opposite directions with each of these knobs,
+  because the slow corner's zeros sit lower and the fast corner's higher.
+  Equal steps at both would need the code's weights to follow the corner.
+  At the crossed corner x_ff_cold_rc_high the second step reaches 1.72 dB.
+  The lane's search only needs the eye to rise and fall smoothly over the
+  codes, which it does at every corner, so this stays open.
+
 Slicer and bias
 ---------------
 

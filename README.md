@@ -70,8 +70,8 @@ The locked corners pair slow devices with slow passives. Resistors and capacitor
 
 | Bench | x_ss_cold_rc_low | x_ss_hot_rc_low | x_ff_hot_low_vdd | x_ff_cold_rc_high |
 |---|---|---|---|---|
-| Long / short channel EQ code (`make eq-search`) | 11 / 2 | 13 / 3 | 9 / 2 | 8 / 1 |
-| Boost at code 15 / code 0 (dB, `frontend_chain.sp`) | 18.7 / 3.1 | 16.1 / 2.8 | 21.2 / 3.4 | 23.1 / **4.2** |
+| Long / short channel EQ code (`make eq-search`) | 12 / 2 | 13 / 3 | 10 / 2 | 8 / 2 |
+| Boost at code 15 / code 0 (dB, `frontend_chain.sp`) | 18.4 / 3.3 | 15.9 / 2.9 | 20.9 / 3.3 | 22.8 / 3.7 |
 | Return loss (dB, `term.sp`) | at least 11.7 at every crossed corner | | | |
 | LA gain (`la_ac.sp`) | 4.20 | **2.91** | 4.14 | 5.13 |
 | Wake, worst LA input at 200 ns (mV) | 0.089 | 0.103 | 0.087 | 0.016 |
@@ -79,7 +79,7 @@ The locked corners pair slow devices with slow passives. Resistors and capacitor
 | Slicer, decision on 2 mV (`slicer_sense.sp`) | 37 ps | 40 ps | 30 ps | 24 ps |
 | Demux load window, early / late margin (ps, `demux_window.sp`) | 30.7 / 13.3 | 32.7 / 9.3 | 28.2 / 19.8 | 26.1 / 25.9 |
 
-Two targets of the plan are missed there and listed in `signoff/pending`: code 0 of the equaliser gives 4.2 dB against at most 4 dB, and the LA's gain is 2.91 against at least 3. The long channel still finds a code with two codes in hand at every crossed corner.
+One target of the plan is missed there and listed in `signoff/pending`: the LA's gain is 2.91 against at least 3. Code 0 of the equaliser gave 4.2 dB at x_ff_cold_rc_high against at most 4 dB, and ctle_high's fixed capacitance was cut from 48 to 30 fF for it (3.7 dB now). The long channel still finds a code with two codes in hand at every crossed corner.
 
 ### Planted faults
 

@@ -174,6 +174,12 @@ def test_draws_have_the_stated_sigma():
     assert draws.std() == pytest.approx(bench.SIGMA_VT, rel=0.05)
 
 
+def test_a_deck_without_a_seed_draws_nothing():
+    found = bench.subcircuits(ARRAY.read_text())
+    lines, draws = bench.write_flat(bench.flatten(TOP, found), seed=None)
+    assert draws == {} and not any("delvtrand" in line for line in lines)
+
+
 def test_the_flattener_refuses_what_it_can_not_place():
     with pytest.raises(bench.NetlistError):
         bench.flatten(["xone a b missing"], {})
@@ -332,3 +338,74 @@ def test_the_latch_starts_holding_a_low_decision(lane):
     _, phase = bench.phase_top(lane, 0.7)
     assert bench.latch_start(phase, 0.7) == [f".ic v({phase['bit']})=0 v({phase['bit_b']})=0.7"]
     assert phase["bit"] != phase["bit_b"]
+
+
+# starting points
+
+def test_a_ramp_raises_only_the_pins_that_change():
+    sources = {line.split()[0]: line.split()[1:] for line in bench.ramp_sources(0, -5, 0.7)}
+    assert sources["Vsign"] == ["sign", "0", "0.7"]
+    assert sources["Vd0"] == ["d0", "ramp", "0"] and sources["Vd2"] == ["d2", "ramp", "0"]
+    assert [name for name, words in sources.items() if words[1] == "ramp"] == ["Vd0", "Vd2"]
+    assert sources["Vd1"] == ["d1", "0", "0"] and sources["Vramp"] == ["ramp", "0", "0"]
+    held = {line.split()[0]: line.split()[1:] for line in bench.ramp_sources(32, 48, 0.7)}
+    assert held["Vd5"] == ["d5", "0", "0.7"] and held["Vd4"] == ["d4", "ramp", "0"]
+
+
+@pytest.mark.parametrize("start, code", [(63, -63), (-1, 1), (16, 8), (3, 2)])
+def test_a_ramp_that_would_lower_a_pin_or_turn_the_sign_is_refused(start, code):
+    with pytest.raises(bench.MeasureError):
+        bench.ramp_levels(start, code, 0.7)
+
+
+def test_the_nearest_solved_code_starts_the_ramp():
+    solved = {0: {}, 63: {}, -63: {}, 32: {}, 8: {}}
+    assert bench.rising_start(48, solved, 0.7) == 32
+    assert bench.rising_start(40, solved, 0.7) == 32
+    assert bench.rising_start(-16, solved, 0.7) == 0
+    assert bench.rising_start(-63, {0: {}, 63: {}}, 0.7) == 0
+    assert bench.rising_start(9, solved, 0.7) == 8
+
+
+def test_nodesets_leave_out_driven_and_foreign_nets():
+    records = bench.flatten(TOP, bench.subcircuits(ARRAY.read_text()))
+    solution = {"left": 0.31, "right": 0.32, "gate": 0.4, "vdd": 0.7, "elsewhere": 0.1, "xleft_x1_1__mid": 0.02}
+    lines = bench.nodesets(solution, records)
+    assert lines == [".nodeset v(left)=3.100000000e-01", ".nodeset v(right)=3.200000000e-01",
+                     ".nodeset v(xleft_x1_1__mid)=2.000000000e-02"]
+
+
+RAW = """Title: * check
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(out)\tvoltage
+\t2\tv(n1#di)\tvoltage
+\t3\ti(v_vvdd)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t5.000000000000000e-01
+\t1.000000000000000e-08
+\t-1.000000000000000e-05
+ 1\t7.000000000000000e-01
+\t6.000000000000000e-01
+\t2.000000000000000e-08
+\t-2.000000000000000e-05
+"""
+
+
+def test_a_solution_is_read_at_its_last_or_first_point(tmp_path):
+    (tmp_path / "good.raw").write_text(RAW)
+    assert bench.read_solution(tmp_path / "good.raw") == {"out": 0.6}
+    assert bench.read_solution(tmp_path / "good.raw", point=0) == {"out": 0.5}
+
+
+@pytest.mark.parametrize("text", [RAW.rsplit("\n", 2)[0] + "\n", RAW.replace("6.000000000000000e-01", "nan"),
+                                  RAW.replace("Values:", "Numbers:"), ""])
+def test_a_short_or_garbled_solution_fails(tmp_path, text):
+    (tmp_path / "bad.raw").write_text(text)
+    with pytest.raises(bench.MeasureError):
+        bench.read_solution(tmp_path / "bad.raw")

@@ -35,6 +35,9 @@ PIN_EDGE = 30e-12  # with 10 ps edges the bias core's gate line stalled the time
 # the change between codes that the search took by operating points, in LSB for each code between them,
 # held to the precision at which the DNL is quoted.
 SETTLED = 0.05
+# DC steps of a code change, tried in turn while Newton fails at a step. Whether it fails depends on where
+# the steps fall as well as on their size (at tt seed 8's 0 to +63 passed in 8 to 48 steps, not in 64).
+RAMP_STEPS = (24, 44, 70)
 LEAF_CELLS = ("bias", "couple", "la", "offset_dac", "strongarm", "sr_latch", "dff")
 PORTS = {"inp", "inn", "outp", "outn", "sign", "pd", "ib_la", "ib_dac", "vdd", "vss"} | {f"d{bit}" for bit in range(BITS)}
 
@@ -183,7 +186,10 @@ def net_name(net):
 
 
 def write_flat(records, seed):
-    """SPICE lines of flat records, with delvtrand on every transistor, and {device path: draw}."""
+    """SPICE lines of flat records, with delvtrand on every transistor, and {device path: draw}.
+
+    With no seed the transistors keep their nominal threshold and no draw is made.
+    """
     lines, draws, names, nets = [], {}, set(), {}
     for kind, path, nodes, value, params in records:
         name = element_name(kind, path)
@@ -195,7 +201,7 @@ def write_flat(records, seed):
                 raise NetlistError(f"the nets {nets[net_name(node)]} and {node} flatten to one name")
         words = [name] + [net_name(node) for node in nodes] + [value]
         words += [f"{key}={item}" for key, item in params.items() if key != "delvtrand"]
-        if kind == "n":
+        if kind == "n" and seed is not None:
             draws[path] = threshold_draw(seed, path)
             words.append(f"delvtrand={draws[path]:.6e}")
         lines.append(" ".join(words))
@@ -335,40 +341,110 @@ def slicer_top(found, common, resistance, capacitance):
 # decks
 
 OPERATING_POINT = "optran 0 1 1 2p 20n 0"  # straight to gmin stepping: Newton from zero never converges here
+# Newton first, for decks that start from the nodesets of a solved operating point
+WARM_START = "optran 1 1 1 2p 20n 0"
+# Newton alone, so that a code ramp that loses it stops at once and is run again in finer steps
+NEWTON_ONLY = "optran 1 0 0 0 1n 0"
 
 
-def deck(title, header, top, found, seed, control, initial=()):
-    """A flat deck of the top-level lines with every cell expanded, and the draws that it carries."""
-    flat, draws = write_flat(flatten(top, found), seed)
-    lines = [f"* {title}", f".include {header}"] + flat + list(initial)
+def deck(title, header, top, found, seed, control, initial=(), solution=None):
+    """A flat deck of the top-level lines with every cell expanded, and the draws that it carries.
+
+    solution holds the node voltages of a solved operating point, which become nodesets on every net that
+    the deck shares with it and that no source drives.
+    """
+    records = flatten(top, found)
+    flat, draws = write_flat(records, seed)
+    lines = [f"* {title}", f".include {header}"] + flat + list(initial) + nodesets(solution or {}, records)
     lines += [spice.OPTIONS, ".control", *control, f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n", draws
 
 
-def points_control(phase, codes, vdd):
-    """One operating point a code. ngspice starts every op from zero, so each costs the same.
+def nodesets(solution, records):
+    """.nodeset lines that start Newton from a solution, on the nets of records that no source drives."""
+    nets = {net_name(node) for _, _, nodes, _, _ in records for node in nodes}
+    driven = {net_name(node) for kind, _, nodes, _, _ in records if kind == "v" for node in nodes}
+    return [f".nodeset v({net})={solution[net]:.9e}" for net in sorted(nets - driven - {"0"}) if net in solution]
 
-    At code 0 the LA's output impedance is taken too, from the differential probe current, as the R and C
-    of each side that will drive the slicer alone.
+
+def ramp_levels(start, code, vdd):
+    """Each code pin's level at the start of the ramp from start to code.
+
+    The sign pin takes the code's level at once from code 0, where it steers no current, and must
+    otherwise agree with it. The magnitude's pins may only rise.
     """
-    control = [OPERATING_POINT]
-    for code in codes:
-        control += [f"alter {element_name('v', 'v' + name)} dc = {level:g}" for name, level in code_levels(code, vdd).items()]
-        control += ["op", f"let diff = v({phase['outp']}) - v({phase['outn']})",
-                    f"let common = (v({phase['outp']}) + v({phase['outn']})) / 2", f"echo point {code} $&diff $&common"]
-        if code == 0:
-            control += [f"ac lin 1 {IMPEDANCE_FREQUENCY:g} {IMPEDANCE_FREQUENCY:g}",
-                        f"let side = 1 / (v({phase['outp']}) - v({phase['outn']}))",
-                        "let conductance = real(side)", f"let capacitance = imag(side) / {2 * np.pi * IMPEDANCE_FREQUENCY:.6e}",
-                        "echo impedance $&conductance $&capacitance"]
-    return control
+    begin, end = code_levels(start, vdd), code_levels(code, vdd)
+    if start == 0:
+        begin["sign"] = end["sign"]
+    if any(begin[name] > end[name] for name in begin) or begin["sign"] != end["sign"]:
+        raise MeasureError(f"code {code} can't be reached from code {start} by rising pins alone")
+    return begin
 
 
-def trip_control(phase, vdd, common):
+def ramp_sources(start, code, vdd):
+    """Code pins at their starting levels, and those that rise to the code on the swept source Vramp."""
+    begin, end = ramp_levels(start, code, vdd), code_levels(code, vdd)
+    return [f"V{name} {name} ramp 0" if end[name] > level else f"V{name} {name} 0 {level:g}"
+            for name, level in begin.items()] + ["Vramp ramp 0 0"]
+
+
+def rising_start(code, solved, vdd):
+    """The solved code with the fewest pins to raise on the way to code, code 0 at worst."""
+    def rising(start):
+        try:
+            begin = ramp_levels(start, code, vdd)
+        except MeasureError:
+            return None
+        return sum(level != code_levels(code, vdd)[name] for name, level in begin.items())
+    reachable = {start: rising(start) for start in solved}
+    return min((start for start, count in reachable.items() if count is not None),
+               key=lambda start: (reachable[start], abs(code - start)))
+
+
+def solution_control(name):
+    """Every node voltage of the plot at hand into name.raw, for the nodesets of a later deck."""
+    return ["set filetype=ascii", f"write {name}.raw"]
+
+
+def zero_control(phase, method):
+    """The operating point at code 0 and the LA's output impedance there.
+
+    The impedance comes from the differential probe current, as the R and C of each side that will drive
+    the slicer alone.
+    """
+    return [method, "op", f"let diff = v({phase['outp']}) - v({phase['outn']})",
+            f"let common = (v({phase['outp']}) + v({phase['outn']})) / 2", "echo point 0 $&diff $&common",
+            *solution_control("code+00"), f"ac lin 1 {IMPEDANCE_FREQUENCY:g} {IMPEDANCE_FREQUENCY:g}",
+            f"let side = 1 / (v({phase['outp']}) - v({phase['outn']}))",
+            "let conductance = real(side)", f"let capacitance = imag(side) / {2 * np.pi * IMPEDANCE_FREQUENCY:.6e}",
+            "echo impedance $&conductance $&capacitance"]
+
+
+def point_control(phase, code):
+    """One operating point from zero, for a code whose ramps all lost Newton."""
+    return [OPERATING_POINT, "op", f"let diff = v({phase['outp']}) - v({phase['outn']})",
+            f"let common = (v({phase['outp']}) + v({phase['outn']})) / 2", f"echo point {code} $&diff $&common",
+            *solution_control(f"code{code:+03d}")]
+
+
+def ramp_control(phase, code, vdd, steps):
+    """A DC sweep of the rising pins from a solved code to code, whose last point is code's operating point.
+
+    Newton fails on a whole bit flip from a solved point, as it does from zero, because BSIM-CMG has no
+    voltage limiting. In steps of a few tens of millivolts it takes about three iterations a step.
+    """
+    last = f"length(v({phase['outp']})) - 1"
+    return [NEWTON_ONLY, f"dc {element_name('v', 'vramp')} 0 {vdd:g} {vdd / steps:.6g}",
+            f"let diff = v({phase['outp']})[{last}] - v({phase['outn']})[{last}]",
+            f"let common = (v({phase['outp']})[{last}] + v({phase['outn']})[{last}]) / 2",
+            f"echo point {code} $&diff $&common", *solution_control(f"code{code:+03d}")]
+
+
+def trip_control(phase, vdd, common, method=OPERATING_POINT):
     """Bisection of the slicer's trip point, one evaluation a level, read on the latch before the next edge."""
     stop = 20e-12 + 0.8 * CLOCK_PERIOD
     source_p, source_n = element_name("v", "vinp"), element_name("v", "vinn")
-    return [OPERATING_POINT, f"set low = {-TRIP_BRACKET}", f"set high = {TRIP_BRACKET}", f"repeat {TRIP_STEPS}",
+    return [method, f"set low = {-TRIP_BRACKET}", f"set high = {TRIP_BRACKET}", f"repeat {TRIP_STEPS}",
             "let middle = ($low + $high) / 2", f"let level_p = {common:.6f} + middle / 2",
             f"let level_n = {common:.6f} - middle / 2", f"alter {source_p} dc = $&level_p", f"alter {source_n} dc = $&level_n",
             f"tran 1p {stop:.4e}", "let middle = ($low + $high) / 2",
@@ -446,9 +522,9 @@ def latch_start(phase, vdd):
     return [f".ic v({phase['bit']})=0 v({phase['bit_b']})={vdd:g}"]
 
 
-def confirm_control(phase):
+def confirm_control(phase, method=OPERATING_POINT):
     stop = 20e-12 + 0.8 * CLOCK_PERIOD
-    return [OPERATING_POINT, f"tran 1p {stop:.4e}", "linearize", "set wr_singlescale", "set wr_vecnames",
+    return [method, f"tran 1p {stop:.4e}", "linearize", "set wr_singlescale", "set wr_vecnames",
             f"wrdata confirm.dat v({phase['clock']}) v({phase['bit']})"]
 
 
@@ -477,6 +553,30 @@ def read_points(log, codes):
         found[code] = values
     if sorted(found) != sorted(codes):
         raise MeasureError(f"the operating points hold codes {sorted(found)}, not {sorted(codes)}")
+    return found
+
+
+def read_solution(path, point=-1):
+    """{net: voltage} at one point of an ASCII raw file (the last by default), device nodes and currents left out."""
+    try:
+        lines = Path(path).read_text().split("\n")
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"the solution {path} can't be read: {error}") from None
+    if len(names) != count or not values or len(values) % (count + 1):
+        raise MeasureError(f"the solution {path} holds {len(values)} words for {count} variables")
+    points = len(values) // (count + 1)
+    index = point % points
+    found = {}
+    for name, value in zip(names, values[index * (count + 1) + 1:(index + 1) * (count + 1)]):
+        match = re.fullmatch(r"v\(([a-z0-9_]+)\)", name.lower())
+        if match:
+            found[match[1]] = float(value)
+    if not all(np.isfinite(list(found.values()))):
+        raise MeasureError(f"the solution {path} holds a voltage that is not finite")
     return found
 
 
@@ -576,39 +676,83 @@ def threshold_check(header, folder):
     return float(match[0][0]), float(match[0][1])
 
 
-class Seed:
-    """One mismatch draw of the phase: its operating points, the slicer's trip point, the search and the check."""
+def nominal_solution(found, header, vdd, folder):
+    """Node voltages of the clocked phase at code 0 without mismatch, from zero, as every seed's starting point.
 
-    def __init__(self, seed, found, header, vdd, folder):
-        self.seed, self.found, self.header, self.vdd = seed, found, header, vdd
+    They are taken from the transient's operating point, with the latch holding a low decision as in the
+    trip search and the confirming run.
+    """
+    top, phase = phase_top(found, vdd)
+    text, _ = deck("offset bench, nominal phase at code 0", header, top, found, None,
+                   [OPERATING_POINT, "tran 1p 2p", *solution_control("nominal")], latch_start(phase, vdd))
+    spice.run(text, folder, "nominal")
+    return read_solution(Path(folder) / "nominal.raw", point=0)
+
+
+class Seed:
+    """One mismatch draw of the phase: its operating points, the slicer's trip point, the search and the check.
+
+    Every operating point starts from a solved one: code 0 from the nominal phase, and every other code
+    from the nearest solved code by a DC sweep of its rising pins.
+    """
+
+    def __init__(self, seed, found, header, vdd, folder, nominal):
+        self.seed, self.found, self.header, self.vdd, self.nominal = seed, found, header, vdd, nominal
         self.folder = Path(folder) / f"seed{seed:02d}"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.top, self.phase = phase_top(found, vdd, clocked=False)
-        self.points, self.draws = {}, {}
+        self.points, self.draws, self.solutions = {}, {}, {}
+        self.refined = 0
 
-    def run_points(self, codes, name):
-        text, draws = deck(f"offset bench, seed {self.seed}, codes {codes}", self.header, self.top, self.found, self.seed,
-                           points_control(self.phase, codes, self.vdd))
-        log = spice.run(text, self.folder, name)
-        self.points |= read_points(log, codes)
-        if 0 in codes:
-            self.impedance = read_impedance(log)
+    def run_zero(self):
+        text, draws = deck(f"offset bench, seed {self.seed}, code 0", self.header, self.top, self.found, self.seed,
+                           zero_control(self.phase, WARM_START), solution=self.nominal)
+        log = spice.run(text, self.folder, "points")
+        self.points |= read_points(log, [0])
+        self.impedance = read_impedance(log)
+        self.solutions[0] = read_solution(self.folder / "code+00.raw")
+        self.draws |= draws
+
+    def run_code(self, code):
+        start = rising_start(code, self.solutions, self.vdd)
+        pins = {f"v{name}" for name in code_levels(code, self.vdd)}
+        top = [line for line in self.top if line.split()[0].lower() not in pins] + ramp_sources(start, code, self.vdd)
+        name = f"code{code:+03d}"
+        for steps in RAMP_STEPS:
+            text, draws = deck(f"offset bench, seed {self.seed}, code {start} to {code} in {steps} steps", self.header,
+                               top, self.found, self.seed, ramp_control(self.phase, code, self.vdd, steps),
+                               solution=self.solutions[start])
+            try:
+                log = spice.run(text, self.folder, name)
+                break
+            except spice.SimulationError:
+                self.refined += 1
+        else:
+            top, _ = phase_top(self.found, self.vdd, code, clocked=False)
+            text, draws = deck(f"offset bench, seed {self.seed}, code {code}", self.header, top, self.found, self.seed,
+                               point_control(self.phase, code))
+            log = spice.run(text, self.folder, name)
+        self.points |= read_points(log, [code])
+        self.solutions[code] = read_solution(self.folder / f"{name}.raw")
         self.draws |= draws
 
     def total(self, code):
         if code not in self.points:
-            self.run_points([code], f"code{code:+03d}")
+            self.run_code(code)
         return self.points[code][0] - self.trip
 
     def run(self):
-        self.run_points([-FULL, 0, FULL], "points")
+        self.run_zero()
+        for code in (FULL, -FULL):
+            self.run_code(code)
         common = self.points[0][1]
         if common > self.vdd - 0.02:
             raise MeasureError(f"seed {self.seed}: the LA's output rests at {common:.3f} V, so its bias did not start")
 
         top, _ = slicer_top(self.found, common, *self.impedance)
         text, draws = deck(f"offset bench, slicer alone, seed {self.seed}", self.header, top, self.found, self.seed,
-                           trip_control(self.phase, self.vdd, common), latch_start(self.phase, self.vdd))
+                           trip_control(self.phase, self.vdd, common, WARM_START), latch_start(self.phase, self.vdd),
+                           solution=self.nominal | self.solutions[0])
         if any(self.draws.get(path, value) != value for path, value in draws.items()):
             raise MeasureError(f"seed {self.seed}: the slicer alone does not carry the phase's draws")
         self.trip = read_trip(spice.run(text, self.folder, "trip"))
@@ -616,7 +760,8 @@ class Seed:
         self.code, self.tried = search(self.total)
         top, _ = phase_top(self.found, self.vdd, self.code)
         text, draws = deck(f"offset bench, whole phase at code {self.code}, seed {self.seed}", self.header, top, self.found,
-                           self.seed, confirm_control(self.phase), latch_start(self.phase, self.vdd))
+                           self.seed, confirm_control(self.phase, WARM_START), latch_start(self.phase, self.vdd),
+                           solution=self.nominal | self.solutions[self.code])
         spice.run(text, self.folder, "confirm")
         self.draws |= draws
         (self.folder / "draws.json").write_text(json.dumps(self.draws, indent=0))
@@ -650,6 +795,7 @@ class Seed:
                 "lsb_mv": self.lsb * 1e3, "range_mv": self.range * 1e3,
                 "la_output_ohms": self.impedance[0], "la_output_ff": self.impedance[1] * 1e15, "decision": self.decision,
                 "predicted": self.predicted, "confirmed": self.confirmed, "transistors": len(self.draws),
+                "ramps_refined": self.refined,
                 **({"steps_lsb": [round(float(step), 4) for step in self.steps]} if hasattr(self, "steps") else {})}
 
 
@@ -718,8 +864,9 @@ def main(argv=None):
         if not all(0.8 * SIGMA_VT < abs(shift) < 1.2 * SIGMA_VT for shift in shifts):
             raise MeasureError(f"delvtrand of {SIGMA_VT * 1e3:g} mV moved |VGS| by {shifts[0] * 1e3:.2f} mV (nmos) "
                                f"and {shifts[1] * 1e3:.2f} mV (pmos)")
+        nominal = nominal_solution(found, header, vdd, folder)
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            results = list(pool.map(lambda seed: Seed(seed, found, header, vdd, folder).run(), SEEDS))
+            results = list(pool.map(lambda seed: Seed(seed, found, header, vdd, folder, nominal).run(), SEEDS))
             report(args.corner, results, shifts, folder)
             if args.transfer:
                 list(pool.map(Seed.run_transfer, results))

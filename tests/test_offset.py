@@ -409,3 +409,15 @@ def test_a_short_or_garbled_solution_fails(tmp_path, text):
     (tmp_path / "bad.raw").write_text(text)
     with pytest.raises(bench.MeasureError):
         bench.read_solution(tmp_path / "bad.raw")
+
+
+@pytest.mark.parametrize("vdd", [0.665, 0.7, 0.735])
+def test_every_ramp_ends_on_its_code(vdd):
+    """ngspice leaves out a sweep's last point once the summed steps pass the stop at all."""
+    for steps in bench.RAMP_STEPS:
+        sweep = next(line for line in bench.ramp_control({"outp": "p", "outn": "n"}, 5, vdd, steps) if line.startswith("dc"))
+        stop, step = float(sweep.split()[3]), float(sweep.split()[4])
+        level, count = 0.0, 0
+        while level + step <= stop:
+            level, count = level + step, count + 1
+        assert count == steps and level == pytest.approx(vdd, abs=1e-6)

@@ -433,8 +433,9 @@ def ramp_control(phase, code, vdd, steps):
     Newton fails on a whole bit flip from a solved point, as it does from zero, because BSIM-CMG has no
     voltage limiting. In steps of a few tens of millivolts it takes about three iterations a step.
     """
+    # ngspice drops a sweep's last point that passes the stop by any rounding, so the step is a hair short.
     last = f"length(v({phase['outp']})) - 1"
-    return [NEWTON_ONLY, f"dc {element_name('v', 'vramp')} 0 {vdd:g} {vdd / steps:.6g}",
+    return [NEWTON_ONLY, f"dc {element_name('v', 'vramp')} 0 {vdd:g} {vdd / steps * (1 - 1e-9):.12g}",
             f"let diff = v({phase['outp']})[{last}] - v({phase['outn']})[{last}]",
             f"let common = (v({phase['outp']})[{last}] + v({phase['outn']})[{last}]) / 2",
             f"echo point {code} $&diff $&common", *solution_control(f"code{code:+03d}")]
@@ -734,6 +735,9 @@ class Seed:
             log = spice.run(text, self.folder, name)
         self.points |= read_points(log, [code])
         self.solutions[code] = read_solution(self.folder / f"{name}.raw")
+        # A step rounded up drops the sweep's last point, short of the code.
+        if abs(self.solutions[code].get("ramp", self.vdd) - self.vdd) > 1e-6:
+            raise MeasureError(f"seed {self.seed}: the ramp to code {code} ended at {self.solutions[code]['ramp']:.6f} V")
         self.draws |= draws
 
     def total(self, code):

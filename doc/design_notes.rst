@@ -659,20 +659,51 @@ unit of an instance array gets its own draw. On the kit's BSIM-CMG model a
 mV and 9.5 mV of |VGS| at 10 uA, tt).
 
 Every operating point from zero
-  ngspice starts each ``op`` from zero, and on BSIM-CMG through OSDI Newton's
-  method from zero never converged on the phase, so every point fell back to
-  gmin stepping (377 iterations, 0.9 CPU s for the phase's 299 transistors). A
-  DC sweep of the code was slower still (0.9 to 1.7 s a code), because a
-  single bit flip fails Newton from the last point, and nodesets did not help.
-  The bench goes straight to gmin stepping (276 iterations) and takes
-  operating points only at the codes that the search needs and at -63, 0 and
-  +63.
+  ngspice resets the circuit before every analysis, so each ``op`` started
+  from zero, and on BSIM-CMG through OSDI Newton's method from zero never
+  converged on the phase. Every point fell back to gmin stepping (276 to 644
+  iterations of about 2 ms at ss_cold). BSIM-CMG has no voltage limiting, so
+  Newton also fails from a solved point when a code pin moves by a whole bit
+  in one step, and a DC sweep of the code in whole codes was slower still.
 
 Slow operating points at ss_cold
-  At ss_cold gmin stepping failed on a few operating points (seed 14's search
-  steps and confirming run, and seed 10's trip search), which then fell to
-  source stepping and the transient operating point, so the corner took 378
-  CPU s against 136 to 228 s at the others. This is open.
+  The bench took 810 CPU s at ss_cold and 388 s at ff_cold in the clean-clone
+  CI run (145 to 182 s at the other corners), against 3 CPU minutes. In a run
+  of it at ss_cold (``python -m vintre.offset_bench --corner ss_cold``, 818
+  CPU s) gmin stepping failed on 8 operating points in 5 of its 144 ngspice
+  runs (seeds 5, 8 and 10). Each fell through source stepping to the 20 ns
+  transient operating point, at about 60 CPU s. That also left the LA's output
+  up to 0.3 mV from its DC value (seed 5's trimmed offset read -1.52 mV
+  against -1.22 mV).
+
+Operating points from a solved one
+  Nodesets on every net of a solved point bring Newton to it in 4 to 8
+  iterations. The bench now solves the phase without mismatch once a corner,
+  and each seed's code 0 starts from that. Every other code is reached from
+  the nearest solved code by a DC sweep of the code pins that rise, in 24
+  steps of about three iterations each. The sign pin moves at once from code
+  0, where it steers no current. A sweep that loses Newton stops there and is
+  run again in 44 and then 70 steps, since whether a step fails depends on
+  where it falls as well as on its size. A code that lost all three would
+  take one operating point from zero. The trip search and the confirming run
+  start from the same solutions. In the runs below (``signoff sim
+  signoff/vintre.toml offset``, schematic) only the nominal phase used gmin
+  stepping, and every figure is within 0.01 mV of the earlier runs except
+  where those had fallen back to the transient operating point.
+
+  ==========================  ====  ======  =======  =======  ======
+  Corner                      tt    ss_hot  ss_cold  ff_cold  ff_hot
+  ==========================  ====  ======  =======  =======  ======
+  CPU s                       90.2  88.2    87.9     99.4     120.2
+  Sweeps run again (of 128)   3     0       2        18       0
+  ==========================  ====  ======  =======  =======  ======
+
+Ramp short of its code
+  At tt the trimmed offset read 2.825 mV against 2.791 mV, because a ramp in
+  24 steps ended one step short of its code. ngspice drops a sweep's last
+  point once the summed steps pass the stop by any rounding, and the step
+  had been written with six digits. The step is now written a billionth
+  short, and the bench checks that every ramp ends on its code.
 
 DAC transfer too costly for sign-off
   Every code of every seed as operating points would cost about 25 CPU minutes

@@ -433,7 +433,7 @@ def ramp_control(phase, code, vdd, steps):
     Newton fails on a whole bit flip from a solved point, as it does from zero, because BSIM-CMG has no
     voltage limiting. In steps of a few tens of millivolts it takes about three iterations a step.
     """
-    # ngspice drops a sweep's last point that passes the stop by any rounding, so the step is a hair short.
+    # ngspice drops a sweep's last point that passes the stop by any rounding, so the step is a billionth short.
     last = f"length(v({phase['outp']})) - 1"
     return [NEWTON_ONLY, f"dc {element_name('v', 'vramp')} 0 {vdd:g} {vdd / steps * (1 - 1e-9):.12g}",
             f"let diff = v({phase['outp']})[{last}] - v({phase['outn']})[{last}]",

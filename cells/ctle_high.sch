@@ -64,10 +64,10 @@ C {res.sym} 1400 0 0 0 {name=R3 value="\{355*rspread\}" m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l29 lab=sp}
 C {lab_pin.sym} 1400 30 0 0 {name=l30 lab=sn}
 T {355 ohm: code 15 degeneration, gm R/2 about 1.75 (8.8 dB shelf on the steep band)} 1460 -10 0 0 0 0.2 0.2 {}
-C {capa.sym} 1400 200 0 0 {name=C1 value="\{30f*cspread\}" m=1}
+C {capa.sym} 1400 200 0 0 {name=C1 value="\{27f*cspread\}" m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l31 lab=sp}
 C {lab_pin.sym} 1400 230 0 0 {name=l32 lab=sn}
-T {30 fF: code 0 capacitance, zero near 30 GHz with 172 ohm, so code 0 stays under 4 dB at R and C x1.15} 1460 190 0 0 0 0.2 0.2 {}
+T {27 fF: code 0 capacitance, zero near 34 GHz with 172 ohm, kept small for code 0 at R and C x1.15 and for the first step at ss_hot} 1460 190 0 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1300 0 0 {name=N10 l=20n nfin=2 nf=1}
 C {lab_pin.sym} 20 1270 0 0 {name=l33 lab=eqb0}
 C {lab_pin.sym} -20 1300 0 0 {name=l34 lab=eq0}

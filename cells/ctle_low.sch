@@ -60,14 +60,14 @@ C {lab_pin.sym} 580 1000 0 0 {name=l26 lab=pd}
 C {lab_pin.sym} 620 1030 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l28 lab=vss}
 T {8 fins: pd holds ib under 25 mV, so the tails are off} 690 990 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 0 0 0 {name=R3 value="\{240*rspread\}" m=1}
+C {res.sym} 1400 0 0 0 {name=R3 value="\{260*rspread\}" m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l29 lab=sp}
 C {lab_pin.sym} 1400 30 0 0 {name=l30 lab=sn}
-T {240 ohm: code 15 degeneration, gm R/2 about 1.2 (6.8 dB shelf on the tail band)} 1460 -10 0 0 0 0.2 0.2 {}
+T {260 ohm: code 15 degeneration, gm R/2 about 1.3 (7.2 dB shelf on the tail band)} 1460 -10 0 0 0 0.2 0.2 {}
 C {capa.sym} 1400 200 0 0 {name=C1 value="\{3p*cspread\}" m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l31 lab=sp}
 C {lab_pin.sym} 1400 230 0 0 {name=l32 lab=sn}
-T {3 pF: zero near 500 MHz at code 0 and 180 MHz at code 15} 1460 190 0 0 0 0.2 0.2 {}
+T {3 pF: zero near 500 MHz at code 0 and 165 MHz at code 15} 1460 190 0 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1300 0 0 {name=N10 l=20n nfin=2 nf=1}
 C {lab_pin.sym} 20 1270 0 0 {name=l33 lab=eqb0}
 C {lab_pin.sym} -20 1300 0 0 {name=l34 lab=eq0}

@@ -153,7 +153,8 @@ Steps still above 1 dB
   there (``benches/blocks/frontend_chain.sp``, schematic). Narrowing
   ctle_low's span and moving boost to ctle_high (Uneven code steps) took the
   largest step from 1.65 to 1.47 dB (ff_cold). The code-0 change above took
-  it to 1.42 dB (ss_hot). A grid on netlist copies, ctle_high's fixed
+  it to 1.42 dB (ss_hot), and the code-15 change of the next note to 1.41 dB
+  (ss_hot and ff_cold). A grid on netlist copies, ctle_high's fixed
   capacitance from 24 to 40 fF against ctle_low's segments scaled by 1.1 to
   1.7, kept the largest step at a locked corner between 1.31 and 1.46 dB, and
   larger switched capacitors to win back the top codes gave 1.48 dB at
@@ -161,9 +162,24 @@ Steps still above 1 dB
   (1.31 to 1.46 dB) move in opposite directions with each of these knobs,
   because the slow corner's zeros sit lower and the fast corner's higher.
   Equal steps at both would need the code's weights to follow the corner.
-  At the crossed corner x_ff_cold_rc_high the second step reaches 1.72 dB.
+  At the crossed corner x_ff_cold_rc_high the second step reaches 1.73 dB.
   The lane's search only needs the eye to rise and fall smoothly over the
   codes, which it does at every corner, so this stays open.
+
+Code 15 under 16 dB with low passives
+  After the code-0 change, code 15 gave 15.89 dB at 8 GHz at x_ss_hot_rc_low
+  (slow devices at 100 C and 0.665 V, R and C x0.85) against at least 16 dB.
+  There the zeros sit highest, so the boost at 8 GHz rests on the shelves.
+  ctle_low's code-15 degeneration went from 240 to 260 ohm, which raises its
+  shelf at the top codes and hardly moves code 0. The larger shelf alone
+  widened the first step at ss_hot from 1.42 to 1.43 dB, so ctle_high's fixed
+  capacitance went from 30 to 27 fF as well. Code 15 now gives 16.18 dB at that
+  corner and 19.23 and 19.26 dB at ss_hot and ss_cold (``ctle`` bench), code 0
+  gives 3.67 dB at x_ff_cold_rc_high and 3.35 to 3.55 dB at the locked
+  corners, and the largest step at a locked corner is 1.41 dB
+  (``benches/blocks/frontend_chain.sp``, schematic). The long channel keeps
+  its code at every corner (``make eq-search``), and on netlist copies 270 ohm
+  with 25 fF gave 16.31 dB but a last step of 1.44 dB at ff_cold.
 
 Slicer and bias
 ---------------

@@ -70,8 +70,8 @@ The locked corners pair slow devices with slow passives. Resistors and capacitor
 
 | Bench | x_ss_cold_rc_low | x_ss_hot_rc_low | x_ff_hot_low_vdd | x_ff_cold_rc_high |
 |---|---|---|---|---|
-| Long / short channel EQ code (`make eq-search`) | 12 / 2 | 13 / 3 | 10 / 2 | 8 / 2 |
-| Boost at code 15 / code 0 (dB, `frontend_chain.sp`) | 18.4 / 3.3 | 15.9 / 2.9 | 20.9 / 3.3 | 22.8 / 3.7 |
+| Long / short channel EQ code (`make eq-search`) | 12 / 3 | 13 / 3 | 10 / 2 | 8 / 2 |
+| Boost at code 15 / code 0 (dB, `frontend_chain.sp`) | 18.8 / 3.3 | 16.2 / 2.9 | 21.3 / 3.3 | 23.2 / 3.7 |
 | Return loss (dB, `term.sp`) | at least 11.7 at every crossed corner | | | |
 | LA gain (`la_ac.sp`) | 4.20 | **2.91** | 4.14 | 5.13 |
 | Wake, worst LA input at 200 ns (mV) | 0.089 | 0.103 | 0.087 | 0.016 |
@@ -79,7 +79,7 @@ The locked corners pair slow devices with slow passives. Resistors and capacitor
 | Slicer, decision on 2 mV (`slicer_sense.sp`) | 37 ps | 40 ps | 30 ps | 24 ps |
 | Demux load window, early / late margin (ps, `demux_window.sp`) | 30.7 / 13.3 | 32.7 / 9.3 | 28.2 / 19.8 | 26.1 / 25.9 |
 
-One target of the plan is missed there and listed in `signoff/pending`: the LA's gain is 2.91 against at least 3. Code 0 of the equaliser gave 4.2 dB at x_ff_cold_rc_high against at most 4 dB, and ctle_high's fixed capacitance was cut from 48 to 30 fF for it (3.7 dB now). The long channel still finds a code with two codes in hand at every crossed corner.
+One target of the plan is missed there and listed in `signoff/pending`: the LA's gain is 2.91 against at least 3. Code 0 of the equaliser gave 4.2 dB at x_ff_cold_rc_high against at most 4 dB, and ctle_high's fixed capacitance was cut from 48 to 30 fF for it. That left code 15 at 15.9 dB at x_ss_hot_rc_low against at least 16 dB, so ctle_low's code-15 degeneration went from 240 to 260 ohm and ctle_high's fixed capacitance to 27 fF, which gives 3.7 dB at code 0 and 16.2 dB at code 15 there. The long channel still finds a code with two codes in hand at every crossed corner.
 
 ### Planted faults
 

@@ -26,22 +26,22 @@ C {lab_pin.sym} 480 100 0 0 {name=l6 lab=gate_n}
 C {lab_pin.sym} 520 130 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 520 100 0 0 {name=l8 lab=vss}
 T {2 fins: stacked under N1, against DIBL} 540 140 0 0 0.15 0.15 {}
-C {nfet.sym} 900 100 0 0 {name=N2 l=20n nfin=2 nf=4}
+C {nfet.sym} 900 100 0 0 {name=N2 l=20n nfin=2 nf=64}
 C {lab_pin.sym} 920 70 0 0 {name=l9 lab=gate_p}
 C {lab_pin.sym} 880 100 0 0 {name=l10 lab=gate_n}
 C {lab_pin.sym} 920 130 0 0 {name=l11 lab=n2_mid}
 C {lab_pin.sym} 920 100 0 0 {name=l12 lab=vss}
-T {4 x 2 fins: K = 4 against N1 sets gm x R} 940 140 0 0 0.15 0.15 {}
-C {nfet.sym} 1300 100 0 0 {name=N2b l=20n nfin=2 nf=4}
+T {64 x 2 fins: K = 64 against N1 puts about 0.17 V on R1, so a 10 mV threshold draw moves the core current by a third as much as with K = 4} 940 140 0 0 0.15 0.15 {}
+C {nfet.sym} 1300 100 0 0 {name=N2b l=20n nfin=2 nf=64}
 C {lab_pin.sym} 1320 70 0 0 {name=l13 lab=n2_mid}
 C {lab_pin.sym} 1280 100 0 0 {name=l14 lab=gate_n}
 C {lab_pin.sym} 1320 130 0 0 {name=l15 lab=source}
 C {lab_pin.sym} 1320 100 0 0 {name=l16 lab=vss}
-T {4 x 2 fins: stacked under N2, matches N1b} 1340 140 0 0 0.15 0.15 {}
-C {res.sym} 1700 100 0 0 {name=R1 value="\{12k*rspread\}" m=1}
+T {64 x 2 fins: stacked under N2} 1340 140 0 0 0.15 0.15 {}
+C {res.sym} 1700 100 0 0 {name=R1 value="\{26k*rspread\}" m=1}
 C {lab_pin.sym} 1700 70 0 0 {name=l17 lab=source}
 C {lab_pin.sym} 1700 130 0 0 {name=l18 lab=vss}
-T {12 kohm: 6 uA core at tt, same kind as the CML loads} 1730 140 0 0 0.15 0.15 {}
+T {26 kohm: 6 uA core at tt with K = 64, same kind as the CML loads} 1730 140 0 0 0.15 0.15 {}
 C {pfet.sym} 2100 100 0 0 {name=N3 l=20n nfin=2 nf=1}
 C {lab_pin.sym} 2120 70 0 0 {name=l19 lab=mirror_n}
 C {lab_pin.sym} 2080 100 0 0 {name=l20 lab=gate_p}

@@ -246,12 +246,15 @@ def phase_lines(found):
     supplies = {net.lower() for net in ports if net.lower().startswith("vdd")}
     rest = {net.lower() for net in couple[1:3]}
     named = {pins["sign"]: "sign", pins["pd"]: "pd"} | {pins[f"d{bit}"]: f"d{bit}" for bit in range(BITS)}
+    # Left floating, the settle switch's gate lands anywhere from 0 to 0.3 V from one operating point to the
+    # next and moves the LA's input bias with it. The lane holds settle low.
+    held = {dict(zip(found["couple"][0], (net.lower() for net in couple[1:-1])))["settle"]}
 
     def rename(net):
         net = net.lower()
         if net in supplies or net in rest:
             return "vdd"
-        if net == "vss":
+        if net == "vss" or net in held:
             return "0"
         return named.get(net, net)
 

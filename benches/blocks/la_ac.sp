@@ -21,7 +21,7 @@ esp srcp src_cm diff 0 0.5
 esn srcn src_cm diff 0 -0.5
 rsp srcp ctlep 205
 rsn srcn ctlen 205
-xcouple ctlep ctlen inp inn vdd 0 couple
+xcouple ctlep ctlen inp inn 0 vdd 0 couple
 
 * device under test, loaded by a slicer in precharge
 xlad inp inn outp outn code code code code code code code pd ib3 ib5 vdd 0 la_dac

@@ -269,12 +269,11 @@ Array names that ngspice cannot alter
 Gain below 3 at the hot crossed corner
   At x_ss_hot_rc_low (ss, 100 °C, R and C x0.85) the LA's gain was 2.91,
   against 3.68 at ss_hot. The constant-gm bias raises the tails' current by
-  only 29% for R x0.74 there, and the pairs move out of weak inversion, so
-  gm x R falls. Stage 2 now has 950 ohm loads and 300 ohm between its split
-  tails (see the staircase note below), which gives 3.24 at x_ss_hot_rc_low
-  and 4.03 (ss_hot) to 5.39 (ff_cold) at the locked corners, with at least
-  22 GHz of bandwidth (``la_ac.sp``). Undegenerated 570 ohm loads gave 3.12
-  on the way.
+  only 29% for R x0.74 there, and the pairs move out of weak inversion, so gm
+  x R falls. Stage 2 now has 950 ohm loads and 300 ohm between its split tails
+  (see the staircase note below), which gives 3.24 at x_ss_hot_rc_low and 4.03
+  (ss_hot) to 5.39 (ff_cold) at the locked corners, with at least 22 GHz of
+  bandwidth (``la_ac.sp``). Undegenerated 570 ohm loads gave 3.12 on the way.
 
 Reference units short of VDS at ff_cold
   The follower holds the reference units' drains one nmos VGS minus one pmos
@@ -286,53 +285,53 @@ Reference units short of VDS at ff_cold
   5 ns after pd falls.
 
 LA deck without the settle pin
-  ``la_ac.sp`` still instantiated the coupling without its ``settle`` pin,
-  so ngspice refused the deck. It now ties ``settle`` low, as the lane does.
+  ``la_ac.sp`` still instantiated the coupling without its ``settle`` pin, so
+  ngspice refused the deck. It now ties ``settle`` low, as the lane does.
 
 DAC step spread by the bias core
   At ff_cold the offset bench's LSB ran from 1.07 to 3.12 mV over its 16
   seeds. Rerunning the phase's operating points at codes -63, 0 and +63 with
   only the bias core's draws kept still gave 1.14 to 2.84 mV, because the
   core's K of 4 put only 66 mV on R1 at ff_cold and one device's draw moved
-  the core current by up to half. The core now has K = 64 (128 fins in N2
-  and N2b) on 26 kohm, which puts 0.14 to 0.2 V on R1 and keeps every
-  output within 0.5% of its old current at tt (``bias_op.sp``). With the
-  core's draws alone, and the LA and DAC as they were, the LSB then ran from
-  1.63 to 2.59 mV. No transistor was added. The core's own gm x R is now 2.57
-  to 3.20 over the corners.
+  the core current by up to half. The core now has K = 64 (128 fins in N2 and
+  N2b) on 26 kohm, which puts 0.14 to 0.2 V on R1 and keeps every output
+  within 0.5% of its old current at tt (``bias_op.sp``). With the core's draws
+  alone, and the LA and DAC as they were, the LSB then ran from 1.63 to 2.59
+  mV. No transistor was added. The core's own gm x R is now 2.57 to 3.20 over
+  the corners.
 
 Floating settle gate in the offset bench
-  The offset bench cut the coupling out of the lane with its ``settle`` pin
-  on no source. The gate of its inverter landed anywhere from 6 mV to 0.32 V
-  from one operating point to the next, which moved the LA's input bias
-  from 0.525 to 0.645 V at seed 5, code +16, tt, and the DAC staircase no
-  longer matched the operating points. The bench now holds ``settle`` low,
-  as the lane does.
+  The offset bench cut the coupling out of the lane with its ``settle`` pin on
+  no source. The gate of its inverter landed anywhere from 6 mV to 0.32 V from
+  one operating point to the next, which moved the LA's input bias from 0.525
+  to 0.645 V at seed 5, code +16, tt, and the DAC staircase no longer matched
+  the operating points. The bench now holds ``settle`` low, as the lane does.
 
 DAC staircase bent by stage 2
-  With the binary carry fixed (below), the staircase at tt still had end
-  steps of 0.35 to 0.6 LSB and middle steps near 1.4 LSB. Stage 2's pair runs
-  in weak inversion and is linear over about 30 mV, while the DAC's full
-  range plus a seed's own offset drove it to 75 mV (seed 9, operating points
-  at 15 codes). Stage 2 now has split tails with 300 ohm between them and
-  950 ohm loads, and the side pair's tail went from 0.2 to 0.3 mA with the
-  DAC's loads at 500 ohm, so seed 9's end steps are 0.8 of its middle ones
-  against 0.4. The output rests 0.18 V below vdd at tt and 0.2 V at ss_hot,
-  inside the slicer's range (``slicer_cm.sp`` resolves 2 mV at vdd - 0.3 V at
-  ss_hot), and stage 2's tails keep 0.2 V (``make headroom``).
+  With the binary carry fixed (below), the staircase at tt still had end steps
+  of 0.35 to 0.6 LSB and middle steps near 1.4 LSB. Stage 2's pair runs in
+  weak inversion and is linear over about 30 mV, while the DAC's full range
+  plus a seed's own offset drove it to 75 mV (seed 9, operating points at 15
+  codes). Stage 2 now has split tails with 300 ohm between them and 950 ohm
+  loads, and the side pair's tail went from 0.2 to 0.3 mA with the DAC's loads
+  at 500 ohm (540 ohm in the end, see the trim range note), so seed 9's end
+  steps are 0.8 of its middle ones against 0.4. The output rests 0.18 V below
+  vdd at tt and 0.2 V at ss_hot, inside the slicer's range (``slicer_cm.sp``
+  resolves 2 mV at vdd - 0.3 V at ss_hot), and stage 2's tails keep 0.2 V
+  (``make headroom``).
 
 Binary carry of 63 units
   The +31 to +32 step switched all 63 units, so a 3.8% unit mismatch gave it
   about 0.3 LSB of sigma, and seed 1 stepped 1.98 LSB at tt (``make offset
   TRANSFER=1``). d5 and d4 now switch three equal groups of 16 units as a
-  thermometer code, through nmos passes in parallel (group 1), alone (group
-  2) or in series (group 3) with the matching pmos dumps, so no decoder is
-  needed and no carry switches more than 31 units. This costs six
-  transistors a DAC, twelve in the lane.
+  thermometer code, through nmos passes in parallel (group 1), alone (group 2)
+  or in series (group 3) with the matching pmos dumps, so no decoder is needed
+  and no carry switches more than 31 units. This costs six transistors a DAC,
+  twelve in the lane.
 
 DNL over 0.5 LSB
   The aim is below 0.5 LSB for every draw in ``make offset CORNER=tt
-  TRANSFER=1``, and it stays open at 0.52 LSB. Every draw is monotonic. The
+  TRANSFER=1``, and it stays open at 0.51 LSB. Every draw is monotonic. The
   attempts, each measured by that run at tt, were these.
 
   =====  =======  ==========================================================
@@ -344,25 +343,33 @@ DNL over 0.5 LSB
   0.59   1.59     groups of 16 for d5 and d4, K = 64 core, 570 ohm stage 2
                   loads, 600 ohm DAC loads
   0.52   1.52     stage 2 degenerated, 0.3 mA side pair, 500 ohm DAC loads
-                  (the design)
-  none   none     units on 80 and then 72 kohm
+  0.51   1.51     the same on 540 ohm DAC loads (the design)
+  none   none     units on 80 kohm (the run stopped, see below)
+  0.48   1.48     units on 72 kohm, seeds 1 to 8 (the run stopped at seed 5)
+  0.40   1.40     seven groups of 8 for d5 to d3, seeds 1 to 6 (the run stopped
+                  at seed 4)
   =====  =======  ==========================================================
 
-  The remaining large steps are the group carries (seed 1 steps 1.52 LSB
-  from +47 to +48 and 1.51 from +31 to +32), where 31 units of 3.8% each
-  give about 0.21 LSB of sigma. On 80 kohm the units spread by 3.2%
-  (operating points of all 63 units over the 16 seeds at tt), but seed 5's
-  operating points at tt failed gmin and source stepping at both 80 and 72
+  The remaining large steps are the group carries (seed 1 steps 1.51 LSB from
+  +47 to +48 and from +31 to +32, seed 14 0.52 LSB from -48 to -47), where 31
+  units of 3.8% each give about 0.21 LSB of sigma. On 80 kohm the units spread
+  by 3.2% (operating points of all 63 units over the 16 seeds at tt), but seed
+  5's operating points at tt failed gmin and source stepping at both 80 and 72
   kohm. The bench's 20 ns transient fallback leaves the coupling node
-  unsettled, so its staircase check stopped the run (0.42 and 0.40 LSB a
-  code) and gave no DNL, and 64 kohm was kept. A thermometer code on d3 as
-  well (groups of 8) would bring the carries to about 0.15 LSB of sigma for
-  about 22 more transistors a DAC.
+  unsettled, so its staircase check stopped the run (0.42 and 0.40 LSB a code)
+  before the figures. The 72 kohm row is read from the staircases of seeds 1
+  to 8 that had run by then, where 64 kohm gives 0.52 LSB as well, so 64 kohm
+  was kept. A thermometer code on d3 as well, seven groups of 8 through series
+  and parallel passes, brings the carries to about 0.15 LSB of sigma for 22
+  more transistors a DAC (117 in all). Its staircases gave 0.40 LSB over seeds
+  1 to 6, but at seed 4 the staircase moved by 0.22 mV against the operating
+  points across the +32 carry, 0.056 LSB a code against the check's 0.05, so
+  the run stopped and the groups of 16 were kept.
 
 Trim range short of 3.5 sigma
-  The DAC's range at the slicer input for the worst seed covers 2.79 sigma
-  of the untrimmed offset at tt and 2.93 at ff_cold, against 3.5 (offset
-  bench). The attempts were these.
+  The DAC's range at the slicer input for the worst seed covers 3.01 sigma of
+  the untrimmed offset at tt, 3.16 at ff_cold and 2.76 at ss_hot, against 3.5
+  (offset bench). The attempts were these.
 
   =======  ========  ==========  =======  ===============================================
   Corner   Worst     Worst       Range /  Change
@@ -370,31 +377,38 @@ Trim range short of 3.5 sigma
   =======  ========  ==========  =======  ===============================================
   tt       2.69      73.6        2.16     none
   ff_cold  3.12      62.8        1.66     none
+  ss_hot   1.94      77.6        2.66     none (clean-clone CI run)
   tt       2.50      88.5        2.41     K = 64 core, 570 ohm stage 2 loads, 600 ohm
                                           DAC loads, groups of 16
   ff_cold  2.82      80.6        2.02     the same
   tt       2.26      92.0        2.79     stage 2 degenerated, 0.3 mA side pair,
-                                          500 ohm DAC loads (the design)
+                                          500 ohm DAC loads
   ff_cold  2.63      103.3       2.93     the same
+  ss_hot   1.74      73.2        2.55     the same
+  tt       2.42      99.2        3.01     the same on 540 ohm DAC loads (the design)
+  ff_cold  2.82      111.1       3.16     the same
+  ss_hot   1.87      79.2        2.76     the same
   =======  ========  ==========  =======  ===============================================
 
-  The rows before the design ran before the offset bench held ``settle``
-  low, and the design at tt gave the same figures both ways. A seventh bit
-  was tried as well, in operating points of the bench's phase at ff_cold
-  with the DAC's loads doubled, so that codes -63 and +63 give the DAC
-  voltage of -127 and +127. With the undegenerated stage 2 the worst
-  one-sided range grew only from 80.6 to 88.7 mV, because stage 2 and the
-  side pair saturate, and with the design's LA it reached 157 mV, 4.5 sigma
-  of 35.2 mV. A real seventh bit needs 64 more units and resistors a DAC,
-  cuts the units' VDS at full code from 0.14 V to about 0.06 V at ss_cold
-  unless the side pair takes more current, and its carries of 63 units
-  would take the DNL past 0.5 LSB, so it was not built. Within six bits the
-  worst range is 63 times the smallest LSB, and the LSB still runs from
-  1.66 to 2.63 mV over the seeds at ff_cold. Most of that spread now comes from the
-  V/R reference's output mirror (Nde against N12). With only the V/R draws
-  kept, the log of the LSB has a standard deviation of 0.11 at ff_cold, and
-  two units for N12 and ten for Nde (20 more transistors for one DAC) took
-  it to 0.084, too little to reach 3.5 sigma.
+  The rows before the degenerated stage 2 ran before the offset bench held
+  ``settle`` low, and that stage at tt gave the same figures both ways. At 500
+  ohm the DAC's step at ss_hot fell below the first LA's, so the DAC's loads
+  went to 540 ohm, the largest that keeps the worst LSB at ff_cold below 3 mV.
+  A seventh bit was tried as well, in operating points of the bench's phase at
+  ff_cold with the DAC's loads doubled, so that codes -63 and +63 give the DAC
+  voltage of -127 and +127. With the undegenerated stage 2 the worst one-sided
+  range grew only from 80.6 to 88.7 mV, because stage 2 and the side pair
+  saturate, and with the design's LA it reached 157 mV, 4.5 sigma of 35.2 mV.
+  A real seventh bit needs 64 more units and resistors a DAC, cuts the units'
+  VDS at full code from 0.14 V to about 0.06 V at ss_cold unless the side pair
+  takes more current, and its carries of 63 units would take the DNL past 0.5
+  LSB, so it was not built. Within six bits the worst range is 63 times the
+  smallest LSB, and the LSB still runs from 1.78 to 2.82 mV over the seeds at
+  ff_cold. Most of that spread now comes from the V/R reference's output
+  mirror (Nde against N12). With only the V/R draws kept, the log of the LSB
+  has a standard deviation of 0.11 at ff_cold, and two units for N12 and ten
+  for Nde (20 more transistors for one DAC) took it to 0.084, too little to
+  reach 3.5 sigma.
 
 Demux
 -----

@@ -318,7 +318,11 @@ DAC staircase bent by stage 2
   steps are 0.8 of its middle ones against 0.4. The output rests 0.18 V below
   vdd at tt and 0.2 V at ss_hot, inside the slicer's range (``slicer_cm.sp``
   resolves 2 mV at vdd - 0.3 V at ss_hot), and stage 2's tails keep 0.2 V
-  (``make headroom``).
+  (``make headroom``). The LA's limiting level rose with the loads (318 mV
+  at tt in the model bench's DC sweep), and the lane run at tt on the long
+  channel gave no errors in 144 bits and an eye of 565 mV, 0.82 UI wide, at
+  0.301 pJ a bit, against 371 mV, 0.89 UI and 0.294 pJ in the clean-clone CI
+  run.
 
 Binary carry of 63 units
   The +31 to +32 step switched all 63 units, so a 3.8% unit mismatch gave it
@@ -367,9 +371,10 @@ DNL over 0.5 LSB
   the run stopped and the groups of 16 were kept.
 
 Trim range short of 3.5 sigma
-  The DAC's range at the slicer input for the worst seed covers 3.01 sigma of
-  the untrimmed offset at tt, 3.16 at ff_cold and 2.76 at ss_hot, against 3.5
-  (offset bench). The attempts were these.
+  The DAC's range at the slicer input for the worst seed covers 2.76 (ss_hot)
+  to 3.16 (ff_cold) sigma of the untrimmed offset, against 3.5 (offset bench
+  at the five corners). Every worst LSB is now within 3 mV (2.82 mV at
+  ff_cold) and every seed trims to within 2.4 mV. The attempts were these.
 
   =======  ========  ==========  =======  ===============================================
   Corner   Worst     Worst       Range /  Change
@@ -378,6 +383,8 @@ Trim range short of 3.5 sigma
   tt       2.69      73.6        2.16     none
   ff_cold  3.12      62.8        1.66     none
   ss_hot   1.94      77.6        2.66     none (clean-clone CI run)
+  ff_hot   2.68      89.5        2.60     none (clean-clone CI run)
+  ss_cold  2.19      69.7        2.25     none (clean-clone CI run)
   tt       2.50      88.5        2.41     K = 64 core, 570 ohm stage 2 loads, 600 ohm
                                           DAC loads, groups of 16
   ff_cold  2.82      80.6        2.02     the same
@@ -388,6 +395,8 @@ Trim range short of 3.5 sigma
   tt       2.42      99.2        3.01     the same on 540 ohm DAC loads (the design)
   ff_cold  2.82      111.1       3.16     the same
   ss_hot   1.87      79.2        2.76     the same
+  ff_hot   2.45      93.4        2.96     the same
+  ss_cold  2.04      85.6        2.77     the same
   =======  ========  ==========  =======  ===============================================
 
   The rows before the degenerated stage 2 ran before the offset bench held

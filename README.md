@@ -11,7 +11,7 @@ What sets it apart is a cascaded CTLE whose stages split the cable loss by frequ
  bias: constant-gm core ─ CTLE and LA tails;  V/R reference ─ DAC units and interpolator
 ```
 
-The limiting amplifier has two CML stages with a gain of 3.7 to 5.3 over the corners. Its offset DAC (sign and 6 bits) is built from 63 one-fin unit sources and steers a side pair inside the first stage's tail, so the load current never depends on the code. The DAC units and the interpolator run from a V/R reference, half of VDD across a resistor of the loads' kind, so the DAC's step holds in millivolts over temperature. The coupling's `settle` input shorts its 200 kohm bias resistors for the first 190 ns of wake, which clears the level that a constant idle far end leaves on the coupling capacitors. The sequencer will drive it, and until the logic is built the lane bench holds it low.
+The limiting amplifier has two CML stages with a gain of 4.0 to 5.4 over the corners (3.2 at the worst crossed corner), the second one degenerated so that it stays linear over the DAC's range. Its offset DAC (sign and 6 bits) is built from 63 one-fin unit sources and steers a side pair inside the first stage's tail, so the load current never depends on the code. Its two upper bits switch three equal groups of 16 units as a thermometer code, so no carry moves more than 31 units. The DAC units and the interpolator run from a V/R reference, half of VDD across a resistor of the loads' kind, so the DAC's step holds in millivolts over temperature. The coupling's `settle` input shorts its 200 kohm bias resistors for the first 190 ns of wake, which clears the level that a constant idle far end leaves on the coupling capacitors. The sequencer will drive it, and until the logic is built the lane bench holds it low.
 
 ## Results
 
@@ -73,7 +73,7 @@ The locked corners pair slow devices with slow passives. Resistors and capacitor
 | Long / short channel EQ code (`make eq-search`) | 12 / 3 | 13 / 3 | 10 / 2 | 8 / 2 |
 | Boost at code 15 / code 0 (dB, `frontend_chain.sp`) | 18.8 / 3.3 | 16.2 / 2.9 | 21.3 / 3.3 | 23.2 / 3.7 |
 | Return loss (dB, `term.sp`) | at least 11.7 at every crossed corner | | | |
-| LA gain (`la_ac.sp`) | 4.20 | **2.91** | 4.14 | 5.13 |
+| LA gain (`la_ac.sp`) | 4.51 | 3.24 | 4.46 | 5.72 |
 | Wake, worst LA input at 200 ns (mV) | 0.089 | 0.103 | 0.087 | 0.016 |
 | Interpolator (`clock_phase.sp`, before the sign switches were widened) | monotonic | monotonic | monotonic | monotonic |
 | Slicer, decision on 2 mV (`slicer_sense.sp`) | 37 ps | 40 ps | 30 ps | 24 ps |

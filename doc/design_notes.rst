@@ -769,7 +769,8 @@ Limiting after the linear response
   The front end's AC response already holds the LA's small-signal gain, so
   the LA's limiting from its DC sweep is applied as L tanh(x / L) to the
   linear sum, and the slicer's offset and dead zone are mapped back through
-  atanh. At tt the sweep gives L = 196 mV and a gain of 4.7 (``make model``).
+  atanh. At tt the sweep gives L = 318 mV and a gain of 5.13 (model bench of
+  the clean-clone CI run).
 
 Clock path too costly to step through every code
   A run through all 64 phase codes at 375 ps a code (the clock path's own
@@ -834,6 +835,15 @@ Training stand-in
   The phase codes span two UI, so every eye shows twice. The first widest
   run is kept, and a lower EQ code wins a tie. A tie is common, because an
   error-free run of 1024 bits does not tell a 40 mV eye from an 80 mV one.
+
+Agreement after the LA's second stage was degenerated
+  With the LA's second stage on split tails and 950 ohm loads, its limiting
+  level rose from 196 to 318 mV at tt, and the model's eye now reads 10.4 to
+  13.0% above the transistors' at the five corners, against 3.3 to 6.3%
+  before (clean-clone CI runs, ``model_agreement``). The row's limit is 20%.
+  The part of the gap that comes from the tanh fit of the degenerated
+  stage's softer limiting, against the rest of the front end, has not been
+  separated.
 Offset bench
 ------------
 

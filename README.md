@@ -22,34 +22,34 @@ The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, thr
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 136 | schematic |
-| EQ and phase code of the lane run | | 8, 60 | 7, 18 | 8, 50 | 9, 35 | 7, 33 | model's search |
-| Eye height at the slicer input (mV) | at least 60 at ss | 370.7 | 403.5 | 357.1 | 338.5 | 427.0 | schematic |
-| Best eye and its phase (mV, ps) | | 395.1, +4.0 | 416.0, -0.2 | 370.5, -0.8 | 355.8, +2.8 | 455.5, +2.3 | schematic |
-| Eye width (UI), stretch | at least 0.5 at ss | 0.89 | 0.85 | 0.87 | 0.88 | 0.82 | schematic |
-| Model eye height (mV) | | 391.1 | 428.3 | 368.7 | 352.9 | 453.8 | model |
-| Model against transistors (%) | at most 20 | 5.5 | 6.1 | 3.3 | 4.2 | 6.3 | both |
-| Energy per bit (pJ) | at most 1.8 at tt | 0.294 | 0.263 | 0.304 | 0.340 | 0.314 | schematic |
-| Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | | 19.0 | 19.1 | | | schematic |
+| EQ and phase code of the lane run | | 8, 61 | 8, 18 | 8, 50 | 9, 35 | 7, 34 | model's search |
+| Eye height at the slicer input (mV) | at least 60 at ss | 566.1 | 534.8 | 487.7 | 533.9 | 566.8 | schematic |
+| Best eye and its phase (mV, ps) | | 601.3, +4.8 | 547.7, +1.8 | 501.5, +1.5 | 575.8, +3.8 | 595.6, +1.8 | schematic |
+| Eye width (UI), stretch | at least 0.5 at ss | 0.85 | 0.86 | 0.83 | 0.86 | 0.79 | schematic |
+| Model eye height (mV) | | 628.3 | 604.3 | 543.0 | 589.3 | 638.6 | model |
+| Model against transistors (%) | at most 20 | 11.0 | 13.0 | 11.3 | 10.4 | 12.7 | both |
+| Energy per bit (pJ) | at most 1.8 at tt | 0.301 | 0.268 | 0.300 | 0.346 | 0.331 | schematic |
+| Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | | 19.2 | 19.1 | | | schematic |
 | Differential return loss to 8 GHz (dB) | at least 10 | 13.6 | 11.8 | 12.8 | 14.5 | 13.7 | schematic |
-| Offset after trim, worst of 16 seeds (mV) | at most 8 | 2.79 | 1.67 | 1.71 | 2.72 | 1.98 | schematic |
-| Offset before trim, worst of 16 seeds (mV), stretch | | 71.4 | 56.1 | 62.1 | 81.5 | 67.8 | schematic |
+| Offset after trim, worst of 16 seeds (mV) | at most 8 | 2.12 | 1.91 | 1.60 | 2.38 | 1.70 | schematic |
+| Offset before trim, worst of 16 seeds (mV), stretch | | 65.9 | 59.1 | 61.2 | 69.5 | 65.7 | schematic |
 | PRBS31 errors, short channel | 0 in 10^6 | 0 | 0 | 0 | 0 | 0 | model |
-| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.64 | 0.64 | 0.61 | 0.64 | 0.61 | model, estimate |
+| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.67 | 0.64 | 0.61 | 0.67 | 0.58 | model, estimate |
 | Cold training (us) | at most 200 | | | | | | not built |
 | Wake (us) | at most 2 | | | | | | not built |
 
-The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (1.1 to 4.5 ps, from the model bench's slicer run at the same corner). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The timing margin is an estimate from the model's bathtub on the long channel, with 2 mV rms of white noise at the pads and 1 ps rms of random jitter.
+The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (2.5 to 4.5 ps, from the model bench's slicer run at the same corner). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The timing margin is an estimate from the model's bathtub on the long channel, with 2 mV rms of white noise at the pads and 1 ps rms of random jitter.
 
-Energy at tt splits as 0.142 pJ/b for the CTLE, 0.095 for the two LAs with their DACs, 0.043 for the interpolator and clock buffers, 0.007 for the bias, 0.004 for the demux and dividers, 0.001 for the termination divider and 0.001 for the slicers.
+Energy at tt splits as 0.142 pJ/b for the CTLE, 0.103 for the two LAs with their DACs, 0.043 for the interpolator and clock buffers, 0.007 for the bias, 0.004 for the demux and dividers, 0.001 for the termination divider and 0.001 for the slicers.
 
-The offset bench (`make offset`) trims one phase over 16 fixed seeds with a threshold draw of 10 mV sigma on every transistor. Its DAC figures at the slicer input are below. The range falls short of the 3.5 sigma that the plan asks for, although every seed trims well inside the 8 mV row. `make offset CORNER=tt TRANSFER=1` steps every code of every seed: each draw is monotonic, and the worst DNL is 0.98 LSB against an aim of 0.5. These misses are open in `signoff/pending`.
+The offset bench (`make offset`) trims one phase over 16 fixed seeds with a threshold draw of 10 mV sigma on every transistor. Its DAC figures at the slicer input are below. Every worst LSB is within 3 mV, and every seed trims well inside the 8 mV row, but the range falls short of the 3.5 sigma that the plan asks for. A confirming transient at the trimmed code agrees with the predicted decision for 13 to 16 of the seeds at each corner, and every seed where it does not has trimmed to within 0.3 mV, inside the slicer's 2 mV resolution. `make offset CORNER=tt TRANSFER=1` steps every code of every seed: each draw is monotonic, and the worst DNL is 0.51 LSB against an aim of 0.5. These two misses are open in `signoff/pending`.
 
 | Offset bench, 16 seeds | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Worst LSB (mV) | 2.69 | 1.94 | 2.19 | 3.12 | 2.68 |
-| Worst range (mV) | 73.6 | 77.6 | 69.7 | 62.8 | 89.5 |
-| Sigma of the untrimmed offset (mV) | 34.0 | 29.1 | 30.9 | 37.7 | 34.4 |
-| Range over sigma | 2.16 | 2.66 | 2.25 | 1.66 | 2.60 |
+| Worst LSB (mV) | 2.42 | 1.87 | 2.04 | 2.82 | 2.44 |
+| Worst range (mV) | 99.2 | 79.2 | 85.6 | 111.1 | 93.4 |
+| Sigma of the untrimmed offset (mV) | 33.0 | 28.7 | 30.9 | 35.2 | 31.6 |
+| Range over sigma | 3.01 | 2.76 | 2.77 | 3.16 | 2.96 |
 
 ### Review checks on transistors
 
@@ -57,10 +57,10 @@ The offset bench (`make offset`) trims one phase over 16 fixed seeds with a thre
 |---|---|---|
 | Headroom with the DACs at +63 and -63 | `make headroom`, ss_hot and ss_cold, in CI | every tail at least 0.1 V (the run fails below it) |
 | Sleep: pd raised on the running lane | `make sleep CORNER=tt` | rx_clk1g keeps toggling and the LA and DAC supply falls from 2.18 mA to 0.18 uA |
-| Wake from both constant idle levels | `make deck DECK=benches/blocks/frontend_wake.sp`, five corners and four crossed corners | each LA input within 0.15 mV of rest 200 ns after pd falls (5.4 mV at tt without `settle`) |
+| Wake from both constant idle levels | `make deck DECK=benches/blocks/frontend_wake.sp`, five corners and four crossed corners | each LA input within 0.19 mV of rest 200 ns after pd falls (5.4 mV at tt without `settle`) |
 | Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, all five corners before the sign switches were widened for headroom, and ss_cold after | monotonic, DNL at most 0.62 LSB (tt), 0.48 LSB at ss_cold after the widening |
-| Bias start-up from zero | `benches/blocks/bias_startup.sp`, five corners and four crossed corners | both references start within 10.2 ns |
-| Bias budget | `benches/blocks/bias_op.sp`, tt | 166.7 uA, with the termination divider 196.7 uA against 0.2 mA |
+| Bias start-up from zero | `benches/blocks/bias_startup.sp`, five corners and four crossed corners | both references start within 8.6 ns |
+| Bias budget | `benches/blocks/bias_op.sp`, tt | 166.9 uA, with the termination divider 196.9 uA against 0.2 mA |
 | Demux load window | `benches/blocks/demux_window.sp`, ss_cold and ff_cold | margins 30.7 / 13.3 ps and 26.1 / 25.9 ps, bit order kept |
 | Bit order | every lane run compares bit by bit, even and odd apart | 0 errors on either phase |
 
@@ -74,12 +74,12 @@ The locked corners pair slow devices with slow passives. Resistors and capacitor
 | Boost at code 15 / code 0 (dB, `frontend_chain.sp`) | 18.8 / 3.3 | 16.2 / 2.9 | 21.3 / 3.3 | 23.2 / 3.7 |
 | Return loss (dB, `term.sp`) | at least 11.7 at every crossed corner | | | |
 | LA gain (`la_ac.sp`) | 4.51 | 3.24 | 4.46 | 5.72 |
-| Wake, worst LA input at 200 ns (mV) | 0.089 | 0.103 | 0.087 | 0.016 |
+| Wake, worst LA input at 200 ns (mV) | 0.075 | 0.081 | 0.035 | 0.018 |
 | Interpolator (`clock_phase.sp`, before the sign switches were widened) | monotonic | monotonic | monotonic | monotonic |
 | Slicer, decision on 2 mV (`slicer_sense.sp`) | 37 ps | 40 ps | 30 ps | 24 ps |
 | Demux load window, early / late margin (ps, `demux_window.sp`) | 30.7 / 13.3 | 32.7 / 9.3 | 28.2 / 19.8 | 26.1 / 25.9 |
 
-One target of the plan is missed there and listed in `signoff/pending`: the LA's gain is 2.91 against at least 3. Code 0 of the equaliser gave 4.2 dB at x_ff_cold_rc_high against at most 4 dB, and ctle_high's fixed capacitance was cut from 48 to 30 fF for it. That left code 15 at 15.9 dB at x_ss_hot_rc_low against at least 16 dB, so ctle_low's code-15 degeneration went from 240 to 260 ohm and ctle_high's fixed capacitance to 27 fF, which gives 3.7 dB at code 0 and 16.2 dB at code 15 there. The long channel still finds a code with two codes in hand at every crossed corner.
+Every block works at the crossed corners, and every target of the plan that held at the locked corners holds there too. Two of them had missed at first. The LA's gain was 2.91 at x_ss_hot_rc_low against at least 3, and the degenerated second stage on 950 ohm loads gives 3.24. Code 0 of the equaliser gave 4.2 dB at x_ff_cold_rc_high against at most 4 dB. ctle_high's fixed capacitance went from 48 to 27 fF for it and ctle_low's code-15 degeneration from 240 to 260 ohm, so that code 15 keeps 16.2 dB at x_ss_hot_rc_low. The long channel still finds a code with two codes in hand at every crossed corner.
 
 ### Planted faults
 
@@ -87,7 +87,7 @@ Two slips that a designer could make are planted by `signoff run` in a copy of t
 
 ### Simulation cost
 
-The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine, eye 89.3 and 89.0 mV). With the cut-down interpolator and DACs, and 205 simulated bit times, the lane runs of the CI run above took 854 to 1316 CPU s, 4.2 to 6.4 CPU s a bit time (ff_hot is the slowest, because its operating point comes from a 20 ns transient), against an aim of 2 s that stays open. The whole clean-clone run of `.ci/run` took 162 CPU minutes of user and system time, 39.5 minutes on 8 cores, against a budget of 180 CPU minutes for a 2-core CI machine.
+The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine, eye 89.3 and 89.0 mV). With the cut-down interpolator and DACs, and 205 simulated bit times, the lane runs of the CI run above took 868 to 1426 CPU s, 4.2 to 7.0 CPU s a bit time (ff_hot is the slowest, because its operating point comes from a 20 ns transient), against an aim of 2 s that stays open. The offset bench took 90 to 133 CPU s a corner and the model bench 211 to 242 s. The whole clean-clone run of `.ci/run` took 154.5 CPU minutes of user and system time (9203 s user and 65 s system), 37.5 minutes on 8 cores, against a budget of 180 CPU minutes for a 2-core CI machine.
 
 ## Getting started
 

@@ -469,6 +469,49 @@ Trim range short of 3.5 sigma
   for Nde (20 more transistors for one DAC) took it to 0.084, too little to
   reach 3.5 sigma.
 
+Second stage's load drop above 0.15 V
+  Stage 2's balanced load drop is 0.18 V at tt and 0.20 V at ss_hot (operating
+  point of ``la_ac.sp`` at code 0), above the 0.15 V of the headroom rule, and
+  it stays open. The constant-gm bias gives the loads an I x R that goes as
+  absolute temperature, so a drop of 0.15 V at ss_hot leaves 0.12 V at ff_cold
+  and ss_cold. In weak inversion a pair's gain times its linear range goes as
+  that drop, so a lower drop costs either the gain at x_ss_hot_rc_low or the
+  DAC's end steps at the cold corners, where the trim range over sigma then
+  falls. The attempts are below. Rows 2 and 4 were drawn in the schematic and
+  row 3 was set in the LA's netlist only. The drop and gain come from
+  ``la_ac.sp`` and the rest from the offset bench. Stage 1 is above the rule
+  as well, with a balanced drop near 0.19 V at ss_hot (``make headroom``).
+
+  =======  ========  =======  =======  ==========  ======================================
+  Drop at  Gain at   Range /  Range /  Worst LSB   Change
+  ss_hot   x_ss_hot  sigma    sigma    at ff_cold
+  (V)      _rc_low   at tt    ff_cold  (mV)
+  =======  ========  =======  =======  ==========  ======================================
+  0.202    3.24      3.01     3.16     2.82        none (the design)
+  0.147    3.14      2.77     2.57     2.79        690 ohm loads, 90 ohm between the tails
+  0.149    2.93                                    560 ohm loads, 0.25 mA tails, 4 x 40-fin
+                                                   pairs, 120 ohm between the tails
+  0.149    3.08               2.41     2.77        the second row with stage 1 on 540 ohm
+                                                   and 50 ohm between the tails
+  =======  ========  =======  =======  ==========  ======================================
+
+  With 690 ohm loads the worst range fell from 111.1 to 97.7 mV at ff_cold,
+  where stage 2 then has only 0.12 V of drop, and the sigma rose from 35.2 to
+  38.0 mV, with single seeds' untrimmed offsets moving by up to 10 mV at tt.
+  The seeds trimmed to within 2.76 mV at tt against 2.12 mV. The
+  third row keeps the second one's drop and degeneration at more current, and
+  its gain equals that of 700 ohm loads with 150 ohm between the tails, as weak
+  inversion predicts, so no offset bench was run on it. Less gain in stage 1
+  lowers the DAC's step at the mid nodes with it, so the range fell further.
+  A pmos source carrying part of each load's current should lower the drop
+  and keep gm x R. It was tried on the LA's netlist in ``la_ac.sp`` only, with
+  950 ohm loads, 300 ohm between the tails and two 8-fin pmos sources mirrored
+  from a 4-fin pmos diode on a 4-fin nmos leg from the tails' bias line. It
+  carried about a quarter of each load's current, but the sources' output
+  conductance took the gain at x_ss_hot_rc_low to 2.94, with a drop of 0.162 V
+  at ss_hot still. A 6-fin leg gave 0.151 V and 2.78. The design keeps its
+  950 ohm loads.
+
 Demux
 -----
 

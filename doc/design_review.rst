@@ -199,11 +199,11 @@ lane, rows 16 to 20 from the changed plan.
      - serious
      - The DAC's units and the interpolator take a V/R reference. The CTLE
        and LA keep the constant-gm core.
-     - Offset bench at every corner (``make offset``): worst LSB 1.94 to
-       3.12 mV at the slicer input. The DAC's I x R stays within -6.4% and
+     - Offset bench at every corner (``make offset``, clean-clone CI run):
+       worst LSB 1.87 to 2.82 mV at the slicer input. The DAC's I x R stays within -6.4% and
        +6.6% of tt over the five corners (``bias_op.sp``), and both
-       references start from zero current at the five corners and the four
-       crossed corners (``bias_startup.sp``).
+       references start from zero current within 8.6 ns at the five corners
+       and the four crossed corners (``bias_startup.sp``).
    * - 12
      - The DAC fed a split pair onto the first LA stage's loads. The
        heavy-side drop was 202 mV at ss_hot, and the split pair's own
@@ -214,17 +214,17 @@ lane, rows 16 to 20 from the changed plan.
      - ``make headroom`` at ss_hot and ss_cold in CI with the DACs at +63
        and -63, printing each side's drop, the next tail and the DAC
        sources (lowest DAC source VDS 0.144 V at ss_cold). The offset
-       bench's untrimmed figure is 56 to 81 mV over 16 seeds.
+       bench's untrimmed figure is 59 to 70 mV over 16 seeds.
    * - 13
      - The eye at ss_cold was 51 mV against 60 mV with the CTLE at code 15.
        The LA's gain was about 2.9 and the first CTLE tail had 0.130 V of
        VDS.
      - serious
      - The LA's total gain is at least 3 at every corner.
-     - The lane bench at ss_cold and ss_hot (row ``eye_height``): 357.1 and
-       403.5 mV at the model's codes. The LA's gain is 3.7 to 5.3 over the
-       corners (model bench's LA sweep), and the first CTLE tail keeps
-       0.180 V at ss_cold.
+     - The lane bench at ss_cold and ss_hot (row ``eye_height``): 487.7 and
+       534.8 mV at the model's codes. The LA's gain is 4.0 to 5.4 over the
+       corners and 3.24 at x_ss_hot_rc_low (``la_ac.sp``), and the first
+       CTLE tail keeps 0.180 V at ss_cold.
    * - 14
      - The eye was taken at the clock buffer's crossing, and the phase code
        was centred on the transistors' own eye, so the eye figure was the
@@ -234,7 +234,7 @@ lane, rows 16 to 20 from the changed plan.
        eye rows hold at the phase chosen on the model.
      - The lane bench prints ``eye_mv`` at the phase chosen on the model,
        beside ``eye_best_mv`` and ``eye_best_phase_ps`` (best phase within
-       4.0 ps of it at every corner).
+       4.8 ps of it at every corner).
    * - 15
      - The demux and divider nets of the hand SPICE carried no wire load.
      - minor
@@ -250,9 +250,9 @@ lane, rows 16 to 20 from the changed plan.
      - serious
      - The LA keeps the constant-gm core and only the DAC's units take V/R.
        A gain much above 3 needs a seventh DAC bit.
-     - Offset bench at every corner: the range covers 1.66 to 2.66 sigma of
-       the untrimmed offset, short of 3.5 (listed in signoff/pending), while
-       every seed trims to 2.79 mV or less.
+     - Offset bench at every corner: the range covers 2.76 to 3.16 sigma of
+       the untrimmed offset, short of 3.5 (listed in signoff/pending with
+       its attempts), while every seed trims to 2.38 mV or less.
    * - 17
      - With the DAC's host stage held to a 0.15 V drop, a range of about
        100 mV at that node left its pair 47 mV of I x R, a gain below 1.
@@ -260,9 +260,8 @@ lane, rows 16 to 20 from the changed plan.
      - The host stage counts half the DAC's range in its drop, and the rule
        is the next tail's VDS of at least 0.1 V at full code in both signs.
      - ``make headroom`` at ss_hot and ss_cold in CI fails below 0.1 V of
-       any tail. Lowest tail 0.116 V (ss_cold, interpolator sign buffer);
-       the LA's second-stage tail keeps at least 0.227 V at full code
-       (``la_headroom.sp``).
+       any tail. Lowest tail 0.116 V (ss_cold, interpolator sign buffer).
+       The LA's second-stage tails keep at least 0.199 V at full code.
    * - 18
      - One LSB of 4 mV, half an LSB of DNL and the slicer's 2 mV already make
        8 mV. A shared mirror reference shifts every unit of a DAC together by
@@ -271,8 +270,9 @@ lane, rows 16 to 20 from the changed plan.
      - LSB at most 3 mV for the worst draw, and the DAC's mirror reference
        built from unit instances.
      - Offset bench over 16 seeds at every corner (row ``offset``): at most
-       2.79 mV after trim. The worst LSB is 3.12 mV at ff_cold against
-       3 mV (listed in signoff/pending).
+       2.38 mV after trim, and the worst LSB is 2.82 mV (ff_cold). The bias
+       core's K of 64 and the DAC's groups of 16 units hold the LSB within
+       1.78 to 2.82 mV over the draws at ff_cold.
    * - 19
      - The CI budget assumed 8 CPU minutes a lane corner against 20 to 25,
        and an offset search run as a transient would cost about 50 CPU
@@ -281,8 +281,9 @@ lane, rows 16 to 20 from the changed plan.
      - The offset bench takes the LA and DAC offsets from operating points
        and the slicer's from a short slicer run. No fault reruns the lane,
        and the lane's cost per bit comes down.
-     - The lane simulates 205 bit times at 4.2 to 6.4 CPU s a bit time
-       (listed in signoff/pending). No fault reruns the lane, and the
+     - The lane simulates 205 bit times at 4.2 to 7.0 CPU s a bit time
+       (listed in signoff/pending), and the offset bench takes 90 to 133
+       CPU s a corner. No fault reruns the lane, and the
        clean-clone CI run's CPU time is in the README.
    * - 20
      - The long channel took code 14 at tt and 15 at both slow corners. With
@@ -292,6 +293,6 @@ lane, rows 16 to 20 from the changed plan.
      - The long channel needs no more than about code 12 at tt, and the
        code range reaches past it.
      - ``make eq-search`` and the model's search: the long channel takes code
-       7 to 9 at the five corners and at most 13 at the four crossed corners
+       7 to 11 at the five corners and at most 13 at the four crossed corners
        (x_ss_hot_rc_low), and the lane runs at the model's codes with 0
        errors.

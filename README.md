@@ -55,8 +55,8 @@ The offset bench (`make offset`) trims one phase over 16 fixed seeds with a thre
 
 | Check | Run | Result |
 |---|---|---|
-| Headroom with the DACs at +63 and -63 | `make headroom`, ss_hot and ss_cold, in CI | every tail at least 0.1 V (the run fails below it) |
-| Sleep: pd raised on the running lane | `make sleep CORNER=tt` | rx_clk1g keeps toggling and the LA and DAC supply falls from 2.18 mA to 0.18 uA |
+| Headroom with the DACs at +63 and -63 | `make headroom`, ss_hot and ss_cold, in CI | every tail at least 0.1 V (the run fails below it). The LA's balanced load drops reach about 0.2 V at ss_hot, against the plan's 0.15 V, and stay open in `signoff/pending` |
+| Sleep: pd raised on the running lane | `make sleep CORNER=tt` | rx_clk1g keeps toggling and the LA and DAC supply falls from 2.35 mA to 0.18 uA |
 | Wake from both constant idle levels | `make deck DECK=benches/blocks/frontend_wake.sp`, five corners and four crossed corners | each LA input within 0.19 mV of rest 200 ns after pd falls (5.4 mV at tt without `settle`) |
 | Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, all five corners before the sign switches were widened for headroom, and ss_cold after | monotonic, DNL at most 0.62 LSB (tt), 0.48 LSB at ss_cold after the widening |
 | Bias start-up from zero | `benches/blocks/bias_startup.sp`, five corners and four crossed corners | both references start within 8.6 ns |

@@ -610,7 +610,9 @@ Sign buffer tails short of headroom
   With 12-fin sign switches stacked on their tails, the interpolator's I and
   Q sign buffers left their tails 0.074 V of VDS at ss_cold (``make
   headroom``), below the 0.1 V rule. The switches are 36 fins, and the tails
-  keep 0.116 V at ss_cold and 0.158 V at ss_hot.
+  keep 0.116 V at ss_cold and 0.158 V at ss_hot. With them, ``clock_phase.sp``
+  gives 64 monotonic codes at the five corners and the four crossed corners,
+  with a worst DNL of 0.61 LSB at tt and 0.64 LSB at x_ss_cold_rc_low.
 
 Channels
 --------

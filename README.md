@@ -58,7 +58,7 @@ The offset bench (`make offset`) trims one phase over 16 fixed seeds with a thre
 | Headroom with the DACs at +63 and -63 | `make headroom`, ss_hot and ss_cold, in CI | every tail at least 0.1 V (the run fails below it). The LA's balanced load drops reach about 0.2 V at ss_hot, against the plan's 0.15 V, and stay open in `signoff/pending` |
 | Sleep: pd raised on the running lane | `make sleep CORNER=tt` | rx_clk1g keeps toggling and the LA and DAC supply falls from 2.35 mA to 0.18 uA |
 | Wake from both constant idle levels | `make deck DECK=benches/blocks/frontend_wake.sp`, five corners and four crossed corners | each LA input within 0.19 mV of rest 200 ns after pd falls (5.4 mV at tt without `settle`) |
-| Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, all five corners before the sign switches were widened for headroom, and ss_cold after | monotonic, DNL at most 0.62 LSB (tt), 0.48 LSB at ss_cold after the widening |
+| Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, five corners and four crossed corners | monotonic everywhere, DNL at most 0.61 LSB at the locked corners (tt) and 0.64 LSB at the crossed ones (x_ss_cold_rc_low) |
 | Bias start-up from zero | `benches/blocks/bias_startup.sp`, five corners and four crossed corners | both references start within 8.6 ns |
 | Bias budget | `benches/blocks/bias_op.sp`, tt | 166.9 uA, with the termination divider 196.9 uA against 0.2 mA |
 | Demux load window | `benches/blocks/demux_window.sp`, ss_cold and ff_cold | margins 30.7 / 13.3 ps and 26.1 / 25.9 ps, bit order kept |
@@ -75,7 +75,7 @@ The locked corners pair slow devices with slow passives. Resistors and capacitor
 | Return loss (dB, `term.sp`) | at least 11.7 at every crossed corner | | | |
 | LA gain (`la_ac.sp`) | 4.51 | 3.24 | 4.46 | 5.72 |
 | Wake, worst LA input at 200 ns (mV) | 0.075 | 0.081 | 0.035 | 0.018 |
-| Interpolator (`clock_phase.sp`, before the sign switches were widened) | monotonic | monotonic | monotonic | monotonic |
+| Interpolator, worst DNL (LSB, `clock_phase.sp`) | 0.64, monotonic | 0.62, monotonic | 0.52, monotonic | 0.43, monotonic |
 | Slicer, decision on 2 mV (`slicer_sense.sp`) | 37 ps | 40 ps | 30 ps | 24 ps |
 | Demux load window, early / late margin (ps, `demux_window.sp`) | 30.7 / 13.3 | 32.7 / 9.3 | 28.2 / 19.8 | 26.1 / 25.9 |
 

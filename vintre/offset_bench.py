@@ -393,12 +393,14 @@ def ramp_sources(start, code, vdd):
 
 def rising_start(code, solved, vdd):
     """The solved code with the fewest pins to raise on the way to code, code 0 at worst."""
+    end = code_levels(code, vdd)
+
     def rising(start):
         try:
             begin = ramp_levels(start, code, vdd)
         except MeasureError:
             return None
-        return sum(level != code_levels(code, vdd)[name] for name, level in begin.items())
+        return sum(level != end[name] for name, level in begin.items())
     reachable = {start: rising(start) for start in solved}
     return min((start for start, count in reachable.items() if count is not None),
                key=lambda start: (reachable[start], abs(code - start)))
@@ -409,15 +411,19 @@ def solution_control(name):
     return ["set filetype=ascii", f"write {name}.raw"]
 
 
+def point_echo(phase, code, at=""):
+    """The 'point' line of one code: the LA's differential output and its common mode, at index at of a sweep."""
+    outp, outn = f"v({phase['outp']}){at}", f"v({phase['outn']}){at}"
+    return [f"let diff = {outp} - {outn}", f"let common = ({outp} + {outn}) / 2", f"echo point {code} $&diff $&common"]
+
+
 def zero_control(phase, method):
     """The operating point at code 0 and the LA's output impedance there.
 
     The impedance comes from the differential probe current, as the R and C of each side that will drive
     the slicer alone.
     """
-    return [method, "op", f"let diff = v({phase['outp']}) - v({phase['outn']})",
-            f"let common = (v({phase['outp']}) + v({phase['outn']})) / 2", "echo point 0 $&diff $&common",
-            *solution_control("code+00"), f"ac lin 1 {IMPEDANCE_FREQUENCY:g} {IMPEDANCE_FREQUENCY:g}",
+    return [method, "op", *point_echo(phase, 0), *solution_control("code+00"), f"ac lin 1 {IMPEDANCE_FREQUENCY:g} {IMPEDANCE_FREQUENCY:g}",
             f"let side = 1 / (v({phase['outp']}) - v({phase['outn']}))",
             "let conductance = real(side)", f"let capacitance = imag(side) / {2 * np.pi * IMPEDANCE_FREQUENCY:.6e}",
             "echo impedance $&conductance $&capacitance"]
@@ -425,9 +431,7 @@ def zero_control(phase, method):
 
 def point_control(phase, code):
     """One operating point from zero, for a code whose ramps all lost Newton."""
-    return [OPERATING_POINT, "op", f"let diff = v({phase['outp']}) - v({phase['outn']})",
-            f"let common = (v({phase['outp']}) + v({phase['outn']})) / 2", f"echo point {code} $&diff $&common",
-            *solution_control(f"code{code:+03d}")]
+    return [OPERATING_POINT, "op", *point_echo(phase, code), *solution_control(f"code{code:+03d}")]
 
 
 def ramp_control(phase, code, vdd, steps):
@@ -437,11 +441,9 @@ def ramp_control(phase, code, vdd, steps):
     voltage limiting. In steps of a few tens of millivolts it takes about three iterations a step.
     """
     # ngspice drops a sweep's last point that passes the stop by any rounding, so the step is a billionth short.
-    last = f"length(v({phase['outp']})) - 1"
+    last = f"[length(v({phase['outp']})) - 1]"
     return [NEWTON_ONLY, f"dc {element_name('v', 'vramp')} 0 {vdd:g} {vdd / steps * (1 - 1e-9):.12g}",
-            f"let diff = v({phase['outp']})[{last}] - v({phase['outn']})[{last}]",
-            f"let common = (v({phase['outp']})[{last}] + v({phase['outn']})[{last}]) / 2",
-            f"echo point {code} $&diff $&common", *solution_control(f"code{code:+03d}")]
+            *point_echo(phase, code, last), *solution_control(f"code{code:+03d}")]
 
 
 def trip_control(phase, vdd, common, method=OPERATING_POINT):

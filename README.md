@@ -11,7 +11,7 @@ What sets it apart is a cascaded CTLE whose stages split the cable loss by frequ
  bias: constant-gm core ─ CTLE and LA tails;  V/R reference ─ DAC units and interpolator
 ```
 
-The limiting amplifier has two CML stages with a gain of 4.0 to 5.4 over the corners (3.2 at the worst crossed corner), the second one degenerated so that it stays linear over the DAC's range. Its offset DAC (sign and 6 bits) is built from 63 one-fin unit sources and steers a side pair inside the first stage's tail, so the load current never depends on the code. Its two upper bits switch three equal groups of 16 units as a thermometer code, so no carry moves more than 31 units. The DAC units and the interpolator run from a V/R reference, half of VDD across a resistor of the loads' kind, so the DAC's step holds in millivolts over temperature. The coupling's `settle` input shorts its 200 kohm bias resistors for the first 190 ns of wake, which clears the level that a constant idle far end leaves on the coupling capacitors. The sequencer will drive it, and until the logic is built the lane bench holds it low.
+The limiting amplifier has two CML stages with a gain of 4.0 to 5.4 over the corners and 3.24 at the worst crossed corner (`benches/blocks/la_ac.sp`, schematic), the second one degenerated so that it stays linear over the DAC's range. Its offset DAC (sign and 6 bits) is built from 63 one-fin unit sources and steers a side pair inside the first stage's tail, so the load current never depends on the code. Its two upper bits switch three equal groups of 16 units as a thermometer code, so no carry moves more than 31 units. The DAC units and the interpolator run from a V/R reference, half of VDD across a resistor of the loads' kind, so the DAC's step holds in millivolts over temperature. The coupling's `settle` input shorts its 200 kohm bias resistors for the first 190 ns of wake, which clears the level that a constant idle far end leaves on the coupling capacitors. The sequencer will drive it, and until the logic is built the lane bench holds it low.
 
 ## Results
 

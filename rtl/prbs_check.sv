@@ -16,8 +16,7 @@ module prbs_check (
     input  logic        clear,
     output logic [4:0]  word_errors,
     output logic        word_los,
-    output logic [15:0] errors,
-    output logic        los_seen
+    output logic [15:0] errors
 );
 
     // history[30] is the latest bit received before word
@@ -89,16 +88,12 @@ module prbs_check (
     assign sum = {1'b0, errors} + {12'b0, word_errors};
 
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+        if (!reset_n)
             errors <= '0;
-            los_seen <= 1'b0;
-        end else if (clear) begin
+        else if (clear)
             errors <= '0;
-            los_seen <= 1'b0;
-        end else begin
+        else
             errors <= sum[16] ? 16'hffff : sum[15:0];
-            los_seen <= los_seen | word_los;
-        end
     end
 
 endmodule

@@ -15,6 +15,7 @@ module sequencer (
     input  logic        sleep,
     input  logic        manual,
     input  logic        train_start,
+    input  logic        errors_clear,
     input  logic [3:0]  manual_eq,
     input  logic [5:0]  manual_phase,
     input  logic [6:0]  manual_dac_even,
@@ -39,7 +40,7 @@ module sequencer (
     output logic        busy,
     output logic        fail,
     output logic [2:0]  fail_cause,
-    output logic        los_fail,
+    output logic        los,
     output logic        slow_wake,
     output logic [4:0]  state,
     output logic [5:0]  window_left,
@@ -119,6 +120,7 @@ module sequencer (
 
     logic [11:0] timer;
     logic [1:0]  job;
+    logic        los_fail;
 
     // phase walk
     logic [5:0] phase_target;
@@ -196,14 +198,8 @@ module sequencer (
     assign odd_high = odd_count > 7'(MAJORITY);
 
     // A trial bit stays while the slicer is still on the side of the sign step.
-    always_comb begin
-        even_magnitude = trim_even[5:0];
-        odd_magnitude = trim_odd[5:0];
-        if (even_high != trim_even[6])
-            even_magnitude = even_magnitude & ~trim_bit;
-        if (odd_high != trim_odd[6])
-            odd_magnitude = odd_magnitude & ~trim_bit;
-    end
+    assign even_magnitude = even_high == trim_even[6] ? trim_even[5:0] : trim_even[5:0] & ~trim_bit;
+    assign odd_magnitude = odd_high == trim_odd[6] ? trim_odd[5:0] : trim_odd[5:0] & ~trim_bit;
 
     // sweep and window
     logic       dirty;
@@ -619,6 +615,21 @@ module sequencer (
             busy <= cycle_count;
             fail <= state == S_FAIL;
         end
+    end
+
+    // Loss of signal from the checker is kept only while the phase rests
+    // and the slicers run, because sweeps and sleep give runs of zeros.
+    logic los_seen;
+
+    assign los = los_fail || los_seen;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            los_seen <= 1'b0;
+        else if (errors_clear || train_start)
+            los_seen <= 1'b0;
+        else if (word_los && !cycle_count && state != S_SLEEP)
+            los_seen <= 1'b1;
     end
 
     // training and wake time, in units of 16 cycles

@@ -36,7 +36,6 @@ module vintre_logic (
     logic [4:0]  word_errors;
     logic        word_los;
     logic [15:0] errors;
-    logic        los_seen;
     logic        prbs31;
     logic        errors_clear;
 
@@ -55,8 +54,7 @@ module vintre_logic (
         .clear       (errors_clear),
         .word_errors (word_errors),
         .word_los    (word_los),
-        .errors      (errors),
-        .los_seen    (los_seen)
+        .errors      (errors)
     );
 
     // control and status
@@ -72,7 +70,7 @@ module vintre_logic (
     logic        busy;
     logic        fail;
     logic [2:0]  fail_cause;
-    logic        los_fail;
+    logic        los;
     logic        slow_wake;
     logic [4:0]  state;
     logic [5:0]  window_left;
@@ -101,7 +99,7 @@ module vintre_logic (
         .busy            (busy),
         .fail            (fail),
         .fail_cause      (fail_cause),
-        .los             (los_seen || los_fail),
+        .los             (los),
         .slow_wake       (slow_wake),
         .state           (state),
         .eq_code         (eq_code),
@@ -122,6 +120,7 @@ module vintre_logic (
         .sleep           (sleep),
         .manual          (manual),
         .train_start     (train_start),
+        .errors_clear    (errors_clear),
         .manual_eq       (manual_eq),
         .manual_phase    (manual_phase),
         .manual_dac_even (manual_dac_even),
@@ -140,7 +139,7 @@ module vintre_logic (
         .busy            (busy),
         .fail            (fail),
         .fail_cause      (fail_cause),
-        .los_fail        (los_fail),
+        .los             (los),
         .slow_wake       (slow_wake),
         .state           (state),
         .window_left     (window_left),

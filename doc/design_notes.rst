@@ -1008,3 +1008,14 @@ Residual over 8 mV at ff_hot
   tt gave a DNL of 1.19 LSB and a largest step of 2.19 LSB, and one draw (seed
   12) not monotonic, with steps of -0.002 LSB from -28 to -27 and from +27 to
   +28. This stays open for the redrawn DAC.
+
+Logic
+-----
+
+Loss of signal reported after a clean training
+  A training run in Icarus against a behavioural far end and slicers locked
+  cleanly but left STATUS[6] set. The flag was sticky on every word with an
+  over-long run of zeros, and the sweep's phases outside the window and the
+  stopped slicers in sleep give such runs all the time. The checker's flag is
+  now kept only while the sequencer rests outside sleep, and a train write
+  clears it along with a write to ERRORS.

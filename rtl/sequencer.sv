@@ -67,8 +67,7 @@ module sequencer (
 
     // Time-outs, in cycles from entering a state. The waits, trim steps and
     // checks end on the same counter, so theirs only catch a corrupted state.
-    // A walk can cover 32 codes at PHASE_STEP cycles each, and the walker
-    // needs two more to see its target.
+    // A walk covers at most 32 codes at PHASE_STEP cycles each.
     localparam int TIMEOUT_COUPLING = COUPLING_WAIT + 48;
     localparam int TIMEOUT_DECIDE   = TRIM_SETTLE + COUNT_WORDS + 24;
     localparam int TIMEOUT_WALK     = 32 * PHASE_STEP + 32;
@@ -243,11 +242,22 @@ module sequencer (
     logic [5:0] found_edge;
     logic [5:0] window_centre;
     logic [5:0] found_centre;
+    logic [5:0] probe_next;
+    logic       edge_lost;
+    logic       slow_start;
 
     assign outward = probe_right ? 6'd1 : 6'h3f;
+    assign probe_next = clean ? pi_code + outward : pi_code - outward;
     assign found_edge = clean ? pi_code : probe_edge;
     assign window_centre = window_left + ((window_right - window_left) >> 1);
     assign found_centre = found_left + ((found_edge - found_left) >> 1);
+
+    // Clean probes step outward and failing ones inward. Going outward the
+    // edge is known only once a probe fails, so that side may take one probe
+    // beyond MAX_EDGE_DRIFT steps.
+    assign edge_lost = probe_steps == 3'(probe_outward ? MAX_EDGE_DRIFT + 1 : MAX_EDGE_DRIFT);
+    assign slow_start = job == JOB_CENTRE ? !clean
+                      : job == JOB_PROBE && probe_steps != '0 && probe_outward == clean && edge_lost;
 
     // state machine
     always_ff @(posedge clk or negedge reset_n) begin
@@ -462,10 +472,6 @@ module sequencer (
                                     end
                                 end
 
-                                // Clean probes step outward and failing ones
-                                // inward. Going outward, the edge is only known
-                                // once a probe fails, so that side may take one
-                                // probe more than MAX_EDGE_DRIFT steps.
                                 JOB_PROBE: begin
                                     state <= S_MOVE;
                                     probe_steps <= probe_steps + 3'd1;
@@ -473,21 +479,9 @@ module sequencer (
                                         probe_edge <= pi_code;
                                     if (probe_steps == '0) begin
                                         probe_outward <= clean;
-                                        phase_target <= clean ? pi_code + outward : pi_code - outward;
+                                        phase_target <= probe_next;
                                     end else if (probe_outward == clean) begin
-                                        if (probe_steps == 3'(MAX_EDGE_DRIFT + (clean ? 1 : 0))) begin
-                                            state <= S_MOVE;
-                                            job <= JOB_SWEEP;
-                                            slow_wake <= 1'b1;
-                                            sweep_single <= 1'b1;
-                                            phase_target <= '0;
-                                            best_width <= '0;
-                                            lead_open <= 1'b1;
-                                            lead_width <= '0;
-                                            run_width <= '0;
-                                        end else begin
-                                            phase_target <= clean ? pi_code + outward : pi_code - outward;
-                                        end
+                                        phase_target <= probe_next;
                                     end else if (!probe_right) begin
                                         found_left <= found_edge;
                                         probe_right <= 1'b1;
@@ -502,22 +496,22 @@ module sequencer (
                                     end
                                 end
 
-                                JOB_CENTRE: begin
-                                    if (clean) begin
+                                JOB_CENTRE:
+                                    if (clean)
                                         state <= S_LOCKED;
-                                    end else begin
-                                        state <= S_MOVE;
-                                        job <= JOB_SWEEP;
-                                        slow_wake <= 1'b1;
-                                        sweep_single <= 1'b1;
-                                        phase_target <= '0;
-                                        best_width <= '0;
-                                        lead_open <= 1'b1;
-                                        lead_width <= '0;
-                                        run_width <= '0;
-                                    end
-                                end
                             endcase
+
+                            if (slow_start) begin
+                                state <= S_MOVE;
+                                job <= JOB_SWEEP;
+                                slow_wake <= 1'b1;
+                                sweep_single <= 1'b1;
+                                phase_target <= '0;
+                                best_width <= '0;
+                                lead_open <= 1'b1;
+                                lead_width <= '0;
+                                run_width <= '0;
+                            end
                         end
                     end
 

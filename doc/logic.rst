@@ -101,9 +101,10 @@ PRBS31 word of 16 zeros inside its legal run of 30 is not an error. A bit that
 breaks both rules is counted once.
 
 Each word's error count and loss-of-signal flag reach the sequencer two cycles
-after the word. ERRORS adds every word's count and stops at 0xFFFF. After
-reset nothing is counted until three words of data have arrived, because the
-history then still holds the reset zeros.
+after the word. ERRORS adds every word's count and stops at 0xFFFF. It counts
+during training and sleep as well, so a measurement starts with a write to
+ERRORS, which clears it. After reset nothing is counted until three words of
+data have arrived, because the history still holds the reset zeros.
 
 Training
 --------
@@ -277,7 +278,8 @@ both DACs from EQ, DAC_EVEN and DAC_ODD, and the phase walks towards PHASE.
 Outside manual mode these write targets follow the driven codes, so setting
 manual leaves every code where it is, and writes to them are ignored. Reads
 of the code registers return the driven codes, so PHASE reads the walking
-code, not the target. Clearing manual returns to IDLE.
+code, not the target. STATUS.trained reads 0 in manual mode, and clearing
+manual returns to IDLE.
 
 Registers
 ---------

@@ -56,7 +56,7 @@ def prbs31_seed_before_longest_run(steps):
     """A PRBS31 seed whose sequence ends its run of 30 zeros after `steps` bits."""
     state = 1 << 30
     for _ in range(steps):
-        state = (state >> 1) | ((((state >> 0) ^ (state >> 28)) & 1) << 30)
+        state = (state >> 1) | (((state ^ (state >> 28)) & 1) << 30)
     return state
 
 
@@ -329,7 +329,7 @@ async def manual_registers_and_phase_walk(dut):
 
     codes = [code for _, _, code in steps]
     assert codes == list(range(1, 11)) + [9 - k for k in range(10)] + [63, 62, 61, 60]
-    for (cycle, last, code) in steps:
+    for _, last, code in steps:
         assert (code - last) % 64 in (1, 63)
     for (earlier, _, _), (later, _, _) in zip(steps, steps[1:]):
         assert later - earlier >= 4

@@ -22,8 +22,8 @@ byte is the only flop on the falling edge.
    * - ``sequencer``
      - training, sleep, wake, manual mode, phase walk, time-outs
    * - ``prbs_gen``
-     - word-parallel generator of the same sequences for a testbench or a
-       far-end model (not instantiated in ``vintre_logic``)
+     - word-parallel generator of the same sequences, which replaces the
+       received words on ``word`` while CTRL.pattern is set
 
 Ports
 -----
@@ -59,7 +59,8 @@ Ports
    * - word
      - out
      - 16
-     - received word, earliest bit in bit 0
+     - received word, earliest bit in bit 0, or the generator's pattern while
+       CTRL.pattern is set
    * - eq_code, pi_code
      - out
      - 4, 6
@@ -297,7 +298,8 @@ Every register resets to 0.
      - CTRL
      - read and write
      - [0] enable, [1] train (a write of 1 with enable starts training, and
-       it reads 0), [2] sleep, [3] prbs31 (0 selects PRBS7), [4] manual
+       it reads 0), [2] sleep, [3] prbs31 (0 selects PRBS7), [4] manual,
+       [5] pattern (word carries the generator's pattern)
    * - 1
      - STATUS
      - read only
@@ -362,6 +364,9 @@ with rx_data driven from Python 250 ps after each clock edge.
      - no X or Z on any output during or after reset
    * - gearbox_bit_order
      - the byte sent after a rising edge lands in word[7:0]
+   * - pattern_generator_words
+     - with CTRL.pattern set, word follows the PRBS7 and then the PRBS31
+       recurrence, and the received words return when it is cleared
    * - prbs7_clean, prbs31_clean
      - ERRORS 0 and no loss of signal
    * - prbs31_longest_run

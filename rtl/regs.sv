@@ -18,6 +18,7 @@ module regs (
     output logic        sleep,
     output logic        prbs31,
     output logic        manual,
+    output logic        pattern,
     output logic        train_start,
     output logic        errors_clear,
     output logic [3:0]  manual_eq,
@@ -67,6 +68,7 @@ module regs (
             sleep <= 1'b0;
             prbs31 <= 1'b0;
             manual <= 1'b0;
+            pattern <= 1'b0;
             train_start <= 1'b0;
             errors_clear <= 1'b0;
         end else begin
@@ -75,6 +77,7 @@ module regs (
                 sleep <= wdata[2];
                 prbs31 <= wdata[3];
                 manual <= wdata[4];
+                pattern <= wdata[5];
             end
             train_start <= write_ctrl && wdata[0] && wdata[1];
             errors_clear <= write && addr == ADDR_ERRORS;
@@ -111,7 +114,7 @@ module regs (
             rdata <= '0;
         end else begin
             case (addr)
-                ADDR_CTRL:     rdata <= {11'b0, manual, prbs31, sleep, 1'b0, enable};
+                ADDR_CTRL:     rdata <= {10'b0, pattern, manual, prbs31, sleep, 1'b0, enable};
                 ADDR_STATUS:   rdata <= {3'b0, state, slow_wake, los, fail_cause, fail, busy, trained};
                 ADDR_EQ:       rdata <= {12'b0, eq_code};
                 ADDR_PHASE:    rdata <= {10'b0, pi_code};

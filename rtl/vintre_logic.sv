@@ -33,6 +33,9 @@ module vintre_logic (
     assign reset_n = reset_sync[1];
 
     // data path
+    logic [15:0] received;
+    logic [15:0] generated;
+    logic        pattern;
     logic [4:0]  word_errors;
     logic        word_los;
     logic [15:0] errors;
@@ -43,13 +46,26 @@ module vintre_logic (
         .rx_clk1g (rx_clk1g),
         .reset_n  (reset_n),
         .rx_data  (rx_data),
-        .word     (word)
+        .word     (received)
     );
+
+    // The generator's pattern replaces the received words on the output, so
+    // the path behind the lane can be tested while the checker still sees
+    // the lane's own data.
+    prbs_gen prbs_gen (
+        .clk     (rx_clk1g),
+        .reset_n (reset_n),
+        .enable  (pattern),
+        .prbs31  (prbs31),
+        .word    (generated)
+    );
+
+    assign word = pattern ? generated : received;
 
     prbs_check prbs_check (
         .clk         (rx_clk1g),
         .reset_n     (reset_n),
-        .word        (word),
+        .word        (received),
         .prbs31      (prbs31),
         .clear       (errors_clear),
         .word_errors (word_errors),
@@ -89,6 +105,7 @@ module vintre_logic (
         .sleep           (sleep),
         .prbs31          (prbs31),
         .manual          (manual),
+        .pattern         (pattern),
         .train_start     (train_start),
         .errors_clear    (errors_clear),
         .manual_eq       (manual_eq),
@@ -125,7 +142,7 @@ module vintre_logic (
         .manual_phase    (manual_phase),
         .manual_dac_even (manual_dac_even),
         .manual_dac_odd  (manual_dac_odd),
-        .word            (word),
+        .word            (received),
         .word_errors     (word_errors),
         .word_los        (word_los),
         .eq_code         (eq_code),

@@ -14,7 +14,7 @@ from vintre.prbs import prbs  # noqa: E402
 ADDR_CTRL, ADDR_STATUS, ADDR_EQ, ADDR_PHASE = 0, 1, 2, 3
 ADDR_DAC_EVEN, ADDR_DAC_ODD, ADDR_WINDOW, ADDR_ERRORS, ADDR_CYCLES = 4, 5, 6, 7, 8
 
-CTRL_ENABLE, CTRL_TRAIN, CTRL_SLEEP, CTRL_PRBS31, CTRL_MANUAL = 1, 2, 4, 8, 16
+CTRL_ENABLE, CTRL_TRAIN, CTRL_SLEEP, CTRL_PRBS31, CTRL_MANUAL, CTRL_PATTERN = 1, 2, 4, 8, 16, 32
 
 STATUS_FAIL = 1 << 2
 STATUS_LOS = 1 << 6
@@ -189,6 +189,32 @@ async def gearbox_bit_order(dut):
         assert low % 2 == 0 and high == (low + 1) % 256, f"word {word:04x}"
     for earlier, later in zip(words, words[1:]):
         assert (later & 0xFF) == ((earlier & 0xFF) + 2) % 256
+
+
+@cocotb.test()
+async def pattern_generator_words(dut):
+    """With CTRL.pattern set, word carries the generator's PRBS7 and then PRBS31, earliest bit in bit 0."""
+    await start(dut, prbs7_bytes())
+
+    for order, ctrl in ((7, CTRL_PATTERN), (31, CTRL_PATTERN | CTRL_PRBS31)):
+        await write(dut, ADDR_CTRL, ctrl)
+        await ClockCycles(dut.rx_clk1g, 4)
+        bits = []
+        for _ in range(40):
+            await RisingEdge(dut.rx_clk1g)
+            await ReadOnly()
+            word = int(dut.word.value)
+            bits += [(word >> k) & 1 for k in range(16)]
+        first, second, _ = PATTERNS[order]
+        wrong = [index for index in range(first, len(bits)) if bits[index] != bits[index - first] ^ bits[index - second]]
+        assert any(bits) and not wrong, f"PRBS{order} words break the recurrence at bits {wrong[:8]}"
+
+    await write(dut, ADDR_CTRL, 0)
+    await ClockCycles(dut.rx_clk1g, 4)
+    await RisingEdge(dut.rx_clk1g)
+    await ReadOnly()
+    low, high = int(dut.word.value) & 0xFF, int(dut.word.value) >> 8
+    assert low != high or low in (0, 255), "the received words did not return"
 
 
 @cocotb.test()

@@ -4,12 +4,13 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CHANNEL ?= long
+WIRES_JOBS ?= 4
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep headroom eq-search offset term ctle model stateye signoff clean
+.PHONY: all venv netlist corners channels test lane sleep headroom eq-search offset term ctle model stateye wires signoff clean
 
 all: venv netlist corners channels
 
@@ -77,8 +78,14 @@ deck: netlist corners
 term ctle: netlist corners
 	python3 tools/run_deck.py benches/$@.sp --corner $(CORNER) --out build/runs/$@/$(CORNER)
 
+# every transistor row with cwire doubled, beside the last sign-off's figures: build/wires/table.md;
+# WIRES_BENCHES and WIRES_CORNERS pick a part of it, e.g. WIRES_BENCHES="term ctle"
+wires: all
+	$(PYTHON) -m vintre.wires --jobs $(WIRES_JOBS) $(if $(WIRES_BENCHES),--benches $(WIRES_BENCHES)) \
+		$(if $(WIRES_CORNERS),--corners $(WIRES_CORNERS))
+
 signoff: all
 	signoff run signoff/vintre.toml
 
 clean:
-	rm -rf build/cells build/corners build/channels build/runs build/signoff
+	rm -rf build/cells build/corners build/channels build/runs build/signoff build/wires

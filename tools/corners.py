@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Write a model header for each corner of the locked limits, and ngspice's start-up file, for runs outside signoff."""
 
+import argparse
 import os
-import sys
 import tomllib
 from pathlib import Path
 
@@ -32,11 +32,15 @@ def corners(crossed=True):
     return table
 
 
-def header(corner):
+def header(corner, wire_scale=1):
+    """The corner's model, temperature, supply and parameters, with cwire times wire_scale."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    params = dict(corner.get("params", {}))
+    if wire_scale != 1:
+        params["cwire"] = params["cwire"] * wire_scale
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    lines += [f".param {name}={value}" for name, value in params.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -46,13 +50,19 @@ def spiceinit():
                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi"]) + "\n"
 
 
-def main(folder):
+def main(folder, wire_scale=1):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    scaled = f", cwire x{wire_scale:g}" if wire_scale != 1 else ""
     for name, corner in corners(crossed=False).items():
-        (folder / f"{name}.spice").write_text(f"* corner {name}, written by tools/corners.py\n" + header(corner))
+        (folder / f"{name}.spice").write_text(f"* corner {name}{scaled}, written by tools/corners.py\n"
+                                              + header(corner, wire_scale))
     (folder / ".spiceinit").write_text(spiceinit())
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "corners")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", type=Path, default=ROOT / "build" / "corners")
+    parser.add_argument("--wire-scale", type=float, default=1, help="factor on every corner's cwire")
+    args = parser.parse_args()
+    main(args.folder, args.wire_scale)

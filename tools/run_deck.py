@@ -76,6 +76,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, placed after the corner's")
+    parser.add_argument("--header", type=Path, help="a model header to run in place of the corner's own")
     args = parser.parse_args()
 
     table = corners.corners()
@@ -91,7 +92,8 @@ def main():
     except DeckError as error:
         sys.exit(f"{args.deck}: {error}")
     cells = cell_netlists(with_includes(body))
-    (args.out / "corner.spice").write_text(corners.header(table[args.corner]))
+    header = args.header.read_text() if args.header else corners.header(table[args.corner])
+    (args.out / "corner.spice").write_text(header)
     (args.out / "cells.spice").write_text("".join(path.read_text() for path in cells))
     (args.out / ".spiceinit").write_text(corners.spiceinit())
     params = "".join(f".param {pair}\n" for pair in args.param)

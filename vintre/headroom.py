@@ -319,7 +319,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=spice.setting("CORNER", "tt"))
     parser.add_argument("--out", type=Path)
     args = parser.parse_args(argv)
-    folder = args.out or ROOT / "build" / "runs" / "headroom" / args.corner
+    folder = args.out or spice.setting("DIR", ROOT / "build" / "runs" / "headroom" / args.corner)
     folder, header, netlist, vdd = spice.prepare(folder, args.corner)
 
     found = subcircuits(netlist.read_text() + "".join((ROOT / "lane" / name).read_text()

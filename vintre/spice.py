@@ -52,13 +52,19 @@ def prepare(folder, corner_name, netlist=None):
         header.write_text(corners.header(corner))
     netlist = netlist or setting("NETLIST")
     if netlist is None:
-        netlist = folder / "cells.spice"
-        missing = [name for name in library_cells() if not (ROOT / "build" / "cells" / f"{name}.spice").is_file()]
-        if missing:
-            raise SimulationError(f"no netlist of {', '.join(missing)}: run make netlist first")
-        netlist.write_text("".join((ROOT / "build" / "cells" / f"{name}.spice").read_text() for name in library_cells()))
+        netlist = write_cells(folder / "cells.spice")
     vdd = float(setting("VDD", corner["vdd"]))
     return folder, Path(header), Path(netlist), vdd
+
+
+def write_cells(path):
+    """Every leaf cell that sign-off lists, netlisted from build/cells into one file."""
+    missing = [name for name in library_cells() if not (ROOT / "build" / "cells" / f"{name}.spice").is_file()]
+    if missing:
+        raise SimulationError(f"no netlist of {', '.join(missing)}: run make netlist first")
+    path = Path(path)
+    path.write_text("".join((ROOT / "build" / "cells" / f"{name}.spice").read_text() for name in library_cells()))
+    return path
 
 
 def run(text, folder, name):

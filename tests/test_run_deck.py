@@ -87,3 +87,13 @@ def test_end_is_marked_inside_the_control_section():
                          ids=lambda path: path.name)
 def test_every_bench_deck_can_show_its_end(deck):
     assert f"echo {run_deck.FINISHED}" in run_deck.with_end(deck.read_text())
+
+
+def test_a_given_header_replaces_the_corner_own(ngspice, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text((ROOT / "build" / "corners" / "tt.spice").read_text().replace("cwire=1.5e-16", "cwire=3e-16"))
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "run_deck.py"), str(CASES / "deck_ends.sp"), "--corner",
+                           "tt", "--out", str(tmp_path / "run"), "--header", str(header)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "run" / "corner.spice").read_text() == header.read_text()

@@ -115,7 +115,10 @@ make test
 | `make eq-search CORNER=... CHANNEL=...` | the EQ code with the widest pulse-response eye |
 | `make term`, `make ctle` | return loss and boost at `CORNER` |
 | `make deck DECK=benches/blocks/X.sp CORNER=...` | any block deck, at a locked or a crossed corner |
+| `make wires` | every transistor row rerun with the wire load doubled (cwire 0.3 fF), each figure beside the last sign-off's, with the limit, both margins and whether the doubled figure meets it, written to `build/wires/table.md`, and the rerun's CPU seconds |
 | `make signoff` | the whole sign-off; `.ci/run` does all of it from a clean clone |
+
+No block is drawn, so the wire load of 0.15 fF on every local net is an estimate. `make wires` checks how much the figures depend on it. It writes the corner headers again with cwire doubled into `build/wires/headers/` and hands them to the lane, offset and headroom benches through `SIGNOFF_HEADER`, as sign-off does, and to the term and ctle decks through `tools/run_deck.py --header`. Every deck that it wrote is checked for 0.3 fF before its figure is taken. The nominal column comes from the last sign-off run (`build/signoff/vintre/spec/values.csv`) and the headroom logs that `.ci/run` leaves in `build/checks/`, and the target stops before any run if one of them is missing. A bench that fails shows in the table as failed, with its reason. `WIRES_JOBS` benches run at once (4 by default), each one ngspice process, and the lane costs about 20 CPU minutes a corner. `WIRES_BENCHES` (lane, offset, headroom, ctle, term) and `WIRES_CORNERS` pick a part, for example `make wires WIRES_BENCHES=lane WIRES_CORNERS=tt`.
 
 ## Layout of the repository
 

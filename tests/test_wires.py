@@ -119,3 +119,10 @@ def test_wire_check_follows_the_header(tmp_path):
     assert wires.wire_problems(tmp_path, 1.5e-16, tmp_path)
     (tmp_path / "other.sp").write_text("* deck with no header\n")
     assert wires.wire_problems(tmp_path, 3e-16, tmp_path) == ["other.sp runs with cwire unset"]
+
+
+def test_wrong_wires_fail_the_row_even_when_headroom_printed_it():
+    row = wires.Row("headroom", "headroom", "tail_vds_min", ("ss_hot",), "V", minimum=0.1)
+    result, = wires.measured([row], "ss_hot", "tail_vds_min = 0.15\n", "", {("headroom", "ss_hot"): 0.15},
+                             "headroom.sp runs with cwire 1.5e-16")
+    assert result.verdict() == "failed: headroom.sp runs with cwire 1.5e-16"

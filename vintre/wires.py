@@ -188,7 +188,7 @@ def measured(job_rows, corner, log, failure, nominals, wires=""):
     """
     results = []
     for row in job_rows:
-        doubled, reason = None, wires or failure
+        doubled, reason = None, failure or wires
         if not wires and (not failure or row.bench == "headroom"):
             try:
                 doubled = figure(log, row.figure)
@@ -295,7 +295,7 @@ class Runner:
             lines = [line.strip() for line in (job.log + "\n" + errors).split("\n") if line.strip()]
             job.failure = lines[-1] if lines else f"exit code {job.returncode}"
         problems = wire_problems(job.folder, corners.corners(crossed=False)[job.corner]["params"]["cwire"] * WIRE_SCALE)
-        job.wires = f"{problems[0]} ({len(problems)} decks)" if problems and job.returncode == 0 else ""
+        job.wires = problems[0] + f" and {len(problems) - 1} more decks" * (len(problems) > 1) if problems else ""
         return job
 
     def stop(self):
@@ -310,8 +310,8 @@ class Runner:
 
 # Table
 
-def table(results, scale=WIRE_SCALE):
-    lines = [f"| Row | Corner | Limit | Nominal | Wires x{scale:g} | Nominal margin | Margin, wires x{scale:g} | Verdict |",
+def table(results):
+    lines = ["| Row | Corner | Limit | Nominal | Doubled | Nominal margin | Doubled margin | Doubled verdict |",
              "|---|---|---|---|---|---|---|---|"]
     for result in results:
         row = result.row

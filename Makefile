@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep headroom eq-search offset term ctle model stateye signoff clean
+.PHONY: all venv netlist corners channels test lane sleep phase-steps headroom eq-search offset term ctle model stateye signoff clean
 
 all: venv netlist corners channels
 
@@ -56,6 +56,11 @@ stateye: all
 # pd raised on the running lane: rx_clk1g must keep toggling and the LA and DAC current must fall
 sleep: all
 	$(PYTHON) -m vintre.lane_bench --corner $(CORNER) --sleep
+
+# pi_code walked one code at a time across a quadrant boundary and back while PRBS7 runs:
+# rx_clk1g's shortest and longest periods and halves, short cycles and bit errors
+phase-steps: all
+	$(PYTHON) -m vintre.phase_steps --corner $(CORNER) --channel $(CHANNEL)
 
 # every CML tail's VDS, load drop, next tail and DAC source at full DAC code in both signs
 headroom: all

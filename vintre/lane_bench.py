@@ -20,6 +20,8 @@ PATTERN_BITS = 127
 LATENCY_BITS = 30
 STOP = STARTUP + (PATTERN_BITS + LATENCY_BITS + 16) * UI  # 136 to 144 bits reach the comparison
 EDGE = 20e-12 / 0.6  # 20 ps from 20 to 80%, as a linear ramp
+CODE_EDGE = 20e-12  # the logic's CMOS outputs, vss to vdd
+PHASE_CODES = 64
 SWING = 0.4  # volts peak to peak differential into a matched 100 ohm load
 CLOCK_SWING = 0.2  # volts peak to peak on each side
 SUPPLIES = ("term", "ctle", "la", "slicer", "demux", "clock", "bias")
@@ -88,6 +90,48 @@ def dac_bits(value):
     return code_bits(abs(value), 6) + [1 if value < 0 else 0]
 
 
+def checked_schedule(schedule):
+    """A phase schedule as (time, code) pairs: the code from time 0, then steps of exactly one code modulo 64."""
+    try:
+        pairs = [(float(time), int(code)) for time, code in schedule]
+        whole = all(code == int(code) for _, code in schedule)
+    except (TypeError, ValueError):
+        whole = False
+    if not whole or not all(np.isfinite(time) for time, _ in pairs):
+        raise LaneError(f"a phase schedule is a list of (time, code) pairs, not {schedule!r}")
+    if not pairs or pairs[0][0] != 0:
+        raise LaneError("a phase schedule starts with its code at time 0")
+    for time, code in pairs:
+        if not 0 <= code < PHASE_CODES:
+            raise LaneError(f"phase code {code} at {time:.4g} s is out of range")
+    for (before, old), (after, new) in zip(pairs, pairs[1:]):
+        if after < before + CODE_EDGE:
+            raise LaneError(f"the step at {after:.4g} s comes less than one edge after the one before")
+        if (new - old) % PHASE_CODES not in (1, PHASE_CODES - 1):
+            raise LaneError(f"the step from code {old} to {new} at {after:.4g} s is not one code")
+    return pairs
+
+
+def schedule_waveforms(schedule, width=6, edge=CODE_EDGE):
+    """Each code bit's corners (times, levels as a fraction of vdd) for a phase schedule.
+
+    Every bit that a step changes ramps over the same edge from the step's time, as from one register.
+    """
+    pairs = checked_schedule(schedule)
+    waveforms = [([0.0], [float(level)]) for level in code_bits(pairs[0][1], width)]
+    for (_, old), (time, new) in zip(pairs, pairs[1:]):
+        for bit, (times, levels) in enumerate(waveforms):
+            level = float((new >> bit) & 1)
+            if level != levels[-1]:
+                times += [time, time + edge]
+                levels += [levels[-1], level]
+    return waveforms
+
+
+def vdd_pwl(times, levels):
+    return "PWL(" + " ".join(f"{t:.6e} {{{v:g}*vdd}}" for t, v in zip(times, levels)) + ")"
+
+
 def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_at=None, lane=None, settings=SETTINGS):
     bits = prbs(7, int(stop / UI) + 2)
     common = 0.72 * corner_vdd
@@ -110,12 +154,17 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_
         lines += [f"Vclock{name} clocksource_{name} 0 {clock_source(delay, clock_common, CLOCK_SWING)}",
                   f"Rclock{name} clocksource_{name} clk_{name} 50"]
 
-    levels = {"eq": code_bits(codes["eq"], 4), "pi": code_bits(codes["pi"], 6),
+    # pi is a fixed code or a schedule of (time, code) pairs
+    phase = codes["pi"]
+    stepped = isinstance(phase, (list, tuple))
+    levels = {"eq": code_bits(codes["eq"], 4),
+              "pi": schedule_waveforms(phase) if stepped else code_bits(phase, 6),
               "dac_e": dac_bits(codes["dac_e"]), "dac_o": dac_bits(codes["dac_o"])}
     pins = []
     for name, values in levels.items():
         for bit, value in enumerate(values):
-            lines.append(f"V{name}{bit} {name}{bit} 0 {{{value}*vdd}}")
+            source = vdd_pwl(*value) if name == "pi" and stepped else f"{{{value}*vdd}}"
+            lines.append(f"V{name}{bit} {name}{bit} 0 {source}")
             pins.append(f"{name}{bit}")
     if sleep_at is None:
         lines.append(f"Vpd pd 0 {{{codes.get('pd', 0)}*vdd}}")
@@ -218,7 +267,11 @@ def checked_codes(codes):
     missing = [name for name in ("eq", "pi", "dac_e", "dac_o") if name not in codes]
     if missing:
         raise LaneError(f"the lane needs the codes {', '.join(missing)}")
-    return {"pd": 0} | {name: int(value) for name, value in codes.items()}
+    checked = {"pd": 0} | {name: int(value) for name, value in codes.items() if name != "pi"}
+    phase = codes["pi"]
+    fixed = isinstance(phase, (int, float, np.integer, np.floating))
+    checked["pi"] = int(phase) if fixed else checked_schedule(phase)
+    return checked
 
 
 def simulate(folder, channel, codes, header, netlist, vdd, stop, sleep_at=None, lane=None, settings=SETTINGS):

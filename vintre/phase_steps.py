@@ -1,0 +1,148 @@
+"""The phase-step run: the transistor lane with pi_code walked one code at a time across a quadrant boundary."""
+
+import argparse
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import lane_bench, measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CODE_STEP = lane_bench.CLOCK_PERIOD / lane_bench.PHASE_CODES
+QUADRANT = lane_bench.PHASE_CODES // 4
+WALK = 8
+
+# One step every rx_clk1g cycle, four times as often as the sequencer may, keeps the walk there and back
+# within about 300 bit times. The clock path settles within three 8 GHz periods of a step.
+SPACING = 1e-9
+
+# rx_clk1g rises about 451 ps into every ns at tt at code 60, so these steps land 10 to 30 ps after
+# its rising edge, where the logic's output register would move pi_code.
+FIRST_STEP = 3.47e-9
+
+# A one-code step moves the clock by at most 1.61 codes (clock_phase.sp at tt) and rx_clk1g's halves
+# differ by about 5 ps at rest, while a glitch across a quadrant costs 16 codes and a miscount 64.
+SHORT_HALF = 0.5e-9 - 4 * CODE_STEP
+
+
+def start_code(code):
+    """The walk's start: half a walk below the quadrant boundary nearest the code."""
+    boundary = QUADRANT * round(code / QUADRANT)
+    return (boundary - WALK // 2) % lane_bench.PHASE_CODES
+
+
+def walk(start, first=FIRST_STEP, spacing=SPACING, length=WALK):
+    """pi_code from start up by length steps, one every spacing, then back down to start."""
+    path = [start + index for index in range(length + 1)] + [start + index for index in range(length - 1, -1, -1)]
+    path = [code % lane_bench.PHASE_CODES for code in path]
+    return [(0.0, path[0])] + [(first + index * spacing, code) for index, code in enumerate(path[1:])]
+
+
+def stop_time(schedule):
+    return schedule[-1][0] + SPACING + 0.1e-9
+
+
+def clock_cycles(time, clock, vdd, after):
+    """Each rx_clk1g cycle from a rising edge after `after`: its period, high and low time, and its falling edges."""
+    rises = measure.crossings(time, clock, vdd / 2)
+    falls = measure.crossings(time, clock, vdd / 2, rising=False)
+    rises = rises[rises > after]
+    if len(rises) < 2:
+        raise measure.MeasureError("rx_clk1g has fewer than two rising edges after start-up")
+    cycles = []
+    for begin, end in zip(rises, rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        high = inside[0] - begin if len(inside) else np.nan
+        low = end - inside[-1] if len(inside) else np.nan
+        cycles.append((end - begin, high, low, len(inside)))
+    return np.array(cycles), rises
+
+
+def short_cycles(cycles):
+    """Cycles with a half period under SHORT_HALF, or with other than one falling edge."""
+    _, high, low, falls = cycles.T
+    return int(np.sum((falls != 1) | ~(np.fmin(high, low) >= SHORT_HALF)))
+
+
+def step_delays(schedule, rises):
+    """Each step's mid-edge time after the last rising edge of rx_clk1g before it."""
+    delays = []
+    for time, _ in schedule[1:]:
+        middle = time + lane_bench.CODE_EDGE / 2
+        before = rises[rises <= middle]
+        delays.append(middle - before[-1] if len(before) else np.nan)
+    return np.array(delays)
+
+
+def analyse(table, probes, bits, vdd, schedule):
+    time, column = lane_bench.columns(table, probes)
+    data = np.array([column[f"rx_data{bit}"] for bit in range(8)])
+    settle = lane_bench.STARTUP + lane_bench.LATENCY_BITS * lane_bench.UI
+    received, _ = measure.capture_words(time, data, column["xlane.clk2g"], vdd / 2, settle)
+    result = measure.compare(received, bits[:lane_bench.PATTERN_BITS], lane_bench.PATTERN_BITS)
+
+    cycles, rises = clock_cycles(time, column["rx_clk1g"], vdd, lane_bench.STARTUP)
+    period, high, low, _ = cycles.T
+    delays = step_delays(schedule, rises)
+    drift = (rises - rises[0] + SPACING / 2) % SPACING - SPACING / 2
+    figures = {
+        "short_cycles": short_cycles(cycles), "bit_errors": result.errors, "bits": result.bits,
+        "steps": len(schedule) - 1, "errors_even": result.errors_even, "errors_odd": result.errors_odd,
+        "cycles": len(cycles),
+        "period_min_ps": np.nanmin(period) * 1e12, "period_max_ps": np.nanmax(period) * 1e12,
+        "high_min_ps": np.nanmin(high) * 1e12, "high_max_ps": np.nanmax(high) * 1e12,
+        "low_min_ps": np.nanmin(low) * 1e12, "low_max_ps": np.nanmax(low) * 1e12,
+        "short_half_ps": SHORT_HALF * 1e12,
+        "step_after_clk1g_min_ps": np.nanmin(delays) * 1e12, "step_after_clk1g_max_ps": np.nanmax(delays) * 1e12,
+        "clk1g_moved_ps": (drift.max() - drift.min()) * 1e12,
+    }
+    trace = {"rises_ns": (rises * 1e9).tolist(), "cycles_ps": (cycles[:, :3] * 1e12).tolist()}
+    return figures, trace
+
+
+def run(folder, corner, channel, codes, header, netlist, vdd, schedule, lane=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = lane_bench.checked_codes(codes | {"pi": schedule})
+    stop = stop_time(codes["pi"])
+    table, bits, probes, cpu = lane_bench.simulate(folder, channel, codes, header, netlist, vdd, stop, lane=lane)
+    figures, trace = analyse(table, probes, bits, vdd, codes["pi"])
+    figures |= {"cpu_s": cpu, "sim_bits": stop / lane_bench.UI}
+    record = figures | {"corner": corner, "channel": channel, "codes": codes} | trace
+    (folder / "phase_steps.json").write_text(json.dumps(record, indent=1))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spice.setting("CORNER", "tt"))
+    parser.add_argument("--channel", default="long", choices=("short", "long"))
+    parser.add_argument("--out", type=Path, default=None, help="run folder")
+    parser.add_argument("--netlist", type=Path, help="the lane's cells (default: $SIGNOFF_NETLIST, else build/cells)")
+    parser.add_argument("--lane", type=Path, help="a stand-in for lane/lane.spice and its levels")
+    parser.add_argument("--start", type=int, help="first code of the walk (default: four below the nearest quadrant)")
+    args = parser.parse_args(argv)
+
+    folder = args.out or ROOT / "build" / "runs" / "phase_steps" / f"{args.corner}_{args.channel}"
+    try:
+        folder, header, netlist, vdd = spice.prepare(folder, args.corner, args.netlist)
+        codes = lane_bench.codes_for(args.corner, args.channel)
+        start = start_code(codes["pi"]) if args.start is None else args.start
+        schedule = walk(start)
+        figures = run(folder, args.corner, args.channel, codes, header, netlist, vdd, schedule, args.lane)
+    except (lane_bench.LaneError, spice.SimulationError, measure.MeasureError) as error:
+        raise SystemExit(str(error)) from None
+
+    top = schedule[WALK][1]
+    print(f"phase steps at {args.corner}, {args.channel} channel, codes eq {codes['eq']} dac_e {codes['dac_e']} "
+          f"dac_o {codes['dac_o']}, pi {start} up to {top} and back, one code every {SPACING * 1e9:g} ns "
+          f"from {FIRST_STEP * 1e9:g} ns")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if figures["short_cycles"] or figures["bit_errors"]:
+        raise SystemExit("phase-step run failed: a short rx_clk1g cycle or a bit error")
+
+
+if __name__ == "__main__":
+    main()

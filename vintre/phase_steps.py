@@ -14,7 +14,7 @@ QUADRANT = lane_bench.PHASE_CODES // 4
 WALK = 8
 
 # One step every rx_clk1g cycle, four times as often as the sequencer may, keeps the walk there and back
-# within about 300 bit times. The clock path settles within three 8 GHz periods of a step.
+# within about 300 bit times. The clock path settles within six 8 GHz periods of a step, even at ss_cold.
 SPACING = 1e-9
 
 # rx_clk1g rises about 451 ps into every ns at tt at code 60, so these steps land 10 to 30 ps after

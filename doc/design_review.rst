@@ -135,8 +135,11 @@ A second reading of the plan, with no simulation, gave four more cases.
        alternate quadrants, so that each code step switches one unit (built).
        The sequencer must move the phase one code at a time with cycles
        between steps, and change all six code bits on one clock edge.
-     - A transistor run stepping the phase code through a quadrant boundary
-       with the dividers running: not run yet (listed in signoff/pending).
+     - Transistor lane with pi_code walked one code a ns from 60 across 63
+       to 0, up to 4 and back, while PRBS7 runs (``make phase-steps
+       CORNER=tt``): no rx_clk1g half period under 492.2 ps (shortest
+       496.9 ps, periods 997.1 to 1002.9 ps) and 0 errors in 256 bits. The
+       sequencer's own stepping waits for the logic.
    * - R2
      - Binary DAC weights give a DNL sigma of 1.2 LSB at the step from 31 to
        32 with 10 mV of threshold mismatch, so an offset in such a gap leaves

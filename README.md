@@ -63,6 +63,29 @@ The offset bench (`make offset`) trims one phase over 16 fixed seeds with a thre
 | Bias budget | `benches/blocks/bias_op.sp`, tt | 166.9 uA, with the termination divider 196.9 uA against 0.2 mA |
 | Demux load window | `benches/blocks/demux_window.sp`, ss_cold and ff_cold | margins 30.7 / 13.3 ps and 26.1 / 25.9 ps, bit order kept |
 | Bit order | every lane run compares bit by bit, even and odd apart | 0 errors on either phase |
+| Phase steps across a quadrant boundary | `make phase-steps CORNER=tt` | 16 one-code steps across code 63 to 0 and back, no short rx_clk1g cycle and 0 errors of 256 bits (below) |
+
+### Phase steps
+
+rx_clk1g is divided from the interpolated clock, so every phase step reaches the dividers as one longer or shorter 8 GHz cycle. The logic will move pi_code by exactly one code at a time, changing all six bits on one edge of rx_clk1g. `make phase-steps` runs the lane bench's transistor lane (the same cells, channel, sources, settings and codes of `benches/lane_codes.toml`) with pi0 to pi5 driven like that register's outputs, 20 ps edges from vss to vdd, while PRBS7 runs. The walk starts four codes below the quadrant boundary nearest the corner's phase code, goes up eight codes one at a time and comes back down. At tt it goes from code 60 across 63 to 0, where all six bits change at once, up to code 4 and back. The model's own search at tt (`make model CORNER=tt`) finds codes 49 to 10 free of errors at EQ code 7, so the walk keeps 11 codes to the early edge and 6 to the late one. The transistors' best phase at tt, 4.8 ps after code 61 in the table above, lies near the middle of the walk.
+
+The steps follow a fixed schedule, one every ns from 3.47 ns. That is four times as often as the sequencer may step, which keeps the run to 313 bit times, and the clock path settles within six 8 GHz periods of a step. At tt each step lands 10.7 to 28.8 ps after a rising edge of rx_clk1g, where the logic's register would put it, so the step always falls in the high half. At other corners the schedule is not placed on rx_clk1g, and the run prints where the steps landed.
+
+We count a cycle as short when either half of it is under 0.5 ns less 4 codes (492.2 ps). A legal step moves the clock by 1.3 to 3.2 ps at tt (`clock_phase.sp`), and rx_clk1g's two halves already differ by about 5 ps at rest. The failures of the design review's case R1 shorten a cycle by 16 codes (31 ps) or by a whole 8 GHz period. The received words are compared with the sent PRBS7 at one latency over the whole run, so a lost or doubled bit would show as errors.
+
+| Phase-step run, tt, long channel (schematic) | Result |
+|---|---|
+| Steps, codes walked | 16, from 60 up to 4 and back |
+| Short cycles | 0 |
+| rx_clk1g period, shortest and longest (ps) | 997.1, 1002.9 |
+| High half, shortest and longest (ps) | 499.0, 505.9 |
+| Low half, shortest and longest (ps) | 496.9, 498.3 |
+| High and low half before the first step (ps) | 502.4, 497.7 |
+| rx_clk1g moved by the walk (ps) | 18.4 |
+| Bits compared, errors | 256, 0 (0 even, 0 odd) |
+| Simulated bit times, ngspice CPU time | 313, 1408 s |
+
+Each step moves the period of its own cycle by 1.5 to 3.0 ps, within 0.6 ps of the step that `clock_phase.sp` gives for the same two codes at tt, and most of it lands in the high half. The step from 63 to 0 lengthens its cycle by 2.2 ps, and the step back shortens its cycle by 2.9 ps. The low half stays within 0.9 ps of its value before the first step.
 
 ### Crossed corners
 
@@ -112,6 +135,7 @@ make test
 | `make offset CORNER=...` | offset before and after trim over 16 seeds, the DAC's LSB and range; `TRANSFER=1` adds each seed's DNL |
 | `make headroom CORNER=...` | every CML tail's VDS, load drops and DAC sources at full code in both signs |
 | `make sleep CORNER=...` | rx_clk1g edges and the LA and DAC current with pd raised |
+| `make phase-steps CORNER=... CHANNEL=...` | the lane with pi_code walked one code at a time across a quadrant boundary and back: rx_clk1g's periods and halves, short cycles, bits and errors |
 | `make eq-search CORNER=... CHANNEL=...` | the EQ code with the widest pulse-response eye |
 | `make term`, `make ctle` | return loss and boost at `CORNER` |
 | `make deck DECK=benches/blocks/X.sp CORNER=...` | any block deck, at a locked or a crossed corner |

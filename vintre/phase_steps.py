@@ -44,7 +44,7 @@ def stop_time(schedule):
 
 
 def clock_cycles(time, clock, vdd, after):
-    """Each rx_clk1g cycle from a rising edge after `after`: its period, high and low time, and its falling edges."""
+    """Each rx_clk1g cycle from a rising edge after `after` (period, high time, low time, falling edges), and the rising edges."""
     rises = measure.crossings(time, clock, vdd / 2)
     falls = measure.crossings(time, clock, vdd / 2, rising=False)
     rises = rises[rises > after]

@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep headroom eq-search offset term ctle model stateye signoff clean
+.PHONY: all venv netlist corners channels test lane sleep headroom eq-search offset term ctle model stateye logic train snapshot signoff clean
 
 all: venv netlist corners channels
 
@@ -52,6 +52,18 @@ model: all
 # the statistical eye and bathtub at the trained codes, drawn to build/stateye_CORNER_CHANNEL.png
 stateye: all
 	$(PYTHON) -m vintre.bench stateye --corner $(CORNER) --channel $(CHANNEL) --plot build/stateye_$(CORNER)_$(CHANNEL).png
+
+# the RTL in Icarus: its own cases and the cases around the lane model at tt
+logic: all
+	$(PYTHON) -m vintre.logic_bench
+
+# cold training and wake of the RTL around the lane model, with the trace drawn to build/train_CORNER_CHANNEL.png
+train: all
+	$(PYTHON) -m vintre.training --corner $(CORNER) --channel $(CHANNEL) --plot build/train_$(CORNER)_$(CHANNEL).png
+
+# the front end at tt that the logic bench takes instead of running ngspice
+snapshot: all
+	$(PYTHON) tools/front_end_snapshot.py tests/cases/front_end_tt.json --corner tt
 
 # pd raised on the running lane: rx_clk1g must keep toggling and the LA and DAC current must fall
 sleep: all

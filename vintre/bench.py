@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, channel, lane_bench, measure, model, spice
+from . import blocks, channel, lane_bench, measure, model, spice, training
 from .prbs import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,22 +40,39 @@ def load_channel(name):
     return frequency, model.channel_with_lane_delay(frequency, s21, delay, delay_mod)
 
 
-def conditions_for(front_end, code):
+def conditions_for(front_end, code, dac_code=None):
     """Noise and jitter that the model assumes at an EQ code, with the slicer after trim."""
-    _, residual = front_end.trim()
+    if dac_code is None:
+        _, residual = front_end.trim()
+    else:
+        residual = front_end.offset - dac_code * front_end.dac_lsb
     return model.Conditions(noise=model.noise_rms(front_end, code), jitter=model.JITTER_RMS, offset=residual,
                             sensitivity=front_end.sensitivity, limit=front_end.limit)
 
 
 class Lane:
-    """One channel through the model at one corner: its pulses at every EQ code and the trained codes."""
+    """One channel through the model at one corner: its pulses at every EQ code and the trained codes.
 
-    def __init__(self, front_end, name):
+    found is what the RTL's cold training gave (vintre.training); without it the model's own search
+    picks the codes.
+    """
+
+    def __init__(self, front_end, name, found=None):
         self.front_end, self.name = front_end, name
         frequency, s21 = load_channel(name)
         self.pulses = [model.front_end_pulse(front_end, code, frequency, s21) for code in range(model.EQ_CODES)]
-        self.conditions = [conditions_for(front_end, code) for code in range(model.EQ_CODES)]
-        self.training = model.train(self.pulses, front_end, self.conditions, TRAINING_SEED)
+        dac_code = None
+        if found is not None:
+            codes = found["codes"]
+            dac_code = max((codes["dac_even"], codes["dac_odd"]),
+                           key=lambda code: abs(front_end.offset - code * front_end.dac_lsb))
+        self.conditions = [conditions_for(front_end, code, dac_code) for code in range(model.EQ_CODES)]
+        if found is None:
+            self.training = model.train(self.pulses, front_end, self.conditions, TRAINING_SEED)
+        else:
+            left, right, _ = found["window"]
+            self.training = model.Training(codes["eq"], codes["pi"], (right - left) % model.PHASE_CODES + 1,
+                                           left, right, None)
 
     @property
     def pulse(self):
@@ -74,8 +91,9 @@ class Lane:
         show(f"{self.name}_phase_code", found.phase_code)
         show(f"{self.name}_window_codes", found.window)
         show(f"{self.name}_window_ui", found.window * model.CLOCK_PERIOD / model.PHASE_CODES / model.UI)
-        widths = [model.widest_run(row == 0)[0] for row in found.errors]
-        print(f"{self.name} channel, error-free phase codes at each EQ code: " + " ".join(map(str, widths)))
+        if found.errors is not None:
+            widths = [model.widest_run(row == 0)[0] for row in found.errors]
+            print(f"{self.name} channel, error-free phase codes at each EQ code: " + " ".join(map(str, widths)))
         show(f"{self.name}_noise_mv", self.condition.noise * 1e3)
         heights = [model.eye_height(model.statistical(self.pulse, instant, self.condition), self.condition)
                    for instant in self.instants()]
@@ -134,19 +152,53 @@ def print_bathtub(lane, rows=9):
           f"and {model.JITTER_RMS * 1e12:g} ps rms of random jitter.")
 
 
+def rtl_training(front_end, folder, channels=("long", "short"), wake=("short",), trace=None):
+    """Cold training of each channel by the RTL in Icarus around the lane model, and wake where asked."""
+    found = training.run_rtl(front_end, folder, trace=trace, channels=channels, wake=wake)
+    for name in channels:
+        if not found.get(name, {}).get("trained"):
+            raise model.ModelError(f"the RTL did not train the {name} channel: status "
+                                   f"0x{found.get(name, {}).get('status', 0):04x} ({found.get(name, {}).get('cause')})")
+    return found
+
+
+def rtl_codes(front_end, folder, channel="long"):
+    """The codes that the RTL trains on a channel at this front end's corner: eq, pi, dac_e and dac_o."""
+    codes = rtl_training(front_end, folder, channels=(channel,), wake=())[channel]["codes"]
+    return {"eq": codes["eq"], "pi": codes["pi"], "dac_e": codes["dac_even"], "dac_o": codes["dac_odd"]}
+
+
+def show_rtl(name, found):
+    codes = found["codes"]
+    show(f"{name}_dac_even", codes["dac_even"])
+    show(f"{name}_dac_odd", codes["dac_odd"])
+    if found["misses"]:
+        print(f"{name} channel, trained codes against the lane model's window: " + "; ".join(found["misses"]))
+
+
 def run_model(args):
     folder = Path(args.out or spice.setting("DIR", ROOT / "build" / "runs" / "model" / args.corner))
     front_end, *_ = block_runs(folder, args.corner, args.netlist, args.reuse)
-    announce()
-    short, long = Lane(front_end, "short"), Lane(front_end, "long")
+    print("The EQ, phase and DAC codes below come from the RTL sequencer in Icarus, trained around the lane model "
+          f"at this corner ({', '.join(training.SEQUENCE)}).")
+    found = rtl_training(front_end, folder / "rtl")
+    short, long = Lane(front_end, "short", found["short"]), Lane(front_end, "long", found["long"])
+    show("train_us", found["long"]["train_us"])
+    show("wake_us", found["short"]["wake_us"])
+    if not found["short"]["wake_trained"] or found["short"]["wake_errors"]:
+        print(f"the short channel's wake ended with status 0x{found['short']['wake_status']:04x} and "
+              f"{found['short']['wake_errors']} checker errors after it")
     short.report()
+    show_rtl("short", found["short"])
     long.report()
+    show_rtl("long", found["long"])
 
     even, odd = short.run_bits(SHORT_BITS, RUN_SEED)
     show("short_errors", even + odd)
     show("short_bits", SHORT_BITS)
-    print(f"short_bits of PRBS31 through the short channel at its trained codes, with {short.condition.noise * 1e3:.3g} mV "
-          f"rms of noise at the slicer and {model.JITTER_RMS * 1e12:g} ps rms of jitter, seed {RUN_SEED}")
+    print(f"short_bits of PRBS31 through the short channel at the codes the RTL trained, with "
+          f"{short.condition.noise * 1e3:.3g} mV rms of noise at the slicer and {model.JITTER_RMS * 1e12:g} ps rms "
+          f"of jitter, seed {RUN_SEED}")
     print_bathtub(long)
     show("cpu_s", cpu_seconds())
 

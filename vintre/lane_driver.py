@@ -65,7 +65,7 @@ class LaneDriver:
     async def run(self, cycles, until=None):
         """Run up to cycles, stopping after a frame whose status makes until true. Returns the cycles run."""
         dut, lane = self.dut, self.lane
-        codes, history, status, words = dut.codes, dut.pi_history, dut.status, dut.lane_words
+        seen, words = dut.seen, dut.lane_words
         count = 0
         while count < cycles:
             running = lane.clock_runs()
@@ -74,16 +74,17 @@ class LaneDriver:
                 self._clock_on = running
             await (self.frame if running else self.idle)
             try:
-                packed, seen, self.status = int(codes.value), int(history.value), int(status.value)
+                value = int(seen.value)
             except ValueError:
                 self.unknown += 1
-                packed, seen = 0, 0
-            self.cycle = int(dut.cycle.value)
+                value = 0
+            packed, history, self.status = value & 0x7FFFFFF, (value >> 27) & 0xFFFFFF, value >> 51
+            self.cycle += FRAME
 
             short = False
             for back in reversed(range(FRAME)):
                 if self._watch:
-                    short |= lane.watch_phase(self.cycle - back, (seen >> (6 * back)) & 0x3F)
+                    short |= lane.watch_phase(self.cycle - back, (history >> (6 * back)) & 0x3F)
             if short:
                 dut.short_next.value = 1
                 self.short_halves += 1

@@ -19,7 +19,7 @@ LA_NOISE = 1e-3  # rms of the LA's own noise at the slicer input, seen when it h
 BIAS_RESISTOR = 200e3
 SETTLE_RESISTOR = 10e3
 PHASE_STEP = 4
-BLOCK_WORDS = 32
+BLOCK_WORDS = 80  # one phase step of the sweep, 8 + 64 cycles, in one draw
 STORED_STEP = 0.1e-3  # the stored voltage is quantised to this for the probability cache
 BENCH_OFFSETS = (23e-3, -31e-3)  # even and odd thresholds at the slicer input, for the logic bench
 EXACT_TERMS = 10
@@ -111,6 +111,7 @@ class Link:
         self.frequency, self.s21 = np.asarray(frequency, float), np.asarray(s21)
         self._pulses = {}
         self._eyes = {}
+        self._ones = {}
         self._noise = {}
 
     def pulse(self, eq):
@@ -165,13 +166,20 @@ class Link:
         shift is a level added to the linear signal (the coupling's stored voltage). A decision inside the
         dead zone counts as wrong for either bit, as in the model's error rate.
         """
-        half = self.front_end.sensitivity / 2
-        low, high = self.linear([threshold - half, threshold + half]) - shift
-        cursor, levels, sigma = self.eye(eq, slicer)
+        one, zero = self.ones_at_every_phase(eq, slicer, threshold, shift)
         phase %= model.PHASE_CODES
-        wrong_one = float(np.mean(ndtr((high - cursor[phase] - levels[phase]) / sigma[phase])))
-        wrong_zero = float(np.mean(ndtr((-cursor[phase] + levels[phase] - low) / sigma[phase])))
-        return 1.0 - wrong_one, wrong_zero
+        return float(one[phase]), float(zero[phase])
+
+    def ones_at_every_phase(self, eq, slicer, threshold, shift=0.0):
+        key = (eq, slicer, round(threshold / 1e-6), round(shift / 1e-6))
+        if key not in self._ones:
+            half = self.front_end.sensitivity / 2
+            low, high = self.linear([threshold - half, threshold + half]) - shift
+            cursor, levels, sigma = self.eye(eq, slicer)
+            wrong_one = np.mean(ndtr((high - cursor[:, None] - levels) / sigma[:, None]), axis=1)
+            wrong_zero = np.mean(ndtr((levels - cursor[:, None] - low) / sigma[:, None]), axis=1)
+            self._ones[key] = (1.0 - wrong_one, wrong_zero)
+        return self._ones[key]
 
     def error_rate(self, eq, phase, slicer, threshold):
         one, zero = self.ones(eq, phase, slicer, threshold)
@@ -214,7 +222,6 @@ class LaneModel:
         period = (1 << pattern) - 1
         length = period * WORD_BITS if pattern == 7 else (1 << 20) * WORD_BITS
         self.bits = (prbs(7, length) if pattern == 7 else model.prbs31(length)).reshape(-1, WORD_BITS)
-        self.weights = 1 << np.arange(WORD_BITS, dtype=np.int64)
 
         self.far_end = "data"
         self.drift = 0
@@ -235,7 +242,6 @@ class LaneModel:
         self.phase_changes = []
         self._phase = None
         self._last_phase_change = None
-        self._probabilities = {}
 
     # far end and drift
 
@@ -324,7 +330,7 @@ class LaneModel:
             self._errors = [0] * count
         else:
             self._errors = (decided != sent).sum(axis=1).tolist()
-        self._words = (decided.astype(np.int64) @ self.weights).tolist()
+        self._words = np.packbits(decided, axis=1, bitorder="little").view("<u2").ravel().tolist()
         self._next = 0
 
     def thresholds(self, codes=None):
@@ -339,25 +345,18 @@ class LaneModel:
         decided[:, 0::2], decided[:, 1::2] = last
         return decided
 
-    def probabilities(self, slicer):
-        """P(one | sent one) and P(one | sent zero) at the current codes, cached per code state."""
-        codes = self.codes
-        phase = codes.pi + self.drift
-        threshold = self.thresholds()[slicer]
+    def probabilities(self):
+        """P(one | sent one) and P(one | sent zero) of each bit of a word at the current codes."""
+        phase = self.codes.pi + self.drift
         shift = -round(self.stored / STORED_STEP) * STORED_STEP
-        key = (codes.eq, phase % model.PHASE_CODES, slicer, round(threshold / 1e-5), shift)
-        if key not in self._probabilities:
-            self._probabilities[key] = self.link.ones(codes.eq, phase, slicer, threshold, shift)
-        return self._probabilities[key]
+        found = [self.link.ones(self.codes.eq, phase, slicer, threshold, shift)
+                 for slicer, threshold in enumerate(self.thresholds())]
+        return (np.tile([found[0][0], found[1][0]], WORD_BITS // 2),
+                np.tile([found[0][1], found[1][1]], WORD_BITS // 2))
 
     def _from_data(self, sent):
-        decided = np.empty(sent.shape, np.uint8)
-        draws = self.rng.random(sent.shape)
-        for slicer in (0, 1):
-            one, zero = self.probabilities(slicer)
-            bits = sent[:, slicer::2]
-            decided[:, slicer::2] = np.where(bits == 1, draws[:, slicer::2] < one, draws[:, slicer::2] < zero)
-        return decided
+        one, zero = self.probabilities()
+        return self.rng.random(sent.shape) < np.where(sent == 1, one, zero)
 
     def noise_ones(self, slicer, codes=None):
         """P(one) and P(zero) of a slicer with no data: its DAC's level against its offset and noise.

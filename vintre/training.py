@@ -5,6 +5,8 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import lane_driver as lane
 from . import lane_model, model
 
@@ -15,6 +17,8 @@ SLOW_WAKE_LIMIT = 8_000  # a slow wake sweeps every phase code once more, about 
 SLEEP_CYCLES = 3_000  # more than ten of the coupling's time constants, so its stored level is full
 CHECK_CYCLES = 2_000
 SETTLE_WAIT = 16
+SEQUENCE = ("cold training from the train write to trained on each channel",
+            "then sleep with the far end idle high and wake on the short channel")
 
 
 @dataclasses.dataclass
@@ -150,10 +154,10 @@ def build(folder):
     return runner
 
 
-def run_rtl(front_end, folder, trace=None, channels=("long", "short")):
-    """Cold training of each channel, then sleep and wake on the short one, with the RTL at front_end.
+def run_rtl(front_end, folder, trace=None, channels=("long", "short"), wake=("short",)):
+    """Cold training of each channel, then sleep and wake on those in wake, with the RTL at front_end.
 
-    Returns what vintre.training_bench wrote: per channel its codes, train_us and, on short, wake_us.
+    Returns what vintre.training_bench wrote: per channel its codes, train_us and, after a wake, wake_us.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -163,7 +167,7 @@ def run_rtl(front_end, folder, trace=None, channels=("long", "short")):
     result.unlink(missing_ok=True)
     runner = build(folder / "sim")
     environment = {"VINTRE_FRONT_END": str(snapshot), "VINTRE_RESULT": str(result),
-                   "VINTRE_CHANNELS": ",".join(channels)}
+                   "VINTRE_CHANNELS": ",".join(channels), "VINTRE_WAKE": ",".join(wake)}
     if trace:
         environment["VINTRE_TRACE"] = str(trace)
     runner.test(test_module="vintre.training_bench", hdl_toplevel="lane_harness", build_dir=folder / "sim",
@@ -174,3 +178,76 @@ def run_rtl(front_end, folder, trace=None, channels=("long", "short")):
     except (OSError, ValueError) as error:
         raise lane_model.model.ModelError(f"the RTL training run left no result: {error}; see "
                                           f"{folder / 'sim' / 'test.log'}") from None
+
+
+# make train: the times and the trace at one corner and channel
+
+def plot_trace(trace, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rows = np.array(trace["trace"], float)
+    start = trace["marks"]["train"]
+    time = (rows[:, 0] - start) * lane_model.CYCLE * 1e6
+    errors = np.diff(rows[:, 3], prepend=rows[0, 3])
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 4.2), dpi=72, sharex=True)
+    axes[0].step(time, rows[:, 1], where="post", linewidth=1)
+    axes[0].set_ylabel("EQ code")
+    axes[1].plot(time, rows[:, 2], ".", markersize=1)
+    axes[1].set_ylabel("phase code")
+    axes[2].step(time, errors, where="post", linewidth=0.6)
+    axes[2].set_ylabel(f"errors / {lane.TRACE_CYCLES} ns")
+    axes[2].set_xlabel("time from the train write (us)")
+    for name, cycle in trace["marks"].items():
+        if name != "train":
+            for axis in axes:
+                axis.axvline((cycle - start) * lane_model.CYCLE * 1e6, color="grey", linewidth=0.6, linestyle="--")
+    axes[0].set_title(title, fontsize=8)
+    for axis in axes:
+        axis.tick_params(labelsize=7)
+        axis.yaxis.label.set_size(7)
+    axes[2].xaxis.label.set_size(7)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    import argparse
+
+    from . import bench, blocks, spice
+
+    parser = argparse.ArgumentParser(description="Cold training and wake of the RTL around the lane model")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--channel", default="long", choices=("short", "long"))
+    parser.add_argument("--out", type=Path, help="run folder")
+    parser.add_argument("--plot", type=Path, help="the training trace's PNG")
+    args = parser.parse_args(argv)
+    folder = Path(args.out or ROOT / "build" / "runs" / "train" / args.corner)
+    try:
+        try:
+            front_end, *_ = bench.block_runs(folder, args.corner, reuse=True)
+            print(f"block runs reused from {folder / 'blocks'}")
+        except blocks.BlockError:
+            front_end, *_ = bench.block_runs(folder, args.corner)
+        found = run_rtl(front_end, folder / f"rtl_{args.channel}", trace=folder / f"trace_{args.channel}.json",
+                        channels=(args.channel,), wake=(args.channel,))[args.channel]
+    except (spice.SimulationError, blocks.BlockError, ValueError) as error:
+        raise SystemExit(f"train failed: {error}") from None
+    print(f"codes = {found['codes']}, window = {found['window']}, status = 0x{found['status']:04x} ({found['cause']})")
+    bench.show("train_us", found["train_us"])
+    if "wake_us" in found:
+        bench.show("wake_us", found["wake_us"])
+    if args.plot:
+        trace = json.loads((folder / f"trace_{args.channel}.json").read_text())[args.channel]
+        title = (f"make train CORNER={args.corner} CHANNEL={args.channel}: trained in {found['train_us']:.1f} us, "
+                 f"woken in {found.get('wake_us', float('nan')):.2f} us (RTL around the lane model)")
+        plot_trace(trace, args.plot, title)
+        print(f"wrote {args.plot}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

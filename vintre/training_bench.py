@@ -21,24 +21,28 @@ async def train_and_wake(dut):
     offsets = (front_end.offset, front_end.offset)
     found = {}
     traces = {}
+    waking = os.environ.get("VINTRE_WAKE", "short").split(",")
     for name in os.environ.get("VINTRE_CHANNELS", "long,short").split(","):
         link = link_for(front_end, name)
         driver = await training.start(dut, link, offsets, seed=TRAINING_SEED)
         driver.record()
+        marks = {"train": driver.cycle}
         cold = await training.cold_training(driver)
         entry = {"status": cold.status, "trained": cold.trained, "cause": cold.cause, "codes": cold.codes,
                  "window": cold.window, "train_us": cold.microseconds(),
                  "cycles_register": cold.register_cycles, "misses": training.judge(link, cold, offsets),
                  "short_cycles": len(driver.lane.short_cycles)}
-        if name == "short" and cold.trained:
+        if name in waking and cold.trained:
+            marks["sleep"] = driver.cycle
             await training.sleep(driver, far_end="high")
+            marks["wake"] = driver.cycle
             woken = await training.wake(driver)
             entry.update({"wake_us": woken.microseconds(), "wake_trained": woken.trained,
                           "wake_status": woken.status, "wake_codes": woken.codes,
                           "wake_errors": await training.error_count(driver),
                           "short_cycles": len(driver.lane.short_cycles)})
         found[name] = entry
-        traces[name] = driver.trace
+        traces[name] = {"marks": marks, "trace": driver.trace}
         dut._log.info(f"{name}: {entry}")
 
     if os.environ.get("VINTRE_TRACE"):

@@ -23,6 +23,7 @@ module lane_harness;
     logic [31:0] cycle = '0;
     logic [23:0] pi_history = '0;
     logic [26:0] codes;
+    logic [66:0] seen;
     logic [15:0] status = '0;
     logic [31:0] status_cycle = '0;
     logic        bus_done = 1'b0;
@@ -46,6 +47,7 @@ module lane_harness;
     );
 
     assign codes = {settle, pd_ctle3, pd, dac_odd, dac_even, pi_code, eq_code};
+    assign seen = {status, pi_history, codes};
 
     // rx_clk1g, with one low half cut short on request
     always begin

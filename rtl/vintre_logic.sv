@@ -33,10 +33,12 @@ module vintre_logic (
     assign reset_n = reset_sync[1];
 
     // data path
+    logic [15:0] received;
+    logic [15:0] generated;
+    logic        pattern;
     logic [4:0]  word_errors;
     logic        word_los;
     logic [15:0] errors;
-    logic        los_seen;
     logic        prbs31;
     logic        errors_clear;
 
@@ -44,19 +46,31 @@ module vintre_logic (
         .rx_clk1g (rx_clk1g),
         .reset_n  (reset_n),
         .rx_data  (rx_data),
-        .word     (word)
+        .word     (received)
     );
+
+    // The generator's pattern replaces the received words on the output, so
+    // the path behind the lane can be tested while the checker still sees
+    // the lane's own data.
+    prbs_gen prbs_gen (
+        .clk     (rx_clk1g),
+        .reset_n (reset_n),
+        .enable  (pattern),
+        .prbs31  (prbs31),
+        .word    (generated)
+    );
+
+    assign word = pattern ? generated : received;
 
     prbs_check prbs_check (
         .clk         (rx_clk1g),
         .reset_n     (reset_n),
-        .word        (word),
+        .word        (received),
         .prbs31      (prbs31),
         .clear       (errors_clear),
         .word_errors (word_errors),
         .word_los    (word_los),
-        .errors      (errors),
-        .los_seen    (los_seen)
+        .errors      (errors)
     );
 
     // control and status
@@ -72,7 +86,7 @@ module vintre_logic (
     logic        busy;
     logic        fail;
     logic [2:0]  fail_cause;
-    logic        los_fail;
+    logic        los;
     logic        slow_wake;
     logic [4:0]  state;
     logic [5:0]  window_left;
@@ -91,6 +105,7 @@ module vintre_logic (
         .sleep           (sleep),
         .prbs31          (prbs31),
         .manual          (manual),
+        .pattern         (pattern),
         .train_start     (train_start),
         .errors_clear    (errors_clear),
         .manual_eq       (manual_eq),
@@ -101,7 +116,7 @@ module vintre_logic (
         .busy            (busy),
         .fail            (fail),
         .fail_cause      (fail_cause),
-        .los             (los_seen || los_fail),
+        .los             (los),
         .slow_wake       (slow_wake),
         .state           (state),
         .eq_code         (eq_code),
@@ -122,11 +137,12 @@ module vintre_logic (
         .sleep           (sleep),
         .manual          (manual),
         .train_start     (train_start),
+        .errors_clear    (errors_clear),
         .manual_eq       (manual_eq),
         .manual_phase    (manual_phase),
         .manual_dac_even (manual_dac_even),
         .manual_dac_odd  (manual_dac_odd),
-        .word            (word),
+        .word            (received),
         .word_errors     (word_errors),
         .word_los        (word_los),
         .eq_code         (eq_code),
@@ -140,7 +156,7 @@ module vintre_logic (
         .busy            (busy),
         .fail            (fail),
         .fail_cause      (fail_cause),
-        .los_fail        (los_fail),
+        .los             (los),
         .slow_wake       (slow_wake),
         .state           (state),
         .window_left     (window_left),

@@ -1019,3 +1019,50 @@ Loss of signal reported after a clean training
   stopped slicers in sleep give such runs all the time. The checker's flag is
   now kept only while the sequencer rests outside sleep, and a train write
   clears it along with a write to ERRORS.
+
+Logic and its bench
+-------------------
+
+Statistical eye too slow for a sweep
+  The lane model first built each phase's distribution with the model's own
+  ISI convolution, which took 160 ms at tt on the long channel. A sweep touches
+  16 EQ codes, 64 phases and two slicers, so one training would have spent
+  about 5 minutes in the model. We now sum the ten largest ISI terms exactly
+  over their 1024 sign patterns, put the rest into the Gaussian with the noise,
+  jitter and baseline wander, and do every phase of an EQ code at once. That
+  takes about 1.6 s for all 16 codes of a channel and stays within 2% of the
+  statistical eye at a BER of 1e-12 (long channel, tt).
+
+Per-cycle coroutine too slow for the budget
+  The first driver toggled rx_clk1g and wrote rx_data from Python, with two
+  timers a cycle, and ran 60,000 cycles of a trivial stand-in for the logic in
+  12.9 CPU s. The harness now makes
+  the clock and the 250 ps data delay itself, and cocotb wakes once every four
+  cycles to read the codes and write four words at once. Icarus still costs
+  about 150 us a cycle with data toggling, most of it in the RTL, so a cold
+  training of 80,000 cycles costs about 15 CPU s and the logic bench 82 CPU s
+  (``signoff sim signoff/vintre.toml logic --corner tt``).
+
+Phase jump recorded at reset
+  The first run of the cases recorded a jump from phase 28 to 0 when the next
+  case reset the logic, because reset clears pi_code at once. The logic is held
+  in reset while the dividers could miscount, so the driver now ignores the
+  phase code while rst_n is low and restarts the watch after its release.
+
+Trained phase judged against the other window
+  With 64 codes for one clock period, each EQ code has two clean runs of phase,
+  one for each bit of the pair. The first judge compared the trained phase with
+  the widest run only, and failed a short channel training that had locked at
+  the centre of the other run. The judge now takes the run that holds the
+  trained phase.
+
+Watchdog shorter than a slow wake
+  wake_after_drift first failed its watchdog at 4,000 cycles, because a slow
+  wake sweeps all 64 phases at the stored EQ code (64 x 72 cycles) before it
+  locks. Slow wakes now get 8,000 cycles, and the case ends in 5.68 us.
+
+Simulator without the project on its path
+  cocotb's runner passes the caller's sys.path to the simulator's Python, so a
+  training run from a script that put the project on sys.path as a relative
+  path could not import vintre in Icarus and left no result. The runner is now called with the project's root on
+  sys.path.

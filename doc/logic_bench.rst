@@ -164,8 +164,8 @@ Every wait has a watchdog by cycle count (120,000 cycles for a cold training,
        cause no window after the whole sweep
    * - phase_steps
      - over every training and wake run above, no phase step larger than one
-       code or closer than 4 cycles to the previous one, and more than 1,000
-       steps seen
+       code or closer than 4 cycles to the previous one, more than 1,000 steps
+       seen, and no code or STATUS read as X or Z
 
 Trained codes are judged against the lane model at the trimmed thresholds. A
 phase code is clean at an EQ code when the model gives at least a 99% chance

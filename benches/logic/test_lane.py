@@ -131,3 +131,4 @@ async def phase_steps(dut):
     assert not jumps, "phase steps the dividers can miscount: " + ", ".join(
         f"{jump.old} to {jump.new} after {jump.gap} cycles at cycle {jump.cycle}" for jump in jumps[:5])
     assert sum(driver.short_halves for driver in DRIVERS) == 0
+    assert sum(driver.unknown for driver in DRIVERS) == 0, "a code or STATUS read X or Z"

@@ -1040,8 +1040,8 @@ Per-cycle coroutine too slow for the budget
   the clock and the 250 ps data delay itself, and cocotb wakes once every four
   cycles to read the codes and write four words at once. Icarus still costs
   about 150 us a cycle with data toggling, most of it in the RTL, so a cold
-  training of 80,000 cycles costs about 15 CPU s and the logic bench 82 CPU s
-  (``signoff sim signoff/vintre.toml logic --corner tt``).
+  training of 80,000 cycles costs 11 to 20 CPU s and the logic bench 54 to 82
+  CPU s in two runs of ``signoff sim signoff/vintre.toml logic --corner tt``.
 
 Phase jump recorded at reset
   The first run of the cases recorded a jump from phase 28 to 0 when the next
@@ -1066,3 +1066,18 @@ Simulator without the project on its path
   training run from a script that put the project on sys.path as a relative
   path could not import vintre in Icarus and left no result. The runner is now called with the project's root on
   sys.path.
+
+RTL runs in the model bench over 25 CPU s
+  The model bench's two cold trainings, sleep and wake in Icarus should add at
+  most 25 CPU s a corner. Run with the block runs reused at tt, the bench took
+  50.8 CPU s with the model's own search (9.6 s of it the search) and 97.1 CPU s
+  with the RTL, so the RTL runs cost about 56 CPU s. Whole runs of
+  ``signoff sim signoff/vintre.toml model`` gave 235.8 CPU s before and 224.8
+  after at tt, and 182.2 after at ss_hot, because the block runs' own time
+  varies. The frame driver and the lane model's cached probabilities leave
+  about 3 s of Python a training, and Icarus takes the rest, about 150 to
+  190 us a cycle. In a plain Verilog testbench of the logic with data changing
+  every cycle, the checker's two always_comb loops took most of that time:
+  written as whole-vector expressions with $countones, 20,000 cycles went from
+  3.80 to 1.96 CPU s. That change is the RTL's to make, and the budget stays
+  open until then.

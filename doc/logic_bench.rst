@@ -180,10 +180,12 @@ Results and CPU
 ---------------
 
 ``signoff sim signoff/vintre.toml logic --corner tt`` ran all 20 cases (12 of
-test_rtl and 8 of test_lane) with no failure in 82.3 CPU s. The lane cases'
-times below are the simulator's wall-clock seconds from that run's cocotb
-summary. A cold training is about 80,000 cycles, and Icarus spends most of its
-time in the RTL itself, about 150 us a cycle with data toggling.
+test_rtl and 8 of test_lane) with no failure in 54.4 CPU s. An earlier run of
+the same cases took 82.3 CPU s, so the figure moves with the load on the
+machine. The lane cases' times below are the simulator's wall-clock seconds
+from the 54.4 s run's cocotb summary. A cold training is about 80,000 cycles,
+and Icarus spends most of its time in the RTL itself, about 150 us a cycle with
+data toggling.
 
 .. list-table::
    :header-rows: 1
@@ -193,23 +195,23 @@ time in the RTL itself, about 150 us a cycle with data toggling.
      - Seconds
    * - cold_training_long
      - trained in 80.3 us, EQ 8, phase 29 (window 16 to 43), DACs +11 and -15
-     - 16
+     - 12
    * - cold_training_short
      - trained in 80.2 us, EQ 1, phase 6 (window 56 to 20), DACs +11 and -15
-     - 19
+     - 11
    * - wake_from_idle_high, wake_from_idle_low
      - stored voltage +-1.97 V (linear), woken in 0.79 us, no error in
        32,000 bits
-     - 3 each
+     - 2 each
    * - wake_after_drift
      - slow wake in 5.68 us, locked at phase 33, no error in 32,000 bits
-     - 2
+     - 1
    * - silent_far_end
      - FAIL, loss of signal, after 4,332 cycles
-     - 1
+     - 0.4
    * - no_window
      - FAIL, no window, after 80,126 cycles
-     - 21
+     - 14
    * - phase_steps
      - 3,351 phase steps, none too large or too close
      - 0
@@ -226,6 +228,35 @@ channel's time from the write that clears sleep to trained, both as the
 harness counts them in cycles of 1 ns. The short channel's PRBS31 run of 10^6
 bits and the long channel's bathtub use the codes that the RTL found.
 ``vintre.bench.rtl_codes`` gives the long channel's codes for the lane bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench (``signoff sim signoff/vintre.toml model``)
+     - tt
+     - ss_hot
+   * - train_us, long channel
+     - 80.21
+     - 80.27
+   * - wake_us, short channel, far end idle high in sleep
+     - 0.794
+     - 0.79
+   * - Long channel EQ and phase code
+     - 8, 60
+     - 8, 18
+   * - Short channel EQ and phase code
+     - 1, 38
+     - 1, 26
+   * - short_errors in 10^6 bits of PRBS31
+     - 0
+     - 0
+   * - cpu_s of the whole bench
+     - 224.8
+     - 182.2
+
+At tt the same bench took 235.8 CPU s with the model's own search in place of
+the RTL. The RTL runs themselves cost more than the 25 CPU s a corner that the
+plan allows, as the design notes record.
 
 ``make train CORNER=tt CHANNEL=long`` prints train_us and wake_us for one
 channel and draws the trace below: the EQ code, the phase code and the lane

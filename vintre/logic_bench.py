@@ -1,6 +1,7 @@
 """The logic command bench: the RTL in Icarus under the RTL cases and the cases around the lane model."""
 
 import argparse
+import ast
 import resource
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -45,6 +46,18 @@ def results(path, module):
     return found
 
 
+def declared(source):
+    """The names of a module's functions decorated as cocotb tests."""
+    found = []
+    for node in ast.parse(source.read_text()).body:
+        if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
+            for decorator in node.decorator_list:
+                target = decorator.func if isinstance(decorator, ast.Call) else decorator
+                if isinstance(target, ast.Attribute) and target.attr == "test":
+                    found.append(node.name)
+    return found
+
+
 def run_module(module, top, folder):
     from cocotb_tools.runner import get_runner
 
@@ -69,7 +82,11 @@ def run_module(module, top, folder):
     except Exception as error:
         if not output.is_file():
             raise BenchError(f"{module} did not run: {error}; see {folder / (module + '.log')}") from None
-    return results(output, module)
+    found = results(output, module)
+    missing = sorted(set(f"{module}.{name}" for name in declared(source)) - {name for name, _, _ in found})
+    if missing:
+        raise BenchError(f"the results of {module} lack {', '.join(missing)}; see {folder / (module + '.log')}")
+    return found
 
 
 def main(argv=None):

@@ -180,9 +180,9 @@ Results and CPU
 ---------------
 
 ``signoff sim signoff/vintre.toml logic --corner tt`` ran all 20 cases (12 of
-test_rtl and 8 of test_lane) with no failure in 54.4 CPU s. An earlier run of
-the same cases took 82.3 CPU s, so the figure moves with the load on the
-machine. The lane cases' times below are the simulator's wall-clock seconds
+test_rtl and 8 of test_lane) with no failure in 54.4 CPU s. Two other runs of
+the same cases took 82.3 and 75.5 CPU s, so the figure moves with the load on
+the machine. The lane cases' times below are the simulator's wall-clock seconds
 from the 54.4 s run's cocotb summary. A cold training is about 80,000 cycles,
 and Icarus spends most of its time in the RTL itself, about 150 us a cycle with
 data toggling.

@@ -7,7 +7,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from . import lane_driver, spice
+from . import lane_driver, spice, training
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "logic"
@@ -78,7 +78,8 @@ def run_module(module, top, folder):
     output.unlink(missing_ok=True)
     try:
         runner.test(test_module=module, hdl_toplevel=top, build_dir=build, test_dir=BENCHES,
-                    results_xml=str(output), timescale=("1ps", "1ps"), log_file=folder / f"{module}.log")
+                    results_xml=str(output), timescale=("1ps", "1ps"), log_file=folder / f"{module}.log",
+                    extra_env=training.SINGLE_THREAD)
     except Exception as error:
         if not output.is_file():
             raise BenchError(f"{module} did not run: {error}; see {folder / (module + '.log')}") from None

@@ -17,6 +17,8 @@ SLOW_WAKE_LIMIT = 8_000  # a slow wake sweeps every phase code once more, about 
 SLEEP_CYCLES = 3_000  # more than ten of the coupling's time constants, so its stored level is full
 CHECK_CYCLES = 2_000
 SETTLE_WAIT = 16
+# numpy's BLAS threads spin on the lane model's small products and only add CPU time
+SINGLE_THREAD = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
 SEQUENCE = ("cold training from the train write to trained on each channel",
             "then sleep with the far end idle high and wake on the short channel")
 
@@ -166,7 +168,7 @@ def run_rtl(front_end, folder, trace=None, channels=("long", "short"), wake=("sh
     result = folder / "training.json"
     result.unlink(missing_ok=True)
     runner = build(folder / "sim")
-    environment = {"VINTRE_FRONT_END": str(snapshot), "VINTRE_RESULT": str(result),
+    environment = {**SINGLE_THREAD, "VINTRE_FRONT_END": str(snapshot), "VINTRE_RESULT": str(result),
                    "VINTRE_CHANNELS": ",".join(channels), "VINTRE_WAKE": ",".join(wake)}
     if trace:
         environment["VINTRE_TRACE"] = str(trace)

@@ -1067,6 +1067,12 @@ Simulator without the project on its path
   path could not import vintre in Icarus and left no result. The runner is now called with the project's root on
   sys.path.
 
+BLAS threads in the simulator
+  The model bench's RTL runs took 60 CPU s for 39 s of simulation, because
+  numpy's OpenBLAS started threads for the lane model's small matrix products
+  and they spun. The simulator's Python now runs with OPENBLAS_NUM_THREADS,
+  OMP_NUM_THREADS and MKL_NUM_THREADS at 1, and the same run took 49 CPU s.
+
 RTL runs in the model bench over 25 CPU s
   The model bench's two cold trainings, sleep and wake in Icarus should add at
   most 25 CPU s a corner. Run with the block runs reused at tt, the bench took

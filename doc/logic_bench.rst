@@ -180,9 +180,10 @@ Results and CPU
 ---------------
 
 ``signoff sim signoff/vintre.toml logic --corner tt`` ran all 20 cases (12 of
-test_rtl and 8 of test_lane) with no failure in 54.4 CPU s. Two other runs of
-the same cases took 82.3 and 75.5 CPU s, so the figure moves with the load on
-the machine. The lane cases' times below are the simulator's wall-clock seconds
+test_rtl and 8 of test_lane) with no failure in 54.4 CPU s. Three other runs
+of the same cases took 82.3, 75.5 and 89.4 CPU s with the same outcomes, so the
+figure moves by more than half from run to run on this machine, and the last
+run is within 1 s of the 90 s budget. The lane cases' times below are the simulator's wall-clock seconds
 from the 54.4 s run's cocotb summary. A cold training is about 80,000 cycles,
 and Icarus spends most of its time in the RTL itself, about 150 us a cycle with
 data toggling.
@@ -251,11 +252,12 @@ bits and the long channel's bathtub use the codes that the RTL found.
      - 0
      - 0
    * - cpu_s of the whole bench
-     - 224.8
+     - 224.8, 229.9
      - 182.2
 
 At tt the same bench took 235.8 CPU s with the model's own search in place of
-the RTL. The RTL runs themselves cost more than the 25 CPU s a corner that the
+the RTL. The second tt figure is from the run with single-threaded BLAS in the
+simulator. The RTL runs themselves cost more than the 25 CPU s a corner that the
 plan allows, as the design notes record.
 
 ``make train CORNER=tt CHANNEL=long`` prints train_us and wake_us for one

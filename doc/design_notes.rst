@@ -1040,8 +1040,8 @@ Per-cycle coroutine too slow for the budget
   the clock and the 250 ps data delay itself, and cocotb wakes once every four
   cycles to read the codes and write four words at once. Icarus still costs
   about 150 us a cycle with data toggling, most of it in the RTL, so a cold
-  training of 80,000 cycles costs 11 to 20 CPU s and the logic bench 54 to 82
-  CPU s in two runs of ``signoff sim signoff/vintre.toml logic --corner tt``.
+  training of 80,000 cycles costs 11 to 20 CPU s and the logic bench 54 to 89
+  CPU s in four runs of ``signoff sim signoff/vintre.toml logic --corner tt``.
 
 Phase jump recorded at reset
   The first run of the cases recorded a jump from phase 28 to 0 when the next

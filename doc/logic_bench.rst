@@ -51,8 +51,8 @@ Each bit of a word is drawn on its own with the probability for its sent bit,
 from a numpy generator with a fixed seed. The probabilities are computed for
 all 64 phase codes at once, per EQ code, slicer and threshold, and cached.
 The error rate agrees with the model's own statistical eye within 2% at a BER
-of 1e-12 on the long channel at tt, and within 1% at larger rates on a flat
-channel (``tests/test_lane_model.py``).
+of 1e-12 on the long channel at tt, and within 2% at rates from 1e-8 to 0.25
+on a flat channel (``tests/test_lane_model.py``).
 
 The signal check of the sequencer uses the same probabilities with the DACs
 40 codes lower, so a decision is one only where the data exceeds the raised

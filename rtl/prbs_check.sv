@@ -21,25 +21,34 @@ module prbs_check (
 
     // history[30] is the latest bit received before word
     logic [30:0] history;
-    logic [46:0] stream;
     logic [15:0] predict_error;
     logic [15:0] run_error;
     logic [1:0]  fill;
     logic        primed;
 
-    assign stream = {word, history};
     assign primed = &fill;
 
-    // predictions and runs of zeros
+    // Predictions and runs of zeros, in one process so that the simulator
+    // evaluates whole vectors once a word. zeros_k[j] is set when the k bits
+    // from stream[j] up are all zero, and the window of bit i ends at
+    // stream[i + 31].
     always_comb begin
-        for (int i = 0; i < 16; i++) begin
-            if (prbs31) begin
-                predict_error[i] = stream[i + 31] ^ stream[i + 3] ^ stream[i];
-                run_error[i] = ~|stream[i + 1 +: 31];
-            end else begin
-                predict_error[i] = stream[i + 31] ^ stream[i + 25] ^ stream[i + 24];
-                run_error[i] = ~|stream[i + 25 +: 7];
-            end
+        logic [46:0] stream;
+        logic [46:0] zeros_1, zeros_2, zeros_4, zeros_8, zeros_16;
+
+        stream = {word, history};
+        zeros_1 = ~stream;
+        zeros_2 = zeros_1 & (zeros_1 >> 1);
+        zeros_4 = zeros_2 & (zeros_2 >> 2);
+        zeros_8 = zeros_4 & (zeros_4 >> 4);
+        zeros_16 = zeros_8 & (zeros_8 >> 8);
+        if (prbs31) begin
+            predict_error = 16'(stream >> 31) ^ 16'(stream >> 3) ^ 16'(stream);
+            run_error = 16'(zeros_16 >> 1) & 16'(zeros_8 >> 17) & 16'(zeros_4 >> 25) & 16'(zeros_2 >> 29)
+                        & 16'(zeros_1 >> 31);
+        end else begin
+            predict_error = 16'(stream >> 31) ^ 16'(stream >> 25) ^ 16'(stream >> 24);
+            run_error = 16'(zeros_4 >> 25) & 16'(zeros_2 >> 29) & 16'(zeros_1 >> 31);
         end
     end
 
@@ -55,7 +64,7 @@ module prbs_check (
             error_bits <= '0;
             error_los <= 1'b0;
         end else begin
-            history <= stream[46:16];
+            history <= {word, history[30:16]};
             if (!primed)
                 fill <= fill + 2'd1;
             error_bits <= primed ? (predict_error | run_error) : '0;
@@ -63,13 +72,16 @@ module prbs_check (
         end
     end
 
-    // count of the word
-    logic [4:0] bit_count;
+    // count of the word, added in pairs
+    logic [4:0]  bit_count;
 
     always_comb begin
-        bit_count = '0;
-        for (int i = 0; i < 16; i++)
-            bit_count = bit_count + {4'b0, error_bits[i]};
+        logic [15:0] pairs, nibbles, bytes;
+
+        pairs = (error_bits & 16'h5555) + ((error_bits >> 1) & 16'h5555);
+        nibbles = (pairs & 16'h3333) + ((pairs >> 2) & 16'h3333);
+        bytes = (nibbles & 16'h0f0f) + ((nibbles >> 4) & 16'h0f0f);
+        bit_count = 5'(bytes & 16'h00ff) + 5'(bytes >> 8);
     end
 
     always_ff @(posedge clk or negedge reset_n) begin

@@ -32,7 +32,8 @@ def simulator():
 
 def run(tmp_path, lane):
     done = subprocess.run([sys.executable, "-m", "vintre.lane_bench", "--corner", "tt", "--channel", "long", "--lane", str(lane),
-                           "--netlist", "/dev/null", "--out", str(tmp_path / "run")],
+                           "--netlist", "/dev/null", "--out", str(tmp_path / "run"), "--eq", "7", "--pi", "60", "--dac-e", "0",
+                           "--dac-o", "0"],
                           cwd=ROOT, capture_output=True, text=True, timeout=600)
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     return done, {name: float(value) for name, value in figures.items()}
@@ -92,13 +93,14 @@ def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
         spice.simulate("* empty\n.end\n", tmp_path, "empty")
 
 
-def test_codes_come_from_the_corner_and_channel_only():
-    assert lane_bench.codes_for("tt", "long")["eq"] == 7
-    assert lane_bench.codes_for("tt", "long", {"pi": 3, "eq": None})["pi"] == 3
-    with pytest.raises(lane_bench.LaneError, match="tt.short"):
-        lane_bench.codes_for("tt", "short")
-    with pytest.raises(lane_bench.LaneError, match="x_ss_cold_rc_low.long"):
-        lane_bench.codes_for("x_ss_cold_rc_low", "long")
+def test_given_codes_need_no_training(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    given = {"eq": 8, "pi": 61, "dac_e": -2, "dac_o": 3, "pd": None}
+    assert lane_bench.codes_for("tt", "long", tmp_path, given=given) == {"eq": 8, "pi": 61, "dac_e": -2, "dac_o": 3}
+    assert not (tmp_path / "model").exists()
+
+
+def test_lane_needs_every_code():
     with pytest.raises(lane_bench.LaneError, match="eq"):
         lane_bench.checked_codes({"pi": 1, "dac_e": 0, "dac_o": 0})
 

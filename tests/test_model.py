@@ -231,18 +231,6 @@ def make_front_end(gain=1.0, codes=1):
                           clock_odd=np.arange(64) * model.CLOCK_PERIOD / 64 + model.UI)
 
 
-def test_training_picks_the_code_with_the_widest_window_and_locks_at_its_middle():
-    front_end = make_front_end(codes=2)
-    good = ideal_pulse(edge=5e-12, step=0.5e-12)
-    poor = model.Pulse(good.time, good.values + 0.45 * np.roll(good.values, 125) + 0.3 * np.roll(good.values, 250), 0.0)
-    for order in ([poor, good], [good, poor]):
-        found = model.train(order, front_end, model.Conditions(noise=5e-3), seed=3, bits=128)
-        assert found.eq_code == [index for index, item in enumerate(order) if item is good][0]
-        assert found.window >= 26
-        # the eye of a bit from 0 to UI is centred at UI/2, phase code 16, or at 3 UI/2, code 48
-        assert min(abs(found.phase_code - 16), abs(found.phase_code - 48)) <= 2
-
-
 def test_front_end_refuses_a_garbled_block_run():
     with pytest.raises(model.ModelError):
         model.FrontEnd(frequency=[0, 1, 2], response=[[1, 1, 1]], highpass=0, limit=1, offset=0, sensitivity=0,
@@ -372,6 +360,8 @@ def test_lane_bench_prints_every_lane_figure_and_the_model_error(tmp_path, monke
                 "eye_best_mv": 55.0, "eye_best_phase_ps": -3.0, "energy_pj": 0.4, "energy_ctle_pj": 0.16,
                 "eq_code": codes["eq"], "pi_code": codes["pi"], "cpu_s": 900.0, "sim_bits": 250}
 
+    trained = {"long": {"codes": {"eq": 0, "pi": 27, "dac_even": 0, "dac_odd": 1}, "window": (14, 40, 0), "misses": []}}
+    monkeypatch.setattr(bench, "rtl_training", lambda front_end, folder, channels, wake: trained)
     monkeypatch.setattr(bench.lane_bench, "run_lane", stand_in, raising=False)
     bench.main(["lane", "--channel", "long", "--corner", "tt", "--out", str(tmp_path)])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
@@ -380,7 +370,8 @@ def test_lane_bench_prints_every_lane_figure_and_the_model_error(tmp_path, monke
                  "transistor_best_phase_ps", "model_error_pct"):
         assert name in figures
     assert called["channel"] == "long" and called["aperture"] == 3e-12
-    assert called["codes"]["dac_e"] == 0 and called["codes"]["pi"] == int(figures["long_phase_code"])
+    assert called["codes"] == {"eq": 0, "pi": 27, "dac_e": 0, "dac_o": 1, "pd": 0}
+    assert int(figures["long_phase_code"]) == 27 and int(figures["long_window_codes"]) == 27
     model_eye = float(figures["model_eye_mv"])
     assert float(figures["model_error_pct"]) == pytest.approx(abs(model_eye - 50) / 50 * 100, rel=1e-4)
 

@@ -92,7 +92,7 @@ def test_stand_in_lane_walks_without_short_cycles_or_errors(tmp_path):
     if not (lane_bench.ROOT / "build" / "channels" / "long.spice").is_file():
         pytest.fail("the phase-step run can't be tested without build/channels/long.spice (make channels)", pytrace=False)
     folder, header, netlist, vdd = spice.prepare(tmp_path, "tt", Path("/dev/null"))
-    codes = lane_bench.codes_for("tt", "long")
+    codes = {"eq": 7, "pi": 60, "dac_e": 0, "dac_o": 0}
     figures = phase_steps.run(folder, "tt", "long", codes, header, netlist, vdd, phase_steps.walk(60), lane=STANDIN)
     assert figures["steps"] == 16 and figures["short_cycles"] == 0
     assert figures["bit_errors"] == 0 and figures["bits"] > 200

@@ -13,7 +13,6 @@ from .prbs import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 SHORT_BITS = 1_000_000
-TRAINING_SEED = 1
 RUN_SEED = 2
 BATHTUB_STEP = 2e-12  # 0.032 UI; each point is a statistical eye, and 1 ps doubled the bench's model time
 
@@ -53,26 +52,20 @@ def conditions_for(front_end, code, dac_code=None):
 class Lane:
     """One channel through the model at one corner: its pulses at every EQ code and the trained codes.
 
-    found is what the RTL's cold training gave (vintre.training); without it the model's own search
-    picks the codes.
+    found is what the RTL's cold training gave (vintre.training).
     """
 
-    def __init__(self, front_end, name, found=None):
+    def __init__(self, front_end, name, found):
         self.front_end, self.name = front_end, name
         frequency, s21 = load_channel(name)
         self.pulses = [model.front_end_pulse(front_end, code, frequency, s21) for code in range(model.EQ_CODES)]
-        dac_code = None
-        if found is not None:
-            codes = found["codes"]
-            dac_code = max((codes["dac_even"], codes["dac_odd"]),
-                           key=lambda code: abs(front_end.offset - code * front_end.dac_lsb))
+        codes = found["codes"]
+        dac_code = max((codes["dac_even"], codes["dac_odd"]),
+                       key=lambda code: abs(front_end.offset - code * front_end.dac_lsb))
         self.conditions = [conditions_for(front_end, code, dac_code) for code in range(model.EQ_CODES)]
-        if found is None:
-            self.training = model.train(self.pulses, front_end, self.conditions, TRAINING_SEED)
-        else:
-            left, right, _ = found["window"]
-            self.training = model.Training(codes["eq"], codes["pi"], (right - left) % model.PHASE_CODES + 1,
-                                           left, right, None)
+        left, right, _ = found["window"]
+        self.training = model.Training(codes["eq"], codes["pi"], (right - left) % model.PHASE_CODES + 1,
+                                       left, right)
 
     @property
     def pulse(self):
@@ -91,9 +84,6 @@ class Lane:
         show(f"{self.name}_phase_code", found.phase_code)
         show(f"{self.name}_window_codes", found.window)
         show(f"{self.name}_window_ui", found.window * model.CLOCK_PERIOD / model.PHASE_CODES / model.UI)
-        if found.errors is not None:
-            widths = [model.widest_run(row == 0)[0] for row in found.errors]
-            print(f"{self.name} channel, error-free phase codes at each EQ code: " + " ".join(map(str, widths)))
         show(f"{self.name}_noise_mv", self.condition.noise * 1e3)
         heights = [model.eye_height(model.statistical(self.pulse, instant, self.condition), self.condition)
                    for instant in self.instants()]
@@ -128,12 +118,6 @@ def block_runs(folder, corner, netlist=None, reuse=False):
     show("dac_trim_code", code)
     show("offset_after_trim_mv", residual * 1e3)
     return front_end, header, netlist, vdd
-
-
-def announce():
-    print("The EQ and phase search below stands in for the RTL sequencer: every EQ code 0 to 15 and every phase "
-          f"code 0 to 63 on {model.TRAINING_BITS} bits of PRBS31, the widest run of error-free phases kept and "
-          "the phase locked at its middle.")
 
 
 def print_bathtub(lane, rows=9):
@@ -235,32 +219,35 @@ def model_eye(front_end, pulse_response, phase_code, dac_code):
 
 
 def run_lane_bench(args):
-    folder = Path(args.out or spice.setting("DIR", ROOT / "build" / "runs" / "lane_model" / f"{args.corner}_{args.channel}"))
-    front_end, header, netlist, vdd = block_runs(folder, args.corner, args.netlist)
-    announce()
-    lane = Lane(front_end, args.channel)
-    lane.report()
-    dac_code, _ = front_end.trim()
-    codes = {"eq": lane.training.eq_code, "pi": lane.training.phase_code, "dac_e": dac_code, "dac_o": dac_code, "pd": 0}
-
     run_lane = getattr(lane_bench, "run_lane", None)
     if run_lane is None:
         raise SystemExit("vintre.lane_bench has no run_lane, so the transistor lane can't be run")
-    found = run_lane(folder / "lane", args.corner, args.channel, codes, header, netlist, vdd,
-                     aperture=front_end.aperture)
-    for name, value in found.items():
+    folder = Path(args.out or spice.setting("DIR", ROOT / "build" / "runs" / "lane_model" / f"{args.corner}_{args.channel}"))
+    front_end, header, netlist, vdd = block_runs(folder, args.corner, args.netlist)
+    print("The EQ, phase and DAC codes below come from the RTL sequencer in Icarus, trained around the lane model "
+          f"at this corner (cold training on the {args.channel} channel).")
+    found = rtl_training(front_end, folder / "rtl", channels=(args.channel,), wake=())[args.channel]
+    lane = Lane(front_end, args.channel, found)
+    lane.report()
+    show_rtl(args.channel, found)
+    codes = {"eq": lane.training.eq_code, "pi": lane.training.phase_code, "dac_e": found["codes"]["dac_even"],
+             "dac_o": found["codes"]["dac_odd"], "pd": 0}
+
+    figures = run_lane(folder / "lane", args.corner, args.channel, codes, header, netlist, vdd,
+                       aperture=front_end.aperture)
+    for name, value in figures.items():
         if isinstance(value, (int, float, np.integer, np.floating)) and not isinstance(value, bool):
             show(name, float(value) if isinstance(value, (float, np.floating)) else int(value))
 
-    eye = model_eye(front_end, lane.pulse, lane.training.phase_code, dac_code)
-    transistor = float(found["eye_mv"])
+    eye = model_eye(front_end, lane.pulse, lane.training.phase_code, codes["dac_e"])
+    transistor = float(figures["eye_mv"])
     if not transistor > 0:
         raise SystemExit(f"the transistor eye is {transistor} mV, so the model can't be compared with it")
     show("model_eye_mv", eye.height * 1e3)
     show("model_eye_best_mv", eye.best_height * 1e3)
     show("model_best_phase_ps", eye.best_phase * 1e12)
     show("transistor_eye_mv", transistor)
-    show("transistor_best_phase_ps", float(found["eye_best_phase_ps"]))
+    show("transistor_best_phase_ps", float(figures["eye_best_phase_ps"]))
     show("model_error_pct", abs(eye.height * 1e3 - transistor) / transistor * 100)
     show("cpu_s", cpu_seconds())
 
@@ -274,7 +261,8 @@ def stateye_plot(args):
 
     folder = Path(args.out or ROOT / "build" / "runs" / "stateye" / args.corner)
     front_end, *_ = block_runs(folder, args.corner, args.netlist, args.reuse)
-    lane = Lane(front_end, args.channel)
+    found = rtl_training(front_end, folder / "rtl", channels=(args.channel,), wake=())[args.channel]
+    lane = Lane(front_end, args.channel, found)
     lane.report()
     instant = lane.instants()[0]
     condition = lane.condition

@@ -3,7 +3,6 @@
 import argparse
 import dataclasses
 import json
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +24,6 @@ PHASE_CODES = 64
 SWING = 0.4  # volts peak to peak differential into a matched 100 ohm load
 CLOCK_SWING = 0.2  # volts peak to peak on each side
 SUPPLIES = ("term", "ctle", "la", "slicer", "demux", "clock", "bias")
-CODES = ROOT / "benches" / "lane_codes.toml"
 LANE_FILES = ("lane/la_dac.spice", "lane/demux.spice", "lane/lane.spice")
 DIVIDERS = ("xdivide4", "xdivide2", "xdivide1")
 SLICER_CLOCKS = {"even": "xlane.clk0", "odd": "xlane.clk180"}  # the nets on the StrongARMs' clock pins
@@ -253,14 +251,18 @@ def analyse_sleep(table, probes, vdd, sleep_at):
     return int(np.sum(edges > asleep)), awake_current, asleep_current, (time[-1] - asleep)
 
 
-def codes_for(corner, channel, given=None):
-    """The corner's codes for the channel from the codes file, with any given code in place of its own."""
-    table = tomllib.loads(CODES.read_text())
-    if channel not in table.get(corner, {}):
-        raise LaneError(f"{CODES.name} holds no codes for {corner}.{channel}")
-    codes = dict(table[corner][channel])
-    codes |= {name: value for name, value in (given or {}).items() if value is not None}
-    return codes
+def codes_for(corner, channel, folder, netlist=None, given=None):
+    """The codes given, and for any that are missing, those that the RTL trains on the model at the corner.
+
+    Training needs the model's block runs at the corner, a few CPU minutes, in folder/model.
+    """
+    given = {name: value for name, value in (given or {}).items() if value is not None}
+    if all(name in given for name in ("eq", "pi", "dac_e", "dac_o")):
+        return given
+    from . import bench  # the model bench imports this module
+
+    front_end, *_ = bench.block_runs(Path(folder) / "model", corner, netlist)
+    return bench.rtl_codes(front_end, Path(folder) / "model" / "rtl", channel) | given
 
 
 def checked_codes(codes):
@@ -310,10 +312,10 @@ def run_lane(folder, corner, channel, codes, header, netlist, vdd, aperture=0.0,
     return figures
 
 
-def sleep_check(folder, corner, channel, header, netlist, vdd, lane=None):
+def sleep_check(folder, corner, channel, codes, header, netlist, vdd, lane=None):
     """Raise pd on the running lane. rx_clk1g must keep toggling and the LA and DAC supply must fall."""
     sleep_at, stop = STARTUP + 1e-9, STARTUP + 4e-9
-    codes = checked_codes(codes_for(corner, channel))
+    codes = checked_codes(codes)
     table, _, probes, _ = simulate(folder, channel, codes, header, netlist, vdd, stop, sleep_at, lane)
     edges, awake, asleep, span = analyse_sleep(table, probes, vdd, sleep_at)
     print(f"lane at {corner} with pd raised at {sleep_at * 1e9:g} ns")
@@ -343,10 +345,11 @@ def main(argv=None):
     folder = args.out or spice.setting("DIR", ROOT / "build" / "runs" / "lane" / f"{args.corner}_{args.channel}")
     try:
         folder, header, netlist, vdd = spice.prepare(folder, args.corner, args.netlist)
+        given = {name: getattr(args, name) for name in ("eq", "pi", "dac_e", "dac_o", "pd")}
+        codes = codes_for(args.corner, args.channel, folder, args.netlist, given)
         if args.sleep:
-            sleep_check(folder, args.corner, args.channel, header, netlist, vdd, args.lane)
+            sleep_check(folder, args.corner, args.channel, codes, header, netlist, vdd, args.lane)
             return
-        codes = codes_for(args.corner, args.channel, {name: getattr(args, name) for name in ("eq", "pi", "dac_e", "dac_o", "pd")})
         figures = run_lane(folder, args.corner, args.channel, codes, header, netlist, vdd, args.aperture_ps * 1e-12, args.lane)
     except (LaneError, spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(str(error)) from None

@@ -25,7 +25,6 @@ NOISE_RMS = 2e-3
 NOISE_BAND = 8e9
 JITTER_RMS = 1e-12
 TARGET_BER = 1e-12
-TRAINING_BITS = 1024
 
 
 class ModelError(ValueError):
@@ -446,7 +445,7 @@ def count_errors(bits, pulse_response, instants, conditions, rng, start, count, 
     return best
 
 
-# Training sweep
+# Trained codes and phase windows
 
 @dataclasses.dataclass
 class Training:
@@ -455,7 +454,6 @@ class Training:
     window: int  # error-free phase codes in the chosen run
     left: int
     right: int
-    errors: np.ndarray  # errors at each EQ and phase code
 
 
 def widest_run(clean):
@@ -474,32 +472,4 @@ def widest_run(clean):
             if length > best[0]:
                 best = (length, index, (index + length - 1) % count)
         index += 1
-    return best
-
-
-def train(pulses, front_end, conditions, seed, bits=TRAINING_BITS):
-    """Every EQ code and phase code checked on its own stretch of PRBS31, the widest error-free run locked.
-
-    This is a stand-in for the RTL sequencer: each phase is checked on bits of the running pattern, and the
-    phase is set to the middle of the EQ code's widest run of error-free phases. conditions is one for
-    every code, or one for all.
-    """
-    if isinstance(conditions, Conditions):
-        conditions = [conditions] * len(pulses)
-    rng = np.random.default_rng(seed)
-    history = 2 * (int(pulses[0].span // UI) // 2 + 1)
-    stream = prbs31(history + PHASE_CODES * bits + 200)
-    lowpass = symbol_lowpass(2.0 * stream - 1, pulses[0].highpass)
-    errors = np.zeros((len(pulses), PHASE_CODES), int)
-    for code, pulse_response in enumerate(pulses):
-        for phase in range(PHASE_CODES):
-            start = history + phase * bits
-            errors[code, phase] = sum(count_errors(stream, pulse_response, front_end.instants(phase), conditions[code],
-                                                   rng, start, bits, lowpass))
-    best = None
-    for code in range(len(pulses)):
-        length, left, right = widest_run(errors[code] == 0)
-        if best is None or length > best.window:
-            middle = (left + (length - 1) // 2) % PHASE_CODES if length else 0
-            best = Training(code, middle, length, left, right, errors)
     return best

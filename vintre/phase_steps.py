@@ -122,12 +122,16 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, help="the lane's cells (default: $SIGNOFF_NETLIST, else build/cells)")
     parser.add_argument("--lane", type=Path, help="a stand-in for lane/lane.spice and its levels")
     parser.add_argument("--start", type=int, help="first code of the walk (default: four below the nearest quadrant)")
+    for name in ("eq", "pi", "dac_e", "dac_o"):
+        parser.add_argument(f"--{name.replace('_', '-')}", type=int, dest=name,
+                            help="a code in place of the RTL's training on the model at the corner")
     args = parser.parse_args(argv)
 
     folder = args.out or ROOT / "build" / "runs" / "phase_steps" / f"{args.corner}_{args.channel}"
     try:
         folder, header, netlist, vdd = spice.prepare(folder, args.corner, args.netlist)
-        codes = lane_bench.codes_for(args.corner, args.channel)
+        given = {name: getattr(args, name) for name in ("eq", "pi", "dac_e", "dac_o")}
+        codes = lane_bench.codes_for(args.corner, args.channel, folder, args.netlist, given)
         start = start_code(codes["pi"]) if args.start is None else args.start
         schedule = walk(start)
         figures = run(folder, args.corner, args.channel, codes, header, netlist, vdd, schedule, args.lane)

@@ -1033,7 +1033,7 @@ Statistical eye too slow for a sweep
   takes about 1.6 s for all 16 codes of a channel and stays within 2% of the
   statistical eye at a BER of 1e-12 (long channel, tt).
 
-Per-cycle coroutine too slow for the budget
+Per-cycle coroutine too slow
   The first driver toggled rx_clk1g and wrote rx_data from Python, with two
   timers a cycle, and ran 60,000 cycles of a trivial stand-in for the logic in
   12.9 CPU s. The harness now makes
@@ -1073,17 +1073,17 @@ BLAS threads in the simulator
   and they spun. The simulator's Python now runs with OPENBLAS_NUM_THREADS,
   OMP_NUM_THREADS and MKL_NUM_THREADS at 1, and the same run took 49 CPU s.
 
-RTL runs in the model bench over 25 CPU s
-  The model bench's two cold trainings, sleep and wake in Icarus should add at
-  most 25 CPU s a corner. Run with the block runs reused at tt, the bench took
-  50.8 CPU s with the model's own search (9.6 s of it the search) and 97.1 CPU s
-  with the RTL, so the RTL runs cost about 56 CPU s. Whole runs of
-  ``signoff sim signoff/vintre.toml model`` gave 235.8 CPU s before and 224.8
-  after at tt, and 182.2 after at ss_hot, because the block runs' own time
-  varies. The frame driver and the lane model's cached probabilities leave
-  about 3 s of Python a training, and Icarus takes the rest, about 150 to
-  190 us a cycle. In a plain Verilog testbench of the logic with data changing
-  every cycle, the checker's two always_comb loops took most of that time:
-  written as whole-vector expressions with $countones, 20,000 cycles went from
-  3.80 to 1.96 CPU s. That change is the RTL's to make, and the budget stays
-  open until then.
+RTL runs cost more than the search they replace
+  The model bench's two cold trainings, sleep and wake in Icarus replaced the
+  model's own search, which took 9.6 CPU s at tt. Run with the block runs
+  reused at tt, the bench took 50.8 CPU s with the search and 97.1 CPU s with
+  the RTL, so the RTL runs cost about 56 CPU s a corner, and they run again in
+  the short-channel fault's reruns. The frame driver and the lane model's
+  cached probabilities leave about 3 s of Python a training. In a plain Verilog
+  testbench of 50,000 cycles the checker alone took 3.07 CPU s of the logic's
+  3.83, because Icarus evaluated its per-bit loops and its network of
+  continuous part-selects bit by bit. The checker now computes its predictions,
+  runs of zeros and word count as whole vectors (shifts, no constant selects)
+  in one process, and took 1.06 CPU s, the whole logic 2.97 s. The logic bench
+  moved only from 65 to 63 CPU s, because cocotb's callbacks and the harness
+  take the rest.

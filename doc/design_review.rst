@@ -26,8 +26,10 @@ First review
      - ``pd`` gates only the LA and DAC tails and the slicer clocks. The clock
        path and dividers stay on, and ``pd`` resets to 0.
      - Transistor run with ``pd`` set (``make sleep``): rx_clk1g keeps
-       toggling while the LA and DAC current falls. The logic bench's sleep
-       case with a clock from the lane model is not run yet.
+       toggling while the LA and DAC current falls. The logic bench's cases
+       ``wake_from_idle_high`` and ``wake_from_idle_low`` take rx_clk1g from
+       the lane model, which keeps it running in sleep as the transistor run
+       shows: every code is kept through sleep and the wake ends error-free.
    * - 2
      - ``pd`` also gated the CTLE and bias. On wake the last CTLE stage's
        outputs moved 0.21 V and recovered with a 212 ns time constant, so wake
@@ -44,8 +46,10 @@ First review
      - serious
      - Wake probes each stored edge by at most 4 codes (10 probes, about
        0.9 us). A larger drift gives a flagged slow wake.
-     - Wake row from the model on the short channel, and a cocotb case with a
-       drift of 5 codes: not run yet.
+     - Wake row from the model on the short channel at every corner (the
+       model bench runs the RTL, row wake), and the logic bench's case
+       ``wake_after_drift``: a drift of 5 codes sets the slow-wake flag and
+       the lane still ends error-free.
    * - 4
      - At ss_hot the CTLE load drop left 0.078 V across the tail, and the
        DAC's current pulled LA stage 2's input below what its pair needs.
@@ -95,7 +99,11 @@ First review
      - minor
      - The checker counts over-long runs as errors and as loss of signal
        (see the second review, case 3).
-     - cocotb case with a silent far end: not run yet.
+     - The logic bench's cases ``silent_far_end`` (around the model) and
+       ``silent_far_end_fails_with_loss_of_signal`` (RTL alone): FAIL with
+       cause loss of signal. A silent far end gives noise-driven decisions
+       rather than zeros, so the sequencer also checks the signal's
+       amplitude with the DACs moved 40 codes before its sweep.
    * - 10
      - The coupling corner rose to 1.38 MHz at ff_cold, giving about 1.6% rms
        baseline wander with PRBS31.
@@ -139,7 +147,8 @@ A second reading of the plan, with no simulation, gave four more cases.
        to 0, up to 4 and back, while PRBS7 runs (``make phase-steps
        CORNER=tt``): no rx_clk1g half period under 492.2 ps (shortest
        496.9 ps, periods 997.1 to 1002.9 ps) and 0 errors in 256 bits. The
-       sequencer's own stepping waits for the logic.
+       logic bench's case ``phase_steps`` checks every pi_code change of its
+       training and wake runs: one code, at least 4 cycles apart.
    * - R2
      - Binary DAC weights give a DNL sigma of 1.2 LSB at the step from 31 to
        32 with 10 mV of threshold mismatch, so an offset in such a gap leaves
@@ -161,8 +170,9 @@ A second reading of the plan, with no simulation, gave four more cases.
      - serious
      - Count runs of zeros across word boundaries and flag only those longer
        than the pattern allows (6 for PRBS7, 30 for PRBS31).
-     - cocotb case on clean PRBS31 data: not built yet (listed in
-       signoff/pending).
+     - The logic bench's cases ``prbs31_clean`` and ``prbs31_longest_run``
+       (PRBS31 across its run of 30 zeros): no error and no loss of signal.
+       The planted fault ``prbs31_run_of_thirty`` must fail the second.
    * - R4
      - A far end that rests at a constant level in idle charges the coupling
        capacitors to a full data level. At ss_hot 56% of it remains when
@@ -173,9 +183,10 @@ A second reading of the plan, with no simulation, gave four more cases.
      - Wake run on transistors from both constant levels
        (``benches/blocks/frontend_wake.sp``, nine corners), and with data
        resuming at wake (``benches/blocks/frontend_wake_data.sp``, tt and
-       ss_hot, 0.2 to 0.4 mV of offset in data). The sequencer's drive of
-       ``settle`` and the model's stored voltage wait for the logic (listed
-       in signoff/pending).
+       ss_hot, 0.2 to 0.4 mV of offset in data). The sequencer drives
+       ``settle`` for 200 cycles at every wait for the coupling, and the
+       lane model stores the idle level on the coupling: the logic bench's
+       wake cases from both idle levels end error-free.
 
 Review of the first lane
 ------------------------
@@ -244,8 +255,8 @@ lane, rows 16 to 20 from the changed plan.
      - Every local net carries cwire, in the hand SPICE as in the cells.
      - ``lane/demux.spice`` loads every local net.
        ``benches/blocks/demux_window.sp`` at ss_cold and ff_cold keeps the
-       load window (margins 13.3 ps and 25.9 ps at least). The doubled-wire
-       rerun is not built yet.
+       load window (margins 13.3 ps and 25.9 ps at least). ``make wires``
+       reruns every transistor row with cwire doubled (README).
    * - 16
      - A V/R bias on the LA would hold its swing but spread its gain by 1.5
        from ss_hot to ff_cold, and the untrimmed offset with it. At ff_cold

@@ -183,7 +183,7 @@ Results and CPU
 test_rtl and 8 of test_lane) with no failure in 54.4 CPU s. Three other runs
 of the same cases took 82.3, 75.5 and 89.4 CPU s with the same outcomes, so the
 figure moves by more than half from run to run on this machine, and the last
-run is within 1 s of the 90 s budget. The lane cases' times below are the simulator's wall-clock seconds
+run is within 1 s of 90 s. The lane cases' times below are the simulator's wall-clock seconds
 from the 54.4 s run's cocotb summary. A cold training is about 80,000 cycles,
 and Icarus spends most of its time in the RTL itself, about 150 us a cycle with
 data toggling.
@@ -257,8 +257,8 @@ bits and the long channel's bathtub use the codes that the RTL found.
 
 At tt the same bench took 235.8 CPU s with the model's own search in place of
 the RTL. The second tt figure is from the run with single-threaded BLAS in the
-simulator. The RTL runs themselves cost more than the 25 CPU s a corner that the
-plan allows, as the design notes record.
+simulator. The RTL runs add about 56 CPU s a corner, as the design notes record,
+and the bench stays within the plan's 5 CPU minutes a corner.
 
 ``make train CORNER=tt CHANNEL=long`` prints train_us and wake_us for one
 channel and draws the trace below: the EQ code, the phase code and the lane

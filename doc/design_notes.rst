@@ -1033,6 +1033,17 @@ Statistical eye too slow for a sweep
   takes about 1.6 s for all 16 codes of a channel and stays within 2% of the
   statistical eye at a BER of 1e-12 (long channel, tt).
 
+Failed training stopped the model bench
+  The first clean-clone run with the RTL in the model bench failed its planted
+  fault of the pad capacitance in picofarads: the RTL's training ended in FAIL
+  with no window, the bench stopped with an error, and sign-off counts a crash
+  as no catch. The model's own search had always returned codes. The bench now
+  prints a failed training's status and leaves out its time, so the training
+  row gets no figure and fails, and it runs the short channel's 10^6 bits at
+  the codes that the failed training left. In a copy with the fault, at tt,
+  both trainings ended in FAIL (no window) and the short channel gave 263,553
+  errors.
+
 Per-cycle coroutine too slow
   The first driver toggled rx_clk1g and wrote rx_data from Python, with two
   timers a cycle, and ran 60,000 cycles of a trivial stand-in for the logic in

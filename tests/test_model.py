@@ -376,6 +376,23 @@ def test_lane_bench_prints_every_lane_figure_and_the_model_error(tmp_path, monke
     assert float(figures["model_error_pct"]) == pytest.approx(abs(model_eye - 50) / 50 * 100, rel=1e-4)
 
 
+def test_model_bench_reports_a_failed_training_without_its_time(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "block_runs", lambda folder, corner, netlist=None, reuse=False: (flat_front_end(), "h", "n", 0.7))
+    codes = {"eq": 3, "pi": 40, "dac_even": 0, "dac_odd": 0}
+    failed = {"status": 0x0d54, "trained": False, "cause": "no window", "codes": codes, "window": (0, 0, 0),
+              "train_us": 80.1, "misses": []}
+    found = {"long": failed, "short": dict(failed)}
+    monkeypatch.setattr(bench, "rtl_training", lambda front_end, folder, required=True: found)
+    monkeypatch.setattr(bench.Lane, "run_bits", lambda lane, count, seed: (400, 300))
+    monkeypatch.setattr(bench, "print_bathtub", lambda lane: None)
+    bench.main(["model", "--corner", "tt", "--out", str(tmp_path)])
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert "train_us" not in figures and "wake_us" not in figures
+    assert figures["short_errors"] == "700" and figures["long_phase_code"] == "40"
+    assert "cold training in FAIL: status 0x0d54 (no window)" in out
+
+
 def test_lane_bench_fails_without_run_lane(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "block_runs", lambda folder, corner, netlist=None: (flat_front_end(), "h", "n", 0.7))
     monkeypatch.delattr(bench.lane_bench, "run_lane", raising=False)

@@ -136,14 +136,23 @@ def print_bathtub(lane, rows=9):
           f"and {model.JITTER_RMS * 1e12:g} ps rms of random jitter.")
 
 
-def rtl_training(front_end, folder, channels=("long", "short"), wake=("short",), trace=None):
-    """Cold training of each channel by the RTL in Icarus around the lane model, and wake where asked."""
+def rtl_training(front_end, folder, channels=("long", "short"), wake=("short",), trace=None, required=True):
+    """Cold training of each channel by the RTL in Icarus around the lane model, and wake where asked.
+
+    With required, a channel that the RTL did not train is an error. Without it, the codes that a failed
+    training left are returned with trained false.
+    """
     found = training.run_rtl(front_end, folder, trace=trace, channels=channels, wake=wake)
     for name in channels:
-        if not found.get(name, {}).get("trained"):
-            raise model.ModelError(f"the RTL did not train the {name} channel: status "
-                                   f"0x{found.get(name, {}).get('status', 0):04x} ({found.get(name, {}).get('cause')})")
+        if name not in found:
+            raise model.ModelError(f"the RTL run left no result for the {name} channel")
+        if required and not found[name].get("trained"):
+            raise model.ModelError(f"the RTL did not train the {name} channel: {failure(found[name])}")
     return found
+
+
+def failure(entry):
+    return f"status 0x{entry.get('status', 0):04x} ({entry.get('cause')}) after {entry.get('train_us', 0):.4g} us"
 
 
 def rtl_codes(front_end, folder, channel="long"):
@@ -165,13 +174,21 @@ def run_model(args):
     front_end, *_ = block_runs(folder, args.corner, args.netlist, args.reuse)
     print("The EQ, phase and DAC codes below come from the RTL sequencer in Icarus, trained around the lane model "
           f"at this corner ({', '.join(training.SEQUENCE)}).")
-    found = rtl_training(front_end, folder / "rtl")
+    found = rtl_training(front_end, folder / "rtl", required=False)
     short, long = Lane(front_end, "short", found["short"]), Lane(front_end, "long", found["long"])
-    show("train_us", found["long"]["train_us"])
-    show("wake_us", found["short"]["wake_us"])
-    if not found["short"]["wake_trained"] or found["short"]["wake_errors"]:
-        print(f"the short channel's wake ended with status 0x{found['short']['wake_status']:04x} and "
-              f"{found['short']['wake_errors']} checker errors after it")
+    # A training that ended in FAIL has no time, so its row gets no figure and fails.
+    for name in ("long", "short"):
+        if not found[name]["trained"]:
+            print(f"the RTL ended the {name} channel's cold training in FAIL: {failure(found[name])}; the figures "
+                  f"of that channel below are at the codes that the failed training left")
+    if found["long"]["trained"]:
+        show("train_us", found["long"]["train_us"])
+    if "wake_us" in found["short"]:
+        if found["short"]["wake_trained"] and not found["short"]["wake_errors"]:
+            show("wake_us", found["short"]["wake_us"])
+        else:
+            print(f"the short channel's wake ended with status 0x{found['short']['wake_status']:04x} and "
+                  f"{found['short']['wake_errors']} checker errors after it")
     short.report()
     show_rtl("short", found["short"])
     long.report()

@@ -11,34 +11,36 @@ What sets it apart is a cascaded CTLE whose stages split the cable loss by frequ
  bias: constant-gm core ─ CTLE and LA tails;  V/R reference ─ DAC units and interpolator
 ```
 
-The limiting amplifier has two CML stages with a gain of 4.0 to 5.4 over the corners and 3.24 at the worst crossed corner (`benches/blocks/la_ac.sp`, schematic), the second one degenerated so that it stays linear over the DAC's range. Its offset DAC (sign and 6 bits) is built from 63 one-fin unit sources and steers a side pair inside the first stage's tail, so the load current never depends on the code. Its two upper bits switch three equal groups of 16 units as a thermometer code, so no carry moves more than 31 units. The DAC units and the interpolator run from a V/R reference, half of VDD across a resistor of the loads' kind, so the DAC's step holds in millivolts over temperature. The coupling's `settle` input shorts its 200 kohm bias resistors for the first 190 ns of wake, which clears the level that a constant idle far end leaves on the coupling capacitors. The sequencer will drive it, and until the logic is built the lane bench holds it low.
+The limiting amplifier has two CML stages with a gain of 4.0 to 5.4 over the corners and 3.24 at the worst crossed corner (`benches/blocks/la_ac.sp`, schematic), the second one degenerated so that it stays linear over the DAC's range. Its offset DAC (sign and 6 bits) is built from 63 one-fin unit sources and steers a side pair inside the first stage's tail, so the load current never depends on the code. Its two upper bits switch three equal groups of 16 units as a thermometer code, so no carry moves more than 31 units. The DAC units and the interpolator run from a V/R reference, half of VDD across a resistor of the loads' kind, so the DAC's step holds in millivolts over temperature. The coupling's `settle` input shorts its 200 kohm bias resistors for the first 190 ns of wake, which clears the level that a constant idle far end leaves on the coupling capacitors. The sequencer raises it for the first 200 cycles of every wait for the coupling. The transistor lane bench starts at its trained codes and never wakes, so it holds `settle` low.
 
 ## Results
 
 Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of this tree, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run.
 
-The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own channels: 10 cm of flex and 1 m of twinax (5.85 dB at 8 GHz) and 50 cm of flex and 3 m of twinax (18.15 dB), from `make channels`. No compliance with any standard is claimed for them. The lane runs on the long channel at the EQ and phase codes that the model bench's search picked at that corner. That search stands in for the RTL sequencer, which is not built yet. A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise.
+The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own channels: 10 cm of flex and 1 m of twinax (5.85 dB at 8 GHz) and 50 cm of flex and 3 m of twinax (18.15 dB), from `make channels`. No compliance with any standard is claimed for them. The lane runs on the long channel at the EQ, phase and DAC codes that the RTL sequencer trained in Icarus around the model at that corner (below). A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 136 | schematic |
-| EQ and phase code of the lane run | | 8, 61 | 8, 18 | 8, 50 | 9, 35 | 7, 34 | model's search |
-| Eye height at the slicer input (mV) | at least 60 at ss | 566.1 | 534.8 | 487.7 | 533.9 | 566.8 | schematic |
-| Best eye and its phase (mV, ps) | | 601.3, +4.8 | 547.7, +1.8 | 501.5, +1.5 | 575.8, +3.8 | 595.6, +1.8 | schematic |
-| Eye width (UI), stretch | at least 0.5 at ss | 0.85 | 0.86 | 0.83 | 0.86 | 0.79 | schematic |
-| Model eye height (mV) | | 628.3 | 604.3 | 543.0 | 589.3 | 638.6 | model |
-| Model against transistors (%) | at most 20 | 11.0 | 13.0 | 11.3 | 10.4 | 12.7 | both |
+| PRBS7 errors, long channel, trained codes | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 136 | schematic |
+| EQ, phase and DAC codes of the lane run | | 8, 60, 0, 0 | 8, 18, 0, 0 | 9, 18, 0, 0 | 9, 35, 0, 0 | 8, 33, 0, 0 | RTL on the model |
+| Eye height at the slicer input (mV) | at least 60 at ss | 558.3 | 534.8 | 513.0 | 533.9 | 572.2 | schematic |
+| Best eye and its phase (mV, ps) | | 603.1, +6.5 | 547.7, +1.8 | 528.1, +1.3 | 575.8, +3.8 | 614.0, +4.5 | schematic |
+| Eye width (UI), stretch | at least 0.5 at ss | 0.85 | 0.86 | 0.89 | 0.86 | 0.85 | schematic |
+| Model eye height (mV) | | 628.0 | 604.3 | 558.5 | 589.3 | 643.0 | model |
+| Model against transistors (%) | at most 20 | 12.5 | 13.0 | 8.9 | 10.4 | 12.4 | both |
 | Energy per bit (pJ) | at most 1.8 at tt | 0.301 | 0.268 | 0.300 | 0.346 | 0.331 | schematic |
 | Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | | 19.2 | 19.1 | | | schematic |
 | Differential return loss to 8 GHz (dB) | at least 10 | 13.6 | 11.8 | 12.8 | 14.5 | 13.7 | schematic |
 | Offset after trim, worst of 16 seeds (mV) | at most 8 | 2.12 | 1.91 | 1.60 | 2.38 | 1.70 | schematic |
 | Offset before trim, worst of 16 seeds (mV), stretch | | 65.9 | 59.1 | 61.2 | 69.5 | 65.7 | schematic |
-| PRBS31 errors, short channel | 0 in 10^6 | 0 | 0 | 0 | 0 | 0 | model |
-| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.67 | 0.64 | 0.61 | 0.67 | 0.58 | model, estimate |
-| Cold training (us) | at most 200 | | | | | | not built |
-| Wake (us) | at most 2 | | | | | | not built |
+| PRBS31 errors, short channel, trained codes | 0 in 10^6 | 0 | 0 | 0 | 0 | 0 | model |
+| Short channel EQ and phase code | | 1, 38 | 1, 26 | 1, 27 | 0, 14 | 4, 40 | RTL on the model |
+| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.67 | 0.64 | 0.64 | 0.67 | 0.64 | model, estimate |
+| Cold training, long channel (us) | at most 200 | 80.21 | 80.27 | 80.27 | 80.31 | 80.31 | RTL on the model |
+| Wake to error-free data, short channel (us) | at most 2 | 0.794 | 0.790 | 0.860 | 0.860 | 0.794 | RTL on the model |
+| Logic bench failures, of 20 cases | 0, at least 4 cases | 0 | | | | | RTL on the model |
 
-The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (2.5 to 4.5 ps, from the model bench's slicer run at the same corner). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The timing margin is an estimate from the model's bathtub on the long channel, with 2 mV rms of white noise at the pads and 1 ps rms of random jitter.
+The model bench runs the RTL in Icarus around the lane model at its own corner (below): a cold training of the long channel gives the training row, and a cold training of the short channel, a sleep with the far end idle high and a wake give the wake row and the short channel's codes. The DAC codes are 0 at every corner because the schematic's slicers carry no mismatch (0.24 mV of offset at tt against an LSB of 2.04 mV). The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (2.5 to 4.5 ps, from the model bench's slicer run at the same corner). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The timing margin is an estimate from the model's bathtub on the long channel, with 2 mV rms of white noise at the pads and 1 ps rms of random jitter.
 
 Energy at tt splits as 0.142 pJ/b for the CTLE, 0.103 for the two LAs with their DACs, 0.043 for the interpolator and clock buffers, 0.007 for the bias, 0.004 for the demux and dividers, 0.001 for the termination divider and 0.001 for the slicers.
 
@@ -67,7 +69,7 @@ The offset bench (`make offset`) trims one phase over 16 fixed seeds with a thre
 
 ### Phase steps
 
-rx_clk1g is divided from the interpolated clock, so every phase step reaches the dividers as one longer or shorter 8 GHz cycle. The logic will move pi_code by exactly one code at a time, changing all six bits on one edge of rx_clk1g. `make phase-steps` runs the lane bench's transistor lane (the same cells, channel, sources, settings and codes of `benches/lane_codes.toml`) with pi0 to pi5 driven like that register's outputs, 20 ps edges from vss to vdd, while PRBS7 runs. The walk starts four codes below the quadrant boundary nearest the corner's phase code, goes up eight codes one at a time and comes back down. At tt it goes from code 60 across 63 to 0, where all six bits change at once, up to code 4 and back. The model's own search at tt (`make model CORNER=tt`) finds codes 49 to 10 free of errors at EQ code 7, so the walk keeps 11 codes to the early edge and 6 to the late one. The transistors' best phase at tt, 4.8 ps after code 61 in the table above, lies near the middle of the walk.
+rx_clk1g is divided from the interpolated clock, so every phase step reaches the dividers as one longer or shorter 8 GHz cycle. The logic will move pi_code by exactly one code at a time, changing all six bits on one edge of rx_clk1g. `make phase-steps` runs the lane bench's transistor lane (the same cells, channel, sources and settings, at the codes that the RTL trains on the model at the corner, or at codes given as `--eq`, `--pi`, `--dac-e` and `--dac-o`) with pi0 to pi5 driven like that register's outputs, 20 ps edges from vss to vdd, while PRBS7 runs. The walk starts four codes below the quadrant boundary nearest the corner's phase code, goes up eight codes one at a time and comes back down. At tt it goes from code 60 across 63 to 0, where all six bits change at once, up to code 4 and back. The run below was made before the lane took the RTL's codes, at EQ code 7 and DAC codes 0 from the model's own search of that time, which found codes 49 to 10 free of errors at EQ code 7, so the walk kept 11 codes to the early edge and 6 to the late one. The transistors' best phase at tt, 4.8 ps after code 61 in the table above, lies near the middle of the walk.
 
 The steps follow a fixed schedule, one every ns from 3.47 ns. That is four times as often as the sequencer may step, which keeps the run to 313 bit times, and the clock path settles within six 8 GHz periods of a step. At tt each step lands 10.7 to 28.8 ps after a rising edge of rx_clk1g, where the logic's register would put it, so the step always falls in the high half. At other corners the schedule is not placed on rx_clk1g, and the run prints where the steps landed.
 
@@ -86,6 +88,52 @@ We count a cycle as short when either half of it is under 0.5 ns less 4 codes (4
 | Simulated bit times, ngspice CPU time | 313, 1408 s |
 
 Each step moves the period of its own cycle by 1.5 to 3.0 ps, within 0.6 ps of the step that `clock_phase.sp` gives for the same two codes at tt, and most of it lands in the high half. The step from 63 to 0 lengthens its cycle by 2.2 ps, and the step back shortens its cycle by 2.9 ps. The low half stays within 0.9 ps of its value before the first step.
+
+### Logic
+
+The logic (`rtl/`, synthesisable SystemVerilog, described in `doc/logic.rst`) runs on rx_clk1g. Its gearbox takes rx_data on both edges into a 16-bit word, earliest bit in bit 0. A self-synchronous PRBS7 and PRBS31 checker counts errors, and a run of zeros longer than the pattern allows (6 for PRBS7, 30 for PRBS31) counts as errors and as loss of signal. The sequencer trims both DACs by binary search with the last CTLE stage off, checks that the far end sends a signal, sweeps every EQ code and phase code for the widest error-free window and locks at its centre. Sleep keeps every code and raises pd, and wake probes each stored window edge by at most 4 codes before it re-centres. The phase code only ever moves by one code, at least 4 cycles apart. Every state has a time-out that ends in FAIL with its cause.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| rx_clk1g, rst_n | in | 1, 1 | the lane's 1 GHz clock; reset, asserted at once and released after two rising edges |
+| rx_data | in | 8 | the demux's bytes, bits 2k even and 2k + 1 odd, earliest in bit 0 |
+| addr, wdata, write | in | 4, 16, 1 | register port, sampled on the rising edge |
+| rdata | out | 16 | the register addressed on the previous rising edge |
+| word | out | 16 | received word, or the generator's pattern while CTRL.pattern is set |
+| eq_code, pi_code | out | 4, 6 | equaliser and interpolator codes |
+| dac_even, dac_odd | out | 7, 7 | offset DAC codes, sign in bit 6 |
+| pd, pd_ctle3, settle | out | 1 each | sleep, last CTLE stage off for the trim, the coupling's settle switch |
+
+| Addr | Register | Access | Fields |
+|---|---|---|---|
+| 0 | CTRL | read and write | [0] enable, [1] train (reads 0), [2] sleep, [3] prbs31, [4] manual, [5] pattern |
+| 1 | STATUS | read | [0] trained, [1] busy, [2] fail, [5:3] fail cause (1 trim, 2 no window, 3 time-out, 4 loss of signal), [6] loss of signal, [7] slow wake, [12:8] state |
+| 2 to 5 | EQ, PHASE, DAC_EVEN, DAC_ODD | read, write in manual mode | the codes on the lane's pins |
+| 6 | WINDOW | read | [5:0] left edge, [11:6] right edge, [15:12] best EQ code |
+| 7 | ERRORS | read, a write clears | the checker's saturating error count |
+| 8 | CYCLES | read | the last training or wake, in units of 16 cycles |
+
+The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in Icarus 13 through cocotb 2.1. Its lane model (`vintre/lane_model.py`, `doc/logic_bench.rst`) turns the logic's pins into the slicers' decisions, drawn with a fixed seed from the model's error rate at the current codes, and it makes rx_clk1g, which keeps running in sleep and would be cut short by a phase jump. The bench's front end is the model's tt block runs, kept in `tests/cases/front_end_tt.json` (written by `make snapshot`), so it runs no ngspice. In the clean-clone CI run of this tree it ran 20 cases (12 of the RTL alone and 8 around the model) with no failure, in 65 CPU s. The outcomes below are from that run's cocotb logs.
+
+| Case | Expected | Outcome at tt |
+|---|---|---|
+| reset_outputs_known | no X or Z on any output during or after reset | passed |
+| gearbox_bit_order, pattern_generator_words | bytes in time order in word; the generator's words follow PRBS7 and PRBS31 | passed |
+| prbs7_clean, prbs31_clean, prbs31_longest_run | no error and no loss of signal, also across PRBS31's run of 30 zeros | passed |
+| prbs7_run_of_seven, single_flipped_bit, errors_saturate_and_clear | the run rule's errors and loss of signal; one wrong bit counted 3 times; ERRORS saturates and a write clears it | passed |
+| manual_registers_and_phase_walk | codes written and read back, the phase walking one code at least 4 cycles apart | passed |
+| silent_far_end_fails_with_loss_of_signal, trim_out_of_range_fails | FAIL with cause loss of signal, and with cause trim | passed |
+| cold_training_long | trained, codes within the model's best window | 80.31 us, EQ 8, phase 29 (window 16 to 43), DACs +11 and -15 for offsets of +23 and -31 mV |
+| cold_training_short | trained, codes within the model's best window | 80.22 us, EQ 1, phase 6 (window 56 to 20) |
+| wake_from_idle_high, wake_from_idle_low | every code kept in sleep, rx_clk1g from the lane model, error-free after wake | 0.794 us each, with the coupling's stored level of +-1.97 V (linear, at the slicer), codes unchanged, no error in 32,000 bits |
+| wake_after_drift | drift of 5 codes: slow-wake flag, then error-free | flag set, 5.68 us, locked at phase 33, no error |
+| silent_far_end | FAIL with loss of signal | after 4,332 cycles, at the signal check |
+| no_window | the long channel's S21 squared: FAIL with cause no window within the time-out | after 80,126 cycles |
+| phase_steps | no phase step over one code or closer than 4 cycles | 3,351 changes over the training and wake runs, none |
+
+![Training trace at tt, long channel](doc/img/training_trace.png)
+
+The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model): the trim, the sweep of 16 EQ codes, the lock, then sleep and wake.
 
 ### Crossed corners
 
@@ -106,7 +154,7 @@ Every block works at the crossed corners, and every target of the plan that held
 
 ### Planted faults
 
-Two slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`: each side of the termination drawn as 100 ohm, caught by the return-loss row, and the pad capacitance entered in picofarads, caught by the model's PRBS31 run on the short channel.
+Three slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
 
 ### Simulation cost
 
@@ -114,7 +162,7 @@ The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt 
 
 ## Getting started
 
-The project needs these tools on the machine: ngspice 45 with OSDI, xschem, GNU make and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`, and `SIGNOFF FAIL` fails CI. CI installs Debian's python3 and python3-venv, and `make` installs the Python packages (NumPy 2, SciPy, scikit-rf, matplotlib and pytest) into `build/venv`.
+The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Icarus Verilog 13, GNU make and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`, and `SIGNOFF FAIL` fails CI. CI installs Debian's python3 and python3-venv, and `make` installs the Python packages (NumPy 2, SciPy, scikit-rf, matplotlib, pytest and cocotb 2.1) into `build/venv`.
 
 Run the model bench and then the transistor lane at its codes, at typical over the long channel (this builds everything first):
 
@@ -130,7 +178,10 @@ make test
 
 | Target | What it prints |
 |---|---|
-| `make model CORNER=...` | block figures, the model's codes on both channels, short-channel PRBS31 errors and the long channel's bathtub |
+| `make model CORNER=...` | block figures, the codes that the RTL trains on both channels, train_us and wake_us, short-channel PRBS31 errors and the long channel's bathtub |
+| `make train CORNER=... CHANNEL=...` | cold training and wake of the RTL around the model: the codes, train_us and wake_us, and the training trace drawn to `build/train_CORNER_CHANNEL.png` |
+| `make logic` | the logic bench: every case with pass or FAIL, then the failures and the cases run |
+| `make snapshot` | the tt block runs written to `tests/cases/front_end_tt.json`, the front end of the logic bench |
 | `make stateye CORNER=... CHANNEL=...` | the statistical eye and bathtub, drawn to `build/stateye_CORNER_CHANNEL.png` |
 | `make offset CORNER=...` | offset before and after trim over 16 seeds, the DAC's LSB and range; `TRANSFER=1` adds each seed's DNL |
 | `make headroom CORNER=...` | every CML tail's VDS, load drops and DAC sources at full code in both signs |
@@ -150,8 +201,9 @@ No block is drawn, so the wire load of 0.15 fF on every local net is an estimate
 |---|---|
 | `cells/` | one xschem schematic per leaf cell, the interpolator's unit cell, and the project's device symbols |
 | `lane/` | hand-written SPICE above the leaves: `la_dac`, `demux4` and `clkdiv`, and the lane |
-| `benches/` | the sign-off decks (`term.sp`, `ctle.sp`), block decks in `benches/blocks/`, and the codes for direct lane runs |
-| `vintre/` | Python: channel models, the statistical model and its block runs, the model and lane benches, the offset bench, PRBS and measurements |
+| `rtl/` | the lane logic in SystemVerilog, one module a file |
+| `benches/` | the sign-off decks (`term.sp`, `ctle.sp`), block decks in `benches/blocks/`, and the logic's cocotb cases and harness in `benches/logic/` |
+| `vintre/` | Python: channel models, the statistical model and its block runs, the lane model and the logic bench, the model and lane benches, the offset bench, PRBS and measurements |
 | `tools/` | the netlister, the corner headers and the deck runner |
 | `tests/` | pytest tests, the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |

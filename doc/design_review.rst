@@ -310,3 +310,64 @@ lane, rows 16 to 20 from the changed plan.
        7 to 11 at the five corners and at most 13 at the four crossed corners
        (x_ss_hot_rc_low), and the lane runs at the model's codes with 0
        errors.
+
+Review of the logic
+-------------------
+
+The logic as built changed the plan in three places: a self-synchronous
+checker with only a run-of-zeros rule, a signal check after the trim, and the
+wake's probe rules. One reviewer, who had the specification, the plan's logic
+section, the logic's document and the RTL, worked its sequences through in
+Icarus with simple slicer models of its own. Each row below came with a
+failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The two windows of a bit pair are 32 - W codes apart, 3 codes for the
+       short channel's window of 29. After a drift of 4 codes one stored edge
+       lies in the other bit's window, its probes stay clean, and the wake
+       became a slow wake of 5.6 to 6.3 us against the 2 us row.
+     - serious
+     - The right edge is probed from its stored code moved as far as the
+       left edge moved. A left edge lost this way is probed again after the
+       right edge, moved as far as the right edge moved.
+     - Logic bench case ``wake_after_drift_of_four`` on the short channel's
+       window of 29 codes: drifts of +4 and then -4 wake in 1.09 and 1.01 us
+       with no slow wake and no error. The reviewer's model gave 1.09 and
+       1.65 us on a 29-code window.
+   * - L2
+     - The signal check clamped the lowered DAC at -63. A slicer trimmed to
+       -50 moved only 13 codes, so noise alone gave about 9.5 ones in 64 and
+       a silent far end passed the check in 28 of 40 draws, to fail with no
+       window after 80 us.
+     - minor
+     - A DAC with no room below moves 40 codes up and counts zeros, over 256
+       decisions with a limit of 32.
+     - RTL case ``noisy_silent_far_end_fails_with_loss_of_signal`` (three
+       seeds), which the clamped check fails. The reviewer's model gave loss
+       of signal in 40 of 40 draws, also at 26.7 LSB rms.
+   * - L3
+     - Flipping the one after PRBS7's run of six zeros makes a run of 12: the
+       checker counts 8 errors and one wrong bit set STATUS[6] in a locked
+       lane.
+     - minor
+     - The run rule still counts errors and flags its word, and STATUS[6]
+       needs four flagged words in a row, more than one wrong bit can give.
+     - RTL cases ``prbs7_run_of_seven`` (STATUS[6] clear) and
+       ``stuck_low_far_end_raises_loss_of_signal`` (96 zeros set it).
+   * - L4
+     - A manual write sampled on the edge of a sweep's last step returns
+       eq_code from 1 to 0 and pi_code by one code on the next edge.
+     - minor
+     - None in the RTL, because every move stays one code. The logic's
+       document says that manual mode holds the codes of the cycle before and
+       is best entered at rest.
+     - Read of the logic's document.

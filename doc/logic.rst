@@ -97,7 +97,9 @@ three errors (for PRBS7, at its own place and 6 and 7 bits later).
 A silent or stuck-low far end satisfies both recurrences, so runs of zeros are
 checked too. A zero that makes a run longer than the pattern allows (more than
 6 zeros for PRBS7, more than 30 for PRBS31) is an error, and its word is
-flagged as loss of signal. Runs are counted across word boundaries, and a
+flagged as loss of signal. One wrong bit can join two runs, and then it counts
+more than three errors (flipping the one after PRBS7's run of six zeros gives
+a run of 12 and 8 errors). Runs are counted across word boundaries, and a
 PRBS31 word of 16 zeros inside its legal run of 30 is not an error. A bit that
 breaks both rules is counted once.
 
@@ -125,9 +127,13 @@ outside manual mode. The EQ code is 0 and both DACs start at +0.
    step 0. A magnitude that ends at 63 fails with cause trim.
 3. Release. pd_ctle3 is cleared and settle is high for the first 200 cycles
    of another 2000.
-4. Signal check. Both DACs move 40 codes below their trimmed codes (at most
-   to -63), so a one needs about +40 LSB of data. Fewer than 8 ones among 64
-   decisions on both phases fails with cause loss of signal. Otherwise the
+4. Signal check. Each DAC moves 40 codes below its trimmed code, so a one
+   needs about +40 LSB of data. A DAC trimmed below -23 has no room below, so
+   it moves 40 codes up instead and its zeros are counted. Fewer than 32
+   counted decisions among 256 (32 words) on both phases fail with cause loss
+   of signal. A silent far end gives noise-driven decisions rather than zeros,
+   about 30 to 50 mV rms at the slicer, so only the amplitude tells it from a
+   closed eye. Data clears 40 LSB in well over 12% of its bits. Otherwise the
    DACs return to their trimmed codes.
 5. Sweep. For each EQ code from 0 to 15 the phase walks 0, 1, ... 63, and the
    step from 63 back to 0 goes with the next EQ code. Each phase takes 2
@@ -146,7 +152,7 @@ from phase 0 and compared too. Only a strictly wider run replaces the best, so
 a tie keeps the earlier run and the lower EQ code. If all 64 phases of a code
 are clean, the window is 0 to 63 with its centre at 31.
 
-Training adds up to 4328 cycles of trim and signal check, 75,776 of sweep
+Training adds up to 4352 cycles of trim and signal check, 75,776 of sweep
 (16 x 64 x 74) and at most about 210 to walk to the centre and check it, so
 it takes about 80.3 us.
 
@@ -171,7 +177,12 @@ errors steps inward, until the edge shows. Going inward, the first clean code
 is the edge. Going outward, the edge is the last clean code before a probe
 with errors, so that side can take one probe beyond 4 steps. An edge that has
 moved more than 4 codes starts a slow wake. The right edge is probed the same
-way, outward being up. The phase then walks to the centre of the two edges
+way, outward being up, starting from its stored code moved as far as the left
+edge moved. The two windows of a bit pair are only 32 - W codes apart, 3 codes
+for a window of 29, so after a drift of 4 a stored edge can lie in the other
+bit's window, where its probes stay clean. A left edge lost that way is
+probed again after the right edge, from its stored code moved as far as the
+right edge moved, and only a second loss starts a slow wake. The phase then walks to the centre of the two edges
 found, and a clean check of 64 cycles sets trained. WINDOW takes the new
 edges.
 
@@ -277,7 +288,11 @@ Manual mode
 While CTRL.manual is set the sequencer rests in MANUAL and drives eq_code and
 both DACs from EQ, DAC_EVEN and DAC_ODD, and the phase walks towards PHASE.
 Outside manual mode these write targets follow the driven codes, so setting
-manual leaves every code where it is, and writes to them are ignored. Reads
+manual leaves every code where it was one cycle before, and writes to them are
+ignored. Note that a code the sequencer changes on the very edge where manual
+is sampled goes back on the next edge (a sweep's last step from EQ code 0 to
+1 returns to 0, and the phase moves back by its one code), so manual mode is
+best entered from IDLE, LOCKED or FAIL. Reads
 of the code registers return the driven codes, so PHASE reads the walking
 code, not the target. STATUS.trained reads 0 in manual mode, and clearing
 manual returns to IDLE.
@@ -335,8 +350,10 @@ Every register resets to 0.
      - read only
      - last training or wake, in units of 16 cycles
 
-STATUS[6] is set by a failed signal check, or by a word with loss of signal
-while the sequencer rests outside sleep. The sweep and sleep are left out,
+STATUS[6] is set by a failed signal check, or by four words in a row with
+loss of signal while the sequencer rests outside sleep. One wrong bit joins
+two runs of zeros into at most 13 (PRBS7) or 61 (PRBS31), which flags three
+words at most, while a stuck or silent far end flags every word. The sweep and sleep are left out,
 because bad phases and stopped slicers give long runs of zeros. A write to
 ERRORS clears it with the count, and so does a train write.
 
@@ -372,7 +389,9 @@ with rx_data driven from Python 250 ps after each clock edge.
    * - prbs31_longest_run
      - ERRORS 0 and no loss of signal around the run of 30 zeros
    * - prbs7_run_of_seven
-     - ERRORS equal to the checker's rules applied in Python, loss of signal
+     - ERRORS equal to the checker's rules applied in Python, STATUS[6] clear
+   * - stuck_low_far_end_raises_loss_of_signal
+     - 96 zeros inside PRBS7 set STATUS[6]
    * - single_flipped_bit
      - ERRORS 3, no loss of signal
    * - errors_saturate_and_clear
@@ -382,5 +401,8 @@ with rx_data driven from Python 250 ps after each clock edge.
    * - silent_far_end_fails_with_loss_of_signal
      - trimmed DACs of -13 and +20 for offsets of +13.4 and -20.6 LSB, then
        FAIL with cause loss of signal and 400 cycles of settle
+   * - noisy_silent_far_end_fails_with_loss_of_signal
+     - with 12.5 LSB rms of noise and offsets of +50 and -10 LSB, three seeds
+       each trim within 3 codes and FAIL with cause loss of signal
    * - trim_out_of_range_fails
      - FAIL with cause trim for an offset of 70 LSB

@@ -3,7 +3,7 @@
 // Writes and reads are synchronous to the rising edge, and rdata holds the
 // register addressed on the previous edge. The code registers read back the
 // codes driven on the lane. Outside manual mode their write targets follow
-// those codes, so entering manual mode leaves every code where it is.
+// those codes, so entering manual mode holds the codes of the cycle before.
 module regs (
     input  logic        clk,
     input  logic        reset_n,

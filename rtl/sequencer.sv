@@ -61,15 +61,17 @@ module sequencer (
     // decisions
     localparam int MAJORITY        = 32;
     localparam int SIGNAL_CODES    = 40;
-    localparam int SIGNAL_ONES     = 8;
+    localparam int SIGNAL_WORDS    = 32;
+    localparam int SIGNAL_BEYOND   = 32;
     localparam int MIN_WINDOW      = 4;
     localparam int MAX_EDGE_DRIFT  = 4;
+    localparam int LOS_WORDS       = 4;
 
     // Time-outs, in cycles from entering a state. The waits, trim steps and
     // checks end on the same counter, so theirs only catch a corrupted state.
     // A walk covers at most 32 codes at PHASE_STEP cycles each.
     localparam int TIMEOUT_COUPLING = COUPLING_WAIT + 48;
-    localparam int TIMEOUT_DECIDE   = TRIM_SETTLE + COUNT_WORDS + 24;
+    localparam int TIMEOUT_DECIDE   = TRIM_SETTLE + SIGNAL_WORDS + 24;
     localparam int TIMEOUT_WALK     = 32 * PHASE_STEP + 32;
     localparam int TIMEOUT_SETTLE   = PHASE_SETTLE + 8;
     localparam int TIMEOUT_CHECK    = CHECK_CYCLES + 32;
@@ -105,16 +107,20 @@ module sequencer (
     localparam logic [2:0] CAUSE_TIMEOUT   = 3'd3;
     localparam logic [2:0] CAUSE_LOS       = 3'd4;
 
-    // Lower a sign and magnitude code by SIGNAL_CODES, clamped at -63.
-    function automatic logic [6:0] lowered(input logic [6:0] code);
+    // Move a sign and magnitude code SIGNAL_CODES down, or up where a code
+    // below -23 has no room, so the check's threshold is the same distance
+    // from the trimmed one for every slicer.
+    function automatic logic [6:0] moved(input logic [6:0] code, input logic up);
         logic signed [7:0] value;
         logic [5:0] magnitude;
         value = code[6] ? -$signed({2'b0, code[5:0]}) : $signed({2'b0, code[5:0]});
-        value = value - $signed(8'(SIGNAL_CODES));
-        if (value < -8'sd63)
-            value = -8'sd63;
+        value = up ? value + $signed(8'(SIGNAL_CODES)) : value - $signed(8'(SIGNAL_CODES));
         magnitude = value[7] ? 6'(-value) : 6'(value);
         return {value[7], magnitude};
+    endfunction
+
+    function automatic logic room_below(input logic [6:0] code);
+        return !code[6] || code[5:0] <= 6'(63 - SIGNAL_CODES);
     endfunction
 
     logic [11:0] timer;
@@ -182,8 +188,12 @@ module sequencer (
     logic [6:0] trim_even;
     logic [6:0] trim_odd;
     logic [5:0] trim_bit;
-    logic [6:0] even_count;
-    logic [6:0] odd_count;
+    logic [8:0] even_count;
+    logic [8:0] odd_count;
+    logic       even_up;
+    logic       odd_up;
+    logic       signal_counting;
+    logic       signal_deciding;
     logic       even_high;
     logic       odd_high;
     logic [5:0] even_magnitude;
@@ -193,8 +203,10 @@ module sequencer (
 
     assign counting = timer >= 12'(TRIM_SETTLE) && timer < 12'(TRIM_SETTLE + COUNT_WORDS);
     assign deciding = timer == 12'(TRIM_SETTLE + COUNT_WORDS);
-    assign even_high = even_count > 7'(MAJORITY);
-    assign odd_high = odd_count > 7'(MAJORITY);
+    assign signal_counting = timer >= 12'(TRIM_SETTLE) && timer < 12'(TRIM_SETTLE + SIGNAL_WORDS);
+    assign signal_deciding = timer == 12'(TRIM_SETTLE + SIGNAL_WORDS);
+    assign even_high = even_count > 9'(MAJORITY);
+    assign odd_high = odd_count > 9'(MAJORITY);
 
     // A trial bit stays while the slicer is still on the side of the sign step.
     assign even_magnitude = even_high == trim_even[6] ? trim_even[5:0] : trim_even[5:0] & ~trim_bit;
@@ -238,6 +250,8 @@ module sequencer (
     logic [2:0] probe_steps;
     logic [5:0] probe_edge;
     logic [5:0] found_left;
+    logic [5:0] found_right;
+    logic       left_lost;
     logic [5:0] outward;
     logic [5:0] found_edge;
     logic [5:0] window_centre;
@@ -250,14 +264,22 @@ module sequencer (
     assign probe_next = clean ? pi_code + outward : pi_code - outward;
     assign found_edge = clean ? pi_code : probe_edge;
     assign window_centre = window_left + ((window_right - window_left) >> 1);
-    assign found_centre = found_left + ((found_edge - found_left) >> 1);
+    assign found_centre = left_lost ? found_edge + ((found_right - found_edge) >> 1)
+                                    : found_left + ((found_edge - found_left) >> 1);
 
     // Clean probes step outward and failing ones inward. Going outward the
     // edge is known only once a probe fails, so that side may take one probe
     // beyond MAX_EDGE_DRIFT steps.
     assign edge_lost = probe_steps == 3'(probe_outward ? MAX_EDGE_DRIFT + 1 : MAX_EDGE_DRIFT);
-    assign slow_start = job == JOB_CENTRE ? !clean
-                      : job == JOB_PROBE && probe_steps != '0 && probe_outward == clean && edge_lost;
+    // The two windows of a bit pair are 32 - W codes apart, 3 codes for a
+    // window of 29, so a drift of 4 can put one stored edge inside the other
+    // bit's window, where its probes stay clean. A lost left edge is
+    // therefore probed again from its stored code moved by the right edge's
+    // drift, and the right edge always starts from the left edge's drift.
+    logic probe_lost;
+
+    assign probe_lost = job == JOB_PROBE && probe_steps != '0 && probe_outward == clean && edge_lost;
+    assign slow_start = job == JOB_CENTRE ? !clean : probe_lost && (probe_right || left_lost);
 
     // state machine
     always_ff @(posedge clk or negedge reset_n) begin
@@ -274,6 +296,8 @@ module sequencer (
             trim_bit <= '0;
             even_count <= '0;
             odd_count <= '0;
+            even_up <= 1'b0;
+            odd_up <= 1'b0;
             fail_cause <= CAUSE_NONE;
             los_fail <= 1'b0;
             slow_wake <= 1'b0;
@@ -294,6 +318,8 @@ module sequencer (
             probe_steps <= '0;
             probe_edge <= '0;
             found_left <= '0;
+            found_right <= '0;
+            left_lost <= 1'b0;
         end else begin
             if (timer != '1)
                 timer <= timer + 12'd1;
@@ -351,8 +377,8 @@ module sequencer (
                     // magnitude bit each, MSB first.
                     S_TRIM_STEP: begin
                         if (counting) begin
-                            even_count <= even_count + 7'(even_ones);
-                            odd_count <= odd_count + 7'(odd_ones);
+                            even_count <= even_count + 9'(even_ones);
+                            odd_count <= odd_count + 9'(odd_ones);
                         end
                         if (deciding) begin
                             timer <= '0;
@@ -386,22 +412,24 @@ module sequencer (
                         if (timer == 12'(COUPLING_WAIT - 1)) begin
                             state <= S_SIGNAL;
                             timer <= '0;
-                            dac_even <= lowered(trim_even);
-                            dac_odd <= lowered(trim_odd);
+                            even_up <= !room_below(trim_even);
+                            odd_up <= !room_below(trim_odd);
+                            dac_even <= moved(trim_even, !room_below(trim_even));
+                            dac_odd <= moved(trim_odd, !room_below(trim_odd));
                         end
 
                     S_SIGNAL: begin
-                        if (counting) begin
-                            even_count <= even_count + 7'(even_ones);
-                            odd_count <= odd_count + 7'(odd_ones);
+                        if (signal_counting) begin
+                            even_count <= even_count + 9'(even_up ? 4'd8 - even_ones : even_ones);
+                            odd_count <= odd_count + 9'(odd_up ? 4'd8 - odd_ones : odd_ones);
                         end
-                        if (deciding) begin
+                        if (signal_deciding) begin
                             timer <= '0;
                             even_count <= '0;
                             odd_count <= '0;
                             dac_even <= trim_even;
                             dac_odd <= trim_odd;
-                            if (even_count < 7'(SIGNAL_ONES) && odd_count < 7'(SIGNAL_ONES)) begin
+                            if (even_count < 9'(SIGNAL_BEYOND) && odd_count < 9'(SIGNAL_BEYOND)) begin
                                 state <= S_FAIL;
                                 fail_cause <= CAUSE_LOS;
                                 los_fail <= 1'b1;
@@ -482,17 +510,31 @@ module sequencer (
                                         phase_target <= probe_next;
                                     end else if (probe_outward == clean) begin
                                         phase_target <= probe_next;
-                                    end else if (!probe_right) begin
+                                    end else if (!probe_right && !left_lost) begin
                                         found_left <= found_edge;
                                         probe_right <= 1'b1;
                                         probe_outward <= 1'b0;
                                         probe_steps <= '0;
-                                        phase_target <= window_right;
+                                        phase_target <= window_right + (found_edge - window_left);
+                                    end else if (probe_right && left_lost) begin
+                                        found_right <= found_edge;
+                                        probe_right <= 1'b0;
+                                        probe_outward <= 1'b0;
+                                        probe_steps <= '0;
+                                        phase_target <= window_left + (found_edge - window_right);
                                     end else begin
                                         job <= JOB_CENTRE;
-                                        window_left <= found_left;
-                                        window_right <= found_edge;
+                                        window_left <= left_lost ? found_edge : found_left;
+                                        window_right <= left_lost ? found_right : found_edge;
                                         phase_target <= found_centre;
+                                    end
+
+                                    if (probe_lost && !probe_right && !left_lost) begin
+                                        left_lost <= 1'b1;
+                                        probe_right <= 1'b1;
+                                        probe_outward <= 1'b0;
+                                        probe_steps <= '0;
+                                        phase_target <= window_right;
                                     end
                                 end
 
@@ -570,6 +612,7 @@ module sequencer (
                             probe_right <= 1'b0;
                             probe_outward <= 1'b0;
                             probe_steps <= '0;
+                            left_lost <= 1'b0;
                             if (best_width == 7'd64) begin
                                 job <= JOB_CENTRE;
                                 phase_target <= window_centre;
@@ -612,18 +655,26 @@ module sequencer (
     end
 
     // Loss of signal from the checker is kept only while the phase rests
-    // and the slicers run, because sweeps and sleep give runs of zeros.
-    logic los_seen;
+    // and the slicers run, because sweeps and sleep give runs of zeros. It
+    // must last LOS_WORDS words in a row: one wrong bit can join two runs of
+    // zeros into at most 61 (PRBS31) or 13 (PRBS7), which flags three words
+    // at most, while a silent or stuck far end flags every word.
+    logic       los_seen;
+    logic [1:0] los_words;
 
     assign los = los_fail || los_seen;
 
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n)
+        if (!reset_n) begin
             los_seen <= 1'b0;
-        else if (errors_clear || train_start)
-            los_seen <= 1'b0;
-        else if (word_los && !cycle_count && state != S_SLEEP)
-            los_seen <= 1'b1;
+            los_words <= '0;
+        end else begin
+            los_words <= word_los ? (los_words == 2'(LOS_WORDS - 1) ? los_words : los_words + 2'd1) : '0;
+            if (errors_clear || train_start)
+                los_seen <= 1'b0;
+            else if (word_los && los_words == 2'(LOS_WORDS - 1) && !cycle_count && state != S_SLEEP)
+                los_seen <= 1'b1;
+        end
     end
 
     // training and wake time, in units of 16 cycles

@@ -96,6 +96,22 @@ async def wake_from_idle_low(dut):
 
 
 @cocotb.test()
+async def wake_after_drift_of_four(dut):
+    """A drift of 4 codes each way on the short channel's window of 29 codes wakes without a full sweep.
+
+    The two windows of a bit pair are 32 - 29 = 3 codes apart, so after such a drift one stored edge lies
+    in the other bit's window.
+    """
+    driver = await trained_short(dut)
+    left, right, _ = (await training.outcome(driver, int(dut.cycle.value))).window
+    assert (right - left) % 64 + 1 >= 29, f"the short channel's window {left} to {right} is under 29 codes"
+    for drift in (DRIFT_CODES - 1, 0):
+        found, _ = await sleep_and_wake(dut, driver, "data", drift)
+        assert not found.status & lane.SLOW_WAKE, f"slow wake after a drift of {drift} codes"
+        assert found.microseconds() < 2.0, f"wake took {found.microseconds():.2f} us after a drift of {drift} codes"
+
+
+@cocotb.test()
 async def wake_after_drift(dut):
     driver = await trained_short(dut)
     found, _ = await sleep_and_wake(dut, driver, "data", DRIFT_CODES, training.SLOW_WAKE_LIMIT)

@@ -1,6 +1,7 @@
 """cocotb cases of the lane logic alone, with rx_data driven from Python."""
 
 import itertools
+import random
 import sys
 from pathlib import Path
 
@@ -101,6 +102,20 @@ class SlicerModel:
             await clock.value_change
             await Timer(250, unit="ps")
             self.dut.rx_data.value = self.byte()
+
+
+class NoisySlicerModel(SlicerModel):
+    """As SlicerModel, with Gaussian noise of sigma LSB on every decision, from a seeded generator."""
+
+    def __init__(self, dut, even_offset, odd_offset, sigma, seed):
+        super().__init__(dut, even_offset, odd_offset)
+        self.sigma = sigma
+        self.random = random.Random(seed)
+
+    def byte(self):
+        levels = (self.even_offset + dac_value(int(self.dut.dac_even.value)),
+                  self.odd_offset + dac_value(int(self.dut.dac_odd.value)))
+        return sum(1 << bit for bit in range(8) if levels[bit % 2] + self.random.gauss(0, self.sigma) > 0)
 
 
 async def start(dut, source=None):
@@ -259,7 +274,7 @@ async def prbs31_longest_run(dut):
 
 @cocotb.test()
 async def prbs7_run_of_seven(dut):
-    """Seven zeros in a row in PRBS7 count errors and raise loss of signal."""
+    """Seven zeros in a row in PRBS7 count errors, but one wrong bit never raises loss of signal."""
     bits = prbs(7, 127 * 8 * 8)
     start_index = next(index for index in range(3200, len(bits))
                        if not bits[index:index + 6].any() and bits[index + 6])
@@ -274,6 +289,21 @@ async def prbs7_run_of_seven(dut):
     await ClockCycles(dut.rx_clk1g, 100)
 
     assert await read(dut, ADDR_ERRORS) == expected
+    assert not await read(dut, ADDR_STATUS) & STATUS_LOS
+
+
+@cocotb.test()
+async def stuck_low_far_end_raises_loss_of_signal(dut):
+    """96 zeros inside PRBS7, a far end stuck low for 6 words, raise loss of signal."""
+    bits = prbs(7, 127 * 8 * 8)
+    bits[3200:3296] = 0
+
+    await start(dut, iter(to_bytes(bits)))
+    await ClockCycles(dut.rx_clk1g, 150)
+    assert not await read(dut, ADDR_STATUS) & STATUS_LOS
+    await ClockCycles(dut.rx_clk1g, 100)
+
+    assert await read(dut, ADDR_ERRORS) == reference_errors(bits[:250 * 16], 7)
     assert await read(dut, ADDR_STATUS) & STATUS_LOS
 
 
@@ -394,6 +424,25 @@ async def silent_far_end_fails_with_loss_of_signal(dut):
     assert settle_cycles == 400
     assert 2000 + 7 * 32 < trim_cycles < 2000 + 7 * 48
     assert int(dut.pd.value) == 0
+
+
+@cocotb.test()
+async def noisy_silent_far_end_fails_with_loss_of_signal(dut):
+    """Noise of 12.5 LSB rms and a slicer trimmed near -50, where the DAC has no room to move 40 codes down.
+
+    The check moves that slicer's DAC up instead and counts zeros, so every seed fails with loss of signal.
+    """
+    await start(dut)
+    for seed in (1, 2, 3):
+        model = NoisySlicerModel(dut, 50.0, -10.0, 12.5, seed)
+        task = cocotb.start_soon(model.run())
+        await write(dut, ADDR_CTRL, CTRL_ENABLE | CTRL_TRAIN)
+        await ClockCycles(dut.rx_clk1g, 4600)
+        status = await read(dut, ADDR_STATUS)
+        trimmed = dac_value(await read(dut, ADDR_DAC_EVEN)), dac_value(await read(dut, ADDR_DAC_ODD))
+        task.cancel()
+        assert status & 0x3F == STATUS_FAIL | (CAUSE_LOS << 3), f"seed {seed}: status 0x{status:04x}"
+        assert abs(trimmed[0] + 50) <= 3 and abs(trimmed[1] - 10) <= 3, f"seed {seed}: trimmed to {trimmed}"
 
 
 @cocotb.test()

@@ -1033,6 +1033,28 @@ Statistical eye too slow for a sweep
   takes about 1.6 s for all 16 codes of a channel and stays within 2% of the
   statistical eye at a BER of 1e-12 (long channel, tt).
 
+Wake edge inside the other bit's window
+  A window of 29 codes leaves only 3 codes before the other bit's window, so
+  after a drift of 4 codes one stored edge lay inside it, its probes stayed
+  clean, and the wake fell back to a slow wake of about 6 us. The right edge
+  is now probed from its stored code moved as far as the left edge moved, and
+  a lost left edge is probed again after the right one. The logic bench's
+  case with drifts of +4 and -4 on the short channel now wakes in 1.09 and
+  1.01 us.
+
+Signal check clamped at the DAC's end
+  The signal check lowered each DAC by 40 codes, clamped at -63, so a slicer
+  trimmed near -50 moved only 13 codes and noise alone passed the check. A DAC
+  with no room below now moves 40 codes up and its zeros are counted, over 256
+  decisions with a limit of 32. A noisy silent far end with offsets of +50 and
+  -10 LSB now fails with loss of signal for every seed tried.
+
+One wrong bit read as loss of signal
+  The run rule joined the two runs of zeros around a flipped one into a run
+  of 12 (PRBS7), and a single wrong bit set STATUS[6] in a locked lane.
+  STATUS[6] now needs four flagged words in a row, more than one wrong bit can
+  make, and a stuck-low stretch of 96 zeros still sets it.
+
 Failed training stopped the model bench
   The first clean-clone run with the RTL in the model bench failed its planted
   fault of the pad capacitance in picofarads: the RTL's training ended in FAIL

@@ -135,6 +135,25 @@ The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in I
 
 The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model): the trim, the sweep of 16 EQ codes, the lock, then sleep and wake.
 
+### Doubled wire loads
+
+No block is drawn, so the one layout step of this design is to double the wire load on every local net. `make wires` reran every transistor row with cwire at 0.3 fF, in a clean clone of this tree's parent (63aa415) after that clone's CI run, whose figures are the nominal column. The logic changed after it only in its wake probes, signal check and loss-of-signal flag, which leave the cold training's codes as they were. Every doubled figure meets its limit. The rerun took 5508 CPU s (91.8 CPU minutes), the lane 853 to 1337 s a corner.
+
+| Row (schematic, cwire doubled) | Limit | Corner | Nominal | Doubled | Doubled margin |
+|---|---|---|---|---|---|
+| PRBS7 errors, long channel, trained codes | 0 | every corner | 0 | 0 (136 to 144 bits) | met |
+| Eye height (mV) | at least 60 | ss_hot / ss_cold | 534.8 / 513.0 | 501.8 / 480.1 | 441.8 / 420.1 |
+| Eye width (UI), stretch | at least 0.5 | ss_hot / ss_cold | 0.856 / 0.888 | 0.800 / 0.824 | 0.300 / 0.324 |
+| Energy per bit (pJ) | at most 1.8 | tt | 0.3014 | 0.3038 | 1.496 |
+| Model against transistors (%) | at most 20 | tt / ss_hot / ss_cold / ff_cold / ff_hot | 12.5 / 13.0 / 8.9 / 10.4 / 12.4 | 10.2 / 17.3 / 12.9 / 10.1 / 11.6 | 2.7 worst (ss_hot) |
+| Boost at code 15 (dB) | at least 16 | ss_hot / ss_cold | 19.24 / 19.14 | 19.23 / 19.14 | 3.14 worst |
+| Return loss (dB) | at least 10 | worst, ss_hot | 11.83 | 11.83 | 1.83 |
+| Offset after trim (mV) | at most 8 | worst, ff_cold | 2.38 | 2.47 | 5.53 |
+| Offset before trim (mV), stretch | none | worst, ff_cold | 69.5 | 67.7 | |
+| Tail headroom (V) | at least 0.1 | ss_hot / ss_cold | 0.158 / 0.116 | 0.158 / 0.116 | 0.016 worst |
+
+The doubled load slows the clock path, so the slicers sample about 10 ps later at tt (7.7 ps in the clock path and 1.8 ps of aperture), and the RTL trains the phase one UI over and 4 codes earlier (code 24 against 60), close to the same sampling point. The model's agreement at ss_hot moves most, from 13.0 to 17.3%, still within 20%.
+
 ### Crossed corners
 
 The locked corners pair slow devices with slow passives. Resistors and capacitors spread on their own, so each block's shortest bench was run once, outside CI, at four crossed corners of `tools/corners.py`: slow devices at 0.665 V with R and C x0.85 at -20 and 100 °C, fast devices at 0.665 V and 100 °C, and fast devices at -20 °C with R and C x1.15.
@@ -193,7 +212,7 @@ make test
 | `make wires` | every transistor row rerun with the wire load doubled (cwire 0.3 fF), each figure beside the last sign-off's, with the limit, both margins and whether the doubled figure meets it, written to `build/wires/table.md`, and the rerun's CPU seconds |
 | `make signoff` | the whole sign-off; `.ci/run` does all of it from a clean clone |
 
-No block is drawn, so the wire load of 0.15 fF on every local net is an estimate. `make wires` checks how much the figures depend on it. It writes the corner headers again with cwire doubled into `build/wires/headers/` and hands them to the lane, offset and headroom benches through `SIGNOFF_HEADER`, as sign-off does, and to the term and ctle decks through `tools/run_deck.py --header`. Every deck that it wrote is checked for 0.3 fF before its figure is taken. The nominal column comes from the last sign-off run (`build/signoff/vintre/spec/values.csv`) and the headroom logs that `.ci/run` leaves in `build/checks/`, and the target stops before any run if one of them is missing. A bench that fails shows in the table as failed, with its reason. `WIRES_JOBS` benches run at once (4 by default), each one ngspice process, and the lane costs about 20 CPU minutes a corner. `WIRES_BENCHES` (lane, offset, headroom, ctle, term) and `WIRES_CORNERS` pick a part, for example `make wires WIRES_BENCHES=lane WIRES_CORNERS=tt`.
+No block is drawn, so the wire load of 0.15 fF on every local net is an estimate. `make wires` checks how much the figures depend on it (results above). It writes the corner headers again with cwire doubled into `build/wires/headers/` and hands them to the lane, offset and headroom benches through `SIGNOFF_HEADER`, as sign-off does, and to the term and ctle decks through `tools/run_deck.py --header`. Every deck that it wrote is checked for 0.3 fF before its figure is taken. The nominal column comes from the last sign-off run (`build/signoff/vintre/spec/values.csv`) and the headroom logs that `.ci/run` leaves in `build/checks/`, and the target stops before any run if one of them is missing. A bench that fails shows in the table as failed, with its reason. `WIRES_JOBS` benches run at once (4 by default), each one ngspice process, and the lane costs about 20 CPU minutes a corner. `WIRES_BENCHES` (lane, offset, headroom, ctle, term) and `WIRES_CORNERS` pick a part, for example `make wires WIRES_BENCHES=lane WIRES_CORNERS=tt`.
 
 ## Layout of the repository
 

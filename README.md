@@ -133,7 +133,7 @@ The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in I
 
 ![Training trace at tt, long channel](doc/img/training_trace.png)
 
-The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model): the trim, the sweep of 16 EQ codes, the lock, then sleep and wake.
+The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model), here in a clean clone of 0e896cb, which printed train_us = 80.23 and wake_us = 0.786 for the long channel: the trim, the sweep of 16 EQ codes and the lock, then sleep and wake (dashed lines).
 
 ### Doubled wire loads
 

@@ -80,10 +80,10 @@ First review
      - serious
      - The model's sampling instant is measured from the bench clock pins to
        the StrongARM's decision, and its data delay from the pads.
-     - Lane bench at every corner at the codes and phase that the model's
-       search chose (rows ``prbs`` and ``model_agreement``), printing the
-       model's best phase beside the transistors'. The RTL sequencer is not
-       built yet, so the search is the model bench's own stand-in.
+     - Lane bench at every corner at the codes and phase that the RTL
+       sequencer trained on the model at that corner (rows ``prbs`` and
+       ``model_agreement``), printing the model's best phase beside the
+       transistors'.
    * - 8
      - Dividers clocked from clk0 loaded the 2 GHz banks before the odd bank
        had its bit, so every bit pair reached the checker swapped.
@@ -306,10 +306,10 @@ lane, rows 16 to 20 from the changed plan.
      - serious
      - The long channel needs no more than about code 12 at tt, and the
        code range reaches past it.
-     - ``make eq-search`` and the model's search: the long channel takes code
-       7 to 11 at the five corners and at most 13 at the four crossed corners
-       (x_ss_hot_rc_low), and the lane runs at the model's codes with 0
-       errors.
+     - ``make eq-search``: the long channel takes code 7 to 11 at the five
+       corners and at most 13 at the four crossed corners
+       (x_ss_hot_rc_low). The RTL trains EQ code 8 or 9 on the model at the
+       five corners, and the lane runs at those codes with 0 errors.
 
 Review of the logic
 -------------------

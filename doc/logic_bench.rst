@@ -179,14 +179,14 @@ bit of the pair, and either may be trained.
 Results and CPU
 ---------------
 
-``signoff sim signoff/vintre.toml logic --corner tt`` ran all 20 cases (12 of
-test_rtl and 8 of test_lane) with no failure in 54.4 CPU s. Three other runs
-of the same cases took 82.3, 75.5 and 89.4 CPU s with the same outcomes, so the
-figure moves by more than half from run to run on this machine, and the last
-run is within 1 s of 90 s. The lane cases' times below are the simulator's wall-clock seconds
-from the 54.4 s run's cocotb summary. A cold training is about 80,000 cycles,
-and Icarus spends most of its time in the RTL itself, about 150 us a cycle with
-data toggling.
+The clean-clone CI run of 0e896cb ran all 23 cases (14 of test_rtl and 9 of
+test_lane) with no failure in 72.6 CPU s. Earlier runs of ``signoff sim
+signoff/vintre.toml logic --corner tt`` with 20 cases took 54.4, 82.3, 75.5
+and 89.4 CPU s with the same outcomes, so the figure moves by more than half
+from run to run on this machine. The lane cases' times below are the
+simulator's wall-clock seconds from the CI run's cocotb summary. A cold
+training is about 80,000 cycles, and Icarus spends most of its time in the RTL
+and the harness, about 125 us a cycle with data toggling.
 
 .. list-table::
    :header-rows: 1
@@ -195,26 +195,30 @@ data toggling.
      - Outcome at tt
      - Seconds
    * - cold_training_long
-     - trained in 80.3 us, EQ 8, phase 29 (window 16 to 43), DACs +11 and -15
-     - 12
+     - trained in 80.34 us, EQ 8, phase 29 (window 16 to 42), DACs +11 and -15
+     - 13
    * - cold_training_short
-     - trained in 80.2 us, EQ 1, phase 6 (window 56 to 20), DACs +11 and -15
-     - 11
+     - trained in 80.32 us, EQ 1, phase 38 (window 24 to 52), DACs +11 and -15
+     - 12
    * - wake_from_idle_high, wake_from_idle_low
-     - stored voltage +-1.97 V (linear), woken in 0.79 us, no error in
+     - stored voltage +-1.97 V (linear), woken in 0.794 us, no error in
        32,000 bits
-     - 2 each
+     - 3.5 each
+   * - wake_after_drift_of_four
+     - drifts of +4 and then -4 codes on the window of 29, woken in 1.090 and
+       1.646 us with no slow wake and no error
+     - 1
    * - wake_after_drift
-     - slow wake in 5.68 us, locked at phase 33, no error in 32,000 bits
+     - slow wake in 6.22 us, locked at phase 33, no error in 32,000 bits
      - 1
    * - silent_far_end
-     - FAIL, loss of signal, after 4,332 cycles
-     - 0.4
+     - FAIL, loss of signal, after 4,356 cycles
+     - 0.5
    * - no_window
-     - FAIL, no window, after 80,126 cycles
-     - 14
+     - FAIL, no window, after 80,148 cycles
+     - 12
    * - phase_steps
-     - 3,351 phase steps, none too large or too close
+     - 3,561 phase steps, none too large or too close
      - 0
 
 Model bench and make train

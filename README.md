@@ -15,18 +15,18 @@ The limiting amplifier has two CML stages with a gain of 4.0 to 5.4 over the cor
 
 ## Results
 
-Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of this tree, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run.
+Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of 0e896cb, whose code this tree holds, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run.
 
 The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own channels: 10 cm of flex and 1 m of twinax (5.85 dB at 8 GHz) and 50 cm of flex and 3 m of twinax (18.15 dB), from `make channels`. No compliance with any standard is claimed for them. The lane runs on the long channel at the EQ, phase and DAC codes that the RTL sequencer trained in Icarus around the model at that corner (below). A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, long channel, trained codes | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 136 | schematic |
-| EQ, phase and DAC codes of the lane run | | 8, 60, 0, 0 | 8, 18, 0, 0 | 9, 18, 0, 0 | 9, 35, 0, 0 | 8, 33, 0, 0 | RTL on the model |
-| Eye height at the slicer input (mV) | at least 60 at ss | 558.3 | 534.8 | 513.0 | 533.9 | 572.2 | schematic |
-| Best eye and its phase (mV, ps) | | 603.1, +6.5 | 547.7, +1.8 | 528.1, +1.3 | 575.8, +3.8 | 614.0, +4.5 | schematic |
-| Eye width (UI), stretch | at least 0.5 at ss | 0.85 | 0.86 | 0.89 | 0.86 | 0.85 | schematic |
-| Model eye height (mV) | | 628.0 | 604.3 | 558.5 | 589.3 | 643.0 | model |
+| EQ, phase and DAC codes of the lane run | | 8, 60, 0, 0 | 8, 18, 0, 0 | 9, 50, 0, 0 | 9, 35, 0, 0 | 8, 33, 0, 0 | RTL on the model |
+| Eye height at the slicer input (mV) | at least 60 at ss | 558.3 | 534.8 | 513.1 | 533.9 | 572.2 | schematic |
+| Best eye and its phase (mV, ps) | | 603.1, +6.5 | 547.7, +1.8 | 527.9, +1.3 | 575.8, +3.8 | 614.0, +4.5 | schematic |
+| Eye width (UI), stretch | at least 0.5 at ss | 0.85 | 0.86 | 0.88 | 0.86 | 0.85 | schematic |
+| Model eye height (mV) | | 628.0 | 604.3 | 558.6 | 589.3 | 643.0 | model |
 | Model against transistors (%) | at most 20 | 12.5 | 13.0 | 8.9 | 10.4 | 12.4 | both |
 | Energy per bit (pJ) | at most 1.8 at tt | 0.301 | 0.268 | 0.300 | 0.346 | 0.331 | schematic |
 | Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | | 19.2 | 19.1 | | | schematic |
@@ -34,11 +34,11 @@ The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, thr
 | Offset after trim, worst of 16 seeds (mV) | at most 8 | 2.12 | 1.91 | 1.60 | 2.38 | 1.70 | schematic |
 | Offset before trim, worst of 16 seeds (mV), stretch | | 65.9 | 59.1 | 61.2 | 69.5 | 65.7 | schematic |
 | PRBS31 errors, short channel, trained codes | 0 in 10^6 | 0 | 0 | 0 | 0 | 0 | model |
-| Short channel EQ and phase code | | 1, 38 | 1, 26 | 1, 27 | 0, 14 | 4, 40 | RTL on the model |
+| Short channel EQ and phase code | | 0, 7 | 1, 58 | 3, 26 | 4, 43 | 4, 8 | RTL on the model |
 | Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.67 | 0.64 | 0.64 | 0.67 | 0.64 | model, estimate |
-| Cold training, long channel (us) | at most 200 | 80.21 | 80.27 | 80.27 | 80.31 | 80.31 | RTL on the model |
-| Wake to error-free data, short channel (us) | at most 2 | 0.794 | 0.790 | 0.860 | 0.860 | 0.794 | RTL on the model |
-| Logic bench failures, of 20 cases | 0, at least 4 cases | 0 | | | | | RTL on the model |
+| Cold training, long channel (us) | at most 200 | 80.23 | 80.29 | 80.27 | 80.33 | 80.34 | RTL on the model |
+| Wake to error-free data, short channel (us) | at most 2 | 0.856 | 0.794 | 0.802 | 0.790 | 0.790 | RTL on the model |
+| Logic bench failures, of 23 cases | 0, at least 4 cases | 0 | | | | | RTL on the model |
 
 The model bench runs the RTL in Icarus around the lane model at its own corner (below): a cold training of the long channel gives the training row, and a cold training of the short channel, a sleep with the far end idle high and a wake give the wake row and the short channel's codes. The DAC codes are 0 at every corner because the schematic's slicers carry no mismatch (0.24 mV of offset at tt against an LSB of 2.04 mV). The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (2.5 to 4.5 ps, from the model bench's slicer run at the same corner). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The timing margin is an estimate from the model's bathtub on the long channel, with 2 mV rms of white noise at the pads and 1 ps rms of random jitter.
 
@@ -113,23 +113,25 @@ The logic (`rtl/`, synthesisable SystemVerilog, described in `doc/logic.rst`) ru
 | 7 | ERRORS | read, a write clears | the checker's saturating error count |
 | 8 | CYCLES | read | the last training or wake, in units of 16 cycles |
 
-The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in Icarus 13 through cocotb 2.1. Its lane model (`vintre/lane_model.py`, `doc/logic_bench.rst`) turns the logic's pins into the slicers' decisions, drawn with a fixed seed from the model's error rate at the current codes, and it makes rx_clk1g, which keeps running in sleep and would be cut short by a phase jump. The bench's front end is the model's tt block runs, kept in `tests/cases/front_end_tt.json` (written by `make snapshot`), so it runs no ngspice. In the clean-clone CI run of this tree it ran 20 cases (12 of the RTL alone and 8 around the model) with no failure, in 65 CPU s. The outcomes below are from that run's cocotb logs.
+The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in Icarus 13 through cocotb 2.1. Its lane model (`vintre/lane_model.py`, `doc/logic_bench.rst`) turns the logic's pins into the slicers' decisions, drawn with a fixed seed from the model's error rate at the current codes, and it makes rx_clk1g, which keeps running in sleep and would be cut short by a phase jump. The bench's front end is the model's tt block runs, kept in `tests/cases/front_end_tt.json` (written by `make snapshot`), so it runs no ngspice. In the clean-clone CI run of 0e896cb it ran 23 cases (14 of the RTL alone and 9 around the model) with no failure, in 72.6 CPU s. The outcomes below are from that run's cocotb logs.
 
 | Case | Expected | Outcome at tt |
 |---|---|---|
 | reset_outputs_known | no X or Z on any output during or after reset | passed |
 | gearbox_bit_order, pattern_generator_words | bytes in time order in word; the generator's words follow PRBS7 and PRBS31 | passed |
 | prbs7_clean, prbs31_clean, prbs31_longest_run | no error and no loss of signal, also across PRBS31's run of 30 zeros | passed |
-| prbs7_run_of_seven, single_flipped_bit, errors_saturate_and_clear | the run rule's errors and loss of signal; one wrong bit counted 3 times; ERRORS saturates and a write clears it | passed |
+| prbs7_run_of_seven, stuck_low_far_end_raises_loss_of_signal | the run rule's errors, with STATUS[6] clear after one wrong bit and set after 96 zeros | passed |
+| single_flipped_bit, errors_saturate_and_clear | one wrong bit counted 3 times; ERRORS saturates and a write clears it | passed |
 | manual_registers_and_phase_walk | codes written and read back, the phase walking one code at least 4 cycles apart | passed |
-| silent_far_end_fails_with_loss_of_signal, trim_out_of_range_fails | FAIL with cause loss of signal, and with cause trim | passed |
-| cold_training_long | trained, codes within the model's best window | 80.31 us, EQ 8, phase 29 (window 16 to 43), DACs +11 and -15 for offsets of +23 and -31 mV |
-| cold_training_short | trained, codes within the model's best window | 80.22 us, EQ 1, phase 6 (window 56 to 20) |
+| silent_far_end_fails_with_loss_of_signal, noisy_silent_far_end_fails_with_loss_of_signal, trim_out_of_range_fails | FAIL with cause loss of signal, also with 12.5 LSB rms of noise and a slicer trimmed near -50, and FAIL with cause trim | passed |
+| cold_training_long | trained, codes within the model's best window | 80.34 us, EQ 8, phase 29 (window 16 to 42), DACs +11 and -15 for offsets of +23 and -31 mV |
+| cold_training_short | trained, codes within the model's best window | 80.32 us, EQ 1, phase 38 (window 24 to 52) |
 | wake_from_idle_high, wake_from_idle_low | every code kept in sleep, rx_clk1g from the lane model, error-free after wake | 0.794 us each, with the coupling's stored level of +-1.97 V (linear, at the slicer), codes unchanged, no error in 32,000 bits |
-| wake_after_drift | drift of 5 codes: slow-wake flag, then error-free | flag set, 5.68 us, locked at phase 33, no error |
-| silent_far_end | FAIL with loss of signal | after 4,332 cycles, at the signal check |
-| no_window | the long channel's S21 squared: FAIL with cause no window within the time-out | after 80,126 cycles |
-| phase_steps | no phase step over one code or closer than 4 cycles | 3,351 changes over the training and wake runs, none |
+| wake_after_drift_of_four | drifts of +4 and then -4 codes on the window of 29: no slow wake, under 2 us, error-free | 1.090 and 1.646 us, no error |
+| wake_after_drift | drift of 5 codes: slow-wake flag, then error-free | flag set, 6.22 us, locked at phase 33, no error |
+| silent_far_end | FAIL with loss of signal | after 4,356 cycles, at the signal check |
+| no_window | the long channel's S21 squared: FAIL with cause no window within the time-out | after 80,148 cycles |
+| phase_steps | no phase step over one code or closer than 4 cycles | 3,561 changes over the training and wake runs, none |
 
 ![Training trace at tt, long channel](doc/img/training_trace.png)
 
@@ -137,7 +139,7 @@ The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model)
 
 ### Doubled wire loads
 
-No block is drawn, so the one layout step of this design is to double the wire load on every local net. `make wires` reran every transistor row with cwire at 0.3 fF, in a clean clone of this tree's parent (63aa415) after that clone's CI run, whose figures are the nominal column. The logic changed after it only in its wake probes, signal check and loss-of-signal flag, which leave the cold training's codes as they were. Every doubled figure meets its limit. The rerun took 5508 CPU s (91.8 CPU minutes), the lane 853 to 1337 s a corner.
+No block is drawn, so the one layout step of this design is to double the wire load on every local net. `make wires` reran every transistor row with cwire at 0.3 fF, in a clean clone of this tree's parent (63aa415) after that clone's CI run, whose figures are the nominal column. The logic changed after it only in its wake probes, signal check and loss-of-signal flag. The lane's trained codes in this tree's CI run are the same at four corners, and at ss_cold the RTL now locks phase 50 instead of 18, the same sampling instant one bit over (eye 513.1 against 513.0 mV). Every doubled figure meets its limit. The rerun took 5508 CPU s (91.8 CPU minutes), the lane 853 to 1337 s a corner.
 
 | Row (schematic, cwire doubled) | Limit | Corner | Nominal | Doubled | Doubled margin |
 |---|---|---|---|---|---|
@@ -177,7 +179,7 @@ Three slips that a designer could make are planted by `signoff run` in a copy of
 
 ### Simulation cost
 
-The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine, eye 89.3 and 89.0 mV). With the cut-down interpolator and DACs, and 205 simulated bit times, the lane runs of the CI run above took 868 to 1426 CPU s, 4.2 to 7.0 CPU s a bit time (ff_hot is the slowest, because its operating point comes from a 20 ns transient), against an aim of 2 s that stays open. The offset bench took 90 to 133 CPU s a corner and the model bench 211 to 242 s. The whole clean-clone run of `.ci/run` took 154.5 CPU minutes of user and system time (9203 s user and 65 s system), 37.5 minutes on 8 cores, against a budget of 180 CPU minutes for a 2-core CI machine.
+The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine, eye 89.3 and 89.0 mV). With the cut-down interpolator and DACs, and 205 simulated bit times, the lane runs of the clean-clone CI run of 0e896cb took 769 to 1332 CPU s, 3.8 to 6.5 CPU s a bit time (ff_hot is the slowest, because its operating point comes from a 20 ns transient), against an aim of 2 s that stays open. The whole lane bench, with its block runs and the RTL's training, took 1000 to 1548 CPU s a corner. The offset bench took 85 to 140 CPU s a corner, the model bench, whose RTL runs add about 56 s, 238 to 285 s, and the logic bench 72.6 s. The whole run of `.ci/run` took 156.8 CPU minutes of user and system time (9323 s user and 82 s system), 44.5 minutes on 8 cores shared with a `make train` run, against a budget of 180 CPU minutes for a 2-core CI machine. Its three faults' reruns took 630 s of wall time.
 
 ## Getting started
 

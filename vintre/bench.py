@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -15,12 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SHORT_BITS = 1_000_000
 RUN_SEED = 2
 BATHTUB_STEP = 2e-12  # 0.032 UI; each point is a statistical eye, and 1 ps doubled the bench's model time
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def show(name, value):
@@ -155,10 +148,15 @@ def failure(entry):
     return f"status 0x{entry.get('status', 0):04x} ({entry.get('cause')}) after {entry.get('train_us', 0):.4g} us"
 
 
-def rtl_codes(front_end, folder, channel="long"):
-    """The codes that the RTL trains on a channel at this front end's corner: eq, pi, dac_e and dac_o."""
-    codes = rtl_training(front_end, folder, channels=(channel,), wake=())[channel]["codes"]
+def lane_codes(found):
+    """A training's codes as the transistor lane takes them: eq, pi, dac_e and dac_o."""
+    codes = found["codes"]
     return {"eq": codes["eq"], "pi": codes["pi"], "dac_e": codes["dac_even"], "dac_o": codes["dac_odd"]}
+
+
+def rtl_codes(front_end, folder, channel="long"):
+    """The codes that the RTL trains on a channel at this front end's corner."""
+    return lane_codes(rtl_training(front_end, folder, channels=(channel,), wake=())[channel])
 
 
 def show_rtl(name, found):
@@ -201,7 +199,7 @@ def run_model(args):
           f"{short.condition.noise * 1e3:.3g} mV rms of noise at the slicer and {model.JITTER_RMS * 1e12:g} ps rms "
           f"of jitter, seed {RUN_SEED}")
     print_bathtub(long)
-    show("cpu_s", cpu_seconds())
+    show("cpu_s", spice.cpu_seconds())
 
 
 # Comparison with the transistor lane
@@ -247,8 +245,7 @@ def run_lane_bench(args):
     lane = Lane(front_end, args.channel, found)
     lane.report()
     show_rtl(args.channel, found)
-    codes = {"eq": lane.training.eq_code, "pi": lane.training.phase_code, "dac_e": found["codes"]["dac_even"],
-             "dac_o": found["codes"]["dac_odd"], "pd": 0}
+    codes = lane_codes(found) | {"pd": 0}
 
     figures = run_lane(folder / "lane", args.corner, args.channel, codes, header, netlist, vdd,
                        aperture=front_end.aperture)
@@ -256,7 +253,7 @@ def run_lane_bench(args):
         if isinstance(value, (int, float, np.integer, np.floating)) and not isinstance(value, bool):
             show(name, float(value) if isinstance(value, (float, np.floating)) else int(value))
 
-    eye = model_eye(front_end, lane.pulse, lane.training.phase_code, codes["dac_e"])
+    eye = model_eye(front_end, lane.pulse, codes["pi"], codes["dac_e"])
     transistor = float(figures["eye_mv"])
     if not transistor > 0:
         raise SystemExit(f"the transistor eye is {transistor} mV, so the model can't be compared with it")
@@ -266,7 +263,7 @@ def run_lane_bench(args):
     show("transistor_eye_mv", transistor)
     show("transistor_best_phase_ps", float(figures["eye_best_phase_ps"]))
     show("model_error_pct", abs(eye.height * 1e3 - transistor) / transistor * 100)
-    show("cpu_s", cpu_seconds())
+    show("cpu_s", spice.cpu_seconds())
 
 
 # Statistical eye plot

@@ -2,7 +2,6 @@
 
 import argparse
 import ast
-import resource
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -17,12 +16,6 @@ MODULES = {"test_rtl": "vintre_logic", "test_lane": "lane_harness"}
 
 class BenchError(RuntimeError):
     """The bench could not run or could not read what it ran."""
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def results(path, module):
@@ -114,7 +107,7 @@ def main(argv=None):
         print("missed: " + ", ".join(misses))
     print(f"failures = {len(misses)}")
     print(f"cases = {len(cases)}")
-    print(f"cpu_s = {cpu_seconds():.6g}")
+    print(f"cpu_s = {spice.cpu_seconds():.6g}")
     return 0
 
 

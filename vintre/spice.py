@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -39,6 +40,13 @@ def library_cells():
 
 def setting(name, fallback=None):
     return os.environ.get(f"SIGNOFF_{name}", fallback)
+
+
+def cpu_seconds():
+    """User and system CPU seconds of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def prepare(folder, corner_name, netlist=None):

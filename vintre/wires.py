@@ -7,7 +7,6 @@ import dataclasses
 import math
 import os
 import re
-import resource
 import shutil
 import signal
 import subprocess
@@ -106,12 +105,6 @@ def number(value):
     if 1e-3 <= abs(value) < 1e5:
         return f"{value:.5g}"
     return f"{value:.3e}"
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # Rows and nominal figures
@@ -388,7 +381,7 @@ def main(argv=None):
         results += measured(job_rows, corner, job.log, job.failure, nominals, job.wires)
     order = {row.name: index for index, row in enumerate(rows())}
     results.sort(key=lambda result: order[result.row.name])
-    total = cpu_seconds()
+    total = spice.cpu_seconds()
     text = table(results)
     jobs_text = "\n".join(["| Bench | Corner | CPU s |", "|---|---|---|"]
                           + [f"| {job.bench} | {job.corner} | {job.cpu:.0f} |" for job in jobs])

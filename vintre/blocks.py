@@ -44,7 +44,7 @@ def bias_lines(used, vdd_node="vdd"):
     lines = ["xbias " + " ".join(BIAS_PINS) + f" {vdd_node} 0 bias"]
     for pin in BIAS_PINS:
         if pin not in used:
-            lines.append(f"Nload_{pin} {pin} {pin} 0 0 nmos_lvt l=20n nfin=2 nf=1")
+            lines.append(f"Nload_{pin} {pin} {pin} 0 0 nmos_lvt l=20n nfin=2 nf=1 {spice.junctions(2, 1)}")
         lines.append(f"Cw_{pin} {pin} 0 {{cwire}}")
     return lines
 

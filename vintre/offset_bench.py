@@ -283,10 +283,10 @@ def clock_driver(net, delay):
     high_time = CLOCK_PERIOD / 2 - CLOCK_EDGE
     return [f"Vclock clock_source 0 PULSE(0 {{vdd}} {delay:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
             f"{high_time:.4e} {CLOCK_PERIOD:.4e})",
-            "Nclock1n clock_mid clock_source 0 0 nmos_lvt l=20n nfin=2 nf=1",
-            "Nclock1p clock_mid clock_source vdd vdd pmos_lvt l=20n nfin=2 nf=1",
-            f"Nclock2n {net} clock_mid 0 0 nmos_lvt l=20n nfin=3 nf=1",
-            f"Nclock2p {net} clock_mid vdd vdd pmos_lvt l=20n nfin=3 nf=1",
+            f"Nclock1n clock_mid clock_source 0 0 nmos_lvt l=20n nfin=2 nf=1 {spice.junctions(2, 1)}",
+            f"Nclock1p clock_mid clock_source vdd vdd pmos_lvt l=20n nfin=2 nf=1 {spice.junctions(2, 1)}",
+            f"Nclock2n {net} clock_mid 0 0 nmos_lvt l=20n nfin=3 nf=1 {spice.junctions(3, 1)}",
+            f"Nclock2p {net} clock_mid vdd vdd pmos_lvt l=20n nfin=3 nf=1 {spice.junctions(3, 1)}",
             "Cwclock_mid clock_mid 0 {cwire}", f"Cw{net} {net} 0 {{cwire}}"]
 
 
@@ -317,7 +317,7 @@ def phase_top(found, vdd, code=0, clocked=True):
     top += [f"V{name} {name} 0 {level:g}" for name, level in code_levels(code, vdd).items()]
     used = lines if clocked else lines[:4]
     top += used
-    top += [f"Nspare{index} {net} {net} 0 0 nmos_lvt l=20n nfin=2 nf=1" for index, net in enumerate(phase["spare"])]
+    top += [f"Nspare{index} {net} {net} 0 0 nmos_lvt l=20n nfin=2 nf=1 {spice.junctions(2, 1)}" for index, net in enumerate(phase["spare"])]
     top += [f"Cw{net} {net} 0 {{cwire}}" for net in phase["wired"] if any(net in line.split()[1:-1] for line in used)]
     if clocked:
         top += clock_driver(phase["clock"], 20e-12) + latch_load(phase)
@@ -669,10 +669,10 @@ def threshold_check(header, folder):
     |VTH| for both types, and the draws are symmetric, so only the size is checked.
     """
     lines = ["* delvtrand check on one device", f".include {header}", "Vvdd vdd 0 {vdd}",
-             "Inref 0 nref 10u", "Nnref nref nref 0 0 nmos_lvt l=20n nfin=2 nf=1",
-             "Inshift 0 nshift 10u", f"Nnshift nshift nshift 0 0 nmos_lvt l=20n nfin=2 nf=1 delvtrand={SIGMA_VT}",
-             "Ipref pref 0 10u", "Npref pref pref vdd vdd pmos_lvt l=20n nfin=2 nf=1",
-             "Ipshift pshift 0 10u", f"Npshift pshift pshift vdd vdd pmos_lvt l=20n nfin=2 nf=1 delvtrand={SIGMA_VT}",
+             "Inref 0 nref 10u", f"Nnref nref nref 0 0 nmos_lvt l=20n nfin=2 nf=1 {spice.junctions(2, 1)}",
+             "Inshift 0 nshift 10u", f"Nnshift nshift nshift 0 0 nmos_lvt l=20n nfin=2 nf=1 {spice.junctions(2, 1)} delvtrand={SIGMA_VT}",
+             "Ipref pref 0 10u", f"Npref pref pref vdd vdd pmos_lvt l=20n nfin=2 nf=1 {spice.junctions(2, 1)}",
+             "Ipshift pshift 0 10u", f"Npshift pshift pshift vdd vdd pmos_lvt l=20n nfin=2 nf=1 {spice.junctions(2, 1)} delvtrand={SIGMA_VT}",
              spice.OPTIONS, ".control", OPERATING_POINT, "op", "let nshift = v(nref) - v(nshift)",
              "let pshift = v(pshift) - v(pref)", "echo shift $&nshift $&pshift", f"echo {spice.FINISHED}", ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", folder, "threshold")

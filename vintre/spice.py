@@ -29,6 +29,14 @@ OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e10"
 OPERATING_POINT = "optran 1 1 1 2p 20n 0"
 
 
+def junctions(nfin, nf=1):
+    """Junction areas and perimeters of a device written in SPICE, the same estimate as the device symbols'."""
+    sources, drains = nf // 2 + 1, (nf + 1) // 2
+    area, perimeter = nfin * 918, nfin * 54 + 68
+    return (f"asej={sources * area}e-18 adej={drains * area}e-18 "
+            f"psej={sources * perimeter}e-9 pdej={drains * perimeter}e-9")
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, stopped early or printed an error."""
 

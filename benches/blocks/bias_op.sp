@@ -11,14 +11,14 @@ vs5 ib_la_odd d5 0
 vs6 ib_dac_even d6 0
 vs7 ib_dac_odd d7 0
 vs8 ib_pi d8 0
-Nd1 d1 d1 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nd2 d2 d2 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nd3 d3 d3 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nd4 d4 d4 0 0 nmos_lvt l=20n nfin=4 nf=1
-Nd5 d5 d5 0 0 nmos_lvt l=20n nfin=4 nf=1
-Nd6 d6 d6 0 0 nmos_lvt l=20n nfin=4 nf=1
-Nd7 d7 d7 0 0 nmos_lvt l=20n nfin=4 nf=1
-Nd8 d8 d8 0 0 nmos_lvt l=20n nfin=4 nf=1
+Nd1 d1 d1 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd2 d2 d2 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd3 d3 d3 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd4 d4 d4 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
+Nd5 d5 d5 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
+Nd6 d6 d6 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
+Nd7 d7 d7 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
+Nd8 d8 d8 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
 
 .op
 

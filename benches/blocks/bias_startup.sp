@@ -4,14 +4,14 @@
 .subckt loads ib_ctle1 ib_ctle2 ib_ctle3 ib_la_even ib_la_odd ib_dac_even ib_dac_odd ib_pi vss
 vsense_gm ib_ctle1 d_ctle1 0
 vsense_vr ib_dac_even d_dac_even 0
-Nd1 d_ctle1 d_ctle1 vss vss nmos_lvt l=20n nfin=2 nf=1
-Nd2 ib_ctle2 ib_ctle2 vss vss nmos_lvt l=20n nfin=2 nf=1
-Nd3 ib_ctle3 ib_ctle3 vss vss nmos_lvt l=20n nfin=2 nf=1
-Nd4 ib_la_even ib_la_even vss vss nmos_lvt l=20n nfin=4 nf=1
-Nd5 ib_la_odd ib_la_odd vss vss nmos_lvt l=20n nfin=4 nf=1
-Nd6 d_dac_even d_dac_even vss vss nmos_lvt l=20n nfin=4 nf=1
-Nd7 ib_dac_odd ib_dac_odd vss vss nmos_lvt l=20n nfin=4 nf=1
-Nd8 ib_pi ib_pi vss vss nmos_lvt l=20n nfin=4 nf=1
+Nd1 d_ctle1 d_ctle1 vss vss nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd2 ib_ctle2 ib_ctle2 vss vss nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd3 ib_ctle3 ib_ctle3 vss vss nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd4 ib_la_even ib_la_even vss vss nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
+Nd5 ib_la_odd ib_la_odd vss vss nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
+Nd6 d_dac_even d_dac_even vss vss nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
+Nd7 ib_dac_odd ib_dac_odd vss vss nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
+Nd8 ib_pi ib_pi vss vss nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
 .ends
 
 * supply ramp from 0 V

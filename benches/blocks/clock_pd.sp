@@ -30,13 +30,13 @@ vpd pd 0 pwl(0 0 2.19n 0 2.2n {vdd} 3.13n {vdd} 3.14n 0)
 
 * bias cell on its own rail, its other outputs on their blocks' reference diodes
 xbias ibc1 ibc2 ibc3 ible iblo ibde ibdo ibpi vddbias 0 bias
-Nd1 ibc1 ibc1 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nd2 ibc2 ibc2 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nd3 ibc3 ibc3 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nd4 ible ible 0 0 nmos_lvt l=20n nfin=4 nf=1
-Nd5 iblo iblo 0 0 nmos_lvt l=20n nfin=4 nf=1
-Nd6 ibde ibde 0 0 nmos_lvt l=20n nfin=4 nf=1
-Nd7 ibdo ibdo 0 0 nmos_lvt l=20n nfin=4 nf=1
+Nd1 ibc1 ibc1 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd2 ibc2 ibc2 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd3 ibc3 ibc3 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd4 ible ible 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
+Nd5 iblo iblo 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
+Nd6 ibde ibde 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
+Nd7 ibdo ibdo 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
 
 xpi ip in qp qn c0 c1 c2 c3 c4 c5 pop pon ibpi vddpi 0 pi
 xc2c pop pon cp cn vddc2c 0 cml2cmos

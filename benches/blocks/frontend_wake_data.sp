@@ -37,8 +37,8 @@ vclk clk 0 0
 
 * bias, with the clock path's outputs on diode loads
 xbias ib_ctle1 ib_ctle2 ib_ctle3 ib_la_even ib_la_odd ib_dac_even ib_dac_odd ib_pi ib_cml vdd 0 bias
-Nloadpi ib_pi ib_pi 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nloadcml ib_cml ib_cml 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nloadpi ib_pi ib_pi 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nloadcml ib_cml ib_cml 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
 
 * termination, equaliser and coupling
 xterm inp inn vcm vdd 0 term

@@ -5,12 +5,12 @@ la gain and bandwidth at DAC code zero
 vdd vdd 0 {vdd}
 vbias vdd_bias 0 {vdd}
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd_bias 0 bias
-Nd0 ib0 ib0 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nd1 ib1 ib1 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nd2 ib2 ib2 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nd4 ib4 ib4 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nd6 ib6 ib6 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nd7 ib7 ib7 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nd0 ib0 ib0 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd1 ib1 ib1 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd2 ib2 ib2 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd4 ib4 ib4 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd6 ib6 ib6 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
+Nd7 ib7 ib7 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
 vpd pd 0 0
 vcode code 0 0
 

@@ -1,7 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=pmos
-format="@spiceprefix@name @pinlist pmos_lvt l=@l nfin=@nfin nf=@nf"
+format="tcleval(@spiceprefix@name @pinlist pmos_lvt l=@l nfin=@nfin nf=@nf asej=[expr ( @nf / 2 + 1 ) * @nfin * 918 ]e-18 adej=[expr ( ( @nf + 1 ) / 2 ) * @nfin * 918 ]e-18 psej=[expr ( @nf / 2 + 1 ) * ( @nfin * 54 + 68 ) ]e-9 pdej=[expr ( ( @nf + 1 ) / 2 ) * ( @nfin * 54 + 68 ) ]e-9 )"
+junctions="Each source or drain region is nfin x 27 nm wide (the kit fin pitch) and 34 nm long (the 54 nm gate pitch less the 20 nm gate), so it has nfin x 918 nm2 of area and 2 x (27 nfin + 34) nm of perimeter. The tcleval is needed because xschem drops braces in a format. nf fingers share their inner regions, so a device has nf/2 + 1 sources and (nf + 1)/2 drains, and the values are totals for the instance. The junction sits under the whole region, which is an estimate until the cell is drawn."
 template="name=N1 l=20n nfin=4 nf=1"}
 V {}
 S {}

@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep phase-steps headroom eq-search offset term ctle model stateye logic train snapshot wires signoff clean
+.PHONY: all venv netlist corners channels test lane sleep phase-steps headroom eq-search offset term ctle model stateye logic train snapshot wires fringe signoff clean
 
 all: venv netlist corners channels
 
@@ -100,6 +100,12 @@ term ctle: netlist corners
 wires: all
 	$(PYTHON) -m vintre.wires --jobs $(WIRES_JOBS) $(if $(WIRES_BENCHES),--benches $(WIRES_BENCHES)) \
 		$(if $(WIRES_CORNERS),--corners $(WIRES_CORNERS))
+
+# the same rows with the outer gate fringe that the cards leave out, sized on the Liberty view's INVx1:
+# build/wires/fringe_table.md, with the same WIRES_ settings
+fringe: all
+	$(PYTHON) -m vintre.wires --fringe --jobs $(WIRES_JOBS) $(if $(WIRES_BENCHES),--benches $(WIRES_BENCHES)) \
+		$(if $(WIRES_CORNERS),--corners $(WIRES_CORNERS)) $(if $(WIRES_VALUES),--values $(WIRES_VALUES))
 
 signoff: all
 	signoff run signoff/vintre.toml

@@ -1,4 +1,5 @@
-"""Every transistor row of the specification rerun with the wire load on each local net doubled."""
+"""Every transistor row of the specification rerun with the wire load on each local net doubled, or with the
+outer gate fringe that the kit's cards leave out."""
 
 import argparse
 import concurrent.futures
@@ -15,7 +16,7 @@ import threading
 import tomllib
 from pathlib import Path
 
-from . import headroom, spice
+from . import fringe, headroom, spice
 from .spice import corners
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +26,21 @@ CHECKS = ROOT / "build" / "checks"
 WIRE_SCALE = 2
 TRANSISTOR_BENCHES = ("lane", "term", "ctle", "offset")
 BENCHES = ("lane", "offset", "headroom", "ctle", "term")  # longest first, so that the short jobs fill in behind
+
+
+@dataclasses.dataclass(frozen=True)
+class Mode:
+    label: str
+    description: str
+    folder: Path
+    table: Path
+    wire_scale: float = 1
+    fringe: bool = False
+
+
+DOUBLED = Mode("Doubled", f"cwire x{WIRE_SCALE:g}", OUT, OUT / "table.md", wire_scale=WIRE_SCALE)
+FRINGE = Mode("Fringe", f"gate fringe {fringe.PER_FIN * 1e18:g} aF a fin", OUT / "fringe", OUT / "fringe_table.md",
+              fringe=True)
 
 
 class WiresError(RuntimeError):
@@ -69,13 +85,13 @@ class Result:
     row: Row
     corner: str
     nominal: float
-    doubled: float | None
+    rerun: float | None
     reason: str = ""
 
     def verdict(self):
-        if self.doubled is None:
+        if self.rerun is None:
             return f"failed: {self.reason}"
-        margin = self.row.margin(self.doubled)
+        margin = self.row.margin(self.rerun)
         if margin is None:
             return "no limit"
         return "met" if margin >= 0 else "missed"
@@ -92,11 +108,11 @@ class Job:
     cpu: float = 0.0
     log: str = ""
     failure: str = ""
-    wires: str = ""
+    decks: str = ""
 
     @property
     def reason(self):
-        return self.failure or self.wires
+        return self.failure or self.decks
 
 
 def number(value):
@@ -174,20 +190,20 @@ def nominal(values, row, corner, path=VALUES, checks=CHECKS):
     return value
 
 
-def measured(job_rows, corner, log, failure, nominals, wires=""):
-    """Each row's Result from one job's log and the reasons why the job failed or its wires were wrong.
+def measured(job_rows, corner, log, failure, nominals, decks=""):
+    """Each row's Result from one job's log and the reasons why the job failed or its decks were wrong.
 
     A failed job fails every row, except headroom, which exits non-zero at a low tail after printing it.
     """
     results = []
     for row in job_rows:
-        doubled, reason = None, failure or wires
-        if not wires and (not failure or row.bench == "headroom"):
+        rerun, reason = None, failure or decks
+        if not decks and (not failure or row.bench == "headroom"):
             try:
-                doubled = figure(log, row.figure)
+                rerun = figure(log, row.figure)
             except FigureError as error:
                 reason = failure or str(error)
-        results.append(Result(row, corner, nominals[(row.name, corner)], doubled, reason))
+        results.append(Result(row, corner, nominals[(row.name, corner)], rerun, reason))
     return results
 
 
@@ -235,7 +251,7 @@ def wire_problems(folder, expected, inside=OUT):
 # Jobs
 
 def environment(corner_name, folder, header, netlist, scale=WIRE_SCALE):
-    """The settings that signoff hands a bench, with the scaled cwire."""
+    """The settings that signoff hands a bench, with cwire scaled."""
     corner = corners.corners(crossed=False)[corner_name]
     params = dict(corner.get("params", {}))
     params["cwire"] = params["cwire"] * scale
@@ -262,7 +278,8 @@ def command(bench, corner, folder, header):
 class Runner:
     """Runs jobs, each in a session of its own so that a stopped rerun can end its ngspice children."""
 
-    def __init__(self):
+    def __init__(self, mode=DOUBLED):
+        self.mode = mode
         self.running, self.stopped, self.lock = set(), False, threading.Lock()
 
     def run(self, job):
@@ -287,8 +304,11 @@ class Runner:
             errors = (job.folder / "command.err").read_text(errors="replace")
             lines = [line.strip() for line in (job.log + "\n" + errors).split("\n") if line.strip()]
             job.failure = lines[-1] if lines else f"exit code {job.returncode}"
-        problems = wire_problems(job.folder, corners.corners(crossed=False)[job.corner]["params"]["cwire"] * WIRE_SCALE)
-        job.wires = problems[0] + f" and {len(problems) - 1} more decks" * (len(problems) > 1) if problems else ""
+        cwire = corners.corners(crossed=False)[job.corner]["params"]["cwire"] * self.mode.wire_scale
+        problems = wire_problems(job.folder, cwire)
+        if self.mode.fringe:
+            problems += fringe.problems(job.folder)
+        job.decks = problems[0] + f" and {len(problems) - 1} more" * (len(problems) > 1) if problems else ""
         return job
 
     def stop(self):
@@ -303,18 +323,18 @@ class Runner:
 
 # Table
 
-def table(results):
-    lines = ["| Row | Corner | Limit | Nominal | Doubled | Nominal margin | Doubled margin | Doubled verdict |",
+def table(results, label=DOUBLED.label):
+    lines = [f"| Row | Corner | Limit | Nominal | {label} | Nominal margin | {label} margin | {label} verdict |",
              "|---|---|---|---|---|---|---|---|"]
     for result in results:
         row = result.row
         name = f"{row.name} ({row.unit})" if row.unit else row.name
         margin = row.margin(result.nominal)
-        doubled = "" if result.doubled is None else number(result.doubled)
-        doubled_margin = "" if result.doubled is None or margin is None else number(row.margin(result.doubled))
+        rerun = "" if result.rerun is None else number(result.rerun)
+        rerun_margin = "" if result.rerun is None or margin is None else number(row.margin(result.rerun))
         verdict = result.verdict().replace("|", "/")
-        lines.append(f"| {name} | {result.corner} | {row.limit()} | {number(result.nominal)} | {doubled} | "
-                     f"{'' if margin is None else number(margin)} | {doubled_margin} | {verdict} |")
+        lines.append(f"| {name} | {result.corner} | {row.limit()} | {number(result.nominal)} | {rerun} | "
+                     f"{'' if margin is None else number(margin)} | {rerun_margin} | {verdict} |")
     return "\n".join(lines) + "\n"
 
 
@@ -336,13 +356,26 @@ def selected(found, benches, chosen):
     return jobs
 
 
+def inverter_table(lines):
+    """The inverter figures that fringe.calibrate printed, as a table."""
+    found = {line.split(" = ")[0]: line.split(" = ")[1] for line in lines}
+    return "\n".join(["| 3+3-fin inverter at tt | Input capacitance (fF) |", "|---|---|",
+                      f"| Cards | {found['inverter_cards_ff']} |",
+                      f"| Cards with the fringe ({found['fringe_per_fin_af']} aF a fin on each side) | "
+                      f"{found['inverter_fringe_ff']} |",
+                      f"| INVx1_ASAP7_75t_R pin A, ASAP7 INVBUF RVT TT Liberty view | {found['inverter_liberty_ff']} |"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4, help="benches at once, one ngspice process each")
     parser.add_argument("--benches", nargs="+", default=list(BENCHES))
     parser.add_argument("--corners", nargs="+", default=list(corners.corners(crossed=False)))
     parser.add_argument("--values", type=Path, default=VALUES, help="the nominal sign-off run's values.csv")
+    parser.add_argument("--fringe", action="store_true",
+                        help="add the outer gate fringe to every device instead of doubling cwire")
     args = parser.parse_args(argv)
+    mode = FRINGE if args.fringe else DOUBLED
 
     try:
         plan = selected(rows(), args.benches, args.corners)
@@ -352,17 +385,29 @@ def main(argv=None):
     except WiresError as error:
         raise SystemExit(f"wires: {error}") from None
 
-    OUT.mkdir(parents=True, exist_ok=True)
-    headers = write_headers(OUT / "headers")
-    netlist = spice.write_cells(OUT / "cells.spice")
+    mode.folder.mkdir(parents=True, exist_ok=True)
+    calibration = []
+    if mode.fringe:
+        # the inverter goes first, so that a card copy that misses the Liberty view stops the rerun
+        try:
+            headers = fringe.write_headers(mode.folder / "headers")
+            calibration = fringe.calibrate(mode.folder / "headers" / "models" / fringe.card_path("tt").name,
+                                           mode.folder / "inverter")
+        except (fringe.FringeError, spice.SimulationError) as error:
+            raise SystemExit(f"wires: {error}") from None
+        print("\n".join(calibration), flush=True)
+    else:
+        headers = write_headers(mode.folder / "headers")
+    netlist = spice.write_cells(mode.folder / "cells.spice")
     jobs = []
     for bench, corner, _ in plan:
-        folder = OUT / bench / corner
+        folder = mode.folder / bench / corner
         jobs.append(Job(bench, corner, folder, command(bench, corner, folder, headers[corner]),
-                        environment(corner, folder, headers[corner], netlist)))
+                        environment(corner, folder, headers[corner], netlist, mode.wire_scale)))
 
-    print(f"wires: {len(jobs)} jobs, {max(1, args.jobs)} at once, cwire x{WIRE_SCALE:g} in {OUT / 'headers'}", flush=True)
-    runner = Runner()
+    print(f"wires: {len(jobs)} jobs, {max(1, args.jobs)} at once, {mode.description} in {mode.folder / 'headers'}",
+          flush=True)
+    runner = Runner(mode)
     signal.signal(signal.SIGTERM, lambda *_: sys.exit(143))
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs))
     try:
@@ -378,20 +423,21 @@ def main(argv=None):
 
     results = []
     for (_, corner, job_rows), job in zip(plan, jobs):
-        results += measured(job_rows, corner, job.log, job.failure, nominals, job.wires)
+        results += measured(job_rows, corner, job.log, job.failure, nominals, job.decks)
     order = {row.name: index for index, row in enumerate(rows())}
     results.sort(key=lambda result: order[result.row.name])
     total = spice.cpu_seconds()
-    text = table(results)
+    text = table(results, mode.label)
     jobs_text = "\n".join(["| Bench | Corner | CPU s |", "|---|---|---|"]
-                          + [f"| {job.bench} | {job.corner} | {job.cpu:.0f} |" for job in jobs])
-    (OUT / "table.md").write_text(f"{text}\n{jobs_text}\n\nThe whole rerun took {total:.0f} CPU s.\n")
+                          + [f"| {job.bench} | {job.corner} | {job.cpu:.1f} |" for job in jobs])
+    inverter = f"{inverter_table(calibration)}\n\n" if calibration else ""
+    mode.table.write_text(f"{inverter}{text}\n{jobs_text}\n\nThe whole rerun took {total:.0f} CPU s.\n")
     print(text)
     print(jobs_text)
     print(f"\ncpu_s = {total:.1f}")
-    failed = [result for result in results if result.doubled is None]
+    failed = [result for result in results if result.rerun is None]
     if failed:
-        raise SystemExit(f"wires: {len(failed)} rows could not be measured with the doubled load")
+        raise SystemExit(f"wires: {len(failed)} rows could not be measured with the {mode.description}")
 
 
 if __name__ == "__main__":

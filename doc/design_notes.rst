@@ -1020,6 +1020,34 @@ Loss of signal reported after a clean training
   now kept only while the sequencer rests outside sleep, and a train write
   clears it along with a write to ERRORS.
 
+Time-outs never reached and the failing state lost
+  No case of the logic bench reached a time-out, because every state's
+  normal exit comes first on the same counter (TRIM_STEP decides at 40 cycles
+  against 88, CHECK ends at 64 against 96, WAKE at 200 against 256). The only
+  evidence that a time-out ends in FAIL was the RTL itself. After a failure
+  STATUS[12:8] reads FAIL, so the state that failed was lost, and the logic
+  document's table gave 64 cycles for the TRIM_STEP and SIGNAL time-outs
+  where the RTL has 88. The sequencer now keeps the failing state in
+  FAIL_STATE (address 9, bits 4:0) for every cause. Four cases write the timer
+  from the bench past a state's exit in TRIM_WAIT, TRIM_STEP, CHECK and WAKE.
+  Each ends in FAIL with cause time-out exactly at its time-out and reads its
+  state in FAIL_STATE. With TIMEOUT_CHECK raised by 32 and FAIL_STATE held
+  at 0 in a trial copy of the RTL, the RTL cases failed all three of their
+  time-out cases (check_times_out at 65 cycles against 33) and the two older
+  cases that now read FAIL_STATE.
+
+Falling-edge flops with an asynchronous reset
+  The gearbox's eight early_byte flops sampled on the falling edge and had an
+  asynchronous reset. The ASAP7 SEQ library has no such cell. Yosys 0.69's
+  dfflibmap against asap7sc7p5t_SEQ_RVT_TT lists $_DFF_NN0_ as unmapped and
+  legalises the eight flops into DFFASRHQNx1 (rising edge, asynchronous set
+  and reset) behind a clock inverter. The early byte only holds data, and word
+  stays in reset across at least one falling edge, so the reset was dropped.
+  The eight flops now map to DFFLQx4, and reset_outputs_known still passes.
+  Generic synthesis (``synth -top vintre_logic``) gave 3076 cells with 407
+  flops before and 3098 cells with 411 flops after, the 4 new flops being
+  FAIL_STATE (its bit 4 is constant), with no latch in either.
+
 Logic and its bench
 -------------------
 

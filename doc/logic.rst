@@ -4,7 +4,7 @@ Lane logic
 The logic takes the demux's bytes, checks them against PRBS7 or PRBS31, and
 drives every code of the lane. It is synthesisable SystemVerilog in ``rtl/``,
 one module a file, and every flop runs on rx_clk1g (1 GHz). The gearbox's low
-byte is the only flop on the falling edge.
+byte is the only flop on the falling edge and the only one without a reset.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,11 @@ The byte present at the falling edge of rx_clk1g is the earlier one. The
 gearbox holds it on that edge and registers ``{rx_data, early byte}`` on the
 next rising edge, so bit 0 of ``word`` is the earliest bit. For example, bytes
 0x12 then 0x34 give the word 0x3412.
+
+The early byte has no reset, because the ASAP7 library has no falling-edge
+flop with one. It only holds data, and ``word`` stays in reset across at least
+one falling edge after rst_n rises, so an unknown early byte never reaches the
+word.
 
 Checker
 -------
@@ -205,7 +210,9 @@ Every state that ends by itself has a time-out counter, cleared on entry and
 on each new trim step or probe, and its expiry fails with cause time-out. The
 waits, trim steps and checks end on the same counter before their time-out,
 so only a corrupted state reaches those. The states that wait for a register
-write have none.
+write have none. A state fails on the rising edge where its counter reads the
+time-out, so a counter loaded with 2000 between two edges of TRIM_WAIT fails
+on the 49th rising edge after the load.
 
 .. list-table::
    :header-rows: 1
@@ -225,15 +232,15 @@ write have none.
    * - 2
      - TRIM_STEP
      - 41 a step, 7 steps
-     - 64 a step
+     - 88 a step
    * - 3
      - RELEASE
      - 2000
      - 2048
    * - 4
      - SIGNAL
-     - 41
-     - 64
+     - 65
+     - 88
    * - 5
      - MOVE
      - 2 for one code, 4 a code for longer walks
@@ -279,7 +286,11 @@ MOVE, SETTLE and CHECK serve the sweep, the lock, the wake probes and the
 centre check, so STATUS shows the same code for each of them.
 
 FAIL leaves every code as it was, clears busy and drops pd_ctle3 and settle.
-A new train write starts again. Clearing CTRL.enable sends the sequencer to
+FAIL_STATE keeps the state in which the sequencer failed, whatever the cause,
+because STATUS then shows FAIL itself. For example, a failed signal check
+reads 4 (SIGNAL) and a sweep that found no window of 4 codes reads 9 (LOCK).
+A lock whose centre check has errors reads 7 (CHECK), as does a time-out in
+any phase check. A new train write clears it with the cause and starts again. Clearing CTRL.enable sends the sequencer to
 IDLE from any state and leaves the codes as they are.
 
 Manual mode
@@ -349,6 +360,11 @@ Every register resets to 0.
      - CYCLES
      - read only
      - last training or wake, in units of 16 cycles
+   * - 9
+     - FAIL_STATE
+     - read only
+     - [4:0] state in which the last training or wake failed, coded as in
+       STATUS[12:8] (0 until a failure)
 
 STATUS[6] is set by a failed signal check, or by four words in a row with
 loss of signal while the sequencer rests outside sleep. One wrong bit joins
@@ -361,8 +377,8 @@ Reset
 -----
 
 rst_n clears the two flops of the reset synchroniser at once, and their
-output resets every other flop asynchronously, so every output is 0 while
-rst_n is low. The synchroniser releases the rest of the logic on the second
+output resets every other flop but the gearbox's early byte asynchronously,
+so every output is 0 while rst_n is low. The synchroniser releases the rest of the logic on the second
 rising edge after rst_n rises. After reset pd, pd_ctle3 and settle are low,
 every code is 0 and the sequencer is in IDLE.
 
@@ -371,6 +387,12 @@ Testbench
 
 ``benches/logic/test_rtl.py`` runs the RTL alone in Icarus through cocotb,
 with rx_data driven from Python 250 ps after each clock edge.
+
+Every normal exit comes before its time-out on the same counter, so the
+time-out cases write the sequencer's timer from the bench through the
+hierarchy, past the state's own exit, as a corrupted counter would. The RTL has
+no test input for this. The write lands between two rising edges, and the case
+counts the edges until the state is FAIL.
 
 .. list-table::
    :header-rows: 1
@@ -400,9 +422,18 @@ with rx_data driven from Python 250 ps after each clock edge.
      - codes read back, phase steps of one code at least 4 cycles apart
    * - silent_far_end_fails_with_loss_of_signal
      - trimmed DACs of -13 and +20 for offsets of +13.4 and -20.6 LSB, then
-       FAIL with cause loss of signal and 400 cycles of settle
+       FAIL with cause loss of signal, FAIL_STATE 4 and 400 cycles of settle
    * - noisy_silent_far_end_fails_with_loss_of_signal
      - with 12.5 LSB rms of noise and offsets of +50 and -10 LSB, three seeds
        each trim within 3 codes and FAIL with cause loss of signal
    * - trim_out_of_range_fails
-     - FAIL with cause trim for an offset of 70 LSB
+     - FAIL with cause trim for an offset of 70 LSB, FAIL_STATE 2
+   * - trim_wait_times_out
+     - the timer loaded with 2000 in TRIM_WAIT, FAIL with cause time-out on
+       the 49th rising edge, FAIL_STATE 1, and a train write clears both
+   * - trim_step_times_out
+     - the timer loaded with 41 in the fourth trim step, FAIL with cause
+       time-out on the 48th edge, FAIL_STATE 2 and the DACs unchanged
+   * - check_times_out
+     - with data from the far end, the timer loaded with 64 in the first phase
+       check, FAIL with cause time-out on the 33rd edge and FAIL_STATE 7

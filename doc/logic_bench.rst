@@ -131,6 +131,8 @@ Cases
 
 Each case has its own fixed seed. The wake cases continue from the lane that
 ``cold_training_short`` trained, and train it again if it is not trained.
+``wake_times_out`` leaves that lane in FAIL, so it runs after the other wake
+cases.
 Every wait has a watchdog by cycle count (120,000 cycles for a cold training,
 4,000 for a wake, 8,000 for a slow wake), and its expiry fails the case.
 
@@ -156,12 +158,18 @@ Every wait has a watchdog by cycle count (120,000 cycles for a cold training,
    * - wake_after_drift
      - the sampling instants move by 5 codes in sleep. The wake sets STATUS[7]
        (slow wake), ends trained and counts no error in 2,000 cycles
+   * - wake_times_out
+     - after 200 cycles of sleep and the wake write, the sequencer's timer is
+       written with 200 from the bench, past the end of the wake's settling.
+       FAIL with cause time-out follows 56 cycles later (up to 4 more for
+       STATUS to reach the harness), and FAIL_STATE reads 12 (WAKE)
    * - silent_far_end
-     - FAIL with cause loss of signal and STATUS[6] set
+     - FAIL with cause loss of signal, STATUS[6] set and FAIL_STATE 4
+       (SIGNAL)
    * - no_window
      - on the long channel's S21 squared (about 36 dB at 8 GHz, with its full
        low-frequency swing), which the model opens at no EQ code, FAIL with
-       cause no window after the whole sweep
+       cause no window after the whole sweep and FAIL_STATE 9 (LOCK)
    * - phase_steps
      - over every training and wake run above, no phase step larger than one
        code or closer than 4 cycles to the previous one, more than 1,000 steps
@@ -179,14 +187,18 @@ bit of the pair, and either may be trained.
 Results and CPU
 ---------------
 
-The clean-clone CI run of 0e896cb ran all 23 cases (14 of test_rtl and 9 of
-test_lane) with no failure in 72.6 CPU s. Earlier runs of ``signoff sim
-signoff/vintre.toml logic --corner tt`` with 20 cases took 54.4, 82.3, 75.5
-and 89.4 CPU s with the same outcomes, so the figure moves by more than half
-from run to run on this machine. The lane cases' times below are the
-simulator's wall-clock seconds from the CI run's cocotb summary. A cold
-training is about 80,000 cycles, and Icarus spends most of its time in the RTL
-and the harness, about 125 us a cycle with data toggling.
+``signoff sim signoff/vintre.toml logic --corner tt`` ran all 27 cases (17
+of test_rtl and 10 of test_lane) with no failure in 60.5 CPU s, and ``make
+logic`` ran them in 51.8 CPU s. Before the four time-out cases, the same
+sign-off run took 66.6 CPU s for 23 cases and the clean-clone CI run of
+0e896cb took 72.6 CPU s. Earlier runs with 20 cases took 54.4, 82.3, 75.5 and
+89.4 CPU s with the same outcomes, so the figure moves by more than half from
+run to run on this machine. The time-out cases cost about 1.6 s of simulation
+between them, because each one skips its state's wait. The lane cases' times
+below are the simulator's wall-clock seconds from the 27-case sign-off run's
+cocotb summary. A cold training is about 80,000 cycles, and Icarus spends
+most of its time in the RTL and the harness, about 125 us a cycle with data
+toggling.
 
 .. list-table::
    :header-rows: 1
@@ -196,27 +208,30 @@ and the harness, about 125 us a cycle with data toggling.
      - Seconds
    * - cold_training_long
      - trained in 80.34 us, EQ 8, phase 29 (window 16 to 42), DACs +11 and -15
-     - 13
+     - 10.7
    * - cold_training_short
      - trained in 80.32 us, EQ 1, phase 38 (window 24 to 52), DACs +11 and -15
-     - 12
+     - 9.8
    * - wake_from_idle_high, wake_from_idle_low
      - stored voltage +-1.97 V (linear), woken in 0.794 us, no error in
        32,000 bits
-     - 3.5 each
+     - 2.2, 2.4
    * - wake_after_drift_of_four
      - drifts of +4 and then -4 codes on the window of 29, woken in 1.090 and
        1.646 us with no slow wake and no error
-     - 1
+     - 1.0
    * - wake_after_drift
      - slow wake in 6.22 us, locked at phase 33, no error in 32,000 bits
-     - 1
+     - 1.0
+   * - wake_times_out
+     - FAIL, time-out, 59 cycles after the timer write, FAIL_STATE 12
+     - 0.03
    * - silent_far_end
-     - FAIL, loss of signal, after 4,356 cycles
-     - 0.5
+     - FAIL, loss of signal, after 4,356 cycles, FAIL_STATE 4
+     - 0.4
    * - no_window
-     - FAIL, no window, after 80,148 cycles
-     - 12
+     - FAIL, no window, after 80,148 cycles, FAIL_STATE 9
+     - 8.4
    * - phase_steps
      - 3,561 phase steps, none too large or too close
      - 0
@@ -267,6 +282,9 @@ and the bench stays within the plan's 5 CPU minutes a corner.
 ``make train CORNER=tt CHANNEL=long`` prints train_us and wake_us for one
 channel and draws the trace below: the EQ code, the phase code and the lane
 model's bit errors per 16 ns against time, with the sleep and wake writes as
-dashed lines.
+dashed lines. With block runs that carry junction areas on every device, it
+printed train_us = 80.318 and wake_us = 0.774. The RTL from before FAIL_STATE
+and the gearbox's reset change wrote the same training record and trace from
+the same block runs, so neither change moves the training or the wake.
 
 .. image:: img/training_trace.png

@@ -8,13 +8,12 @@ module gearbox (
 
     logic [7:0] early_byte;
 
-    // The earlier byte is the one present at the falling edge.
-    always_ff @(negedge rx_clk1g or negedge reset_n) begin
-        if (!reset_n)
-            early_byte <= '0;
-        else
-            early_byte <= rx_data;
-    end
+    // The earlier byte is the one present at the falling edge. It has no
+    // reset, because ASAP7 has no falling-edge flop with one. The reset
+    // synchroniser holds word in reset across at least one falling edge, so
+    // an unknown early byte never reaches it.
+    always_ff @(negedge rx_clk1g)
+        early_byte <= rx_data;
 
     always_ff @(posedge rx_clk1g or negedge reset_n) begin
         if (!reset_n)

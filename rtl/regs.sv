@@ -31,6 +31,7 @@ module regs (
     input  logic        busy,
     input  logic        fail,
     input  logic [2:0]  fail_cause,
+    input  logic [4:0]  fail_state,
     input  logic        los,
     input  logic        slow_wake,
     input  logic [4:0]  state,
@@ -45,15 +46,16 @@ module regs (
     input  logic [15:0] cycles
 );
 
-    localparam logic [3:0] ADDR_CTRL     = 4'd0;
-    localparam logic [3:0] ADDR_STATUS   = 4'd1;
-    localparam logic [3:0] ADDR_EQ       = 4'd2;
-    localparam logic [3:0] ADDR_PHASE    = 4'd3;
-    localparam logic [3:0] ADDR_DAC_EVEN = 4'd4;
-    localparam logic [3:0] ADDR_DAC_ODD  = 4'd5;
-    localparam logic [3:0] ADDR_WINDOW   = 4'd6;
-    localparam logic [3:0] ADDR_ERRORS   = 4'd7;
-    localparam logic [3:0] ADDR_CYCLES   = 4'd8;
+    localparam logic [3:0] ADDR_CTRL       = 4'd0;
+    localparam logic [3:0] ADDR_STATUS     = 4'd1;
+    localparam logic [3:0] ADDR_EQ         = 4'd2;
+    localparam logic [3:0] ADDR_PHASE      = 4'd3;
+    localparam logic [3:0] ADDR_DAC_EVEN   = 4'd4;
+    localparam logic [3:0] ADDR_DAC_ODD    = 4'd5;
+    localparam logic [3:0] ADDR_WINDOW     = 4'd6;
+    localparam logic [3:0] ADDR_ERRORS     = 4'd7;
+    localparam logic [3:0] ADDR_CYCLES     = 4'd8;
+    localparam logic [3:0] ADDR_FAIL_STATE = 4'd9;
 
     logic write_ctrl;
     logic write_codes;
@@ -114,16 +116,17 @@ module regs (
             rdata <= '0;
         end else begin
             case (addr)
-                ADDR_CTRL:     rdata <= {10'b0, pattern, manual, prbs31, sleep, 1'b0, enable};
-                ADDR_STATUS:   rdata <= {3'b0, state, slow_wake, los, fail_cause, fail, busy, trained};
-                ADDR_EQ:       rdata <= {12'b0, eq_code};
-                ADDR_PHASE:    rdata <= {10'b0, pi_code};
-                ADDR_DAC_EVEN: rdata <= {9'b0, dac_even};
-                ADDR_DAC_ODD:  rdata <= {9'b0, dac_odd};
-                ADDR_WINDOW:   rdata <= {window_eq, window_right, window_left};
-                ADDR_ERRORS:   rdata <= errors;
-                ADDR_CYCLES:   rdata <= cycles;
-                default:       rdata <= '0;
+                ADDR_CTRL:       rdata <= {10'b0, pattern, manual, prbs31, sleep, 1'b0, enable};
+                ADDR_STATUS:     rdata <= {3'b0, state, slow_wake, los, fail_cause, fail, busy, trained};
+                ADDR_EQ:         rdata <= {12'b0, eq_code};
+                ADDR_PHASE:      rdata <= {10'b0, pi_code};
+                ADDR_DAC_EVEN:   rdata <= {9'b0, dac_even};
+                ADDR_DAC_ODD:    rdata <= {9'b0, dac_odd};
+                ADDR_WINDOW:     rdata <= {window_eq, window_right, window_left};
+                ADDR_ERRORS:     rdata <= errors;
+                ADDR_CYCLES:     rdata <= cycles;
+                ADDR_FAIL_STATE: rdata <= {11'b0, fail_state};
+                default:         rdata <= '0;
             endcase
         end
     end

@@ -40,6 +40,7 @@ module sequencer (
     output logic        busy,
     output logic        fail,
     output logic [2:0]  fail_cause,
+    output logic [4:0]  fail_state,
     output logic        los,
     output logic        slow_wake,
     output logic [4:0]  state,
@@ -78,7 +79,7 @@ module sequencer (
     localparam int TIMEOUT_WAKE     = SETTLE_CYCLES + 56;
     localparam int TIMEOUT_STEP     = 8;
 
-    // states, read back in STATUS
+    // states, read back in STATUS and FAIL_STATE
     localparam logic [4:0] S_IDLE      = 5'd0;
     localparam logic [4:0] S_TRIM_WAIT = 5'd1;
     localparam logic [4:0] S_TRIM_STEP = 5'd2;
@@ -299,6 +300,7 @@ module sequencer (
             even_up <= 1'b0;
             odd_up <= 1'b0;
             fail_cause <= CAUSE_NONE;
+            fail_state <= S_IDLE;
             los_fail <= 1'b0;
             slow_wake <= 1'b0;
             dirty <= 1'b0;
@@ -352,6 +354,7 @@ module sequencer (
                 even_count <= '0;
                 odd_count <= '0;
                 fail_cause <= CAUSE_NONE;
+                fail_state <= S_IDLE;
                 los_fail <= 1'b0;
                 slow_wake <= 1'b0;
 
@@ -359,6 +362,7 @@ module sequencer (
                 state <= S_FAIL;
                 timer <= '0;
                 fail_cause <= CAUSE_TIMEOUT;
+                fail_state <= state;
 
             end else begin
                 case (state)
@@ -401,6 +405,7 @@ module sequencer (
                                 if (&even_magnitude || &odd_magnitude) begin
                                     state <= S_FAIL;
                                     fail_cause <= CAUSE_TRIM;
+                                    fail_state <= state;
                                 end else begin
                                     state <= S_RELEASE;
                                 end
@@ -432,6 +437,7 @@ module sequencer (
                             if (even_count < 9'(SIGNAL_BEYOND) && odd_count < 9'(SIGNAL_BEYOND)) begin
                                 state <= S_FAIL;
                                 fail_cause <= CAUSE_LOS;
+                                fail_state <= state;
                                 los_fail <= 1'b1;
                             end else begin
                                 state <= S_MOVE;
@@ -497,6 +503,7 @@ module sequencer (
                                     end else begin
                                         state <= S_FAIL;
                                         fail_cause <= CAUSE_NO_WINDOW;
+                                        fail_state <= state;
                                     end
                                 end
 
@@ -581,6 +588,7 @@ module sequencer (
                         if (best_width < 7'(MIN_WINDOW)) begin
                             state <= S_FAIL;
                             fail_cause <= CAUSE_NO_WINDOW;
+                            fail_state <= state;
                         end else begin
                             state <= S_MOVE;
                             job <= JOB_LOCK;

@@ -86,6 +86,7 @@ module vintre_logic (
     logic        busy;
     logic        fail;
     logic [2:0]  fail_cause;
+    logic [4:0]  fail_state;
     logic        los;
     logic        slow_wake;
     logic [4:0]  state;
@@ -116,6 +117,7 @@ module vintre_logic (
         .busy            (busy),
         .fail            (fail),
         .fail_cause      (fail_cause),
+        .fail_state      (fail_state),
         .los             (los),
         .slow_wake       (slow_wake),
         .state           (state),
@@ -156,6 +158,7 @@ module vintre_logic (
         .busy            (busy),
         .fail            (fail),
         .fail_cause      (fail_cause),
+        .fail_state      (fail_state),
         .los             (los),
         .slow_wake       (slow_wake),
         .state           (state),

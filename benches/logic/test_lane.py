@@ -10,6 +10,10 @@ DRIVERS = []
 SHORT = {}
 DRIFT_CODES = 5
 
+FAIL_STATE = 9  # register address
+SIGNAL, LOCK, WAKE, FAIL = 4, 9, 12, 13
+WAKE_SETTLE, WAKE_TIMEOUT = 200, 256
+
 
 def link(name):
     """The snapshot's front end on a channel; "squared" is the long channel twice, which nothing opens."""
@@ -119,6 +123,31 @@ async def wake_after_drift(dut):
 
 
 @cocotb.test()
+async def wake_times_out(dut):
+    """A timer pushed past the wake's 200 cycles of settling runs on to its time-out of 256 cycles.
+
+    The lane then rests in FAIL with cause time-out, and FAIL_STATE keeps WAKE.
+    """
+    driver = await trained_short(dut)
+    await training.sleep(driver, cycles=200, far_end="data")
+    begin = await driver.write(lane.CTRL, training.control(driver))
+    sequencer = dut.logic_top.sequencer
+    assert int(sequencer.state.value) == WAKE and int(sequencer.timer.value) < WAKE_SETTLE
+    stalled = int(dut.cycle.value)
+    sequencer.timer.value = WAKE_SETTLE
+    await driver.wait_for(lane.settled, training.WAKE_LIMIT, "wake time-out")
+    found = await training.outcome(driver, begin)
+    cycles = int(dut.status_cycle.value) - stalled
+    dut._log.info(f"wake time-out: status 0x{found.status:04x} ({found.cause}) {cycles} cycles after the stall")
+    assert found.status & lane.FAIL and found.cause == "time-out", \
+        f"status 0x{found.status:04x} ({found.cause}), not FAIL for time-out"
+    assert (found.status >> 8) & 0x1F == FAIL
+    assert await driver.read(FAIL_STATE) == WAKE
+    # STATUS reaches the harness a few cycles after the state
+    assert 0 <= cycles - (WAKE_TIMEOUT - WAKE_SETTLE) <= 4, f"FAIL came {cycles} cycles after the stall"
+
+
+@cocotb.test()
 async def silent_far_end(dut):
     driver = await started(dut, "short", seed=13, far_end="silent")
     found = await training.cold_training(driver)
@@ -126,6 +155,7 @@ async def silent_far_end(dut):
     assert found.status & lane.FAIL and found.cause == "loss of signal", \
         f"status 0x{found.status:04x} ({found.cause}), not FAIL for loss of signal"
     assert found.status & lane.LOSS_OF_SIGNAL, "STATUS[6] is clear"
+    assert await driver.read(FAIL_STATE) == SIGNAL
 
 
 @cocotb.test()
@@ -136,6 +166,7 @@ async def no_window(dut):
     dut._log.info(f"squared channel: status 0x{found.status:04x} ({found.cause}) after {found.cycles} cycles")
     assert found.status & lane.FAIL and found.cause == "no window", \
         f"status 0x{found.status:04x} ({found.cause}), not FAIL for no window"
+    assert await driver.read(FAIL_STATE) == LOCK
 
 
 @cocotb.test()

@@ -13,14 +13,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from vintre.prbs import prbs  # noqa: E402
 
 ADDR_CTRL, ADDR_STATUS, ADDR_EQ, ADDR_PHASE = 0, 1, 2, 3
-ADDR_DAC_EVEN, ADDR_DAC_ODD, ADDR_WINDOW, ADDR_ERRORS, ADDR_CYCLES = 4, 5, 6, 7, 8
+ADDR_DAC_EVEN, ADDR_DAC_ODD, ADDR_WINDOW, ADDR_ERRORS, ADDR_CYCLES, ADDR_FAIL_STATE = 4, 5, 6, 7, 8, 9
 
 CTRL_ENABLE, CTRL_TRAIN, CTRL_SLEEP, CTRL_PRBS31, CTRL_MANUAL, CTRL_PATTERN = 1, 2, 4, 8, 16, 32
 
 STATUS_FAIL = 1 << 2
 STATUS_LOS = 1 << 6
 
-CAUSE_TRIM, CAUSE_LOS = 1, 4
+CAUSE_TRIM, CAUSE_TIMEOUT, CAUSE_LOS = 1, 3, 4
+
+# sequencer states and the time-outs of those the cases stall, in cycles
+IDLE, TRIM_WAIT, TRIM_STEP, SIGNAL, CHECK, FAIL = 0, 1, 2, 4, 7, 13
+TIMEOUTS = {TRIM_WAIT: 2048, TRIM_STEP: 88, CHECK: 96}
 
 OUTPUTS = ("rdata", "word", "eq_code", "pi_code", "dac_even", "dac_odd", "pd", "pd_ctle3", "settle")
 
@@ -116,6 +120,27 @@ class NoisySlicerModel(SlicerModel):
         levels = (self.even_offset + dac_value(int(self.dut.dac_even.value)),
                   self.odd_offset + dac_value(int(self.dut.dac_odd.value)))
         return sum(1 << bit for bit in range(8) if levels[bit % 2] + self.random.gauss(0, self.sigma) > 0)
+
+
+class DataSlicerModel(SlicerModel):
+    """As SlicerModel until pd_ctle3 falls, then PRBS7 of +-amplitude LSB at both slicers."""
+
+    def __init__(self, dut, even_offset, odd_offset, amplitude):
+        super().__init__(dut, even_offset, odd_offset)
+        self.amplitude = amplitude
+        self.bits = itertools.cycle(prbs(7, 127).tolist())
+
+    def byte(self):
+        if int(self.dut.pd_ctle3.value):
+            return super().byte()
+        levels = (self.even_offset + dac_value(int(self.dut.dac_even.value)),
+                  self.odd_offset + dac_value(int(self.dut.dac_odd.value)))
+        value = 0
+        for bit in range(8):
+            swing = self.amplitude if next(self.bits) else -self.amplitude
+            if levels[bit % 2] + swing > 0:
+                value |= 1 << bit
+        return value
 
 
 async def start(dut, source=None):
@@ -419,6 +444,7 @@ async def silent_far_end_fails_with_loss_of_signal(dut):
     status = await read(dut, ADDR_STATUS)
     assert status & 0x3F == STATUS_FAIL | (CAUSE_LOS << 3)
     assert status & STATUS_LOS
+    assert await read(dut, ADDR_FAIL_STATE) == SIGNAL
     assert await read(dut, ADDR_DAC_EVEN) == 0x40 | 13
     assert await read(dut, ADDR_DAC_ODD) == 20
     assert settle_cycles == 400
@@ -453,5 +479,91 @@ async def trim_out_of_range_fails(dut):
 
     status = await read(dut, ADDR_STATUS)
     assert status & 0x3F == STATUS_FAIL | (CAUSE_TRIM << 3)
+    assert await read(dut, ADDR_FAIL_STATE) == TRIM_STEP
     assert await read(dut, ADDR_DAC_EVEN) == 0x40 | 63
     assert int(dut.pd_ctle3.value) == 0
+
+
+def state_of(status):
+    return (status >> 8) & 0x1F
+
+
+async def wait_for_state(dut, state, limit):
+    for _ in range(limit):
+        await RisingEdge(dut.rx_clk1g)
+        await ReadOnly()
+        if int(dut.sequencer.state.value) == state:
+            return
+    assert False, f"state {state} not reached within {limit} cycles"
+
+
+async def stall(dut, state, timer):
+    """Load the sequencer's timer past the state's own exit, as a corrupted timer would, and count the
+    cycles until the sequencer is in FAIL."""
+    await FallingEdge(dut.rx_clk1g)
+    assert int(dut.sequencer.state.value) == state
+    assert int(dut.sequencer.timer.value) < timer
+    dut.sequencer.timer.value = timer
+    cycles = 0
+    while int(dut.sequencer.state.value) != FAIL:
+        await RisingEdge(dut.rx_clk1g)
+        await ReadOnly()
+        cycles += 1
+        assert cycles <= TIMEOUTS[state], f"no time-out {cycles} cycles after stalling state {state}"
+    return cycles
+
+
+async def expect_time_out(dut, state, timer, cycles):
+    """FAIL with cause time-out, the stalled state kept, exactly at the state's time-out."""
+    assert cycles == TIMEOUTS[state] - timer + 1, \
+        f"state {state} timed out {cycles} cycles after its timer was set to {timer}"
+    await ClockCycles(dut.rx_clk1g, 2)
+    status = await read(dut, ADDR_STATUS)
+    assert status & 0x3F == STATUS_FAIL | (CAUSE_TIMEOUT << 3), f"status 0x{status:04x}"
+    assert state_of(status) == FAIL
+    assert await read(dut, ADDR_FAIL_STATE) == state
+    assert int(dut.pd_ctle3.value) == 0 and int(dut.settle.value) == 0 and int(dut.pd.value) == 0
+
+
+@cocotb.test()
+async def trim_wait_times_out(dut):
+    """A timer pushed past the end of the trim wait runs on to 2048 cycles and fails with cause time-out.
+
+    A train write then clears the cause and FAIL_STATE and starts again.
+    """
+    await train_on_slicers(dut, 13.4, -20.6)
+    await wait_for_state(dut, TRIM_WAIT, 8)
+    await ClockCycles(dut.rx_clk1g, 100)
+    cycles = await stall(dut, TRIM_WAIT, 2000)
+    await expect_time_out(dut, TRIM_WAIT, 2000, cycles)
+
+    await write(dut, ADDR_CTRL, CTRL_ENABLE | CTRL_TRAIN)
+    await ClockCycles(dut.rx_clk1g, 2)
+    status = await read(dut, ADDR_STATUS)
+    assert status & 0x3F == 0x02 and state_of(status) == TRIM_WAIT, f"status 0x{status:04x}"
+    assert await read(dut, ADDR_FAIL_STATE) == IDLE
+
+
+@cocotb.test()
+async def trim_step_times_out(dut):
+    """A timer pushed past the decision of the fourth trim step fails at 88 cycles and keeps the DACs."""
+    await train_on_slicers(dut, 13.4, -20.6)
+    await wait_for_state(dut, TRIM_STEP, 2100)
+    await ClockCycles(dut.rx_clk1g, 3 * 41 + 10)
+    codes = int(dut.dac_even.value), int(dut.dac_odd.value)
+    cycles = await stall(dut, TRIM_STEP, 41)
+    await expect_time_out(dut, TRIM_STEP, 41, cycles)
+    assert (int(dut.dac_even.value), int(dut.dac_odd.value)) == codes
+
+
+@cocotb.test()
+async def check_times_out(dut):
+    """With data from the far end the signal check passes, and a timer pushed past the first phase check
+    fails at 96 cycles."""
+    await start(dut)
+    cocotb.start_soon(DataSlicerModel(dut, 13.4, -20.6, 60.0).run())
+    await write(dut, ADDR_CTRL, CTRL_ENABLE | CTRL_TRAIN)
+    await wait_for_state(dut, CHECK, 4500)
+    assert await read(dut, ADDR_FAIL_STATE) == IDLE
+    cycles = await stall(dut, CHECK, 64)
+    await expect_time_out(dut, CHECK, 64, cycles)

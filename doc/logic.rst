@@ -290,8 +290,9 @@ FAIL_STATE keeps the state in which the sequencer failed, whatever the cause,
 because STATUS then shows FAIL itself. For example, a failed signal check
 reads 4 (SIGNAL) and a sweep that found no window of 4 codes reads 9 (LOCK).
 A lock whose centre check has errors reads 7 (CHECK), as does a time-out in
-any phase check. A new train write clears it with the cause and starts again. Clearing CTRL.enable sends the sequencer to
-IDLE from any state and leaves the codes as they are.
+any phase check. A new train write clears it with the cause and starts
+again. Clearing CTRL.enable sends the sequencer to IDLE from any state and
+leaves the codes as they are.
 
 Manual mode
 -----------
@@ -378,8 +379,8 @@ Reset
 
 rst_n clears the two flops of the reset synchroniser at once, and their
 output resets every other flop but the gearbox's early byte asynchronously,
-so every output is 0 while rst_n is low. The synchroniser releases the rest of the logic on the second
-rising edge after rst_n rises. After reset pd, pd_ctle3 and settle are low,
+so every output is 0 while rst_n is low. The synchroniser releases the rest
+of the logic on the second rising edge after rst_n rises. After reset pd, pd_ctle3 and settle are low,
 every code is 0 and the sequencer is in IDLE.
 
 Testbench

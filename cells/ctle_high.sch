@@ -60,14 +60,14 @@ C {lab_pin.sym} 580 1000 0 0 {name=l26 lab=pd}
 C {lab_pin.sym} 620 1030 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l28 lab=vss}
 T {8 fins: pd holds ib under 25 mV, so the tails are off} 690 990 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 0 0 0 {name=R3 value="\{355*rspread\}" m=1}
+C {res.sym} 1400 0 0 0 {name=R3 value="\{415*rspread\}" m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l29 lab=sp}
 C {lab_pin.sym} 1400 30 0 0 {name=l30 lab=sn}
-T {355 ohm: code 15 degeneration, gm R/2 about 1.75 (8.8 dB shelf on the steep band)} 1460 -10 0 0 0 0.2 0.2 {}
+T {415 ohm: code 15 degeneration, gm R/2 about 2.0 (9.7 dB shelf on the steep band), for 17 dB at ss, 100 C with R and C x0.85} 1460 -10 0 0 0 0.2 0.2 {}
 C {capa.sym} 1400 200 0 0 {name=C1 value="\{27f*cspread\}" m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l31 lab=sp}
 C {lab_pin.sym} 1400 230 0 0 {name=l32 lab=sn}
-T {27 fF: code 0 capacitance, zero near 34 GHz with 172 ohm, kept small for code 0 at R and C x1.15 and for the first step at ss_hot} 1460 190 0 0 0 0.2 0.2 {}
+T {27 fF: code 0 capacitance, zero near 34 GHz with 174 ohm, kept small for code 0 at R and C x1.15 and for the first step at ss_hot} 1460 190 0 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1300 0 0 {name=N10 l=20n nfin=2 nf=1}
 C {lab_pin.sym} 20 1270 0 0 {name=l33 lab=eqb0}
 C {lab_pin.sym} -20 1300 0 0 {name=l34 lab=eq0}
@@ -116,62 +116,62 @@ C {lab_pin.sym} 580 1900 0 0 {name=l62 lab=eq3}
 C {lab_pin.sym} 620 1930 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 620 1900 0 0 {name=l64 lab=vss}
 T {2 fins: static gate drive of the R switches} 690 1890 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 400 0 0 {name=R10 value="\{2.304k*rspread\}" m=1}
+C {res.sym} 1400 400 0 0 {name=R10 value="\{1993*rspread\}" m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l65 lab=sp}
 C {lab_pin.sym} 1400 430 0 0 {name=l66 lab=ra0}
-T {2.304k: half of the 5k segment less the switch} 1460 390 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 600 0 0 {name=R11 value="\{2.304k*rspread\}" m=1}
+T {1993: half of the 4.49k segment less the switch's 504 ohm at tt} 1460 390 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 600 0 0 {name=R11 value="\{1993*rspread\}" m=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l67 lab=rb0}
 C {lab_pin.sym} 1400 630 0 0 {name=l68 lab=sn}
-T {2.304k: half of the 5k segment less the switch} 1460 590 0 0 0 0.2 0.2 {}
+T {1993: half of the 4.49k segment less the switch's 504 ohm at tt} 1460 590 0 0 0 0.2 0.2 {}
 C {nfet.sym} 2000 400 0 0 {name=N30 l=20n nfin=4 nf=4}
 C {lab_pin.sym} 2020 370 0 0 {name=l69 lab=ra0}
 C {lab_pin.sym} 1980 400 0 0 {name=l70 lab=eqb0}
 C {lab_pin.sym} 2020 430 0 0 {name=l71 lab=rb0}
 C {lab_pin.sym} 2020 400 0 0 {name=l72 lab=vss}
-T {16 fins: 392 ohm on, 8% of the segment} 2090 390 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 800 0 0 {name=R12 value="\{1.152k*rspread\}" m=1}
+T {16 fins: 504 ohm on at tt, 406 to 643 over the corners} 2090 390 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 800 0 0 {name=R12 value="\{996.5*rspread\}" m=1}
 C {lab_pin.sym} 1400 770 0 0 {name=l73 lab=sp}
 C {lab_pin.sym} 1400 830 0 0 {name=l74 lab=ra1}
-T {1.152k: half of the 2.5k segment less the switch} 1460 790 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1000 0 0 {name=R13 value="\{1.152k*rspread\}" m=1}
+T {996.5: half of the 2.245k segment less the switch's 252 ohm at tt} 1460 790 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1000 0 0 {name=R13 value="\{996.5*rspread\}" m=1}
 C {lab_pin.sym} 1400 970 0 0 {name=l75 lab=rb1}
 C {lab_pin.sym} 1400 1030 0 0 {name=l76 lab=sn}
-T {1.152k: half of the 2.5k segment less the switch} 1460 990 0 0 0 0.2 0.2 {}
+T {996.5: half of the 2.245k segment less the switch's 252 ohm at tt} 1460 990 0 0 0 0.2 0.2 {}
 C {nfet.sym} 2000 800 0 0 {name=N31 l=20n nfin=4 nf=8}
 C {lab_pin.sym} 2020 770 0 0 {name=l77 lab=ra1}
 C {lab_pin.sym} 1980 800 0 0 {name=l78 lab=eqb1}
 C {lab_pin.sym} 2020 830 0 0 {name=l79 lab=rb1}
 C {lab_pin.sym} 2020 800 0 0 {name=l80 lab=vss}
-T {32 fins: 196 ohm on, 8% of the segment} 2090 790 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1200 0 0 {name=R14 value="\{576*rspread\}" m=1}
+T {32 fins: 252 ohm on at tt, 203 to 321 over the corners} 2090 790 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1200 0 0 {name=R14 value="\{498*rspread\}" m=1}
 C {lab_pin.sym} 1400 1170 0 0 {name=l81 lab=sp}
 C {lab_pin.sym} 1400 1230 0 0 {name=l82 lab=ra2}
-T {576: half of the 1.25k segment less the switch} 1460 1190 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1400 0 0 {name=R15 value="\{576*rspread\}" m=1}
+T {498: half of the 1.122k segment less the switch's 126 ohm at tt} 1460 1190 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1400 0 0 {name=R15 value="\{498*rspread\}" m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l83 lab=rb2}
 C {lab_pin.sym} 1400 1430 0 0 {name=l84 lab=sn}
-T {576: half of the 1.25k segment less the switch} 1460 1390 0 0 0 0.2 0.2 {}
+T {498: half of the 1.122k segment less the switch's 126 ohm at tt} 1460 1390 0 0 0 0.2 0.2 {}
 C {nfet.sym} 2000 1200 0 0 {name=N32 l=20n nfin=4 nf=16}
 C {lab_pin.sym} 2020 1170 0 0 {name=l85 lab=ra2}
 C {lab_pin.sym} 1980 1200 0 0 {name=l86 lab=eqb2}
 C {lab_pin.sym} 2020 1230 0 0 {name=l87 lab=rb2}
 C {lab_pin.sym} 2020 1200 0 0 {name=l88 lab=vss}
-T {64 fins: 98 ohm on, 8% of the segment} 2090 1190 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1600 0 0 {name=R16 value="\{288*rspread\}" m=1}
+T {64 fins: 126 ohm on at tt, 102 to 161 over the corners} 2090 1190 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1600 0 0 {name=R16 value="\{249*rspread\}" m=1}
 C {lab_pin.sym} 1400 1570 0 0 {name=l89 lab=sp}
 C {lab_pin.sym} 1400 1630 0 0 {name=l90 lab=ra3}
-T {288: half of the 625 ohm segment less the switch} 1460 1590 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1800 0 0 {name=R17 value="\{288*rspread\}" m=1}
+T {249: half of the 561 ohm segment less the switch's 63 ohm at tt} 1460 1590 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1800 0 0 {name=R17 value="\{249*rspread\}" m=1}
 C {lab_pin.sym} 1400 1770 0 0 {name=l91 lab=rb3}
 C {lab_pin.sym} 1400 1830 0 0 {name=l92 lab=sn}
-T {288: half of the 625 ohm segment less the switch} 1460 1790 0 0 0 0.2 0.2 {}
+T {249: half of the 561 ohm segment less the switch's 63 ohm at tt} 1460 1790 0 0 0 0.2 0.2 {}
 C {nfet.sym} 2000 1600 0 0 {name=N33 l=20n nfin=4 nf=32}
 C {lab_pin.sym} 2020 1570 0 0 {name=l93 lab=ra3}
 C {lab_pin.sym} 1980 1600 0 0 {name=l94 lab=eqb3}
 C {lab_pin.sym} 2020 1630 0 0 {name=l95 lab=rb3}
 C {lab_pin.sym} 2020 1600 0 0 {name=l96 lab=vss}
-T {128 fins: 49 ohm on, 8% of the segment} 2090 1590 0 0 0 0.2 0.2 {}
+T {128 fins: 63 ohm on at tt, 51 to 80 over the corners} 2090 1590 0 0 0 0.2 0.2 {}
 C {capa.sym} 2800 0 0 0 {name=C10 value="\{45f*cspread\}" m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l97 lab=sp}
 C {lab_pin.sym} 2800 30 0 0 {name=l98 lab=cp0}

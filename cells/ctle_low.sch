@@ -116,62 +116,62 @@ C {lab_pin.sym} 580 1900 0 0 {name=l62 lab=eq3}
 C {lab_pin.sym} 620 1930 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 620 1900 0 0 {name=l64 lab=vss}
 T {2 fins: static gate drive of the R switches} 690 1890 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 400 0 0 {name=R10 value="\{1321.5*rspread\}" m=1}
+C {res.sym} 1400 400 0 0 {name=R10 value="\{1305*rspread\}" m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l65 lab=sp}
 C {lab_pin.sym} 1400 430 0 0 {name=l66 lab=ra0}
-T {1321.5: half of the 2.8k segment less the switch} 1460 390 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 600 0 0 {name=R11 value="\{1321.5*rspread\}" m=1}
+T {1305: half of the 2.8k segment less the switch's 189 ohm at tt} 1460 390 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 600 0 0 {name=R11 value="\{1305*rspread\}" m=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l67 lab=rb0}
 C {lab_pin.sym} 1400 630 0 0 {name=l68 lab=sn}
-T {1321.5: half of the 2.8k segment less the switch} 1460 590 0 0 0 0.2 0.2 {}
+T {1305: half of the 2.8k segment less the switch's 189 ohm at tt} 1460 590 0 0 0 0.2 0.2 {}
 C {nfet.sym} 2000 400 0 0 {name=N30 l=20n nfin=4 nf=10}
 C {lab_pin.sym} 2020 370 0 0 {name=l69 lab=ra0}
 C {lab_pin.sym} 1980 400 0 0 {name=l70 lab=eqb0}
 C {lab_pin.sym} 2020 430 0 0 {name=l71 lab=rb0}
 C {lab_pin.sym} 2020 400 0 0 {name=l72 lab=vss}
-T {40 fins: 157 ohm on, 6% of the segment} 2090 390 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 800 0 0 {name=R12 value="\{660.5*rspread\}" m=1}
+T {40 fins: 189 ohm on at tt, 140 to 270 over the corners} 2090 390 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 800 0 0 {name=R12 value="\{652.5*rspread\}" m=1}
 C {lab_pin.sym} 1400 770 0 0 {name=l73 lab=sp}
 C {lab_pin.sym} 1400 830 0 0 {name=l74 lab=ra1}
-T {660.5: half of the 1.4k segment less the switch} 1460 790 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1000 0 0 {name=R13 value="\{660.5*rspread\}" m=1}
+T {652.5: half of the 1.4k segment less the switch's 95 ohm at tt} 1460 790 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1000 0 0 {name=R13 value="\{652.5*rspread\}" m=1}
 C {lab_pin.sym} 1400 970 0 0 {name=l75 lab=rb1}
 C {lab_pin.sym} 1400 1030 0 0 {name=l76 lab=sn}
-T {660.5: half of the 1.4k segment less the switch} 1460 990 0 0 0 0.2 0.2 {}
+T {652.5: half of the 1.4k segment less the switch's 95 ohm at tt} 1460 990 0 0 0 0.2 0.2 {}
 C {nfet.sym} 2000 800 0 0 {name=N31 l=20n nfin=4 nf=20}
 C {lab_pin.sym} 2020 770 0 0 {name=l77 lab=ra1}
 C {lab_pin.sym} 1980 800 0 0 {name=l78 lab=eqb1}
 C {lab_pin.sym} 2020 830 0 0 {name=l79 lab=rb1}
 C {lab_pin.sym} 2020 800 0 0 {name=l80 lab=vss}
-T {80 fins: 79 ohm on, 6% of the segment} 2090 790 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1200 0 0 {name=R14 value="\{330.5*rspread\}" m=1}
+T {80 fins: 95 ohm on at tt, 70 to 135 over the corners} 2090 790 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1200 0 0 {name=R14 value="\{326.5*rspread\}" m=1}
 C {lab_pin.sym} 1400 1170 0 0 {name=l81 lab=sp}
 C {lab_pin.sym} 1400 1230 0 0 {name=l82 lab=ra2}
-T {330.5: half of the 700 ohm segment less the switch} 1460 1190 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1400 0 0 {name=R15 value="\{330.5*rspread\}" m=1}
+T {326.5: half of the 700 ohm segment less the switch's 47 ohm at tt} 1460 1190 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1400 0 0 {name=R15 value="\{326.5*rspread\}" m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l83 lab=rb2}
 C {lab_pin.sym} 1400 1430 0 0 {name=l84 lab=sn}
-T {330.5: half of the 700 ohm segment less the switch} 1460 1390 0 0 0 0.2 0.2 {}
+T {326.5: half of the 700 ohm segment less the switch's 47 ohm at tt} 1460 1390 0 0 0 0.2 0.2 {}
 C {nfet.sym} 2000 1200 0 0 {name=N32 l=20n nfin=4 nf=40}
 C {lab_pin.sym} 2020 1170 0 0 {name=l85 lab=ra2}
 C {lab_pin.sym} 1980 1200 0 0 {name=l86 lab=eqb2}
 C {lab_pin.sym} 2020 1230 0 0 {name=l87 lab=rb2}
 C {lab_pin.sym} 2020 1200 0 0 {name=l88 lab=vss}
-T {160 fins: 39 ohm on, 6% of the segment} 2090 1190 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1600 0 0 {name=R16 value="\{165*rspread\}" m=1}
+T {160 fins: 47 ohm on at tt, 35 to 68 over the corners} 2090 1190 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1600 0 0 {name=R16 value="\{163*rspread\}" m=1}
 C {lab_pin.sym} 1400 1570 0 0 {name=l89 lab=sp}
 C {lab_pin.sym} 1400 1630 0 0 {name=l90 lab=ra3}
-T {165: half of the 350 ohm segment less the switch} 1460 1590 0 0 0 0.2 0.2 {}
-C {res.sym} 1400 1800 0 0 {name=R17 value="\{165*rspread\}" m=1}
+T {163: half of the 350 ohm segment less the switch's 24 ohm at tt} 1460 1590 0 0 0 0.2 0.2 {}
+C {res.sym} 1400 1800 0 0 {name=R17 value="\{163*rspread\}" m=1}
 C {lab_pin.sym} 1400 1770 0 0 {name=l91 lab=rb3}
 C {lab_pin.sym} 1400 1830 0 0 {name=l92 lab=sn}
-T {165: half of the 350 ohm segment less the switch} 1460 1790 0 0 0 0.2 0.2 {}
+T {163: half of the 350 ohm segment less the switch's 24 ohm at tt} 1460 1790 0 0 0 0.2 0.2 {}
 C {nfet.sym} 2000 1600 0 0 {name=N33 l=20n nfin=4 nf=80}
 C {lab_pin.sym} 2020 1570 0 0 {name=l93 lab=ra3}
 C {lab_pin.sym} 1980 1600 0 0 {name=l94 lab=eqb3}
 C {lab_pin.sym} 2020 1630 0 0 {name=l95 lab=rb3}
 C {lab_pin.sym} 2020 1600 0 0 {name=l96 lab=vss}
-T {320 fins: 20 ohm on, 6% of the segment} 2090 1590 0 0 0 0.2 0.2 {}
+T {320 fins: 24 ohm on at tt, 17 to 34 over the corners} 2090 1590 0 0 0 0.2 0.2 {}
 C {capa.sym} 2800 0 0 0 {name=C10 value="\{100f*cspread\}" m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l97 lab=sp}
 C {lab_pin.sym} 2800 30 0 0 {name=l98 lab=cp0}

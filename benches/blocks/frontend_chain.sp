@@ -91,6 +91,22 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b4g = 20*log10(g4/gdc)
   let dcdb = 20*log10(gdc)
   echo "code $code boost_8g $&boost at_0.5g $&b05 at_2g $&b2g at_4g $&b4g dc_gain_db $&dcdb"
+
+  * every switch is on at code 0, and its resistance is the drop across it over its segment's current
+  if $code = 0
+    foreach stage xlow xhigh1 xhigh2
+      foreach bit 0 1 2 3
+        let index = 10 + 2*$bit
+        set half = "r$&index"
+        let rhalf = @r.{$stage}.$half[resistance]
+        let across = mag(v({$stage}.ra$bit)-v({$stage}.rb$bit))
+        let through = mag(v({$stage}.sp)-v({$stage}.ra$bit))/rhalf
+        let rswitch = across[0]/through[0]
+        let share = 100*rswitch/(2*rhalf + rswitch)
+        echo "switch $stage bit $bit on_ohm $&rswitch segment_percent $&share"
+      end
+    end
+  end
 end
 .endc
 .end

@@ -181,6 +181,52 @@ Code 15 under 16 dB with low passives
   its code at every corner (``make eq-search``), and on netlist copies 270 ohm
   with 25 fF gave 16.31 dB but a last step of 1.44 dB at ff_cold.
 
+Degeneration switches above their assumed resistance
+  Each segment was drawn as half its value less an assumed switch of 157 ohm
+  (40 fins, ctle_low) or 392 ohm (16 fins, ctle_high). The chain deck now
+  prints every switch's resistance at code 0, taken at 1 MHz as the drop
+  across it over the current in its segment. The 40-fin switch reads 189 ohm
+  at tt and 140 (ff_cold) to 270 ohm (ss_hot) over the nine corners, and the
+  16-fin one 504 ohm at tt and 406 to 643 ohm
+  (``benches/blocks/frontend_chain.sp``, schematic). The wider switches scale
+  with their segments. Every segment resistor is now sized with its switch's
+  tt value, so ctle_low keeps its 2.8k to 350 ohm segments at tt with the
+  switch at 6.8% of each. Keeping the switches under 5% of their segments at
+  every corner would have taken ctle_high's largest one from 128 to about 360
+  fins, with its junctions on the degeneration nodes, so the switches kept
+  their size.
+
+Boost under 17 dB at the hot crossed corner
+  With junction areas on every device, code 15 gave 16.10 dB at
+  x_ss_hot_rc_low against the 17 dB that we hold there, and 18.99 and
+  19.01 dB at ss_hot and ss_cold (``ctle`` bench, schematic). At that corner
+  each ctle_high stage gave 5.2 to 5.4 dB at 8 GHz against 7.0 to 7.3 dB at
+  tt. Its zero sits highest there, and its DC gain of -3.5 dB against -2.7 dB
+  at tt shows gm x R down by about a fifth, so the shelf is lower too.
+  ctle_high's code-15 degeneration went from 355 to 415 ohm, which raises its
+  shelf to about 9.7 dB at tt. Its segments were scaled down together to
+  4.49k, 2.245k, 1.122k and 561 ohm with the switch, so that code 0 keeps
+  about 174 ohm and does not move. Code 15 now gives 17.45 dB at
+  x_ss_hot_rc_low, 20.45 and 20.55 dB at ss_hot and ss_cold and 22.66 dB at
+  tt, and code 0 stays at or below 3.84 dB (x_ff_cold_rc_high). On netlist
+  copies the switched capacitors scaled by 1.3 gave only 16.45 dB, and 390 or
+  420 ohm with the old segments gave 16.91 or 17.56 dB with code 0 at 3.98 or
+  4.07 dB at x_ff_cold_rc_high. The long channel takes code 9 at tt, 11 and
+  12 at the slow crossed corners and 9 and 8 at the fast ones
+  (``make eq-search``), so spare codes are left at every corner.
+
+Wider steps with the larger shelf
+  The 17 dB at x_ss_hot_rc_low widens the range from code 0 to code 15 at
+  every corner, because code 0 stays put. At ff_cold that range is now
+  19.5 dB over 15 steps, and the largest step at a locked corner rose from
+  1.41 to 1.67 dB (the last one at ff_cold), and at x_ff_cold_rc_high from
+  1.72 to 1.76 dB (``benches/blocks/frontend_chain.sp``, schematic). Moving
+  part of the extra shelf to ctle_low (280 ohm there with 400 ohm in
+  ctle_high, segments rescaled) gave the same steps within 0.01 dB. Steps of
+  about 1 dB at every corner would need the code-15 boost to spread less over
+  the corners than the R and C spread allows, so this stays open with the
+  steps monotonic at all nine corners.
+
 Slicer and bias
 ---------------
 
@@ -511,6 +557,34 @@ Second stage's load drop above 0.15 V
   conductance took the gain at x_ss_hot_rc_low to 2.94, with a drop of 0.162 V
   at ss_hot still. A 6-fin leg gave 0.151 V and 2.78. The design keeps its
   950 ohm loads.
+
+Bandwidth with junctions at the fast corner with high R
+  With junction areas on every device, the LA's gain at 8 GHz is 0.895 of its
+  gain at 100 MHz at x_ff_cold_rc_high (fast devices at -20 C, R and C x1.15),
+  where its bandwidth is 16.0 GHz. Every other corner keeps at least 0.910
+  (``la_ac.sp``, schematic, table below). Most of it is the node between the
+  stages (18.8 GHz from the input to that node), whose load is largely stage
+  2's own 128-fin pair. Three changes were tried in the LA's netlist only, each
+  at all nine corners.
+
+  ========  ============  ============  ========================================
+  Gain at   8 GHz / DC    Bandwidth     Change
+  x_ss_hot  at x_ff_      at x_ff_
+  _rc_low   cold_rc_high  cold_rc_high
+                          (GHz)
+  ========  ============  ============  ========================================
+  3.24      0.895         16.0          none (the design)
+  2.48      0.909         17.4          stage 1 pair of 8 x 8 fins
+  2.63      0.953         25.3          stage 2 pair of 4 x 16 fins
+  3.06      0.905         16.9          stage 2 on 760 ohm loads with 240 ohm
+                                        between its tails and 25% more current
+  ========  ============  ============  ========================================
+
+  The smaller pairs lose gm, so the gain at x_ss_hot_rc_low falls below 3.
+  The last row holds the load drop and widens only stage 2, and it would cost
+  0.1 mA a phase and part of the DAC's range at the slicer, which is already
+  short of 3.5 sigma. The design keeps its sizes, with the gain at 8 GHz
+  10.5% below DC at that one corner.
 
 Demux
 -----

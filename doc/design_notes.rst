@@ -188,8 +188,8 @@ Degeneration switches above their assumed resistance
   across it over the current in its segment. The 40-fin switch reads 189 ohm
   at tt and 140 (ff_cold) to 270 ohm (ss_hot) over the nine corners, and the
   16-fin one 504 ohm at tt and 406 to 643 ohm
-  (``benches/blocks/frontend_chain.sp``, schematic). The wider switches scale
-  with their segments. Every segment resistor is now sized with its switch's
+  (``benches/blocks/frontend_chain.sp``, schematic). The other switches follow
+  their binary segments in proportion. Every segment resistor is now sized with its switch's
   tt value, so ctle_low keeps its 2.8k to 350 ohm segments at tt with the
   switch at 6.8% of each. Keeping the switches under 5% of their segments at
   every corner would have taken ctle_high's largest one from 128 to about 360
@@ -201,7 +201,7 @@ Boost under 17 dB at the hot crossed corner
   x_ss_hot_rc_low against the 17 dB that we hold there, and 18.99 and
   19.01 dB at ss_hot and ss_cold (``ctle`` bench, schematic). At that corner
   each ctle_high stage gave 5.2 to 5.4 dB at 8 GHz against 7.0 to 7.3 dB at
-  tt. Its zero sits highest there, and its DC gain of -3.5 dB against -2.7 dB
+  tt (each stage's output over its input, code 15). Its zero sits highest there, and its DC gain of -3.5 dB against -2.7 dB
   at tt shows gm x R down by about a fifth, so the shelf is lower too.
   ctle_high's code-15 degeneration went from 355 to 415 ohm, which raises its
   shelf to about 9.7 dB at tt. Its segments were scaled down together to
@@ -219,13 +219,13 @@ Wider steps with the larger shelf
   The 17 dB at x_ss_hot_rc_low widens the range from code 0 to code 15 at
   every corner, because code 0 stays put. At ff_cold that range is now
   19.5 dB over 15 steps, and the largest step at a locked corner rose from
-  1.41 to 1.67 dB (the last one at ff_cold), and at x_ff_cold_rc_high from
-  1.72 to 1.76 dB (``benches/blocks/frontend_chain.sp``, schematic). Moving
+  1.43 dB (the first one at ss_hot, junctions in) to 1.67 dB (the last one at
+  ff_cold), and at x_ff_cold_rc_high from 1.72 to 1.76 dB (``benches/blocks/frontend_chain.sp``, schematic). Moving
   part of the extra shelf to ctle_low (280 ohm there with 400 ohm in
-  ctle_high, segments rescaled) gave the same steps within 0.01 dB. Steps of
-  about 1 dB at every corner would need the code-15 boost to spread less over
-  the corners than the R and C spread allows, so this stays open with the
-  steps monotonic at all nine corners.
+  ctle_high, segments rescaled) gave the same steps within 0.01 dB. With code 0
+  under 4 dB at x_ff_cold_rc_high and code 15 over 17 dB at x_ss_hot_rc_low,
+  the fast corners span about 20 dB, so their steps average about 1.3 dB.
+  This stays open, with the steps monotonic at all nine corners.
 
 Slicer and bias
 ---------------

@@ -85,18 +85,18 @@ C {lab_pin.sym} 860 340 0 0 {name=l46 lab=en0}
 C {lab_pin.sym} 900 370 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 900 340 0 0 {name=l48 lab=vdd}
 T {3 series / 2 fins: equal rise and fall} 920 380 0 0 0.15 0.15 {}
-C {nfet.sym} 1140 340 0 0 {name=Nd0n l=20n nfin=3 nf=1}
+C {nfet.sym} 1140 340 0 0 {name=Nd0n l=20n nfin=5 nf=1}
 C {lab_pin.sym} 1160 310 0 0 {name=l49 lab=clk0}
 C {lab_pin.sym} 1120 340 0 0 {name=l50 lab=gate0}
 C {lab_pin.sym} 1160 370 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1160 340 0 0 {name=l52 lab=vss}
-T {3/3 fins: 15 ps edges into 1.5 fF, equal rise and fall} 1180 380 0 0 0.15 0.15 {}
-C {pfet.sym} 1400 340 0 0 {name=Nd0p l=20n nfin=3 nf=1}
+T {5/5 fins: sharp edges into the StrongARM's 24 fins of clock gate} 1180 380 0 0 0.15 0.15 {}
+C {pfet.sym} 1400 340 0 0 {name=Nd0p l=20n nfin=5 nf=1}
 C {lab_pin.sym} 1420 310 0 0 {name=l53 lab=clk0}
 C {lab_pin.sym} 1380 340 0 0 {name=l54 lab=gate0}
 C {lab_pin.sym} 1420 370 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1420 340 0 0 {name=l56 lab=vdd}
-T {3/3 fins: 15 ps edges into 1.5 fF, equal rise and fall} 1440 380 0 0 0.15 0.15 {}
+T {5/5 fins: sharp edges into the StrongARM's 24 fins of clock gate} 1440 380 0 0 0.15 0.15 {}
 C {nfet.sym} 1660 340 0 0 {name=Ntg180n l=20n nfin=1 nf=1}
 C {lab_pin.sym} 1680 310 0 0 {name=l57 lab=m180}
 C {lab_pin.sym} 1640 340 0 0 {name=l58 lab=in}
@@ -169,18 +169,18 @@ C {lab_pin.sym} 340 820 0 0 {name=l102 lab=en180}
 C {lab_pin.sym} 380 850 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 380 820 0 0 {name=l104 lab=vdd}
 T {3 series / 2 fins: equal rise and fall} 400 860 0 0 0.15 0.15 {}
-C {nfet.sym} 620 820 0 0 {name=Nd180n l=20n nfin=3 nf=1}
+C {nfet.sym} 620 820 0 0 {name=Nd180n l=20n nfin=5 nf=1}
 C {lab_pin.sym} 640 790 0 0 {name=l105 lab=clk180}
 C {lab_pin.sym} 600 820 0 0 {name=l106 lab=gate180}
 C {lab_pin.sym} 640 850 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 640 820 0 0 {name=l108 lab=vss}
-T {3/3 fins: 15 ps edges into 1.5 fF, equal rise and fall} 660 860 0 0 0.15 0.15 {}
-C {pfet.sym} 880 820 0 0 {name=Nd180p l=20n nfin=3 nf=1}
+T {5/5 fins: sharp edges into the StrongARM's 24 fins of clock gate} 660 860 0 0 0.15 0.15 {}
+C {pfet.sym} 880 820 0 0 {name=Nd180p l=20n nfin=5 nf=1}
 C {lab_pin.sym} 900 790 0 0 {name=l109 lab=clk180}
 C {lab_pin.sym} 860 820 0 0 {name=l110 lab=gate180}
 C {lab_pin.sym} 900 850 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 900 820 0 0 {name=l112 lab=vdd}
-T {3/3 fins: 15 ps edges into 1.5 fF, equal rise and fall} 920 860 0 0 0.15 0.15 {}
+T {5/5 fins: sharp edges into the StrongARM's 24 fins of clock gate} 920 860 0 0 0.15 0.15 {}
 C {nfet.sym} 1140 820 0 0 {name=Nh0na l=20n nfin=3 nf=1}
 C {lab_pin.sym} 1160 790 0 0 {name=l113 lab=free0}
 C {lab_pin.sym} 1120 820 0 0 {name=l114 lab=in}

@@ -16,8 +16,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=q}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=setn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {pfet.sym} 400 0 0 0 {name=N2 l=20n nfin=3 nf=1}
-T {3 fins: holds q while setn is high} 450 40 0 0 0.15 0.15 {}
+C {pfet.sym} 400 0 0 0 {name=N2 l=20n nfin=2 nf=1}
+T {2 fins: holds q while setn is high, light on q so it falls sooner} 450 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=q}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=qb}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vdd}
@@ -40,8 +40,8 @@ C {lab_pin.sym} 20 220 0 0 {name=l17 lab=qb}
 C {lab_pin.sym} -20 250 0 0 {name=l18 lab=resetn}
 C {lab_pin.sym} 20 280 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 250 0 0 {name=l20 lab=vdd}
-C {pfet.sym} 400 250 0 0 {name=N6 l=20n nfin=3 nf=1}
-T {3 fins: mirror image of N2} 450 290 0 0 0.15 0.15 {}
+C {pfet.sym} 400 250 0 0 {name=N6 l=20n nfin=2 nf=1}
+T {2 fins: mirror image of N2} 450 290 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 220 0 0 {name=l21 lab=qb}
 C {lab_pin.sym} 380 250 0 0 {name=l22 lab=q}
 C {lab_pin.sym} 420 280 0 0 {name=l23 lab=vdd}

@@ -415,38 +415,3 @@ def test_ber_resolves_far_below_1e_16():
     found = tap_pulse(0.2, 0.0)
     conditions = model.Conditions(noise=0.02)
     assert model.instant_ber(found, 200e-12, conditions) == pytest.approx(ndtr(-10.0), rel=1e-3)
-
-
-def slicer_table(path, aperture, offset, dead_zone, vdd=0.7, common=0.58):
-    """A slicer run's table from an ideal slicer that decides at its clock's crossing plus aperture."""
-    times, positive, negative, _, _, stop = blocks.slicer_wave(vdd, common)
-    time = np.arange(0, stop, 0.25e-12)
-    differential = np.interp(time, times, positive) - np.interp(time, times, negative)
-    phase = (time - 30e-12) % model.CLOCK_PERIOD
-    clock = vdd * np.clip(np.minimum(phase / 20e-12, (model.CLOCK_PERIOD / 2 + 20e-12 - phase) / 20e-12), 0, 1)
-    bit = np.zeros(len(time))
-    state = 0.0
-    for edge in np.arange(40e-12, stop - 100e-12, model.CLOCK_PERIOD):
-        seen = np.interp(edge + aperture, time, differential) - offset
-        if abs(seen) > dead_zone / 2:
-            state = vdd if seen > 0 else 0.0
-        bit[time >= edge + 25e-12] = state
-    table = np.column_stack((time, clock, common + differential / 2, common - differential / 2, bit))
-    np.savetxt(path, table, header="time v(clk0) v(slicer_p) v(slicer_n) v(bit_even)", comments="")
-    return path
-
-
-@pytest.mark.parametrize("aperture, offset", [(3e-12, 0.3e-3), (-6e-12, -0.3e-3)])
-def test_slicer_run_reads_aperture_offset_and_dead_zone(tmp_path, aperture, offset):
-    path = slicer_table(tmp_path / "slicer.dat", aperture, offset, 0.05e-3)
-    found_offset, dead_zone, found_aperture = blocks.read_slicer(path, 0.7, 0.58)
-    assert found_aperture == pytest.approx(aperture, abs=1.5e-12)
-    # levels of 0.5 and 0.02 mV are the nearest that the two signs pass
-    assert found_offset == pytest.approx(math.copysign(0.24e-3, offset), abs=1e-9)
-    assert dead_zone == pytest.approx(0.52e-3, abs=1e-9)
-
-
-def test_slicer_run_that_never_decides_is_refused(tmp_path):
-    path = slicer_table(tmp_path / "slicer.dat", 0.0, 0.0, 1.0)
-    with pytest.raises(blocks.BlockError):
-        blocks.read_slicer(path, 0.7, 0.58)

@@ -22,8 +22,10 @@ TIMING_CODES = tuple(range(0, model.PHASE_CODES, 8))  # every_code needs 16 q an
 TIMING_SETTLE = 0.5e-9
 TIMING_HOLD = 6 * model.CLOCK_PERIOD
 SLICER_LEVELS = (2e-3, 0.5e-3, 0.1e-3, 0.02e-3)
-APERTURE_STEPS = 64
-APERTURE_SWING = 0.1
+APERTURE_STEPS = 32
+APERTURE_STEP = model.CLOCK_PERIOD / 64
+APERTURE_CENTRE = 25e-12  # clkbuf's delay less the LA's at tt, so that the sweep straddles the clock's crossing
+APERTURE_DRIVE = 0.4  # volts peak to peak at the LA input, the far end's swing, so the LA limits
 DATA_EDGE = 20e-12
 SLICER_START = 0.5e-9
 DEMUX_LOAD = 4e-15  # four bank flip-flops' and a divider's clock gates
@@ -347,14 +349,8 @@ def every_code(instants):
 
 # Slicer
 
-def slicer_wave(vdd, common):
-    """Differential data for the slicer run and the times at which each step's decision is read.
-
-    First each level of SLICER_LEVELS in both signs, held for two clock periods. Then APERTURE_STEPS
-    periods of +-APERTURE_SWING that change sign once a period, each change one step later against the
-    clock, so that the changes sweep one whole period.
-    """
-    period = model.CLOCK_PERIOD
+def level_wave():
+    """Differential levels for the offset and dead zone: each of SLICER_LEVELS in both signs, held two periods."""
     levels = []
     for amplitude in SLICER_LEVELS:
         levels += [amplitude, -amplitude]
@@ -363,79 +359,105 @@ def slicer_wave(vdd, common):
     for level in levels:
         times += [time - DATA_EDGE / 2, time + DATA_EDGE / 2]
         values += [values[-1], level]
-        time += 2 * period
-    sweep_start = time
+        time += 2 * model.CLOCK_PERIOD
+    return times, values, levels
+
+
+def aperture_wave():
+    """Differential data at the LA input for the aperture: +-APERTURE_DRIVE / 2, changing sign once a period.
+
+    Each change comes APERTURE_STEP later against the bench clock than the one before, so that the changes
+    sweep half a period around APERTURE_CENTRE. Returns the source's corners, the changes and the run's end.
+    """
+    period = model.CLOCK_PERIOD
+    times, values = [0.0], [-APERTURE_DRIVE / 2]
     sign = 1.0
     changes = []
     for step in range(APERTURE_STEPS):
-        change = sweep_start + step * period + step * period / APERTURE_STEPS
+        change = SLICER_START + APERTURE_CENTRE + step * period + (step - APERTURE_STEPS / 2) * APERTURE_STEP
         times += [change - DATA_EDGE / 2, change + DATA_EDGE / 2]
-        values += [values[-1], sign * APERTURE_SWING]
+        values += [values[-1], sign * APERTURE_DRIVE / 2]
         changes.append(change)
         sign = -sign
-    stop = sweep_start + (APERTURE_STEPS + 2) * period
-    positive = [common + value / 2 for value in values]
-    negative = [common - value / 2 for value in values]
-    return times, positive, negative, levels, changes, stop
+    stop = SLICER_START + (APERTURE_STEPS + 2) * period
+    return times, values, changes, stop
 
 
-def slicer_deck(header, netlist, vdd, common):
-    """One StrongARM with its latch, clocked through clkbuf from a rail-to-rail bench clock through 50 ohm.
+def differential_source(name, times, values, common):
+    return [f"V{name}p {name}_src_p 0 {lane_bench.pwl(times, [common + value / 2 for value in values])}",
+            f"V{name}n {name}_src_n 0 {lane_bench.pwl(times, [common - value / 2 for value in values])}"]
 
-    The aperture is taken against the clock's crossing at the StrongARM, so the clock path ahead of clkbuf
-    only needs to give clkbuf's input a real edge.
+
+def slicer_deck(header, netlist, vdd, common, la_common):
+    """Both StrongARMs with their latches, clocked through clkbuf from a rail-to-rail bench clock through 50 ohm.
+
+    The odd one takes small held levels through the LA's output resistance for its offset and dead zone. The
+    even one hangs on an LA with its DAC at code 0, as in the lane, whose input steps far enough to limit, and
+    its aperture is taken against the clock's crossing at the StrongARM. The clock path ahead of clkbuf only
+    needs to give clkbuf's input a real edge.
     """
-    times, positive, negative, _, _, stop = slicer_wave(vdd, common)
-    lines = header_lines("vintre model: slicer offset, dead zone and aperture", header, netlist)
+    level_times, level_values, _ = level_wave()
+    data_times, data_values, _, stop = aperture_wave()
+    lines = header_lines("vintre model: slicer offset, dead zone and aperture", header, netlist, ["lane/la_dac.spice"])
     lines += ["Vsupply vdd 0 {vdd}", "Vpd pd 0 0"]
+    lines += bias_lines(("ib_la_even", "ib_dac_even"))
     lines += [f"Vclockp clocksource_p 0 {lane_bench.clock_source(0.0, vdd / 2, vdd)}",
               f"Vclockn clocksource_n 0 {lane_bench.clock_source(model.CLOCK_PERIOD / 2, vdd / 2, vdd)}",
               "Rclockp clocksource_p cmos_p 50", "Rclockn clocksource_n cmos_n 50",
               "xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd 0 clkbuf"]
-    lines += wire_loads(("cmos_p", "cmos_n", "clk0", "clk180", "dclk0", "dclk180"))
-    lines += [f"Vdatap data_src_p 0 {lane_bench.pwl(times, positive)}",
-              f"Vdatan data_src_n 0 {lane_bench.pwl(times, negative)}",
-              "Rdatap data_src_p slicer_p {312*rspread}", "Rdatan data_src_n slicer_n {312*rspread}",
+
+    # aperture: the last CTLE stage's load as the LA's source
+    lines += differential_source("data", data_times, data_values, la_common)
+    lines += ["Rdatap data_src_p la_in_p {205*rspread}", "Rdatan data_src_n la_in_n {205*rspread}",
+              "xla la_in_p la_in_n slicer_p slicer_n 0 0 0 0 0 0 0 0 ib_la_even ib_dac_even vdd 0 la_dac",
               "xslicer_even slicer_p slicer_n clk0 decide_even_p decide_even_n vdd 0 strongarm",
-              "xlatch_even decide_even_n decide_even_p bit_even bit_even_b vdd 0 sr_latch",
-              f"Vheldp held_p 0 {common:.6g}", f"Vheldn held_n 0 {common:.6g}",
-              "xslicer_odd held_p held_n clk180 decide_odd_p decide_odd_n vdd 0 strongarm",
+              "xlatch_even decide_even_n decide_even_p bit_even bit_even_b vdd 0 sr_latch"]
+
+    # offset and dead zone
+    lines += differential_source("level", level_times, level_values, common)
+    lines += ["Rlevelp level_src_p level_p {312*rspread}", "Rleveln level_src_n level_n {312*rspread}",
+              "xslicer_odd level_p level_n clk180 decide_odd_p decide_odd_n vdd 0 strongarm",
               "xlatch_odd decide_odd_n decide_odd_p bit_odd bit_odd_b vdd 0 sr_latch"]
-    lines += wire_loads(("slicer_p", "slicer_n", "decide_even_p", "decide_even_n", "decide_odd_p",
-                         "decide_odd_n", "bit_even", "bit_even_b", "bit_odd", "bit_odd_b"))
+
+    lines += wire_loads(("cmos_p", "cmos_n", "clk0", "clk180", "dclk0", "dclk180", "la_in_p", "la_in_n",
+                         "slicer_p", "slicer_n", "level_p", "level_n", "decide_even_p", "decide_even_n",
+                         "decide_odd_p", "decide_odd_n", "bit_even", "bit_even_b", "bit_odd", "bit_odd_b"))
     lines += demux_lines()
+    saved = "v(clk0) v(clk180) v(slicer_p) v(slicer_n) v(bit_even) v(bit_odd)"
     lines += [spice.OPTIONS, f".tran 1p {stop:.6e}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(clk0) v(slicer_p) v(slicer_n) v(bit_even)", "run", "linearize",
-              "wrdata slicer.dat v(clk0) v(slicer_p) v(slicer_n) v(bit_even)", "rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
+              f"save {saved}", "run", "linearize", f"wrdata slicer.dat {saved}", "rusage totalcputime",
+              f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_slicer(path, vdd, common):
+def read_slicer(path, vdd):
     """Offset, dead zone and aperture of the slicer run.
 
     A decision counts when the latch has settled within 10% of a rail 61 ps after its clock edge. The dead
     zone is twice the smallest level that both signs decide right, less the offset's share, and the
-    aperture is where a data change stops reaching the decision, measured from the clock's crossing.
+    aperture is where a data change at the StrongARM's input stops reaching the decision, measured from the
+    clock's crossing.
     """
-    table = read_columns(path, ("time", "v(clk0)", "v(slicer_p)", "v(slicer_n)", "v(bit_even)"))
-    time, bit = table["time"], table["v(bit_even)"]
-    differential = table["v(slicer_p)"] - table["v(slicer_n)"]
-    edges = measure.crossings(time, table["v(clk0)"], vdd / 2)
-    _, _, _, levels, changes, _ = slicer_wave(vdd, common)
+    table = read_columns(path, ("time", "v(clk0)", "v(clk180)", "v(slicer_p)", "v(slicer_n)", "v(bit_even)",
+                                "v(bit_odd)"))
+    time = table["time"]
 
-    def decision(edge):
+    def decision(bit, edge):
         value = measure.sample(time, bit, [edge + 61e-12])[0]
         if min(value, vdd - value) > 0.1 * vdd:
             return None
         return value > vdd / 2
 
+    # offset and dead zone on the odd slicer
+    edges = measure.crossings(time, table["v(clk180)"], vdd / 2)
+    _, _, levels = level_wave()
     passed = {1: [], -1: []}
     for index, level in enumerate(levels):
         held_from = SLICER_START + (2 * index + 1) * model.CLOCK_PERIOD
         inside = edges[(edges >= held_from) & (edges < held_from + model.CLOCK_PERIOD)]
         if len(inside) != 1:
             raise BlockError(f"the slicer run has {len(inside)} clock edges in level {index}'s second period")
-        if decision(inside[0]) == (level > 0):
+        if decision(table["v(bit_odd)"], inside[0]) == (level > 0):
             passed[1 if level > 0 else -1].append(abs(level))
     if not passed[1] or not passed[-1]:
         raise BlockError("the slicer decided no level of one sign right, even 2 mV")
@@ -443,17 +465,23 @@ def read_slicer(path, vdd, common):
     offset = (threshold_plus - threshold_minus) / 2
     sensitivity = threshold_plus + threshold_minus
 
+    # aperture on the even slicer behind the LA
+    edges = measure.crossings(time, table["v(clk0)"], vdd / 2)
+    differential = table["v(slicer_p)"] - table["v(slicer_n)"]
+    _, _, changes, _ = aperture_wave()
     lags, fresh = [], []
     sign = 1.0
     for change in changes:
-        inside = edges[(edges >= change - model.CLOCK_PERIOD / 2) & (edges < change + model.CLOCK_PERIOD / 2)]
+        crossing = measure.crossings(time, sign * differential, 0.0)
+        if len(crossing) == 0:
+            raise BlockError("the LA's output never crosses zero in the slicer run")
+        crossing = crossing[np.argmin(np.abs(crossing - change))]
+        inside = edges[(edges >= crossing - model.CLOCK_PERIOD / 2) & (edges < crossing + model.CLOCK_PERIOD / 2)]
         if len(inside) != 1:
             raise BlockError("the slicer run's clock edges do not pair with its data changes")
-        crossing = measure.crossings(time, sign * differential, 0.0)
-        crossing = crossing[np.argmin(np.abs(crossing - change))]
-        taken = decision(inside[0])
+        taken = decision(table["v(bit_even)"], inside[0])
         if taken is None:
-            raise BlockError(f"the slicer did not settle on a {APERTURE_SWING * 1e3:g} mV step")
+            raise BlockError("the slicer did not settle on the LA's full swing")
         lags.append(crossing - inside[0])
         fresh.append(taken == (sign > 0))
         sign = -sign
@@ -501,7 +529,7 @@ def run_all(folder, header, netlist, vdd, workers=None):
     la_in_cm, la_out_cm = printed(front_log, "la_in_cm"), printed(front_log, "la_out_cm")
     decks = {"la": la_deck(header, netlist, vdd, la_in_cm),
              "timing": timing_deck(header, netlist, vdd, la_out_cm),
-             "slicer": slicer_deck(header, netlist, vdd, la_out_cm)}
+             "slicer": slicer_deck(header, netlist, vdd, la_out_cm, la_in_cm)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         running = {name: pool.submit(spice.run, text, folder / name, name) for name, text in decks.items()}
         logs = {name: job.result() for name, job in running.items()}
@@ -541,7 +569,7 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
 
     timing = read_timing(folder / "timing" / "timing.dat", vdd)
     clock_even, clock_odd = every_code(timing["clk0"]), every_code(timing["clk180"])
-    slicer_offset, dead_zone, aperture = read_slicer(folder / "slicer" / "slicer.dat", vdd, la_out_cm)
+    slicer_offset, dead_zone, aperture = read_slicer(folder / "slicer" / "slicer.dat", vdd)
 
     front_end = model.FrontEnd(frequency=frequency, response=response, highpass=highpass, limit=limit,
                                offset=slicer_offset - la_offset, sensitivity=dead_zone, aperture=aperture,

@@ -102,7 +102,7 @@ echo "delay_pins_to_clk0_ps = $&d_total"
 
 * headroom: lowest tail drain and largest load drop over the window
 meas tran vtail_sign_min min v(xpi.i_tail) from=$&t1 to=$&t2
-meas tran vtail_unit_min min v(xpi.xu[0].s) from=$&t1 to=$&t2
+meas tran vtail_unit_min min v(xpi.xu_0_.s) from=$&t1 to=$&t2
 echo "vds_sign_tail_min_v = $&vtail_sign_min"
 echo "vds_unit_tail_min_v = $&vtail_unit_min"
 meas tran vsign_out_min min v(xpi.isp) from=$&t1 to=$&t2

@@ -15,12 +15,12 @@ cshifted shifted vss {cwire}
 cqb qb vss {cwire}
 .ends
 
-* clock buffer stand-in: two inverters give about 15 ps edges
+* clock buffer stand-in, its last inverter as clkbuf's 5/5 driver
 .subckt clkdrive in out vdd vss
 Nn1 mid in vss vss nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
 Np1 mid in vdd vdd pmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
-Nn2 out mid vss vss nmos_lvt l=20n nfin=3 nf=1 asej=2754e-18 adej=2754e-18 psej=230e-9 pdej=230e-9
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=3 nf=1 asej=2754e-18 adej=2754e-18 psej=230e-9 pdej=230e-9
+Nn2 out mid vss vss nmos_lvt l=20n nfin=5 nf=1 asej=4590e-18 adej=4590e-18 psej=338e-9 pdej=338e-9
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=5 nf=1 asej=4590e-18 adej=4590e-18 psej=338e-9 pdej=338e-9
 .ends
 
 * LA output stand-in: 400 ohm and 2 fF per side

@@ -227,6 +227,54 @@ No operating point for the start-up deck
   in ``bias_startup.sp`` failed at ss_cold on the core's gate node. The deck
   now sets ``.options rshunt=1e10`` as the other block decks do.
 
+Slicer unsettled at the slow corners
+  With junction areas in, ``benches/blocks/slicer_sense.sp`` left 9 of its
+  18 cycles unsettled at ss_hot and ss_cold (q not within 10% of a rail
+  61 ps after the clock's crossing). A 2 mV decision with q falling took
+  58.3 ps at ss_hot and 53.2 ps at ss_cold (schematic). The junctions load
+  every node of the StrongARM, and at ss_hot its outputs took about 50 ps to
+  fall. A falling q also waits for qb in the SR latch, so it is the slow
+  direction.
+
+  Variants of the same deck at ss_hot showed where the time goes. A 10-fin
+  tail alone gave 55.1 ps, and 5-fin series devices in the SR latch gave
+  62.0 ps, because their gates load the StrongARM's outputs. The fix
+  folds the StrongARM: the tail is 8 fins x 2, the input pair 5 x 2 and the
+  latch nmos 3 x 2, and two fingers on a shared drain carry half the
+  junction of one wide device on fn, fp and the outputs. The latch pmos went
+  down to 2 fins and the output resets up to 3 to keep the reset within the
+  low phase, and the SR latch's holding pmos went to 2 fins, which lightens
+  q. clkbuf's slicer drivers are 5/5 fins (were 3/3) for the larger clock
+  gate, and the slicer decks' clock stand-in follows them. A 2 mV decision
+  now takes 43.2 ps at ss_hot and 40.5 ps at ss_cold, and every cycle
+  settles at the five corners and the four crossed ones.
+
+Aperture taken behind the LA
+  The StrongARM's aperture offset was read from 100 mV steps through
+  312 ohm, which are smaller and slower than the edges that the LA gives it
+  in the lane, and at ss_hot the old cells did not settle on them. The
+  model bench's slicer run now drives the StrongARM from an LA with its DAC
+  at code 0 and its bias cell, instanced through ``lane/la_dac.spice`` as in
+  the lane. Its input takes 400 mV steps with 20 ps edges through the last
+  CTLE stage's 205 ohm load, so the LA limits (656 mV peak to peak at the
+  slicer at tt). The changes sweep half a clock period around the clock's
+  crossing in 32 steps of 1.95 ps, and the other StrongARM, on clk180,
+  takes the held levels for the offset and dead zone at the same time. The
+  run costs 42 to 58 CPU s a corner, against 25 to 33 s before. The
+  figures below are the aperture offset in ps, from the old run with the
+  old cells and from the new run with the new cells (schematic).
+
+  ====================  =====  ======  =======  =======  ======
+  Run                   tt     ss_hot  ss_cold  ff_cold  ff_hot
+  ====================  =====  ======  =======  =======  ======
+  312 ohm, 100 mV       5.37   failed  8.00     4.38     5.68
+  LA at full swing      5.09   6.14    6.45     2.99     2.57
+  ====================  =====  ======  =======  =======  ======
+
+  At the crossed corners the old run gave 8.00 ps (x_ss_cold_rc_low),
+  failed (x_ss_hot_rc_low), 6.14 ps (x_ff_hot_low_vdd) and 4.43 ps
+  (x_ff_cold_rc_high), and the new one 6.45, 5.99, 5.14 and 3.20 ps.
+
 Limiting amplifier and offset DAC
 ---------------------------------
 
@@ -613,6 +661,25 @@ Sign buffer tails short of headroom
   keep 0.116 V at ss_cold and 0.158 V at ss_hot. With them, ``clock_phase.sp``
   gives 64 monotonic codes at the five corners and the four crossed corners,
   with a worst DNL of 0.61 LSB at tt and 0.64 LSB at x_ss_cold_rc_low.
+
+cml2cmos stuck at x_ss_hot_rc_low
+  With junction areas in, the model bench's timing run lost clk0 at phase
+  code 0 at x_ss_hot_rc_low, and ``clock_timing.sp`` read clk0's duty cycle
+  as 68.7% and dclk180's as 29.2% there. At ss_hot cml2cmos took 60.1 ps and
+  the path from the pins to clk0 106.0 ps (schematic). The interpolator's
+  output swings only 43 mV a side at x_ss_hot_rc_low, and the 1-fin keepers
+  across zp and zn made a latch whose hysteresis the second stage could
+  barely overcome. A run of cml2cmos and clkbuf alone, driven by trapezoids
+  through 200 ohm and 25 fF, gave no clock at 20 mV a side. The keepers are
+  gone and the stages are 4/4, 5/5 and 6/6 fins (were 2/2, 3/3 and 4/4).
+  The same run now clocks at 20 mV with a 51% duty cycle at
+  x_ss_hot_rc_low, and ``clock_timing.sp`` gives 41.0 ps for cml2cmos and
+  84.4 ps from the pins to clk0 at ss_hot.
+
+Unit tail probe misnamed
+  ``clock_timing.sp`` read ``v(xpi.xu[0].s)``, but the netlister names the
+  unit ``xu_0_``, so the deck failed at every corner after printing its
+  delays. It now reads ``v(xpi.xu_0_.s)``.
 
 Channels
 --------

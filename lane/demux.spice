@@ -4,6 +4,9 @@
 * The SR latch output moves 30 to 45 ps after its slicer's edge, so that edge lands 80 to 95 ps
 * into the 125 ps validity, 18 to 32 ps past its middle. The other clock would land 30 to 45 ps
 * ahead of the middle.
+* The parallel load takes the falling edge of the bank's own clock, half a period from the shifts
+* on either side of it, once every four cycles. The even bank loads first, as dclk180 rises after
+* the odd bank's fourth bit, and the odd bank 62.5 ps later.
 .subckt demux4 din bank_clk load_clk q0 q1 q2 q3 vdd vss
 
 * shift at 8 GHz, s3 holds the earliest bit
@@ -12,8 +15,16 @@ xshift1 s0 bank_clk s1 vdd vss dff
 xshift2 s1 bank_clk s2 vdd vss dff
 xshift3 s2 bank_clk s3 vdd vss dff
 
+* one-in-four enable
+* load_clk is taken on the bank clock and again one cycle later, through a flop on the inverted
+* clock so that neither transfer is a same-edge race. Both enables are low together for one
+* cycle in four, and they change only while bank_clk is high, when the gate is shut.
+xenable0 load_clk bank_clk enable0 vdd vss dff
+xenable_half enable0 bank_clk_b enable_half vdd vss dff
+xenable1 enable_half bank_clk enable1 vdd vss dff
+
 * parallel load at 2 GHz
-xbuffer load_clk load load_b vdd vss dmx_buf
+xgate bank_clk enable0 enable1 load bank_clk_b vdd vss dmx_buf
 xload0 s3 load q0 vdd vss dff
 xload1 s2 load q1 vdd vss dff
 xload2 s1 load q2 vdd vss dff
@@ -24,21 +35,26 @@ Cw_s0 s0 vss {cwire}
 Cw_s1 s1 vss {cwire}
 Cw_s2 s2 vss {cwire}
 Cw_s3 s3 vss {cwire}
+Cw_enable0 enable0 vss {cwire}
+Cw_enable_half enable_half vss {cwire}
+Cw_enable1 enable1 vss {cwire}
+Cw_bank_clk_b bank_clk_b vss {cwire}
 Cw_load load vss {cwire}
-Cw_load_b load_b vss {cwire}
 .ends
 
-* Dividers from dclk180. The load edge trails dclk180 by two divider delays and two buffers, which
-* places it near the middle of the 62.5 ps between the odd bank's shift and the even bank's next one.
+* Dividers from dclk180, retimed on dclk180 so that the ripple through both dividers has a whole
+* period. clk2g rises on the dclk180 edge where the even bank loads, and one clock-to-Q later.
 * The chain has no reset, so the word boundary is whatever the dividers wake up in.
 .subckt clkdiv dclk180 clk2g rx_clk1g vdd vss
 xdivide4 dclk180 clk4g clk4g_b vdd vss div2
 xdivide2 clk4g clk2g_raw clk2g_raw_b vdd vss div2
-xbuffer2 clk2g_raw clk2g clk2g_b vdd vss dmx_buf
+xretime clk2g_raw dclk180 clk2g vdd vss dff
 
 * rx_clk1g moves on the falling edge of clk2g, halfway through each word
+* Both buffers have their enables tied low, which makes them plain inverters.
+xbuffer2 clk2g vss vss clk2g_b clk2g_spare vdd vss dmx_buf
 xdivide1 clk2g_b clk1g clk1g_b vdd vss div2
-xbuffer1 clk1g rx_clk1g rx_clk1g_b vdd vss dmx_buf
+xbuffer1 clk1g_b vss vss rx_clk1g clk1g_spare vdd vss dmx_buf
 
 * wire loads
 Cw_clk4g clk4g vss {cwire}
@@ -48,5 +64,4 @@ Cw_clk2g_raw_b clk2g_raw_b vss {cwire}
 Cw_clk2g_b clk2g_b vss {cwire}
 Cw_clk1g clk1g vss {cwire}
 Cw_clk1g_b clk1g_b vss {cwire}
-Cw_rx_clk1g_b rx_clk1g_b vss {cwire}
 .ends

@@ -27,6 +27,9 @@ SUPPLIES = ("term", "ctle", "la", "slicer", "demux", "clock", "bias")
 LANE_FILES = ("lane/la_dac.spice", "lane/demux.spice", "lane/lane.spice")
 DIVIDERS = ("xdivide4", "xdivide2", "xdivide1")
 SLICER_CLOCKS = {"even": "xlane.clk0", "odd": "xlane.clk180"}  # the nets on the StrongARMs' clock pins
+BANK_CLOCKS = {"even": "xlane.dclk0", "odd": "xlane.dclk180"}  # the shift registers' clocks
+LOAD_PROBES = [*BANK_CLOCKS.values()] + [f"xlane.xdemux_{bank}.{node}" for bank in BANK_CLOCKS
+                                          for node in ("load", "s0", "s1", "s2", "s3")]
 
 
 class LaneError(RuntimeError):
@@ -177,6 +180,7 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_
     lines += [f"Cload{bit} rx_data{bit} 0 1f" for bit in range(8)] + ["Cloadclk rx_clk1g 0 1f"]
     probes = (data_pins + ["xlane.clk2g", *SLICER_CLOCKS.values(),
                            "xlane.slicer_even_p", "xlane.slicer_even_n", "xlane.slicer_odd_p", "xlane.slicer_odd_n", "rx_clk1g"])
+    probes += LOAD_PROBES
     vectors = [f"v({name})" for name in probes] + [f"i(v{name})" for name in SUPPLIES]
     # The dividers have no reset, and with the clock still their loop has no operating point at ff_hot.
     # Their start state is set here, which also fixes which four bits make a word.
@@ -241,6 +245,19 @@ def analyse(table, probes, bits, vdd, aperture=0.0):
     return result, eyes, energy
 
 
+def load_margins(table, probes, vdd):
+    """The worst setup and hold slack (seconds) of either bank's load flops over every word after start-up.
+
+    Each is measured by measure.load_window at vdd/2, from the bank's shift outputs s0 to s3 at the load
+    flops' inputs and the load clock at their pins, with the bank's clock telling one shift from the next.
+    """
+    time, column = columns(table, probes)
+    margins = [measure.load_window(time, column[f"xlane.xdemux_{bank}.load"], column[clock],
+                                   [column[f"xlane.xdemux_{bank}.s{bit}"] for bit in range(4)], vdd / 2, STARTUP)
+               for bank, clock in BANK_CLOCKS.items()]
+    return min(early for early, _ in margins), min(late for _, late in margins)
+
+
 def analyse_sleep(table, probes, vdd, sleep_at):
     """rx_clk1g must keep toggling after pd rises, and the LA and DAC supply must fall."""
     time, column = columns(table, probes)
@@ -299,11 +316,13 @@ def run_lane(folder, corner, channel, codes, header, netlist, vdd, aperture=0.0,
     codes = checked_codes(codes)
     table, bits, probes, cpu = simulate(folder, channel, codes, header, netlist, vdd, STOP, lane=lane)
     result, eyes, energy = analyse(table, probes, bits, vdd, aperture)
+    load_early, load_late = load_margins(table, probes, vdd)
     figures = {
         "bits": result.bits, "errors": result.errors, "errors_even": result.errors_even, "errors_odd": result.errors_odd,
         **eye_figures(eyes),
         "energy_pj": sum(energy.values()) * 1e12,
         **{f"energy_{name}_pj": value * 1e12 for name, value in energy.items()},
+        "load_early_ps": load_early * 1e12, "load_late_ps": load_late * 1e12,
         "eq_code": codes["eq"], "pi_code": codes["pi"],
         "cpu_s": cpu, "sim_bits": STOP / UI,
     }

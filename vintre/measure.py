@@ -172,3 +172,44 @@ def energy_per_bit(time, currents, volts, start, stop, bit_rate):
         mean = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
         found[name] = mean * volts / bit_rate
     return found
+
+
+def load_window(time, load, clock, inputs, threshold, start=0.0):
+    """The worst setup and hold slack (early, late) in seconds of one bank's load flops over every load edge.
+
+    A load edge is a rising crossing of threshold by load, the clock at the load flops' pins, after start.
+    Each crossing of threshold by an input, either way, belongs to the shift that caused it, the latest
+    rising edge of the bank clock at or before it. The shift before a load edge is the last one whose first
+    crossing comes before the edge. early runs from that shift's last crossing, where the inputs have
+    settled, to the load edge, and it is negative when part of the shift moves after the edge. late runs
+    from the load edge to the first crossing of the next shift. A shift that moves no input only widens
+    the margins of that word, which the other words cover. The flops' own setup and hold come out of
+    these figures.
+    """
+    loads = crossings(time, load, threshold)
+    loads = loads[loads > start]
+    edges = crossings(time, clock, threshold)
+    if len(loads) == 0:
+        raise MeasureError("the load clock has no rising edge after start-up")
+    if len(edges) < 2:
+        raise MeasureError("the bank clock has fewer than two rising edges")
+    if not inputs:
+        raise MeasureError("the load window needs the load flops' inputs")
+    changes = np.sort(np.concatenate([crossings(time, signal, threshold, rising)
+                                      for signal in inputs for rising in (True, False)]))
+    shift = np.searchsorted(edges, changes, side="right") - 1
+    changes, shift = changes[shift >= 0], shift[shift >= 0]
+    groups = np.unique(shift)
+    first = np.array([changes[shift == group].min() for group in groups])
+    last = np.array([changes[shift == group].max() for group in groups])
+
+    early, late = [], []
+    for edge in loads:
+        before = np.searchsorted(first, edge, side="right") - 1
+        if before < 0 or before + 1 >= len(groups):
+            continue
+        early.append(edge - last[before])
+        late.append(first[before + 1] - edge)
+    if not early:
+        raise MeasureError("no load edge has input changes on both sides of it")
+    return float(min(early)), float(min(late))

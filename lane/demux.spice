@@ -51,9 +51,12 @@ xdivide2 clk4g clk2g_raw clk2g_raw_b vdd vss div2
 xretime clk2g_raw dclk180 clk2g vdd vss dff
 
 * rx_clk1g moves on the falling edge of clk2g, halfway through each word
-* Both buffers have their enables tied low, which makes them plain inverters.
-xbuffer2 clk2g vss vss clk2g_b clk2g_spare vdd vss dmx_buf
+* clk2g_b is retimed on its own rather than inverted from clk2g. An inverter on clk2g would slow
+* the retiming flop, and each ps of its clock-to-Q comes off the setup of the even bank's enable.
+xretime_b clk2g_raw_b dclk180 clk2g_b vdd vss dff
 xdivide1 clk2g_b clk1g clk1g_b vdd vss div2
+
+* enables tied low, so the gated buffer is a plain inverter
 xbuffer1 clk1g_b vss vss rx_clk1g clk1g_spare vdd vss dmx_buf
 
 * wire loads

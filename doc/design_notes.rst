@@ -543,6 +543,70 @@ No wire load on the demux and divider nets
   (``benches/blocks/demux_order.sp``, no error in 160 bits at tt, ss_cold and
   ff_cold).
 
+Load window closed once the junctions went in
+  In CI's lane run at ss_hot, made before the junctions, clk2g reached the
+  banks only 6.3 to 7.4 ps before the even bank's next 8 GHz edge (12.7 ps
+  at ss_cold and 19.6 ps at tt). The words came out right only because the
+  shift flops' clock-to-Q won a hold race. With the junctions in,
+  ``benches/blocks/demux_window.sp`` read a window from 18 to 62 ps after
+  dclk180 at tt with clk2g at 48.7 ps, so 30.7 ps early and 13.3 ps late
+  margin, and scaling the path by its node capacitance put the lane's late
+  margin at about 0 to -14 ps at ss_hot. The cause was the scheme, not a
+  size. The load edge was dclk180 delayed through two dividers and two
+  buffers, a delay placed inside a 62.5 ps window, so whatever slowed the
+  gates came off the late margin.
+
+  The load is now retimed. Each bank loads on the falling edge of its own
+  clock, half a period from the shifts on either side, once in four cycles.
+  A flop on dclk180 retimes the divider's 2 GHz output, so the two dividers
+  have a whole 125 ps, and that flop drives clk2g. Each bank takes clk2g on
+  its own clock, again half a period later on the inverted clock, and once
+  more on its own clock, which gives two enables one cycle apart. dmx_buf is
+  now a gated buffer whose output rises as its clock input falls while both
+  enables are low. That happens once in four cycles, and the enables change
+  only while the bank clock is high, when the gate is shut. The even bank
+  loads as dclk180 rises after the odd bank's fourth bit, and the odd bank
+  62.5 ps later. clk2g rises with the even bank's load, so its falling edge
+  is still mid-word for rx_clk1g and for the lane bench's capture. Every
+  transfer is now an ordinary flop-to-flop one:
+
+  ======================  ===========================  ==============================
+  Transfer                Launch, capture              Spacing
+  ======================  ===========================  ==============================
+  Divider to retime flop  dclk180, next dclk180        125 ps less two divider delays
+  clk2g to even enable    dclk180, dclk0               62.5 ps less clock-to-Q
+  clk2g to odd enable     dclk180, the same edge       clock-to-Q
+  Enable chain            bank clock, inverted clock   half a period
+  Enables to the gate     bank clock rising, falling   62.5 ps less clock-to-Q
+  Shift to load flops     bank clock rising, falling   half a period on each side
+  ======================  ===========================  ==============================
+
+  Both banks take the one clk2g at instants 62.5 ps apart, and the lane
+  hands each bank only its own clock, so one bank always meets clk2g a
+  clock-to-Q after the edge that launched it. That is the odd bank, a
+  same-edge transfer like the shift register's own, and its hold spacing is
+  listed below with the even bank's setup spacing, which is the tightest
+  path. The 1 GHz divider takes its clock from a second retime flop on
+  clk2g_raw_b rather than from a buffer on clk2g, because that buffer
+  slowed the retime flop and every picosecond of its clock-to-Q comes off
+  the setup spacing (26.7 ps at ss_hot with the buffer, 27.8 ps without).
+
+@@RESULTS@@
+
+Block bench clocked from ideal pulses
+  ``demux_window.sp`` drove the divider from ideal 15 ps pulses and read
+  about twice the late margin that the lane had (19.4 ps against about
+  10.5 ps at tt). It now drives clkbuf from a rail-to-rail bench clock
+  through 50 ohm, as the slicer run does, and clkbuf drives both StrongARMs,
+  both banks and the divider chain with their wire loads, as in the lane.
+  Each bank's data comes from a divider on its slicer clock, so every shift
+  moves every shift output and each load edge has crossings on both sides
+  to measure. At ss_hot the bench reads 65.4 ps early and 51.4 ps late
+  margin and the lane 65.3 and 51.0 ps. The first run of the new bench
+  found no operating point at ss_cold and ff_cold (time step too small at
+  cmos_p), so it now sets the dividers' state, shunts every node with
+  rshunt and falls back to a held-source transient, as the lane bench does.
+
 Clock path
 ----------
 

@@ -246,7 +246,7 @@ def analyse(table, probes, bits, vdd, aperture=0.0):
 
 
 def load_margins(table, probes, vdd):
-    """The worst setup and hold slack (seconds) of either bank's load flops over every word after start-up.
+    """The worst setup and hold margin (seconds) of either bank's load flops over every word after start-up.
 
     Each is measured by measure.load_window at vdd/2, from the bank's shift outputs s0 to s3 at the load
     flops' inputs and the load clock at their pins, with the bank's clock telling one shift from the next.

@@ -175,7 +175,7 @@ def energy_per_bit(time, currents, volts, start, stop, bit_rate):
 
 
 def load_window(time, load, clock, inputs, threshold, start=0.0):
-    """The worst setup and hold slack (early, late) in seconds of one bank's load flops over every load edge.
+    """The worst setup and hold margin (early, late) in seconds of one bank's load flops over every load edge.
 
     A load edge is a rising crossing of threshold by load, the clock at the load flops' pins, after start.
     Each crossing of threshold by an input, either way, belongs to the shift that caused it, the latest
@@ -183,8 +183,8 @@ def load_window(time, load, clock, inputs, threshold, start=0.0):
     crossing comes before the edge. early runs from that shift's last crossing, where the inputs have
     settled, to the load edge, and it is negative when part of the shift moves after the edge. late runs
     from the load edge to the first crossing of the next shift. A shift that moves no input only widens
-    the margins of that word, which the other words cover. The flops' own setup and hold come out of
-    these figures.
+    the margins of that word, which the other words cover. Both are spacings of crossings, so the load
+    flops' own setup and hold time must fit inside them.
     """
     loads = crossings(time, load, threshold)
     loads = loads[loads > start]

@@ -43,11 +43,19 @@ cw_sa_even_n sa_even_n 0 {cwire}
 cw_sa_odd_p sa_odd_p 0 {cwire}
 cw_sa_odd_n sa_odd_n 0 {cwire}
 
+* The dividers have no reset, and with the clock still they give no operating point at the cold
+* corners, so their state is set here. Newton's method still fails there on the whole bench, so a
+* held-source transient is the fallback, as in the lane bench.
+.ic v(xdivider.xdivide4.third)=0 v(xdivider.xdivide2.third)=0 v(xdivider.xdivide1.third)=0
++ v(xbit_even.third)=0 v(xbit_odd.third)=0
+.options rshunt=1e10
+
 .include $ROOT/lane/demux.spice
 .tran 0.5p 9.5n
 
 .control
 set nomeasprint
+optran 1 1 1 2p 20n 0
 run
 let half = v(vdd)[0] / 2
 

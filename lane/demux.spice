@@ -17,8 +17,10 @@ xshift3 s2 bank_clk s3 vdd vss dff
 
 * one-in-four enable
 * load_clk is taken on the bank clock and again one cycle later, through a flop on the inverted
-* clock so that neither transfer is a same-edge race. Both enables are low together for one
-* cycle in four, and they change only while bank_clk is high, when the gate is shut.
+* clock so that the chain has no same-edge race. Both enables are low together for one cycle in
+* four, and they change only while bank_clk is high, when the gate is shut. The odd bank's
+* xenable0 takes clk2g on the dclk180 edge that launched it, so its hold rests on the retime
+* flop's clock-to-Q, as in the shift register.
 xenable0 load_clk bank_clk enable0 vdd vss dff
 xenable_half enable0 bank_clk_b enable_half vdd vss dff
 xenable1 enable_half bank_clk enable1 vdd vss dff

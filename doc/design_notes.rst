@@ -591,7 +591,45 @@ Load window closed once the junctions went in
   slowed the retime flop and every picosecond of its clock-to-Q comes off
   the setup spacing (26.7 ps at ss_hot with the buffer, 27.8 ps without).
 
-@@RESULTS@@
+  ``demux_window.sp`` gives these figures from the schematic, each the
+  worst over 12 words and both banks. Early and late are the load margins,
+  from the last shift output settling to the load edge and from the load
+  edge to the next shift's first output, at vdd/2 on the load flops' pins.
+  The enable columns are the spacings of clk2g from the dclk180 edge that
+  launched it and to the dclk0 edge that takes it. The flip-flop's setup
+  and hold come from ``benches/blocks/demux_dff_timing.sp`` and must fit
+  inside those spacings. The current is that of both banks and the
+  dividers. The crossed corners differ from the locked ones only in R and C
+  where the demux has none, so x_ss_cold_rc_low reads as ss_cold, and
+  x_ff_cold_rc_high as ff_cold.
+
+  ==================  ============  ===========  ============  ==============  =======
+  Corner              Early / late  Odd enable   Even enable   Flop setup /    Current
+                      (ps)          hold (ps)    setup (ps)    hold (ps)       (uA)
+  ==================  ============  ===========  ============  ==============  =======
+  tt                  65.3 / 53.9   23.1         37.2          14 / 5          219
+  ss_hot              65.4 / 51.4   31.4         27.8          18 / 6          202
+  ss_cold             65.4 / 52.6   28.5         31.4          17 / 6          191
+  ff_cold             65.5 / 55.4   17.5         43.2          12 / 4          244
+  ff_hot              65.4 / 54.8   19.3         41.1          12 / 4          260
+  x_ss_cold_rc_low    65.4 / 52.6   28.5         31.4                          191
+  x_ss_hot_rc_low     65.4 / 51.4   31.4         27.8                          202
+  x_ff_hot_low_vdd    65.4 / 54.2   21.7         38.5                          229
+  x_ff_cold_rc_high   65.5 / 55.4   17.5         43.2                          244
+  ==================  ============  ===========  ============  ==============  =======
+
+  Every word was alike in every run. The tightest path is the even bank's
+  enable at ss_hot, 27.8 ps of spacing against 18 ps of setup, so 9.8 ps of
+  slack. The setup is the lead at which the flop's clock-to-Q grows by 10%,
+  not the lead at which it fails. The divider's 2 GHz output reached the
+  retime flop at least 65.8 ps ahead of the next dclk180 edge (ss_hot). The
+  banks and dividers draw 219 uA at tt against the plan's 0.8 mA, up from
+  120 uA (``benches/blocks/demux_order.sp`` before the change, 191 uA after).
+  The lane bench, run on its own at EQ code 8, phase code 24 and DAC codes
+  0 (the codes that the RTL trained at tt, because the model bench's slicer
+  run does not settle at ss_hot), found no error in 144 bits at ss_hot and
+  tt. Its load margins were 65.3 ps early and 51.0 ps late at ss_hot, and
+  64.3 and 54.3 ps at tt, and the demux drew 0.0074 and 0.0085 pJ/b.
 
 Block bench clocked from ideal pulses
   ``demux_window.sp`` drove the divider from ideal 15 ps pulses and read

@@ -77,11 +77,17 @@ xlogic5 rx_data5 rx_clk1g logic5 bench 0 dff
 xlogic6 rx_data6 rx_clk1g logic6 bench 0 dff
 xlogic7 rx_data7 rx_clk1g logic7 bench 0 dff
 
+* No operating point at the cold corners without these, as in the lane bench: the dividers' state is
+* set, and a held-source transient is the fallback.
+.ic v(xdivider.xdivide4.third)=0 v(xdivider.xdivide2.third)=0 v(xdivider.xdivide1.third)=0
+.options rshunt=1e10
+
 .include $ROOT/lane/demux.spice
 .tran 0.5p 12800p
 
 .control
 set nomeasprint
+optran 1 1 1 2p 20n 0
 run
 let half = v(bench)[0] / 2
 let sent = vector(200)

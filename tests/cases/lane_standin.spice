@@ -76,11 +76,13 @@ Aload4 e1 k2 NULL NULL w4 w4n flop
 Aload5 o1 k2 NULL NULL w5 w5n flop
 Aload6 e0 k2 NULL NULL w6 w6n flop
 Aload7 o0 k2 NULL NULL w7 w7n flop
+
 * the demux probes: bank clocks, and each bank's shift outputs and load clock as analog nodes
 Bdclk0 dclk0 vss V=v(clk0)
 Bdclk180 dclk180 vss V=v(clk180)
 xdemux_even e0 e1 e2 e3 k2 standin_bank
 xdemux_odd o0 o1 o2 o3 k2 standin_bank
+
 Aout [w0 w1 w2 w3 w4 w5 w6 w7 k2 k1] [rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7 clk2g rx_clk1g] level
 .model level dac_bridge(out_low=0 out_high=0.7 t_rise=5e-12 t_fall=5e-12)
 .ends lane

@@ -43,8 +43,9 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # the model bench, then the transistor lane at its codes: bits, errors, eye, energy and the model's agreement
+# (BITS=254 compares every PRBS7 position on both slicers)
 lane: all
-	$(PYTHON) -m vintre.bench lane --corner $(CORNER) --channel $(CHANNEL)
+	$(PYTHON) -m vintre.bench lane --corner $(CORNER) --channel $(CHANNEL) $(if $(BITS),--bits $(BITS))
 
 # block runs, the statistical model and training on it: short-channel PRBS31 errors and the long channel's margin
 model: all

@@ -182,3 +182,91 @@ def test_common_best_refuses_eyes_over_other_offsets():
         measure.common_best([early, late])
     with pytest.raises(measure.MeasureError):
         measure.common_best([])
+
+
+# LA delay and pattern coverage
+
+def shifted(time, signal, delay):
+    return np.interp(time - delay, time, signal)
+
+
+def test_delay_reads_a_known_lag_and_cancels_an_offset():
+    bits = prbs(7, 127)
+    time, signal, _ = nrz(bits, UI, 30e-12, 0.1)
+    later = shifted(time, signal, 12e-12)
+    assert measure.delay(time, signal, later, UI) == pytest.approx(12e-12, abs=0.1e-12)
+    # 10 mV on a 30 ps edge of 200 mV moves rising and falling crossings 1.5 ps apart
+    assert measure.delay(time, signal, later + 0.01, UI) == pytest.approx(12e-12, abs=0.1e-12)
+    # the lag is only sought forward, and the next edge of the same sense is two bits away
+    with pytest.raises(measure.MeasureError):
+        measure.delay(time, later, signal, UI)
+
+
+def test_delay_needs_crossings_that_follow_within_reach():
+    bits = prbs(7, 127)
+    time, signal, _ = nrz(bits, UI, 30e-12, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.delay(time, signal, shifted(time, signal, 12e-12), 5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.delay(time, signal, np.full_like(signal, 0.1), UI)
+    with pytest.raises(measure.MeasureError):
+        measure.delay(time, signal, signal[:-1], UI)
+
+
+def test_pattern_coverage_of_an_odd_period():
+    found = measure.pattern_coverage(measure.Comparison(5, 144, 0, 0, 0), 127)
+    assert found == (72, 72, 17)
+    # two periods reach every position on both slicers
+    assert measure.pattern_coverage(measure.Comparison(0, 254, 0, 0, 0), 127) == (127, 127, 127)
+    assert measure.pattern_coverage(measure.Comparison(0, 20, 0, 0, 0), 127) == (10, 10, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.pattern_coverage(measure.Comparison(0, 0, 0, 0, 0), 127)
+
+
+def la_record(delays, rise=40e-12, amplitude=0.05, vdd=0.7, step=0.25e-12):
+    """A lane table whose LA input is NRZ and each LA's output the same, later by its delay and with gain 4.
+
+    Each slicer's clock rises in the middle of its bits as seen at its LA's output.
+    """
+    from vintre import lane_bench
+
+    bits = prbs(7, 200)
+    time, value, lead = nrz(bits, UI, rise, amplitude / 2, step, lead=0)
+    column = {"xlane.la_in_p": value / 2, "xlane.la_in_n": -value / 2}
+    for phase, first in (("even", 0), ("odd", 1)):
+        late = shifted(time, value, delays[phase])
+        column[lane_bench.SLICER_CLOCKS[phase]] = vdd / 2 * (1 + np.sin(np.pi * (time - (first + 0.5) * UI - delays[phase]) / UI))
+        column[f"xlane.slicer_{phase}_p"] = 2 * late
+        column[f"xlane.slicer_{phase}_n"] = -2 * late
+    probes = list(column)
+    table = np.column_stack([time] + [column[name] for name in probes] + [np.zeros_like(time)] * len(lane_bench.SUPPLIES))
+    return table, probes, bits, vdd
+
+
+@pytest.mark.parametrize("order", [("even", "odd"), ("odd", "even")])
+def test_la_input_eye_at_the_slicer_instants_and_earlier_by_the_la_delay(order):
+    from vintre import lane_bench
+
+    slow, fast = order
+    table, probes, bits, vdd = la_record({slow: 15e-12, fast: 5e-12})
+    figures = lane_bench.la_input_figures(table, probes, bits, vdd)
+    assert figures[f"la_delay_{slow}_ps"] == pytest.approx(15, abs=0.2)
+    assert figures[f"la_delay_{fast}_ps"] == pytest.approx(5, abs=0.2)
+    # 15 ps past the middle is 3.75 ps into a 40 ps edge, and 5 ps is still on the flat top
+    assert figures[f"la_eye_{slow}_mv"] == pytest.approx(50 * (1 - 2 * 3.75 / 40), abs=0.3)
+    assert figures[f"la_eye_{fast}_mv"] == pytest.approx(50, abs=0.3)
+    assert figures["la_eye_mv"] == pytest.approx(figures[f"la_eye_{slow}_mv"])
+    assert figures["la_eye_early_mv"] == pytest.approx(50, abs=0.3)
+    assert 0.3 < figures["la_eye_ui"] < 1
+
+
+def test_la_input_figures_need_the_la_input():
+    from vintre import lane_bench
+
+    table, probes, bits, vdd = la_record({"even": 10e-12, "odd": 10e-12})
+    index = probes.index("xlane.la_in_p")
+    with pytest.raises(measure.MeasureError):
+        lane_bench.la_input_figures(np.delete(table, index + 1, axis=1), probes[:index] + probes[index + 1:], bits, vdd)
+    table[:, index + 1] = np.nan
+    with pytest.raises(measure.MeasureError):
+        lane_bench.la_input_figures(table, probes, bits, vdd)

@@ -147,10 +147,22 @@ def test_opening_is_zero_when_the_centre_is_closed_and_reads_both_sides():
     rates = np.full(11, 1e-3)
     assert model.opening(offsets, rates) == (0.0, 0.0, 0.0)
     rates[3:9] = 1e-15
+    # 1e-12 lies three quarters of the way from 1e-3 to 1e-15 in log BER, so a quarter ps outside the run
     width, left, right = model.opening(offsets, rates)
-    assert (width, left, right) == pytest.approx((5e-12, 2e-12, 3e-12))
+    assert (width, left, right) == pytest.approx((5.5e-12, 2.25e-12, 3.25e-12), abs=1e-16)
     width, left, right = model.opening(-offsets[::-1], rates[::-1])
-    assert (left, right) == pytest.approx((3e-12, 2e-12))
+    assert (left, right) == pytest.approx((3.25e-12, 2.25e-12), abs=1e-16)
+
+
+def test_opening_reads_the_target_between_grid_points():
+    offsets = np.arange(-16, 17, 2) * 1e-12
+    # log BER rises 2 decades a ps before 0 and 1.2 decades a ps after it, from 1e-30 at 0
+    rates = 10.0 ** np.where(offsets < 0, -30 - 2e12 * offsets, -30 + 1.2e12 * offsets)
+    width, left, right = model.opening(offsets, rates)
+    assert left == pytest.approx(9e-12, abs=1e-15) and right == pytest.approx(15e-12, abs=1e-15)
+    assert width == pytest.approx(24e-12, abs=1e-15)
+    # with no bad point the run ends at the last offset
+    assert model.opening(offsets, np.full(len(offsets), 1e-20)) == pytest.approx((32e-12, 16e-12, 16e-12))
 
 
 # Time domain
@@ -339,41 +351,45 @@ def test_every_code_refuses_a_clock_that_does_not_follow_the_code():
 
 # Lane comparison with a stand-in transistor lane
 
-def flat_front_end(gain=0.5):
+def flat_front_end(gain=0.5, la_gain=4.0):
     frequency = np.concatenate((np.geomspace(1e4, 4e7, 40), np.linspace(1e8, 3.2e10, 320)))
     response = np.tile(gain * model.first_order_highpass(frequency, 0.6e6) * np.exp(-2j * np.pi * frequency * 20e-12),
                        (model.EQ_CODES, 1))
     phases = np.arange(64) * model.CLOCK_PERIOD / 64
     return model.FrontEnd(frequency=frequency, response=response, highpass=0.6e6, limit=0.3, offset=0.0,
                           sensitivity=0.1e-3, aperture=3e-12, dac_lsb=3e-3, dac_range=0.1, clock_even=phases,
-                          clock_odd=(phases + model.UI) % model.CLOCK_PERIOD)
+                          clock_odd=(phases + model.UI) % model.CLOCK_PERIOD, chain=response / la_gain)
 
 
-def test_lane_bench_prints_every_lane_figure_and_the_model_error(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("bits", [None, 254])
+def test_lane_bench_prints_every_lane_figure_and_the_model_error(tmp_path, monkeypatch, capsys, bits):
     front_end = flat_front_end()
     monkeypatch.setattr(bench, "block_runs", lambda folder, corner, netlist=None: (front_end, "h", "n", 0.7))
     called = {}
 
-    def stand_in(folder, corner, channel, codes, header, netlist, vdd, aperture=0.0, lane=None):
-        called.update(corner=corner, channel=channel, codes=codes, aperture=aperture)
+    def stand_in(folder, corner, channel, codes, header, netlist, vdd, aperture=0.0, lane=None, pattern_bits=127):
+        called.update(corner=corner, channel=channel, codes=codes, aperture=aperture, pattern_bits=pattern_bits)
         return {"bits": 176, "errors": 0, "errors_even": 0, "errors_odd": 0, "eye_mv": 50.0, "eye_ui": 0.8,
                 "eye_best_mv": 55.0, "eye_best_phase_ps": -3.0, "energy_pj": 0.4, "energy_ctle_pj": 0.16,
-                "eq_code": codes["eq"], "pi_code": codes["pi"], "cpu_s": 900.0, "sim_bits": 250}
+                "eq_code": codes["eq"], "pi_code": codes["pi"], "cpu_s": 900.0, "sim_bits": 250,
+                "la_eye_mv": 80.0, "la_eye_ui": 0.9}
 
     trained = {"long": {"codes": {"eq": 0, "pi": 27, "dac_even": 0, "dac_odd": 1}, "window": (14, 40, 0), "misses": []}}
     monkeypatch.setattr(bench, "rtl_training", lambda front_end, folder, channels, wake: trained)
     monkeypatch.setattr(bench.lane_bench, "run_lane", stand_in, raising=False)
-    bench.main(["lane", "--channel", "long", "--corner", "tt", "--out", str(tmp_path)])
+    bench.main(["lane", "--channel", "long", "--corner", "tt", "--out", str(tmp_path)] + ["--bits", str(bits)] * bool(bits))
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     for name in ("bits", "errors", "errors_even", "errors_odd", "eye_mv", "eye_ui", "energy_pj", "energy_ctle_pj",
                  "eye_best_phase_ps", "cpu_s", "sim_bits", "model_eye_mv", "transistor_eye_mv", "model_best_phase_ps",
-                 "transistor_best_phase_ps", "model_error_pct"):
+                 "transistor_best_phase_ps", "model_error_pct", "la_eye_mv", "model_la_eye_mv", "model_la_error_pct"):
         assert name in figures
-    assert called["channel"] == "long" and called["aperture"] == 3e-12
+    assert called["channel"] == "long" and called["aperture"] == 3e-12 and called["pattern_bits"] == (bits or 127)
     assert called["codes"] == {"eq": 0, "pi": 27, "dac_e": 0, "dac_o": 1, "pd": 0}
     assert int(figures["long_phase_code"]) == 27 and int(figures["long_window_codes"]) == 27
     model_eye = float(figures["model_eye_mv"])
     assert float(figures["model_error_pct"]) == pytest.approx(abs(model_eye - 50) / 50 * 100, rel=1e-4)
+    la_eye = float(figures["model_la_eye_mv"])
+    assert float(figures["model_la_error_pct"]) == pytest.approx(abs(la_eye - 80) / 80 * 100, rel=1e-4)
 
 
 def test_model_bench_reports_a_failed_training_without_its_time(tmp_path, monkeypatch, capsys):
@@ -409,6 +425,26 @@ def test_model_eye_of_an_ideal_channel_is_the_limited_swing():
     # the bit is centred at UI/2 plus the 20 ps delay: phase code 27 puts the instant at 52.7 + 3 ps
     eye = bench.model_eye(front_end, found, 27, 0)
     assert eye.height == pytest.approx(2 * 0.3 * math.tanh(model.SWING / 0.3), rel=0.02)
+
+
+def test_model_la_eye_of_an_ideal_channel_is_the_linear_swing():
+    front_end = flat_front_end(gain=1.0, la_gain=4.0)
+    grid = np.linspace(0, 100e9, 10001)
+    found = model.la_input_pulse(front_end, 0, grid, np.ones(len(grid)))
+    eye = bench.model_la_eye(front_end, found, 27)
+    # 400 mV at the gain of 1 over the LA's 4, with no limiting
+    assert eye.height == pytest.approx(2 * model.SWING / 4, rel=0.02)
+    longer = bench.model_la_eye(front_end, found, 27, pattern_bits=254)
+    assert longer.height == pytest.approx(eye.height, rel=1e-3)
+
+
+def test_la_input_pulse_needs_the_chain():
+    front_end = flat_front_end()
+    front_end.chain = None
+    with pytest.raises(model.ModelError):
+        model.la_input_pulse(front_end, 0, GRID, FLAT)
+    with pytest.raises(model.ModelError):
+        model.FrontEnd(**(vars(flat_front_end()) | {"chain": np.ones((3, 5))}))
 
 
 def test_ber_resolves_far_below_1e_16():

@@ -65,6 +65,11 @@ class Lane:
         return self.pulses[self.training.eq_code]
 
     @property
+    def la_pulse(self):
+        frequency, s21 = load_channel(self.name)
+        return model.la_input_pulse(self.front_end, self.training.eq_code, frequency, s21)
+
+    @property
     def condition(self):
         return self.conditions[self.training.eq_code]
 
@@ -204,13 +209,14 @@ def run_model(args):
 
 # Comparison with the transistor lane
 
-def lane_record():
+def lane_record(pattern_bits=lane_bench.PATTERN_BITS):
     """The lane bench's bits and record: PRBS7 from 0, STARTUP of start-up and the pattern after it."""
-    return prbs(7, int(lane_bench.STOP / model.UI) + 2), lane_bench.STOP
+    stop = lane_bench.stop_time(pattern_bits)
+    return prbs(7, int(stop / model.UI) + 2), stop
 
 
-def model_waveform(front_end, pulse_response, bits, stop, dac_code):
-    """The model's slicer input for the bits from 0, with no noise, through the LA's limiting."""
+def linear_waveform(pulse_response, bits, stop):
+    """The pulse response superposed on the bits from 0, with the coupling's baseline and no noise."""
     time = np.arange(0, stop, model.TIME_STEP)
     symbols = 2.0 * np.asarray(bits, float) - 1
     linear = np.zeros(len(time))
@@ -218,19 +224,37 @@ def model_waveform(front_end, pulse_response, bits, stop, dac_code):
         linear += symbol * pulse_response.at(time - index * model.UI)
     lowpass = model.symbol_lowpass(symbols, pulse_response.highpass)
     linear -= pulse_response.dc * lowpass[np.minimum((time // model.UI).astype(int), len(symbols) - 1)]
+    return time, linear
+
+
+def model_waveform(front_end, pulse_response, bits, stop, dac_code):
+    """The model's slicer input for the bits from 0, with no noise, through the LA's limiting."""
+    time, linear = linear_waveform(pulse_response, bits, stop)
     return time, front_end.limit * np.tanh(linear / front_end.limit) + front_end.la_offset + dac_code * front_end.dac_lsb
 
 
-def model_eye(front_end, pulse_response, phase_code, dac_code):
-    """The eye that the lane bench takes, on the model's waveform: worst of both slicers at their instants."""
-    bits, stop = lane_record()
-    time, differential = model_waveform(front_end, pulse_response, bits, stop, dac_code)
+def eye_at_instants(front_end, time, differential, bits, stop, phase_code):
+    """The worst of both slicers' eyes on a model waveform, at their effective instants."""
     eyes = []
     for instant in front_end.instants(phase_code):
         instants = instant + model.CLOCK_PERIOD * np.arange(int(stop / model.CLOCK_PERIOD) + 1)
         instants = instants[instants > lane_bench.STARTUP]
         eyes.append(measure.eye(time, differential, instants, bits, model.UI, stride=2))
     return min(eyes, key=lambda found: found.height)
+
+
+def model_eye(front_end, pulse_response, phase_code, dac_code, pattern_bits=lane_bench.PATTERN_BITS):
+    """The eye that the lane bench takes, on the model's waveform: worst of both slicers at their instants."""
+    bits, stop = lane_record(pattern_bits)
+    time, differential = model_waveform(front_end, pulse_response, bits, stop, dac_code)
+    return eye_at_instants(front_end, time, differential, bits, stop, phase_code)
+
+
+def model_la_eye(front_end, la_pulse, phase_code, pattern_bits=lane_bench.PATTERN_BITS):
+    """The model's linear eye at the LA input at the slicers' instants, as the lane bench takes la_eye_mv."""
+    bits, stop = lane_record(pattern_bits)
+    time, linear = linear_waveform(la_pulse, bits, stop)
+    return eye_at_instants(front_end, time, linear, bits, stop, phase_code)
 
 
 def run_lane_bench(args):
@@ -248,12 +272,12 @@ def run_lane_bench(args):
     codes = lane_codes(found) | {"pd": 0}
 
     figures = run_lane(folder / "lane", args.corner, args.channel, codes, header, netlist, vdd,
-                       aperture=front_end.aperture)
+                       aperture=front_end.aperture, pattern_bits=args.bits)
     for name, value in figures.items():
         if isinstance(value, (int, float, np.integer, np.floating)) and not isinstance(value, bool):
             show(name, float(value) if isinstance(value, (float, np.floating)) else int(value))
 
-    eye = model_eye(front_end, lane.pulse, codes["pi"], codes["dac_e"])
+    eye = model_eye(front_end, lane.pulse, codes["pi"], codes["dac_e"], args.bits)
     transistor = float(figures["eye_mv"])
     if not transistor > 0:
         raise SystemExit(f"the transistor eye is {transistor} mV, so the model can't be compared with it")
@@ -263,6 +287,13 @@ def run_lane_bench(args):
     show("transistor_eye_mv", transistor)
     show("transistor_best_phase_ps", float(figures["eye_best_phase_ps"]))
     show("model_error_pct", abs(eye.height * 1e3 - transistor) / transistor * 100)
+
+    la_eye = model_la_eye(front_end, lane.la_pulse, codes["pi"], args.bits)
+    transistor_la = float(figures["la_eye_mv"])
+    if not transistor_la > 0:
+        raise SystemExit(f"the transistors' eye at the LA input is {transistor_la} mV, so the model can't be compared with it")
+    show("model_la_eye_mv", la_eye.height * 1e3)
+    show("model_la_error_pct", abs(la_eye.height * 1e3 - transistor_la) / transistor_la * 100)
     show("cpu_s", spice.cpu_seconds())
 
 
@@ -324,6 +355,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="run folder")
     parser.add_argument("--netlist", type=Path, help="the cells (default: $SIGNOFF_NETLIST, else build/cells)")
     parser.add_argument("--plot", type=Path, help="stateye: the PNG to draw")
+    parser.add_argument("--bits", type=int, default=lane_bench.PATTERN_BITS,
+                        help="lane: bits of PRBS7 to compare (the CI runs 127)")
     parser.add_argument("--reuse", action="store_true",
                         help="model and stateye: build the model from the block runs already in the run folder")
     args = parser.parse_args(argv)

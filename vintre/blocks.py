@@ -123,7 +123,8 @@ def front_end_deck(header, netlist, vdd):
                                ("high", f"ac lin {high_points} {high_start:g} {high_stop:g}")):
             lines += [analysis, "let out_re = real(v(slicer_even_p) - v(slicer_even_n))",
                       "let out_im = imag(v(slicer_even_p) - v(slicer_even_n))",
-                      f"wrdata code{code}_{band}.dat out_re out_im"]
+                      "let la_re = real(v(la_in_p) - v(la_in_n))", "let la_im = imag(v(la_in_p) - v(la_in_n))",
+                      f"wrdata code{code}_{band}.dat out_re out_im la_re la_im"]
             if code == 0:
                 lines += ["let couple = (v(la_in_p) - v(la_in_n)) / (v(ctle3_p) - v(ctle3_n))",
                           "let couple_re = real(couple)", "let couple_im = imag(couple)",
@@ -133,22 +134,25 @@ def front_end_deck(header, netlist, vdd):
 
 
 def read_front_end(folder):
-    rows = []
+    """The transfer to the slicer input and to the LA input at every code, on frequency."""
+    rows, chain = [], []
     frequency = None
     for code in range(model.EQ_CODES):
         parts = []
         for band in ("low", "high"):
-            table = read_columns(Path(folder) / f"code{code}_{band}.dat", ("frequency", "out_re", "out_im"))
-            parts.append((table["frequency"], table["out_re"] + 1j * table["out_im"]))
+            table = read_columns(Path(folder) / f"code{code}_{band}.dat",
+                                 ("frequency", "out_re", "out_im", "la_re", "la_im"))
+            parts.append((table["frequency"], table["out_re"] + 1j * table["out_im"], table["la_re"] + 1j * table["la_im"]))
         grid = np.concatenate([part[0] for part in parts])
         if frequency is None:
             frequency = grid
         elif len(grid) != len(frequency) or not np.allclose(grid, frequency):
             raise BlockError(f"code {code}'s frequencies differ from code 0's")
         rows.append(np.concatenate([part[1] for part in parts]))
+        chain.append(np.concatenate([part[2] for part in parts]))
     if np.any(np.diff(frequency) <= 0):
         raise BlockError("the front end's frequencies do not rise")
-    return frequency, np.array(rows)
+    return frequency, np.array(rows), np.array(chain)
 
 
 def fit_highpass(frequency, response):
@@ -524,7 +528,7 @@ def load(folder, vdd):
 def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     """The model's front end and the printed figures from the block runs' files in folder."""
     folder = Path(folder)
-    frequency, response = read_front_end(folder / "front_end")
+    frequency, response, chain = read_front_end(folder / "front_end")
     highpass = fit_highpass(*read_coupling(folder / "front_end"))
 
     sweep = read_columns(folder / "la" / "la_dc.dat", ("v-sweep", "out"))
@@ -546,7 +550,7 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     front_end = model.FrontEnd(frequency=frequency, response=response, highpass=highpass, limit=limit,
                                offset=slicer_offset - la_offset, sensitivity=dead_zone, aperture=aperture,
                                dac_lsb=dac_lsb, dac_range=dac_range, clock_even=clock_even, clock_odd=clock_odd,
-                               la_offset=la_offset)
+                               la_offset=la_offset, chain=chain)
     figures = Figures(la_in_cm, la_out_cm, highpass, limit * 1e3, gain, la_offset * 1e3, slicer_offset * 1e3,
                       dead_zone * 1e3, aperture * 1e12, dac_lsb * 1e3, dac_range * 1e3, clock_even[0] * 1e12)
     (folder / "blocks.json").write_text(json.dumps(dataclasses.asdict(figures), indent=1) + "\n")

@@ -27,6 +27,7 @@ SUPPLIES = ("term", "ctle", "la", "slicer", "demux", "clock", "bias")
 LANE_FILES = ("lane/la_dac.spice", "lane/demux.spice", "lane/lane.spice")
 DIVIDERS = ("xdivide4", "xdivide2", "xdivide1")
 SLICER_CLOCKS = {"even": "xlane.clk0", "odd": "xlane.clk180"}  # the nets on the StrongARMs' clock pins
+LA_INPUT_PROBES = ["xlane.la_in_p", "xlane.la_in_n"]
 
 
 class LaneError(RuntimeError):
@@ -177,6 +178,7 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_
     lines += [f"Cload{bit} rx_data{bit} 0 1f" for bit in range(8)] + ["Cloadclk rx_clk1g 0 1f"]
     probes = (data_pins + ["xlane.clk2g", *SLICER_CLOCKS.values(),
                            "xlane.slicer_even_p", "xlane.slicer_even_n", "xlane.slicer_odd_p", "xlane.slicer_odd_n", "rx_clk1g"])
+    probes += LA_INPUT_PROBES
     vectors = [f"v({name})" for name in probes] + [f"i(v{name})" for name in SUPPLIES]
     # The dividers have no reset, and with the clock still their loop has no operating point at ff_hot.
     # Their start state is set here, which also fixes which four bits make a word.
@@ -213,9 +215,32 @@ def slicer_eyes(time, column, bits, vdd, aperture):
     """
     eyes = {}
     for phase, clock in SLICER_CLOCKS.items():
-        instants = measure.crossings(time, column[clock], vdd / 2) + aperture
-        instants = instants[instants > STARTUP]
+        instants = slicer_instants(time, column[clock], vdd, aperture)
         differential = column[f"xlane.slicer_{phase}_p"] - column[f"xlane.slicer_{phase}_n"]
+        eyes[phase] = measure.eye(time, differential, instants, bits, UI, stride=2)
+    return eyes
+
+
+def slicer_instants(time, clock, vdd, aperture):
+    instants = measure.crossings(time, clock, vdd / 2) + aperture
+    return instants[instants > STARTUP]
+
+
+def la_delays(time, column):
+    """Each LA's delay in the lane, from its input's zero crossings to its own output's."""
+    differential = column["xlane.la_in_p"] - column["xlane.la_in_n"]
+    window = time > STARTUP
+    return {phase: measure.delay(time[window], differential[window],
+                                 (column[f"xlane.slicer_{phase}_p"] - column[f"xlane.slicer_{phase}_n"])[window], UI)
+            for phase in SLICER_CLOCKS}
+
+
+def la_input_eyes(time, column, bits, vdd, aperture, delays=None):
+    """The linear eye at the LA input at each slicer's effective instants, or earlier by that LA's delay."""
+    differential = column["xlane.la_in_p"] - column["xlane.la_in_n"]
+    eyes = {}
+    for phase, clock in SLICER_CLOCKS.items():
+        instants = slicer_instants(time, column[clock], vdd, aperture) - (delays or {}).get(phase, 0.0)
         eyes[phase] = measure.eye(time, differential, instants, bits, UI, stride=2)
     return eyes
 
@@ -229,12 +254,19 @@ def eye_figures(eyes):
             "eye_best_mv": best_height * 1e3, "eye_best_phase_ps": best_phase * 1e12}
 
 
-def analyse(table, probes, bits, vdd, aperture=0.0):
+def stop_time(pattern_bits=PATTERN_BITS):
+    """The transient's length for a pattern of pattern_bits compared bits."""
+    if int(pattern_bits) != pattern_bits or pattern_bits < PATTERN_BITS:
+        raise LaneError(f"the lane compares at least {PATTERN_BITS} bits, not {pattern_bits}")
+    return STARTUP + (int(pattern_bits) + LATENCY_BITS + 16) * UI
+
+
+def analyse(table, probes, bits, vdd, aperture=0.0, pattern_bits=PATTERN_BITS):
     """Compare rx_data with the sent PRBS7, and take each phase's eye and every block's energy."""
     time, column = columns(table, probes)
     data = np.array([column[f"rx_data{bit}"] for bit in range(8)])
     received, _ = measure.capture_words(time, data, column["xlane.clk2g"], vdd / 2, STARTUP + LATENCY_BITS * UI)
-    result = measure.compare(received, bits[:PATTERN_BITS], PATTERN_BITS)
+    result = measure.compare(received, bits[:PATTERN_BITS], pattern_bits)
     eyes = slicer_eyes(time, column, bits, vdd, aperture)
     energy = measure.energy_per_bit(time, {name: -column[f"i_{name}"] for name in SUPPLIES}, vdd,
                                     STARTUP, time[-1] - UI, BIT_RATE)
@@ -288,25 +320,48 @@ def simulate(folder, channel, codes, header, netlist, vdd, stop, sleep_at=None, 
     return table, bits, probes, cpu
 
 
-def run_lane(folder, corner, channel, codes, header, netlist, vdd, aperture=0.0, lane=None):
+def la_input_figures(table, probes, bits, vdd, aperture=0.0):
+    """The LA input's eye at the slicers' effective instants, each LA's delay, and the eye that much earlier."""
+    missing = [name for name in LA_INPUT_PROBES if name not in probes]
+    if missing:
+        raise measure.MeasureError(f"the lane's table lacks {', '.join(missing)}")
+    time, column = columns(table, probes)
+    eyes = la_input_eyes(time, column, bits, vdd, aperture)
+    delays = la_delays(time, column)
+    earlier = la_input_eyes(time, column, bits, vdd, aperture, delays)
+    return {"la_eye_mv": min(found.height for found in eyes.values()) * 1e3,
+            "la_eye_ui": min(found.width for found in eyes.values()) / UI,
+            "la_eye_even_mv": eyes["even"].height * 1e3, "la_eye_odd_mv": eyes["odd"].height * 1e3,
+            "la_delay_even_ps": delays["even"] * 1e12, "la_delay_odd_ps": delays["odd"] * 1e12,
+            "la_eye_early_mv": min(found.height for found in earlier.values()) * 1e3}
+
+
+def coverage_figures(result):
+    even, odd, both = measure.pattern_coverage(result, PATTERN_BITS)
+    return {"pattern_even": even, "pattern_odd": odd, "pattern_both": both}
+
+
+def run_lane(folder, corner, channel, codes, header, netlist, vdd, aperture=0.0, lane=None, pattern_bits=PATTERN_BITS):
     """Run the PRBS7 through the channel and the lane, and return the figures, also written to lane.json.
 
     aperture is the StrongARM's aperture offset at this corner in seconds, and lane a stand-in file for
-    the lane's SPICE levels.
+    the lane's SPICE levels. pattern_bits sets how many bits are compared (127 by default).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     codes = checked_codes(codes)
-    table, bits, probes, cpu = simulate(folder, channel, codes, header, netlist, vdd, STOP, lane=lane)
-    result, eyes, energy = analyse(table, probes, bits, vdd, aperture)
+    stop = stop_time(pattern_bits)
+    table, bits, probes, cpu = simulate(folder, channel, codes, header, netlist, vdd, stop, lane=lane)
+    result, eyes, energy = analyse(table, probes, bits, vdd, aperture, pattern_bits)
     figures = {
         "bits": result.bits, "errors": result.errors, "errors_even": result.errors_even, "errors_odd": result.errors_odd,
         **eye_figures(eyes),
         "energy_pj": sum(energy.values()) * 1e12,
         **{f"energy_{name}_pj": value * 1e12 for name, value in energy.items()},
         "eq_code": codes["eq"], "pi_code": codes["pi"],
-        "cpu_s": cpu, "sim_bits": STOP / UI,
+        "cpu_s": cpu, "sim_bits": stop / UI,
     }
+    figures |= la_input_figures(table, probes, bits, vdd, aperture) | coverage_figures(result)
     record = figures | {"corner": corner, "channel": channel, "aperture_ps": aperture * 1e12, "codes": codes}
     (folder / "lane.json").write_text(json.dumps(record, indent=1))
     return figures
@@ -338,6 +393,7 @@ def main(argv=None):
                         help="the StrongARM's aperture offset at this corner, positive when it samples later")
     for name in ("eq", "pi", "dac_e", "dac_o", "pd"):
         parser.add_argument(f"--{name.replace('_', '-')}", type=int, dest=name)
+    parser.add_argument("--bits", type=int, default=PATTERN_BITS, help="bits to compare (the CI runs 127)")
     parser.add_argument("--sleep", action="store_true",
                         help="raise pd after start-up and check that rx_clk1g runs on while the LA current falls")
     args = parser.parse_args(argv)
@@ -350,7 +406,8 @@ def main(argv=None):
         if args.sleep:
             sleep_check(folder, args.corner, args.channel, codes, header, netlist, vdd, args.lane)
             return
-        figures = run_lane(folder, args.corner, args.channel, codes, header, netlist, vdd, args.aperture_ps * 1e-12, args.lane)
+        figures = run_lane(folder, args.corner, args.channel, codes, header, netlist, vdd, args.aperture_ps * 1e-12, args.lane,
+                           args.bits)
     except (LaneError, spice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(str(error)) from None
     print(f"lane at {args.corner}, {args.channel} channel, codes eq {codes['eq']} pi {codes['pi']} "

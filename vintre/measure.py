@@ -75,6 +75,37 @@ def compare(received, pattern, least):
     return Comparison(offset, len(received), int(wrong.sum()), int(wrong[0::2].sum()), int(wrong[1::2].sum()))
 
 
+def pattern_coverage(comparison, period):
+    """How many positions of the periodic pattern the even bits, the odd bits and both compared."""
+    if comparison.bits < 2 or period < 2:
+        raise MeasureError(f"{comparison.bits} compared bits of a {period}-bit pattern cover nothing")
+    positions = (np.arange(comparison.bits) + comparison.offset) % period
+    even, odd = set(positions[0::2].tolist()), set(positions[1::2].tolist())
+    return len(even), len(odd), len(even & odd)
+
+
+def delay(time, reference, delayed, reach):
+    """How far delayed lags reference, from their zero crossings.
+
+    Each crossing of reference is paired with the next crossing of delayed in the same direction, if it
+    comes within reach. The median lag of the rising and of the falling pairs are averaged, so an offset
+    on either signal, which moves its rising and falling crossings opposite ways, cancels.
+    """
+    lags = []
+    for rising in (True, False):
+        first = crossings(time, reference, 0.0, rising)
+        second = crossings(time, delayed, 0.0, rising)
+        following = np.searchsorted(second, first)
+        paired = following < len(second)
+        gaps = second[following[paired]] - first[paired]
+        gaps = gaps[gaps <= reach]
+        if len(gaps) < 8:
+            raise MeasureError(f"only {len(gaps)} {'rising' if rising else 'falling'} crossings of the delayed "
+                               f"signal follow the reference's within {reach:.3g} s")
+        lags.append(np.median(gaps))
+    return float(np.mean(lags))
+
+
 @dataclasses.dataclass
 class Eye:
     height: float  # inner opening at the sampling instants

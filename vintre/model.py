@@ -52,6 +52,7 @@ class FrontEnd:
     clock_even: np.ndarray
     clock_odd: np.ndarray
     la_offset: float = 0.0  # the part of offset that the LA puts on the slicer input itself
+    chain: np.ndarray | None = None  # transfer to the LA input, one row for each code, as response
 
     def __post_init__(self):
         self.frequency = np.asarray(self.frequency, float)
@@ -62,6 +63,10 @@ class FrontEnd:
             raise ModelError("the front end's frequencies must rise, with at least 8 points")
         if self.response.shape[1] != len(self.frequency) or not np.all(np.isfinite(self.response)):
             raise ModelError("the front end's response does not match its frequencies or is not finite")
+        if self.chain is not None:
+            self.chain = np.atleast_2d(np.asarray(self.chain, complex))
+            if self.chain.shape != self.response.shape or not np.all(np.isfinite(self.chain)):
+                raise ModelError("the transfer to the LA input does not match the front end's response")
         if len(self.clock_even) != PHASE_CODES or len(self.clock_odd) != PHASE_CODES:
             raise ModelError(f"the timing needs a sampling instant for each of the {PHASE_CODES} phase codes")
         scalars = (self.highpass, self.limit, self.offset, self.sensitivity, self.aperture, self.dac_lsb, self.dac_range)
@@ -208,6 +213,14 @@ def front_end_pulse(front_end, code, frequency, s21):
     return pulse(frequency, s21, response, front_end.highpass)
 
 
+def la_input_pulse(front_end, code, frequency, s21):
+    """The pulse response at the LA input, ahead of the LA's own response and limiting."""
+    if front_end.chain is None:
+        raise ModelError("the front end has no transfer to the LA input")
+    response = resample(front_end.frequency, front_end.chain[code], frequency)
+    return pulse(frequency, s21, response, front_end.highpass)
+
+
 # Statistical eye
 
 @dataclasses.dataclass
@@ -344,7 +357,11 @@ def bathtub(pulse_response, instant, conditions, reach=UI / 2, step=1e-12):
 
 
 def opening(offsets, rates, ber=TARGET_BER):
-    """Width of the run of offsets around 0 whose BER is at most ber, and the margins to each side."""
+    """Width of the run of offsets around 0 whose BER is at most ber, and the margins to each side.
+
+    Each side's edge is where the BER crosses ber between the last good offset and the next, interpolated
+    in log BER. A run that reaches the end of the offsets ends there.
+    """
     centre = int(np.argmin(np.abs(offsets)))
     good = rates <= ber
     if not good[centre]:
@@ -354,7 +371,16 @@ def opening(offsets, rates, ber=TARGET_BER):
         left -= 1
     while right < len(offsets) - 1 and good[right + 1]:
         right += 1
-    return float(offsets[right] - offsets[left]), float(-offsets[left]), float(offsets[right])
+    early = _crossing(offsets, rates, left, left - 1, ber) if left > 0 else float(offsets[left])
+    late = _crossing(offsets, rates, right, right + 1, ber) if right < len(offsets) - 1 else float(offsets[right])
+    return late - early, -early, late
+
+
+def _crossing(offsets, rates, inside, outside, ber):
+    """The offset between a good and a bad point where log BER reaches log ber, on a straight line."""
+    low, high = (math.log10(max(float(rates[index]), 1e-300)) for index in (inside, outside))
+    share = (math.log10(ber) - low) / (high - low)
+    return float(offsets[inside] + share * (offsets[outside] - offsets[inside]))
 
 
 # Time domain

@@ -35,6 +35,10 @@ C3a a3 b3 64f
 R3b b3 vss 333
 Cpole b3 vss 10f
 
+* LA input, ahead of the limiting
+Blainp la_in_p vss V=0.45+0.5*v(b3)
+Blainn la_in_n vss V=0.45-0.5*v(b3)
+
 * limiting amplifiers
 Bslep slicer_even_p vss V=0.55+0.15*tanh(v(b3)*4/0.15)
 Bslen slicer_even_n vss V=0.55-0.15*tanh(v(b3)*4/0.15)

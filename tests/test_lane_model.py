@@ -151,12 +151,23 @@ def test_codes_unpack_sign_and_magnitude():
 
 # Snapshot
 
-def test_snapshot_round_trip(tmp_path):
+def split_front_end(ctle_limit=0.15):
+    """The flat front end split at the LA input, with an LA of gain 4 and the same CTLE limit at every code."""
     front_end = flat_front_end(offset=1e-3)
+    front_end.chain = front_end.response / 4
+    front_end.ctle_limit = np.full(model.EQ_CODES, ctle_limit)
+    front_end.__post_init__()
+    return front_end
+
+
+def test_snapshot_round_trip(tmp_path):
+    front_end = split_front_end()
     lane_model.save_front_end(front_end, tmp_path / "snapshot.json", "a test")
     found = lane_model.load_front_end(tmp_path / "snapshot.json")
     assert found.offset == pytest.approx(1e-3)
     assert np.allclose(found.response, front_end.response)
+    assert np.allclose(found.chain, front_end.chain) and np.allclose(found.ctle_limit, 0.15)
+    assert found.front_limit(3) == pytest.approx(0.6)
     assert "Generated from a test" in json.loads((tmp_path / "snapshot.json").read_text())["generated"]
 
 
@@ -166,10 +177,17 @@ def test_committed_snapshot_loads():
     assert front_end.dac_lsb > 0
 
 
-@pytest.mark.parametrize("damage", ["missing", "truncated", "no offset", "short clock"])
+def test_linear_level_goes_back_through_both_limits():
+    link = Link(split_front_end(), GRID, FLAT, "flat")
+    # the LA's limit of 100 V leaves the CTLE's 0.15 V, which is 0.6 V at the slicer through the gain of 4
+    assert link.linear(0.3, 5) == pytest.approx(0.6 * math.atanh(0.5), rel=1e-4)
+    assert link.linear(-0.3, 5) == pytest.approx(-0.6 * math.atanh(0.5), rel=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "no offset", "short clock", "limit without chain"])
 def test_missing_or_garbled_snapshot_fails(tmp_path, damage):
     path = tmp_path / "snapshot.json"
-    lane_model.save_front_end(flat_front_end(), path, "a test")
+    lane_model.save_front_end(split_front_end(), path, "a test")
     data = json.loads(path.read_text())
     if damage == "missing":
         path.unlink()
@@ -177,6 +195,9 @@ def test_missing_or_garbled_snapshot_fails(tmp_path, damage):
         path.write_text(path.read_text()[:500])
     elif damage == "no offset":
         del data["offset"]
+        path.write_text(json.dumps(data))
+    elif damage == "limit without chain":
+        del data["chain_re"]
         path.write_text(json.dumps(data))
     else:
         data["clock_even"] = data["clock_even"][:10]

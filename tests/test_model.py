@@ -133,6 +133,24 @@ def test_eye_height_passes_through_the_limiting():
     assert model.eye_height(distribution, conditions) == pytest.approx(2 * 0.1 * math.tanh(1.5), rel=1e-3)
 
 
+def test_ctle_limit_acts_ahead_of_the_la_limit():
+    conditions = model.Conditions(limit=0.3, front_limit=0.2)
+    assert conditions.limited(0.25) == pytest.approx(0.3 * math.tanh(0.2 * math.tanh(1.25) / 0.3))
+    assert conditions.limited(-0.25) == pytest.approx(-0.3 * math.tanh(0.2 * math.tanh(1.25) / 0.3))
+    assert conditions.linear(conditions.limited(0.1)) == pytest.approx(0.1)
+    # swapping the two limits gives another curve
+    assert model.Conditions(limit=0.2, front_limit=0.3).limited(0.25) != pytest.approx(conditions.limited(0.25), rel=1e-3)
+
+
+def test_thresholds_go_back_through_both_limits():
+    conditions = model.Conditions(offset=0.05, limit=0.3, front_limit=0.2)
+    low, high = conditions.thresholds()
+    expected = 0.2 * math.atanh(0.3 * math.atanh(0.05 / 0.3) / 0.2)
+    assert low == pytest.approx(expected) and high == pytest.approx(expected)
+    with pytest.raises(model.ModelError):
+        model.Conditions(offset=0.29, limit=0.3, front_limit=0.2).thresholds()
+
+
 def test_bathtub_of_an_ideal_pulse_opens_a_whole_ui_less_the_jitter():
     found = ideal_pulse(edge=5e-12)
     conditions = model.Conditions(noise=1e-3, jitter=1e-12)
@@ -304,6 +322,25 @@ def test_limiting_fit_refuses_a_curve_that_is_not_a_tanh():
         blocks.fit_limiting(drive, np.cos(40 * drive))
 
 
+def test_ctle_limit_from_each_code_s_dc_sweep(tmp_path):
+    drive = np.arange(-0.4, 0.4001, 0.005)
+    for code in range(model.EQ_CODES):
+        limit = 0.15 + 0.002 * code
+        output = blocks.tanh_curve(drive, limit, 0.8, 0.0)
+        (tmp_path / f"code{code}_dc.dat").write_text("v-sweep ctle\n" + "".join(f"{x:.6e} {y:.6e}\n" for x, y in zip(drive, output)))
+    frequency = np.geomspace(1e6, 1e10, 41)
+    coupling = np.full(len(frequency), 0.9 + 0.1j)
+    limits = blocks.read_ctle_limits(tmp_path, frequency, coupling)
+    assert limits[0] == pytest.approx(0.15 * abs(0.9 + 0.1j), rel=1e-3)
+    assert limits[15] == pytest.approx(0.18 * abs(0.9 + 0.1j), rel=1e-3)
+    (tmp_path / "code7_dc.dat").write_text("v-sweep ctle\n" + "".join(f"{x:.6e} {np.cos(40 * x):.6e}\n" for x in drive))
+    with pytest.raises(blocks.BlockError, match="code 7"):
+        blocks.read_ctle_limits(tmp_path, frequency, coupling)
+    (tmp_path / "code3_dc.dat").unlink()
+    with pytest.raises(blocks.BlockError):
+        blocks.read_ctle_limits(tmp_path, frequency, coupling)
+
+
 def test_printed_figure_must_appear_once_as_a_number(tmp_path):
     assert blocks.printed("dac_plus63 = 0.1\nother = 2\n", "dac_plus63") == 0.1
     for log in ("nothing\n", "dac_plus63 = 0.1\ndac_plus63 = 0.2\n", "dac_plus63 = nan\n", "dac_plus63 = x\n"):
@@ -423,19 +460,35 @@ def test_model_eye_of_an_ideal_channel_is_the_limited_swing():
     response = model.resample(front_end.frequency, front_end.response[0], grid)
     found = model.pulse(grid, np.ones(len(grid)), response, front_end.highpass)
     # the bit is centred at UI/2 plus the 20 ps delay: phase code 27 puts the instant at 52.7 + 3 ps
-    eye = bench.model_eye(front_end, found, 27, 0)
+    eye = bench.model_eye(front_end, found, {"eq": 0, "pi": 27, "dac_e": 0})
     assert eye.height == pytest.approx(2 * 0.3 * math.tanh(model.SWING / 0.3), rel=0.02)
 
 
-def test_model_la_eye_of_an_ideal_channel_is_the_linear_swing():
+def test_model_la_eye_of_an_ideal_channel_is_the_swing_through_the_ctle_limit():
     front_end = flat_front_end(gain=1.0, la_gain=4.0)
+    front_end.ctle_limit = np.full(model.EQ_CODES, 0.08)
     grid = np.linspace(0, 100e9, 10001)
     found = model.la_input_pulse(front_end, 0, grid, np.ones(len(grid)))
-    eye = bench.model_la_eye(front_end, found, 27)
-    # 400 mV at the gain of 1 over the LA's 4, with no limiting
-    assert eye.height == pytest.approx(2 * model.SWING / 4, rel=0.02)
-    longer = bench.model_la_eye(front_end, found, 27, pattern_bits=254)
-    assert longer.height == pytest.approx(eye.height, rel=1e-3)
+    codes = {"eq": 0, "pi": 27, "dac_e": 0}
+    limited, linear = bench.model_la_eyes(front_end, found, codes)
+    # 400 mV at the gain of 1 over the LA's 4 is 100 mV, and 80 tanh(100 / 80) through the CTLE's limit
+    assert linear.height == pytest.approx(2 * model.SWING / 4, rel=0.02)
+    assert limited.height == pytest.approx(2 * 0.08 * math.tanh(1.25), rel=0.02)
+    longer, _ = bench.model_la_eyes(front_end, found, codes, pattern_bits=254)
+    assert longer.height == pytest.approx(limited.height, rel=1e-3)
+
+
+def test_model_eye_passes_the_ctle_limit_through_the_la_gain():
+    front_end = flat_front_end(gain=1.0, la_gain=4.0)
+    front_end.ctle_limit = np.full(model.EQ_CODES, 0.08)
+    assert front_end.la_gain == pytest.approx(4.0)
+    assert front_end.front_limit(0) == pytest.approx(0.32)
+    grid = np.linspace(0, 100e9, 10001)
+    response = model.resample(front_end.frequency, front_end.response[0], grid)
+    found = model.pulse(grid, np.ones(len(grid)), response, front_end.highpass)
+    eye = bench.model_eye(front_end, found, {"eq": 0, "pi": 27, "dac_e": 0})
+    inner = 0.32 * math.tanh(model.SWING / 0.32)
+    assert eye.height == pytest.approx(2 * 0.3 * math.tanh(inner / 0.3), rel=0.02)
 
 
 def test_la_input_pulse_needs_the_chain():

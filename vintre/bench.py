@@ -39,7 +39,8 @@ def conditions_for(front_end, code, dac_code=None):
     else:
         residual = front_end.offset - dac_code * front_end.dac_lsb
     return model.Conditions(noise=model.noise_rms(front_end, code), jitter=model.JITTER_RMS, offset=residual,
-                            sensitivity=front_end.sensitivity, limit=front_end.limit)
+                            sensitivity=front_end.sensitivity, limit=front_end.limit,
+                            front_limit=front_end.front_limit(code))
 
 
 class Lane:
@@ -83,6 +84,8 @@ class Lane:
         show(f"{self.name}_window_codes", found.window)
         show(f"{self.name}_window_ui", found.window * model.CLOCK_PERIOD / model.PHASE_CODES / model.UI)
         show(f"{self.name}_noise_mv", self.condition.noise * 1e3)
+        if self.front_end.ctle_limit is not None:
+            show(f"{self.name}_ctle_limit_mv", float(self.front_end.ctle_limit[found.eq_code]) * 1e3)
         heights = [model.eye_height(model.statistical(self.pulse, instant, self.condition), self.condition)
                    for instant in self.instants()]
         show(f"{self.name}_eye_mv", min(heights) * 1e3)
@@ -227,10 +230,11 @@ def linear_waveform(pulse_response, bits, stop):
     return time, linear
 
 
-def model_waveform(front_end, pulse_response, bits, stop, dac_code):
-    """The model's slicer input for the bits from 0, with no noise, through the LA's limiting."""
+def model_waveform(front_end, pulse_response, bits, stop, dac_code, eq_code):
+    """The model's slicer input for the bits from 0, with no noise, through the CTLE's and the LA's limiting."""
     time, linear = linear_waveform(pulse_response, bits, stop)
-    return time, front_end.limit * np.tanh(linear / front_end.limit) + front_end.la_offset + dac_code * front_end.dac_lsb
+    limits = model.Conditions(limit=front_end.limit, front_limit=front_end.front_limit(eq_code))
+    return time, limits.limited(linear) + front_end.la_offset + dac_code * front_end.dac_lsb
 
 
 def eye_at_instants(front_end, time, differential, bits, stop, phase_code):
@@ -243,18 +247,23 @@ def eye_at_instants(front_end, time, differential, bits, stop, phase_code):
     return min(eyes, key=lambda found: found.height)
 
 
-def model_eye(front_end, pulse_response, phase_code, dac_code, pattern_bits=lane_bench.PATTERN_BITS):
+def model_eye(front_end, pulse_response, codes, pattern_bits=lane_bench.PATTERN_BITS):
     """The eye that the lane bench takes, on the model's waveform: worst of both slicers at their instants."""
     bits, stop = lane_record(pattern_bits)
-    time, differential = model_waveform(front_end, pulse_response, bits, stop, dac_code)
-    return eye_at_instants(front_end, time, differential, bits, stop, phase_code)
+    time, differential = model_waveform(front_end, pulse_response, bits, stop, codes["dac_e"], codes["eq"])
+    return eye_at_instants(front_end, time, differential, bits, stop, codes["pi"])
 
 
-def model_la_eye(front_end, la_pulse, phase_code, pattern_bits=lane_bench.PATTERN_BITS):
-    """The model's linear eye at the LA input at the slicers' instants, as the lane bench takes la_eye_mv."""
+def model_la_eyes(front_end, la_pulse, codes, pattern_bits=lane_bench.PATTERN_BITS):
+    """The model's eye at the LA input at the slicers' instants, with the CTLE's limiting and without any."""
     bits, stop = lane_record(pattern_bits)
     time, linear = linear_waveform(la_pulse, bits, stop)
-    return eye_at_instants(front_end, time, linear, bits, stop, phase_code)
+    limited = linear
+    if front_end.ctle_limit is not None:
+        limit = float(front_end.ctle_limit[codes["eq"]])
+        limited = limit * np.tanh(linear / limit)
+    return (eye_at_instants(front_end, time, limited, bits, stop, codes["pi"]),
+            eye_at_instants(front_end, time, linear, bits, stop, codes["pi"]))
 
 
 def run_lane_bench(args):
@@ -277,7 +286,7 @@ def run_lane_bench(args):
         if isinstance(value, (int, float, np.integer, np.floating)) and not isinstance(value, bool):
             show(name, float(value) if isinstance(value, (float, np.floating)) else int(value))
 
-    eye = model_eye(front_end, lane.pulse, codes["pi"], codes["dac_e"], args.bits)
+    eye = model_eye(front_end, lane.pulse, codes, args.bits)
     transistor = float(figures["eye_mv"])
     if not transistor > 0:
         raise SystemExit(f"the transistor eye is {transistor} mV, so the model can't be compared with it")
@@ -288,11 +297,12 @@ def run_lane_bench(args):
     show("transistor_best_phase_ps", float(figures["eye_best_phase_ps"]))
     show("model_error_pct", abs(eye.height * 1e3 - transistor) / transistor * 100)
 
-    la_eye = model_la_eye(front_end, lane.la_pulse, codes["pi"], args.bits)
+    la_eye, la_linear = model_la_eyes(front_end, lane.la_pulse, codes, args.bits)
     transistor_la = float(figures["la_eye_mv"])
     if not transistor_la > 0:
         raise SystemExit(f"the transistors' eye at the LA input is {transistor_la} mV, so the model can't be compared with it")
     show("model_la_eye_mv", la_eye.height * 1e3)
+    show("model_la_linear_eye_mv", la_linear.height * 1e3)
     show("model_la_error_pct", abs(la_eye.height * 1e3 - transistor_la) / transistor_la * 100)
     show("cpu_s", spice.cpu_seconds())
 
@@ -315,7 +325,7 @@ def stateye_plot(args):
     locked = model.statistical(lane.pulse, instant, condition)
     top = condition.limited(locked.cursor + np.abs(locked.voltage).max())
     levels = np.linspace(-1.2, 1.2, 241) * top
-    linear_levels = front_end.limit * np.arctanh(np.clip(levels / front_end.limit, -0.999999, 0.999999))
+    linear_levels = condition.linear(levels)
     rates = np.empty((len(levels), len(offsets)))
     for column, offset in enumerate(offsets):
         distribution = model.statistical(lane.pulse, instant + offset, condition)

@@ -17,6 +17,7 @@ BIAS_PINS = ("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_
 LOW_BAND = (1e4, 4e7, 10)  # start, stop, points a decade
 HIGH_BAND = (2e8, 3.2e10, 160)  # start, stop, points; 200 MHz apart
 COUPLING_FIT_TOP = 2e9
+CHAIN_SWEEP = (model.SWING, 0.01)  # reach and step of the chain's DC sweep, differential at the source
 DAC_CODES = (-63, -32, 0, 32, 63)
 TIMING_CODES = tuple(range(0, model.PHASE_CODES, 8))  # every_code needs 16 q and 16 q + 8
 TIMING_SETTLE = 0.5e-9
@@ -94,8 +95,9 @@ def front_end_deck(header, netlist, vdd):
     """term, three CTLE stages, the coupling and both LAs with their slicers, as in the lane, at every code."""
     lines = header_lines("vintre model: front end AC response at every equaliser code", header, netlist,
                          ["lane/la_dac.spice"])
-    lines += ["Vsupply vdd 0 {vdd}", f"Vsourcep sourcep 0 dc {0.72 * vdd:.6g} ac 0.5",
-              f"Vsourcen sourcen 0 dc {0.72 * vdd:.6g} ac -0.5", "Rsourcep sourcep inp 50", "Rsourcen sourcen inn 50"]
+    lines += ["Vsupply vdd 0 {vdd}", f"Vcommon common 0 {0.72 * vdd:.6g}", "Vdiff diff 0 dc 0 ac 1",
+              "Esourcep sourcep common diff 0 0.5", "Esourcen sourcen common diff 0 -0.5",
+              "Rsourcep sourcep inp 50", "Rsourcen sourcen inn 50"]
     lines += bias_lines(("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_dac_even", "ib_dac_odd"))
     lines += ["xterm inp inn vcm vdd 0 term",
               "xctle1 inp inn ctle1_p ctle1_n e0 e1 e2 e3 0 ib_ctle1 vdd 0 ctle_low",
@@ -129,6 +131,10 @@ def front_end_deck(header, netlist, vdd):
                 lines += ["let couple = (v(la_in_p) - v(la_in_n)) / (v(ctle3_p) - v(ctle3_n))",
                           "let couple_re = real(couple)", "let couple_im = imag(couple)",
                           f"wrdata couple_{band}.dat couple_re couple_im"]
+        # the coupling blocks DC, so the chain's limiting is read at the last CTLE stage
+        reach, step = CHAIN_SWEEP
+        lines += [f"dc vdiff {-reach:g} {reach:g} {step:g}", "let ctle = v(ctle3_p) - v(ctle3_n)",
+                  f"wrdata code{code}_dc.dat ctle"]
     lines += ["rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -153,6 +159,27 @@ def read_front_end(folder):
     if np.any(np.diff(frequency) <= 0):
         raise BlockError("the front end's frequencies do not rise")
     return frequency, np.array(rows), np.array(chain)
+
+
+def read_ctle_limits(folder, coupling_frequency, coupling):
+    """The CTLE chain's tanh limit at the LA input at every code.
+
+    Each code's DC sweep of the last stage's output is fitted as a tanh, and its limit is carried to the LA
+    input by the coupling's gain in its flat band (100 MHz to 2 GHz).
+    """
+    band = (coupling_frequency >= 1e8) & (coupling_frequency <= 2e9)
+    if not band.any():
+        raise BlockError("the coupling's AC run misses the band from 100 MHz to 2 GHz")
+    passband = float(np.median(np.abs(coupling[band])))
+    limits = []
+    for code in range(model.EQ_CODES):
+        sweep = read_columns(Path(folder) / f"code{code}_dc.dat", ("v-sweep", "ctle"))
+        try:
+            limit, _, _ = fit_limiting(sweep["v-sweep"], sweep["ctle"])
+        except BlockError as error:
+            raise BlockError(f"the CTLE's DC sweep at code {code}: {error}") from None
+        limits.append(limit * passband)
+    return np.array(limits)
 
 
 def fit_highpass(frequency, response):
@@ -529,7 +556,9 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     """The model's front end and the printed figures from the block runs' files in folder."""
     folder = Path(folder)
     frequency, response, chain = read_front_end(folder / "front_end")
-    highpass = fit_highpass(*read_coupling(folder / "front_end"))
+    coupling = read_coupling(folder / "front_end")
+    highpass = fit_highpass(*coupling)
+    ctle_limit = read_ctle_limits(folder / "front_end", *coupling)
 
     sweep = read_columns(folder / "la" / "la_dc.dat", ("v-sweep", "out"))
     limit, gain, input_offset = fit_limiting(sweep["v-sweep"], sweep["out"])
@@ -550,7 +579,7 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     front_end = model.FrontEnd(frequency=frequency, response=response, highpass=highpass, limit=limit,
                                offset=slicer_offset - la_offset, sensitivity=dead_zone, aperture=aperture,
                                dac_lsb=dac_lsb, dac_range=dac_range, clock_even=clock_even, clock_odd=clock_odd,
-                               la_offset=la_offset, chain=chain)
+                               la_offset=la_offset, chain=chain, ctle_limit=ctle_limit)
     figures = Figures(la_in_cm, la_out_cm, highpass, limit * 1e3, gain, la_offset * 1e3, slicer_offset * 1e3,
                       dead_zone * 1e3, aperture * 1e12, dac_lsb * 1e3, dac_range * 1e3, clock_even[0] * 1e12)
     (folder / "blocks.json").write_text(json.dumps(dataclasses.asdict(figures), indent=1) + "\n")

@@ -32,11 +32,18 @@ SCALARS = ("highpass", "limit", "offset", "sensitivity", "aperture", "dac_lsb", 
 
 
 def load_front_end(path=SNAPSHOT):
-    """The model's front end from a snapshot written by tools/front_end_snapshot.py."""
+    """The model's front end from a snapshot written by tools/front_end_snapshot.py.
+
+    A snapshot written before the front end was split at the LA input has no chain and no CTLE limit, and
+    its model limits only at the LA.
+    """
     try:
         data = json.loads(Path(path).read_text())
         response = np.array(data["response_re"], float) + 1j * np.array(data["response_im"], float)
         fields = {name: float(data[name]) for name in SCALARS}
+        if "chain_re" in data or "ctle_limit" in data:
+            fields["chain"] = np.array(data["chain_re"], float) + 1j * np.array(data["chain_im"], float)
+            fields["ctle_limit"] = np.array(data["ctle_limit"], float)
         return model.FrontEnd(frequency=np.array(data["frequency"], float), response=response,
                               clock_even=np.array(data["clock_even"], float),
                               clock_odd=np.array(data["clock_odd"], float), **fields)
@@ -55,6 +62,11 @@ def save_front_end(front_end, path, source):
                 "response_im": [rounded(row.imag) for row in front_end.response],
                 "clock_even": rounded(front_end.clock_even), "clock_odd": rounded(front_end.clock_odd)}
     snapshot.update({name: float(getattr(front_end, name)) for name in SCALARS})
+    if front_end.chain is not None:
+        snapshot |= {"chain_re": [rounded(row.real) for row in front_end.chain],
+                     "chain_im": [rounded(row.imag) for row in front_end.chain]}
+    if front_end.ctle_limit is not None:
+        snapshot["ctle_limit"] = rounded(front_end.ctle_limit)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(snapshot, indent=1) + "\n")
 
@@ -155,10 +167,10 @@ class Link:
             self._eyes[key] = (cursor, levels, np.sqrt(variance))
         return self._eyes[key]
 
-    def linear(self, level):
-        """A level at the slicer input taken back through the LA's limiting, clamped inside it."""
-        limit = self.front_end.limit
-        return limit * np.arctanh(np.clip(np.asarray(level, float) / limit, -0.999, 0.999))
+    def linear(self, level, eq):
+        """A level at the slicer input taken back through the LA's and the CTLE's limiting, clamped inside each."""
+        limits = model.Conditions(limit=self.front_end.limit, front_limit=self.front_end.front_limit(eq))
+        return limits.linear(level, clip=0.999)
 
     def ones(self, eq, phase, slicer, threshold, shift=0.0):
         """P(decision one | sent one) and P(decision one | sent zero) for a threshold at the slicer input.
@@ -174,7 +186,7 @@ class Link:
         key = (eq, slicer, round(threshold / 1e-6), round(shift / 1e-6))
         if key not in self._ones:
             half = self.front_end.sensitivity / 2
-            low, high = self.linear([threshold - half, threshold + half]) - shift
+            low, high = self.linear([threshold - half, threshold + half], eq) - shift
             cursor, levels, sigma = self.eye(eq, slicer)
             wrong_one = np.mean(ndtr((high - cursor[:, None] - levels) / sigma[:, None]), axis=1)
             wrong_zero = np.mean(ndtr((levels - cursor[:, None] - low) / sigma[:, None]), axis=1)

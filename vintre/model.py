@@ -4,7 +4,7 @@ The channel's S21 and the front end's response at one equaliser code give the pu
 p(t) = IFFT(S21 H_fe) convolved with one UI. Sampled at t0 + kT it gives the cursor and the ISI terms. The
 statistical eye convolves the two-point distribution of every ISI term, then adds a Gaussian for the noise and
 jitter, the slicer's offset and its dead zone. The time-domain mode superposes p on a bit sequence and passes
-it through the LA's limiting, with seeded noise and jitter.
+it through the CTLE's and the LA's limiting, with seeded noise and jitter.
 """
 
 import dataclasses
@@ -53,6 +53,7 @@ class FrontEnd:
     clock_odd: np.ndarray
     la_offset: float = 0.0  # the part of offset that the LA puts on the slicer input itself
     chain: np.ndarray | None = None  # transfer to the LA input, one row for each code, as response
+    ctle_limit: np.ndarray | None = None  # the CTLE chain's tanh limit at the LA input, one for each code
 
     def __post_init__(self):
         self.frequency = np.asarray(self.frequency, float)
@@ -67,6 +68,10 @@ class FrontEnd:
             self.chain = np.atleast_2d(np.asarray(self.chain, complex))
             if self.chain.shape != self.response.shape or not np.all(np.isfinite(self.chain)):
                 raise ModelError("the transfer to the LA input does not match the front end's response")
+        if self.ctle_limit is not None:
+            self.ctle_limit = np.asarray(self.ctle_limit, float)
+            if self.chain is None or self.ctle_limit.shape != (len(self.response),) or not np.all(self.ctle_limit > 0):
+                raise ModelError("the CTLE's limit needs the transfer to the LA input and a positive level at each code")
         if len(self.clock_even) != PHASE_CODES or len(self.clock_odd) != PHASE_CODES:
             raise ModelError(f"the timing needs a sampling instant for each of the {PHASE_CODES} phase codes")
         scalars = (self.highpass, self.limit, self.offset, self.sensitivity, self.aperture, self.dac_lsb, self.dac_range)
@@ -79,6 +84,22 @@ class FrontEnd:
         """The even and odd slicers' effective sampling instants at a phase code, modulo the clock period."""
         return ((self.clock_even[phase_code] + self.aperture) % CLOCK_PERIOD,
                 (self.clock_odd[phase_code] + self.aperture) % CLOCK_PERIOD)
+
+    @property
+    def la_gain(self):
+        """The LA's small-signal gain, its transfer's median magnitude from 100 MHz to 2 GHz."""
+        if self.chain is None:
+            raise ModelError("the front end has no transfer to the LA input")
+        band = (self.frequency >= 1e8) & (self.frequency <= 2e9)
+        if not band.any():
+            raise ModelError("the front end's frequencies miss the band from 100 MHz to 2 GHz")
+        return float(np.median(np.abs(self.response[:, band] / self.chain[:, band])))
+
+    def front_limit(self, code):
+        """The CTLE's limit at a code, referred through the LA's gain to the slicer input's linear level."""
+        if self.ctle_limit is None:
+            return math.inf
+        return float(self.ctle_limit[code]) * self.la_gain
 
     def trim(self):
         """The DAC code that nulls the offset at the slicer input, and the offset left after it.
@@ -313,18 +334,32 @@ class Conditions:
     offset: float = 0.0  # at the slicer input after trim
     sensitivity: float = 0.0  # width of the dead zone at the slicer input
     limit: float = math.inf  # the LA's tanh limit at the slicer input
+    front_limit: float = math.inf  # the CTLE's, ahead of the LA's, as a linear level at the slicer input
 
     def thresholds(self):
-        """The dead zone's edges in the linear domain before the LA's limiting."""
+        """The dead zone's edges in the linear domain before the CTLE's and the LA's limiting."""
         edges = np.array([self.offset - self.sensitivity / 2, self.offset + self.sensitivity / 2])
-        if math.isinf(self.limit):
-            return edges
-        if np.any(np.abs(edges) >= self.limit):
-            raise ModelError("the slicer's offset and dead zone reach the LA's limit")
-        return self.limit * np.arctanh(edges / self.limit)
+        for limit in (self.limit, self.front_limit):
+            if math.isinf(limit):
+                continue
+            if np.any(np.abs(edges) >= limit):
+                raise ModelError("the slicer's offset and dead zone reach the CTLE's or the LA's limit")
+            edges = limit * np.arctanh(edges / limit)
+        return edges
 
     def limited(self, linear):
-        return linear if math.isinf(self.limit) else self.limit * np.tanh(np.asarray(linear) / self.limit)
+        for limit in (self.front_limit, self.limit):
+            if not math.isinf(limit):
+                linear = limit * np.tanh(np.asarray(linear) / limit)
+        return linear
+
+    def linear(self, level, clip=0.999999):
+        """A level at the slicer input taken back through both limits, clamped just inside each."""
+        level = np.asarray(level, float)
+        for limit in (self.limit, self.front_limit):
+            if not math.isinf(limit):
+                level = limit * np.arctanh(np.clip(level / limit, -clip, clip))
+        return level
 
 
 def statistical(pulse_response, instant, conditions, resolution=0.1e-3):
@@ -340,7 +375,7 @@ def statistical(pulse_response, instant, conditions, resolution=0.1e-3):
 
 
 def eye_height(distribution, conditions, ber=TARGET_BER):
-    """Inner eye at the slicer input at a BER, after the LA's limiting."""
+    """Inner eye at the slicer input at a BER, after the CTLE's and the LA's limiting."""
     ones, zeros = inner_levels(distribution, ber)
     return float(conditions.limited(ones) - conditions.limited(zeros))
 
@@ -428,7 +463,7 @@ def superpose(symbols, pulse_response, instant, first, count, stride=2, lowpass=
 
 
 def decide(linear, slope, conditions, rng):
-    """Slicer decisions from the linear input with noise, jitter and the LA's limiting.
+    """Slicer decisions from the linear input with noise, jitter and the CTLE's and the LA's limiting.
 
     Inside the dead zone the SR latch keeps the slicer's last decision.
     """

@@ -718,6 +718,29 @@ Lane tests skipped without their inputs
   were missing, so a checkout without them passed unrun. They now fail and
   name what is missing.
 
+Eye read only after the LA's limiting
+  The eye row and the model's agreement are read at the slicer input, where
+  at tt the LA has already clipped the signal to near its limit. The lane now
+  saves the LA input (``xlane.la_in_p`` and ``xlane.la_in_n``) and prints
+  ``la_eye_mv`` and ``la_eye_ui``, the worse slicer's linear eye there at the
+  same effective instants as ``eye_mv``. For diagnosis it also prints each
+  LA's delay in the lane (``la_delay_even_ps``, ``la_delay_odd_ps``) and
+  ``la_eye_early_mv``, the LA-input eye at the slicer's instants less that
+  delay. The delay is taken after start-up from the zero crossings. Each
+  crossing of the LA input is paired with the next crossing of that LA's
+  output in the same direction, and the median lags of the rising and of the
+  falling pairs are averaged, which cancels the LA's offset. At tt both LAs
+  delay 9.67 ps, and the eye that much earlier is 234.8 mV against 230.7 mV.
+
+Half the pattern on each slicer
+  The lane compares 144 bits of the 127-bit PRBS7. 127 is odd, so each slicer
+  checks 72 positions of the pattern and only 17 are checked by both. The
+  bench prints the counts as ``pattern_even``, ``pattern_odd`` and
+  ``pattern_both``. ``make lane BITS=254`` (``--bits`` of the bench) runs two
+  periods, which covers every position on both slicers at about 1.6 times the
+  lane's CPU time. The default stays at 127 because the CI's time rests on
+  it.
+
 Measurement and CI
 ------------------
 
@@ -817,6 +840,29 @@ Limiting after the linear response
   atanh. At tt the sweep gives L = 318 mV and a gain of 5.13 (model bench of
   the clean-clone CI run).
 
+Front end split at the LA input
+  The front end's AC run writes two transfers at every code, one to the slicer
+  input and one to the LA input (term, the three CTLE stages and the coupling,
+  loaded by both LAs). Their ratio is the LA's own small-signal response, a gain
+  of 4.94 from 100 MHz to 2 GHz and 4.57 at 8 GHz at tt. The same run sweeps the
+  source's differential voltage over +-0.4 V at every code, which is the far
+  end's open-circuit swing, and fits the last CTLE stage's output as a tanh.
+  The coupling blocks DC, so that limit is carried to the LA input by the
+  coupling's flat-band gain (0.989 at tt). At tt the CTLE's limit at the LA
+  input falls from 215 mV at code 0 to 156 mV at code 15, and it is 189.5 mV
+  at code 8.
+
+  In the model the CTLE's limit acts ahead of the LA's. A linear level x at
+  the slicer input becomes L tanh(G Lc tanh(x / (G Lc)) / L), with Lc the
+  CTLE's limit, G the LA's small-signal gain and L the LA's limit, and the
+  slicer's thresholds are mapped back through both. This ignores the LA's
+  roll-off between the two limits. Applying the LA's response to the limited
+  waveform instead moved the tt eye by 1.7 mV (609.0 against 610.7 mV). The
+  model's eye at the LA input is the chain's own pulse response superposed on
+  the lane's PRBS7 and passed through Lc tanh(x / Lc), and the lane bench
+  prints it as ``model_la_eye_mv`` beside the linear sum
+  (``model_la_linear_eye_mv``).
+
 Clock path too costly to step through every code
   A run through all 64 phase codes at 375 ps a code (the clock path's own
   phase deck) had not finished after 8.6 CPU minutes at tt, because the
@@ -889,6 +935,44 @@ Agreement after the LA's second stage was degenerated
   The part of the gap that comes from the tanh fit of the degenerated
   stage's softer limiting, against the rest of the front end, has not been
   separated.
+
+Model eye at the LA input 33% above the transistors'
+  The lane at tt on the long channel (EQ code 8, phase code 24, schematic with
+  junctions, ``lane`` bench) gave a linear eye of 230.7 mV at the LA input at
+  the slicers' effective instants (246.3 mV at the odd slicer). The model's
+  linear sum gave 306.6 mV, 32.9% above. The slicer eyes agreed within 10.9%
+  (626.4 against 565.0 mV) only because the LA clips both. A transient of the
+  chain alone (term to both LAs and their slicers, unclocked) through the long
+  channel matched the lane's LA input within 0.03 mV rms, so nothing behind the
+  LA acts back on it. With the far end at a quarter of its swing, the chain's
+  eye times four was 331.6 mV against the model's 335.9 mV at the same
+  instant, and the waveform followed the model within 3.4 mV rms, so the
+  small-signal response is right. At full swing the same chain gave 260.9 mV,
+  and its samples fell short of the model's by 11 to 18% near zero and 23% at
+  +-225 mV. The cause is the CTLE chain's own limiting, which the model did
+  not hold. Its DC sweep at code 8 limits the three stages at +-263, +-212 and
+  +-180 mV (tanh fits over +-0.8 V), where the model's linear sum at the LA
+  input reaches +-238 mV. The fix is the CTLE limit described above. With it
+  the model's LA-input eye at tt is 253.6 mV, 9.9% above the transistors', and
+  its slicer eye 612.9 mV, 8.5% above (model on the same lane run). One tanh
+  at the last stage stands for compression that is spread over three stages,
+  and a tanh for each stage was not tried.
+
+LA noise fixed at 1 mV
+  The lane model took the LA's own noise at the slicer input, which decides
+  the trim and the loss-of-signal checks when no data arrives, as a fixed
+  1 mV rms. The LA's block run now adds a ``.noise`` run at DAC code 0, summed
+  from 100 kHz to 100 GHz, and gives 3.30 mV rms at tt. It is printed as
+  ``la_noise_mv``, and the lane model takes it from the block runs. KLU is
+  not used, because it breaks ``.noise``. A front-end snapshot written before
+  this run still carries no noise figure and keeps the old 1 mV.
+
+Margin read on the bathtub's grid
+  ``margin_ui`` was the span of the bathtub's 2 ps points at or below 1e-12,
+  so at tt it could only read 0.640 or 0.672 UI. Each side's edge is now
+  interpolated in log BER between the last point inside and the first point
+  outside.
+
 Offset bench
 ------------
 

@@ -156,6 +156,7 @@ def split_front_end(ctle_limit=0.15):
     front_end = flat_front_end(offset=1e-3)
     front_end.chain = front_end.response / 4
     front_end.ctle_limit = np.full(model.EQ_CODES, ctle_limit)
+    front_end.la_noise = 3.3e-3
     front_end.__post_init__()
     return front_end
 
@@ -168,6 +169,9 @@ def test_snapshot_round_trip(tmp_path):
     assert np.allclose(found.response, front_end.response)
     assert np.allclose(found.chain, front_end.chain) and np.allclose(found.ctle_limit, 0.15)
     assert found.front_limit(3) == pytest.approx(0.6)
+    assert found.la_noise == pytest.approx(3.3e-3)
+    assert LaneModel(Link(found, GRID, FLAT, "flat")).la_noise == pytest.approx(3.3e-3)
+    assert LaneModel(Link(flat_front_end(), GRID, FLAT, "flat")).la_noise == lane_model.LA_NOISE
     assert "Generated from a test" in json.loads((tmp_path / "snapshot.json").read_text())["generated"]
 
 

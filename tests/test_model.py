@@ -341,6 +341,22 @@ def test_ctle_limit_from_each_code_s_dc_sweep(tmp_path):
         blocks.read_ctle_limits(tmp_path, frequency, coupling)
 
 
+def test_la_deck_runs_its_noise_at_dac_code_zero():
+    text = blocks.la_deck("header", "cells", 0.7, 0.52)
+    control = text.split(".control")[1].splitlines()
+    noise = next(index for index, line in enumerate(control) if line.startswith("noise v(slicer_p, slicer_n) vdiff"))
+    first_step = next(index for index, line in enumerate(control) if line.startswith("alter"))
+    assert noise < first_step
+    assert 'echo "la_noise = $&onoise_total"' in control
+    assert "klu" not in text.lower()
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-3, math.nan])
+def test_front_end_refuses_an_la_noise_that_is_not_positive(value):
+    with pytest.raises(model.ModelError):
+        model.FrontEnd(**(vars(flat_front_end()) | {"la_noise": value}))
+
+
 def test_printed_figure_must_appear_once_as_a_number(tmp_path):
     assert blocks.printed("dac_plus63 = 0.1\nother = 2\n", "dac_plus63") == 0.1
     for log in ("nothing\n", "dac_plus63 = 0.1\ndac_plus63 = 0.2\n", "dac_plus63 = nan\n", "dac_plus63 = x\n"):

@@ -17,6 +17,7 @@ BIAS_PINS = ("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_
 LOW_BAND = (1e4, 4e7, 10)  # start, stop, points a decade
 HIGH_BAND = (2e8, 3.2e10, 160)  # start, stop, points; 200 MHz apart
 COUPLING_FIT_TOP = 2e9
+NOISE_BAND = (1e5, 1e11)  # the LA's output noise is summed over this band, past its own bandwidth
 CHAIN_SWEEP = (model.SWING, 0.01)  # reach and step of the chain's DC sweep, differential at the source
 DAC_CODES = (-63, -32, 0, 32, 63)
 TIMING_CODES = tuple(range(0, model.PHASE_CODES, 8))  # every_code needs 16 q and 16 q + 8
@@ -224,7 +225,7 @@ def la_deck(header, netlist, vdd, common):
     lines = header_lines("vintre model: LA limiting and DAC steps", header, netlist, ["lane/la_dac.spice"])
     lines += ["Vsupply vdd 0 {vdd}"]
     lines += bias_lines(("ib_la_even", "ib_dac_even"))
-    lines += [f"Vcommon common 0 {common:.6g}", "Vdiff diff 0 dc 0",
+    lines += [f"Vcommon common 0 {common:.6g}", "Vdiff diff 0 dc 0 ac 1",
               "Einp la_in_p common diff 0 0.5", "Einn la_in_n common diff 0 -0.5",
               "Vsign sign 0 0"] + [f"Vd{bit} d{bit} 0 0" for bit in range(6)]
     lines += ["xla la_in_p la_in_n slicer_p slicer_n sign d0 d1 d2 d3 d4 d5 0 ib_la_even ib_dac_even vdd 0 la_dac",
@@ -233,6 +234,11 @@ def la_deck(header, netlist, vdd, common):
     lines += wire_loads(("slicer_p", "slicer_n", "decide_p", "decide_n", "bit", "bit_b"))
     lines += [spice.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
               "dc vdiff -0.3 0.3 0.002", "let out = v(slicer_p) - v(slicer_n)", "wrdata la_dc.dat out"]
+
+    # own noise at DAC code 0, before the DAC steps move the operating point
+    low, high = NOISE_BAND
+    lines += [f"noise v(slicer_p, slicer_n) vdiff dec 20 {low:g} {high:g}", "setplot noise2",
+              "echo \"la_noise = $&onoise_total\""]
     for code in DAC_CODES:
         magnitude = abs(code)
         lines += [f"alter vsign dc = {vdd if code < 0 else 0:g}"]
@@ -515,6 +521,7 @@ class Figures:
     dac_lsb_mv: float
     dac_range_mv: float
     clock_code0_ps: float
+    la_noise_mv: float
 
 
 def run_all(folder, header, netlist, vdd, workers=None):
@@ -563,6 +570,9 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     sweep = read_columns(folder / "la" / "la_dc.dat", ("v-sweep", "out"))
     limit, gain, input_offset = fit_limiting(sweep["v-sweep"], sweep["out"])
     la_offset = float(tanh_curve(0.0, limit, gain, input_offset))
+    la_noise = printed(la_log, "la_noise")
+    if not la_noise > 0:
+        raise BlockError(f"the LA's noise run gave {la_noise} V rms")
     dac = {code: printed(la_log, dac_name(code)) for code in DAC_CODES}
     dac_lsb = (dac[63] - dac[-63]) / 126
     if dac_lsb == 0:
@@ -579,8 +589,9 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     front_end = model.FrontEnd(frequency=frequency, response=response, highpass=highpass, limit=limit,
                                offset=slicer_offset - la_offset, sensitivity=dead_zone, aperture=aperture,
                                dac_lsb=dac_lsb, dac_range=dac_range, clock_even=clock_even, clock_odd=clock_odd,
-                               la_offset=la_offset, chain=chain, ctle_limit=ctle_limit)
+                               la_offset=la_offset, chain=chain, ctle_limit=ctle_limit, la_noise=la_noise)
     figures = Figures(la_in_cm, la_out_cm, highpass, limit * 1e3, gain, la_offset * 1e3, slicer_offset * 1e3,
-                      dead_zone * 1e3, aperture * 1e12, dac_lsb * 1e3, dac_range * 1e3, clock_even[0] * 1e12)
+                      dead_zone * 1e3, aperture * 1e12, dac_lsb * 1e3, dac_range * 1e3, clock_even[0] * 1e12,
+                      la_noise * 1e3)
     (folder / "blocks.json").write_text(json.dumps(dataclasses.asdict(figures), indent=1) + "\n")
     return front_end, figures

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SNAPSHOT = ROOT / "tests" / "cases" / "front_end_tt.json"
 CYCLE = 8 * model.CLOCK_PERIOD
 WORD_BITS = 16
-LA_NOISE = 1e-3  # rms of the LA's own noise at the slicer input, seen when it has no data
+LA_NOISE = 1e-3  # rms of the LA's own noise at the slicer input, for a snapshot without its .noise run
 BIAS_RESISTOR = 200e3
 SETTLE_RESISTOR = 10e3
 PHASE_STEP = 4
@@ -35,7 +35,7 @@ def load_front_end(path=SNAPSHOT):
     """The model's front end from a snapshot written by tools/front_end_snapshot.py.
 
     A snapshot written before the front end was split at the LA input has no chain and no CTLE limit, and
-    its model limits only at the LA.
+    its model limits only at the LA. One written before the LA's noise run takes LA_NOISE.
     """
     try:
         data = json.loads(Path(path).read_text())
@@ -44,6 +44,8 @@ def load_front_end(path=SNAPSHOT):
         if "chain_re" in data or "ctle_limit" in data:
             fields["chain"] = np.array(data["chain_re"], float) + 1j * np.array(data["chain_im"], float)
             fields["ctle_limit"] = np.array(data["ctle_limit"], float)
+        if "la_noise" in data:
+            fields["la_noise"] = float(data["la_noise"])
         return model.FrontEnd(frequency=np.array(data["frequency"], float), response=response,
                               clock_even=np.array(data["clock_even"], float),
                               clock_odd=np.array(data["clock_odd"], float), **fields)
@@ -67,6 +69,8 @@ def save_front_end(front_end, path, source):
                      "chain_im": [rounded(row.imag) for row in front_end.chain]}
     if front_end.ctle_limit is not None:
         snapshot["ctle_limit"] = rounded(front_end.ctle_limit)
+    if front_end.la_noise is not None:
+        snapshot["la_noise"] = float(front_end.la_noise)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(snapshot, indent=1) + "\n")
 
@@ -224,11 +228,13 @@ class LaneModel:
     "low"). offsets are the even and odd slicers' thresholds at the slicer input before the DAC.
     """
 
-    def __init__(self, link, offsets=None, seed=1, pattern=7, la_noise=LA_NOISE):
+    def __init__(self, link, offsets=None, seed=1, pattern=7, la_noise=None):
         self.link = link
         front_end = link.front_end
         self.offsets = tuple(offsets) if offsets is not None else (front_end.offset, front_end.offset)
         self.rng = np.random.default_rng(seed)
+        if la_noise is None:
+            la_noise = LA_NOISE if front_end.la_noise is None else front_end.la_noise
         self.la_noise = la_noise
         self.pattern = pattern
         period = (1 << pattern) - 1

@@ -54,6 +54,7 @@ class FrontEnd:
     la_offset: float = 0.0  # the part of offset that the LA puts on the slicer input itself
     chain: np.ndarray | None = None  # transfer to the LA input, one row for each code, as response
     ctle_limit: np.ndarray | None = None  # the CTLE chain's tanh limit at the LA input, one for each code
+    la_noise: float | None = None  # rms of the LA's own noise at the slicer input, from its .noise run
 
     def __post_init__(self):
         self.frequency = np.asarray(self.frequency, float)
@@ -68,6 +69,8 @@ class FrontEnd:
             self.chain = np.atleast_2d(np.asarray(self.chain, complex))
             if self.chain.shape != self.response.shape or not np.all(np.isfinite(self.chain)):
                 raise ModelError("the transfer to the LA input does not match the front end's response")
+        if self.la_noise is not None and not (math.isfinite(self.la_noise) and self.la_noise > 0):
+            raise ModelError(f"the LA's noise must be a positive rms, not {self.la_noise}")
         if self.ctle_limit is not None:
             self.ctle_limit = np.asarray(self.ctle_limit, float)
             if self.chain is None or self.ctle_limit.shape != (len(self.response),) or not np.all(self.ctle_limit > 0):

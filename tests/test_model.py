@@ -459,6 +459,7 @@ def test_model_bench_reports_a_failed_training_without_its_time(tmp_path, monkey
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     assert "train_us" not in figures and "wake_us" not in figures
     assert figures["short_errors"] == "700" and figures["long_phase_code"] == "40"
+    assert math.isfinite(float(figures["long_la_linear_eye_mv"])) and "long_la_eye_mv" in figures
     assert "cold training in FAIL: status 0x0d54 (no window)" in out
 
 

@@ -199,6 +199,10 @@ def run_model(args):
     show_rtl("short", found["short"])
     long.report()
     show_rtl("long", found["long"])
+    if front_end.chain is not None:
+        limited, linear = model_la_eyes(front_end, long.la_pulse, lane_codes(found["long"]))
+        show("long_la_eye_mv", limited.height * 1e3)
+        show("long_la_linear_eye_mv", linear.height * 1e3)
 
     even, odd = short.run_bits(SHORT_BITS, RUN_SEED)
     show("short_errors", even + odd)

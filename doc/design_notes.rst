@@ -861,7 +861,9 @@ Front end split at the LA input
   model's eye at the LA input is the chain's own pulse response superposed on
   the lane's PRBS7 and passed through Lc tanh(x / Lc), and the lane bench
   prints it as ``model_la_eye_mv`` beside the linear sum
-  (``model_la_linear_eye_mv``).
+  (``model_la_linear_eye_mv``). The model bench prints the same two eyes at
+  the long channel's trained codes (``long_la_eye_mv``,
+  ``long_la_linear_eye_mv``).
 
 Clock path too costly to step through every code
   A run through all 64 phase codes at 375 ps a code (the clock path's own

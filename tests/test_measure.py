@@ -270,3 +270,13 @@ def test_la_input_figures_need_the_la_input():
     table[:, index + 1] = np.nan
     with pytest.raises(measure.MeasureError):
         lane_bench.la_input_figures(table, probes, bits, vdd)
+
+
+def test_longer_pattern_lengthens_the_lane_by_its_bits():
+    from vintre import lane_bench
+
+    assert lane_bench.stop_time() == pytest.approx(lane_bench.STOP)
+    assert lane_bench.stop_time(254) - lane_bench.stop_time() == pytest.approx(127 * UI)
+    for bits in (126, 200.5):
+        with pytest.raises(lane_bench.LaneError):
+            lane_bench.stop_time(bits)

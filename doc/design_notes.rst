@@ -956,9 +956,14 @@ Model eye at the LA input 33% above the transistors'
   +-180 mV (tanh fits over +-0.8 V), where the model's linear sum at the LA
   input reaches +-238 mV. The fix is the CTLE limit described above. With it
   the model's LA-input eye at tt is 253.6 mV, 9.9% above the transistors', and
-  its slicer eye 612.9 mV, 8.5% above (model on the same lane run). One tanh
-  at the last stage stands for compression that is spread over three stages,
-  and a tanh for each stage was not tried.
+  its slicer eye 612.9 mV, 8.5% above (model on the same lane run). What is
+  left depends on the slicer. At the same instants the model gives 254.5 and
+  253.9 mV for the even and odd slicers, where the transistors give 230.7 and
+  246.3 mV, and at the chain's own best phase the model is 2.5% above (267.4
+  against 260.9 mV). The two slicers see different halves of the pattern, so
+  the transistors' compression depends on the bits around each sample in a
+  way that one tanh at the last stage does not follow. The compression is
+  spread over three stages, and a tanh for each stage was not tried.
 
 LA noise fixed at 1 mV
   The lane model took the LA's own noise at the slicer input, which decides

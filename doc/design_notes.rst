@@ -963,7 +963,12 @@ Model eye at the LA input 33% above the transistors'
   against 260.9 mV). The two slicers see different halves of the pattern, so
   the transistors' compression depends on the bits around each sample in a
   way that one tanh at the last stage does not follow. The compression is
-  spread over three stages, and a tanh for each stage was not tried.
+  spread over three stages, and a tanh for each stage was not tried. At
+  ss_cold the lane could not be run (the model bench's timing run stopped on
+  the clock path), so the chain alone was run there at EQ code 11 at full
+  swing. At its best phase it gave 219.5 mV at the LA input, against 240.6 mV
+  from the model's linear sum and 199.3 mV with the CTLE limit (149.5 mV at
+  that code), so there the limit from the DC sweep compresses 9.2% too much.
 
 LA noise fixed at 1 mV
   The lane model took the LA's own noise at the slicer input, which decides

@@ -729,8 +729,9 @@ Eye read only after the LA's limiting
   delay. The delay is taken after start-up from the zero crossings. Each
   crossing of the LA input is paired with the next crossing of that LA's
   output in the same direction, and the median lags of the rising and of the
-  falling pairs are averaged, which cancels the LA's offset. At tt both LAs
-  delay 9.67 ps, and the eye that much earlier is 234.8 mV against 230.7 mV.
+  falling pairs are averaged, which cancels the LA's offset. In the lane
+  bench at tt (schematic) both LAs delay 9.67 ps, and the eye that much
+  earlier is 234.8 mV against 230.7 mV.
 
 Half the pattern on each slicer
   The lane compares 144 bits of the 127-bit PRBS7. 127 is odd, so each slicer
@@ -849,8 +850,8 @@ Front end split at the LA input
   end's open-circuit swing, and fits the last CTLE stage's output as a tanh.
   The coupling blocks DC, so that limit is carried to the LA input by the
   coupling's flat-band gain (0.989 at tt). At tt the CTLE's limit at the LA
-  input falls from 215 mV at code 0 to 156 mV at code 15, and it is 189.5 mV
-  at code 8.
+  input falls from 214 mV at code 0 to 155 mV at code 15, and it is 189 mV at
+  code 8.
 
   In the model the CTLE's limit acts ahead of the LA's. A linear level x at
   the slicer input becomes L tanh(G Lc tanh(x / (G Lc)) / L), with Lc the

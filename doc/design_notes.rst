@@ -957,8 +957,11 @@ Model eye at the LA input 33% above the transistors'
   +-180 mV (tanh fits over +-0.8 V), where the model's linear sum at the LA
   input reaches +-238 mV. The fix is the CTLE limit described above. With it
   the model's LA-input eye at tt is 253.6 mV, 9.9% above the transistors', and
-  its slicer eye 612.9 mV, 8.5% above (model on the same lane run). What is
-  left depends on the slicer. At the same instants the model gives 254.5 and
+  its slicer eye 612.9 mV, 8.5% above (model on the same lane run). At
+  ff_cold (EQ code 9, phase code 33, ``lane`` bench) the transistors gave
+  222.1 mV at the LA input and the model 230.2 mV, 3.7% above (279.7 mV
+  without the CTLE limit), and the slicer eyes were 542.2 and 578.6 mV,
+  6.7% apart. What is left at tt depends on the slicer. At the same instants the model gives 254.5 and
   253.9 mV for the even and odd slicers, where the transistors give 230.7 and
   246.3 mV, and at the chain's own best phase the model is 2.5% above (267.4
   against 260.9 mV). The two slicers see different halves of the pattern, so

@@ -956,8 +956,8 @@ Model eye at the LA input 33% above the transistors'
   not hold. Its DC sweep at code 8 limits the three stages at +-263, +-212 and
   +-180 mV (tanh fits over +-0.8 V), where the model's linear sum at the LA
   input reaches +-238 mV. The fix is the CTLE limit described above. With it
-  the model's LA-input eye at tt is 253.6 mV, 9.9% above the transistors', and
-  its slicer eye 612.9 mV, 8.5% above (model on the same lane run). At
+  the model's LA-input eye at tt is 253.4 mV, 9.8% above the transistors', and
+  its slicer eye 612.8 mV, 8.5% above (``lane`` bench at the same codes). At
   ff_cold (EQ code 9, phase code 33, ``lane`` bench) the transistors gave
   222.1 mV at the LA input and the model 230.2 mV, 3.7% above (279.7 mV
   without the CTLE limit), and the slicer eyes were 542.2 and 578.6 mV,

@@ -17,6 +17,8 @@ BIAS_PINS = ("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_
 LOW_BAND = (1e4, 4e7, 10)  # start, stop, points a decade
 HIGH_BAND = (2e8, 3.2e10, 160)  # start, stop, points; 200 MHz apart
 COUPLING_FIT_TOP = 2e9
+NOISE_BAND = (1e5, 1e11)  # the LA's output noise is summed over this band, past its own bandwidth
+CHAIN_SWEEP = (model.SWING, 0.02)  # reach and step of the chain's DC sweep, differential at the source
 DAC_CODES = (-63, -32, 0, 32, 63)
 TIMING_CODES = tuple(range(0, model.PHASE_CODES, 8))  # every_code needs 16 q and 16 q + 8
 TIMING_SETTLE = 0.5e-9
@@ -96,8 +98,9 @@ def front_end_deck(header, netlist, vdd):
     """term, three CTLE stages, the coupling and both LAs with their slicers, as in the lane, at every code."""
     lines = header_lines("vintre model: front end AC response at every equaliser code", header, netlist,
                          ["lane/la_dac.spice"])
-    lines += ["Vsupply vdd 0 {vdd}", f"Vsourcep sourcep 0 dc {0.72 * vdd:.6g} ac 0.5",
-              f"Vsourcen sourcen 0 dc {0.72 * vdd:.6g} ac -0.5", "Rsourcep sourcep inp 50", "Rsourcen sourcen inn 50"]
+    lines += ["Vsupply vdd 0 {vdd}", f"Vcommon common 0 {0.72 * vdd:.6g}", "Vdiff diff 0 dc 0 ac 1",
+              "Esourcep sourcep common diff 0 0.5", "Esourcen sourcen common diff 0 -0.5",
+              "Rsourcep sourcep inp 50", "Rsourcen sourcen inn 50"]
     lines += bias_lines(("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_dac_even", "ib_dac_odd"))
     lines += ["xterm inp inn vcm vdd 0 term",
               "xctle1 inp inn ctle1_p ctle1_n e0 e1 e2 e3 0 ib_ctle1 vdd 0 ctle_low",
@@ -125,32 +128,61 @@ def front_end_deck(header, netlist, vdd):
                                ("high", f"ac lin {high_points} {high_start:g} {high_stop:g}")):
             lines += [analysis, "let out_re = real(v(slicer_even_p) - v(slicer_even_n))",
                       "let out_im = imag(v(slicer_even_p) - v(slicer_even_n))",
-                      f"wrdata code{code}_{band}.dat out_re out_im"]
+                      "let la_re = real(v(la_in_p) - v(la_in_n))", "let la_im = imag(v(la_in_p) - v(la_in_n))",
+                      f"wrdata code{code}_{band}.dat out_re out_im la_re la_im"]
             if code == 0:
                 lines += ["let couple = (v(la_in_p) - v(la_in_n)) / (v(ctle3_p) - v(ctle3_n))",
                           "let couple_re = real(couple)", "let couple_im = imag(couple)",
                           f"wrdata couple_{band}.dat couple_re couple_im"]
+        # the coupling blocks DC, so the chain's limiting is read at the last CTLE stage
+        reach, step = CHAIN_SWEEP
+        lines += [f"dc vdiff {-reach:g} {reach:g} {step:g}", "let ctle = v(ctle3_p) - v(ctle3_n)",
+                  f"wrdata code{code}_dc.dat ctle"]
     lines += ["rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_front_end(folder):
-    rows = []
+    """The transfer to the slicer input and to the LA input at every code, on frequency."""
+    rows, chain = [], []
     frequency = None
     for code in range(model.EQ_CODES):
         parts = []
         for band in ("low", "high"):
-            table = read_columns(Path(folder) / f"code{code}_{band}.dat", ("frequency", "out_re", "out_im"))
-            parts.append((table["frequency"], table["out_re"] + 1j * table["out_im"]))
+            table = read_columns(Path(folder) / f"code{code}_{band}.dat",
+                                 ("frequency", "out_re", "out_im", "la_re", "la_im"))
+            parts.append((table["frequency"], table["out_re"] + 1j * table["out_im"], table["la_re"] + 1j * table["la_im"]))
         grid = np.concatenate([part[0] for part in parts])
         if frequency is None:
             frequency = grid
         elif len(grid) != len(frequency) or not np.allclose(grid, frequency):
             raise BlockError(f"code {code}'s frequencies differ from code 0's")
         rows.append(np.concatenate([part[1] for part in parts]))
+        chain.append(np.concatenate([part[2] for part in parts]))
     if np.any(np.diff(frequency) <= 0):
         raise BlockError("the front end's frequencies do not rise")
-    return frequency, np.array(rows)
+    return frequency, np.array(rows), np.array(chain)
+
+
+def read_ctle_limits(folder, coupling_frequency, coupling):
+    """The CTLE chain's tanh limit at the LA input at every code.
+
+    Each code's DC sweep of the last stage's output is fitted as a tanh, and its limit is carried to the LA
+    input by the coupling's gain in its flat band (100 MHz to 2 GHz).
+    """
+    band = (coupling_frequency >= 1e8) & (coupling_frequency <= 2e9)
+    if not band.any():
+        raise BlockError("the coupling's AC run misses the band from 100 MHz to 2 GHz")
+    passband = float(np.median(np.abs(coupling[band])))
+    limits = []
+    for code in range(model.EQ_CODES):
+        sweep = read_columns(Path(folder) / f"code{code}_dc.dat", ("v-sweep", "ctle"))
+        try:
+            limit, _, _ = fit_limiting(sweep["v-sweep"], sweep["ctle"])
+        except BlockError as error:
+            raise BlockError(f"the CTLE's DC sweep at code {code}: {error}") from None
+        limits.append(limit * passband)
+    return np.array(limits)
 
 
 def fit_highpass(frequency, response):
@@ -195,7 +227,7 @@ def la_deck(header, netlist, vdd, common):
     lines = header_lines("vintre model: LA limiting and DAC steps", header, netlist, ["lane/la_dac.spice"])
     lines += ["Vsupply vdd 0 {vdd}"]
     lines += bias_lines(("ib_la_even", "ib_dac_even"))
-    lines += [f"Vcommon common 0 {common:.6g}", "Vdiff diff 0 dc 0",
+    lines += [f"Vcommon common 0 {common:.6g}", "Vdiff diff 0 dc 0 ac 1",
               "Einp la_in_p common diff 0 0.5", "Einn la_in_n common diff 0 -0.5",
               "Vsign sign 0 0"] + [f"Vd{bit} d{bit} 0 0" for bit in range(6)]
     lines += ["xla la_in_p la_in_n slicer_p slicer_n sign d0 d1 d2 d3 d4 d5 0 ib_la_even ib_dac_even vdd 0 la_dac",
@@ -204,6 +236,11 @@ def la_deck(header, netlist, vdd, common):
     lines += wire_loads(("slicer_p", "slicer_n", "decide_p", "decide_n", "bit", "bit_b"))
     lines += [spice.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
               "dc vdiff -0.3 0.3 0.002", "let out = v(slicer_p) - v(slicer_n)", "wrdata la_dc.dat out"]
+
+    # own noise at DAC code 0, before the DAC steps move the operating point
+    low, high = NOISE_BAND
+    lines += [f"noise v(slicer_p, slicer_n) vdiff dec 20 {low:g} {high:g}", "setplot noise2",
+              "echo \"la_noise = $&onoise_total\""]
     for code in DAC_CODES:
         magnitude = abs(code)
         lines += [f"alter vsign dc = {vdd if code < 0 else 0:g}"]
@@ -512,6 +549,7 @@ class Figures:
     dac_lsb_mv: float
     dac_range_mv: float
     clock_code0_ps: float
+    la_noise_mv: float
 
 
 def run_all(folder, header, netlist, vdd, workers=None):
@@ -552,12 +590,17 @@ def load(folder, vdd):
 def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     """The model's front end and the printed figures from the block runs' files in folder."""
     folder = Path(folder)
-    frequency, response = read_front_end(folder / "front_end")
-    highpass = fit_highpass(*read_coupling(folder / "front_end"))
+    frequency, response, chain = read_front_end(folder / "front_end")
+    coupling = read_coupling(folder / "front_end")
+    highpass = fit_highpass(*coupling)
+    ctle_limit = read_ctle_limits(folder / "front_end", *coupling)
 
     sweep = read_columns(folder / "la" / "la_dc.dat", ("v-sweep", "out"))
     limit, gain, input_offset = fit_limiting(sweep["v-sweep"], sweep["out"])
     la_offset = float(tanh_curve(0.0, limit, gain, input_offset))
+    la_noise = printed(la_log, "la_noise")
+    if not la_noise > 0:
+        raise BlockError(f"the LA's noise run gave {la_noise} V rms")
     dac = {code: printed(la_log, dac_name(code)) for code in DAC_CODES}
     dac_lsb = (dac[63] - dac[-63]) / 126
     if dac_lsb == 0:
@@ -574,8 +617,9 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     front_end = model.FrontEnd(frequency=frequency, response=response, highpass=highpass, limit=limit,
                                offset=slicer_offset - la_offset, sensitivity=dead_zone, aperture=aperture,
                                dac_lsb=dac_lsb, dac_range=dac_range, clock_even=clock_even, clock_odd=clock_odd,
-                               la_offset=la_offset)
+                               la_offset=la_offset, chain=chain, ctle_limit=ctle_limit, la_noise=la_noise)
     figures = Figures(la_in_cm, la_out_cm, highpass, limit * 1e3, gain, la_offset * 1e3, slicer_offset * 1e3,
-                      dead_zone * 1e3, aperture * 1e12, dac_lsb * 1e3, dac_range * 1e3, clock_even[0] * 1e12)
+                      dead_zone * 1e3, aperture * 1e12, dac_lsb * 1e3, dac_range * 1e3, clock_even[0] * 1e12,
+                      la_noise * 1e3)
     (folder / "blocks.json").write_text(json.dumps(dataclasses.asdict(figures), indent=1) + "\n")
     return front_end, figures

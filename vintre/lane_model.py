@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SNAPSHOT = ROOT / "tests" / "cases" / "front_end_tt.json"
 CYCLE = 8 * model.CLOCK_PERIOD
 WORD_BITS = 16
-LA_NOISE = 1e-3  # rms of the LA's own noise at the slicer input, seen when it has no data
+LA_NOISE = 1e-3  # rms of the LA's own noise at the slicer input, for a snapshot without its .noise run
 BIAS_RESISTOR = 200e3
 SETTLE_RESISTOR = 10e3
 PHASE_STEP = 4
@@ -32,11 +32,20 @@ SCALARS = ("highpass", "limit", "offset", "sensitivity", "aperture", "dac_lsb", 
 
 
 def load_front_end(path=SNAPSHOT):
-    """The model's front end from a snapshot written by tools/front_end_snapshot.py."""
+    """The model's front end from a snapshot written by tools/front_end_snapshot.py.
+
+    A snapshot written before the front end was split at the LA input has no chain and no CTLE limit, and
+    its model limits only at the LA. One written before the LA's noise run takes LA_NOISE.
+    """
     try:
         data = json.loads(Path(path).read_text())
         response = np.array(data["response_re"], float) + 1j * np.array(data["response_im"], float)
         fields = {name: float(data[name]) for name in SCALARS}
+        if "chain_re" in data or "ctle_limit" in data:
+            fields["chain"] = np.array(data["chain_re"], float) + 1j * np.array(data["chain_im"], float)
+            fields["ctle_limit"] = np.array(data["ctle_limit"], float)
+        if "la_noise" in data:
+            fields["la_noise"] = float(data["la_noise"])
         return model.FrontEnd(frequency=np.array(data["frequency"], float), response=response,
                               clock_even=np.array(data["clock_even"], float),
                               clock_odd=np.array(data["clock_odd"], float), **fields)
@@ -55,6 +64,13 @@ def save_front_end(front_end, path, source):
                 "response_im": [rounded(row.imag) for row in front_end.response],
                 "clock_even": rounded(front_end.clock_even), "clock_odd": rounded(front_end.clock_odd)}
     snapshot.update({name: float(getattr(front_end, name)) for name in SCALARS})
+    if front_end.chain is not None:
+        snapshot |= {"chain_re": [rounded(row.real) for row in front_end.chain],
+                     "chain_im": [rounded(row.imag) for row in front_end.chain]}
+    if front_end.ctle_limit is not None:
+        snapshot["ctle_limit"] = rounded(front_end.ctle_limit)
+    if front_end.la_noise is not None:
+        snapshot["la_noise"] = float(front_end.la_noise)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(snapshot, indent=1) + "\n")
 
@@ -155,10 +171,10 @@ class Link:
             self._eyes[key] = (cursor, levels, np.sqrt(variance))
         return self._eyes[key]
 
-    def linear(self, level):
-        """A level at the slicer input taken back through the LA's limiting, clamped inside it."""
-        limit = self.front_end.limit
-        return limit * np.arctanh(np.clip(np.asarray(level, float) / limit, -0.999, 0.999))
+    def linear(self, level, eq):
+        """A level at the slicer input taken back through the LA's and the CTLE's limiting, clamped inside each."""
+        limits = model.Conditions(limit=self.front_end.limit, front_limit=self.front_end.front_limit(eq))
+        return limits.linear(level, clip=0.999)
 
     def ones(self, eq, phase, slicer, threshold, shift=0.0):
         """P(decision one | sent one) and P(decision one | sent zero) for a threshold at the slicer input.
@@ -174,7 +190,7 @@ class Link:
         key = (eq, slicer, round(threshold / 1e-6), round(shift / 1e-6))
         if key not in self._ones:
             half = self.front_end.sensitivity / 2
-            low, high = self.linear([threshold - half, threshold + half]) - shift
+            low, high = self.linear([threshold - half, threshold + half], eq) - shift
             cursor, levels, sigma = self.eye(eq, slicer)
             wrong_one = np.mean(ndtr((high - cursor[:, None] - levels) / sigma[:, None]), axis=1)
             wrong_zero = np.mean(ndtr((levels - cursor[:, None] - low) / sigma[:, None]), axis=1)
@@ -212,11 +228,13 @@ class LaneModel:
     "low"). offsets are the even and odd slicers' thresholds at the slicer input before the DAC.
     """
 
-    def __init__(self, link, offsets=None, seed=1, pattern=7, la_noise=LA_NOISE):
+    def __init__(self, link, offsets=None, seed=1, pattern=7, la_noise=None):
         self.link = link
         front_end = link.front_end
         self.offsets = tuple(offsets) if offsets is not None else (front_end.offset, front_end.offset)
         self.rng = np.random.default_rng(seed)
+        if la_noise is None:
+            la_noise = LA_NOISE if front_end.la_noise is None else front_end.la_noise
         self.la_noise = la_noise
         self.pattern = pattern
         period = (1 << pattern) - 1

@@ -4,7 +4,7 @@ The channel's S21 and the front end's response at one equaliser code give the pu
 p(t) = IFFT(S21 H_fe) convolved with one UI. Sampled at t0 + kT it gives the cursor and the ISI terms. The
 statistical eye convolves the two-point distribution of every ISI term, then adds a Gaussian for the noise and
 jitter, the slicer's offset and its dead zone. The time-domain mode superposes p on a bit sequence and passes
-it through the LA's limiting, with seeded noise and jitter.
+it through the CTLE's and the LA's limiting, with seeded noise and jitter.
 """
 
 import dataclasses
@@ -52,6 +52,9 @@ class FrontEnd:
     clock_even: np.ndarray
     clock_odd: np.ndarray
     la_offset: float = 0.0  # the part of offset that the LA puts on the slicer input itself
+    chain: np.ndarray | None = None  # transfer to the LA input, one row for each code, as response
+    ctle_limit: np.ndarray | None = None  # the CTLE chain's tanh limit at the LA input, one for each code
+    la_noise: float | None = None  # rms of the LA's own noise at the slicer input, from its .noise run
 
     def __post_init__(self):
         self.frequency = np.asarray(self.frequency, float)
@@ -62,6 +65,16 @@ class FrontEnd:
             raise ModelError("the front end's frequencies must rise, with at least 8 points")
         if self.response.shape[1] != len(self.frequency) or not np.all(np.isfinite(self.response)):
             raise ModelError("the front end's response does not match its frequencies or is not finite")
+        if self.chain is not None:
+            self.chain = np.atleast_2d(np.asarray(self.chain, complex))
+            if self.chain.shape != self.response.shape or not np.all(np.isfinite(self.chain)):
+                raise ModelError("the transfer to the LA input does not match the front end's response")
+        if self.la_noise is not None and not (math.isfinite(self.la_noise) and self.la_noise > 0):
+            raise ModelError(f"the LA's noise must be a positive rms, not {self.la_noise}")
+        if self.ctle_limit is not None:
+            self.ctle_limit = np.asarray(self.ctle_limit, float)
+            if self.chain is None or self.ctle_limit.shape != (len(self.response),) or not np.all(self.ctle_limit > 0):
+                raise ModelError("the CTLE's limit needs the transfer to the LA input and a positive level at each code")
         if len(self.clock_even) != PHASE_CODES or len(self.clock_odd) != PHASE_CODES:
             raise ModelError(f"the timing needs a sampling instant for each of the {PHASE_CODES} phase codes")
         scalars = (self.highpass, self.limit, self.offset, self.sensitivity, self.aperture, self.dac_lsb, self.dac_range)
@@ -74,6 +87,22 @@ class FrontEnd:
         """The even and odd slicers' effective sampling instants at a phase code, modulo the clock period."""
         return ((self.clock_even[phase_code] + self.aperture) % CLOCK_PERIOD,
                 (self.clock_odd[phase_code] + self.aperture) % CLOCK_PERIOD)
+
+    @property
+    def la_gain(self):
+        """The LA's small-signal gain, its transfer's median magnitude from 100 MHz to 2 GHz."""
+        if self.chain is None:
+            raise ModelError("the front end has no transfer to the LA input")
+        band = (self.frequency >= 1e8) & (self.frequency <= 2e9)
+        if not band.any():
+            raise ModelError("the front end's frequencies miss the band from 100 MHz to 2 GHz")
+        return float(np.median(np.abs(self.response[:, band] / self.chain[:, band])))
+
+    def front_limit(self, code):
+        """The CTLE's limit at a code, referred through the LA's gain to the slicer input's linear level."""
+        if self.ctle_limit is None:
+            return math.inf
+        return float(self.ctle_limit[code]) * self.la_gain
 
     def trim(self):
         """The DAC code that nulls the offset at the slicer input, and the offset left after it.
@@ -208,6 +237,14 @@ def front_end_pulse(front_end, code, frequency, s21):
     return pulse(frequency, s21, response, front_end.highpass)
 
 
+def la_input_pulse(front_end, code, frequency, s21):
+    """The pulse response at the LA input, ahead of the LA's own response and limiting."""
+    if front_end.chain is None:
+        raise ModelError("the front end has no transfer to the LA input")
+    response = resample(front_end.frequency, front_end.chain[code], frequency)
+    return pulse(frequency, s21, response, front_end.highpass)
+
+
 # Statistical eye
 
 @dataclasses.dataclass
@@ -300,18 +337,32 @@ class Conditions:
     offset: float = 0.0  # at the slicer input after trim
     sensitivity: float = 0.0  # width of the dead zone at the slicer input
     limit: float = math.inf  # the LA's tanh limit at the slicer input
+    front_limit: float = math.inf  # the CTLE's, ahead of the LA's, as a linear level at the slicer input
 
     def thresholds(self):
-        """The dead zone's edges in the linear domain before the LA's limiting."""
+        """The dead zone's edges in the linear domain before the CTLE's and the LA's limiting."""
         edges = np.array([self.offset - self.sensitivity / 2, self.offset + self.sensitivity / 2])
-        if math.isinf(self.limit):
-            return edges
-        if np.any(np.abs(edges) >= self.limit):
-            raise ModelError("the slicer's offset and dead zone reach the LA's limit")
-        return self.limit * np.arctanh(edges / self.limit)
+        for limit in (self.limit, self.front_limit):
+            if math.isinf(limit):
+                continue
+            if np.any(np.abs(edges) >= limit):
+                raise ModelError("the slicer's offset and dead zone reach the CTLE's or the LA's limit")
+            edges = limit * np.arctanh(edges / limit)
+        return edges
 
     def limited(self, linear):
-        return linear if math.isinf(self.limit) else self.limit * np.tanh(np.asarray(linear) / self.limit)
+        for limit in (self.front_limit, self.limit):
+            if not math.isinf(limit):
+                linear = limit * np.tanh(np.asarray(linear) / limit)
+        return linear
+
+    def linear(self, level, clip=0.999999):
+        """A level at the slicer input taken back through both limits, clamped just inside each."""
+        level = np.asarray(level, float)
+        for limit in (self.limit, self.front_limit):
+            if not math.isinf(limit):
+                level = limit * np.arctanh(np.clip(level / limit, -clip, clip))
+        return level
 
 
 def statistical(pulse_response, instant, conditions, resolution=0.1e-3):
@@ -327,7 +378,7 @@ def statistical(pulse_response, instant, conditions, resolution=0.1e-3):
 
 
 def eye_height(distribution, conditions, ber=TARGET_BER):
-    """Inner eye at the slicer input at a BER, after the LA's limiting."""
+    """Inner eye at the slicer input at a BER, after the CTLE's and the LA's limiting."""
     ones, zeros = inner_levels(distribution, ber)
     return float(conditions.limited(ones) - conditions.limited(zeros))
 
@@ -344,7 +395,11 @@ def bathtub(pulse_response, instant, conditions, reach=UI / 2, step=1e-12):
 
 
 def opening(offsets, rates, ber=TARGET_BER):
-    """Width of the run of offsets around 0 whose BER is at most ber, and the margins to each side."""
+    """Width of the run of offsets around 0 whose BER is at most ber, and the margins to each side.
+
+    Each side's edge is where the BER crosses ber between the last good offset and the next, interpolated
+    in log BER. A run that reaches the end of the offsets ends there.
+    """
     centre = int(np.argmin(np.abs(offsets)))
     good = rates <= ber
     if not good[centre]:
@@ -354,7 +409,16 @@ def opening(offsets, rates, ber=TARGET_BER):
         left -= 1
     while right < len(offsets) - 1 and good[right + 1]:
         right += 1
-    return float(offsets[right] - offsets[left]), float(-offsets[left]), float(offsets[right])
+    early = _crossing(offsets, rates, left, left - 1, ber) if left > 0 else float(offsets[left])
+    late = _crossing(offsets, rates, right, right + 1, ber) if right < len(offsets) - 1 else float(offsets[right])
+    return late - early, -early, late
+
+
+def _crossing(offsets, rates, inside, outside, ber):
+    """The offset between a good and a bad point where log BER reaches log ber, on a straight line."""
+    low, high = (math.log10(max(float(rates[index]), 1e-300)) for index in (inside, outside))
+    share = (math.log10(ber) - low) / (high - low)
+    return float(offsets[inside] + share * (offsets[outside] - offsets[inside]))
 
 
 # Time domain
@@ -402,7 +466,7 @@ def superpose(symbols, pulse_response, instant, first, count, stride=2, lowpass=
 
 
 def decide(linear, slope, conditions, rng):
-    """Slicer decisions from the linear input with noise, jitter and the LA's limiting.
+    """Slicer decisions from the linear input with noise, jitter and the CTLE's and the LA's limiting.
 
     Inside the dead zone the SR latch keeps the slicer's last decision.
     """

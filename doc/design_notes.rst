@@ -624,7 +624,9 @@ Load window closed once the junctions went in
   not the lead at which it fails. The divider's 2 GHz output reached the
   retime flop at least 65.8 ps ahead of the next dclk180 edge (ss_hot). The
   banks and dividers draw 219 uA at tt against the plan's 0.8 mA, up from
-  120 uA (``benches/blocks/demux_order.sp`` before the change, 191 uA after).
+  120 uA (``benches/blocks/demux_order.sp`` before the change, 193 uA after).
+  That bench kept the bit order with no error in 160 bits at all five
+  corners.
   The lane bench, run on its own at EQ code 8, phase code 24 and DAC codes
   0 (the codes that the RTL trained at tt, because the model bench's slicer
   run does not settle at ss_hot), found no error in 144 bits at ss_hot and
@@ -644,6 +646,8 @@ Block bench clocked from ideal pulses
   found no operating point at ss_cold and ff_cold (time step too small at
   cmos_p), so it now sets the dividers' state, shunts every node with
   rshunt and falls back to a held-source transient, as the lane bench does.
+  ``demux_order.sp`` stopped at its operating point at ss_cold and ff_cold
+  in the same way (at xeven.xshift0.stack1), and now takes the same steps.
 
 Clock path
 ----------

@@ -1,8 +1,8 @@
 load window of the demux banks, clocked through clkbuf as in the lane
 * clkbuf takes a rail-to-rail bench clock through 50 ohm, as in the slicer run, and drives the StrongARMs,
 * both banks and the divider chain. Each bank's data comes from a divider on its slicer clock, which
-* toggles 20 to 30 ps after the edge like the SR latch and moves every shift output on every cycle, so
-* each shift has a crossing to measure. The words alternate and must all be alike.
+* toggles a little sooner after the edge than the SR latch would and moves every shift output on every
+* cycle, so each shift has a crossing to measure. The words alternate and must all be alike.
 
 vsupply_demux vdd 0 {vdd}
 vsupply_clock vdd_clock 0 {vdd}

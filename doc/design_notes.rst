@@ -961,7 +961,10 @@ Model eye at the LA input 33% above the transistors'
   ff_cold (EQ code 9, phase code 33, ``lane`` bench) the transistors gave
   222.1 mV at the LA input and the model 230.2 mV, 3.7% above (279.7 mV
   without the CTLE limit), and the slicer eyes were 542.2 and 578.6 mV,
-  6.7% apart. What is left at tt depends on the slicer. At the same instants the model gives 254.5 and
+  6.7% apart. At ff_hot (EQ code 8, phase code 30) the LA input gave
+  298.2 mV against the model's 302.4 mV, 1.4% above (371.1 mV without the
+  limit), and the slicer eyes 572.0 and 633.0 mV, 10.7% apart. What is left
+  at tt depends on the slicer. At the same instants the model gives 254.5 and
   253.9 mV for the even and odd slicers, where the transistors give 230.7 and
   246.3 mV, and at the chain's own best phase the model is 2.5% above (267.4
   against 260.9 mV). The two slicers see different halves of the pattern, so

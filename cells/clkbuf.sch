@@ -16,13 +16,13 @@ C {iopin.sym} -300 360 0 0 {name=p9 lab=vss}
 C {nfet.sym} 100 100 0 0 {name=Ntg0n l=20n nfin=1 nf=1}
 C {lab_pin.sym} 120 70 0 0 {name=l1 lab=m0}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=inb}
-C {lab_pin.sym} 120 130 0 0 {name=l3 lab=pd}
+C {lab_pin.sym} 120 130 0 0 {name=l3 lab=pd_held0}
 C {lab_pin.sym} 120 100 0 0 {name=l4 lab=vss}
-T {1 fin: latch input, open while the clock is low} 140 140 0 0 0.15 0.15 {}
+T {1 fin: slave input, open while the clock is low} 140 140 0 0 0.15 0.15 {}
 C {pfet.sym} 360 100 0 0 {name=Ntg0p l=20n nfin=1 nf=1}
 C {lab_pin.sym} 380 70 0 0 {name=l5 lab=m0}
 C {lab_pin.sym} 340 100 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 380 130 0 0 {name=l7 lab=pd}
+C {lab_pin.sym} 380 130 0 0 {name=l7 lab=pd_held0}
 C {lab_pin.sym} 380 100 0 0 {name=l8 lab=vdd}
 T {1 fin: pmos half of the latch input} 400 140 0 0 0.15 0.15 {}
 C {nfet.sym} 620 100 0 0 {name=Nli0n l=20n nfin=1 nf=1}
@@ -100,13 +100,13 @@ T {5/5 fins: sharp edges into the StrongARM's 24 fins of clock gate} 1440 380 0 
 C {nfet.sym} 1660 340 0 0 {name=Ntg180n l=20n nfin=1 nf=1}
 C {lab_pin.sym} 1680 310 0 0 {name=l57 lab=m180}
 C {lab_pin.sym} 1640 340 0 0 {name=l58 lab=in}
-C {lab_pin.sym} 1680 370 0 0 {name=l59 lab=pd}
+C {lab_pin.sym} 1680 370 0 0 {name=l59 lab=pd_held180}
 C {lab_pin.sym} 1680 340 0 0 {name=l60 lab=vss}
-T {1 fin: latch input, open while the clock is low} 1700 380 0 0 0.15 0.15 {}
+T {1 fin: slave input, open while the clock is low} 1700 380 0 0 0.15 0.15 {}
 C {pfet.sym} 1920 340 0 0 {name=Ntg180p l=20n nfin=1 nf=1}
 C {lab_pin.sym} 1940 310 0 0 {name=l61 lab=m180}
 C {lab_pin.sym} 1900 340 0 0 {name=l62 lab=inb}
-C {lab_pin.sym} 1940 370 0 0 {name=l63 lab=pd}
+C {lab_pin.sym} 1940 370 0 0 {name=l63 lab=pd_held180}
 C {lab_pin.sym} 1940 340 0 0 {name=l64 lab=vdd}
 T {1 fin: pmos half of the latch input} 1960 380 0 0 0.15 0.15 {}
 C {nfet.sym} 100 580 0 0 {name=Nli180n l=20n nfin=1 nf=1}
@@ -253,3 +253,99 @@ C {lab_pin.sym} 1900 1060 0 0 {name=l158 lab=free180}
 C {lab_pin.sym} 1940 1090 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 1940 1060 0 0 {name=l160 lab=vdd}
 T {5/5 fins: 15 ps edges into 4 fF} 1960 1100 0 0 0.15 0.15 {}
+C {nfet.sym} 100 1300 0 0 {name=Nmi0n l=20n nfin=1 nf=1}
+C {lab_pin.sym} 120 1270 0 0 {name=l170 lab=pd_master0}
+C {lab_pin.sym} 80 1300 0 0 {name=l171 lab=in}
+C {lab_pin.sym} 120 1330 0 0 {name=l172 lab=pd}
+C {lab_pin.sym} 120 1300 0 0 {name=l173 lab=vss}
+T {1 fin: master input, open while the clock is high} 140 1340 0 0 0.15 0.15 {}
+C {pfet.sym} 360 1300 0 0 {name=Nmi0p l=20n nfin=1 nf=1}
+C {lab_pin.sym} 380 1270 0 0 {name=l174 lab=pd_master0}
+C {lab_pin.sym} 340 1300 0 0 {name=l175 lab=inb}
+C {lab_pin.sym} 380 1330 0 0 {name=l176 lab=pd}
+C {lab_pin.sym} 380 1300 0 0 {name=l177 lab=vdd}
+T {1 fin: pmos half of the master input} 400 1340 0 0 0.15 0.15 {}
+C {nfet.sym} 620 1300 0 0 {name=Nmo0n l=20n nfin=1 nf=1}
+C {lab_pin.sym} 640 1270 0 0 {name=l178 lab=pd_master0_b}
+C {lab_pin.sym} 600 1300 0 0 {name=l179 lab=pd_master0}
+C {lab_pin.sym} 640 1330 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 640 1300 0 0 {name=l181 lab=vss}
+T {1/1 fins: master output} 660 1340 0 0 0.15 0.15 {}
+C {pfet.sym} 880 1300 0 0 {name=Nmo0p l=20n nfin=1 nf=1}
+C {lab_pin.sym} 900 1270 0 0 {name=l182 lab=pd_master0_b}
+C {lab_pin.sym} 860 1300 0 0 {name=l183 lab=pd_master0}
+C {lab_pin.sym} 900 1330 0 0 {name=l184 lab=vdd}
+C {lab_pin.sym} 900 1300 0 0 {name=l185 lab=vdd}
+T {1/1 fins: master output} 920 1340 0 0 0.15 0.15 {}
+C {nfet.sym} 1140 1300 0 0 {name=Nmk0n l=20n nfin=1 nf=1}
+C {lab_pin.sym} 1160 1270 0 0 {name=l186 lab=pd_held0}
+C {lab_pin.sym} 1120 1300 0 0 {name=l187 lab=pd_master0_b}
+C {lab_pin.sym} 1160 1330 0 0 {name=l188 lab=vss}
+C {lab_pin.sym} 1160 1300 0 0 {name=l189 lab=vss}
+T {1/1 fins: master keeper, drives the slave} 1180 1340 0 0 0.15 0.15 {}
+C {pfet.sym} 1400 1300 0 0 {name=Nmk0p l=20n nfin=1 nf=1}
+C {lab_pin.sym} 1420 1270 0 0 {name=l190 lab=pd_held0}
+C {lab_pin.sym} 1380 1300 0 0 {name=l191 lab=pd_master0_b}
+C {lab_pin.sym} 1420 1330 0 0 {name=l192 lab=vdd}
+C {lab_pin.sym} 1420 1300 0 0 {name=l193 lab=vdd}
+T {1/1 fins: master keeper, drives the slave} 1440 1340 0 0 0.15 0.15 {}
+C {nfet.sym} 1660 1300 0 0 {name=Nmf0n l=20n nfin=1 nf=1}
+C {lab_pin.sym} 1680 1270 0 0 {name=l194 lab=pd_master0}
+C {lab_pin.sym} 1640 1300 0 0 {name=l195 lab=inb}
+C {lab_pin.sym} 1680 1330 0 0 {name=l196 lab=pd_held0}
+C {lab_pin.sym} 1680 1300 0 0 {name=l197 lab=vss}
+T {1 fin: master feedback, closed while the clock is low} 1700 1340 0 0 0.15 0.15 {}
+C {pfet.sym} 1920 1300 0 0 {name=Nmf0p l=20n nfin=1 nf=1}
+C {lab_pin.sym} 1940 1270 0 0 {name=l198 lab=pd_master0}
+C {lab_pin.sym} 1900 1300 0 0 {name=l199 lab=in}
+C {lab_pin.sym} 1940 1330 0 0 {name=l200 lab=pd_held0}
+C {lab_pin.sym} 1940 1300 0 0 {name=l201 lab=vdd}
+T {1 fin: pmos half of the master feedback} 1960 1340 0 0 0.15 0.15 {}
+C {nfet.sym} 100 1540 0 0 {name=Nmi180n l=20n nfin=1 nf=1}
+C {lab_pin.sym} 120 1510 0 0 {name=l202 lab=pd_master180}
+C {lab_pin.sym} 80 1540 0 0 {name=l203 lab=inb}
+C {lab_pin.sym} 120 1570 0 0 {name=l204 lab=pd}
+C {lab_pin.sym} 120 1540 0 0 {name=l205 lab=vss}
+T {1 fin: master input, open while the clock is high} 140 1580 0 0 0.15 0.15 {}
+C {pfet.sym} 360 1540 0 0 {name=Nmi180p l=20n nfin=1 nf=1}
+C {lab_pin.sym} 380 1510 0 0 {name=l206 lab=pd_master180}
+C {lab_pin.sym} 340 1540 0 0 {name=l207 lab=in}
+C {lab_pin.sym} 380 1570 0 0 {name=l208 lab=pd}
+C {lab_pin.sym} 380 1540 0 0 {name=l209 lab=vdd}
+T {1 fin: pmos half of the master input} 400 1580 0 0 0.15 0.15 {}
+C {nfet.sym} 620 1540 0 0 {name=Nmo180n l=20n nfin=1 nf=1}
+C {lab_pin.sym} 640 1510 0 0 {name=l210 lab=pd_master180_b}
+C {lab_pin.sym} 600 1540 0 0 {name=l211 lab=pd_master180}
+C {lab_pin.sym} 640 1570 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} 640 1540 0 0 {name=l213 lab=vss}
+T {1/1 fins: master output} 660 1580 0 0 0.15 0.15 {}
+C {pfet.sym} 880 1540 0 0 {name=Nmo180p l=20n nfin=1 nf=1}
+C {lab_pin.sym} 900 1510 0 0 {name=l214 lab=pd_master180_b}
+C {lab_pin.sym} 860 1540 0 0 {name=l215 lab=pd_master180}
+C {lab_pin.sym} 900 1570 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 900 1540 0 0 {name=l217 lab=vdd}
+T {1/1 fins: master output} 920 1580 0 0 0.15 0.15 {}
+C {nfet.sym} 1140 1540 0 0 {name=Nmk180n l=20n nfin=1 nf=1}
+C {lab_pin.sym} 1160 1510 0 0 {name=l218 lab=pd_held180}
+C {lab_pin.sym} 1120 1540 0 0 {name=l219 lab=pd_master180_b}
+C {lab_pin.sym} 1160 1570 0 0 {name=l220 lab=vss}
+C {lab_pin.sym} 1160 1540 0 0 {name=l221 lab=vss}
+T {1/1 fins: master keeper, drives the slave} 1180 1580 0 0 0.15 0.15 {}
+C {pfet.sym} 1400 1540 0 0 {name=Nmk180p l=20n nfin=1 nf=1}
+C {lab_pin.sym} 1420 1510 0 0 {name=l222 lab=pd_held180}
+C {lab_pin.sym} 1380 1540 0 0 {name=l223 lab=pd_master180_b}
+C {lab_pin.sym} 1420 1570 0 0 {name=l224 lab=vdd}
+C {lab_pin.sym} 1420 1540 0 0 {name=l225 lab=vdd}
+T {1/1 fins: master keeper, drives the slave} 1440 1580 0 0 0.15 0.15 {}
+C {nfet.sym} 1660 1540 0 0 {name=Nmf180n l=20n nfin=1 nf=1}
+C {lab_pin.sym} 1680 1510 0 0 {name=l226 lab=pd_master180}
+C {lab_pin.sym} 1640 1540 0 0 {name=l227 lab=in}
+C {lab_pin.sym} 1680 1570 0 0 {name=l228 lab=pd_held180}
+C {lab_pin.sym} 1680 1540 0 0 {name=l229 lab=vss}
+T {1 fin: master feedback, closed while the clock is low} 1700 1580 0 0 0.15 0.15 {}
+C {pfet.sym} 1920 1540 0 0 {name=Nmf180p l=20n nfin=1 nf=1}
+C {lab_pin.sym} 1940 1510 0 0 {name=l230 lab=pd_master180}
+C {lab_pin.sym} 1900 1540 0 0 {name=l231 lab=inb}
+C {lab_pin.sym} 1940 1570 0 0 {name=l232 lab=pd_held180}
+C {lab_pin.sym} 1940 1540 0 0 {name=l233 lab=vdd}
+T {1 fin: pmos half of the master feedback} 1960 1580 0 0 0.15 0.15 {}

@@ -676,6 +676,30 @@ cml2cmos stuck at x_ss_hot_rc_low
   x_ss_hot_rc_low, and ``clock_timing.sp`` gives 41.0 ps for cml2cmos and
   84.4 ps from the pins to clk0 at ss_hot.
 
+Interpolator steps at the quadrant ends
+  With junction areas in, ``clock_phase.sp`` still gives 64 monotonic codes
+  that move one unit a step, but the steps next to each quadrant boundary
+  grew. At ss_cold the worst DNL is 0.87 LSB (3.41 ps from code 0 to 1 and
+  3.63 ps from 15 to 16, against 1.14 ps in mid-quadrant), where it was
+  -0.44 to +0.49 LSB before the junctions. A 17-code run of the first
+  quadrant at ss_cold with the old cml2cmos gave 3.37 ps for the first step,
+  so that one comes with the junctions, and 2.23 ps for the last, so the new
+  cml2cmos adds about 1.4 ps there. The cause of the second part has not
+  been separated. Every code stays monotonic and under 1 LSB of DNL, so the
+  interpolator is unchanged.
+
+Runt first clock after sleep at ff_cold
+  With the faster cml2cmos, ``clock_pd.sp`` at ff_cold gave a first clk0
+  pulse of 43.7 ps after pd fell, where the old cells gave 61.5 ps. pd now
+  fell 5 to 9 ps before clkbuf's input rose, inside the setup time of the
+  gating latch, which was open for the whole low phase. Each gating latch
+  now has a master latch ahead of it that is open while the clock is high,
+  so the enable changes just after the clock falls and has the whole low
+  phase to settle before the NAND opens. The narrowest clk0 pulse is now
+  60.9 ps at ff_cold. The clocks stop half a period later than before, so
+  the deck's check from 2.3 ns on sees the end of the last full clk180
+  pulse (0.68 V at ss_hot), not a runt.
+
 Unit tail probe misnamed
   ``clock_timing.sp`` read ``v(xpi.xu[0].s)``, but the netlister names the
   unit ``xu_0_``, so the deck failed at every corner after printing its

@@ -685,8 +685,9 @@ Interpolator steps at the quadrant ends
   quadrant at ss_cold with the old cml2cmos gave 3.37 ps for the first step,
   so that one comes with the junctions, and 2.23 ps for the last, so the new
   cml2cmos adds about 1.4 ps there. The cause of the second part has not
-  been separated. Every code stays monotonic and under 1 LSB of DNL, so the
-  interpolator is unchanged.
+  been separated. At the seven corners run since the change (all but ss_hot
+  and x_ss_cold_rc_low) every code is monotonic with a worst DNL of
+  0.87 LSB, so the interpolator is unchanged.
 
 Runt first clock after sleep at ff_cold
   With the faster cml2cmos, ``clock_pd.sp`` at ff_cold gave a first clk0
@@ -696,9 +697,9 @@ Runt first clock after sleep at ff_cold
   now has a master latch ahead of it that is open while the clock is high,
   so the enable changes just after the clock falls and has the whole low
   phase to settle before the NAND opens. The narrowest clk0 pulse is now
-  60.9 ps at ff_cold. The clocks stop half a period later than before, so
-  the deck's check from 2.3 ns on sees the end of the last full clk180
-  pulse (0.68 V at ss_hot), not a runt.
+  60.9 ps at ff_cold and at least that at all nine corners. The clocks stop
+  half a period later than before, so the deck's check from 2.3 ns on sees
+  the end of the last full clk180 pulse (0.68 V at ss_hot), not a runt.
 
 Unit tail probe misnamed
   ``clock_timing.sp`` read ``v(xpi.xu[0].s)``, but the netlister names the

@@ -1273,8 +1273,8 @@ seed draws ``delvtrand`` with a sigma of 10 mV for every transistor of the
 bias, LA, DAC, slicer, latch and the latch's flip-flop load, from the seed and
 the device's instance path. The bench flattens the netlist in Python, so every
 unit of an instance array gets its own draw. On the kit's BSIM-CMG model a
-``delvtrand`` of +10 mV lowers |VTH| by about 10 mV for both device types (9.7
-mV and 9.5 mV of |VGS| at 10 uA, tt).
+``delvtrand`` of +10 mV lowers ``|VTH|`` by about 10 mV for both device types (9.7
+mV and 9.5 mV of ``|VGS|`` at 10 uA, tt).
 
 Every operating point from zero
   ngspice resets the circuit before every analysis, so each ``op`` started
@@ -1469,6 +1469,20 @@ Failed training stopped the model bench
   the codes that the failed training left. In a copy with the fault, at tt,
   both trainings ended in FAIL (no window) and the short channel gave 263,553
   errors.
+
+Drift case on the front end with junctions
+  The logic bench's front end is the tt block runs (``make snapshot``). On the
+  first snapshot with junction areas, the CTLE limit and the LA's noise from
+  its ``.noise`` run (3.3 mV rms), the short channel's window was 28 codes
+  (56 to 19) and ``wake_after_drift_of_four`` failed its premise of a window of
+  at least 29 codes. After the clock gating change the snapshot gives EQ 3
+  and a window of 29 codes (23 to 51), and the case passes with wakes of
+  1.090 and 1.012 us. A trial of the same case with 1 mV of LA noise gave the
+  same window, but the first wake re-centred at phase 32 instead of 33, the
+  return drift of 4 codes then read as 5, and the wake became a slow wake
+  (status 0x0782, still sweeping after 4000 cycles). The wake's probes keep
+  no margin for a one-code error in their own re-centre. The RTL is
+  unchanged and the item stays open.
 
 Per-cycle coroutine too slow
   The first driver toggled rx_clk1g and wrote rx_data from Python, with two

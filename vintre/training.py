@@ -51,9 +51,9 @@ async def outcome(driver, start):
                    (window & 0x3F, (window >> 6) & 0x3F, window >> 12))
 
 
-async def start(dut, link, offsets=lane_model.BENCH_OFFSETS, seed=1, pattern=7, la_noise=None):
+async def start(dut, link, offsets=lane_model.BENCH_OFFSETS, seed=1, pattern=7):
     """A lane model on link, its driver, and the logic out of reset and enabled."""
-    driver = lane.LaneDriver(dut, lane_model.LaneModel(link, offsets, seed=seed, pattern=pattern, la_noise=la_noise))
+    driver = lane.LaneDriver(dut, lane_model.LaneModel(link, offsets, seed=seed, pattern=pattern))
     await driver.reset()
     await driver.write(lane.CTRL, lane.ENABLE | (lane.PRBS31 if pattern == 31 else 0))
     return driver

@@ -10,11 +10,6 @@ DRIVERS = []
 SHORT = {}
 DRIFT_CODES = 5
 
-# The drift case needs a short-channel window of at least 29 codes. With the LA's own noise from its
-# .noise run (3.3 mV rms at tt) the window is 28 codes, and no stored edge then reaches the other
-# bit's window, so that case trains its own lane with 1 mV of LA noise, where the window is 29 codes.
-QUIET_LA = 1e-3
-
 FAIL_STATE = 9  # register address
 SIGNAL, LOCK, WAKE, FAIL = 4, 9, 12, 13
 WAKE_SETTLE, WAKE_TIMEOUT = 200, 256
@@ -29,8 +24,8 @@ def link(name):
     return LINKS[name]
 
 
-async def started(dut, name, seed, far_end="data", la_noise=None):
-    driver = await training.start(dut, link(name), seed=seed, la_noise=la_noise)
+async def started(dut, name, seed, far_end="data"):
+    driver = await training.start(dut, link(name), seed=seed)
     driver.lane.set_far_end(far_end)
     DRIVERS.append(driver)
     return driver
@@ -106,13 +101,12 @@ async def wake_from_idle_low(dut):
 
 @cocotb.test()
 async def wake_after_drift_of_four(dut):
-    """A drift of 4 codes each way on a short-channel window of 29 codes wakes without a full sweep.
+    """A drift of 4 codes each way on the short channel's window of 29 codes wakes without a full sweep.
 
     The two windows of a bit pair are 32 - 29 = 3 codes apart, so after such a drift one stored edge lies
     in the other bit's window.
     """
-    driver = await started(dut, "short", seed=12, la_noise=QUIET_LA)
-    expect_trained(dut, await training.cold_training(driver), "short")
+    driver = await trained_short(dut)
     left, right, _ = (await training.outcome(driver, int(dut.cycle.value))).window
     assert (right - left) % 64 + 1 >= 29, f"the short channel's window {left} to {right} is under 29 codes"
     for drift in (DRIFT_CODES - 1, 0):

@@ -1249,6 +1249,20 @@ Model eye at the LA input 33% above the transistors'
   from the model's linear sum and 199.3 mV with the CTLE limit (149.5 mV at
   that code), so there the limit from the DC sweep compresses 9.2% too much.
 
+LA-input agreement at ss_hot over 20%
+  In the clean-clone CI run of a460f10 the model's eye at the LA input read
+  209.2 mV against the transistors' 174.2 mV at ss_hot (EQ code 7, phase code
+  21), 20.06% above, against at most 20%. The other corners gave 8.5% (tt),
+  14.4% (ss_cold), 1.6% (ff_cold) and 0.01% (ff_hot), and the model is high at
+  both slow corners. A lane run of 254 bits at ss_hot (``make lane BITS=254``,
+  every position on both slicers) gave the same transistor eye and 20.1%. Two
+  attempts are behind this figure: the split at the LA input alone (32.9% at
+  tt) and one tanh for the whole CTLE chain from its DC sweep (8.5% at tt).
+  The chain-alone run at ss_cold above shows that one tanh at the last stage
+  cannot follow the compression of all three stages at the slow corners, so
+  the next attempt is a tanh for each stage from the same DC sweep, applied in
+  the time-domain sum. The row stays open until then.
+
 LA noise fixed at 1 mV
   The lane model took the LA's own noise at the slicer input, which decides
   the trim and the loss-of-signal checks when no data arrives, as a fixed

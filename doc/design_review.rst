@@ -254,8 +254,9 @@ lane, rows 16 to 20 from the changed plan.
      - minor
      - Every local net carries cwire, in the hand SPICE as in the cells.
      - ``lane/demux.spice`` loads every local net.
-       ``benches/blocks/demux_window.sp`` at ss_cold and ff_cold keeps the
-       load window (margins 13.3 ps and 25.9 ps at least). ``make wires``
+       ``benches/blocks/demux_window.sp`` kept the load window then
+       (margins 13.3 ps and 25.9 ps at least), and row J3 below replaced
+       that window with a retimed load. ``make wires``
        reruns every transistor row with cwire doubled (README).
    * - 16
      - A V/R bias on the LA would hold its swing but spread its gain by 1.5
@@ -371,3 +372,119 @@ failing case.
        document says that manual mode holds the codes of the cycle before and
        is best entered at rest.
      - Read of the logic's document.
+
+Review of the lane with junction areas
+--------------------------------------
+
+A review of the landed lane read the cells, the hand SPICE, the benches and
+the measurement code, and the waveforms of a tt lane run. It found that the
+lane's margins rested on two things a design review would not accept, and a
+few smaller faults. Rows J1 to J6 are its findings. The lane figures quoted
+are from the clean-clone CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J1
+     - No device carried junction capacitance. The kit's cards leave asej,
+       adej, psej and pdej at 0, so a 4-fin nmos_lvt at 0.35 V read 0.045 fF
+       of drain capacitance, against 0.18 fF with the junctions of an example
+       geometry. With junctions in, the
+       StrongARM left 9 of 18 cycles of ``slicer_sense.sp`` unsettled at
+       ss_hot, the clock path stopped at x_ss_hot_rc_low, the boost at code
+       15 fell to 16.10 dB at x_ss_hot_rc_low and the demux load window
+       closed at ss_hot.
+     - serious
+     - The device symbols set the four values from nfin and nf (a 27 nm fin
+       pitch by a 34 nm source or drain, shared between fingers), and
+       ``vintre.spice.junctions`` gives the same estimate to hand SPICE and
+       Python. The StrongARM is folded (two fingers on a shared drain),
+       cml2cmos lost its keepers and was widened, ctle_high's code-15
+       degeneration went to 415 ohm with its segments sized for the
+       switches, and the demux load was retimed (J3).
+     - ``tests/test_junctions.py`` fails on any netlisted, hand-written or
+       generated device without the four values, and checks the symbols
+       against the Python estimate. Every block deck was rerun at the five
+       corners and the four crossed corners (design notes). Boost at code 15
+       is 20.45 / 20.55 dB at ss_hot / ss_cold and 17.45 dB at
+       x_ss_hot_rc_low. A 2 mV decision takes 43.2 ps at ss_hot with every
+       cycle settled. Every lane row in CI holds with the junctions in.
+   * - J2
+     - The eye row and the model's agreement were read on the LA's clipped
+       output. At tt the slicer input swung 558 mV of a 637 mV limit while
+       the linear eye at the LA input was 242.5 mV, and the model's eye at
+       the LA input, 307 mV, was 27% above the transistors'.
+     - serious
+     - The lane saves the LA input and prints ``la_eye_mv``. The model's
+       front end is split at the LA input, and a DC sweep of the CTLE chain
+       at every code gives a tanh limit ahead of the LA's own. The chain
+       alone at a quarter of the far end's swing matched the model within
+       1.3%, but at full swing it gave 260.9 mV against 332.7 mV, because
+       the three CTLE stages limit at about 263, 212 and 180 mV at code 8
+       (tt). The gap was that compression, not the LA.
+     - Rows of the project's own: ``model_la_agreement`` (at most 20% at
+       every corner) and ``la_eye`` (printed), beside the locked
+       ``model_agreement``. The lane bench also prints the LA-input eye at
+       the slicer's instant less the LA's delay measured in the lane.
+   * - J3
+     - The demux load window was never measured in the lane. At ss_hot the
+       2 GHz load edge came 6.3 to 7.4 ps before the even bank's next edge,
+       and the words came out right only because the shift flops'
+       clock-to-Q won a hold race. The block bench drove the divider from
+       ideal pulses and read twice the lane's late margin.
+     - serious at ss_hot
+     - Each bank loads on the falling edge of its own clock, once in four
+       cycles, so half a period separates the load from the shifts on either
+       side. A flop on dclk180 retimes the divider's output, which gives the
+       dividers a whole 125 ps. ``demux_window.sp`` drives the divider and
+       the banks through clkbuf, loaded as in the lane.
+     - The lane bench prints ``load_early_ps`` and ``load_late_ps``, the
+       worst setup and hold spacing at the load flops over every word, held
+       at 10 ps or more by rows of the project's own at every corner.
+       ``demux_window.sp`` gives at least 65.3 / 51.4 ps at the nine
+       corners. The even bank's enable flop keeps 9.8 ps of setup slack at
+       ss_hot, which stays open.
+   * - J4
+     - 127 is odd and 144 bits were compared, so each slicer checked 72 of
+       the 127 positions and only 17 were checked by both.
+     - moderate
+     - The lane bench prints the positions each slicer compared, and
+       ``make lane BITS=N`` runs a longer pattern. CI keeps 127 bits for its
+       time.
+     - 254-bit lane runs at ss_cold and ss_hot (README) compare every
+       position on both slicers.
+   * - J5
+     - No logic case reached a time-out, because every normal exit comes
+       first on the same timer, and after a time-out STATUS showed the FAIL
+       state, so the state that timed out was lost.
+     - moderate
+     - A FAIL_STATE register (address 9) keeps the state in which the last
+       training or wake failed.
+     - Logic bench cases ``trim_wait_times_out``, ``trim_step_times_out``,
+       ``check_times_out`` and ``wake_times_out`` write the sequencer's timer
+       past the state's exit from the testbench and expect FAIL with cause
+       time-out and the stalled state in FAIL_STATE.
+   * - J6
+     - Smaller items. The gearbox's falling-edge flops had an asynchronous
+       reset, which ASAP7's cells lack. The CTLE's degeneration switches
+       measured 189 and 504 ohm at tt against the 157 and 392 ohm the
+       segments assumed. The aperture offset was read with a 312 ohm source
+       and 100 mV steps. The lane model's LA noise was a fixed 1 mV. The
+       timing margin was quantised to the bathtub's 2 ps grid.
+     - minor
+     - early_byte has no reset (word still has). Every segment is sized with
+       its switch's resistance measured at tt. The aperture is measured
+       with the LA at full swing driving the StrongARM (5.09 ps at tt, 2.57 to
+       6.45 ps over the locked corners). The LA's noise comes from a
+       ``.noise`` run at each corner (3.30 mV rms at tt). The 1e-12 crossing
+       is interpolated in log BER between grid points.
+     - ``reset_outputs_known`` and Yosys (8 plain falling-edge flops, no
+       latch); ``frontend_chain.sp`` prints each switch's resistance; the
+       model bench's slicer run; ``la_noise_mv`` in the model bench; a test
+       of the bathtub's interpolation.

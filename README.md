@@ -11,7 +11,9 @@ What sets it apart is a cascaded CTLE whose stages split the cable loss by frequ
  bias: constant-gm core ─ CTLE and LA tails;  V/R reference ─ DAC units and interpolator
 ```
 
-The limiting amplifier has two CML stages with a gain of 4.0 to 5.4 over the corners and 3.24 at the worst crossed corner (`benches/blocks/la_ac.sp`, schematic), the second one degenerated so that it stays linear over the DAC's range. Its offset DAC (sign and 6 bits) is built from 63 one-fin unit sources and steers a side pair inside the first stage's tail, so the load current never depends on the code. Its two upper bits switch three equal groups of 16 units as a thermometer code, so no carry moves more than 31 units. The DAC units and the interpolator run from a V/R reference, half of VDD across a resistor of the loads' kind, so the DAC's step holds in millivolts over temperature. The coupling's `settle` input shorts its 200 kohm bias resistors for the first 190 ns of wake, which clears the level that a constant idle far end leaves on the coupling capacitors. The sequencer raises it for the first 200 cycles of every wait for the coupling. The transistor lane bench starts at its trained codes and never wakes, so it holds `settle` low.
+The limiting amplifier has two CML stages with a gain of 4.0 to 5.4 over the corners and 3.24 at the worst crossed corner (`benches/blocks/la_ac.sp`, schematic), the second one degenerated so that it stays linear over the DAC's range. With junction areas its gain at 8 GHz is 0.91 to 0.95 of its DC gain at the locked corners and 0.895 at x_ff_cold_rc_high (bandwidth 16.0 GHz), which stays open in `signoff/pending`. Its offset DAC (sign and 6 bits) is built from 63 one-fin unit sources and steers a side pair inside the first stage's tail, so the load current never depends on the code. Its two upper bits switch three equal groups of 16 units as a thermometer code, so no carry moves more than 31 units. The DAC units and the interpolator run from a V/R reference, half of VDD across a resistor of the loads' kind, so the DAC's step holds in millivolts over temperature. The coupling's `settle` input shorts its 200 kohm bias resistors for the first 190 ns of wake, which clears the level that a constant idle far end leaves on the coupling capacitors. The sequencer raises it for the first 200 cycles of every wait for the coupling. The transistor lane bench starts at its trained codes and never wakes, so it holds `settle` low.
+
+No block is drawn, so the schematics carry the layout's parasitics as estimates. Every device has junction areas and perimeters (asej, adej, psej, pdej) set from its fin count and fingers in the two device symbols (`cells/sym/nfet.sym`, `pfet.sym`): each source or drain region is nfin x 27 nm, the kit's fin pitch, by 34 nm, the 54 nm gate pitch less the 20 nm gate, and fingers share their inner regions. Devices written in hand SPICE or Python take the same estimate from `vintre.spice.junctions`, and `tests/test_junctions.py` fails on any device without it. Every local net carries 0.15 fF of wire. The kit's cards also leave the gate's outer fringe to extraction, and `make fringe` puts it back as a sensitivity run (below).
 
 ## Results
 
@@ -40,7 +42,7 @@ The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, thr
 | Wake to error-free data, short channel (us) | at most 2 | 0.856 | 0.794 | 0.802 | 0.790 | 0.790 | RTL on the model |
 | Logic bench failures, of 23 cases | 0, at least 4 cases | 0 | | | | | RTL on the model |
 
-The model bench runs the RTL in Icarus around the lane model at its own corner (below): a cold training of the long channel gives the training row, and a cold training of the short channel, a sleep with the far end idle high and a wake give the wake row and the short channel's codes. The DAC codes are 0 at every corner because the schematic's slicers carry no mismatch (0.24 mV of offset at tt against an LSB of 2.04 mV). The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (2.5 to 4.5 ps, from the model bench's slicer run at the same corner). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The timing margin is an estimate from the model's bathtub on the long channel, with 2 mV rms of white noise at the pads and 1 ps rms of random jitter.
+The model bench runs the RTL in Icarus around the lane model at its own corner (below): a cold training of the long channel gives the training row, and a cold training of the short channel, a sleep with the far end idle high and a wake give the wake row and the short channel's codes. The DAC codes are 0 at every corner because the schematic's slicers carry no mismatch (0.24 mV of offset at tt against an LSB of 2.04 mV). The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (2.6 to 6.5 ps, from the model bench's slicer run at the same corner, in which an LA at full swing drives the StrongARM). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The timing margin is an estimate from the model's bathtub on the long channel, with 2 mV rms of white noise at the pads and 1 ps rms of random jitter.
 
 Energy at tt splits as 0.142 pJ/b for the CTLE, 0.103 for the two LAs with their DACs, 0.043 for the interpolator and clock buffers, 0.007 for the bias, 0.004 for the demux and dividers, 0.001 for the termination divider and 0.001 for the slicers.
 
@@ -58,12 +60,12 @@ The offset bench (`make offset`) trims one phase over 16 fixed seeds with a thre
 | Check | Run | Result |
 |---|---|---|
 | Headroom with the DACs at +63 and -63 | `make headroom`, ss_hot and ss_cold, in CI | every tail at least 0.1 V (the run fails below it). The LA's balanced load drops reach about 0.2 V at ss_hot, against the plan's 0.15 V, and stay open in `signoff/pending` |
-| Sleep: pd raised on the running lane | `make sleep CORNER=tt` | rx_clk1g keeps toggling and the LA and DAC supply falls from 2.35 mA to 0.18 uA |
-| Wake from both constant idle levels | `make deck DECK=benches/blocks/frontend_wake.sp`, five corners and four crossed corners | each LA input within 0.19 mV of rest 200 ns after pd falls (5.4 mV at tt without `settle`) |
-| Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, five corners and four crossed corners | monotonic everywhere, DNL at most 0.61 LSB at the locked corners (tt) and 0.64 LSB at the crossed ones (x_ss_cold_rc_low) |
-| Bias start-up from zero | `benches/blocks/bias_startup.sp`, five corners and four crossed corners | both references start within 8.6 ns |
+| Sleep: pd raised on the running lane | `make sleep CORNER=tt`, with junction areas | rx_clk1g keeps toggling and the LA and DAC supply falls from 2.35 mA to 0.59 uA |
+| Wake from both constant idle levels | `make deck DECK=benches/blocks/frontend_wake.sp`, five corners with junction areas (the four crossed corners before them) | each LA input within 0.19 mV of rest 200 ns after pd falls (5.4 mV at tt without `settle`, before junction areas) |
+| Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, five corners and four crossed corners, with junction areas | monotonic everywhere, DNL at most 0.87 LSB at the locked corners (ss_cold) and 0.84 LSB at the crossed ones (x_ss_hot_rc_low), from larger steps at the quadrant ends |
+| Bias start-up from zero | `benches/blocks/bias_startup.sp`, five corners and four crossed corners, with junction areas | both references start within 8.6 ns |
 | Bias budget | `benches/blocks/bias_op.sp`, tt | 166.9 uA, with the termination divider 196.9 uA against 0.2 mA |
-| Demux load window | `benches/blocks/demux_window.sp`, ss_cold and ff_cold | margins 30.7 / 13.3 ps and 26.1 / 25.9 ps, bit order kept |
+| Demux load window | `benches/blocks/demux_window.sp`, driven through clkbuf, five corners and four crossed corners; the lane bench at every corner in CI | at least 65.3 / 51.4 ps in the block bench, bit order kept. The even bank's enable flop keeps 27.8 ps for an 18 ps setup at ss_hot, open in `signoff/pending` |
 | Bit order | every lane run compares bit by bit, even and odd apart | 0 errors on either phase |
 | Phase steps across a quadrant boundary | `make phase-steps CORNER=tt` | 16 one-code steps across code 63 to 0 and back, no short rx_clk1g cycle and 0 errors of 256 bits (below) |
 
@@ -112,6 +114,7 @@ The logic (`rtl/`, synthesisable SystemVerilog, described in `doc/logic.rst`) ru
 | 6 | WINDOW | read | [5:0] left edge, [11:6] right edge, [15:12] best EQ code |
 | 7 | ERRORS | read, a write clears | the checker's saturating error count |
 | 8 | CYCLES | read | the last training or wake, in units of 16 cycles |
+| 9 | FAIL_STATE | read | [4:0] the state in which the last training or wake failed, coded as STATUS[12:8] (0 until a failure); a train write clears it |
 
 The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in Icarus 13 through cocotb 2.1. Its lane model (`vintre/lane_model.py`, `doc/logic_bench.rst`) turns the logic's pins into the slicers' decisions, drawn with a fixed seed from the model's error rate at the current codes, and it makes rx_clk1g, which keeps running in sleep and would be cut short by a phase jump. The bench's front end is the model's tt block runs, kept in `tests/cases/front_end_tt.json` (written by `make snapshot`), so it runs no ngspice. In the clean-clone CI run of 0e896cb it ran 23 cases (14 of the RTL alone and 9 around the model) with no failure, in 72.6 CPU s. The outcomes below are from that run's cocotb logs.
 
@@ -123,12 +126,14 @@ The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in I
 | prbs7_run_of_seven, stuck_low_far_end_raises_loss_of_signal | the run rule's errors, with STATUS[6] clear after one wrong bit and set after 96 zeros | passed |
 | single_flipped_bit, errors_saturate_and_clear | one wrong bit counted 3 times; ERRORS saturates and a write clears it | passed |
 | manual_registers_and_phase_walk | codes written and read back, the phase walking one code at least 4 cycles apart | passed |
-| silent_far_end_fails_with_loss_of_signal, noisy_silent_far_end_fails_with_loss_of_signal, trim_out_of_range_fails | FAIL with cause loss of signal, also with 12.5 LSB rms of noise and a slicer trimmed near -50, and FAIL with cause trim | passed |
+| silent_far_end_fails_with_loss_of_signal, noisy_silent_far_end_fails_with_loss_of_signal, trim_out_of_range_fails | FAIL with cause loss of signal, also with 12.5 LSB rms of noise and a slicer trimmed near -50, and FAIL with cause trim, with the failing state in FAIL_STATE | passed |
+| trim_wait_times_out, trim_step_times_out, check_times_out | the sequencer's timer written from the testbench past the state's normal exit: FAIL with cause time-out on the expected edge, and the stalled state in FAIL_STATE | passed |
 | cold_training_long | trained, codes within the model's best window | 80.34 us, EQ 8, phase 29 (window 16 to 42), DACs +11 and -15 for offsets of +23 and -31 mV |
 | cold_training_short | trained, codes within the model's best window | 80.32 us, EQ 1, phase 38 (window 24 to 52) |
 | wake_from_idle_high, wake_from_idle_low | every code kept in sleep, rx_clk1g from the lane model, error-free after wake | 0.794 us each, with the coupling's stored level of +-1.97 V (linear, at the slicer), codes unchanged, no error in 32,000 bits |
 | wake_after_drift_of_four | drifts of +4 and then -4 codes on the window of 29: no slow wake, under 2 us, error-free | 1.090 and 1.646 us, no error |
 | wake_after_drift | drift of 5 codes: slow-wake flag, then error-free | flag set, 6.22 us, locked at phase 33, no error |
+| wake_times_out | the timer written past the wake's 200 cycles of settling: FAIL with cause time-out at its 256 cycles, FAIL_STATE the wake | passed |
 | silent_far_end | FAIL with loss of signal | after 4,356 cycles, at the signal check |
 | no_window | the long channel's S21 squared: FAIL with cause no window within the time-out | after 80,148 cycles |
 | phase_steps | no phase step over one code or closer than 4 cycles | 3,561 changes over the training and wake runs, none |
@@ -162,16 +167,18 @@ The locked corners pair slow devices with slow passives. Resistors and capacitor
 
 | Bench | x_ss_cold_rc_low | x_ss_hot_rc_low | x_ff_hot_low_vdd | x_ff_cold_rc_high |
 |---|---|---|---|---|
-| Long / short channel EQ code (`make eq-search`) | 12 / 3 | 13 / 3 | 10 / 2 | 8 / 2 |
-| Boost at code 15 / code 0 (dB, `frontend_chain.sp`) | 18.8 / 3.3 | 16.2 / 2.9 | 21.3 / 3.3 | 23.2 / 3.7 |
-| Return loss (dB, `term.sp`) | at least 11.7 at every crossed corner | | | |
-| LA gain (`la_ac.sp`) | 4.51 | 3.24 | 4.46 | 5.72 |
-| Wake, worst LA input at 200 ns (mV) | 0.075 | 0.081 | 0.035 | 0.018 |
-| Interpolator, worst DNL (LSB, `clock_phase.sp`) | 0.64, monotonic | 0.62, monotonic | 0.52, monotonic | 0.43, monotonic |
-| Slicer, decision on 2 mV (`slicer_sense.sp`) | 37 ps | 40 ps | 30 ps | 24 ps |
-| Demux load window, early / late margin (ps, `demux_window.sp`) | 30.7 / 13.3 | 32.7 / 9.3 | 28.2 / 19.8 | 26.1 / 25.9 |
+| Long / short channel EQ code (`make eq-search`) | 11 / 2 | 12 / 3 | 9 / 2 | 8 / 2 |
+| Boost at code 15 / code 0 (dB, `frontend_chain.sp`) | 20.10 / 3.27 | 17.45 / 2.87 | 23.05 / 3.46 | 25.06 / 3.84 |
+| Return loss (dB, `term.sp`) | at least 11.7 at every crossed corner (before junction areas) | | | |
+| LA gain and its gain at 8 GHz over DC (`la_ac.sp`) | 4.51, 0.948 | 3.24, 0.953 | 4.46, 0.910 | 5.72, 0.895 |
+| Wake, worst LA input at 200 ns (mV, before junction areas) | 0.075 | 0.081 | 0.035 | 0.018 |
+| Interpolator, worst DNL (LSB, `clock_phase.sp`) | 0.78, monotonic | 0.84, monotonic | 0.39, monotonic | 0.50, monotonic |
+| Slicer, decision on 2 mV, q falling (`slicer_sense.sp`) | 40.5 ps | 43.2 ps | 31.2 ps | 25.0 ps |
+| Clock path, bench pins to clk0 (`clock_timing.sp`) | 70.3 ps | 74.1 ps | 60.8 ps | 57.6 ps |
+| StrongARM aperture offset behind the LA (model bench's slicer run) | 6.45 ps | 5.99 ps | 5.14 ps | 3.20 ps |
+| Demux load window, early / late margin (ps, `demux_window.sp` through clkbuf) | 65.4 / 52.6 | 65.4 / 51.4 | 65.4 / 54.2 | 65.5 / 55.4 |
 
-Every block works at the crossed corners, and every target of the plan that held at the locked corners holds there too. Two of them had missed at first. The LA's gain was 2.91 at x_ss_hot_rc_low against at least 3, and the degenerated second stage on 950 ohm loads gives 3.24. Code 0 of the equaliser gave 4.2 dB at x_ff_cold_rc_high against at most 4 dB. ctle_high's fixed capacitance went from 48 to 27 fF for it and ctle_low's code-15 degeneration from 240 to 260 ohm, so that code 15 keeps 16.2 dB at x_ss_hot_rc_low. The long channel still finds a code with two codes in hand at every crossed corner.
+Every figure above comes from the schematic with junction areas, except the two rows marked as before them. Every block works at the crossed corners. With the junctions in, the clock path had stopped at x_ss_hot_rc_low, where the interpolator's output swings only 43 mV and the keepers in cml2cmos held its output, and code 15 of the equaliser gave 16.10 dB there. cml2cmos lost its keepers and was widened, and ctle_high's code-15 degeneration went from 355 to 415 ohm with its segments sized for the switches' measured resistance, so code 15 now gives 17.45 dB at x_ss_hot_rc_low and code 0 stays under 4 dB at every corner. The long channel still finds a code with codes in hand at every crossed corner.
 
 ### Planted faults
 
@@ -191,7 +198,7 @@ Run the model bench and then the transistor lane at its codes, at typical over t
 make lane CORNER=tt CHANNEL=long
 ```
 
-It prints the bits compared, the errors, the eye at the trained phase and at its best phase, the energy by block and the model's agreement. Run the tests with
+It prints the bits compared, the errors, the eye at the trained phase and at its best phase, the linear eye at the LA input, the load window of the demux, the PRBS7 positions each slicer compared, the energy by block and the model's agreement at the slicer and at the LA input. `BITS=254` runs a pattern twice as long, which compares every position on both slicers. Run the tests with
 
 ```
 make test
@@ -212,6 +219,7 @@ make test
 | `make term`, `make ctle` | return loss and boost at `CORNER` |
 | `make deck DECK=benches/blocks/X.sp CORNER=...` | any block deck, at a locked or a crossed corner |
 | `make wires` | every transistor row rerun with the wire load doubled (cwire 0.3 fF), each figure beside the last sign-off's, with the limit, both margins and whether the doubled figure meets it, written to `build/wires/table.md`, and the rerun's CPU seconds |
+| `make fringe` | the same rows rerun on copies of the model cards with 15.06 aF of outer gate fringe a fin on each side (cfs and cfd), so that a 3+3-fin inverter reads the 0.62 fF of INVx1 in the ASAP7 INVBUF RVT TT Liberty view, written to `build/wires/fringe_table.md` |
 | `make signoff` | the whole sign-off; `.ci/run` does all of it from a clean clone |
 
 No block is drawn, so the wire load of 0.15 fF on every local net is an estimate. `make wires` checks how much the figures depend on it (results above). It writes the corner headers again with cwire doubled into `build/wires/headers/` and hands them to the lane, offset and headroom benches through `SIGNOFF_HEADER`, as sign-off does, and to the term and ctle decks through `tools/run_deck.py --header`. Every deck that it wrote is checked for 0.3 fF before its figure is taken. The nominal column comes from the last sign-off run (`build/signoff/vintre/spec/values.csv`) and the headroom logs that `.ci/run` leaves in `build/checks/`, and the target stops before any run if one of them is missing. A bench that fails shows in the table as failed, with its reason. `WIRES_JOBS` benches run at once (4 by default), each one ngspice process, and the lane costs about 20 CPU minutes a corner. `WIRES_BENCHES` (lane, offset, headroom, ctle, term) and `WIRES_CORNERS` pick a part, for example `make wires WIRES_BENCHES=lane WIRES_CORNERS=tt`.

@@ -1,4 +1,4 @@
-"""Plots for the documents: the eye at the slicer input from a lane run."""
+"""Plots for the documents: the eye at the slicer input or at the LA input from a lane run."""
 
 import argparse
 import json
@@ -9,8 +9,12 @@ import numpy as np
 from . import lane_bench, measure
 
 
-def eye_plot(folder, path):
-    """Both phases' slicer inputs folded on their own effective sampling instants, the clock's crossing plus the aperture."""
+def eye_plot(folder, path, place="slicer"):
+    """Both phases' slicer inputs, or the LA input, folded on each slicer's effective sampling instants.
+
+    An effective instant is the clock's crossing plus the aperture. The LA input is shared, so its two
+    phases differ only in the instants.
+    """
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -27,15 +31,17 @@ def eye_plot(folder, path):
         level = (column[clock].max() + column[clock].min()) / 2
         edges = measure.crossings(time, column[clock], level) + aperture
         edges = edges[(edges > lane_bench.STARTUP) & (edges < time[-1] - unit)]
-        differential = column[f"v(xlane.slicer_{phase}_p)"] - column[f"v(xlane.slicer_{phase}_n)"]
+        nets = ("la_in_p", "la_in_n") if place == "la" else (f"slicer_{phase}_p", f"slicer_{phase}_n")
+        differential = column[f"v(xlane.{nets[0]})"] - column[f"v(xlane.{nets[1]})"]
         for edge in edges:
             window = (time >= edge - unit) & (time <= edge + unit)
             axis.plot((time[window] - edge) * 1e12, differential[window] * 1e3, color=colour, lw=0.4, alpha=0.6)
     axis.axvline(0, color="k", lw=0.8)
     axis.set_xlabel("time from the effective sampling instant (ps)")
-    axis.set_ylabel("slicer input (mV differential)")
-    axis.set_title(f"Slicer input, {figures.get('corner', '')} long channel, eq {figures['eq_code']} phase {figures['pi_code']}: "
-                   f"{figures['eye_mv']:.0f} mV, {figures['eye_ui']:.2f} UI (schematic)", fontsize=8)
+    label, key = ("LA input", "la_eye") if place == "la" else ("Slicer input", "eye")
+    axis.set_ylabel(f"{label} (mV differential)")
+    axis.set_title(f"{label}, {figures.get('corner', '')} long channel, eq {figures['eq_code']} phase {figures['pi_code']}: "
+                   f"{figures[key + '_mv']:.0f} mV, {figures[key + '_ui']:.2f} UI (schematic)", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -45,8 +51,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="a lane bench's run folder")
     parser.add_argument("png", type=Path)
+    parser.add_argument("--at", choices=("slicer", "la"), default="slicer", help="the slicer input or the LA input")
     args = parser.parse_args(argv)
-    eye_plot(args.run, args.png)
+    eye_plot(args.run, args.png, args.at)
 
 
 if __name__ == "__main__":

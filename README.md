@@ -17,43 +17,66 @@ No block is drawn, so the schematics carry the layout's parasitics as estimates.
 
 ## Results
 
-Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of 0e896cb, whose code this tree holds, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run.
+Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of a460f10, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run. The commits after a460f10 change only the open list, the design review and notes and this README, and a second clean-clone run on 6d3bc62 is quoted under Simulation cost.
 
 The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own channels: 10 cm of flex and 1 m of twinax (5.85 dB at 8 GHz) and 50 cm of flex and 3 m of twinax (18.15 dB), from `make channels`. No compliance with any standard is claimed for them. The lane runs on the long channel at the EQ, phase and DAC codes that the RTL sequencer trained in Icarus around the model at that corner (below). A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise.
 
-| Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors, long channel, trained codes | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 136 | schematic |
-| EQ, phase and DAC codes of the lane run | | 8, 60, 0, 0 | 8, 18, 0, 0 | 9, 50, 0, 0 | 9, 35, 0, 0 | 8, 33, 0, 0 | RTL on the model |
-| Eye height at the slicer input (mV) | at least 60 at ss | 558.3 | 534.8 | 513.1 | 533.9 | 572.2 | schematic |
-| Best eye and its phase (mV, ps) | | 603.1, +6.5 | 547.7, +1.8 | 527.9, +1.3 | 575.8, +3.8 | 614.0, +4.5 | schematic |
-| Eye width (UI), stretch | at least 0.5 at ss | 0.85 | 0.86 | 0.88 | 0.86 | 0.85 | schematic |
-| Model eye height (mV) | | 628.0 | 604.3 | 558.6 | 589.3 | 643.0 | model |
-| Model against transistors (%) | at most 20 | 12.5 | 13.0 | 8.9 | 10.4 | 12.4 | both |
-| Energy per bit (pJ) | at most 1.8 at tt | 0.301 | 0.268 | 0.300 | 0.346 | 0.331 | schematic |
-| Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | | 19.2 | 19.1 | | | schematic |
-| Differential return loss to 8 GHz (dB) | at least 10 | 13.6 | 11.8 | 12.8 | 14.5 | 13.7 | schematic |
-| Offset after trim, worst of 16 seeds (mV) | at most 8 | 2.12 | 1.91 | 1.60 | 2.38 | 1.70 | schematic |
-| Offset before trim, worst of 16 seeds (mV), stretch | | 65.9 | 59.1 | 61.2 | 69.5 | 65.7 | schematic |
+| PRBS7 errors, long channel, trained codes | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | schematic |
+| EQ, phase and DAC codes of the lane run | | 7, 30, 0, 0 | 7, 21, 0, 0 | 8, 54, 0, 0 | 9, 35, 0, 0 | 8, 3, 0, 0 | RTL on the model |
+| Eye height at the slicer input (mV), the specification's row | at least 60 at ss | 533.9 | 489.8 | 484.3 | 520.5 | 570.0 | schematic |
+| Best eye and its phase (mV, ps) | | 563.9, +4.0 | 502.3, +2.5 | 497.8, +2.0 | 564.3, +5.5 | 596.1, +2.8 | schematic |
+| Eye width (UI), stretch | at least 0.5 at ss | 0.82 | 0.83 | 0.86 | 0.90 | 0.88 | schematic |
+| Linear eye at the LA input (mV), own stretch row | printed | 203.0 | 174.2 | 156.4 | 241.7 | 293.2 | schematic |
+| LA-input eye one LA delay earlier (mV) | | 216.0 | 199.6 | 171.0 | 229.6 | 328.4 | schematic |
+| Model eye at the slicer input (mV) | | 604.7 | 564.4 | 523.7 | 578.5 | 632.4 | model |
+| Model against transistors at the slicer input (%) | at most 20 | 13.3 | 15.2 | 8.1 | 11.1 | 11.0 | both |
+| Model eye at the LA input (mV) | | 220.1 | 209.2 | 178.9 | 237.8 | 293.2 | model |
+| Model against transistors at the LA input (%), own row | at most 20 | 8.5 | 20.06, open | 14.4 | 1.6 | 0.0 | both |
+| Demux load window, early / late (ps), own rows | at least 10 each | 63.8 / 54.8 | 64.4 / 51.8 | 64.1 / 53.3 | 63.7 / 56.7 | 64.0 / 55.7 | schematic |
+| Energy per bit (pJ) | at most 1.8 at tt | 0.310 | 0.276 | 0.307 | 0.356 | 0.343 | schematic |
+| Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | | 20.45 | 20.55 | | | schematic |
+| Differential return loss to 8 GHz (dB) | at least 10 | 13.6 | 11.9 | 12.8 | 14.5 | 13.7 | schematic |
+| Offset after trim, worst of 16 seeds (mV) | at most 8 | 2.40 | 1.62 | 2.39 | 2.47 | 2.23 | schematic |
+| Offset before trim, worst of 16 seeds (mV), stretch | | 64.1 | 57.9 | 60.0 | 67.2 | 63.9 | schematic |
 | PRBS31 errors, short channel, trained codes | 0 in 10^6 | 0 | 0 | 0 | 0 | 0 | model |
-| Short channel EQ and phase code | | 0, 7 | 1, 58 | 3, 26 | 4, 43 | 4, 8 | RTL on the model |
-| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.67 | 0.64 | 0.64 | 0.67 | 0.64 | model, estimate |
-| Cold training, long channel (us) | at most 200 | 80.23 | 80.29 | 80.27 | 80.33 | 80.34 | RTL on the model |
-| Wake to error-free data, short channel (us) | at most 2 | 0.856 | 0.794 | 0.802 | 0.790 | 0.790 | RTL on the model |
-| Logic bench failures, of 23 cases | 0, at least 4 cases | 0 | | | | | RTL on the model |
+| Short channel EQ and phase code | | 3, 37 | 2, 28 | 1, 62 | 0, 16 | 2, 11 | RTL on the model |
+| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.640 | 0.645 | 0.668 | 0.694 | 0.678 | model, estimate |
+| Cold training, long channel (us) | at most 200 | 80.34 | 80.31 | 80.25 | 80.33 | 80.23 | RTL on the model |
+| Wake to error-free data, short channel (us) | at most 2 | 0.794 | 0.794 | 0.790 | 0.790 | 0.786 | RTL on the model |
+| Logic bench failures, of 27 cases | 0, at least 4 cases | 0 | | | | | RTL on the model |
 
-The model bench runs the RTL in Icarus around the lane model at its own corner (below): a cold training of the long channel gives the training row, and a cold training of the short channel, a sleep with the far end idle high and a wake give the wake row and the short channel's codes. The DAC codes are 0 at every corner because the schematic's slicers carry no mismatch (0.24 mV of offset at tt against an LSB of 2.04 mV). The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (2.6 to 6.5 ps, from the model bench's slicer run at the same corner, in which an LA at full swing drives the StrongARM). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The timing margin is an estimate from the model's bathtub on the long channel, with 2 mV rms of white noise at the pads and 1 ps rms of random jitter.
+The specification's eye row reads the slicer input, behind the LA, which limits near 300 mV a side. That figure says little about margin, because the LA clips the data. The linear eye at the LA input, at the same instants, is where the margin can fail, and we print it beside the clipped one. Halving it would still leave the slicer a large, clipped eye, so the LA-input figure is the one to watch. The model's agreement is held at both places. At the LA input it misses the project's own 20% at ss_hot by 0.06%, with the model high at both slow corners, and that row stays open in `signoff/pending` (design notes, LA-input agreement at ss_hot over 20%).
 
-Energy at tt splits as 0.142 pJ/b for the CTLE, 0.103 for the two LAs with their DACs, 0.043 for the interpolator and clock buffers, 0.007 for the bias, 0.004 for the demux and dividers, 0.001 for the termination divider and 0.001 for the slicers.
+The model bench runs the RTL in Icarus around the lane model at its own corner (below): a cold training of the long channel gives the training row, and a cold training of the short channel, a sleep with the far end idle high and a wake give the wake row and the short channel's codes. The DAC codes are 0 at every corner because the schematic's slicers carry no mismatch (0.24 mV of offset at tt against an LSB of 2.04 mV). The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (2.6 to 6.4 ps, from the model bench's slicer run at the same corner, in which an LA at full swing drives the StrongARM). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The LA-input eye one LA delay earlier is read at each instant less that LA's delay, measured in the same run from each LA input crossing to the next crossing of its output. The timing margin is an estimate from the model's bathtub on the long channel, with 2 mV rms of white noise at the pads, the LA's own noise from a `.noise` run at the corner (2.9 to 3.6 mV rms at the slicer input) and 1 ps rms of random jitter, read between the bathtub's 2 ps points.
 
-The offset bench (`make offset`) trims one phase over 16 fixed seeds with a threshold draw of 10 mV sigma on every transistor. Its DAC figures at the slicer input are below. Every worst LSB is within 3 mV, and every seed trims well inside the 8 mV row, but the range falls short of the 3.5 sigma that the plan asks for. A confirming transient at the trimmed code agrees with the predicted decision for 13 to 16 of the seeds at each corner, and every seed where it does not has trimmed to within 0.3 mV, inside the slicer's 2 mV resolution. `make offset CORNER=tt TRANSFER=1` steps every code of every seed: each draw is monotonic, and the worst DNL is 0.51 LSB against an aim of 0.5. These two misses are open in `signoff/pending`.
+The model splits its front end at the LA input. One response runs from the pads through the termination, the three CTLE stages and the coupling, loaded by both LAs, and a tanh from a DC sweep of that chain at each code limits it ahead of the LA's own response and tanh. Without that limit the model's eye at the LA input was 32.9% above the transistors' at tt, because the CTLE stages compress the outer levels of the data (design notes, Model eye at the LA input 33% above the transistors').
+
+Energy at tt splits as 0.142 pJ/b for the CTLE, 0.103 for the two LAs with their DACs, 0.046 for the interpolator and clock buffers, 0.008 for the demux and dividers, 0.007 for the bias, 0.002 for the slicers and 0.001 for the termination divider.
+
+Each slicer compares 72 of the 127 PRBS7 positions in a 144-bit run, and 17 of them are compared by both. `make lane BITS=254` runs 332 bit times and compares 272 bits, every position on both slicers. It was run once at each slow corner, outside CI, on the tree of a460f10:
+
+| 254-bit lane run, long channel (schematic) | ss_hot | ss_cold |
+|---|---|---|
+| Bits compared, errors | 272, 0 | 272, 0 |
+| Positions compared, even / odd / both | 127 / 127 / 127 | 127 / 127 / 127 |
+| Eye height and width at the slicer input | 489.8 mV, 0.83 UI | 484.3 mV, 0.86 UI |
+| Linear eye at the LA input | 174.2 mV | 156.4 mV |
+| Model against transistors, slicer input / LA input | 15.2% / 20.1% | 8.1% / 14.3% |
+| Demux load window, early / late | 64.4 / 51.8 ps | 64.1 / 53.3 ps |
+| ngspice CPU time | 1026 s | 1069 s |
+
+The eyes equal the 144-bit runs' to the printed digit, so the worst positions already fell to one slicer or the other in CI's pattern.
+
+The offset bench (`make offset`) trims one phase over 16 fixed seeds with a threshold draw of 10 mV sigma on every transistor. Its DAC figures at the slicer input are below. Every worst LSB is within 3 mV, and every seed trims well inside the 8 mV row, but the range falls short of the 3.5 sigma that the plan asks for. A confirming transient at the trimmed code agrees with the predicted decision for 14 to 16 of the seeds at each corner, and every seed where it does not has trimmed to within 0.31 mV, inside the slicer's 2 mV resolution. `make offset CORNER=tt TRANSFER=1` steps every code of every seed: each draw is monotonic, and the worst DNL is 0.51 LSB against an aim of 0.5 (before junction areas, which move no DC figure of the bench). These two misses are open in `signoff/pending`.
 
 | Offset bench, 16 seeds | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Worst LSB (mV) | 2.42 | 1.87 | 2.04 | 2.82 | 2.44 |
 | Worst range (mV) | 99.2 | 79.2 | 85.6 | 111.1 | 93.4 |
-| Sigma of the untrimmed offset (mV) | 33.0 | 28.7 | 30.9 | 35.2 | 31.6 |
-| Range over sigma | 3.01 | 2.76 | 2.77 | 3.16 | 2.96 |
+| Sigma of the untrimmed offset (mV) | 32.8 | 28.5 | 30.6 | 34.8 | 31.3 |
+| Range over sigma | 3.03 | 2.78 | 2.80 | 3.19 | 2.98 |
 
 ### Review checks on transistors
 
@@ -116,7 +139,7 @@ The logic (`rtl/`, synthesisable SystemVerilog, described in `doc/logic.rst`) ru
 | 8 | CYCLES | read | the last training or wake, in units of 16 cycles |
 | 9 | FAIL_STATE | read | [4:0] the state in which the last training or wake failed, coded as STATUS[12:8] (0 until a failure); a train write clears it |
 
-The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in Icarus 13 through cocotb 2.1. Its lane model (`vintre/lane_model.py`, `doc/logic_bench.rst`) turns the logic's pins into the slicers' decisions, drawn with a fixed seed from the model's error rate at the current codes, and it makes rx_clk1g, which keeps running in sleep and would be cut short by a phase jump. The bench's front end is the model's tt block runs, kept in `tests/cases/front_end_tt.json` (written by `make snapshot`), so it runs no ngspice. In the clean-clone CI run of 0e896cb it ran 23 cases (14 of the RTL alone and 9 around the model) with no failure, in 72.6 CPU s. The outcomes below are from that run's cocotb logs.
+The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in Icarus 13 through cocotb 2.1. Its lane model (`vintre/lane_model.py`, `doc/logic_bench.rst`) turns the logic's pins into the slicers' decisions, drawn with a fixed seed from the model's error rate at the current codes, and it makes rx_clk1g, which keeps running in sleep and would be cut short by a phase jump. The bench's front end is the model's tt block runs, kept in `tests/cases/front_end_tt.json` (written by `make snapshot`), so it runs no ngspice. In the clean-clone CI run of a460f10 it ran 27 cases (17 of the RTL alone and 10 around the model) with no failure, in 54.6 CPU s. The outcomes below are from that run's cocotb logs.
 
 | Case | Expected | Outcome at tt |
 |---|---|---|
@@ -128,23 +151,23 @@ The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in I
 | manual_registers_and_phase_walk | codes written and read back, the phase walking one code at least 4 cycles apart | passed |
 | silent_far_end_fails_with_loss_of_signal, noisy_silent_far_end_fails_with_loss_of_signal, trim_out_of_range_fails | FAIL with cause loss of signal, also with 12.5 LSB rms of noise and a slicer trimmed near -50, and FAIL with cause trim, with the failing state in FAIL_STATE | passed |
 | trim_wait_times_out, trim_step_times_out, check_times_out | the sequencer's timer written from the testbench past the state's normal exit: FAIL with cause time-out on the expected edge, and the stalled state in FAIL_STATE | passed |
-| cold_training_long | trained, codes within the model's best window | 80.34 us, EQ 8, phase 29 (window 16 to 42), DACs +11 and -15 for offsets of +23 and -31 mV |
-| cold_training_short | trained, codes within the model's best window | 80.32 us, EQ 1, phase 38 (window 24 to 52) |
-| wake_from_idle_high, wake_from_idle_low | every code kept in sleep, rx_clk1g from the lane model, error-free after wake | 0.794 us each, with the coupling's stored level of +-1.97 V (linear, at the slicer), codes unchanged, no error in 32,000 bits |
-| wake_after_drift_of_four | drifts of +4 and then -4 codes on the window of 29: no slow wake, under 2 us, error-free | 1.090 and 1.646 us, no error |
-| wake_after_drift | drift of 5 codes: slow-wake flag, then error-free | flag set, 6.22 us, locked at phase 33, no error |
+| cold_training_long | trained, codes within the model's best window | 80.34 us, EQ 8, phase 29 (window 16 to 43), DACs +11 and -15 for offsets of +23 and -31 mV |
+| cold_training_short | trained, codes within the model's best window | 80.32 us, EQ 3, phase 37 (window 23 to 51) |
+| wake_from_idle_high, wake_from_idle_low | every code kept in sleep, rx_clk1g from the lane model, error-free after wake | 0.790 and 0.860 us, with the coupling's stored level of +-1.77 V (linear, at the slicer), codes unchanged, no error in 32,000 bits |
+| wake_after_drift_of_four | drifts of +4 and then -4 codes on the window of 29: no slow wake, under 2 us, error-free | 1.090 and 1.012 us, no error |
+| wake_after_drift | drift of 5 codes: slow-wake flag, then error-free | flag set, 6.10 us, locked at phase 0, no error |
 | wake_times_out | the timer written past the wake's 200 cycles of settling: FAIL with cause time-out at its 256 cycles, FAIL_STATE the wake | passed |
-| silent_far_end | FAIL with loss of signal | after 4,356 cycles, at the signal check |
-| no_window | the long channel's S21 squared: FAIL with cause no window within the time-out | after 80,148 cycles |
-| phase_steps | no phase step over one code or closer than 4 cycles | 3,561 changes over the training and wake runs, none |
+| silent_far_end | FAIL with loss of signal | after 4,356 cycles, at the signal check, FAIL_STATE the signal check |
+| no_window | the long channel's S21 squared: FAIL with cause no window within the time-out | after 80,148 cycles, FAIL_STATE the sweep |
+| phase_steps | no phase step over one code or closer than 4 cycles | 3,496 changes over the training and wake runs, none |
 
 ![Training trace at tt, long channel](doc/img/training_trace.png)
 
-The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model), here in a clean clone of 0e896cb, which printed train_us = 80.23 and wake_us = 0.786 for the long channel: the trim, the sweep of 16 EQ codes and the lock, then sleep and wake (dashed lines).
+The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model), here in the clean clone of a460f10 after its CI run, which printed train_us = 80.342 and wake_us = 0.778 for the long channel at EQ code 7 and phase code 30: the trim, the sweep of 16 EQ codes and the lock, then sleep and wake (dashed lines).
 
 ### Doubled wire loads
 
-No block is drawn, so the one layout step of this design is to double the wire load on every local net. `make wires` reran every transistor row with cwire at 0.3 fF, in a clean clone of this tree's parent (63aa415) after that clone's CI run, whose figures are the nominal column. The logic changed after it only in its wake probes, signal check and loss-of-signal flag. The lane's trained codes in this tree's CI run are the same at four corners, and at ss_cold the RTL now locks phase 50 instead of 18, the same sampling instant one bit over (eye 513.1 against 513.0 mV). Every doubled figure meets its limit. The rerun took 5508 CPU s (91.8 CPU minutes), the lane 853 to 1337 s a corner.
+No block is drawn, so the one layout step of this design is to double the wire load on every local net. `make wires` reran every transistor row with cwire at 0.3 fF, in a clean clone of 63aa415 after that clone's CI run, whose figures are the nominal column. That was before the junction areas went in, so the table below is of the earlier cells and has not been rerun on these. The logic changed after it only in its wake probes, signal check and loss-of-signal flag. The lane's trained codes in this tree's CI run are the same at four corners, and at ss_cold the RTL now locks phase 50 instead of 18, the same sampling instant one bit over (eye 513.1 against 513.0 mV). Every doubled figure meets its limit. The rerun took 5508 CPU s (91.8 CPU minutes), the lane 853 to 1337 s a corner.
 
 | Row (schematic, cwire doubled) | Limit | Corner | Nominal | Doubled | Doubled margin |
 |---|---|---|---|---|---|
@@ -182,11 +205,13 @@ Every figure above comes from the schematic with junction areas, except the two 
 
 ### Planted faults
 
-Three slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
+Three slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`, and the clean-clone CI run of a460f10 caught all three. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
 
 ### Simulation cost
 
-The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine, eye 89.3 and 89.0 mV). With the cut-down interpolator and DACs, and 205 simulated bit times, the lane runs of the clean-clone CI run of 0e896cb took 769 to 1332 CPU s, 3.8 to 6.5 CPU s a bit time (ff_hot is the slowest, because its operating point comes from a 20 ns transient), against an aim of 2 s that stays open. The whole lane bench, with its block runs and the RTL's training, took 1000 to 1548 CPU s a corner. The offset bench took 85 to 140 CPU s a corner, the model bench, whose RTL runs add about 56 s, 238 to 285 s, and the logic bench 72.6 s. The whole run of `.ci/run` took 156.8 CPU minutes of user and system time (9323 s user and 82 s system), 44.5 minutes on 8 cores shared with a `make train` run, against a budget of 180 CPU minutes for a 2-core CI machine. Its three faults' reruns took 630 s of wall time.
+The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine). With the cut-down interpolator and DACs, the junction areas and 205 simulated bit times, the lane runs of the clean-clone CI run of a460f10 took 575 to 887 CPU s, 2.8 to 4.3 CPU s a bit time (ff_hot is the slowest, because its operating point comes from a 20 ns transient), against an aim of 2 s that stays open. The junctions did not slow the lane: a tt run with them took 645 CPU s against 769 s in the last CI run without them. The whole lane bench, with its block runs and the RTL's training, took 839 to 1133 CPU s a corner. The offset bench took 61 to 107 CPU s a corner, the model bench 231 to 336 s, and the logic bench 54.6 s.
+
+That run of `.ci/run` took 135.4 CPU minutes of user and system time (8049 s user and 73 s system), 42.1 minutes on 8 cores shared with two 254-bit lane runs and some block decks, against a budget of 180 CPU minutes for a 2-core CI machine. Its three faults' reruns took 656 s of wall time. The logic's flow and its layout fault are not built yet. At about 20 CPU minutes for both, the whole run would come to about 155 CPU minutes.
 
 ## Getting started
 
@@ -240,8 +265,10 @@ No block is drawn, so the wire load of 0.15 fF on every local net is an estimate
 
 ![Slicer input at tt](doc/img/eye_tt_long.png)
 
+![LA input at tt](doc/img/la_eye_tt_long.png)
+
 ![Statistical eye and bathtub at tt](doc/img/stateye_tt_long.png)
 
-The eye plot is drawn from the tt lane run above by `build/venv/bin/python -m vintre.plots RUN doc/img/eye_tt_long.png`, where RUN is that run's `lane` folder, the statistical eye by `make stateye CORNER=tt CHANNEL=long`, and the channel plot by `build/venv/bin/python tools/make_channels.py build/channels --plot doc/img/channel_loss.png`.
+The eye plots are drawn from the tt lane run above by `build/venv/bin/python -m vintre.plots RUN doc/img/eye_tt_long.png` and `... --at la RUN doc/img/la_eye_tt_long.png`, where RUN is that run's `lane` folder, the statistical eye by `make stateye CORNER=tt CHANNEL=long`, and the channel plot by `build/venv/bin/python tools/make_channels.py build/channels --plot doc/img/channel_loss.png`.
 
 ![Channel loss](doc/img/channel_loss.png)

@@ -1070,6 +1070,31 @@ Review logs lost on a failed sign-off
   outlive it. The sign-off's status is now read from its last line, and every
   background check runs in a session of its own that an exit trap ends.
 
+Sensitivity runs
+----------------
+
+Gate fringe at the slow corners
+  ``make fringe`` reruns every transistor row on copies of the model cards
+  with 15.06 aF of outer gate fringe a fin on each side, which brings a
+  3+3-fin inverter from 0.349 fF to the 0.620 fF of INVx1 in the ASAP7 INVBUF
+  RVT TT Liberty view. In the clean clone of a460f10 after its CI run the
+  passive and DC rows held (boost 18.73 and 19.44 dB at ss_hot and ss_cold,
+  return loss 11.28 dB worst, headroom unchanged), and the lane at tt, ff_cold
+  and ff_hot carried PRBS7 with no error and eyes of 463 to 495 mV. The
+  clocked circuits failed at the slow corners. At ss_hot the model bench's
+  timing run found no clk0 edge in the last period of phase code 16, so the
+  clock path stops there as it did at x_ss_hot_rc_low before cml2cmos lost its
+  keepers. At ss_cold the lane ran, but the demux's load clock never rose at
+  either bank while clk2g, dclk0 and dclk180 toggled, so the once-in-four
+  enable never opened the load gate; the even bank's enable flop has the
+  least setup slack in the nominal run (9.8 ps at ss_hot). The offset bench's
+  confirming run left the SR latch at 0.42 V (ss_hot) and 0.19 V (ss_cold),
+  so the slicer no longer resolves within its half period there. The model's
+  agreement at the slicer input read 25.5% at tt and 22.9% at ff_hot. The
+  enable nodes and the latch's internal nodes were not probed, so these causes
+  come from the printed failures, not from waveforms. Nothing was mended in
+  this tree, and the item stays open.
+
 Statistical model
 -----------------
 

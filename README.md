@@ -184,6 +184,26 @@ No block is drawn, so the one layout step of this design is to double the wire l
 
 The doubled load slows the clock path, so the slicers sample about 10 ps later at tt (7.7 ps in the clock path and 1.8 ps of aperture), and the RTL trains the phase one UI over and 4 codes earlier (code 24 against 60), close to the same sampling point. The model's agreement at ss_hot moves most, from 13.0 to 17.3%, still within 20%.
 
+### Gate fringe
+
+The kit's cards also leave the gate's outer fringe to extraction (cfs = cfd = 0), so a 3+3-fin inverter on the cards reads 0.349 fF at its input, where INVx1_ASAP7_75t_R in the ASAP7 INVBUF RVT TT Liberty view, which includes its extracted wiring, has 0.620 fF. `make fringe` puts 15.06 aF a fin back on each side of every gate, on copies of the model cards, which brings the inverter to 0.620 fF, and reruns every transistor row. It was run once, outside CI, in the clean clone of a460f10 after its CI run, whose figures are the nominal column. It took 4740 CPU s.
+
+| Row (schematic, with the gate fringe) | Limit | Corner | Nominal | Fringe |
+|---|---|---|---|---|
+| PRBS7 errors, long channel | 0 | tt, ff_cold, ff_hot | 0 | 0 of 144 |
+| PRBS7 errors, long channel | 0 | ss_hot | 0 | not measured: the model bench's timing run found no clk0 edge in the last period of phase code 16 |
+| PRBS7 errors, long channel | 0 | ss_cold | 0 | not measured: the demux's load clock never rose |
+| Eye height at the slicer input (mV) | at least 60 | tt / ff_cold / ff_hot | 533.9 / 520.5 / 570.0 | 463.4 / 480.6 / 494.5 |
+| Model against transistors at the slicer input (%) | at most 20 | tt / ff_cold / ff_hot | 13.3 / 11.1 / 11.0 | 25.5 / 17.3 / 22.9, missed at tt and ff_hot |
+| Energy per bit (pJ) | at most 1.8 | tt | 0.310 | 0.317 |
+| Boost at code 15 (dB) | at least 16 | ss_hot / ss_cold | 20.45 / 20.55 | 18.73 / 19.44 |
+| Return loss (dB) | at least 10 | worst, ss_hot | 11.86 | 11.28 |
+| Offset after trim (mV) | at most 8 | tt / ff_cold / ff_hot | 2.40 / 2.47 / 2.23 | 1.70 / 2.69 / 1.56 |
+| Offset after trim (mV) | at most 8 | ss_hot / ss_cold | 1.62 / 2.39 | not measured: the SR latch sat at 0.42 and 0.19 V at the end of the confirming run |
+| Tail headroom (V) | at least 0.1 | ss_hot / ss_cold | 0.158 / 0.116 | 0.158 / 0.116 |
+
+The passive and DC rows hold with the fringe, but the clocked circuits do not at the slow corners: the clock path at ss_hot, the slicer's latch at both slow corners and the demux's gated load at ss_cold. The model's agreement at the slicer input misses at tt and ff_hot, although the model's block runs take the same fringed cards, and that cause has not been separated. None of these was mended in this tree. They stay open in `signoff/pending` (design notes, Gate fringe at the slow corners).
+
 ### Crossed corners
 
 The locked corners pair slow devices with slow passives. Resistors and capacitors spread on their own, so each block's shortest bench was run once, outside CI, at four crossed corners of `tools/corners.py`: slow devices at 0.665 V with R and C x0.85 at -20 and 100 °C, fast devices at 0.665 V and 100 °C, and fast devices at -20 °C with R and C x1.15.

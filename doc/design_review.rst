@@ -488,3 +488,17 @@ are from the clean-clone CI run named in the README.
        latch); ``frontend_chain.sp`` prints each switch's resistance; the
        model bench's slicer run; ``la_noise_mv`` in the model bench; a test
        of the bathtub's interpolation.
+   * - J7
+     - The cards also set no outer gate fringe, so a 3+3-fin inverter loads
+       its input with 0.35 fF where the kit's INVx1 Liberty view has 0.62 fF.
+       With the overlap raised to match, the boost at code 15 fell from 19.24
+       to 17.73 dB at ss_hot and the LA's bandwidth from 36 to 16 GHz.
+     - serious
+     - ``make fringe`` reruns every transistor row with 15.06 aF a fin on each
+       side of every gate, outside CI. The passive and DC rows hold, but the
+       clock path (ss_hot), the slicer's latch (both slow corners) and the
+       demux's gated load (ss_cold) fail, and the model's agreement misses at
+       tt and ff_hot. None is mended yet.
+     - The fringe table in the README, from the clean clone of a460f10 after
+       its CI run. The item is open in ``signoff/pending``
+       (``fringe_slow_corners``).

@@ -231,7 +231,7 @@ Three slips that a designer could make are planted by `signoff run` in a copy of
 
 The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine). With the cut-down interpolator and DACs, the junction areas and 205 simulated bit times, the lane runs of the clean-clone CI run of a460f10 took 575 to 887 CPU s, 2.8 to 4.3 CPU s a bit time (ff_hot is the slowest, because its operating point comes from a 20 ns transient), against an aim of 2 s that stays open. The junctions did not slow the lane: a tt run with them took 645 CPU s against 769 s in the last CI run without them. The whole lane bench, with its block runs and the RTL's training, took 839 to 1133 CPU s a corner. The offset bench took 61 to 107 CPU s a corner, the model bench 231 to 336 s, and the logic bench 54.6 s.
 
-That run of `.ci/run` took 135.4 CPU minutes of user and system time (8049 s user and 73 s system), 42.1 minutes on 8 cores shared with two 254-bit lane runs and some block decks, against a budget of 180 CPU minutes for a 2-core CI machine. Its three faults' reruns took 656 s of wall time. A second clean-clone run, on 6d3bc62, which adds the open list's LA-input row and the documents, ended in SIGNOFF OPEN with exit 0 and every figure the same as the first. It took 152.8 CPU minutes (9089 s user and 77 s system) and 47.7 minutes on 8 cores shared with the `make fringe` run, and its faults' reruns took 728 s. The logic's flow and its layout fault are not built yet. At about 20 CPU minutes for both, the whole run would come to 155 to 173 CPU minutes on these two figures, against 180.
+That run of `.ci/run` took 135.4 CPU minutes of user and system time (8049 s user and 73 s system), 42.1 minutes on 8 cores shared with two 254-bit lane runs and some block decks, against a budget of 180 CPU minutes for a 2-core CI machine. Its three faults' reruns took 656 s of wall time. A second clean-clone run, on 6d3bc62, which adds the open list's LA-input row and the documents, ended in SIGNOFF OPEN with exit 0 and every figure the same as the first. It took 152.8 CPU minutes (9089 s user and 77 s system) and 47.7 minutes on 8 cores shared with the `make fringe` run, and its faults' reruns took 728 s. The logic's flow and its layout fault are not built yet. A third clean-clone run, on 61f72ba with the machine otherwise idle, also ended in SIGNOFF OPEN with exit 0 and the same figures, in 160.3 CPU minutes (9538 s user and 78 s system) and 37.5 minutes. At about 20 CPU minutes for the flow and its fault, the whole run would come to 155 to 180 CPU minutes on these three figures, which is the budget, so the lane's cost must come down before the flow is added.
 
 ## Getting started
 

@@ -563,13 +563,13 @@ def run_all(folder, header, netlist, vdd, workers=None):
     for name in names:
         (folder / name).mkdir(parents=True, exist_ok=True)
 
-    front_log = spice.run(front_end_deck(header, netlist, vdd), folder / "front_end", "front_end")
+    front_log = spice.run_reused(front_end_deck(header, netlist, vdd), folder / "front_end", "front_end")
     la_in_cm, la_out_cm = printed(front_log, "la_in_cm"), printed(front_log, "la_out_cm")
     decks = {"la": la_deck(header, netlist, vdd, la_in_cm),
              "timing": timing_deck(header, netlist, vdd, la_out_cm),
              "slicer": slicer_deck(header, netlist, vdd, la_out_cm, la_in_cm)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        running = {name: pool.submit(spice.run, text, folder / name, name) for name, text in decks.items()}
+        running = {name: pool.submit(spice.run_reused, text, folder / name, name) for name, text in decks.items()}
         logs = {name: job.result() for name, job in running.items()}
     return build(folder, logs["la"], vdd, la_in_cm, la_out_cm)
 

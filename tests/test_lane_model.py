@@ -151,11 +151,14 @@ def test_codes_unpack_sign_and_magnitude():
 
 # Snapshot
 
-def split_front_end(ctle_limit=0.15):
-    """The flat front end split at the LA input, with an LA of gain 4 and the same CTLE limit at every code."""
+def split_front_end(limits=(0.1, 0.3, 0.15)):
+    """The flat front end split at the LA input, with an LA of gain 4 and CTLE stages of gains 0.5, 2 and
+    0.5 from the source, each with the same limits at every code."""
     front_end = flat_front_end(offset=1e-3)
     front_end.chain = front_end.response / 4
-    front_end.ctle_limit = np.full(model.EQ_CODES, ctle_limit)
+    stages = np.stack([0.5 * front_end.response[0], front_end.response[0], 0.5 * front_end.response[0]])
+    front_end.stages = np.tile(stages, (model.EQ_CODES, 1, 1))
+    front_end.stage_limits = np.tile(limits, (model.EQ_CODES, 1))
     front_end.la_noise = 3.3e-3
     front_end.__post_init__()
     return front_end
@@ -167,8 +170,9 @@ def test_snapshot_round_trip(tmp_path):
     found = lane_model.load_front_end(tmp_path / "snapshot.json")
     assert found.offset == pytest.approx(1e-3)
     assert np.allclose(found.response, front_end.response)
-    assert np.allclose(found.chain, front_end.chain) and np.allclose(found.ctle_limit, 0.15)
-    assert found.front_limit(3) == pytest.approx(0.6)
+    assert np.allclose(found.chain, front_end.chain) and np.allclose(found.stages, front_end.stages)
+    assert np.allclose(found.stage_limits[3], (0.1, 0.3, 0.15))
+    assert found.front_limits(3) == pytest.approx((0.2, 0.3, 0.3))
     assert found.la_noise == pytest.approx(3.3e-3)
     assert LaneModel(Link(found, GRID, FLAT, "flat")).la_noise == pytest.approx(3.3e-3)
     assert LaneModel(Link(flat_front_end(), GRID, FLAT, "flat")).la_noise == lane_model.LA_NOISE
@@ -181,14 +185,16 @@ def test_committed_snapshot_loads():
     assert front_end.dac_lsb > 0
 
 
-def test_linear_level_goes_back_through_both_limits():
+def test_linear_level_goes_back_through_every_stage_s_limit():
     link = Link(split_front_end(), GRID, FLAT, "flat")
-    # the LA's limit of 100 V leaves the CTLE's 0.15 V, which is 0.6 V at the slicer through the gain of 4
-    assert link.linear(0.3, 5) == pytest.approx(0.6 * math.atanh(0.5), rel=1e-4)
-    assert link.linear(-0.3, 5) == pytest.approx(-0.6 * math.atanh(0.5), rel=1e-4)
+    # the LA's limit of 100 V leaves the stages' 0.1, 0.3 and 0.15 V, which are 0.2, 0.3 and 0.3 V at the slicer
+    expected = 0.2 * math.atanh(0.3 * math.atanh(0.3 * math.atanh(0.5) / 0.3) / 0.2)
+    assert link.linear(0.15, 5) == pytest.approx(expected, rel=1e-4)
+    assert link.linear(-0.15, 5) == pytest.approx(-expected, rel=1e-4)
 
 
-@pytest.mark.parametrize("damage", ["missing", "truncated", "no offset", "short clock", "limit without chain"])
+@pytest.mark.parametrize("damage", ["missing", "truncated", "no offset", "short clock", "stages without chain",
+                                    "limits without stages", "one chain limit"])
 def test_missing_or_garbled_snapshot_fails(tmp_path, damage):
     path = tmp_path / "snapshot.json"
     lane_model.save_front_end(split_front_end(), path, "a test")
@@ -200,8 +206,14 @@ def test_missing_or_garbled_snapshot_fails(tmp_path, damage):
     elif damage == "no offset":
         del data["offset"]
         path.write_text(json.dumps(data))
-    elif damage == "limit without chain":
+    elif damage == "stages without chain":
         del data["chain_re"]
+        path.write_text(json.dumps(data))
+    elif damage == "limits without stages":
+        del data["stages_im"]
+        path.write_text(json.dumps(data))
+    elif damage == "one chain limit":
+        data["ctle_limit"] = [0.19] * model.EQ_CODES
         path.write_text(json.dumps(data))
     else:
         data["clock_even"] = data["clock_even"][:10]

@@ -133,22 +133,23 @@ def test_eye_height_passes_through_the_limiting():
     assert model.eye_height(distribution, conditions) == pytest.approx(2 * 0.1 * math.tanh(1.5), rel=1e-3)
 
 
-def test_ctle_limit_acts_ahead_of_the_la_limit():
-    conditions = model.Conditions(limit=0.3, front_limit=0.2)
-    assert conditions.limited(0.25) == pytest.approx(0.3 * math.tanh(0.2 * math.tanh(1.25) / 0.3))
-    assert conditions.limited(-0.25) == pytest.approx(-0.3 * math.tanh(0.2 * math.tanh(1.25) / 0.3))
+def test_ctle_stage_limits_act_in_order_ahead_of_the_la_limit():
+    conditions = model.Conditions(limit=0.3, front_limits=(0.2, 0.25))
+    inner = 0.25 * math.tanh(0.2 * math.tanh(1.25) / 0.25)
+    assert conditions.limited(0.25) == pytest.approx(0.3 * math.tanh(inner / 0.3))
+    assert conditions.limited(-0.25) == pytest.approx(-0.3 * math.tanh(inner / 0.3))
     assert conditions.linear(conditions.limited(0.1)) == pytest.approx(0.1)
-    # swapping the two limits gives another curve
-    assert model.Conditions(limit=0.2, front_limit=0.3).limited(0.25) != pytest.approx(conditions.limited(0.25), rel=1e-3)
+    # the stages in the other order give another curve
+    assert model.Conditions(limit=0.3, front_limits=(0.25, 0.2)).limited(0.25) != pytest.approx(conditions.limited(0.25), rel=1e-3)
 
 
-def test_thresholds_go_back_through_both_limits():
-    conditions = model.Conditions(offset=0.05, limit=0.3, front_limit=0.2)
+def test_thresholds_go_back_through_every_limit():
+    conditions = model.Conditions(offset=0.05, limit=0.3, front_limits=(0.2,))
     low, high = conditions.thresholds()
     expected = 0.2 * math.atanh(0.3 * math.atanh(0.05 / 0.3) / 0.2)
     assert low == pytest.approx(expected) and high == pytest.approx(expected)
     with pytest.raises(model.ModelError):
-        model.Conditions(offset=0.29, limit=0.3, front_limit=0.2).thresholds()
+        model.Conditions(offset=0.29, limit=0.3, front_limits=(0.2,)).thresholds()
 
 
 def test_bathtub_of_an_ideal_pulse_opens_a_whole_ui_less_the_jitter():
@@ -322,23 +323,63 @@ def test_limiting_fit_refuses_a_curve_that_is_not_a_tanh():
         blocks.fit_limiting(drive, np.cos(40 * drive))
 
 
-def test_ctle_limit_from_each_code_s_dc_sweep(tmp_path):
-    drive = np.arange(-0.4, 0.4001, 0.005)
+def write_stage_sweeps(folder, limits=(0.26, 0.25, 0.24)):
+    """Each stage's DC sweep at every code as a tanh of the given limit, its gain falling with the code."""
+    drive = np.arange(-0.8, 0.8001, 0.02)
     for code in range(model.EQ_CODES):
-        limit = 0.15 + 0.002 * code
-        output = blocks.tanh_curve(drive, limit, 0.8, 0.0)
-        (tmp_path / f"code{code}_dc.dat").write_text("v-sweep ctle\n" + "".join(f"{x:.6e} {y:.6e}\n" for x, y in zip(drive, output)))
-    frequency = np.geomspace(1e6, 1e10, 41)
-    coupling = np.full(len(frequency), 0.9 + 0.1j)
-    limits = blocks.read_ctle_limits(tmp_path, frequency, coupling)
-    assert limits[0] == pytest.approx(0.15 * abs(0.9 + 0.1j), rel=1e-3)
-    assert limits[15] == pytest.approx(0.18 * abs(0.9 + 0.1j), rel=1e-3)
-    (tmp_path / "code7_dc.dat").write_text("v-sweep ctle\n" + "".join(f"{x:.6e} {np.cos(40 * x):.6e}\n" for x in drive))
-    with pytest.raises(blocks.BlockError, match="code 7"):
-        blocks.read_ctle_limits(tmp_path, frequency, coupling)
-    (tmp_path / "code3_dc.dat").unlink()
+        for stage, limit in zip(blocks.STAGES, limits):
+            output = blocks.tanh_curve(drive, limit + 0.001 * code, 1.2 - 0.03 * code, 0.0)
+            (folder / f"code{code}_{stage}_dc.dat").write_text(
+                "input output\n" + "".join(f"{x:.6e} {y:.6e}\n" for x, y in zip(drive, output)))
+    return drive
+
+
+def test_stage_limits_from_each_stage_s_own_dc_sweep(tmp_path):
+    drive = write_stage_sweeps(tmp_path)
+    limits = blocks.read_stage_limits(tmp_path)
+    assert limits.shape == (model.EQ_CODES, 3)
+    assert limits[0] == pytest.approx([0.26, 0.25, 0.24], rel=1e-3)
+    assert limits[15] == pytest.approx([0.275, 0.265, 0.255], rel=1e-3)
+    (tmp_path / "code7_ctle2_dc.dat").write_text("input output\n" + "".join(f"{x:.6e} {np.cos(40 * x):.6e}\n" for x in drive))
+    with pytest.raises(blocks.BlockError, match="ctle2's DC sweep at code 7"):
+        blocks.read_stage_limits(tmp_path)
+    write_stage_sweeps(tmp_path)
+    (tmp_path / "code3_ctle3_dc.dat").unlink()
     with pytest.raises(blocks.BlockError):
-        blocks.read_ctle_limits(tmp_path, frequency, coupling)
+        blocks.read_stage_limits(tmp_path)
+
+
+def write_ac_tables(folder, columns):
+    """Both bands' AC tables at every code, each named column a constant transfer."""
+    for band, grid in (("low", np.geomspace(1e4, 4e7, 28)), ("high", np.linspace(2e8, 3.2e10, 160))):
+        for code in range(model.EQ_CODES):
+            names = ["frequency"] + [f"{name}_{part}" for name in columns for part in ("re", "im")]
+            rows = [[f] + [value for name in columns for value in (columns[name].real, columns[name].imag)] for f in grid]
+            (folder / f"code{code}_{band}.dat").write_text(
+                " ".join(names) + "\n" + "".join(" ".join(f"{x:.6e}" for x in row) + "\n" for row in rows))
+
+
+def test_front_end_reads_every_stage_s_transfer(tmp_path):
+    columns = {"out": 4.0 + 0j, "la": 1.0 + 0j, "ctle1": 0.9 + 0.1j, "ctle2": 0.8j, "ctle3": 1.1 + 0j}
+    write_ac_tables(tmp_path, columns)
+    frequency, response, chain, stages = blocks.read_front_end(tmp_path)
+    assert stages.shape == (model.EQ_CODES, 3, len(frequency))
+    assert np.allclose(stages[5, 0], 0.9 + 0.1j) and np.allclose(stages[5, 1], 0.8j) and np.allclose(stages[5, 2], 1.1)
+    assert np.allclose(response, 4.0) and np.allclose(chain, 1.0)
+    del columns["ctle2"]
+    write_ac_tables(tmp_path, columns)
+    with pytest.raises(blocks.BlockError, match="ctle2"):
+        blocks.read_front_end(tmp_path)
+
+
+def test_front_end_deck_sweeps_each_stage_from_its_own_input():
+    text = blocks.front_end_deck("header", "cells", 0.7)
+    assert "xctle2 ctle2_in_p ctle2_in_n ctle2_p ctle2_n" in text
+    assert "Ectle3_sweep_p ctle3_in_p ctle2_p ctle3_sweep 0 0.5" in text
+    for source, stage in (("vdiff", "ctle1"), ("vctle2_sweep", "ctle2"), ("vctle3_sweep", "ctle3")):
+        assert f"dc {source} -0.8 0.8 0.04" in text
+        assert f"wrdata code15_{stage}_dc.dat input output" in text
+    assert "wrdata code15_high.dat out_re out_im la_re la_im ctle1_re ctle1_im ctle2_re ctle2_im ctle3_re ctle3_im" in text
 
 
 def test_la_deck_runs_its_noise_at_dac_code_zero():
@@ -474,38 +515,116 @@ def test_lane_bench_fails_without_run_lane(tmp_path, monkeypatch):
 def test_model_eye_of_an_ideal_channel_is_the_limited_swing():
     front_end = flat_front_end(gain=1.0)
     grid = np.linspace(0, 100e9, 10001)
-    response = model.resample(front_end.frequency, front_end.response[0], grid)
-    found = model.pulse(grid, np.ones(len(grid)), response, front_end.highpass)
     # the bit is centred at UI/2 plus the 20 ps delay: phase code 27 puts the instant at 52.7 + 3 ps
-    eye = bench.model_eye(front_end, found, {"eq": 0, "pi": 27, "dac_e": 0})
+    eye = bench.model_eye(front_end, grid, np.ones(len(grid)), {"eq": 0, "pi": 27, "dac_e": 0})
     assert eye.height == pytest.approx(2 * 0.3 * math.tanh(model.SWING / 0.3), rel=0.02)
 
 
-def test_model_la_eye_of_an_ideal_channel_is_the_swing_through_the_ctle_limit():
+def staged_front_end(limits=(0.3, 0.5, 0.25)):
+    """The flat front end with CTLE stages of gains 0.5, 2 and 0.5 from the source, a coupling of 0.5 and an
+    LA of 4, so that the source's 0.4 V reaches the LA input as 0.1 V and the slicer as 0.4 V."""
     front_end = flat_front_end(gain=1.0, la_gain=4.0)
-    front_end.ctle_limit = np.full(model.EQ_CODES, 0.08)
+    delay = np.exp(-2j * np.pi * front_end.frequency * 20e-12)
+    stages = np.stack([0.5 * delay, 1.0 * delay, 0.5 * delay])
+    return model.FrontEnd(**(vars(front_end) | {"stages": np.tile(stages, (model.EQ_CODES, 1, 1)),
+                                                "stage_limits": np.tile(limits, (model.EQ_CODES, 1))}))
+
+
+def cascade_level(amplitude, limits, gains=(0.5, 2.0, 0.5), coupling=0.5):
+    level = amplitude
+    for gain, limit in zip(gains, limits):
+        level = limit * math.tanh(gain * level / limit)
+    return coupling * level
+
+
+# The ideal channel's 20 ps edges pass each tanh with harmonics above the transfers' top at 32 GHz, whose
+# ringing takes about 2% off the eye here. The long channel's slower edges leave 0.4% (a taper from 24 GHz
+# moved the tt eye at the LA input by 0.8 mV), so the tolerance below is 3%.
+
+def test_model_la_eye_of_an_ideal_channel_goes_through_each_stage_s_limit():
     grid = np.linspace(0, 100e9, 10001)
-    found = model.la_input_pulse(front_end, 0, grid, np.ones(len(grid)))
     codes = {"eq": 0, "pi": 27, "dac_e": 0}
-    limited, linear = bench.model_la_eyes(front_end, found, codes)
-    # 400 mV at the gain of 1 over the LA's 4 is 100 mV, and 80 tanh(100 / 80) through the CTLE's limit
+    limited, linear = bench.model_la_eyes(staged_front_end(), grid, np.ones(len(grid)), codes)
     assert linear.height == pytest.approx(2 * model.SWING / 4, rel=0.02)
-    assert limited.height == pytest.approx(2 * 0.08 * math.tanh(1.25), rel=0.02)
-    longer, _ = bench.model_la_eyes(front_end, found, codes, pattern_bits=254)
+    assert limited.height == pytest.approx(2 * cascade_level(model.SWING, (0.3, 0.5, 0.25)), rel=0.03)
+    # the first two stages swapped: the lower limit now sees twice the level
+    swapped, _ = bench.model_la_eyes(staged_front_end((0.5, 0.3, 0.25)), grid, np.ones(len(grid)), codes)
+    assert swapped.height == pytest.approx(2 * cascade_level(model.SWING, (0.5, 0.3, 0.25)), rel=0.04)
+    assert swapped.height < 0.9 * limited.height
+    longer, _ = bench.model_la_eyes(staged_front_end(), grid, np.ones(len(grid)), codes, pattern_bits=254)
     assert longer.height == pytest.approx(limited.height, rel=1e-3)
 
 
-def test_model_eye_passes_the_ctle_limit_through_the_la_gain():
-    front_end = flat_front_end(gain=1.0, la_gain=4.0)
-    front_end.ctle_limit = np.full(model.EQ_CODES, 0.08)
-    assert front_end.la_gain == pytest.approx(4.0)
-    assert front_end.front_limit(0) == pytest.approx(0.32)
+def test_model_eye_takes_the_la_after_the_stages():
     grid = np.linspace(0, 100e9, 10001)
-    response = model.resample(front_end.frequency, front_end.response[0], grid)
-    found = model.pulse(grid, np.ones(len(grid)), response, front_end.highpass)
-    eye = bench.model_eye(front_end, found, {"eq": 0, "pi": 27, "dac_e": 0})
-    inner = 0.32 * math.tanh(model.SWING / 0.32)
-    assert eye.height == pytest.approx(2 * 0.3 * math.tanh(inner / 0.3), rel=0.02)
+    eye = bench.model_eye(staged_front_end(), grid, np.ones(len(grid)), {"eq": 0, "pi": 27, "dac_e": 0})
+    la_input = cascade_level(model.SWING, (0.3, 0.5, 0.25))
+    assert eye.height == pytest.approx(2 * 0.3 * math.tanh(4 * la_input / 0.3), rel=0.03)
+
+
+def test_front_limits_carry_each_stage_s_limit_to_the_slicer():
+    front_end = staged_front_end()
+    assert front_end.la_gain == pytest.approx(4.0)
+    assert front_end.front_limits(3) == pytest.approx((0.6, 0.5, 0.5), rel=1e-3)
+    assert flat_front_end().front_limits(3) == ()
+    conditions = bench.conditions_for(front_end, 3)
+    assert conditions.front_limits == pytest.approx((0.6, 0.5, 0.5), rel=1e-3)
+
+
+def test_front_end_refuses_stages_that_do_not_fit():
+    fields = vars(staged_front_end())
+    for damage in ({"stage_limits": None}, {"stages": None}, {"stages": fields["stages"][:, :, :10]},
+                   {"stage_limits": np.zeros((model.EQ_CODES, 3))}, {"stage_limits": np.ones((model.EQ_CODES, 2))},
+                   {"chain": None}):
+        with pytest.raises(model.ModelError):
+            model.FrontEnd(**(fields | damage))
+
+
+# CTLE stages in the time domain
+
+def step_record(level=1.0, start=100e-12, count=4000):
+    time = np.arange(count) * model.TIME_STEP
+    return time, np.where(time >= start, level, 0.0)
+
+
+def test_transfer_of_a_first_order_lowpass_and_a_delay():
+    frequency = np.linspace(0, 200e9, 20001)
+    time, step = step_record()
+    corner = 2e9
+    found = model.apply_transfer(step, frequency, 1 / (1 + 1j * frequency / corner))
+    for after in (50e-12, 150e-12, 400e-12):
+        index = int(round((100e-12 + after) / model.TIME_STEP))
+        assert found[index] == pytest.approx(1 - math.exp(-2 * math.pi * corner * after), abs=0.01)
+    assert abs(found[150]) < 0.01
+    delayed = model.apply_transfer(step, frequency, np.exp(-2j * np.pi * frequency * 30e-12))
+    assert np.interp(0.5, delayed[:600], time[:600]) == pytest.approx(130e-12, abs=1e-12)
+
+
+def test_lowpass_of_the_coupling_reaches_one_minus_one_over_e_in_one_time_constant():
+    corner = 1e9
+    ones = np.ones(2000)
+    found = model.first_order_lowpass(ones, corner)
+    index = int(round(1 / (2 * math.pi * corner) / model.TIME_STEP))
+    assert found[index] == pytest.approx(1 - math.exp(-1), rel=0.01)
+    assert not np.any(model.first_order_lowpass(ones, 0.0))
+
+
+def test_cascade_of_a_known_tanh_and_a_known_first_order_stage():
+    frequency = np.linspace(0, 200e9, 20001)
+    time, step = step_record(level=0.5)
+    corner = 2e9
+    first, second = model.stage_cascade(step, frequency, [2 / (1 + 1j * frequency / corner)], (0.2, 0.3))
+    held = 0.2 * math.tanh(0.5 / 0.2)
+    assert first[-1] == pytest.approx(held, rel=1e-6)
+    assert second[-1] == pytest.approx(0.3 * math.tanh(2 * held / 0.3), rel=2e-3)
+    tau = 1 / (2 * math.pi * corner)
+    index = int(round((100e-12 + tau) / model.TIME_STEP))
+    assert second[index] == pytest.approx(0.3 * math.tanh(2 * held * (1 - math.exp(-1)) / 0.3), rel=0.02)
+    # a falling step gives the same levels with the sign turned
+    _, falling = model.stage_cascade(-step, frequency, [2 / (1 + 1j * frequency / corner)], (0.2, 0.3))
+    assert falling[-1] == pytest.approx(-second[-1], rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.stage_cascade(step, frequency, [], (0.2, 0.3))
 
 
 def test_la_input_pulse_needs_the_chain():

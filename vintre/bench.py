@@ -40,7 +40,7 @@ def conditions_for(front_end, code, dac_code=None):
         residual = front_end.offset - dac_code * front_end.dac_lsb
     return model.Conditions(noise=model.noise_rms(front_end, code), jitter=model.JITTER_RMS, offset=residual,
                             sensitivity=front_end.sensitivity, limit=front_end.limit,
-                            front_limit=front_end.front_limit(code))
+                            front_limits=front_end.front_limits(code))
 
 
 class Lane:
@@ -51,7 +51,7 @@ class Lane:
 
     def __init__(self, front_end, name, found):
         self.front_end, self.name = front_end, name
-        frequency, s21 = load_channel(name)
+        self.frequency, self.s21 = frequency, s21 = load_channel(name)
         self.pulses = [model.front_end_pulse(front_end, code, frequency, s21) for code in range(model.EQ_CODES)]
         codes = found["codes"]
         dac_code = max((codes["dac_even"], codes["dac_odd"]),
@@ -64,11 +64,6 @@ class Lane:
     @property
     def pulse(self):
         return self.pulses[self.training.eq_code]
-
-    @property
-    def la_pulse(self):
-        frequency, s21 = load_channel(self.name)
-        return model.la_input_pulse(self.front_end, self.training.eq_code, frequency, s21)
 
     @property
     def condition(self):
@@ -84,8 +79,9 @@ class Lane:
         show(f"{self.name}_window_codes", found.window)
         show(f"{self.name}_window_ui", found.window * model.CLOCK_PERIOD / model.PHASE_CODES / model.UI)
         show(f"{self.name}_noise_mv", self.condition.noise * 1e3)
-        if self.front_end.ctle_limit is not None:
-            show(f"{self.name}_ctle_limit_mv", float(self.front_end.ctle_limit[found.eq_code]) * 1e3)
+        if self.front_end.stage_limits is not None:
+            for stage, limit in zip(blocks.STAGES, self.front_end.stage_limits[found.eq_code]):
+                show(f"{self.name}_{stage}_limit_mv", float(limit) * 1e3)
         heights = [model.eye_height(model.statistical(self.pulse, instant, self.condition), self.condition)
                    for instant in self.instants()]
         show(f"{self.name}_eye_mv", min(heights) * 1e3)
@@ -200,7 +196,7 @@ def run_model(args):
     long.report()
     show_rtl("long", found["long"])
     if front_end.chain is not None:
-        limited, linear = model_la_eyes(front_end, long.la_pulse, lane_codes(found["long"]))
+        limited, linear = model_la_eyes(front_end, long.frequency, long.s21, lane_codes(found["long"]))
         show("long_la_eye_mv", limited.height * 1e3)
         show("long_la_linear_eye_mv", linear.height * 1e3)
 
@@ -234,11 +230,30 @@ def linear_waveform(pulse_response, bits, stop):
     return time, linear
 
 
-def model_waveform(front_end, pulse_response, bits, stop, dac_code, eq_code):
-    """The model's slicer input for the bits from 0, with no noise, through the CTLE's and the LA's limiting."""
-    time, linear = linear_waveform(pulse_response, bits, stop)
-    limits = model.Conditions(limit=front_end.limit, front_limit=front_end.front_limit(eq_code))
-    return time, limits.limited(linear) + front_end.la_offset + dac_code * front_end.dac_lsb
+def model_waveform(front_end, frequency, s21, bits, stop, dac_code, eq_code):
+    """The model's slicer input for the bits from 0, with no noise.
+
+    With the CTLE stages the LA's own transfer and its tanh follow the stages' cascade to the LA input.
+    Without them the linear sum at the slicer input passes through the LA's tanh alone.
+    """
+    if front_end.stages is None:
+        pulse_response = model.front_end_pulse(front_end, eq_code, frequency, s21)
+        time, linear = linear_waveform(pulse_response, bits, stop)
+        limited = model.Conditions(limit=front_end.limit).limited(linear)
+    else:
+        time, la_input = la_waveforms(front_end, frequency, s21, bits, stop, eq_code)[:2]
+        la_transfer = front_end.response[eq_code] / front_end.chain[eq_code]
+        linear = model.apply_transfer(la_input, front_end.frequency, la_transfer)
+        limited = front_end.limit * np.tanh(linear / front_end.limit)
+    return time, limited + front_end.la_offset + dac_code * front_end.dac_lsb
+
+
+def la_waveforms(front_end, frequency, s21, bits, stop, eq_code):
+    """The model's LA input for the bits from 0 through the CTLE stages' cascade, and each stage's output."""
+    first = model.first_stage_pulse(front_end, eq_code, frequency, s21)
+    time, linear = linear_waveform(first, bits, stop)
+    la_input, outputs = model.la_input_waveform(front_end, eq_code, linear)
+    return time, la_input, outputs
 
 
 def eye_at_instants(front_end, time, differential, bits, stop, phase_code):
@@ -251,21 +266,20 @@ def eye_at_instants(front_end, time, differential, bits, stop, phase_code):
     return min(eyes, key=lambda found: found.height)
 
 
-def model_eye(front_end, pulse_response, codes, pattern_bits=lane_bench.PATTERN_BITS):
+def model_eye(front_end, frequency, s21, codes, pattern_bits=lane_bench.PATTERN_BITS):
     """The eye that the lane bench takes, on the model's waveform: worst of both slicers at their instants."""
     bits, stop = lane_record(pattern_bits)
-    time, differential = model_waveform(front_end, pulse_response, bits, stop, codes["dac_e"], codes["eq"])
+    time, differential = model_waveform(front_end, frequency, s21, bits, stop, codes["dac_e"], codes["eq"])
     return eye_at_instants(front_end, time, differential, bits, stop, codes["pi"])
 
 
-def model_la_eyes(front_end, la_pulse, codes, pattern_bits=lane_bench.PATTERN_BITS):
-    """The model's eye at the LA input at the slicers' instants, with the CTLE's limiting and without any."""
+def model_la_eyes(front_end, frequency, s21, codes, pattern_bits=lane_bench.PATTERN_BITS):
+    """The model's eye at the LA input at the slicers' instants, through the CTLE stages and without limiting."""
     bits, stop = lane_record(pattern_bits)
-    time, linear = linear_waveform(la_pulse, bits, stop)
+    time, linear = linear_waveform(model.la_input_pulse(front_end, codes["eq"], frequency, s21), bits, stop)
     limited = linear
-    if front_end.ctle_limit is not None:
-        limit = float(front_end.ctle_limit[codes["eq"]])
-        limited = limit * np.tanh(linear / limit)
+    if front_end.stages is not None:
+        limited = la_waveforms(front_end, frequency, s21, bits, stop, codes["eq"])[1]
     return (eye_at_instants(front_end, time, limited, bits, stop, codes["pi"]),
             eye_at_instants(front_end, time, linear, bits, stop, codes["pi"]))
 
@@ -290,7 +304,7 @@ def run_lane_bench(args):
         if isinstance(value, (int, float, np.integer, np.floating)) and not isinstance(value, bool):
             show(name, float(value) if isinstance(value, (float, np.floating)) else int(value))
 
-    eye = model_eye(front_end, lane.pulse, codes, args.bits)
+    eye = model_eye(front_end, lane.frequency, lane.s21, codes, args.bits)
     transistor = float(figures["eye_mv"])
     if not transistor > 0:
         raise SystemExit(f"the transistor eye is {transistor} mV, so the model can't be compared with it")
@@ -301,7 +315,7 @@ def run_lane_bench(args):
     show("transistor_best_phase_ps", float(figures["eye_best_phase_ps"]))
     show("model_error_pct", abs(eye.height * 1e3 - transistor) / transistor * 100)
 
-    la_eye, la_linear = model_la_eyes(front_end, lane.la_pulse, codes, args.bits)
+    la_eye, la_linear = model_la_eyes(front_end, lane.frequency, lane.s21, codes, args.bits)
     transistor_la = float(figures["la_eye_mv"])
     if not transistor_la > 0:
         raise SystemExit(f"the transistors' eye at the LA input is {transistor_la} mV, so the model can't be compared with it")

@@ -18,7 +18,8 @@ LOW_BAND = (1e4, 4e7, 10)  # start, stop, points a decade
 HIGH_BAND = (2e8, 3.2e10, 160)  # start, stop, points; 200 MHz apart
 COUPLING_FIT_TOP = 2e9
 NOISE_BAND = (1e5, 1e11)  # the LA's output noise is summed over this band, past its own bandwidth
-CHAIN_SWEEP = (model.SWING, 0.02)  # reach and step of the chain's DC sweep, differential at the source
+STAGES = ("ctle1", "ctle2", "ctle3")
+STAGE_SWEEP = (2 * model.SWING, 0.04)  # reach and step of each stage's DC sweep, differential
 DAC_CODES = (-63, -32, 0, 32, 63)
 TIMING_CODES = tuple(range(0, model.PHASE_CODES, 8))  # every_code needs 16 q and 16 q + 8
 TIMING_SETTLE = 0.5e-9
@@ -104,8 +105,8 @@ def front_end_deck(header, netlist, vdd):
     lines += bias_lines(("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_dac_even", "ib_dac_odd"))
     lines += ["xterm inp inn vcm vdd 0 term",
               "xctle1 inp inn ctle1_p ctle1_n e0 e1 e2 e3 0 ib_ctle1 vdd 0 ctle_low",
-              "xctle2 ctle1_p ctle1_n ctle2_p ctle2_n e0 e1 e2 e3 0 ib_ctle2 vdd 0 ctle_high",
-              "xctle3 ctle2_p ctle2_n ctle3_p ctle3_n e0 e1 e2 e3 0 ib_ctle3 vdd 0 ctle_high",
+              "xctle2 ctle2_in_p ctle2_in_n ctle2_p ctle2_n e0 e1 e2 e3 0 ib_ctle2 vdd 0 ctle_high",
+              "xctle3 ctle3_in_p ctle3_in_n ctle3_p ctle3_n e0 e1 e2 e3 0 ib_ctle3 vdd 0 ctle_high",
               "xcouple ctle3_p ctle3_n la_in_p la_in_n 0 vdd 0 couple",
               "xla_even la_in_p la_in_n slicer_even_p slicer_even_n 0 0 0 0 0 0 0 0 ib_la_even ib_dac_even vdd 0 la_dac",
               "xla_odd la_in_p la_in_n slicer_odd_p slicer_odd_n 0 0 0 0 0 0 0 0 ib_la_odd ib_dac_odd vdd 0 la_dac",
@@ -113,6 +114,13 @@ def front_end_deck(header, netlist, vdd):
               "xslicer_odd slicer_odd_p slicer_odd_n 0 decide_odd_p decide_odd_n vdd 0 strongarm",
               "xlatch_even decide_even_n decide_even_p bit_even bit_even_b vdd 0 sr_latch",
               "xlatch_odd decide_odd_n decide_odd_p bit_odd bit_odd_b vdd 0 sr_latch"]
+
+    # Stages 2 and 3 take their input through a series source that rests at 0 V. Stage 1 limits near 260 mV,
+    # which leaves the later stages short of their own limit in a sweep at the pads, so each is swept here.
+    for previous, stage in zip(STAGES, STAGES[1:]):
+        lines += [f"V{stage}_sweep {stage}_sweep 0 0",
+                  f"E{stage}_sweep_p {stage}_in_p {previous}_p {stage}_sweep 0 0.5",
+                  f"E{stage}_sweep_n {stage}_in_n {previous}_n {stage}_sweep 0 -0.5"]
     lines += wire_loads(("vcm", "ctle1_p", "ctle1_n", "ctle2_p", "ctle2_n", "ctle3_p", "ctle3_n", "la_in_p", "la_in_n",
                          "slicer_even_p", "slicer_even_n", "slicer_odd_p", "slicer_odd_n", "decide_even_p",
                          "decide_even_n", "decide_odd_p", "decide_odd_n", "bit_even", "bit_even_b", "bit_odd", "bit_odd_b"))
@@ -128,61 +136,59 @@ def front_end_deck(header, netlist, vdd):
                                ("high", f"ac lin {high_points} {high_start:g} {high_stop:g}")):
             lines += [analysis, "let out_re = real(v(slicer_even_p) - v(slicer_even_n))",
                       "let out_im = imag(v(slicer_even_p) - v(slicer_even_n))",
-                      "let la_re = real(v(la_in_p) - v(la_in_n))", "let la_im = imag(v(la_in_p) - v(la_in_n))",
-                      f"wrdata code{code}_{band}.dat out_re out_im la_re la_im"]
+                      "let la_re = real(v(la_in_p) - v(la_in_n))", "let la_im = imag(v(la_in_p) - v(la_in_n))"]
+            lines += [f"let {stage}_{part[:2]} = {part}(v({stage}_p) - v({stage}_n))"
+                      for stage in STAGES for part in ("real", "imag")]
+            stage_columns = " ".join(f"{stage}_re {stage}_im" for stage in STAGES)
+            lines += [f"wrdata code{code}_{band}.dat out_re out_im la_re la_im {stage_columns}"]
             if code == 0:
                 lines += ["let couple = (v(la_in_p) - v(la_in_n)) / (v(ctle3_p) - v(ctle3_n))",
                           "let couple_re = real(couple)", "let couple_im = imag(couple)",
                           f"wrdata couple_{band}.dat couple_re couple_im"]
-        # the coupling blocks DC, so the chain's limiting is read at the last CTLE stage
-        reach, step = CHAIN_SWEEP
-        lines += [f"dc vdiff {-reach:g} {reach:g} {step:g}", "let ctle = v(ctle3_p) - v(ctle3_n)",
-                  f"wrdata code{code}_dc.dat ctle"]
+        # each stage's limiting, its output against its own input
+        reach, step = STAGE_SWEEP
+        for stage, (source, input_p, input_n) in zip(STAGES, (("vdiff", "inp", "inn"),
+                                                             ("vctle2_sweep", "ctle2_in_p", "ctle2_in_n"),
+                                                             ("vctle3_sweep", "ctle3_in_p", "ctle3_in_n"))):
+            lines += [f"dc {source} {-reach:g} {reach:g} {step:g}", f"let input = v({input_p}) - v({input_n})",
+                      f"let output = v({stage}_p) - v({stage}_n)", f"wrdata code{code}_{stage}_dc.dat input output"]
     lines += ["rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_front_end(folder):
-    """The transfer to the slicer input and to the LA input at every code, on frequency."""
-    rows, chain = [], []
+    """The transfer to the slicer input, to the LA input and to each CTLE stage's output at every code."""
+    columns = ("out", "la") + STAGES
+    rows = {name: [] for name in columns}
     frequency = None
     for code in range(model.EQ_CODES):
-        parts = []
-        for band in ("low", "high"):
-            table = read_columns(Path(folder) / f"code{code}_{band}.dat",
-                                 ("frequency", "out_re", "out_im", "la_re", "la_im"))
-            parts.append((table["frequency"], table["out_re"] + 1j * table["out_im"], table["la_re"] + 1j * table["la_im"]))
-        grid = np.concatenate([part[0] for part in parts])
+        tables = [read_columns(Path(folder) / f"code{code}_{band}.dat",
+                               ("frequency",) + tuple(f"{name}_{part}" for name in columns for part in ("re", "im")))
+                  for band in ("low", "high")]
+        grid = np.concatenate([table["frequency"] for table in tables])
         if frequency is None:
             frequency = grid
         elif len(grid) != len(frequency) or not np.allclose(grid, frequency):
             raise BlockError(f"code {code}'s frequencies differ from code 0's")
-        rows.append(np.concatenate([part[1] for part in parts]))
-        chain.append(np.concatenate([part[2] for part in parts]))
+        for name in columns:
+            rows[name].append(np.concatenate([table[f"{name}_re"] + 1j * table[f"{name}_im"] for table in tables]))
     if np.any(np.diff(frequency) <= 0):
         raise BlockError("the front end's frequencies do not rise")
-    return frequency, np.array(rows), np.array(chain)
+    stages = np.stack([np.array(rows[name]) for name in STAGES], axis=1)
+    return frequency, np.array(rows["out"]), np.array(rows["la"]), stages
 
 
-def read_ctle_limits(folder, coupling_frequency, coupling):
-    """The CTLE chain's tanh limit at the LA input at every code.
-
-    Each code's DC sweep of the last stage's output is fitted as a tanh, and its limit is carried to the LA
-    input by the coupling's gain in its flat band (100 MHz to 2 GHz).
-    """
-    band = (coupling_frequency >= 1e8) & (coupling_frequency <= 2e9)
-    if not band.any():
-        raise BlockError("the coupling's AC run misses the band from 100 MHz to 2 GHz")
-    passband = float(np.median(np.abs(coupling[band])))
-    limits = []
+def read_stage_limits(folder):
+    """Each CTLE stage's output-referred tanh limit at every code, from its output against its own input."""
+    limits = np.empty((model.EQ_CODES, len(STAGES)))
     for code in range(model.EQ_CODES):
-        sweep = read_columns(Path(folder) / f"code{code}_dc.dat", ("v-sweep", "ctle"))
-        try:
-            limit, _, _ = fit_limiting(sweep["v-sweep"], sweep["ctle"])
-        except BlockError as error:
-            raise BlockError(f"the CTLE's DC sweep at code {code}: {error}") from None
-        limits.append(limit * passband)
-    return np.array(limits)
+        for index, stage in enumerate(STAGES):
+            sweep = read_columns(Path(folder) / f"code{code}_{stage}_dc.dat", ("input", "output"))
+            try:
+                limits[code, index], _, _ = fit_limiting(sweep["input"], sweep["output"])
+            except BlockError as error:
+                raise BlockError(f"{stage}'s DC sweep at code {code}: {error}") from None
+    return limits
 
 
 def fit_highpass(frequency, response):
@@ -260,18 +266,18 @@ def tanh_curve(x, limit, gain, offset):
 
 
 def fit_limiting(drive, output):
-    """The LA's limit, small-signal gain and input offset from its DC sweep, as a tanh."""
+    """A limiting stage's limit, small-signal gain and input offset from its DC sweep, as a tanh."""
     if len(drive) < 20 or np.ptp(drive) <= 0:
-        raise BlockError("the LA's DC sweep has too few points")
+        raise BlockError("the DC sweep has too few points")
     guess = (np.abs(output).max(), np.abs(np.gradient(output, drive)).max(), 0.0)
     try:
         found, _ = curve_fit(tanh_curve, drive, output, p0=guess, maxfev=2000)
     except RuntimeError as error:
-        raise BlockError(f"the LA's DC sweep does not fit a tanh: {error}") from None
+        raise BlockError(f"the DC sweep does not fit a tanh: {error}") from None
     limit, gain, offset = found
     residual = np.sqrt(np.mean((tanh_curve(drive, *found) - output) ** 2))
     if limit <= 0 or gain <= 0 or residual > 0.05 * limit:
-        raise BlockError(f"the LA's DC sweep fits a tanh badly (limit {limit:.3g} V, gain {gain:.3g}, "
+        raise BlockError(f"the DC sweep fits a tanh badly (limit {limit:.3g} V, gain {gain:.3g}, "
                          f"rms residual {residual:.3g} V)")
     return float(limit), float(gain), float(offset)
 
@@ -590,10 +596,10 @@ def load(folder, vdd):
 def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     """The model's front end and the printed figures from the block runs' files in folder."""
     folder = Path(folder)
-    frequency, response, chain = read_front_end(folder / "front_end")
+    frequency, response, chain, stages = read_front_end(folder / "front_end")
     coupling = read_coupling(folder / "front_end")
     highpass = fit_highpass(*coupling)
-    ctle_limit = read_ctle_limits(folder / "front_end", *coupling)
+    stage_limits = read_stage_limits(folder / "front_end")
 
     sweep = read_columns(folder / "la" / "la_dc.dat", ("v-sweep", "out"))
     limit, gain, input_offset = fit_limiting(sweep["v-sweep"], sweep["out"])
@@ -617,7 +623,8 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     front_end = model.FrontEnd(frequency=frequency, response=response, highpass=highpass, limit=limit,
                                offset=slicer_offset - la_offset, sensitivity=dead_zone, aperture=aperture,
                                dac_lsb=dac_lsb, dac_range=dac_range, clock_even=clock_even, clock_odd=clock_odd,
-                               la_offset=la_offset, chain=chain, ctle_limit=ctle_limit, la_noise=la_noise)
+                               la_offset=la_offset, chain=chain, stages=stages, stage_limits=stage_limits,
+                               la_noise=la_noise)
     figures = Figures(la_in_cm, la_out_cm, highpass, limit * 1e3, gain, la_offset * 1e3, slicer_offset * 1e3,
                       dead_zone * 1e3, aperture * 1e12, dac_lsb * 1e3, dac_range * 1e3, clock_even[0] * 1e12,
                       la_noise * 1e3)

@@ -34,16 +34,21 @@ SCALARS = ("highpass", "limit", "offset", "sensitivity", "aperture", "dac_lsb", 
 def load_front_end(path=SNAPSHOT):
     """The model's front end from a snapshot written by tools/front_end_snapshot.py.
 
-    A snapshot written before the front end was split at the LA input has no chain and no CTLE limit, and
-    its model limits only at the LA. One written before the LA's noise run takes LA_NOISE.
+    A snapshot written before the front end was split at the LA input has no chain and no CTLE stages, and
+    its model limits only at the LA. One written before the LA's noise run takes LA_NOISE. One that holds
+    the chain with a single CTLE limit, from before the stages were modelled one by one, is refused.
     """
     try:
         data = json.loads(Path(path).read_text())
         response = np.array(data["response_re"], float) + 1j * np.array(data["response_im"], float)
         fields = {name: float(data[name]) for name in SCALARS}
-        if "chain_re" in data or "ctle_limit" in data:
+        if "ctle_limit" in data:
+            raise model.ModelError(f"the front end snapshot {path} has one CTLE limit where each stage needs "
+                                   "its own; regenerate it with make snapshot")
+        if "chain_re" in data or "stages_re" in data:
             fields["chain"] = np.array(data["chain_re"], float) + 1j * np.array(data["chain_im"], float)
-            fields["ctle_limit"] = np.array(data["ctle_limit"], float)
+            fields["stages"] = np.array(data["stages_re"], float) + 1j * np.array(data["stages_im"], float)
+            fields["stage_limits"] = np.array(data["stage_limits"], float)
         if "la_noise" in data:
             fields["la_noise"] = float(data["la_noise"])
         return model.FrontEnd(frequency=np.array(data["frequency"], float), response=response,
@@ -67,8 +72,10 @@ def save_front_end(front_end, path, source):
     if front_end.chain is not None:
         snapshot |= {"chain_re": [rounded(row.real) for row in front_end.chain],
                      "chain_im": [rounded(row.imag) for row in front_end.chain]}
-    if front_end.ctle_limit is not None:
-        snapshot["ctle_limit"] = rounded(front_end.ctle_limit)
+    if front_end.stages is not None:
+        snapshot |= {"stages_re": [[rounded(row.real) for row in code] for code in front_end.stages],
+                     "stages_im": [[rounded(row.imag) for row in code] for code in front_end.stages],
+                     "stage_limits": [rounded(code) for code in front_end.stage_limits]}
     if front_end.la_noise is not None:
         snapshot["la_noise"] = float(front_end.la_noise)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -172,8 +179,8 @@ class Link:
         return self._eyes[key]
 
     def linear(self, level, eq):
-        """A level at the slicer input taken back through the LA's and the CTLE's limiting, clamped inside each."""
-        limits = model.Conditions(limit=self.front_end.limit, front_limit=self.front_end.front_limit(eq))
+        """A level at the slicer input taken back through the LA's and the CTLE stages' limiting, clamped inside each."""
+        limits = model.Conditions(limit=self.front_end.limit, front_limits=self.front_end.front_limits(eq))
         return limits.linear(level, clip=0.999)
 
     def ones(self, eq, phase, slicer, threshold, shift=0.0):

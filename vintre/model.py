@@ -4,7 +4,7 @@ The channel's S21 and the front end's response at one equaliser code give the pu
 p(t) = IFFT(S21 H_fe) convolved with one UI. Sampled at t0 + kT it gives the cursor and the ISI terms. The
 statistical eye convolves the two-point distribution of every ISI term, then adds a Gaussian for the noise and
 jitter, the slicer's offset and its dead zone. The time-domain mode superposes p on a bit sequence and passes
-it through the CTLE's and the LA's limiting, with seeded noise and jitter.
+it through the CTLE stages' and the LA's limiting, with seeded noise and jitter.
 """
 
 import dataclasses
@@ -53,7 +53,8 @@ class FrontEnd:
     clock_odd: np.ndarray
     la_offset: float = 0.0  # the part of offset that the LA puts on the slicer input itself
     chain: np.ndarray | None = None  # transfer to the LA input, one row for each code, as response
-    ctle_limit: np.ndarray | None = None  # the CTLE chain's tanh limit at the LA input, one for each code
+    stages: np.ndarray | None = None  # transfer to each CTLE stage's output: code, stage, frequency
+    stage_limits: np.ndarray | None = None  # each CTLE stage's output-referred tanh limit: code, stage
     la_noise: float | None = None  # rms of the LA's own noise at the slicer input, from its .noise run
 
     def __post_init__(self):
@@ -71,10 +72,17 @@ class FrontEnd:
                 raise ModelError("the transfer to the LA input does not match the front end's response")
         if self.la_noise is not None and not (math.isfinite(self.la_noise) and self.la_noise > 0):
             raise ModelError(f"the LA's noise must be a positive rms, not {self.la_noise}")
-        if self.ctle_limit is not None:
-            self.ctle_limit = np.asarray(self.ctle_limit, float)
-            if self.chain is None or self.ctle_limit.shape != (len(self.response),) or not np.all(self.ctle_limit > 0):
-                raise ModelError("the CTLE's limit needs the transfer to the LA input and a positive level at each code")
+        if (self.stages is None) != (self.stage_limits is None):
+            raise ModelError("the CTLE stages need both their transfers and their limits")
+        if self.stages is not None:
+            self.stages = np.asarray(self.stages, complex)
+            self.stage_limits = np.asarray(self.stage_limits, float)
+            codes, points = self.response.shape
+            if (self.chain is None or self.stages.ndim != 3 or self.stages.shape[::2] != (codes, points)
+                    or not np.all(np.isfinite(self.stages)) or np.any(self.stages[:, :, 0] == 0)):
+                raise ModelError("the CTLE stages' transfers need the LA input's and must match the front end's response")
+            if self.stage_limits.shape != self.stages.shape[:2] or not np.all(self.stage_limits > 0):
+                raise ModelError("every CTLE stage needs a positive limit at each code")
         if len(self.clock_even) != PHASE_CODES or len(self.clock_odd) != PHASE_CODES:
             raise ModelError(f"the timing needs a sampling instant for each of the {PHASE_CODES} phase codes")
         scalars = (self.highpass, self.limit, self.offset, self.sensitivity, self.aperture, self.dac_lsb, self.dac_range)
@@ -88,21 +96,31 @@ class FrontEnd:
         return ((self.clock_even[phase_code] + self.aperture) % CLOCK_PERIOD,
                 (self.clock_odd[phase_code] + self.aperture) % CLOCK_PERIOD)
 
+    def band_gain(self, numerator, denominator):
+        """The median magnitude of a ratio of two transfers from 100 MHz to 2 GHz, over every code given."""
+        band = (self.frequency >= 1e8) & (self.frequency <= 2e9)
+        if not band.any():
+            raise ModelError("the front end's frequencies miss the band from 100 MHz to 2 GHz")
+        return float(np.median(np.abs(numerator[..., band] / denominator[..., band])))
+
     @property
     def la_gain(self):
         """The LA's small-signal gain, its transfer's median magnitude from 100 MHz to 2 GHz."""
         if self.chain is None:
             raise ModelError("the front end has no transfer to the LA input")
-        band = (self.frequency >= 1e8) & (self.frequency <= 2e9)
-        if not band.any():
-            raise ModelError("the front end's frequencies miss the band from 100 MHz to 2 GHz")
-        return float(np.median(np.abs(self.response[:, band] / self.chain[:, band])))
+        return self.band_gain(self.response, self.chain)
 
-    def front_limit(self, code):
-        """The CTLE's limit at a code, referred through the LA's gain to the slicer input's linear level."""
-        if self.ctle_limit is None:
-            return math.inf
-        return float(self.ctle_limit[code]) * self.la_gain
+    def front_limits(self, code):
+        """The CTLE stages' limits at a code as linear levels at the slicer input, in the signal's order.
+
+        This is the memoryless stand-in for the stages' cascade. Each stage's output-referred limit is
+        carried to the slicer input by the front end's gain from that stage's output in the band from
+        100 MHz to 2 GHz, so a linear level x there passes through L_k tanh(x / L_k) stage by stage.
+        """
+        if self.stage_limits is None:
+            return ()
+        return tuple(float(limit) * self.band_gain(self.response[code], stage)
+                     for limit, stage in zip(self.stage_limits[code], self.stages[code]))
 
     def trim(self):
         """The DAC code that nulls the offset at the slicer input, and the offset left after it.
@@ -245,6 +263,74 @@ def la_input_pulse(front_end, code, frequency, s21):
     return pulse(frequency, s21, response, front_end.highpass)
 
 
+# CTLE stages in the time domain
+
+def apply_transfer(waveform, frequency, transfer, time_step=TIME_STEP):
+    """A waveform sampled from 0 through a transfer given on frequency, by FFT.
+
+    The record is padded with zeros to twice its length or more, so that the response to its end does not
+    wrap onto its start.
+    """
+    waveform = np.asarray(waveform, float)
+    points = 1 << int(math.ceil(math.log2(2 * len(waveform))))
+    grid = np.fft.rfftfreq(points, time_step)
+    shaped = np.fft.rfft(waveform, points) * resample(frequency, transfer, grid)
+    return np.fft.irfft(shaped, points)[:len(waveform)]
+
+
+def first_order_lowpass(waveform, corner, time_step=TIME_STEP):
+    if corner == 0:
+        return np.zeros(len(waveform))
+    keep = math.exp(-2 * math.pi * corner * time_step)
+    return lfilter([1 - keep], [1, -keep], np.asarray(waveform, float))
+
+
+def stage_cascade(first, frequency, steps, limits, time_step=TIME_STEP):
+    """Each limiting stage's output, from the first stage's linear output sampled from 0.
+
+    Stage k gives L_k tanh(v_k / L_k). v_1 is first, and v_k is stage k - 1's limited output through
+    stage k's own transfer (steps[k - 2], its output over its input, on frequency).
+    """
+    if len(steps) != len(limits) - 1:
+        raise ModelError(f"{len(limits)} stages need {len(limits) - 1} transfers between them, not {len(steps)}")
+    outputs = []
+    linear = np.asarray(first, float)
+    for index, limit in enumerate(limits):
+        if index:
+            linear = apply_transfer(outputs[-1], frequency, steps[index - 1], time_step)
+        outputs.append(limit * np.tanh(linear / limit))
+    return outputs
+
+
+def stage_steps(front_end, code):
+    """Each CTLE stage's own transfer after the first, and the coupling's without its high-pass."""
+    if front_end.stages is None:
+        raise ModelError("the front end has no CTLE stages")
+    stages = front_end.stages[code]
+    steps = [stages[index] / stages[index - 1] for index in range(1, len(stages))]
+    coupling = front_end.chain[code] / stages[-1] / first_order_highpass(front_end.frequency, front_end.highpass)
+    return steps, coupling
+
+
+def la_input_waveform(front_end, code, first, time_step=TIME_STEP):
+    """The LA input from the first CTLE stage's linear output: every stage's limiting, then the coupling.
+
+    Returns the LA input and the stages' limited outputs. The coupling's high-pass acts as a first-order
+    low-pass taken off its flat output.
+    """
+    steps, coupling = stage_steps(front_end, code)
+    outputs = stage_cascade(first, front_end.frequency, steps, front_end.stage_limits[code], time_step)
+    flat = apply_transfer(outputs[-1], front_end.frequency, coupling, time_step)
+    return flat - first_order_lowpass(flat, front_end.highpass, time_step), outputs
+
+
+def first_stage_pulse(front_end, code, frequency, s21):
+    """The pulse response at the first CTLE stage's output, which is DC-coupled to the pads."""
+    if front_end.stages is None:
+        raise ModelError("the front end has no CTLE stages")
+    return pulse(frequency, s21, resample(front_end.frequency, front_end.stages[code, 0], frequency))
+
+
 # Statistical eye
 
 @dataclasses.dataclass
@@ -337,31 +423,30 @@ class Conditions:
     offset: float = 0.0  # at the slicer input after trim
     sensitivity: float = 0.0  # width of the dead zone at the slicer input
     limit: float = math.inf  # the LA's tanh limit at the slicer input
-    front_limit: float = math.inf  # the CTLE's, ahead of the LA's, as a linear level at the slicer input
+    front_limits: tuple = ()  # the CTLE stages', ahead of the LA's, as linear levels at the slicer input
+
+    def _limits(self):
+        return [limit for limit in (*self.front_limits, self.limit) if not math.isinf(limit)]
 
     def thresholds(self):
-        """The dead zone's edges in the linear domain before the CTLE's and the LA's limiting."""
+        """The dead zone's edges in the linear domain before the CTLE stages' and the LA's limiting."""
         edges = np.array([self.offset - self.sensitivity / 2, self.offset + self.sensitivity / 2])
-        for limit in (self.limit, self.front_limit):
-            if math.isinf(limit):
-                continue
+        for limit in reversed(self._limits()):
             if np.any(np.abs(edges) >= limit):
-                raise ModelError("the slicer's offset and dead zone reach the CTLE's or the LA's limit")
+                raise ModelError("the slicer's offset and dead zone reach a CTLE stage's or the LA's limit")
             edges = limit * np.arctanh(edges / limit)
         return edges
 
     def limited(self, linear):
-        for limit in (self.front_limit, self.limit):
-            if not math.isinf(limit):
-                linear = limit * np.tanh(np.asarray(linear) / limit)
+        for limit in self._limits():
+            linear = limit * np.tanh(np.asarray(linear) / limit)
         return linear
 
     def linear(self, level, clip=0.999999):
-        """A level at the slicer input taken back through both limits, clamped just inside each."""
+        """A level at the slicer input taken back through every limit, clamped just inside each."""
         level = np.asarray(level, float)
-        for limit in (self.limit, self.front_limit):
-            if not math.isinf(limit):
-                level = limit * np.arctanh(np.clip(level / limit, -clip, clip))
+        for limit in reversed(self._limits()):
+            level = limit * np.arctanh(np.clip(level / limit, -clip, clip))
         return level
 
 
@@ -378,7 +463,7 @@ def statistical(pulse_response, instant, conditions, resolution=0.1e-3):
 
 
 def eye_height(distribution, conditions, ber=TARGET_BER):
-    """Inner eye at the slicer input at a BER, after the CTLE's and the LA's limiting."""
+    """Inner eye at the slicer input at a BER, after the CTLE stages' and the LA's limiting."""
     ones, zeros = inner_levels(distribution, ber)
     return float(conditions.limited(ones) - conditions.limited(zeros))
 
@@ -466,7 +551,7 @@ def superpose(symbols, pulse_response, instant, first, count, stride=2, lowpass=
 
 
 def decide(linear, slope, conditions, rng):
-    """Slicer decisions from the linear input with noise, jitter and the CTLE's and the LA's limiting.
+    """Slicer decisions from the linear input with noise, jitter and the CTLE stages' and the LA's limiting.
 
     Inside the dead zone the SR latch keeps the slicer's last decision.
     """

@@ -324,27 +324,37 @@ def test_limiting_fit_refuses_a_curve_that_is_not_a_tanh():
 
 
 def write_stage_sweeps(folder, limits=(0.26, 0.25, 0.24)):
-    """Each stage's DC sweep at every code as a tanh of the given limit, its gain falling with the code."""
-    drive = np.arange(-0.8, 0.8001, 0.02)
+    """Both halves of the stages' DC sweep at every code, each stage a tanh of the given limit whose gain
+    falls with the code, driven as the front-end run drives it."""
     for code in range(model.EQ_CODES):
-        for stage, limit in zip(blocks.STAGES, limits):
-            output = blocks.tanh_curve(drive, limit + 0.001 * code, 1.2 - 0.03 * code, 0.0)
-            (folder / f"code{code}_{stage}_dc.dat").write_text(
-                "input output\n" + "".join(f"{x:.6e} {y:.6e}\n" for x, y in zip(drive, output)))
-    return drive
+        for half, sign in (("rise", 1), ("fall", -1)):
+            sweep = sign * np.arange(0, 0.8001, 0.04)
+            drive, columns = sweep / 2, []
+            for index, limit in enumerate(limits):
+                if index:
+                    drive = columns[-1] + sweep / 2
+                columns += [drive, blocks.tanh_curve(drive, limit + 0.001 * code, 1.2 - 0.03 * code, 0.0)]
+            names = " ".join(f"{stage}_{end}" for stage in blocks.STAGES for end in ("in", "out"))
+            rows = np.column_stack([sweep] + columns)
+            (folder / f"code{code}_dc_{half}.dat").write_text(
+                f"v-sweep {names}\n" + "".join(" ".join(f"{x:.6e}" for x in row) + "\n" for row in rows))
 
 
 def test_stage_limits_from_each_stage_s_own_dc_sweep(tmp_path):
-    drive = write_stage_sweeps(tmp_path)
+    write_stage_sweeps(tmp_path)
     limits = blocks.read_stage_limits(tmp_path)
     assert limits.shape == (model.EQ_CODES, 3)
     assert limits[0] == pytest.approx([0.26, 0.25, 0.24], rel=1e-3)
     assert limits[15] == pytest.approx([0.275, 0.265, 0.255], rel=1e-3)
-    (tmp_path / "code7_ctle2_dc.dat").write_text("input output\n" + "".join(f"{x:.6e} {np.cos(40 * x):.6e}\n" for x in drive))
+    # stage 2 in a garbled half
+    path = tmp_path / "code7_dc_fall.dat"
+    rows = np.loadtxt(path, skiprows=1)
+    rows[:, 4] = np.cos(40 * rows[:, 3])
+    path.write_text(path.read_text().splitlines()[0] + "\n" + "".join(" ".join(f"{x:.6e}" for x in row) + "\n" for row in rows))
     with pytest.raises(blocks.BlockError, match="ctle2's DC sweep at code 7"):
         blocks.read_stage_limits(tmp_path)
     write_stage_sweeps(tmp_path)
-    (tmp_path / "code3_ctle3_dc.dat").unlink()
+    (tmp_path / "code3_dc_rise.dat").unlink()
     with pytest.raises(blocks.BlockError):
         blocks.read_stage_limits(tmp_path)
 
@@ -375,10 +385,13 @@ def test_front_end_reads_every_stage_s_transfer(tmp_path):
 def test_front_end_deck_sweeps_each_stage_from_its_own_input():
     text = blocks.front_end_deck("header", "cells", 0.7)
     assert "xctle2 ctle2_in_p ctle2_in_n ctle2_p ctle2_n" in text
-    assert "Ectle3_sweep_p ctle3_in_p ctle2_p ctle3_sweep 0 0.5" in text
-    for source, stage in (("vdiff", "ctle1"), ("vctle2_sweep", "ctle2"), ("vctle3_sweep", "ctle3")):
-        assert f"dc {source} -0.8 0.8 0.04" in text
-        assert f"wrdata code15_{stage}_dc.dat input output" in text
+    assert "Ectle3_push_p ctle3_in_p ctle2_p sweep 0 0.25" in text
+    assert "Ectle3_push_n ctle3_in_n ctle2_n sweep 0 -0.25" in text
+    # the sweep carries no AC, so the chain's transfers are those of the plain chain
+    assert "Vsweep sweep 0 0\n" in text and "Vdiff diff 0 dc 0 ac 1" in text
+    assert "dc vsweep 0 0.8 0.04" in text and "dc vsweep 0 -0.8 -0.04" in text
+    assert ("wrdata code15_dc_fall.dat ctle1_in ctle1_out ctle2_in ctle2_out ctle3_in ctle3_out" in text)
+    assert "let ctle3_in = v(ctle3_in_p) - v(ctle3_in_n)" in text
     assert "wrdata code15_high.dat out_re out_im la_re la_im ctle1_re ctle1_im ctle2_re ctle2_im ctle3_re ctle3_im" in text
 
 

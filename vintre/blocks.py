@@ -19,7 +19,8 @@ HIGH_BAND = (2e8, 3.2e10, 160)  # start, stop, points; 200 MHz apart
 COUPLING_FIT_TOP = 2e9
 NOISE_BAND = (1e5, 1e11)  # the LA's output noise is summed over this band, past its own bandwidth
 STAGES = ("ctle1", "ctle2", "ctle3")
-STAGE_SWEEP = (2 * model.SWING, 0.04)  # reach and step of each stage's DC sweep, differential
+STAGE_SWEEP = (2 * model.SWING, 0.04)  # reach and step of the stages' DC sweep, differential at the source
+STAGE_PUSH = 0.5  # share of the sweep that each later stage's series source adds to its input
 DAC_CODES = (-63, -32, 0, 32, 63)
 TIMING_CODES = tuple(range(0, model.PHASE_CODES, 8))  # every_code needs 16 q and 16 q + 8
 TIMING_SETTLE = 0.5e-9
@@ -100,7 +101,8 @@ def front_end_deck(header, netlist, vdd):
     lines = header_lines("vintre model: front end AC response at every equaliser code", header, netlist,
                          ["lane/la_dac.spice"])
     lines += ["Vsupply vdd 0 {vdd}", f"Vcommon common 0 {0.72 * vdd:.6g}", "Vdiff diff 0 dc 0 ac 1",
-              "Esourcep sourcep common diff 0 0.5", "Esourcen sourcen common diff 0 -0.5",
+              "Vsweep sweep 0 0", "Esweepp swept_p common sweep 0 0.5", "Esweepn swept_n common sweep 0 -0.5",
+              "Esourcep sourcep swept_p diff 0 0.5", "Esourcen sourcen swept_n diff 0 -0.5",
               "Rsourcep sourcep inp 50", "Rsourcen sourcen inn 50"]
     lines += bias_lines(("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_dac_even", "ib_dac_odd"))
     lines += ["xterm inp inn vcm vdd 0 term",
@@ -115,12 +117,11 @@ def front_end_deck(header, netlist, vdd):
               "xlatch_even decide_even_n decide_even_p bit_even bit_even_b vdd 0 sr_latch",
               "xlatch_odd decide_odd_n decide_odd_p bit_odd bit_odd_b vdd 0 sr_latch"]
 
-    # Stages 2 and 3 take their input through a series source that rests at 0 V. Stage 1 limits near 260 mV,
-    # which leaves the later stages short of their own limit in a sweep at the pads, so each is swept here.
+    # Stages 2 and 3 take their input through series sources that follow the DC sweep and rest at 0 V
+    # otherwise. Stage 1 stops near 260 mV, which leaves the later stages short of their own limit.
     for previous, stage in zip(STAGES, STAGES[1:]):
-        lines += [f"V{stage}_sweep {stage}_sweep 0 0",
-                  f"E{stage}_sweep_p {stage}_in_p {previous}_p {stage}_sweep 0 0.5",
-                  f"E{stage}_sweep_n {stage}_in_n {previous}_n {stage}_sweep 0 -0.5"]
+        lines += [f"E{stage}_push_p {stage}_in_p {previous}_p sweep 0 {STAGE_PUSH / 2:g}",
+                  f"E{stage}_push_n {stage}_in_n {previous}_n sweep 0 {-STAGE_PUSH / 2:g}"]
     lines += wire_loads(("vcm", "ctle1_p", "ctle1_n", "ctle2_p", "ctle2_n", "ctle3_p", "ctle3_n", "la_in_p", "la_in_n",
                          "slicer_even_p", "slicer_even_n", "slicer_odd_p", "slicer_odd_n", "decide_even_p",
                          "decide_even_n", "decide_odd_p", "decide_odd_n", "bit_even", "bit_even_b", "bit_odd", "bit_odd_b"))
@@ -145,13 +146,15 @@ def front_end_deck(header, netlist, vdd):
                 lines += ["let couple = (v(la_in_p) - v(la_in_n)) / (v(ctle3_p) - v(ctle3_n))",
                           "let couple_re = real(couple)", "let couple_im = imag(couple)",
                           f"wrdata couple_{band}.dat couple_re couple_im"]
-        # each stage's limiting, its output against its own input
+        # each stage's output against its own input, swept out from rest because the operating point at
+        # full drive did not converge at ff_cold
         reach, step = STAGE_SWEEP
-        for stage, (source, input_p, input_n) in zip(STAGES, (("vdiff", "inp", "inn"),
-                                                             ("vctle2_sweep", "ctle2_in_p", "ctle2_in_n"),
-                                                             ("vctle3_sweep", "ctle3_in_p", "ctle3_in_n"))):
-            lines += [f"dc {source} {-reach:g} {reach:g} {step:g}", f"let input = v({input_p}) - v({input_n})",
-                      f"let output = v({stage}_p) - v({stage}_n)", f"wrdata code{code}_{stage}_dc.dat input output"]
+        inputs = (("inp", "inn"), ("ctle2_in_p", "ctle2_in_n"), ("ctle3_in_p", "ctle3_in_n"))
+        for half, sign in (("rise", 1), ("fall", -1)):
+            lines += [f"dc vsweep 0 {sign * reach:g} {sign * step:g}"]
+            for stage, (input_p, input_n) in zip(STAGES, inputs):
+                lines += [f"let {stage}_in = v({input_p}) - v({input_n})", f"let {stage}_out = v({stage}_p) - v({stage}_n)"]
+            lines += [f"wrdata code{code}_dc_{half}.dat " + " ".join(f"{stage}_in {stage}_out" for stage in STAGES)]
     lines += ["rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -180,12 +183,15 @@ def read_front_end(folder):
 
 def read_stage_limits(folder):
     """Each CTLE stage's output-referred tanh limit at every code, from its output against its own input."""
+    names = tuple(f"{stage}_{end}" for stage in STAGES for end in ("in", "out"))
     limits = np.empty((model.EQ_CODES, len(STAGES)))
     for code in range(model.EQ_CODES):
+        halves = [read_columns(Path(folder) / f"code{code}_dc_{half}.dat", names) for half in ("rise", "fall")]
         for index, stage in enumerate(STAGES):
-            sweep = read_columns(Path(folder) / f"code{code}_{stage}_dc.dat", ("input", "output"))
+            drive = np.concatenate([half[f"{stage}_in"] for half in halves])
+            output = np.concatenate([half[f"{stage}_out"] for half in halves])
             try:
-                limits[code, index], _, _ = fit_limiting(sweep["input"], sweep["output"])
+                limits[code, index], _, _ = fit_limiting(drive, output)
             except BlockError as error:
                 raise BlockError(f"{stage}'s DC sweep at code {code}: {error}") from None
     return limits

@@ -324,20 +324,19 @@ def test_limiting_fit_refuses_a_curve_that_is_not_a_tanh():
 
 
 def write_stage_sweeps(folder, limits=(0.26, 0.25, 0.24)):
-    """Both halves of the stages' DC sweep at every code, each stage a tanh of the given limit whose gain
-    falls with the code, driven as the front-end run drives it."""
+    """The stages' DC sweep at every code, each stage a tanh of the given limit whose gain falls with the
+    code, driven as the front-end run drives it."""
+    sweep = np.arange(0.8, -0.8001, -0.04)
+    names = " ".join(f"{stage}_{end}" for stage in blocks.STAGES for end in ("in", "out"))
     for code in range(model.EQ_CODES):
-        for half, sign in (("rise", 1), ("fall", -1)):
-            sweep = sign * np.arange(0, 0.8001, 0.04)
-            drive, columns = sweep / 2, []
-            for index, limit in enumerate(limits):
-                if index:
-                    drive = columns[-1] + sweep / 2
-                columns += [drive, blocks.tanh_curve(drive, limit + 0.001 * code, 1.2 - 0.03 * code, 0.0)]
-            names = " ".join(f"{stage}_{end}" for stage in blocks.STAGES for end in ("in", "out"))
-            rows = np.column_stack([sweep] + columns)
-            (folder / f"code{code}_dc_{half}.dat").write_text(
-                f"v-sweep {names}\n" + "".join(" ".join(f"{x:.6e}" for x in row) + "\n" for row in rows))
+        drive, columns = sweep / 2, []
+        for index, limit in enumerate(limits):
+            if index:
+                drive = columns[-1] + sweep / 2
+            columns += [drive, blocks.tanh_curve(drive, limit + 0.001 * code, 1.2 - 0.03 * code, 0.0)]
+        rows = np.column_stack([sweep] + columns)
+        (folder / f"code{code}_dc.dat").write_text(
+            f"v-sweep {names}\n" + "".join(" ".join(f"{x:.6e}" for x in row) + "\n" for row in rows))
 
 
 def test_stage_limits_from_each_stage_s_own_dc_sweep(tmp_path):
@@ -346,15 +345,15 @@ def test_stage_limits_from_each_stage_s_own_dc_sweep(tmp_path):
     assert limits.shape == (model.EQ_CODES, 3)
     assert limits[0] == pytest.approx([0.26, 0.25, 0.24], rel=1e-3)
     assert limits[15] == pytest.approx([0.275, 0.265, 0.255], rel=1e-3)
-    # stage 2 in a garbled half
-    path = tmp_path / "code7_dc_fall.dat"
+    # stage 2 garbled
+    path = tmp_path / "code7_dc.dat"
     rows = np.loadtxt(path, skiprows=1)
     rows[:, 4] = np.cos(40 * rows[:, 3])
     path.write_text(path.read_text().splitlines()[0] + "\n" + "".join(" ".join(f"{x:.6e}" for x in row) + "\n" for row in rows))
     with pytest.raises(blocks.BlockError, match="ctle2's DC sweep at code 7"):
         blocks.read_stage_limits(tmp_path)
     write_stage_sweeps(tmp_path)
-    (tmp_path / "code3_dc_rise.dat").unlink()
+    (tmp_path / "code3_dc.dat").unlink()
     with pytest.raises(blocks.BlockError):
         blocks.read_stage_limits(tmp_path)
 
@@ -389,8 +388,12 @@ def test_front_end_deck_sweeps_each_stage_from_its_own_input():
     assert "Ectle3_push_n ctle3_in_n ctle2_n sweep 0 -0.25" in text
     # the sweep carries no AC, so the chain's transfers are those of the plain chain
     assert "Vsweep sweep 0 0\n" in text and "Vdiff diff 0 dc 0 ac 1" in text
-    assert "dc vsweep 0 0.8 0.04" in text and "dc vsweep 0 -0.8 -0.04" in text
-    assert ("wrdata code15_dc_fall.dat ctle1_in ctle1_out ctle2_in ctle2_out ctle3_in ctle3_out" in text)
+    assert ".options itl1=500" in text
+    # out from rest, the recorded sweep, and back to rest before the next code's operating point
+    control = text.split(".control")[1].splitlines()
+    written = control.index("wrdata code15_dc.dat ctle1_in ctle1_out ctle2_in ctle2_out ctle3_in ctle3_out")
+    sweeps = [line for line in control[:written + 2] if line.startswith("dc ")][-3:]
+    assert sweeps == ["dc vsweep 0 0.8 0.08", "dc vsweep 0.8 -0.8 -0.04", "dc vsweep -0.8 0 0.08"]
     assert "let ctle3_in = v(ctle3_in_p) - v(ctle3_in_n)" in text
     assert "wrdata code15_high.dat out_re out_im la_re la_im ctle1_re ctle1_im ctle2_re ctle2_im ctle3_re ctle3_im" in text
 

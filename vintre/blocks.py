@@ -126,7 +126,9 @@ def front_end_deck(header, netlist, vdd):
                          "slicer_even_p", "slicer_even_n", "slicer_odd_p", "slicer_odd_n", "decide_even_p",
                          "decide_even_n", "decide_odd_p", "decide_odd_n", "bit_even", "bit_even_b", "bit_odd", "bit_odd_b"))
     lines += [f"Veq{bit} e{bit} 0 0" for bit in range(4)]
-    lines += [spice.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "op",
+    # With the stages' series sources in, Newton's default 100 iterations missed the operating point at
+    # some codes at ff_cold, and the transient fallback then stopped on its time step. 500 converge.
+    lines += [spice.OPTIONS, ".options itl1=500", ".control", "set wr_singlescale", "set wr_vecnames", "op",
               "let la_in_cm = (v(la_in_p) + v(la_in_n)) / 2", "let la_out_cm = (v(slicer_even_p) + v(slicer_even_n)) / 2",
               "echo \"la_in_cm = $&la_in_cm\"", "echo \"la_out_cm = $&la_out_cm\""]
     start, stop, per_decade = LOW_BAND
@@ -146,15 +148,16 @@ def front_end_deck(header, netlist, vdd):
                 lines += ["let couple = (v(la_in_p) - v(la_in_n)) / (v(ctle3_p) - v(ctle3_n))",
                           "let couple_re = real(couple)", "let couple_im = imag(couple)",
                           f"wrdata couple_{band}.dat couple_re couple_im"]
-        # each stage's output against its own input, swept out from rest because the operating point at
-        # full drive did not converge at ff_cold
+        # Each stage's output against its own input. ngspice starts every analysis from the last solution,
+        # and at ff_cold an operating point taken from the far end of a sweep did not converge, so the sweep
+        # walks out from rest and back to it.
         reach, step = STAGE_SWEEP
         inputs = (("inp", "inn"), ("ctle2_in_p", "ctle2_in_n"), ("ctle3_in_p", "ctle3_in_n"))
-        for half, sign in (("rise", 1), ("fall", -1)):
-            lines += [f"dc vsweep 0 {sign * reach:g} {sign * step:g}"]
-            for stage, (input_p, input_n) in zip(STAGES, inputs):
-                lines += [f"let {stage}_in = v({input_p}) - v({input_n})", f"let {stage}_out = v({stage}_p) - v({stage}_n)"]
-            lines += [f"wrdata code{code}_dc_{half}.dat " + " ".join(f"{stage}_in {stage}_out" for stage in STAGES)]
+        lines += [f"dc vsweep 0 {reach:g} {2 * step:g}", f"dc vsweep {reach:g} {-reach:g} {-step:g}"]
+        for stage, (input_p, input_n) in zip(STAGES, inputs):
+            lines += [f"let {stage}_in = v({input_p}) - v({input_n})", f"let {stage}_out = v({stage}_p) - v({stage}_n)"]
+        lines += [f"wrdata code{code}_dc.dat " + " ".join(f"{stage}_in {stage}_out" for stage in STAGES),
+                  f"dc vsweep {-reach:g} 0 {2 * step:g}"]
     lines += ["rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -186,12 +189,10 @@ def read_stage_limits(folder):
     names = tuple(f"{stage}_{end}" for stage in STAGES for end in ("in", "out"))
     limits = np.empty((model.EQ_CODES, len(STAGES)))
     for code in range(model.EQ_CODES):
-        halves = [read_columns(Path(folder) / f"code{code}_dc_{half}.dat", names) for half in ("rise", "fall")]
+        sweep = read_columns(Path(folder) / f"code{code}_dc.dat", names)
         for index, stage in enumerate(STAGES):
-            drive = np.concatenate([half[f"{stage}_in"] for half in halves])
-            output = np.concatenate([half[f"{stage}_out"] for half in halves])
             try:
-                limits[code, index], _, _ = fit_limiting(drive, output)
+                limits[code, index], _, _ = fit_limiting(sweep[f"{stage}_in"], sweep[f"{stage}_out"])
             except BlockError as error:
                 raise BlockError(f"{stage}'s DC sweep at code {code}: {error}") from None
     return limits

@@ -287,7 +287,7 @@ def test_trim_takes_the_nearest_dac_code_against_the_offset():
 
 # Block runs
 
-from vintre import bench, blocks  # noqa: E402
+from vintre import bench, blocks, spice  # noqa: E402
 
 
 def test_highpass_corner_is_read_at_its_3_db_point():
@@ -388,7 +388,7 @@ def test_front_end_deck_sweeps_each_stage_from_its_own_input():
     assert "Ectle3_push_n ctle3_in_n ctle2_n sweep 0 -0.25" in text
     # the sweep carries no AC, so the chain's transfers are those of the plain chain
     assert "Vsweep sweep 0 0\n" in text and "Vdiff diff 0 dc 0 ac 1" in text
-    assert ".options itl1=500" in text
+    assert ".options itl1=500" in text and spice.OPERATING_POINT in text.split(".control")[1]
     # out from rest, the recorded sweep, and back to rest before the next code's operating point
     control = text.split(".control")[1].splitlines()
     written = control.index("wrdata code15_dc.dat ctle1_in ctle1_out ctle2_in ctle2_out ctle3_in ctle3_out")

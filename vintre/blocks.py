@@ -127,8 +127,10 @@ def front_end_deck(header, netlist, vdd):
                          "decide_even_n", "decide_odd_p", "decide_odd_n", "bit_even", "bit_even_b", "bit_odd", "bit_odd_b"))
     lines += [f"Veq{bit} e{bit} 0 0" for bit in range(4)]
     # With the stages' series sources in, Newton's default 100 iterations missed the operating point at
-    # some codes at ff_cold, and the transient fallback then stopped on its time step. 500 converge.
-    lines += [spice.OPTIONS, ".options itl1=500", ".control", "set wr_singlescale", "set wr_vecnames", "op",
+    # some codes at ff_cold, and the default transient fallback then stopped on its time step. 500 converge
+    # there, and ss_cold still needs the lane's fallback.
+    lines += [spice.OPTIONS, ".options itl1=500", ".control", spice.OPERATING_POINT, "set wr_singlescale",
+              "set wr_vecnames", "op",
               "let la_in_cm = (v(la_in_p) + v(la_in_n)) / 2", "let la_out_cm = (v(slicer_even_p) + v(slicer_even_n)) / 2",
               "echo \"la_in_cm = $&la_in_cm\"", "echo \"la_out_cm = $&la_out_cm\""]
     start, stop, per_decade = LOW_BAND

@@ -1139,29 +1139,18 @@ Limiting after the linear response
   the clean-clone CI run).
 
 Front end split at the LA input
-  The front end's AC run writes two transfers at every code, one to the slicer
-  input and one to the LA input (term, the three CTLE stages and the coupling,
-  loaded by both LAs). Their ratio is the LA's own small-signal response, a gain
-  of 4.94 from 100 MHz to 2 GHz and 4.57 at 8 GHz at tt. The same run sweeps the
-  source's differential voltage over +-0.4 V at every code, which is the far
-  end's open-circuit swing, and fits the last CTLE stage's output as a tanh.
-  The coupling blocks DC, so that limit is carried to the LA input by the
-  coupling's flat-band gain (0.989 at tt). At tt the CTLE's limit at the LA
-  input falls from 214 mV at code 0 to 155 mV at code 15, and it is 189 mV at
-  code 8.
-
-  In the model the CTLE's limit acts ahead of the LA's. A linear level x at
-  the slicer input becomes L tanh(G Lc tanh(x / (G Lc)) / L), with Lc the
-  CTLE's limit, G the LA's small-signal gain and L the LA's limit, and the
-  slicer's thresholds are mapped back through both. This ignores the LA's
-  roll-off between the two limits. Applying the LA's response to the limited
-  waveform instead moved the tt eye by 1.7 mV (609.0 against 610.7 mV). The
-  model's eye at the LA input is the chain's own pulse response superposed on
-  the lane's PRBS7 and passed through Lc tanh(x / Lc), and the lane bench
+  The front end's AC run writes three kinds of transfer at every code: to the
+  slicer input, to the LA input (term, the three CTLE stages and the
+  coupling, loaded by both LAs) and to each CTLE stage's output. The ratio of
+  the first two is the LA's own small-signal response, a gain of 4.94 from
+  100 MHz to 2 GHz and 4.57 at 8 GHz at tt. The CTLE's limiting acts stage by
+  stage ahead of the LA (next note). The model's eye at the LA input is the
+  far end's PRBS7 through the channel and that cascade, and the lane bench
   prints it as ``model_la_eye_mv`` beside the linear sum
   (``model_la_linear_eye_mv``). The model bench prints the same two eyes at
   the long channel's trained codes (``long_la_eye_mv``,
-  ``long_la_linear_eye_mv``).
+  ``long_la_linear_eye_mv``). For the slicer input the LA's own transfer and
+  its tanh follow the cascade.
 
 Clock path too costly to step through every code
   A run through all 64 phase codes at 375 ps a code (the clock path's own
@@ -1251,8 +1240,11 @@ Model eye at the LA input 33% above the transistors'
   and its samples fell short of the model's by 11 to 18% near zero and 23% at
   +-225 mV. The cause is the CTLE chain's own limiting, which the model did
   not hold. Its DC sweep at code 8 limits the three stages at +-263, +-212 and
-  +-180 mV (tanh fits over +-0.8 V), where the model's linear sum at the LA
-  input reaches +-238 mV. The fix is the CTLE limit described above. With it
+  +-180 mV (tanh fits of each stage's output against the source over
+  +-0.8 V, so the later two show the first stage's limit carried through
+  them), where the model's linear sum at the LA input reaches +-238 mV. The
+  fix was one tanh for the whole chain, fitted to the last stage's output
+  and carried to the LA input by the coupling's gain. With it
   the model's LA-input eye at tt is 253.4 mV, 9.8% above the transistors', and
   its slicer eye 612.8 mV, 8.5% above (``lane`` bench at the same codes). At
   ff_cold (EQ code 9, phase code 33, ``lane`` bench) the transistors gave
@@ -1267,26 +1259,179 @@ Model eye at the LA input 33% above the transistors'
   against 260.9 mV). The two slicers see different halves of the pattern, so
   the transistors' compression depends on the bits around each sample in a
   way that one tanh at the last stage does not follow. The compression is
-  spread over three stages, and a tanh for each stage was not tried. At
+  spread over three stages (CTLE limiting one stage at a time, below). At
   ss_cold the lane could not be run (the model bench's timing run stopped on
   the clock path), so the chain alone was run there at EQ code 11 at full
   swing. At its best phase it gave 219.5 mV at the LA input, against 240.6 mV
   from the model's linear sum and 199.3 mV with the CTLE limit (149.5 mV at
   that code), so there the limit from the DC sweep compresses 9.2% too much.
 
+CTLE limiting one stage at a time
+  Each CTLE stage limits its own output as L tanh(v / L), where v is what the
+  stage's linear transfer would give. We refer the limit to the output
+  because a CML stage can never swing more than its tail current times its
+  load, whatever the frequency, while the input at which it gets there
+  depends on the degeneration, which the capacitor shorts at high frequency.
+  In the time domain the far end's bits go through the channel and the first
+  stage's transfer H1 as a pulse response, then the first tanh. The limited
+  waveform goes through the second stage's own transfer H2 / H1 by FFT, then
+  its tanh, and the third stage likewise. The coupling (H_la / H3) follows,
+  with its high-pass applied as a first-order low-pass taken off its flat
+  output, because its 0.6 MHz corner would not fit the record.
+
+  Each limit is a tanh fitted to the stage's own DC sweep, its output against
+  its own input, at every code. A sweep at the source alone can't do this
+  for the second and third stages. The first stage stops near 260 mV and the
+  later stages' DC gain is 0.67 to 1.06, so their curves never flatten, and
+  fits of ctle2 against ctle1 and ctle3 against ctle2 from such a sweep read
+  327 to 486 mV at tt, rising with the code. In the front-end run stages 2
+  and 3 therefore take their input through series sources that add half of
+  the DC sweep to it, so one sweep of +-0.8 V at the source takes every
+  stage to its limit (each later stage sees up to +-0.65 V). The series
+  sources rest at 0 V in the AC runs. Every stage then limits near the same
+  level, 260 to 269 mV for ctle1 and 260 to 267 mV for ctle2 and ctle3 over
+  the codes at tt (261 to 263 mV at the long channel's codes 7 to 9). The
+  level follows the bias's I x R, from 229 to 240 mV at ff_cold to 282 to
+  305 mV at ss_hot.
+
+  The statistical eye, the bathtub, the margin and the training need a
+  memoryless curve. For those each stage's limit is carried to the slicer
+  input by the front end's gain from that stage's output, the median from
+  100 MHz to 2 GHz (the band of the LA's gain), and a linear level at the
+  slicer input passes through the three tanh curves in order and then the
+  LA's. At tt and code 7 that puts the stages at 1152, 1211 and 1276 mV
+  ahead of the LA's 318 mV. At every corner the RTL trained the same EQ,
+  phase and DAC codes on it as the CI run did on the single chain limit.
+
+  The model bench was run at every corner on the tree of 999922a (ss_cold on
+  229ac93, which adds only the fallback below), schematic with junctions.
+  Its block runs were compared with the transistor lane runs of the
+  clean-clone CI run of 61f72ba at that run's codes and phase, without
+  rerunning the lane. The slicer eye is the locked ``model_agreement``
+  comparison and the LA-input eye ``model_la_agreement``. At ss_cold the
+  model bench had not finished when this was written, so its figures come
+  from the front-end run's codes 0 to 13 with the CI run's own LA, timing
+  and slicer runs, which are unchanged. An earlier run of the first version
+  of the sweeps (on 364bc26) gave 165.9 mV there and trained the CI run's
+  codes.
+
+  .. list-table:: Model against the CI lane of 61f72ba, long channel, mV (error against the transistors)
+     :header-rows: 1
+
+     * - Corner
+       - EQ, phase
+       - LA input, transistors
+       - LA input, one chain tanh
+       - LA input, stage cascade
+       - Slicer, transistors
+       - Slicer, one chain tanh
+       - Slicer, stage cascade
+     * - tt
+       - 7, 30
+       - 203.0
+       - 220.1 (8.5%)
+       - 206.4 (1.7%)
+       - 533.9
+       - 604.7 (13.3%)
+       - 585.3 (9.6%)
+     * - ss_hot
+       - 7, 21
+       - 174.2
+       - 209.2 (20.06%)
+       - 185.2 (6.3%)
+       - 489.8
+       - 564.4 (15.2%)
+       - 520.3 (6.2%)
+     * - ss_cold
+       - 8, 54
+       - 156.4
+       - 178.9 (14.4%)
+       - 166.0 (6.1%)
+       - 484.3
+       - 523.7 (8.1%)
+       - 495.6 (2.3%)
+     * - ff_cold
+       - 9, 35
+       - 241.7
+       - 237.8 (1.6%)
+       - 203.5 (15.8% low)
+       - 520.5
+       - 578.5 (11.1%)
+       - 571.4 (9.8%)
+     * - ff_hot
+       - 8, 3
+       - 293.2
+       - 293.2 (0.01%)
+       - 269.6 (8.0% low)
+       - 570.0
+       - 632.4 (11.0%)
+       - 629.0 (10.4%)
+
+  Every corner is now within 20% on both rows, and the slow corners, where
+  the single tanh was high, moved closest. At the fast corners the cascade
+  compresses too much and reads low, 15.8% at ff_cold and 8.0% at ff_hot,
+  where the single tanh happened to land within 1.6%. The cause is the
+  tanh's shape. A degenerated stage stays more linear than L tanh(v / L)
+  with the same small-signal gain and then limits harder. At ff_cold and
+  code 9 a stage's DC curve gives 176 to 182 mV where the tanh gives 161 to
+  162 mV for a linear 200 mV (tt, code 7: 181 to 185 against 168 mV), so
+  each stage costs the eye a few percent and three of them add up. A
+  limiting curve with a sharper knee, fitted to the same sweeps, would follow
+  the stages better and has not been tried. The memoryless stand-in at the
+  same instants gives 203.1 mV at the LA input at tt, 198.8 mV at ss_hot and
+  209.1 mV at ff_cold, near the cascade, and 593.0, 552.9 and 567.9 mV at
+  the slicer.
+
+  The model bench's CPU time rose with the stage sweeps, from 328 to 454 s
+  at tt, 338 to 552 s at ss_hot, 278 to 695 s at ff_cold and 260 to 495 s
+  at ff_hot (CI run of 61f72ba against these runs, on a machine shared with
+  other runs). Most of it is the front-end run's operating points at each
+  code, which need gmin stepping, 500 Newton iterations or the transient
+  fallback more often with the series sources in. At ss_cold the front-end
+  run took four transient fallbacks and was still at code 14 after 31
+  minutes, against 374 s for the whole model bench in CI. The lane bench
+  runs the same block runs and grows by as much. The CI budget of 180 CPU
+  minutes has no room for this, so the front-end run's cost must come down
+  before the cascade can be signed off, for example by sweeping stages 2 and
+  3 apart from the AC chain or at fewer codes (their limit moves by 3% over
+  the codes).
+
+Stage sweeps that did not converge at the cold corners
+  The first version of the stage sweeps drove each later stage alone from
+  its own series source, from -0.8 V to +0.8 V. At ff_cold the operating
+  point at the start of ctle3's sweep at code 10 did not converge (gmin and
+  source stepping failed, then the transient operating point stopped on a
+  time step too small), so the model bench failed there. The three sweeps
+  also tripled the DC points, and the front-end run took 138 s at tt and
+  338 s at ss_cold, against 84 s and 174 s before. One sweep now drives the
+  source and both series sources together. It walks out from rest to
+  +0.8 V, is recorded from +0.8 V to -0.8 V and walks back, so that no
+  analysis starts from the far end of the last one. That alone still missed
+  operating points at ff_cold (a deck of codes 5, 8 and 9 took 195 s and
+  failed once), because ngspice's default of 100 Newton iterations for an
+  operating point was too few there. With 500 (``itl1``) the same deck
+  converged directly in 43 s. The model bench at ss_cold then failed on an
+  operating point whose transient fallback stopped on its time step, so the
+  front-end run now takes the lane's fallback (a 20 ns transient in 2 ps
+  steps). On the ff_cold deck of three codes that fallback alone, without
+  ``itl1``, converged but took 292 s.
+
 LA-input agreement at ss_hot over 20%
   In the clean-clone CI run of a460f10 the model's eye at the LA input read
   209.2 mV against the transistors' 174.2 mV at ss_hot (EQ code 7, phase code
   21), 20.06% above, against at most 20%. The other corners gave 8.5% (tt),
-  14.4% (ss_cold), 1.6% (ff_cold) and 0.01% (ff_hot), and the model is high at
-  both slow corners. A lane run of 254 bits at ss_hot (``make lane BITS=254``,
-  every position on both slicers) gave the same transistor eye and 20.1%. Two
-  attempts are behind this figure: the split at the LA input alone (32.9% at
-  tt) and one tanh for the whole CTLE chain from its DC sweep (8.5% at tt).
-  The chain-alone run at ss_cold above shows that one tanh at the last stage
-  cannot follow the compression of all three stages at the slow corners, so
-  the next attempt is a tanh for each stage from the same DC sweep, applied in
-  the time-domain sum. The row stays open until then.
+  14.4% (ss_cold), 1.6% (ff_cold) and 0.01% (ff_hot), and the model was high
+  at both slow corners. A lane run of 254 bits at ss_hot (``make lane
+  BITS=254``, every position on both slicers) gave the same transistor eye
+  and 20.1%. The split at the LA input alone gave 32.9% at tt, and one tanh
+  for the whole CTLE chain 8.5% at tt and 20.06% at ss_hot. The third
+  attempt, a tanh for each stage in the time-domain sum (CTLE limiting one
+  stage at a time, above), gives 6.3% at ss_hot and at most 15.8% at every
+  corner (the model 8.0% and 15.8% low at the fast corners), from the model
+  bench's block runs at the CI lane's codes. The
+  transistor lane was not rerun for it, so the row stays open until a
+  clean-clone CI run, which trains the same codes at every corner, gives
+  these figures.
 
 LA noise fixed at 1 mV
   The lane model took the LA's own noise at the slicer input, which decides

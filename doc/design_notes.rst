@@ -1315,7 +1315,7 @@ CTLE limiting one stage at a time
   of the sweeps (on 364bc26) gave 165.9 mV there and trained the CI run's
   codes.
 
-  .. list-table:: Model against the CI lane of 61f72ba, long channel, mV (error against the transistors)
+  .. list-table:: Model against the CI lane of 61f72ba, long channel (mV, error)
      :header-rows: 1
 
      * - Corner

@@ -1308,10 +1308,11 @@ CTLE limiting one stage at a time
   Its block runs were compared with the transistor lane runs of the
   clean-clone CI run of 61f72ba at that run's codes and phase, without
   rerunning the lane. The slicer eye is the locked ``model_agreement``
-  comparison and the LA-input eye ``model_la_agreement``. At ss_cold the
-  model bench had not finished when this was written, so its figures come
-  from the front-end run's codes 0 to 13 with the CI run's own LA, timing
-  and slicer runs, which are unchanged. An earlier run of the first version
+  comparison and the LA-input eye ``model_la_agreement``. At ss_cold
+  sign-off stopped the model bench at its 20-minute time-out in the
+  front-end run (below), so the figures there come from that run's codes 0
+  to 13 with the CI run's own LA, timing and slicer runs, which are
+  unchanged. An earlier run of the first version
   of the sweeps (on 364bc26) gave 165.9 mV there and trained the CI run's
   codes.
 
@@ -1388,13 +1389,13 @@ CTLE limiting one stage at a time
   other runs). Most of it is the front-end run's operating points at each
   code, which need gmin stepping, 500 Newton iterations or the transient
   fallback more often with the series sources in. At ss_cold the front-end
-  run took four transient fallbacks and was still at code 14 after 31
-  minutes, against 374 s for the whole model bench in CI. The lane bench
-  runs the same block runs and grows by as much. The CI budget of 180 CPU
-  minutes has no room for this, so the front-end run's cost must come down
-  before the cascade can be signed off, for example by sweeping stages 2 and
-  3 apart from the AC chain or at fewer codes (their limit moves by 3% over
-  the codes).
+  run took four transient fallbacks and had reached code 14 when sign-off
+  stopped the model bench at its 20-minute time-out, against 374 s for the
+  whole model bench in CI, so as it stands this change fails the model and
+  lane benches at ss_cold. The front-end run's operating points must come
+  back to the plain chain's cost before the cascade can be signed off, for
+  example by sweeping stages 2 and 3 in a deck of their own apart from the
+  AC chain, or at fewer codes (their limit moves by 3% over the codes).
 
 Stage sweeps that did not converge at the cold corners
   The first version of the stage sweeps drove each later stage alone from

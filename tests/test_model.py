@@ -381,21 +381,27 @@ def test_front_end_reads_every_stage_s_transfer(tmp_path):
         blocks.read_front_end(tmp_path)
 
 
-def test_front_end_deck_sweeps_each_stage_from_its_own_input():
+def test_front_end_deck_is_the_plain_chain_with_every_stage_written():
     text = blocks.front_end_deck("header", "cells", 0.7)
+    assert "xctle2 ctle1_p ctle1_n ctle2_p ctle2_n" in text and "xctle3 ctle2_p ctle2_n ctle3_p ctle3_n" in text
+    assert "push" not in text and not any(line.startswith("dc ") for line in text.split(".control")[1].splitlines())
+    assert "wrdata code15_high.dat out_re out_im la_re la_im ctle1_re ctle1_im ctle2_re ctle2_im ctle3_re ctle3_im" in text
+
+
+def test_stage_deck_sweeps_each_stage_from_its_own_input():
+    text = blocks.stage_deck("header", "cells", 0.7)
     assert "xctle2 ctle2_in_p ctle2_in_n ctle2_p ctle2_n" in text
     assert "Ectle3_push_p ctle3_in_p ctle2_p sweep 0 0.25" in text
     assert "Ectle3_push_n ctle3_in_n ctle2_n sweep 0 -0.25" in text
-    # the sweep carries no AC, so the chain's transfers are those of the plain chain
-    assert "Vsweep sweep 0 0\n" in text and "Vdiff diff 0 dc 0 ac 1" in text
+    # the coupling blocks DC, so nothing behind it is in the deck
+    assert "la_dac" not in text and "strongarm" not in text and "sr_latch" not in text
     assert ".options itl1=500" in text and spice.OPERATING_POINT in text.split(".control")[1]
-    # out from rest, the recorded sweep, and back to rest before the next code's operating point
+    # out from rest, the recorded sweep, and back to rest before the next code
     control = text.split(".control")[1].splitlines()
     written = control.index("wrdata code15_dc.dat ctle1_in ctle1_out ctle2_in ctle2_out ctle3_in ctle3_out")
     sweeps = [line for line in control[:written + 2] if line.startswith("dc ")][-3:]
     assert sweeps == ["dc vsweep 0 0.8 0.08", "dc vsweep 0.8 -0.8 -0.04", "dc vsweep -0.8 0 0.08"]
     assert "let ctle3_in = v(ctle3_in_p) - v(ctle3_in_n)" in text
-    assert "wrdata code15_high.dat out_re out_im la_re la_im ctle1_re ctle1_im ctle2_re ctle2_im ctle3_re ctle3_im" in text
 
 
 def test_la_deck_runs_its_noise_at_dac_code_zero():

@@ -101,14 +101,13 @@ def front_end_deck(header, netlist, vdd):
     lines = header_lines("vintre model: front end AC response at every equaliser code", header, netlist,
                          ["lane/la_dac.spice"])
     lines += ["Vsupply vdd 0 {vdd}", f"Vcommon common 0 {0.72 * vdd:.6g}", "Vdiff diff 0 dc 0 ac 1",
-              "Vsweep sweep 0 0", "Esweepp swept_p common sweep 0 0.5", "Esweepn swept_n common sweep 0 -0.5",
-              "Esourcep sourcep swept_p diff 0 0.5", "Esourcen sourcen swept_n diff 0 -0.5",
+              "Esourcep sourcep common diff 0 0.5", "Esourcen sourcen common diff 0 -0.5",
               "Rsourcep sourcep inp 50", "Rsourcen sourcen inn 50"]
     lines += bias_lines(("ib_ctle1", "ib_ctle2", "ib_ctle3", "ib_la_even", "ib_la_odd", "ib_dac_even", "ib_dac_odd"))
     lines += ["xterm inp inn vcm vdd 0 term",
               "xctle1 inp inn ctle1_p ctle1_n e0 e1 e2 e3 0 ib_ctle1 vdd 0 ctle_low",
-              "xctle2 ctle2_in_p ctle2_in_n ctle2_p ctle2_n e0 e1 e2 e3 0 ib_ctle2 vdd 0 ctle_high",
-              "xctle3 ctle3_in_p ctle3_in_n ctle3_p ctle3_n e0 e1 e2 e3 0 ib_ctle3 vdd 0 ctle_high",
+              "xctle2 ctle1_p ctle1_n ctle2_p ctle2_n e0 e1 e2 e3 0 ib_ctle2 vdd 0 ctle_high",
+              "xctle3 ctle2_p ctle2_n ctle3_p ctle3_n e0 e1 e2 e3 0 ib_ctle3 vdd 0 ctle_high",
               "xcouple ctle3_p ctle3_n la_in_p la_in_n 0 vdd 0 couple",
               "xla_even la_in_p la_in_n slicer_even_p slicer_even_n 0 0 0 0 0 0 0 0 ib_la_even ib_dac_even vdd 0 la_dac",
               "xla_odd la_in_p la_in_n slicer_odd_p slicer_odd_n 0 0 0 0 0 0 0 0 ib_la_odd ib_dac_odd vdd 0 la_dac",
@@ -116,21 +115,11 @@ def front_end_deck(header, netlist, vdd):
               "xslicer_odd slicer_odd_p slicer_odd_n 0 decide_odd_p decide_odd_n vdd 0 strongarm",
               "xlatch_even decide_even_n decide_even_p bit_even bit_even_b vdd 0 sr_latch",
               "xlatch_odd decide_odd_n decide_odd_p bit_odd bit_odd_b vdd 0 sr_latch"]
-
-    # Stages 2 and 3 take their input through series sources that follow the DC sweep and rest at 0 V
-    # otherwise. Stage 1 stops near 260 mV, which leaves the later stages short of their own limit.
-    for previous, stage in zip(STAGES, STAGES[1:]):
-        lines += [f"E{stage}_push_p {stage}_in_p {previous}_p sweep 0 {STAGE_PUSH / 2:g}",
-                  f"E{stage}_push_n {stage}_in_n {previous}_n sweep 0 {-STAGE_PUSH / 2:g}"]
     lines += wire_loads(("vcm", "ctle1_p", "ctle1_n", "ctle2_p", "ctle2_n", "ctle3_p", "ctle3_n", "la_in_p", "la_in_n",
                          "slicer_even_p", "slicer_even_n", "slicer_odd_p", "slicer_odd_n", "decide_even_p",
                          "decide_even_n", "decide_odd_p", "decide_odd_n", "bit_even", "bit_even_b", "bit_odd", "bit_odd_b"))
     lines += [f"Veq{bit} e{bit} 0 0" for bit in range(4)]
-    # With the stages' series sources in, Newton's default 100 iterations missed the operating point at
-    # some codes at ff_cold, and the default transient fallback then stopped on its time step. 500 converge
-    # there, and ss_cold still needs the lane's fallback.
-    lines += [spice.OPTIONS, ".options itl1=500", ".control", spice.OPERATING_POINT, "set wr_singlescale",
-              "set wr_vecnames", "op",
+    lines += [spice.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "op",
               "let la_in_cm = (v(la_in_p) + v(la_in_n)) / 2", "let la_out_cm = (v(slicer_even_p) + v(slicer_even_n)) / 2",
               "echo \"la_in_cm = $&la_in_cm\"", "echo \"la_out_cm = $&la_out_cm\""]
     start, stop, per_decade = LOW_BAND
@@ -150,11 +139,41 @@ def front_end_deck(header, netlist, vdd):
                 lines += ["let couple = (v(la_in_p) - v(la_in_n)) / (v(ctle3_p) - v(ctle3_n))",
                           "let couple_re = real(couple)", "let couple_im = imag(couple)",
                           f"wrdata couple_{band}.dat couple_re couple_im"]
-        # Each stage's output against its own input. ngspice starts every analysis from the last solution,
-        # and at ff_cold an operating point taken from the far end of a sweep did not converge, so the sweep
-        # walks out from rest and back to it.
-        reach, step = STAGE_SWEEP
-        inputs = (("inp", "inn"), ("ctle2_in_p", "ctle2_in_n"), ("ctle3_in_p", "ctle3_in_n"))
+    lines += ["rusage totalcputime", f"echo {spice.FINISHED}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stage_deck(header, netlist, vdd):
+    """term and the three CTLE stages alone, each stage's output swept against its own input at every code.
+
+    The coupling blocks DC, so nothing behind it bears on these sweeps, and the LAs, slicers and latches are
+    left out. Stages 2 and 3 take their input through series sources that follow the sweep and rest at 0 V.
+    Stage 1 stops near 260 mV, which would leave the later stages short of their own limit.
+    """
+    lines = header_lines("vintre model: CTLE stages' DC limiting at every equaliser code", header, netlist)
+    lines += ["Vsupply vdd 0 {vdd}", f"Vcommon common 0 {0.72 * vdd:.6g}", "Vsweep sweep 0 0",
+              "Esourcep sourcep common sweep 0 0.5", "Esourcen sourcen common sweep 0 -0.5",
+              "Rsourcep sourcep inp 50", "Rsourcen sourcen inn 50"]
+    lines += bias_lines(("ib_ctle1", "ib_ctle2", "ib_ctle3"))
+    lines += ["xterm inp inn vcm vdd 0 term",
+              "xctle1 inp inn ctle1_p ctle1_n e0 e1 e2 e3 0 ib_ctle1 vdd 0 ctle_low",
+              "xctle2 ctle2_in_p ctle2_in_n ctle2_p ctle2_n e0 e1 e2 e3 0 ib_ctle2 vdd 0 ctle_high",
+              "xctle3 ctle3_in_p ctle3_in_n ctle3_p ctle3_n e0 e1 e2 e3 0 ib_ctle3 vdd 0 ctle_high",
+              "xcouple ctle3_p ctle3_n la_in_p la_in_n 0 vdd 0 couple"]
+    for previous, stage in zip(STAGES, STAGES[1:]):
+        lines += [f"E{stage}_push_p {stage}_in_p {previous}_p sweep 0 {STAGE_PUSH / 2:g}",
+                  f"E{stage}_push_n {stage}_in_n {previous}_n sweep 0 {-STAGE_PUSH / 2:g}"]
+    lines += wire_loads(("vcm", "ctle1_p", "ctle1_n", "ctle2_p", "ctle2_n", "ctle3_p", "ctle3_n", "la_in_p", "la_in_n"))
+    lines += [f"Veq{bit} e{bit} 0 0" for bit in range(4)]
+    lines += [spice.OPTIONS, ".options itl1=500", ".control", spice.OPERATING_POINT, "set wr_singlescale",
+              "set wr_vecnames", "op"]
+
+    # ngspice starts every analysis from the last solution, and at ff_cold an operating point taken from the
+    # far end of a sweep did not converge, so each sweep walks out from rest and back to it
+    reach, step = STAGE_SWEEP
+    inputs = (("inp", "inn"), ("ctle2_in_p", "ctle2_in_n"), ("ctle3_in_p", "ctle3_in_n"))
+    for code in range(model.EQ_CODES):
+        lines += [f"alter veq{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(4)]
         lines += [f"dc vsweep 0 {reach:g} {2 * step:g}", f"dc vsweep {reach:g} {-reach:g} {-step:g}"]
         for stage, (input_p, input_n) in zip(STAGES, inputs):
             lines += [f"let {stage}_in = v({input_p}) - v({input_n})", f"let {stage}_out = v({stage}_p) - v({stage}_n)"]
@@ -574,7 +593,7 @@ def run_all(folder, header, netlist, vdd, workers=None):
     """
     folder = Path(folder)
     workers = workers or int(os.environ.get("VINTRE_SPICE_JOBS", "2"))
-    names = ("front_end", "la", "timing", "slicer")
+    names = ("front_end", "la", "timing", "slicer", "stages")
     for name in names:
         (folder / name).mkdir(parents=True, exist_ok=True)
 
@@ -582,7 +601,8 @@ def run_all(folder, header, netlist, vdd, workers=None):
     la_in_cm, la_out_cm = printed(front_log, "la_in_cm"), printed(front_log, "la_out_cm")
     decks = {"la": la_deck(header, netlist, vdd, la_in_cm),
              "timing": timing_deck(header, netlist, vdd, la_out_cm),
-             "slicer": slicer_deck(header, netlist, vdd, la_out_cm, la_in_cm)}
+             "slicer": slicer_deck(header, netlist, vdd, la_out_cm, la_in_cm),
+             "stages": stage_deck(header, netlist, vdd)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         running = {name: pool.submit(spice.run_reused, text, folder / name, name) for name, text in decks.items()}
         logs = {name: job.result() for name, job in running.items()}
@@ -608,7 +628,7 @@ def build(folder, la_log, vdd, la_in_cm, la_out_cm):
     frequency, response, chain, stages = read_front_end(folder / "front_end")
     coupling = read_coupling(folder / "front_end")
     highpass = fit_highpass(*coupling)
-    stage_limits = read_stage_limits(folder / "front_end")
+    stage_limits = read_stage_limits(folder / "stages")
 
     sweep = read_columns(folder / "la" / "la_dc.dat", ("v-sweep", "out"))
     limit, gain, input_offset = fit_limiting(sweep["v-sweep"], sweep["out"])

@@ -9,17 +9,18 @@ C {ipin.sym} -400 40 0 0 {name=p1 lab=en_a}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=en_b}
 C {opin.sym} -400 120 0 0 {name=p3 lab=out}
 C {opin.sym} -400 160 0 0 {name=p4 lab=in_b}
-C {iopin.sym} -400 200 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 240 0 0 {name=p6 lab=vss}
-T {Gated clock buffer. out rises when in falls while en_a and en_b are low, so the enables may change only while in is high.} -400 -120 0 0 0.2 0.2 {}
-C {pfet.sym} 0 0 0 0 {name=N1 l=20n nfin=2 nf=1}
-T {2 fins: clocks one flip-flop and its wire} 50 40 0 0 0.15 0.15 {}
+C {opin.sym} -400 200 0 0 {name=p5 lab=en_a_b}
+C {iopin.sym} -400 240 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 280 0 0 {name=p7 lab=vss}
+T {Gated clock buffer. out rises when in falls while en_a and en_b are low, so the enables may change only while in is high. en_a_b is the complement of en_a for the enable chain.} -400 -120 0 0 0.2 0.2 {}
+C {pfet.sym} 0 0 0 0 {name=N1 l=20n nfin=4 nf=1}
+T {4 fins: its rising edge clocks the other bank's enable flop, and its delay comes off that bank's gate setup} 50 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=in_b}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 C {nfet.sym} 400 0 0 0 {name=N2 l=20n nfin=2 nf=1}
-T {2 fins: as the pmos} 450 40 0 0 0.15 0.15 {}
+T {2 fins: the falling edge of in_b clocks nothing} 450 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=in_b}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
@@ -84,3 +85,15 @@ C {lab_pin.sym} 1220 470 0 0 {name=l45 lab=out}
 C {lab_pin.sym} 1180 500 0 0 {name=l46 lab=gated_b}
 C {lab_pin.sym} 1220 530 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1220 500 0 0 {name=l48 lab=vss}
+C {pfet.sym} 0 750 0 0 {name=N13 l=20n nfin=1 nf=1}
+T {1 fin: drives one flip-flop input, and loads en_a as little as it can} 50 790 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 720 0 0 {name=l49 lab=en_a_b}
+C {lab_pin.sym} -20 750 0 0 {name=l50 lab=en_a}
+C {lab_pin.sym} 20 780 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 20 750 0 0 {name=l52 lab=vdd}
+C {nfet.sym} 400 750 0 0 {name=N14 l=20n nfin=1 nf=1}
+T {1 fin: as the pmos} 450 790 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 720 0 0 {name=l53 lab=en_a_b}
+C {lab_pin.sym} 380 750 0 0 {name=l54 lab=en_a}
+C {lab_pin.sym} 420 780 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 420 750 0 0 {name=l56 lab=vss}

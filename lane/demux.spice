@@ -7,7 +7,7 @@
 * The parallel load takes the falling edge of the bank's own clock, half a period from the shifts
 * on either side of it, once every four cycles. The even bank loads first, as dclk180 rises after
 * the odd bank's fourth bit, and the odd bank 62.5 ps later.
-.subckt demux4 din bank_clk load_clk q0 q1 q2 q3 vdd vss
+.subckt demux4 din bank_clk bank_clk_b divider_clk enable_clk load_clk q0 q1 q2 q3 vdd vss
 
 * shift at 8 GHz, s3 holds the earliest bit
 xshift0 din bank_clk s0 vdd vss dff
@@ -16,17 +16,19 @@ xshift2 s1 bank_clk s2 vdd vss dff
 xshift3 s2 bank_clk s3 vdd vss dff
 
 * one-in-four enable
-* load_clk is taken on the bank clock and again one cycle later, through a flop on the inverted
-* clock so that the chain has no same-edge race. Both enables are low together for one cycle in
-* four, and they change only while bank_clk is high, when the gate is shut. The odd bank's
-* xenable0 takes clk2g on the dclk180 edge that launched it, so its hold rests on the retime
-* flop's clock-to-Q, as in the shift register.
-xenable0 load_clk bank_clk enable0 vdd vss dff
-xenable_half enable0 bank_clk_b enable_half vdd vss dff
-xenable1 enable_half bank_clk enable1 vdd vss dff
+* Both banks take load_clk on divider_clk, the clock that launched it, so that it has a whole
+* period, and xenable0 retimes it on enable_clk. In the odd bank that is its own clock. In the even
+* bank it is the odd bank's bank_clk_b, which rises an inverter delay after dclk0, and that delay
+* adds to the half period that the retime from dclk180 gets. The gate opens in the cycle where
+* enable0 has just fallen: enable0 low, and enable1, the complement of enable0 one cycle earlier,
+* low as well. The enables change only while bank_clk is high, when the gate is shut.
+* In the odd bank xenable0's hold rests on xenable_early's clock-to-Q, as in the shift register.
+xenable_early load_clk divider_clk enable_early vdd vss dff
+xenable0 enable_early enable_clk enable0 vdd vss dff
+xenable1 enable0_b bank_clk enable1 vdd vss dff
 
 * parallel load at 2 GHz
-xgate bank_clk enable0 enable1 load bank_clk_b vdd vss dmx_buf
+xgate bank_clk enable0 enable1 load bank_clk_b enable0_b vdd vss dmx_buf
 xload0 s3 load q0 vdd vss dff
 xload1 s2 load q1 vdd vss dff
 xload2 s1 load q2 vdd vss dff
@@ -37,10 +39,10 @@ Cw_s0 s0 vss {cwire}
 Cw_s1 s1 vss {cwire}
 Cw_s2 s2 vss {cwire}
 Cw_s3 s3 vss {cwire}
+Cw_enable_early enable_early vss {cwire}
 Cw_enable0 enable0 vss {cwire}
-Cw_enable_half enable_half vss {cwire}
+Cw_enable0_b enable0_b vss {cwire}
 Cw_enable1 enable1 vss {cwire}
-Cw_bank_clk_b bank_clk_b vss {cwire}
 Cw_load load vss {cwire}
 .ends
 
@@ -53,13 +55,13 @@ xdivide2 clk4g clk2g_raw clk2g_raw_b vdd vss div2
 xretime clk2g_raw dclk180 clk2g vdd vss dff
 
 * rx_clk1g moves on the falling edge of clk2g, halfway through each word
-* clk2g_b is retimed on its own rather than inverted from clk2g. An inverter on clk2g would slow
-* the retiming flop, and each ps of its clock-to-Q comes off the setup of the even bank's enable.
+* clk2g_b is retimed on its own rather than inverted from clk2g, so the retiming flop drives only
+* the two banks.
 xretime_b clk2g_raw_b dclk180 clk2g_b vdd vss dff
 xdivide1 clk2g_b clk1g clk1g_b vdd vss div2
 
 * enables tied low, so the gated buffer is a plain inverter
-xbuffer1 clk1g_b vss vss rx_clk1g clk1g_spare vdd vss dmx_buf
+xbuffer1 clk1g_b vss vss rx_clk1g clk1g_spare enable_spare vdd vss dmx_buf
 
 * wire loads
 Cw_clk4g clk4g vss {cwire}

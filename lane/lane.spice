@@ -34,8 +34,8 @@ xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd_clock vss clkbuf
 
 * demux, bits 2k from the even bank and 2k+1 from the odd one
 xdivider dclk180 clk2g rx_clk1g vdd_demux vss clkdiv
-xdemux_even bit_even dclk0 clk2g rx_data0 rx_data2 rx_data4 rx_data6 vdd_demux vss demux4
-xdemux_odd bit_odd dclk180 clk2g rx_data1 rx_data3 rx_data5 rx_data7 vdd_demux vss demux4
+xdemux_even bit_even dclk0 dclk0_b dclk180 dclk180_b clk2g rx_data0 rx_data2 rx_data4 rx_data6 vdd_demux vss demux4
+xdemux_odd bit_odd dclk180 dclk180_b dclk180 dclk180 clk2g rx_data1 rx_data3 rx_data5 rx_data7 vdd_demux vss demux4
 
 * wire loads
 Cw_vcm vcm vss {cwire}
@@ -67,6 +67,8 @@ Cw_clk0 clk0 vss {cwire}
 Cw_clk180 clk180 vss {cwire}
 Cw_dclk0 dclk0 vss {cwire}
 Cw_dclk180 dclk180 vss {cwire}
+Cw_dclk0_b dclk0_b vss {cwire}
+Cw_dclk180_b dclk180_b vss {cwire}
 Cw_clk2g clk2g vss {cwire}
 Cw_ib_ctle1 ib_ctle1 vss {cwire}
 Cw_ib_ctle2 ib_ctle2 vss {cwire}

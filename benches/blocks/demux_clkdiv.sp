@@ -1,13 +1,12 @@
 divider chain from dclk180 at 8 GHz
-* Loads: each bank's first enable flop on clk2g, with its own bank clock, and one flip-flop clock on rx_clk1g.
+* Loads: each bank's first enable flop on clk2g, both clocked by dclk180, and one flip-flop clock on rx_clk1g.
 
 vsupply vdd 0 {vdd}
 vbench bench 0 {vdd}
 vclk dclk180 0 pulse(0 {vdd} 92.5p 15p 15p 47.5p 125p)
-vclk0 dclk0 0 pulse(0 {vdd} 155p 15p 15p 47.5p 125p)
 
 xdivider dclk180 clk2g rx_clk1g vdd 0 clkdiv
-xenable_even clk2g dclk0 enable_even bench 0 dff
+xenable_even clk2g dclk180 enable_even bench 0 dff
 xenable_odd clk2g dclk180 enable_odd bench 0 dff
 xlogic clk2g rx_clk1g sample bench 0 dff
 cw_clk2g clk2g 0 {cwire}

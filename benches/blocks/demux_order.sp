@@ -63,9 +63,11 @@ vdin_odd din_odd 0 pwl(
 + 12085.0p 0 12195.0p 0 12210.0p {vdd} 12320.0p {vdd}
 + 12335.0p 0 12570.0p 0 12585.0p {vdd})
 
-xeven din_even dclk0 clk2g rx_data0 rx_data2 rx_data4 rx_data6 supply_even 0 demux4
-xodd din_odd dclk180 clk2g rx_data1 rx_data3 rx_data5 rx_data7 supply_odd 0 demux4
+xeven din_even dclk0 dclk0_b dclk180 dclk180_b clk2g rx_data0 rx_data2 rx_data4 rx_data6 supply_even 0 demux4
+xodd din_odd dclk180 dclk180_b dclk180 dclk180 clk2g rx_data1 rx_data3 rx_data5 rx_data7 supply_odd 0 demux4
 xdivider dclk180 clk2g rx_clk1g supply_divider 0 clkdiv
+cw_dclk0_b dclk0_b 0 {cwire}
+cw_dclk180_b dclk180_b 0 {cwire}
 
 * next stage: the logic's capture flip-flops
 xlogic0 rx_data0 rx_clk1g logic0 bench 0 dff

@@ -24,8 +24,8 @@ xbit_odd clk180 bit_odd bit_odd_b bench 0 div2
 
 * banks and dividers as in the lane
 xdivider dclk180 clk2g rx_clk1g vdd 0 clkdiv
-xeven bit_even dclk0 clk2g rx_data0 rx_data2 rx_data4 rx_data6 vdd 0 demux4
-xodd bit_odd dclk180 clk2g rx_data1 rx_data3 rx_data5 rx_data7 vdd 0 demux4
+xeven bit_even dclk0 dclk0_b dclk180 dclk180_b clk2g rx_data0 rx_data2 rx_data4 rx_data6 vdd 0 demux4
+xodd bit_odd dclk180 dclk180_b dclk180 dclk180 clk2g rx_data1 rx_data3 rx_data5 rx_data7 vdd 0 demux4
 crx_clk1g rx_clk1g 0 1f
 
 * wire loads
@@ -35,6 +35,8 @@ cw_clk0 clk0 0 {cwire}
 cw_clk180 clk180 0 {cwire}
 cw_dclk0 dclk0 0 {cwire}
 cw_dclk180 dclk180 0 {cwire}
+cw_dclk0_b dclk0_b 0 {cwire}
+cw_dclk180_b dclk180_b 0 {cwire}
 cw_clk2g clk2g 0 {cwire}
 cw_bit_even bit_even 0 {cwire}
 cw_bit_odd bit_odd 0 {cwire}
@@ -168,28 +170,45 @@ end
 let alternating = (first[0] ne first[2]) and (first[2] ne first[4]) and (first[4] ne first[6])
 let alternating = alternating and (first[1] ne first[3]) and (first[3] ne first[5]) and (first[5] ne first[7])
 
-* clk2g_raw into the retiming flop on dclk180, and clk2g into each bank's first enable flop
-* The odd bank takes clk2g on the same dclk180 edge that launched it, so its hold is a clock-to-Q race.
+* clk2g_raw into the retiming flop on dclk180
 meas tran raw when v(xdivider.clk2g_raw)=$&half cross=1 td=5n
 let from = raw - 125p
 meas tran last when v(dclk180)=$&half rise=1 td=$&from
 meas tran next when v(dclk180)=$&half rise=1 td=$&raw
 let retime_setup = (next - raw) * 1e12
 let retime_hold = (raw - last) * 1e12
-meas tran change when v(clk2g)=$&half cross=1 td=5n
-let from = change - 125p
-meas tran last when v(dclk180)=$&half rise=1 td=$&from
-meas tran next when v(dclk0)=$&half rise=1 td=$&change
-let enable_odd_hold = (change - last) * 1e12
-let enable_even_setup = (next - change) * 1e12
 
-* the gate's enables must change while the bank clock is high, ahead of its falling edge
-meas tran change when v(xeven.enable1)=$&half cross=1 td=5n
-meas tran next when v(dclk0)=$&half fall=1 td=$&change
-let gate_even = (next - change) * 1e12
-meas tran change when v(xodd.enable1)=$&half cross=1 td=5n
-meas tran next when v(dclk180)=$&half fall=1 td=$&change
-let gate_odd = (next - change) * 1e12
+* setup and hold spacing of the enable transfers, worst over four changes of each
+* Each flop's spacing runs from its last clock edge to the change and on to its next edge. The gate's
+* enables must change after bank_clk rises, which shuts it, and settle before bank_clk falls.
+set names = ( take even_retime odd_retime even_enable1 odd_enable1 )
+set names = ( $names even_gate0 even_gate1 odd_gate0 odd_gate1 )
+set datas = ( clk2g xeven.enable_early xodd.enable_early xeven.enable0_b xodd.enable0_b )
+set datas = ( $datas xeven.enable0 xeven.enable1 xodd.enable0 xodd.enable1 )
+set clocks = ( dclk180 dclk180_b dclk180 dclk0 dclk180 dclk0 dclk0 dclk180 dclk180 )
+set setup_edges = ( rise rise rise rise rise fall fall fall fall )
+let transfer = 1
+while transfer le 9
+    set name = $names[$&transfer]
+    set data = $datas[$&transfer]
+    set clock = $clocks[$&transfer]
+    set edge = $setup_edges[$&transfer]
+    let setup = 1
+    let hold = 1
+    let crossing = 1
+    while crossing le 4
+        meas tran change when v($data)=$&half cross=$&crossing td=5n
+        let from = change - 125p
+        meas tran last when v($clock)=$&half rise=1 td=$&from
+        meas tran next when v($clock)=$&half $edge=1 td=$&change
+        let setup = min(setup, next - change)
+        let hold = min(hold, change - last)
+        let crossing = crossing + 1
+    end
+    let setup_{$name} = setup * 1e12
+    let hold_{$name} = hold * 1e12
+    let transfer = transfer + 1
+end
 
 * supply current of the banks and dividers, and of clkbuf with its loads
 meas tran demux avg i(vsupply_demux) from=3n
@@ -197,7 +216,11 @@ meas tran clock avg i(vsupply_clock) from=3n
 let demux_ua = -demux * 1e6
 let clock_ua = -clock * 1e6
 print early_even late_even early_odd late_odd wrong alternating
-print retime_setup retime_hold enable_odd_hold enable_even_setup gate_even gate_odd
+print retime_setup retime_hold setup_take hold_take
+print setup_even_retime hold_even_retime setup_odd_retime hold_odd_retime
+print setup_even_enable1 hold_even_enable1 setup_odd_enable1 hold_odd_enable1
+print setup_even_gate0 hold_even_gate0 setup_even_gate1 hold_even_gate1
+print setup_odd_gate0 hold_odd_gate0 setup_odd_gate1 hold_odd_gate1
 print demux_ua clock_ua
 .endc
 .end

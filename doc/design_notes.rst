@@ -681,79 +681,180 @@ Load window closed once the junctions went in
   The load is now retimed. Each bank loads on the falling edge of its own
   clock, half a period from the shifts on either side, once in four cycles.
   A flop on dclk180 retimes the divider's 2 GHz output, so the two dividers
-  have a whole 125 ps, and that flop drives clk2g. Each bank takes clk2g on
-  its own clock, again half a period later on the inverted clock, and once
-  more on its own clock, which gives two enables one cycle apart. dmx_buf is
-  now a gated buffer whose output rises as its clock input falls while both
-  enables are low. That happens once in four cycles, and the enables change
-  only while the bank clock is high, when the gate is shut. The even bank
-  loads as dclk180 rises after the odd bank's fourth bit, and the odd bank
-  62.5 ps later. clk2g rises with the even bank's load, so its falling edge
-  is still mid-word for rx_clk1g and for the lane bench's capture. Every
-  transfer is now an ordinary flop-to-flop one:
+  have a whole 125 ps, and that flop drives clk2g. Each bank turns clk2g
+  into two enables one cycle apart (the next note gives the chain as it
+  now stands). dmx_buf is now a gated buffer whose output rises as its
+  clock input falls while both enables are low. That happens once in four
+  cycles, and the enables change only while the bank clock is high, when
+  the gate is shut. The even bank loads as dclk180 rises after the odd
+  bank's fourth bit, and the odd bank 62.5 ps later. clk2g rises with the
+  even bank's load, so its falling edge is still mid-word for rx_clk1g and
+  for the lane bench's capture. The 1 GHz divider takes its clock from a
+  second retime flop on clk2g_raw_b rather than from a buffer on clk2g,
+  because that buffer slowed the retime flop (26.7 ps of even enable setup
+  spacing at ss_hot with the buffer, 27.8 ps without).
 
-  ======================  ===========================  ==============================
-  Transfer                Launch, capture              Spacing
-  ======================  ===========================  ==============================
-  Divider to retime flop  dclk180, next dclk180        125 ps less two divider delays
-  clk2g to even enable    dclk180, dclk0               62.5 ps less clock-to-Q
-  clk2g to odd enable     dclk180, the same edge       clock-to-Q
-  Enable chain            bank clock, inverted clock   half a period
-  Enables to the gate     bank clock rising, falling   62.5 ps less clock-to-Q
-  Shift to load flops     bank clock rising, falling   half a period on each side
-  ======================  ===========================  ==============================
-
-  Both banks take the one clk2g at instants 62.5 ps apart, and the lane
-  hands each bank only its own clock, so one bank always meets clk2g a
-  clock-to-Q after the edge that launched it. That is the odd bank, a
-  same-edge transfer like the shift register's own, and its hold spacing is
-  listed below with the even bank's setup spacing, which is the tightest
-  path. The 1 GHz divider takes its clock from a second retime flop on
-  clk2g_raw_b rather than from a buffer on clk2g, because that buffer
-  slowed the retime flop and every picosecond of its clock-to-Q comes off
-  the setup spacing (26.7 ps at ss_hot with the buffer, 27.8 ps without).
-
-  ``demux_window.sp`` gives these figures from the schematic, each the
-  worst over 12 words and both banks. Early and late are the load margins,
-  from the last shift output settling to the load edge and from the load
-  edge to the next shift's first output, at vdd/2 on the load flops' pins.
-  The enable columns are the spacings of clk2g from the dclk180 edge that
-  launched it and to the dclk0 edge that takes it. The flip-flop's setup
-  and hold come from ``benches/blocks/demux_dff_timing.sp`` and must fit
-  inside those spacings. The current is that of both banks and the
-  dividers. The crossed corners differ from the locked ones only in R and C
-  where the demux has none, so x_ss_cold_rc_low reads as ss_cold, and
-  x_ff_cold_rc_high as ff_cold.
-
-  ==================  ============  ===========  ============  ==============  =======
-  Corner              Early / late  Odd enable   Even enable   Flop setup /    Current
-                      (ps)          hold (ps)    setup (ps)    hold (ps)       (uA)
-  ==================  ============  ===========  ============  ==============  =======
-  tt                  65.3 / 53.9   23.1         37.2          14 / 5          219
-  ss_hot              65.4 / 51.4   31.4         27.8          18 / 6          202
-  ss_cold             65.4 / 52.6   28.5         31.4          17 / 6          191
-  ff_cold             65.5 / 55.4   17.5         43.2          12 / 4          244
-  ff_hot              65.4 / 54.8   19.3         41.1          12 / 4          260
-  x_ss_cold_rc_low    65.4 / 52.6   28.5         31.4                          191
-  x_ss_hot_rc_low     65.4 / 51.4   31.4         27.8                          202
-  x_ff_hot_low_vdd    65.4 / 54.2   21.7         38.5                          229
-  x_ff_cold_rc_high   65.5 / 55.4   17.5         43.2                          244
-  ==================  ============  ===========  ============  ==============  =======
-
-  Every word was alike in every run. The tightest path is the even bank's
-  enable at ss_hot, 27.8 ps of spacing against 18 ps of setup, so 9.8 ps of
-  slack. The setup is the lead at which the flop's clock-to-Q grows by 10%,
-  not the lead at which it fails. The divider's 2 GHz output reached the
-  retime flop at least 65.8 ps ahead of the next dclk180 edge (ss_hot). The
-  banks and dividers draw 219 uA at tt against the plan's 0.8 mA, up from
-  120 uA (``benches/blocks/demux_order.sp`` before the change, 193 uA after).
-  That bench kept the bit order with no error in 160 bits at all five
-  corners.
+  With the first enable chain ``demux_window.sp`` read at least 65.3 ps
+  early and 51.4 ps late load margin at the nine corners, and the banks and
+  dividers drew 219 uA at tt against the plan's 0.8 mA, up from 120 uA
+  (``benches/blocks/demux_order.sp`` before the change, 193 uA after). That
+  bench kept the bit order with no error in 160 bits at all five corners.
   The lane bench, run on its own at EQ code 8, phase code 24 and DAC codes
   0 (the codes that the RTL trained at tt, because the model bench's slicer
   run does not settle at ss_hot), found no error in 144 bits at ss_hot and
   tt. Its load margins were 65.3 ps early and 51.0 ps late at ss_hot, and
   64.3 and 54.3 ps at tt, and the demux drew 0.0074 and 0.0085 pJ/b.
+
+Even bank's enable short of setup slack
+  In the first enable chain the even bank's xenable0 took clk2g on dclk0,
+  62.5 ps after the dclk180 edge that launched it, less the retime flop's
+  clock-to-Q. ``demux_window.sp`` read 27.8 ps of spacing at ss_hot against
+  the flop's 18 ps of setup, so 9.8 ps of slack, under the 10 ps that we
+  keep on every demux transfer. The bench did not measure the rest of the
+  chain. It does now, and the first attempt below, which kept the chain's
+  half-period flop, showed that flop's transfer onto the bank clock to be
+  tighter still, 23.0 ps at ss_hot, because that flop's clock comes through
+  an inverter, so its output starts that much later. The cause is the same in
+  both. A TSPC flop's clock-to-Q is about 30 ps at ss_hot, so a transfer of
+  half a period from one flop's output to the next flop leaves little more
+  than the setup.
+
+  The chain now has one half-period transfer, and an inverter delay is
+  placed on its side. Both banks take clk2g on dclk180 (xenable_early), a
+  whole period after the edge that launched it. xenable0 retimes that on
+  the bank's enable clock, which is dclk180 in the odd bank and the odd
+  bank's bank_clk_b (the inverted dclk180 from its gate) in the even bank.
+  That clock rises an inverter delay after dclk0, so the even bank's retime
+  gets half a period plus the inverter, less clock-to-Q. xenable1 takes the
+  complement of enable0 on the bank clock, so its hold is a clock-to-Q plus
+  an inverter, and dmx_buf gives that complement (en_a_b). xenable_early
+  delays the enables by one cycle, so the gate now opens in the cycle where
+  enable0 has just fallen: enable0 low, and enable1, the complement of
+  enable0 one cycle earlier, low as well. For clk2g high in cycles 0 and 1
+  and low in 2 and 3, enable0 is low in cycles 3 and 4 and enable1 only in
+  cycle 3, which is the cycle in which the first chain opened the gate. The
+  load instants and the word boundary are unchanged, and so are the lane's
+  ports. Each bank keeps three enable flops, and the new devices are the
+  inverter in dmx_buf and two pmos fins on its input inverter. The even
+  bank's own bank_clk_b now drives only its wire.
+
+  ==========================  ===========================  ====================================
+  Transfer                    Launch, capture              Spacing
+  ==========================  ===========================  ====================================
+  Divider to retime flop      dclk180, next dclk180        125 ps less two divider delays
+  clk2g to xenable_early      dclk180, next dclk180        125 ps less clock-to-Q
+  Even retime to xenable0     dclk180, inverted dclk180    62.5 ps and an inverter less
+                                                           clock-to-Q
+  Odd retime to xenable0      dclk180, next dclk180        125 ps less clock-to-Q
+  enable0 to xenable1         enable clock, bank clock     125 ps less clock-to-Q and an
+                                                           inverter (even bank: less two)
+  Enables to the gate         enable clock, bank clock     62.5 ps less clock-to-Q (even
+                              falling                      bank: less an inverter too)
+  Shift to load flops         bank clock rising, falling   half a period on each side
+  ==========================  ===========================  ====================================
+
+  The hold spacing of clk2g to xenable_early, of the odd bank's retime and
+  of the shift register itself is one clock-to-Q, as in any same-edge
+  transfer. The even bank's inverter trades its retime against its gate's
+  setup. With a 2-fin pmos in dmx_buf's input inverter and both of the even
+  bank's enable flops on the inverted clock, the retime had 46.1 ps and the
+  gate's enables settled only 12.6 ps before dclk0 fell at ss_hot. With
+  only xenable0 on that clock the figures were 43.0 and 17.6 ps, and with a
+  4-fin pmos they are 39.3 and 22.1 ps.
+
+  ===========================================  ==============  ===========
+  Attempt (``demux_window.sp`` at ss_hot)      Even retime     Tightest
+                                               setup (ps)      other (ps)
+  ===========================================  ==============  ===========
+  First chain                                  27.8            not measured
+  xenable_early, retime on dclk0, half-period  27.2            23.0 (half-
+  flop kept                                                    period flop)
+  Retime and xenable1 on the inverted dclk180  46.1            12.6 (gate)
+  Only xenable0 on the inverted dclk180        43.0            17.6 (gate)
+  As above, 4-fin pmos in the inverter         39.3            22.1 (gate)
+  ===========================================  ==============  ===========
+
+  ``demux_window.sp`` gives these figures from the schematic. The load
+  margins are the worst over 12 words and both banks, from the last shift
+  output settling to the load edge (early) and from the load edge to the
+  next shift's first output (late), at vdd/2 on the load flops' pins. Each
+  transfer's spacing is the worst over four changes, both edges, and both
+  banks where a column names no bank. The gate's setup is how long before
+  the bank clock falls both enables have settled, and its hold how long
+  after the bank clock rises they change. The flip-flop's setup and hold
+  come from ``benches/blocks/demux_dff_timing.sp`` and must fit inside the
+  flop spacings with 10 ps to spare. The current is that of both banks and
+  the dividers. The crossed corners differ from the locked ones only in R
+  and C, where the demux has none, so x_ss_cold_rc_low reads as ss_cold and
+  x_ff_cold_rc_high as ff_cold.
+
+  ==================  ============  ========  ========  ========  ========  ===========  ========  =======
+  Corner              Load early /  clk2g     Even      Odd       xenable1  Gate setup   Flop      Current
+                      late (ps)     hold      retime    retime    hold      / hold (ps)  setup /   (uA)
+                                    (ps)      setup     hold      (ps)                   hold
+                                              (ps)      (ps)                             (ps)
+  ==================  ============  ========  ========  ========  ========  ===========  ========  =======
+  tt                  64.7 / 53.7   19.4      46.5      18.2      25.0      31.3 / 16.8  14 / 5    218
+  ss_hot              64.1 / 50.9   25.9      39.3      24.4      33.8      22.1 / 22.4  18 / 6    202
+  ss_cold             64.5 / 52.4   23.9      42.3      22.6      31.0      25.2 / 20.6  17 / 6    190
+  ff_cold             65.3 / 55.4   15.1      51.2      14.1      19.2      38.0 / 13.1  12 / 4    241
+  ff_hot              65.0 / 54.7   16.2      49.2      15.2      20.9      35.6 / 14.3  12 / 4    259
+  x_ss_cold_rc_low    64.5 / 52.4   23.9      42.3      22.6      31.0      25.2 / 20.6            190
+  x_ss_hot_rc_low     64.1 / 50.9   25.9      39.3      24.4      33.8      22.1 / 22.4            202
+  x_ff_hot_low_vdd    64.8 / 54.0   18.4      47.3      17.2      23.6      32.9 / 16.0            227
+  x_ff_cold_rc_high   65.3 / 55.4   15.1      51.2      14.1      19.2      38.0 / 13.1            241
+  ==================  ============  ========  ========  ========  ========  ===========  ========  =======
+
+  Every word was alike in every run, and each bank's bits alternated. The
+  tightest transfers are now the same-edge holds at ff_cold, the odd bank's
+  retime with 14.1 ps and clk2g into xenable_early with 15.1 ps against 4 ps
+  of hold, so 10.1 and 11.1 ps of slack. The shift register's own
+  same-edge transfers rest on the same clock-to-Q, and the bench does not
+  measure them. The even bank's retime keeps 39.3 ps at ss_hot against 18
+  ps of setup, so 21.3 ps of slack where the first chain kept 9.8 ps. The
+  gate's enables settle at least 22.1 ps before the bank clock falls (the
+  even bank at ss_hot), and every other setup spacing is at least 64 ps.
+  The banks and dividers draw 218 uA at tt, against 219 uA with the first
+  chain and the plan's 0.8 mA. The bench took 342 to 524 CPU s a corner
+  on a shared machine (342 s at ff_cold and 524 s at x_ff_cold_rc_high,
+  which simulate the same circuit), against 508 s at ss_hot and ff_cold
+  with the first chain.
+
+  ``demux_order.sp`` kept the bit order with no error in 160 bits at tt,
+  ss_hot and ss_cold, and the banks and dividers drew 192 uA there at tt
+  (193 uA with the first chain). It was not rerun at ff_cold and ff_hot.
+  ``demux_clkdiv.sp``, which now clocks both banks' first enable flops on
+  dclk180, read a 500 ps clk2g period with a duty cycle of 50.7 to 51.7% at
+  the five locked corners, clk2g 13.8 to 21.4 ps after dclk180 and rx_clk1g
+  30.0 to 49.7 ps after the falling edge of clk2g. ``demux_dff.sp`` reads as
+  before, because the flop is unchanged: no error in 62 bits at the five
+  locked corners, clock-to-Q of 11.4 to 17.4 ps rising and 15.6 to 26.6 ps
+  falling, and a glitch of at most 32.9 mV (ff_hot).
+
+  The lane bench (``signoff sim`` of the lane bench) trained the same codes
+  as CI's clean-clone run of the first chain (EQ code 7 and phase code 21
+  at ss_hot, 8 and 54 at ss_cold, DAC codes 0) and found no error at
+  either corner:
+
+  =======  ===============  ==========  ==============  ===============
+  Corner   Errors in bits   Eye (mV)    Load early /    Demux energy
+                                        late (ps)       (pJ/b)
+  =======  ===============  ==========  ==============  ===============
+  ss_hot   0 in 144         488.9       62.7 / 51.1     0.00740
+  (CI)     0 in 144         489.8       64.4 / 51.8     0.00741
+  ss_cold  0 in 144         484.3       62.8 / 53.1     0.00693
+  (CI)     0 in 144         484.3       64.1 / 53.3     0.00699
+  =======  ===============  ==========  ==============  ===============
+
+  At ss_hot the lane's operating point fell back to the held-source
+  transient after gmin and source stepping failed, where CI's run converged
+  by gmin stepping, and the transistor lane took 1100 CPU s against 754 s
+  (the machine was shared, so part of that may be load). At ss_cold it took
+  784 s against 785 s. The model's agreement at the LA input read 20.7% at
+  ss_hot (173.4 mV of LA-input eye) against 20.1% in CI's run (174.2 mV),
+  so that row misses as it did before. The gate-fringe lane has not been
+  rerun with this chain, so the note on the gate fringe at the slow corners
+  still stands for the demux.
 
 Block bench clocked from ideal pulses
   ``demux_window.sp`` drove the divider from ideal 15 ps pulses and read

@@ -1286,7 +1286,11 @@ Clock edge on the window's boundary
 Demux clocks as capacitors
   The demux banks and dividers toggle at up to 8 GHz and cost more to
   simulate than the clock buffers. dclk0 and dclk180 have inverters of their
-  own in clkbuf, so the timing and slicer runs load them with 4 fF each.
+  own in clkbuf, so the timing and slicer runs load them with capacitors.
+  These were 4 fF each. Once both banks took clk2g on dclk180, dclk180
+  clocked eleven flip-flops and dividers and a load gate, and dclk0 five
+  and a gate, so the two capacitors are now counted from the clock-gate fins
+  at the cards' 0.058 fF a fin, 6.2 fF on dclk180 and 3.1 fF on dclk0.
 
 Slicer clocked by clkbuf alone
   The slicer run drives clkbuf from a rail-to-rail bench clock through

@@ -32,7 +32,13 @@ APERTURE_CENTRE = 25e-12  # clkbuf's delay less the LA's at tt, so that the swee
 APERTURE_DRIVE = 0.4  # volts peak to peak at the LA input, the far end's swing, so the LA limits
 DATA_EDGE = 20e-12
 SLICER_START = 0.5e-9
-DEMUX_LOAD = 4e-15  # four bank flip-flops' and a divider's clock gates
+# Clock gates on the demux's clocks: 9 fins a flip-flop or divider and 8 for the load gate's input, at the
+# cards' 0.058 fF a fin (a 3+3-fin inverter reads 0.349 fF). dclk0 clocks the even bank's shifts and xenable1
+# and its gate. dclk180 clocks the odd bank's seven flops and gate, the even bank's first enable flop and the
+# divider's three.
+GATE_PER_FIN = 0.058e-15
+DEMUX_LOAD_EVEN = (5 * 9 + 8) * GATE_PER_FIN
+DEMUX_LOAD_ODD = (11 * 9 + 8) * GATE_PER_FIN
 
 
 class BlockError(RuntimeError):
@@ -342,7 +348,7 @@ def demux_lines():
     The banks and dividers toggle at up to 8 GHz and cost more to simulate than the clock path itself, and
     dclk0 and dclk180 have inverters of their own in clkbuf, so their load reaches clk0 only weakly.
     """
-    return [f"Cdemux_even dclk0 0 {DEMUX_LOAD:g}", f"Cdemux_odd dclk180 0 {DEMUX_LOAD:g}"]
+    return [f"Cdemux_even dclk0 0 {DEMUX_LOAD_EVEN:.4g}", f"Cdemux_odd dclk180 0 {DEMUX_LOAD_ODD:.4g}"]
 
 
 def code_source(bit, codes, vdd):

@@ -1187,11 +1187,23 @@ Gate fringe at the slow corners
   clock path stops there as it did at x_ss_hot_rc_low before cml2cmos lost its
   keepers. At ss_cold the lane ran, but the demux's load clock never rose at
   either bank while clk2g, dclk0 and dclk180 toggled, so the once-in-four
-  enable never opened the load gate; the even bank's enable flop has the
-  least setup slack in the nominal run (9.8 ps at ss_hot). The offset bench's
+  enable never opened the load gate; the even bank's enable flop had the
+  least setup slack in the nominal run (9.8 ps at ss_hot). That enable has
+  since been retimed on dclk180 (Demux section), with at least 10 ps of
+  slack on every enable transfer at the nine corners, but the fringe run has
+  not been made again. The offset bench's
   confirming run left the SR latch at 0.42 V (ss_hot) and 0.19 V (ss_cold),
   so the slicer no longer resolves within its half period there. The model's
-  agreement at the slicer input read 25.5% at tt and 22.9% at ff_hot. The
+  agreement at the slicer input read 25.5% at tt and 22.9% at ff_hot. At tt
+  the model's eye at the LA input was within 8.8% of the transistors'
+  (183.6 against 168.8 mV, one tanh for the CTLE chain then), so most of
+  that gap arises in the LA. With the fringe its gain at 8 GHz falls from
+  0.93 to 0.80 of its gain at 2 GHz and its group delay at 4 GHz grows from
+  10.5 to 17.9 ps (front-end AC runs of both lane runs at tt, EQ code 7).
+  The transistors' best phase lay 6 ps after the model's (8.25 against
+  2.25 ps), and at their own best phases the model's eye was still 13.1%
+  above the transistors' (582.4 against 514.9 mV), so both the LA's
+  large-signal response and the timing add to it. The
   enable nodes and the latch's internal nodes were not probed, so these causes
   come from the printed failures, not from waveforms. Nothing was mended in
   this tree, and the item stays open.

@@ -422,12 +422,14 @@ are from the clean-clone CI run named in the README.
        the LA input, 307 mV, was 27% above the transistors'.
      - serious
      - The lane saves the LA input and prints ``la_eye_mv``. The model's
-       front end is split at the LA input, and a DC sweep of the CTLE chain
-       at every code gives a tanh limit ahead of the LA's own. The chain
-       alone at a quarter of the far end's swing matched the model within
-       1.3%, but at full swing it gave 260.9 mV against 332.7 mV, because
-       the three CTLE stages limit at about 263, 212 and 180 mV at code 8
-       (tt). The gap was that compression, not the LA.
+       front end is split at the LA input. The chain alone at a quarter of
+       the far end's swing matched the model within 1.3%, but at full swing
+       it gave 260.9 mV against 332.7 mV, so the gap was the CTLE stages'
+       compression, not the LA. One tanh for the whole chain left 20.06% at
+       ss_hot. Each stage now has its own tanh, fitted to its output
+       against its own input in a DC sweep of the stages alone (each limits
+       near 261 mV at tt), and the model's waveform passes through every
+       stage's transfer and tanh in turn.
      - Rows of the project's own: ``model_la_agreement`` (at most 20% at
        every corner) and ``la_eye`` (printed), beside the locked
        ``model_agreement``. The lane bench also prints the LA-input eye at
@@ -447,9 +449,10 @@ are from the clean-clone CI run named in the README.
      - The lane bench prints ``load_early_ps`` and ``load_late_ps``, the
        worst setup and hold spacing at the load flops over every word, held
        at 10 ps or more by rows of the project's own at every corner.
-       ``demux_window.sp`` gives at least 65.3 / 51.4 ps at the nine
-       corners. The even bank's enable flop keeps 9.8 ps of setup slack at
-       ss_hot, which stays open.
+       ``demux_window.sp`` gives at least 64.1 / 50.9 ps at the nine
+       corners. Both banks now take clk2g on dclk180 a whole period after
+       it leaves, and every enable transfer keeps at least 10 ps of setup
+       and hold slack at the nine corners (10.1 ps of hold at ff_cold).
    * - J4
      - 127 is odd and 144 bits were compared, so each slicer checked 72 of
        the 127 positions and only 17 were checked by both.

@@ -21,8 +21,8 @@ def mid(log):
 
 def test_the_fingerprint_reads_included_files_not_their_paths(tmp_path):
     one, two, other = tmp_path / "one.spice", tmp_path / "two.spice", tmp_path / "other.spice"
-    one.write_text(".param rtop=1k\n")
-    two.write_text(".param rtop=1k\n")
+    one.write_text("* The cells of bench model\n.param rtop=1k\n")
+    two.write_text("* The cells of bench lane\n.param rtop=1k\n")
     other.write_text(".param rtop=3k\n")
     assert spice.fingerprint(divider(one)) == spice.fingerprint(divider(two))
     assert spice.fingerprint(divider(one)) != spice.fingerprint(divider(other))

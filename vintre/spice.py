@@ -117,9 +117,14 @@ def simulate(text, folder, name):
 
 
 def fingerprint(text, base=None):
-    """A hash of a deck with every included file read in place of its path, so that two run folders agree."""
+    """A hash of a deck with every included file read in place of its path, so that two run folders agree.
+
+    Comment lines are left out, because sign-off heads each bench's copy of the cells with the bench's name.
+    """
     digest = hashlib.sha256(corners.spiceinit().encode() if base is None else b"")
     for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
         digest.update(b"\n")
         match = INCLUDE.match(line)
         if match is None:

@@ -1078,7 +1078,11 @@ Costly operating point at ff_hot
   the operating point comes from the 20 ns transient. In a 3.5 ns run it
   took 24,300 Newton iterations against 9700 for the transient itself. With
   10 ps steps the fallback stopped with "timestep too small", so it keeps
-  2 ps.
+  2 ps. Since both demux banks take clk2g on dclk180, Newton's method also
+  fails at ss_hot and ff_cold, which had converged by gmin stepping. In the
+  clean-clone CI run of 70e5545 the fallback made the lane's ngspice run
+  1053 s at ss_hot and 1183 s at ff_cold, against 754 and 828 s in the run
+  of a460f10. It is counted in the lane's open speed target and not mended.
 
 Eye taken at the clock buffer
   The eye was read where clk0 and clk180 cross vdd/2, but the StrongARM
@@ -1401,11 +1405,12 @@ CTLE limiting one stage at a time
   for the second and third stages. The first stage stops near 260 mV and the
   later stages' DC gain is 0.67 to 1.06, so their curves never flatten, and
   fits of ctle2 against ctle1 and ctle3 against ctle2 from such a sweep read
-  327 to 486 mV at tt, rising with the code. In the front-end run stages 2
-  and 3 therefore take their input through series sources that add half of
-  the DC sweep to it, so one sweep of +-0.8 V at the source takes every
-  stage to its limit (each later stage sees up to +-0.65 V). The series
-  sources rest at 0 V in the AC runs. Every stage then limits near the same
+  327 to 486 mV at tt, rising with the code. A block run of its own (the
+  ``stages`` deck: term and the three stages with the coupling, which
+  blocks DC, so nothing behind it bears on the sweep) therefore feeds
+  stages 2 and 3 through series sources that add half of the DC sweep to
+  their input, so one sweep of +-0.8 V at the source takes every stage to
+  its limit (each later stage sees up to +-0.65 V). Every stage then limits near the same
   level, 260 to 269 mV for ctle1 and 260 to 267 mV for ctle2 and ctle3 over
   the codes at tt (261 to 263 mV at the long channel's codes 7 to 9). The
   level follows the bias's I x R, from 229 to 240 mV at ff_cold to 282 to
@@ -1532,7 +1537,14 @@ Stage sweeps that did not converge at the cold corners
   operating point whose transient fallback stopped on its time step, so the
   front-end run now takes the lane's fallback (a 20 ns transient in 2 ps
   steps). On the ff_cold deck of three codes that fallback alone, without
-  ``itl1``, converged but took 292 s.
+  ``itl1``, converged but took 292 s. With the series sources, the longer
+  Newton limit and the fallback all in the front-end run, sign-off stopped
+  the model bench at ss_cold at its 20-minute time-out (front-end run still
+  at code 14). The sweeps now run in a deck of the stages alone, beside the
+  LA, timing and slicer runs, and the front-end run is the plain chain
+  again. On the tree of dcf08e1 the model bench took 392 CPU s at ss_cold
+  (front end 60 s, stages 97 s) and 357 s at ff_cold, and gave the same
+  codes and the same model eyes as in the table above.
 
 LA-input agreement at ss_hot over 20%
   In the clean-clone CI run of a460f10 the model's eye at the LA input read
@@ -1546,10 +1558,11 @@ LA-input agreement at ss_hot over 20%
   attempt, a tanh for each stage in the time-domain sum (CTLE limiting one
   stage at a time, above), gives 6.3% at ss_hot and at most 15.8% at every
   corner (the model 8.0% and 15.8% low at the fast corners), from the model
-  bench's block runs at the CI lane's codes. The
-  transistor lane was not rerun for it, so the row stays open until a
-  clean-clone CI run, which trains the same codes at every corner, gives
-  these figures.
+  bench's block runs at the CI lane's codes. The clean-clone CI run of
+  70e5545, with the stage sweeps in their own deck and the retimed demux,
+  trained the same codes at every corner and gave 1.7% (tt), 6.8%
+  (ss_hot), 6.1% (ss_cold), 15.0% (ff_cold, low) and 8.0% (ff_hot, low) at
+  the LA input, and 2.4 to 10.4% at the slicer input, so the row is met.
 
 LA noise fixed at 1 mV
   The lane model took the LA's own noise at the slicer input, which decides

@@ -433,7 +433,9 @@ are from the clean-clone CI run named in the README.
      - Rows of the project's own: ``model_la_agreement`` (at most 20% at
        every corner) and ``la_eye`` (printed), beside the locked
        ``model_agreement``. The lane bench also prints the LA-input eye at
-       the slicer's instant less the LA's delay measured in the lane.
+       the slicer's instant less the LA's delay measured in the lane. In the
+       clean-clone CI run of 70e5545 the model was within 1.7 to 15.0% of
+       the transistors at the LA input and 2.4 to 10.4% at the slicer input.
    * - J3
      - The demux load window was never measured in the lane. At ss_hot the
        2 GHz load edge came 6.3 to 7.4 ps before the even bank's next edge,
@@ -501,7 +503,8 @@ are from the clean-clone CI run named in the README.
        side of every gate, outside CI. The passive and DC rows hold, but the
        clock path (ss_hot), the slicer's latch (both slow corners) and the
        demux's gated load (ss_cold) fail, and the model's agreement misses at
-       tt and ff_hot. None is mended yet.
+       tt and ff_hot. None is mended yet. The demux's enables have since
+       been retimed (J3), but the fringe run has not been made again.
      - The fringe table in the README, from the clean clone of a460f10 after
        its CI run. The item is open in ``signoff/pending``
        (``fringe_slow_corners``).

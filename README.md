@@ -17,7 +17,7 @@ No block is drawn, so the schematics carry the layout's parasitics as estimates.
 
 ## Results
 
-Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of a460f10, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run. The commits after a460f10 change only the open list, the design review and notes and this README, and a second clean-clone run on 6d3bc62 is quoted under Simulation cost.
+Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of 70e5545, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run. The commits after 70e5545 change only the design notes and this README.
 
 The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own channels: 10 cm of flex and 1 m of twinax (5.85 dB at 8 GHz) and 50 cm of flex and 3 m of twinax (18.15 dB), from `make channels`. No compliance with any standard is claimed for them. The lane runs on the long channel at the EQ, phase and DAC codes that the RTL sequencer trained in Icarus around the model at that corner (below). A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise.
 
@@ -25,17 +25,17 @@ The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, thr
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, long channel, trained codes | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | schematic |
 | EQ, phase and DAC codes of the lane run | | 7, 30, 0, 0 | 7, 21, 0, 0 | 8, 54, 0, 0 | 9, 35, 0, 0 | 8, 3, 0, 0 | RTL on the model |
-| Eye height at the slicer input (mV), the specification's row | at least 60 at ss | 533.9 | 489.8 | 484.3 | 520.5 | 570.0 | schematic |
-| Best eye and its phase (mV, ps) | | 563.9, +4.0 | 502.3, +2.5 | 497.8, +2.0 | 564.3, +5.5 | 596.1, +2.8 | schematic |
+| Eye height at the slicer input (mV), the specification's row | at least 60 at ss | 533.9 | 488.9 | 484.3 | 524.0 | 569.6 | schematic |
+| Best eye and its phase (mV, ps) | | 563.9, +4.0 | 501.2, +2.5 | 497.8, +2.0 | 569.4, +5.5 | 595.4, +2.8 | schematic |
 | Eye width (UI), stretch | at least 0.5 at ss | 0.82 | 0.83 | 0.86 | 0.90 | 0.88 | schematic |
-| Linear eye at the LA input (mV), own stretch row | printed | 203.0 | 174.2 | 156.4 | 241.7 | 293.2 | schematic |
-| LA-input eye one LA delay earlier (mV) | | 216.0 | 199.6 | 171.0 | 229.6 | 328.4 | schematic |
-| Model eye at the slicer input (mV) | | 604.7 | 564.4 | 523.7 | 578.5 | 632.4 | model |
-| Model against transistors at the slicer input (%) | at most 20 | 13.3 | 15.2 | 8.1 | 11.1 | 11.0 | both |
-| Model eye at the LA input (mV) | | 220.1 | 209.2 | 178.9 | 237.8 | 293.2 | model |
-| Model against transistors at the LA input (%), own row | at most 20 | 8.5 | 20.06, open | 14.4 | 1.6 | 0.0 | both |
-| Demux load window, early / late (ps), own rows | at least 10 each | 63.8 / 54.8 | 64.4 / 51.8 | 64.1 / 53.3 | 63.7 / 56.7 | 64.0 / 55.7 | schematic |
-| Energy per bit (pJ) | at most 1.8 at tt | 0.310 | 0.276 | 0.307 | 0.356 | 0.343 | schematic |
+| Linear eye at the LA input (mV), own stretch row | printed | 203.0 | 173.4 | 156.4 | 239.5 | 293.1 | schematic |
+| LA-input eye one LA delay earlier (mV) | | 216.0 | 198.7 | 171.0 | 226.8 | 328.3 | schematic |
+| Model eye at the slicer input (mV) | | 585.3 | 520.2 | 495.6 | 571.4 | 629.0 | model |
+| Model against transistors at the slicer input (%) | at most 20 | 9.6 | 6.4 | 2.4 | 9.1 | 10.4 | both |
+| Model eye at the LA input (mV) | | 206.4 | 185.2 | 166.0 | 203.5 | 269.6 | model |
+| Model against transistors at the LA input (%), own row | at most 20 | 1.7 | 6.8 | 6.1 | 15.0 | 8.0 | both |
+| Demux load window, early / late (ps), own rows | at least 10 each | 62.8 / 54.6 | 62.7 / 51.1 | 62.8 / 53.1 | 62.9 / 56.7 | 63.6 / 55.6 | schematic |
+| Energy per bit (pJ) | at most 1.8 at tt | 0.310 | 0.276 | 0.308 | 0.357 | 0.343 | schematic |
 | Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | | 20.45 | 20.55 | | | schematic |
 | Differential return loss to 8 GHz (dB) | at least 10 | 13.6 | 11.9 | 12.8 | 14.5 | 13.7 | schematic |
 | Offset after trim, worst of 16 seeds (mV) | at most 8 | 2.40 | 1.62 | 2.39 | 2.47 | 2.23 | schematic |
@@ -47,11 +47,11 @@ The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, thr
 | Wake to error-free data, short channel (us) | at most 2 | 0.794 | 0.794 | 0.790 | 0.790 | 0.786 | RTL on the model |
 | Logic bench failures, of 27 cases | 0, at least 4 cases | 0 | | | | | RTL on the model |
 
-The specification's eye row reads the slicer input, behind the LA, which limits near 300 mV a side. That figure says little about margin, because the LA clips the data. The linear eye at the LA input, at the same instants, is where the margin can fail, and we print it beside the clipped one. Halving it would still leave the slicer a large, clipped eye, so the LA-input figure is the one to watch. The model's agreement is held at both places. At the LA input it misses the project's own 20% at ss_hot by 0.06%, with the model high at both slow corners, and that row stays open in `signoff/pending` (design notes, LA-input agreement at ss_hot over 20%).
+The specification's eye row reads the slicer input, behind the LA, which limits near 300 mV a side. That figure says little about margin, because the LA clips the data. The linear eye at the LA input, at the same instants, is where the margin can fail, and we print it beside the clipped one. Halving it would still leave the slicer a large, clipped eye, so the LA-input figure is the one to watch. The model's agreement is held at both places, and both are within 20% at every corner. At the LA input the model was 20.06% high at ss_hot while one tanh stood for the whole CTLE chain, and it now takes each stage's limiting on its own (below).
 
 The model bench runs the RTL in Icarus around the lane model at its own corner (below): a cold training of the long channel gives the training row, and a cold training of the short channel, a sleep with the far end idle high and a wake give the wake row and the short channel's codes. The DAC codes are 0 at every corner because the schematic's slicers carry no mismatch (0.24 mV of offset at tt against an LSB of 2.04 mV). The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (2.6 to 6.4 ps, from the model bench's slicer run at the same corner, in which an LA at full swing drives the StrongARM). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The LA-input eye one LA delay earlier is read at each instant less that LA's delay, measured in the same run from each LA input crossing to the next crossing of its output. The timing margin is an estimate from the model's bathtub on the long channel, with 2 mV rms of white noise at the pads, the LA's own noise from a `.noise` run at the corner (2.9 to 3.6 mV rms at the slicer input) and 1 ps rms of random jitter, read between the bathtub's 2 ps points.
 
-The model splits its front end at the LA input. One response runs from the pads through the termination, the three CTLE stages and the coupling, loaded by both LAs, and a tanh from a DC sweep of that chain at each code limits it ahead of the LA's own response and tanh. Without that limit the model's eye at the LA input was 32.9% above the transistors' at tt, because the CTLE stages compress the outer levels of the data (design notes, Model eye at the LA input 33% above the transistors').
+The model splits its front end at the LA input. The response from the pads through the termination, the three CTLE stages and the coupling, loaded by both LAs, comes from an AC run of that chain at every code, with each stage's output written too. Each CTLE stage limits on its own, as L tanh(v / L) at its output, with L fitted to that stage's output against its own input in a DC sweep of the stages alone (about 261 mV at tt). The model's waveform passes through the first stage's transfer and tanh, then each later stage's own transfer and tanh, then the coupling, ahead of the LA's own response and tanh. Without any CTLE limit the model's eye at the LA input was 32.9% above the transistors' at tt, because the stages compress the outer levels of the data, and with one tanh for the whole chain it was still 20.06% high at ss_hot (design notes, CTLE limiting one stage at a time). At the fast corners the stages' tanh bends earlier than a degenerated stage does, so the model reads 15.0% low at ff_cold. The statistical eye, bathtub and training take a memoryless stand-in: each stage's limit is carried to the slicer input by the gain from that stage's output, and a level passes through the three tanh curves in turn and then the LA's.
 
 Energy at tt splits as 0.142 pJ/b for the CTLE, 0.103 for the two LAs with their DACs, 0.046 for the interpolator and clock buffers, 0.008 for the demux and dividers, 0.007 for the bias, 0.002 for the slicers and 0.001 for the termination divider.
 
@@ -63,7 +63,7 @@ Each slicer compares 72 of the 127 PRBS7 positions in a 144-bit run, and 17 of t
 | Positions compared, even / odd / both | 127 / 127 / 127 | 127 / 127 / 127 |
 | Eye height and width at the slicer input | 489.8 mV, 0.83 UI | 484.3 mV, 0.86 UI |
 | Linear eye at the LA input | 174.2 mV | 156.4 mV |
-| Model against transistors, slicer input / LA input | 15.2% / 20.1% | 8.1% / 14.3% |
+| Model against transistors, slicer input / LA input (one tanh for the CTLE chain then) | 15.2% / 20.1% | 8.1% / 14.3% |
 | Demux load window, early / late | 64.4 / 51.8 ps | 64.1 / 53.3 ps |
 | ngspice CPU time | 1026 s | 1069 s |
 
@@ -88,7 +88,7 @@ The offset bench (`make offset`) trims one phase over 16 fixed seeds with a thre
 | Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, five corners and four crossed corners, with junction areas | monotonic everywhere, DNL at most 0.87 LSB at the locked corners (ss_cold) and 0.84 LSB at the crossed ones (x_ss_hot_rc_low), from larger steps at the quadrant ends |
 | Bias start-up from zero | `benches/blocks/bias_startup.sp`, five corners and four crossed corners, with junction areas | both references start within 8.6 ns |
 | Bias budget | `benches/blocks/bias_op.sp`, tt | 166.9 uA, with the termination divider 196.9 uA against 0.2 mA |
-| Demux load window | `benches/blocks/demux_window.sp`, driven through clkbuf, five corners and four crossed corners; the lane bench at every corner in CI | at least 65.3 / 51.4 ps in the block bench, bit order kept. The even bank's enable flop keeps 27.8 ps for an 18 ps setup at ss_hot, open in `signoff/pending` |
+| Demux load window | `benches/blocks/demux_window.sp`, driven through clkbuf, five corners and four crossed corners; the lane bench at every corner in CI | at least 64.1 / 50.9 ps in the block bench, bit order kept. Both banks take clk2g on dclk180 a whole period after it leaves, and every enable transfer keeps at least 10 ps of setup and hold slack beyond the flop's own (the least 10.1 ps of hold at ff_cold) |
 | Bit order | every lane run compares bit by bit, even and odd apart | 0 errors on either phase |
 | Phase steps across a quadrant boundary | `make phase-steps CORNER=tt` | 16 one-code steps across code 63 to 0 and back, no short rx_clk1g cycle and 0 errors of 256 bits (below) |
 
@@ -139,7 +139,7 @@ The logic (`rtl/`, synthesisable SystemVerilog, described in `doc/logic.rst`) ru
 | 8 | CYCLES | read | the last training or wake, in units of 16 cycles |
 | 9 | FAIL_STATE | read | [4:0] the state in which the last training or wake failed, coded as STATUS[12:8] (0 until a failure); a train write clears it |
 
-The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in Icarus 13 through cocotb 2.1. Its lane model (`vintre/lane_model.py`, `doc/logic_bench.rst`) turns the logic's pins into the slicers' decisions, drawn with a fixed seed from the model's error rate at the current codes, and it makes rx_clk1g, which keeps running in sleep and would be cut short by a phase jump. The bench's front end is the model's tt block runs, kept in `tests/cases/front_end_tt.json` (written by `make snapshot`), so it runs no ngspice. In the clean-clone CI run of a460f10 it ran 27 cases (17 of the RTL alone and 10 around the model) with no failure, in 54.6 CPU s. The outcomes below are from that run's cocotb logs.
+The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in Icarus 13 through cocotb 2.1. Its lane model (`vintre/lane_model.py`, `doc/logic_bench.rst`) turns the logic's pins into the slicers' decisions, drawn with a fixed seed from the model's error rate at the current codes, and it makes rx_clk1g, which keeps running in sleep and would be cut short by a phase jump. The bench's front end is the model's tt block runs, kept in `tests/cases/front_end_tt.json` (written by `make snapshot`), so it runs no ngspice. In the clean-clone CI run of 70e5545 it ran 27 cases (17 of the RTL alone and 10 around the model) with no failure, in 79.0 CPU s. The outcomes below are from that run's cocotb logs.
 
 | Case | Expected | Outcome at tt |
 |---|---|---|
@@ -163,7 +163,7 @@ The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in I
 
 ![Training trace at tt, long channel](doc/img/training_trace.png)
 
-The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model), here in the clean clone of a460f10 after its CI run, which printed train_us = 80.342 and wake_us = 0.778 for the long channel at EQ code 7 and phase code 30: the trim, the sweep of 16 EQ codes and the lock, then sleep and wake (dashed lines).
+The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model), here in the clean clone of 70e5545 after its CI run, which printed train_us = 80.342 and wake_us = 0.778 for the long channel at EQ code 7 and phase code 30: the trim, the sweep of 16 EQ codes and the lock, then sleep and wake (dashed lines).
 
 ### Doubled wire loads
 
@@ -225,13 +225,15 @@ Every figure above comes from the schematic with junction areas, except the two 
 
 ### Planted faults
 
-Three slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`, and the clean-clone CI run of a460f10 caught all three. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
+Three slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`, and the clean-clone CI run of 70e5545 caught all three. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
 
 ### Simulation cost
 
-The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine). With the cut-down interpolator and DACs, the junction areas and 205 simulated bit times, the lane runs of the clean-clone CI run of a460f10 took 575 to 887 CPU s, 2.8 to 4.3 CPU s a bit time (ff_hot is the slowest, because its operating point comes from a 20 ns transient), against an aim of 2 s that stays open. The junctions did not slow the lane: a tt run with them took 645 CPU s against 769 s in the last CI run without them. The whole lane bench, with its block runs and the RTL's training, took 839 to 1133 CPU s a corner. The offset bench took 61 to 107 CPU s a corner, the model bench 231 to 336 s, and the logic bench 54.6 s.
+The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine). With the cut-down interpolator and DACs, the junction areas and 205 simulated bit times, the lane runs of the clean-clone CI run of 70e5545 took 715 to 1183 CPU s, 3.5 to 5.8 CPU s a bit time, against an aim of 2 s that stays open. At ss_hot, ff_cold and ff_hot the lane's operating point now comes from its 20 ns transient fallback, because Newton's method, gmin stepping and source stepping all fail there since both demux banks take clk2g on dclk180. That costs about 300 s a corner (ss_hot 1053 s and ff_cold 1183 s against 754 and 828 s in the run of a460f10).
 
-That run of `.ci/run` took 135.4 CPU minutes of user and system time (8049 s user and 73 s system), 42.1 minutes on 8 cores shared with two 254-bit lane runs and some block decks, against a budget of 180 CPU minutes for a 2-core CI machine. Its three faults' reruns took 656 s of wall time. A second clean-clone run, on 6d3bc62, which adds the open list's LA-input row and the documents, ended in SIGNOFF OPEN with exit 0 and every figure the same as the first. It took 152.8 CPU minutes (9089 s user and 77 s system) and 47.7 minutes on 8 cores shared with the `make fringe` run, and its faults' reruns took 728 s. The logic's flow and its layout fault are not built yet. A third clean-clone run, on 61f72ba with the machine otherwise idle, also ended in SIGNOFF OPEN with exit 0 and the same figures, in 160.3 CPU minutes (9538 s user and 78 s system) and 37.5 minutes. At about 20 CPU minutes for the flow and its fault, the whole run would come to 155 to 180 CPU minutes on these three figures, which is the budget, so the lane's cost must come down before the flow is added.
+The model and lane benches run the same block decks at a corner. A deck is kept in `build/reuse` under a hash of its text and of every file that it includes, with comment lines left out, and a bench that meets the same hash copies the finished run instead of simulating it again. A lock on the hash makes the second bench wait for the first. In the run of 70e5545 every one of the 25 block runs was simulated once, and the model bench took 56 to 97 CPU s a corner against 260 to 374 s in the run of 61f72ba, where it ran them itself. The whole lane bench took 985 to 1523 CPU s a corner, the offset bench 81 to 120 s and the logic bench 79.0 s.
+
+That run of `.ci/run` ended in SIGNOFF OPEN with exit 0, with only the flow's three rows open. It took 144.6 CPU minutes of user and system time (8607 s user and 69 s system) and 34.8 minutes on 8 cores with the machine otherwise idle, against a budget of 180 CPU minutes for a 2-core CI machine. Its three faults' reruns took 445 s of wall time. The run before the shared block runs, on 61f72ba, took 160.3 CPU minutes. At about 20 CPU minutes for the logic's flow and its layout fault, which are not built yet, the whole run would come to about 165 CPU minutes.
 
 ## Getting started
 
@@ -289,6 +291,6 @@ No block is drawn, so the wire load of 0.15 fF on every local net is an estimate
 
 ![Statistical eye and bathtub at tt](doc/img/stateye_tt_long.png)
 
-The eye plots are drawn from the tt lane run above by `build/venv/bin/python -m vintre.plots RUN doc/img/eye_tt_long.png` and `... --at la RUN doc/img/la_eye_tt_long.png`, where RUN is that run's `lane` folder, the statistical eye by `make stateye CORNER=tt CHANNEL=long`, and the channel plot by `build/venv/bin/python tools/make_channels.py build/channels --plot doc/img/channel_loss.png`.
+The eye plots are drawn from the tt lane run of the clean-clone CI run of 70e5545 (schematic) by `build/venv/bin/python -m vintre.plots RUN doc/img/eye_tt_long.png` and `... --at la RUN doc/img/la_eye_tt_long.png`, where RUN is that run's `lane` folder, the statistical eye (model) by `make stateye CORNER=tt CHANNEL=long` in that clone after its CI run, and the channel plot by `build/venv/bin/python tools/make_channels.py build/channels --plot doc/img/channel_loss.png`.
 
 ![Channel loss](doc/img/channel_loss.png)

@@ -55,17 +55,17 @@ The model splits its front end at the LA input. The response from the pads throu
 
 Energy at tt splits as 0.142 pJ/b for the CTLE, 0.103 for the two LAs with their DACs, 0.046 for the interpolator and clock buffers, 0.008 for the demux and dividers, 0.007 for the bias, 0.002 for the slicers and 0.001 for the termination divider.
 
-Each slicer compares 72 of the 127 PRBS7 positions in a 144-bit run, and 17 of them are compared by both. `make lane BITS=254` runs 332 bit times and compares 272 bits, every position on both slicers. It was run once at each slow corner, outside CI, on the tree of a460f10:
+Each slicer compares 72 of the 127 PRBS7 positions in a 144-bit run, and 17 of them are compared by both. `make lane BITS=254` runs 332 bit times and compares 272 bits, every position on both slicers. It was run once at each slow corner, outside CI, in the clean clone of 70e5545 after its CI run, and once before on the tree of a460f10 (one tanh for the CTLE chain in the model, the demux's enable not yet retimed):
 
-| 254-bit lane run, long channel (schematic) | ss_hot | ss_cold |
-|---|---|---|
-| Bits compared, errors | 272, 0 | 272, 0 |
-| Positions compared, even / odd / both | 127 / 127 / 127 | 127 / 127 / 127 |
-| Eye height and width at the slicer input | 489.8 mV, 0.83 UI | 484.3 mV, 0.86 UI |
-| Linear eye at the LA input | 174.2 mV | 156.4 mV |
-| Model against transistors, slicer input / LA input (one tanh for the CTLE chain then) | 15.2% / 20.1% | 8.1% / 14.3% |
-| Demux load window, early / late | 64.4 / 51.8 ps | 64.1 / 53.3 ps |
-| ngspice CPU time | 1026 s | 1069 s |
+| 254-bit lane run, long channel (schematic) | ss_hot, 70e5545 | ss_cold, 70e5545 | ss_hot, a460f10 | ss_cold, a460f10 |
+|---|---|---|---|---|
+| Bits compared, errors | 272, 0 | 272, 0 | 272, 0 | 272, 0 |
+| Positions compared, even / odd / both | 127 / 127 / 127 | 127 / 127 / 127 | 127 / 127 / 127 | 127 / 127 / 127 |
+| Eye height and width at the slicer input | 488.9 mV, 0.83 UI | 484.3 mV, 0.86 UI | 489.8 mV, 0.83 UI | 484.3 mV, 0.86 UI |
+| Linear eye at the LA input | 173.4 mV | 156.4 mV | 174.2 mV | 156.4 mV |
+| Model against transistors, slicer input / LA input | 6.5% / 7.1% | 2.4% / 6.4% | 15.2% / 20.1% | 8.1% / 14.3% |
+| Demux load window, early / late | 62.7 / 51.1 ps | 62.8 / 53.1 ps | 64.4 / 51.8 ps | 64.1 / 53.3 ps |
+| ngspice CPU time | 1254 s | 1014 s | 1026 s | 1069 s |
 
 The eyes equal the 144-bit runs' to the printed digit, so the worst positions already fell to one slicer or the other in CI's pattern.
 
@@ -167,22 +167,25 @@ The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model)
 
 ### Doubled wire loads
 
-No block is drawn, so the one layout step of this design is to double the wire load on every local net. `make wires` reran every transistor row with cwire at 0.3 fF, in a clean clone of 63aa415 after that clone's CI run, whose figures are the nominal column. That was before the junction areas went in, so the table below is of the earlier cells and has not been rerun on these. The logic changed after it only in its wake probes, signal check and loss-of-signal flag. The lane's trained codes in this tree's CI run are the same at four corners, and at ss_cold the RTL now locks phase 50 instead of 18, the same sampling instant one bit over (eye 513.1 against 513.0 mV). Every doubled figure meets its limit. The rerun took 5508 CPU s (91.8 CPU minutes), the lane 853 to 1337 s a corner.
+No block is drawn, so the one layout step of this design is to double the wire load on every local net. `make wires` reran every transistor row with cwire at 0.3 fF, with junction areas on every device, in the clean clone of 70e5545 after that clone's CI run, whose figures are the nominal column. Every doubled figure meets its limit. The rerun took 4808 CPU s (80.1 CPU minutes), the lane 744 to 1053 s a corner.
 
 | Row (schematic, cwire doubled) | Limit | Corner | Nominal | Doubled | Doubled margin |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel, trained codes | 0 | every corner | 0 | 0 (136 to 144 bits) | met |
-| Eye height (mV) | at least 60 | ss_hot / ss_cold | 534.8 / 513.0 | 501.8 / 480.1 | 441.8 / 420.1 |
-| Eye width (UI), stretch | at least 0.5 | ss_hot / ss_cold | 0.856 / 0.888 | 0.800 / 0.824 | 0.300 / 0.324 |
-| Energy per bit (pJ) | at most 1.8 | tt | 0.3014 | 0.3038 | 1.496 |
-| Model against transistors (%) | at most 20 | tt / ss_hot / ss_cold / ff_cold / ff_hot | 12.5 / 13.0 / 8.9 / 10.4 / 12.4 | 10.2 / 17.3 / 12.9 / 10.1 / 11.6 | 2.7 worst (ss_hot) |
-| Boost at code 15 (dB) | at least 16 | ss_hot / ss_cold | 19.24 / 19.14 | 19.23 / 19.14 | 3.14 worst |
-| Return loss (dB) | at least 10 | worst, ss_hot | 11.83 | 11.83 | 1.83 |
-| Offset after trim (mV) | at most 8 | worst, ff_cold | 2.38 | 2.47 | 5.53 |
-| Offset before trim (mV), stretch | none | worst, ff_cold | 69.5 | 67.7 | |
+| PRBS7 errors, long channel, trained codes | 0 | every corner | 0 | 0 (144 bits) | met |
+| Eye height (mV) | at least 60 | ss_hot / ss_cold | 488.9 / 484.3 | 491.0 / 485.7 | 431.0 / 425.7 |
+| Eye width (UI), stretch | at least 0.5 | ss_hot / ss_cold | 0.832 / 0.864 | 0.824 / 0.864 | 0.324 / 0.364 |
+| Energy per bit (pJ) | at most 1.8 | tt | 0.3102 | 0.3135 | 1.487 |
+| Model against transistors, slicer input (%) | at most 20 | tt / ss_hot / ss_cold / ff_cold / ff_hot | 9.6 / 6.4 / 2.4 / 9.1 / 10.4 | 8.7 / 5.8 / 2.1 / 8.6 / 12.7 | 7.3 worst (ff_hot) |
+| Model against transistors, LA input (%), own row | at most 20 | tt / ss_hot / ss_cold / ff_cold / ff_hot | 1.7 / 6.8 / 6.1 / 15.0 / 8.0 | 7.6 / 5.1 / 9.9 / 14.9 / 6.7 | 5.1 worst (ff_cold) |
+| Linear eye at the LA input (mV), own stretch row | printed | tt / ss_hot / ss_cold / ff_cold / ff_hot | 203.0 / 173.4 / 156.4 / 239.5 / 293.1 | 244.6 / 173.7 / 148.9 / 233.7 / 253.8 | |
+| Demux load window, early / late (ps), own rows | at least 10 each | worst of five | 62.7 / 51.1 | 61.8 / 49.1 | 51.8 / 39.1 |
+| Boost at code 15 (dB) | at least 16 | ss_hot / ss_cold | 20.45 / 20.55 | 20.45 / 20.54 | 4.45 worst |
+| Return loss (dB) | at least 10 | worst, ss_hot | 11.86 | 11.86 | 1.86 |
+| Offset after trim (mV) | at most 8 | worst, ff_cold | 2.47 | 2.47 | 5.53 |
+| Offset before trim (mV), stretch | none | worst, ff_cold | 67.2 | 67.2 | |
 | Tail headroom (V) | at least 0.1 | ss_hot / ss_cold | 0.158 / 0.116 | 0.158 / 0.116 | 0.016 worst |
 
-The doubled load slows the clock path, so the slicers sample about 10 ps later at tt (7.7 ps in the clock path and 1.8 ps of aperture), and the RTL trains the phase one UI over and 4 codes earlier (code 24 against 60), close to the same sampling point. The model's agreement at ss_hot moves most, from 13.0 to 17.3%, still within 20%.
+The doubled load slows the clock path, so the RTL trains other phase codes at every corner (tt 26 against 30, ss_hot 17 against 21, ss_cold 19 against 54, ff_cold 34 against 35, ff_hot 33 against 3) and at tt and ff_hot another EQ code (8 and 7, against 7 and 8). The LA-input eye moves with those codes, from 244.6 mV at tt to 148.9 mV at ss_cold, and the model follows it within 15% at every corner.
 
 ### Gate fringe
 

@@ -662,3 +662,15 @@ def test_ber_resolves_far_below_1e_16():
     found = tap_pulse(0.2, 0.0)
     conditions = model.Conditions(noise=0.02)
     assert model.instant_ber(found, 200e-12, conditions) == pytest.approx(ndtr(-10.0), rel=1e-3)
+
+
+def test_load_refuses_block_runs_that_are_missing_or_unfinished(tmp_path):
+    for name in blocks.BLOCK_RUNS:
+        (tmp_path / name).mkdir()
+        (tmp_path / name / f"{name}.log").write_text(f"{spice.FINISHED}\n")
+    (tmp_path / "stages" / "stages.log").write_text("stopped early\n")
+    with pytest.raises(blocks.BlockError, match="did not finish: stages"):
+        blocks.load(tmp_path, 0.7)
+    (tmp_path / "timing" / "timing.log").unlink()
+    with pytest.raises(blocks.BlockError, match="no earlier block runs"):
+        blocks.load(tmp_path, 0.7)

@@ -18,6 +18,7 @@ LOW_BAND = (1e4, 4e7, 10)  # start, stop, points a decade
 HIGH_BAND = (2e8, 3.2e10, 160)  # start, stop, points; 200 MHz apart
 COUPLING_FIT_TOP = 2e9
 NOISE_BAND = (1e5, 1e11)  # the LA's output noise is summed over this band, past its own bandwidth
+BLOCK_RUNS = ("front_end", "la", "timing", "slicer", "stages")
 STAGES = ("ctle1", "ctle2", "ctle3")
 STAGE_SWEEP = (2 * model.SWING, 0.04)  # reach and step of the stages' DC sweep, differential at the source
 STAGE_PUSH = 0.5  # share of the sweep that each later stage's series source adds to its input
@@ -171,6 +172,8 @@ def stage_deck(header, netlist, vdd):
                   f"E{stage}_push_n {stage}_in_n {previous}_n sweep 0 {-STAGE_PUSH / 2:g}"]
     lines += wire_loads(("vcm", "ctle1_p", "ctle1_n", "ctle2_p", "ctle2_n", "ctle3_p", "ctle3_n", "la_in_p", "la_in_n"))
     lines += [f"Veq{bit} e{bit} 0 0" for bit in range(4)]
+    # With the series sources in, 100 Newton iterations missed the operating point at some codes at
+    # ff_cold, and ss_cold needed the lane's transient fallback
     lines += [spice.OPTIONS, ".options itl1=500", ".control", spice.OPERATING_POINT, "set wr_singlescale",
               "set wr_vecnames", "op"]
 
@@ -599,8 +602,7 @@ def run_all(folder, header, netlist, vdd, workers=None):
     """
     folder = Path(folder)
     workers = workers or int(os.environ.get("VINTRE_SPICE_JOBS", "2"))
-    names = ("front_end", "la", "timing", "slicer", "stages")
-    for name in names:
+    for name in BLOCK_RUNS:
         (folder / name).mkdir(parents=True, exist_ok=True)
 
     front_log = spice.run_reused(front_end_deck(header, netlist, vdd), folder / "front_end", "front_end")
@@ -619,13 +621,14 @@ def load(folder, vdd):
     """The model's front end from block runs that an earlier run left in folder, with no simulation."""
     folder = Path(folder)
     try:
-        front_log = (folder / "front_end" / "front_end.log").read_text()
-        la_log = (folder / "la" / "la.log").read_text()
+        logs = {name: (folder / name / f"{name}.log").read_text() for name in BLOCK_RUNS}
     except OSError as error:
         raise BlockError(f"no earlier block runs to reuse: {error}") from None
-    if any(spice.FINISHED not in log for log in (front_log, la_log)):
-        raise BlockError("an earlier block run did not finish")
-    return build(folder, la_log, vdd, printed(front_log, "la_in_cm"), printed(front_log, "la_out_cm"))
+    unfinished = [name for name, log in logs.items() if spice.FINISHED not in log]
+    if unfinished:
+        raise BlockError(f"an earlier block run did not finish: {', '.join(unfinished)}")
+    front_log = logs["front_end"]
+    return build(folder, logs["la"], vdd, printed(front_log, "la_in_cm"), printed(front_log, "la_out_cm"))
 
 
 def build(folder, la_log, vdd, la_in_cm, la_out_cm):

@@ -1175,6 +1175,19 @@ Review logs lost on a failed sign-off
   outlive it. The sign-off's status is now read from its last line, and every
   background check runs in a session of its own that an exit trap ends.
 
+Block runs simulated by both benches
+  The model and lane benches ran the same five block decks at each corner,
+  about 300 CPU s a corner twice over. Each deck is now kept in
+  ``build/reuse`` under a hash of its text and of every file it includes,
+  and the second bench copies the finished run. In the first clean-clone
+  run with it (a88b3b8, stopped partway) nothing was reused, because
+  sign-off heads each bench's copy of the cells with a comment naming the
+  bench, so the two hashes differed. Comment lines are now left out of the
+  hash, and in the run of 70e5545 every block run was simulated once.
+  ``make train`` had a reuse of its own, which took whatever block runs its
+  folder last held without asking whether the cells had changed. It now
+  goes through the same store.
+
 Sensitivity runs
 ----------------
 

@@ -236,7 +236,7 @@ The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt 
 
 The model and lane benches run the same block decks at a corner. A deck is kept in `build/reuse` under a hash of its text and of every file that it includes, with comment lines left out, and a bench that meets the same hash copies the finished run instead of simulating it again. A lock on the hash makes the second bench wait for the first. In the run of 70e5545 every one of the 25 block runs was simulated once, and the model bench took 56 to 97 CPU s a corner against 260 to 374 s in the run of 61f72ba, where it ran them itself. The whole lane bench took 985 to 1523 CPU s a corner, the offset bench 81 to 120 s and the logic bench 79.0 s.
 
-That run of `.ci/run` ended in SIGNOFF OPEN with exit 0, with only the flow's three rows open. It took 144.6 CPU minutes of user and system time (8607 s user and 69 s system) and 34.8 minutes on 8 cores with the machine otherwise idle, against a budget of 180 CPU minutes for a 2-core CI machine. Its three faults' reruns took 445 s of wall time. The run before the shared block runs, on 61f72ba, took 160.3 CPU minutes. At about 20 CPU minutes for the logic's flow and its layout fault, which are not built yet, the whole run would come to about 165 CPU minutes.
+That run of `.ci/run` ended in SIGNOFF OPEN with exit 0, with only the flow's three rows open. It took 144.6 CPU minutes of user and system time (8607 s user and 69 s system) and 34.8 minutes on 8 cores with the machine otherwise idle, against a budget of 180 CPU minutes for a 2-core CI machine. Its three faults' reruns took 445 s of wall time. A second clean-clone run, on e00acf2, which changes only `make train`'s block runs and a check in reloading them, gave the same figures and took 139.4 CPU minutes (8297 s user and 66 s system) and 34.5 minutes, its faults' reruns 528 s. The run before the shared block runs, on 61f72ba, took 160.3 CPU minutes. At about 20 CPU minutes for the logic's flow and its layout fault, which are not built yet, the whole run would come to about 165 CPU minutes.
 
 ## Getting started
 

@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep phase-steps headroom eq-search offset term ctle model stateye logic train snapshot wires fringe signoff clean
+.PHONY: all venv netlist corners channels test lane sleep phase-steps headroom eq-search offset term ctle model stateye logic train snapshot wires fringe ctle-ac signoff clean
 
 all: venv netlist corners channels
 
@@ -50,6 +50,11 @@ lane: all
 # block runs, the statistical model and training on it: short-channel PRBS31 errors and the long channel's margin
 model: all
 	$(PYTHON) -m vintre.bench model --corner $(CORNER)
+
+# the equaliser's AC response from the pads at one code, printed and drawn to build/ctle_ac_CORNER_codeCODE.png
+ctle-ac: all
+	$(if $(CODE),,$(error give the equaliser code, e.g. make ctle-ac CODE=12 CORNER=tt))
+	$(PYTHON) -m vintre.ctle_ac --code $(CODE) --corner $(CORNER) --plot build/ctle_ac_$(CORNER)_code$(CODE).png
 
 # the statistical eye and bathtub at the trained codes, drawn to build/stateye_CORNER_CHANNEL.png
 stateye: all

@@ -267,6 +267,7 @@ make test
 | `make phase-steps CORNER=... CHANNEL=...` | the lane with pi_code walked one code at a time across a quadrant boundary and back: rx_clk1g's periods and halves, short cycles, bits and errors |
 | `make eq-search CORNER=... CHANNEL=...` | the EQ code with the widest pulse-response eye |
 | `make term`, `make ctle` | return loss and boost at `CORNER` |
+| `make ctle-ac CODE=n CORNER=...` | the equaliser's AC response from the pads to the last CTLE stage at code n (0 to 15), loaded as in the lane: gain at DC and 8 GHz, boost at 8 GHz, and the peak and its frequency, drawn with each channel's S21 to `build/ctle_ac_CORNER_coden.png` |
 | `make deck DECK=benches/blocks/X.sp CORNER=...` | any block deck, at a locked or a crossed corner |
 | `make wires` | every transistor row rerun with the wire load doubled (cwire 0.3 fF), each figure beside the last sign-off's, with the limit, both margins and whether the doubled figure meets it, written to `build/wires/table.md`, and the rerun's CPU seconds |
 | `make fringe` | the same rows rerun on copies of the model cards with 15.06 aF of outer gate fringe a fin on each side (cfs and cfd), so that a 3+3-fin inverter reads the 0.62 fF of INVx1 in the ASAP7 INVBUF RVT TT Liberty view, written to `build/wires/fringe_table.md` |

@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep phase-steps headroom eq-search offset term ctle model stateye logic train snapshot wires fringe signoff clean
+.PHONY: all venv netlist corners channels test lane sleep phase-steps headroom eq-search offset term ctle model stateye logic train snapshot wires fringe record datasheet signoff clean
 
 all: venv netlist corners channels
 
@@ -107,6 +107,18 @@ wires: all
 fringe: all
 	$(PYTHON) -m vintre.wires --fringe --jobs $(WIRES_JOBS) $(if $(WIRES_BENCHES),--benches $(WIRES_BENCHES)) \
 		$(if $(WIRES_CORNERS),--corners $(WIRES_CORNERS)) $(if $(WIRES_VALUES),--values $(WIRES_VALUES))
+
+# the datasheet's figures from a clean clone after its CI run, e.g. make record RUN=../ci6, into doc/records/,
+# and the two plots drawn from that run; WIRES_RUN names the clean clone of the doubled-wire table when RUN has none
+record: venv
+	@test -n "$(RUN)" || { echo "make record needs RUN=<a clean clone's root after its CI run>"; exit 1; }
+	$(PYTHON) tools/datasheet.py record $(RUN) $(if $(WIRES_RUN),--wires $(WIRES_RUN))
+	$(PYTHON) -m vintre.plots $(RUN)/build/signoff/vintre/spec/lane/ss_cold/lane doc/img/eye_ss_cold_long.png
+	$(PYTHON) -m vintre.plots --offset $(RUN)/build/signoff/vintre/spec/offset/tt/offset.json doc/img/offset_trim_tt.png
+
+# doc/datasheet.md from the committed records alone
+datasheet:
+	python3 tools/datasheet.py write doc/datasheet.md
 
 signoff: all
 	signoff run signoff/vintre.toml

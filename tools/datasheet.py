@@ -214,7 +214,7 @@ def record(run, records=RECORDS, wires_run=None, config=CONFIG):
     provenance = clean_run(run)
     spec = run / SPEC
     found = {
-        "provenance.json": provenance,
+        "provenance.json": provenance | {"covers": "every record outside wires/"},
         "spec_table.md": read_text(spec / "table.md"),
         "values.csv": read_text(spec / "values.csv"),
         "pending": read_text(run / "signoff" / "pending"),
@@ -240,6 +240,7 @@ def record(run, records=RECORDS, wires_run=None, config=CONFIG):
         found["wires/table.md"] = read_text(table)
         found["wires/provenance.json"] = clean_run(wires_run) | {
             "run": "make wires in the clean clone after its CI run",
+            "covers": "wires/table.md",
             "finished": datetime.datetime.fromtimestamp(table.stat().st_mtime, datetime.timezone.utc)
             .strftime("%Y-%m-%d %H:%M UTC"),
         }

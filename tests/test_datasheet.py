@@ -187,9 +187,11 @@ def test_register_table_with_a_missing_cell_fails():
 
 # provenance of a run
 
-def clone(tmp_path, verdict="OPEN"):
+def clone(tmp_path, verdict="OPEN", pending="vintre:spec:route  not built\n"):
     run = tmp_path / "clone"
     (run / "build" / "signoff" / "vintre").mkdir(parents=True)
+    (run / "signoff").mkdir()
+    (run / "signoff" / "pending").write_text(pending)
     (run / ".gitignore").write_text("build/\n")
     (run / "build" / "signoff.log").write_text(f"lines\nSIGNOFF {verdict} vintre\n")
     (run / "build" / "signoff" / "vintre" / "report.json").write_text(json.dumps({"verdict": verdict}))
@@ -198,6 +200,43 @@ def clone(tmp_path, verdict="OPEN"):
     subprocess.run([*git, "add", "."], check=True)
     subprocess.run([*git, "commit", "-q", "-m", "first"], check=True)
     return run
+
+
+def test_record_round_trip_drops_waveforms_and_keeps_the_figures(tmp_path):
+    committed = datasheet.RECORDS
+    run = clone(tmp_path, pending=(committed / "pending").read_text())
+    spec = run / datasheet.SPEC
+    for name in ("values.csv", "spec_table.md"):
+        target = spec / ("table.md" if name == "spec_table.md" else name)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(committed / name, target)
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"):
+        lane = json.loads((committed / "lane" / f"{corner}.json").read_text()) | {"eye_trace_mv": [1.0, 2.0]}
+        (spec / "lane" / corner / "lane").mkdir(parents=True)
+        (spec / "lane" / corner / "lane" / "lane.json").write_text(json.dumps(lane))
+        offset = json.loads((committed / "offset" / f"{corner}.json").read_text())
+        for seed in offset["seeds"]:
+            seed["tried"] = [0, -32]
+        (spec / "offset" / corner).mkdir(parents=True)
+        (spec / "offset" / corner / "offset.json").write_text(json.dumps(offset))
+    (run / "build" / "checks").mkdir()
+    for corner in datasheet.HEADROOM_CORNERS:
+        shutil.copy(committed / "headroom" / f"{corner}.log", run / "build" / "checks" / f"headroom_{corner}.log")
+    (run / "build" / "channels").mkdir()
+    for channel in datasheet.CHANNELS:
+        shutil.copy(committed / "channels" / f"{channel}.json", run / "build" / "channels" / f"{channel}.json")
+    (run / "build" / "wires").mkdir()
+    shutil.copy(committed / "wires" / "table.md", run / "build" / "wires" / "table.md")
+
+    records = tmp_path / "records"
+    datasheet.record(run, records)
+    written = sorted(path.relative_to(records).as_posix() for path in records.glob("**/*") if path.is_file())
+    assert written == sorted(path.relative_to(committed).as_posix() for path in committed.glob("**/*")
+                             if path.is_file())
+    for name in written:
+        if not name.endswith("provenance.json"):
+            assert (records / name).read_text() == (committed / name).read_text(), name
+    assert json.loads((records / "provenance.json").read_text())["commit"] == datasheet.clean_run(run)["commit"]
 
 
 def test_clean_run_gives_its_commit_and_verdict(tmp_path):

@@ -259,6 +259,9 @@ def record(run, records=RECORDS, wires_run=None, config=CONFIG):
             path.write_text(content)
         else:
             write_json(path, content)
+
+    # read back as the datasheet does
+    datasheet(records, config, allow_missing=tuple(name for name, _, _ in image_list("")))
     print(f"records of {provenance['commit'][:7]} ({provenance['signoff']}) written to {records}")
 
 

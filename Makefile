@@ -108,8 +108,8 @@ fringe: all
 	$(PYTHON) -m vintre.wires --fringe --jobs $(WIRES_JOBS) $(if $(WIRES_BENCHES),--benches $(WIRES_BENCHES)) \
 		$(if $(WIRES_CORNERS),--corners $(WIRES_CORNERS)) $(if $(WIRES_VALUES),--values $(WIRES_VALUES))
 
-# the datasheet's figures from a clean clone after its CI run, e.g. make record RUN=../ci6, into doc/records/,
-# and the two plots drawn from that run; WIRES_RUN names the clean clone of the doubled-wire table when RUN has none
+# the datasheet's figures from a clean clone after its CI run (e.g. make record RUN=../ci6) into doc/records/,
+# and the two plots drawn from that run. WIRES_RUN names the clean clone of the doubled-wire table when RUN has none
 record: venv
 	@test -n "$(RUN)" || { echo "make record needs RUN=<a clean clone's root after its CI run>"; exit 1; }
 	$(PYTHON) tools/datasheet.py record $(RUN) $(if $(WIRES_RUN),--wires $(WIRES_RUN))

@@ -271,9 +271,15 @@ make test
 | `make deck DECK=benches/blocks/X.sp CORNER=...` | any block deck, at a locked or a crossed corner |
 | `make wires` | every transistor row rerun with the wire load doubled (cwire 0.3 fF), each figure beside the last sign-off's, with the limit, both margins and whether the doubled figure meets it, written to `build/wires/table.md`, and the rerun's CPU seconds |
 | `make fringe` | the same rows rerun on copies of the model cards with 15.06 aF of outer gate fringe a fin on each side (cfs and cfd), so that a 3+3-fin inverter reads the 0.62 fF of INVx1 in the ASAP7 INVBUF RVT TT Liberty view, written to `build/wires/fringe_table.md` |
+| `make record RUN=... [WIRES_RUN=...]` | the datasheet's records taken from a clean clone after its CI run, with the two plots drawn from that run |
+| `make datasheet` | `doc/datasheet.md`, written from the committed records alone |
 | `make signoff` | the whole sign-off; `.ci/run` does all of it from a clean clone |
 
 No block is drawn, so the wire load of 0.15 fF on every local net is an estimate. `make wires` checks how much the figures depend on it (results above). It writes the corner headers again with cwire doubled into `build/wires/headers/` and hands them to the lane, offset and headroom benches through `SIGNOFF_HEADER`, as sign-off does, and to the term and ctle decks through `tools/run_deck.py --header`. Every deck that it wrote is checked for 0.3 fF before its figure is taken. The nominal column comes from the last sign-off run (`build/signoff/vintre/spec/values.csv`) and the headroom logs that `.ci/run` leaves in `build/checks/`, and the target stops before any run if one of them is missing. A bench that fails shows in the table as failed, with its reason. `WIRES_JOBS` benches run at once (4 by default), each one ngspice process, and the lane costs about 20 CPU minutes a corner. `WIRES_BENCHES` (lane, offset, headroom, ctle, term) and `WIRES_CORNERS` pick a part, for example `make wires WIRES_BENCHES=lane WIRES_CORNERS=tt`.
+
+## Datasheet
+
+[`doc/datasheet.md`](doc/datasheet.md) holds every sign-off row at every corner it is judged at, with its limit, worst margin and source, and beside them the open list, the lane's figures, the energy by block, the offset trim, the headroom, the doubled-wire table, the logic's ports and register map, and the plots. `make datasheet` writes it from the small records in `doc/records/` alone, so it runs in a clean clone before anything is built. `make record RUN=<clone>` takes those records from a clean clone after its CI run: signoff's spec table and values, each corner's lane and offset figures without waveforms, the headroom logs, the channels and the open list, with a record of the clone's commit and verdict. It redraws `doc/img/eye_ss_cold_long.png` and `doc/img/offset_trim_tt.png` from the same run. `WIRES_RUN=<clone>` names the clean clone whose `make wires` table is taken when RUN has none. A test fails when the committed datasheet differs from what the records give, so `make datasheet` follows any change to the records or the limits.
 
 ## Layout of the repository
 

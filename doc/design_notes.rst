@@ -1207,8 +1207,12 @@ Gate fringe at the slow corners
   enable never opened the load gate; the even bank's enable flop had the
   least setup slack in the nominal run (9.8 ps at ss_hot). That enable has
   since been retimed on dclk180 (Demux section), with at least 10 ps of
-  slack on every enable transfer at the nine corners, but the fringe run has
-  not been made again. The offset bench's
+  slack on every enable transfer at the nine corners. ``make fringe
+  WIRES_BENCHES=lane WIRES_CORNERS="ss_cold ss_hot"`` in the clean clone of
+  e00acf2 after its CI run (1540 CPU s) then carried PRBS7 at ss_cold with no
+  error in 144 bits, an eye of 424.4 mV (484.3 mV without the fringe) and the
+  model within 8.1%, while ss_hot stopped again on the missing clk0 edge at
+  phase code 16. The offset bench's
   confirming run left the SR latch at 0.42 V (ss_hot) and 0.19 V (ss_cold),
   so the slicer no longer resolves within its half period there. The model's
   agreement at the slicer input read 25.5% at tt and 22.9% at ff_hot. At tt

@@ -195,7 +195,7 @@ The kit's cards also leave the gate's outer fringe to extraction (cfs = cfd = 0)
 |---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | tt, ff_cold, ff_hot | 0 | 0 of 144 |
 | PRBS7 errors, long channel | 0 | ss_hot | 0 | not measured: the model bench's timing run found no clk0 edge in the last period of phase code 16 |
-| PRBS7 errors, long channel | 0 | ss_cold | 0 | not measured: the demux's load clock never rose |
+| PRBS7 errors, long channel | 0 | ss_cold | 0 | not measured in that run (the demux's load clock never rose); 0 of 144 in the rerun of e00acf2, with an eye of 424.4 mV and the model within 8.1% |
 | Eye height at the slicer input (mV) | at least 60 | tt / ff_cold / ff_hot | 533.9 / 520.5 / 570.0 | 463.4 / 480.6 / 494.5 |
 | Model against transistors at the slicer input (%) | at most 20 | tt / ff_cold / ff_hot | 13.3 / 11.1 / 11.0 | 25.5 / 17.3 / 22.9, missed at tt and ff_hot |
 | Energy per bit (pJ) | at most 1.8 | tt | 0.310 | 0.317 |
@@ -205,7 +205,7 @@ The kit's cards also leave the gate's outer fringe to extraction (cfs = cfd = 0)
 | Offset after trim (mV) | at most 8 | ss_hot / ss_cold | 1.62 / 2.39 | not measured: the SR latch sat at 0.42 and 0.19 V at the end of the confirming run |
 | Tail headroom (V) | at least 0.1 | ss_hot / ss_cold | 0.158 / 0.116 | 0.158 / 0.116 |
 
-The passive and DC rows hold with the fringe, but the clocked circuits do not at the slow corners: the clock path at ss_hot, the slicer's latch at both slow corners and the demux's gated load at ss_cold. The model's agreement at the slicer input misses at tt and ff_hot, although the model's block runs take the same fringed cards, and that cause has not been separated. None of these was mended in this tree. They stay open in `signoff/pending` (design notes, Gate fringe at the slow corners).
+The passive and DC rows hold with the fringe, but the clocked circuits do not at the slow corners: the clock path at ss_hot, and the slicer's latch at both slow corners. The demux's gated load at ss_cold failed in that run, before the even bank's enable was retimed on dclk180, and the lane at ss_cold passed in a rerun of the lane alone (`make fringe WIRES_BENCHES=lane WIRES_CORNERS="ss_cold ss_hot"`, clean clone of e00acf2 after its CI run, 1540 CPU s), where ss_hot stopped again at the clock path. The model's agreement at the slicer input misses at tt and ff_hot, although the model's block runs take the same fringed cards, and that cause has not been separated. None of these was mended in this tree. They stay open in `signoff/pending` (design notes, Gate fringe at the slow corners).
 
 ### Crossed corners
 

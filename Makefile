@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep phase-steps headroom eq-search offset term ctle model stateye logic train snapshot wires fringe signoff clean
+.PHONY: all venv netlist corners channels test lane sleep phase-steps headroom eq-search offset term ctle model stateye logic flow train snapshot wires fringe signoff clean
 
 all: venv netlist corners channels
 
@@ -58,6 +58,10 @@ stateye: all
 # the RTL in Icarus: its own cases and the cases around the lane model at tt
 logic: all
 	$(PYTHON) -m vintre.logic_bench
+
+# the logic through the stock ORFS asap7 flow into build/flow, with its violations and the slack at both corners
+flow: all
+	$(PYTHON) -m vintre.flow_bench --out build/flow
 
 # cold training and wake of the RTL around the lane model, with the trace drawn to build/train_CORNER_CHANNEL.png
 train: all

@@ -1,0 +1,93 @@
+import gzip
+from pathlib import Path
+
+import pytest
+
+from vintre import flow_bench
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# timing
+
+def test_each_corner_gives_its_setup_and_hold_slack():
+    assert flow_bench.corner_slack(case("flow_sta_wc.log")) == (21.375, 48.12)
+    assert flow_bench.corner_slack(case("flow_sta_bc.log")) == (402.9, -6.25)
+
+
+def test_the_worst_corner_is_taken_with_its_sign():
+    wc = flow_bench.corner_slack(case("flow_sta_wc.log"))
+    bc = flow_bench.corner_slack(case("flow_sta_bc.log"))
+    assert flow_bench.worst([wc[0], bc[0]]) == 21.375
+    assert flow_bench.worst([bc[0], wc[0]]) == 21.375
+    assert flow_bench.worst([wc[1], bc[1]]) == -6.25
+    assert flow_bench.worst([bc[1], wc[1]]) == -6.25
+
+
+def test_no_corner_fails():
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.worst([])
+
+
+@pytest.mark.parametrize("name", ["flow_sta_ns.log", "flow_sta_no_hold.log", "flow_sta_unconstrained.log"])
+def test_a_log_in_ns_a_missing_slack_or_no_timed_path_fails(name):
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.corner_slack(case(name))
+
+
+def test_a_slack_that_is_not_a_number_fails():
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.corner_slack(case("flow_sta_wc.log").replace("48.120", "4x.120"))
+
+
+# routing
+
+def test_router_report_and_log_count_the_same_violations():
+    assert flow_bench.drc_report_violations(case("flow_route_drc.rpt")) == 3
+    assert flow_bench.router_log_violations(case("flow_route.log")) == 3
+    assert flow_bench.antenna_violations(case("flow_route.log")) == 2
+
+
+def test_an_empty_router_report_counts_none():
+    assert flow_bench.drc_report_violations("") == 0
+
+
+def test_a_router_log_without_counts_fails():
+    text = "".join(line for line in case("flow_route.log").splitlines(True) if "violations" not in line)
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.router_log_violations(text)
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.antenna_violations(text)
+
+
+# synthesis
+
+def test_a_mapped_netlist_counts_its_cells_and_has_none_unmapped():
+    counts = flow_bench.netlist_cells(case("flow_synth.v"))
+    assert counts == {"DFFLQx4_ASAP7_75t_R": 1, "DFFASRHQNx1_ASAP7_75t_R": 2, "INVx1_ASAP7_75t_R": 1,
+                      "TIEHIx1_ASAP7_75t_R": 1}
+    library = flow_bench.liberty_cells([CASES / "flow_cells.lib"])
+    assert flow_bench.unmapped_cells(counts, library) == []
+
+
+def test_an_internal_flop_left_by_synthesis_is_unmapped(tmp_path):
+    packed = tmp_path / "cells.lib.gz"
+    with gzip.open(packed, "wt") as stream:
+        stream.write(case("flow_cells.lib"))
+    library = flow_bench.liberty_cells([packed])
+    counts = flow_bench.netlist_cells(case("flow_synth_unmapped.v"))
+    assert flow_bench.unmapped_cells(counts, library) == ["$_DFFSR_NNN_"]
+
+
+def test_a_netlist_without_a_module_fails():
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.netlist_cells(case("flow_synth.v").replace("endmodule", ""))
+
+
+def test_a_missing_report_fails(tmp_path):
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.read(tmp_path / "5_route_drc.rpt")

@@ -1866,3 +1866,66 @@ RTL runs cost more than the search they replace
   in one process, and took 1.06 CPU s, the whole logic 2.97 s. The logic bench
   moved only from 65 to 63 CPU s, because cocotb's callbacks and the harness
   take the rest.
+
+Logic flow
+----------
+
+``make flow`` takes ``rtl/*.sv`` through the stock ORFS asap7 flow under
+``$FLOW_HOME`` into ``build/flow``, with ``flow/config.mk``,
+``flow/constraint.sdc`` and ``flow/pins.tcl``. Yosys reads the SystemVerilog
+through read_slang and maps at the kit's slow Liberty corner (WC: SS, 0.63 V,
+100 °C). Placement, the clock tree and every repair see the slow and the fast
+corner (BC: FF, 0.77 V, 25 °C) together, with 20 ps of setup and hold margin.
+Note that the kit's slow corner is 35 mV below our own ss corners. The nine
+lane pins sit on the bottom edge on M5, where the demux hands over its data,
+and the flow places the rest. The bench (``vintre/flow_bench.py``) then opens
+the final odb with OpenRCX's SPEF once for each corner, with only that
+corner's Liberty loaded, and prints the worse setup and hold slack of the two
+beside the router's and the antenna check's violations. It fails when a step
+of the flow fails, when a report is missing or garbled, and when synthesis
+leaves a cell that is not in the kit's Liberty.
+
+The constraints follow the lane's timing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Constraint
+   * - rx_clk1g
+     - 1000 ps, with 10 ps of setup uncertainty for a phase step's short
+       cycle and the unequal halves
+   * - rx_data[7:0]
+     - changes 200 to 300 ps after each edge of rx_clk1g (250 ps from the
+       2 GHz clock's rising edge, 50 ps of skew either way), so both edges
+       launch it
+   * - addr, wdata, write
+     - 50 to 200 ps after the rising edge
+   * - every output
+     - 200 ps before the next rising edge, 0 ps hold, 10 fF load
+   * - rst_n
+     - false path, since it only clears the reset synchroniser
+   * - every path
+     - derated by 1.05 late and 0.95 early, on cells and nets
+
+Phase search 87 ps short with RVT cells only
+  The first runs mapped to RVT cells alone. After global routing the flow's
+  own report (slow corner, derated, global-route parasitics) gave -86.9 ps of
+  setup slack at 40% utilisation and -76.4 ps at 30%, and repair after the
+  clock tree had left -59.7 and -53.7 ps. The path runs from the sequencer's
+  word_bad through five full adders of the phase arithmetic to
+  phase_target[4], about 1060 ps of data at the slow corner. The flow now
+  offers LVT cells beside RVT (``ASAP7_USE_VT``), which synthesis and the
+  repair's Vt swap use on critical cells. The same report then read +27.2 ps.
+
+Synthesis without the clock period
+  ORFS passes ABC the period that it finds on a ``set clk_period`` line or
+  after ``-period`` in the SDC. Our first SDC set the period through a
+  variable of another name, so ABC ran without a delay target. The SDC now
+  names it ``clk_period``. The mapped area was 417.24 um² either way.
+
+Detailed routing at 40% utilisation
+  At 40% utilisation and a placement density of 0.55 the detailed router
+  left 794 violations after its first pass, which took 8 CPU minutes on two
+  threads, and the second pass ran for about 7 CPU minutes more before the
+  run was stopped. The floorplan is now 30% with a density of 0.40.

@@ -29,4 +29,4 @@ export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.40
 export IO_CONSTRAINTS    = $(FLOW_DIR)/pins.tcl
 
-export NUM_CORES = 1
+export NUM_CORES = 2

@@ -1908,6 +1908,32 @@ The constraints follow the lane's timing:
    * - every path
      - derated by 1.05 late and 0.95 early, on cells and nets
 
+The bench's run at tt (``signoff sim ... flow``, on the routed layout with
+OpenRCX's SPEF) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - WC
+     - BC
+   * - Worst setup slack (ps)
+     - 68.2
+     - 224.6
+   * - Worst hold slack (ps)
+     - 40.0
+     - 24.1
+   * - Router's violations, antenna nets
+     - 0, 0
+     -
+
+Synthesis gave 3061 cells, every one in the kit's Liberty, with the early
+byte as 8 DFFLQx4 and the other 403 flops as DFFASRHQNx1. The run took
+1986 CPU s (1906 s user and 84 s system) and 21 minutes on two threads,
+1229 CPU s of it in the detailed router, whose first three passes
+each route the whole block. That is over three times the 10 CPU minutes
+that the plan gave the flow.
+
 Phase search 87 ps short with RVT cells only
   The first runs mapped to RVT cells alone. After global routing the flow's
   own report (slow corner, derated, global-route parasitics) gave -86.9 ps of
@@ -1916,7 +1942,9 @@ Phase search 87 ps short with RVT cells only
   word_bad through five full adders of the phase arithmetic to
   phase_target[4], about 1060 ps of data at the slow corner. The flow now
   offers LVT cells beside RVT (``ASAP7_USE_VT``), which synthesis and the
-  repair's Vt swap use on critical cells. The same report then read +27.2 ps.
+  repair's Vt swap use on critical cells. The same report in the bench's run
+  at tt read +23.0 ps, and the bench's own timing of the routed layout at WC
+  68.2 ps.
 
 Synthesis without the clock period
   ORFS passes ABC the period that it finds on a ``set clk_period`` line or
@@ -1929,3 +1957,21 @@ Detailed routing at 40% utilisation
   left 794 violations after its first pass, which took 8 CPU minutes on two
   threads, and the second pass ran for about 7 CPU minutes more before the
   run was stopped. The floorplan is now 30% with a density of 0.40.
+
+Bench stopped at sign-off's time limit
+  The first two bench runs, on one thread, were stopped by sign-off after
+  the bench's 30 minutes, both in the detailed router's third pass. Each of
+  its first three passes took about 8 CPU minutes. The flow now runs on two
+  threads and the bench allows 60 minutes. The CPU time is the same.
+
+Layout slips the flow did not catch
+  Two slips in ``flow/pins.tcl`` were tried in a copy as the planted layout
+  fault, and neither moved a row. With the location of rx_data[0] copied to
+  rx_data[1], the pin placer moved rx_data[1] to the next M5 track
+  (12.06 um against 12.01 um). With rx_data[3] given y = 20 um and no
+  ``-force_to_die_boundary``, the pin lay inside the core on the M5 VDD
+  stripe, so rx_data[3] was shorted to VDD. The bench at tt still read 0
+  violations, 78.0 ps of setup and 26.5 ps of hold slack, because the
+  detailed router reported nothing at that pin and the flow has no working
+  LVS. The layout fault stays open.
+

@@ -490,9 +490,11 @@ are from the clean-clone CI run named in the README.
        ``.noise`` run at each corner (3.30 mV rms at tt). The 1e-12 crossing
        is interpolated in log BER between grid points.
      - ``reset_outputs_known`` and Yosys (8 plain falling-edge flops, no
-       latch); ``frontend_chain.sp`` prints each switch's resistance; the
-       model bench's slicer run; ``la_noise_mv`` in the model bench; a test
-       of the bathtub's interpolation.
+       latch), and the flow bench, whose synthesis maps all 3061 cells to
+       the kit's Liberty (the early byte as 8 DFFLQx4) and which fails on
+       any cell left unmapped; ``frontend_chain.sp`` prints each switch's
+       resistance; the model bench's slicer run; ``la_noise_mv`` in the
+       model bench; a test of the bathtub's interpolation.
    * - J7
      - The cards also set no outer gate fringe, so a 3+3-fin inverter loads
        its input with 0.35 fF where the kit's INVx1 Liberty view has 0.62 fF.

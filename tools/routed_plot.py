@@ -6,8 +6,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-# metals and vias drawn; the cells' own layers below M1 would hide the routing
-SHOWN = {"M1", "M2", "M3", "M4", "M5", "M6", "M7", "V1", "V2", "V3", "V4", "V5", "V6", "BOUNDARY"}
+# routing layers only; the cells and the M1 rails would hide the wiring
+SHOWN = {"M2", "M3", "M4", "M5", "M6", "M7", "V2", "V3", "V4", "V5", "V6", "BOUNDARY"}
 
 
 def main():
@@ -19,7 +19,7 @@ def main():
 
     properties = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
     view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(args.gds), True)

@@ -1977,5 +1977,13 @@ Layout slips the flow did not catch
   stripe, so rx_data[3] was shorted to VDD. The bench at tt still read 0
   violations, 78.0 ps of setup and 26.5 ps of hold slack, because the
   detailed router reported nothing at that pin and the flow has no working
-  LVS. The layout fault stays open.
+  LVS.
+
+Planted layout fault
+  The layout fault is a floorplan fixed by hand (``DIE_AREA`` 24 by 24 um,
+  ``CORE_AREA`` 20 by 20 um) in place of the utilisation, a core of 400 um²
+  for 416 um² of cells. In a patched copy the flow stopped at its first
+  global placement with ``[ERROR GPL-0301] Utilization 121.897 % exceeds
+  100%``, so the bench fails and none of its rows can be read. The run took
+  144 CPU s, because the flow stops before routing.
 

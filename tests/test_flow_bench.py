@@ -1,4 +1,5 @@
 import gzip
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -91,3 +92,18 @@ def test_a_netlist_without_a_module_fails():
 def test_a_missing_report_fails(tmp_path):
     with pytest.raises(flow_bench.FlowError):
         flow_bench.read(tmp_path / "5_route_drc.rpt")
+
+
+def test_a_failed_flow_names_its_first_error(tmp_path, monkeypatch):
+    home = tmp_path / "orfs"
+    home.mkdir()
+    (home / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+
+    def stopped(command, stdout, stderr):
+        stdout.write("[INFO GPL-0001] placing\n[ERROR GPL-0301] Utilization 104.2% exceeds 100%.\n[ERROR STA-0001] later\n")
+        return subprocess.CompletedProcess(command, 2)
+
+    monkeypatch.setattr(flow_bench.subprocess, "run", stopped)
+    with pytest.raises(flow_bench.FlowError, match=r"exit code 2 at \[ERROR GPL-0301\] Utilization"):
+        flow_bench.run_flow(tmp_path)

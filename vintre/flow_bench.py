@@ -44,7 +44,9 @@ def run_flow(work):
     with open(log, "w") as stream:
         done = subprocess.run(make_command(work, "finish"), stdout=stream, stderr=subprocess.STDOUT)
     if done.returncode:
-        raise FlowError(f"the flow stopped with exit code {done.returncode}; see {log}")
+        errors = [line.strip() for line in read(log).splitlines() if line.lstrip().startswith("[ERROR")]
+        reason = f" at {errors[0]}" if errors else ""
+        raise FlowError(f"the flow stopped with exit code {done.returncode}{reason}; see {log}")
 
 
 def flow_variable(work, name):

@@ -478,7 +478,7 @@ def image_list(run):
         ("training_trace.png", "Cold training and wake at tt on the long channel",
          "From `make train` in the clean clone of 70e5545 after its CI run (RTL around the model)"),
         ("routed_logic.png", "The logic after routing in the stock OpenROAD flow",
-         "From the flow bench's routed design (routed logic)"),
+         f"The flow's own picture of its final routing, from the flow bench of {run} (routed layout)"),
     ]
 
 

@@ -257,4 +257,4 @@ Cold training and wake at tt on the long channel. From `make train` in the clean
 
 ![The logic after routing in the stock OpenROAD flow](img/routed_logic.png)
 
-The logic after routing in the stock OpenROAD flow. From the flow bench's routed design (routed logic).
+The logic after routing in the stock OpenROAD flow. The flow's own picture of its final routing, from the flow bench of the clean-clone CI run of e00acf2 (routed layout).

@@ -98,3 +98,11 @@ C {lab_pin.sym} 80 580 0 0 {name=l58 lab=zn}
 C {lab_pin.sym} 120 610 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 120 580 0 0 {name=l60 lab=vdd}
 T {6/6 fins: drives clkbuf's 14 fins of gate} 140 620 0 0 0.15 0.15 {}
+C {res.sym} 360 580 0 0 {name=RFB2p value="\{40k*rspread\}" m=1}
+C {lab_pin.sym} 360 550 0 0 {name=l61 lab=zp}
+C {lab_pin.sym} 360 610 0 0 {name=l62 lab=yp}
+T {40 kohm: biases zp at its own trip point and cuts the stage's low-frequency gain, so a slow common-mode step can't hold the output} 390 620 0 0 0.15 0.15 {}
+C {res.sym} 620 580 0 0 {name=RFB2n value="\{40k*rspread\}" m=1}
+C {lab_pin.sym} 620 550 0 0 {name=l63 lab=zn}
+C {lab_pin.sym} 620 610 0 0 {name=l64 lab=yn}
+T {40 kohm: same for zn} 650 620 0 0 0.15 0.15 {}

@@ -87,6 +87,52 @@ while k < 64
   let k = k + 1
 end
 
+* every clk0 and clk180 period from the first code to the last
+* A code step disturbs the interpolator's common mode, and a clock that drops or adds an edge there
+* would slip the dividers, so each edge is taken from the one before it, not from a window per code.
+let tend = t0 + 64*hold - tper
+let slipped = 0
+foreach node clk0 clk180
+  let tprev = -1
+  meas tran tprev when v($node)=$&vh rise=1 from=$&t0
+  if tprev < 0
+    echo "error: no $node edge after the settling time"
+    quit 1
+  end
+  let edges = 1
+  let gapmax = 0
+  let gapmin = 1
+  while tprev < tend
+    let tfrom = tprev + 10e-12
+    let tnext = -1
+    meas tran tnext when v($node)=$&vh rise=1 from=$&tfrom
+    if tnext < 0
+      echo "error: $node stops after $&tprev s"
+      quit 1
+    end
+    let gap = tnext - tprev
+    if gap > gapmax
+      let gapmax = gap
+    end
+    if gap < gapmin
+      let gapmin = gap
+    end
+    let tprev = tnext
+    let edges = edges + 1
+  end
+  let gapmaxps = gapmax*1e12
+  let gapminps = gapmin*1e12
+  echo "edges_$node = $&edges"
+  echo "period_max_$node = $&gapmaxps ps"
+  echo "period_min_$node = $&gapminps ps"
+  if gapmax > 1.5*tper
+    let slipped = 1
+  end
+  if gapmin < 0.5*tper
+    let slipped = 1
+  end
+end
+
 * unwrap, then steps, DNL and INL in codes
 let k = 1
 while k < 64
@@ -213,5 +259,9 @@ echo "dnl_max_lsb = $&dnlmax"
 echo "dnl_min_lsb = $&dnlmin"
 echo "inl_worst_lsb = $&inlworst"
 echo "monotonic = $&mono"
+if slipped > 0
+  echo "error: a clock period outside half to one and a half periods"
+  quit 1
+end
 .endc
 .end

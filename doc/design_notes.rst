@@ -987,6 +987,59 @@ Unit tail probe misnamed
   unit ``xu_0_``, so the deck failed at every corner after printing its
   delays. It now reads ``v(xpi.xu_0_.s)``.
 
+Clock held after a code step with the gate fringe
+  With the gate fringe at ss_hot the model bench's timing run found no clk0
+  edge in the last period of phase code 16. We reran its deck (codes 0, 8,
+  16 and on, each held for six periods) with probes at ss_hot, with and
+  without the fringe, on the schematic. The interpolator's output swings
+  only 39 to 42 mV peak to peak a side at ss_hot either way, and every code
+  step lifts its common mode by 10 to 20 mV for one or two periods while the
+  moving units' switch networks change over. On the step from code 8 to 16
+  the tail of unit 8 fell from 0.24 to 0.006 V, and the output's common mode
+  rose from 610 to 628 mV while its differential swing fell from 75 to
+  52 mV. cml2cmos converts each side on its own, so a common-mode step moves
+  both inputs off their trip points together, and the chain's gain at low
+  frequency is far above its gain at 8 GHz. With the fringe the first
+  stage's gain at 8 GHz fell from 4.0 to 2.8 and zp swung from 0.12 to
+  0.50 V where it had reached both rails. After each step both z nodes then
+  sat on the same side, and clk0 and clk180 stopped or ran high together for
+  up to five periods. Without the fringe the same steps cost no more than
+  one narrow pulse.
+
+  The second stages now have their own 40 kohm feedback from z to y, as the
+  first stages have from y to x. Each stage is then held at its own trip
+  point, and the gain below the feedback's corner is cut, so the chain comes
+  back within a period or two. It costs some gain at 8 GHz too (zp swings
+  0.19 to 0.45 V at code 0 where it swung 0.13 to 0.50 V, fringe at ss_hot),
+  but stage three still drives cp from rail to rail. In the same run with the fringe the clocks
+  now miss at most two periods right at an 8-code step and toggle in the
+  last period of every code. 20 kohm did the same, but zp then swung only
+  0.25 to 0.40 V, so 40 kohm was kept. A short run through 1-code steps at
+  the quadrant ends (14 to 17, 30 to 33, 46 to 49, 62 to 1 and 6 to 9) with
+  the fringe at ss_hot kept a clk0 and a clk180 edge in every period, while
+  the jumps from 33 to 46 and from 1 to 6 in the same run each lost one
+  edge.
+
+  This is not enough. ``clock_phase.sp`` with the fringe at ss_hot now finds
+  a clk0 edge in the last period of all 64 codes, but it counts 377 clk0
+  edges where about 384 belong, with periods from 97.7 to 269.2 ps, and the
+  codes are no longer monotonic (DNL -2.60 to +2.37 LSB, the worst a step of
+  -3.13 ps from code 35 to 36). At ss_cold with the fringe it counts 380
+  clk0 edges, with periods from 103.9 to 255.7 ps, and the step from 35 to
+  36 reads -0.30 ps (DNL -1.15 to +1.16 LSB). The backward steps fall where
+  a weight bit rises while the bits below it fall (3 to 4, 23 to 24, 35 to
+  36, 43 to 44 and 55 to 56). That points to the decoder's lines passing through other
+  codes on the way, so that several units move for a moment, but the
+  decoder's lines were not probed in that run. A common-mode step from the
+  interpolator itself is what a converter that takes each side alone can't
+  reject. The sequencer steps one code at a time while it sweeps, but the
+  jump to the window's centre at lock and a re-centring at wake move several
+  units at once. This stays open.
+
+  ``clock_phase.sp`` now also follows clk0 and clk180 edge by edge from the
+  first code to the last, and fails if any period is shorter than half or
+  longer than one and a half clock periods.
+
 Channels
 --------
 
@@ -1212,7 +1265,12 @@ Gate fringe at the slow corners
   e00acf2 after its CI run (1540 CPU s) then carried PRBS7 at ss_cold with no
   error in 144 bits, an eye of 424.4 mV (484.3 mV without the fringe) and the
   model within 8.1%, while ss_hot stopped again on the missing clk0 edge at
-  phase code 16. The offset bench's
+  phase code 16. With cml2cmos's second stages biased through their own
+  feedback (Clock path section), ``clock_phase.sp`` with the fringe finds a
+  clk0 edge in the last period of every code at ss_hot and ss_cold, but the
+  clocks still drop a few edges on the code steps over the sweep and the
+  codes are not monotonic there, so the clock path stays open with the
+  fringe. The lane with the fringe was not rerun. The offset bench's
   confirming run left the SR latch at 0.42 V (ss_hot) and 0.19 V (ss_cold),
   so the slicer no longer resolves within its half period there. The model's
   agreement at the slicer input read 25.5% at tt and 22.9% at ff_hot. At tt
@@ -1226,8 +1284,8 @@ Gate fringe at the slow corners
   above the transistors' (582.4 against 514.9 mV), so both the LA's
   large-signal response and the timing add to it. The
   enable nodes and the latch's internal nodes were not probed, so these causes
-  come from the printed failures, not from waveforms. Nothing was mended in
-  this tree, and the item stays open.
+  come from the printed failures, not from waveforms. Apart from cml2cmos's
+  feedback nothing was mended for the fringe, and the item stays open.
 
 Statistical model
 -----------------

@@ -1020,10 +1020,38 @@ Clock held after a code step with the gate fringe
   the jumps from 33 to 46 and from 1 to 6 in the same run each lost one
   edge.
 
-  This is not enough. ``clock_phase.sp`` with the fringe at ss_hot now finds
-  a clk0 edge in the last period of all 64 codes, but it counts 377 clk0
-  edges where about 384 belong, with periods from 97.7 to 269.2 ps, and the
-  codes are no longer monotonic (DNL -2.60 to +2.37 LSB, the worst a step of
+  Without the fringe the feedback shortens cml2cmos and costs little
+  current. ``clock_timing.sp`` and ``clock_pd.sp`` on the unchanged and the
+  new cells (schematic, before / after) gave:
+
+  =================  =======================  ===================  =================  ===================  ==================================
+  Corner             Clock path current (mA)  cml2cmos delay (ps)  Pins to clk0 (ps)  clk0 duty cycle (%)  Narrowest clk0 pulse after pd (ps)
+  =================  =======================  ===================  =================  ===================  ==================================
+  tt                 1.057 / 1.075            30.0 / 19.1          63.6 / 53.5        49.3 / 49.0          61.6 / 61.3
+  ss_hot             0.880 / 0.892            41.4 / 25.0          85.0 / 70.0        49.7 / 50.4          62.1 / 62.6
+  ss_cold            1.060 / 1.068            39.9 / 22.6          76.7 / 61.2        49.4 / 50.0          61.7 / 62.2
+  ff_cold            1.314 / 1.333            19.7 / 14.3          45.9 / 40.7        48.7 / 48.8          60.9 / 60.9
+  ff_hot             1.101 / 1.124            23.7 / 17.9          55.4 / 49.9        49.2 / 48.9          61.4 / 61.1
+  x_ss_cold_rc_low   1.058 / 1.067            37.3 / 21.6          70.3 / 56.1        49.3 / 49.7          61.7 / 62.0
+  x_ss_hot_rc_low    1.093 / 1.108            38.4 / 22.9          74.1 / 60.2        49.6 / 50.2          62.0 / 62.4
+  x_ff_hot_low_vdd   0.951 / 0.970            27.9 / 19.8          60.8 / 53.2        49.1 / 48.8          61.4 / 61.0
+  x_ff_cold_rc_high  1.048 / 1.063            23.8 / 17.5          57.6 / 51.7        48.8 / 48.8          61.0 / 61.0
+  =================  =======================  ===================  =================  ===================  ==================================
+
+  At tt the clock path now draws 1.075 mA, 0.047 pJ/b against its 0.22 pJ/b
+  budget. ``clock_phase.sp`` at ss_hot gives 383 clk0 and 383 clk180 edges
+  with periods from 107.6 to 139.0 ps, monotonic codes, a DNL of -0.42 to
+  +0.83 LSB and an INL of 1.16 LSB. ``demux_window.sp`` drives clkbuf from a
+  bench clock and was not rerun, because its netlist does not change. The
+  model bench at ss_hot without the fringe meets every row (training
+  80.338 us, wake 0.794 us, timing margin 0.646 UI, no PRBS31 error in 1e6
+  bits on the short channel in the model), as in the clean clone of e00acf2 (80.306 us,
+  0.794 us, 0.645 UI).
+
+  With the fringe this is not enough. ``clock_phase.sp`` with the fringe at
+  ss_hot now finds a clk0 edge in the last period of all 64 codes, but it
+  counts 377 clk0 edges where 383 belong, with periods from 97.7 to
+  269.2 ps, and the codes are not monotonic (DNL -2.60 to +2.37 LSB, the worst a step of
   -3.13 ps from code 35 to 36). At ss_cold with the fringe it counts 380
   clk0 edges, with periods from 103.9 to 255.7 ps, and the step from 35 to
   36 reads -0.30 ps (DNL -1.15 to +1.16 LSB). The backward steps fall where

@@ -1014,11 +1014,14 @@ Clock held after a code step with the gate fringe
   but stage three still drives cp from rail to rail. In the same run with the fringe the clocks
   now miss at most two periods right at an 8-code step and toggle in the
   last period of every code. 20 kohm did the same, but zp then swung only
-  0.25 to 0.40 V, so 40 kohm was kept. A short run through 1-code steps at
-  the quadrant ends (14 to 17, 30 to 33, 46 to 49, 62 to 1 and 6 to 9) with
-  the fringe at ss_hot kept a clk0 and a clk180 edge in every period, while
-  the jumps from 33 to 46 and from 1 to 6 in the same run each lost one
-  edge.
+  0.25 to 0.40 V, so 40 kohm was kept. A short run with the fringe at
+  ss_hot held each code for two periods through 1-code steps at the quadrant
+  ends (14 to 17, 30 to 33, 46 to 49, 62 to 1 and 6 to 9), with jumps
+  between the groups. On the unchanged cells it gave 31 clk0 edges of about
+  40 and lost them at the 1-code steps from 15 to 16, 47 to 48, 63 to 0 and
+  7 to 8. With the feedback it gave 37 clk0 and 38 clk180 edges. Each of
+  the three edges lost fell within 0.3 ns of the jump from 33 to 46 or from
+  1 to 6, and one of them also came just after the step from 46 to 47.
 
   Without the fringe the feedback shortens cml2cmos and costs little
   current. ``clock_timing.sp`` and ``clock_pd.sp`` on the unchanged and the

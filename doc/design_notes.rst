@@ -1044,7 +1044,11 @@ Clock held after a code step with the gate fringe
   At tt the clock path now draws 1.075 mA, 0.047 pJ/b against its 0.22 pJ/b
   budget. ``clock_phase.sp`` at ss_hot gives 383 clk0 and 383 clk180 edges
   with periods from 107.6 to 139.0 ps, monotonic codes, a DNL of -0.42 to
-  +0.83 LSB and an INL of 1.16 LSB. ``demux_window.sp`` drives clkbuf from a
+  +0.83 LSB and an INL of 1.16 LSB. The same deck on the unchanged cells
+  gives 381 clk0 edges with periods from 97.0 to 244.4 ps, so the unchanged
+  cells already dropped an edge on a code step without the fringe, with
+  monotonic codes, a DNL of -0.60 to +0.67 LSB and an INL of 1.28 LSB.
+  ``demux_window.sp`` drives clkbuf from a
   bench clock and was not rerun, because its netlist does not change. The
   model bench at ss_hot without the fringe meets every row (training
   80.338 us, wake 0.794 us, timing margin 0.646 UI, no PRBS31 error in 1e6

@@ -2054,12 +2054,19 @@ Detailed routing at 40% utilisation
   left 794 violations after its first pass, which took 8 CPU minutes on two
   threads, and the second pass ran for about 7 CPU minutes more before the
   run was stopped. The floorplan is now 30% with a density of 0.40.
+  A denser floorplan was tried once more for its cost: at 50% and 0.60 on
+  one thread the router's first pass left 715 violations, the last one went
+  in its sixth pass, and the run took 2020 CPU s against 1804 s at 30%, with
+  the same slacks within 11 ps, so 30% was kept.
 
 Bench stopped at sign-off's time limit
   The first two bench runs, on one thread, were stopped by sign-off after
   the bench's 30 minutes, both in the detailed router's third pass. Each of
-  its first three passes took about 8 CPU minutes. The flow now runs on two
-  threads and the bench allows 60 minutes. The CPU time is the same.
+  its first three passes took about 8 CPU minutes. The bench now allows
+  60 minutes. Two threads took 21 minutes and 1986 CPU s. One thread gave
+  the same layout and slacks in 30 minutes and 1804 CPU s (1741 s user and
+  62 s system), with global routing at 149 CPU s against 256, so the flow
+  runs on one thread.
 
 Layout slips the flow did not catch
   Two slips in ``flow/pins.tcl`` were tried in a copy as the planted layout

@@ -29,4 +29,5 @@ export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.40
 export IO_CONSTRAINTS    = $(FLOW_DIR)/pins.tcl
 
-export NUM_CORES = 2
+# one thread: two gave the same layout for 10% more CPU time
+export NUM_CORES = 1

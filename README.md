@@ -218,13 +218,13 @@ The locked corners pair slow devices with slow passives. Resistors and capacitor
 | Return loss (dB, `term.sp`) | at least 11.7 at every crossed corner (before junction areas) | | | |
 | LA gain and its gain at 8 GHz over DC (`la_ac.sp`) | 4.51, 0.948 | 3.24, 0.953 | 4.46, 0.910 | 5.72, 0.895 |
 | Wake, worst LA input at 200 ns (mV, before junction areas) | 0.075 | 0.081 | 0.035 | 0.018 |
-| Interpolator, worst DNL (LSB, `clock_phase.sp`) | 0.78, monotonic | 0.84, monotonic | 0.39, monotonic | 0.50, monotonic |
+| Interpolator, worst DNL (LSB, `clock_phase.sp`, before cml2cmos's second-stage feedback) | 0.78, monotonic | 0.84, monotonic | 0.39, monotonic | 0.50, monotonic |
 | Slicer, decision on 2 mV, q falling (`slicer_sense.sp`) | 40.5 ps | 43.2 ps | 31.2 ps | 25.0 ps |
-| Clock path, bench pins to clk0 (`clock_timing.sp`) | 70.3 ps | 74.1 ps | 60.8 ps | 57.6 ps |
+| Clock path, bench pins to clk0 (`clock_timing.sp`) | 56.1 ps | 60.2 ps | 53.2 ps | 51.7 ps |
 | StrongARM aperture offset behind the LA (model bench's slicer run) | 6.45 ps | 5.99 ps | 5.14 ps | 3.20 ps |
 | Demux load window, early / late margin (ps, `demux_window.sp` through clkbuf) | 65.4 / 52.6 | 65.4 / 51.4 | 65.4 / 54.2 | 65.5 / 55.4 |
 
-Every figure above comes from the schematic with junction areas, except the two rows marked as before them. Every block works at the crossed corners. With the junctions in, the clock path had stopped at x_ss_hot_rc_low, where the interpolator's output swings only 43 mV and the keepers in cml2cmos held its output, and code 15 of the equaliser gave 16.10 dB there. cml2cmos lost its keepers and was widened, and ctle_high's code-15 degeneration went from 355 to 415 ohm with its segments sized for the switches' measured resistance, so code 15 now gives 17.45 dB at x_ss_hot_rc_low and code 0 stays under 4 dB at every corner. The long channel still finds a code with codes in hand at every crossed corner.
+Every figure above comes from the schematic with junction areas, except the two rows marked as before them. The interpolator's row was not run again after cml2cmos's second stages took their own feedback (design notes, Clock held after a code step with the gate fringe), which cut the clock path's delay by 7 to 14 ps at these corners. Every block works at the crossed corners. With the junctions in, the clock path had stopped at x_ss_hot_rc_low, where the interpolator's output swings only 43 mV and the keepers in cml2cmos held its output, and code 15 of the equaliser gave 16.10 dB there. cml2cmos lost its keepers and was widened, and ctle_high's code-15 degeneration went from 355 to 415 ohm with its segments sized for the switches' measured resistance, so code 15 now gives 17.45 dB at x_ss_hot_rc_low and code 0 stays under 4 dB at every corner. The long channel still finds a code with codes in hand at every crossed corner.
 
 ### Planted faults
 

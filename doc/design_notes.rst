@@ -1171,6 +1171,9 @@ Costly operating point at ff_hot
   clean-clone CI run of 70e5545 the fallback made the lane's ngspice run
   1053 s at ss_hot and 1183 s at ff_cold, against 754 and 828 s in the run
   of a460f10. It is counted in the lane's open speed target and not mended.
+  Since cml2cmos's second stages take their own feedback, ff_cold converges
+  again (664 s in the clean-clone CI run of ecad57d), while ss_hot and ff_hot
+  still take the fallback (911 and 899 s, against 610 s at tt).
 
 Eye taken at the clock buffer
   The eye was read where clk0 and clk180 cross vdd/2, but the StrongARM
@@ -2085,5 +2088,17 @@ Planted layout fault
   for 416 um² of cells. In a patched copy the flow stopped at its first
   global placement with ``[ERROR GPL-0301] Utilization 121.897 % exceeds
   100%``, so the bench fails and none of its rows can be read. The run took
-  144 CPU s, because the flow stops before routing.
+  144 CPU s, because the flow stops before routing. Sign-off does not count
+  that as caught: in the clean-clone CI run of ecad57d it reported that no
+  item of the route row went from pass to fail, because a run that gives no
+  value is not a failing figure. A slip that the flow carries through
+  routing and timing would be caught by a figure, but its copy runs the
+  whole flow again, about 25 CPU minutes, and that CI run took 157 CPU
+  minutes of its 180 without it. Fixed cores of 85, 92 and 97% (26, 25 and
+  24.5 um a side, placement densities up to 0.99) were tried as slips that
+  might stop at global routing with a count of congested regions, which
+  the bench would print as violations, but global routing left no overflow
+  in any of them (17.6% of the routing resources used at 97%), and those
+  runs were stopped once global routing had passed. The fault stays in the
+  configuration and in the open list as a miss.
 

@@ -107,3 +107,47 @@ def test_a_failed_flow_names_its_first_error(tmp_path, monkeypatch):
     monkeypatch.setattr(flow_bench.subprocess, "run", stopped)
     with pytest.raises(flow_bench.FlowError, match=r"exit code 2 at \[ERROR GPL-0301\] Utilization"):
         flow_bench.run_flow(tmp_path)
+
+
+def stop_at_global_route(tmp_path, monkeypatch, report_text):
+    home = tmp_path / "orfs"
+    home.mkdir(parents=True)
+    (home / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    reports = tmp_path / "reports" / "asap7" / "vintre_logic" / "base"
+
+    def stopped(command, stdout, stderr):
+        reports.mkdir(parents=True)
+        if report_text is not None:
+            (reports / "congestion.rpt").write_text(report_text)
+        stdout.write("[ERROR GRT-0116] Global routing finished with congestion. Check the congestion regions.\n")
+        return subprocess.CompletedProcess(command, 2)
+
+    monkeypatch.setattr(flow_bench.subprocess, "run", stopped)
+
+
+def test_congestion_counts_each_region_of_the_global_router_report(tmp_path, monkeypatch):
+    stop_at_global_route(tmp_path, monkeypatch, case("flow_congestion.rpt"))
+    with pytest.raises(flow_bench.Congested) as raised:
+        flow_bench.run_flow(tmp_path)
+    assert raised.value.overflow == 3
+
+
+def test_congestion_with_no_report_or_an_empty_one_fails(tmp_path, monkeypatch):
+    stop_at_global_route(tmp_path / "none", monkeypatch, None)
+    with pytest.raises(flow_bench.FlowError, match="congestion.rpt is missing"):
+        flow_bench.run_flow(tmp_path / "none")
+    stop_at_global_route(tmp_path / "empty", monkeypatch, "")
+    with pytest.raises(flow_bench.FlowError, match="lists no region"):
+        flow_bench.run_flow(tmp_path / "empty")
+
+
+def test_congestion_prints_the_regions_as_violations_and_no_slack(tmp_path, monkeypatch, capsys):
+    def congested(work):
+        raise flow_bench.Congested(3, work / "congestion.rpt")
+
+    monkeypatch.setattr(flow_bench, "run_flow", congested)
+    assert flow_bench.main(["--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "violations = 3" in printed
+    assert "slack" not in printed.replace("no slack was timed", "")

@@ -17,35 +17,37 @@ No block is drawn, so the schematics carry the layout's parasitics as estimates.
 
 ## Results
 
-Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of 70e5545, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run. The commits after 70e5545 change only the design notes and this README.
+Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of @RUN@, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run. The commits after @RUN@ change only the documents and the datasheet's records.
 
 The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own channels: 10 cm of flex and 1 m of twinax (5.85 dB at 8 GHz) and 50 cm of flex and 3 m of twinax (18.15 dB), from `make channels`. No compliance with any standard is claimed for them. The lane runs on the long channel at the EQ, phase and DAC codes that the RTL sequencer trained in Icarus around the model at that corner (below). A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, long channel, trained codes | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | schematic |
-| EQ, phase and DAC codes of the lane run | | 7, 30, 0, 0 | 7, 21, 0, 0 | 8, 54, 0, 0 | 9, 35, 0, 0 | 8, 3, 0, 0 | RTL on the model |
-| Eye height at the slicer input (mV), the specification's row | at least 60 at ss | 533.9 | 488.9 | 484.3 | 524.0 | 569.6 | schematic |
-| Best eye and its phase (mV, ps) | | 563.9, +4.0 | 501.2, +2.5 | 497.8, +2.0 | 569.4, +5.5 | 595.4, +2.8 | schematic |
-| Eye width (UI), stretch | at least 0.5 at ss | 0.82 | 0.83 | 0.86 | 0.90 | 0.88 | schematic |
-| Linear eye at the LA input (mV), own stretch row | printed | 203.0 | 173.4 | 156.4 | 239.5 | 293.1 | schematic |
-| LA-input eye one LA delay earlier (mV) | | 216.0 | 198.7 | 171.0 | 226.8 | 328.3 | schematic |
-| Model eye at the slicer input (mV) | | 585.3 | 520.2 | 495.6 | 571.4 | 629.0 | model |
-| Model against transistors at the slicer input (%) | at most 20 | 9.6 | 6.4 | 2.4 | 9.1 | 10.4 | both |
-| Model eye at the LA input (mV) | | 206.4 | 185.2 | 166.0 | 203.5 | 269.6 | model |
-| Model against transistors at the LA input (%), own row | at most 20 | 1.7 | 6.8 | 6.1 | 15.0 | 8.0 | both |
-| Demux load window, early / late (ps), own rows | at least 10 each | 62.8 / 54.6 | 62.7 / 51.1 | 62.8 / 53.1 | 62.9 / 56.7 | 63.6 / 55.6 | schematic |
-| Energy per bit (pJ) | at most 1.8 at tt | 0.310 | 0.276 | 0.308 | 0.357 | 0.343 | schematic |
+| EQ, phase and DAC codes of the lane run | | 8, 2, 0, 0 | 7, 29, 0, 0 | 9, 29, 0, 0 | 8, 7, 0, 0 | 7, 38, 0, 0 | RTL on the model |
+| Eye height at the slicer input (mV), the specification's row | at least 60 at ss | 556.4 | 483.2 | 503.2 | 509.4 | 553.5 | schematic |
+| Best eye and its phase (mV, ps) | | 584.4, +3.8 | 504.7, +4.3 | 530.1, +5.0 | 549.5, +4.3 | 574.4, +3.3 | schematic |
+| Eye width (UI), stretch | at least 0.5 at ss | 0.89 | 0.82 | 0.92 | 0.84 | 0.82 | schematic |
+| Linear eye at the LA input (mV), own stretch row | printed | 235.4 | 182.5 | 190.1 | 206.1 | 254.1 | schematic |
+| LA-input eye one LA delay earlier (mV) | | 248.8 | 195.3 | 187.1 | 207.9 | 287.1 | schematic |
+| Model eye at the slicer input (mV) | | 599.8 | 522.5 | 519.0 | 564.5 | 618.4 | model |
+| Model against transistors at the slicer input (%) | at most 20 | 7.8 | 8.1 | 3.1 | 10.8 | 11.7 | both |
+| Model eye at the LA input (mV) | | 224.2 | 180.0 | 173.0 | 208.2 | 268.5 | model |
+| Model against transistors at the LA input (%), own row | at most 20 | 4.8 | 1.4 | 9.0 | 1.0 | 5.7 | both |
+| Demux load window, early / late (ps), own rows | at least 10 each | 62.9 / 54.4 | 63.8 / 50.1 | 64.2 / 51.9 | 64.1 / 55.3 | 64.0 / 54.8 | schematic |
+| Energy per bit (pJ) | at most 1.8 at tt | 0.311 | 0.276 | 0.308 | 0.358 | 0.344 | schematic |
 | Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | | 20.45 | 20.55 | | | schematic |
 | Differential return loss to 8 GHz (dB) | at least 10 | 13.6 | 11.9 | 12.8 | 14.5 | 13.7 | schematic |
 | Offset after trim, worst of 16 seeds (mV) | at most 8 | 2.40 | 1.62 | 2.39 | 2.47 | 2.23 | schematic |
 | Offset before trim, worst of 16 seeds (mV), stretch | | 64.1 | 57.9 | 60.0 | 67.2 | 63.9 | schematic |
 | PRBS31 errors, short channel, trained codes | 0 in 10^6 | 0 | 0 | 0 | 0 | 0 | model |
-| Short channel EQ and phase code | | 3, 37 | 2, 28 | 1, 62 | 0, 16 | 2, 11 | RTL on the model |
-| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.640 | 0.645 | 0.668 | 0.694 | 0.678 | model, estimate |
-| Cold training, long channel (us) | at most 200 | 80.34 | 80.31 | 80.25 | 80.33 | 80.23 | RTL on the model |
-| Wake to error-free data, short channel (us) | at most 2 | 0.794 | 0.794 | 0.790 | 0.790 | 0.786 | RTL on the model |
+| Short channel EQ and phase code | | 0, 12 | 2, 36 | 2, 37 | 0, 51 | 0, 16 | RTL on the model |
+| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.685 | 0.646 | 0.676 | 0.649 | 0.650 | model, estimate |
+| Cold training, long channel (us) | at most 200 | 80.23 | 80.34 | 80.34 | 80.25 | 80.32 | RTL on the model |
+| Wake to error-free data, short channel (us) | at most 2 | 0.786 | 0.794 | 0.794 | 0.794 | 0.786 | RTL on the model |
 | Logic bench failures, of 27 cases | 0, at least 4 cases | 0 | | | | | RTL on the model |
+| Routing violations of the logic, stock OpenROAD flow | 0 | 0 | | | | | routed layout |
+| Setup and hold slack of the routed logic, worse of WC and BC, 5% derate (ps) | at least 0 each | 68.2 and 24.1 | | | | | routed layout |
 
 The specification's eye row reads the slicer input, behind the LA, which limits near 300 mV a side. That figure says little about margin, because the LA clips the data. The linear eye at the LA input, at the same instants, is where the margin can fail, and we print it beside the clipped one. Halving it would still leave the slicer a large, clipped eye, so the LA-input figure is the one to watch. The model's agreement is held at both places, and both are within 20% at every corner. At the LA input the model was 20.06% high at ss_hot while one tanh stood for the whole CTLE chain, and it now takes each stage's limiting on its own (below).
 
@@ -53,7 +55,7 @@ The model bench runs the RTL in Icarus around the lane model at its own corner (
 
 The model splits its front end at the LA input. The response from the pads through the termination, the three CTLE stages and the coupling, loaded by both LAs, comes from an AC run of that chain at every code, with each stage's output written too. Each CTLE stage limits on its own, as L tanh(v / L) at its output, with L fitted to that stage's output against its own input in a DC sweep of the stages alone (about 261 mV at tt). The model's waveform passes through the first stage's transfer and tanh, then each later stage's own transfer and tanh, then the coupling, ahead of the LA's own response and tanh. Without any CTLE limit the model's eye at the LA input was 32.9% above the transistors' at tt, because the stages compress the outer levels of the data, and with one tanh for the whole chain it was still 20.06% high at ss_hot (design notes, CTLE limiting one stage at a time). At the fast corners the stages' tanh bends earlier than a degenerated stage does, so the model reads 15.0% low at ff_cold. The statistical eye, bathtub and training take a memoryless stand-in: each stage's limit is carried to the slicer input by the gain from that stage's output, and a level passes through the three tanh curves in turn and then the LA's.
 
-Energy at tt splits as 0.142 pJ/b for the CTLE, 0.103 for the two LAs with their DACs, 0.046 for the interpolator and clock buffers, 0.008 for the demux and dividers, 0.007 for the bias, 0.002 for the slicers and 0.001 for the termination divider.
+Energy at tt splits as 0.142 pJ/b for the CTLE, 0.103 for the two LAs with their DACs, 0.047 for the interpolator and clock buffers, 0.008 for the demux and dividers, 0.007 for the bias, 0.002 for the slicers and 0.001 for the termination divider.
 
 Each slicer compares 72 of the 127 PRBS7 positions in a 144-bit run, and 17 of them are compared by both. `make lane BITS=254` runs 332 bit times and compares 272 bits, every position on both slicers. It was run once at each slow corner, outside CI, in the clean clone of 70e5545 after its CI run, and once before on the tree of a460f10 (one tanh for the CTLE chain in the model, the demux's enable not yet retimed):
 
@@ -165,6 +167,22 @@ The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in I
 
 The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model), here in the clean clone of 70e5545 after its CI run, which printed train_us = 80.342 and wake_us = 0.778 for the long channel at EQ code 7 and phase code 30: the trim, the sweep of 16 EQ codes and the lock, then sleep and wake (dashed lines).
 
+### Logic flow
+
+The logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) with `flow/config.mk`, `flow/constraint.sdc` and `flow/pins.tcl`, and the sign-off bench `flow` (`vintre/flow_bench.py`, also `make flow`) runs it whole and then times the routed block. Yosys reads the SystemVerilog through read_slang and maps at the kit's slow corner (WC), and placement, the clock tree and every repair see the slow and the fast (BC) corner together with 20 ps of setup and hold margin. RVT alone left the sequencer's phase arithmetic 87 ps short at WC, so the flow may swap critical cells to LVT. The nine lane pins sit on M5 on the bottom edge, where the demux hands over its data. The bench then opens the final layout with OpenRCX's SPEF once for each corner, with only that corner's Liberty loaded, and fails on a failed step, a missing or garbled report, or a cell that synthesis left unmapped.
+
+rx_clk1g is 1000 ps with 10 ps of setup uncertainty. rx_data changes 250 ps after every edge of rx_clk1g, so it is constrained at 200 to 300 ps after both edges, with 50 ps of skew each way between the lane's clock and data. The register port arrives 50 to 200 ps after the rising edge, every output is due 200 ps before the next one into 10 fF, and rst_n, which only clears the reset synchroniser, is a false path. Every path is derated by 1.05 late and 0.95 early.
+
+| Flow bench, clean-clone CI run of @RUN@ (routed layout, OpenRCX parasitics) | WC | BC | Row |
+|---|---|---|---|
+| Worst setup slack (ps) | 68.2 | 224.6 | 68.2, at least 0 |
+| Worst hold slack (ps) | 40.0 | 24.1 | 24.1, at least 0 |
+| Router's DRC violations and antenna nets | 0 and 0 | | 0, at most 0 |
+
+Synthesis gives 3061 cells, every one in the kit's Liberty. The gearbox's early byte is 8 DFFLQx4 with no reset, since ASAP7 has no falling-edge flop with one. The flow takes about 1500 CPU s on one thread, most of it in the detailed router. `doc/img/routed_logic.png` is the flow's own picture of its final routing (`reports/.../final_routing.webp.png`), shrunk by `tools/routed_plot.py`.
+
+![Routed logic](doc/img/routed_logic.png)
+
 ### Doubled wire loads
 
 No block is drawn, so the one layout step of this design is to double the wire load on every local net. `make wires` reran every transistor row with cwire at 0.3 fF, with junction areas on every device, in the clean clone of 70e5545 after that clone's CI run, whose figures are the nominal column. Every doubled figure meets its limit. The rerun took 4808 CPU s (80.1 CPU minutes), the lane 744 to 1053 s a corner.
@@ -228,19 +246,21 @@ Every figure above comes from the schematic with junction areas, except the two 
 
 ### Planted faults
 
-Three slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`, and the clean-clone CI run of 70e5545 caught all three. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
+Four slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`. In the clean-clone CI run of @RUN@ three were caught. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
+
+The layout slip, a core fixed by hand at 20 by 20 um for about 490 um² of placed cells, stops the flow at its first global placement (`[ERROR GPL-0301] Utilization 121.897 % exceeds 100%`), so the flow bench gives no figures. Sign-off counts a fault as caught only when a row's figure goes from pass to fail, so this one stands in `signoff/pending` as a miss. A slip that the flow routes and times to a failing figure would need a second whole flow run of about 25 CPU minutes, which CI's budget does not hold, and denser fixed cores of 85 to 97% routed globally with no overflow (design notes, Planted layout fault).
 
 ### Simulation cost
 
-The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine). With the cut-down interpolator and DACs, the junction areas and 205 simulated bit times, the lane runs of the clean-clone CI run of 70e5545 took 715 to 1183 CPU s, 3.5 to 5.8 CPU s a bit time, against an aim of 2 s that stays open. At ss_hot, ff_cold and ff_hot the lane's operating point now comes from its 20 ns transient fallback, because Newton's method, gmin stepping and source stepping all fail there since both demux banks take clk2g on dclk180. That costs about 300 s a corner (ss_hot 1053 s and ff_cold 1183 s against 754 and 828 s in the run of a460f10).
+The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine). With the cut-down interpolator and DACs, the junction areas and 205 simulated bit times, the lane runs of the clean-clone CI run of @RUN@ took 610 to 911 CPU s, 3.0 to 4.4 CPU s a bit time, against an aim of 2 s that stays open. At ss_hot and ff_hot the lane's operating point comes from its 20 ns transient fallback, because Newton's method, gmin stepping and source stepping all fail there, and that costs about 300 s a corner. ff_cold, which needed it too in the run of 70e5545 (1183 s), converges again since cml2cmos's second stages take their own feedback (664 s).
 
-The model and lane benches run the same block decks at a corner. A deck is kept in `build/reuse` under a hash of its text and of every file that it includes, with comment lines left out, and a bench that meets the same hash copies the finished run instead of simulating it again. A lock on the hash makes the second bench wait for the first. In the run of 70e5545 every one of the 25 block runs was simulated once, and the model bench took 56 to 97 CPU s a corner against 260 to 374 s in the run of 61f72ba, where it ran them itself. The whole lane bench took 985 to 1523 CPU s a corner, the offset bench 81 to 120 s and the logic bench 79.0 s.
+The model and lane benches run the same block decks at a corner. A deck is kept in `build/reuse` under a hash of its text and of every file that it includes, with comment lines left out, and a bench that meets the same hash copies the finished run instead of simulating it again. A lock on the hash makes the second bench wait for the first, so each of the 25 block runs is simulated once. In the run of @RUN@ the model bench took 57 to 75 CPU s a corner, the whole lane bench 900 to 1225 s, the offset bench 83 to 128 s, the logic bench 56.5 s and the flow 1470 s.
 
-That run of `.ci/run` ended in SIGNOFF OPEN with exit 0, with only the flow's three rows open. It took 144.6 CPU minutes of user and system time (8607 s user and 69 s system) and 34.8 minutes on 8 cores with the machine otherwise idle, against a budget of 180 CPU minutes for a 2-core CI machine. Its three faults' reruns took 445 s of wall time. A second clean-clone run, on e00acf2, which changes only `make train`'s block runs and a check in reloading them, gave the same figures and took 139.4 CPU minutes (8297 s user and 66 s system) and 34.5 minutes, its faults' reruns 528 s. The run before the shared block runs, on 61f72ba, took 160.3 CPU minutes. At about 20 CPU minutes for the logic's flow and its layout fault, which are not built yet, the whole run would come to about 165 CPU minutes.
+That run of `.ci/run` ended in @VERDICT@ with exit 0. It took @CPU@ CPU minutes of user and system time (@USER@ s user and @SYS@ s system) and @WALL@ minutes on 8 cores with the machine otherwise idle, against a budget of 180 CPU minutes for a 2-core CI machine. Its four faults' reruns took @FAULTS@ s of wall time. The run of ecad57d, the same code but for the open list and the fault's handling in the flow bench, took 157.0 CPU minutes (9285 s user and 134 s system) and 41.3 minutes.
 
 ## Getting started
 
-The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Icarus Verilog 13, GNU make and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`, and `SIGNOFF FAIL` fails CI. CI installs Debian's python3 and python3-venv, and `make` installs the Python packages (NumPy 2, SciPy, scikit-rf, matplotlib, pytest and cocotb 2.1) into `build/venv`.
+The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`, and `SIGNOFF FAIL` fails CI. CI installs Debian's python3 and python3-venv, and `make` installs the Python packages (NumPy 2, SciPy, scikit-rf, matplotlib, pytest and cocotb 2.1) into `build/venv`.
 
 Run the model bench and then the transistor lane at its codes, at typical over the long channel (this builds everything first):
 
@@ -273,6 +293,7 @@ make test
 | `make fringe` | the same rows rerun on copies of the model cards with 15.06 aF of outer gate fringe a fin on each side (cfs and cfd), so that a 3+3-fin inverter reads the 0.62 fF of INVx1 in the ASAP7 INVBUF RVT TT Liberty view, written to `build/wires/fringe_table.md` |
 | `make record RUN=... [WIRES_RUN=...]` | the datasheet's records taken from a clean clone after its CI run, with the two plots drawn from that run |
 | `make datasheet` | `doc/datasheet.md`, written from the committed records alone |
+| `make flow` | the logic through the stock ORFS asap7 flow into `build/flow`: synthesised cells, the router's and the antenna check's violations, and setup and hold slack at the WC and BC corners with the worse of each |
 | `make signoff` | the whole sign-off; `.ci/run` does all of it from a clean clone |
 
 No block is drawn, so the wire load of 0.15 fF on every local net is an estimate. `make wires` checks how much the figures depend on it (results above). It writes the corner headers again with cwire doubled into `build/wires/headers/` and hands them to the lane, offset and headroom benches through `SIGNOFF_HEADER`, as sign-off does, and to the term and ctle decks through `tools/run_deck.py --header`. Every deck that it wrote is checked for 0.3 fF before its figure is taken. The nominal column comes from the last sign-off run (`build/signoff/vintre/spec/values.csv`) and the headroom logs that `.ci/run` leaves in `build/checks/`, and the target stops before any run if one of them is missing. A bench that fails shows in the table as failed, with its reason. `WIRES_JOBS` benches run at once (4 by default), each one ngspice process, and the lane costs about 20 CPU minutes a corner. `WIRES_BENCHES` (lane, offset, headroom, ctle, term) and `WIRES_CORNERS` pick a part, for example `make wires WIRES_BENCHES=lane WIRES_CORNERS=tt`.

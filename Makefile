@@ -118,10 +118,12 @@ fringe: all
 		$(if $(WIRES_CORNERS),--corners $(WIRES_CORNERS)) $(if $(WIRES_VALUES),--values $(WIRES_VALUES))
 
 # the datasheet's figures from a clean clone after its CI run (e.g. make record RUN=../ci6) into doc/records/,
-# and the three plots drawn from that run. WIRES_RUN names the clean clone of the doubled-wire table when RUN has none
+# and the five plots drawn from that run. WIRES_RUN names the clean clone of the doubled-wire table when RUN has none
 record: venv
 	@test -n "$(RUN)" || { echo "make record needs RUN=<a clean clone's root after its CI run>"; exit 1; }
 	$(PYTHON) tools/datasheet.py record $(RUN) $(if $(WIRES_RUN),--wires $(WIRES_RUN))
+	$(PYTHON) -m vintre.plots $(RUN)/build/signoff/vintre/spec/lane/tt/lane doc/img/eye_tt_long.png
+	$(PYTHON) -m vintre.plots --at la $(RUN)/build/signoff/vintre/spec/lane/tt/lane doc/img/la_eye_tt_long.png
 	$(PYTHON) -m vintre.plots $(RUN)/build/signoff/vintre/spec/lane/ss_cold/lane doc/img/eye_ss_cold_long.png
 	$(PYTHON) -m vintre.plots --offset $(RUN)/build/signoff/vintre/spec/offset/tt/offset.json doc/img/offset_trim_tt.png
 	$(PYTHON) tools/routed_plot.py $(RUN)/build/signoff/vintre/spec/flow/tt doc/img/routed_logic.png

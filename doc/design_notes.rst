@@ -2093,8 +2093,9 @@ Planted layout fault
   item of the route row went from pass to fail, because a run that gives no
   value is not a failing figure. A slip that the flow carries through
   routing and timing would be caught by a figure, but its copy runs the
-  whole flow again, about 25 CPU minutes, and that CI run took 157 CPU
-  minutes of its 180 without it. Fixed cores of 85, 92 and 97% (26, 25 and
+  whole flow again, about 25 CPU minutes, and the clean-clone CI runs of
+  ecad57d and 433361d took 157.0 and 170.4 CPU minutes of the 180 without
+  it. Fixed cores of 85, 92 and 97% (26, 25 and
   24.5 um a side, placement densities up to 0.99) were tried as slips that
   might stop at global routing with a count of congested regions, which
   the bench would print as violations, but global routing left no overflow

@@ -296,9 +296,9 @@ lane, rows 16 to 20 from the changed plan.
      - The offset bench takes the LA and DAC offsets from operating points
        and the slicer's from a short slicer run. No fault reruns the lane,
        and the lane's cost per bit comes down.
-     - The lane simulates 205 bit times at 4.2 to 7.0 CPU s a bit time
-       (listed in signoff/pending), and the offset bench takes 90 to 133
-       CPU s a corner. No fault reruns the lane, and the
+     - The lane simulates 205 bit times at 3.6 to 5.4 CPU s a bit time in
+       the clean-clone CI run of 433361d (listed in signoff/pending), and the
+       offset bench takes 73 to 103 CPU s a corner. No fault reruns the lane, and the
        clean-clone CI run's CPU time is in the README.
    * - 20
      - The long channel took code 14 at tt and 15 at both slow corners. With
@@ -434,8 +434,8 @@ are from the clean-clone CI run named in the README.
        every corner) and ``la_eye`` (printed), beside the locked
        ``model_agreement``. The lane bench also prints the LA-input eye at
        the slicer's instant less the LA's delay measured in the lane. In the
-       clean-clone CI run of 70e5545 the model was within 1.7 to 15.0% of
-       the transistors at the LA input and 2.4 to 10.4% at the slicer input.
+       clean-clone CI run of 433361d the model was within 1.0 to 9.0% of
+       the transistors at the LA input and 3.1 to 11.7% at the slicer input.
    * - J3
      - The demux load window was never measured in the lane. At ss_hot the
        2 GHz load edge came 6.3 to 7.4 ps before the even bank's next edge,
@@ -505,8 +505,14 @@ are from the clean-clone CI run named in the README.
        side of every gate, outside CI. The passive and DC rows hold, but the
        clock path (ss_hot), the slicer's latch (both slow corners) and the
        demux's gated load (ss_cold) fail, and the model's agreement misses at
-       tt and ff_hot. None is mended yet. The demux's enables have since
-       been retimed (J3), but the fringe run has not been made again.
+       tt and ff_hot. Since the demux's enables were retimed (J3) the lane
+       at ss_cold carries PRBS7 with the fringe. cml2cmos's second stages now
+       take their own feedback, so a common-mode step on a code change no
+       longer stops the clock, but with the fringe the phase sweep at ss_hot
+       and ss_cold still loses 3 to 6 edges on code steps and is not
+       monotonic. The slicer's latch and the model's agreement are not
+       mended.
      - The fringe table in the README, from the clean clone of a460f10 after
-       its CI run. The item is open in ``signoff/pending``
-       (``fringe_slow_corners``).
+       its CI run, the lane rerun at both slow corners in the clean clone of
+       e00acf2, and ``clock_phase.sp`` with the fringe header. The item is
+       open in ``signoff/pending`` (``fringe_slow_corners``).

@@ -111,22 +111,22 @@ def test_worst_disagreeing_with_signoffs_table_fails():
 # broken records
 
 @pytest.mark.parametrize("name, old, new, message", [
-    ("values.csv", "eye_height,ss_cold,484.252,mV,schematic\n", "", "eye_height has no figure at ss_cold"),
-    ("values.csv", "eye_height,ss_cold,484.252", "eye_height,ss_cold,48x.252", "line 14: '48x.252' is not a number"),
-    ("values.csv", "eye_height,ss_cold,484.252,mV,schematic", "eye_height,ss_cold,484.252,mV",
+    ("values.csv", "eye_height,ss_cold,503.196,mV,schematic\n", "", "eye_height has no figure at ss_cold"),
+    ("values.csv", "eye_height,ss_cold,503.196", "eye_height,ss_cold,50x.196", "line 14: '50x.196' is not a number"),
+    ("values.csv", "eye_height,ss_cold,503.196,mV,schematic", "eye_height,ss_cold,503.196,mV",
      "line 14: 4 fields"),
-    ("values.csv", "eye_height,ss_cold,484.252,mV", "eye_height,tt,484.252,mV", "not judged at 'tt'"),
-    ("values.csv", "eye_height,ss_cold,484.252,mV", "eye_height,ss_cold,484.252,V", "unit 'V'"),
+    ("values.csv", "eye_height,ss_cold,503.196,mV", "eye_height,tt,503.196,mV", "not judged at 'tt'"),
+    ("values.csv", "eye_height,ss_cold,503.196,mV", "eye_height,ss_cold,503.196,V", "unit 'V'"),
     ("values.csv", "row,where,value", "row,corner,value", "first line"),
     ("values.csv", "offset,tt,2.4029,", "offset,tt,2.4029\noffset,tt,2.4029,mV,schematic\noffset,tt,2.4029,",
      "line 30: 3 fields"),
-    ("spec_table.md", "| 484.25 | mV | ss_cold |", "| 48.425 | mV | ss_cold |", "worst of '48.425'"),
+    ("spec_table.md", "| 483.2 | mV | ss_hot |", "| 48.32 | mV | ss_hot |", "worst of '48.32'"),
     ("lane/tt.json", '"energy_ctle_pj"', '"energy_ctl_pj"', "no block is known for energy_ctl_pj"),
     ("lane/ss_hot.json", '"eye_mv": ', '"eye_mv": "', "not JSON"),
     ("offset/ff_cold.json", '"after_mv": 2.46893', '"after_mv": 2.0', "the figures say 2.0000 mV"),
     ("headroom/ss_cold.log", "tail_vds_min = ", "tail_vds_min: ", "no line tail_vds_min"),
-    ("pending", "datasheet                        the make", "datasheet\n", "datasheet has no reason"),
-    ("provenance.json", '"commit": "e', '"commit": "', "not a provenance that make record wrote"),
+    ("pending", "lane_speed                       the lane", "lane_speed\n", "lane_speed has no reason"),
+    ("provenance.json", '"commit": "4', '"commit": "', "not a provenance that make record wrote"),
     ("wires/table.md", "The whole rerun took", "The rerun took", "no line with the rerun's CPU time"),
     ("wires/table.md", "| prbs | ss_hot | at most 0 | 0 | 0 | 0 | 0 | met |", "| prbs | ss_hot | 0 | met |",
      "line 5: 4 columns"),
@@ -268,3 +268,9 @@ def test_offset_plot_needs_its_seeds(tmp_path):
     path.write_text(json.dumps({"corner": "tt", "seeds": [{"seed": 1, "before_mv": 7.2}]}))
     with pytest.raises(KeyError, match="after_mv"):
         plots.offset_plot(path, tmp_path / "offset.png")
+
+
+def test_open_items_are_named_by_their_kind():
+    assert datasheet.kind("vintre:spec:route") == " (row)"
+    assert datasheet.kind("vintre:faults:core_too_small") == " (fault)"
+    assert datasheet.kind("lane_speed") == ""

@@ -459,24 +459,28 @@ def commit_name(data):
     return f"the clean-clone CI run of {data['commit'][:7]}"
 
 
+def kind(key):
+    """What an open item is, from its key: a locked row, a planted fault or the project's own item."""
+    return " (row)" if ":spec:" in key else " (fault)" if ":faults:" in key else ""
+
+
 def image_list(run):
     """Every plot with its caption, the run that drew it and where its figures come from."""
-    ci5 = "the clean-clone CI run of 70e5545"
     return [
         ("channel_loss.png", "Loss of the short and long channels",
          "Drawn by `tools/make_channels.py --plot` from the project's RLGC channel models, no circuit"),
         ("eye_tt_long.png", "Slicer input at tt on the long channel at the trained codes",
-         f"From the lane bench of {ci5} (schematic)"),
+         f"From the lane bench of {run} (schematic)"),
         ("eye_ss_cold_long.png", "Slicer input at ss_cold on the long channel at the trained codes",
          f"From the lane bench of {run} (schematic)"),
         ("la_eye_tt_long.png", "Linear eye at the LA input at tt on the long channel",
-         f"From the lane bench of {ci5} (schematic)"),
+         f"From the lane bench of {run} (schematic)"),
         ("stateye_tt_long.png", "Statistical eye and bathtub at tt on the long channel",
-         "From `make stateye` in the clean clone of 70e5545 after its CI run (model)"),
+         f"From `make stateye` after {run}, in the same clone (model)"),
         ("offset_trim_tt.png", "Offset at the slicer input of each seed before and after trim at tt",
          f"From the offset bench of {run} (schematic)"),
         ("training_trace.png", "Cold training and wake at tt on the long channel",
-         "From `make train` in the clean clone of 70e5545 after its CI run (RTL around the model)"),
+         f"From `make train` after {run}, in the same clone (RTL around the model)"),
         ("routed_logic.png", "The logic after routing in the stock OpenROAD flow",
          f"The flow's own picture of its final routing, from the flow bench of {run} (routed layout)"),
     ]
@@ -615,8 +619,7 @@ def datasheet(records=RECORDS, config=CONFIG, logic_doc=LOGIC_DOC, images=IMAGES
         f"These items stand on the open list (`signoff/pending`) of {run}. Rows on it are printed as open above. "
         "A row or part on this list blocks a release, except a target that three recorded attempts show out of "
         "reach, which stays printed as unmet with its best figure.",
-        table(["Item", "Reason"], [[f"`{key.split(':')[-1]}`" + (" (row)" if ":spec:" in key else ""), reason]
-                                   for key, reason in open_items.items()]))
+        table(["Item", "Reason"], [[f"`{key.split(':')[-1]}`" + kind(key), reason] for key, reason in open_items.items()]))
 
     def lane_row(label, render):
         return [label, *(render(lanes[corner]) for corner in corners)]

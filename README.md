@@ -17,7 +17,7 @@ No block is drawn, so the schematics carry the layout's parasitics as estimates.
 
 ## Results
 
-Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of @RUN@, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run. The commits after @RUN@ change only the documents and the datasheet's records.
+Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of 433361d, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run. The commits after 433361d change only the documents and the datasheet's records.
 
 The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own channels: 10 cm of flex and 1 m of twinax (5.85 dB at 8 GHz) and 50 cm of flex and 3 m of twinax (18.15 dB), from `make channels`. No compliance with any standard is claimed for them. The lane runs on the long channel at the EQ, phase and DAC codes that the RTL sequencer trained in Icarus around the model at that corner (below). A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise.
 
@@ -57,7 +57,7 @@ The model splits its front end at the LA input. The response from the pads throu
 
 Energy at tt splits as 0.142 pJ/b for the CTLE, 0.103 for the two LAs with their DACs, 0.047 for the interpolator and clock buffers, 0.008 for the demux and dividers, 0.007 for the bias, 0.002 for the slicers and 0.001 for the termination divider.
 
-Each slicer compares 72 of the 127 PRBS7 positions in a 144-bit run, and 17 of them are compared by both. `make lane BITS=254` runs 332 bit times and compares 272 bits, every position on both slicers. It was run once at each slow corner, outside CI, in the clean clone of 70e5545 after its CI run, and once before on the tree of a460f10 (one tanh for the CTLE chain in the model, the demux's enable not yet retimed):
+Each slicer compares 72 of the 127 PRBS7 positions in a 144-bit run, and 17 of them are compared by both. `make lane BITS=254` runs 332 bit times and compares 272 bits, every position on both slicers. It was run once at each slow corner, outside CI, in the clean clone of 70e5545 after its CI run (before cml2cmos's second stages took their own feedback), and once before on the tree of a460f10 (one tanh for the CTLE chain in the model, the demux's enable not yet retimed):
 
 | 254-bit lane run, long channel (schematic) | ss_hot, 70e5545 | ss_cold, 70e5545 | ss_hot, a460f10 | ss_cold, a460f10 |
 |---|---|---|---|---|
@@ -141,7 +141,7 @@ The logic (`rtl/`, synthesisable SystemVerilog, described in `doc/logic.rst`) ru
 | 8 | CYCLES | read | the last training or wake, in units of 16 cycles |
 | 9 | FAIL_STATE | read | [4:0] the state in which the last training or wake failed, coded as STATUS[12:8] (0 until a failure); a train write clears it |
 
-The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in Icarus 13 through cocotb 2.1. Its lane model (`vintre/lane_model.py`, `doc/logic_bench.rst`) turns the logic's pins into the slicers' decisions, drawn with a fixed seed from the model's error rate at the current codes, and it makes rx_clk1g, which keeps running in sleep and would be cut short by a phase jump. The bench's front end is the model's tt block runs, kept in `tests/cases/front_end_tt.json` (written by `make snapshot`), so it runs no ngspice. In the clean-clone CI run of 70e5545 it ran 27 cases (17 of the RTL alone and 10 around the model) with no failure, in 79.0 CPU s. The outcomes below are from that run's cocotb logs.
+The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in Icarus 13 through cocotb 2.1. Its lane model (`vintre/lane_model.py`, `doc/logic_bench.rst`) turns the logic's pins into the slicers' decisions, drawn with a fixed seed from the model's error rate at the current codes, and it makes rx_clk1g, which keeps running in sleep and would be cut short by a phase jump. The bench's front end is the model's tt block runs, kept in `tests/cases/front_end_tt.json` (written by `make snapshot`), so it runs no ngspice. In the clean-clone CI run of 433361d it ran 27 cases (17 of the RTL alone and 10 around the model) with no failure, in 71.0 CPU s. The outcomes below are from the cocotb logs of the run of 70e5545, on the same RTL and the same snapshot.
 
 | Case | Expected | Outcome at tt |
 |---|---|---|
@@ -165,7 +165,7 @@ The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in I
 
 ![Training trace at tt, long channel](doc/img/training_trace.png)
 
-The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model), here in the clean clone of 70e5545 after its CI run, which printed train_us = 80.342 and wake_us = 0.778 for the long channel at EQ code 7 and phase code 30: the trim, the sweep of 16 EQ codes and the lock, then sleep and wake (dashed lines).
+The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model), here in the clean clone of 433361d after its CI run, which printed train_us = 80.23 and wake_us = 0.786 for the long channel at EQ code 8 and phase code 2: the trim, the sweep of 16 EQ codes and the lock, then sleep and wake (dashed lines).
 
 ### Logic flow
 
@@ -173,13 +173,13 @@ The logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) with
 
 rx_clk1g is 1000 ps with 10 ps of setup uncertainty. rx_data changes 250 ps after every edge of rx_clk1g, so it is constrained at 200 to 300 ps after both edges, with 50 ps of skew each way between the lane's clock and data. The register port arrives 50 to 200 ps after the rising edge, every output is due 200 ps before the next one into 10 fF, and rst_n, which only clears the reset synchroniser, is a false path. Every path is derated by 1.05 late and 0.95 early.
 
-| Flow bench, clean-clone CI run of @RUN@ (routed layout, OpenRCX parasitics) | WC | BC | Row |
+| Flow bench, clean-clone CI run of 433361d (routed layout, OpenRCX parasitics) | WC | BC | Row |
 |---|---|---|---|
 | Worst setup slack (ps) | 68.2 | 224.6 | 68.2, at least 0 |
 | Worst hold slack (ps) | 40.0 | 24.1 | 24.1, at least 0 |
 | Router's DRC violations and antenna nets | 0 and 0 | | 0, at most 0 |
 
-Synthesis gives 3061 cells, every one in the kit's Liberty. The gearbox's early byte is 8 DFFLQx4 with no reset, since ASAP7 has no falling-edge flop with one. The flow takes about 1500 CPU s on one thread, most of it in the detailed router. `doc/img/routed_logic.png` is the flow's own picture of its final routing (`reports/.../final_routing.webp.png`), shrunk by `tools/routed_plot.py`.
+Synthesis gives 3061 cells, every one in the kit's Liberty. The gearbox's early byte is 8 DFFLQx4 with no reset, since ASAP7 has no falling-edge flop with one. The flow took 1470 and 1588 CPU s on one thread in the runs of ecad57d and 433361d, most of it in the detailed router. `doc/img/routed_logic.png` is the flow's own picture of its final routing (`reports/.../final_routing.webp.png`), shrunk by `tools/routed_plot.py`.
 
 ![Routed logic](doc/img/routed_logic.png)
 
@@ -223,7 +223,7 @@ The kit's cards also leave the gate's outer fringe to extraction (cfs = cfd = 0)
 | Offset after trim (mV) | at most 8 | ss_hot / ss_cold | 1.62 / 2.39 | not measured: the SR latch sat at 0.42 and 0.19 V at the end of the confirming run |
 | Tail headroom (V) | at least 0.1 | ss_hot / ss_cold | 0.158 / 0.116 | 0.158 / 0.116 |
 
-The passive and DC rows hold with the fringe, but the clocked circuits do not at the slow corners: the clock path at ss_hot, and the slicer's latch at both slow corners. The demux's gated load at ss_cold failed in that run, before the even bank's enable was retimed on dclk180, and the lane at ss_cold passed in a rerun of the lane alone (`make fringe WIRES_BENCHES=lane WIRES_CORNERS="ss_cold ss_hot"`, clean clone of e00acf2 after its CI run, 1540 CPU s), where ss_hot stopped again at the clock path. The model's agreement at the slicer input misses at tt and ff_hot, although the model's block runs take the same fringed cards, and that cause has not been separated. None of these was mended in this tree. They stay open in `signoff/pending` (design notes, Gate fringe at the slow corners).
+The passive and DC rows hold with the fringe, but the clocked circuits do not at the slow corners: the clock path at ss_hot, and the slicer's latch at both slow corners. The demux's gated load at ss_cold failed in that run, before the even bank's enable was retimed on dclk180, and the lane at ss_cold passed in a rerun of the lane alone (`make fringe WIRES_BENCHES=lane WIRES_CORNERS="ss_cold ss_hot"`, clean clone of e00acf2 after its CI run, 1540 CPU s), where ss_hot stopped again at the clock path. The cause there was a common-mode step at the interpolator's output on every code change, which cml2cmos, converting each side on its own, could not reject: both of its second stages left their trip points together and the clock stopped for up to five periods. cml2cmos's second stages now take their own 40 kohm feedback, as the first stage has. With the fringe, `clock_phase.sp` then finds an edge in the last period of every code at ss_hot and ss_cold, but still loses 3 to 6 edges on code steps over the sweep and is not monotonic (DNL -2.60 LSB at ss_hot), and the lane with the fringe has not been run again at ss_hot. The same change cut the clock path's delay by 5 to 16 ps at every corner without the fringe, and the whole lane carries PRBS7 at every corner in the CI run above. The model's agreement at the slicer input misses at tt and ff_hot, although the model's block runs take the same fringed cards, and that cause has not been separated. These items stay open in `signoff/pending` (design notes, Gate fringe at the slow corners, and Clock held after a code step with the gate fringe).
 
 ### Crossed corners
 
@@ -242,21 +242,21 @@ The locked corners pair slow devices with slow passives. Resistors and capacitor
 | StrongARM aperture offset behind the LA (model bench's slicer run) | 6.45 ps | 5.99 ps | 5.14 ps | 3.20 ps |
 | Demux load window, early / late margin (ps, `demux_window.sp` through clkbuf) | 65.4 / 52.6 | 65.4 / 51.4 | 65.4 / 54.2 | 65.5 / 55.4 |
 
-Every figure above comes from the schematic with junction areas, except the two rows marked as before them. The interpolator's row was not run again after cml2cmos's second stages took their own feedback (design notes, Clock held after a code step with the gate fringe), which cut the clock path's delay by 7 to 14 ps at these corners. Every block works at the crossed corners. With the junctions in, the clock path had stopped at x_ss_hot_rc_low, where the interpolator's output swings only 43 mV and the keepers in cml2cmos held its output, and code 15 of the equaliser gave 16.10 dB there. cml2cmos lost its keepers and was widened, and ctle_high's code-15 degeneration went from 355 to 415 ohm with its segments sized for the switches' measured resistance, so code 15 now gives 17.45 dB at x_ss_hot_rc_low and code 0 stays under 4 dB at every corner. The long channel still finds a code with codes in hand at every crossed corner.
+Every figure above comes from the schematic with junction areas, except the two rows marked as before them. The interpolator's row was not run again after cml2cmos's second stages took their own feedback (design notes, Clock held after a code step with the gate fringe), which cut the clock path's delay by 6 to 14 ps at these corners. Every block works at the crossed corners. With the junctions in, the clock path had stopped at x_ss_hot_rc_low, where the interpolator's output swings only 43 mV and the keepers in cml2cmos held its output, and code 15 of the equaliser gave 16.10 dB there. cml2cmos lost its keepers and was widened, and ctle_high's code-15 degeneration went from 355 to 415 ohm with its segments sized for the switches' measured resistance, so code 15 now gives 17.45 dB at x_ss_hot_rc_low and code 0 stays under 4 dB at every corner. The long channel still finds a code with codes in hand at every crossed corner.
 
 ### Planted faults
 
-Four slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`. In the clean-clone CI run of @RUN@ three were caught. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
+Four slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`. In the clean-clone CI run of 433361d three were caught. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
 
 The layout slip, a core fixed by hand at 20 by 20 um for about 490 um² of placed cells, stops the flow at its first global placement (`[ERROR GPL-0301] Utilization 121.897 % exceeds 100%`), so the flow bench gives no figures. Sign-off counts a fault as caught only when a row's figure goes from pass to fail, so this one stands in `signoff/pending` as a miss. A slip that the flow routes and times to a failing figure would need a second whole flow run of about 25 CPU minutes, which CI's budget does not hold, and denser fixed cores of 85 to 97% routed globally with no overflow (design notes, Planted layout fault).
 
 ### Simulation cost
 
-The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine). With the cut-down interpolator and DACs, the junction areas and 205 simulated bit times, the lane runs of the clean-clone CI run of @RUN@ took 610 to 911 CPU s, 3.0 to 4.4 CPU s a bit time, against an aim of 2 s that stays open. At ss_hot and ff_hot the lane's operating point comes from its 20 ns transient fallback, because Newton's method, gmin stepping and source stepping all fail there, and that costs about 300 s a corner. ff_cold, which needed it too in the run of 70e5545 (1183 s), converges again since cml2cmos's second stages take their own feedback (664 s).
+The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine). With the cut-down interpolator and DACs, the junction areas and 205 simulated bit times, the lane runs of the clean-clone CI run of 433361d took 745 to 1106 CPU s, 3.6 to 5.4 CPU s a bit time, against an aim of 2 s that stays open. The same decks took 610 to 911 s in the run of ecad57d an hour before, on the same machine, so the figure moves by about a fifth from run to run. At ss_hot and ff_hot the lane's operating point comes from its 20 ns transient fallback, because Newton's method, gmin stepping and source stepping all fail there, and that costs about 300 s a corner. ff_cold, which needed it too in the run of 70e5545 (1183 s), converges again since cml2cmos's second stages take their own feedback (664 s in the run of ecad57d, against 610 s at tt).
 
-The model and lane benches run the same block decks at a corner. A deck is kept in `build/reuse` under a hash of its text and of every file that it includes, with comment lines left out, and a bench that meets the same hash copies the finished run instead of simulating it again. A lock on the hash makes the second bench wait for the first, so each of the 25 block runs is simulated once. In the run of @RUN@ the model bench took 57 to 75 CPU s a corner, the whole lane bench 900 to 1225 s, the offset bench 83 to 128 s, the logic bench 56.5 s and the flow 1470 s.
+The model and lane benches run the same block decks at a corner. A deck is kept in `build/reuse` under a hash of its text and of every file that it includes, with comment lines left out, and a bench that meets the same hash copies the finished run instead of simulating it again. A lock on the hash makes the second bench wait for the first, so each of the 25 block runs is simulated once. In the run of 433361d the model bench took 78 to 192 CPU s a corner, the whole lane bench 985 to 1347 s, the offset bench 73 to 103 s, the logic bench 71.0 s and the flow 1588 s.
 
-That run of `.ci/run` ended in @VERDICT@ with exit 0. It took @CPU@ CPU minutes of user and system time (@USER@ s user and @SYS@ s system) and @WALL@ minutes on 8 cores with the machine otherwise idle, against a budget of 180 CPU minutes for a 2-core CI machine. Its four faults' reruns took @FAULTS@ s of wall time. The run of ecad57d, the same code but for the open list and the fault's handling in the flow bench, took 157.0 CPU minutes (9285 s user and 134 s system) and 41.3 minutes.
+That run of `.ci/run` ended in SIGNOFF OPEN, with only the planted layout fault open with exit 0. It took 170.4 CPU minutes of user and system time (10088 s user and 136 s system) and 44.3 minutes on 8 cores with the machine otherwise idle, against a budget of 180 CPU minutes for a 2-core CI machine. Its four faults' reruns took 592 s of wall time. The run of ecad57d, the same circuits, logic and flow, took 157.0 CPU minutes (9285 s user and 134 s system) and 41.3 minutes, and gave the same figures.
 
 ## Getting started
 
@@ -322,6 +322,6 @@ No block is drawn, so the wire load of 0.15 fF on every local net is an estimate
 
 ![Statistical eye and bathtub at tt](doc/img/stateye_tt_long.png)
 
-The eye plots are drawn from the tt lane run of the clean-clone CI run of 70e5545 (schematic) by `build/venv/bin/python -m vintre.plots RUN doc/img/eye_tt_long.png` and `... --at la RUN doc/img/la_eye_tt_long.png`, where RUN is that run's `lane` folder, the statistical eye (model) by `make stateye CORNER=tt CHANNEL=long` in that clone after its CI run, and the channel plot by `build/venv/bin/python tools/make_channels.py build/channels --plot doc/img/channel_loss.png`.
+The eye plots are drawn from the tt lane run of the clean-clone CI run of 433361d (schematic) by `make record`, which runs `build/venv/bin/python -m vintre.plots RUN doc/img/eye_tt_long.png` and `... --at la RUN doc/img/la_eye_tt_long.png` on that run's `lane` folder, the statistical eye (model) by `make stateye CORNER=tt CHANNEL=long` in that clone after its CI run, and the channel plot by `build/venv/bin/python tools/make_channels.py build/channels --plot doc/img/channel_loss.png`.
 
 ![Channel loss](doc/img/channel_loss.png)

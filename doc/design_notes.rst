@@ -2097,8 +2097,8 @@ Planted layout fault
   ecad57d and 433361d took 157.0 and 170.4 CPU minutes of the 180 without
   it. Fixed cores of 85, 92 and 97% (26, 25 and
   24.5 um a side, placement densities up to 0.99) were tried as slips that
-  might stop at global routing with a count of congested regions, which
-  the bench would print as violations, but global routing left no overflow
+  might stop at global routing with a count of congested regions, but
+  global routing left no overflow
   in any of them (17.6% of the routing resources used at 97%), and those
   runs were stopped once global routing had passed. The fault stays in the
   configuration and in the open list as a miss.

@@ -23,15 +23,6 @@ class FlowError(RuntimeError):
     """The flow failed, or one of its reports is missing or can't be read."""
 
 
-class Congested(FlowError):
-    """Global routing ended with overflow, so the flow stopped before detailed routing."""
-
-    def __init__(self, overflow, report):
-        super().__init__(f"global routing left {overflow} congested regions ({report}), so nothing was routed in detail "
-                         "and no slack was timed")
-        self.overflow = overflow
-
-
 def flow_home():
     home = os.environ.get("FLOW_HOME")
     if not home or not (Path(home) / "Makefile").is_file():
@@ -54,12 +45,6 @@ def run_flow(work):
         done = subprocess.run(make_command(work, "finish"), stdout=stream, stderr=subprocess.STDOUT)
     if done.returncode:
         errors = [line.strip() for line in read(log).splitlines() if line.lstrip().startswith("[ERROR")]
-        if errors and errors[0].startswith("[ERROR GRT-0116]"):
-            report = work / "reports" / PLATFORM / DESIGN / "base" / "congestion.rpt"
-            overflow = drc_report_violations(read(report))
-            if overflow == 0:
-                raise FlowError(f"global routing stopped on congestion, but {report} lists no region")
-            raise Congested(overflow, report)
         reason = f" at {errors[0]}" if errors else ""
         raise FlowError(f"the flow stopped with exit code {done.returncode}{reason}; see {log}")
 
@@ -226,13 +211,6 @@ def main(argv=None):
         if not args.judge_only:
             run_flow(work)
         figures = judge(work)
-    except Congested as error:
-        # Each congested region is a routing violation that the layout keeps. The slack rows stay
-        # unmeasured, so they fail.
-        print(f"flow bench: {error}")
-        print(f"violations = {error.overflow}")
-        print(f"cpu_s = {spice.cpu_seconds():.6g}")
-        return 0
     except FlowError as error:
         print(f"flow bench failed: {error}")
         return 1

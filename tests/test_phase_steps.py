@@ -68,12 +68,47 @@ def test_walk_crosses_the_nearest_quadrant_and_returns():
 
 
 def test_short_cycle_rule():
-    limit = phase_steps.SHORT_HALF
-    cycles = np.array([[1e-9, 0.5e-9, 0.5e-9, 1],
-                       [1e-9, limit + 1e-13, 1e-9 - limit - 1e-13, 1],
-                       [1e-9, limit - 1e-13, 1e-9 - limit + 1e-13, 1],
+    margin = phase_steps.SHORT_MARGIN
+    high, low = 487e-12, 513e-12
+    cycles = np.array([[1e-9, high, low, 1],
+                       [1e-9, high - margin + 1e-13, low + margin - 1e-13, 1],
+                       [1e-9, high - margin - 1e-13, low + margin + 1e-13, 1],
+                       [1e-9, high + margin + 1e-13, low - margin - 1e-13, 1],
                        [1e-9, 0.2e-9, 0.3e-9, 3]])
-    assert phase_steps.short_cycles(cycles) == 2
+    assert phase_steps.short_cycles(cycles, high, low) == 3
+    # the same halves judged the other way round
+    assert phase_steps.short_cycles(cycles[:, [0, 2, 1, 3]], low, high) == 3
+
+
+def test_rest_halves_come_from_the_cycles_before_the_first_step():
+    rises = np.array([0, 1, 2, 3, 4]) * 1e-9
+    cycles = np.array([[1e-9, 490e-12, 510e-12, 1], [1e-9, 492e-12, 508e-12, 1],
+                       [1e-9, 400e-12, 600e-12, 1], [1e-9, 400e-12, 600e-12, 1]])
+    high, low = phase_steps.rest_halves(cycles, rises, 2.5e-9)
+    assert high == pytest.approx(491e-12) and low == pytest.approx(509e-12)
+    with pytest.raises(phase_steps.measure.MeasureError):
+        phase_steps.rest_halves(cycles, rises, 0.5e-9)
+
+
+def test_fall_clearance_is_the_closest_step_to_a_falling_edge():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    clock = 0.7 * ((time % 1e-9) < 0.5e-9)
+    middle = lane_bench.CODE_EDGE / 2
+    schedule = [(0, 10), (1.2e-9 - middle, 11), (2.55e-9 - middle, 12)]
+    assert phase_steps.fall_clearance(schedule, time, clock, 0.7) == pytest.approx(50e-12, abs=1e-12)
+    schedule = [(0, 10), (2.55e-9 - middle, 11), (1.2e-9 - middle, 12)]
+    assert phase_steps.fall_clearance(schedule, time, clock, 0.7) == pytest.approx(50e-12, abs=1e-12)
+
+
+def test_skew_moves_each_bit_by_its_own_delay():
+    skew = (0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12)
+    waveforms = lane_bench.schedule_waveforms([(0, 63), (2e-9, 0)], skew=skew)
+    for bit, (times, levels) in enumerate(waveforms):
+        assert times == [0, 2e-9 + skew[bit], 2e-9 + skew[bit] + EDGE] and levels == [1, 1, 0]
+    with pytest.raises(lane_bench.LaneError):
+        lane_bench.schedule_waveforms([(0, 63), (2e-9, 0)], skew=skew[:5])
+    with pytest.raises(lane_bench.LaneError):
+        lane_bench.schedule_waveforms([(0, 63), (2e-9, 0)], skew=(0, 0, 0, 0, 0, EDGE))
 
 
 def test_clock_cycles_find_a_quarter_period_glitch():
@@ -84,7 +119,7 @@ def test_clock_cycles_find_a_quarter_period_glitch():
     clock = 0.7 * (np.searchsorted(edges, time) % 2)
     cycles, rises = phase_steps.clock_cycles(time, clock, 0.7, 0.5e-9)
     assert len(cycles) == 5 and len(rises) == 6
-    assert phase_steps.short_cycles(cycles) == 1
+    assert phase_steps.short_cycles(cycles, 0.5e-9, 0.5e-9) == 1
     assert cycles[:, 0].min() == pytest.approx(1e-9 - 16 * phase_steps.CODE_STEP, abs=1e-12)
 
 

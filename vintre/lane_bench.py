@@ -114,18 +114,22 @@ def checked_schedule(schedule):
     return pairs
 
 
-def schedule_waveforms(schedule, width=6, edge=CODE_EDGE):
+def schedule_waveforms(schedule, width=6, edge=CODE_EDGE, skew=None):
     """Each code bit's corners (times, levels as a fraction of vdd) for a phase schedule.
 
-    Every bit that a step changes ramps over the same edge from the step's time, as from one register.
+    Every bit that a step changes ramps over the same edge from the step's time, as from one register,
+    delayed by its own entry of skew where one is given.
     """
     pairs = checked_schedule(schedule)
+    skew = [0.0] * width if skew is None else [float(value) for value in skew]
+    if len(skew) != width or not all(abs(value) < edge for value in skew):
+        raise LaneError(f"a skew is one delay a bit, each shorter than the {edge:g} s edge, not {skew!r}")
     waveforms = [([0.0], [float(level)]) for level in code_bits(pairs[0][1], width)]
     for (_, old), (time, new) in zip(pairs, pairs[1:]):
         for bit, (times, levels) in enumerate(waveforms):
             level = float((new >> bit) & 1)
             if level != levels[-1]:
-                times += [time, time + edge]
+                times += [time + skew[bit], time + skew[bit] + edge]
                 levels += [levels[-1], level]
     return waveforms
 
@@ -160,7 +164,7 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_
     phase = codes["pi"]
     stepped = isinstance(phase, (list, tuple))
     levels = {"eq": code_bits(codes["eq"], 4),
-              "pi": schedule_waveforms(phase) if stepped else code_bits(phase, 6),
+              "pi": schedule_waveforms(phase, skew=codes.get("pi_skew")) if stepped else code_bits(phase, 6),
               "dac_e": dac_bits(codes["dac_e"]), "dac_o": dac_bits(codes["dac_o"])}
     pins = []
     for name, values in levels.items():
@@ -318,10 +322,15 @@ def checked_codes(codes):
     missing = [name for name in ("eq", "pi", "dac_e", "dac_o") if name not in codes]
     if missing:
         raise LaneError(f"the lane needs the codes {', '.join(missing)}")
-    checked = {"pd": 0} | {name: int(value) for name, value in codes.items() if name != "pi"}
+    checked = {"pd": 0} | {name: int(value) for name, value in codes.items() if name not in ("pi", "pi_skew")}
     phase = codes["pi"]
     fixed = isinstance(phase, (int, float, np.integer, np.floating))
     checked["pi"] = int(phase) if fixed else checked_schedule(phase)
+    if "pi_skew" in codes:
+        if fixed:
+            raise LaneError("a skew of the code bits needs a phase schedule")
+        checked["pi_skew"] = tuple(float(value) for value in codes["pi_skew"])
+        schedule_waveforms(checked["pi"], skew=checked["pi_skew"])
     return checked
 
 

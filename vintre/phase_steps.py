@@ -21,9 +21,18 @@ SPACING = 1e-9
 # its rising edge, where the logic's output register would move pi_code.
 FIRST_STEP = 3.47e-9
 
-# A one-code step moves the clock by at most 1.61 codes (clock_phase.sp at tt) and rx_clk1g's halves
-# differ by about 5 ps at rest, while a glitch across a quadrant costs 16 codes and a miscount 64.
-SHORT_HALF = 0.5e-9 - 4 * CODE_STEP
+# The logic's six pi_code outputs reach the lane with their own routing, so each bit's edge is moved by up
+# to 5 ps against the others. The interpolator's register must take them as one code.
+BIT_SKEW = (0.0, 5e-12, -5e-12, 2.5e-12, -2.5e-12, 1e-12)
+
+# A one-code step moves the clock by at most 1.61 codes (clock_phase.sp at tt), while a glitch across a
+# quadrant costs 16 codes and a miscount 64. rx_clk1g's halves differ from each other by 13 to 26 ps at
+# rest, so each half is judged against its own value before the first step.
+SHORT_MARGIN = 4 * CODE_STEP
+
+# The interpolator's register samples pi_code on rx_clk1g's falling edge, so a step must land well clear
+# of it.
+FALL_CLEARANCE = 100e-12
 
 
 def start_code(code):
@@ -59,10 +68,27 @@ def clock_cycles(time, clock, vdd, after):
     return np.array(cycles), rises
 
 
-def short_cycles(cycles):
-    """Cycles with a half period under SHORT_HALF, or with other than one falling edge."""
+def short_cycles(cycles, rest_high, rest_low, margin=SHORT_MARGIN):
+    """Cycles with a half more than margin shorter than that half at rest, or with other than one falling edge."""
     _, high, low, falls = cycles.T
-    return int(np.sum((falls != 1) | ~(np.fmin(high, low) >= SHORT_HALF)))
+    return int(np.sum((falls != 1) | ~(high >= rest_high - margin) | ~(low >= rest_low - margin)))
+
+
+def rest_halves(cycles, rises, first_step):
+    """The median high and low half of the whole cycles that end before the first step."""
+    before = cycles[rises[1:] < first_step]
+    if len(before) < 1:
+        raise measure.MeasureError("no whole rx_clk1g cycle before the first step")
+    return float(np.median(before[:, 1])), float(np.median(before[:, 2]))
+
+
+def fall_clearance(schedule, time, clock, vdd):
+    """The closest any step's mid-edge comes to a falling edge of rx_clk1g."""
+    falls = measure.crossings(time, clock, vdd / 2, rising=False)
+    if len(falls) < 1:
+        raise measure.MeasureError("rx_clk1g has no falling edge")
+    middles = np.array([step + lane_bench.CODE_EDGE / 2 for step, _ in schedule[1:]])
+    return float(np.min(np.abs(middles[:, None] - falls[None, :])))
 
 
 def step_delays(schedule, rises):
@@ -84,16 +110,18 @@ def analyse(table, probes, bits, vdd, schedule):
 
     cycles, rises = clock_cycles(time, column["rx_clk1g"], vdd, lane_bench.STARTUP)
     period, high, low, _ = cycles.T
+    rest_high, rest_low = rest_halves(cycles, rises, schedule[1][0])
     delays = step_delays(schedule, rises)
     drift = (rises - rises[0] + SPACING / 2) % SPACING - SPACING / 2
     figures = {
-        "short_cycles": short_cycles(cycles), "bit_errors": result.errors, "bits": result.bits,
+        "short_cycles": short_cycles(cycles, rest_high, rest_low), "bit_errors": result.errors, "bits": result.bits,
         "steps": len(schedule) - 1, "errors_even": result.errors_even, "errors_odd": result.errors_odd,
         "cycles": len(cycles),
         "period_min_ps": np.nanmin(period) * 1e12, "period_max_ps": np.nanmax(period) * 1e12,
         "high_min_ps": np.nanmin(high) * 1e12, "high_max_ps": np.nanmax(high) * 1e12,
         "low_min_ps": np.nanmin(low) * 1e12, "low_max_ps": np.nanmax(low) * 1e12,
-        "short_half_ps": SHORT_HALF * 1e12,
+        "rest_high_ps": rest_high * 1e12, "rest_low_ps": rest_low * 1e12, "short_margin_ps": SHORT_MARGIN * 1e12,
+        "step_from_clk1g_fall_min_ps": fall_clearance(schedule, time, column["rx_clk1g"], vdd) * 1e12,
         "step_after_clk1g_min_ps": np.nanmin(delays) * 1e12, "step_after_clk1g_max_ps": np.nanmax(delays) * 1e12,
         "clk1g_moved_ps": (drift.max() - drift.min()) * 1e12,
     }
@@ -104,7 +132,7 @@ def analyse(table, probes, bits, vdd, schedule):
 def run(folder, corner, channel, codes, header, netlist, vdd, schedule, lane=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    codes = lane_bench.checked_codes(codes | {"pi": schedule})
+    codes = lane_bench.checked_codes(codes | {"pi": schedule, "pi_skew": BIT_SKEW})
     stop = stop_time(codes["pi"])
     table, bits, probes, cpu = lane_bench.simulate(folder, channel, codes, header, netlist, vdd, stop, lane=lane)
     figures, trace = analyse(table, probes, bits, vdd, codes["pi"])
@@ -146,6 +174,9 @@ def main(argv=None):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if figures["short_cycles"] or figures["bit_errors"]:
         raise SystemExit("phase-step run failed: a short rx_clk1g cycle or a bit error")
+    if figures["step_from_clk1g_fall_min_ps"] < FALL_CLEARANCE * 1e12:
+        raise SystemExit(f"phase-step run failed: a step landed within {FALL_CLEARANCE * 1e12:g} ps of the "
+                         "falling edge of rx_clk1g, where the interpolator's register samples")
 
 
 if __name__ == "__main__":

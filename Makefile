@@ -112,10 +112,18 @@ wires: all
 		$(if $(WIRES_CORNERS),--corners $(WIRES_CORNERS))
 
 # the same rows with the outer gate fringe that the cards leave out, sized on the Liberty view's INVx1:
-# build/wires/fringe_table.md, with the same WIRES_ settings
+# build/wires/fringe_table.md, with the same WIRES_ settings, then the interpolator's phase sweep with the
+# fringe at FRINGE_PHASE_CORNERS (both slow corners unless given) into build/wires/fringe/clock_phase/
+FRINGE_PHASE_CORNERS ?= ss_hot ss_cold
 fringe: all
 	$(PYTHON) -m vintre.wires --fringe --jobs $(WIRES_JOBS) $(if $(WIRES_BENCHES),--benches $(WIRES_BENCHES)) \
 		$(if $(WIRES_CORNERS),--corners $(WIRES_CORNERS)) $(if $(WIRES_VALUES),--values $(WIRES_VALUES))
+	@set -o pipefail; for corner in $(FRINGE_PHASE_CORNERS); do \
+		python3 tools/run_deck.py benches/blocks/clock_phase.sp --corner $$corner \
+			--header build/wires/fringe/headers/$$corner.spice --out build/wires/fringe/clock_phase/$$corner \
+			| grep -E '^(edges_|period_|dnl_|inl_worst|monotonic|units_moved)' | sed "s/^/clock_phase $$corner: /" \
+			|| exit 1; \
+	done
 
 # the datasheet's figures from a clean clone after its CI run (e.g. make record RUN=../ci6) into doc/records/,
 # and the five plots drawn from that run. WIRES_RUN names the clean clone of the doubled-wire table when RUN has none

@@ -298,3 +298,14 @@ def test_garbled_inverter_log_fails(log, message):
 def test_inverter_charge_reads_both_edges():
     rise, fall = fringe.inverter_charge("rise_charge = -2.8e-16 0.7\nfall_charge = 1.4e-16 0\n", 0.7)
     assert (rise, fall) == (pytest.approx(0.4e-15), pytest.approx(0.2e-15))
+
+
+def test_own_rows_of_the_step_bench_are_rerun_and_others_are_not(tmp_path):
+    config = tmp_path / "vintre.toml"
+    config.write_text('[[spec]]\nname = "step_lost_edges"\nfigure = "step.step_lost_edges"\nmax = 0\n\n'
+                      '[[spec]]\nname = "load_early"\nfigure = "lane.load_early_ps"\nmin = 10\nunit = "ps"\n')
+    found = {row.name: row for row in wires.rows(config=config)}
+    assert found["step_lost_edges"].bench == "step" and found["step_lost_edges"].maximum == 0
+    assert found["step_lost_edges"].corners == tuple(corners.corners(crossed=False))
+    assert "load_early" not in found and "prbs" in found
+    assert wires.command("step", "ss_hot", tmp_path, tmp_path / "h.spice")[-2:] == ["--corner", "ss_hot"]

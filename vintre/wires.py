@@ -24,8 +24,10 @@ OUT = ROOT / "build" / "wires"
 VALUES = ROOT / "build" / "signoff" / "vintre" / "spec" / "values.csv"
 CHECKS = ROOT / "build" / "checks"
 WIRE_SCALE = 2
+CONFIG = ROOT / "signoff" / "vintre.toml"
 TRANSISTOR_BENCHES = ("lane", "term", "ctle", "offset")
-BENCHES = ("lane", "offset", "headroom", "ctle", "term")  # longest first, so that the short jobs fill in behind
+OWN_BENCHES = ("step",)  # benches whose rows are the project's own, in the sign-off configuration
+BENCHES = ("lane", "offset", "step", "headroom", "ctle", "term")  # longest first, so that the short jobs fill in behind
 
 
 @dataclasses.dataclass(frozen=True)
@@ -125,16 +127,19 @@ def number(value):
 
 # Rows and nominal figures
 
-def rows(limits=corners.LIMITS):
-    """The transistor rows of the locked limits, then the tail headroom of the review checks."""
+def rows(limits=corners.LIMITS, config=CONFIG):
+    """The transistor rows of the locked limits, the own rows of the clock path's step bench, then the tail
+    headroom of the review checks."""
     table = tomllib.loads(Path(limits).read_text())
+    own = tomllib.loads(Path(config).read_text()).get("spec", [])
     locked = tuple(corner["name"] for corner in table["corner"])
     found = []
-    for spec in table["spec"]:
-        bench, _, figure = spec["figure"].partition(".")
-        if bench in TRANSISTOR_BENCHES:
-            found.append(Row(spec["name"], bench, figure, tuple(spec.get("corners", locked)), spec.get("unit", ""),
-                             spec.get("min"), spec.get("max"), spec.get("stretch", False)))
+    for specs, benches in ((table["spec"], TRANSISTOR_BENCHES), (own, OWN_BENCHES)):
+        for spec in specs:
+            bench, _, figure = spec["figure"].partition(".")
+            if bench in benches:
+                found.append(Row(spec["name"], bench, figure, tuple(spec.get("corners", locked)), spec.get("unit", ""),
+                                 spec.get("min"), spec.get("max"), spec.get("stretch", False)))
     found.append(Row("headroom", "headroom", "tail_vds_min", headroom.LIMIT_CORNERS, "V", minimum=headroom.LIMIT))
     return found
 
@@ -271,6 +276,8 @@ def command(bench, corner, folder, header):
         return [python, "-m", "vintre.offset_bench", "--corner", corner, "--jobs", "1"]
     if bench == "headroom":
         return [python, "-m", "vintre.headroom", "--corner", corner]
+    if bench == "step":
+        return [python, "-m", "vintre.step_bench", "--corner", corner]
     return [python, str(ROOT / "tools" / "run_deck.py"), f"benches/{bench}.sp", "--corner", corner,
             "--out", str(folder), "--header", str(header)]
 

@@ -27,7 +27,7 @@ xcouple ctlep ctlen inp inn 0 vdd 0 couple
 xlad inp inn outp outn code code code code code code code pd ib3 ib5 vdd 0 la_dac
 xslicer outp outn 0 slicep slicen vdd 0 strongarm
 
-.ac dec 40 100meg 200g
+.ac dec 100 100meg 200g
 
 .control
 run
@@ -39,6 +39,7 @@ let corner1 = la_gain1_db - 3
 let corner = la_gain_db - 3
 meas ac la_bw1_hz when gain1_db=$&corner1 fall=1
 meas ac la_bw_hz when gain_db=$&corner fall=1
+meas ac la_gain1_8g_db find gain1_db at=8g
 meas ac la_gain_8g_db find gain_db at=8g
 let la_gain1 = 10^(la_gain1_db/20)
 let la_gain = 10^(la_gain_db/20)
@@ -46,5 +47,19 @@ let la_gain2 = la_gain / la_gain1
 echo "la_gain1 = $&la_gain1"
 echo "la_gain2 = $&la_gain2"
 echo "la_gain = $&la_gain"
+
+* gain at 8 GHz and the largest gain at any frequency, each over the gain at 100 MHz
+let la_8g_ratio = 10^((la_gain_8g_db - la_gain_db)/20)
+let la1_8g_ratio = 10^((la_gain1_8g_db - la_gain1_db)/20)
+let la2_8g_ratio = la_8g_ratio / la1_8g_ratio
+let la_peak_ratio = 10^((vecmax(gain_db) - la_gain_db)/20)
+let la1_peak_ratio = 10^((vecmax(gain1_db) - la_gain1_db)/20)
+let la2_peak_ratio = 10^((vecmax(gain_db - gain1_db) - la_gain_db + la_gain1_db)/20)
+echo "la_8g_ratio = $&la_8g_ratio"
+echo "la1_8g_ratio = $&la1_8g_ratio"
+echo "la2_8g_ratio = $&la2_8g_ratio"
+echo "la_peak_ratio = $&la_peak_ratio"
+echo "la1_peak_ratio = $&la1_peak_ratio"
+echo "la2_peak_ratio = $&la2_peak_ratio"
 .endc
 .end

@@ -634,6 +634,61 @@ Bandwidth with junctions at the fast corner with high R
   short of 3.5 sigma. The design keeps its sizes, with the gain at 8 GHz
   10.5% below DC at that one corner.
 
+  A fourth change mends it at the node between the stages without moving any
+  size. C1 (25 fF x cspread) across R7 gives stage 2 a zero at 1/(2 pi R7 C1),
+  21 GHz at tt, just under stage 1's bandwidth of 23 GHz, which the load on
+  midp and midn sets. Both are set by a resistor of the same kind, so at R
+  x1.15 the zero falls with the pole, and stage 2's extra gain goes where the
+  node between the stages loses it. The
+  figures below come from ``make deck DECK=benches/blocks/la_ac.sp`` and
+  ``DECK=benches/blocks/la_step.sp`` at each corner (schematic, on fc41556,
+  the runs without C1 on the cells of c411001 with the same decks). The gain
+  is read at 100 MHz, and the peak is the largest gain over 100 MHz to
+  200 GHz, both over that gain. The step is 10 mV with a 10 ps edge, and
+  its overshoot is read against the level 300 to 400 ps after it.
+
+  =================  ============  ============  =====  =======  =============  ==============  ===========
+  Corner             Gain          8 GHz / DC    Peak   Peak of  Bandwidth      Rise, 10        Overshoot
+                     (without C1,  (without C1,         stage 2  (GHz, without  to 90% (ps,     (%, without
+                     with)         with)                alone    C1, with)      without, with)  C1, with)
+  =================  ============  ============  =====  =======  =============  ==============  ===========
+  tt                 4.948 4.948   0.925 0.974   1.000  1.087    19.3 26.8      21.1 16.2       0.09 0.38
+  ss_hot             4.026 4.026   0.917 0.985   1.000  1.104    18.3 25.9      21.8 16.0       0.07 1.20
+  ss_cold            4.509 4.509   0.947 0.992   1.000  1.113    23.4 33.1      18.2 13.8       0.10 0.95
+  ff_cold            5.388 5.388   0.937 0.968   1.000  1.050    21.4 28.1      19.7 16.1       0.14 0.15
+  ff_hot             4.676 4.676   0.910 0.957   1.000  1.049    17.5 23.6      22.8 17.9       0.09 0.13
+  x_ss_cold_rc_low   4.509 4.509   0.947 0.974   1.000  1.046    23.4 30.7      18.2 14.9       0.14 0.17
+  x_ss_hot_rc_low    3.242 3.242   0.952 0.975   1.000  1.028    24.6 31.3      17.4 14.6       0.14 0.17
+  x_ff_hot_low_vdd   4.464 4.464   0.909 0.954   1.000  1.042    17.3 23.0      23.0 18.3       0.09 0.12
+  x_ff_cold_rc_high  5.723 5.723   0.894 0.974   1.000  1.135    15.8 23.1      24.9 17.8       0.07 0.89
+  =================  ============  ============  =====  =======  =============  ==============  ===========
+
+  The whole LA never rises above its gain at 100 MHz. The DC sweep of
+  ``la_dc.sp`` gives the same gain and limit to the printed digit at all nine
+  corners
+  (287.2 mV at x_ff_cold_rc_high to 326.0 mV at ff_hot), and ``make
+  headroom`` keeps each LA stage's tail at 0.199 V or more at ss_hot and
+  ss_cold with the DAC at full code in both signs.
+
+  Neutralisation was tried first, on the LA's netlist only (the cells of
+  c411001) at all nine corners: 3.5 fF x cspread from midp to outp and from
+  midn to outn, which cancels the Miller part of stage 2's gate-drain
+  capacitance (1.44 fF a side at tt, from the operating point). It gave 0.942
+  (x_ff_hot_low_vdd) to 0.983 at 8 GHz, but the capacitors load the output,
+  so stage 2 alone fell to 0.928 at x_ff_cold_rc_high, the step rose 1 to 4 ps
+  slower than with C1 and overshot by up to 1.7% (5.5% at midp and midn).
+  3 and 4 fF gave 0.937 and 0.947 at the worst corner. The cancellation also
+  rests on the cards' gate-drain capacitance, which leaves out the fringe,
+  while C1 rests on two passives of the project's own kind.
+
+  The gate fringe that the cards leave out (``vintre.fringe`` headers,
+  15.06 aF a fin, outside CI) loads midp and midn far more. With it the gain at
+  8 GHz over DC is 0.731 (x_ff_cold_rc_high) to 0.854 without C1 and 0.791 to
+  0.879 with it, at every one of the nine corners below 0.9 (``la_ac.sp``,
+  fc41556, the crossed corners' headers made by the same card substitution).
+  A zero alone cannot lift a pole near 10 GHz without peaking, so this stays
+  a sensitivity figure.
+
 Demux
 -----
 

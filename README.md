@@ -11,7 +11,7 @@ What sets it apart is a cascaded CTLE whose stages split the cable loss by frequ
  bias: constant-gm core ─ CTLE and LA tails;  V/R reference ─ DAC units and interpolator
 ```
 
-The limiting amplifier has two CML stages with a gain of 4.0 to 5.4 over the corners and 3.24 at the worst crossed corner (`benches/blocks/la_ac.sp`, schematic), the second one degenerated so that it stays linear over the DAC's range. With junction areas its gain at 8 GHz is 0.91 to 0.95 of its DC gain at the locked corners and 0.895 at x_ff_cold_rc_high (bandwidth 16.0 GHz), which stays open in `signoff/pending`. Its offset DAC (sign and 6 bits) is built from 63 one-fin unit sources and steers a side pair inside the first stage's tail, so the load current never depends on the code. Its two upper bits switch three equal groups of 16 units as a thermometer code, so no carry moves more than 31 units. The DAC units and the interpolator run from a V/R reference, half of VDD across a resistor of the loads' kind, so the DAC's step holds in millivolts over temperature. The coupling's `settle` input shorts its 200 kohm bias resistors for the first 190 ns of wake, which clears the level that a constant idle far end leaves on the coupling capacitors. The sequencer raises it for the first 200 cycles of every wait for the coupling. The transistor lane bench starts at its trained codes and never wakes, so it holds `settle` low.
+The limiting amplifier has two CML stages with a gain of 4.0 to 5.4 over the corners and 3.24 at the worst crossed corner (`benches/blocks/la_ac.sp`, schematic), the second one degenerated so that it stays linear over the DAC's range. A capacitor across that degeneration places a zero on the pole between the stages, so with junction areas the gain at 8 GHz is 0.957 (ff_hot) to 0.992 of the gain at 100 MHz at the locked corners and 0.954 to 0.975 at the crossed ones, and the response never rises above its low-frequency gain (`la_ac.sp` on fc41556, schematic). Its offset DAC (sign and 6 bits) is built from 63 one-fin unit sources and steers a side pair inside the first stage's tail, so the load current never depends on the code. Its two upper bits switch three equal groups of 16 units as a thermometer code, so no carry moves more than 31 units. The DAC units and the interpolator run from a V/R reference, half of VDD across a resistor of the loads' kind, so the DAC's step holds in millivolts over temperature. The coupling's `settle` input shorts its 200 kohm bias resistors for the first 190 ns of wake, which clears the level that a constant idle far end leaves on the coupling capacitors. The sequencer raises it for the first 200 cycles of every wait for the coupling. The transistor lane bench starts at its trained codes and never wakes, so it holds `settle` low.
 
 No block is drawn, so the schematics carry the layout's parasitics as estimates. Every device has junction areas and perimeters (asej, adej, psej, pdej) set from its fin count and fingers in the two device symbols (`cells/sym/nfet.sym`, `pfet.sym`): each source or drain region is nfin x 27 nm, the kit's fin pitch, by 34 nm, the 54 nm gate pitch less the 20 nm gate, and fingers share their inner regions. Devices written in hand SPICE or Python take the same estimate from `vintre.spice.junctions`, and `tests/test_junctions.py` fails on any device without it. Every local net carries 0.15 fF of wire. The kit's cards also leave the gate's outer fringe to extraction, and `make fringe` puts it back as a sensitivity run (below).
 
@@ -234,7 +234,7 @@ The locked corners pair slow devices with slow passives. Resistors and capacitor
 | Long / short channel EQ code (`make eq-search`) | 11 / 2 | 12 / 3 | 9 / 2 | 8 / 2 |
 | Boost at code 15 / code 0 (dB, `frontend_chain.sp`) | 20.10 / 3.27 | 17.45 / 2.87 | 23.05 / 3.46 | 25.06 / 3.84 |
 | Return loss (dB, `term.sp`) | at least 11.7 at every crossed corner (before junction areas) | | | |
-| LA gain and its gain at 8 GHz over DC (`la_ac.sp`) | 4.51, 0.948 | 3.24, 0.953 | 4.46, 0.910 | 5.72, 0.895 |
+| LA gain and its gain at 8 GHz over DC (`la_ac.sp`, fc41556) | 4.51, 0.974 | 3.24, 0.975 | 4.46, 0.954 | 5.72, 0.974 |
 | Wake, worst LA input at 200 ns (mV, before junction areas) | 0.075 | 0.081 | 0.035 | 0.018 |
 | Interpolator, worst DNL (LSB, `clock_phase.sp`, before cml2cmos's second-stage feedback) | 0.78, monotonic | 0.84, monotonic | 0.39, monotonic | 0.50, monotonic |
 | Slicer, decision on 2 mV, q falling (`slicer_sense.sp`) | 40.5 ps | 43.2 ps | 31.2 ps | 25.0 ps |

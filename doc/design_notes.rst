@@ -668,7 +668,13 @@ Bandwidth with junctions at the fast corner with high R
   corners
   (287.2 mV at x_ff_cold_rc_high to 326.0 mV at ff_hot), and ``make
   headroom`` keeps each LA stage's tail at 0.199 V or more at ss_hot and
-  ss_cold with the DAC at full code in both signs.
+  ss_cold with the DAC at full code in both signs. The lane bench at ss_hot
+  with C1 (``signoff sim signoff/vintre.toml lane --corner ss_hot`` on 5009f84,
+  whose cells are those of fc41556) trained EQ code 7 and phase code 27 and
+  gave no errors in 144 bits, an eye of 509.1 mV and 0.832 UI at the slicer
+  input and 195.4 mV at the LA input, with the model within 6.4% and 0.7% of
+  them. The clean-clone CI run of 433361d gave 483.2 mV, 0.82 UI and 182.5 mV
+  there at phase code 29.
 
   Neutralisation was tried first, on the LA's netlist only (the cells of
   c411001) at all nine corners: 3.5 fF x cspread from midp to outp and from

@@ -220,3 +220,16 @@ def test_missing_or_garbled_snapshot_fails(tmp_path, damage):
         path.write_text(json.dumps(data))
     with pytest.raises(model.ModelError):
         lane_model.load_front_end(path)
+
+
+def test_eye_adds_the_la_noise_to_the_pads_in_power():
+    front_end = flat_front_end()
+    pads = model.noise_rms(front_end, 4)
+    sigmas = []
+    for la_noise in (2e-3, 6e-3):
+        front_end.la_noise = la_noise
+        sigmas.append(Link(front_end, GRID, FLAT, "flat").eye(4, 0)[2])
+    # everything else in the Gaussian is the same, so the squares differ by the LA's alone
+    assert sigmas[1] ** 2 - sigmas[0] ** 2 == pytest.approx(np.full(model.PHASE_CODES, 6e-3 ** 2 - 2e-3 ** 2), rel=1e-6)
+    assert np.all(sigmas[0] > math.hypot(pads, 2e-3) * (1 - 1e-9))
+    assert Link(flat_front_end(), GRID, FLAT, "flat").la_noise == lane_model.LA_NOISE

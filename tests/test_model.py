@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -474,7 +475,7 @@ def flat_front_end(gain=0.5, la_gain=4.0):
     phases = np.arange(64) * model.CLOCK_PERIOD / 64
     return model.FrontEnd(frequency=frequency, response=response, highpass=0.6e6, limit=0.3, offset=0.0,
                           sensitivity=0.1e-3, aperture=3e-12, dac_lsb=3e-3, dac_range=0.1, clock_even=phases,
-                          clock_odd=(phases + model.UI) % model.CLOCK_PERIOD, chain=response / la_gain)
+                          clock_odd=(phases + model.UI) % model.CLOCK_PERIOD, chain=response / la_gain, la_noise=1e-3)
 
 
 @pytest.mark.parametrize("bits", [None, 254])
@@ -506,6 +507,9 @@ def test_lane_bench_prints_every_lane_figure_and_the_model_error(tmp_path, monke
     assert float(figures["model_error_pct"]) == pytest.approx(abs(model_eye - 50) / 50 * 100, rel=1e-4)
     la_eye = float(figures["model_la_eye_mv"])
     assert float(figures["model_la_error_pct"]) == pytest.approx(abs(la_eye - 80) / 80 * 100, rel=1e-4)
+    pads, la = float(figures["long_pad_noise_mv"]), float(figures["long_la_noise_mv"])
+    assert la == pytest.approx(1.0) and pads > 0
+    assert float(figures["long_noise_mv"]) == pytest.approx(math.hypot(pads, la), rel=1e-5)
 
 
 def test_model_bench_reports_a_failed_training_without_its_time(tmp_path, monkeypatch, capsys):
@@ -674,3 +678,199 @@ def test_load_refuses_block_runs_that_are_missing_or_unfinished(tmp_path):
     (tmp_path / "timing" / "timing.log").unlink()
     with pytest.raises(blocks.BlockError, match="no earlier block runs"):
         blocks.load(tmp_path, 0.7)
+
+
+# Bathtub on the stage-by-stage waveform
+
+def test_prbs_bits_match_the_reference_generators_and_fill_one_period():
+    assert np.array_equal(model.prbs_bits(7, 3000), prbs.prbs(7, 3000))
+    assert np.array_equal(model.prbs_bits(31, 3000), model.prbs31(3000))
+    period = (1 << 15) - 1
+    bits = model.prbs_bits(15, 2 * period)
+    assert np.array_equal(bits[:period], bits[period:])
+    assert int(bits[:period].sum()) == 1 << 14
+    # a maximal sequence has 2^(n-1) runs in its period, so as many changes of level
+    assert int(np.sum(bits[:period] != np.roll(bits[:period], 1))) == 1 << 14
+    with pytest.raises(model.ModelError):
+        model.prbs_bits(13, 100)
+
+
+def test_sample_error_rate_is_the_gaussian_tail_of_each_level():
+    symbols = np.array([1, 1, -1, -1, -1])
+    samples = np.array([0.2, 0.3, -0.1, -0.15, -0.2])
+    sigma = 0.05
+    ones = ndtr(-(0.2 - 0.01) / sigma) + ndtr(-(0.3 - 0.01) / sigma)
+    zeros = ndtr(-(0.1 + 0.01) / sigma) + ndtr(-(0.15 + 0.01) / sigma) + ndtr(-(0.2 + 0.01) / sigma)
+    expected = 0.5 * (ones / 2 + zeros / 3)
+    found = model.sample_error_rate(samples, np.zeros(5), symbols, 0.01, 0.01, sigma, 1e-12)
+    assert found == pytest.approx([expected], rel=1e-9)
+    # the same levels with the data turned over: the offset now helps the ones and hurts the zeros
+    turned = model.sample_error_rate(-samples, np.zeros(5), -symbols, 0.01, 0.01, sigma, 1e-12)
+    ones = ndtr(-(0.1 - 0.01) / sigma) + ndtr(-(0.15 - 0.01) / sigma) + ndtr(-(0.2 - 0.01) / sigma)
+    zeros = ndtr(-(0.2 + 0.01) / sigma) + ndtr(-(0.3 + 0.01) / sigma)
+    assert turned == pytest.approx([0.5 * (ones / 3 + zeros / 2)], rel=1e-9)
+    assert turned[0] > 2 * found[0]
+    # a dead zone of 40 mV moves each level's threshold away from it
+    dead = model.sample_error_rate(samples[[0, 2]], np.zeros(2), symbols[[0, 2]], -0.02, 0.02, sigma, 0.0)
+    assert dead == pytest.approx([0.5 * (ndtr(-0.18 / sigma) + ndtr(-0.08 / sigma))], rel=1e-9)
+
+
+def test_jitter_acts_through_each_sample_s_own_slope():
+    # 0.1 V on a slope of 40 mV/ps: 1 ps of jitter gives 40 mV, and 30 mV of noise makes 50 mV in power
+    found = model.sample_error_rate([0.1, 0.1, -0.1, -0.1], [4e10, 0.0, -4e10, 0.0], [1, 1, -1, -1],
+                                    0.0, 0.0, 0.03, 1e-12)
+    expected = 0.5 * (ndtr(-0.1 / 0.05) + ndtr(-0.1 / 0.03))
+    assert found == pytest.approx([expected], rel=1e-9)
+    doubled = model.sample_error_rate([0.1, -0.1], [4e10, -4e10], [1, -1], 0.0, 0.0, 0.03, 2e-12)
+    assert doubled == pytest.approx([ndtr(-0.1 / math.hypot(0.03, 0.08))], rel=1e-9)
+    # no noise and no jitter: a sample on the wrong side is an error, one on the threshold half of one
+    assert model.sample_error_rate([0.1, 0.0, -0.1, 0.05], np.zeros(4), [1, 1, -1, -1], 0.0, 0.0, 0.0, 0.0) == \
+        pytest.approx([0.5 * (0.25 + 0.5)])
+
+
+@pytest.mark.parametrize("damage", ["nan sample", "short slopes", "symbol of 0", "negative noise", "one level",
+                                    "swapped edges", "nan jitter"])
+def test_sample_error_rate_refuses_garbled_input(damage):
+    samples, slopes, symbols = [0.1, -0.1, 0.2], [0.0, 0.0, 0.0], [1, -1, 1]
+    low, high, noise, jitter = -0.01, 0.01, 0.01, 1e-12
+    if damage == "nan sample":
+        samples[1] = math.nan
+    elif damage == "short slopes":
+        slopes = slopes[:2]
+    elif damage == "symbol of 0":
+        symbols[2] = 0
+    elif damage == "negative noise":
+        noise = -0.01
+    elif damage == "one level":
+        symbols = [1, 1, 1]
+    elif damage == "swapped edges":
+        low, high = high, low
+    else:
+        jitter = math.nan
+    with pytest.raises(model.ModelError):
+        model.sample_error_rate(samples, slopes, symbols, low, high, noise, jitter)
+
+
+def square_front_end(limit=1.0, stage_limits=(100.0, 100.0, 100.0)):
+    """CTLE stages of gains 0.5, 2 and 0.5, a coupling of 0.5 with no high-pass and an LA of 4, flat to 200 GHz,
+    so that the far end's 0.4 V reaches the LA's linear output as 0.4 V."""
+    frequency = np.linspace(0, 200e9, 2001)
+    flat = np.ones((model.EQ_CODES, len(frequency)), complex)
+    stages = np.stack([0.5 * flat, 1.0 * flat, 0.5 * flat], axis=1)
+    phases = np.arange(64) * model.CLOCK_PERIOD / 64
+    return model.FrontEnd(frequency=frequency, response=flat, highpass=0.0, limit=limit, offset=0.0,
+                          sensitivity=0.0, aperture=0.0, dac_lsb=3e-3, dac_range=0.1, clock_even=phases,
+                          clock_odd=(phases + model.UI) % model.CLOCK_PERIOD, chain=0.25 * flat, stages=stages,
+                          stage_limits=np.tile(stage_limits, (model.EQ_CODES, 1)), la_noise=1e-3)
+
+
+SQUARE = np.tile([0, 0, 1, 1], 512)
+
+
+def test_square_wave_with_noise_gives_the_gaussian_ber_at_the_bit_centre():
+    wave = model.stage_waveform(square_front_end(), 0, GRID, FLAT, SQUARE)
+    centres = wave.at(model.UI / 2 + np.arange(len(SQUARE)) * model.UI)
+    assert np.allclose(centres, model.SWING * (2.0 * SQUARE - 1), atol=2e-3 * model.SWING)
+    conditions = model.Conditions(noise=0.1, jitter=1e-12, offset=0.05, limit=1.0)
+    offsets, rates = model.waveform_bathtub(wave, model.UI / 2, conditions, step=0.25e-12)
+    threshold = math.atanh(0.05)  # the offset at the slicer input, back through the LA's tanh of 1 V
+    expected = 0.5 * (ndtr(-(0.4 - threshold) / 0.1) + ndtr(-(0.4 + threshold) / 0.1))
+    assert rates[np.argmin(np.abs(offsets))] == pytest.approx(expected, rel=0.01)
+
+
+def test_square_wave_edge_gives_the_jitter_through_its_slope():
+    wave = model.stage_waveform(square_front_end(), 0, GRID, FLAT, SQUARE)
+    conditions = model.Conditions(noise=0.03, jitter=1e-12, limit=1.0)
+    offsets, rates = model.waveform_bathtub(wave, model.UI / 2, conditions, step=0.25e-12)
+    # 4 ps after a change of level the ramp of 0.8 V over model.EDGE has reached 0.4 V x 8 ps / EDGE, and
+    # half the bits of 0011 change level. The channel's top at 100 GHz leaves about 1% of ripple on the ramp.
+    level, slope = model.SWING * 8e-12 / model.EDGE, 2 * model.SWING / model.EDGE
+    expected = 0.5 * ndtr(-level / math.hypot(0.03, slope * 1e-12))
+    early = rates[np.argmin(np.abs(offsets + model.UI / 2 - 4e-12))]
+    late = rates[np.argmin(np.abs(offsets - model.UI / 2 + 4e-12))]
+    assert early == pytest.approx(expected, rel=0.1) and late == pytest.approx(expected, rel=0.1)
+    doubled = model.waveform_bathtub(wave, model.UI / 2, dataclasses.replace(conditions, jitter=2e-12), step=0.25e-12)[1]
+    assert doubled[np.argmin(np.abs(offsets + model.UI / 2 - 4e-12))] > 5 * early
+
+
+def test_stage_limits_inside_the_cascade_narrow_the_bathtub():
+    # The channel's pole at 3 GHz is cancelled by the second stage's zero. A first stage that limits
+    # compresses the low frequencies that the zero then boosts, so the crossings move; the memoryless
+    # stand-in puts the same limits after the linear chain, where they move no crossing.
+    channel = 1 / (1 + 1j * GRID / 3e9)
+    bits = model.prbs_bits(11, 2047)
+    conditions = model.Conditions(noise=2e-3, jitter=1e-12, limit=1.0)
+    widths, stand_in = [], []
+    for limits in ((0.1, 100.0, 100.0), (100.0, 100.0, 100.0)):
+        front_end = square_front_end(stage_limits=limits)
+        zero = (1 + 1j * front_end.frequency / 3e9) / (1 + 1j * front_end.frequency / 40e9)
+        front_end.stages[:, 1:] *= zero
+        front_end.chain *= zero
+        front_end.response *= zero
+        wave = model.stage_waveform(front_end, 0, GRID, channel, bits)
+        instant = max(np.arange(0, model.UI, 1e-12),
+                      key=lambda at: model.opening(*model.waveform_bathtub(wave, at, conditions))[0])
+        widths.append(model.opening(*model.waveform_bathtub(wave, instant, conditions))[0])
+        pulse = model.front_end_pulse(front_end, 0, GRID, channel)
+        memoryless = dataclasses.replace(conditions, front_limits=front_end.front_limits(0))
+        stand_in.append(model.opening(*model.bathtub(pulse, instant, memoryless))[0])
+    assert widths[0] < widths[1] - 0.1 * model.UI
+    assert stand_in[0] == pytest.approx(stand_in[1], abs=0.01 * model.UI)
+
+
+def test_cursor_lag_follows_the_larger_tap_in_either_order():
+    bits = model.prbs_bits(9, 511)
+    symbols = 2.0 * bits - 1
+    for cursor, before in ((0.2, 0.1), (0.1, 0.2)):
+        # each bit's level holds for its UI one bit late, plus a smaller or larger share of the bit before
+        levels = cursor * np.roll(symbols, 1) + before * np.roll(symbols, 2)
+        wave = model.Waveform(np.repeat(levels, 8), bits, 8)
+        assert wave.cursor_lag(model.UI / 2) == (1 if cursor > before else 2)
+
+
+def test_print_bathtub_takes_the_worse_slicer_in_either_order(capsys):
+    offsets = np.arange(-30, 31, 1) * 1e-12
+    wide = 10.0 ** (-30 + 0.1e24 * offsets ** 2)
+    narrow = 10.0 ** (-30 + 0.2e24 * offsets ** 2)
+    for tubs, slicer in (((wide, narrow), "odd"), ((narrow, wide), "even")):
+        lane = type("Stand-in", (), {})()
+        lane.name, lane.front_end = "long", flat_front_end()
+        lane.training = model.Training(3, 20, 10, 15, 24)
+        lane.condition = bench.conditions_for(lane.front_end, 3)
+        lane.bathtubs = lambda tubs=tubs: [(offsets, rates, model.opening(offsets, rates)) for rates in tubs]
+        bench.print_bathtub(lane)
+        out = capsys.readouterr().out
+        figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+        # 18 decades at 0.2 decades a ps squared is 9.487 ps each side
+        assert float(figures["margin_ui"]) == pytest.approx(2 * math.sqrt(18 / 0.2) * 1e-12 / model.UI, rel=0.01)
+        assert f"{slicer} slicer" in out
+
+
+@pytest.mark.parametrize("damage", ["nan level", "short", "bit of 2", "no stages", "short pattern"])
+def test_stage_waveform_refuses_garbled_input(damage):
+    if damage == "nan level":
+        with pytest.raises(model.ModelError):
+            model.Waveform(np.r_[np.zeros(15), math.nan], np.array([0, 1]), 8)
+    elif damage == "short":
+        with pytest.raises(model.ModelError):
+            model.Waveform(np.zeros(15), np.array([0, 1]), 8)
+    elif damage == "bit of 2":
+        with pytest.raises(model.ModelError):
+            model.Waveform(np.zeros(16), np.array([0, 2]), 8)
+    elif damage == "no stages":
+        with pytest.raises(model.ModelError):
+            model.stage_waveform(flat_front_end(), 0, GRID, FLAT, SQUARE)
+    else:
+        with pytest.raises(model.ModelError):
+            model.stage_waveform(square_front_end(), 0, GRID, FLAT, SQUARE[:1000])
+
+
+def test_conditions_add_the_la_noise_to_the_pads_in_power():
+    front_end = staged_front_end()
+    pads = model.noise_rms(front_end, 3)
+    for la_noise in (1e-3, 5e-3):
+        front_end.la_noise = la_noise
+        assert bench.conditions_for(front_end, 3).noise == pytest.approx(math.hypot(pads, la_noise), rel=1e-9)
+    front_end.la_noise = None
+    with pytest.raises(model.ModelError):
+        bench.conditions_for(front_end, 3)

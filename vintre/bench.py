@@ -13,7 +13,7 @@ from .prbs import prbs
 ROOT = Path(__file__).resolve().parent.parent
 SHORT_BITS = 1_000_000
 RUN_SEED = 2
-BATHTUB_STEP = 2e-12  # 0.032 UI; each point is a statistical eye, and 1 ps doubled the bench's model time
+BATHTUB_STEP = 1e-12
 
 
 def show(name, value):
@@ -32,14 +32,24 @@ def load_channel(name):
     return frequency, model.channel_with_lane_delay(frequency, s21, delay, delay_mod)
 
 
+def noise_parts(front_end, code):
+    """The pads' noise carried to the slicer input at an EQ code, and the LA's own from its .noise run."""
+    if front_end.la_noise is None:
+        raise model.ModelError("the front end has no figure from the LA's noise run")
+    return model.noise_rms(front_end, code), front_end.la_noise
+
+
 def conditions_for(front_end, code, dac_code=None):
-    """Noise and jitter that the model assumes at an EQ code, with the slicer after trim."""
+    """Noise and jitter that the model assumes at an EQ code, with the slicer after trim.
+
+    The pads' noise and the LA's own are independent, so they add in power.
+    """
     if dac_code is None:
         _, residual = front_end.trim()
     else:
         residual = front_end.offset - dac_code * front_end.dac_lsb
-    return model.Conditions(noise=model.noise_rms(front_end, code), jitter=model.JITTER_RMS, offset=residual,
-                            sensitivity=front_end.sensitivity, limit=front_end.limit,
+    return model.Conditions(noise=float(np.hypot(*noise_parts(front_end, code))), jitter=model.JITTER_RMS,
+                            offset=residual, sensitivity=front_end.sensitivity, limit=front_end.limit,
                             front_limits=front_end.front_limits(code))
 
 
@@ -78,6 +88,9 @@ class Lane:
         show(f"{self.name}_phase_code", found.phase_code)
         show(f"{self.name}_window_codes", found.window)
         show(f"{self.name}_window_ui", found.window * model.CLOCK_PERIOD / model.PHASE_CODES / model.UI)
+        pads, la = noise_parts(self.front_end, found.eq_code)
+        show(f"{self.name}_pad_noise_mv", pads * 1e3)
+        show(f"{self.name}_la_noise_mv", la * 1e3)
         show(f"{self.name}_noise_mv", self.condition.noise * 1e3)
         if self.front_end.stage_limits is not None:
             for stage, limit in zip(blocks.STAGES, self.front_end.stage_limits[found.eq_code]):
@@ -86,11 +99,18 @@ class Lane:
                    for instant in self.instants()]
         show(f"{self.name}_eye_mv", min(heights) * 1e3)
 
+    def waveform(self):
+        """One period of PRBS15 through the CTLE stages and the LA at the trained EQ code."""
+        if not hasattr(self, "_waveform"):
+            bits = model.prbs_bits(model.BATHTUB_ORDER, (1 << model.BATHTUB_ORDER) - 1)
+            self._waveform = model.stage_waveform(self.front_end, self.training.eq_code, self.frequency, self.s21, bits)
+        return self._waveform
+
     def bathtubs(self):
-        """Each slicer's bathtub around its locked instant, and its opening at the target BER."""
+        """Each slicer's bathtub around its locked instant on the stage-by-stage waveform, and its opening."""
         found = []
         for instant in self.instants():
-            offsets, rates = model.bathtub(self.pulse, instant, self.condition, step=BATHTUB_STEP)
+            offsets, rates = model.waveform_bathtub(self.waveform(), instant, self.condition, step=BATHTUB_STEP)
             found.append((offsets, rates, model.opening(offsets, rates)))
         return found
 
@@ -128,9 +148,12 @@ def print_bathtub(lane, rows=9):
     show("margin_ui", width / model.UI)
     show("margin_early_ui", left / model.UI)
     show("margin_late_ui", right / model.UI)
-    print(f"margin_ui is an estimate at a BER of {model.TARGET_BER:g} with {model.NOISE_RMS * 1e3:g} mV rms of noise "
-          f"at the pads (white to {model.NOISE_BAND / 1e9:g} GHz, {lane.condition.noise * 1e3:.3g} mV at the slicer) "
-          f"and {model.JITTER_RMS * 1e12:g} ps rms of random jitter.")
+    pads, la = noise_parts(lane.front_end, lane.training.eq_code)
+    print(f"margin_ui is an estimate at a BER of {model.TARGET_BER:g} on one period of PRBS{model.BATHTUB_ORDER} "
+          f"through each CTLE stage's transfer and limit and the LA, with {model.NOISE_RMS * 1e3:g} mV rms of noise "
+          f"at the pads (white to {model.NOISE_BAND / 1e9:g} GHz, {pads * 1e3:.3g} mV at the slicer), the LA's own "
+          f"{la * 1e3:.3g} mV, {lane.condition.noise * 1e3:.3g} mV in all, and {model.JITTER_RMS * 1e12:g} ps rms of "
+          f"random jitter through each sample's slope.")
 
 
 def rtl_training(front_end, folder, channels=("long", "short"), wake=("short",), trace=None, required=True):
@@ -350,7 +373,7 @@ def stateye_plot(args):
         ones = model._below(distribution, linear_levels, +1)
         zeros = model._below(distribution, linear_levels, -1, above=True)
         rates[:, column] = 0.5 * (ones + zeros)
-    tub_offsets, tub_rates = model.bathtub(lane.pulse, instant, condition)
+    tub_offsets, tub_rates = model.waveform_bathtub(lane.waveform(), instant, condition, step=BATHTUB_STEP)
 
     figure, (eye_axis, tub_axis) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=80)
     shown = eye_axis.contourf(offsets * 1e12, levels * 1e3, np.log10(np.maximum(rates, 1e-30)),
@@ -360,14 +383,14 @@ def stateye_plot(args):
     eye_axis.set_xlabel("offset from the locked instant (ps)")
     eye_axis.set_ylabel("slicer threshold (mV differential)")
     eye_axis.set_title(f"{args.corner}, {args.channel} channel, eq {lane.training.eq_code} "
-                       f"phase {lane.training.phase_code} (model)", fontsize=8)
+                       f"phase {lane.training.phase_code} (model, linear pulse)", fontsize=8)
     tub_axis.semilogy(tub_offsets * 1e12, np.maximum(tub_rates, 1e-30))
     tub_axis.axhline(model.TARGET_BER, color="grey", linestyle="--", linewidth=1)
     tub_axis.set_xlabel("offset from the locked instant (ps)")
     tub_axis.set_ylabel("BER")
     tub_axis.set_ylim(1e-30, 1)
-    tub_axis.set_title(f"bathtub, {model.NOISE_RMS * 1e3:g} mV at the pads, {model.JITTER_RMS * 1e12:g} ps rms",
-                       fontsize=8)
+    tub_axis.set_title(f"bathtub on PRBS{model.BATHTUB_ORDER} through the stages, {model.NOISE_RMS * 1e3:g} mV at "
+                       f"the pads, LA noise, {model.JITTER_RMS * 1e12:g} ps rms", fontsize=8)
     tub_axis.grid(alpha=0.3)
     figure.tight_layout()
     Path(args.plot).parent.mkdir(parents=True, exist_ok=True)

@@ -131,6 +131,7 @@ class Link:
 
     def __init__(self, front_end, frequency, s21, name=""):
         self.front_end, self.name = front_end, name
+        self.la_noise = LA_NOISE if front_end.la_noise is None else front_end.la_noise
         self.frequency, self.s21 = np.asarray(frequency, float), np.asarray(s21)
         self._pulses = {}
         self._eyes = {}
@@ -154,7 +155,8 @@ class Link:
         """The statistical eye at every phase code: cursor, the exact ISI levels and the Gaussian's rms.
 
         The EXACT_TERMS largest ISI terms are summed over every sign pattern. The rest join the noise,
-        jitter and baseline wander in one Gaussian, as the model does with its terms below the grid.
+        jitter and baseline wander in one Gaussian, as the model does with its terms below the grid. The
+        noise is the pads' through the front end and the LA's own, in power.
         """
         key = (eq, slicer)
         if key not in self._eyes:
@@ -172,8 +174,8 @@ class Link:
             order = np.argsort(-np.abs(isi), axis=1)
             exact = np.take_along_axis(isi, order[:, :EXACT_TERMS], axis=1)
             rest = np.sum(isi ** 2, axis=1) - np.sum(exact ** 2, axis=1)
-            variance = (self.noise(eq) ** 2 + model.JITTER_RMS ** 2 * np.sum(slopes ** 2, axis=1)
-                        + pulse.baseline_rms() ** 2 + rest)
+            variance = (self.noise(eq) ** 2 + self.la_noise ** 2
+                        + model.JITTER_RMS ** 2 * np.sum(slopes ** 2, axis=1) + pulse.baseline_rms() ** 2 + rest)
             levels = exact @ SIGNS.T
             self._eyes[key] = (cursor, levels, np.sqrt(variance))
         return self._eyes[key]
@@ -240,9 +242,7 @@ class LaneModel:
         front_end = link.front_end
         self.offsets = tuple(offsets) if offsets is not None else (front_end.offset, front_end.offset)
         self.rng = np.random.default_rng(seed)
-        if la_noise is None:
-            la_noise = LA_NOISE if front_end.la_noise is None else front_end.la_noise
-        self.la_noise = la_noise
+        self.la_noise = link.la_noise if la_noise is None else la_noise
         self.pattern = pattern
         period = (1 << pattern) - 1
         length = period * WORD_BITS if pattern == 7 else (1 << 20) * WORD_BITS

@@ -1,10 +1,11 @@
-"""Statistical and time-domain model of the lane: pulse responses, the statistical eye, its bathtub and bit runs.
+"""Statistical and time-domain model of the lane: pulse responses, the statistical eye, the bathtub and bit runs.
 
 The channel's S21 and the front end's response at one equaliser code give the pulse response
 p(t) = IFFT(S21 H_fe) convolved with one UI. Sampled at t0 + kT it gives the cursor and the ISI terms. The
 statistical eye convolves the two-point distribution of every ISI term, then adds a Gaussian for the noise and
 jitter, the slicer's offset and its dead zone. The time-domain mode superposes p on a bit sequence and passes
-it through the CTLE stages' and the LA's limiting, with seeded noise and jitter.
+it through the CTLE stages' and the LA's limiting, with seeded noise and jitter. The bathtub takes one period
+of a PRBS through each CTLE stage's transfer and limit in turn and puts Gaussian tails on every sample.
 """
 
 import dataclasses
@@ -517,6 +518,24 @@ def prbs31(count):
     return bits[31:]
 
 
+PRBS_TAPS = {7: (7, 6), 9: (9, 5), 11: (11, 9), 15: (15, 14), 18: (18, 11), 20: (20, 3), 31: (31, 28)}
+
+
+def prbs_bits(order, count):
+    """count bits of PRBS of an order in PRBS_TAPS from the all-ones state, as vintre.prbs builds PRBS7 and PRBS31.
+
+    Bit n is bit n - order XOR bit n - tap, so each slice of tap bits comes from bits already built.
+    """
+    if order not in PRBS_TAPS:
+        raise ModelError(f"no PRBS of order {order}; there are {sorted(PRBS_TAPS)}")
+    order, tap = PRBS_TAPS[order]
+    bits = np.ones(count + order, np.uint8)
+    for start in range(order, count + order, tap):
+        stop = min(start + tap, count + order)
+        bits[start:stop] = bits[start - order:stop - order] ^ bits[start - tap:stop - tap]
+    return bits[order:]
+
+
 def symbol_lowpass(symbols, highpass):
     """The symbols through the coupling's pole, one value a bit. It is the same for every code and phase."""
     if not highpass:
@@ -592,6 +611,147 @@ def count_errors(bits, pulse_response, instants, conditions, rng, start, count, 
         if best is None or sum(wrong) < sum(best):
             best = wrong
     return best
+
+
+# Bathtub on the stage-by-stage waveform
+
+BATHTUB_ORDER = 15
+BATHTUB_POINTS = 64  # waveform points a UI, 0.98 ps
+
+
+@dataclasses.dataclass
+class Waveform:
+    """One period of a periodic bit pattern at the LA's linear output, ahead of its tanh.
+
+    values[n] is the level at n * step, where far-end bit k starts at k * UI. It repeats with the pattern.
+    """
+    values: np.ndarray
+    bits: np.ndarray
+    points: int  # a UI
+
+    def __post_init__(self):
+        self.values = np.asarray(self.values, float)
+        self.bits = np.asarray(self.bits)
+        if self.bits.ndim != 1 or len(self.bits) < 2 or not np.isin(self.bits, (0, 1)).all():
+            raise ModelError("the pattern must be a row of 0 and 1")
+        if self.points < 2 or self.values.shape != (len(self.bits) * self.points,):
+            raise ModelError(f"{len(self.bits)} bits at {self.points} points a UI need {len(self.bits) * self.points} "
+                             f"levels, not {self.values.shape}")
+        if not np.all(np.isfinite(self.values)):
+            raise ModelError("the waveform is not finite")
+
+    @property
+    def step(self):
+        return UI / self.points
+
+    def at(self, instants, values=None):
+        """Linear interpolation on the periodic grid."""
+        values = self.values if values is None else values
+        position = (np.asarray(instants, float) / self.step) % len(values)
+        index = np.floor(position).astype(int)
+        share = position - index
+        return (1 - share) * values[index % len(values)] + share * values[(index + 1) % len(values)]
+
+    @property
+    def slope(self):
+        if not hasattr(self, "_slope"):
+            self._slope = (np.roll(self.values, -1) - np.roll(self.values, 1)) / (2 * self.step)
+        return self._slope
+
+    def cursor_lag(self, instant):
+        """The lag in bits from a bit's start to the sample at instant that carries it most.
+
+        The samples at instant + kT are correlated with the symbols over every circular lag, and the largest
+        correlation is the cursor, as the largest tap is in the pulse response.
+        """
+        symbols = 2.0 * self.bits - 1
+        samples = self.at(instant + np.arange(len(self.bits)) * UI)
+        correlation = np.fft.irfft(np.fft.rfft(samples) * np.conj(np.fft.rfft(symbols)), len(symbols))
+        lag = int(np.argmax(correlation))
+        return lag - len(symbols) if lag > len(symbols) // 2 else lag
+
+
+def periodic_transfer(values, frequency, transfer, step):
+    """One period of a periodic waveform through a transfer given on frequency."""
+    grid = np.fft.rfftfreq(len(values), step)
+    return np.fft.irfft(np.fft.rfft(values) * resample(frequency, transfer, grid), len(values))
+
+
+def stage_waveform(front_end, code, frequency, s21, bits, points=BATHTUB_POINTS):
+    """The LA's linear output for a pattern that repeats for ever: each CTLE stage, the coupling, the LA.
+
+    The first stage's pulse response is folded onto the pattern's period, precursors behind its end, so the
+    waveform is the periodic steady state and needs no start-up. Each later stage takes the limited output
+    before it through its own transfer and limits as L tanh(v / L), and the coupling with its high-pass and
+    the LA's own transfer follow. The LA's tanh is left to the thresholds.
+    """
+    if front_end.stages is None:
+        raise ModelError("the bathtub needs the CTLE stages' transfers and limits")
+    bits = np.asarray(bits)
+    step = UI / points
+    count = len(bits) * points
+    first = first_stage_pulse(front_end, code, frequency, s21)
+    span = int(round(first.span / step))
+    if span > count:
+        raise ModelError(f"a pattern of {len(bits)} bits is shorter than the pulse response's {first.span * 1e9:.3g} ns")
+    lags = np.arange(span) - span // 4
+    kernel = np.zeros(count)
+    kernel[lags % count] = first.at(lags * step)
+    train = np.zeros(count)
+    train[::points] = 2.0 * bits - 1
+    linear = np.fft.irfft(np.fft.rfft(train) * np.fft.rfft(kernel), count)
+
+    steps, coupling = stage_steps(front_end, code)
+    limits = front_end.stage_limits[code]
+    level = limits[0] * np.tanh(linear / limits[0])
+    for transfer, limit in zip(steps, limits[1:]):
+        level = limit * np.tanh(periodic_transfer(level, front_end.frequency, transfer, step) / limit)
+    la_transfer = front_end.response[code] / front_end.chain[code]
+    grid = np.fft.rfftfreq(count, step)
+    shaped = (np.fft.rfft(level) * resample(front_end.frequency, coupling * la_transfer, grid)
+              * first_order_highpass(grid, front_end.highpass))
+    return Waveform(np.fft.irfft(shaped, count), bits, points)
+
+
+def sample_error_rate(samples, slopes, symbols, low, high, noise, jitter):
+    """BER of samples of known symbols (+-1) with Gaussian noise and jitter on each, for every row of samples.
+
+    A one is wrong below high and a zero above low, so the dead zone between them counts against both. Each
+    sample's own rms is the noise and its slope times the jitter, summed in power, and the ones and the zeros
+    weigh half each.
+    """
+    samples, slopes = np.atleast_2d(samples), np.atleast_2d(slopes)
+    symbols = np.asarray(symbols)
+    if samples.shape != slopes.shape or samples.shape[-1] != len(symbols) or not np.isin(symbols, (-1, 1)).all():
+        raise ModelError("every sample needs its slope and a symbol of +-1")
+    if not (np.any(symbols > 0) and np.any(symbols < 0)):
+        raise ModelError("the samples need both data levels")
+    if not all(math.isfinite(value) and value >= 0 for value in (noise, jitter)):
+        raise ModelError(f"noise and jitter must be finite and not negative, not {noise} and {jitter}")
+    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(slopes)) and low <= high):
+        raise ModelError("a sample or slope is not finite, or the dead zone's edges are swapped")
+    sigma = np.sqrt(noise ** 2 + (jitter * slopes) ** 2)
+    ones, zeros = symbols > 0, symbols < 0
+    distance = np.where(ones, samples - high, low - samples)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        wrong = np.where(sigma > 0, ndtr(-distance / np.where(sigma > 0, sigma, 1.0)),
+                         (distance < 0) + 0.5 * (distance == 0))
+    return 0.5 * (wrong[:, ones].mean(axis=1) + wrong[:, zeros].mean(axis=1))
+
+
+def waveform_bathtub(waveform, instant, conditions, reach=UI / 2, step=1e-12):
+    """BER against the offset from instant, from every bit of the waveform's pattern.
+
+    The slicer's offset and dead zone are taken back through the LA's tanh alone, because the waveform
+    has already passed each CTLE stage's limit.
+    """
+    edges = dataclasses.replace(conditions, front_limits=()).thresholds()
+    lag = waveform.cursor_lag(instant)
+    offsets = np.arange(-reach, reach + step / 2, step)
+    times = instant + offsets[:, None] + (np.arange(len(waveform.bits)) + lag)[None, :] * UI
+    rates = sample_error_rate(waveform.at(times), waveform.at(times, waveform.slope), 2 * waveform.bits.astype(int) - 1,
+                              edges[0], edges[1], conditions.noise, conditions.jitter)
+    return offsets, rates
 
 
 # Trained codes and phase windows

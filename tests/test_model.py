@@ -836,6 +836,7 @@ def test_print_bathtub_takes_the_worse_slicer_in_either_order(capsys):
         lane = type("Stand-in", (), {})()
         lane.name, lane.front_end = "long", flat_front_end()
         lane.training = model.Training(3, 20, 10, 15, 24)
+        lane.bathtub_order = model.BATHTUB_ORDER
         lane.condition = bench.conditions_for(lane.front_end, 3)
         lane.bathtubs = lambda tubs=tubs: [(offsets, rates, model.opening(offsets, rates)) for rates in tubs]
         bench.print_bathtub(lane)
@@ -874,3 +875,25 @@ def test_conditions_add_the_la_noise_to_the_pads_in_power():
     front_end.la_noise = None
     with pytest.raises(model.ModelError):
         bench.conditions_for(front_end, 3)
+
+
+def test_bathtub_waveform_follows_the_stage_by_stage_waveform_of_the_lane_comparison():
+    # the tt snapshot on the long channel: PRBS7 repeated through the periodic path against the lane record
+    from vintre import lane_model, measure
+    if not (bench.ROOT / "build" / "channels" / "long.npz").exists():
+        pytest.fail("the long channel is needed (make channels)", pytrace=False)
+    front_end = lane_model.load_front_end()
+    frequency, s21 = bench.load_channel("long")
+    codes = {"eq": 8, "pi": 2, "dac_e": 0}
+    lane = bench.model_eye(front_end, frequency, s21, codes)
+    bits = np.tile(model.prbs_bits(7, 127), 16)
+    wave = model.stage_waveform(front_end, 8, frequency, s21, bits)
+    time = np.arange(2 * len(wave.values)) * wave.step
+    limited = front_end.limit * np.tanh(np.tile(wave.values, 2) / front_end.limit) + front_end.la_offset
+    eyes = []
+    for instant in front_end.instants(2):
+        instants = instant + np.arange(len(bits) // 2, len(bits) + len(bits) // 2) * model.CLOCK_PERIOD
+        eyes.append(measure.eye(time, limited, instants, np.tile(bits, 3), model.UI, stride=2))
+    found = min(eyes, key=lambda eye: eye.height)
+    assert found.height == pytest.approx(lane.height, rel=0.01)
+    assert found.width == pytest.approx(lane.width, abs=0.01 * model.UI)

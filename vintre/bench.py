@@ -59,8 +59,8 @@ class Lane:
     found is what the RTL's cold training gave (vintre.training).
     """
 
-    def __init__(self, front_end, name, found):
-        self.front_end, self.name = front_end, name
+    def __init__(self, front_end, name, found, bathtub_order=model.BATHTUB_ORDER):
+        self.front_end, self.name, self.bathtub_order = front_end, name, bathtub_order
         self.frequency, self.s21 = frequency, s21 = load_channel(name)
         self.pulses = [model.front_end_pulse(front_end, code, frequency, s21) for code in range(model.EQ_CODES)]
         codes = found["codes"]
@@ -100,9 +100,14 @@ class Lane:
         show(f"{self.name}_eye_mv", min(heights) * 1e3)
 
     def waveform(self):
-        """One period of PRBS15 through the CTLE stages and the LA at the trained EQ code."""
+        """The bathtub's PRBS through the CTLE stages and the LA at the trained EQ code, periodic.
+
+        A period shorter than the pulse response is repeated, which leaves the waveform as it is.
+        """
         if not hasattr(self, "_waveform"):
-            bits = model.prbs_bits(model.BATHTUB_ORDER, (1 << model.BATHTUB_ORDER) - 1)
+            period = (1 << self.bathtub_order) - 1
+            repeats = -(-int(round(self.pulse.span / model.UI)) // period)
+            bits = np.tile(model.prbs_bits(self.bathtub_order, period), repeats)
             self._waveform = model.stage_waveform(self.front_end, self.training.eq_code, self.frequency, self.s21, bits)
         return self._waveform
 
@@ -149,7 +154,7 @@ def print_bathtub(lane, rows=9):
     show("margin_early_ui", left / model.UI)
     show("margin_late_ui", right / model.UI)
     pads, la = noise_parts(lane.front_end, lane.training.eq_code)
-    print(f"margin_ui is an estimate at a BER of {model.TARGET_BER:g} on one period of PRBS{model.BATHTUB_ORDER} "
+    print(f"margin_ui is an estimate at a BER of {model.TARGET_BER:g} on a repeating PRBS{lane.bathtub_order} "
           f"through each CTLE stage's transfer and limit and the LA, with {model.NOISE_RMS * 1e3:g} mV rms of noise "
           f"at the pads (white to {model.NOISE_BAND / 1e9:g} GHz, {pads * 1e3:.3g} mV at the slicer), the LA's own "
           f"{la * 1e3:.3g} mV, {lane.condition.noise * 1e3:.3g} mV in all, and {model.JITTER_RMS * 1e12:g} ps rms of "
@@ -200,7 +205,7 @@ def run_model(args):
     print("The EQ, phase and DAC codes below come from the RTL sequencer in Icarus, trained around the lane model "
           f"at this corner ({', '.join(training.SEQUENCE)}).")
     found = rtl_training(front_end, folder / "rtl", required=False)
-    short, long = Lane(front_end, "short", found["short"]), Lane(front_end, "long", found["long"])
+    short, long = Lane(front_end, "short", found["short"]), Lane(front_end, "long", found["long"], args.bathtub_order)
     # A training that ended in FAIL has no time, so its row gets no figure and fails.
     for name in ("long", "short"):
         if not found[name]["trained"]:
@@ -358,7 +363,7 @@ def stateye_plot(args):
     folder = Path(args.out or ROOT / "build" / "runs" / "stateye" / args.corner)
     front_end, *_ = block_runs(folder, args.corner, args.netlist, args.reuse)
     found = rtl_training(front_end, folder / "rtl", channels=(args.channel,), wake=())[args.channel]
-    lane = Lane(front_end, args.channel, found)
+    lane = Lane(front_end, args.channel, found, args.bathtub_order)
     lane.report()
     instant = lane.instants()[0]
     condition = lane.condition
@@ -389,7 +394,7 @@ def stateye_plot(args):
     tub_axis.set_xlabel("offset from the locked instant (ps)")
     tub_axis.set_ylabel("BER")
     tub_axis.set_ylim(1e-30, 1)
-    tub_axis.set_title(f"bathtub on PRBS{model.BATHTUB_ORDER} through the stages, {model.NOISE_RMS * 1e3:g} mV at "
+    tub_axis.set_title(f"bathtub on PRBS{lane.bathtub_order} through the stages, {model.NOISE_RMS * 1e3:g} mV at "
                        f"the pads, LA noise, {model.JITTER_RMS * 1e12:g} ps rms", fontsize=8)
     tub_axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -408,6 +413,8 @@ def main(argv=None):
     parser.add_argument("--plot", type=Path, help="stateye: the PNG to draw")
     parser.add_argument("--bits", type=int, default=lane_bench.PATTERN_BITS,
                         help="lane: bits of PRBS7 to compare (the CI runs 127)")
+    parser.add_argument("--bathtub-order", type=int, default=model.BATHTUB_ORDER,
+                        choices=sorted(model.PRBS_TAPS), help="model and stateye: the bathtub's PRBS (default 15)")
     parser.add_argument("--reuse", action="store_true",
                         help="model and stateye: build the model from the block runs already in the run folder")
     args = parser.parse_args(argv)

@@ -2103,3 +2103,104 @@ Planted layout fault
   runs were stopped once global routing had passed. The fault stays in the
   configuration and in the open list as a miss.
 
+
+Bathtub from the stage-by-stage waveform
+----------------------------------------
+
+Margin read on the linear pulse
+  The timing margin came from the statistical eye of the linear pulse
+  response, with the three CTLE stages' and the LA's tanh curves placed after
+  the whole chain as one memoryless curve. An odd curve in that place moves
+  no zero crossing, so the bathtub never saw the compression inside the
+  cascade, where each later stage's transfer acts on a signal that the stage
+  before it has already compressed. The design review's fourth round gives
+  the eye widths at ss_hot on the lane's own PRBS7 record: 0.824 UI on
+  transistors, 0.816 UI on the model's stage-by-stage waveform and 0.936 UI
+  on the bathtub's linear basis.
+
+  The bathtub now uses the waveform that the lane comparison uses. One
+  period of PRBS15 (32767 bits from the all-ones state) goes through the
+  first stage's pulse response, each later stage's own transfer and tanh,
+  the coupling with its high-pass and the LA's own transfer. The first
+  stage's pulse response (100 ns) is folded onto the pattern's period and
+  every transfer acts on whole periods, so the waveform is the periodic
+  steady state and needs no start-up. It is kept at 64 points a UI ahead of
+  the LA's tanh, and the slicer's offset and dead zone are taken back through
+  that tanh alone. At each offset from the locked instant, in 1 ps steps
+  over one UI, every bit's sample gets a Gaussian tail from the noise and
+  from 1 ps rms of jitter times the sample's own slope, summed in power. A
+  one is wrong below the dead zone's upper edge and a zero above its lower
+  edge, the ones and the zeros weigh half each, and the margin is read at
+  1e-12 between the points as before. A test holds the periodic path to the
+  lane comparison's waveform: PRBS7 repeated through it on the tt snapshot
+  gives the same eye within 1% in height and 0.01 UI in width.
+
+  The pattern's order was chosen from the model bench at ss_hot on the block
+  runs of the sign-off run below (``python -m vintre.bench model --corner
+  ss_hot --reuse --bathtub-order N`` on 4166720, model). A period shorter
+  than the pulse response is repeated.
+
+  ======================  =======  =======  =======  =======  =======
+  PRBS order              7        9        11       15       18
+  ======================  =======  =======  =======  =======  =======
+  margin_ui               0.465    0.481    0.457    0.446    0.454
+  early / late (UI)       0.195 /  0.202 /  0.190 /  0.183 /  0.187 /
+                          0.269    0.279    0.268    0.262    0.267
+  bench CPU, user (s)     17.8     18.6     21.9     25.3     41.0
+  ======================  =======  =======  =======  =======  =======
+
+  PRBS15 gives the narrowest margin of the five and lies within 0.01 UI of
+  PRBS18 at less than a third of the bathtub's cost, so the bench takes it.
+  Its period holds every pattern of 15 bits but the all-zero one.
+
+  The noise is still carried through the linear front end, so it is not
+  compressed where a stage limits. That errs on the safe side, because a
+  stage that limits passes less of the noise on.
+
+  ``signoff sim signoff/vintre.toml model --corner C`` gave these figures on
+  c411001 (before) and 4166720 (after), model, every block run simulated by
+  its own run:
+
+  ==============================  =================  =================
+  Figure                          ss_hot             tt
+  ==============================  =================  =================
+  margin_ui, before / after       0.646 / 0.446      0.685 / 0.513
+  early / late after (UI)         0.183 / 0.262      0.185 / 0.328
+  short_channel errors            0 / 0 of 10^6      0 / 0 of 10^6
+  training (us)                   80.338 / 80.338    80.23 / 80.23
+  wake (us)                       0.794 / 0.794      0.786 / 0.786
+  EQ and phase, long channel      7, 29 both         8, 2 both
+  bench CPU, user (s)             245.6 / 184.3      181.3 / 202.8
+  ==============================  =================  =================
+
+  The same command at the other corners on 4166720 gave 0.547 UI at
+  ss_cold, 0.484 UI at ff_cold and 0.477 UI at ff_hot, against 0.676, 0.649
+  and 0.650 UI from the linear pulse in the clean-clone CI run of 433361d,
+  with the same codes, training and wake times and no PRBS31 error.
+
+  The bench's CPU time moves with the block runs and the machine's load.
+  On the same ss_hot block runs with ``--reuse``, the bench's own part
+  (block figures, RTL training, the PRBS31 run and the bathtub) took 36.6 s
+  of user time on c411001 and 25.3 s on 4166720, because one waveform costs
+  less than the 64 statistical eyes of the two slicers' old bathtubs.
+
+  The margin fell by 0.20 UI at ss_hot, more than the 0.12 UI that the
+  noise-free eye loses between the linear basis and the stage-by-stage
+  waveform in the review's figures. The compressed waveform has less signal at its inner levels and
+  on its slopes, while the noise keeps its linear gain, so the Gaussian tails
+  reach further into the eye. Each sample's own slope also weighs the jitter
+  at the edges more heavily than the mean slope of the statistical eye did.
+  At tt the trained phase sits 0.07 UI ahead of the bathtub's centre (early
+  0.185 UI, late 0.328 UI), because training still reads its phase window
+  from the memoryless stand-in.
+
+LA noise left out of the margin
+  The margin was said to include the LA's own noise from its ``.noise`` run,
+  but the model bench's conditions took only the 2 mV at the pads. The LA's
+  noise at the slicer input (3.48 mV at ss_hot, 3.29 mV at tt) now adds in
+  power to the pads' (30.36 and 42.07 mV on the long channel), and the bench
+  prints both parts and their sum (``long_pad_noise_mv``,
+  ``long_la_noise_mv``, ``long_noise_mv``). The lane model adds it to the
+  Gaussian of its eye in the same way, so training and the short channel's
+  PRBS31 run take it too. Training kept its codes at ss_hot and tt, and the
+  logic bench (``make logic`` on 4166720) still passes all 27 cases.

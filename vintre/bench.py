@@ -394,8 +394,8 @@ def stateye_plot(args):
     tub_axis.set_xlabel("offset from the locked instant (ps)")
     tub_axis.set_ylabel("BER")
     tub_axis.set_ylim(1e-30, 1)
-    tub_axis.set_title(f"bathtub on PRBS{lane.bathtub_order} through the stages, {model.NOISE_RMS * 1e3:g} mV at "
-                       f"the pads, LA noise, {model.JITTER_RMS * 1e12:g} ps rms", fontsize=8)
+    tub_axis.set_title(f"bathtub, PRBS{lane.bathtub_order} stage by stage, {lane.condition.noise * 1e3:.3g} mV, "
+                       f"{model.JITTER_RMS * 1e12:g} ps rms", fontsize=8)
     tub_axis.grid(alpha=0.3)
     figure.tight_layout()
     Path(args.plot).parent.mkdir(parents=True, exist_ok=True)

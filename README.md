@@ -51,9 +51,9 @@ The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, thr
 
 The specification's eye row reads the slicer input, behind the LA, which limits near 300 mV a side. That figure says little about margin, because the LA clips the data. The linear eye at the LA input, at the same instants, is where the margin can fail, and we print it beside the clipped one. Halving it would still leave the slicer a large, clipped eye, so the LA-input figure is the one to watch. The model's agreement is held at both places, and both are within 20% at every corner. At the LA input the model was 20.06% high at ss_hot while one tanh stood for the whole CTLE chain, and it now takes each stage's limiting on its own (below).
 
-The model bench runs the RTL in Icarus around the lane model at its own corner (below): a cold training of the long channel gives the training row, and a cold training of the short channel, a sleep with the far end idle high and a wake give the wake row and the short channel's codes. The DAC codes are 0 at every corner because the schematic's slicers carry no mismatch (0.24 mV of offset at tt against an LSB of 2.04 mV). The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (2.6 to 6.4 ps, from the model bench's slicer run at the same corner, in which an LA at full swing drives the StrongARM). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The LA-input eye one LA delay earlier is read at each instant less that LA's delay, measured in the same run from each LA input crossing to the next crossing of its output. The timing margin is an estimate from the model's bathtub on the long channel, with 2 mV rms of white noise at the pads, the LA's own noise from a `.noise` run at the corner (2.9 to 3.6 mV rms at the slicer input) and 1 ps rms of random jitter, read between the bathtub's 2 ps points.
+The model bench runs the RTL in Icarus around the lane model at its own corner (below): a cold training of the long channel gives the training row, and a cold training of the short channel, a sleep with the far end idle high and a wake give the wake row and the short channel's codes. The DAC codes are 0 at every corner because the schematic's slicers carry no mismatch (0.24 mV of offset at tt against an LSB of 2.04 mV). The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (2.6 to 6.4 ps, from the model bench's slicer run at the same corner, in which an LA at full swing drives the StrongARM). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The LA-input eye one LA delay earlier is read at each instant less that LA's delay, measured in the same run from each LA input crossing to the next crossing of its output. The timing margin is an estimate from the model's bathtub on the long channel at the trained codes, built from the stage-by-stage waveform over a repeating PRBS15 (below). It assumes 2 mV rms of white noise to 8 GHz at the pads, carried through the linear front end (28 to 47 mV rms at the slicer input), with the LA's own noise from a `.noise` run at the corner added in power (2.9 to 3.6 mV rms), and 1 ps rms of random jitter acting through each sample's own slope. It is read at 1e-12 between the bathtub's 1 ps points. In `signoff sim signoff/vintre.toml model --corner C` on 4166720 (model) it reads 0.513 UI at tt, 0.446 at ss_hot, 0.547 at ss_cold, 0.484 at ff_cold and 0.477 at ff_hot, where the table's figures from the run of 433361d were read on the linear pulse (design notes, Bathtub from the stage-by-stage waveform).
 
-The model splits its front end at the LA input. The response from the pads through the termination, the three CTLE stages and the coupling, loaded by both LAs, comes from an AC run of that chain at every code, with each stage's output written too. Each CTLE stage limits on its own, as L tanh(v / L) at its output, with L fitted to that stage's output against its own input in a DC sweep of the stages alone (about 261 mV at tt). The model's waveform passes through the first stage's transfer and tanh, then each later stage's own transfer and tanh, then the coupling, ahead of the LA's own response and tanh. Without any CTLE limit the model's eye at the LA input was 32.9% above the transistors' at tt, because the stages compress the outer levels of the data, and with one tanh for the whole chain it was still 20.06% high at ss_hot (design notes, CTLE limiting one stage at a time). At the fast corners the stages' tanh bends earlier than a degenerated stage does, so the model reads 15.0% low at ff_cold. The statistical eye, bathtub and training take a memoryless stand-in: each stage's limit is carried to the slicer input by the gain from that stage's output, and a level passes through the three tanh curves in turn and then the LA's.
+The model splits its front end at the LA input. The response from the pads through the termination, the three CTLE stages and the coupling, loaded by both LAs, comes from an AC run of that chain at every code, with each stage's output written too. Each CTLE stage limits on its own, as L tanh(v / L) at its output, with L fitted to that stage's output against its own input in a DC sweep of the stages alone (about 261 mV at tt). The model's waveform passes through the first stage's transfer and tanh, then each later stage's own transfer and tanh, then the coupling, ahead of the LA's own response and tanh. Without any CTLE limit the model's eye at the LA input was 32.9% above the transistors' at tt, because the stages compress the outer levels of the data, and with one tanh for the whole chain it was still 20.06% high at ss_hot (design notes, CTLE limiting one stage at a time). At the fast corners the stages' tanh bends earlier than a degenerated stage does, so the model reads 15.0% low at ff_cold. The bathtub and the timing margin come from that same waveform. One period of PRBS15, 32767 bits from the all-ones state, goes through the stages, the coupling and the LA's own response as a pattern that repeats for ever, so the waveform is its steady state. At each offset from the locked instant every bit's sample gets the Gaussian tails of the noise and of the jitter through its own slope, and the slicer's offset and dead zone are taken as in the statistical eye. The statistical eye and training still take a memoryless stand-in: each stage's limit is carried to the slicer input by the gain from that stage's output, and a level passes through the three tanh curves in turn and then the LA's. Training therefore reads each phase's error rate from the linear pulse, with the pads' noise and the LA's own added in power as in the bathtub.
 
 Energy at tt splits as 0.142 pJ/b for the CTLE, 0.103 for the two LAs with their DACs, 0.047 for the interpolator and clock buffers, 0.008 for the demux and dividers, 0.007 for the bias, 0.002 for the slicers and 0.001 for the termination divider.
 

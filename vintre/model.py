@@ -693,7 +693,7 @@ def stage_waveform(front_end, code, frequency, s21, bits, points=BATHTUB_POINTS)
     first = first_stage_pulse(front_end, code, frequency, s21)
     span = int(round(first.span / step))
     if span > count:
-        raise ModelError(f"a pattern of {len(bits)} bits is shorter than the pulse response's {first.span * 1e9:.3g} ns")
+        raise ModelError(f"{len(bits)} bits are shorter than the pulse response's {first.span * 1e9:.3g} ns")
     lags = np.arange(span) - span // 4
     kernel = np.zeros(count)
     kernel[lags % count] = first.at(lags * step)
@@ -733,9 +733,8 @@ def sample_error_rate(samples, slopes, symbols, low, high, noise, jitter):
     sigma = np.sqrt(noise ** 2 + (jitter * slopes) ** 2)
     ones, zeros = symbols > 0, symbols < 0
     distance = np.where(ones, samples - high, low - samples)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        wrong = np.where(sigma > 0, ndtr(-distance / np.where(sigma > 0, sigma, 1.0)),
-                         (distance < 0) + 0.5 * (distance == 0))
+    wrong = np.where(sigma > 0, ndtr(-distance / np.where(sigma > 0, sigma, 1.0)),
+                     (distance < 0) + 0.5 * (distance == 0))
     return 0.5 * (wrong[:, ones].mean(axis=1) + wrong[:, zeros].mean(axis=1))
 
 
@@ -749,8 +748,9 @@ def waveform_bathtub(waveform, instant, conditions, reach=UI / 2, step=1e-12):
     lag = waveform.cursor_lag(instant)
     offsets = np.arange(-reach, reach + step / 2, step)
     times = instant + offsets[:, None] + (np.arange(len(waveform.bits)) + lag)[None, :] * UI
-    rates = sample_error_rate(waveform.at(times), waveform.at(times, waveform.slope), 2 * waveform.bits.astype(int) - 1,
-                              edges[0], edges[1], conditions.noise, conditions.jitter)
+    symbols = 2 * waveform.bits.astype(int) - 1
+    rates = sample_error_rate(waveform.at(times), waveform.at(times, waveform.slope), symbols, edges[0], edges[1],
+                              conditions.noise, conditions.jitter)
     return offsets, rates
 
 

@@ -2202,5 +2202,6 @@ LA noise left out of the margin
   prints both parts and their sum (``long_pad_noise_mv``,
   ``long_la_noise_mv``, ``long_noise_mv``). The lane model adds it to the
   Gaussian of its eye in the same way, so training and the short channel's
-  PRBS31 run take it too. Training kept its codes at ss_hot and tt, and the
-  logic bench (``make logic`` on 4166720) still passes all 27 cases.
+  PRBS31 run take it too. In the five sign-off runs above, training kept
+  its EQ and phase codes on both channels at every corner, and the logic
+  bench (``make logic`` on 4166720) still passes all 27 cases.

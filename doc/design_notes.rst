@@ -2150,12 +2150,11 @@ Margin read on the linear pulse
   ======================  =======  =======  =======  =======  =======
 
   PRBS15 gives the narrowest margin of the five and lies within 0.01 UI of
-  PRBS18 at less than a third of the bathtub's cost, so the bench takes it.
+  PRBS18 at about a third of the bathtub's cost, so the bench takes it.
   Its period holds every pattern of 15 bits but the all-zero one.
 
-  The noise is still carried through the linear front end, so it is not
-  compressed where a stage limits. That errs on the safe side, because a
-  stage that limits passes less of the noise on.
+  The noise is still carried through the linear front end at its
+  small-signal gain, so it is not compressed where a stage limits.
 
   ``signoff sim signoff/vintre.toml model --corner C`` gave these figures on
   c411001 (before) and 4166720 (after), model, every block run simulated by
@@ -2186,13 +2185,14 @@ Margin read on the linear pulse
 
   The margin fell by 0.20 UI at ss_hot, more than the 0.12 UI that the
   noise-free eye loses between the linear basis and the stage-by-stage
-  waveform in the review's figures. The compressed waveform has less signal at its inner levels and
-  on its slopes, while the noise keeps its linear gain, so the Gaussian tails
-  reach further into the eye. Each sample's own slope also weighs the jitter
-  at the edges more heavily than the mean slope of the statistical eye did.
-  At tt the trained phase sits 0.07 UI ahead of the bathtub's centre (early
-  0.185 UI, late 0.328 UI), because training still reads its phase window
-  from the memoryless stand-in.
+  waveform in the review's figures. The compressed waveform has less signal
+  at its inner levels and on its slopes, while the noise keeps its linear
+  gain, so the Gaussian tails reach further into the eye. Each sample's own
+  slope also weighs the jitter at the edges more heavily than the mean slope
+  of the statistical eye did. Training reads its phase window from the
+  memoryless stand-in at the error rates that a check of 1024 bits sees, and
+  at tt the trained phase sits 0.07 UI ahead of the centre of this bathtub at
+  1e-12 (early 0.185 UI, late 0.328 UI).
 
 LA noise left out of the margin
   The margin was said to include the LA's own noise from its ``.noise`` run,

@@ -27,8 +27,8 @@ xlatch_even decide_even_n decide_even_p bit_even bit_even_b vdd_slicer vss sr_la
 xslicer_odd slicer_odd_p slicer_odd_n clk180 decide_odd_p decide_odd_n vdd_slicer vss strongarm
 xlatch_odd decide_odd_n decide_odd_p bit_odd bit_odd_b vdd_slicer vss sr_latch
 
-* clock path
-xpi clk_ip clk_in clk_qp clk_qn pi0 pi1 pi2 pi3 pi4 pi5 pi_p pi_n ib_pi vdd_clock vss pi
+* clock path, the phase code registered on the falling edge of rx_clk1g, half a cycle after the logic sets it
+xpi clk_ip clk_in clk_qp clk_qn pi0 pi1 pi2 pi3 pi4 pi5 rx_clk1g pi_p pi_n ib_pi vdd_clock vss pi
 xcml pi_p pi_n cmos_p cmos_n vdd_clock vss cml2cmos
 xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd_clock vss clkbuf
 

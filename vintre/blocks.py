@@ -26,6 +26,7 @@ DAC_CODES = (-63, -32, 0, 32, 63)
 TIMING_CODES = tuple(range(0, model.PHASE_CODES, 8))  # every_code needs 16 q and 16 q + 8
 TIMING_SETTLE = 0.5e-9
 TIMING_HOLD = 6 * model.CLOCK_PERIOD
+CODE_CLOCK_LAG = 95e-12  # past the decoder's settling, so the register samples each code once
 SLICER_LEVELS = (2e-3, 0.5e-3, 0.1e-3, 0.02e-3)
 APERTURE_STEPS = 32
 APERTURE_STEP = model.CLOCK_PERIOD / 64
@@ -364,6 +365,16 @@ def code_source(bit, codes, vdd):
     return lane_bench.pwl(*zip(*points))
 
 
+def code_clock_lines(vdd):
+    """The interpolator's register clock, falling CODE_CLOCK_LAG after each change of code_source's codes.
+
+    The first edge falls before the first change, so the register holds codes[0] through its hold.
+    """
+    first = TIMING_SETTLE + CODE_CLOCK_LAG
+    return [f"Vcode_clk code_clk_src 0 pulse({vdd:.6g} 0 {first:.6e} 20p 20p {TIMING_HOLD / 2 - 20e-12:.6e} "
+            f"{TIMING_HOLD:.6e})", "Rcode_clk code_clk_src code_clk 1k"]
+
+
 def timing_deck(header, netlist, vdd, slicer_common):
     """Bench clocks through pi, cml2cmos and clkbuf to both slicers, the phase code stepping every 375 ps."""
     lines = header_lines("vintre model: sampling clock against the phase code", header, netlist)
@@ -371,7 +382,8 @@ def timing_deck(header, netlist, vdd, slicer_common):
     lines += bias_lines(("ib_pi",))
     lines += clock_lines(vdd)
     lines += [f"Vpi{bit} pi{bit} 0 {code_source(bit, TIMING_CODES, vdd)}" for bit in range(6)]
-    lines += ["xpi clk_ip clk_in clk_qp clk_qn pi0 pi1 pi2 pi3 pi4 pi5 pi_p pi_n ib_pi vdd 0 pi",
+    lines += code_clock_lines(vdd)
+    lines += ["xpi clk_ip clk_in clk_qp clk_qn pi0 pi1 pi2 pi3 pi4 pi5 code_clk pi_p pi_n ib_pi vdd 0 pi",
               "xcml pi_p pi_n cmos_p cmos_n vdd 0 cml2cmos",
               "xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd 0 clkbuf"]
     lines += wire_loads(("pi_p", "pi_n", "cmos_p", "cmos_n", "clk0", "clk180", "dclk0", "dclk180"))

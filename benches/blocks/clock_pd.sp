@@ -24,6 +24,10 @@ vc3 c3 0 0
 vc4 c4 0 0
 vc5 c5 0 0
 
+* register clock at 1 GHz from a logic driver, as rx_clk1g in the lane
+vck sck 0 pulse({vdd} 0 300p 20p 20p 480p 1n)
+rck sck code_clk 1k
+
 * pd rises in the middle of a clk0 high phase and falls in the middle of a clk180 high phase,
 * so an ungated AND would cut a pulse at both ends
 vpd pd 0 pwl(0 0 2.19n 0 2.2n {vdd} 3.13n {vdd} 3.14n 0)
@@ -38,7 +42,7 @@ Nd5 iblo iblo 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=28
 Nd6 ibde ibde 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
 Nd7 ibdo ibdo 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
 
-xpi ip in qp qn c0 c1 c2 c3 c4 c5 pop pon ibpi vddpi 0 pi
+xpi ip in qp qn c0 c1 c2 c3 c4 c5 code_clk pop pon ibpi vddpi 0 pi
 xc2c pop pon cp cn vddc2c 0 cml2cmos
 xbuf cp cn pd clk0 clk180 dclk0 dclk180 vddbuf 0 clkbuf
 cl0 clk0 0 1.5f

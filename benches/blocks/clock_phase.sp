@@ -33,6 +33,10 @@ vc4 c4 0 pulse(0 {vdd} {settle+16*hold-tedge/2} {tedge} {tedge} {16*hold-tedge} 
 vc5 c5 0 pulse(0 {vdd} {settle+32*hold-tedge/2} {tedge} {tedge} {32*hold-tedge} {64*hold})
 vpd pd 0 0
 
+* register clock from a logic driver, falling 95 ps after each code change and once before the first
+vck sck 0 pulse({vdd} 0 {settle+95p} 20p 20p {hold/2-20p} {hold})
+rck sck code_clk 1k
+
 * bias cell on its own rail, its other outputs on their blocks' reference diodes
 xbias ibc1 ibc2 ibc3 ible iblo ibde ibdo ibpi vddbias 0 bias
 Nd1 ibc1 ibc1 0 0 nmos_lvt l=20n nfin=2 nf=1 asej=1836e-18 adej=1836e-18 psej=176e-9 pdej=176e-9
@@ -44,7 +48,7 @@ Nd6 ibde ibde 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=28
 Nd7 ibdo ibdo 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=284e-9 pdej=284e-9
 
 * clock path with slicer and demux loads
-xpi ip in qp qn c0 c1 c2 c3 c4 c5 pop pon ibpi vddpi 0 pi
+xpi ip in qp qn c0 c1 c2 c3 c4 c5 code_clk pop pon ibpi vddpi 0 pi
 xc2c pop pon cp cn vddc2c 0 cml2cmos
 xbuf cp cn pd clk0 clk180 dclk0 dclk180 vddbuf 0 clkbuf
 cl0 clk0 0 1.5f
@@ -197,7 +201,7 @@ while k < 64
   let level[0] = 0
   let level[1] = 1
   let j = 2
-  foreach net c4 xpi.h1 xpi.h2 xpi.h3 xpi.l1 xpi.l2 xpi.l3
+  foreach net xpi.x15 xpi.h1 xpi.h2 xpi.h3 xpi.l1 xpi.l2 xpi.l3
     let bit = -1
     meas tran bit find v($net) at=$&ts
     if bit < -0.5

@@ -404,6 +404,28 @@ def test_stage_deck_sweeps_each_stage_from_its_own_input():
     assert "let ctle3_in = v(ctle3_in_p) - v(ctle3_in_n)" in text
 
 
+def code_clock_falls(text, stop):
+    """The falling edges of the timing deck's register clock up to stop, from its pulse line."""
+    line = next(line for line in text.splitlines() if line.startswith("Vcode_clk "))
+    high, low, delay, rise, fall, width, period = (float(word) for word in
+                                                   line.split("pulse(")[1].rstrip(")").split())
+    assert high > low
+    return np.arange(delay, stop, period) + fall / 2
+
+
+def test_timing_deck_clocks_the_register_once_after_every_code_change():
+    text = blocks.timing_deck("header", "cells", 0.7, 0.5)
+    assert "xpi clk_ip clk_in clk_qp clk_qn pi0 pi1 pi2 pi3 pi4 pi5 code_clk pi_p pi_n ib_pi vdd 0 pi" in text
+    stop = blocks.TIMING_SETTLE + len(blocks.TIMING_CODES) * blocks.TIMING_HOLD
+    falls = code_clock_falls(text, stop)
+    ends = blocks.TIMING_SETTLE + (np.arange(len(blocks.TIMING_CODES)) + 1) * blocks.TIMING_HOLD
+    changes = np.concatenate(([0.0], ends[:-1]))
+    # one edge a code, past the change and at least four clock periods before the code's last period is read
+    assert len(falls) == len(blocks.TIMING_CODES)
+    assert np.all(falls > changes + 50e-12)
+    assert np.all(falls < ends - 5 * model.CLOCK_PERIOD)
+
+
 def test_la_deck_runs_its_noise_at_dac_code_zero():
     text = blocks.la_deck("header", "cells", 0.7, 0.52)
     control = text.split(".control")[1].splitlines()

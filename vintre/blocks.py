@@ -370,8 +370,8 @@ def code_clock_lines(vdd):
 
     The first edge falls before the first change, so the register holds codes[0] through its hold.
     """
-    first = TIMING_SETTLE + CODE_CLOCK_LAG
-    return [f"Vcode_clk code_clk_src 0 pulse({vdd:.6g} 0 {first:.6e} 20p 20p {TIMING_HOLD / 2 - 20e-12:.6e} "
+    first, edge = TIMING_SETTLE + CODE_CLOCK_LAG, 20e-12
+    return [f"Vcode_clk code_clk_src 0 pulse({vdd:.6g} 0 {first:.6e} {edge:.1e} {edge:.1e} {TIMING_HOLD / 2 - edge:.6e} "
             f"{TIMING_HOLD:.6e})", "Rcode_clk code_clk_src code_clk 1k"]
 
 

@@ -2103,3 +2103,66 @@ Planted layout fault
   runs were stopped once global routing had passed. The fault stays in the
   configuration and in the open list as a miss.
 
+
+Interpolator code register
+--------------------------
+
+The interpolator's decoded lines are registered at the cell. Nine flip-flops of
+the project's ``dff`` cell (``xreg[8:0]``) take the row and column thermometer
+lines (h1 to h3, l1 to l3, each held in whichever polarity the decoder makes
+it), unit 15's select (c4) and the two sign lines. They sample on the falling
+edge of the pin ``code_clk``, through one inverter, and in the lane
+``code_clk`` is rx_clk1g. The logic moves pi_code on the rising edge, so the
+six code bits have half a cycle to settle and may arrive with any skew.
+
+Each registered bit drives its line and the complement through a pair of
+drivers that wait for each other. The true side is gt = NAND(qb, gc) and the
+complement side gc = NAND(q, gt), each followed by two inverters onto its
+line. Whichever side rises moves at once, and the other NAND can only fall
+once it has risen, so the falling line always comes second. A unit's two
+switch networks are then both on for a moment in every step, and never both
+off. The last inverters run at a fanout of about 4 to 5 into their switch
+gates (16/12 fins for the 84 to 96 fins of a row line, 8/6 for the 48 of a
+column line, 6/4 for the 36 of a sign switch, 2/2 for unit 15).
+
+At a quadrant boundary the weight bits XORed with c4 do not change, so no
+thermometer line moves. Only unit 15's select and the sign of the clock whose
+weight goes to zero change, on the same edge, and both pairs make before they
+break. The step from 15 to 16 moves unit 15 from I to Q and turns the I sign,
+while I carries just that unit.
+
+Unit tails lost on a code step
+  With the gate fringe at ss_hot, a step from code 35 to 36 left both switch
+  networks of units 0 and 4 off at once. Their tails fell to 0.015 and
+  0.095 V, the output's common mode rose from 609.8 to 621.0 mV and clk0 and
+  clk180 each lost an edge. Each line drove about 96 fins from a 1-fin gate,
+  each true line was made from its complement through one more such gate,
+  and the decoder took the code bits with no register, so a carry passed
+  through other codes when the bits were skewed. The lines are now
+  registered and driven as above. In a short step deck at ss_hot with the
+  fringe (35 to 36 and back, the six code bits 8 ps apart, the register
+  clocked 150 ps after the first bit), the lowest unit tail is 0.202 V and
+  the sign tails keep 0.164 V. Each line crosses its complement at 0.602 to
+  0.641 V. The output's common mode is 610.4 mV before the step and 608.9 mV
+  after it, its swing stays at 78.3 mVpp or more, and clk0 and clk180 keep
+  every edge, with periods of 115.4 to 133.8 and 106.0 to 136.9 ps. From 15 to 16 and back only unit 15's select and the I sign
+  move. The lowest tail is 0.205 V, those pairs cross at 0.615 to 0.629 V and
+  the common mode stays within 607.4 to 611.7 mV. Without the fringe at
+  ss_hot, 35 to 36 and back gives a lowest tail of 0.211 V and crossings of
+  0.629 V or more (commit 704d1db, schematic, the deck run by
+  ``tools/run_deck.py`` with ``--param code=35 --param next=36``, not kept in
+  the repository).
+
+Drivers that waited for the whole line
+  The first drivers fed each NAND from the other side's line instead of its
+  NAND. The falling line then started only after the rising one had reached
+  the top, about 35 ps later, and at ss_hot with the fringe the pairs crossed
+  at 0.654 to 0.663 V. The output's common mode rose by 14 mV while the
+  lines rose and fell by 15 mV while they fell, and clk180 lost an edge on
+  the step up (a period of 234 ps) and gave a 96 ps period on the step down. Taking the wait from the other NAND brings
+  the falling line in about one NAND delay after the rising one, and the
+  same step keeps every edge. The common-mode kick itself stays (596.0 to
+  624.9 mV for about 50 ps at each step), and it did not change when the
+  last inverters were halved, so it does not come from the lines' edge rate.
+  A trial without any wait, where the complement fell an inverter delay
+  before the true line rose, let a unit tail fall to 0.077 V.

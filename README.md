@@ -98,7 +98,7 @@ The offset bench (`make offset`) trims one phase over 16 fixed seeds with a thre
 
 rx_clk1g is divided from the interpolated clock, so every phase step reaches the dividers as one longer or shorter 8 GHz cycle. The logic moves pi_code by exactly one code at a time, at least 4 cycles apart, changing all six bits on one edge of rx_clk1g. `make phase-steps` runs the lane bench's transistor lane (the same cells, channel, sources and settings, at the codes that the RTL trains on the model at the corner, or at codes given as `--eq`, `--pi`, `--dac-e` and `--dac-o`) with pi0 to pi5 driven like that register's outputs, 20 ps edges from vss to vdd, while PRBS7 runs. The walk starts four codes below the quadrant boundary nearest the corner's phase code, goes up eight codes one at a time and comes back down. At tt it goes from code 60 across 63 to 0, where all six bits change at once, up to code 4 and back. The run below was made before the lane took the RTL's codes, at EQ code 7 and DAC codes 0 from the model's own search of that time, which found codes 49 to 10 free of errors at EQ code 7, so the walk kept 11 codes to the early edge and 6 to the late one. The transistors' best phase at tt in the lane run of that time, 4.8 ps after code 61, lay near the middle of the walk.
 
-The steps follow a fixed schedule, one every ns from 3.47 ns. That is four times as often as the sequencer may step, which keeps the run to 313 bit times, and the clock path settles within six 8 GHz periods of a step. At tt each step lands 10.7 to 28.8 ps after a rising edge of rx_clk1g, where the logic's register would put it, so the step always falls in the high half. At other corners the schedule is not placed on rx_clk1g, and the run prints where the steps landed.
+The steps follow a fixed schedule, one every ns from 3.47 ns. That is four times as often as the sequencer may step, which keeps the run to 313 bit times, and the clock path settles within six 8 GHz periods of a step. At tt each step lands 10.7 to 28.8 ps after a rising edge of rx_clk1g, where the logic's register would put it, so the step always falls in the high half. At other corners the schedule is not placed on rx_clk1g, and the run prints where the steps landed. These runs were made before the interpolator registered its decoded lines. It now takes each code on the next falling edge of rx_clk1g (design notes, Interpolator code register), so a step reaches the clock half a cycle later, in the low half, and `make phase-steps` has not been run since.
 
 We count a cycle as short when either half of it is under 0.5 ns less 4 codes (492.2 ps). A legal step moves the clock by 1.3 to 3.2 ps at tt (`clock_phase.sp`), and rx_clk1g's two halves already differ by about 5 ps at rest. The failures of the design review's case R1 shorten a cycle by 16 codes (31 ps) or by a whole 8 GHz period. The received words are compared with the sent PRBS7 at one latency over the whole run, so a lost or doubled bit would show as errors.
 

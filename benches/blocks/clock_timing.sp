@@ -33,6 +33,7 @@ vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 * register clock at 1 GHz from a logic driver, as rx_clk1g in the lane
 vck sck 0 pulse({vdd} 0 300p 20p 20p 480p 1n)
 rck sck code_clk 1k
+
 vpd pd 0 0
 
 * bias cell on its own rail, its other outputs on their blocks' reference diodes

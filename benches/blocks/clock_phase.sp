@@ -33,8 +33,9 @@ vc4 c4 0 pulse(0 {vdd} {settle+16*hold-tedge/2} {tedge} {tedge} {16*hold-tedge} 
 vc5 c5 0 pulse(0 {vdd} {settle+32*hold-tedge/2} {tedge} {tedge} {32*hold-tedge} {64*hold})
 vpd pd 0 0
 
-* register clock from a logic driver, falling 95 ps after each code change and once before the first
-vck sck 0 pulse({vdd} 0 {settle+95p} 20p 20p {hold/2-20p} {hold})
+* register clock from a logic driver, falling 95 ps after each code change. It falls from the start, so
+* code 0 is loaded at power-up and settles as long as before the register was added.
+vck sck 0 pulse({vdd} 0 {settle+95p-2*hold} 20p 20p {hold/2-20p} {hold})
 rck sck code_clk 1k
 
 * bias cell on its own rail, its other outputs on their blocks' reference diodes

@@ -2147,7 +2147,10 @@ Unit tails lost on a code step
   after it, its swing stays at 78.3 mVpp or more, and clk0 and clk180 keep
   every edge, with periods of 115.4 to 133.8 and 106.0 to 136.9 ps. From 15 to 16 and back only unit 15's select and the I sign
   move. The lowest tail is 0.205 V, those pairs cross at 0.615 to 0.629 V and
-  the common mode stays within 607.4 to 611.7 mV. Without the fringe at
+  the common mode stays within 607.4 to 611.7 mV. 47 to 48 and back gives
+  0.205 V, 0.610 V and 607.2 to 611.7 mV, and 63 to 0 and back, where all six
+  bits change and unit 15 and the Q sign move, gives 0.206 V, 0.622 V and
+  608.5 to 611.6 mV. Without the fringe at
   ss_hot, 35 to 36 and back gives a lowest tail of 0.211 V and crossings of
   0.629 V or more (commit 704d1db, schematic, the deck run by
   ``tools/run_deck.py`` with ``--param code=35 --param next=36``, not kept in
@@ -2166,3 +2169,14 @@ Drivers that waited for the whole line
   last inverters were halved, so it does not come from the lines' edge rate.
   A trial without any wait, where the complement fell an inverter delay
   before the true line rose, let a unit tail fall to 0.077 V.
+
+Register state at start-up
+  The register has no reset, and rx_clk1g comes from the clock that the
+  register steers. In a deck of the clock path with the demux's divider
+  chain, where rx_clk1g clocks the register as in the lane, the operating
+  point at tt (ngspice's transient fallback, as the lane bench takes it)
+  already holds code 2 in the register. With every register output forced
+  high at the start at ss_hot, the register took code 29 on the first
+  falling edge of rx_clk1g (0.922 ns) and held it from 0.966 ns, and no clk0
+  or clk180 period was longer than 129 ps. The lane itself was not run with
+  the register (cells of commit 704d1db, schematic).

@@ -2175,8 +2175,10 @@ Register state at start-up
   register steers. In a deck of the clock path with the demux's divider
   chain, where rx_clk1g clocks the register as in the lane, the operating
   point at tt (ngspice's transient fallback, as the lane bench takes it)
-  already holds code 2 in the register. With every register output forced
-  high at the start at ss_hot, the register took code 29 on the first
-  falling edge of rx_clk1g (0.922 ns) and held it from 0.966 ns, and no clk0
-  or clk180 period was longer than 129 ps. The lane itself was not run with
+  already holds code 2 in the register. At ss_hot the same fallback leaves
+  every register output low, and the register took code 29 on the first
+  falling edge of rx_clk1g (1.008 ns) and held it from 1.042 ns. The jump
+  stretched one clk0 and one clk180 period to 160 ps and lost no edge. With
+  every output forced high instead, it held code 29 from 0.966 ns and no
+  period was longer than 129 ps. The lane itself was not run with
   the register (cells of commit 704d1db, schematic).

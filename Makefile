@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep phase-steps headroom eq-search offset term ctle model stateye logic flow train snapshot wires fringe ctle-ac record datasheet signoff clean
+.PHONY: all venv netlist corners channels test lane sleep phase-steps headroom eq-search offset term ctle model stateye logic flow train snapshot clock-spacing wires fringe ctle-ac record datasheet signoff clean
 
 all: venv netlist corners channels
 
@@ -97,6 +97,10 @@ offset: all
 # the equaliser code whose pulse response through the channel gives the widest eye
 eq-search: all
 	$(PYTHON) -m vintre.eq_search --corner $(CORNER) --channel $(CHANNEL)
+
+# clk180's spacing from clk0 at rest over 8 fixed seeds of threshold draws, the clock path from the bench's pins
+clock-spacing: all
+	$(PYTHON) -m vintre.clock_spacing --corner $(CORNER)
 
 # one plain deck at one corner, e.g. make deck DECK=benches/term.sp CORNER=ss_hot
 deck: netlist corners

@@ -29,7 +29,7 @@ xlatch_odd decide_odd_n decide_odd_p bit_odd bit_odd_b vdd_slicer vss sr_latch
 
 * clock path
 xpi clk_ip clk_in clk_qp clk_qn pi0 pi1 pi2 pi3 pi4 pi5 pi_p pi_n ib_pi vdd_clock vss pi
-xcml pi_p pi_n cmos_p cmos_n vdd_clock vss cml2cmos
+xcml pi_p pi_n ib_pi cmos_p cmos_n vdd_clock vss cml2cmos
 xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd_clock vss clkbuf
 
 * demux, bits 2k from the even bank and 2k+1 from the odd one

@@ -372,7 +372,7 @@ def timing_deck(header, netlist, vdd, slicer_common):
     lines += clock_lines(vdd)
     lines += [f"Vpi{bit} pi{bit} 0 {code_source(bit, TIMING_CODES, vdd)}" for bit in range(6)]
     lines += ["xpi clk_ip clk_in clk_qp clk_qn pi0 pi1 pi2 pi3 pi4 pi5 pi_p pi_n ib_pi vdd 0 pi",
-              "xcml pi_p pi_n cmos_p cmos_n vdd 0 cml2cmos",
+              "xcml pi_p pi_n ib_pi cmos_p cmos_n vdd 0 cml2cmos",
               "xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd 0 clkbuf"]
     lines += wire_loads(("pi_p", "pi_n", "cmos_p", "cmos_n", "clk0", "clk180", "dclk0", "dclk180"))
     lines += slicer_lines(slicer_common, vdd) + demux_lines()

@@ -45,7 +45,7 @@ Nd7 ibdo ibdo 0 0 nmos_lvt l=20n nfin=4 nf=1 asej=3672e-18 adej=3672e-18 psej=28
 
 * clock path with slicer and demux loads
 xpi ip in qp qn c0 c1 c2 c3 c4 c5 pop pon ibpi vddpi 0 pi
-xc2c pop pon cp cn vddc2c 0 cml2cmos
+xc2c pop pon ibpi cp cn vddc2c 0 cml2cmos
 xbuf cp cn pd clk0 clk180 dclk0 dclk180 vddbuf 0 clkbuf
 cl0 clk0 0 1.5f
 cl1 clk180 0 1.5f

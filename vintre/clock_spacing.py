@@ -37,7 +37,8 @@ def deck(header, cells_text, vdd, seed, code=0):
     flat, draws = offset_bench.write_flat(records, seed)
     title = f"clock spacing, code {code}, " + (f"seed {seed}" if seed is not None else "nominal thresholds")
     lines = [f"* {title}", f".include {header}"] + flat
-    lines += [spice.OPTIONS, f".tran 1p {STOP:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [spice.OPTIONS, ".options itl1=500", f".tran 1p {STOP:.4e}", ".control", spice.OPERATING_POINT,
+              "set wr_singlescale", "set wr_vecnames",
               "save v(clk0) v(clk180)", "run", "linearize", "wrdata spacing.dat v(clk0) v(clk180)",
               f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n", draws

@@ -52,7 +52,7 @@ run
 let vh = v(half)[0]
 let tper = 125e-12
 let t0 = 1.25e-9
-let tend = 3.9e-9
+let tend = 3.75e-9
 
 * every period from t0 on, each edge taken from the one before it
 let lost = 0

@@ -2103,3 +2103,123 @@ Planted layout fault
   runs were stopped once global routing had passed. The fault stays in the
   configuration and in the open list as a miss.
 
+
+cml2cmos with a differential first stage
+----------------------------------------
+
+cml2cmos now takes the interpolator's output through a differential pair
+with a mirror load, tailed from the interpolator's own V/R reference (its
+pin ``ib``, 48 fins on the 4-fin reference, about 120 uA). The pair's
+single-ended output is AC-coupled into one inverter that holds its input at
+its own trip point through 40 kohm, and that inverter's output is the one
+node from which both outputs come: outp through one 7/7 inverter, outn
+through a 5/5 and a 7/7, with a cross-coupled 2/2 pair across outp and outn
+that pulls their crossings together. The splitter sits in cml2cmos, so
+clkbuf's ``in`` and ``inb`` and every deck that drives clkbuf from a bench
+clock stay as they were. The notes below are the failures met on the way.
+Runs marked as development runs used a deck of cml2cmos and clkbuf driven by
+a sine a side through 200 ohm and 8 fF on the tree of c411001, which was not
+kept, and the figures from ``cml2cmos_cm_step.sp``, ``clock_timing.sp`` and
+``make clock-spacing`` are from 151e21f.
+
+Pair in triode behind a DC-coupled input
+  The interpolator's output sits at vdd - 0.055 V at ss_hot and its swing
+  is about 20 mV a side. A mirror-loaded nmos pair on that level has its
+  drains one pmos VSG below vdd, about 0.31 V, so its devices are in triode.
+  The pair's gates are now AC-coupled through 20 fF and held at 0.75 vdd by
+  a divider, which leaves the tail 0.14 V of VDS at ss_cold. A common-mode
+  step still reaches both gates through the two capacitors alike, so the
+  pair rejects it.
+
+Splitter latch fed back through its transmission gate
+  The first splitter took outp through a transmission gate and an inverter
+  and outn through two inverters, with the cross-coupled pair on the nodes
+  behind the transmission gate. The gate passed the latch's drive back onto
+  the self-biased inverter's output, which is not rail to rail, so the
+  inverter took 25 ps and clk0 was high for 72.7 of 125 ps at ss_hot
+  (development run). The cross-coupled pair now sits across the outputs.
+
+Clock path delay
+  With a 4/4 self-biased inverter and the transmission gate, the
+  development run took 77 ps from the interpolator's crossing to clk0 at
+  ss_hot, against 46 ps for the cells before. The pair lags by about 7 ps
+  at 8 GHz (gain 2.6 into its load, 3.0 at DC), and each lightly driven
+  stage after it runs in its linear region, so it lags by a large part of a
+  quarter period. The inverter is 8/8, the transmission gate is gone, and
+  the outputs are 7/7, which gave 53.6 ps in the same run and left clk180
+  2 ps late. ``clock_timing.sp`` now gives 57.9, 77.0, 64.3, 43.8 and
+  54.0 ps from the pins to clk0 at tt, ss_hot, ss_cold, ff_cold and ff_hot,
+  against 53.5, 70.0, 61.2, 40.7 and 49.9 ps before.
+
+Charge left on the input capacitors at start-up
+  At the operating point the interpolator's output holds its full
+  differential level, which the input capacitors keep once the clocks
+  start. With 40 kohm to the bias it decayed over about 1 ns, and
+  ``clock_timing.sp``, which measures from 1.75 ns, read clk0's duty cycle
+  as 43.4% at ss_hot. Measured from 4.75 ns the same deck read 47.5%. The
+  resistors are 10 kohm, for a corner of 0.8 GHz.
+
+Pair offset through the mirror's DC gain
+  The pair's output node has a DC gain of about 3, so a pair offset moved
+  its bias and clipped one side of its swing, and the AC coupling after it
+  could not take out the duty error that followed. In the development run
+  20 mV on one pair device moved clk180's spacing from clk0 by +2.2 and
+  -2.2 ps, and ``make clock-spacing CORNER=ss_hot``, run on the cells before
+  this change, gave a worst spacing error of 5.27 ps over its 8 seeds. The mirror's output device now takes
+  its gate from the diode through 20 fF and from its own drain through
+  40 kohm, so it is a diode at DC and a mirror at 8 GHz. The same 20 mV
+  then moved the spacing by 0.2 ps, and the worst over the 8 seeds at ss_hot
+  is 3.76 ps. Seed 7 rerun with the draws on one cell at a time moved the
+  spacing from its nominal 0.33 ps by at most 0.85 ps for any one of the
+  interpolator, cml2cmos, clkbuf and the bias cell, against 4.1 ps with all
+  of them, so the worst seeds come from the cells together.
+
+Spacing over the seeds with the gate fringe at ss_hot
+  ``python -m vintre.clock_spacing --corner ss_hot --header`` with the
+  fringed ss_hot header (``vintre.fringe.write_headers``) gave a worst
+  spacing error of 16.43 ps, at seed 7, with the other seven within
+  6.56 ps. Seed 7 rerun with the draws on the interpolator and the bias
+  cell alone, every device of cml2cmos and clkbuf nominal, still gave
+  -7.03 ps. In that run the interpolator's output swung 40 mVpp
+  differentially against 73 mVpp with no draws, and its common mode sat
+  19 mV higher, so the draws cut the interpolator's current by about 40%.
+  cml2cmos's AC-coupled input then swung 64 mVpp where it swings 128 mVpp,
+  its output reached only 0.60 V, and clk0 came 21 ps later. The same
+  draws with the cml2cmos of c411001 left clk180 with too few edges to
+  measure. The interpolator's current at that seed is outside the swing of
+  67 mVpp that cml2cmos is built for, and this stays open. At ss_cold with
+  the fringe the worst is 7.73 ps, again at seed 7 (-7.73 ps), with seed 3
+  at +6.08 ps and the other six within 3.91 ps.
+
+Results
+  The table gives the cells of 151e21f on the schematic. The delay, duty
+  cycle and current come from ``clock_timing.sp`` (``make deck``), before
+  the change from the README's figures and after it from runs of that
+  commit. The fringe row's figures before the change come from a run of
+  c411001 with the fringed header. The spacing is the worst of the 8 seeds of ``make
+  clock-spacing``. The common-mode step is ``cml2cmos_cm_step.sp`` of
+  9219550, run with the interpolator's swing and common mode near those
+  that ``clock_timing.sp`` gives at each corner (``amp``, a side, 21 mV at
+  both slow corners, 30 mV at tt, 43 mV at ff_cold and 36 mV at ff_hot,
+  and 16.75 mV, which is 67 mVpp differentially, at ss_hot with the
+  fringe). It counts 21 clk0 and 21 clk180 edges at every corner, none
+  lost, and gives the worst distance of any of their periods from 125 ps.
+
+  =================  ==================  =================  =================  ===================  =================
+  Corner             Pins to clk0 (ps)   clk0 duty (%)      Clock path (mA)    Worst spacing (ps)   Step period (ps)
+  =================  ==================  =================  =================  ===================  =================
+  tt                 53.5 / 57.9         49.0 / 48.0        1.075 / 1.162      2.01                 0.27
+  ss_hot             70.0 / 77.0         50.4 / 48.8        0.892 / 0.964      3.76                 0.52
+  ss_cold            61.2 / 64.3         50.0 / 48.3        1.068 / 1.184      3.44                 0.42
+  ff_cold            40.7 / 43.8         48.8 / 47.2        1.333 / 1.440      2.44                 0.15
+  ff_hot             49.9 / 54.0         48.9 / 48.6        1.124 / 1.180      1.93                 0.27
+  ss_hot, fringe     95.3 /              51.8 /                                16.43                1.19
+  ss_cold, fringe                                                              7.73                 0.98
+  =================  ==================  =================  =================  ===================  =================
+
+  cml2cmos itself draws 0.184 mA at tt. The clk0 duty cycle sits 1 to
+  3 points under 50% because outp comes through one inverter and outn
+  through two: clk180 rises 2.3 to 2.9 ps after clk0 falls, and the two
+  nearly cancel in the spacing. ``demux_window.sp`` drives clkbuf from a
+  bench clock through 50 ohm and does not contain cml2cmos, so it was not
+  rerun.

@@ -12,19 +12,19 @@ C {opin.sym} -400 160 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 200 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p6 lab=vss}
 C {nfet.sym} 0 0 0 0 {name=N1 l=20n nfin=8 nf=2}
-T {8 fins x 2: tail, 2 mV settled at q within 61 ps at ss_hot} 50 40 0 0 0.15 0.15 {}
+T {8 fins x 2: tail, folded so its drain junction on tail stays half that of one wide device} 50 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {nfet.sym} 400 0 0 0 {name=N2 l=20n nfin=5 nf=2}
-T {5 fins x 2: input pair, two fingers share a drain to halve the fn junction} 450 40 0 0 0.15 0.15 {}
+C {nfet.sym} 400 0 0 0 {name=N2 l=20n nfin=3 nf=4}
+T {3 fins x 4: input pair, four fingers on three narrow drains keep fn light for a short integration} 450 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=fn}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-C {nfet.sym} 800 0 0 0 {name=N3 l=20n nfin=5 nf=2}
-T {5 fins x 2: input pair, matches N2} 850 40 0 0 0.15 0.15 {}
+C {nfet.sym} 800 0 0 0 {name=N3 l=20n nfin=3 nf=4}
+T {3 fins x 4: input pair, matches N2} 850 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=fp}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=tail}
@@ -77,3 +77,9 @@ C {lab_pin.sym} 820 470 0 0 {name=l41 lab=fp}
 C {lab_pin.sym} 780 500 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 820 530 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 820 500 0 0 {name=l44 lab=vdd}
+C {pfet.sym} 1200 500 0 0 {name=N12 l=20n nfin=1 nf=1}
+T {1 fin: shorts the outputs in reset, so the last decision leaves no difference on them at the clock edge} 1250 540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 470 0 0 {name=l45 lab=outp}
+C {lab_pin.sym} 1180 500 0 0 {name=l46 lab=clk}
+C {lab_pin.sym} 1220 530 0 0 {name=l47 lab=outn}
+C {lab_pin.sym} 1220 500 0 0 {name=l48 lab=vdd}

@@ -33,6 +33,9 @@ APERTURE_CENTRE = 25e-12  # clkbuf's delay less the LA's at tt, so that the swee
 APERTURE_DRIVE = 0.4  # volts peak to peak at the LA input, the far end's swing, so the LA limits
 DATA_EDGE = 20e-12
 SLICER_START = 0.5e-9
+# clkbuf puts clk180's edges 10 to 30 ps before each period's start, so levels changed on the period's start
+# moved inside the odd slicer's aperture. They change half a period later.
+LEVEL_START = SLICER_START + model.CLOCK_PERIOD / 2
 # Clock gates on the demux's clocks: 9 fins a flip-flop or divider and 8 for the load gate's input, at the
 # cards' 0.058 fF a fin (a 3+3-fin inverter reads 0.349 fF). dclk0 clocks the even bank's shifts and xenable1
 # and its gate. dclk180 clocks the odd bank's seven flops and gate, the even bank's first enable flop and the
@@ -335,8 +338,9 @@ def clock_lines(vdd):
 
 def slicer_lines(common, vdd):
     """Both slicers with their latches, held at a small input through the LA's output resistance."""
+    # the LA's second stage drives the slicers through its 950 ohm loads
     lines = [f"Vslicerp slicer_src_p 0 {common + 0.01:.6g}", f"Vslicern slicer_src_n 0 {common - 0.01:.6g}",
-             "Rslicerp slicer_src_p slicer_p {312*rspread}", "Rslicern slicer_src_n slicer_n {312*rspread}",
+             "Rslicerp slicer_src_p slicer_p {950*rspread}", "Rslicern slicer_src_n slicer_n {950*rspread}",
              "xslicer_even slicer_p slicer_n clk0 decide_even_p decide_even_n vdd 0 strongarm",
              "xslicer_odd slicer_p slicer_n clk180 decide_odd_p decide_odd_n vdd 0 strongarm",
              "xlatch_even decide_even_n decide_even_p bit_even bit_even_b vdd 0 sr_latch",
@@ -435,7 +439,7 @@ def level_wave():
     for amplitude in SLICER_LEVELS:
         levels += [amplitude, -amplitude]
     times, values = [0.0], [levels[0]]
-    time = SLICER_START
+    time = LEVEL_START
     for level in levels:
         times += [time - DATA_EDGE / 2, time + DATA_EDGE / 2]
         values += [values[-1], level]
@@ -495,11 +499,15 @@ def slicer_deck(header, netlist, vdd, common, la_common):
 
     # offset and dead zone
     lines += differential_source("level", level_times, level_values, common)
-    lines += ["Rlevelp level_src_p level_p {312*rspread}", "Rleveln level_src_n level_n {312*rspread}",
+    # the LA's 950 ohm loads as the levels' source
+    lines += ["Rlevelp level_src_p level_p {950*rspread}", "Rleveln level_src_n level_n {950*rspread}",
               "xslicer_odd level_p level_n clk180 decide_odd_p decide_odd_n vdd 0 strongarm",
               "xlatch_odd decide_odd_n decide_odd_p bit_odd bit_odd_b vdd 0 sr_latch"]
 
-    lines += wire_loads(("cmos_p", "cmos_n", "clk0", "clk180", "dclk0", "dclk180", "la_in_p", "la_in_n",
+    # each latch drives its demux bank's first flip-flop, as in the lane
+    lines += ["xload_even bit_even dclk0 load_even vdd 0 dff", "xload_odd bit_odd dclk180 load_odd vdd 0 dff"]
+
+    lines += wire_loads(("load_even", "load_odd", "cmos_p", "cmos_n", "clk0", "clk180", "dclk0", "dclk180", "la_in_p", "la_in_n",
                          "slicer_p", "slicer_n", "level_p", "level_n", "decide_even_p", "decide_even_n",
                          "decide_odd_p", "decide_odd_n", "bit_even", "bit_even_b", "bit_odd", "bit_odd_b"))
     lines += demux_lines()
@@ -533,7 +541,7 @@ def read_slicer(path, vdd):
     _, _, levels = level_wave()
     passed = {1: [], -1: []}
     for index, level in enumerate(levels):
-        held_from = SLICER_START + (2 * index + 1) * model.CLOCK_PERIOD
+        held_from = LEVEL_START + (2 * index + 1) * model.CLOCK_PERIOD
         inside = edges[(edges >= held_from) & (edges < held_from + model.CLOCK_PERIOD)]
         if len(inside) != 1:
             raise BlockError(f"the slicer run has {len(inside)} clock edges in level {index}'s second period")

@@ -73,6 +73,7 @@ let k = 1
 let bad_small = 0
 let bad_large = 0
 let unsettled = 0
+let worst_rail = 0
 while k < 19
   let tclk = 100e-12 + k*125e-12
   let tr = 0
@@ -87,6 +88,9 @@ while k < 19
   if abs(qs - want*vmax) > 0.1*vmax
     let unsettled = unsettled + 1
   end
+  if abs(qs - want*vmax) > worst_rail
+    let worst_rail = abs(qs - want*vmax)
+  end
   if (qs > vmax/2) ne want
     let bad_small = bad_small + 1
   end
@@ -96,7 +100,7 @@ while k < 19
   let k = k + 1
 end
 echo "cycles_checked = 18"
-print bad_small bad_large unsettled
+print bad_small bad_large unsettled worst_rail
 let kick = maximum(abs(v(inp_s)-v(inn_s)-(v(ps_s)-v(ns_s))))
 let kick_cm = maximum(abs((v(inp_s)+v(inn_s)-v(ps_s)-v(ns_s))/2))
 print kick kick_cm

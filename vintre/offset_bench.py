@@ -279,14 +279,17 @@ def phase_lines(found):
 
 
 def clock_driver(net, delay):
-    """A clock at 8 GHz, low first, through two inverters so that its edges are the gates' own."""
+    """A clock at 8 GHz, low first, through two inverters so that its edges are the gates' own.
+
+    The second inverter is clkbuf's 5/5-fin slicer driver.
+    """
     high_time = CLOCK_PERIOD / 2 - CLOCK_EDGE
     return [f"Vclock clock_source 0 PULSE(0 {{vdd}} {delay:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
             f"{high_time:.4e} {CLOCK_PERIOD:.4e})",
             f"Nclock1n clock_mid clock_source 0 0 nmos_lvt l=20n nfin=2 nf=1 {spice.junctions(2, 1)}",
             f"Nclock1p clock_mid clock_source vdd vdd pmos_lvt l=20n nfin=2 nf=1 {spice.junctions(2, 1)}",
-            f"Nclock2n {net} clock_mid 0 0 nmos_lvt l=20n nfin=3 nf=1 {spice.junctions(3, 1)}",
-            f"Nclock2p {net} clock_mid vdd vdd pmos_lvt l=20n nfin=3 nf=1 {spice.junctions(3, 1)}",
+            f"Nclock2n {net} clock_mid 0 0 nmos_lvt l=20n nfin=5 nf=1 {spice.junctions(5, 1)}",
+            f"Nclock2p {net} clock_mid vdd vdd pmos_lvt l=20n nfin=5 nf=1 {spice.junctions(5, 1)}",
             "Cwclock_mid clock_mid 0 {cwire}", f"Cw{net} {net} 0 {{cwire}}"]
 
 

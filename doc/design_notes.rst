@@ -2103,3 +2103,117 @@ Planted layout fault
   runs were stopped once global routing had passed. The fault stays in the
   configuration and in the open list as a miss.
 
+
+Slicer regeneration with the gate fringe
+----------------------------------------
+
+Slicer too slow at ss_hot with the gate fringe
+  With the fringed cards of ``make fringe`` the model bench's slicer run at
+  ss_hot stopped on one of its 34 aperture decisions, 101.0 mV from its rail
+  61 ps after clk0's edge against 66.5 mV allowed, and ``slicer_sense.sp``
+  left all 18 cycles unsettled there, the worst 612 mV from its rail. A
+  2 mV decision took 70.9 ps with q falling and 53.4 ps with q rising,
+  against 43.2 and 33.0 ps without the fringe (schematic, cells of c411001).
+  The waveforms show three causes. The StrongARM's outputs sit near 0.3 V
+  for about 20 ps while they regenerate, where both latch devices are weak,
+  so a 2 mV input takes about 50 ps to reach a full swing. The last decision
+  is still on the outputs at the clock edge (4.7 mV across them and 10 mV
+  across fn and fp). And the NAND latch could lower q only after qb had
+  risen and the losing output had come back above the series device's
+  threshold, which cost 15 to 17 ps against a rising q.
+
+  Variants were run in hand SPICE on a copy of ``slicer_sense.sp`` at
+  ss_hot with the fringe, its two slicers on clock drivers of their own.
+  Wider latch pmos (3 and 4 fins), wider latch nmos (3 x 3), a 2-fin fn
+  reset and a smaller tail each left the 2 mV decision at 65 to 74 ps or
+  made it wrong. The latch below took the 100 mV decision from 46 to 35 ps
+  and the 2 mV one to 54 ps, and the input pair as 3 fins x 4 with a 1-fin
+  pmos across the outputs in reset brought it to 50 ps.
+
+  The SR latch is now driven from both sides. Each output has a 3-fin pmos
+  from its own set input and a 3-fin nmos from a 2/1-fin inverter of the
+  other input, so q rises and falls on the winning output alone, and a pair
+  of 1-fin inverters holds the state through the reset phase. The
+  StrongARM's input pair is 3 fins x 4, and N12 shorts outp to outn while
+  clk is low. clk0 and clk180 each carry 25 fins of gate, one more than
+  before. The figures below are from the schematic on bb2fe7e
+  (``tools/run_deck.py`` on ``slicer_sense.sp``, with ``--header`` for the
+  fringed cards of ``vintre.fringe.write_headers``). The worst distance is
+  q's distance from its rail 61 ps after the clock's crossing over the 18
+  cycles, against 66.5 mV allowed at the slow corners.
+
+  ===================================  =====  ======  =======  =======  ======  ===============  ================
+  slicer_sense.sp                      tt     ss_hot  ss_cold  ff_cold  ff_hot  ss_hot, fringe   ss_cold, fringe
+  ===================================  =====  ======  =======  =======  ======  ===============  ================
+  2 mV, q falling (ps)                 26.3   34.9    33.4     19.9     21.5    50.4             50.1
+  2 mV, q rising (ps)                  25.6   34.1    32.2     19.4     21.1    50.0             49.2
+  100 mV, q falling (ps)               18.1   24.4    22.7     13.7     14.9    34.9             33.5
+  100 mV, q rising (ps)                16.5   22.3    20.6     12.5     13.8    32.3             30.7
+  Worst distance from the rail (mV)    1.3    1.1     0.9      1.4      1.9     65.2             13.4
+  Kickback (mV)                        1.20   0.79    1.00     1.68     1.41    0.71             0.71
+  Slicer and latch current (uA)        33.8   30.6    29.6     38.2     40.0    41.1             40.2
+  ===================================  =====  ======  =======  =======  ======  ===============  ================
+
+  The worst distance with the fringe at ss_hot is the first cycle, which
+  starts from an operating point that balances the StrongARM and the latch.
+  Every later cycle is within 31 mV of its rail there. At the four crossed
+  corners the 2 mV decision takes 33.4 ps (x_ss_cold_rc_low), 34.9 ps
+  (x_ss_hot_rc_low), 24.7 ps (x_ff_hot_low_vdd) and 19.9 ps
+  (x_ff_cold_rc_high) with q falling, with every cycle settled.
+  ``slicer_cm.sp`` at ss_hot resolves 2 mV with every cycle settled from
+  vdd - 0.35 V to vdd.
+
+  The model bench's slicer run (``blocks.slicer_deck`` and
+  ``blocks.read_slicer`` on bb2fe7e, at each corner's header or the fringed
+  one) now settles every aperture decision. The worst distance is over the
+  34 decisions of the even slicer.
+
+  =======================  =====  ======  =======  =======  ======  ===============  ================
+  Model bench slicer run   tt     ss_hot  ss_cold  ff_cold  ff_hot  ss_hot, fringe   ss_cold, fringe
+  =======================  =====  ======  =======  =======  ======  ===============  ================
+  Worst distance (mV)      0.4    0.6     0.4      0.5      0.5     26.2             1.1
+  Aperture offset (ps)     4.96   5.98    6.30     2.88     4.44    7.12             8.19
+  Offset (mV)              0.24   0.99    0.24     0.24     0.24    0.75             0.75
+  Dead zone (mV)           0.52   2.02    0.52     0.52     0.52    2.50             2.50
+  =======================  =====  ======  =======  =======  ======  ===============  ================
+
+  The dead zone at ss_hot reads 2.02 mV, where the cells of c411001 gave
+  0.52 mV on the same bench. The levels are 2, 0.5, 0.1 and 0.02 mV, and at
+  0.5 mV the slicer now decides the second period against its sign after
+  deciding the first one right: each decision leaves the next one a bias of
+  about half a millivolt towards the other sign. The wider input pair alone
+  and the new latch alone each gave 2.02 mV there. A 2-fin fn and fp reset,
+  or 2-fin set pmos in the latch, each brought it back to 0.52 mV, but left
+  the 2 mV decisions with the fringe at ss_hot 62 to 160 mV from the rail,
+  so the bias stays, within the slicer's 2 mV resolution.
+
+Levels changed inside the odd slicer's aperture
+  The model bench's slicer run changed its held levels on each period's
+  start, and clkbuf puts clk180's edge 10 to 30 ps before it, so the level
+  moved 5 to 25 ps after the edge whose decision is read. With the fringe
+  the StrongARM still integrates then, and the +2 mV level read 0.554 V on
+  the new cells at ss_hot, 111 mV from its rail. The levels now change half
+  a period later.
+
+Slicer decks driven through 312 ohm
+  The slicer's offset, dead-zone and timing decks fed it through
+  312 ohm x rspread, the LA's output resistance before its second stage took
+  950 ohm loads. They now take 950 ohm x rspread. The model bench's slicer
+  run also left both latches without a load, and each now drives its demux
+  bank's first flip-flop on its own clock, as in the lane.
+
+Offset bench's clock driver
+  The offset bench clocked the slicer through a 3/3-fin inverter, from
+  before clkbuf's slicer drivers went to 5/5 fins. With the new cells its
+  confirming run left the latch at 0.430 V at ss_hot, on a seed trimmed to
+  0.15 mV. The bench's last inverter is now 5/5 fins.
+
+Confirming run unsettled with the gate fringe
+  With the fringed cards the confirming run still stops the offset bench at
+  both slow corners (95f64f9, ``python -m vintre.offset_bench`` with
+  ``SIGNOFF_HEADER`` set to the fringed header): the latch ends at 0.286 V
+  at ss_hot on a seed trimmed to -0.24 mV, and at 0.158 V at ss_cold on one
+  trimmed to -0.03 mV. Every seed trimmed to 0.4 mV or more had settled.
+  The run ends 64 ps after the clock's crossing, and the StrongARM needs
+  longer than that to resolve a quarter of a millivolt with the fringe. The
+  cells of c411001 left the latch at 0.42 and 0.19 V there. This stays open.

@@ -510,9 +510,14 @@ are from the clean-clone CI run named in the README.
        take their own feedback, so a common-mode step on a code change no
        longer stops the clock, but with the fringe the phase sweep at ss_hot
        and ss_cold still loses 3 to 6 edges on code steps and is not
-       monotonic. The slicer's latch and the model's agreement are not
-       mended.
+       monotonic. The slicer's latch is now driven from both StrongARM
+       outputs and settles within 61 ps at ss_hot with the fringe, but the
+       offset bench's confirming run still ends unsettled at both slow
+       corners on seeds trimmed to within 0.25 mV. The model's agreement is
+       not mended.
      - The fringe table in the README, from the clean clone of a460f10 after
        its CI run, the lane rerun at both slow corners in the clean clone of
-       e00acf2, and ``clock_phase.sp`` with the fringe header. The item is
+       e00acf2, ``clock_phase.sp`` with the fringe header, and the slicer's
+       runs with the fringe header (design notes, Slicer regeneration with
+       the gate fringe). The item is
        open in ``signoff/pending`` (``fringe_slow_corners``).

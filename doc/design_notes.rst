@@ -2185,7 +2185,21 @@ Slicer too slow at ss_hot with the gate fringe
   and the new latch alone each gave 2.02 mV there. A 2-fin fn and fp reset,
   or 2-fin set pmos in the latch, each brought it back to 0.52 mV, but left
   the 2 mV decisions with the fringe at ss_hot 62 to 160 mV from the rail,
-  so the bias stays, within the slicer's 2 mV resolution.
+  and a 1-fin pmos from fn to fp in reset left them 166 mV away. The bias
+  helps the alternating signs of ``slicer_sense.sp``, and it stays, within
+  the slicer's 2 mV resolution. The model bench takes the 0.99 mV that it
+  gives as the odd slicer's offset at ss_hot and trims that DAC to code 1.
+
+  At the crossed corners the same run settles every aperture decision
+  within 0.5 mV, with aperture offsets of 6.30 ps (x_ss_cold_rc_low),
+  5.83 ps (x_ss_hot_rc_low), 5.02 ps (x_ff_hot_low_vdd) and 3.10 ps
+  (x_ff_cold_rc_high). The lane bench at ss_hot without the fringe
+  (``python -m vintre.bench lane --corner ss_hot --channel long``, tree of
+  f2d23bd) carries PRBS7 with no error in 144 bits, with an eye of
+  479.7 mV and 0.824 UI at the slicer input (483.2 mV and 0.82 UI in the
+  CI run of 433361d), the model within 8.9% at the slicer input and 1.9% at
+  the LA input, a load window of 63.7 / 50.2 ps and 0.276 pJ/b, of which
+  the slicers take 0.0023 pJ/b.
 
 Levels changed inside the odd slicer's aperture
   The model bench's slicer run changed its held levels on each period's

@@ -2194,8 +2194,8 @@ Slicer too slow at ss_hot with the gate fringe
   within 0.5 mV, with aperture offsets of 6.30 ps (x_ss_cold_rc_low),
   5.83 ps (x_ss_hot_rc_low), 5.02 ps (x_ff_hot_low_vdd) and 3.10 ps
   (x_ff_cold_rc_high). The lane bench at ss_hot without the fringe
-  (``python -m vintre.bench lane --corner ss_hot --channel long``, tree of
-  f2d23bd) carries PRBS7 with no error in 144 bits, with an eye of
+  (``python -m vintre.bench lane --corner ss_hot --channel long``, code of
+  95f64f9) carries PRBS7 with no error in 144 bits, with an eye of
   479.7 mV and 0.824 UI at the slicer input (483.2 mV and 0.82 UI in the
   CI run of 433361d), the model within 8.9% at the slicer input and 1.9% at
   the LA input, a load window of 63.7 / 50.2 ps and 0.276 pJ/b, of which

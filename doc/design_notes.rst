@@ -2161,7 +2161,7 @@ Slicer too slow at ss_hot with the gate fringe
   (x_ss_hot_rc_low), 24.7 ps (x_ff_hot_low_vdd) and 19.9 ps
   (x_ff_cold_rc_high) with q falling, with every cycle settled.
   ``slicer_cm.sp`` at ss_hot resolves 2 mV with every cycle settled from
-  vdd - 0.35 V to vdd.
+  vdd - 0.35 V to vdd, where the cells of c411001 did so from vdd - 0.30 V.
 
   The model bench's slicer run (``blocks.slicer_deck`` and
   ``blocks.read_slicer`` on bb2fe7e, at each corner's header or the fringed

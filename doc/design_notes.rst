@@ -2194,16 +2194,20 @@ Spacing over the seeds with the gate fringe at ss_hot
 Results
   The table gives the cells of 151e21f on the schematic. The delay, duty
   cycle and current come from ``clock_timing.sp`` (``make deck``), before
-  the change from the README's figures and after it from runs of that
-  commit. The fringe row's figures before the change come from a run of
-  c411001 with the fringed header. The spacing is the worst of the 8 seeds of ``make
-  clock-spacing``. The common-mode step is ``cml2cmos_cm_step.sp`` of
-  9219550, run with the interpolator's swing and common mode near those
-  that ``clock_timing.sp`` gives at each corner (``amp``, a side, 21 mV at
-  both slow corners, 30 mV at tt, 43 mV at ff_cold and 36 mV at ff_hot,
-  and 16.75 mV, which is 67 mVpp differentially, at ss_hot with the
-  fringe). It counts 21 clk0 and 21 clk180 edges at every corner, none
-  lost, and gives the worst distance of any of their periods from 125 ps.
+  the change from the table in the note on the clock held after a code
+  step and after it from runs of that commit, and the fringe rows' figures before the change from runs of
+  c411001's cml2cmos with the fringed headers. The spacing is the worst of
+  the 8 seeds of ``make clock-spacing``. The step period is the worst
+  distance from 125 ps of any clk0 or clk180 period in
+  ``cml2cmos_cm_step.sp`` of 9219550, which counted 21 edges of each clock
+  at every corner and lost none. Its sine's amplitude a side (``amp``) was
+  30 mV at tt, 21 mV at both slow corners, 43 mV at ff_cold and 36 mV at
+  ff_hot, 16.75 mV (67 mVpp differentially) at ss_hot with the fringe and
+  18 mV at ss_cold with it. ``clock_timing.sp`` with probes gives the
+  interpolator's output at code 0 as 62.8, 41.8, 47.9, 85.3 and 76.4 mVpp a
+  side at tt, ss_hot, ss_cold, ff_cold and ff_hot, and 46.1 mVpp at ss_cold
+  with the fringe, so the slow corners and ff_hot ran with less swing than
+  the interpolator gives.
 
   =================  ==================  =================  =================  ===================  =================
   Corner             Pins to clk0 (ps)   clk0 duty (%)      Clock path (mA)    Worst spacing (ps)   Step period (ps)
@@ -2213,13 +2217,23 @@ Results
   ss_cold            61.2 / 64.3         50.0 / 48.3        1.068 / 1.184      3.44                 0.42
   ff_cold            40.7 / 43.8         48.8 / 47.2        1.333 / 1.440      2.44                 0.15
   ff_hot             49.9 / 54.0         48.9 / 48.6        1.124 / 1.180      1.93                 0.27
-  ss_hot, fringe     95.3 /              51.8 /                                16.43                1.19
-  ss_cold, fringe                                                              7.73                 0.98
+  ss_hot, fringe     95.3 / 106.4        51.8 / 48.8        0.922 / 1.010      16.43                1.19
+  ss_cold, fringe    85.9 / 90.9         50.5 / 48.1        1.095 / 1.228      7.73                 0.98
   =================  ==================  =================  =================  ===================  =================
 
   cml2cmos itself draws 0.184 mA at tt. The clk0 duty cycle sits 1 to
   3 points under 50% because outp comes through one inverter and outn
   through two: clk180 rises 2.3 to 2.9 ps after clk0 falls, and the two
-  nearly cancel in the spacing. ``demux_window.sp`` drives clkbuf from a
-  bench clock through 50 ohm and does not contain cml2cmos, so it was not
-  rerun.
+  nearly cancel in the spacing. With the fringe the path from the pins to
+  clk0 is 11.1 ps longer than before at ss_hot, just over the 10 ps
+  allowed, and 5.0 ps longer at ss_cold.
+
+  ``clock_phase.sp`` on 151e21f stays monotonic at every corner and counts
+  383 clk0 edges at each (and 384 clk180 edges at ss_hot), with every
+  period between 120.7 and 130.9 ps, against 107.6 to 139.0 ps at ss_hot before. Its DNL is
+  -0.32 to +0.58 LSB at tt, -0.34 to +0.97 at ss_hot, -0.43 to +0.85 at
+  ss_cold, -0.31 to +0.36 at ff_cold and -0.29 to +0.41 at ff_hot (-0.42
+  to +0.83 at ss_hot and at most 0.87 at the locked corners before).
+
+  ``demux_window.sp`` drives clkbuf from a bench clock through 50 ohm and
+  does not contain cml2cmos, so it was not rerun.

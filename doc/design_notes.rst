@@ -2235,5 +2235,9 @@ Results
   ss_cold, -0.31 to +0.36 at ff_cold and -0.29 to +0.41 at ff_hot (-0.42
   to +0.83 at ss_hot and at most 0.87 at the locked corners before).
 
+  ``clock_pd.sp`` on 151e21f gives clk0 pulses of 59.75 to 60.28 ps after
+  pd falls at tt and 58.94 to 59.02 ps at ff_cold (61.3 and 60.9 ps at the
+  narrowest before), so the first pulse is no shorter than the rest and
+  only the lower duty cycle shows. It was not run at the other corners.
   ``demux_window.sp`` drives clkbuf from a bench clock through 50 ohm and
   does not contain cml2cmos, so it was not rerun.

@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep phase-steps headroom eq-search offset term ctle model stateye logic flow train snapshot wires fringe ctle-ac record datasheet signoff clean
+.PHONY: all venv netlist corners channels test lane sleep phase-steps step headroom eq-search offset term ctle model stateye logic flow train snapshot wires fringe ctle-ac record datasheet signoff clean
 
 all: venv netlist corners channels
 
@@ -84,6 +84,12 @@ sleep: all
 # rx_clk1g's shortest and longest periods and halves, short cycles and bit errors
 phase-steps: all
 	$(PYTHON) -m vintre.phase_steps --corner $(CORNER) --channel $(CHANNEL)
+
+# one-code phase steps across every quadrant boundary through the clock path and dividers, the register's
+# clock swept over a half period: lost edges, period error, unit tails and common mode; then clk180's
+# spacing from clk0 over fixed threshold draws
+step: all
+	$(PYTHON) -m vintre.step_bench --corner $(CORNER)
 
 # every CML tail's VDS, load drop, next tail and DAC source at full DAC code in both signs
 headroom: all

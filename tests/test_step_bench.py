@@ -1,0 +1,277 @@
+import numpy as np
+import pytest
+
+from vintre import step_bench as bench
+
+VDD = 0.7
+PERIOD = 125e-12
+STEP = 0.25e-12
+
+
+def clock(edges, stop, edge=15e-12, period=PERIOD):
+    """A rail-to-rail clock rising at each of edges and falling half a period later, evenly sampled."""
+    time = np.arange(0.0, stop, STEP)
+    wave = np.zeros_like(time)
+    for rise in edges:
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - rise - period / 2) / edge + 0.5, 0, 1)
+        wave += VDD * (up - down)
+    return time, wave
+
+
+def regular(start, stop, period=PERIOD, shift_at=None, shift=0.0):
+    edges = np.arange(start, stop, period)
+    if shift_at is not None:
+        edges = np.where(edges > shift_at, edges + shift, edges)
+    return edges
+
+
+WINDOWS = [(0.5e-9, 1.5e-9), (3.0e-9, 4.0e-9)]
+
+
+# edges and periods
+
+def test_a_clock_at_rest_loses_nothing_and_keeps_its_period():
+    found = regular(0.1e-9, 4.0e-9)
+    assert bench.phase_moves(found, WINDOWS, PERIOD) == [pytest.approx(0.0, abs=1e-15)]
+    lost, worst = bench.step_edges(found, WINDOWS, PERIOD, [0.0])
+    assert lost == 0
+    assert worst == pytest.approx(0.0, abs=1e-15)
+
+
+def test_a_dropped_edge_counts_one():
+    found = regular(0.1e-9, 4.0e-9)
+    found = np.delete(found, np.argmin(np.abs(found - 2.1e-9)))
+    lost, worst = bench.step_edges(found, WINDOWS, PERIOD, bench.phase_moves(found, WINDOWS, PERIOD))
+    assert lost == 1
+    assert worst == pytest.approx(PERIOD, rel=1e-6)
+
+
+def test_a_doubled_edge_counts_one():
+    found = np.sort(np.append(regular(0.1e-9, 4.0e-9), 2.16e-9))
+    lost, _ = bench.step_edges(found, WINDOWS, PERIOD, bench.phase_moves(found, WINDOWS, PERIOD))
+    assert lost == 1
+
+
+def test_a_doubled_edge_in_a_real_waveform_is_seen():
+    rises = list(regular(0.1e-9, 4.0e-9))
+    time, wave = clock(rises, 4.2e-9)
+    glitch = (time > 2.12e-9) & (time < 2.135e-9)
+    wave[glitch] = VDD - wave[glitch]
+    found = bench.edges(time, wave, VDD)
+    assert len(found) == len(rises) + 1
+    lost, _ = bench.step_edges(found, WINDOWS, PERIOD, bench.phase_moves(found, WINDOWS, PERIOD))
+    assert lost == 1
+
+
+def test_a_period_two_ps_long_reads_two_ps():
+    found = regular(0.1e-9, 4.0e-9, shift_at=2.0e-9, shift=2e-12)
+    found = np.append(found[found < 2.3e-9], found[found >= 2.3e-9] - 2e-12)
+    lost, worst = bench.step_edges(found, WINDOWS, PERIOD, bench.phase_moves(found, WINDOWS, PERIOD))
+    assert lost == 0
+    assert worst == pytest.approx(2e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("shift", [1.95e-12, -1.95e-12])
+def test_a_legal_step_costs_nothing_in_either_direction(shift):
+    found = regular(0.1e-9, 4.0e-9, shift_at=2.0e-9, shift=shift)
+    moves = bench.phase_moves(found, WINDOWS, PERIOD)
+    assert moves[0] == pytest.approx(shift, rel=1e-6)
+    lost, worst = bench.step_edges(found, WINDOWS, PERIOD, moves)
+    assert lost == 0
+    assert worst == pytest.approx(0.0, abs=1e-16)
+
+
+def test_a_move_spread_over_periods_costs_nothing():
+    found = regular(0.1e-9, 4.0e-9)
+    found = np.where(found > 2.0e-9, found + 1e-12, found)
+    found = np.where(found > 2.2e-9, found + 1e-12, found)
+    moves = bench.phase_moves(found, WINDOWS, PERIOD)
+    assert moves[0] == pytest.approx(2e-12, rel=1e-6)
+    assert bench.step_edges(found, WINDOWS, PERIOD, moves)[1] == pytest.approx(0.0, abs=1e-16)
+
+
+@pytest.mark.parametrize("shift", [4e-12, -4e-12])
+def test_a_step_against_its_own_move_reads_the_excess(shift):
+    """A +2 ps move that first swings 4 ps past its end reads 4 ps, and one that first swings 4 ps back reads 2 ps
+    beyond the span from nominal to the move."""
+    found = regular(0.1e-9, 4.0e-9)
+    found = np.where(found > 2.0e-9, found + 2e-12 + shift, found)
+    found = np.where(found > 2.2e-9, found - shift, found)
+    lost, worst = bench.step_edges(found, WINDOWS, PERIOD, bench.phase_moves(found, WINDOWS, PERIOD))
+    assert lost == 0
+    assert worst == pytest.approx(4e-12 if shift > 0 else 2e-12, rel=1e-6)
+
+
+def test_a_whole_lost_period_is_not_taken_for_a_move():
+    found = regular(0.1e-9, 4.0e-9, shift_at=2.0e-9, shift=PERIOD)
+    moves = bench.phase_moves(found, WINDOWS, PERIOD)
+    assert moves[0] == pytest.approx(0.0, abs=1e-15)
+    assert bench.step_edges(found, WINDOWS, PERIOD, moves)[0] == 1
+
+
+def test_a_clock_still_moving_in_its_window_fails():
+    found = regular(0.1e-9, 4.0e-9)
+    found = found + np.where(found > 3.2e-9, 30e-12, 0.0)
+    with pytest.raises(bench.StepError):
+        bench.phase_moves(found, WINDOWS, PERIOD)
+
+
+def test_an_empty_window_fails():
+    with pytest.raises(bench.StepError):
+        bench.step_edges(regular(0.1e-9, 2.0e-9), WINDOWS, PERIOD, [0.0])
+    with pytest.raises(bench.StepError):
+        bench.step_edges(regular(0.1e-9, 4.0e-9), WINDOWS, PERIOD, [])
+
+
+# tail, common mode, spacing
+
+def table(columns, stop=4e-9):
+    time = np.arange(0.0, stop, STEP)
+    return {"time": time} | {f"v({name})": function(time) for name, function in columns.items()}
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_the_lowest_tail_is_found_in_either_order(order):
+    found = table({order[0]: lambda t: 0.3 - 0.2 * ((t > 2e-9) & (t < 2.01e-9)),
+                   order[1]: lambda t: 0.25 + 0 * t})
+    low, unit = bench.tail_minimum(found, ["a", "b"], 0.5e-9)
+    assert low == pytest.approx(0.1)
+    assert unit == order[0]
+
+
+def test_a_dip_before_the_settling_time_is_left_out():
+    found = table({"a": lambda t: 0.3 - 0.25 * (t < 0.2e-9)})
+    assert bench.tail_minimum(found, ["a"], 0.5e-9)[0] == pytest.approx(0.3)
+
+
+def test_a_missing_tail_fails():
+    with pytest.raises(KeyError):
+        bench.tail_minimum(table({"a": lambda t: 0 * t}), ["a", "b"], 0.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_common_mode_bump_reads_its_height_either_way(sign):
+    time = np.arange(0.0, 4e-9, STEP)
+    ripple = 0.05 * np.sin(2 * np.pi * time / PERIOD)
+    bump = sign * 0.011 * ((time > 2.0e-9) & (time < 2.5e-9))
+    found = bench.common_mode_step(time, 0.6 + ripple + bump, 0.6 - ripple + bump, WINDOWS, PERIOD)
+    assert found == pytest.approx(0.011, rel=0.02)
+
+
+def test_a_common_mode_on_an_uneven_record_fails():
+    time = np.sort(np.random.default_rng(3).uniform(0, 4e-9, 4000))
+    with pytest.raises(bench.StepError):
+        bench.common_mode_step(time, 0 * time, 0 * time, WINDOWS, PERIOD)
+
+
+@pytest.mark.parametrize("offset", [3e-12, -3e-12])
+def test_spacing_reads_the_offset_with_its_sign_kept_apart(offset):
+    rises = regular(0.1e-9, 3e-9)
+    time, early = clock(rises, 3.1e-9)
+    _, late = clock(rises + PERIOD / 2 + offset, 3.1e-9)
+    assert bench.spacing_error(time, early, late, VDD, 1e-9) == pytest.approx(3e-12, rel=1e-3)
+
+
+def test_spacing_takes_the_worst_edge():
+    rises = regular(0.1e-9, 3e-9)
+    late_rises = rises + PERIOD / 2 + np.where(rises > 2e-9, 4.5e-12, 1e-12)
+    time, early = clock(rises, 3.1e-9)
+    _, late = clock(late_rises, 3.1e-9)
+    assert bench.spacing_error(time, early, late, VDD, 1e-9) == pytest.approx(4.5e-12, rel=1e-3)
+
+
+def test_spacing_with_no_edge_fails():
+    time = np.arange(0.0, 3e-9, STEP)
+    with pytest.raises(bench.StepError):
+        bench.spacing_error(time, 0 * time, 0 * time, VDD, 1e-9)
+
+
+@pytest.mark.parametrize("values", [[1e-12, 4e-12, 2e-12], [4e-12, 2e-12, 1e-12]])
+def test_the_worst_seed_is_taken_in_either_order(values):
+    assert bench.worst_of(values) == 4e-12
+
+
+def test_no_seed_fails():
+    with pytest.raises(bench.StepError):
+        bench.worst_of([])
+
+
+# records and netlists
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(bench.StepError):
+        bench.read_table(tmp_path / "step.dat", ["clk0"])
+
+
+def test_a_garbled_record_fails(tmp_path):
+    path = tmp_path / "step.dat"
+    path.write_text("time v(clk0) v(clk180)\n0 0.1 0.2\n1e-12 0.1\n")
+    with pytest.raises(bench.StepError):
+        bench.read_table(path, ["clk0", "clk180"])
+    path.write_text("time v(clk0)\n0 0.1\n1e-12 0.2\n")
+    with pytest.raises(bench.StepError):
+        bench.read_table(path, ["clk0", "clk180"])
+
+
+NETLIST = """.subckt pi_unit x y z xb yb zb bias qtail itail vss
+.ends
+.subckt pi ip in qp qn c0 c1 c2 c3 c4 c5 code_clk outp outn ib vdd vss
+xu_1_ h1 vss l1 h1b vdd l1b ib qtail itail vss pi_unit
+xu_0_ c4 vss vss c4b vdd vdd ib qtail itail vss pi_unit
+.ends pi
+.subckt cml2cmos inp inn outp outn
++ vdd vss
+.ends
+"""
+
+
+def test_unit_lines_are_read_from_the_array():
+    assert bench.unit_lines(NETLIST) == (["c4", "h1", "l1"], ["c4b", "h1b", "l1b"])
+
+
+def test_ports_follow_continuation_lines():
+    assert bench.subckt_ports(NETLIST, "cml2cmos") == ["inp", "inn", "outp", "outn", "vdd", "vss"]
+    with pytest.raises(bench.StepError):
+        bench.subckt_ports(NETLIST, "clkbuf")
+
+
+def test_an_unwired_pin_fails():
+    with pytest.raises(bench.StepError, match="ib"):
+        bench.instance("xcml", "cml2cmos", ["inp", "ib"], {"inp": "a"})
+
+
+def test_skew_capacitors_land_inside_pi():
+    copy = bench.skewed_netlist(NETLIST, ["h1", "l1"], 1e-15)
+    body = copy.split(".subckt pi ")[1].split(".ends pi")[0]
+    assert "Cskew_h1 h1 vss" in body and "Cskew_l1 l1 vss" in body
+    assert copy.count("Cskew_") == 2
+
+
+def test_every_walk_steps_one_code_at_a_time_across_its_boundary():
+    found = bench.walks()
+    assert len(found) == 2 * bench.DELAY_POINTS
+    crossed = set()
+    for walk in found:
+        for before, after in zip(walk.codes[:-1], walk.codes[1:]):
+            assert (after - before) % 64 in (1, 63)
+            if {before, after} in ({15, 16}, {31, 32}, {47, 48}, {63, 0}):
+                crossed.add((min(before, after), walk.skew))
+    assert crossed == {(code, skew) for code in (15, 31, 47, 0) for skew in ("true", "complement")}
+    delays = sorted({walk.delay for walk in found})
+    assert delays[-1] - delays[0] == pytest.approx(PERIOD / 2 * (1 - 1 / bench.DELAY_POINTS))
+
+
+def test_code_sources_skew_each_bit_and_hold_the_codes():
+    lines = bench.code_sources((14, 15, 16), [1e-9, 5e-9], VDD)
+    assert len(lines) == 6
+    points = {}
+    for bit in (0, 4):
+        values = [float(word) for word in lines[bit].split("PWL(")[1].rstrip(")").split()]
+        points[bit] = values[0::2], values[1::2]
+    times, levels = points[0]
+    assert levels == [0, 0, VDD, VDD, 0]
+    assert times[1:] == pytest.approx([1e-9, 1e-9 + bench.CODE_EDGE, 5e-9, 5e-9 + bench.CODE_EDGE])
+    times, levels = points[4]
+    assert levels == [0, 0, 0, 0, VDD]
+    assert times[3] == pytest.approx(5e-9 + bench.BIT_SKEW[4])

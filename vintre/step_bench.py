@@ -1,0 +1,542 @@
+"""Phase-code steps through the clock path and dividers, and clk180's spacing from clk0 over fixed threshold draws.
+
+The decoder's register is clocked from the dividers' own rx_clk1g through a bench delay, swept over one half
+period of the interpolated clock in separate runs, so that the registered lines switch at every point of the
+interpolator's output. Each run walks one quadrant boundary up and back with a step inside the quadrant at
+both ends, and every clk0, clk180 and rx_clk1g edge is counted.
+"""
+
+import argparse
+import dataclasses
+import re
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, lane_bench, measure, offset_bench, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 125e-12
+WORD_PERIOD = 8 * PERIOD
+NOMINAL = {"clk0": PERIOD, "clk180": PERIOD, "rx_clk1g": WORD_PERIOD}
+CODE_EDGE = 20e-12
+# Each bit lags bit 0 by its own amount, so no two bits change together.
+BIT_SKEW = (0.0, 5e-12, 2e-12, 4e-12, 1e-12, 3e-12)
+BOUNDARIES = (15, 31, 47, 63)  # the code below each quadrant boundary
+DELAY_BASE = 10e-12
+DELAY_POINTS = 4
+SETTLE = 2.5e-9
+STEP_SPACING = 4 * WORD_PERIOD  # the sequencer's closest steps
+WINDOW = 1.0e-9  # rest before each step, where the settled phase is read
+TAIL = 2.0e-9  # rest after the last step
+# Bits change this long after a rising edge of rx_clk1g would come in a bench with no delay, about half a
+# word from the register's sampling edge. The bench checks the distance that it actually got.
+LAUNCH = 0.35e-9
+LAUNCH_MARGIN = 200e-12
+# Added on every true line of the registered decoder in one run and on every complement in the other.
+SKEW_CAP = 1.0e-15
+SEEDS = tuple(range(1, 9))
+SPACING_STOP = 3.0e-9
+SPACING_WINDOW = 1.0e-9
+SPACING_CODES = tuple(range(0, 64, 8))  # one code a seed
+SLICER_COMMON = 0.75  # of vdd, near the LA's output common mode
+# Gate fins on the demux's clocks, at GATE_PER_FIN. The banks are left out and stand here as their clock pins:
+# dclk0 clocks the even bank's five flops and its gate, dclk180 the odd bank's seven and gate and the even
+# bank's first enable flop, and clk2g reaches each bank's first enable flop at its data pin (3 fins).
+DEMUX_FINS = {"dclk0": 5 * 9 + 8, "dclk180": 8 * 9 + 8, "clk2g": 2 * 3}
+LOGIC_LOAD = 1e-15  # rx_clk1g into the logic, as in the lane bench
+CLOCK_NETS = ("pi_p", "pi_n", "cmos_p", "cmos_n", "clk0", "clk180", "dclk0", "dclk180", "clk2g", "code_clk_in",
+              "code_clk_far", "code_clk")
+
+
+PI_PINS = {"ip": "clk_ip", "in": "clk_in", "qp": "clk_qp", "qn": "clk_qn", "outp": "pi_p", "outn": "pi_n",
+           "ib": "ib_pi", "vdd": "vdd", "vss": "0", "code_clk": "code_clk"} | {f"c{bit}": f"pi{bit}" for bit in range(6)}
+
+
+class StepError(RuntimeError):
+    """A run's record is missing, garbled or can't give a figure."""
+
+
+# walks
+
+@dataclasses.dataclass(frozen=True)
+class Walk:
+    codes: tuple  # the code held from the start and after each step
+    delay: float  # the bench delay ahead of the register's clock
+    skew: str  # "true" or "complement": the lines that carry SKEW_CAP
+    name: str
+
+    @property
+    def steps(self):
+        return len(self.codes) - 1
+
+    def step_times(self, launch=LAUNCH):
+        return [SETTLE + index * STEP_SPACING + launch for index in range(self.steps)]
+
+    def stop(self, launch=LAUNCH):
+        return self.step_times(launch)[-1] + TAIL
+
+
+def boundary_walk(below):
+    """Into the quadrant, across its upper boundary, back across it and back out: two steps of each kind."""
+    codes = [(below - 1) % 64, below, (below + 1) % 64, below, (below - 1) % 64]
+    return tuple(codes)
+
+
+def walks():
+    """Every delay point with the skew both ways, each boundary in two runs at different delays and skews."""
+    found = []
+    for index in range(2 * DELAY_POINTS):
+        point, skew = index % DELAY_POINTS, ("true", "complement")[index // DELAY_POINTS]
+        boundary = BOUNDARIES[(index + index // DELAY_POINTS) % len(BOUNDARIES)]
+        delay = DELAY_BASE + point * PERIOD / 2 / DELAY_POINTS
+        found.append(Walk(boundary_walk(boundary), delay, skew, f"step{index}_b{boundary}_d{point}_{skew}"))
+    return found
+
+
+def code_sources(codes, times, vdd):
+    """PWL sources of the six bits: codes[0] at first, then codes[i + 1] from times[i] with each bit's own lag."""
+    lines = []
+    for bit in range(6):
+        level = lambda code: vdd * ((code >> bit) & 1)  # noqa: E731
+        points = [(0.0, level(codes[0]))]
+        for index, start in enumerate(times):
+            start += BIT_SKEW[bit]
+            points += [(start, level(codes[index])), (start + CODE_EDGE, level(codes[index + 1]))]
+        lines.append(f"Vpi{bit} pi{bit} 0 {lane_bench.pwl(*zip(*points))}")
+    return lines
+
+
+# netlist
+
+def subckt_ports(text, name):
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", text)
+    if match is None:
+        raise StepError(f"the netlist has no subcircuit {name}")
+    return [word.lower() for word in match[1].replace("\n+", " ").split() if "=" not in word]
+
+
+def instance(name, cell, ports, nets):
+    """An instance line that wires a cell by its port names, so that a pin added to the cell is caught."""
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise StepError(f"{cell} has the pins {', '.join(missing)}, which the bench does not wire")
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def unit_lines(text):
+    """The interpolator's unit lines and their complements, as wired to its unit array: (true, complement)."""
+    ports = subckt_ports(text, "pi_unit")
+    body = re.search(r"(?ims)^\.subckt\s+pi\s.*?^\.ends", text)
+    if body is None:
+        raise StepError("the netlist has no subcircuit pi")
+    true, complement = set(), set()
+    for line in body[0].split("\n"):
+        words = line.split()
+        if len(words) > len(ports) and words[0].lower().startswith("x") and words[-1].lower() == "pi_unit":
+            wired = dict(zip(ports, (word.lower() for word in words[1:-1])))
+            true |= {wired[port] for port in ("x", "y", "z")}
+            complement |= {wired[port] for port in ("xb", "yb", "zb")}
+    supplies = {"vdd", "vss", "0"}
+    true, complement = true - supplies, complement - supplies
+    if not true or not complement:
+        raise StepError("no pi_unit instance in pi wires its x, y, z and xb, yb, zb lines")
+    return sorted(true), sorted(complement)
+
+
+def skewed_netlist(text, nets, capacitance):
+    """A copy of the cells with a capacitor from each of nets to vss inside pi, ahead of its .ends."""
+    lines = [f"Cskew_{net} {net} vss {capacitance:.4e}" for net in nets]
+    copy, count = re.subn(r"(?ims)(^\.subckt\s+pi\s.*?)(^\.ends)", lambda match: match[1] + "\n".join(lines) + "\n"
+                          + match[2], text, count=1)
+    if count != 1:
+        raise StepError("the netlist has no subcircuit pi to add the skew capacitors to")
+    return copy
+
+
+# decks
+
+def delay_lines(delay):
+    """rx_clk1g through a bench inverter, an ideal line and a second inverter to the register's clock pin.
+
+    The line stands in for a layout skew and is no part of the IP. It is lossless and of high impedance,
+    matched at its end to vdd/2 so that it reflects nothing, and the inverters give the clock real edges.
+    """
+    return ["Vhalf half 0 {vdd/2}",
+            f"Ndelay1n code_clk_in rx_clk1g 0 0 nmos_lvt l=20n nfin=4 nf=1 {spice.junctions(4, 1)}",
+            f"Ndelay1p code_clk_in rx_clk1g vdd vdd pmos_lvt l=20n nfin=6 nf=1 {spice.junctions(6, 1)}",
+            f"Tdelay code_clk_in 0 code_clk_far 0 z0=10k td={delay:.4e} rel=10",
+            "Rdelay code_clk_far half 10k",
+            f"Ndelay2n code_clk code_clk_far 0 0 nmos_lvt l=20n nfin=4 nf=1 {spice.junctions(4, 1)}",
+            f"Ndelay2p code_clk code_clk_far vdd vdd pmos_lvt l=20n nfin=4 nf=1 {spice.junctions(4, 1)}"]
+
+
+def circuit(netlist_text, vdd, sources):
+    """The clock path as the lane wires it, with the lane's loads, and the bench's own lines beside it.
+
+    Returns the lines that the flattener can take and those it can't (the delay line).
+    """
+    pi_ports, converter_ports = subckt_ports(netlist_text, "pi"), subckt_ports(netlist_text, "cml2cmos")
+    lines = ["Vsupply vdd 0 {vdd}", "Vpd pd 0 0"] + blocks.bias_lines(("ib_pi",)) + blocks.clock_lines(vdd) + sources
+    lines += [instance("xpi", "pi", pi_ports, PI_PINS),
+              instance("xcml", "cml2cmos", converter_ports, {"inp": "pi_p", "inn": "pi_n", "outp": "cmos_p",
+                                                              "outn": "cmos_n", "ib": "ib_pi", "vdd": "vdd", "vss": "0"}),
+              "xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd 0 clkbuf",
+              "xdivider dclk180 clk2g rx_clk1g vdd 0 clkdiv"]
+    lines += blocks.slicer_lines(SLICER_COMMON * vdd, vdd)
+    lines += [f"Cdemux_{net} {net} 0 {fins * blocks.GATE_PER_FIN:.4e}" for net, fins in DEMUX_FINS.items()]
+    lines += [f"Clogic rx_clk1g 0 {LOGIC_LOAD:.4e}"]
+    lines += blocks.wire_loads(CLOCK_NETS)
+    return lines, "code_clk" in pi_ports
+
+
+def probes(netlist_text):
+    units = [f"xpi.xu_{index}_.s" for index in range(16)]
+    return ["clk0", "clk180", "rx_clk1g", "code_clk", "pi_p", "pi_n"] + [f"pi{bit}" for bit in range(6)] + units
+
+
+def control(vectors, table, stop):
+    save = " ".join(f"v({name})" for name in vectors)
+    return [spice.OPTIONS, f".tran 1p {stop:.6e} 0 1p", ".control", "set num_threads=1", spice.OPERATING_POINT,
+            f"save {save}", "run", "linearize", "set wr_singlescale", "set wr_vecnames", f"wrdata {table} {save}",
+            f"echo {spice.FINISHED}", ".endc", ".end"]
+
+
+def initial_state(flat=False):
+    """The dividers' start state, as the lane bench sets it, so that rx_clk1g's phase is the same in every run."""
+    nodes = [f"xdivider.{name}.third" for name in lane_bench.DIVIDERS]
+    if flat:
+        nodes = [offset_bench.net_name(node) for node in nodes]
+    return ".ic " + " ".join(f"v({node})=0" for node in nodes)
+
+
+def step_deck(walk, header, netlist, netlist_text, vdd):
+    sources = code_sources(walk.codes, walk.step_times(), vdd)
+    lines, registered = circuit(netlist_text, vdd, sources)
+    lines += delay_lines(walk.delay)
+    text = [f"* vintre step bench: codes {' '.join(map(str, walk.codes))}, register clock {walk.delay * 1e12:.1f} ps "
+            f"behind the delay line's own, skew capacitors on the {walk.skew} lines", f".include {header}",
+            f".include {netlist}", f".include {ROOT / 'lane' / 'demux.spice'}"] + lines + [initial_state()]
+    vectors = list(dict.fromkeys(probes(netlist_text) + skew_probes(netlist_text)))
+    return "\n".join(text + control(vectors, "step.dat", walk.stop())) + "\n", vectors
+
+
+def line_probe(net, netlist_text):
+    """The deck's name for one of pi's nets: the net outside for a pin, else the net inside the instance."""
+    return PI_PINS[net] if net in subckt_ports(netlist_text, "pi") else f"xpi.{net}"
+
+
+def skew_probes(netlist_text):
+    true, complement = unit_lines(netlist_text)
+    return [line_probe(net, netlist_text) for net in true + complement]
+
+
+def spacing_deck(seed, header, found, netlist_text, vdd):
+    """The clock path at rest at one code, every transistor with its own threshold draw."""
+    code = SPACING_CODES[(seed - 1) % len(SPACING_CODES)]
+    sources = [f"Vpi{bit} pi{bit} 0 {vdd * ((code >> bit) & 1):.4f}" for bit in range(6)]
+    lines, _ = circuit(netlist_text, vdd, sources)
+    bench = delay_lines(DELAY_BASE)
+    records = offset_bench.flatten(lines + [line for line in bench if line[0] != "T"], found)
+    flat, draws = offset_bench.write_flat(records, seed)
+    flat += [line for line in bench if line[0] == "T"]
+    text = [f"* vintre step bench: clock path at code {code}, threshold draws of seed {seed}", f".include {header}"]
+    text += flat + [initial_state(flat=True)]
+    return "\n".join(text + control(("clk0", "clk180"), "spacing.dat", SPACING_STOP)) + "\n", code, len(draws)
+
+
+# measurements
+
+def read_table(path, names):
+    try:
+        return blocks.read_columns(path, [f"v({name})" for name in names])
+    except blocks.BlockError as error:
+        raise StepError(str(error)) from None
+
+
+def edges(time, wave, vdd):
+    return measure.crossings(time, wave, vdd / 2)
+
+
+def settled_phase(found, start, stop, period):
+    """The mean instant of the edges in [start, stop), each folded onto the first by whole periods."""
+    inside = found[(found >= start) & (found < stop)]
+    if len(inside) == 0:
+        raise StepError(f"no edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    folded = inside - period * np.round((inside - inside[0]) / period)
+    if np.ptp(folded) > period / 8:
+        raise StepError(f"the edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns are {np.ptp(folded) * 1e12:.1f} ps "
+                        "apart after folding, so the clock is not at rest there")
+    return float(np.mean(folded))
+
+
+def phase_moves(found, windows, period):
+    """Each step's phase move: the settled phase after it less the one before, within half a period."""
+    moves = []
+    for before, after in zip(windows[:-1], windows[1:]):
+        move = settled_phase(found, *after, period) - settled_phase(found, *before, period)
+        moves.append(float(move - period * np.round(move / period)))
+    return moves
+
+
+def step_edges(found, windows, period, moves):
+    """Lost or added edges and the worst period error of one clock over a run.
+
+    windows are the rest intervals, one before each step and one after the last, and moves[i] the phase
+    move of step i, between windows i and i + 1. Across a step the count of periods must be the time between
+    the last edge at rest before it and the first at rest after it, less the move, in whole periods. A
+    period's error is its distance from the nominal beyond the span from nominal to nominal plus the move,
+    so a move spread over several periods costs nothing. At rest the move is zero.
+    """
+    if len(moves) != len(windows) - 1:
+        raise StepError(f"{len(moves)} phase moves for {len(windows) - 1} steps")
+    lost, worst = 0, 0.0
+    first, last = windows[0][0], windows[-1][1]
+    span = found[(found >= first) & (found < last)]
+    if len(span) < 2:
+        raise StepError("fewer than two edges over the run")
+    spans = []
+    for (before, after), move in zip(zip(windows[:-1], windows[1:]), moves):
+        ahead = found[(found >= before[0]) & (found < before[1])]
+        behind = found[(found >= after[0]) & (found < after[1])]
+        if len(ahead) == 0 or len(behind) == 0:
+            raise StepError("a rest window holds no edge")
+        start, end = ahead[-1], behind[0]
+        counted = int(np.sum((found > start) & (found <= end)))
+        whole = (end - start - move) / period
+        expected = int(round(whole))
+        if abs(whole - expected) > 0.25:
+            raise StepError(f"the edges around the step at {before[1] * 1e9:.3f} ns are {whole:.2f} periods apart "
+                            "less the move, so the clock had not settled")
+        lost += abs(counted - expected)
+        spans.append((start, end, move))
+    for begin, end in zip(span[:-1], span[1:]):
+        move = next((shift for low, high, shift in spans if begin >= low - 1e-15 and end <= high + 1e-15), 0.0)
+        deviation = end - begin - period
+        error = max(deviation - max(move, 0.0), min(move, 0.0) - deviation, 0.0)
+        worst = max(worst, error)
+    return lost, worst
+
+
+def rest_windows(walk, launch=LAUNCH):
+    times = walk.step_times(launch)
+    windows = [(start - WINDOW, start) for start in times]
+    return windows + [(walk.stop(launch) - WINDOW, walk.stop(launch))]
+
+
+def tail_minimum(table, units, start):
+    """The lowest voltage of any unit tail after start, and the unit where it fell."""
+    time = table["time"]
+    keep = time >= start
+    if not np.any(keep):
+        raise StepError("no sample after the settling time")
+    lows = {unit: float(np.min(table[f"v({unit})"][keep])) for unit in units}
+    unit = min(lows, key=lows.get)
+    return lows[unit], unit
+
+
+def common_mode_step(time, positive, negative, windows, period):
+    """The worst excursion of the output common mode, averaged over one clock period, from its level at rest
+    before each step, up to the end of the rest after it."""
+    step = np.median(np.diff(time))
+    if np.ptp(np.diff(time)) > 1e-3 * step:
+        raise StepError("the common mode needs an evenly sampled record")
+    width = max(1, int(round(period / step)))
+    if width >= len(time):
+        raise StepError("the record is shorter than one clock period")
+    common = (positive + negative) / 2
+    average = np.convolve(common, np.ones(width) / width, mode="valid")
+    middle = time[width // 2:width // 2 + len(average)]
+    worst = 0.0
+    for before, after in zip(windows[:-1], windows[1:]):
+        rest = average[(middle >= before[0]) & (middle < before[1])]
+        through = average[(middle >= before[1]) & (middle < after[1])]
+        if len(rest) == 0 or len(through) == 0:
+            raise StepError("a rest window of the common mode holds no sample")
+        worst = max(worst, float(np.max(np.abs(through - np.mean(rest)))))
+    return worst
+
+
+def launch_distance(time, table, walk, vdd, registered):
+    """The shortest time from any code bit's change to a falling edge of the register's clock."""
+    if not registered:
+        return None
+    falls = measure.crossings(time, table["v(code_clk)"], vdd / 2, rising=False)
+    changes = []
+    for bit in range(6):
+        wave = table[f"v(pi{bit})"]
+        changes += list(measure.crossings(time, wave, vdd / 2)) + list(measure.crossings(time, wave, vdd / 2, rising=False))
+    if len(falls) == 0:
+        raise StepError("the register's clock never falls")
+    expected = sum(1 for index in range(walk.steps) for bit in range(6)
+                   if (walk.codes[index] ^ walk.codes[index + 1]) >> bit & 1)
+    if len(changes) != expected:
+        raise StepError(f"the code bits change {len(changes)} times, not {expected}")
+    return min(float(np.min(np.abs(falls - change))) for change in changes)
+
+
+def line_skews(time, table, netlist_text, vdd):
+    """Each switching line's crossing of vdd/2 less its complement's, over every change in the run.
+
+    Returns (smallest, largest) in seconds, or None when no pair switched. A true line and its complement
+    are paired by name, the complement carrying a trailing b.
+    """
+    true, complement = unit_lines(netlist_text)
+    found = []
+    for net in true:
+        partner = f"{net}b"
+        if partner not in complement:
+            continue
+        for rising in (True, False):
+            ups = measure.crossings(time, table[f"v({line_probe(net, netlist_text)})"], vdd / 2, rising)
+            downs = measure.crossings(time, table[f"v({line_probe(partner, netlist_text)})"], vdd / 2, not rising)
+            for up in ups:
+                near = downs[np.abs(downs - up) < 50e-12]
+                if len(near):
+                    found.append(float(up - near[np.argmin(np.abs(near - up))]))
+    return (min(found), max(found)) if found else None
+
+
+def spacing_error(time, early, late, vdd, start, period=PERIOD):
+    """The worst distance of late's rising edge from half a period after early's, over every early edge after start."""
+    first = edges(time, early, vdd)
+    second = edges(time, late, vdd)
+    first = first[first >= start]
+    worst = None
+    for edge in first:
+        following = second[second > edge]
+        if len(following) == 0:
+            continue
+        distance = abs(following[0] - edge - period / 2)
+        worst = distance if worst is None else max(worst, distance)
+    if worst is None:
+        raise StepError("no clk0 edge after the settling time with a clk180 edge after it")
+    return float(worst)
+
+
+def worst_of(values):
+    if not values:
+        raise StepError("no value to take the worst of")
+    return max(values)
+
+
+# runs
+
+@dataclasses.dataclass
+class StepResult:
+    walk: Walk
+    lost: dict
+    period_error: dict
+    tail: float
+    tail_unit: str
+    common_step: float
+    launch: float | None
+    skews: tuple | None
+    cpu: float
+
+
+def run_walk(walk, folder, header, cells_text, vdd):
+    folder = Path(folder) / walk.name
+    folder.mkdir(parents=True, exist_ok=True)
+    true, complement = unit_lines(cells_text)
+    skewed = skewed_netlist(cells_text, true if walk.skew == "true" else complement, SKEW_CAP)
+    netlist = folder / "cells_skewed.spice"
+    netlist.write_text(skewed)
+    text, vectors = step_deck(walk, header, netlist, skewed, vdd)
+    _, cpu = spice.simulate(text, folder, "step")
+    table = read_table(folder / "step.dat", vectors)
+    time = table["time"]
+    windows = rest_windows(walk)
+    found = {name: edges(time, table[f"v({name})"], vdd) for name in NOMINAL}
+    moves = {name: phase_moves(found[name], windows, NOMINAL[name]) for name in ("clk0", "clk180")}
+    # rx_clk1g takes clk180's move, the edge that the dividers count, so that a slip of the dividers is no move
+    moves["rx_clk1g"] = moves["clk180"]
+    lost, period_error = {}, {}
+    for name in NOMINAL:
+        lost[name], period_error[name] = step_edges(found[name], windows, NOMINAL[name], moves[name])
+    units = [f"xpi.xu_{index}_.s" for index in range(16)]
+    tail, unit = tail_minimum(table, units, windows[0][0])
+    common_step = common_mode_step(time, table["v(pi_p)"], table["v(pi_n)"], windows, PERIOD)
+    registered = "code_clk" in subckt_ports(cells_text, "pi")
+    launch = launch_distance(time, table, walk, vdd, registered)
+    if launch is not None and launch < LAUNCH_MARGIN:
+        raise StepError(f"{walk.name}: a code bit changes {launch * 1e12:.0f} ps from the register's sampling edge")
+    skews = line_skews(time, table, skewed, vdd)
+    return StepResult(walk, lost, period_error, tail, unit, common_step, launch, skews, cpu)
+
+
+def run_seed(seed, folder, header, found, cells_text, vdd):
+    folder = Path(folder) / f"seed{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    text, code, count = spacing_deck(seed, header, found, cells_text, vdd)
+    _, cpu = spice.simulate(text, folder, "spacing")
+    table = read_table(folder / "spacing.dat", [offset_bench.net_name("clk0"), offset_bench.net_name("clk180")])
+    error = spacing_error(table["time"], table["v(clk0)"], table["v(clk180)"], vdd, SPACING_STOP - SPACING_WINDOW)
+    return seed, code, error, count, cpu
+
+
+def report(results, spacings, cpu):
+    print("run                         codes            delay_ps  lost  period_err_ps  tail_min_v  cm_step_mv  "
+          "launch_ps  line_skew_ps")
+    for result in results:
+        walk = result.walk
+        skew = "none" if result.skews is None else f"{result.skews[0] * 1e12:+.1f} to {result.skews[1] * 1e12:+.1f}"
+        launch = "unregistered" if result.launch is None else f"{result.launch * 1e12:.0f}"
+        print(f"{walk.name:27s} {'-'.join(map(str, walk.codes)):16s} {walk.delay * 1e12:8.1f}  "
+              f"{sum(result.lost.values()):4d}  {max(result.period_error.values()) * 1e12:13.2f}  {result.tail:10.3f}  "
+              f"{result.common_step * 1e3:10.2f}  {launch:>9s}  {skew}")
+    print("seed  code  spacing_error_ps  transistors")
+    for seed, code, error, count, _ in spacings:
+        print(f"{seed:4d}  {code:4d}  {error * 1e12:16.2f}  {count}")
+    figures = {"step_lost_edges": sum(sum(result.lost.values()) for result in results),
+               "step_period_error_ps": worst_of([max(result.period_error.values()) for result in results]) * 1e12,
+               "step_tail_min_v": min(result.tail for result in results),
+               "step_cm_step_mv": worst_of([result.common_step for result in results]) * 1e3,
+               "clock_spacing_error_ps": worst_of([error for _, _, error, _, _ in spacings]) * 1e12}
+    for name in NOMINAL:
+        figures[f"step_lost_edges_{name}"] = sum(result.lost[name] for result in results)
+        figures[f"step_period_error_{name}_ps"] = worst_of([result.period_error[name] for result in results]) * 1e12
+    skews = [result.skews for result in results if result.skews is not None]
+    for skew in ("true", "complement"):
+        spread = [result.skews for result in results if result.skews is not None and result.walk.skew == skew]
+        if spread:
+            figures[f"step_line_skew_{skew}_ps"] = float(np.mean([(low + high) / 2 for low, high in spread])) * 1e12
+    if skews:
+        figures["step_line_skew_min_ps"] = min(low for low, _ in skews) * 1e12
+        figures["step_line_skew_max_ps"] = max(high for _, high in skews) * 1e12
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"step_cpu_s = {cpu:.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spice.setting("CORNER", "tt"))
+    parser.add_argument("--out", type=Path, help="run folder")
+    parser.add_argument("--netlist", type=Path, help="the cells (default: $SIGNOFF_NETLIST, else build/cells)")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once")
+    parser.add_argument("--walk", action="append", help="run only this walk (by its folder name), while working")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="run only the first seeds, while working")
+    args = parser.parse_args(argv)
+    started = clock.time()
+    folder = args.out or spice.setting("DIR", ROOT / "build" / "runs" / "step" / args.corner)
+    try:
+        folder, header, netlist, vdd = spice.prepare(folder, args.corner, args.netlist)
+        cells_text = netlist.read_text() + (ROOT / "lane" / "demux.spice").read_text()
+        found = offset_bench.subcircuits(cells_text)
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            chosen = [walk for walk in walks() if not args.walk or walk.name in args.walk]
+            steps = [pool.submit(run_walk, walk, folder, header, cells_text, vdd) for walk in chosen]
+            seeds = [pool.submit(run_seed, seed, folder, header, found, cells_text, vdd) for seed in SEEDS[:args.seeds]]
+            results = [future.result() for future in steps]
+            spacings = [future.result() for future in seeds]
+    except (spice.SimulationError, StepError, offset_bench.NetlistError, measure.MeasureError) as error:
+        raise SystemExit(f"step bench failed: {error}") from None
+    report(results, spacings, spice.cpu_seconds())
+    print(f"wall_s = {clock.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    main()

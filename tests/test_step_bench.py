@@ -117,6 +117,13 @@ def test_a_clock_still_moving_in_its_window_fails():
         bench.phase_moves(found, WINDOWS, PERIOD)
 
 
+def test_a_clock_drifting_within_its_window_fails():
+    found = regular(0.1e-9, 4.0e-9)
+    found = found + np.where(found > 3.5e-9, 1e-12, 0.0)
+    with pytest.raises(bench.StepError):
+        bench.phase_moves(found, WINDOWS, PERIOD)
+
+
 def test_an_empty_window_fails():
     with pytest.raises(bench.StepError):
         bench.step_edges(regular(0.1e-9, 2.0e-9), WINDOWS, PERIOD, [0.0])
@@ -219,6 +226,9 @@ NETLIST = """.subckt pi_unit x y z xb yb zb bias qtail itail vss
 .subckt pi ip in qp qn c0 c1 c2 c3 c4 c5 code_clk outp outn ib vdd vss
 xu_1_ h1 vss l1 h1b vdd l1b ib qtail itail vss pi_unit
 xu_0_ c4 vss vss c4b vdd vdd ib qtail itail vss pi_unit
+Nisa i_ta sign_ib i_tail vss nmos_lvt l=20n nfin=3 nf=12
+Nisb i_tb sign_i i_tail vss nmos_lvt l=20n nfin=3 nf=12
+Nlone a sign_x b vss nmos_lvt l=20n nfin=3 nf=12
 .ends pi
 .subckt cml2cmos inp inn outp outn
 + vdd vss
@@ -227,7 +237,7 @@ xu_0_ c4 vss vss c4b vdd vdd ib qtail itail vss pi_unit
 
 
 def test_unit_lines_are_read_from_the_array():
-    assert bench.unit_lines(NETLIST) == (["c4", "h1", "l1"], ["c4b", "h1b", "l1b"])
+    assert bench.unit_lines(NETLIST) == (["c4", "h1", "l1", "sign_i"], ["c4b", "h1b", "l1b", "sign_ib"])
 
 
 def test_ports_follow_continuation_lines():
@@ -250,16 +260,24 @@ def test_skew_capacitors_land_inside_pi():
 
 def test_every_walk_steps_one_code_at_a_time_across_its_boundary():
     found = bench.walks()
-    assert len(found) == 2 * bench.DELAY_POINTS
-    crossed = set()
+    crossed, within = set(), set()
     for walk in found:
         for before, after in zip(walk.codes[:-1], walk.codes[1:]):
             assert (after - before) % 64 in (1, 63)
             if {before, after} in ({15, 16}, {31, 32}, {47, 48}, {63, 0}):
-                crossed.add((min(before, after), walk.skew))
-    assert crossed == {(code, skew) for code in (15, 31, 47, 0) for skew in ("true", "complement")}
-    delays = sorted({walk.delay for walk in found})
+                crossed.add((before, after, walk.skew))
+            else:
+                within.add((after - before) % 64)
+    assert {(before, after) for before, after, _ in crossed} == {(15, 16), (16, 15), (31, 32), (32, 31), (47, 48),
+                                                                 (48, 47), (63, 0), (0, 63)}
+    assert {skew for *_, skew in crossed} == {"true", "complement"}
+    assert within == {1, 63}
+    delays = sorted(walk.delay for walk in found)
+    assert len(set(delays)) == bench.DELAY_POINTS
     assert delays[-1] - delays[0] == pytest.approx(PERIOD / 2 * (1 - 1 / bench.DELAY_POINTS))
+    assert all(spacing == pytest.approx(bench.STEP_SPACING) for walk in found
+               for spacing in np.diff(walk.step_times()))
+    assert bench.STEP_SPACING >= 4 * bench.WORD_PERIOD
 
 
 def test_code_sources_skew_each_bit_and_hold_the_codes():
@@ -275,3 +293,54 @@ def test_code_sources_skew_each_bit_and_hold_the_codes():
     times, levels = points[4]
     assert levels == [0, 0, 0, 0, VDD]
     assert times[3] == pytest.approx(5e-9 + bench.BIT_SKEW[4])
+
+
+def ramp(time, at, rising, edge=15e-12):
+    share = np.clip((time - at) / edge + 0.5, 0, 1)
+    return VDD * (share if rising else 1 - share)
+
+
+def test_overlap_reads_each_pair_with_its_sign():
+    time = np.arange(0.0, 2e-9, STEP)
+    found = {"time": time, "v(xpi.h1)": ramp(time, 1e-9, True), "v(xpi.h1b)": ramp(time, 1e-9 - 3e-12, False),
+             "v(xpi.l1)": ramp(time, 1.5e-9, False), "v(xpi.l1b)": ramp(time, 1.5e-9 - 2e-12, True),
+             "v(pi4)": 0 * time, "v(xpi.c4b)": VDD + 0 * time,
+             "v(xpi.sign_i)": ramp(time, 0.5e-9, True), "v(xpi.sign_ib)": ramp(time, 0.5e-9 + 4e-12, False)}
+    rising, falling = bench.overlaps(time, found, NETLIST, VDD)
+    assert sorted(rising) == pytest.approx([-3e-12, 4e-12], abs=0.01e-12)
+    assert falling == pytest.approx([2e-12], abs=0.01e-12)
+
+
+def test_overlap_with_no_switching_pair_is_empty():
+    time = np.arange(0.0, 2e-9, STEP)
+    found = {"time": time} | {f"v({name})": 0 * time for name in ("xpi.h1", "xpi.h1b", "xpi.l1", "xpi.l1b", "pi4",
+                                                                  "xpi.c4b", "xpi.sign_i", "xpi.sign_ib")}
+    assert bench.overlaps(time, found, NETLIST, VDD) == ([], [])
+
+
+def launch_table(change, falls):
+    time = np.arange(0.0, 3e-9, STEP)
+    found = {"time": time, "v(pi0)": ramp(time, change, True)}
+    found |= {f"v(pi{bit})": 0 * time for bit in range(1, 6)}
+    code_clock = VDD + 0 * time
+    for fall in falls:
+        code_clock = np.minimum(code_clock, ramp(time, fall, False) + ramp(time, fall + 0.5e-9, True))
+    found["v(code_clk)"] = code_clock
+    return time, found
+
+
+@pytest.mark.parametrize("falls", [(0.6e-9, 1.6e-9), (1.6e-9, 0.6e-9)])
+def test_launch_distance_is_the_nearest_sampling_edge(falls):
+    walk = bench.Walk((14, 15), 10e-12, "true", "test")
+    time, found = launch_table(1.3e-9, sorted(falls))
+    assert bench.launch_distance(time, found, walk, VDD, True) == pytest.approx(0.3e-9, abs=0.1e-12)
+    assert bench.launch_distance(time, found, walk, VDD, False) is None
+
+
+def test_launch_distance_fails_on_a_missing_or_extra_change():
+    time, found = launch_table(1.3e-9, (0.6e-9, 1.6e-9))
+    with pytest.raises(bench.StepError):
+        bench.launch_distance(time, found, bench.Walk((14, 16), 10e-12, "true", "test"), VDD, True)
+    found["v(code_clk)"] = VDD + 0 * time
+    with pytest.raises(bench.StepError):
+        bench.launch_distance(time, found, bench.Walk((14, 15), 10e-12, "true", "test"), VDD, True)

@@ -27,10 +27,11 @@ BIT_SKEW = (0.0, 5e-12, 2e-12, 4e-12, 1e-12, 3e-12)
 BOUNDARIES = (15, 31, 47, 63)  # the code below each quadrant boundary
 DELAY_BASE = 10e-12
 DELAY_POINTS = 4
-SETTLE = 2.5e-9
+SETTLE = 2.0e-9
 STEP_SPACING = 4 * WORD_PERIOD  # the sequencer's closest steps
 WINDOW = 1.0e-9  # rest before each step, where the settled phase is read
-TAIL = 2.0e-9  # rest after the last step
+SETTLED = 0.5e-12  # the phase may drift no more than this between a window's halves
+TAIL = 2.5e-9  # rest after the last step, whose window starts a ns after the register samples
 # Bits change this long after a rising edge of rx_clk1g would come in a bench with no delay, about half a
 # word from the register's sampling edge. The bench checks the distance that it actually got.
 LAUNCH = 0.35e-9
@@ -38,8 +39,8 @@ LAUNCH_MARGIN = 200e-12
 # Added on every true line of the registered decoder in one run and on every complement in the other.
 SKEW_CAP = 1.0e-15
 SEEDS = tuple(range(1, 9))
-SPACING_STOP = 3.0e-9
-SPACING_WINDOW = 1.0e-9
+SPACING_STOP = 2.0e-9
+SPACING_WINDOW = 0.5e-9
 SPACING_CODES = tuple(range(0, 64, 8))  # one code a seed
 SLICER_COMMON = 0.75  # of vdd, near the LA's output common mode
 # Gate fins on the demux's clocks, at GATE_PER_FIN. The banks are left out and stand here as their clock pins:
@@ -86,13 +87,13 @@ def boundary_walk(below):
 
 
 def walks():
-    """Every delay point with the skew both ways, each boundary in two runs at different delays and skews."""
+    """One walk a boundary, each at its own delay point, the skew capacitors on the true lines and on the
+    complements in turn."""
     found = []
-    for index in range(2 * DELAY_POINTS):
-        point, skew = index % DELAY_POINTS, ("true", "complement")[index // DELAY_POINTS]
-        boundary = BOUNDARIES[(index + index // DELAY_POINTS) % len(BOUNDARIES)]
-        delay = DELAY_BASE + point * PERIOD / 2 / DELAY_POINTS
-        found.append(Walk(boundary_walk(boundary), delay, skew, f"step{index}_b{boundary}_d{point}_{skew}"))
+    for index, boundary in enumerate(BOUNDARIES):
+        skew = ("true", "complement")[index % 2]
+        delay = DELAY_BASE + index * PERIOD / 2 / DELAY_POINTS
+        found.append(Walk(boundary_walk(boundary), delay, skew, f"step{index}_b{boundary}_d{index}_{skew}"))
     return found
 
 
@@ -127,7 +128,8 @@ def instance(name, cell, ports, nets):
 
 
 def unit_lines(text):
-    """The interpolator's unit lines and their complements, as wired to its unit array: (true, complement)."""
+    """The interpolator's unit lines and their complements as wired to its unit array, and its sign lines:
+    (true, complement)."""
     ports = subckt_ports(text, "pi_unit")
     body = re.search(r"(?ims)^\.subckt\s+pi\s.*?^\.ends", text)
     if body is None:
@@ -139,6 +141,11 @@ def unit_lines(text):
             wired = dict(zip(ports, (word.lower() for word in words[1:-1])))
             true |= {wired[port] for port in ("x", "y", "z")}
             complement |= {wired[port] for port in ("xb", "yb", "zb")}
+    # the sign switches' gates pair up by name
+    nets = {word.lower() for line in body[0].split("\n")[1:] for word in line.split()[1:]}
+    signs = {net for net in nets if net.startswith("sign_") and f"{net}b" in nets}
+    true |= signs
+    complement |= {f"{net}b" for net in signs}
     supplies = {"vdd", "vss", "0"}
     true, complement = true - supplies, complement - supplies
     if not true or not complement:
@@ -266,9 +273,11 @@ def settled_phase(found, start, stop, period):
     if len(inside) == 0:
         raise StepError(f"no edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
     folded = inside - period * np.round((inside - inside[0]) / period)
-    if np.ptp(folded) > period / 8:
-        raise StepError(f"the edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns are {np.ptp(folded) * 1e12:.1f} ps "
-                        "apart after folding, so the clock is not at rest there")
+    half = len(folded) // 2
+    drift = abs(np.mean(folded[half:]) - np.mean(folded[:half])) if half else 0.0
+    if np.ptp(folded) > period / 8 or drift > SETTLED:
+        raise StepError(f"the edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns spread over {np.ptp(folded) * 1e12:.2f} ps "
+                        "after folding, so the clock is not at rest there")
     return float(np.mean(folded))
 
 
@@ -377,26 +386,28 @@ def launch_distance(time, table, walk, vdd, registered):
     return min(float(np.min(np.abs(falls - change))) for change in changes)
 
 
-def line_skews(time, table, netlist_text, vdd):
-    """Each switching line's crossing of vdd/2 less its complement's, over every change in the run.
+def overlaps(time, table, netlist_text, vdd):
+    """How long each switching pair overlaps, over every change in the run: (rising, falling) lists in seconds.
 
-    Returns (smallest, largest) in seconds, or None when no pair switched. A true line and its complement
-    are paired by name, the complement carrying a trailing b.
+    A true line and its complement are paired by name, the complement carrying a trailing b. The overlap is
+    the time from the line that turns its switch network on crossing vdd/2 to the other one crossing it, so
+    it is positive when the pair makes before it breaks. Rising lists the changes where the true line rises.
     """
     true, complement = unit_lines(netlist_text)
-    found = []
+    found = ([], [])
     for net in true:
         partner = f"{net}b"
         if partner not in complement:
             continue
-        for rising in (True, False):
-            ups = measure.crossings(time, table[f"v({line_probe(net, netlist_text)})"], vdd / 2, rising)
-            downs = measure.crossings(time, table[f"v({line_probe(partner, netlist_text)})"], vdd / 2, not rising)
-            for up in ups:
-                near = downs[np.abs(downs - up) < 50e-12]
+        for rising, into in ((True, found[0]), (False, found[1])):
+            lines = measure.crossings(time, table[f"v({line_probe(net, netlist_text)})"], vdd / 2, rising)
+            partners = measure.crossings(time, table[f"v({line_probe(partner, netlist_text)})"], vdd / 2, not rising)
+            for edge in lines:
+                near = partners[np.abs(partners - edge) < 50e-12]
                 if len(near):
-                    found.append(float(up - near[np.argmin(np.abs(near - up))]))
-    return (min(found), max(found)) if found else None
+                    other = float(near[np.argmin(np.abs(near - edge))])
+                    into.append(other - float(edge) if rising else float(edge) - other)
+    return found
 
 
 def spacing_error(time, early, late, vdd, start, period=PERIOD):
@@ -433,7 +444,7 @@ class StepResult:
     tail_unit: str
     common_step: float
     launch: float | None
-    skews: tuple | None
+    overlaps: tuple
     cpu: float
 
 
@@ -463,8 +474,7 @@ def run_walk(walk, folder, header, cells_text, vdd):
     launch = launch_distance(time, table, walk, vdd, registered)
     if launch is not None and launch < LAUNCH_MARGIN:
         raise StepError(f"{walk.name}: a code bit changes {launch * 1e12:.0f} ps from the register's sampling edge")
-    skews = line_skews(time, table, skewed, vdd)
-    return StepResult(walk, lost, period_error, tail, unit, common_step, launch, skews, cpu)
+    return StepResult(walk, lost, period_error, tail, unit, common_step, launch, overlaps(time, table, skewed, vdd), cpu)
 
 
 def run_seed(seed, folder, header, found, cells_text, vdd):
@@ -477,16 +487,19 @@ def run_seed(seed, folder, header, found, cells_text, vdd):
     return seed, code, error, count, cpu
 
 
+def span(values):
+    return f"{min(values) * 1e12:+.1f} to {max(values) * 1e12:+.1f}" if values else "none"
+
+
 def report(results, spacings, cpu):
-    print("run                         codes            delay_ps  lost  period_err_ps  tail_min_v  cm_step_mv  "
-          "launch_ps  line_skew_ps")
+    print("run                        codes             delay_ps  lost  period_err_ps  tail_min_v  cm_step_mv  "
+          "launch_ps  overlap_rising_ps  overlap_falling_ps")
     for result in results:
         walk = result.walk
-        skew = "none" if result.skews is None else f"{result.skews[0] * 1e12:+.1f} to {result.skews[1] * 1e12:+.1f}"
         launch = "unregistered" if result.launch is None else f"{result.launch * 1e12:.0f}"
-        print(f"{walk.name:27s} {'-'.join(map(str, walk.codes)):16s} {walk.delay * 1e12:8.1f}  "
+        print(f"{walk.name:26s} {'-'.join(map(str, walk.codes)):17s} {walk.delay * 1e12:8.1f}  "
               f"{sum(result.lost.values()):4d}  {max(result.period_error.values()) * 1e12:13.2f}  {result.tail:10.3f}  "
-              f"{result.common_step * 1e3:10.2f}  {launch:>9s}  {skew}")
+              f"{result.common_step * 1e3:10.2f}  {launch:>9s}  {span(result.overlaps[0]):>17s}  {span(result.overlaps[1]):>18s}")
     print("seed  code  spacing_error_ps  transistors")
     for seed, code, error, count, _ in spacings:
         print(f"{seed:4d}  {code:4d}  {error * 1e12:16.2f}  {count}")
@@ -498,14 +511,14 @@ def report(results, spacings, cpu):
     for name in NOMINAL:
         figures[f"step_lost_edges_{name}"] = sum(result.lost[name] for result in results)
         figures[f"step_period_error_{name}_ps"] = worst_of([result.period_error[name] for result in results]) * 1e12
-    skews = [result.skews for result in results if result.skews is not None]
-    for skew in ("true", "complement"):
-        spread = [result.skews for result in results if result.skews is not None and result.walk.skew == skew]
-        if spread:
-            figures[f"step_line_skew_{skew}_ps"] = float(np.mean([(low + high) / 2 for low, high in spread])) * 1e12
-    if skews:
-        figures["step_line_skew_min_ps"] = min(low for low, _ in skews) * 1e12
-        figures["step_line_skew_max_ps"] = max(high for _, high in skews) * 1e12
+    events = [value for result in results for side in result.overlaps for value in side]
+    if events:
+        figures["step_overlap_min_ps"] = min(events) * 1e12
+    # The capacitors shorten the overlap of a rising true line in one run and lengthen it in the other.
+    rising = {skew: [value for result in results if result.walk.skew == skew for value in result.overlaps[0]]
+              for skew in ("true", "complement")}
+    if all(rising.values()):
+        figures["step_skew_added_ps"] = (np.mean(rising["complement"]) - np.mean(rising["true"])) / 2 * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"step_cpu_s = {cpu:.1f}")

@@ -29,6 +29,7 @@ WIRES_HEADER = ("Row", "Corner", "Limit", "Nominal", "Doubled", "Nominal margin"
 SOURCES = {
     "lane": "schematic",
     "offset": "schematic",
+    "step": "schematic",
     "term": "schematic",
     "ctle": "schematic",
     "model": "model",

@@ -36,8 +36,9 @@ TAIL = 2.5e-9  # rest after the last step, whose window starts a ns after the re
 # word from the register's sampling edge. The bench checks the distance that it actually got.
 LAUNCH = 0.35e-9
 LAUNCH_MARGIN = 200e-12
-# Added on every true line of the registered decoder in one run and on every complement in the other.
-SKEW_CAP = 1.0e-15
+# Added on every true line of the registered decoder in one run and on every complement in the other. 3 fF
+# moved each pair's overlap by 3.6 to 5.6 ps at tt (step_skew_added_ps prints it for every run).
+SKEW_CAP = 3.0e-15
 SEEDS = tuple(range(1, 9))
 SPACING_STOP = 2.0e-9
 SPACING_WINDOW = 0.5e-9
@@ -224,7 +225,9 @@ def step_deck(walk, header, netlist, netlist_text, vdd):
     lines, registered = circuit(netlist_text, vdd, sources)
     lines += delay_lines(walk.delay)
     text = [f"* vintre step bench: codes {' '.join(map(str, walk.codes))}, register clock {walk.delay * 1e12:.1f} ps "
-            f"behind the delay line's own, skew capacitors on the {walk.skew} lines", f".include {header}",
+            f"behind the delay line's own, skew capacitors on the {walk.skew} lines",
+            "* The demux banks stand here as the gate load of their clock pins (Cdemux), the dividers are real.",
+            f".include {header}",
             f".include {netlist}", f".include {ROOT / 'lane' / 'demux.spice'}"] + lines + [initial_state()]
     vectors = list(dict.fromkeys(probes(netlist_text) + skew_probes(netlist_text)))
     return "\n".join(text + control(vectors, "step.dat", walk.stop())) + "\n", vectors

@@ -309,6 +309,8 @@ def test_overlap_reads_each_pair_with_its_sign():
     rising, falling = bench.overlaps(time, found, NETLIST, VDD)
     assert sorted(rising) == pytest.approx([-3e-12, 4e-12], abs=0.01e-12)
     assert falling == pytest.approx([2e-12], abs=0.01e-12)
+    rising, falling = bench.overlaps(time, found, NETLIST, VDD, start=0.8e-9)
+    assert rising == pytest.approx([-3e-12], abs=0.01e-12)
 
 
 def test_overlap_with_no_switching_pair_is_empty():

@@ -390,12 +390,13 @@ def launch_distance(time, table, walk, vdd, registered):
     return min(float(np.min(np.abs(falls - change))) for change in changes)
 
 
-def overlaps(time, table, netlist_text, vdd):
+def overlaps(time, table, netlist_text, vdd, start=0.0):
     """How long each switching pair overlaps, over every change in the run: (rising, falling) lists in seconds.
 
     A true line and its complement are paired by name, the complement carrying a trailing b. The overlap is
     the time from the line that turns its switch network on crossing vdd/2 to the other one crossing it, so
     it is positive when the pair makes before it breaks. Rising lists the changes where the true line rises.
+    Changes before start, where the register takes its first code, are left out.
     """
     true, complement = unit_lines(netlist_text)
     found = ([], [])
@@ -406,7 +407,7 @@ def overlaps(time, table, netlist_text, vdd):
         for rising, into in ((True, found[0]), (False, found[1])):
             lines = measure.crossings(time, table[f"v({line_probe(net, netlist_text)})"], vdd / 2, rising)
             partners = measure.crossings(time, table[f"v({line_probe(partner, netlist_text)})"], vdd / 2, not rising)
-            for edge in lines:
+            for edge in lines[lines >= start]:
                 near = partners[np.abs(partners - edge) < 50e-12]
                 if len(near):
                     other = float(near[np.argmin(np.abs(near - edge))])
@@ -478,7 +479,7 @@ def run_walk(walk, folder, header, cells_text, vdd):
     launch = launch_distance(time, table, walk, vdd, registered)
     if launch is not None and launch < LAUNCH_MARGIN:
         raise StepError(f"{walk.name}: a code bit changes {launch * 1e12:.0f} ps from the register's sampling edge")
-    return StepResult(walk, lost, period_error, tail, unit, common_step, launch, overlaps(time, table, skewed, vdd), cpu)
+    return StepResult(walk, lost, period_error, tail, unit, common_step, launch, overlaps(time, table, skewed, vdd, windows[0][0]), cpu)
 
 
 def run_seed(seed, folder, header, found, cells_text, vdd):

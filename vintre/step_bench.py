@@ -222,6 +222,7 @@ def initial_state(flat=False):
 
 
 def step_deck(walk, header, netlist, netlist_text, vdd):
+    """The deck of one walk. netlist is the bench's copy of the cells and the demux, its text netlist_text."""
     sources = code_sources(walk.codes, walk.step_times(), vdd)
     lines, registered = circuit(netlist_text, vdd, sources)
     lines += delay_lines(walk.delay)
@@ -229,7 +230,7 @@ def step_deck(walk, header, netlist, netlist_text, vdd):
             f"behind the delay line's own, skew capacitors on the {walk.skew} lines",
             "* The demux banks stand here as the gate load of their clock pins (Cdemux), the dividers are real.",
             f".include {header}",
-            f".include {netlist}", f".include {ROOT / 'lane' / 'demux.spice'}"] + lines + [initial_state()]
+            f".include {netlist}"] + lines + [initial_state()]
     vectors = list(dict.fromkeys(probes(netlist_text) + skew_probes(netlist_text)))
     return "\n".join(text + control(vectors, "step.dat", walk.stop())) + "\n", vectors
 

@@ -300,24 +300,39 @@ def ramp(time, at, rising, edge=15e-12):
     return VDD * (share if rising else 1 - share)
 
 
+def overlap_table(time, shift=0.0):
+    return {"time": time, "v(xpi.h1)": ramp(time, 1e-9, True), "v(xpi.h1b)": ramp(time, 1e-9 - 3e-12 + shift, False),
+            "v(xpi.l1)": ramp(time, 1.5e-9, False), "v(xpi.l1b)": ramp(time, 1.5e-9 - 2e-12 + shift, True),
+            "v(pi4)": 0 * time, "v(xpi.c4b)": VDD + 0 * time,
+            "v(xpi.sign_i)": ramp(time, 0.5e-9, True), "v(xpi.sign_ib)": ramp(time, 0.5e-9 + 4e-12 + shift, False)}
+
+
 def test_overlap_reads_each_pair_with_its_sign():
     time = np.arange(0.0, 2e-9, STEP)
-    found = {"time": time, "v(xpi.h1)": ramp(time, 1e-9, True), "v(xpi.h1b)": ramp(time, 1e-9 - 3e-12, False),
-             "v(xpi.l1)": ramp(time, 1.5e-9, False), "v(xpi.l1b)": ramp(time, 1.5e-9 - 2e-12, True),
-             "v(pi4)": 0 * time, "v(xpi.c4b)": VDD + 0 * time,
-             "v(xpi.sign_i)": ramp(time, 0.5e-9, True), "v(xpi.sign_ib)": ramp(time, 0.5e-9 + 4e-12, False)}
-    rising, falling = bench.overlaps(time, found, NETLIST, VDD)
-    assert sorted(rising) == pytest.approx([-3e-12, 4e-12], abs=0.01e-12)
-    assert falling == pytest.approx([2e-12], abs=0.01e-12)
-    rising, falling = bench.overlaps(time, found, NETLIST, VDD, start=0.8e-9)
-    assert rising == pytest.approx([-3e-12], abs=0.01e-12)
+    found = bench.overlaps(time, overlap_table(time), NETLIST, VDD)
+    assert set(found) == {("h1", "rising"), ("l1", "falling"), ("sign_i", "rising")}
+    assert found["h1", "rising"] == pytest.approx([-3e-12], abs=0.01e-12)
+    assert found["l1", "falling"] == pytest.approx([2e-12], abs=0.01e-12)
+    assert found["sign_i", "rising"] == pytest.approx([4e-12], abs=0.01e-12)
+    later = bench.overlaps(time, overlap_table(time), NETLIST, VDD, start=0.8e-9)
+    assert set(later) == {("h1", "rising"), ("l1", "falling")}
 
 
 def test_overlap_with_no_switching_pair_is_empty():
     time = np.arange(0.0, 2e-9, STEP)
     found = {"time": time} | {f"v({name})": 0 * time for name in ("xpi.h1", "xpi.h1b", "xpi.l1", "xpi.l1b", "pi4",
                                                                   "xpi.c4b", "xpi.sign_i", "xpi.sign_ib")}
-    assert bench.overlaps(time, found, NETLIST, VDD) == ([], [])
+    assert bench.overlaps(time, found, NETLIST, VDD) == {}
+
+
+@pytest.mark.parametrize("shift", [4.5e-12, -2e-12])
+def test_added_skew_reads_the_shift_between_the_runs_in_either_direction(shift):
+    """The complements' load lengthens a rising true line's overlap and shortens a falling one's."""
+    time = np.arange(0.0, 2e-9, STEP)
+    true_runs = bench.overlaps(time, overlap_table(time), NETLIST, VDD)
+    complement_runs = bench.overlaps(time, overlap_table(time, 2 * shift), NETLIST, VDD)
+    assert bench.added_skew(true_runs, complement_runs) == pytest.approx(shift, abs=0.01e-12)
+    assert bench.added_skew(true_runs, {}) is None
 
 
 def launch_table(change, falls):

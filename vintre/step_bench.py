@@ -392,28 +392,39 @@ def launch_distance(time, table, walk, vdd, registered):
 
 
 def overlaps(time, table, netlist_text, vdd, start=0.0):
-    """How long each switching pair overlaps, over every change in the run: (rising, falling) lists in seconds.
+    """How long each switching pair overlaps, over every change in the run, in seconds by (line, direction).
 
     A true line and its complement are paired by name, the complement carrying a trailing b. The overlap is
     the time from the line that turns its switch network on crossing vdd/2 to the other one crossing it, so
-    it is positive when the pair makes before it breaks. Rising lists the changes where the true line rises.
-    Changes before start, where the register takes its first code, are left out.
+    it is positive when the pair makes before it breaks. The direction is the true line's, "rising" or
+    "falling". Changes before start, where the register takes its first code, are left out.
     """
     true, complement = unit_lines(netlist_text)
-    found = ([], [])
+    found = {}
     for net in true:
         partner = f"{net}b"
         if partner not in complement:
             continue
-        for rising, into in ((True, found[0]), (False, found[1])):
+        for rising in (True, False):
             lines = measure.crossings(time, table[f"v({line_probe(net, netlist_text)})"], vdd / 2, rising)
             partners = measure.crossings(time, table[f"v({line_probe(partner, netlist_text)})"], vdd / 2, not rising)
             for edge in lines[lines >= start]:
                 near = partners[np.abs(partners - edge) < 50e-12]
                 if len(near):
                     other = float(near[np.argmin(np.abs(near - edge))])
-                    into.append(other - float(edge) if rising else float(edge) - other)
+                    found.setdefault((net, "rising" if rising else "falling"), []).append(
+                        other - float(edge) if rising else float(edge) - other)
     return found
+
+
+def added_skew(true_runs, complement_runs):
+    """Half the change of overlap between the runs loaded on the complements and those loaded on the true
+    lines, for a rising true line, over the lines and directions that both switched. None if none did."""
+    shifts = []
+    for key in sorted(set(true_runs) & set(complement_runs)):
+        sign = 1 if key[1] == "rising" else -1
+        shifts.append(sign * (np.mean(complement_runs[key]) - np.mean(true_runs[key])) / 2)
+    return float(np.mean(shifts)) if shifts else None
 
 
 def spacing_error(time, early, late, vdd, start, period=PERIOD):
@@ -493,8 +504,18 @@ def run_seed(seed, folder, header, found, cells_text, vdd):
     return seed, code, error, count, cpu
 
 
-def span(values):
+def span(found, direction):
+    values = [value for (_, side), events in found.items() if side == direction for value in events]
     return f"{min(values) * 1e12:+.1f} to {max(values) * 1e12:+.1f}" if values else "none"
+
+
+def merged(results, skew):
+    found = {}
+    for result in results:
+        if result.walk.skew == skew:
+            for key, events in result.overlaps.items():
+                found.setdefault(key, []).extend(events)
+    return found
 
 
 def report(results, spacings, cpu):
@@ -505,7 +526,8 @@ def report(results, spacings, cpu):
         launch = "unregistered" if result.launch is None else f"{result.launch * 1e12:.0f}"
         print(f"{walk.name:26s} {'-'.join(map(str, walk.codes)):17s} {walk.delay * 1e12:8.1f}  "
               f"{sum(result.lost.values()):4d}  {max(result.period_error.values()) * 1e12:13.2f}  {result.tail:10.3f}  "
-              f"{result.common_step * 1e3:10.2f}  {launch:>9s}  {span(result.overlaps[0]):>17s}  {span(result.overlaps[1]):>18s}")
+              f"{result.common_step * 1e3:10.2f}  {launch:>9s}  {span(result.overlaps, 'rising'):>17s}  "
+              f"{span(result.overlaps, 'falling'):>18s}")
     print("seed  code  spacing_error_ps  transistors")
     for seed, code, error, count, _ in spacings:
         print(f"{seed:4d}  {code:4d}  {error * 1e12:16.2f}  {count}")
@@ -517,14 +539,12 @@ def report(results, spacings, cpu):
     for name in NOMINAL:
         figures[f"step_lost_edges_{name}"] = sum(result.lost[name] for result in results)
         figures[f"step_period_error_{name}_ps"] = worst_of([result.period_error[name] for result in results]) * 1e12
-    events = [value for result in results for side in result.overlaps for value in side]
+    events = [value for result in results for found in result.overlaps.values() for value in found]
     if events:
         figures["step_overlap_min_ps"] = min(events) * 1e12
-    # The capacitors shorten the overlap of a rising true line in one run and lengthen it in the other.
-    rising = {skew: [value for result in results if result.walk.skew == skew for value in result.overlaps[0]]
-              for skew in ("true", "complement")}
-    if all(rising.values()):
-        figures["step_skew_added_ps"] = (np.mean(rising["complement"]) - np.mean(rising["true"])) / 2 * 1e12
+    added = added_skew(merged(results, "true"), merged(results, "complement"))
+    if added is not None:
+        figures["step_skew_added_ps"] = added * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"step_cpu_s = {cpu:.1f}")

@@ -2166,3 +2166,58 @@ Drivers that waited for the whole line
   last inverters were halved, so it does not come from the lines' edge rate.
   A trial without any wait, where the complement fell an inverter delay
   before the true line rose, let a unit tail fall to 0.077 V.
+
+Step bench
+----------
+
+The step bench (``vintre/step_bench.py``, ``make step``) runs pi, cml2cmos,
+clkbuf and the dividers from the bench's quadrature clocks, with both
+StrongARMs and their latches on clk0 and clk180 and the demux banks as the
+gate load of their clock pins. The interpolator's register takes its clock
+from the dividers' own rx_clk1g through a bench inverter, an ideal line and
+a second inverter, and the line's delay is swept over a half period of the
+8 GHz clock in four points, one walk each. Each walk steps one code at a time,
+4 ns apart, from just inside a quadrant across its upper boundary and back
+(14, 15, 16, 15, 14 for the first boundary). The code bits change just after
+rx_clk1g rises, each bit up to 5 ps after bit 0, and the bench checks that
+no bit changes within 200 ps of the register's sampling edge. Two of the
+walks carry 3 fF on every true line of the registered decoder and two on
+every complement. The bench then runs the clock path at rest over 8 fixed
+seeds, with a 10 mV sigma threshold draw on every transistor, one code a
+seed.
+
+We count every rising edge of clk0, clk180 and rx_clk1g. Across each step
+the periods between the last edge at rest before it and the first at rest
+after it must come to that time less the step's phase move, in whole
+periods, so a lost or doubled edge counts 1 whatever the move. The move is
+each clock's settled phase in the nanosecond before the next step less the
+one before this step, and rx_clk1g takes clk180's move, so a slip of the
+dividers can't pass as a move. A period's error is its distance from the
+nominal beyond the span from the nominal to the nominal plus the move.
+
+Delay line that stopped the time step
+  With the ideal line's default breakpoint setting, ngspice stopped about
+  90 ps into every run with the code bits held (timestep too small), and a
+  run with the bits stepping stopped as well. With ``rel=10``, as the
+  channels' delay lines have it, the line runs.
+
+Cost
+  A simulated nanosecond of the clock path with the register and the
+  dividers cost about 30 CPU seconds at tt while the machine was loaded, and
+  every run's operating point falls back to the 20 ns transient of the
+  lane's settings, about 90 CPU seconds more. The first plan, every delay
+  point with the skew both ways (8 walks), would have taken about 90 CPU
+  minutes a corner, so each boundary now gets one walk, at its own delay
+  point, with the skew on the true lines and on the complements in turn.
+  That still took 3710 CPU seconds at tt (commit 69588cb,
+  ``signoff sim signoff/vintre.toml step --corner tt``, schematic), against
+  the 3 minutes that the plan gives the bench.
+
+Unit 15 breaks before it makes under added skew
+  At tt (commit 69588cb, the run above, schematic) every line pair but one
+  keeps 9.4 ps or more of overlap with 3 fF on either side. The exception is
+  x15 and x15b, unit 15's select, which moves at every quadrant boundary:
+  with the capacitors on the true lines, x15 rises 1.0 ps after x15b has
+  fallen, and with them on the complements, x15 falls 0.2 to 0.8 ps after
+  x15b has risen. Its tail still keeps 0.140 V, the lowest of any unit in the
+  run.

@@ -2218,6 +2218,7 @@ Unit 15 breaks before it makes under added skew
   keeps 9.4 ps or more of overlap with 3 fF on either side. The exception is
   x15 and x15b, unit 15's select, which moves at every quadrant boundary:
   with the capacitors on the true lines, x15 rises 1.0 ps after x15b has
-  fallen, and with them on the complements, x15 falls 0.2 to 0.8 ps after
-  x15b has risen. Its tail still keeps 0.140 V, the lowest of any unit in the
-  run.
+  fallen (read from the walk across 15 to 16). With them on the
+  complements, the shortest falling overlap is -0.2 to -0.8 ps, which was not
+  traced to its pair because the run's records were not kept. Unit 15's tail
+  keeps 0.140 V, the lowest of any unit in the run.

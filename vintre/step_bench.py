@@ -31,10 +31,10 @@ SETTLE = 2.0e-9
 STEP_SPACING = 4 * WORD_PERIOD  # the sequencer's closest steps
 WINDOW = 1.0e-9  # rest before each step, where the settled phase is read
 SETTLED = 0.5e-12  # the phase may drift no more than this between a window's halves
-TAIL = 2.5e-9  # rest after the last step, whose window starts a ns after the register samples
-# The register samples 1.0 to 1.3 ns past a whole ns at tt and ss_hot (rx_clk1g rose 428 to 726 ps past
-# one, and the delay line adds up to 80 ps), so the bits change midway between. The bench checks the distance
-# that each run got.
+TAIL = 2.7e-9  # rest after the last step, whose window starts a ns after the register samples
+# The register's clock fell 0.96 to 1.29 ns past a whole ns over the walks at tt and ss_hot, with rx_clk1g
+# rising about 200 ps later at ss_hot, so the bits change midway between two such edges. The bench checks
+# the distance that each run got.
 LAUNCH = 0.65e-9
 LAUNCH_MARGIN = 200e-12
 # Added on every true line of the registered decoder in one run and on every complement in the other. 3 fF

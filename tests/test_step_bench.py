@@ -221,6 +221,11 @@ def test_a_garbled_record_fails(tmp_path):
         bench.read_table(path, ["clk0", "clk180"])
 
 
+UNIT = """.subckt pi_unit x y z xb yb zb bias qtail itail vss
+NQX qtail x s vss nmos_lvt l=20n nfin=3 nf=4
+NQY qtail y q_mid vss nmos_lvt l=20n nfin=3 nf=4
+.ends pi_unit
+"""
 NETLIST = """.subckt pi_unit x y z xb yb zb bias qtail itail vss
 .ends
 .subckt pi ip in qp qn c0 c1 c2 c3 c4 c5 code_clk outp outn ib vdd vss
@@ -251,8 +256,14 @@ def test_an_unwired_pin_fails():
         bench.instance("xcml", "cml2cmos", ["inp", "ib"], {"inp": "a"})
 
 
+def test_gate_fins_count_the_units_and_the_cell():
+    assert bench.gate_fins(NETLIST + UNIT, ["h1", "c4", "sign_i"]) == {"h1": 12, "c4": 12, "sign_i": 36}
+    with pytest.raises(bench.StepError):
+        bench.gate_fins(NETLIST + UNIT, ["l3"])
+
+
 def test_skew_capacitors_land_inside_pi():
-    copy = bench.skewed_netlist(NETLIST, ["h1", "l1"], 1e-15)
+    copy = bench.skewed_netlist(NETLIST, {"h1": 1e-15, "l1": 2e-15})
     body = copy.split(".subckt pi ")[1].split(".ends pi")[0]
     assert "Cskew_h1 h1 vss" in body and "Cskew_l1 l1 vss" in body
     assert copy.count("Cskew_") == 2

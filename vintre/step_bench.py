@@ -37,9 +37,11 @@ TAIL = 2.7e-9  # rest after the last step, whose window starts a ns after the re
 # the distance that each run got.
 LAUNCH = 0.65e-9
 LAUNCH_MARGIN = 200e-12
-# Added on every true line of the registered decoder in one run and on every complement in the other. 3 fF
-# moved each pair's overlap by 3.6 to 5.6 ps at tt (step_skew_added_ps prints it for every run).
-SKEW_CAP = 3.0e-15
+# Added on every true line of the registered decoder in one run and on every complement in the other, in
+# proportion to the gate fins that each line drives, since each driver is sized to its own load. A uniform
+# 3 fF moved the overlap of the lines into eight units by about 4.5 ps at tt, and that of unit 15's select,
+# which drives one, by 21 ps at ss_hot. step_skew_added_ps prints the move that each corner got.
+SKEW_SHARE = 0.6  # of the line's gate load
 SEEDS = tuple(range(1, 9))
 SPACING_STOP = 2.0e-9
 SPACING_WINDOW = 0.5e-9
@@ -68,7 +70,7 @@ class StepError(RuntimeError):
 class Walk:
     codes: tuple  # the code held from the start and after each step
     delay: float  # the bench delay ahead of the register's clock
-    skew: str  # "true" or "complement": the lines that carry SKEW_CAP
+    skew: str  # "true" or "complement": the lines that carry the skew capacitors
     name: str
 
     @property
@@ -155,9 +157,25 @@ def unit_lines(text):
     return sorted(true), sorted(complement)
 
 
-def skewed_netlist(text, nets, capacitance):
-    """A copy of the cells with a capacitor from each of nets to vss inside pi, ahead of its .ends."""
-    lines = [f"Cskew_{net} {net} vss {capacitance:.4e}" for net in nets]
+def gate_fins(text, nets):
+    """The gate fins on each of pi's nets, its unit cells' included."""
+    found = offset_bench.subcircuits(text)
+    ports = found["pi"][0]
+    records = offset_bench.flatten([f"xpi {' '.join(ports)} pi"], found)
+    fins = dict.fromkeys(nets, 0)
+    for kind, _, nodes, _, params in records:
+        gate = nodes[1].removeprefix("xpi.") if kind == "n" else None
+        if gate in fins:
+            fins[gate] += int(params.get("nfin", 1)) * int(params.get("nf", 1))
+    missing = [net for net, count in fins.items() if count == 0]
+    if missing:
+        raise StepError(f"no gate in pi on {', '.join(missing)}")
+    return fins
+
+
+def skewed_netlist(text, capacitances):
+    """A copy of the cells with a capacitor from each net to vss inside pi, ahead of its .ends."""
+    lines = [f"Cskew_{net} {net} vss {value:.4e}" for net, value in capacitances.items()]
     copy, count = re.subn(r"(?ims)(^\.subckt\s+pi\s.*?)(^\.ends)", lambda match: match[1] + "\n".join(lines) + "\n"
                           + match[2], text, count=1)
     if count != 1:
@@ -469,7 +487,9 @@ def run_walk(walk, folder, header, cells_text, vdd):
     folder = Path(folder) / walk.name
     folder.mkdir(parents=True, exist_ok=True)
     true, complement = unit_lines(cells_text)
-    skewed = skewed_netlist(cells_text, true if walk.skew == "true" else complement, SKEW_CAP)
+    loaded = true if walk.skew == "true" else complement
+    fins = gate_fins(cells_text, loaded)
+    skewed = skewed_netlist(cells_text, {net: SKEW_SHARE * blocks.GATE_PER_FIN * fins[net] for net in loaded})
     netlist = folder / "cells_skewed.spice"
     netlist.write_text(skewed)
     text, vectors = step_deck(walk, header, netlist, skewed, vdd)

@@ -2317,8 +2317,8 @@ a second inverter, and the line's delay is swept over a half period of the
 (14, 15, 16, 15, 14 for the first boundary). The code bits change just after
 rx_clk1g rises, each bit up to 5 ps after bit 0, and the bench checks that
 no bit changes within 200 ps of the register's sampling edge. Two of the
-walks carry 3 fF on every true line of the registered decoder and two on
-every complement. The bench then runs the clock path at rest over 8 fixed
+walks carry a capacitor on every true line of the registered decoder and two
+on every complement, each 0.6 of the gate load that its line drives. The bench then runs the clock path at rest over 8 fixed
 seeds, with a 10 mV sigma threshold draw on every transistor, one code a
 seed.
 
@@ -2349,12 +2349,23 @@ Cost
   ``signoff sim signoff/vintre.toml step --corner tt``, schematic), against
   the 3 minutes that the plan gives the bench.
 
-Unit 15 breaks before it makes under added skew
-  At tt (commit 69588cb, the run above, schematic) every line pair but one
-  keeps 9.4 ps or more of overlap with 3 fF on either side. The exception is
-  x15 and x15b, unit 15's select, which moves at every quadrant boundary:
-  with the capacitors on the true lines, x15 rises 1.0 ps after x15b has
-  fallen (read from the walk across 15 to 16). With them on the
-  complements, the shortest falling overlap is -0.2 to -0.8 ps, which was not
-  traced to its pair because the run's records were not kept. Unit 15's tail
-  keeps 0.140 V, the lowest of any unit in the run.
+Code bits launched too close to the sampling edge
+  The bits first changed 0.35 and then 0.5 ns past each whole nanosecond,
+  just after rx_clk1g rose at tt. At ss_hot rx_clk1g rises about 200 ps
+  later (661 to 726 ps past a whole nanosecond against 428 to 524 ps at tt),
+  and the register's clock fell 195 to 291 ps past one, so the third walk
+  came within 209 ps of the 200 ps that the bench allows (commit 80e7cb5,
+  ``signoff sim signoff/vintre.toml step --corner ss_hot``, stopped before
+  its last walk, schematic). The bits now change 0.65 ns past each whole
+  nanosecond, midway between the sampling edges of both corners.
+
+One skew capacitor for every line
+  The first runs put 3 fF on every line. That moved the overlap of the lines
+  into eight units by about 4.5 ps, but unit 15's select (x15 and x15b)
+  drives one unit through a driver sized for it, and its overlap moved by
+  about 21 ps, so with the capacitor on x15 it rose 1.0 ps (tt) and 3.4 ps
+  (ss_hot) after x15b fell, and unit 15's tail fell to 0.140 and 0.109 V
+  (commits 69588cb and 1de8bb5, ``signoff sim signoff/vintre.toml step``
+  at each corner, schematic). That was far more than the 5 ps of skew that
+  the bench should put between a line and its complement, and the
+  capacitors are now sized at 0.6 of each line's gate load.

@@ -2353,10 +2353,11 @@ Code bits launched too close to the sampling edge
   The bits first changed 0.35 and then 0.5 ns past each whole nanosecond,
   just after rx_clk1g rose at tt. At ss_hot rx_clk1g rises about 200 ps
   later (661 to 726 ps past a whole nanosecond against 428 to 524 ps at tt),
-  and the register's clock fell 195 to 291 ps past one, so the third walk
-  came within 209 ps of the 200 ps that the bench allows (commit 80e7cb5,
-  ``signoff sim signoff/vintre.toml step --corner ss_hot``, stopped before
-  its last walk, schematic). The bits now change 0.65 ns past each whole
+  and the register's clock fell 195 to 291 ps past one, so the third walk's
+  bits changed only 209 ps from a sampling edge, just above the 200 ps that
+  the bench allows, and the run was stopped before its fourth walk (commit
+  80e7cb5, ``signoff sim signoff/vintre.toml step --corner ss_hot``,
+  schematic). The bits now change 0.65 ns past each whole
   nanosecond, midway between the sampling edges of both corners.
 
 One skew capacitor for every line

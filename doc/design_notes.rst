@@ -2339,15 +2339,16 @@ Delay line that stopped the time step
 
 Cost
   A simulated nanosecond of the clock path with the register and the
-  dividers cost about 30 CPU seconds at tt while the machine was loaded, and
-  every run's operating point falls back to the 20 ns transient of the
-  lane's settings, about 90 CPU seconds more. The first plan, every delay
-  point with the skew both ways (8 walks), would have taken about 90 CPU
-  minutes a corner, so each boundary now gets one walk, at its own delay
-  point, with the skew on the true lines and on the complements in turn.
-  That still took 3710 CPU seconds at tt (commit 69588cb,
-  ``signoff sim signoff/vintre.toml step --corner tt``, schematic), against
-  the 3 minutes that the plan gives the bench.
+  dividers costs about 30 CPU seconds, and every run's operating point falls
+  back to the 20 ns transient of the lane's settings, about 90 CPU seconds
+  more (a 10 ps step there stopped with the time step too small). The first
+  plan, every delay point with the skew both ways (8 walks), would have taken
+  about 90 CPU minutes a corner, so each boundary now gets one walk, at its
+  own delay point, with the skew on the true lines and on the complements in
+  turn. That still takes 2358 CPU seconds at ss_hot (commit 61d88e0,
+  ``signoff sim signoff/vintre.toml step --corner ss_hot``, schematic), and
+  3710 at tt on a loaded machine (commit 69588cb), against the 3 minutes
+  that the plan gives the bench.
 
 Code bits launched too close to the sampling edge
   The bits first changed 0.35 and then 0.5 ns past each whole nanosecond,
@@ -2370,3 +2371,13 @@ One skew capacitor for every line
   at each corner, schematic). That was far more than the 5 ps of skew that
   the bench should put between a line and its complement, and the
   capacitors are now sized at 0.6 of each line's gate load.
+
+Results at ss_hot
+  With the capacitors sized to each line (commit 61d88e0, the run above,
+  schematic), no clk0, clk180 or rx_clk1g edge is lost or added, the worst
+  period error is 1.35 ps (clk0), every unit tail keeps 0.207 V, the output
+  common mode moves by at most 1.32 mV, every line pair overlaps by 15.7 ps
+  or more, and the capacitors move the overlaps by 3.75 ps. Each step moves
+  clk0 by 2.31 to 2.37 ps within a quadrant and 2.99 to 3.03 ps across a
+  boundary. Over the 8 seeds clk180 stays within 3.79 ps of 62.5 ps after
+  clk0 (seed 7, code 48).

@@ -2378,6 +2378,6 @@ Results at ss_hot
   period error is 1.35 ps (clk0), every unit tail keeps 0.207 V, the output
   common mode moves by at most 1.32 mV, every line pair overlaps by 15.7 ps
   or more, and the capacitors move the overlaps by 3.75 ps. Each step moves
-  clk0 by 2.31 to 2.37 ps within a quadrant and 2.99 to 3.03 ps across a
+  clk0 by 2.29 to 2.38 ps within a quadrant and 2.99 to 3.03 ps across a
   boundary. Over the 8 seeds clk180 stays within 3.79 ps of 62.5 ps after
   clk0 (seed 7, code 48).

@@ -2345,9 +2345,9 @@ Cost
   plan, every delay point with the skew both ways (8 walks), would have taken
   about 90 CPU minutes a corner, so each boundary now gets one walk, at its
   own delay point, with the skew on the true lines and on the complements in
-  turn. That still takes 2358 CPU seconds at ss_hot (commit 61d88e0,
-  ``signoff sim signoff/vintre.toml step --corner ss_hot``, schematic), and
-  3710 at tt on a loaded machine (commit 69588cb), against the 3 minutes
+  turn. That still takes 2358 CPU seconds at ss_hot and 4195 at tt on a
+  loaded machine (commit 61d88e0, ``signoff sim signoff/vintre.toml step
+  --corner ss_hot`` and ``--corner tt``, schematic), against the 3 minutes
   that the plan gives the bench.
 
 Code bits launched too close to the sampling edge
@@ -2372,7 +2372,7 @@ One skew capacitor for every line
   the bench should put between a line and its complement, and the
   capacitors are now sized at 0.6 of each line's gate load.
 
-Results at ss_hot
+Results at ss_hot and tt
   With the capacitors sized to each line (commit 61d88e0, the run above,
   schematic), no clk0, clk180 or rx_clk1g edge is lost or added, the worst
   period error is 1.35 ps (clk0), every unit tail keeps 0.207 V, the output
@@ -2381,3 +2381,9 @@ Results at ss_hot
   clk0 by 2.29 to 2.38 ps within a quadrant and 2.99 to 3.03 ps across a
   boundary. Over the 8 seeds clk180 stays within 3.79 ps of 62.5 ps after
   clk0 (seed 7, code 48).
+
+  At tt (the same commit and command with ``--corner tt``, schematic) no
+  edge is lost or added, the worst period error is 1.11 ps, every unit tail
+  keeps 0.239 V, the common mode moves by at most 1.13 mV, every pair
+  overlaps by 11.9 ps or more, the capacitors move the overlaps by 2.74 ps,
+  and clk180 stays within 1.62 ps of 62.5 ps after clk0 over the seeds.

@@ -2611,3 +2611,88 @@ Confirming run unsettled with the gate fringe
   The run ends 64 ps after the clock's crossing, and the StrongARM needs
   longer than that to resolve a quarter of a millivolt with the fringe. The
   cells of c411001 left the latch at 0.42 and 0.19 V there. This stays open.
+
+Step bench
+----------
+
+The step bench (``vintre/step_bench.py``, ``make step``) runs pi, cml2cmos,
+clkbuf and the dividers from the bench's quadrature clocks, with both
+StrongARMs and their latches on clk0 and clk180 and the demux banks as the
+gate load of their clock pins. The interpolator's register takes its clock
+from the dividers' own rx_clk1g through a bench inverter, an ideal line and
+a second inverter, and the line's delay is swept over a half period of the
+8 GHz clock in four points, one walk each. Each walk steps one code at a time,
+4 ns apart, from just inside a quadrant across its upper boundary and back
+(14, 15, 16, 15, 14 for the first boundary). The code bits change just after
+rx_clk1g rises, each bit up to 5 ps after bit 0, and the bench checks that
+no bit changes within 200 ps of the register's sampling edge. Two of the
+walks carry a capacitor on every true line of the registered decoder and two
+on every complement, each 0.6 of the gate load that its line drives. The bench then runs the clock path at rest over 8 fixed
+seeds, with a 10 mV sigma threshold draw on every transistor, one code a
+seed.
+
+We count every rising edge of clk0, clk180 and rx_clk1g. Across each step
+the periods between the last edge at rest before it and the first at rest
+after it must come to that time less the step's phase move, in whole
+periods, so a lost or doubled edge counts 1 whatever the move. The move is
+each clock's settled phase in the nanosecond before the next step less the
+one before this step, and rx_clk1g takes clk180's move, so a slip of the
+dividers can't pass as a move. A period's error is its distance from the
+nominal beyond the span from the nominal to the nominal plus the move.
+
+Delay line that stopped the time step
+  With the ideal line's default breakpoint setting, ngspice stopped about
+  90 ps into every run with the code bits held (timestep too small), and a
+  run with the bits stepping stopped as well. With ``rel=10``, as the
+  channels' delay lines have it, the line runs.
+
+Cost
+  A simulated nanosecond of the clock path with the register and the
+  dividers costs about 30 CPU seconds, and every run's operating point falls
+  back to the 20 ns transient of the lane's settings, about 90 CPU seconds
+  more (a 10 ps step there stopped with the time step too small). The first
+  plan, every delay point with the skew both ways (8 walks), would have taken
+  about 90 CPU minutes a corner, so each boundary now gets one walk, at its
+  own delay point, with the skew on the true lines and on the complements in
+  turn. That still takes 2358 CPU seconds at ss_hot and 4195 at tt on a
+  loaded machine (commit 61d88e0, ``signoff sim signoff/vintre.toml step
+  --corner ss_hot`` and ``--corner tt``, schematic), against the 3 minutes
+  that the plan gives the bench.
+
+Code bits launched too close to the sampling edge
+  The bits first changed 0.35 and then 0.5 ns past each whole nanosecond,
+  just after rx_clk1g rose at tt. At ss_hot rx_clk1g rises about 200 ps
+  later (661 to 726 ps past a whole nanosecond against 428 to 524 ps at tt),
+  and the register's clock fell 195 to 291 ps past one, so the third walk's
+  bits changed only 209 ps from a sampling edge, just above the 200 ps that
+  the bench allows, and the run was stopped before its fourth walk (commit
+  80e7cb5, ``signoff sim signoff/vintre.toml step --corner ss_hot``,
+  schematic). The bits now change 0.65 ns past each whole
+  nanosecond, midway between the sampling edges of both corners.
+
+One skew capacitor for every line
+  The first runs put 3 fF on every line. That moved the overlap of the lines
+  into eight units by about 4.5 ps, but unit 15's select (x15 and x15b)
+  drives one unit through a driver sized for it, and its overlap moved by
+  about 21 ps, so with the capacitor on x15 it rose 1.0 ps (tt) and 3.4 ps
+  (ss_hot) after x15b fell, and unit 15's tail fell to 0.140 and 0.109 V
+  (commits 69588cb and 1de8bb5, ``signoff sim signoff/vintre.toml step``
+  at each corner, schematic). That was far more than the 5 ps of skew that
+  the bench should put between a line and its complement, and the
+  capacitors are now sized at 0.6 of each line's gate load.
+
+Results at ss_hot and tt
+  With the capacitors sized to each line (commit 61d88e0, the run above,
+  schematic), no clk0, clk180 or rx_clk1g edge is lost or added, the worst
+  period error is 1.35 ps (clk0), every unit tail keeps 0.207 V, the output
+  common mode moves by at most 1.32 mV, every line pair overlaps by 15.7 ps
+  or more, and the capacitors move the overlaps by 3.75 ps. Each step moves
+  clk0 by 2.29 to 2.38 ps within a quadrant and 2.99 to 3.03 ps across a
+  boundary. Over the 8 seeds clk180 stays within 3.79 ps of 62.5 ps after
+  clk0 (seed 7, code 48).
+
+  At tt (the same commit and command with ``--corner tt``, schematic) no
+  edge is lost or added, the worst period error is 1.11 ps, every unit tail
+  keeps 0.239 V, the common mode moves by at most 1.13 mV, every pair
+  overlaps by 11.9 ps or more, the capacitors move the overlaps by 2.74 ps,
+  and clk180 stays within 1.62 ps of 62.5 ps after clk0 over the seeds.

@@ -2199,7 +2199,13 @@ Slicer too slow at ss_hot with the gate fringe
   479.7 mV and 0.824 UI at the slicer input (483.2 mV and 0.82 UI in the
   CI run of 433361d), the model within 8.9% at the slicer input and 1.9% at
   the LA input, a load window of 63.7 / 50.2 ps and 0.276 pJ/b, of which
-  the slicers take 0.0023 pJ/b.
+  the slicers take 0.0023 pJ/b. With ``SIGNOFF_HEADER`` set to the fringed
+  header the same bench at ss_hot (code of 95f64f9, 793 CPU s) ran every
+  block run, the slicer's included, and the lane carried PRBS7 with no
+  error in 144 bits at EQ code 8 and phase code 27. Its eye at the slicer
+  input was 405.4 mV and 0.864 UI, the LA-input eye 55.6 mV, the model
+  within 9.4% at the slicer input and 19.0% at the LA input, and the load
+  window 69.9 / 39.6 ps.
 
 Levels changed inside the odd slicer's aperture
   The model bench's slicer run changed its held levels on each period's

@@ -511,7 +511,8 @@ are from the clean-clone CI run named in the README.
        longer stops the clock, but with the fringe the phase sweep at ss_hot
        and ss_cold still loses 3 to 6 edges on code steps and is not
        monotonic. The slicer's latch is now driven from both StrongARM
-       outputs and settles within 61 ps at ss_hot with the fringe, but the
+       outputs and settles within 61 ps at ss_hot with the fringe, and the
+       lane bench with the fringed header at ss_hot carries PRBS7, but the
        offset bench's confirming run still ends unsettled at both slow
        corners on seeds trimmed to within 0.25 mV. The model's agreement is
        not mended.

@@ -225,7 +225,7 @@ The kit's cards also leave the gate's outer fringe to extraction (cfs = cfd = 0)
 
 The passive and DC rows hold with the fringe, but the clocked circuits do not at the slow corners: the clock path at ss_hot, and the slicer's latch at both slow corners. The demux's gated load at ss_cold failed in that run, before the even bank's enable was retimed on dclk180, and the lane at ss_cold passed in a rerun of the lane alone (`make fringe WIRES_BENCHES=lane WIRES_CORNERS="ss_cold ss_hot"`, clean clone of e00acf2 after its CI run, 1540 CPU s), where ss_hot stopped again at the clock path. The cause there was a common-mode step at the interpolator's output on every code change, which cml2cmos, converting each side on its own, could not reject: both of its second stages left their trip points together and the clock stopped for up to five periods. cml2cmos's second stages now take their own 40 kohm feedback, as the first stage has. With the fringe, `clock_phase.sp` then finds an edge in the last period of every code at ss_hot and ss_cold, but still loses 3 to 6 edges on code steps over the sweep and is not monotonic (DNL -2.60 LSB at ss_hot), and the lane with the fringe has not been run again at ss_hot. The same change cut the clock path's delay by 5 to 16 ps at every corner without the fringe, and the whole lane carries PRBS7 at every corner in the CI run above. The model's agreement at the slicer input misses at tt and ff_hot, although the model's block runs take the same fringed cards, and that cause has not been separated. These items stay open in `signoff/pending` (design notes, Gate fringe at the slow corners, and Clock held after a code step with the gate fringe).
 
-The slicer has since been reworked for the fringe: its SR latch is driven from both StrongARM outputs, so a falling q no longer waits for the losing output, and the StrongARM's input pair is 3 fins x 4 with a 1-fin pmos across its outputs in reset. Run alone on the fringed cards (schematic, bb2fe7e, outside `make fringe`), the model bench's slicer run at ss_hot settles every aperture decision within 26.2 mV of its rail at 61 ps, against 66.5 mV, and `slicer_sense.sp` decides 2 mV in 50.4 ps at ss_hot and 50.1 ps at ss_cold. The offset bench's confirming run with the fringe (95f64f9) still leaves the latch at 0.286 V (ss_hot) and 0.158 V (ss_cold), each on a seed trimmed to within 0.25 mV, so that row stays open (design notes, Slicer regeneration with the gate fringe). The rows above still show the cells of a460f10. Without the fringe, the lane bench at ss_hot on the new cells carries PRBS7 with no error in 144 bits and an eye of 479.7 mV (code of 95f64f9).
+The slicer has since been reworked for the fringe: its SR latch is driven from both StrongARM outputs, so a falling q no longer waits for the losing output, and the StrongARM's input pair is 3 fins x 4 with a 1-fin pmos across its outputs in reset. Run alone on the fringed cards (schematic, bb2fe7e, outside `make fringe`), the model bench's slicer run at ss_hot settles every aperture decision within 26.2 mV of its rail at 61 ps, against 66.5 mV, and `slicer_sense.sp` decides 2 mV in 50.4 ps at ss_hot and 50.1 ps at ss_cold. The offset bench's confirming run with the fringe (95f64f9) still leaves the latch at 0.286 V (ss_hot) and 0.158 V (ss_cold), each on a seed trimmed to within 0.25 mV, so that row stays open (design notes, Slicer regeneration with the gate fringe). The rows above still show the cells of a460f10. On the new cells (code of 95f64f9) the lane bench at ss_hot carries PRBS7 with no error in 144 bits, with an eye of 479.7 mV without the fringe and 405.4 mV with the fringed header given as `SIGNOFF_HEADER`, where the model agrees within 9.4% at the slicer input and 19.0% at the LA input (LA-input eye 55.6 mV).
 
 ### Crossed corners
 

@@ -77,3 +77,13 @@ def test_a_missing_or_garbled_table_fails(tmp_path):
 def test_an_aperture_outside_the_sweep_fails(tmp_path):
     with pytest.raises(blocks.BlockError, match="change once"):
         blocks.read_slicer(synthetic_run(tmp_path / "slicer.dat", 45e-12, 0.0), VDD)
+
+
+def test_held_levels_change_half_a_period_off_the_period_start():
+    times, values, levels = blocks.level_wave()
+    period = model.CLOCK_PERIOD
+    changes = [(times[index] + times[index + 1]) / 2 for index in range(1, len(times) - 1, 2)
+               if values[index] != values[index + 1]]
+    assert len(changes) == len(levels) - 1
+    for change in changes:
+        assert (change - blocks.SLICER_START) % period == pytest.approx(period / 2, abs=1e-15)

@@ -2182,3 +2182,13 @@ Register state at start-up
   every output forced high instead, it held code 29 from 0.966 ns and no
   period was longer than 129 ps. The lane itself was not run with
   the register (cells of commit 704d1db, schematic).
+
+Code 0 read soon after the register's first load
+  ``clock_phase.sp`` first clocked the register 95 ps after each code change
+  and once at 1.6 ns, so code 0 was loaded from the register's power-up
+  state, a jump of many codes, and read 0.5 ns later. At ss_hot the step
+  from 63 to 0 then read 2.00 LSB against 1.83 to 1.91 LSB at the other
+  quadrant ends, a DNL of 1.00 LSB, and clk0's longest period was 171.4 ps.
+  The deck now clocks the register from the start, so code 0 is loaded at
+  power-up and settles for 2 ns as before. At tt the longest period is then
+  130.5 ps.

@@ -2190,5 +2190,9 @@ Code 0 read soon after the register's first load
   from 63 to 0 then read 2.00 LSB against 1.83 to 1.91 LSB at the other
   quadrant ends, a DNL of 1.00 LSB, and clk0's longest period was 171.4 ps.
   The deck now clocks the register from the start, so code 0 is loaded at
-  power-up and settles for 2 ns as before. At tt the longest period is then
-  130.5 ps.
+  power-up and settles for 2 ns as before. At ss_hot the step from 63 to 0
+  then reads 1.92 LSB, still the worst DNL (0.92 LSB, against 0.90 from 31 to
+  32), and the longest period is 133.0 ps. At tt the longest period is
+  130.5 ps. ss_cold was run
+  only before the change (DNL 0.88 LSB from 15 to 16, longest period
+  174.9 ps).

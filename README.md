@@ -87,7 +87,7 @@ The offset bench (`make offset`) trims one phase over 16 fixed seeds with a thre
 | Headroom with the DACs at +63 and -63 | `make headroom`, ss_hot and ss_cold, in CI | every tail at least 0.1 V (the run fails below it). The LA's balanced load drops reach about 0.2 V at ss_hot, against the plan's 0.15 V, and stay open in `signoff/pending` |
 | Sleep: pd raised on the running lane | `make sleep CORNER=tt`, with junction areas | rx_clk1g keeps toggling and the LA and DAC supply falls from 2.35 mA to 0.59 uA |
 | Wake from both constant idle levels | `make deck DECK=benches/blocks/frontend_wake.sp`, five corners with junction areas (the four crossed corners before them) | each LA input within 0.19 mV of rest 200 ns after pd falls (5.4 mV at tt without `settle`, before junction areas) |
-| Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, five corners and four crossed corners, with junction areas | monotonic everywhere, DNL at most 0.87 LSB at the locked corners (ss_cold) and 0.84 LSB at the crossed ones (x_ss_hot_rc_low), from larger steps at the quadrant ends |
+| Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, five corners with junction areas and the code register (commits 704d1db to 94fe81f); the four crossed corners before the register | monotonic at every corner with one unit a step and every clk0 and clk180 edge kept. DNL 0.58 LSB at tt, 0.92 at ss_hot (63 to 0), 0.88 at ss_cold, 0.25 at ff_cold and 0.33 at ff_hot, the largest at the quadrant ends, and 0.84 LSB at the crossed corners (x_ss_hot_rc_low) before the register |
 | Bias start-up from zero | `benches/blocks/bias_startup.sp`, five corners and four crossed corners, with junction areas | both references start within 8.6 ns |
 | Bias budget | `benches/blocks/bias_op.sp`, tt | 166.9 uA, with the termination divider 196.9 uA against 0.2 mA |
 | Demux load window | `benches/blocks/demux_window.sp`, driven through clkbuf, five corners and four crossed corners; the lane bench at every corner in CI | at least 64.1 / 50.9 ps in the block bench, bit order kept. Both banks take clk2g on dclk180 a whole period after it leaves, and every enable transfer keeps at least 10 ps of setup and hold slack beyond the flop's own (the least 10.1 ps of hold at ff_cold) |

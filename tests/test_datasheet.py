@@ -102,6 +102,14 @@ def test_row_without_figures_must_be_open():
     assert text.splitlines()[2].split("|")[-4:-1] == ["  ", " open ", " schematic "]
 
 
+def test_row_that_the_recorded_run_lacked_is_shown_as_such():
+    text = datasheet.results([EYE], CORNERS, {}, {}, {})
+    assert text.splitlines()[2].split("|")[-4:-1] == ["  ", " not in the recorded run ", " schematic "]
+    # a row that sign-off's table of the run names still needs its figures
+    with pytest.raises(datasheet.DatasheetError, match="no figure at ss_hot, ss_cold"):
+        datasheet.results([EYE], CORNERS, {}, {}, {EYE.about: "488.9"})
+
+
 def test_worst_disagreeing_with_signoffs_table_fails():
     figures = {("eye_height", "ss_hot"): 488.9, ("eye_height", "ss_cold"): 484.3}
     with pytest.raises(datasheet.DatasheetError, match="sign-off's table gives a worst of '488.9'"):

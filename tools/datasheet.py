@@ -500,6 +500,11 @@ def results(rows, corners, figures, open_items, worst_table):
         cells = []
         judged = [(corner, figures[row.name, corner]) for corner in row.corners if (row.name, corner) in figures]
         is_open = f"vintre:spec:{row.name}" in open_items
+        if not judged and not is_open and row.about not in worst_table:
+            # a row of the configuration that the recorded run did not have yet
+            body.append([f"`{row.name}`", short_about(row), row.limit(), *([""] * len(corners)), "",
+                         "not in the recorded run", row.source()])
+            continue
         if len(judged) != len(row.corners) and not is_open:
             absent = [corner for corner in row.corners if (row.name, corner) not in figures]
             fail(f"row {row.name} has no figure at {', '.join(absent)} and is not on the open list")

@@ -68,6 +68,10 @@ Every figure below comes from the clean-clone CI run of 433361d, which ran `sign
 | `la_eye` | Linear eye height at the LA input (la_in_p - la_in_n) at the slicers' effective instants, worse phase, long channel, transistors | none, stretch | 235.4 | 182.5 | 190.1 | 206.1 | 254.1 |  | printed | schematic |
 | `load_early` | Demux load window: setup margin of the load flops after the last shift of their bank, worst word, transistors | at least 10 ps | 62.92 | 63.83 | 64.19 | 64.14 | 64.04 | +52.92 (tt) | met | schematic |
 | `load_late` | Demux load window: hold margin of the load flops before their bank's next shift, worst word, transistors | at least 10 ps | 54.36 | 50.09 | 51.88 | 55.3 | 54.81 | +40.09 (ss_hot) | met | schematic |
+| `step_lost_edges` | clk0, clk180 and rx_clk1g edges lost or added over one-code phase steps across a quadrant boundary and within the quadrant, up and down, each corner at its own boundary and register clock delay, transistors | at most 0 |  |  |  |  |  |  | not in the recorded run | schematic |
+| `step_period_error` | Worst clk0, clk180 or rx_clk1g period through a phase step, beyond the span from its nominal to the step's own phase move (4 ps is 2 codes), transistors | at most 4 ps |  |  |  |  |  |  | not in the recorded run | schematic |
+| `step_tail_min` | Lowest voltage of any interpolator unit's tail through the phase steps, with each line and its complement skewed both ways, transistors | at least 0.1 V |  |  |  |  |  |  | not in the recorded run | schematic |
+| `clock_spacing` | Worst distance of clk180's rising edge from 62.5 ps after clk0's, the clock path at rest over 8 fixed seeds of 10 mV sigma threshold draws on every transistor, transistors | at most 5 ps |  |  |  |  |  |  | not in the recorded run | schematic |
 
 A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so the lane's errors are a count of bits compared, not a rate. The timing margin is an estimate from the model's bathtub at a bit error rate of 1e-12, with the noise and jitter that its row names.
 

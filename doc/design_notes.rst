@@ -2376,7 +2376,8 @@ clock stay as they were. The notes below are the failures met on the way.
 Runs marked as development runs used a deck of cml2cmos and clkbuf driven by
 a sine a side through 200 ohm and 8 fF on the tree of c411001, which was not
 kept, and the figures from ``cml2cmos_cm_step.sp``, ``clock_timing.sp`` and
-``make clock-spacing`` are from 151e21f.
+``make clock-spacing`` are from 151e21f. That target's seed runs were later
+folded into the step bench, which prints the same spacing over 8 seeds.
 
 Pair in triode behind a DC-coupled input
   The interpolator's output sits at vdd - 0.055 V at ss_hot and its swing

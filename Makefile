@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep phase-steps step headroom eq-search offset term ctle model stateye logic flow train snapshot clock-spacing wires fringe ctle-ac record datasheet signoff clean
+.PHONY: all venv netlist corners channels test lane sleep phase-steps step headroom eq-search offset term ctle model stateye logic flow train snapshot wires fringe ctle-ac record datasheet signoff clean
 
 all: venv netlist corners channels
 
@@ -85,11 +85,12 @@ sleep: all
 phase-steps: all
 	$(PYTHON) -m vintre.phase_steps --corner $(CORNER) --channel $(CHANNEL)
 
-# one-code phase steps across every quadrant boundary through the clock path and dividers, the register's
-# clock swept over a half period: lost edges, period error, unit tails and common mode; then clk180's
-# spacing from clk0 over fixed threshold draws
+# one-code phase steps across a quadrant boundary and within it through the clock path and dividers, the
+# corner's own boundary and register clock delay (ALL_WALKS=1: every boundary at its own delay, SPACING=4:
+# four words between steps): lost edges, period error, unit tails and common mode; then clk180's spacing from
+# clk0 over fixed threshold draws
 step: all
-	$(PYTHON) -m vintre.step_bench --corner $(CORNER)
+	$(PYTHON) -m vintre.step_bench --corner $(CORNER) $(if $(ALL_WALKS),--all-walks) $(if $(SPACING),--spacing $(SPACING))
 
 # every CML tail's VDS, load drop, next tail and DAC source at full DAC code in both signs
 headroom: all
@@ -103,10 +104,6 @@ offset: all
 # the equaliser code whose pulse response through the channel gives the widest eye
 eq-search: all
 	$(PYTHON) -m vintre.eq_search --corner $(CORNER) --channel $(CHANNEL)
-
-# clk180's spacing from clk0 at rest over 8 fixed seeds of threshold draws, the clock path from the bench's pins
-clock-spacing: all
-	$(PYTHON) -m vintre.clock_spacing --corner $(CORNER)
 
 # one plain deck at one corner, e.g. make deck DECK=benches/term.sp CORNER=ss_hot
 deck: netlist corners

@@ -286,9 +286,19 @@ def test_every_walk_steps_one_code_at_a_time_across_its_boundary():
     delays = sorted(walk.delay for walk in found)
     assert len(set(delays)) == bench.DELAY_POINTS
     assert delays[-1] - delays[0] == pytest.approx(PERIOD / 2 * (1 - 1 / bench.DELAY_POINTS))
-    assert all(spacing == pytest.approx(bench.STEP_SPACING) for walk in found
+    assert all(spacing == pytest.approx(bench.SPACING_WORDS * bench.WORD_PERIOD) for walk in found
                for spacing in np.diff(walk.step_times()))
-    assert bench.STEP_SPACING >= 4 * bench.WORD_PERIOD
+    assert bench.SPACING_WORDS >= 2
+    # each walk rests a whole window before its first step and after its last
+    assert all(walk.step_times()[0] - bench.WINDOW >= bench.SETTLE
+               and walk.stop() - walk.step_times()[-1] >= bench.WINDOW for walk in found)
+
+
+def test_walks_step_as_the_sequencer_would_when_asked():
+    found = bench.walks(4)
+    assert all(spacing == pytest.approx(4 * bench.WORD_PERIOD) for walk in found
+               for spacing in np.diff(walk.step_times()))
+    assert sum(walk.steps for walk in found) == sum(walk.steps for walk in bench.walks()) == 10
 
 
 def test_code_sources_skew_each_bit_and_hold_the_codes():
@@ -372,3 +382,15 @@ def test_launch_distance_fails_on_a_missing_or_extra_change():
     found["v(code_clk)"] = VDD + 0 * time
     with pytest.raises(bench.StepError):
         bench.launch_distance(time, found, bench.Walk((14, 15), 10e-12, "true", "test"), VDD, True)
+
+
+def test_each_corner_takes_its_own_boundary_and_delay_and_the_fifth_flips_the_skew():
+    locked = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+    chosen = [bench.corner_walk(name) for name in locked]
+    assert [walk.codes for walk in chosen[:4]] == [(14, 15, 16, 15, 14), (30, 31, 32, 31, 30),
+                                                   (46, 47, 48, 47, 46), (62, 63, 0, 63, 62)]
+    assert len({walk.delay for walk in chosen[:4]}) == 4
+    assert [walk.skew for walk in chosen] == ["true", "complement", "true", "complement", "complement"]
+    assert chosen[4].codes == chosen[0].codes and chosen[4].delay == chosen[0].delay
+    with pytest.raises(bench.StepError):
+        bench.corner_walk("no_such_corner")

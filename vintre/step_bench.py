@@ -1,9 +1,10 @@
 """Phase-code steps through the clock path and dividers, and clk180's spacing from clk0 over fixed threshold draws.
 
-The decoder's register is clocked from the dividers' own rx_clk1g through a bench delay, swept over one half
-period of the interpolated clock in separate runs, so that the registered lines switch at every point of the
-interpolator's output. Each run walks one quadrant boundary up and back with a step inside the quadrant at
-both ends, and every clk0, clk180 and rx_clk1g edge is counted.
+The decoder's register is clocked from the dividers' own rx_clk1g through a bench delay, so that the
+registered lines switch at a chosen point of the interpolator's output. A walk steps into a quadrant, across
+its upper boundary and back, and every clk0, clk180 and rx_clk1g edge is counted. CI runs one walk a corner,
+the corners taking the boundaries, delay points and skew directions in turn, because the four walks cost
+about 15 CPU minutes a corner; --all-walks runs every boundary at its own delay point.
 """
 
 import argparse
@@ -16,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, lane_bench, measure, offset_bench, spice
+from .spice import corners
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 125e-12
@@ -28,10 +30,12 @@ BOUNDARIES = (15, 31, 47, 63)  # the code below each quadrant boundary
 DELAY_BASE = 10e-12
 DELAY_POINTS = 4
 SETTLE = 2.0e-9
-STEP_SPACING = 4 * WORD_PERIOD  # the sequencer's closest steps
-WINDOW = 1.0e-9  # rest before each step, where the settled phase is read
+# The sequencer steps at least 4 words apart, but the register samples 0.3 to 0.7 ns after the bits change
+# and the clock settles within 0.75 ns of that, so CI's walks step 2 words apart, which halves their cost.
+# --spacing 4 runs them as the sequencer would.
+SPACING_WORDS = 2
+WINDOW = 0.5e-9  # rest before each step, four 8 GHz periods, where the settled phase is read
 SETTLED = 0.5e-12  # the phase may drift no more than this between a window's halves
-TAIL = 2.7e-9  # rest after the last step, whose window starts a ns after the register samples
 # The register's clock fell 0.96 to 1.29 ns past a whole ns over the walks at tt and ss_hot, with rx_clk1g
 # rising about 200 ps later at ss_hot, so the bits change midway between two such edges. The bench checks
 # the distance that each run got.
@@ -42,7 +46,14 @@ LAUNCH_MARGIN = 200e-12
 # 3 fF moved the overlap of the lines into eight units by about 4.5 ps at tt, and that of unit 15's select,
 # which drives one, by 21 ps at ss_hot. step_skew_added_ps prints the move that each corner got.
 SKEW_SHARE = 0.6  # of the line's gate load
+# A 2 ps largest step moved clk180's spacing by at most 0.14 ps against 1 ps steps at ss_hot, for 0.7 of the cost.
+LARGEST_STEP = 2e-12
 SEEDS = tuple(range(1, 9))
+# Newton's method finds no operating point with the dividers in, and the transient that stands in for it
+# stopped with its time step too small at tt in 10 ps steps, where 5 ps steps carry it. Without the dividers
+# Newton's method finds the seeds' operating point, and the transient is only a fallback.
+WALK_OPERATING_POINT = "optran 1 1 1 5p 12n 0"
+SEED_OPERATING_POINT = "optran 0 1 1 5p 12n 0"
 SPACING_STOP = 2.0e-9
 SPACING_WINDOW = 0.5e-9
 SPACING_CODES = tuple(range(0, 64, 8))  # one code a seed
@@ -52,6 +63,12 @@ SLICER_COMMON = 0.75  # of vdd, near the LA's output common mode
 # bank's first enable flop, and clk2g reaches each bank's first enable flop at its data pin (3 fins).
 DEMUX_FINS = {"dclk0": 5 * 9 + 8, "dclk180": 8 * 9 + 8, "clk2g": 2 * 3}
 LOGIC_LOAD = 1e-15  # rx_clk1g into the logic, as in the lane bench
+# The seeds' runs leave the dividers out, whose flip-flops cost the operating point a 12 ns transient, and
+# load dclk180 with their three clock pins instead. The register loads its code on the bench clock's first
+# falling edge.
+DIVIDER_FINS = 3 * 9
+CODE_CLOCK_FALL = 0.1e-9
+SEED_NETS = ("pi_p", "pi_n", "cmos_p", "cmos_n", "clk0", "clk180", "dclk0", "dclk180", "code_clk")
 CLOCK_NETS = ("pi_p", "pi_n", "cmos_p", "cmos_n", "clk0", "clk180", "dclk0", "dclk180", "clk2g", "code_clk_in",
               "code_clk_far", "code_clk")
 
@@ -72,33 +89,51 @@ class Walk:
     delay: float  # the bench delay ahead of the register's clock
     skew: str  # "true" or "complement": the lines that carry the skew capacitors
     name: str
+    spacing: float = SPACING_WORDS * WORD_PERIOD
 
     @property
     def steps(self):
         return len(self.codes) - 1
 
     def step_times(self, launch=LAUNCH):
-        return [SETTLE + index * STEP_SPACING + launch for index in range(self.steps)]
+        return [SETTLE + index * self.spacing + launch for index in range(self.steps)]
 
     def stop(self, launch=LAUNCH):
-        return self.step_times(launch)[-1] + TAIL
+        # the last window ends where the next step would come
+        return self.step_times(launch)[-1] + self.spacing
 
 
-def boundary_walk(below):
-    """Into the quadrant, across its upper boundary, back across it and back out: two steps of each kind."""
-    codes = [(below - 1) % 64, below, (below + 1) % 64, below, (below - 1) % 64]
-    return tuple(codes)
+def boundary_walk(below, inside=False):
+    """Across the quadrant's upper boundary and back, from one code inside the quadrant first if inside."""
+    codes = [below, (below + 1) % 64, below]
+    return tuple([(below - 1) % 64] + codes + [(below - 1) % 64] if inside else codes)
 
 
-def walks():
+def walk(index, spacing_words=SPACING_WORDS, inside=False, flip=False):
+    """The walk across boundary index at delay point index, its skew capacitors on the true lines for an even
+    index and on the complements for an odd one, the other way round if flip."""
+    boundary = BOUNDARIES[index]
+    skew = ("true", "complement")[(index + flip) % 2]
+    delay = DELAY_BASE + index * PERIOD / 2 / DELAY_POINTS
+    return Walk(boundary_walk(boundary, inside), delay, skew, f"step{index}_b{boundary}_d{index}_{skew}",
+                spacing_words * WORD_PERIOD)
+
+
+def walks(spacing_words=SPACING_WORDS):
     """One walk a boundary, each at its own delay point, the skew capacitors on the true lines and on the
-    complements in turn."""
-    found = []
-    for index, boundary in enumerate(BOUNDARIES):
-        skew = ("true", "complement")[index % 2]
-        delay = DELAY_BASE + index * PERIOD / 2 / DELAY_POINTS
-        found.append(Walk(boundary_walk(boundary), delay, skew, f"step{index}_b{boundary}_d{index}_{skew}"))
-    return found
+    complements in turn. The first walk also steps within its quadrant, up and down."""
+    return [walk(index, spacing_words, inside=index == 0) for index in range(len(BOUNDARIES))]
+
+
+def corner_walk(corner_name, spacing_words=SPACING_WORDS):
+    """The one walk that CI runs at a corner, with steps within the quadrant as well. The corners take the
+    boundaries and delay points in turn, in the order of the corner list, and the fifth takes the first
+    boundary again with the skew capacitors on the other lines."""
+    names = list(corners.corners())
+    if corner_name not in names:
+        raise StepError(f"no corner {corner_name}")
+    position = names.index(corner_name)
+    return walk(position % len(BOUNDARIES), spacing_words, inside=True, flip=bool(position // len(BOUNDARIES) % 2))
 
 
 def code_sources(codes, times, vdd):
@@ -200,22 +235,29 @@ def delay_lines(delay):
             f"Ndelay2p code_clk code_clk_far vdd vdd pmos_lvt l=20n nfin=4 nf=1 {spice.junctions(4, 1)}"]
 
 
-def circuit(netlist_text, vdd, sources):
+def circuit(netlist_text, vdd, sources, dividers=True):
     """The clock path as the lane wires it, with the lane's loads, and the bench's own lines beside it.
 
-    Returns the lines that the flattener can take and those it can't (the delay line).
+    Without the dividers, their clock pins stand on dclk180 as gate load and the register's clock comes from
+    the bench.
     """
     pi_ports, converter_ports = subckt_ports(netlist_text, "pi"), subckt_ports(netlist_text, "cml2cmos")
     lines = ["Vsupply vdd 0 {vdd}", "Vpd pd 0 0"] + blocks.bias_lines(("ib_pi",)) + blocks.clock_lines(vdd) + sources
     lines += [instance("xpi", "pi", pi_ports, PI_PINS),
               instance("xcml", "cml2cmos", converter_ports, {"inp": "pi_p", "inn": "pi_n", "outp": "cmos_p",
                                                               "outn": "cmos_n", "ib": "ib_pi", "vdd": "vdd", "vss": "0"}),
-              "xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd 0 clkbuf",
-              "xdivider dclk180 clk2g rx_clk1g vdd 0 clkdiv"]
+              "xclkbuf cmos_p cmos_n pd clk0 clk180 dclk0 dclk180 vdd 0 clkbuf"]
+    if dividers:
+        lines += ["xdivider dclk180 clk2g rx_clk1g vdd 0 clkdiv", f"Clogic rx_clk1g 0 {LOGIC_LOAD:.4e}"]
+    else:
+        lines += [f"Cdivider dclk180 0 {DIVIDER_FINS * blocks.GATE_PER_FIN:.4e}",
+                  f"Vcode_clock code_clk_source 0 PULSE({{vdd}} 0 {CODE_CLOCK_FALL:.4e} {CODE_EDGE:.4e} "
+                  f"{CODE_EDGE:.4e} {WORD_PERIOD / 2:.4e} {WORD_PERIOD:.4e})",
+                  "Rcode_clock code_clk_source code_clk 1k"]
     lines += blocks.slicer_lines(SLICER_COMMON * vdd, vdd)
-    lines += [f"Cdemux_{net} {net} 0 {fins * blocks.GATE_PER_FIN:.4e}" for net, fins in DEMUX_FINS.items()]
-    lines += [f"Clogic rx_clk1g 0 {LOGIC_LOAD:.4e}"]
-    lines += blocks.wire_loads(CLOCK_NETS)
+    lines += [f"Cdemux_{net} {net} 0 {fins * blocks.GATE_PER_FIN:.4e}" for net, fins in DEMUX_FINS.items()
+              if dividers or net != "clk2g"]
+    lines += blocks.wire_loads(CLOCK_NETS if dividers else [net for net in CLOCK_NETS if net in SEED_NETS])
     return lines, "code_clk" in pi_ports
 
 
@@ -224,19 +266,16 @@ def probes(netlist_text):
     return ["clk0", "clk180", "rx_clk1g", "code_clk", "pi_p", "pi_n"] + [f"pi{bit}" for bit in range(6)] + units
 
 
-def control(vectors, table, stop):
+def control(vectors, table, stop, operating_point=WALK_OPERATING_POINT):
     save = " ".join(f"v({name})" for name in vectors)
-    return [spice.OPTIONS, f".tran 1p {stop:.6e} 0 1p", ".control", "set num_threads=1", spice.OPERATING_POINT,
+    return [spice.OPTIONS, f".tran 1p {stop:.6e} 0 {LARGEST_STEP:.1e}", ".control", "set num_threads=1", operating_point,
             f"save {save}", "run", "linearize", "set wr_singlescale", "set wr_vecnames", f"wrdata {table} {save}",
             f"echo {spice.FINISHED}", ".endc", ".end"]
 
 
-def initial_state(flat=False):
+def initial_state():
     """The dividers' start state, as the lane bench sets it, so that rx_clk1g's phase is the same in every run."""
-    nodes = [f"xdivider.{name}.third" for name in lane_bench.DIVIDERS]
-    if flat:
-        nodes = [offset_bench.net_name(node) for node in nodes]
-    return ".ic " + " ".join(f"v({node})=0" for node in nodes)
+    return ".ic " + " ".join(f"v(xdivider.{name}.third)=0" for name in lane_bench.DIVIDERS)
 
 
 def step_deck(walk, header, netlist, netlist_text, vdd):
@@ -267,14 +306,14 @@ def spacing_deck(seed, header, found, netlist_text, vdd):
     """The clock path at rest at one code, every transistor with its own threshold draw."""
     code = SPACING_CODES[(seed - 1) % len(SPACING_CODES)]
     sources = [f"Vpi{bit} pi{bit} 0 {vdd * ((code >> bit) & 1):.4f}" for bit in range(6)]
-    lines, _ = circuit(netlist_text, vdd, sources)
-    bench = delay_lines(DELAY_BASE)
-    records = offset_bench.flatten(lines + [line for line in bench if line[0] != "T"], found)
+    lines, _ = circuit(netlist_text, vdd, sources, dividers=False)
+    records = offset_bench.flatten(lines, found)
     flat, draws = offset_bench.write_flat(records, seed)
-    flat += [line for line in bench if line[0] == "T"]
-    text = [f"* vintre step bench: clock path at code {code}, threshold draws of seed {seed}", f".include {header}"]
-    text += flat + [initial_state(flat=True)]
-    return "\n".join(text + control(("clk0", "clk180"), "spacing.dat", SPACING_STOP)) + "\n", code, len(draws)
+    text = [f"* vintre step bench: clock path at code {code}, threshold draws of seed {seed}",
+            "* The dividers stand here as the gate load of their clock pins (Cdivider), the demux banks as theirs.",
+            f".include {header}"] + flat
+    return ("\n".join(text + control(("clk0", "clk180"), "spacing.dat", SPACING_STOP, SEED_OPERATING_POINT)) + "\n",
+            code, len(draws))
 
 
 # measurements
@@ -352,10 +391,10 @@ def step_edges(found, windows, period, moves):
     return lost, worst
 
 
-def rest_windows(walk, launch=LAUNCH):
+def rest_windows(walk, launch=LAUNCH, width=WINDOW):
     times = walk.step_times(launch)
-    windows = [(start - WINDOW, start) for start in times]
-    return windows + [(walk.stop(launch) - WINDOW, walk.stop(launch))]
+    windows = [(start - width, start) for start in times]
+    return windows + [(walk.stop(launch) - width, walk.stop(launch))]
 
 
 def tail_minimum(table, units, start):
@@ -501,9 +540,13 @@ def run_walk(walk, folder, header, cells_text, vdd):
     moves = {name: phase_moves(found[name], windows, NOMINAL[name]) for name in ("clk0", "clk180")}
     # rx_clk1g takes clk180's move, the edge that the dividers count, so that a slip of the dividers is no move
     moves["rx_clk1g"] = moves["clk180"]
+    # rx_clk1g's windows are a whole word, so that each holds an edge. Its edge early in the window may still be
+    # settling from the step before, by at most that step's move, which the count's rounding to whole words absorbs.
+    word_windows = rest_windows(walk, width=WORD_PERIOD)
     lost, period_error = {}, {}
     for name in NOMINAL:
-        lost[name], period_error[name] = step_edges(found[name], windows, NOMINAL[name], moves[name])
+        lost[name], period_error[name] = step_edges(found[name], word_windows if name == "rx_clk1g" else windows,
+                                                    NOMINAL[name], moves[name])
     units = [f"xpi.xu_{index}_.s" for index in range(16)]
     tail, unit = tail_minimum(table, units, windows[0][0])
     common_step = common_mode_step(time, table["v(pi_p)"], table["v(pi_n)"], windows, PERIOD)
@@ -576,8 +619,11 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="run folder")
     parser.add_argument("--netlist", type=Path, help="the cells (default: $SIGNOFF_NETLIST, else build/cells)")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once")
+    parser.add_argument("--all-walks", action="store_true",
+                        help="every boundary at its own delay point, in place of the corner's one walk")
     parser.add_argument("--walk", action="append", help="run only this walk (by its folder name), while working")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="run only the first seeds, while working")
+    parser.add_argument("--spacing", type=int, default=SPACING_WORDS, help="words of rx_clk1g between steps")
     args = parser.parse_args(argv)
     started = clock.time()
     folder = args.out or spice.setting("DIR", ROOT / "build" / "runs" / "step" / args.corner)
@@ -586,7 +632,8 @@ def main(argv=None):
         cells_text = netlist.read_text() + (ROOT / "lane" / "demux.spice").read_text()
         found = offset_bench.subcircuits(cells_text)
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            chosen = [walk for walk in walks() if not args.walk or walk.name in args.walk]
+            planned = walks(args.spacing) if args.all_walks else [corner_walk(args.corner, args.spacing)]
+            chosen = [walk for walk in planned if not args.walk or walk.name in args.walk]
             steps = [pool.submit(run_walk, walk, folder, header, cells_text, vdd) for walk in chosen]
             seeds = [pool.submit(run_seed, seed, folder, header, found, cells_text, vdd) for seed in SEEDS[:args.seeds]]
             results = [future.result() for future in steps]

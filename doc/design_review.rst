@@ -522,3 +522,142 @@ are from the clean-clone CI run named in the README.
        runs with the fringe header (design notes, Slicer regeneration with
        the gate fringe). The item is
        open in ``signoff/pending`` (``fringe_slow_corners``).
+
+Review of the clock path's steps
+--------------------------------
+
+A review of the landed lane read the clock path, the front end, the model and
+the logic, and ran short block decks of the interpolator, cml2cmos and the
+LA. The plan's clock path, its bathtub and the step bench changed, and a
+reviewer who had only the specification and the changed plan worked them
+through. Rows K1 to K8 come from the review and K9 to K11 from that
+reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - A one-code step (35 to 36) at ss_hot with the gate fringe. The
+       decoder's line h1 crossed 50% 220 to 224 ps after the code bits
+       changed and its complement at 95 to 103 ps, because each line drove
+       about 96 fins of switch gate from a 1-fin gate. Unit 0's tail fell
+       from 0.28 to 0.015 V with both switch networks off, the output common
+       mode rose 11 mV, and clk0 and clk180 each lost an edge. On the plain
+       cards the tail still fell to 0.024 V.
+     - critical
+     - The decoded lines are registered in pi on the falling edge of
+       ``code_clk`` (rx_clk1g in the lane), nine ``dff`` flops. Each line
+       and its complement come from a pair of NAND-fed drivers that wait
+       for each other and end at a fanout of about 4, so the rising line
+       always moves first and the pair crosses above 0.6 V.
+     - The step bench at every corner in CI (``step_lost_edges``,
+       ``step_period_error``, ``step_tail_min``); ``clock_phase.sp`` at the
+       five corners (design notes, Interpolator code register).
+   * - K2
+     - The code bits reached a combinational decoder with no register, so
+       any skew among them passed the interpolator through other codes, up
+       to 15 away where c4 flips every weight line.
+     - serious
+     - As K1. The code bits may arrive with any skew in the half cycle
+       before the register samples, and the logic's constraints hold
+       pi_code to the register's setup and hold on that falling edge.
+     - The step bench's code bits, each up to 5 ps from the others, and its
+       check that none changes within 200 ps of the sampling edge; the
+       phase-step run on the transistor lane (``make phase-steps``) with
+       the bits skewed.
+   * - K3
+     - cml2cmos converted each side on its own through AC coupling, so the
+       interpolator's common-mode step (about half its 20 mV a side at
+       ss_hot) moved both trip points, and clk0 and clk180 were not
+       complementary by construction.
+     - critical
+     - A mirror-loaded pair on the interpolator's V/R reference rejects the
+       common mode. Its output is AC-coupled into one inverter biased at its
+       own trip point, and an inverter splitter with a cross-coupled pair
+       makes both clocks from that node.
+     - ``cml2cmos_cm_step.sp`` (a 12 mV common-mode step, no edge lost) and
+       the step bench's lost edges and period error.
+   * - K4
+     - No bench stepped the code at a slow corner, with skew, or in CI.
+     - serious
+     - The step bench (``vintre/step_bench.py``), a sign-off bench at
+       every corner with rows of the project's own.
+     - The step bench in CI.
+   * - K5
+     - The LA's gain at 8 GHz was 0.894 of DC at x_ff_cold_rc_high, set by
+       the pole between its stages.
+     - moderate
+     - 25 fF x cspread across the second stage's degeneration puts a zero
+       on that pole. The gain at 8 GHz is 0.954 to 0.992 of DC at the nine
+       corners with no peaking over the whole LA.
+     - ``la_ac.sp`` and ``la_step.sp`` at five and four crossed corners
+       (design notes, Bandwidth with junctions at the fast corner with
+       high R).
+   * - K6
+     - The timing margin came from the linear pulse, where an odd limit
+       placed after the chain cannot move a zero crossing. Eye width at
+       ss_hot on the lane's own record: transistors 0.824 UI, the
+       stage-by-stage waveform 0.816, the linear basis 0.936.
+     - serious
+     - The bathtub and the margin come from one period of PRBS15 through
+       each CTLE stage's transfer and limit, the coupling and the LA, with
+       the noise of the pads and the LA's own ``.noise`` figure added in
+       power and the jitter through each sample's slope.
+     - The model bench's ``margin_ui`` at every corner and
+       ``tests/test_model.py`` (design notes, Bathtub from the
+       stage-by-stage waveform).
+   * - K7
+     - The StrongARM and SR latch regenerated too slowly at ss_hot with the
+       gate fringe: one aperture decision was 101 mV from its rail 61 ps
+       after the clock against 66.5 mV, so the lane never ran.
+     - serious
+     - The SR latch is driven from both StrongARM outputs, the input pair
+       is 3 fins x 4 and the outputs are shorted in reset.
+     - ``slicer_sense.sp`` and the model bench's slicer run at the five
+       corners and with the fringe at both slow corners (design notes,
+       Slicer regeneration with the gate fringe).
+   * - K8
+     - Smaller items. The README said the margin included the LA's noise
+       when it did not, the slicer's offset, dead-zone and timing decks
+       drove it through the LA's old 312 ohm, and the constraint comments
+       and README gave rx_clk1g's halves as 5 ps apart where the lane
+       shows 13 to 26 ps.
+     - minor
+     - The margin adds the LA's noise, the slicer decks drive through
+       950 ohm x rspread, the LA's loads, and the comments give the
+       lane's figures. Each rx_clk1g half of the phase-step run is judged
+       against its own value at rest.
+     - The model bench's noise lines; ``tests/test_slicer_run.py``;
+       ``tests/test_phase_steps.py``.
+   * - K9
+     - A differential first stage in cml2cmos has about 14 mV sigma of
+       offset (20 mV with a mirror load) against 40 mV at ss_hot, so driving
+       one rail-to-rail node directly would set its duty to 75% at 2 sigma.
+     - serious
+     - The stage's output is AC-coupled into the self-biased inverter, and
+       the mirror's output device takes its gate through 20 fF, so the
+       pair's offset moves no bias.
+     - The step bench's ``clock_spacing`` over 8 seeds at every corner.
+   * - K10
+     - Once the lines are registered, a bench that clocks the register at
+       an arbitrary phase never switches them at the interpolator's output
+       crossing, where a lost edge is decided.
+     - serious
+     - The step bench clocks the register from its own dividers' rx_clk1g
+       through a bench delay at four points over a half period, and skews
+       each line against its complement both ways with capacitors of 0.6
+       of its gate load.
+     - The step bench (``step_skew_added_ps`` and ``step_overlap_min_ps``).
+   * - K11
+     - Matched edges on a line and its complement cross at VDD/2 (0.333 V
+       at ss_hot), where neither switch carries the unit's current, so the
+       tail still collapses for a shorter time.
+     - minor
+     - As K1: the drivers make before they break.
+     - ``step_tail_min`` at every corner.

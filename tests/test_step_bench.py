@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from vintre import measure, spice
 from vintre import step_bench as bench
 
 VDD = 0.7
@@ -289,9 +290,11 @@ def test_every_walk_steps_one_code_at_a_time_across_its_boundary():
     assert all(spacing == pytest.approx(bench.SPACING_WORDS * bench.WORD_PERIOD) for walk in found
                for spacing in np.diff(walk.step_times()))
     assert bench.SPACING_WORDS >= 2
-    # each walk rests a whole window before its first step and after its last
-    assert all(walk.step_times()[0] - bench.WINDOW >= bench.SETTLE
-               and walk.stop() - walk.step_times()[-1] >= bench.WINDOW for walk in found)
+    # each walk rests a whole word before its first step, which comes at most a word and the logic's delay
+    # after its time, and a spacing after its last
+    assert all(walk.step_times()[0] - bench.WORD_PERIOD >= 1e-9 for walk in found)
+    assert all(walk.stop() - walk.step_times()[-1] >= bench.WORD_PERIOD + bench.LOGIC_DELAY + walk.spacing
+               for walk in found)
 
 
 def test_walks_step_as_the_sequencer_would_when_asked():
@@ -301,19 +304,55 @@ def test_walks_step_as_the_sequencer_would_when_asked():
     assert sum(walk.steps for walk in found) == sum(walk.steps for walk in bench.walks()) == 10
 
 
-def test_code_sources_skew_each_bit_and_hold_the_codes():
-    lines = bench.code_sources((14, 15, 16), [1e-9, 5e-9], VDD)
-    assert len(lines) == 6
-    points = {}
-    for bit in (0, 4):
-        values = [float(word) for word in lines[bit].split("PWL(")[1].rstrip(")").split()]
-        points[bit] = values[0::2], values[1::2]
-    times, levels = points[0]
-    assert levels == [0, 0, VDD, VDD, 0]
-    assert times[1:] == pytest.approx([1e-9, 1e-9 + bench.CODE_EDGE, 5e-9, 5e-9 + bench.CODE_EDGE])
-    times, levels = points[4]
-    assert levels == [0, 0, 0, 0, VDD]
-    assert times[3] == pytest.approx(5e-9 + bench.BIT_SKEW[4])
+def code_run(tmp_path, times, clock_delay):
+    """The bench's code flip-flops alone, clocked by an ideal 1 GHz rx_clk1g rising at clock_delay past each ns."""
+    lines = ["* code flops", f"Vclock rx_clk1g 0 PULSE(0 {VDD} {clock_delay:.4e} 20p 20p 480p 1n)"]
+    lines += bench.code_sources((15, 16, 15), times, VDD)
+    lines += [".tran 1p 6n", ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata bits.dat " + " ".join(f"v(pi{bit})" for bit in range(6)), f"echo {spice.FINISHED}", ".endc",
+              ".end"]
+    spice.run("\n".join(lines) + "\n", tmp_path, "bits")
+    table = bench.read_table(tmp_path / "bits.dat", [f"pi{bit}" for bit in range(6)])
+    return {bit: bench.edges(table["time"], table[f"v(pi{bit})"], VDD) for bit in range(6)}, table
+
+
+@pytest.mark.parametrize("clock_delay", [0.3e-9, 0.0])
+def test_code_bits_leave_on_one_rising_edge_with_their_own_lag(tmp_path, clock_delay):
+    # the second case changes the inputs exactly on a clock edge, which must still move all six bits on one edge
+    rises, table = code_run(tmp_path, [1e-9, 3e-9], clock_delay)
+    falls = {bit: measure.crossings(table["time"], table[f"v(pi{bit})"], VDD / 2, rising=False) for bit in range(6)}
+    # 15 = 001111 to 16 = 010000: bits 0 to 3 fall and bit 4 rises on one edge, then back 2 ns later
+    for bit in range(4):
+        assert len(falls[bit]) == 1 and len(rises[bit]) == 1
+        assert falls[bit][0] - falls[0][0] == pytest.approx(bench.BIT_SKEW[bit] - bench.BIT_SKEW[0], abs=1e-12)
+        assert rises[bit][0] - falls[bit][0] == pytest.approx(2e-9, abs=1e-12)
+    assert rises[4][0] - falls[0][0] == pytest.approx(bench.BIT_SKEW[4] - bench.BIT_SKEW[0], abs=1e-12)
+    assert len(rises[5]) == 0 and len(falls[5]) == 0
+    # the clock crosses vdd/2 10 ps into its edge, and the bits follow it by the logic's delay and a bridge
+    edge = falls[0][0] - bench.LOGIC_DELAY - bench.BIT_SKEW[0] - 10e-12
+    assert 0 <= edge - clock_delay - np.round(edge - clock_delay, 9) + 1e-13 < bench.CODE_EDGE
+    assert 1e-9 <= edge < 2.1e-9
+
+
+def test_step_instants_are_the_first_bit_to_move():
+    time = np.arange(0, 8e-9, 1e-12)
+    walk = bench.Walk((15, 16, 15), 10e-12, "true", "test")
+    at = [walk.step_times()[0] + 0.4e-9, walk.step_times()[1] + 0.4e-9]
+    table = {"time": time}
+    for bit in range(6):
+        level = lambda code: VDD * ((code >> bit) & 1)  # noqa: E731
+        lag = bench.BIT_SKEW[bit]
+        wave = np.full_like(time, level(15))
+        wave[time > at[0] + lag] = level(16)
+        wave[time > at[1] + lag] = level(15)
+        table[f"v(pi{bit})"] = wave
+    found = bench.step_instants(time, table, walk, VDD)
+    assert found == pytest.approx([value - bench.CODE_EDGE / 2 + min(bench.BIT_SKEW[:5]) for value in at], abs=2e-12)
+    table["v(pi4)"] = np.full_like(time, 0.0)
+    for bit in range(4):
+        table[f"v(pi{bit})"] = np.full_like(time, VDD)
+    with pytest.raises(bench.StepError, match="moved no code bit"):
+        bench.step_instants(time, table, walk, VDD)
 
 
 def ramp(time, at, rising, edge=15e-12):

@@ -29,17 +29,17 @@ BIT_SKEW = (0.0, 5e-12, 2e-12, 4e-12, 1e-12, 3e-12)
 BOUNDARIES = (15, 31, 47, 63)  # the code below each quadrant boundary
 DELAY_BASE = 10e-12
 DELAY_POINTS = 4
-SETTLE = 2.0e-9
+SETTLE = 2.5e-9
 # The sequencer steps at least 4 words apart, but the register samples 0.3 to 0.7 ns after the bits change
 # and the clock settles within 0.75 ns of that, so CI's walks step 2 words apart, which halves their cost.
 # --spacing 4 runs them as the sequencer would.
 SPACING_WORDS = 2
 WINDOW = 0.5e-9  # rest before each step, four 8 GHz periods, where the settled phase is read
 SETTLED = 0.5e-12  # the phase may drift no more than this between a window's halves
-# The register's clock fell 0.96 to 1.29 ns past a whole ns over the walks at tt and ss_hot, with rx_clk1g
-# rising about 200 ps later at ss_hot, so the bits change midway between two such edges. The bench checks
-# the distance that each run got.
-LAUNCH = 0.65e-9
+# The code bits leave bench flip-flops on rx_clk1g's rising edge, as the logic's pi_code does, this long
+# after it, so that they change half a word from the register's sampling edge whatever rx_clk1g's phase
+# at the corner. The bench checks the distance that each run got.
+LOGIC_DELAY = 100e-12
 LAUNCH_MARGIN = 200e-12
 # Added on every true line of the registered decoder in one run and on every complement in the other, in
 # proportion to the gate fins that each line drives, since each driver is sized to its own load. A uniform
@@ -95,12 +95,13 @@ class Walk:
     def steps(self):
         return len(self.codes) - 1
 
-    def step_times(self, launch=LAUNCH):
-        return [SETTLE + index * self.spacing + launch for index in range(self.steps)]
+    def step_times(self):
+        """When each new code reaches the bench flip-flops, which pass it on at the next rising edge of rx_clk1g."""
+        return [SETTLE + index * self.spacing for index in range(self.steps)]
 
-    def stop(self, launch=LAUNCH):
-        # the last window ends where the next step would come
-        return self.step_times(launch)[-1] + self.spacing
+    def stop(self):
+        # the last window ends where the next step would come, the last step up to a word after its time
+        return self.step_times()[-1] + WORD_PERIOD + LOGIC_DELAY + max(BIT_SKEW) + CODE_EDGE + self.spacing
 
 
 def boundary_walk(below, inside=False):
@@ -137,16 +138,53 @@ def corner_walk(corner_name, spacing_words=SPACING_WORDS):
 
 
 def code_sources(codes, times, vdd):
-    """PWL sources of the six bits: codes[0] at first, then codes[i + 1] from times[i] with each bit's own lag."""
+    """The six code bits from bench flip-flops on rx_clk1g's rising edge, each LOGIC_DELAY and its own lag
+    after it, fed with codes[0] at first and codes[i + 1] from times[i].
+
+    The flip-flops are XSPICE models, ideal and with no setup time, so all six bits take the same edge.
+    """
+    bits = [f"code{bit}" for bit in range(6)]
     lines = []
     for bit in range(6):
         level = lambda code: vdd * ((code >> bit) & 1)  # noqa: E731
         points = [(0.0, level(codes[0]))]
         for index, start in enumerate(times):
-            start += BIT_SKEW[bit]
             points += [(start, level(codes[index])), (start + CODE_EDGE, level(codes[index + 1]))]
-        lines.append(f"Vpi{bit} pi{bit} 0 {lane_bench.pwl(*zip(*points))}")
+        lines.append(f"Vcode{bit} code{bit} 0 {lane_bench.pwl(*zip(*points))}")
+    lines += [f"Acode_in [rx_clk1g {' '.join(bits)}] [code_clock {' '.join('d_' + name for name in bits)}] code_adc",
+              f".model code_adc adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-13 "
+              "fall_delay=1e-13)",
+              "Acode_zero code_zero code_low", ".model code_low d_pulldown(load=0)"]
+    for bit in range(6):
+        lines += [f"Acode_flop{bit} d_code{bit} code_clock code_zero code_zero q_code{bit} qb_code{bit} code_flop{bit}",
+                  f".model code_flop{bit} d_dff(clk_delay=1e-13 set_delay=1e-13 reset_delay=1e-13 "
+                  f"ic={(codes[0] >> bit) & 1} rise_delay={LOGIC_DELAY + BIT_SKEW[bit]:.4e} "
+                  f"fall_delay={LOGIC_DELAY + BIT_SKEW[bit]:.4e})"]
+    lines += [f"Acode_out [{' '.join('q_' + name for name in bits)}] [{' '.join(f'pi{bit}' for bit in range(6))}] "
+              "code_dac",
+              f".model code_dac dac_bridge(out_low=0 out_high={vdd:.4f} t_rise={CODE_EDGE:.4e} t_fall={CODE_EDGE:.4e})"]
     return lines
+
+
+def step_instants(time, table, walk, vdd):
+    """When each step's code bits start to change: the first crossing of any bit that the step moves."""
+    instants = []
+    for index, start in enumerate(walk.step_times()):
+        moved = [bit for bit in range(6) if (walk.codes[index] ^ walk.codes[index + 1]) >> bit & 1]
+        found = []
+        for bit in moved:
+            wave = table[f"v(pi{bit})"]
+            crossings = np.concatenate([measure.crossings(time, wave, vdd / 2),
+                                        measure.crossings(time, wave, vdd / 2, rising=False)])
+            later = crossings[crossings > start]
+            if len(later):
+                found.append(later.min() - CODE_EDGE / 2)
+        if not found:
+            raise StepError(f"{walk.name}: step {index} moved no code bit")
+        instants.append(min(found))
+    if np.any(np.diff(instants) <= 0) or instants[0] - walk.step_times()[0] > WORD_PERIOD + 2 * LOGIC_DELAY:
+        raise StepError(f"{walk.name}: the code bits changed at {np.round(np.array(instants) * 1e9, 3)} ns")
+    return instants
 
 
 # netlist
@@ -391,10 +429,13 @@ def step_edges(found, windows, period, moves):
     return lost, worst
 
 
-def rest_windows(walk, launch=LAUNCH, width=WINDOW):
-    times = walk.step_times(launch)
-    windows = [(start - width, start) for start in times]
-    return windows + [(walk.stop(launch) - width, walk.stop(launch))]
+def rest_windows(walk, instants, width=WINDOW):
+    """A window of the given width before each step and one a spacing after the last."""
+    windows = [(start - width, start) for start in instants]
+    end = instants[-1] + walk.spacing
+    if end > walk.stop():
+        raise StepError(f"{walk.name}: the last step came too late to rest before the run ends")
+    return windows + [(end - width, end)]
 
 
 def tail_minimum(table, units, start):
@@ -535,14 +576,15 @@ def run_walk(walk, folder, header, cells_text, vdd):
     _, cpu = spice.simulate(text, folder, "step")
     table = read_table(folder / "step.dat", vectors)
     time = table["time"]
-    windows = rest_windows(walk)
+    instants = step_instants(time, table, walk, vdd)
+    windows = rest_windows(walk, instants)
     found = {name: edges(time, table[f"v({name})"], vdd) for name in NOMINAL}
     moves = {name: phase_moves(found[name], windows, NOMINAL[name]) for name in ("clk0", "clk180")}
     # rx_clk1g takes clk180's move, the edge that the dividers count, so that a slip of the dividers is no move
     moves["rx_clk1g"] = moves["clk180"]
     # rx_clk1g's windows are a whole word, so that each holds an edge. Its edge early in the window may still be
     # settling from the step before, by at most that step's move, which the count's rounding to whole words absorbs.
-    word_windows = rest_windows(walk, width=WORD_PERIOD)
+    word_windows = rest_windows(walk, instants, width=WORD_PERIOD)
     lost, period_error = {}, {}
     for name in NOMINAL:
         lost[name], period_error[name] = step_edges(found[name], word_windows if name == "rx_clk1g" else windows,

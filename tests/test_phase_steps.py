@@ -64,7 +64,7 @@ def test_walk_crosses_the_nearest_quadrant_and_returns():
     codes = [code for _, code in schedule]
     assert codes == [60, 61, 62, 63, 0, 1, 2, 3, 4, 3, 2, 1, 0, 63, 62, 61, 60]
     lane_bench.checked_schedule(schedule)
-    assert phase_steps.stop_time(schedule) / lane_bench.UI < 320
+    assert phase_steps.stop_time(schedule) / lane_bench.UI < 340
 
 
 def test_short_cycle_rule():

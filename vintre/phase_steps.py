@@ -17,9 +17,10 @@ WALK = 8
 # within about 300 bit times. The clock path settles within six 8 GHz periods of a step, even at ss_cold.
 SPACING = 1e-9
 
-# rx_clk1g rises about 451 ps into every ns at tt at code 60, so these steps land 10 to 30 ps after
-# its rising edge, where the logic's output register would move pi_code.
-FIRST_STEP = 3.47e-9
+# rx_clk1g rises about 451 ps into every ns at tt at code 60 and about 660 ps in at ss_hot, so these steps
+# land after its rising edge, where the logic's output register would move pi_code, and at least one whole
+# cycle at rest comes before the first of them at either corner.
+FIRST_STEP = 4.47e-9
 
 # The logic's six pi_code outputs reach the lane with their own routing, so each bit's edge is moved by up
 # to 5 ps against the others. The interpolator's register must take them as one code.

@@ -2717,3 +2717,41 @@ Results at ss_hot and tt
   keeps 0.239 V, the common mode moves by at most 1.13 mV, every pair
   overlaps by 11.9 ps or more, the capacitors move the overlaps by 2.74 ps,
   and clk180 stays within 1.62 ps of 62.5 ps after clk0 over the seeds.
+
+Four walks at every corner over CI's budget
+  The four walks four words apart and the 8 seeds cost 2358 CPU s at ss_hot
+  and 3710 to 4195 at tt (runs above). Two words between steps, a 2 ps
+  largest step (it moved clk180's spacing by 0.14 ps against 1 ps steps at
+  ss_hot), seeds without the dividers, whose operating point Newton's method
+  then finds, and a transient operating point in 5 ps steps still left the
+  four walks at 843 CPU s at ss_hot and 1144 at tt (the tree just before
+  46bdace, on a loaded machine), about 60 CPU minutes over five corners. CI
+  now runs one walk a corner, the corners taking the four boundaries, delay
+  points and skew directions in turn, which cost 562 to 582 CPU s a corner
+  at ff_hot and ff_cold. Both reductions are open in ``signoff/pending``.
+
+Transient operating point in 10 ps steps
+  With the dividers in, Newton's method, gmin stepping and source stepping
+  find no operating point of the step bench's walks at tt, ss_cold and
+  ff_cold, and the fallback transient stopped with its time step too small
+  at tt in 10 ps steps. In 5 ps steps it runs at every corner. The whole
+  lane's fallback runs in 10 ps steps at ss_hot and ff_hot, the only
+  corners where it is needed, with the same figures as in 2 ps steps and
+  about 300 CPU s less a corner (lane bench, ``signoff sim`` at both
+  corners on the tree of e8c56b8).
+
+Code bits launched at a fixed time
+  The bits changed 0.65 ns past each whole ns, midway between the register's
+  sampling edges at tt and ss_hot. rx_clk1g's phase against the bench clocks
+  differs by up to half a word between corners, and at ss_cold the register
+  sampled 141 ps from a change of the bits (tree just before 6049ad4). Ideal
+  XSPICE flip-flops now launch the bits 100 ps after rx_clk1g's rising
+  edge, as the logic's pi_code flops do, so they change about half a word
+  from the sampling edge at every corner, and the rest windows are placed
+  on the bits' own changes.
+
+Phase-step run with no cycle at rest at ss_hot
+  The phase-step run judges each rx_clk1g half against that half before the
+  first step. At ss_hot rx_clk1g rises about 660 ps past each whole ns
+  against 451 ps at tt, so no whole cycle ended before the first step at
+  3.47 ns and the run stopped. The walk now starts at 4.47 ns.

@@ -433,3 +433,25 @@ def test_each_corner_takes_its_own_boundary_and_delay_and_the_fifth_flips_the_sk
     assert chosen[4].codes == chosen[0].codes and chosen[4].delay == chosen[0].delay
     with pytest.raises(bench.StepError):
         bench.corner_walk("no_such_corner")
+
+
+@pytest.mark.parametrize("error, runs", [("Error: Transient op failed, timestep too small", 2),
+                                         ("Error: measure failed", 1)])
+def test_a_failed_transient_operating_point_runs_again_from_the_lanes(tmp_path, monkeypatch, error, runs):
+    asked = []
+
+    def simulate(text, folder, name):
+        asked.append(text)
+        if len(asked) == 1:
+            (tmp_path / f"{name}.err").write_text(error + "\n")
+            raise spice.SimulationError("ngspice did not finish")
+        return "log", 1.0
+
+    monkeypatch.setattr(spice, "simulate", simulate)
+    make = lambda point: point or "quick"  # noqa: E731
+    if runs == 1:
+        with pytest.raises(spice.SimulationError):
+            bench.simulate_with_fallback(make, tmp_path, "step")
+    else:
+        assert bench.simulate_with_fallback(make, tmp_path, "step") == ("log", 1.0)
+    assert asked == ["quick", spice.OPERATING_POINT][:runs]

@@ -50,8 +50,10 @@ SKEW_SHARE = 0.6  # of the line's gate load
 LARGEST_STEP = 2e-12
 SEEDS = tuple(range(1, 9))
 # Newton's method finds no operating point with the dividers in, and the transient that stands in for it
-# stopped with its time step too small at tt in 10 ps steps, where 5 ps steps carry it. Without the dividers
-# Newton's method finds the seeds' operating point, and the transient is only a fallback.
+# stopped with its time step too small at tt in 10 ps steps, where 5 ps steps carry it, and at ff_cold in 5 ps
+# steps once the XSPICE flip-flops were in, so a walk whose 5 ps transient fails runs again with the lane's
+# 2 ps one. Without the dividers Newton's method finds the seeds' operating point, and the transient is only
+# a fallback.
 WALK_OPERATING_POINT = "optran 1 1 1 5p 12n 0"
 SEED_OPERATING_POINT = "optran 0 1 1 5p 12n 0"
 SPACING_STOP = 2.0e-9
@@ -152,12 +154,12 @@ def code_sources(codes, times, vdd):
             points += [(start, level(codes[index])), (start + CODE_EDGE, level(codes[index + 1]))]
         lines.append(f"Vcode{bit} code{bit} 0 {lane_bench.pwl(*zip(*points))}")
     lines += [f"Acode_in [rx_clk1g {' '.join(bits)}] [code_clock {' '.join('d_' + name for name in bits)}] code_adc",
-              f".model code_adc adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-13 "
-              "fall_delay=1e-13)",
+              f".model code_adc adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 "
+              "fall_delay=1e-12)",
               "Acode_zero code_zero code_low", ".model code_low d_pulldown(load=0)"]
     for bit in range(6):
         lines += [f"Acode_flop{bit} d_code{bit} code_clock code_zero code_zero q_code{bit} qb_code{bit} code_flop{bit}",
-                  f".model code_flop{bit} d_dff(clk_delay=1e-13 set_delay=1e-13 reset_delay=1e-13 "
+                  f".model code_flop{bit} d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 "
                   f"ic={(codes[0] >> bit) & 1} rise_delay={LOGIC_DELAY + BIT_SKEW[bit]:.4e} "
                   f"fall_delay={LOGIC_DELAY + BIT_SKEW[bit]:.4e})"]
     lines += [f"Acode_out [{' '.join('q_' + name for name in bits)}] [{' '.join(f'pi{bit}' for bit in range(6))}] "
@@ -316,7 +318,7 @@ def initial_state():
     return ".ic " + " ".join(f"v(xdivider.{name}.third)=0" for name in lane_bench.DIVIDERS)
 
 
-def step_deck(walk, header, netlist, netlist_text, vdd):
+def step_deck(walk, header, netlist, netlist_text, vdd, operating_point=WALK_OPERATING_POINT):
     """The deck of one walk. netlist is the bench's copy of the cells and the demux, its text netlist_text."""
     sources = code_sources(walk.codes, walk.step_times(), vdd)
     lines, registered = circuit(netlist_text, vdd, sources)
@@ -327,7 +329,7 @@ def step_deck(walk, header, netlist, netlist_text, vdd):
             f".include {header}",
             f".include {netlist}"] + lines + [initial_state()]
     vectors = list(dict.fromkeys(probes(netlist_text) + skew_probes(netlist_text)))
-    return "\n".join(text + control(vectors, "step.dat", walk.stop())) + "\n", vectors
+    return "\n".join(text + control(vectors, "step.dat", walk.stop(), operating_point)) + "\n", vectors
 
 
 def line_probe(net, netlist_text):
@@ -340,7 +342,7 @@ def skew_probes(netlist_text):
     return [line_probe(net, netlist_text) for net in true + complement]
 
 
-def spacing_deck(seed, header, found, netlist_text, vdd):
+def spacing_deck(seed, header, found, netlist_text, vdd, operating_point=SEED_OPERATING_POINT):
     """The clock path at rest at one code, every transistor with its own threshold draw."""
     code = SPACING_CODES[(seed - 1) % len(SPACING_CODES)]
     sources = [f"Vpi{bit} pi{bit} 0 {vdd * ((code >> bit) & 1):.4f}" for bit in range(6)]
@@ -350,7 +352,7 @@ def spacing_deck(seed, header, found, netlist_text, vdd):
     text = [f"* vintre step bench: clock path at code {code}, threshold draws of seed {seed}",
             "* The dividers stand here as the gate load of their clock pins (Cdivider), the demux banks as theirs.",
             f".include {header}"] + flat
-    return ("\n".join(text + control(("clk0", "clk180"), "spacing.dat", SPACING_STOP, SEED_OPERATING_POINT)) + "\n",
+    return ("\n".join(text + control(("clk0", "clk180"), "spacing.dat", SPACING_STOP, operating_point)) + "\n",
             code, len(draws))
 
 
@@ -563,6 +565,17 @@ class StepResult:
     cpu: float
 
 
+def simulate_with_fallback(make, folder, name):
+    """Run the deck that make(operating_point) gives, and again with the lane's 2 ps transient operating point
+    if the first one's transient failed."""
+    try:
+        return spice.simulate(make(None), folder, name)
+    except spice.SimulationError:
+        if "Transient op failed" not in (Path(folder) / f"{name}.err").read_text(errors="replace"):
+            raise
+        return spice.simulate(make(spice.OPERATING_POINT), folder, name)
+
+
 def run_walk(walk, folder, header, cells_text, vdd):
     folder = Path(folder) / walk.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -572,8 +585,9 @@ def run_walk(walk, folder, header, cells_text, vdd):
     skewed = skewed_netlist(cells_text, {net: SKEW_SHARE * blocks.GATE_PER_FIN * fins[net] for net in loaded})
     netlist = folder / "cells_skewed.spice"
     netlist.write_text(skewed)
-    text, vectors = step_deck(walk, header, netlist, skewed, vdd)
-    _, cpu = spice.simulate(text, folder, "step")
+    _, vectors = step_deck(walk, header, netlist, skewed, vdd)
+    _, cpu = simulate_with_fallback(
+        lambda point: step_deck(walk, header, netlist, skewed, vdd, point or WALK_OPERATING_POINT)[0], folder, "step")
     table = read_table(folder / "step.dat", vectors)
     time = table["time"]
     instants = step_instants(time, table, walk, vdd)
@@ -602,8 +616,10 @@ def run_walk(walk, folder, header, cells_text, vdd):
 def run_seed(seed, folder, header, found, cells_text, vdd):
     folder = Path(folder) / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
-    text, code, count = spacing_deck(seed, header, found, cells_text, vdd)
-    _, cpu = spice.simulate(text, folder, "spacing")
+    _, code, count = spacing_deck(seed, header, found, cells_text, vdd)
+    _, cpu = simulate_with_fallback(
+        lambda point: spacing_deck(seed, header, found, cells_text, vdd, point or SEED_OPERATING_POINT)[0], folder,
+        "spacing")
     table = read_table(folder / "spacing.dat", [offset_bench.net_name("clk0"), offset_bench.net_name("clk180")])
     error = spacing_error(table["time"], table["v(clk0)"], table["v(clk180)"], vdd, SPACING_STOP - SPACING_WINDOW)
     return seed, code, error, count, cpu

@@ -2755,3 +2755,13 @@ Phase-step run with no cycle at rest at ss_hot
   first step. At ss_hot rx_clk1g rises about 660 ps past each whole ns
   against 451 ps at tt, so no whole cycle ended before the first step at
   3.47 ns and the run stopped. The walk now starts at 4.47 ns.
+
+Interpolator DNL at ss_hot on the final clock path
+  With both the code register and cml2cmos's differential first stage in,
+  ``clock_phase.sp`` stays monotonic with one unit a code step at every
+  corner, but its worst DNL at ss_hot is 1.03 LSB (tree of a3b6ea9,
+  ``tools/run_deck.py`` at each corner, schematic), against 0.92 with the
+  register alone and 0.97 with the new cml2cmos alone, and at most 0.87
+  before both. The larger steps sit at the quadrant ends, where unit 15 and
+  a sign pair move together. The cause is not separated, and the item is
+  open in ``signoff/pending`` (``pi_dnl``).

@@ -87,34 +87,42 @@ The offset bench (`make offset`) trims one phase over 16 fixed seeds with a thre
 | Headroom with the DACs at +63 and -63 | `make headroom`, ss_hot and ss_cold, in CI | every tail at least 0.1 V (the run fails below it). The LA's balanced load drops reach about 0.2 V at ss_hot, against the plan's 0.15 V, and stay open in `signoff/pending` |
 | Sleep: pd raised on the running lane | `make sleep CORNER=tt`, with junction areas | rx_clk1g keeps toggling and the LA and DAC supply falls from 2.35 mA to 0.59 uA |
 | Wake from both constant idle levels | `make deck DECK=benches/blocks/frontend_wake.sp`, five corners with junction areas (the four crossed corners before them) | each LA input within 0.19 mV of rest 200 ns after pd falls (5.4 mV at tt without `settle`, before junction areas) |
-| Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, five corners with junction areas and the code register (commits 704d1db to 94fe81f); the four crossed corners before the register | monotonic at every corner with one unit a step and every clk0 and clk180 edge kept. DNL 0.58 LSB at tt, 0.92 at ss_hot (63 to 0), 0.88 at ss_cold, 0.25 at ff_cold and 0.33 at ff_hot, the largest at the quadrant ends, and 0.84 LSB at the crossed corners (x_ss_hot_rc_low) before the register |
+| Interpolator monotonic, one unit a code step | `benches/blocks/clock_phase.sp`, five corners with the code register and the new cml2cmos (tree of a3b6ea9); the four crossed corners before both | monotonic at every corner with one unit a step and every clk0 and clk180 edge kept. DNL 0.51 LSB at tt, 1.03 at ss_hot, 0.80 at ss_cold, 0.39 at ff_cold and 0.34 at ff_hot, and 0.84 LSB at the crossed corners (x_ss_hot_rc_low) before the register |
 | Bias start-up from zero | `benches/blocks/bias_startup.sp`, five corners and four crossed corners, with junction areas | both references start within 8.6 ns |
 | Bias budget | `benches/blocks/bias_op.sp`, tt | 166.9 uA, with the termination divider 196.9 uA against 0.2 mA |
 | Demux load window | `benches/blocks/demux_window.sp`, driven through clkbuf, five corners and four crossed corners; the lane bench at every corner in CI | at least 64.1 / 50.9 ps in the block bench, bit order kept. Both banks take clk2g on dclk180 a whole period after it leaves, and every enable transfer keeps at least 10 ps of setup and hold slack beyond the flop's own (the least 10.1 ps of hold at ff_cold) |
 | Bit order | every lane run compares bit by bit, even and odd apart | 0 errors on either phase |
-| Phase steps across a quadrant boundary | `make phase-steps CORNER=tt` | 16 one-code steps across code 63 to 0 and back, no short rx_clk1g cycle and 0 errors of 256 bits (below) |
+| Phase steps across a quadrant boundary | `make phase-steps CORNER=ss_hot`, the code bits skewed | 16 one-code steps across code 15 to 16 and back with the bits up to 5 ps apart, no short rx_clk1g cycle and 0 errors of 272 bits (below) |
 
-### Phase steps
+### Clock path and phase steps
 
-rx_clk1g is divided from the interpolated clock, so every phase step reaches the dividers as one longer or shorter 8 GHz cycle. The logic moves pi_code by exactly one code at a time, at least 4 cycles apart, changing all six bits on one edge of rx_clk1g. `make phase-steps` runs the lane bench's transistor lane (the same cells, channel, sources and settings, at the codes that the RTL trains on the model at the corner, or at codes given as `--eq`, `--pi`, `--dac-e` and `--dac-o`) with pi0 to pi5 driven like that register's outputs, 20 ps edges from vss to vdd, while PRBS7 runs. The walk starts four codes below the quadrant boundary nearest the corner's phase code, goes up eight codes one at a time and comes back down. At tt it goes from code 60 across 63 to 0, where all six bits change at once, up to code 4 and back. The run below was made before the lane took the RTL's codes, at EQ code 7 and DAC codes 0 from the model's own search of that time, which found codes 49 to 10 free of errors at EQ code 7, so the walk kept 11 codes to the early edge and 6 to the late one. The transistors' best phase at tt in the lane run of that time, 4.8 ps after code 61, lay near the middle of the walk.
+rx_clk1g is divided from the interpolated clock, so a phase step that loses or adds an 8 GHz edge loses or doubles a word. The logic moves pi_code by one code at a time, at least four words apart, on the rising edge of rx_clk1g. The interpolator takes it on the next falling edge: its decoded row, column, unit-15 and sign lines pass through nine flip-flops of the `dff` cell clocked by `code_clk` (rx_clk1g in the lane), so every line changes on one edge whatever the skew among the six bits, and the logic's constraints hold pi_code to that edge (`flow/constraint.sdc`). Each line and its complement come from a pair of NAND-fed drivers that wait for each other and end at a fanout of about 4, so the line that turns a switch network on always moves first and the pair crosses above 0.6 V. At a quadrant boundary no thermometer line moves, only unit 15's select and one sign pair. cml2cmos takes the interpolator's output through a mirror-loaded pair on the interpolator's V/R reference, which rejects the output's common mode, AC-couples it into one inverter biased at its own trip point, and makes both clocks from that inverter's output through an inverter splitter with a cross-coupled pair, so clk0 and clk180 stay complementary through a step (design notes, Interpolator code register, and cml2cmos with a differential first stage).
 
-The steps follow a fixed schedule, one every ns from 3.47 ns. That is four times as often as the sequencer may step, which keeps the run to 313 bit times, and the clock path settles within six 8 GHz periods of a step. At tt each step lands 10.7 to 28.8 ps after a rising edge of rx_clk1g, where the logic's register would put it, so the step always falls in the high half. At other corners the schedule is not placed on rx_clk1g, and the run prints where the steps landed. These runs were made before the interpolator registered its decoded lines. It now takes each code on the next falling edge of rx_clk1g (design notes, Interpolator code register), so a step reaches the clock half a cycle later, in the low half, and `make phase-steps` has not been run since.
+The step bench (`vintre/step_bench.py`, `make step`, and the sign-off bench `step`) runs pi, cml2cmos, clkbuf and the real dividers from the bench's quadrature clocks, with both StrongARMs and their latches on clk0 and clk180 and the demux banks as the gate load of their clock pins. Ideal bench flip-flops launch the six code bits on rx_clk1g's rising edge, 100 ps after it and each bit up to 5 ps after bit 0, as the logic does. The register's clock is rx_clk1g through a bench inverter, an ideal line and a second inverter. The line stands in for a layout skew, and its delay is one of four points over a 62.5 ps half period, so that the registered lines switch at different points of the interpolator's output. Capacitors of 0.6 of each line's gate load on the true lines or on the complements skew each pair by 2.7 to 3.8 ps both ways. A walk steps from one code inside a quadrant across its upper boundary and back, one code at a time. Every clk0, clk180 and rx_clk1g edge is counted across each step, each period is judged against its nominal less the step's own move, and the lowest voltage of every unit's tail is read. The bench then runs the clock path at rest over 8 fixed seeds of a 10 mV sigma threshold draw on every transistor and reads clk180's rising edge against 62.5 ps after clk0's.
 
-We count a cycle as short when either half of it is under 0.5 ns less 4 codes (492.2 ps). A legal step moves the clock by 1.3 to 3.2 ps at tt (`clock_phase.sp`), and rx_clk1g's two halves already differ by about 5 ps at rest. The failures of the design review's case R1 shorten a cycle by 16 codes (31 ps) or by a whole 8 GHz period. The received words are compared with the sent PRBS7 at one latency over the whole run, so a lost or doubled bit would show as errors.
+All four walks cost 14 to 19 CPU minutes a corner (tt and ss_hot, below), against the 3 minutes that the plan gives the bench, so CI runs one walk a corner and the five corners take the boundaries, delay points and skew directions in turn (tt 15 to 16 at 10.0 ps with the true lines loaded, ss_hot 31 to 32 at 25.6 ps with the complements, ss_cold 47 to 48 at 41.2 ps with the true lines, ff_cold 63 to 0 at 56.9 ps with the complements, ff_hot 15 to 16 at 10.0 ps with the complements). The steps are two words apart in CI, where the sequencer keeps at least four, because the register samples 0.3 to 0.7 ns after the bits change and the clock has settled 0.75 ns after that. `make step ALL_WALKS=1 SPACING=4` runs every walk at a corner as the sequencer would step. Both reductions stay open in `signoff/pending` (`step_bench_cost`).
 
-| Phase-step run, tt, long channel (schematic) | Result |
+In the clean-clone CI run of 9585720 (schematic) the bench met its rows at tt (15 to 16 at 10.0 ps, the true lines loaded: no edge lost, period error 1.15 ps, tails at least 0.239 V, clk180 within 1.63 ps of its place over the seeds, 528 CPU s) and at ss_hot (31 to 32 at 25.6 ps, the complements loaded: no edge lost, 0.83 ps, 0.208 V, 3.85 ps, 425 CPU s).
+
+Before CI's one-walk form, the four walks two words apart, with a fixed launch time of the code bits in place of the bench flip-flops, met every row at tt and ss_hot (the tree just before 46bdace, `python -m vintre.step_bench`): no edge lost or added, period errors of 1.15 and 1.36 ps, tails at least 0.239 and 0.207 V, clk180 within 1.63 and 3.85 ps of its place over the seeds, in 1144 and 843 CPU s on a loaded machine. The same walks four words apart met them at tt and ss_hot too (commit 61d88e0).
+
+`benches/blocks/clock_phase.sp` sweeps all 64 codes with the register clocked after each code change. On the final cells (the tree of a3b6ea9, `python3 tools/run_deck.py benches/blocks/clock_phase.sp` at each corner, schematic) it is monotonic at all five corners, moves one unit a code step, and keeps all 383 clk0 and clk180 edges, every clk0 period between 123.9 and 129.6 ps. The worst DNL is 0.51 LSB at tt, 1.03 at ss_hot, 0.80 at ss_cold, 0.39 at ff_cold and 0.34 at ff_hot, against at most 0.87 LSB before the register, so ss_hot stays open in `signoff/pending` (`pi_dnl`).
+
+`make phase-steps` runs the lane bench's transistor lane at the codes that the RTL trains on the model, with pi_code walked one code at a time across the quadrant boundary nearest the trained code and back, one step every word (four times as often as the sequencer may), while PRBS7 runs. The six bits change 3.47 ns past the start and every ns after, each up to 5 ps from the others, and the run fails when a step lands within 100 ps of rx_clk1g's falling edge, where the register samples. A cycle counts as short when either half is more than 4 codes shorter than that half before the first step, since rx_clk1g's two halves differ by 13 to 26 ps at rest. The received words are compared with the sent PRBS7 at one latency over the whole run, so a lost or doubled bit would show as errors.
+
+| Phase-step run, ss_hot, long channel (schematic, tree of a3b6ea9) | Result |
 |---|---|
-| Steps, codes walked | 16, from 60 up to 4 and back |
+| Codes of the lane, steps | EQ 8, DACs 0 and 1, pi_code 12 up to 20 across 15 to 16 and back, 16 steps |
 | Short cycles | 0 |
-| rx_clk1g period, shortest and longest (ps) | 997.1, 1002.9 |
-| High half, shortest and longest (ps) | 499.0, 505.9 |
-| Low half, shortest and longest (ps) | 496.9, 498.3 |
-| High and low half before the first step (ps) | 502.4, 497.7 |
-| rx_clk1g moved by the walk (ps) | 18.4 |
-| Bits compared, errors | 256, 0 (0 even, 0 odd) |
-| Simulated bit times, ngspice CPU time | 313, 1408 s |
+| rx_clk1g period, shortest and longest (ps) | 996.6, 1003.3 |
+| High half, shortest and longest, and at rest (ps) | 511.2, 512.9, 511.8 |
+| Low half, shortest and longest, and at rest (ps) | 484.8, 492.1, 487.9 |
+| Closest step to rx_clk1g's falling edge (ps) | 423.7 |
+| rx_clk1g moved by the walk (ps) | 19.8 |
+| Bits compared, errors | 272, 0 (0 even, 0 odd) |
+| Simulated bit times, ngspice CPU time | 329, 1176 s |
 
-Each step moves the period of its own cycle by 1.5 to 3.0 ps, within 0.6 ps of the step that `clock_phase.sp` gives for the same two codes at tt, and most of it lands in the high half. The step from 63 to 0 lengthens its cycle by 2.2 ps, and the step back shortens its cycle by 2.9 ps. The low half stays within 0.9 ps of its value before the first step.
+At tt the same run (before the register, the bits unskewed, 313 bit times) gave no short cycle and no error in 256 bits.
 
 ### Logic
 
@@ -226,6 +234,8 @@ The kit's cards also leave the gate's outer fringe to extraction (cfs = cfd = 0)
 The passive and DC rows hold with the fringe, but the clocked circuits do not at the slow corners: the clock path at ss_hot, and the slicer's latch at both slow corners. The demux's gated load at ss_cold failed in that run, before the even bank's enable was retimed on dclk180, and the lane at ss_cold passed in a rerun of the lane alone (`make fringe WIRES_BENCHES=lane WIRES_CORNERS="ss_cold ss_hot"`, clean clone of e00acf2 after its CI run, 1540 CPU s), where ss_hot stopped again at the clock path. The cause there was a common-mode step at the interpolator's output on every code change, which cml2cmos, converting each side on its own, could not reject: both of its second stages left their trip points together and the clock stopped for up to five periods. cml2cmos's second stages now take their own 40 kohm feedback, as the first stage has. With the fringe, `clock_phase.sp` then finds an edge in the last period of every code at ss_hot and ss_cold, but still loses 3 to 6 edges on code steps over the sweep and is not monotonic (DNL -2.60 LSB at ss_hot), and the lane with the fringe has not been run again at ss_hot. The same change cut the clock path's delay by 5 to 16 ps at every corner without the fringe, and the whole lane carries PRBS7 at every corner in the CI run above. The model's agreement at the slicer input misses at tt and ff_hot, although the model's block runs take the same fringed cards, and that cause has not been separated. These items stay open in `signoff/pending` (design notes, Gate fringe at the slow corners, and Clock held after a code step with the gate fringe).
 
 The slicer has since been reworked for the fringe: its SR latch is driven from both StrongARM outputs, so a falling q no longer waits for the losing output, and the StrongARM's input pair is 3 fins x 4 with a 1-fin pmos across its outputs in reset. Run alone on the fringed cards (schematic, bb2fe7e, outside `make fringe`), the model bench's slicer run at ss_hot settles every aperture decision within 26.2 mV of its rail at 61 ps, against 66.5 mV, and `slicer_sense.sp` decides 2 mV in 50.4 ps at ss_hot and 50.1 ps at ss_cold. The offset bench's confirming run with the fringe (95f64f9) still leaves the latch at 0.286 V (ss_hot) and 0.158 V (ss_cold), each on a seed trimmed to within 0.25 mV, so that row stays open (design notes, Slicer regeneration with the gate fringe). The rows above still show the cells of a460f10. On the new cells (code of 95f64f9) the lane bench at ss_hot carries PRBS7 with no error in 144 bits, with an eye of 479.7 mV without the fringe and 405.4 mV with the fringed header given as `SIGNOFF_HEADER`, where the model agrees within 9.4% at the slicer input and 19.0% at the LA input (LA-input eye 55.6 mV).
+
+The clock path was redesigned since those runs (the interpolator's code register and cml2cmos's differential first stage, above). With the fringe, cml2cmos alone kept every edge at both slow corners but put clk180 16.43 ps (ss_hot) and 7.73 ps (ss_cold) from its place over the 8 seeds, on the interpolator before its register (design notes, cml2cmos with a differential first stage), and the LA's gain at 8 GHz is 0.791 to 0.879 of DC over the nine corners against 0.9. On the final clock path with the fringed cards (tree of 9585720), the step bench's CI walk at ss_hot lost no edge, kept every unit tail at 0.206 V and every period within 2.38 ps of its nominal and move, but clk180 sat 10.70 ps from its place for one of the 8 seeds against 5 ps, and at ss_cold one seed's clock path never started, so that run stopped. `clock_phase.sp` with the fringe is monotonic at ss_cold with every edge kept (worst DNL 0.97 LSB) and at ss_hot (1.30 LSB). The whole lane with the fringe has not been run on the final clock path, so `fringe_slow_corners` stays open in `signoff/pending`.
 
 ### Crossed corners
 

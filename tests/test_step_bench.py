@@ -436,6 +436,7 @@ def test_each_corner_takes_its_own_boundary_and_delay_and_the_fifth_flips_the_sk
 
 
 @pytest.mark.parametrize("error, runs", [("Error: Transient op failed, timestep too small", 2),
+                                         ("doAnalyses: Too many iterations without convergence", 2),
                                          ("Error: measure failed", 1)])
 def test_a_failed_transient_operating_point_runs_again_from_the_lanes(tmp_path, monkeypatch, error, runs):
     asked = []

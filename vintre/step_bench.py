@@ -567,11 +567,12 @@ class StepResult:
 
 def simulate_with_fallback(make, folder, name):
     """Run the deck that make(operating_point) gives, and again with the lane's 2 ps transient operating point
-    if the first one's transient failed."""
+    if the first one's transient failed or Newton's method found no solution from its end."""
     try:
         return spice.simulate(make(None), folder, name)
     except spice.SimulationError:
-        if "Transient op failed" not in (Path(folder) / f"{name}.err").read_text(errors="replace"):
+        errors = (Path(folder) / f"{name}.err").read_text(errors="replace")
+        if "Transient op failed" not in errors and "Too many iterations without convergence" not in errors:
             raise
         return spice.simulate(make(spice.OPERATING_POINT), folder, name)
 

@@ -17,7 +17,7 @@ No block is drawn, so the schematics carry the layout's parasitics as estimates.
 
 ## Results
 
-Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. All of them are from one run of `.ci/run` on a clean clone of 433361d, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run. The commits after 433361d change only the documents and the datasheet's records.
+Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. The table's figures are from one run of `.ci/run` on a clean clone of 433361d, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run. The clock path, slicer, LA and model have changed since (below), and the clean-clone run of 9585720 with those changes ended in SIGNOFF FAIL on the step bench's walk at ss_cold, so its figures stand only in the sections that name it.
 
 The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own channels: 10 cm of flex and 1 m of twinax (5.85 dB at 8 GHz) and 50 cm of flex and 3 m of twinax (18.15 dB), from `make channels`. No compliance with any standard is claimed for them. The lane runs on the long channel at the EQ, phase and DAC codes that the RTL sequencer trained in Icarus around the model at that corner (below). A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise.
 
@@ -102,7 +102,7 @@ The step bench (`vintre/step_bench.py`, `make step`, and the sign-off bench `ste
 
 All four walks cost 14 to 19 CPU minutes a corner (tt and ss_hot, below), against the 3 minutes that the plan gives the bench, so CI runs one walk a corner and the five corners take the boundaries, delay points and skew directions in turn (tt 15 to 16 at 10.0 ps with the true lines loaded, ss_hot 31 to 32 at 25.6 ps with the complements, ss_cold 47 to 48 at 41.2 ps with the true lines, ff_cold 63 to 0 at 56.9 ps with the complements, ff_hot 15 to 16 at 10.0 ps with the complements). The steps are two words apart in CI, where the sequencer keeps at least four, because the register samples 0.3 to 0.7 ns after the bits change and the clock has settled 0.75 ns after that. `make step ALL_WALKS=1 SPACING=4` runs every walk at a corner as the sequencer would step. Both reductions stay open in `signoff/pending` (`step_bench_cost`).
 
-In the clean-clone CI run of 9585720 (schematic) the bench met its rows at tt (15 to 16 at 10.0 ps, the true lines loaded: no edge lost, period error 1.15 ps, tails at least 0.239 V, clk180 within 1.63 ps of its place over the seeds, 528 CPU s) and at ss_hot (31 to 32 at 25.6 ps, the complements loaded: no edge lost, 0.83 ps, 0.208 V, 3.85 ps, 425 CPU s).
+In the clean-clone CI run of 9585720 (schematic) the bench met its rows at tt (15 to 16 at 10.0 ps, the true lines loaded: no edge lost, period error 1.15 ps, tails at least 0.239 V, clk180 within 1.63 ps of its place over the seeds, 528 CPU s) and at ss_hot (31 to 32 at 25.6 ps, the complements loaded: no edge lost, 0.83 ps, 0.208 V, 3.85 ps, 425 CPU s), at ff_cold (63 to 0 at 56.9 ps, the complements loaded: no edge lost, clk180 within 3.86 ps, 659 CPU s, its walk run again from the 2 ps transient operating point) and at ff_hot (15 to 16 at 10.0 ps, the complements loaded: no edge lost, clk180 within 1.53 ps, 393 CPU s). At ss_cold its walk stopped, because Newton's method found no solution from the end of the 5 ps transient operating point, so that run ended in SIGNOFF FAIL. A walk now runs again from the 2 ps transient when that happens too (the commit after 9585720), and the whole of CI has not been run on that commit.
 
 Before CI's one-walk form, the four walks two words apart, with a fixed launch time of the code bits in place of the bench flip-flops, met every row at tt and ss_hot (the tree just before 46bdace, `python -m vintre.step_bench`): no edge lost or added, period errors of 1.15 and 1.36 ps, tails at least 0.239 and 0.207 V, clk180 within 1.63 and 3.85 ps of its place over the seeds, in 1144 and 843 CPU s on a loaded machine. The same walks four words apart met them at tt and ss_hot too (commit 61d88e0).
 

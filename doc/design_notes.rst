@@ -2734,11 +2734,15 @@ Transient operating point in 10 ps steps
   With the dividers in, Newton's method, gmin stepping and source stepping
   find no operating point of the step bench's walks at tt, ss_cold and
   ff_cold, and the fallback transient stopped with its time step too small
-  at tt in 10 ps steps. In 5 ps steps it runs at every corner. The whole
-  lane's fallback runs in 10 ps steps at ss_hot and ff_hot, the only
-  corners where it is needed, with the same figures as in 2 ps steps and
+  at tt in 10 ps steps. In 5 ps steps it ran at tt, but at ff_cold it
+  failed too once the XSPICE flip-flops were in, and at ss_cold Newton's
+  method found no solution from its end, so a walk that fails either way
+  runs again from the 2 ps transient. The whole lane's fallback in 10 ps
+  steps gave the same figures as in 2 ps steps at ss_hot and ff_hot with
   about 300 CPU s less a corner (lane bench, ``signoff sim`` at both
-  corners on the tree of e8c56b8).
+  corners on the tree of e8c56b8), but in the clean-clone CI run of
+  9585720 it stopped with its time step too small at ss_cold and ff_cold,
+  so the lane is back on the 2 ps transient.
 
 Code bits launched at a fixed time
   The bits changed 0.65 ns past each whole ns, midway between the register's

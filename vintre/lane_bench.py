@@ -46,7 +46,7 @@ class Settings:
     step: float = 1e-12
     max_step: float | None = 1e-12  # 1.5 ps stopped at ff_cold and 2 ps at tt with the time step too small
     options: str = spice.OPTIONS
-    operating_point: str = spice.COARSE_OPERATING_POINT
+    operating_point: str = spice.OPERATING_POINT
 
     def lines(self, stop):
         maximum = "" if self.max_step is None else f" 0 {self.max_step:.6e}"

@@ -32,10 +32,6 @@ OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e10"
 # so that the bias's start-up (11 ns at most) has ended.
 OPERATING_POINT = "optran 1 1 1 2p 20n 0"
 
-# The same fallback in 10 ps steps for 12 ns, for the whole lane and the clock path's step runs, where the
-# 2 ps steps cost about 170 CPU s a run at ss_hot and ff_hot. The bias starts within 8.6 ns at every corner.
-COARSE_OPERATING_POINT = "optran 1 1 1 10p 12n 0"
-
 
 def junctions(nfin, nf=1):
     """Junction areas and perimeters of a device written in SPICE, the same estimate as the device symbols'."""

@@ -17,7 +17,7 @@ No block is drawn, so the schematics carry the layout's parasitics as estimates.
 
 ## Results
 
-Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. The table's figures are from one run of `.ci/run` on a clean clone of 433361d, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run. The clock path, slicer, LA and model have changed since (below), and the clean-clone run of 9585720 with those changes ended in SIGNOFF FAIL on the step bench's walk at ss_cold, so its figures stand only in the sections that name it.
+Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. The table's figures are from one run of `.ci/run` on a clean clone of 433361d, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run. The clock path, slicer, LA and model have changed since (below), and the clean-clone run of 9585720 with those changes ended in SIGNOFF FAIL on the step bench's walk at ss_cold and on the lane at ss_cold and ff_cold, whose transient operating point in 10 ps steps stopped with its time step too small (it is back on 2 ps steps), so its figures stand only in the sections that name it.
 
 The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own channels: 10 cm of flex and 1 m of twinax (5.85 dB at 8 GHz) and 50 cm of flex and 3 m of twinax (18.15 dB), from `make channels`. No compliance with any standard is claimed for them. The lane runs on the long channel at the EQ, phase and DAC codes that the RTL sequencer trained in Icarus around the model at that corner (below). A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise.
 

@@ -2744,12 +2744,72 @@ Transient operating point in 10 ps steps
   9585720 it stopped with its time step too small at ss_cold and ff_cold,
   so the lane is back on the 2 ps transient.
 
+Operating point solved again at every event
+  The clean-clone CI run of 77c103b stopped again on the step bench's walk
+  at ss_cold (ngspice aborted the run, SIGNOFF FAIL). A copy of that walk's
+  deck showed why: with the XSPICE flip-flops that launched the code bits,
+  ngspice solved the whole operating point again each time an event moved,
+  2 to 14 transient starts in one run at ss_cold, and the second start
+  stopped with its time step too small in 5 ps and in 2 ps steps. The same
+  walk on that tree had used 40 CPU minutes when it was stopped. Each bench
+  flip-flop is now two ideal switches with a capacitor each, the master
+  closed while rx_clk1g is low and the slave while it is high, and an RC
+  read by a threshold delays its output, so a walk has one operating point.
+  A matched line as the delay did not do: ngspice started its history from
+  zero after the transient start, and the bits jumped from 0 to their code
+  in the first 4 ps, and with the line's default breakpoints the walk at
+  ss_cold was still running after 11 CPU minutes.
+
+Transient start with no Newton step
+  Newton's method, gmin stepping and source stepping found no operating
+  point of the lane at ss_cold or ff_cold, and those three tries cost about
+  45 CPU s before the 2 ps transient start, which took another 309 CPU s at
+  ss_cold (the lane's deck stopped 2 ps after its start, ``ngspice -b`` on
+  the tree of 77c103b). Newton's method failed even from nodesets at every
+  node voltage of a solved seed of the step bench, and a failed Newton step
+  left the seed's transient start to stop with its time step too small.
+  The lane, the step bench's walks and its seeds now go straight to a
+  transient start in 5 ps steps for 12 ns, and again with the 2 ps one if
+  that stops (``spice.simulate_clocked``). At ss_cold that start took 75 CPU
+  s for the lane, whose LA then drew within 0.3% of its current after 20
+  ns; 10 ps steps stopped at ss_cold and ff_cold. The lane at tt took 681
+  CPU s against 757, with an eye of 555.2 mV against 556.1 and no error in
+  144 bits (``signoff sim signoff/vintre.toml lane --corner tt`` on this
+  tree, schematic).
+
+Seed whose bias had not started
+  At ss_cold seed 4's clock never ran: its bias, with its own threshold
+  draws, was still starting at the end of the 12 ns transient start (ib_pi
+  at 0.22 V against 0.36 V after 20 ns, the interpolator's output 7 mV wide
+  near the supply), so cml2cmos had nothing to switch on. The bias's
+  start-up also set the seeds' 12 ns start, more than half of each seed's
+  cost. The bias is not part of the clock path, and its draws would move
+  only the interpolator's current, which clk0 and clk180 share through one
+  node, so the bench now runs the bias cell once a corner into a diode of
+  the interpolator's reference size, and the seeds take ib_pi from an ideal
+  source of that current and start from 5 ns in 5 ps steps. Against the
+  nominal bias with a 12 ns start, every seed's clk180 spacing moved by at
+  most 0.02 ps at ss_cold and tt, and the 8 seeds with the bias run took 159
+  and 163 CPU s (``python -m vintre.step_bench --walk none`` on this tree,
+  schematic).
+
+Lane transient in 1.5 ps steps
+  A 1.5 ps largest step had stopped the lane at ff_cold, after the 2 ps
+  transient start. After the 5 ps start it ran at tt and ff_cold with the
+  same error count, energy and load windows as 1 ps and eyes within 0.7%
+  (557.1 against 555.2 mV at tt, 527.0 against 523.4 mV at ff_cold), in 501
+  and 506 CPU s against 681 (1 ps, the same start) and 1030 (1 ps and the 2
+  ps start) (``signoff sim signoff/vintre.toml lane`` on this tree,
+  schematic). The lane now runs in 1.5 ps steps, and a run
+  that still stops on its time step runs again in 1 ps steps.
+
 Code bits launched at a fixed time
   The bits changed 0.65 ns past each whole ns, midway between the register's
   sampling edges at tt and ss_hot. rx_clk1g's phase against the bench clocks
   differs by up to half a word between corners, and at ss_cold the register
   sampled 141 ps from a change of the bits (tree just before 6049ad4). Ideal
-  XSPICE flip-flops now launch the bits 100 ps after rx_clk1g's rising
+  bench flip-flops (XSPICE ones at first, see Operating point solved again
+  at every event) now launch the bits 100 ps after rx_clk1g's rising
   edge, as the logic's pi_code flops do, so they change about half a word
   from the sampling edge at every corner, and the rest windows are placed
   on the bits' own changes.

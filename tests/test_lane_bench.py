@@ -188,3 +188,51 @@ def test_aperture_moves_the_eye_by_a_known_amount(aperture):
     assert moved["eye_mv"] == pytest.approx(100 * (1 - 2 * 8.75 / 40), abs=0.5)
     assert moved["eye_best_mv"] == pytest.approx(100, abs=0.2)
     assert moved["eye_best_phase_ps"] == pytest.approx(-aperture * 1e12, abs=1)
+
+
+@pytest.mark.parametrize("error, runs", [("Error: Transient op failed, timestep too small", 2),
+                                         ("doAnalyses: Too many iterations without convergence", 2),
+                                         ("Error: measure failed", 1)])
+def test_a_clocked_deck_whose_transient_start_fails_runs_again_from_the_slow_one(tmp_path, monkeypatch, error, runs):
+    asked = []
+
+    def simulate(text, folder, name):
+        asked.append(text)
+        if len(asked) == 1:
+            (tmp_path / f"{name}.err").write_text(error + "\n")
+            raise spice.SimulationError("ngspice did not finish")
+        return "log", 1.0
+
+    monkeypatch.setattr(spice, "simulate", simulate)
+    make = lambda point: point  # noqa: E731
+    if runs == 1:
+        with pytest.raises(spice.SimulationError):
+            spice.simulate_clocked(make, tmp_path, "lane")
+    else:
+        assert spice.simulate_clocked(make, tmp_path, "lane") == ("log", 1.0)
+    assert asked == [spice.CLOCKED_OPERATING_POINT, spice.OPERATING_POINT][:runs]
+
+
+def test_a_lane_that_stops_on_its_time_step_runs_again_at_the_fine_step(tmp_path, monkeypatch):
+    asked = []
+
+    def simulate_clocked(make, folder, name):
+        text = make(spice.CLOCKED_OPERATING_POINT)
+        asked.append(re.search(r"^\.tran .*$", text, re.M).group(0))
+        if len(asked) == 1:
+            (tmp_path / "lane.err").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node x\n")
+            raise spice.SimulationError("ngspice did not finish")
+        raise RuntimeError("stop after the second deck")
+
+    monkeypatch.setattr(spice, "simulate_clocked", simulate_clocked)
+    for path in ("header.spice", "cells.spice"):
+        (tmp_path / path).write_text("* empty\n")
+    channel = lane_bench.ROOT / "build" / "channels" / "long.spice"
+    if not channel.exists():
+        pytest.fail(f"{channel} is missing (make channels builds it)")
+    codes = {"eq": 8, "pi": 62, "dac_e": 0, "dac_o": 0, "pd": 0}
+    with pytest.raises(RuntimeError, match="second deck"):
+        lane_bench.simulate(tmp_path, "long", codes, tmp_path / "header.spice", tmp_path / "cells.spice", 0.7,
+                            lane_bench.STOP)
+    assert asked[0].endswith(f"{lane_bench.SETTINGS.max_step:.6e}")
+    assert asked[1].endswith(f"{lane_bench.FINE_STEP:.6e}")

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -328,7 +330,7 @@ def test_code_bits_leave_on_one_rising_edge_with_their_own_lag(tmp_path, clock_d
         assert rises[bit][0] - falls[bit][0] == pytest.approx(2e-9, abs=1e-12)
     assert rises[4][0] - falls[0][0] == pytest.approx(bench.BIT_SKEW[4] - bench.BIT_SKEW[0], abs=1e-12)
     assert len(rises[5]) == 0 and len(falls[5]) == 0
-    # the clock crosses vdd/2 10 ps into its edge, and the bits follow it by the logic's delay and a bridge
+    # the clock crosses vdd/2 10 ps into its edge, and the bits cross vdd/2 the logic's delay after it
     edge = falls[0][0] - bench.LOGIC_DELAY - bench.BIT_SKEW[0] - 10e-12
     assert 0 <= edge - clock_delay - np.round(edge - clock_delay, 9) + 1e-13 < bench.CODE_EDGE
     assert 1e-9 <= edge < 2.1e-9
@@ -435,24 +437,17 @@ def test_each_corner_takes_its_own_boundary_and_delay_and_the_fifth_flips_the_sk
         bench.corner_walk("no_such_corner")
 
 
-@pytest.mark.parametrize("error, runs", [("Error: Transient op failed, timestep too small", 2),
-                                         ("doAnalyses: Too many iterations without convergence", 2),
-                                         ("Error: measure failed", 1)])
-def test_a_failed_transient_operating_point_runs_again_from_the_lanes(tmp_path, monkeypatch, error, runs):
-    asked = []
 
+@pytest.mark.parametrize("current, running", [(-11.0e-6, True), (2e-9, False)])
+def test_the_seeds_reference_must_come_from_a_running_bias(tmp_path, monkeypatch, current, running):
     def simulate(text, folder, name):
-        asked.append(text)
-        if len(asked) == 1:
-            (tmp_path / f"{name}.err").write_text(error + "\n")
-            raise spice.SimulationError("ngspice did not finish")
+        assert "Vsense ib_pi ib_pi_diode 0" in text and bench.REFERENCE_OPERATING_POINT in text
+        (Path(folder) / f"{name}.dat").write_text(f"time i(vsense)\n0 {current:.6e}\n2e-12 {current:.6e}\n")
         return "log", 1.0
 
     monkeypatch.setattr(spice, "simulate", simulate)
-    make = lambda point: point or "quick"  # noqa: E731
-    if runs == 1:
-        with pytest.raises(spice.SimulationError):
-            bench.simulate_with_fallback(make, tmp_path, "step")
+    if running:
+        assert bench.reference_current(tmp_path, "header.spice", "cells.spice", VDD) == pytest.approx(abs(current))
     else:
-        assert bench.simulate_with_fallback(make, tmp_path, "step") == ("log", 1.0)
-    assert asked == ["quick", spice.OPERATING_POINT][:runs]
+        with pytest.raises(bench.StepError, match="not a running bias"):
+            bench.reference_current(tmp_path, "header.spice", "cells.spice", VDD)

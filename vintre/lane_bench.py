@@ -39,14 +39,17 @@ class LaneError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Settings:
-    """The transient's printed step, its largest internal step, tolerances and operating-point fallback.
+    """The transient's printed step, its largest internal step and tolerances.
 
     With no largest step given, ngspice caps the internal step at the printed one.
     """
     step: float = 1e-12
-    max_step: float | None = 1e-12  # 1.5 ps stopped at ff_cold and 2 ps at tt with the time step too small
+    # 1.5 ps once stopped at ff_cold and 2 ps at tt with the time step too small, both after the old 2 ps
+    # transient start. After the 5 ps one, 1.5 ps ran at tt and ff_cold with eyes within 0.7% of 1 ps's and the
+    # same error count, energy and load windows, for 501 and 506 CPU s against 681 (1 ps) and 1030 (1 ps and the
+    # 2 ps start); a run that still stops on its time step runs again at FINE_STEP.
+    max_step: float | None = 1.5e-12
     options: str = spice.OPTIONS
-    operating_point: str = spice.OPERATING_POINT
 
     def lines(self, stop):
         maximum = "" if self.max_step is None else f" 0 {self.max_step:.6e}"
@@ -54,6 +57,7 @@ class Settings:
 
 
 SETTINGS = Settings()
+FINE_STEP = 1e-12
 
 
 def pwl(times, values):
@@ -138,7 +142,8 @@ def vdd_pwl(times, levels):
     return "PWL(" + " ".join(f"{t:.6e} {{{v:g}*vdd}}" for t, v in zip(times, levels)) + ")"
 
 
-def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_at=None, lane=None, settings=SETTINGS):
+def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_at=None, lane=None, settings=SETTINGS,
+         operating_point=spice.CLOCKED_OPERATING_POINT):
     bits = prbs(7, int(stop / UI) + 2)
     common = 0.72 * corner_vdd
     clock_common = corner_vdd - 0.2
@@ -192,7 +197,7 @@ def deck(corner_vdd, header, netlist, channel_file, channel, codes, stop, sleep_
     # Their start state is set here, which also fixes which four bits make a word.
     lines.append(".ic " + " ".join(f"v(xlane.xdivider.{name}.third)=0" for name in DIVIDERS))
     lines += settings.lines(stop)
-    lines += [".control", "set num_threads=1", settings.operating_point,
+    lines += [".control", "set num_threads=1", operating_point,
               "save " + " ".join(vectors), "run", "linearize", "set wr_singlescale", "set wr_vecnames",
               "wrdata lane.dat " + " ".join(vectors), f"echo {spice.FINISHED}", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits, probes
@@ -340,8 +345,19 @@ def simulate(folder, channel, codes, header, netlist, vdd, stop, sleep_at=None, 
     for path in (channel_file, Path(header), Path(netlist)) + ((Path(lane),) if lane else ()):
         if not path.exists():
             raise LaneError(f"{path} is missing" + " (make channels builds it)" * (path == channel_file))
-    text, bits, probes = deck(vdd, header, netlist, channel_file, channel, codes, stop, sleep_at, lane, settings)
-    _, cpu = spice.simulate(text, folder, "lane")
+    _, bits, probes = deck(vdd, header, netlist, channel_file, channel, codes, stop, sleep_at, lane, settings)
+
+    def run(chosen):
+        return spice.simulate_clocked(
+            lambda point: deck(vdd, header, netlist, channel_file, channel, codes, stop, sleep_at, lane, chosen,
+                               point)[0], folder, "lane")
+    try:
+        _, cpu = run(settings)
+    except spice.SimulationError:
+        errors = (Path(folder) / "lane.err").read_text(errors="replace").lower()
+        if settings.max_step is None or settings.max_step <= FINE_STEP or "timestep too small" not in errors:
+            raise
+        _, cpu = run(dataclasses.replace(settings, max_step=FINE_STEP))
     _, table = read_table(folder / "lane.dat", len(probes) + len(SUPPLIES))
     return table, bits, probes, cpu
 

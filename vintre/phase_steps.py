@@ -1,6 +1,7 @@
 """The phase-step run: the transistor lane with pi_code walked one code at a time across a quadrant boundary."""
 
 import argparse
+import dataclasses
 import json
 from pathlib import Path
 
@@ -34,6 +35,7 @@ SHORT_MARGIN = 4 * CODE_STEP
 # The interpolator's register samples pi_code on rx_clk1g's falling edge, so a step must land well clear
 # of it.
 FALL_CLEARANCE = 100e-12
+FINE_SETTINGS = dataclasses.replace(lane_bench.SETTINGS, max_step=lane_bench.FINE_STEP)
 
 
 def start_code(code):
@@ -135,7 +137,10 @@ def run(folder, corner, channel, codes, header, netlist, vdd, schedule, lane=Non
     folder.mkdir(parents=True, exist_ok=True)
     codes = lane_bench.checked_codes(codes | {"pi": schedule, "pi_skew": BIT_SKEW})
     stop = stop_time(codes["pi"])
-    table, bits, probes, cpu = lane_bench.simulate(folder, channel, codes, header, netlist, vdd, stop, lane=lane)
+    # 1 ps steps, as before the lane bench went to 1.5 ps: the halves are judged to a few ps, and a 1.5 ps
+    # step moved the stand-in lane's rx_clk1g period by 1.2 ps
+    table, bits, probes, cpu = lane_bench.simulate(folder, channel, codes, header, netlist, vdd, stop, lane=lane,
+                                                   settings=FINE_SETTINGS)
     figures, trace = analyse(table, probes, bits, vdd, codes["pi"])
     figures |= {"cpu_s": cpu, "sim_bits": stop / lane_bench.UI}
     record = figures | {"corner": corner, "channel": channel, "codes": codes} | trace

@@ -32,6 +32,15 @@ OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e10"
 # so that the bias's start-up (11 ns at most) has ended.
 OPERATING_POINT = "optran 1 1 1 2p 20n 0"
 
+# The lane, with the clock path's flip-flops and dividers, reached no operating point by Newton's method, gmin
+# stepping or source stepping at ss_cold or ff_cold, and those three tries cost it about 45 CPU s before its
+# transient start, which in 2 ps steps for 20 ns cost another 309 CPU s at ss_cold. Such a
+# deck goes straight to the transient start in 5 ps steps for 12 ns, and again with OPERATING_POINT if that
+# stops. For the lane at ss_cold that took 75 CPU s, and its LA drew within 0.3% of its current after 20 ns;
+# 5 ps steps for 10 ns took 59 to 84 CPU s at ss_cold, ff_cold, ss_hot and ff_hot, where 10 ps steps had
+# stopped with the time step too small at ss_cold and ff_cold.
+CLOCKED_OPERATING_POINT = "optran 0 0 0 5p 12n 0"
+
 
 def junctions(nfin, nf=1):
     """Junction areas and perimeters of a device written in SPICE, the same estimate as the device symbols'."""
@@ -114,6 +123,18 @@ def simulate(text, folder, name):
         raise SimulationError(f"ngspice did not finish {name}.sp (exit code {process.returncode}"
                               + (f", {bad[0]}" if bad else "") + f"); see {folder / (name + '.log')}")
     return output, usage.ru_utime + usage.ru_stime
+
+
+def simulate_clocked(make, folder, name, first=CLOCKED_OPERATING_POINT):
+    """Run the deck that make(operating_point) gives with first, and again with OPERATING_POINT if its
+    transient start stopped or Newton's method found no solution from its end."""
+    try:
+        return simulate(make(first), folder, name)
+    except SimulationError:
+        errors = (Path(folder) / f"{name}.err").read_text(errors="replace")
+        if "Transient op failed" not in errors and "Too many iterations without convergence" not in errors:
+            raise
+        return simulate(make(OPERATING_POINT), folder, name)
 
 
 def fingerprint(text, base=None):

@@ -9,6 +9,7 @@ about 15 CPU minutes a corner; --all-walks runs every boundary at its own delay 
 
 import argparse
 import dataclasses
+import math
 import re
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -24,6 +25,9 @@ PERIOD = 125e-12
 WORD_PERIOD = 8 * PERIOD
 NOMINAL = {"clk0": PERIOD, "clk180": PERIOD, "rx_clk1g": WORD_PERIOD}
 CODE_EDGE = 20e-12
+# The code sources move in 1 ps, so that a bench flip-flop whose clock edge falls on a change of its input still
+# takes the whole new code on that edge.
+SOURCE_EDGE = 1e-12
 # Each bit lags bit 0 by its own amount, so no two bits change together.
 BIT_SKEW = (0.0, 5e-12, 2e-12, 4e-12, 1e-12, 3e-12)
 BOUNDARIES = (15, 31, 47, 63)  # the code below each quadrant boundary
@@ -49,13 +53,15 @@ SKEW_SHARE = 0.6  # of the line's gate load
 # A 2 ps largest step moved clk180's spacing by at most 0.14 ps against 1 ps steps at ss_hot, for 0.7 of the cost.
 LARGEST_STEP = 2e-12
 SEEDS = tuple(range(1, 9))
-# Newton's method finds no operating point with the dividers in, and the transient that stands in for it
-# stopped with its time step too small at tt in 10 ps steps, where 5 ps steps carry it, and at ff_cold in 5 ps
-# steps once the XSPICE flip-flops were in, so a walk whose 5 ps transient fails runs again with the lane's
-# 2 ps one. Without the dividers Newton's method finds the seeds' operating point, and the transient is only
-# a fallback.
-WALK_OPERATING_POINT = "optran 1 1 1 5p 12n 0"
-SEED_OPERATING_POINT = "optran 0 1 1 5p 12n 0"
+# The seeds take ib_pi from an ideal source of the bias cell's own current at the corner (reference_current),
+# because the bias's start-up set the seeds' 12 ns transient start, more than half of each seed's cost, and with
+# its own threshold draws at ss_cold seed 4's bias was still starting after 12 ns (ib_pi at 0.22 V, not 0.36 V,
+# the interpolator's output 7 mV wide), so that no clock ran. The bias's draws would move only the
+# interpolator's current, which clk0 and clk180 share through one node. Without the bias the clock path at
+# rest settles within its couplings' 1 ns time constants, and the seeds start from 5 ns in 5 ps steps.
+SEED_OPERATING_POINT = "optran 0 0 0 5p 5n 0"
+REFERENCE_LOAD_FINS = 4  # the interpolator's own reference diode, NREF
+REFERENCE_OPERATING_POINT = "optran 0 0 0 2p 20n 0"  # from zero, where the bias's start-up circuit starts it
 SPACING_STOP = 2.0e-9
 SPACING_WINDOW = 0.5e-9
 SPACING_CODES = tuple(range(0, 64, 8))  # one code a seed
@@ -143,29 +149,46 @@ def code_sources(codes, times, vdd):
     """The six code bits from bench flip-flops on rx_clk1g's rising edge, each LOGIC_DELAY and its own lag
     after it, fed with codes[0] at first and codes[i + 1] from times[i].
 
-    The flip-flops are XSPICE models, ideal and with no setup time, so all six bits take the same edge.
+    Each flip-flop is a pair of ideal switches and capacitors, the master closed while rx_clk1g is low and the
+    slave while it is high, so it has no setup time and all six bits take the same edge. An RC and a threshold
+    delay the slave's value into the pin. The flip-flops are analog on purpose: XSPICE flip-flops made ngspice solve
+    the operating point again each time an event moved, up to 14 times at ss_cold, and the second solve
+    stopped with its time step too small. code_state() sets the start state.
     """
-    bits = [f"code{bit}" for bit in range(6)]
-    lines = []
+    lines = [f".model code_master sw(vt={-vdd / 2:.4f} vh=0 ron=100 roff=1e12)",  # closed while rx_clk1g is low
+             f".model code_slave sw(vt={vdd / 2:.4f} vh=0 ron=100 roff=1e12)"]  # closed while rx_clk1g is high
     for bit in range(6):
         level = lambda code: vdd * ((code >> bit) & 1)  # noqa: E731
         points = [(0.0, level(codes[0]))]
         for index, start in enumerate(times):
-            points += [(start, level(codes[index])), (start + CODE_EDGE, level(codes[index + 1]))]
-        lines.append(f"Vcode{bit} code{bit} 0 {lane_bench.pwl(*zip(*points))}")
-    lines += [f"Acode_in [rx_clk1g {' '.join(bits)}] [code_clock {' '.join('d_' + name for name in bits)}] code_adc",
-              f".model code_adc adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 "
-              "fall_delay=1e-12)",
-              "Acode_zero code_zero code_low", ".model code_low d_pulldown(load=0)"]
-    for bit in range(6):
-        lines += [f"Acode_flop{bit} d_code{bit} code_clock code_zero code_zero q_code{bit} qb_code{bit} code_flop{bit}",
-                  f".model code_flop{bit} d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 "
-                  f"ic={(codes[0] >> bit) & 1} rise_delay={LOGIC_DELAY + BIT_SKEW[bit]:.4e} "
-                  f"fall_delay={LOGIC_DELAY + BIT_SKEW[bit]:.4e})"]
-    lines += [f"Acode_out [{' '.join('q_' + name for name in bits)}] [{' '.join(f'pi{bit}' for bit in range(6))}] "
-              "code_dac",
-              f".model code_dac dac_bridge(out_low=0 out_high={vdd:.4f} t_rise={CODE_EDGE:.4e} t_fall={CODE_EDGE:.4e})"]
+            points += [(start, level(codes[index])), (start + SOURCE_EDGE, level(codes[index + 1]))]
+        lines += [f"Vcode{bit} code{bit} 0 {lane_bench.pwl(*zip(*points))}",
+                  f"Scode_master{bit} code{bit} code_held{bit} 0 rx_clk1g code_master",
+                  f"Ccode_master{bit} code_held{bit} 0 10f",
+                  f"Ecode_held{bit} code_kept{bit} 0 code_held{bit} 0 1",
+                  f"Scode_slave{bit} code_kept{bit} code_out{bit} rx_clk1g 0 code_slave",
+                  # 100 ohm and 10 fF: a 1 ps time constant, so the slave copies the master at once
+                  f"Ccode_slave{bit} code_out{bit} 0 10f",
+                  # The delay is an RC that a threshold reads, so the start state holds at every instant. A
+                  # line would do it too, but ngspice starts a line's history from zero after a transient
+                  # operating point, and the bits then jumped from 0 to their code in the first 4 ps.
+                  f"Ecode{bit} code_send{bit} 0 code_out{bit} 0 1",
+                  f"Rcode_delay{bit} code_send{bit} code_slow{bit} {delay_ohms(LOGIC_DELAY + BIT_SKEW[bit])}",
+                  f"Ccode_delay{bit} code_slow{bit} 0 10f",
+                  # A threshold at half the supply, about 10 ps from 10 to 90% on the RC's slope
+                  f"Bcode{bit} pi{bit} 0 V={vdd / 2:.4f}*(1+tanh((v(code_slow{bit})-{vdd / 2:.4f})/0.01))"]
     return lines
+
+
+def delay_ohms(delay, capacitance=10e-15):
+    """The resistance that with capacitance crosses half a step delay after it."""
+    return f"{delay / math.log(2) / capacitance:.1f}"
+
+
+def code_state(codes, vdd):
+    """The bench flip-flops' start state: both capacitors at the first code's bits."""
+    return " ".join(f"v(code_held{bit})={vdd * ((codes[0] >> bit) & 1):.4f} "
+                    f"v(code_out{bit})={vdd * ((codes[0] >> bit) & 1):.4f}" for bit in range(6))
 
 
 def step_instants(time, table, walk, vdd):
@@ -275,14 +298,16 @@ def delay_lines(delay):
             f"Ndelay2p code_clk code_clk_far vdd vdd pmos_lvt l=20n nfin=4 nf=1 {spice.junctions(4, 1)}"]
 
 
-def circuit(netlist_text, vdd, sources, dividers=True):
+def circuit(netlist_text, vdd, sources, dividers=True, reference=None):
     """The clock path as the lane wires it, with the lane's loads, and the bench's own lines beside it.
 
     Without the dividers, their clock pins stand on dclk180 as gate load and the register's clock comes from
-    the bench.
+    the bench. With a reference current, an ideal source gives ib_pi in place of the bias cell.
     """
     pi_ports, converter_ports = subckt_ports(netlist_text, "pi"), subckt_ports(netlist_text, "cml2cmos")
-    lines = ["Vsupply vdd 0 {vdd}", "Vpd pd 0 0"] + blocks.bias_lines(("ib_pi",)) + blocks.clock_lines(vdd) + sources
+    bias = (blocks.bias_lines(("ib_pi",)) if reference is None
+            else [f"Iib_pi vdd ib_pi DC {reference:.6e}", "Cw_ib_pi ib_pi 0 {cwire}"])
+    lines = ["Vsupply vdd 0 {vdd}", "Vpd pd 0 0"] + bias + blocks.clock_lines(vdd) + sources
     lines += [instance("xpi", "pi", pi_ports, PI_PINS),
               instance("xcml", "cml2cmos", converter_ports, {"inp": "pi_p", "inn": "pi_n", "outp": "cmos_p",
                                                               "outn": "cmos_n", "ib": "ib_pi", "vdd": "vdd", "vss": "0"}),
@@ -306,7 +331,7 @@ def probes(netlist_text):
     return ["clk0", "clk180", "rx_clk1g", "code_clk", "pi_p", "pi_n"] + [f"pi{bit}" for bit in range(6)] + units
 
 
-def control(vectors, table, stop, operating_point=WALK_OPERATING_POINT):
+def control(vectors, table, stop, operating_point=spice.CLOCKED_OPERATING_POINT):
     save = " ".join(f"v({name})" for name in vectors)
     return [spice.OPTIONS, f".tran 1p {stop:.6e} 0 {LARGEST_STEP:.1e}", ".control", "set num_threads=1", operating_point,
             f"save {save}", "run", "linearize", "set wr_singlescale", "set wr_vecnames", f"wrdata {table} {save}",
@@ -318,7 +343,7 @@ def initial_state():
     return ".ic " + " ".join(f"v(xdivider.{name}.third)=0" for name in lane_bench.DIVIDERS)
 
 
-def step_deck(walk, header, netlist, netlist_text, vdd, operating_point=WALK_OPERATING_POINT):
+def step_deck(walk, header, netlist, netlist_text, vdd, operating_point=spice.CLOCKED_OPERATING_POINT):
     """The deck of one walk. netlist is the bench's copy of the cells and the demux, its text netlist_text."""
     sources = code_sources(walk.codes, walk.step_times(), vdd)
     lines, registered = circuit(netlist_text, vdd, sources)
@@ -327,7 +352,7 @@ def step_deck(walk, header, netlist, netlist_text, vdd, operating_point=WALK_OPE
             f"behind the delay line's own, skew capacitors on the {walk.skew} lines",
             "* The demux banks stand here as the gate load of their clock pins (Cdemux), the dividers are real.",
             f".include {header}",
-            f".include {netlist}"] + lines + [initial_state()]
+            f".include {netlist}"] + lines + [initial_state() + " " + code_state(walk.codes, vdd)]
     vectors = list(dict.fromkeys(probes(netlist_text) + skew_probes(netlist_text)))
     return "\n".join(text + control(vectors, "step.dat", walk.stop(), operating_point)) + "\n", vectors
 
@@ -342,14 +367,15 @@ def skew_probes(netlist_text):
     return [line_probe(net, netlist_text) for net in true + complement]
 
 
-def spacing_deck(seed, header, found, netlist_text, vdd, operating_point=SEED_OPERATING_POINT):
-    """The clock path at rest at one code, every transistor with its own threshold draw."""
+def spacing_deck(seed, header, found, netlist_text, vdd, reference, operating_point=SEED_OPERATING_POINT):
+    """The clock path at rest at one code, every transistor with its own threshold draw, and ib_pi from an
+    ideal source of the reference current."""
     code = SPACING_CODES[(seed - 1) % len(SPACING_CODES)]
     sources = [f"Vpi{bit} pi{bit} 0 {vdd * ((code >> bit) & 1):.4f}" for bit in range(6)]
-    lines, _ = circuit(netlist_text, vdd, sources, dividers=False)
-    records = offset_bench.flatten(lines, found)
-    flat, draws = offset_bench.write_flat(records, seed)
-    text = [f"* vintre step bench: clock path at code {code}, threshold draws of seed {seed}",
+    lines, _ = circuit(netlist_text, vdd, sources, dividers=False, reference=reference)
+    flat, draws = offset_bench.write_flat(offset_bench.flatten(lines, found), seed)
+    text = [f"* vintre step bench: clock path at code {code}, threshold draws of seed {seed}, "
+            f"ib_pi {reference * 1e6:.3f} uA from an ideal source",
             "* The dividers stand here as the gate load of their clock pins (Cdivider), the demux banks as theirs.",
             f".include {header}"] + flat
     return ("\n".join(text + control(("clk0", "clk180"), "spacing.dat", SPACING_STOP, operating_point)) + "\n",
@@ -565,18 +591,6 @@ class StepResult:
     cpu: float
 
 
-def simulate_with_fallback(make, folder, name):
-    """Run the deck that make(operating_point) gives, and again with the lane's 2 ps transient operating point
-    if the first one's transient failed or Newton's method found no solution from its end."""
-    try:
-        return spice.simulate(make(None), folder, name)
-    except spice.SimulationError:
-        errors = (Path(folder) / f"{name}.err").read_text(errors="replace")
-        if "Transient op failed" not in errors and "Too many iterations without convergence" not in errors:
-            raise
-        return spice.simulate(make(spice.OPERATING_POINT), folder, name)
-
-
 def run_walk(walk, folder, header, cells_text, vdd):
     folder = Path(folder) / walk.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -587,8 +601,7 @@ def run_walk(walk, folder, header, cells_text, vdd):
     netlist = folder / "cells_skewed.spice"
     netlist.write_text(skewed)
     _, vectors = step_deck(walk, header, netlist, skewed, vdd)
-    _, cpu = simulate_with_fallback(
-        lambda point: step_deck(walk, header, netlist, skewed, vdd, point or WALK_OPERATING_POINT)[0], folder, "step")
+    _, cpu = spice.simulate_clocked(lambda point: step_deck(walk, header, netlist, skewed, vdd, point)[0], folder, "step")
     table = read_table(folder / "step.dat", vectors)
     time = table["time"]
     instants = step_instants(time, table, walk, vdd)
@@ -614,13 +627,36 @@ def run_walk(walk, folder, header, cells_text, vdd):
     return StepResult(walk, lost, period_error, tail, unit, common_step, launch, overlaps(time, table, skewed, vdd, windows[0][0]), cpu)
 
 
-def run_seed(seed, folder, header, found, cells_text, vdd):
+def reference_current(folder, header, netlist, vdd):
+    """The bias cell's ib_pi current at the corner into a diode of the interpolator's reference size, from the
+    2 ps transient start (the bias has a start-up circuit, so Newton's method could find it off)."""
+    folder = Path(folder) / "reference"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["* vintre step bench: the bias cell's ib_pi current", f".include {header}", f".include {netlist}",
+             "Vsupply vdd 0 {vdd}"] + blocks.bias_lines(("ib_pi",))
+    lines += ["Vsense ib_pi ib_pi_diode 0",
+              f"Nreference ib_pi_diode ib_pi_diode 0 0 nmos_lvt l=20n nfin={REFERENCE_LOAD_FINS} nf=1 "
+              f"{spice.junctions(REFERENCE_LOAD_FINS, 1)}",
+              spice.OPTIONS, ".tran 1p 2p", ".control", "set num_threads=1", REFERENCE_OPERATING_POINT, "run",
+              "set wr_singlescale", "set wr_vecnames", "wrdata reference.dat i(vsense)", f"echo {spice.FINISHED}",
+              ".endc", ".end"]
+    spice.simulate("\n".join(lines) + "\n", folder, "reference")
+    try:
+        current = abs(float(blocks.read_columns(folder / "reference.dat", ["i(vsense)"])["i(vsense)"][-1]))
+    except blocks.BlockError as error:
+        raise StepError(str(error)) from None
+    if not 1e-7 < current < 1e-3:
+        raise StepError(f"the bias cell gives ib_pi {current * 1e6:.3f} uA, which is not a running bias")
+    return current
+
+
+def run_seed(seed, folder, header, found, cells_text, vdd, reference):
     folder = Path(folder) / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
-    _, code, count = spacing_deck(seed, header, found, cells_text, vdd)
-    _, cpu = simulate_with_fallback(
-        lambda point: spacing_deck(seed, header, found, cells_text, vdd, point or SEED_OPERATING_POINT)[0], folder,
-        "spacing")
+    _, code, count = spacing_deck(seed, header, found, cells_text, vdd, reference)
+    _, cpu = spice.simulate_clocked(
+        lambda point: spacing_deck(seed, header, found, cells_text, vdd, reference, point)[0], folder, "spacing",
+        SEED_OPERATING_POINT)
     table = read_table(folder / "spacing.dat", [offset_bench.net_name("clk0"), offset_bench.net_name("clk180")])
     error = spacing_error(table["time"], table["v(clk0)"], table["v(clk180)"], vdd, SPACING_STOP - SPACING_WINDOW)
     return seed, code, error, count, cpu
@@ -694,12 +730,14 @@ def main(argv=None):
             planned = walks(args.spacing) if args.all_walks else [corner_walk(args.corner, args.spacing)]
             chosen = [walk for walk in planned if not args.walk or walk.name in args.walk]
             steps = [pool.submit(run_walk, walk, folder, header, cells_text, vdd) for walk in chosen]
-            seeds = [pool.submit(run_seed, seed, folder, header, found, cells_text, vdd) for seed in SEEDS[:args.seeds]]
+            reference = reference_current(folder, header, netlist, vdd) if args.seeds else None
+            seeds = [pool.submit(run_seed, seed, folder, header, found, cells_text, vdd, reference)
+                     for seed in SEEDS[:args.seeds]]
             results = [future.result() for future in steps]
             spacings = [future.result() for future in seeds]
+        report(results, spacings, spice.cpu_seconds())
     except (spice.SimulationError, StepError, offset_bench.NetlistError, measure.MeasureError) as error:
         raise SystemExit(f"step bench failed: {error}") from None
-    report(results, spacings, spice.cpu_seconds())
     print(f"wall_s = {clock.time() - started:.1f}")
 
 

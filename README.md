@@ -98,11 +98,21 @@ The offset bench (`make offset`) trims one phase over 16 fixed seeds with a thre
 
 rx_clk1g is divided from the interpolated clock, so a phase step that loses or adds an 8 GHz edge loses or doubles a word. The logic moves pi_code by one code at a time, at least four words apart, on the rising edge of rx_clk1g. The interpolator takes it on the next falling edge: its decoded row, column, unit-15 and sign lines pass through nine flip-flops of the `dff` cell clocked by `code_clk` (rx_clk1g in the lane), so every line changes on one edge whatever the skew among the six bits, and the logic's constraints hold pi_code to that edge (`flow/constraint.sdc`). Each line and its complement come from a pair of NAND-fed drivers that wait for each other and end at a fanout of about 4, so the line that turns a switch network on always moves first and the pair crosses above 0.6 V. At a quadrant boundary no thermometer line moves, only unit 15's select and one sign pair. cml2cmos takes the interpolator's output through a mirror-loaded pair on the interpolator's V/R reference, which rejects the output's common mode, AC-couples it into one inverter biased at its own trip point, and makes both clocks from that inverter's output through an inverter splitter with a cross-coupled pair, so clk0 and clk180 stay complementary through a step (design notes, Interpolator code register, and cml2cmos with a differential first stage).
 
-The step bench (`vintre/step_bench.py`, `make step`, and the sign-off bench `step`) runs pi, cml2cmos, clkbuf and the real dividers from the bench's quadrature clocks, with both StrongARMs and their latches on clk0 and clk180 and the demux banks as the gate load of their clock pins. Ideal bench flip-flops launch the six code bits on rx_clk1g's rising edge, 100 ps after it and each bit up to 5 ps after bit 0, as the logic does. The register's clock is rx_clk1g through a bench inverter, an ideal line and a second inverter. The line stands in for a layout skew, and its delay is one of four points over a 62.5 ps half period, so that the registered lines switch at different points of the interpolator's output. Capacitors of 0.6 of each line's gate load on the true lines or on the complements skew each pair by 2.7 to 3.8 ps both ways. A walk steps from one code inside a quadrant across its upper boundary and back, one code at a time. Every clk0, clk180 and rx_clk1g edge is counted across each step, each period is judged against its nominal less the step's own move, and the lowest voltage of every unit's tail is read. The bench then runs the clock path at rest over 8 fixed seeds of a 10 mV sigma threshold draw on every transistor and reads clk180's rising edge against 62.5 ps after clk0's.
+The step bench (`vintre/step_bench.py`, `make step`, and the sign-off bench `step`) runs pi, cml2cmos, clkbuf and the real dividers from the bench's quadrature clocks, with both StrongARMs and their latches on clk0 and clk180 and the demux banks as the gate load of their clock pins. Ideal bench flip-flops launch the six code bits on rx_clk1g's rising edge, 100 ps after it and each bit up to 5 ps after bit 0, as the logic does; each is a master and a slave switch with a capacitor and an RC read by a threshold, so that the deck has one operating point (design notes, Operating point solved again at every event). The register's clock is rx_clk1g through a bench inverter, an ideal line and a second inverter. The line stands in for a layout skew, and its delay is one of four points over a 62.5 ps half period, so that the registered lines switch at different points of the interpolator's output. Capacitors of 0.6 of each line's gate load on the true lines or on the complements skew each pair by 2.7 to 3.8 ps both ways. A walk steps from one code inside a quadrant across its upper boundary and back, one code at a time. Every clk0, clk180 and rx_clk1g edge is counted across each step, each period is judged against its nominal less the step's own move, and the lowest voltage of every unit's tail is read. The bench then runs the clock path at rest over 8 fixed seeds of a 10 mV sigma threshold draw on every transistor and reads clk180's rising edge against 62.5 ps after clk0's. In the seeds ib_pi comes from an ideal source of the bias cell's own current at the corner, which the bench runs first, since the bias's start-up would set each seed's start and its draws move only the interpolator's current, which clk0 and clk180 share. Newton's method finds no operating point with the flip-flops in, so every run starts from a transient in 5 ps steps, 12 ns for the walk as for the lane and 5 ns for the seeds (design notes, Transient start with no Newton step).
 
 All four walks cost 14 to 19 CPU minutes a corner (tt and ss_hot, below), against the 3 minutes that the plan gives the bench, so CI runs one walk a corner and the five corners take the boundaries, delay points and skew directions in turn (tt 15 to 16 at 10.0 ps with the true lines loaded, ss_hot 31 to 32 at 25.6 ps with the complements, ss_cold 47 to 48 at 41.2 ps with the true lines, ff_cold 63 to 0 at 56.9 ps with the complements, ff_hot 15 to 16 at 10.0 ps with the complements). The steps are two words apart in CI, where the sequencer keeps at least four, because the register samples 0.3 to 0.7 ns after the bits change and the clock has settled 0.75 ns after that. `make step ALL_WALKS=1 SPACING=4` runs every walk at a corner as the sequencer would step. Both reductions stay open in `signoff/pending` (`step_bench_cost`).
 
-In the clean-clone CI run of 9585720 (schematic) the bench met its rows at tt (15 to 16 at 10.0 ps, the true lines loaded: no edge lost, period error 1.15 ps, tails at least 0.239 V, clk180 within 1.63 ps of its place over the seeds, 528 CPU s) and at ss_hot (31 to 32 at 25.6 ps, the complements loaded: no edge lost, 0.83 ps, 0.208 V, 3.85 ps, 425 CPU s), at ff_cold (63 to 0 at 56.9 ps, the complements loaded: no edge lost, clk180 within 3.86 ps, 659 CPU s, its walk run again from the 2 ps transient operating point) and at ff_hot (15 to 16 at 10.0 ps, the complements loaded: no edge lost, clk180 within 1.53 ps, 393 CPU s). At ss_cold its walk stopped, because Newton's method found no solution from the end of the 5 ps transient operating point, so that run ended in SIGNOFF FAIL. A walk now runs again from the 2 ps transient when that happens too (the commit after 9585720), and the whole of CI has not been run on that commit.
+The clean-clone CI runs of 9585720 and 77c103b ended in SIGNOFF FAIL on the walk at ss_cold, whose operating point ngspice solved again at each event of the XSPICE flip-flops that then launched the bits (design notes, Operating point solved again at every event). With the analog flip-flops and the 5 ps transient start, the walk and its seeds met the four rows at all five corners (`signoff sim signoff/vintre.toml step --corner` each corner on this tree, the seeds still on the bias cell with its 12 ns start, schematic):
+
+| Corner, walk, register clock delay, loaded lines | Lost edges | Period error (ps) | Lowest tail (V) | clk180 spacing over 8 seeds (ps) |
+|---|---|---|---|---|
+| tt, 14 to 16 and back, 10.0 ps, true | 0 | 1.15 | 0.239 | 1.70 |
+| ss_hot, 30 to 32 and back, 25.6 ps, complements | 0 | 0.83 | 0.208 | 3.32 |
+| ss_cold, 46 to 48 and back, 41.2 ps, true | 0 | 1.18 | 0.172 | 2.50 |
+| ff_cold, 62 to 0 and back, 56.9 ps, complements | 0 | 0.66 | 0.272 | 4.25 |
+| ff_hot, 14 to 16 and back, 10.0 ps, complements | 0 | 0.78 | 0.306 | 1.09 |
+
+Those runs took 579 to 812 CPU s a corner with three benches at once on the machine, about 400 s of it the seeds. The seeds on the ideal reference moved no spacing by more than 0.02 ps at ss_cold and tt and took 159 and 163 CPU s for all 8 (`python -m vintre.step_bench --walk none`), and the whole bench with them took 266 CPU s at ss_cold (`signoff sim`, the same figures as above, clk180 within 2.50 ps), against the 3 minutes that the plan gives it.
 
 Before CI's one-walk form, the four walks two words apart, with a fixed launch time of the code bits in place of the bench flip-flops, met every row at tt and ss_hot (the tree just before 46bdace, `python -m vintre.step_bench`): no edge lost or added, period errors of 1.15 and 1.36 ps, tails at least 0.239 and 0.207 V, clk180 within 1.63 and 3.85 ps of its place over the seeds, in 1144 and 843 CPU s on a loaded machine. The same walks four words apart met them at tt and ss_hot too (commit 61d88e0).
 
@@ -264,7 +274,7 @@ The layout slip, a core fixed by hand at 20 by 20 um for about 490 um² of place
 
 ### Simulation cost
 
-The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine). With the cut-down interpolator and DACs, the junction areas and 205 simulated bit times, the lane runs of the clean-clone CI run of 433361d took 745 to 1106 CPU s, 3.6 to 5.4 CPU s a bit time, against an aim of 2 s that stays open. The same decks took 610 to 911 s in the run of ecad57d an hour before, on the same machine, so the figure moves by about a fifth from run to run. At ss_hot and ff_hot the lane's operating point comes from its 20 ns transient fallback, because Newton's method, gmin stepping and source stepping all fail there, and that costs about 300 s a corner. ff_cold, which needed it too in the run of 70e5545 (1183 s), converges again since cml2cmos's second stages take their own feedback (664 s in the run of ecad57d, against 610 s at tt).
+The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine). With the cut-down interpolator and DACs, the junction areas and 205 simulated bit times, the lane runs of the clean-clone CI run of 433361d took 745 to 1106 CPU s, 3.6 to 5.4 CPU s a bit time, against an aim of 2 s that stays open. The same decks took 610 to 911 s in the run of ecad57d an hour before, on the same machine, so the figure moves by about a fifth from run to run. Newton's method, gmin stepping and source stepping find no operating point of the lane at ss_cold or ff_cold, and those tries cost about 45 CPU s before the 20 ns transient start in 2 ps steps that stood in for them (309 CPU s at ss_cold). The lane, like every deck with the clock path's flip-flops, now goes straight to a transient start in 5 ps steps for 12 ns (75 CPU s at ss_cold), and runs in 1.5 ps steps, again in 1 ps steps if ngspice stops on its time step (design notes, Transient start with no Newton step, and Lane transient in 1.5 ps steps). On this tree (`signoff sim signoff/vintre.toml lane` at each corner, schematic, other runs beside it) ngspice took 501 CPU s at tt, 319 at ss_hot, 332 at ss_cold and 506 at ff_cold, 1.6 to 2.5 s a bit time, with 0 errors at each and eyes within 0.7% of the 1 ps runs'.
 
 The model and lane benches run the same block decks at a corner. A deck is kept in `build/reuse` under a hash of its text and of every file that it includes, with comment lines left out, and a bench that meets the same hash copies the finished run instead of simulating it again. A lock on the hash makes the second bench wait for the first, so each of the 25 block runs is simulated once. In the run of 433361d the model bench took 78 to 192 CPU s a corner, the whole lane bench 985 to 1347 s, the offset bench 73 to 103 s, the logic bench 71.0 s and the flow 1588 s.
 

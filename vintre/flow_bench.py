@@ -34,15 +34,15 @@ def make_command(work, *targets):
     return ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", *targets]
 
 
-def run_flow(work):
-    """The stock flow from RTL to the final layout, into work."""
+def run_flow(work, target="finish"):
+    """The stock flow from RTL to target (the final layout by default), into work."""
     # ORFS only remakes what is older than its inputs, and our settings are not among them.
     for folder in ("results", "logs", "reports", "objects"):
         shutil.rmtree(work / folder, ignore_errors=True)
 
     log = work / "flow.log"
     with open(log, "w") as stream:
-        done = subprocess.run(make_command(work, "finish"), stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(make_command(work, target), stdout=stream, stderr=subprocess.STDOUT)
     if done.returncode:
         errors = [line.strip() for line in read(log).splitlines() if line.lstrip().startswith("[ERROR")]
         reason = f" at {errors[0]}" if errors else ""

@@ -35,6 +35,7 @@ SOURCES = {
     "model": "model",
     "logic": "RTL on the model",
     "flow": "routed logic",
+    "floorplan": "logic floorplan",
 }
 
 LANE_KEYS = ("bits", "errors", "errors_even", "errors_odd", "eye_mv", "eye_ui", "eye_best_mv", "eye_best_phase_ps",

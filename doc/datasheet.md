@@ -72,6 +72,10 @@ Every figure below comes from the clean-clone CI run of 433361d, which ran `sign
 | `step_period_error` | Worst clk0, clk180 or rx_clk1g period through a phase step, beyond the span from its nominal to the step's own phase move (4 ps is 2 codes), transistors | at most 4 ps |  |  |  |  |  |  | not in the recorded run | schematic |
 | `step_tail_min` | Lowest voltage of any interpolator unit's tail through the phase steps, with each line and its complement skewed both ways, transistors | at least 0.1 V |  |  |  |  |  |  | not in the recorded run | schematic |
 | `clock_spacing` | Worst distance of clk180's rising edge from 62.5 ps after clk0's, the clock path at rest over 8 fixed seeds of 10 mV sigma threshold draws on every transistor, transistors | at most 5 ps |  |  |  |  |  |  | not in the recorded run | schematic |
+| `floorplan_utilisation` | Utilisation of the logic's floorplan after tap cells, from the stock flow's power grid log | at most 50 % |  |  |  |  |  |  | not in the recorded run | logic floorplan |
+| `pins_off_edge` | Signal pins of the floorplan with no shape on the die boundary | at most 0 |  |  |  |  |  |  | not in the recorded run | logic floorplan |
+| `pins_on_supply` | Signal pins of the floorplan with a shape that overlaps or abuts a VDD or VSS shape on its own layer | at most 0 |  |  |  |  |  |  | not in the recorded run | logic floorplan |
+| `pins_moved` | Pins of the pin script with no shape on the layer it gives within one track of the location it gives | at most 0 |  |  |  |  |  |  | not in the recorded run | logic floorplan |
 
 A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so the lane's errors are a count of bits compared, not a rate. The timing margin is an estimate from the model's bathtub at a bit error rate of 1e-12, with the noise and jitter that its row names.
 

@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 SYMBOLS := $(wildcard cells/*.sym cells/sym/*.sym)
 
-.PHONY: all venv netlist corners channels test lane sleep phase-steps step headroom eq-search offset term ctle model stateye logic flow train snapshot wires fringe ctle-ac record datasheet signoff clean
+.PHONY: all venv netlist corners channels test lane sleep phase-steps step headroom eq-search offset term ctle model stateye logic floorplan flow train snapshot wires fringe ctle-ac record datasheet signoff clean
 
 all: venv netlist corners channels
 
@@ -63,6 +63,10 @@ stateye: all
 # the RTL in Icarus: its own cases and the cases around the lane model at tt
 logic: all
 	$(PYTHON) -m vintre.logic_bench
+
+# the stock ORFS asap7 flow up to its floorplan, into build/floorplan: utilisation and pin checks
+floorplan: all
+	$(PYTHON) -m vintre.floorplan_bench --out build/floorplan
 
 # the logic through the stock ORFS asap7 flow into build/flow, with its violations and the slack at both corners
 flow: all

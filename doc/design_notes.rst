@@ -2138,10 +2138,10 @@ Layout slips the flow did not catch
   rx_data[1], the pin placer moved rx_data[1] to the next M5 track
   (12.06 um against 12.01 um). With rx_data[3] given y = 20 um and no
   ``-force_to_die_boundary``, the pin lay inside the core on the M5 VDD
-  stripe, so rx_data[3] was shorted to VDD. The bench at tt still read 0
-  violations, 78.0 ps of setup and 26.5 ps of hold slack, because the
-  detailed router reported nothing at that pin and the flow has no working
-  LVS.
+  stripe's track, where the lane can't reach it. The bench at tt still read 0
+  violations, 78.0 ps of setup and 26.5 ps of hold slack. That slip was
+  first read as a short to VDD, but the power grid cuts its stripe around
+  the pin (see Floorplan bench).
 
 Planted layout fault
   The layout fault is a floorplan fixed by hand (``DIE_AREA`` 24 by 24 um,
@@ -2161,8 +2161,8 @@ Planted layout fault
   might stop at global routing with a count of congested regions, but
   global routing left no overflow
   in any of them (17.6% of the routing resources used at 97%), and those
-  runs were stopped once global routing had passed. The fault stays in the
-  configuration and in the open list as a miss.
+  runs were stopped once global routing had passed. The floorplan bench now
+  catches the slip on its utilisation row (see Floorplan bench).
 
 
 Bathtub from the stage-by-stage waveform
@@ -2829,3 +2829,33 @@ Interpolator DNL at ss_hot on the final clock path
   before both. The larger steps sit at the quadrant ends, where unit 15 and
   a sign pair move together. The cause is not separated, and the item is
   open in ``signoff/pending`` (``pi_dnl``).
+
+
+Floorplan bench
+---------------
+
+The floorplan bench runs the stock flow to its ``floorplan`` target and
+reads the utilisation from the power grid step's log and the pin and supply
+shapes from ``2_floorplan.odb``. The figures below are from
+``signoff sim signoff/vintre.toml floorplan`` in copies of 61c651f, clean
+and with each layout fault applied.
+
+Core slip read at the floorplan
+  The core of 20 by 20 um stops the whole flow at global placement, but the
+  floorplan target completes with it. The power grid log reads ``Design area
+  438 um^2 112% utilization.`` against 444 um² and 32% on the clean tree, so
+  the slip fails the utilisation row (50%), in 56.6 CPU s against 53.4.
+
+Pin slip cuts the VDD stripe instead of shorting it
+  The pin slip (rx_data[3] at y = 20 um with no ``-force_to_die_boundary``)
+  was to be the pin-on-supply fault. Its M5 shape (x 13.344 to 13.368 um, y
+  19.958 to 20.042 um) lies on the track of the VDD stripe at x 13.284 to
+  13.404 um, but that stripe comes in two pieces, up to y = 19.733 um and
+  from y = 20.227 um, so no supply shape touches the pin. On the clean tree
+  the stripe runs whole from 2.407 to 39.173 um. The stock flow sources the
+  pin script at the end of its floorplan step, before the power grid, and
+  pdngen cuts its stripes around the pins it finds. The slip fails the
+  pins-off-edge row (1 against 0) and is planted against that row. We found
+  no slip of the pin script alone that leaves a pin on a supply shape in
+  this flow, so the pins-on-supply row guards a pin placed after the grid
+  and no planted fault moves it.

@@ -201,6 +201,27 @@ Synthesis gives 3061 cells, every one in the kit's Liberty. The gearbox's early 
 
 ![Routed logic](doc/img/routed_logic.png)
 
+#### Floorplan bench
+
+The sign-off bench `floorplan` (`vintre/floorplan_bench.py`, also `make floorplan`) runs the same flow only to its `floorplan` target, which synthesises the logic, makes the floorplan, places the pins of `flow/pins.tcl` and builds the power grid. It takes the utilisation from the `Design area ... utilization.` line of the power grid step's log (`2_4_floorplan_pdn.log`), which counts the tap cells. `flow/floorplan_check.tcl` then opens `2_floorplan.odb` in OpenROAD and writes the die, each routing layer's pitch, every signal pin shape and every VDD and VSS shape (the grid's wires and the supply pins, vias left out) in database units, and the bench counts the pins from that report.
+
+| Figure | What is counted | Row |
+|---|---|---|
+| `floorplan_utilisation_pct` | utilisation in the power grid log | `floorplan_utilisation`, at most 50 |
+| `floorplan_pins_off_boundary` | signal pins with no shape on the die's edge | `pins_off_edge`, at most 0 |
+| `floorplan_pins_on_supply` | signal pins with a shape that overlaps or abuts a supply shape on its own layer | `pins_on_supply`, at most 0 |
+| `floorplan_pins_misplaced` | pins of the pin script with no shape on the script's layer within one track pitch of its location | `pins_moved`, at most 0 |
+
+The limit of 50% is the densest floorplan of this block that the detailed router has finished with no violation (design notes, Detailed routing at 40% utilisation). The other 81 pins are placed by the flow only after global placement, so the bench prints their count as `floorplan_pins_unplaced` and judges nothing on them. A stopped flow, a missing ODB, log or report, or a line of the report or the pin script that can't be read fails the bench.
+
+| `signoff sim signoff/vintre.toml floorplan` on 61c651f | Clean tree | `core_too_small` applied | `pin_on_supply` applied |
+|---|---|---|---|
+| Utilisation (%) | 32 | 112 | 32 |
+| Pins off the edge | 0 | 0 | 1 |
+| Pins on a supply shape | 0 | 0 | 0 |
+| Pins not where the script puts them | 0 | 0 | 0 |
+| CPU s | 53.4 | 56.6 | 54.6 |
+
 ### Doubled wire loads
 
 No block is drawn, so the one layout step of this design is to double the wire load on every local net. `make wires` reran every transistor row with cwire at 0.3 fF, with junction areas on every device, in the clean clone of 70e5545 after that clone's CI run, whose figures are the nominal column. Every doubled figure meets its limit. The rerun took 4808 CPU s (80.1 CPU minutes), the lane 744 to 1053 s a corner.
@@ -268,9 +289,9 @@ Every figure above comes from the schematic with junction areas, except the two 
 
 ### Planted faults
 
-Four slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`. In the clean-clone CI run of 433361d three were caught. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
+Five slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`. The first four were in the clean-clone CI run of 433361d, which caught three of them. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
 
-The layout slip, a core fixed by hand at 20 by 20 um for about 490 um² of placed cells, stops the flow at its first global placement (`[ERROR GPL-0301] Utilization 121.897 % exceeds 100%`), so the flow bench gives no figures. Sign-off counts a fault as caught only when a row's figure goes from pass to fail, so this one stands in `signoff/pending` as a miss. A slip that the flow routes and times to a failing figure would need a second whole flow run of about 25 CPU minutes, which CI's budget does not hold, and denser fixed cores of 85 to 97% routed globally with no overflow (design notes, Planted layout fault).
+The layout slip, a core fixed by hand at 20 by 20 um, stopped the whole flow at its first global placement in that run (`[ERROR GPL-0301] Utilization 121.897 % exceeds 100%`), so the flow bench gave no figure and sign-off counted it as a miss. It is now aimed at the floorplan bench, which reads 112% on the patched copy against the utilisation row's 50% (table above). The fifth slip gives rx_data[3] y = 20 um with no `-force_to_die_boundary`, which puts the pin inside the core on the track of an M5 VDD stripe. The power grid is built after the pins and cuts the stripe around it, so the pin touches no supply shape, and the bench catches it as a pin off the edge. Sign-off's own fault check has not yet run on either.
 
 ### Simulation cost
 
@@ -315,6 +336,7 @@ make test
 | `make fringe` | the same rows rerun on copies of the model cards with 15.06 aF of outer gate fringe a fin on each side (cfs and cfd), so that a 3+3-fin inverter reads the 0.62 fF of INVx1 in the ASAP7 INVBUF RVT TT Liberty view, written to `build/wires/fringe_table.md` |
 | `make record RUN=... [WIRES_RUN=...]` | the datasheet's records taken from a clean clone after its CI run, with the two plots drawn from that run |
 | `make datasheet` | `doc/datasheet.md`, written from the committed records alone |
+| `make floorplan` | the stock flow up to its floorplan into `build/floorplan`: utilisation, pins off the die's edge, on a supply shape or not where the pin script puts them, and CPU seconds |
 | `make flow` | the logic through the stock ORFS asap7 flow into `build/flow`: synthesised cells, the router's and the antenna check's violations, and setup and hold slack at the WC and BC corners with the worse of each |
 | `make signoff` | the whole sign-off; `.ci/run` does all of it from a clean clone |
 

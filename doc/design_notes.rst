@@ -1340,6 +1340,15 @@ Block runs simulated by both benches
   folder last held without asking whether the cells had changed. It now
   goes through the same store.
 
+Block runs from another bench's folder
+  With the store, a model row could come from block runs made in the lane
+  bench's folder, whichever bench took a deck's lock first, the hash covered
+  neither the OSDI binary, ngspice's version nor the environment, and every
+  planted fault's copy inherited the store. The store is gone: each bench simulates
+  the block decks it reads in its own folder, and a finished set is marked
+  with the command that made it, so ``--reuse`` and ``make snapshot`` read
+  only their own command's runs (tests/test_block_runs.py).
+
 Sensitivity runs
 ----------------
 

@@ -503,7 +503,7 @@ def flat_front_end(gain=0.5, la_gain=4.0):
 @pytest.mark.parametrize("bits", [None, 254])
 def test_lane_bench_prints_every_lane_figure_and_the_model_error(tmp_path, monkeypatch, capsys, bits):
     front_end = flat_front_end()
-    monkeypatch.setattr(bench, "block_runs", lambda folder, corner, netlist=None: (front_end, "h", "n", 0.7))
+    monkeypatch.setattr(bench, "block_runs", lambda folder, corner, owner, netlist=None: (front_end, "h", "n", 0.7))
     called = {}
 
     def stand_in(folder, corner, channel, codes, header, netlist, vdd, aperture=0.0, lane=None, pattern_bits=127):
@@ -535,7 +535,7 @@ def test_lane_bench_prints_every_lane_figure_and_the_model_error(tmp_path, monke
 
 
 def test_model_bench_reports_a_failed_training_without_its_time(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "block_runs", lambda folder, corner, netlist=None, reuse=False: (flat_front_end(), "h", "n", 0.7))
+    monkeypatch.setattr(bench, "block_runs", lambda folder, corner, owner, netlist=None, reuse=False: (flat_front_end(), "h", "n", 0.7))
     codes = {"eq": 3, "pi": 40, "dac_even": 0, "dac_odd": 0}
     failed = {"status": 0x0d54, "trained": False, "cause": "no window", "codes": codes, "window": (0, 0, 0),
               "train_us": 80.1, "misses": []}
@@ -553,7 +553,7 @@ def test_model_bench_reports_a_failed_training_without_its_time(tmp_path, monkey
 
 
 def test_lane_bench_fails_without_run_lane(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "block_runs", lambda folder, corner, netlist=None: (flat_front_end(), "h", "n", 0.7))
+    monkeypatch.setattr(bench, "block_runs", lambda folder, corner, owner, netlist=None: (flat_front_end(), "h", "n", 0.7))
     monkeypatch.delattr(bench.lane_bench, "run_lane", raising=False)
     with pytest.raises(SystemExit) as stopped:
         bench.main(["lane", "--channel", "long", "--out", str(tmp_path)])
@@ -694,12 +694,13 @@ def test_load_refuses_block_runs_that_are_missing_or_unfinished(tmp_path):
     for name in blocks.BLOCK_RUNS:
         (tmp_path / name).mkdir()
         (tmp_path / name / f"{name}.log").write_text(f"{spice.FINISHED}\n")
+    (tmp_path / blocks.OWNER).write_text("vintre.bench model\n")
     (tmp_path / "stages" / "stages.log").write_text("stopped early\n")
     with pytest.raises(blocks.BlockError, match="did not finish: stages"):
-        blocks.load(tmp_path, 0.7)
+        blocks.load(tmp_path, 0.7, "vintre.bench model")
     (tmp_path / "timing" / "timing.log").unlink()
     with pytest.raises(blocks.BlockError, match="no earlier block runs"):
-        blocks.load(tmp_path, 0.7)
+        blocks.load(tmp_path, 0.7, "vintre.bench model")
 
 
 # Bathtub on the stage-by-stage waveform

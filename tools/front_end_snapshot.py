@@ -24,11 +24,11 @@ def main(argv=None):
     parser.add_argument("output", type=Path)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, help="run folder of the block runs")
-    parser.add_argument("--reuse", action="store_true", help="take the block runs already in the run folder")
+    parser.add_argument("--reuse", action="store_true", help="take the block runs that an earlier snapshot left in the run folder")
     args = parser.parse_args(argv)
 
     folder = args.out or ROOT / "build" / "runs" / "front_end_snapshot" / args.corner
-    front_end, *_ = bench.block_runs(folder, args.corner, reuse=args.reuse)
+    front_end, *_ = bench.block_runs(folder, args.corner, "front_end_snapshot", reuse=args.reuse)
     source = (f"the model's block runs at {args.corner} (vintre.bench block_runs) on the cells of tree {tree_name()}, "
               f"by tools/front_end_snapshot.py (make snapshot)")
     lane_model.save_front_end(front_end, args.output, source)

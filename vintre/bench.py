@@ -128,12 +128,14 @@ class Lane:
         return model.count_errors(bits, self.pulse, self.instants(), self.condition, rng, history, count, lowpass)
 
 
-def block_runs(folder, corner, netlist=None, reuse=False):
+def block_runs(folder, corner, owner, netlist=None, reuse=False):
+    """The block runs at the corner in folder, simulated there, or with reuse taken from an earlier run of
+    the same command (owner) in that folder."""
     folder, header, netlist, vdd = spice.prepare(folder, corner, netlist)
     if reuse:
-        front_end, figures = blocks.load(folder / "blocks", vdd)
+        front_end, figures = blocks.load(folder / "blocks", vdd, owner)
     else:
-        front_end, figures = blocks.run_all(folder / "blocks", header, netlist, vdd)
+        front_end, figures = blocks.run_all(folder / "blocks", header, netlist, vdd, owner)
     for name, value in vars(figures).items():
         show(name, value)
     code, residual = front_end.trim()
@@ -201,7 +203,7 @@ def show_rtl(name, found):
 
 def run_model(args):
     folder = Path(args.out or spice.setting("DIR", ROOT / "build" / "runs" / "model" / args.corner))
-    front_end, *_ = block_runs(folder, args.corner, args.netlist, args.reuse)
+    front_end, *_ = block_runs(folder, args.corner, "vintre.bench model", args.netlist, args.reuse)
     print("The EQ, phase and DAC codes below come from the RTL sequencer in Icarus, trained around the lane model "
           f"at this corner ({', '.join(training.SEQUENCE)}).")
     found = rtl_training(front_end, folder / "rtl", required=False)
@@ -317,7 +319,7 @@ def run_lane_bench(args):
     if run_lane is None:
         raise SystemExit("vintre.lane_bench has no run_lane, so the transistor lane can't be run")
     folder = Path(args.out or spice.setting("DIR", ROOT / "build" / "runs" / "lane_model" / f"{args.corner}_{args.channel}"))
-    front_end, header, netlist, vdd = block_runs(folder, args.corner, args.netlist)
+    front_end, header, netlist, vdd = block_runs(folder, args.corner, "vintre.bench lane", args.netlist)
     print("The EQ, phase and DAC codes below come from the RTL sequencer in Icarus, trained around the lane model "
           f"at this corner (cold training on the {args.channel} channel).")
     found = rtl_training(front_end, folder / "rtl", channels=(args.channel,), wake=())[args.channel]
@@ -361,7 +363,7 @@ def stateye_plot(args):
     import matplotlib.pyplot as plt
 
     folder = Path(args.out or ROOT / "build" / "runs" / "stateye" / args.corner)
-    front_end, *_ = block_runs(folder, args.corner, args.netlist, args.reuse)
+    front_end, *_ = block_runs(folder, args.corner, "vintre.bench stateye", args.netlist, args.reuse)
     found = rtl_training(front_end, folder / "rtl", channels=(args.channel,), wake=())[args.channel]
     lane = Lane(front_end, args.channel, found, args.bathtub_order)
     lane.report()
@@ -416,7 +418,8 @@ def main(argv=None):
     parser.add_argument("--bathtub-order", type=int, default=model.BATHTUB_ORDER,
                         choices=sorted(model.PRBS_TAPS), help="model and stateye: the bathtub's PRBS (default 15)")
     parser.add_argument("--reuse", action="store_true",
-                        help="model and stateye: build the model from the block runs already in the run folder")
+                        help="model and stateye: build the model from the block runs that the same command left in "
+                             "the run folder")
     args = parser.parse_args(argv)
     try:
         if args.bench == "model":

@@ -19,6 +19,7 @@ HIGH_BAND = (2e8, 3.2e10, 160)  # start, stop, points; 200 MHz apart
 COUPLING_FIT_TOP = 2e9
 NOISE_BAND = (1e5, 1e11)  # the LA's output noise is summed over this band, past its own bandwidth
 BLOCK_RUNS = ("front_end", "la", "timing", "slicer", "stages")
+OWNER = "made_by"  # the command whose run filled the folder
 STAGES = ("ctle1", "ctle2", "ctle3")
 STAGE_SWEEP = (2 * model.SWING, 0.04)  # reach and step of the stages' DC sweep, differential at the source
 STAGE_PUSH = 0.5  # share of the sweep that each later stage's series source adds to its input
@@ -615,31 +616,42 @@ class Figures:
     la_noise_mv: float
 
 
-def run_all(folder, header, netlist, vdd, workers=None):
+def run_all(folder, header, netlist, vdd, owner, workers=None):
     """Every block run at the corner, two ngspice processes at most, and the model's front end from them.
 
-    VINTRE_SPICE_JOBS=1 runs them one at a time, beside a long run of another bench.
+    owner names the command that ran them, which load() asks for. VINTRE_SPICE_JOBS=1 runs them one at a
+    time, beside a long run of another bench.
     """
     folder = Path(folder)
     workers = workers or int(os.environ.get("VINTRE_SPICE_JOBS", "2"))
+    (folder / OWNER).unlink(missing_ok=True)
     for name in BLOCK_RUNS:
         (folder / name).mkdir(parents=True, exist_ok=True)
 
-    front_log = spice.run_reused(front_end_deck(header, netlist, vdd), folder / "front_end", "front_end")
+    front_log = spice.run(front_end_deck(header, netlist, vdd), folder / "front_end", "front_end")
     la_in_cm, la_out_cm = printed(front_log, "la_in_cm"), printed(front_log, "la_out_cm")
     decks = {"la": la_deck(header, netlist, vdd, la_in_cm),
              "timing": timing_deck(header, netlist, vdd, la_out_cm),
              "slicer": slicer_deck(header, netlist, vdd, la_out_cm, la_in_cm),
              "stages": stage_deck(header, netlist, vdd)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        running = {name: pool.submit(spice.run_reused, text, folder / name, name) for name, text in decks.items()}
+        running = {name: pool.submit(spice.run, text, folder / name, name) for name, text in decks.items()}
         logs = {name: job.result() for name, job in running.items()}
-    return build(folder, logs["la"], vdd, la_in_cm, la_out_cm)
+    found = build(folder, logs["la"], vdd, la_in_cm, la_out_cm)
+    (folder / OWNER).write_text(owner + "\n")
+    return found
 
 
-def load(folder, vdd):
-    """The model's front end from block runs that an earlier run left in folder, with no simulation."""
+def load(folder, vdd, owner):
+    """The model's front end from block runs that an earlier run of the same command left in folder, with no
+    simulation."""
     folder = Path(folder)
+    try:
+        made_by = (folder / OWNER).read_text().strip()
+    except OSError:
+        raise BlockError(f"{folder} holds no finished block runs of {owner}") from None
+    if made_by != owner:
+        raise BlockError(f"the block runs in {folder} were made by {made_by}, not by {owner}")
     try:
         logs = {name: (folder / name / f"{name}.log").read_text() for name in BLOCK_RUNS}
     except OSError as error:

@@ -319,7 +319,7 @@ def codes_for(corner, channel, folder, netlist=None, given=None):
         return given
     from . import bench  # the model bench imports this module
 
-    front_end, *_ = bench.block_runs(Path(folder) / "model", corner, netlist)
+    front_end, *_ = bench.block_runs(Path(folder) / "model", corner, "vintre.lane_bench", netlist)
     return bench.rtl_codes(front_end, Path(folder) / "model" / "rtl", channel) | given
 
 

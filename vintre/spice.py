@@ -1,7 +1,5 @@
 """Running the project's own ngspice decks: model headers, cell netlists and a checked batch run."""
 
-import fcntl
-import hashlib
 import os
 import re
 import resource
@@ -13,7 +11,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FINISHED = "vintre deck finished"
-REUSE = ROOT / "build" / "reuse"
 INCLUDE = re.compile(r"(?i)^\s*\.(?:include|inc|lib)\s+(\S+)")
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
                     r"unable to open input file|^too (few|many) parameters|could not find")
@@ -135,54 +132,3 @@ def simulate_clocked(make, folder, name, first=CLOCKED_OPERATING_POINT):
         if "Transient op failed" not in errors and "Too many iterations without convergence" not in errors:
             raise
         return simulate(make(OPERATING_POINT), folder, name)
-
-
-def fingerprint(text, base=None):
-    """A hash of a deck with every included file read in place of its path, so that two run folders agree.
-
-    Comment lines are left out, because sign-off heads each bench's copy of the cells with the bench's name.
-    """
-    digest = hashlib.sha256(corners.spiceinit().encode() if base is None else b"")
-    for line in text.splitlines():
-        if line.lstrip().startswith("*"):
-            continue
-        digest.update(b"\n")
-        match = INCLUDE.match(line)
-        if match is None:
-            digest.update(line.encode())
-            continue
-        path = Path(match[1].strip("'\""))
-        if not path.is_absolute() and base is not None:
-            path = base / path
-        if not path.is_file():
-            raise SimulationError(f"the deck includes {path}, which does not exist")
-        digest.update(b".include " + fingerprint(path.read_text(errors="replace"), path.parent).encode())
-    return digest.hexdigest()
-
-
-def run_reused(text, folder, name):
-    """As run, but a deck that another bench has already run with the same text and included files is not run again.
-
-    The finished run's folder is kept under build/reuse by its fingerprint and copied into folder. A lock on the
-    fingerprint makes a second bench wait for the first instead of running the same deck beside it.
-    """
-    key = fingerprint(text)
-    REUSE.mkdir(parents=True, exist_ok=True)
-    stored = REUSE / key
-    folder = Path(folder)
-    with open(REUSE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (stored / f"{name}.log").is_file():
-            output = run(text, folder, name)
-            staging = REUSE / f"{key}.partial"
-            shutil.rmtree(staging, ignore_errors=True)
-            shutil.copytree(folder, staging)
-            (staging / "made_in").write_text(f"{folder.resolve()}\n")
-            staging.rename(stored)
-            return output
-    shutil.copytree(stored, folder, dirs_exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    output = (folder / f"{name}.log").read_text(errors="replace")
-    if FINISHED not in output:
-        raise SimulationError(f"the stored run of {name}.sp in {stored} did not finish")
-    return output

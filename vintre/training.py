@@ -229,7 +229,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.out or ROOT / "build" / "runs" / "train" / args.corner)
     try:
-        front_end, *_ = bench.block_runs(folder, args.corner)
+        front_end, *_ = bench.block_runs(folder, args.corner, "vintre.training")
         found = run_rtl(front_end, folder / f"rtl_{args.channel}", trace=folder / f"trace_{args.channel}.json",
                         channels=(args.channel,), wake=(args.channel,))[args.channel]
     except (spice.SimulationError, blocks.BlockError, ValueError) as error:

@@ -49,6 +49,49 @@ The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, thr
 | Routing violations of the logic, stock OpenROAD flow | 0 | 0 | | | | | routed layout |
 | Setup and hold slack of the routed logic, worse of WC and BC, 5% derate (ps) | at least 0 each | 68.2 and 24.1 | | | | | routed layout |
 
+## Getting started
+
+The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`, and `SIGNOFF FAIL` fails CI. CI installs Debian's python3 and python3-venv, and `make` installs the Python packages (NumPy 2, SciPy, scikit-rf, matplotlib, pytest and cocotb 2.1) into `build/venv`.
+
+Run the model bench and then the transistor lane at its codes, at typical over the long channel (this builds everything first):
+
+```
+make lane CORNER=tt CHANNEL=long
+```
+
+It prints the bits compared, the errors, the eye at the trained phase and at its best phase, the linear eye at the LA input, the load window of the demux, the PRBS7 positions each slicer compared, the energy by block and the model's agreement at the slicer and at the LA input. `BITS=254` runs a pattern twice as long, which compares every position on both slicers. Run the tests with
+
+```
+make test
+```
+
+| Target | What it prints |
+|---|---|
+| `make model CORNER=...` | block figures, the codes that the RTL trains on both channels, train_us and wake_us, short-channel PRBS31 errors and the long channel's bathtub |
+| `make train CORNER=... CHANNEL=...` | cold training and wake of the RTL around the model: the codes, train_us and wake_us, and the training trace drawn to `build/train_CORNER_CHANNEL.png` |
+| `make logic` | the logic bench: every case with pass or FAIL, then the failures and the cases run |
+| `make snapshot` | the tt block runs written to `tests/cases/front_end_tt.json`, the front end of the logic bench |
+| `make stateye CORNER=... CHANNEL=...` | the statistical eye and bathtub, drawn to `build/stateye_CORNER_CHANNEL.png` |
+| `make offset CORNER=...` | offset before and after trim over 16 seeds, the DAC's LSB and range; `TRANSFER=1` adds each seed's DNL |
+| `make headroom CORNER=...` | every CML tail's VDS, load drops and DAC sources at full code in both signs |
+| `make sleep CORNER=...` | rx_clk1g edges and the LA and DAC current with pd raised |
+| `make phase-steps CORNER=... CHANNEL=...` | the lane with pi_code walked one code at a time across a quadrant boundary and back: rx_clk1g's periods and halves, short cycles, bits and errors |
+| `make eq-search CORNER=... CHANNEL=...` | the EQ code with the widest pulse-response eye |
+| `make term`, `make ctle` | return loss and boost at `CORNER` |
+| `make ctle-ac CODE=n CORNER=...` | the equaliser's AC response from the pads to the last CTLE stage at code n (0 to 15), loaded as in the lane: gain at DC and 8 GHz, boost at 8 GHz, and the peak and its frequency, drawn with each channel's S21 to `build/ctle_ac_CORNER_coden.png` |
+| `make deck DECK=benches/blocks/X.sp CORNER=...` | any block deck, at a locked or a crossed corner |
+| `make wires` | every transistor row rerun with the wire load doubled (cwire 0.3 fF), each figure beside the last sign-off's, with the limit, both margins and whether the doubled figure meets it, written to `build/wires/table.md`, and the rerun's CPU seconds |
+| `make fringe` | the same rows rerun on copies of the model cards with 15.06 aF of outer gate fringe a fin on each side (cfs and cfd), so that a 3+3-fin inverter reads the 0.62 fF of INVx1 in the ASAP7 INVBUF RVT TT Liberty view, written to `build/wires/fringe_table.md` |
+| `make record RUN=... [WIRES_RUN=...]` | the datasheet's records taken from a clean clone after its CI run, with the two plots drawn from that run |
+| `make datasheet` | `doc/datasheet.md`, written from the committed records alone |
+| `make floorplan` | the stock flow up to its floorplan into `build/floorplan`: utilisation, pins off the die's edge, on a supply shape or not where the pin script puts them, and CPU seconds |
+| `make flow` | the logic through the stock ORFS asap7 flow into `build/flow`: synthesised cells, the router's and the antenna check's violations, and setup and hold slack at the WC and BC corners with the worse of each |
+| `make signoff` | the whole sign-off; `.ci/run` does all of it from a clean clone |
+
+No block is drawn, so the wire load of 0.15 fF on every local net is an estimate. `make wires` checks how much the figures depend on it (Doubled wire loads, below). It writes the corner headers again with cwire doubled into `build/wires/headers/` and hands them to the lane, offset and headroom benches through `SIGNOFF_HEADER`, as sign-off does, and to the term and ctle decks through `tools/run_deck.py --header`. Every deck that it wrote is checked for 0.3 fF before its figure is taken. The nominal column comes from the last sign-off run (`build/signoff/vintre/spec/values.csv`) and the headroom logs that `.ci/run` leaves in `build/checks/`, and the target stops before any run if one of them is missing. A bench that fails shows in the table as failed, with its reason. `WIRES_JOBS` benches run at once (4 by default), each one ngspice process, and the lane costs about 20 CPU minutes a corner. `WIRES_BENCHES` (lane, offset, headroom, ctle, term) and `WIRES_CORNERS` pick a part, for example `make wires WIRES_BENCHES=lane WIRES_CORNERS=tt`.
+
+## Results in detail
+
 The specification's eye row reads the slicer input, behind the LA, which limits near 300 mV a side. That figure says little about margin, because the LA clips the data. The linear eye at the LA input, at the same instants, is where the margin can fail, and we print it beside the clipped one. Halving it would still leave the slicer a large, clipped eye, so the LA-input figure is the one to watch. The model's agreement is held at both places, and both are within 20% at every corner. At the LA input the model was 20.06% high at ss_hot while one tanh stood for the whole CTLE chain, and it now takes each stage's limiting on its own (below).
 
 The model bench runs the RTL in Icarus around the lane model at its own corner (below): a cold training of the long channel gives the training row, and a cold training of the short channel, a sleep with the far end idle high and a wake give the wake row and the short channel's codes. The DAC codes are 0 at every corner because the schematic's slicers carry no mismatch (0.24 mV of offset at tt against an LSB of 2.04 mV). The eye is read at each slicer's effective sampling instant, the crossing of its clock at the StrongARM moved by the StrongARM's aperture offset (2.6 to 6.4 ps, from the model bench's slicer run at the same corner, in which an LA at full swing drives the StrongARM). The best eye beside it is the largest opening of the worse slicer over the phase, and its phase is the offset from that instant. The LA-input eye one LA delay earlier is read at each instant less that LA's delay, measured in the same run from each LA input crossing to the next crossing of its output. The timing margin is an estimate from the model's bathtub on the long channel at the trained codes, built from the stage-by-stage waveform over a repeating PRBS15 (below). It assumes 2 mV rms of white noise to 8 GHz at the pads, carried through the linear front end (28 to 47 mV rms at the slicer input), with the LA's own noise from a `.noise` run at the corner added in power (2.9 to 3.6 mV rms), and 1 ps rms of random jitter acting through each sample's own slope. It is read at 1e-12 between the bathtub's 1 ps points. In `signoff sim signoff/vintre.toml model --corner C` on 4166720 (model) it reads 0.513 UI at tt, 0.446 at ss_hot, 0.547 at ss_cold, 0.484 at ff_cold and 0.477 at ff_hot, where the table's figures from the run of 433361d were read on the linear pulse (design notes, Bathtub from the stage-by-stage waveform).
@@ -297,50 +340,9 @@ The layout slip, a core fixed by hand at 20 by 20 um, stopped the whole flow at 
 
 The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt on the long channel, 235 simulated bit times with the first-lane cells, was 1646 s with `.tran 0.5p` and 1074 s with 1 ps steps and an explicit largest step (7.0 and 4.6 CPU s a bit time, on a loaded 8-core machine). With the cut-down interpolator and DACs, the junction areas and 205 simulated bit times, the lane runs of the clean-clone CI run of 433361d took 745 to 1106 CPU s, 3.6 to 5.4 CPU s a bit time, against an aim of 2 s that stays open. The same decks took 610 to 911 s in the run of ecad57d an hour before, on the same machine, so the figure moves by about a fifth from run to run. Newton's method, gmin stepping and source stepping find no operating point of the lane at ss_cold or ff_cold, and those tries cost about 45 CPU s before the 20 ns transient start in 2 ps steps that stood in for them (309 CPU s at ss_cold). The lane, like every deck with the clock path's flip-flops, now goes straight to a transient start in 5 ps steps for 12 ns (75 CPU s at ss_cold), and runs in 1.5 ps steps, again in 1 ps steps if ngspice stops on its time step (design notes, Transient start with no Newton step, and Lane transient in 1.5 ps steps). On this tree (`signoff sim signoff/vintre.toml lane` at each corner, schematic, other runs beside it) ngspice took 501 CPU s at tt, 319 at ss_hot, 332 at ss_cold and 506 at ff_cold, 1.6 to 2.5 s a bit time, with 0 errors at each and eyes within 0.7% of the 1 ps runs'.
 
-The model and lane benches run the same block decks at a corner. A deck is kept in `build/reuse` under a hash of its text and of every file that it includes, with comment lines left out, and a bench that meets the same hash copies the finished run instead of simulating it again. A lock on the hash makes the second bench wait for the first, so each of the 25 block runs is simulated once. In the run of 433361d the model bench took 78 to 192 CPU s a corner, the whole lane bench 985 to 1347 s, the offset bench 73 to 103 s, the logic bench 71.0 s and the flow 1588 s.
+Every bench runs the block decks that it reads in its own run folder: the model and lane benches each simulate the five block runs at their corner, about 250 CPU s. `vintre.bench --reuse` reads only block runs that the same command left in its folder, which each run marks when it has finished them, and `make train` always simulates its own.
 
-That run of `.ci/run` ended in SIGNOFF OPEN, with only the planted layout fault open with exit 0. It took 170.4 CPU minutes of user and system time (10088 s user and 136 s system) and 44.3 minutes on 8 cores with the machine otherwise idle, against a budget of 180 CPU minutes for a 2-core CI machine. Its four faults' reruns took 592 s of wall time. The run of ecad57d, the same circuits, logic and flow, took 157.0 CPU minutes (9285 s user and 134 s system) and 41.3 minutes, and gave the same figures.
-
-## Getting started
-
-The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and the `signoff` command, which is the project's sign-off. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`, and `SIGNOFF FAIL` fails CI. CI installs Debian's python3 and python3-venv, and `make` installs the Python packages (NumPy 2, SciPy, scikit-rf, matplotlib, pytest and cocotb 2.1) into `build/venv`.
-
-Run the model bench and then the transistor lane at its codes, at typical over the long channel (this builds everything first):
-
-```
-make lane CORNER=tt CHANNEL=long
-```
-
-It prints the bits compared, the errors, the eye at the trained phase and at its best phase, the linear eye at the LA input, the load window of the demux, the PRBS7 positions each slicer compared, the energy by block and the model's agreement at the slicer and at the LA input. `BITS=254` runs a pattern twice as long, which compares every position on both slicers. Run the tests with
-
-```
-make test
-```
-
-| Target | What it prints |
-|---|---|
-| `make model CORNER=...` | block figures, the codes that the RTL trains on both channels, train_us and wake_us, short-channel PRBS31 errors and the long channel's bathtub |
-| `make train CORNER=... CHANNEL=...` | cold training and wake of the RTL around the model: the codes, train_us and wake_us, and the training trace drawn to `build/train_CORNER_CHANNEL.png` |
-| `make logic` | the logic bench: every case with pass or FAIL, then the failures and the cases run |
-| `make snapshot` | the tt block runs written to `tests/cases/front_end_tt.json`, the front end of the logic bench |
-| `make stateye CORNER=... CHANNEL=...` | the statistical eye and bathtub, drawn to `build/stateye_CORNER_CHANNEL.png` |
-| `make offset CORNER=...` | offset before and after trim over 16 seeds, the DAC's LSB and range; `TRANSFER=1` adds each seed's DNL |
-| `make headroom CORNER=...` | every CML tail's VDS, load drops and DAC sources at full code in both signs |
-| `make sleep CORNER=...` | rx_clk1g edges and the LA and DAC current with pd raised |
-| `make phase-steps CORNER=... CHANNEL=...` | the lane with pi_code walked one code at a time across a quadrant boundary and back: rx_clk1g's periods and halves, short cycles, bits and errors |
-| `make eq-search CORNER=... CHANNEL=...` | the EQ code with the widest pulse-response eye |
-| `make term`, `make ctle` | return loss and boost at `CORNER` |
-| `make ctle-ac CODE=n CORNER=...` | the equaliser's AC response from the pads to the last CTLE stage at code n (0 to 15), loaded as in the lane: gain at DC and 8 GHz, boost at 8 GHz, and the peak and its frequency, drawn with each channel's S21 to `build/ctle_ac_CORNER_coden.png` |
-| `make deck DECK=benches/blocks/X.sp CORNER=...` | any block deck, at a locked or a crossed corner |
-| `make wires` | every transistor row rerun with the wire load doubled (cwire 0.3 fF), each figure beside the last sign-off's, with the limit, both margins and whether the doubled figure meets it, written to `build/wires/table.md`, and the rerun's CPU seconds |
-| `make fringe` | the same rows rerun on copies of the model cards with 15.06 aF of outer gate fringe a fin on each side (cfs and cfd), so that a 3+3-fin inverter reads the 0.62 fF of INVx1 in the ASAP7 INVBUF RVT TT Liberty view, written to `build/wires/fringe_table.md` |
-| `make record RUN=... [WIRES_RUN=...]` | the datasheet's records taken from a clean clone after its CI run, with the two plots drawn from that run |
-| `make datasheet` | `doc/datasheet.md`, written from the committed records alone |
-| `make floorplan` | the stock flow up to its floorplan into `build/floorplan`: utilisation, pins off the die's edge, on a supply shape or not where the pin script puts them, and CPU seconds |
-| `make flow` | the logic through the stock ORFS asap7 flow into `build/flow`: synthesised cells, the router's and the antenna check's violations, and setup and hold slack at the WC and BC corners with the worse of each |
-| `make signoff` | the whole sign-off; `.ci/run` does all of it from a clean clone |
-
-No block is drawn, so the wire load of 0.15 fF on every local net is an estimate. `make wires` checks how much the figures depend on it (results above). It writes the corner headers again with cwire doubled into `build/wires/headers/` and hands them to the lane, offset and headroom benches through `SIGNOFF_HEADER`, as sign-off does, and to the term and ctle decks through `tools/run_deck.py --header`. Every deck that it wrote is checked for 0.3 fF before its figure is taken. The nominal column comes from the last sign-off run (`build/signoff/vintre/spec/values.csv`) and the headroom logs that `.ci/run` leaves in `build/checks/`, and the target stops before any run if one of them is missing. A bench that fails shows in the table as failed, with its reason. `WIRES_JOBS` benches run at once (4 by default), each one ngspice process, and the lane costs about 20 CPU minutes a corner. `WIRES_BENCHES` (lane, offset, headroom, ctle, term) and `WIRES_CORNERS` pick a part, for example `make wires WIRES_BENCHES=lane WIRES_CORNERS=tt`.
+The clean-clone CI run of 9ab9c5b (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone) ended in SIGNOFF OPEN with exit 0, with 25 of 25 rows met and only the planted layout fault open. It took 117.5 CPU minutes of user and system time (6955 s user and 97 s system) and 25.8 minutes on 8 cores. In it the lane bench took 505 to 573 CPU s a corner (ngspice's lane deck 344 to 374 s of it, 1.7 to 1.8 s a bit time), the step bench 269 to 374 s, the model bench 18 s on the lane's block runs, and the flow 747 s. That run still let the model bench copy the lane bench's block runs, and the floorplan bench was not yet in it.
 
 ## Datasheet
 

@@ -146,6 +146,9 @@ record: venv
 	$(PYTHON) -m vintre.plots $(RUN)/build/signoff/vintre/spec/lane/ss_cold/lane doc/img/eye_ss_cold_long.png
 	$(PYTHON) -m vintre.plots --offset $(RUN)/build/signoff/vintre/spec/offset/tt/offset.json doc/img/offset_trim_tt.png
 	$(PYTHON) tools/routed_plot.py $(RUN)/build/signoff/vintre/spec/flow/tt doc/img/routed_logic.png
+	$(MAKE) -C $(RUN) stateye train CORNER=tt CHANNEL=long
+	cp $(RUN)/build/stateye_tt_long.png doc/img/stateye_tt_long.png
+	cp $(RUN)/build/train_tt_long.png doc/img/training_trace.png
 
 # doc/datasheet.md from the committed records alone
 datasheet:

@@ -661,3 +661,104 @@ reviewer.
      - minor
      - As K1: the drivers make before they break.
      - ``step_tail_min`` at every corner.
+
+Review of the release
+---------------------
+
+A review of the release candidate read the benches' run folders, the logic
+flow, its constraints and the records, and a reviewer who had only the
+specification and the plan worked through the logic and the flow. Rows R1
+to R7 come from the review and R8 and R9 from that reviewer. Rows marked
+open are not built in this tree and stand in ``signoff/pending`` where they
+are figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The model and lane benches shared block runs through a store keyed
+       by a hash of the deck, so a model row could come from runs made in
+       the lane bench's folder. The hash covered no simulator or model
+       binary, and every fault's copy inherited the store.
+     - serious
+     - The store is gone. Each bench simulates the block decks it reads in
+       its own folder, and a finished set is marked with the command that
+       made it, so ``--reuse`` and ``make snapshot`` read only their own.
+     - ``tests/test_block_runs.py``; the CPU time of the clean-clone CI
+       run.
+   * - R2
+     - The planted core of 20 by 20 um stopped the flow at global
+       placement, which sign-off counts as no catch, and a pin slip inside
+       the core read 0 violations in the flow bench.
+     - serious
+     - The floorplan bench reads the floorplan's utilisation and the pins
+       off the die edge, on a supply shape or not where the pin script puts
+       them. The core slip fails the utilisation row (at most 50%), and the
+       pin slip is a second layout fault, ``pin_on_supply``. The power grid
+       is built after the pins and cuts its VDD stripe around the slipped
+       pin, so that fault fails the pins-off-edge row.
+     - The floorplan bench and both layout faults in CI.
+   * - R3
+     - The flow took 1387 to 1986 CPU s, with every flop on ASAP7's
+       set-and-reset cell and 20 Liberty files read at every step.
+     - moderate
+     - Open. The flow took 747 CPU s in the clean-clone CI run of 9ab9c5b
+       against an aim of 12 minutes (``flow_cost`` in ``signoff/pending``).
+       The reset policy and a phase arithmetic registered for RVT alone are
+       not built.
+     - The flow bench's ``cpu_s``.
+   * - R4
+     - The SDC gave one window of 200 to 300 ps for both bytes of rx_data
+       and 10 ps of uncertainty for a duty error of 13 to 26 ps, and only
+       rx_data and rx_clk1g were placed by the pin script.
+     - moderate
+     - Open. Byte windows, the duty, every lane-facing pin on the lane's
+       edge and pi_code's arrival spread are not built in this tree.
+     - The flow bench at both corners, once built.
+   * - R5
+     - The routed timing could be partial without failing: an unannotated
+       net, an instance with no Liberty cell or an unconstrained endpoint
+       each leave an optimistic slack.
+     - moderate
+     - Open. ``corner_sta.tcl`` reports none of the three yet.
+     - The flow bench's tests, once built.
+   * - R6
+     - The datasheet credited the statistical eye and the training trace to
+       a run that did not draw them, and the README said that later commits
+       changed only documents.
+     - moderate
+     - ``make record`` now runs ``make stateye`` and ``make train`` in the
+       clean clone after its CI run and stops on a missing plot, and the
+       README gives each figure with the run that made it.
+     - ``make record`` and ``make datasheet`` from the final clean clone.
+   * - R7
+     - The lane's start at ss_hot and ff_hot cost about 300 CPU s, a 20 ns
+       transient after Newton's method, gmin stepping and source stepping
+       had failed.
+     - moderate
+     - Every deck with the clock path's flip-flops goes straight to a
+       transient start in 5 ps steps for 12 ns, and the lane runs in 1.5
+       ps steps. The lane's deck took 344 to 374 CPU s a corner in the
+       clean-clone CI run of 9ab9c5b, 1.7 to 1.8 s a bit time.
+     - The lane bench at every corner in CI (design notes, Transient start
+       with no Newton step).
+   * - R8
+     - CI's budget rested on a flow saving no run had shown, within the
+       lanes' run-to-run spread of about a fifth.
+     - moderate
+     - The clean-clone CI run of 9ab9c5b took 117.5 CPU minutes, against an
+       aim of 150 and a budget of 180.
+     - The clean-clone CI run's CPU time, in the README.
+   * - R9
+     - With no reset at all, a counter or the generator's history stays
+       unknown in Icarus, and a synchronous reset that ends before
+       rx_clk1g starts leaves those flops unknown.
+     - moderate
+     - Open. Every flop still has an asynchronous reset.
+     - The reset test in Icarus, once the reset policy is built.

@@ -82,7 +82,7 @@ make test
 | `make deck DECK=benches/blocks/X.sp CORNER=...` | any block deck, at a locked or a crossed corner |
 | `make wires` | every transistor row rerun with the wire load doubled (cwire 0.3 fF), each figure beside the last sign-off's, with the limit, both margins and whether the doubled figure meets it, written to `build/wires/table.md`, and the rerun's CPU seconds |
 | `make fringe` | the same rows rerun on copies of the model cards with 15.06 aF of outer gate fringe a fin on each side (cfs and cfd), so that a 3+3-fin inverter reads the 0.62 fF of INVx1 in the ASAP7 INVBUF RVT TT Liberty view, written to `build/wires/fringe_table.md` |
-| `make record RUN=... [WIRES_RUN=...]` | the datasheet's records taken from a clean clone after its CI run, with the two plots drawn from that run |
+| `make record RUN=... [WIRES_RUN=...]` | the datasheet's records taken from a clean clone after its CI run, and every plot that the datasheet credits to that run drawn from it (the statistical eye and the training trace by `make stateye` and `make train` in that clone); a missing one stops it |
 | `make datasheet` | `doc/datasheet.md`, written from the committed records alone |
 | `make floorplan` | the stock flow up to its floorplan into `build/floorplan`: utilisation, pins off the die's edge, on a supply shape or not where the pin script puts them, and CPU seconds |
 | `make flow` | the logic through the stock ORFS asap7 flow into `build/flow`: synthesised cells, the router's and the antenna check's violations, and setup and hold slack at the WC and BC corners with the worse of each |

@@ -108,3 +108,73 @@ def test_a_failed_flow_names_its_first_error(tmp_path, monkeypatch):
     with pytest.raises(flow_bench.FlowError, match=r"exit code 2 at \[ERROR GPL-0301\] Utilization"):
         flow_bench.run_flow(tmp_path)
 
+
+
+# partial timing
+
+def test_a_fully_checked_corner_has_no_gap_and_its_dangling_drivers_do_not_count():
+    counts = flow_bench.corner_checks(case("flow_sta_checked.log"))
+    assert counts == {"unlinked": 0, "unannotated": 0, "unconstrained": 0}
+    assert flow_bench.partial_timing(counts) is None
+
+
+@pytest.mark.parametrize("name, gap", [("flow_sta_unlinked.log", "1 unlinked"),
+                                       ("flow_sta_unannotated.log", "1 unannotated"),
+                                       ("flow_sta_unconstrained_endpoints.log", "6 unconstrained")])
+def test_each_kind_of_partial_timing_is_named(name, gap):
+    assert flow_bench.partial_timing(flow_bench.corner_checks(case(name))) == gap
+
+
+@pytest.mark.parametrize("name", ["flow_sta_unlinked.log", "flow_sta_unannotated.log",
+                                  "flow_sta_unconstrained_endpoints.log"])
+def test_a_partial_corner_stops_the_bench(tmp_path, monkeypatch, name):
+    (tmp_path / "6_final.odb").write_text("")
+    (tmp_path / "6_final.spef").write_text("")
+    monkeypatch.setattr(flow_bench, "flow_variable", lambda work, variable: ["cells.lib"])
+
+    def timed(command, stdout, stderr, env):
+        stdout.write(case(name))
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(flow_bench.subprocess, "run", timed)
+    with pytest.raises(flow_bench.FlowError, match="partial"):
+        flow_bench.time_corner(tmp_path, tmp_path, "wc")
+
+
+def test_a_count_that_disagrees_with_its_list_or_warning_fails():
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.corner_checks(case("flow_sta_unlinked.log").replace("check unlinked 1", "check unlinked 0"))
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.corner_checks(case("flow_sta_unannotated.log").replace("check unannotated 1", "check unannotated 0"))
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.corner_checks(case("flow_sta_unconstrained_endpoints.log").replace("check unconstrained 6",
+                                                                                      "check unconstrained 0"))
+
+
+@pytest.mark.parametrize("line", ["check unlinked 0", "check unannotated 0", "check unconstrained 0"])
+def test_a_missing_or_garbled_count_fails(line):
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.corner_checks(case("flow_sta_checked.log").replace(line + "\n", ""))
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.corner_checks(case("flow_sta_checked.log").replace(line, line[:-1] + "x"))
+
+
+# pi_code arrival
+
+def test_pi_code_spread_takes_the_latest_less_the_earliest_bit():
+    late, early = flow_bench.pi_arrivals(case("flow_sta_checked.log"))
+    assert late[4] == 353.645 and early[5] == 277.683
+    spread, window = flow_bench.pi_spread(late, early)
+    assert spread == pytest.approx(353.645 - 345.514)
+    assert window == pytest.approx(353.645 - 277.683)
+    assert flow_bench.pi_spread(late[::-1], early[::-1]) == (spread, window)
+
+
+def test_a_missing_repeated_or_garbled_pi_code_arrival_fails():
+    text = case("flow_sta_checked.log")
+    for broken in (text.replace("pi_code 3 min arrival 281.197\n", ""),
+                   text.replace("pi_code 3 min arrival 281.197\n", "pi_code 3 min arrival 281.197\n" * 2),
+                   text.replace("281.197", "28x.197"),
+                   text + "pi_code 6 max arrival 300.000\n"):
+        with pytest.raises(flow_bench.FlowError):
+            flow_bench.pi_arrivals(broken)

@@ -141,6 +141,61 @@ def corner_slack(text):
     return slack["max"], slack["min"]
 
 
+CHECKS = ("unlinked", "unannotated", "unconstrained")
+PI_BITS = 6
+
+
+def corner_checks(text):
+    """Counts of cells without a Liberty cell, loaded drivers without parasitics and unconstrained endpoints.
+
+    Each must appear once in the timing log, and the unconstrained count must agree with STA's own warning.
+    """
+    counts = {}
+    for name in CHECKS:
+        found = re.findall(rf"^check {name}\s+(\S+)\s*$", text, flags=re.MULTILINE)
+        if len(found) != 1 or not found[0].isdigit():
+            raise FlowError(f"the timing log gives no single count of {name} items")
+        counts[name] = int(found[0])
+    listed = {"unlinked": len(re.findall(r"^unlinked \S+ \S+\s*$", text, flags=re.MULTILINE)),
+              "unannotated": len(re.findall(r"^unannotated \S+ loads [1-9]\d*\s*$", text, flags=re.MULTILINE))}
+    for name, count in listed.items():
+        if count != counts[name]:
+            raise FlowError(f"the timing log lists {count} {name} items and counts {counts[name]}")
+    warning = re.findall(r"There (?:are|is) (\d+) unconstrained endpoints?", text)
+    if [int(value) for value in warning] != ([counts["unconstrained"]] if counts["unconstrained"] else []):
+        raise FlowError(f"STA warns of {warning or 'no'} unconstrained endpoints and the log counts "
+                        f"{counts['unconstrained']}")
+    return counts
+
+
+def partial_timing(counts):
+    """A message naming each kind of gap in a corner's timing, or None when it has none."""
+    gaps = [f"{counts[name]} {name}" for name in CHECKS if counts[name]]
+    return ", ".join(gaps) if gaps else None
+
+
+def pi_arrivals(text):
+    """The late and early routed arrival of each pi_code bit in ps, as two lists in bit order."""
+    arrivals = {}
+    for bit, kind, value in re.findall(r"^pi_code (\d+) (max|min) arrival (\S+)\s*$", text, flags=re.MULTILINE):
+        key = (int(bit), kind)
+        if key in arrivals:
+            raise FlowError(f"the timing log gives pi_code[{bit}]'s {kind} arrival twice")
+        try:
+            arrivals[key] = float(value)
+        except ValueError:
+            raise FlowError(f"pi_code[{bit}]'s {kind} arrival '{value}' is not a number") from None
+    missing = [f"pi_code[{bit}] {kind}" for bit in range(PI_BITS) for kind in ("max", "min") if (bit, kind) not in arrivals]
+    if missing or len(arrivals) != 2 * PI_BITS:
+        raise FlowError("the timing log lacks the arrival of " + (", ".join(missing) or "no bit, but has extra bits"))
+    return [arrivals[bit, "max"] for bit in range(PI_BITS)], [arrivals[bit, "min"] for bit in range(PI_BITS)]
+
+
+def pi_spread(late, early):
+    """The latest less the earliest late arrival, and the latest late less the earliest early arrival."""
+    return max(late) - min(late), max(late) - min(early)
+
+
 def worst(slacks):
     if not slacks:
         raise FlowError("no corner was timed")
@@ -159,7 +214,11 @@ def time_corner(work, results, corner):
                               stdout=stream, stderr=subprocess.STDOUT, env=environment)
     if done.returncode:
         raise FlowError(f"STA at {corner} stopped with exit code {done.returncode}; see {log}")
-    return corner_slack(read(log))
+    text = read(log)
+    gaps = partial_timing(corner_checks(text))
+    if gaps:
+        raise FlowError(f"the timing at {corner} is partial ({gaps}); see {log}")
+    return corner_slack(text), pi_spread(*pi_arrivals(text))
 
 
 def judge(work):
@@ -189,7 +248,9 @@ def judge(work):
 
     setups, holds = [], []
     for corner in CORNERS:
-        setup, hold = time_corner(work, results, corner)
+        (setup, hold), (spread, window) = time_corner(work, results, corner)
+        figures[f"pi_code_spread_{corner}_ps"] = spread
+        figures[f"pi_code_window_{corner}_ps"] = window
         figures[f"setup_slack_{corner}_ps"] = setup
         figures[f"hold_slack_{corner}_ps"] = hold
         setups.append(setup)

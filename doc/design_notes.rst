@@ -2046,9 +2046,9 @@ Logic flow
 through read_slang and maps at the kit's slow Liberty corner (WC: SS, 0.63 V,
 100 °C). Placement, the clock tree and every repair see the slow and the fast
 corner (BC: FF, 0.77 V, 25 °C) together, with 20 ps of setup and hold margin.
-Note that the kit's slow corner is 35 mV below our own ss corners. The nine
-lane pins sit on the bottom edge on M5, where the demux hands over its data,
-and the flow places the rest. The bench (``vintre/flow_bench.py``) then opens
+Note that the kit's slow corner is 35 mV below our own ss corners. The 36
+lane-facing pins sit on the bottom edge on M5, each bus side by side between
+the supply stripes, and the flow places the register port, word and rst_n. The bench (``vintre/flow_bench.py``) then opens
 the final odb with OpenRCX's SPEF once for each corner, with only that
 corner's Liberty loaded, and prints the worse setup and hold slack of the two
 beside the router's and the antenna check's violations. It fails when a step
@@ -2064,11 +2064,17 @@ The constraints follow the lane's timing:
      - Constraint
    * - rx_clk1g
      - 1000 ps, with 10 ps of setup uncertainty for a phase step's short
-       cycle and the unequal halves
-   * - rx_data[7:0]
-     - changes 200 to 300 ps after each edge of rx_clk1g (250 ps from the
-       2 GHz clock's rising edge, 50 ps of skew either way), so both edges
-       launch it
+       cycle, and the falling edge 5.1 to 12.9 ps after 500 ps as source
+       latency for the unequal halves (see Lane timing in the constraints)
+   * - rx_data[0,2,4,6]
+     - the even byte, 212 to 232 ps after the rising edge and 200 to 226 ps
+       after the falling edge
+   * - rx_data[1,3,5,7]
+     - the odd byte, 284 to 304 ps after the rising edge and 272 to 298 ps
+       after the falling edge
+   * - pi_code[5:0]
+     - 76 ps of setup and 20 ps of hold at the falling edge, for the
+       interpolator's code register
    * - addr, wdata, write
      - 50 to 200 ps after the rising edge
    * - every output
@@ -2868,3 +2874,94 @@ Pin slip cuts the VDD stripe instead of shorting it
   no slip of the pin script alone that leaves a pin on a supply shape in
   this flow, so the pins-on-supply row guards a pin placed after the grid
   and no planted fault moves it.
+
+
+Lane timing in the constraints
+------------------------------
+
+The SDC takes each bank's byte window and rx_clk1g's halves from the
+transistor lane runs of the clean-clone CI run of 9ab9c5b at the five
+corners (schematic, long channel). ``tools/lane_timing.py`` reads each
+corner's ``lane.dat`` at half the corner's supply, keeps the edges of
+rx_clk1g after the lane bench's 2 ns start-up, and counts every change of a
+bank's bits from the last edge before it, rising and falling apart. The SDC
+carries its table, and the windows there are rounded outwards to the ps.
+Both banks change later after a rising edge than after a falling one (by
+6 to 12 ps), and the even byte changes about 72 ps before the odd one.
+
+The duty goes in as source latency on the falling edge of a 500 ps
+waveform, 5.1 ps early and 12.9 ps late. The rising edge is the reference,
+so a full-cycle path sees no latency, a path between the two edges sees
+the half as it comes at its shortest, and an input delay on the falling
+edge moves with that edge as the lane's figures do.
+
+With these constraints and all 36 lane-facing pins on the bottom edge,
+``signoff sim signoff/vintre.toml flow`` on 8959912 (routed layout,
+OpenRCX parasitics) met every row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - WC
+     - BC
+   * - Worst setup slack (ps)
+     - 57.0
+     - 227.1
+   * - Worst hold slack (ps)
+     - 35.4
+     - 23.7
+   * - Unlinked cells, unannotated loaded drivers, unconstrained endpoints
+     - 0, 0, 0
+     - 0, 0, 0
+   * - pi_code spread, latest less earliest late arrival (ps)
+     - 16.9
+     - 11.2
+   * - pi_code window, latest late less earliest early arrival (ps)
+     - 79.8
+     - 37.6
+
+The worst setup path at WC now ends at pi_code[0], whose falling-edge
+output delay sees the early latency of 5.1 ps. The rx_data inputs keep
+291.3 ps (even) and 263.9 ps (odd) of setup slack and 40.9 and 87.6 ps of
+hold slack at WC in the same layout. The router and the antenna check left
+no violation, and the run took 791 CPU s on one thread.
+
+Start-up edges outside the window
+  In the first nanosecond the dividers are not yet in step. At ff_cold the
+  even bank changes 274 to 278 ps and the odd bank 345 ps after the first
+  edge of rx_clk1g (0.33 ns), and the first half lasts 456.7 to 544.0 ps
+  over the corners. Counted, these would stretch the even window to 278 ps and
+  the odd one to 345 ps. The tool takes the lane bench's own start-up of
+  2 ns, after which no change lies outside the windows in the SDC.
+
+Fall edge later than the old allowance assumed
+  The earlier SDC put 26 ps on pi_code's setup for the difference between
+  the halves, as if the falling edge could come that much early. The lane
+  runs show the high half as the longer one at every corner (505.8 to
+  512.7 ps), so the falling edge comes 5.1 to 12.9 ps late. The fall edge's
+  latency now carries the duty on every path, and pi_code keeps its 26 ps on
+  top for the lane's clock path to the interpolator's register, which no run
+  has measured.
+
+Drivers without a load in the annotation report
+  ``report_parasitic_annotation -report_unannotated`` on the routed block of
+  the CI run of 9ab9c5b (``flow/corner_sta.tcl`` of 3e37326 at WC) lists 56
+  unannotated drivers: wdata[15:7], which the register map never reads, 23
+  unused SN and CON outputs, and the 24 clkload cells that the clock tree
+  adds as dummy loads. None drives a load, so there is no wire to extract,
+  and a raw count would fail every run. The script lists every unannotated
+  driver with its load count, and the bench fails on any with a load.
+
+Paths left untimed by a missing library
+  A first probe of the same block loaded only the RVT Liberty files at WC.
+  STA then warned of 160 unconstrained endpoints, among them every pi_code
+  bit, because the LVT cells that repair had swapped in
+  (AOI21x1_ASAP7_75t_L, BUFx4f_ASAP7_75t_L and others) had no timing, and
+  ``report_checks`` still ran. The script now lists every instance with a
+  signal pin whose cell is missing from the corner's libraries, and the
+  bench fails on any.
+
+Net of a top-level port
+  OpenSTA's ``get_nets -of_objects`` stops on a port (``[ERROR STA-0100]
+  unsupported object type Port``). The script takes a port's net by name.

@@ -230,15 +230,31 @@ The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model)
 
 ### Logic flow
 
-The logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) with `flow/config.mk`, `flow/constraint.sdc` and `flow/pins.tcl`, and the sign-off bench `flow` (`vintre/flow_bench.py`, also `make flow`) runs it whole and then times the routed block. Yosys reads the SystemVerilog through read_slang and maps at the kit's slow corner (WC), and placement, the clock tree and every repair see the slow and the fast (BC) corner together with 20 ps of setup and hold margin. RVT alone left the sequencer's phase arithmetic 87 ps short at WC, so the flow may swap critical cells to LVT. The nine lane pins sit on M5 on the bottom edge, where the demux hands over its data. The bench then opens the final layout with OpenRCX's SPEF once for each corner, with only that corner's Liberty loaded, and fails on a failed step, a missing or garbled report, or a cell that synthesis left unmapped.
+The logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) with `flow/config.mk`, `flow/constraint.sdc` and `flow/pins.tcl`, and the sign-off bench `flow` (`vintre/flow_bench.py`, also `make flow`) runs it whole and then times the routed block. Yosys reads the SystemVerilog through read_slang and maps at the kit's slow corner (WC), and placement, the clock tree and every repair see the slow and the fast (BC) corner together with 20 ps of setup and hold margin. RVT alone left the sequencer's phase arithmetic 87 ps short at WC, so the flow may swap critical cells to LVT. Every lane-facing pin (rx_data, rx_clk1g, eq_code, pi_code, dac_even, dac_odd, pd, pd_ctle3 and settle, 36 in all) sits on M5 on the bottom edge, each bus side by side on its own tracks between the supply stripes, and the flow places the register port, word and rst_n. The bench then opens the final layout with OpenRCX's SPEF once for each corner, with only that corner's Liberty loaded. It fails on a failed step, a missing or garbled report, a cell that synthesis left unmapped, and on partial timing at either corner: an instance with a signal pin whose cell is not in the corner's libraries, a driver with a load but no parasitics, or an unconstrained endpoint (`check_setup`). Drivers with no load (unused wdata bits, spare adder outputs and the clock tree's dummy loads) have no wire to extract, so they are listed in the timing log and not counted.
 
-rx_clk1g is 1000 ps with 10 ps of setup uncertainty. rx_data changes 250 ps after every edge of rx_clk1g, so it is constrained at 200 to 300 ps after both edges, with 50 ps of skew each way between the lane's clock and data. The register port arrives 50 to 200 ps after the rising edge, every output is due 200 ps before the next one into 10 fF, and rst_n, which only clears the reset synchroniser, is a false path. Every path is derated by 1.05 late and 0.95 early.
+The SDC takes the lane's own timing, measured by `tools/lane_timing.py` in the transistor lane runs of the clean-clone CI run of 9ab9c5b at the five corners after the lane's 2 ns start-up (schematic). The figures below are in ps after the rx_clk1g edge named, earliest and latest over the corners, and the SDC holds them for each corner.
 
-| Flow bench, clean-clone CI run of 433361d (routed layout, OpenRCX parasitics) | WC | BC | Row |
+| Lane figure (ps) | Measured | In the SDC |
+|---|---|---|
+| Even byte (rx_data[0,2,4,6]) after a rising edge | 212.6 to 231.5 | input delay 212 to 232 |
+| Even byte after a falling edge | 200.2 to 225.6 | input delay 200 to 226 |
+| Odd byte (rx_data[1,3,5,7]) after a rising edge | 284.9 to 303.6 | input delay 284 to 304 |
+| Odd byte after a falling edge | 272.7 to 297.9 | input delay 272 to 298 |
+| High half of rx_clk1g | 505.8 to 512.7 | falling edge's source latency, 5.1 early and 12.9 late |
+| Low half of rx_clk1g | 487.1 to 494.9 | (the same latency) |
+
+rx_clk1g is 1000 ps on a 500 ps waveform with 10 ps of setup uncertainty for a phase step's short cycle. The duty is carried as source latency on the falling edge, so a path between the two edges sees the shorter half, and an input delay on the falling edge moves with it. pi_code is due 76 ps before the falling edge and held 20 ps after it, for the interpolator's code register. The register port arrives 50 to 200 ps after the rising edge, every other output is due 200 ps before the next one into 10 fF, and rst_n, which only clears the reset synchroniser, is a false path. Every path is derated by 1.05 late and 0.95 early.
+
+| Flow bench, `signoff sim signoff/vintre.toml flow` on 8959912 (routed layout, OpenRCX parasitics) | WC | BC | Row |
 |---|---|---|---|
-| Worst setup slack (ps) | 68.2 | 224.6 | 68.2, at least 0 |
-| Worst hold slack (ps) | 40.0 | 24.1 | 24.1, at least 0 |
+| Worst setup slack (ps) | 57.0 | 227.1 | 57.0, at least 0 |
+| Worst hold slack (ps) | 35.4 | 23.7 | 23.7, at least 0 |
 | Router's DRC violations and antenna nets | 0 and 0 | | 0, at most 0 |
+| Unlinked cells, unannotated loaded drivers, unconstrained endpoints | 0, 0, 0 | 0, 0, 0 | bench fails on any |
+| pi_code spread: latest less earliest late arrival of the six bits (ps) | 16.9 | 11.2 | |
+| pi_code window: latest late less earliest early arrival (ps) | 79.8 | 37.6 | |
+
+The worst setup path at WC is pi_code[0] against its falling-edge output delay. In the same layout the rx_data inputs keep 291.3 ps (even) and 263.9 ps (odd) of setup slack and 40.9 and 87.6 ps of hold slack at WC, read by `find_timing_paths -from` each bank. That run took 791 CPU s.
 
 Synthesis gives 3061 cells, every one in the kit's Liberty. The gearbox's early byte is 8 DFFLQx4 with no reset, since ASAP7 has no falling-edge flop with one. The flow took 1470 and 1588 CPU s on one thread in the runs of ecad57d and 433361d, most of it in the detailed router. `doc/img/routed_logic.png` is the flow's own picture of its final routing (`reports/.../final_routing.webp.png`), shrunk by `tools/routed_plot.py`.
 
@@ -255,7 +271,7 @@ The sign-off bench `floorplan` (`vintre/floorplan_bench.py`, also `make floorpla
 | `floorplan_pins_on_supply` | signal pins with a shape that overlaps or abuts a supply shape on its own layer | `pins_on_supply`, at most 0 |
 | `floorplan_pins_misplaced` | pins of the pin script with no shape on the script's layer within one track pitch of its location | `pins_moved`, at most 0 |
 
-The limit of 50% is the densest floorplan of this block that the detailed router has finished with no violation (design notes, Detailed routing at 40% utilisation). The other 81 pins are placed by the flow only after global placement, so the bench prints their count as `floorplan_pins_unplaced` and judges nothing on them. A stopped flow, a missing ODB, log or report, or a line of the report or the pin script that can't be read fails the bench.
+The limit of 50% is the densest floorplan of this block that the detailed router has finished with no violation (design notes, Detailed routing at 40% utilisation). The other 54 pins are placed by the flow only after global placement, so the bench prints their count as `floorplan_pins_unplaced` and judges nothing on them. A stopped flow, a missing ODB, log or report, or a line of the report or the pin script that can't be read fails the bench.
 
 | `signoff sim signoff/vintre.toml floorplan` on 61c651f | Clean tree | `core_too_small` applied | `pin_on_supply` applied |
 |---|---|---|---|
@@ -264,6 +280,8 @@ The limit of 50% is the densest floorplan of this block that the detailed router
 | Pins on a supply shape | 0 | 0 | 0 |
 | Pins not where the script puts them | 0 | 0 | 0 |
 | CPU s | 53.4 | 56.6 | 54.6 |
+
+With all 36 lane-facing pins in the pin script, `signoff sim signoff/vintre.toml floorplan` on 3e37326 gave 32% utilisation, no pin off the edge, on a supply shape or moved, and 54 pins left to the flow, in 63.9 CPU s.
 
 ### Doubled wire loads
 
@@ -357,7 +375,7 @@ The clean-clone CI run of 9ab9c5b (`CI=true HOME=$(mktemp -d) /usr/bin/time -v b
 | `rtl/` | the lane logic in SystemVerilog, one module a file |
 | `benches/` | the sign-off decks (`term.sp`, `ctle.sp`), block decks in `benches/blocks/`, and the logic's cocotb cases and harness in `benches/logic/` |
 | `vintre/` | Python: channel models, the statistical model and its block runs, the lane model and the logic bench, the model and lane benches, the offset bench, PRBS and measurements |
-| `tools/` | the netlister, the corner headers and the deck runner |
+| `tools/` | the netlister, the corner headers, the deck runner and the lane timing that the SDC takes |
 | `tests/` | pytest tests, the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `doc/` | the design review, design notes and plots |

@@ -718,16 +718,21 @@ are figures.
        and 10 ps of uncertainty for a duty error of 13 to 26 ps, and only
        rx_data and rx_clk1g were placed by the pin script.
      - moderate
-     - Open. Byte windows, the duty, every lane-facing pin on the lane's
-       edge and pi_code's arrival spread are not built in this tree.
-     - The flow bench at both corners, once built.
+     - Each bank of rx_data has its own input window after each edge, and
+       the falling edge's source latency carries the duty, both measured by
+       ``tools/lane_timing.py`` in the lane runs of 9ab9c5b. Every
+       lane-facing pin lies on the lane's edge, each bus side by side, and
+       the bench prints pi_code's arrival spread (16.9 ps at WC).
+     - The flow and floorplan benches in the clean-clone CI run of 7a05c9b
+       (setup 57.0 ps, hold 23.7 ps, 0 pins off the edge or moved).
    * - R5
      - The routed timing could be partial without failing: an unannotated
        net, an instance with no Liberty cell or an unconstrained endpoint
        each leave an optimistic slack.
      - moderate
-     - Open. ``corner_sta.tcl`` reports none of the three yet.
-     - The flow bench's tests, once built.
+     - ``corner_sta.tcl`` reports all three at each corner, and the flow
+       bench fails on any.
+     - ``tests/test_flow_bench.py``, a written case for each.
    * - R6
      - The datasheet credited the statistical eye and the training trace to
        a run that did not draw them, and the README said that later commits
@@ -752,8 +757,9 @@ are figures.
      - CI's budget rested on a flow saving no run had shown, within the
        lanes' run-to-run spread of about a fifth.
      - moderate
-     - The clean-clone CI run of 9ab9c5b took 117.5 CPU minutes, against an
-       aim of 150 and a budget of 180.
+     - The clean-clone CI run of 7a05c9b, with every bench on its own block
+       runs and all five faults, took 134.3 CPU minutes against an aim of
+       150 and a budget of 180 (117.5 for 9ab9c5b, before both).
      - The clean-clone CI run's CPU time, in the README.
    * - R9
      - With no reset at all, a counter or the generator's history stays

@@ -17,37 +17,40 @@ No block is drawn, so the schematics carry the layout's parasitics as estimates.
 
 ## Results
 
-Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. The table's figures are from one run of `.ci/run` on a clean clone of 433361d, which runs `signoff run signoff/vintre.toml` whole, except where a row names another run. The clock path, slicer, LA and model have changed since (below), and the clean-clone run of 9585720 with those changes ended in SIGNOFF FAIL on the step bench's walk at ss_cold and on the lane at ss_cold and ff_cold, whose transient operating point in 10 ps steps stopped with its time step too small (it is back on 2 ps steps), so its figures stand only in the sections that name it.
+Every transistor figure below comes from the schematic (no block is drawn): xschem cells netlisted with junction areas on every device and a wire load of 0.15 fF on every local net, on the kit's BSIM-CMG models. Model figures come from the NumPy statistical model (`vintre/model.py`), whose every parameter comes from block runs at the same corner. The table's figures are from one run of `.ci/run` on a clean clone of 7a05c9b, which runs `signoff run signoff/vintre.toml` whole. Prose figures below name their own runs, and many of them come from earlier trees.
 
 The far end delivers 400 mVppd into a matched 100 ohm load with 20 ps edges, through the project's own channels: 10 cm of flex and 1 m of twinax (5.85 dB at 8 GHz) and 50 cm of flex and 3 m of twinax (18.15 dB), from `make channels`. No compliance with any standard is claimed for them. The lane runs on the long channel at the EQ, phase and DAC codes that the RTL sequencer trained in Icarus around the model at that corner (below). A transistor run of 144 bits proves no low error rate, and ngspice's devices are silent in transient, so these runs hold no noise.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors, long channel, trained codes | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | schematic |
-| EQ, phase and DAC codes of the lane run | | 8, 2, 0, 0 | 7, 29, 0, 0 | 9, 29, 0, 0 | 8, 7, 0, 0 | 7, 38, 0, 0 | RTL on the model |
-| Eye height at the slicer input (mV), the specification's row | at least 60 at ss | 556.4 | 483.2 | 503.2 | 509.4 | 553.5 | schematic |
-| Best eye and its phase (mV, ps) | | 584.4, +3.8 | 504.7, +4.3 | 530.1, +5.0 | 549.5, +4.3 | 574.4, +3.3 | schematic |
-| Eye width (UI), stretch | at least 0.5 at ss | 0.89 | 0.82 | 0.92 | 0.84 | 0.82 | schematic |
-| Linear eye at the LA input (mV), own stretch row | printed | 235.4 | 182.5 | 190.1 | 206.1 | 254.1 | schematic |
-| LA-input eye one LA delay earlier (mV) | | 248.8 | 195.3 | 187.1 | 207.9 | 287.1 | schematic |
-| Model eye at the slicer input (mV) | | 599.8 | 522.5 | 519.0 | 564.5 | 618.4 | model |
-| Model against transistors at the slicer input (%) | at most 20 | 7.8 | 8.1 | 3.1 | 10.8 | 11.7 | both |
-| Model eye at the LA input (mV) | | 224.2 | 180.0 | 173.0 | 208.2 | 268.5 | model |
-| Model against transistors at the LA input (%), own row | at most 20 | 4.8 | 1.4 | 9.0 | 1.0 | 5.7 | both |
-| Demux load window, early / late (ps), own rows | at least 10 each | 62.9 / 54.4 | 63.8 / 50.1 | 64.2 / 51.9 | 64.1 / 55.3 | 64.0 / 54.8 | schematic |
-| Energy per bit (pJ) | at most 1.8 at tt | 0.311 | 0.276 | 0.308 | 0.358 | 0.344 | schematic |
-| Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss | | 20.45 | 20.55 | | | schematic |
+| PRBS7 errors, long channel, trained codes | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 136 | 0 of 144 | schematic |
+| EQ, phase and DAC codes of the lane run |  | 8, 62, 0, 0 | 8, 23, 0, 1 | 7, 58, 0, 0 | 9, 36, 0, 0 | 7, 34, 0, 0 | RTL on the model |
+| Eye height at the slicer input (mV), the specification's row | at least 60 at ss | 557.1 | 533.6 | 456.6 | 527.0 | 548.8 | schematic |
+| Best eye and its phase (mV, ps) |  | 600.2, +5.8 | 549.0, +3.2 | 482.5, +5.0 | 570.3, +3.2 | 573.9, +4.0 | schematic |
+| Eye width (UI), stretch | at least 0.5 at ss | 0.89 | 0.90 | 0.80 | 0.90 | 0.82 | schematic |
+| Linear eye at the LA input (mV), own stretch row | printed | 247.7 | 217.5 | 142.7 | 236.9 | 273.8 | schematic |
+| LA-input eye one LA delay earlier (mV) |  | 233.6 | 224.5 | 140.7 | 236.7 | 281.9 | schematic |
+| Model eye at the slicer input (mV) |  | 606.3 | 567.3 | 481.2 | 570.8 | 623.1 | model |
+| Model against transistors at the slicer input (%) | at most 20 | 8.8 | 6.3 | 5.4 | 8.3 | 13.5 | both |
+| Model eye at the LA input (mV) |  | 232.2 | 224.6 | 150.0 | 202.8 | 287.4 | model |
+| Model against transistors at the LA input (%), own row | at most 20 | 6.3 | 3.3 | 5.1 | 14.4 | 5.0 | both |
+| Demux load window, early / late (ps), own rows | at least 10 each | 61.8 / 53.7 | 62.4 / 52.2 | 62.2 / 52.6 | 60.4 / 53.4 | 62.2 / 54.8 | schematic |
+| Energy per bit (pJ) | at most 1.8 at tt | 0.316 | 0.280 | 0.313 | 0.364 | 0.347 | schematic |
+| Equaliser boost at 8 GHz, code 15 (dB) | at least 16 at ss |  | 20.45 | 20.54 |  |  | schematic |
 | Differential return loss to 8 GHz (dB) | at least 10 | 13.6 | 11.9 | 12.8 | 14.5 | 13.7 | schematic |
-| Offset after trim, worst of 16 seeds (mV) | at most 8 | 2.40 | 1.62 | 2.39 | 2.47 | 2.23 | schematic |
-| Offset before trim, worst of 16 seeds (mV), stretch | | 64.1 | 57.9 | 60.0 | 67.2 | 63.9 | schematic |
+| Offset after trim, worst of 16 seeds (mV) | at most 8 | 2.29 | 1.62 | 1.80 | 2.96 | 1.64 | schematic |
+| Offset before trim, worst of 16 seeds (mV), stretch |  | 63.5 | 57.3 | 59.4 | 66.6 | 63.3 | schematic |
 | PRBS31 errors, short channel, trained codes | 0 in 10^6 | 0 | 0 | 0 | 0 | 0 | model |
-| Short channel EQ and phase code | | 0, 12 | 2, 36 | 2, 37 | 0, 51 | 0, 16 | RTL on the model |
-| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.685 | 0.646 | 0.676 | 0.649 | 0.650 | model, estimate |
-| Cold training, long channel (us) | at most 200 | 80.23 | 80.34 | 80.34 | 80.25 | 80.32 | RTL on the model |
-| Wake to error-free data, short channel (us) | at most 2 | 0.786 | 0.794 | 0.794 | 0.794 | 0.786 | RTL on the model |
-| Logic bench failures, of 27 cases | 0, at least 4 cases | 0 | | | | | RTL on the model |
-| Routing violations of the logic, stock OpenROAD flow | 0 | 0 | | | | | routed layout |
-| Setup and hold slack of the routed logic, worse of WC and BC, 5% derate (ps) | at least 0 each | 68.2 and 24.1 | | | | | routed layout |
+| Short channel EQ and phase code |  | 1, 39 | 1, 31 | 1, 35 | 1, 47 | 1, 11 | RTL on the model |
+| Timing margin at 1e-12 (UI), stretch | at least 0.2 | 0.523 | 0.537 | 0.418 | 0.549 | 0.490 | model |
+| Cold training, long channel (us) | at most 200 | 80.22 | 80.31 | 80.24 | 80.33 | 80.33 | RTL on the model |
+| Wake to error-free data, short channel (us) | at most 2 | 0.794 | 0.790 | 0.794 | 0.778 | 0.786 | RTL on the model |
+| Phase step: lost edges, worst period error (ps), lowest unit tail (V), own rows | 0, at most 4, at least 0.1 | 0, 1.15, 0.239 | 0, 0.83, 0.208 | 0, 1.18, 0.172 | 0, 0.66, 0.272 | 0, 0.78, 0.306 | schematic |
+| clk180 from 62.5 ps after clk0, worst of 8 seeds (ps), own row | at most 5 | 1.71 | 3.30 | 2.50 | 4.26 | 1.10 | schematic |
+| Logic bench failures, of 27 cases | 0, at least 4 cases | 0 |  |  |  |  | RTL on the model |
+| Routing violations of the logic, stock OpenROAD flow | 0 | 0 |  |  |  |  | routed layout |
+| Setup and hold slack of the routed logic, worse of WC and BC, 5% derate (ps) | at least 0 each | 57.0 and 23.7 |  |  |  |  | routed layout |
+| Floorplan utilisation (%), pins off the edge, on a supply shape, moved, own rows | at most 50, 0, 0, 0 | 32, 0, 0, 0 |  |  |  |  | floorplan |
 
 ## Getting started
 
@@ -226,7 +229,7 @@ The logic bench (`make logic`, and the sign-off bench `logic`) runs the RTL in I
 
 ![Training trace at tt, long channel](doc/img/training_trace.png)
 
-The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model), here in the clean clone of 433361d after its CI run, which printed train_us = 80.23 and wake_us = 0.786 for the long channel at EQ code 8 and phase code 2: the trim, the sweep of 16 EQ codes and the lock, then sleep and wake (dashed lines).
+The trace is drawn by `make train CORNER=tt CHANNEL=long` (RTL around the model), here by `make record` in the clean clone of 7a05c9b after its CI run, which printed train_us = 80.222 and wake_us = 0.778 for the long channel at EQ code 8 and phase code 62: the trim, the sweep of 16 EQ codes and the lock, then sleep and wake (dashed lines).
 
 ### Logic flow
 
@@ -254,9 +257,9 @@ rx_clk1g is 1000 ps on a 500 ps waveform with 10 ps of setup uncertainty for a p
 | pi_code spread: latest less earliest late arrival of the six bits (ps) | 16.9 | 11.2 | |
 | pi_code window: latest late less earliest early arrival (ps) | 79.8 | 37.6 | |
 
-The worst setup path at WC is pi_code[0] against its falling-edge output delay. In the same layout the rx_data inputs keep 291.3 ps (even) and 263.9 ps (odd) of setup slack and 40.9 and 87.6 ps of hold slack at WC, read by `find_timing_paths -from` each bank. That run took 791 CPU s.
+The worst setup path at WC is pi_code[0] against its falling-edge output delay. In the same layout the rx_data inputs keep 291.3 ps (even) and 263.9 ps (odd) of setup slack and 40.9 and 87.6 ps of hold slack at WC, read by `find_timing_paths -from` each bank. That run took 791 CPU s, and the clean-clone CI run of 7a05c9b gave the same slacks and spreads in 769 CPU s.
 
-Synthesis gives 3061 cells, every one in the kit's Liberty. The gearbox's early byte is 8 DFFLQx4 with no reset, since ASAP7 has no falling-edge flop with one. The flow took 1470 and 1588 CPU s on one thread in the runs of ecad57d and 433361d, most of it in the detailed router. `doc/img/routed_logic.png` is the flow's own picture of its final routing (`reports/.../final_routing.webp.png`), shrunk by `tools/routed_plot.py`.
+Synthesis gives 3061 cells, every one in the kit's Liberty. The gearbox's early byte is 8 DFFLQx4 with no reset, since ASAP7 has no falling-edge flop with one. The flow took 1470 and 1588 CPU s on one thread in the runs of ecad57d and 433361d, most of it in the detailed router, and 747 to 772 CPU s in the clean-clone CI runs of 9ab9c5b, f8116c5 and 7a05c9b, against an aim of 12 minutes (`flow_cost` in `signoff/pending`). `doc/img/routed_logic.png` is the flow's own picture of its final routing (`reports/.../final_routing.webp.png`), shrunk by `tools/routed_plot.py`.
 
 ![Routed logic](doc/img/routed_logic.png)
 
@@ -350,9 +353,9 @@ Every figure above comes from the schematic with junction areas, except the two 
 
 ### Planted faults
 
-Five slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`. The first four were in the clean-clone CI run of 433361d, which caught three of them. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
+Five slips that a designer could make are planted by `signoff run` in a copy of the project, each a patch in `tests/faults/`. All five were in the clean-clone CI runs of f8116c5 and 7a05c9b, and each run caught all five. Each side of the termination drawn as 100 ohm is caught by the return-loss row. The pad capacitance entered in picofarads is caught by the model's PRBS31 run on the short channel, where the RTL's training ends in FAIL with no window and the run at the codes it left counts errors. A PRBS31 run limit of 30 zeros in the checker, one short, is caught by the logic bench's case on PRBS31's longest run.
 
-The layout slip, a core fixed by hand at 20 by 20 um, stopped the whole flow at its first global placement in that run (`[ERROR GPL-0301] Utilization 121.897 % exceeds 100%`), so the flow bench gave no figure and sign-off counted it as a miss. It is now aimed at the floorplan bench, which reads 112% on the patched copy against the utilisation row's 50% (table above). The fifth slip gives rx_data[3] y = 20 um with no `-force_to_die_boundary`, which puts the pin inside the core on the track of an M5 VDD stripe. The power grid is built after the pins and cuts the stripe around it, so the pin touches no supply shape, and the bench catches it as a pin off the edge. Sign-off's own fault check has not yet run on either.
+The layout slip, a core fixed by hand at 20 by 20 um, stopped the whole flow at its first global placement in that run (`[ERROR GPL-0301] Utilization 121.897 % exceeds 100%`), so the flow bench gave no figure and sign-off counted it as a miss. It is now aimed at the floorplan bench, which reads 112% on the patched copy against the utilisation row's 50% (table above). The fifth slip gives rx_data[3] y = 20 um with no `-force_to_die_boundary`, which puts the pin inside the core on the track of an M5 VDD stripe. The power grid is built after the pins and cuts the stripe around it, so the pin touches no supply shape, and the bench catches it as a pin off the edge. Sign-off caught both in the clean-clone CI runs of f8116c5 and 7a05c9b.
 
 ### Simulation cost
 
@@ -360,7 +363,7 @@ The transistor lane sets CI's length. ngspice's own CPU time for the lane at tt 
 
 Every bench runs the block decks that it reads in its own run folder: the model and lane benches each simulate the five block runs at their corner, about 250 CPU s. `vintre.bench --reuse` reads only block runs that the same command left in its folder, which each run marks when it has finished them, and `make train` always simulates its own.
 
-The clean-clone CI run of 9ab9c5b (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone) ended in SIGNOFF OPEN with exit 0, with 25 of 25 rows met and only the planted layout fault open. It took 117.5 CPU minutes of user and system time (6955 s user and 97 s system) and 25.8 minutes on 8 cores. In it the lane bench took 505 to 573 CPU s a corner (ngspice's lane deck 344 to 374 s of it, 1.7 to 1.8 s a bit time), the step bench 269 to 374 s, the model bench 18 s on the lane's block runs, and the flow 747 s. That run still let the model bench copy the lane bench's block runs, and the floorplan bench was not yet in it.
+The clean-clone CI run of 7a05c9b (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone, the machine otherwise idle) ended in SIGNOFF PASS with exit 0: 29 of 29 rows met and all five planted faults caught. It took 134.3 CPU minutes of user and system time (7950 s user and 109 s system) and 31.5 minutes on 8 cores, against an aim of 150 and a budget of 180. In it the lane bench took 521 to 592 CPU s a corner with its own block runs (ngspice's lane deck 352 to 394 s of it, 1.7 to 1.9 s a bit time), the model bench 146 to 213 s with its own, the step bench 286 to 384 s, the flow 769 s and the floorplan bench 53 s. The run of f8116c5, before the constraints changed, gave SIGNOFF PASS in 148.2 CPU minutes and 34.9 minutes with two flow runs beside it on the machine, and its lane decks took 1.9 to 2.2 s a bit time, so the lane's cost a bit moves with the machine's load. The run of 9ab9c5b, with the model bench still copying the lane's block runs and no floorplan bench, took 117.5 CPU minutes.
 
 ## Datasheet
 
@@ -386,6 +389,6 @@ The clean-clone CI run of 9ab9c5b (`CI=true HOME=$(mktemp -d) /usr/bin/time -v b
 
 ![Statistical eye and bathtub at tt](doc/img/stateye_tt_long.png)
 
-The eye plots are drawn from the tt lane run of the clean-clone CI run of 433361d (schematic) by `make record`, which runs `build/venv/bin/python -m vintre.plots RUN doc/img/eye_tt_long.png` and `... --at la RUN doc/img/la_eye_tt_long.png` on that run's `lane` folder, the statistical eye (model) by `make stateye CORNER=tt CHANNEL=long` in that clone after its CI run, and the channel plot by `build/venv/bin/python tools/make_channels.py build/channels --plot doc/img/channel_loss.png`.
+The eye plots are drawn from the tt lane run of the clean-clone CI run of 7a05c9b (schematic) by `make record`, which runs `build/venv/bin/python -m vintre.plots RUN doc/img/eye_tt_long.png` and `... --at la RUN doc/img/la_eye_tt_long.png` on that run's `lane` folder, the statistical eye (model) by `make stateye CORNER=tt CHANNEL=long`, which `make record` runs in that clone after its CI run, and the channel plot by `build/venv/bin/python tools/make_channels.py build/channels --plot doc/img/channel_loss.png`.
 
 ![Channel loss](doc/img/channel_loss.png)

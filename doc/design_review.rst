@@ -668,7 +668,8 @@ Review of the release
 A review of the release candidate read the benches' run folders, the logic
 flow, its constraints and the records, and a reviewer who had only the
 specification and the plan worked through the logic and the flow. Rows R1
-to R7 come from the review and R8 and R9 from that reviewer. Rows marked
+to R7 come from the review, R8 and R9 from that reviewer, and R10 from a
+later reading of the documents against the front end's schematic. Rows marked
 open are not built in this tree and stand in ``signoff/pending`` where they
 are figures.
 
@@ -768,3 +769,9 @@ are figures.
      - moderate
      - Open. Every flop still has an asynchronous reset.
      - The reset test in Icarus, once the reset policy is built.
+   * - R10
+     - The documents left the pads' common mode unstated and said that
+       pd_ctle3 keeps all data from the slicers during the trim.
+     - minor
+     - The README, the datasheet and the logic documents now state both.
+     - None, documents only.

@@ -120,8 +120,9 @@ Training
 Writing CTRL with enable and train set starts a cold training from any state
 outside manual mode. The EQ code is 0 and both DACs start at +0.
 
-1. Trim wait. pd_ctle3 is set, so no data reaches the slicers, and settle is
-   high for the first 200 cycles. The wait is 2000 cycles.
+1. Trim wait. pd_ctle3 is set, which turns the last CTLE stage off and
+   attenuates the far end's data at the slicers without removing it, and
+   settle is high for the first 200 cycles. The wait is 2000 cycles.
 2. Trim search. Both DACs are searched at once in 7 steps. Step 0 keeps the
    magnitude at 0 and takes the sign, and steps 1 to 6 try magnitude bits 5
    to 0. Each step waits 32 cycles and then counts the ones among 64

@@ -63,14 +63,15 @@ odd slicer's.
 Without data
 ~~~~~~~~~~~~
 
-With pd_ctle3 set the LAs see no data. The slicer's input is then the DAC's
-code times the LSB less the slicer's offset, v, against the LA's own noise,
-which we assume to be 1 mV rms at the slicer input (sigma_n). A silent far end
-adds the front end's noise at the current EQ code in power. A decision is one
-with probability Phi((v - D/2) / sigma_n), zero with probability
-Phi((-v - D/2) / sigma_n), where D is the dead zone, and otherwise the SR
-latch holds the last decision. With pd set the slicer clocks stop and every
-decision holds.
+With pd_ctle3 set the model gives the LAs no data. In the lane the last CTLE
+stage's off state only attenuates the far end's data, and the model leaves out
+what still reaches the slicers. The slicer's input is then the DAC's code
+times the LSB less the slicer's offset, v, against the LA's own noise, which
+we assume to be 1 mV rms at the slicer input (sigma_n). A silent far end adds
+the front end's noise at the current EQ code in power. A decision is one with
+probability Phi((v - D/2) / sigma_n), zero with probability Phi((-v - D/2) /
+sigma_n), where D is the dead zone, and otherwise the SR latch holds the last
+decision. With pd set the slicer clocks stop and every decision holds.
 
 Coupling
 ~~~~~~~~

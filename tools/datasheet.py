@@ -601,7 +601,9 @@ def datasheet(records=RECORDS, config=CONFIG, logic_doc=LOGIC_DOC, images=IMAGES
               [[corner["name"], corner["process"], f"{corner['vdd']:.3f}", number(corner["temp"]),
                 f"{corner['params']['rspread']:.2f}", f"{corner['params']['cspread']:.2f}",
                 number(corner["params"]["cwire"] * 1e15)] for corner in corner_list]),
-        "The far end is a 100 ohm source of 400 mVppd with 20 ps edges. The channels are the project's own RLGC "
+        "The far end is a 100 ohm source of 400 mVppd with 20 ps edges. The pads are DC-coupled to the "
+        "termination, which sets their common mode to 0.72 VDD through about 4.7 kohm, so the far end is "
+        "AC-coupled or drives that common mode. The channels are the project's own RLGC "
         "models with skin and dielectric loss, fitted in scikit-rf, and no compliance with any standard is "
         "claimed for them.",
         table(["Channel", "Cable", "Loss at 8 GHz (dB)", "Aim (dB)", "Delay (ns)"],
@@ -669,7 +671,8 @@ def datasheet(records=RECORDS, config=CONFIG, logic_doc=LOGIC_DOC, images=IMAGES
     add("## Offset trim",
         "The offset bench trims one phase over 16 fixed seeds, with a threshold draw of 10 mV sigma on every "
         "transistor of the LA, the DAC and the slicer, and confirms each trimmed code in a transient. Every figure "
-        "is referred to the slicer input, and the before and after rows are the worst seed. The plan asks for a "
+        "is referred to the slicer input, and the before and after rows are the worst seed. The figures were "
+        "taken with no data at the LA input. The plan asks for a "
         "DAC step of at most 3 mV and a range of at least 3.5 sigma of the untrimmed offset.",
         table(["Offset bench (schematic)", *corners], [
             ["Offset before trim (mV)", *(f"{offsets[corner]['before_mv']:.1f}" for corner in corners)],

@@ -30,7 +30,7 @@ Every row is judged at the five locked corners below, or at those of them that i
 | ff_cold | ff | 0.735 | -20 | 0.85 | 0.85 | 0.15 |
 | ff_hot | ff | 0.735 | 100 | 1.15 | 0.85 | 0.15 |
 
-The far end is a 100 ohm source of 400 mVppd with 20 ps edges. The channels are the project's own RLGC models with skin and dielectric loss, fitted in scikit-rf, and no compliance with any standard is claimed for them.
+The far end is a 100 ohm source of 400 mVppd with 20 ps edges. The pads are DC-coupled to the termination, which sets their common mode to 0.72 VDD through about 4.7 kohm, so the far end is AC-coupled or drives that common mode. The channels are the project's own RLGC models with skin and dielectric loss, fitted in scikit-rf, and no compliance with any standard is claimed for them.
 
 | Channel | Cable | Loss at 8 GHz (dB) | Aim (dB) | Delay (ns) |
 |---|---|---|---|---|
@@ -131,7 +131,7 @@ Every block has its own supply in the lane bench, and its energy a bit is its me
 
 ## Offset trim
 
-The offset bench trims one phase over 16 fixed seeds, with a threshold draw of 10 mV sigma on every transistor of the LA, the DAC and the slicer, and confirms each trimmed code in a transient. Every figure is referred to the slicer input, and the before and after rows are the worst seed. The plan asks for a DAC step of at most 3 mV and a range of at least 3.5 sigma of the untrimmed offset.
+The offset bench trims one phase over 16 fixed seeds, with a threshold draw of 10 mV sigma on every transistor of the LA, the DAC and the slicer, and confirms each trimmed code in a transient. Every figure is referred to the slicer input, and the before and after rows are the worst seed. The figures were taken with no data at the LA input. The plan asks for a DAC step of at most 3 mV and a range of at least 3.5 sigma of the untrimmed offset.
 
 | Offset bench (schematic) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
